@@ -1,0 +1,251 @@
+namespace eval jetcor::deck {
+    # Settle time after an edge, as a multiple of the last point's delay plus slew
+    variable settle_factor 4
+    # A failed session is run once more with this much longer windows
+    variable retry_factor 3
+    # Largest time step, as a share of the shorter of input ramp and output edge
+    variable steps_per_edge 20
+}
+
+proc jetcor::deck::template {name} {
+    set path [file join $jetcor::root decks $name]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc jetcor::deck::number {value} {
+    return [format %.6g $value]
+}
+
+# Model lines of a kit and corner, and the files a run folder needs beside its deck
+proc jetcor::deck::models {kit corner folder} {
+    set section [jetcor::kit::corner $kit $corner section]
+    set library [jetcor::kit::path $kit models]
+    if {$kit eq "ihp-sg13g2"} {
+        # The kit's .spiceinit loads the PSP OSDI modules and sets the model search path
+        file copy -force [jetcor::kit::path $kit spiceinit] [file join $folder .spiceinit]
+    }
+    return ".lib \"$library\" $section"
+}
+
+proc jetcor::deck::environment {kit} {
+    global env
+    set env(OMP_NUM_THREADS) 1
+    set env(PDK) $kit
+}
+
+# Sources for every port but the related input and the output
+proc jetcor::deck::sources {kit ports related output state vdd} {
+    set lines {}
+    foreach port $ports {
+        if {$port eq $related || $port eq $output} {
+            continue
+        }
+        set level [jetcor::kit::supply_level $kit $port $vdd]
+        if {$level ne ""} {
+            lappend lines "V$port $port 0 [number $level]"
+        } elseif {[dict exists $state $port]} {
+            set value [expr {[dict get $state $port] ? $vdd : 0}]
+            lappend lines "V$port $port 0 [number $value]"
+        } else {
+            error "port '$port' is neither a supply nor a side input of the arc"
+        }
+    }
+    return [join $lines \n]
+}
+
+# Threshold voltages of one edge, in volts
+proc jetcor::deck::levels {header vdd edge} {
+    set thresholds [dict get $header thresholds]
+    set result {}
+    foreach {key name} {input input_threshold_pct output output_threshold_pct lower slew_lower_threshold_pct upper slew_upper_threshold_pct} {
+        dict set result $key [expr {$vdd * [dict get $thresholds ${name}_$edge] / 100.0}]
+    }
+    return $result
+}
+
+# Control lines of one point: stop times from the last point, one tran, four measures
+proc jetcor::deck::point_lines {index point ramp header vdd related output sense scale column_start} {
+    variable settle_factor
+    variable steps_per_edge
+    set slew [dict get $point slew_ps]
+    set load [dict get $point load_fF]
+    set full [lindex $ramp end 0]
+    set derate [dict get $header slew_derate_from_library]
+
+    lappend lines "* point $index slew $slew ps load $load fF"
+    lappend lines "let full = [number [expr {$full * 1e-12}]]"
+    lappend lines "let settle = full + $settle_factor * \$estimate * [number $scale] + 20e-12"
+    lappend lines "let ta = 10e-12"
+    lappend lines "let tb = ta + full + settle"
+    lappend lines "let stop = tb + full + settle"
+    if {$column_start} {
+        lappend lines "set edge_estimate = \"\$column_edge\""
+    }
+    lappend lines "let step = min(full, \$edge_estimate) / $steps_per_edge"
+    lappend lines "let step = min(step, stop / 1000)"
+    lappend lines "alterparam cl = [number [expr {$load * 1e-15}]]"
+    set k 0
+    foreach pair $ramp {
+        set fraction [expr {[lindex $pair 0] / $full}]
+        lappend lines "let time = ta + [number $fraction] * full"
+        lappend lines "alterparam ta$k = \$&time"
+        lappend lines "let time = tb + [number $fraction] * full"
+        lappend lines "alterparam tb$k = \$&time"
+        incr k
+    }
+    lappend lines "reset"
+    lappend lines "tran \$&step \$&stop"
+
+    foreach {tag input_edge start} {1 rise ta 2 fall tb} {
+        set output_edge [jetcor::cells::output_edge $sense $input_edge]
+        set in [levels $header $vdd $input_edge]
+        set out [levels $header $vdd $output_edge]
+        set from [expr {$output_edge eq "rise" ? "lower" : "upper"}]
+        set to [expr {$output_edge eq "rise" ? "upper" : "lower"}]
+        lappend lines "let start = $start"
+        lappend lines "meas tran delay$tag trig v($related) val=[number [dict get $in input]] $input_edge=1 td=\$&start targ v($output) val=[number [dict get $out output]] $output_edge=1 td=\$&start"
+        lappend lines "meas tran edge$tag trig v($output) val=[number [dict get $out $from]] $output_edge=1 td=\$&start targ v($output) val=[number [dict get $out $to]] $output_edge=1 td=\$&start"
+    }
+    lappend lines "echo \"POINT $index rise delay=\$&delay1 edge=\$&edge1\""
+    lappend lines "echo \"POINT $index fall delay=\$&delay2 edge=\$&edge2\""
+    lappend lines "let last = max(abs(delay1), abs(delay2)) + max(edge1, edge2)"
+    lappend lines "set estimate = \"\$&last\""
+    lappend lines "let last = min(edge1, edge2)"
+    lappend lines "set edge_estimate = \"\$&last\""
+    if {$column_start} {
+        lappend lines "set column_edge = \"\$&last\""
+    }
+    lappend lines "destroy all"
+    return $lines
+}
+
+# Control lines of the input charge run: one rising and one falling edge
+proc jetcor::deck::charge_lines {ramp related} {
+    variable settle_factor
+    set full [lindex $ramp end 0]
+    lappend lines "* input charge"
+    lappend lines "let full = [number [expr {$full * 1e-12}]]"
+    lappend lines "let settle = full + $settle_factor * \$estimate + 20e-12"
+    lappend lines "let ta = 10e-12"
+    lappend lines "let tb = ta + full + settle"
+    lappend lines "let stop = tb + full + settle"
+    lappend lines "let step = stop / 1000"
+    set k 0
+    foreach pair $ramp {
+        set fraction [expr {[lindex $pair 0] / $full}]
+        lappend lines "let time = ta + [number $fraction] * full"
+        lappend lines "alterparam ta$k = \$&time"
+        lappend lines "let time = tb + [number $fraction] * full"
+        lappend lines "alterparam tb$k = \$&time"
+        incr k
+    }
+    lappend lines "reset"
+    lappend lines "tran \$&step \$&stop"
+    lappend lines "meas tran charge1 integ vin#branch from=\$&ta to=\$&tb"
+    lappend lines "meas tran charge2 integ vin#branch from=\$&tb to=\$&stop"
+    lappend lines "echo \"CHARGE rise charge=\$&charge1\""
+    lappend lines "echo \"CHARGE fall charge=\$&charge2\""
+    lappend lines "destroy all"
+    return $lines
+}
+
+proc jetcor::deck::pwl {ramp vdd} {
+    set words [list 0 0]
+    set k 0
+    foreach pair $ramp {
+        lappend words "{ta$k}" [number [expr {[lindex $pair 1] * $vdd}]]
+        incr k
+    }
+    set k 0
+    foreach pair $ramp {
+        lappend words "{tb$k}" [number [expr {(1.0 - [lindex $pair 1]) * $vdd}]]
+        incr k
+    }
+    return [join $words " "]
+}
+
+# Write the deck of one arc session; points are dicts with slew_ps and load_fF
+proc jetcor::deck::write_arc {folder kit corner cell arc header netlist points charge_point {settle 1.0}} {
+    file mkdir $folder
+    set vdd [jetcor::kit::corner $kit $corner vdd]
+    set related [dict get $arc related]
+    set output [dict get $arc output]
+    set sense [dict get $arc sense]
+    set ports [jetcor::kit::ports $kit $cell]
+
+    # initial estimate of delay plus slew
+    set first [lindex $points 0]
+    set estimate [expr {$settle * 100e-12}]
+    set lines [list "set estimate = \"[number $estimate]\"" "set edge_estimate = \"[number [expr {$estimate / 10}]]\"" "set column_edge = \"[number [expr {$estimate / 10}]]\""]
+    set ramp {}
+    set previous_slew ""
+    set previous_load ""
+    set index 0
+    foreach point $points {
+        set slew [dict get $point slew_ps]
+        set load [dict get $point load_fF]
+        set ramp [jetcor::libhead::ramp $header $slew]
+        set scale $settle
+        if {$previous_slew eq $slew && $previous_load > 0 && $load > $previous_load} {
+            set scale [expr {$settle * $load / $previous_load}]
+        }
+        lappend lines {*}[point_lines $index $point $ramp $header $vdd $related $output $sense $scale [expr {$previous_slew ne $slew}]]
+        set previous_slew $slew
+        set previous_load $load
+        incr index
+    }
+
+    set ramp [jetcor::libhead::ramp $header [dict get $charge_point slew_ps]]
+    lappend lines "alterparam cl = [number [expr {[dict get $charge_point load_fF] * 1e-15}]]"
+    lappend lines {*}[charge_lines $ramp $related]
+
+    set times {}
+    for {set k 0} {$k < [llength $ramp]} {incr k} {
+        lappend times "ta$k=[number [expr {10e-12 + [lindex $ramp $k 0] * 1e-12}]]"
+        lappend times "tb$k=[number [expr {1e-9 + [lindex $ramp $k 0] * 1e-12}]]"
+    }
+
+    set text [string map [list \
+        {{CELL}} $cell \
+        {{ARC}} [jetcor::cells::arc_name $arc] \
+        {{CORNER}} $corner \
+        {{MODELS}} [models $kit $corner $folder] \
+        {{NETLIST}} [file normalize $netlist] \
+        {{TEMP}} [jetcor::kit::corner $kit $corner temp] \
+        {{VDD}} [number $vdd] \
+        {{LOAD}} [number [expr {[dict get $first load_fF] * 1e-15}]] \
+        {{TIMES}} [join $times " "] \
+        {{SOURCES}} [sources $kit $ports $related $output [dict get $arc state] $vdd] \
+        {{RELATED}} $related \
+        {{PWL}} [pwl $ramp $vdd] \
+        {{PORTS}} [join $ports " "] \
+        {{OUTPUT}} $output \
+        {{POINTS}} [join $lines \n] \
+    ] [template arc_sweep.sp]]
+
+    set path [file join $folder deck.sp]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    return $path
+}
+
+# Run ngspice on a deck in its folder; the log is kept beside it
+proc jetcor::deck::run {kit deck} {
+    environment $kit
+    set folder [file dirname $deck]
+    set log [file join $folder session.out]
+    set status [catch {
+        exec -ignorestderr sh -c "cd \"$folder\" && exec ngspice -b deck.sp" > $log 2>@1
+    } message]
+    if {$status} {
+        # ngspice exits non-zero on some warnings, so the parser judges the output
+        set channel [open $log a]
+        puts $channel "JETCOR: ngspice ended with: $message"
+        close $channel
+    }
+    return $log
+}

@@ -1,0 +1,130 @@
+namespace eval jetcor::measure {}
+
+proc jetcor::measure::value {text key context} {
+    if {![regexp "(?:^|\\s)$key=(\\S*)" $text -> word] || $word eq ""} {
+        error "$context: measure '$key' failed"
+    }
+    if {![string is double -strict $word]} {
+        error "$context: measure '$key' gave '$word', not a number"
+    }
+    return $word
+}
+
+# Parse one session's output; every point needs both edges, and a missing value fails the arc
+proc jetcor::measure::parse {log points sense vdd derate} {
+    if {![file exists $log]} {
+        error "session output $log does not exist"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+
+    set found {}
+    set charges {}
+    foreach line [split $text \n] {
+        if {[regexp {^POINT (\d+) (rise|fall) (.*)$} $line -> index edge rest]} {
+            dict set found $index $edge $rest
+        } elseif {[regexp {^CHARGE (rise|fall) (.*)$} $line -> edge rest]} {
+            dict set charges $edge $rest
+        }
+    }
+
+    set rows {}
+    set index 0
+    foreach point $points {
+        foreach input_edge {rise fall} {
+            set context "$log: point $index ($input_edge input, slew [dict get $point slew_ps] ps, load [dict get $point load_fF] fF)"
+            if {![dict exists $found $index $input_edge]} {
+                error "$context: no result"
+            }
+            set rest [dict get $found $index $input_edge]
+            set delay [value $rest delay $context]
+            set edge [value $rest edge $context]
+            if {$edge <= 0} {
+                error "$context: output slew $edge is not positive"
+            }
+            lappend rows [dict create \
+                slew_ps [dict get $point slew_ps] \
+                load_fF [dict get $point load_fF] \
+                input_edge $input_edge \
+                output_edge [jetcor::cells::output_edge $sense $input_edge] \
+                delay_ps [expr {$delay * 1e12}] \
+                transition_ps [expr {$edge * 1e12 / $derate}]]
+        }
+        incr index
+    }
+
+    set capacitance {}
+    foreach input_edge {rise fall} {
+        if {![dict exists $charges $input_edge]} {
+            error "$log: no input charge for the $input_edge edge"
+        }
+        set charge [value [dict get $charges $input_edge] charge "$log: input charge, $input_edge"]
+        set farads [expr {abs($charge) / $vdd}]
+        if {$farads <= 0} {
+            error "$log: input charge of the $input_edge edge is zero"
+        }
+        dict set capacitance $input_edge [expr {$farads * 1e15}]
+    }
+    return [dict create rows $rows capacitance $capacitance]
+}
+
+# CSV of one arc's measurements
+proc jetcor::measure::write_csv {path result} {
+    set channel [open $path w]
+    puts $channel "slew_ps,load_fF,input_edge,output_edge,delay_ps,transition_ps"
+    foreach row [dict get $result rows] {
+        puts $channel [join [list \
+            [dict get $row slew_ps] [dict get $row load_fF] \
+            [dict get $row input_edge] [dict get $row output_edge] \
+            [format %.6g [dict get $row delay_ps]] [format %.6g [dict get $row transition_ps]]] ,]
+    }
+    foreach edge {rise fall} {
+        puts $channel "capacitance,,$edge,,,[format %.6g [dict get $result capacitance $edge]]"
+    }
+    close $channel
+}
+
+proc jetcor::measure::read_csv {path} {
+    if {![file exists $path]} {
+        error "measurements $path do not exist"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[lindex $lines 0] ne "slew_ps,load_fF,input_edge,output_edge,delay_ps,transition_ps"} {
+        error "$path: not a measurement file"
+    }
+    set rows {}
+    set capacitance {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split $line ,]
+        if {[llength $fields] != 6} {
+            error "$path line $number: expected 6 fields"
+        }
+        lassign $fields slew load input_edge output_edge delay transition
+        if {$slew eq "capacitance"} {
+            if {$input_edge ni {rise fall} || ![string is double -strict $transition]} {
+                error "$path line $number: garbled capacitance row"
+            }
+            dict set capacitance $input_edge $transition
+            continue
+        }
+        foreach value [list $slew $load $delay $transition] {
+            if {![string is double -strict $value]} {
+                error "$path line $number: '$value' is not a number"
+            }
+        }
+        if {$input_edge ni {rise fall} || $output_edge ni {rise fall}} {
+            error "$path line $number: garbled edge"
+        }
+        lappend rows [dict create slew_ps $slew load_fF $load input_edge $input_edge \
+            output_edge $output_edge delay_ps $delay transition_ps $transition]
+    }
+    if {[dict size $capacitance] != 2} {
+        error "$path: input capacitance of both edges is missing"
+    }
+    return [dict create rows $rows capacitance $capacitance]
+}

@@ -1,0 +1,9 @@
+* nand2 cut short in a capacitor card
+.subckt nand2 A B VGND VNB VPB VPWR Y
+X0 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X1 Y A mid VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X2 mid B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X3 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+C0 Y VGND 0.3f
+C1 Y A 0.2f
+C2 Y VP

@@ -1,0 +1,216 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname $here] jetcor]
+package require jetcor
+
+set cases [file join $here cases]
+
+proc close_to {value expected tolerance_pct} {
+    expr {abs($value - $expected) <= abs($expected) * $tolerance_pct / 100.0}
+}
+
+# Rows of a made-up arc: d = tau (p + g h) per output edge, the same at every slew
+proc synthetic_rows {tau capacitance loads slews laws} {
+    set rows {}
+    foreach slew $slews {
+        foreach load $loads {
+            foreach {input_edge output_edge} {rise fall fall rise} {
+                lassign [dict get $laws $output_edge] p g ps qs
+                set h [expr {$load / [dict get $capacitance $input_edge]}]
+                lappend rows [dict create slew_ps $slew load_fF $load input_edge $input_edge output_edge $output_edge \
+                    delay_ps [expr {$tau * ($p + $g * $h) + 0.1 * $slew}] \
+                    transition_ps [expr {$tau * ($ps + $qs * $h)}]]
+            }
+        }
+    }
+    return $rows
+}
+
+# CELL TABLE AND SENSES
+
+test cells-1 {nand2 arcs are negative with the other input at 1} {
+    lmap arc [jetcor::cells::arcs nand2_1] {list [dict get $arc related] [dict get $arc sense] [dict get $arc state]}
+} {{A negative_unate {B 1}} {B negative_unate {A 1}}}
+
+test cells-2 {xor2 gives both senses on each input} {
+    lmap arc [jetcor::cells::arcs xor2_1] {list [dict get $arc related] [dict get $arc sense]}
+} {{A positive_unate} {A negative_unate} {B positive_unate} {B negative_unate}}
+
+test cells-3 {a21oi B1 has three side states} {
+    llength [lsearch -all -index 1 [lmap arc [jetcor::cells::arcs a21oi_1] {list x [dict get $arc related]}] B1]
+} 3
+
+test cells-4 {an unknown cell type fails} -body {
+    jetcor::cells::arcs nand9_1
+} -returnCodes error -match glob -result {unknown cell type 'nand9_1'*}
+
+test cells-5 {a garbled function fails} -body {
+    jetcor::cells::evaluate {A + B} {A 1 B 0}
+} -returnCodes error -match glob -result {*cannot read*}
+
+test cells-6 {when and sdf_cond of a side state} {
+    list [jetcor::cells::when {A1 1 A2 0}] [jetcor::cells::sdf_cond {A1 1 A2 0}]
+} {A1&!A2 {A1 == 1'b1 && A2 == 1'b0}}
+
+# SLOWEST SIDE STATE
+
+test slowest-1 {the slowest of two tables, first one slower at one point} {
+    jetcor::liberty::slowest {{{1 5} {3 4}} {{2 4} {3 1}}}
+} {{2 5} {3 4}}
+
+test slowest-2 {the same tables in the other order give the same result} {
+    jetcor::liberty::slowest {{{2 4} {3 1}} {{1 5} {3 4}}}
+} {{2 5} {3 4}}
+
+test slowest-3 {tables of different shapes fail} -body {
+    jetcor::liberty::slowest {{{1 2}} {{1 2 3}}}
+} -returnCodes error -result {tables of different shapes}
+
+# FIT
+
+test fit-1 {tau, p and g of a hand-made inverter are recovered within 0.1%} -body {
+    set capacitance {rise 2.0 fall 2.5}
+    set laws {rise {1.5 1.2 1.0 2.0} fall {0.9 0.8 0.7 1.4}}
+    set rows [synthetic_rows 10.0 $capacitance {0.5 1 2 4 8 16 32} {10 30 90} $laws]
+    set edges [jetcor::fit::arc $rows $capacitance]
+    set tau [jetcor::fit::tau $edges]
+    set edges [jetcor::fit::edges_in_tau $edges $tau]
+    set rise [lindex [dict get $edges rise columns] 0]
+    set fall [lindex [dict get $edges fall columns] 0]
+    # the fastest column carries 0.1 * 10 ps of slew term, 0.1 in units of tau
+    list [close_to $tau 10.0 0.1] \
+        [close_to [lindex [dict get $rise delay] end 2] 1.2 0.1] \
+        [close_to [lindex [dict get $rise delay] 0 1] 1.6 0.1] \
+        [close_to [lindex [dict get $fall delay] end 2] 0.8 0.1] \
+        [close_to [lindex [dict get $fall delay] 0 1] 1.0 0.1] \
+        [close_to [lindex [dict get $fall transition] 0 2] 1.4 0.1] \
+        [llength [dict get $rise delay]]
+} -result {1 1 1 1 1 1 1}
+
+test fit-2 {a bent column gets a knot at the bend and holds the tolerance} -body {
+    set hs {1 2 3 4 5 6 7}
+    set values {10 20 30 40 45 50 55}
+    set fitted [jetcor::fit::column $hs $values]
+    list [llength [dict get $fitted segments]] [lindex [dict get $fitted segments] 1 0] [expr {[dict get $fitted worst] <= 1.0}]
+} -result {2 4 1}
+
+test fit-3 {a straight column keeps one segment} {
+    llength [dict get [jetcor::fit::column {1 2 4 8} {3 5 9 17}] segments]
+} 1
+
+test fit-4 {a column of one point fails} -body {
+    jetcor::fit::column {1} {2}
+} -returnCodes error -result {a column needs at least two points}
+
+test fit-5 {tau that is not positive fails} -body {
+    jetcor::fit::tau {rise {columns {{delay {{0 1 -1}}}}} fall {columns {{delay {{0 1 -2}}}}}}
+} -returnCodes error -match glob -result {tau is not positive*}
+
+test fit-6 {the tolerance is 1% or 0.5 ps, whichever is larger} {
+    list [jetcor::fit::tolerance 10.0] [jetcor::fit::tolerance 100.0] [jetcor::fit::tolerance -200.0]
+} {0.5 1.0 2.0}
+
+# MEASUREMENTS
+
+test measure-1 {a session with a failed meas fails its point, and nothing is defaulted} -body {
+    jetcor::measure::parse [file join $cases session_failed_meas.out] \
+        {{slew_ps 10 load_fF 1} {slew_ps 10 load_fF 2}} negative_unate 1.8 1.0
+} -returnCodes error -match glob -result {*point 1 (rise input, slew 10 ps, load 2 fF): measure 'delay' failed}
+
+test measure-2 {a whole session is read in ps and fF} -body {
+    set result [jetcor::measure::parse [file join $cases session_good.out] \
+        {{slew_ps 10 load_fF 1}} negative_unate 1.8 1.0]
+    list [format %.2f [dict get [lindex [dict get $result rows] 0] delay_ps]] \
+        [dict get [lindex [dict get $result rows] 0] output_edge] \
+        [format %.4f [dict get $result capacitance rise]]
+} -result {13.71 fall 2.4000}
+
+test measure-3 {a missing session output fails} -body {
+    jetcor::measure::parse [file join $cases no_such.out] {{slew_ps 10 load_fF 1}} negative_unate 1.8 1.0
+} -returnCodes error -match glob -result {*does not exist}
+
+test measure-4 {a missing input charge fails} -body {
+    jetcor::measure::parse [file join $cases session_no_charge.out] {{slew_ps 10 load_fF 1}} negative_unate 1.8 1.0
+} -returnCodes error -match glob -result {*no input charge for the fall edge}
+
+test measure-5 {a garbled measurement file fails} -body {
+    jetcor::measure::read_csv [file join $cases measurements_garbled.csv]
+} -returnCodes error -match glob -result {*line 3: 'fast' is not a number}
+
+# MODEL FILES
+
+test model-1 {a garbled model file fails} -body {
+    jetcor::model::read [file join $cases garbled.le]
+} -returnCodes error -match glob -result {*garbled.le: *}
+
+test model-2 {a model with a missing key fails} -body {
+    jetcor::model::read [file join $cases no_tau.le]
+} -returnCodes error -match glob -result {*no_tau.le: no 'tau_ps'}
+
+test model-3 {a missing model file fails} -body {
+    jetcor::model::read [file join $cases none.le]
+} -returnCodes error -match glob -result {*does not exist}
+
+# LIBERTY WRITER
+
+test liberty-1 {tau 10 ps, p 2, g 1, C_in 2 fF and 4 fF of load give 40 ps, written as 0.04 ns} -body {
+    set model [jetcor::model::read [file join $cases hand.le]]
+    set text [jetcor::liberty::library_text test [list $model] "test"]
+    regexp {cell_fall \(delay_inv_1\) \{[^\}]*values \("([^"]*)"} $text -> row
+    list [lindex [split $row ,] 1] [regexp {fall_capacitance : 0.002;} $text]
+} -result {{ 0.04} 1}
+
+test liberty-2 {ps and fF become the kit's ns and pF in one place} {
+    set units {time_unit {given 1ns ps 1000.0} capacitive_load_unit {given {1 pf} fF 1000.0}}
+    list [jetcor::liberty::convert 40.0 time $units] [jetcor::liberty::convert 2.0 capacitance $units]
+} {0.04 0.002}
+
+test liberty-3 {the sense of each timing group comes from the arc code} -body {
+    set model [jetcor::model::read [file join $cases hand.le]]
+    set text [jetcor::liberty::library_text test [list $model] "test"]
+    list [regexp -all {timing_sense : negative_unate;} $text] [regexp -all {related_pin : "A";} $text]
+} -result {1 1}
+
+test liberty-5 {xor2 gets one group per related pin and sense, never non_unate} -body {
+    set model [jetcor::model::read [file join $cases hand.le]]
+    set edges [dict get [lindex [dict get $model arcs] 0] edges]
+    dict set model type xor2_1
+    dict set model cell sky130_fd_sc_hd__xor2_1
+    dict set model capacitance_fF {A {rise 2 fall 2} B {rise 2 fall 2}}
+    dict set model arcs [list \
+        [dict create related A output X state {B 0} edges $edges] \
+        [dict create related A output X state {B 1} edges $edges] \
+        [dict create related B output X state {A 0} edges $edges] \
+        [dict create related B output X state {A 1} edges $edges]]
+    set text [jetcor::liberty::library_text test [list $model] "test"]
+    list [regexp -all {timing_sense : positive_unate;} $text] [regexp -all {timing_sense : negative_unate;} $text] \
+        [regexp -all {non_unate} $text] [regexp -all {when :} $text]
+} -result {2 2 0 0}
+
+test liberty-4 {a fragment that is not a jetcor library fails to merge} -body {
+    jetcor::liberty::merge [file join [temporaryDirectory] merged.lib] [list [file join $cases measurements_garbled.csv]]
+} -returnCodes error -match glob -result {*is not a one-cell library written by jetcor}
+
+# DECKS
+
+test deck-1 {one session frees its vectors after every run and saves only the measured nodes} -body {
+    set header [jetcor::libhead::read sky130A tt_025C_1v80 sky130_fd_sc_hd__inv_1]
+    set arc [lindex [jetcor::cells::arcs inv_1] 0]
+    set folder [file join [file dirname $here] build test deck]
+    set points {{slew_ps 10 load_fF 1} {slew_ps 10 load_fF 5} {slew_ps 50 load_fF 1}}
+    set deck [jetcor::deck::write_arc $folder sky130A tt_025C_1v80 sky130_fd_sc_hd__inv_1 $arc $header \
+        [file join $cases hand.le] $points {slew_ps 10 load_fF 1}]
+    set channel [open $deck]
+    set text [read $channel]
+    close $channel
+    list [regexp -all -line {^tran } $text] [regexp -all -line {^destroy all$} $text] \
+        [regexp -all -line {^save A Y vin#branch$} $text] [regexp -all -line {^set num_threads=1$} $text] \
+        [regexp -all -line {^Xcell A VGND VNB VPB VPWR Y sky130_fd_sc_hd__inv_1$} $text]
+} -result {4 4 1 1 1}
+
+test deck-2 {a port that is neither a supply nor a side input fails} -body {
+    jetcor::deck::sources sky130A {A B VGND VPWR Y} A Y {} 1.8
+} -returnCodes error -result {port 'B' is neither a supply nor a side input of the arc}
+
+cleanupTests
