@@ -66,27 +66,18 @@ proc jetcor::deck::levels {header vdd edge} {
     return $result
 }
 
-# Control lines of one point: stop times from the last point, one tran, four measures
-proc jetcor::deck::point_lines {index point ramp header vdd related output sense scale column_start} {
+# Control lines of one run: windows from the last point's delay and slew, the ramp's times, one tran
+proc jetcor::deck::window_lines {ramp scale} {
     variable settle_factor
     variable steps_per_edge
-    set slew [dict get $point slew_ps]
-    set load [dict get $point load_fF]
     set full [lindex $ramp end 0]
-    set derate [dict get $header slew_derate_from_library]
-
-    lappend lines "* point $index slew $slew ps load $load fF"
     lappend lines "let full = [number [expr {$full * 1e-12}]]"
     lappend lines "let settle = full + $settle_factor * \$estimate * [number $scale] + 20e-12"
     lappend lines "let ta = 10e-12"
     lappend lines "let tb = ta + full + settle"
     lappend lines "let stop = tb + full + settle"
-    if {$column_start} {
-        lappend lines "set edge_estimate = \"\$column_edge\""
-    }
     lappend lines "let step = min(full, \$edge_estimate) / $steps_per_edge"
     lappend lines "let step = min(step, stop / 1000)"
-    lappend lines "alterparam cl = [number [expr {$load * 1e-15}]]"
     set k 0
     foreach pair $ramp {
         set fraction [expr {[lindex $pair 0] / $full}]
@@ -98,6 +89,18 @@ proc jetcor::deck::point_lines {index point ramp header vdd related output sense
     }
     lappend lines "reset"
     lappend lines "tran \$&step \$&stop"
+    return $lines
+}
+
+# Control lines of one point: one tran, four measures, estimates for the next point
+proc jetcor::deck::point_lines {index point ramp header vdd related output sense scale column_start} {
+    set load [dict get $point load_fF]
+    lappend lines "* point $index slew [dict get $point slew_ps] ps load $load fF"
+    if {$column_start} {
+        lappend lines "set edge_estimate = \"\$column_edge\""
+    }
+    lappend lines "alterparam cl = [number [expr {$load * 1e-15}]]"
+    lappend lines {*}[window_lines $ramp $scale]
 
     foreach {tag input_edge start} {1 rise ta 2 fall tb} {
         set output_edge [jetcor::cells::output_edge $sense $input_edge]
@@ -123,27 +126,9 @@ proc jetcor::deck::point_lines {index point ramp header vdd related output sense
 }
 
 # Control lines of the input charge run: one rising and one falling edge
-proc jetcor::deck::charge_lines {ramp related} {
-    variable settle_factor
-    set full [lindex $ramp end 0]
+proc jetcor::deck::charge_lines {ramp scale} {
     lappend lines "* input charge"
-    lappend lines "let full = [number [expr {$full * 1e-12}]]"
-    lappend lines "let settle = full + $settle_factor * \$estimate + 20e-12"
-    lappend lines "let ta = 10e-12"
-    lappend lines "let tb = ta + full + settle"
-    lappend lines "let stop = tb + full + settle"
-    lappend lines "let step = stop / 1000"
-    set k 0
-    foreach pair $ramp {
-        set fraction [expr {[lindex $pair 0] / $full}]
-        lappend lines "let time = ta + [number $fraction] * full"
-        lappend lines "alterparam ta$k = \$&time"
-        lappend lines "let time = tb + [number $fraction] * full"
-        lappend lines "alterparam tb$k = \$&time"
-        incr k
-    }
-    lappend lines "reset"
-    lappend lines "tran \$&step \$&stop"
+    lappend lines {*}[window_lines $ramp $scale]
     lappend lines "meas tran charge1 integ vin#branch from=\$&ta to=\$&tb"
     lappend lines "meas tran charge2 integ vin#branch from=\$&tb to=\$&stop"
     lappend lines "echo \"CHARGE rise charge=\$&charge1\""
@@ -200,7 +185,7 @@ proc jetcor::deck::write_arc {folder kit corner cell arc header netlist points c
 
     set ramp [jetcor::libhead::ramp $header [dict get $charge_point slew_ps]]
     lappend lines "alterparam cl = [number [expr {[dict get $charge_point load_fF] * 1e-15}]]"
-    lappend lines {*}[charge_lines $ramp $related]
+    lappend lines {*}[charge_lines $ramp $settle]
 
     set times {}
     for {set k 0} {$k < [llength $ramp]} {incr k} {

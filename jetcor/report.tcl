@@ -84,17 +84,14 @@ proc jetcor::report::main {output} {
     lappend lines "| \`make test\` | [timing_line build/timing/test.txt] |"
     lappend lines ""
 
-    lappend lines "## Against signoff and the kit"
-    lappend lines ""
-    lappend lines "| library | corner | kit median (signoff) | bound | worst arc error (signoff) | at |"
-    lappend lines "|---|---|---|---|---|---|"
+    set signoff_rows {}
+    set kit_rows {}
     foreach kit [jetcor::kit::names] {
         set library [jetcor::kit::get $kit library]
         set corner [jetcor::kit::get $kit typical]
         set report [json::json2dict [read_text build/signoff/$library/report.json]]
-        set figures [dict get $report figures]
         set median ""
-        dict for {name value} $figures {
+        dict for {name value} [dict get $report figures] {
             if {[string match "kit_median_error_${corner}_*_pct" $name]} {
                 set median [format %.2f%% $value]
             }
@@ -103,24 +100,29 @@ proc jetcor::report::main {output} {
             error "signoff's report of $library has no kit median at $corner"
         }
         lassign [worst_arc $report] error name table simulated
-        lappend lines "| $library | $corner | $median | [jetcor::kit::get $kit reference_pct]% | [format %.2f%% $error] ([format %.1f $table] ps against [format %.1f $simulated] ps) | $name |"
-    }
-    lappend lines ""
+        lappend signoff_rows "| $library | $corner | $median | [jetcor::kit::get $kit reference_pct]% | [format %.2f%% $error] ([format %.1f $table] ps against [format %.1f $simulated] ps) | $name |"
 
+        set errors [kit_distance build/signoff/$library/models/reference.$corner.csv]
+        set row "| $library |"
+        foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+            append row " [format %+.1f%% [median [dict get $errors $kind]]] |"
+        }
+        lappend kit_rows $row
+    }
+
+    lappend lines "## Against signoff and the kit"
+    lappend lines ""
+    lappend lines "| library | corner | kit median (signoff) | bound | worst arc error (signoff) | at |"
+    lappend lines "|---|---|---|---|---|---|"
+    lappend lines {*}$signoff_rows
+    lappend lines ""
+    lappend lines "The probe before design saw about 9% between the kit's sky130 tables and ngspice at the median, with most of it on the PMOS side. The rows below split the median by table."
+    lappend lines ""
     lappend lines "Signed median of (ours - kit) / kit per table, from signoff's reference tables. Positive means our runs are slower than the kit's tables."
     lappend lines ""
     lappend lines "| library | cell_rise | cell_fall | rise_transition | fall_transition |"
     lappend lines "|---|---|---|---|---|"
-    foreach kit [jetcor::kit::names] {
-        set library [jetcor::kit::get $kit library]
-        set corner [jetcor::kit::get $kit typical]
-        set errors [kit_distance build/signoff/$library/models/reference.$corner.csv]
-        set row "| $library |"
-        foreach table {cell_rise cell_fall rise_transition fall_transition} {
-            append row " [format %+.1f%% [median [dict get $errors $table]]] |"
-        }
-        lappend lines $row
-    }
+    lappend lines {*}$kit_rows
     lappend lines ""
 
     lappend lines "## Logical effort"
