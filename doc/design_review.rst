@@ -56,3 +56,21 @@ Case 2, one non_unate group gives xor2 and mux2 S the wrong sense's delay
 
 Case 3, critical charge is found for one undefined resting state
     Holds for the plan. A probe of sky130 inv_1 at tt_025C_1v80 with 5 fF of load and a strike of eq (1) with tau_a 200 ps and tau_b 50 ps: with the input at 0 the output held by the PMOS fell past VDD/2 between 40 and 45 fC; with the input at 1 the output held by the NMOS rose past VDD/2 only between 80 and 100 fC. Rule for the part: the bisection and the direct runs run with the launching pin at 0 and at 1, each with its own strike polarity and resting rail, both charges are reported and the smaller is the path's critical charge. Not built yet (``jetcor:unbuilt:qcrit_both_levels``).
+
+Planted faults
+--------------
+
+Each fault is a patch under ``tests/faults/`` and a ``[[fault]]`` entry in both library configurations, built with ``make lib-from-models SAMPLE_TYPES=``. What caught each in the ``make test`` run of 2026-12-20:
+
+=================================== ============================================= ============
+fault                               caught by                                     kind
+=================================== ============================================= ============
+tau written in ns as ps             signoff arcs, inv_1 delay A to Y fall, about  by value
+                                    1000 times the ngspice delay on both kits
+nand2 given positive_unate          signoff liberty, nand2_1 senses: four arcs    by structure
+                                    go against the function. signoff arcs cannot
+                                    simulate nand2 under the stated sense and
+                                    errors, which is no catch
+=================================== ============================================= ============
+
+The nand2 fault has no catch by value until the timed paths are built, and stands in ``signoff/pending`` as ``jetcor:unbuilt:fault_nand2_value``. The other three faults of the plan wait for nor3_1, inv_8 and the critical-charge part.
