@@ -26,9 +26,13 @@ RULES := build/rules/$(subst $(space),_,$(KIT_CORNERS) $(TYPES)).mk
 # Whole-process wall time of a run, with the core count, for the report
 STAMP = mkdir -p build/timing && echo "$$(( $$(date +%s) - $$start )) s on $$(nproc) cores, $$(date -u +%Y-%m-%d)" > build/timing/$(1).txt
 
+# A cell left out fails the job, and the library of the cells that passed is still written
 all:
 	@start=$$(date +%s); \
-	$(MAKE) -j $(JOBS) models && $(MAKE) lib MODELS=$(MODELS) && $(call STAMP,make)
+	$(MAKE) -j $(JOBS) models; status=$$?; \
+	$(MAKE) lib MODELS=$(MODELS) || status=1; \
+	test $$status -eq 0 && $(call STAMP,make); \
+	exit $$status
 
 $(RULES): jetcor/cli.tcl jetcor/cells.tcl jetcor/kit.tcl
 	@mkdir -p $(dir $@)
@@ -42,6 +46,7 @@ build/netlist/%.spice: magic/extract.tcl jetcor/netlist.tcl
 	$(TCLSH) jetcor/cli.tcl netlist $(KIT_$(patsubst %/,%,$(dir $*))) $(notdir $*) > /dev/null
 
 models: $(MODEL_FILES)
+	$(TCLSH) jetcor/cli.tcl left_out "$(KIT_CORNERS)"
 
 # LIBERTY
 

@@ -15,8 +15,33 @@ proc jetcor::cli::netlist_path {kit cell} {
     return [root build netlist [library $kit] $cell.spice]
 }
 
+namespace eval jetcor::cli {
+    variable run_root ""
+    variable left_out_root ""
+}
+
 proc jetcor::cli::run_folder {kit corner cell arc} {
-    return [root build run $kit $corner $cell [jetcor::cells::arc_name $arc]]
+    variable run_root
+    set base [expr {$run_root eq "" ? [root build run] : $run_root}]
+    return [file join $base $kit $corner $cell [jetcor::cells::arc_name $arc]]
+}
+
+proc jetcor::cli::left_out_file {kit corner} {
+    variable left_out_root
+    set base [expr {$left_out_root eq "" ? [root build left_out] : $left_out_root}]
+    return [file join $base $kit $corner.txt]
+}
+
+# Status of one arc session: ok, or the reason it failed
+proc jetcor::cli::arc_status {folder} {
+    set path [file join $folder status]
+    if {![file isfile $path]} {
+        return "no session has run"
+    }
+    set channel [open $path]
+    set text [string trim [read $channel]]
+    close $channel
+    return $text
 }
 
 proc jetcor::cli::find_arc {type name} {
@@ -72,7 +97,8 @@ proc jetcor::cli::arc {kit corner cell name} {
     set vdd [jetcor::kit::corner $kit $corner vdd]
     set derate [dict get $header slew_derate_from_library]
     set csv [file join $folder measurements.csv]
-    file delete $csv
+    set status [file join $folder status]
+    file delete $csv $status
 
     # a second try with longer windows, once
     set result ""
@@ -85,11 +111,17 @@ proc jetcor::cli::arc {kit corner cell name} {
         puts stderr "$cell $name at $corner: $result"
         set result ""
     }
+    set channel [open $status w]
     if {$result eq ""} {
-        error "$cell $name at $corner failed: see $log"
+        # The fit leaves the cell out, so the rest of the corner is still written
+        puts $channel "failed: no measurement after [llength [list 1.0 $jetcor::deck::retry_factor]] sessions, see $log"
+        close $channel
+        puts stderr "$cell $name at $corner failed: see $log"
+        return
     }
     jetcor::measure::write_csv $csv $result
-    file delete [file join $folder deck.raw]
+    puts $channel ok
+    close $channel
     puts $csv
 }
 
@@ -103,6 +135,30 @@ proc jetcor::cli::fit {kit corner folder args} {
     } else {
         set tau [dict get [jetcor::model::read [file join $folder $kit $corner $inverter.le]] tau_ps]
     }
+    # cells with a failed arc are left out, and said so
+    set left_out {}
+    foreach cell $cells {
+        foreach arc [jetcor::cells::arcs [jetcor::kit::cell_type $kit $cell]] {
+            set status [arc_status [run_folder $kit $corner $cell $arc]]
+            if {$status ne "ok"} {
+                lappend left_out "$cell: arc [jetcor::cells::arc_name $arc]: $status"
+                file delete [file join $folder $kit $corner $cell.le]
+                set cells [lsearch -all -inline -not -exact $cells $cell]
+                break
+            }
+        }
+    }
+    file mkdir [file dirname [left_out_file $kit $corner]]
+    set channel [open [left_out_file $kit $corner] w]
+    puts -nonewline $channel [join [lmap line $left_out {string cat $line \n}] ""]
+    close $channel
+    if {$tau eq "" && $inverter ni $cells} {
+        error "$inverter at $corner is left out, so no cell of the corner can be fitted: [join $left_out {; }]"
+    }
+    if {![llength $cells]} {
+        return
+    }
+
     set header [jetcor::libhead::read $kit $corner $cells]
     # the driver waveform's times are a kit table, so only its name is kept
     set facts [dict remove $header cells kit corner library driver_waveform]
@@ -170,10 +226,31 @@ proc jetcor::cli::merge {output args} {
 proc jetcor::cli::main {argv} {
     set command [lindex $argv 0]
     set arguments [lrange $argv 1 end]
-    if {$command ni {netlist arc fit lib merge rules}} {
-        error "usage: cli.tcl netlist|arc|fit|lib|merge|rules ..."
+    if {$command ni {netlist arc fit lib merge rules left_out}} {
+        error "usage: cli.tcl netlist|arc|fit|lib|merge|rules|left_out ..."
     }
     $command {*}$arguments
+}
+
+# Cells that a fit left out; any is a failure of the job
+proc jetcor::cli::left_out {kit_corners} {
+    set lines {}
+    foreach {kit corner} $kit_corners {
+        set path [left_out_file $kit $corner]
+        if {![file isfile $path]} {
+            error "no fit has run for $kit $corner"
+        }
+        set channel [open $path]
+        foreach line [split [string trim [read $channel]] \n] {
+            if {$line ne ""} {
+                lappend lines "$kit $corner: $line"
+            }
+        }
+        close $channel
+    }
+    if {[llength $lines]} {
+        error "cells left out of the library:\n[join $lines \n]"
+    }
 }
 
 # Make rules of every arc session and fit, for kits with their corners and cell types
@@ -185,7 +262,7 @@ proc jetcor::cli::rules {kit_corners types} {
         foreach cell $cells {
             set netlist [file join build netlist [library $kit] $cell.spice]
             foreach arc [jetcor::cells::arcs [jetcor::kit::cell_type $kit $cell]] {
-                set csv [file join build run $kit $corner $cell [jetcor::cells::arc_name $arc] measurements.csv]
+                set csv [file join build run $kit $corner $cell [jetcor::cells::arc_name $arc] status]
                 lappend all $csv
                 lappend lines "$csv: $netlist \$(JETCOR_SOURCES)"
                 lappend lines "\t\$(TCLSH) jetcor/cli.tcl arc $kit $corner $cell [jetcor::cells::arc_name $arc] > /dev/null"

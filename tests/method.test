@@ -192,6 +192,45 @@ test liberty-4 {a fragment that is not a jetcor library fails to merge} -body {
     jetcor::liberty::merge [file join [temporaryDirectory] merged.lib] [list [file join $cases measurements_garbled.csv]]
 } -returnCodes error -match glob -result {*is not a one-cell library written by jetcor}
 
+# LEAVING A CELL OUT
+
+source [file join [file dirname $here] jetcor cli.tcl]
+
+test fit-left-out {a cell with a failed arc is left out and said so; the rest of the corner is fitted} -setup {
+    set work [file join [file dirname $here] build test fit]
+    file delete -force $work
+    set jetcor::cli::run_root [file join $cases run]
+    set jetcor::cli::left_out_root [file join $work left_out]
+} -body {
+    jetcor::cli::fit sky130A tt_025C_1v80 [file join $work models] sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1
+    set channel [open [file join $work left_out sky130A tt_025C_1v80.txt]]
+    set said [string trim [read $channel]]
+    close $channel
+    list [file exists [file join $work models sky130A tt_025C_1v80 sky130_fd_sc_hd__inv_1.le]] \
+        [file exists [file join $work models sky130A tt_025C_1v80 sky130_fd_sc_hd__nand2_1.le]] $said \
+        [catch {jetcor::cli::left_out {sky130A tt_025C_1v80}} message] [lindex [split $message \n] 0]
+} -cleanup {
+    set jetcor::cli::run_root ""
+    set jetcor::cli::left_out_root ""
+} -match glob -result {1 0 {sky130_fd_sc_hd__nand2_1: arc A_Y_neg_B-1: failed: no measurement*} 1 {cells left out of the library:}}
+
+test fit-inverter-failed {with inv_1 left out no cell of the corner is fitted} -setup {
+    set work [file join [file dirname $here] build test fit_inverter]
+    file delete -force $work
+    file mkdir $work/run
+    file copy [file join $cases run sky130A] [file join $work run sky130A]
+    set channel [open [file join $work run sky130A tt_025C_1v80 sky130_fd_sc_hd__inv_1 A_Y_neg status] w]
+    puts $channel "failed: no measurement"
+    close $channel
+    set jetcor::cli::run_root [file join $work run]
+    set jetcor::cli::left_out_root [file join $work left_out]
+} -body {
+    jetcor::cli::fit sky130A tt_025C_1v80 [file join $work models] sky130_fd_sc_hd__inv_1
+} -cleanup {
+    set jetcor::cli::run_root ""
+    set jetcor::cli::left_out_root ""
+} -returnCodes error -match glob -result {sky130_fd_sc_hd__inv_1 at tt_025C_1v80 is left out*}
+
 # DECKS
 
 test deck-1 {one session frees its vectors after every run and saves only the measured nodes} -body {

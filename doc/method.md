@@ -8,7 +8,7 @@ We characterise each arc in one ngspice session per corner and fit d = Ï„(p + gÂ
 | segments of a column | as few as hold the tolerance, at most one per interval of the written grid | `jetcor/fit.tcl` |
 | largest time step | 1/20 of the shorter of the input ramp and the last point's output edge, and 1/1000 of the window | `jetcor/deck.tcl` |
 | settle time after an edge | the ramp, plus 4 times the last point's delay and slew scaled by the load ratio, plus 20 ps | `jetcor/deck.tcl` |
-| retry of a failed session | once, with windows 3 times as long | `jetcor/cli.tcl` |
+| retry of a failed session | once, with windows 3 times as long; a second failure leaves the cell out of its corner, and the job ends non-zero after writing the library of the cells that passed | `jetcor/cli.tcl` |
 | input capacitance | charge over swing of the input source at the grid's middle slew and load; the largest over a pin's side states | `jetcor/deck.tcl`, `jetcor/cli.tcl` |
 
 ## Where we left the plan
