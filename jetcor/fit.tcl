@@ -108,19 +108,6 @@ proc jetcor::fit::evaluate_ps {segments h} {
     return [expr {[lindex $chosen 1] + [lindex $chosen 2] * $h}]
 }
 
-proc jetcor::fit::combinations {items count} {
-    if {$count == 0} {
-        return [list {}]
-    }
-    set result {}
-    for {set i 0} {$i <= [llength $items] - $count} {incr i} {
-        foreach rest [combinations [lrange $items [expr {$i + 1}] end] [expr {$count - 1}]] {
-            lappend result [concat [list [lindex $items $i]] $rest]
-        }
-    }
-    return $result
-}
-
 # Fit one column: one segment, then knots added one at a time at interior points until the tolerance holds
 proc jetcor::fit::column {hs values} {
     variable max_segments
