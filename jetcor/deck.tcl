@@ -8,11 +8,7 @@ namespace eval jetcor::deck {
 }
 
 proc jetcor::deck::template {name} {
-    set path [file join $jetcor::root decks $name]
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [jetcor::read_text [file join $jetcor::root decks $name] "deck template"]
 }
 
 proc jetcor::deck::number {value} {

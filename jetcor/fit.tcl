@@ -150,15 +150,9 @@ proc jetcor::fit::in_tau {segments tau} {
     return $result
 }
 
+# Segments in units of tau evaluate as in ps, scaled by tau
 proc jetcor::fit::evaluate {segments tau h} {
-    set chosen [lindex $segments 0]
-    foreach segment $segments {
-        if {$h >= [lindex $segment 0]} {
-            set chosen $segment
-        }
-    }
-    lassign $chosen start p g
-    return [expr {$tau * ($p + $g * $h)}]
+    return [expr {$tau * [evaluate_ps $segments $h]}]
 }
 
 # Fit one arc and side state: each output edge and slew column, delay and output slew

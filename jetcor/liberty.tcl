@@ -278,12 +278,7 @@ proc jetcor::liberty::write {path name models comment} {
 
 # Split a one-cell library into its header lines, template blocks and cell block
 proc jetcor::liberty::fragments {path} {
-    if {![file isfile $path]} {
-        error "Liberty fragment $path does not exist"
-    }
-    set channel [open $path]
-    set lines [split [string trimright [::read $channel]] \n]
-    close $channel
+    set lines [split [string trimright [jetcor::read_text $path "Liberty fragment"]] \n]
     set header {}
     set templates {}
     set cells {}

@@ -33,13 +33,7 @@ proc jetcor::libhead::read {kit corner cells} {
 }
 
 proc jetcor::libhead::read_file {path cells} {
-    if {![file isfile $path]} {
-        error "Liberty file $path does not exist"
-    }
-    # Plain read here would call this namespace's read
-    set channel [open $path]
-    set text [::read $channel]
-    close $channel
+    set text [jetcor::read_text $path "Liberty file"]
 
     set text [strip_comments $path $text]
     check_braces $path $text

@@ -12,12 +12,7 @@ proc jetcor::measure::value {text key context} {
 
 # Parse one session's output; every point needs both edges, and a missing value fails the arc
 proc jetcor::measure::parse {log points sense vdd derate} {
-    if {![file exists $log]} {
-        error "session output $log does not exist"
-    }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
+    set text [jetcor::read_text $log "session output"]
 
     set found {}
     set charges {}
@@ -86,12 +81,7 @@ proc jetcor::measure::write_csv {path result} {
 }
 
 proc jetcor::measure::read_csv {path} {
-    if {![file exists $path]} {
-        error "measurements $path do not exist"
-    }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [split [string trim [jetcor::read_text $path "measurement file"]] \n]
     if {[lindex $lines 0] ne "slew_ps,load_fF,input_edge,output_edge,delay_ps,transition_ps"} {
         error "$path: not a measurement file"
     }

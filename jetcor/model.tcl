@@ -100,12 +100,7 @@ proc jetcor::model::check {path model} {
 }
 
 proc jetcor::model::read {path} {
-    if {![file isfile $path]} {
-        error "model file $path does not exist"
-    }
-    set channel [open $path]
-    set text [::read $channel]
-    close $channel
+    set text [jetcor::read_text $path "model file"]
     # comment lines
     set kept {}
     foreach line [split $text \n] {

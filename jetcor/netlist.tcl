@@ -156,12 +156,7 @@ proc jetcor::netlist::number {word} {
 
 # Cards of a file, continuations joined and comments dropped, each as {line words}
 proc jetcor::netlist::cards {path} {
-    if {![file isfile $path]} {
-        error "netlist $path does not exist"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [jetcor::read_text $path netlist]
 
     set cards {}
     set number 0

@@ -4,14 +4,9 @@ package require json
 
 namespace eval jetcor::report {}
 
+# Inputs of the report come from make and make test
 proc jetcor::report::read_text {path} {
-    if {![file isfile $path]} {
-        error "$path does not exist: run make and make test first"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [jetcor::read_text $path "report input (run make and make test first)"]
 }
 
 proc jetcor::report::median {values} {
