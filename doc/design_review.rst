@@ -1,76 +1,171 @@
 Design review
 =============
 
-We keep here what each review of the plan found and where the project shows that the fix holds. A row says "not built yet" where the part that will carry the fix does not exist, and that part stands in ``signoff/pending``.
+Each review of the plan or of landed work is one table below. A row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part that carries the fix is not built yet, the row says so and names the ``signoff/pending`` row that holds it.
 
-First review
-------------
+Severity: **high** means a wrong delay or a wrong verdict would reach a user, **medium** a check or budget that would not hold, **low** a gap in the record.
 
-The eleven findings of the first review (Design review of the Jetcor plan) with the test or run that covers each.
+First review of the plan
+------------------------
 
-====== ======================================= ==========================================================================
-id     finding                                 covered by
-====== ======================================= ==========================================================================
-DR-1   our extraction may differ from signoff's ``tests/netlist.test``, ``netlist-dr1-*``: our Magic extraction of inv_1 and
-                                               nand2_1 against ``signoff extract``, same devices and sizes, every net
-                                               within 1%. ``netlist-compare-over`` shows a net 1.02% off is reported.
-DR-2   path decks sensitise another side state not built yet: timed paths (``jetcor:unbuilt:paths``)
-DR-3   the CI sample cannot stand in for the    ``make test``: the sample is characterised afresh into ``build/models``,
-       committed libraries                     ``make lib-from-models`` writes every other cell from ``models/``, and
-                                               ``[[rebuilt]]`` compares ``lib/`` with the merged typical libraries.
-                                               While the library holds only the two sample cells, every cell is fresh
-                                               in CI and only the fault builds write from ``models/`` alone.
-DR-4   the Q-in-pC fault agrees with itself    not built yet: critical charge (``jetcor:unbuilt:qcrit``)
-DR-5   the sg13g2 template grid does not fit   ``tests/libhead.test``, ``libhead-grid-sg13g2-inv8`` reads inv_8's own
-       inv_8                                   loads to 2.4 pF; ``libhead-grid-sky130-ss`` reads the ss grid. The fit and
-                                               the writer take each cell's own grid (``jetcor/cli.tcl``, ``kit_grid``).
-DR-6   a corner that misses the kit median      not built yet: no slow or fast corner is written. The fast sky130 corner
-       would still be written                  stands in ``signoff/pending`` with the probe's 23.6% median.
-DR-7   two faults had no path to fail by value the nand2 sense fault is caught by signoff's liberty senses item only (by
-                                               structure); the arcs check cannot simulate nand2 under the stated sense
-                                               and errors. A catch by value waits for the timed paths
-                                               (``jetcor:unbuilt:fault_nand2_value``). The inv_8 fault is not built yet.
-DR-8   strike decks keep the launching edge     not built yet: strike decks (``jetcor:unbuilt:qcrit``)
-DR-9   one serial session per cell and corner   one ngspice session per arc and corner, one make job each
-       is too slow                             (``jetcor/cli.tcl rules``); stop times follow the last point's delay and
-                                               slew (``jetcor/deck.tcl``). Wall times are in ``reports/typical.md``.
-                                               Refinement where the surface bends is not built yet.
-DR-10  fault builds would repeat the            both writer faults build with ``make lib-from-models SAMPLE_TYPES=``,
-       characterisation                        Liberty from the committed model files and no ngspice run.
-DR-11  long sessions keep every transient       ``tests/method.test``, ``deck-1``: every run is followed by
-       in memory                               ``destroy all``, and only the related input, the output and the input
-                                               source's current are saved. Sessions run under ``make -j`` with the core
-                                               count.
-====== ======================================= ==========================================================================
+Eleven findings, read from the plan against the kit files and ``signoff help`` (Design review of the Jetcor plan).
 
-Second review
--------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
 
-Three cases found by reading the plan. Each was run as the shortest simulation that shows it.
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - sky130 inv_1 extracted with other Magic options than signoff's C-only extraction: every arc misses by more than 5%
+     - high
+     - our extraction is compared with ``signoff extract``: same devices and sizes, every net within 1%; mended until it matches
+     - ``tests/netlist.test``, ``netlist-dr1-*`` on all seven sky130 cells; ``netlist-compare-over`` shows a net 1.02% off is reported
+   * - DR-2
+     - adder path through xor2_1 A to X on its negative arc: write_path_spice holds B at 0, X moves the wrong way and the stage's measure fails
+     - high
+     - side inputs set again from the arc's ``when`` or its slowest state, and the deck's edges checked before it runs
+     - not built yet: ``jetcor:unbuilt:paths``
+   * - DR-3
+     - CI rebuilds inv_1 and nor3_1 only, so the merged library holds two cells and ``[[rebuilt]]`` fails
+     - high
+     - every Liberty is written from committed model files, the sample's from fresh runs, and ``[[rebuilt]]`` compares ``lib/`` with the merged typical libraries
+     - ``make test``: ``make sample`` characterises inv_1 and nor3_1 of both kits afresh, ``make lib-from-models`` writes the other five cells from ``models/``, and signoff's ``rebuilt`` compares the two
+   * - DR-4
+     - bisection and direct runs share the charge reader, so a 1000 times slip of Q still brackets
+     - high
+     - both bracket ends simulated first; the direct deck integrates its strike current against a charge converted apart; a bare-capacitor anchor
+     - not built yet: ``jetcor:unbuilt:qcrit``, ``jetcor:unbuilt:fault_q_in_pc``
+   * - DR-5
+     - sg13g2_inv_8's tables run to 2.4 pF and the template to 0.3 pF, so heavy loads would be extrapolated 8 times
+     - high
+     - grids read from each cell's own tables at each corner
+     - ``tests/libhead.test``, ``libhead-grid-sg13g2-inv8`` and ``libhead-grid-sky130-ss``; the written grid of sg13g2_inv_8 in ``models/`` starts from the kit's 2.4 pF grid
+   * - DR-6
+     - sky130 ff_n40C_1v95 (probe median 23.6%) passes the held-out check and is merged and committed
+     - high
+     - a corner whose median misses, read from signoff's report, is left out and listed with its median
+     - not built yet: no slow or fast corner is written; ``sky130_fd_sc_hd:liberty:ff_n40C_1v95/present`` holds the probe's median
+   * - DR-7
+     - the inv_8 patch had no netlist to edit and no rebuild; the nand2 sense patch changed no value
+     - medium
+     - the inv_8 patch edits the netlist build and its build characterises inv_8 again at the typical corner; the nand2 fault is held to signoff's arcs and to the timed paths
+     - signoff ``faults``, entries ``inv8_length_doubled`` on both kits; the nand2 catch by value waits for the timed paths, ``jetcor:unbuilt:fault_nand2_value``
+   * - DR-8
+     - write_path_spice drives the path input with a PWL, so the path end crosses at Q = 0 and every bisection fails
+     - high
+     - the strike deck holds the input at a DC level and watches the end for a move off its resting rail
+     - not built yet: ``jetcor:unbuilt:qcrit``
+   * - DR-9
+     - mux2_1 at ss_100C_1v60 in one serial session per cell: 21 to 80 minutes in one process
+     - medium
+     - sessions per arc and corner, windows from neighbouring points, refinement only where the surface bends; longest first
+     - ``jetcor/cli.tcl rules`` gives every arc its own make rules; wall times in ``reports/typical_*.md``. Longest-first order is not built yet: ``jetcor:unbuilt:longest_first``
+   * - DR-10
+     - the tau patch touches every table, so its build would characterise 21 cell-corners again
+     - medium
+     - writer faults build from the committed model files; the inv_8 fault characterises one cell at one corner
+     - the ``build`` of each ``[[fault]]``: ``make lib-from-models SAMPLE_TYPES=`` for writer faults, ``make fault-inv8`` for inv_8 alone at its kit's typical corner
+   * - DR-11
+     - an ss session of about 6,000 runs holds about 6 GB of vectors; eight sessions exceed 24 GiB
+     - medium
+     - each run prints its measurements and frees its vectors; only measured nodes are saved; sessions capped by the job count
+     - ``tests/method.test``, ``deck-1``; ``make -j`` with the core count
 
-Case 1, CI never runs the critical-charge gate
-    Holds for the plan. Rule for the part: CI runs the bisection and both direct runs on the unpatched typical paths of both kits, fails on a miss or a missing result, and counts their time in the CI budget. The critical-charge part is not built yet, so the case stands in ``signoff/pending`` as ``jetcor:unbuilt:qcrit_in_ci``.
+Second review of the plan
+-------------------------
 
-Case 2, one non_unate group gives xor2 and mux2 S the wrong sense's delay
-    Holds for the plan. A probe of xor2_1 A to X at the fastest slew and 6.2 fF on sky130 tt_025C_1v80 (one session per arc, ``jetcor/cli.tcl arc``) gave an output fall of 69.5 ps on the negative arc (B at 1) and 164.6 ps on the positive arc (B at 0). One non_unate group would time the negative arc at 164.6 ps. Our Liberty writer writes one unconditional group per related pin and sense, each the slowest state of its own sense, and never non_unate. ``tests/method.test``, ``liberty-5``, holds xor2 to two groups per pin, one of each sense. xor2 is not in the written library yet (``jetcor:unbuilt:unate_split`` until it is built and signed off).
+Three cases, each run as the shortest simulation that shows it.
 
-Case 3, critical charge is found for one undefined resting state
-    Holds for the plan. A probe of sky130 inv_1 at tt_025C_1v80 with 5 fF of load and a strike of eq (1) with tau_a 200 ps and tau_b 50 ps: with the input at 0 the output held by the PMOS fell past VDD/2 between 40 and 45 fC; with the input at 1 the output held by the NMOS rose past VDD/2 only between 80 and 100 fC. Rule for the part: the bisection and the direct runs run with the launching pin at 0 and at 1, each with its own strike polarity and resting rail, both charges are reported and the smaller is the path's critical charge. Not built yet (``jetcor:unbuilt:qcrit_both_levels``).
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - CI never runs the critical-charge gate on the unpatched paths, so a miss lands unseen
+     - high
+     - CI runs the bisection and both direct runs on the typical paths of both kits and fails on a miss or a missing result
+     - not built yet: ``jetcor:unbuilt:qcrit_in_ci``
+   * - 2
+     - one non_unate group for xor2 A to X: a probe at sky130 tt_025C_1v80, fastest slew, 6.2 fF, gave an output fall of 69.5 ps on the negative arc and 164.6 ps on the positive one, and one group would time the negative arc at 164.6 ps
+     - high
+     - one unconditional group per related pin and sense, each the slowest state of its own sense, never non_unate
+     - ``tests/method.test``, ``liberty-5``; signoff ``arcs`` on xor2_1 and mux2_1 of both kits in ``make test``
+   * - 3
+     - critical charge found for one resting state only: sky130 inv_1, 5 fF, eq (1) with tau_a 200 ps and tau_b 50 ps, upset at 40 to 45 fC with the input at 0 and 80 to 100 fC with it at 1
+     - high
+     - bisection and direct runs with the launching pin at 0 and at 1, the smaller kept
+     - not built yet: ``jetcor:unbuilt:qcrit_both_levels``
+
+Review of the first cells
+-------------------------
+
+Four findings on the landed inv_1 and nand2_1 of both kits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1-1
+     - this file held findings without their failing case or severity, and the second review as prose
+     - low
+     - every review is one table with these columns
+     - this file
+   * - R1-2
+     - ``jetcor/jetcor.tcl`` sourced a part only where its file existed and named a part ``table`` that did not exist, so a lost file loaded silently
+     - medium
+     - a missing part fails ``package require jetcor``, naming the file; ``table`` now holds the interpolation code
+     - ``tests/heldout.test``, ``package-1`` on a copy with ``grid.tcl`` removed, and ``package-2`` on the tree
+   * - R1-3
+     - random off-grid points of the committed sg13g2 typical library: output rise of sg13g2_inv_1 and sg13g2_nand2_1 10 to 15% under ngspice at 2 to 4 fF and 0.27 to 1.8 ns, inside the kit grid's first load interval (1 to 23.4 fF)
+     - high
+     - refinement with held-out points; inserted points halve an interval on a log scale (``doc/method.md``)
+     - ``tests/cases/first_load_interval.csv``, run by ``make cases`` in ``make test`` against the library just written; result in ``reports/typical_sg13g2_stdcell.md``
+   * - R1-4
+     - the seven-cell issue still asked for non_unate on xor2 and mux2 S, against the second review's case 2
+     - medium
+     - the writer keeps one group per sense, and the typical reports say so
+     - second review, case 2
 
 Planted faults
 --------------
 
-Each fault is a patch under ``tests/faults/`` and a ``[[fault]]`` entry in both library configurations, built with ``make lib-from-models SAMPLE_TYPES=``. What caught each in the ``make test`` run of 2026-12-20:
+Each fault is a patch under ``tests/faults/`` and a ``[[fault]]`` entry in the configuration of each library, whose build remakes only what the patch touches.
 
-=================================== ============================================= ============
-fault                               caught by                                     kind
-=================================== ============================================= ============
-tau written in ns as ps             signoff arcs, inv_1 delay A to Y fall, about  by value
-                                    1000 times the ngspice delay on both kits
-nand2 given positive_unate          signoff liberty, nand2_1 senses: four arcs    by structure
-                                    go against the function. signoff arcs cannot
-                                    simulate nand2 under the stated sense and
-                                    errors, which is no catch
-=================================== ============================================= ============
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 22 26
 
-The nand2 fault has no catch by value until the timed paths are built, and stands in ``signoff/pending`` as ``jetcor:unbuilt:fault_nand2_value``. The other three faults of the plan wait for nor3_1, inv_8 and the critical-charge part.
+   * - fault
+     - build
+     - fails
+     - caught in the ``make test`` run of 2026-12-20
+   * - ``tau_ns_as_ps``: tau written in ns as ps
+     - Liberty from the committed model files
+     - ``arcs``
+     - FAULTS_TAU
+   * - ``nand2_positive_unate``: nand2 given positive_unate
+     - Liberty from the committed model files
+     - ``liberty``
+     - FAULTS_NAND2
+   * - ``nor3_edges_exchanged``: rise and fall exchanged on the nor3 arcs
+     - Liberty from the committed model files
+     - ``arcs`` on nor3_1
+     - FAULTS_NOR3
+   * - ``inv8_length_doubled``: one NMOS length doubled in inv_8
+     - ``make fault-inv8``: inv_8 of the entry's kit characterised again at its typical corner, tau from the committed inv_1
+     - ``arcs`` on inv_8
+     - FAULTS_INV8

@@ -18,12 +18,27 @@ proc jetcor::cli::netlist_path {kit cell} {
 namespace eval jetcor::cli {
     variable run_root ""
     variable left_out_root ""
+    # Sessions of an arc in order; the last also runs the held-out points
+    variable stages {grid round1 round2}
+}
+
+proc jetcor::cli::cell_folder {kit corner cell} {
+    variable run_root
+    set base [expr {$run_root eq "" ? [root build run] : $run_root}]
+    return [file join $base $kit $corner $cell]
 }
 
 proc jetcor::cli::run_folder {kit corner cell arc} {
-    variable run_root
-    set base [expr {$run_root eq "" ? [root build run] : $run_root}]
-    return [file join $base $kit $corner $cell [jetcor::cells::arc_name $arc]]
+    return [file join [cell_folder $kit $corner $cell] [jetcor::cells::arc_name $arc]]
+}
+
+# Written grid of a cell as it stands before a stage
+proc jetcor::cli::stage_grid {kit corner cell stage header} {
+    switch -- $stage {
+        grid { return [kit_grid $header $cell] }
+        round1 - round2 { return [jetcor::grid::read [file join [cell_folder $kit $corner $cell] $stage.grid]] }
+        default { error "unknown stage '$stage'" }
+    }
 }
 
 proc jetcor::cli::left_out_file {kit corner} {
@@ -33,15 +48,74 @@ proc jetcor::cli::left_out_file {kit corner} {
 }
 
 # Status of one arc session: ok, or the reason it failed
-proc jetcor::cli::arc_status {folder} {
-    set path [file join $folder status]
+proc jetcor::cli::arc_status {folder {stage round2}} {
+    set path [file join $folder $stage.status]
     if {![file isfile $path]} {
-        return "no session has run"
+        return "no $stage session has run"
     }
-    set channel [open $path]
-    set text [string trim [read $channel]]
+    return [string trim [jetcor::read_text $path "status"]]
+}
+
+# Training rows of an arc measured up to a stage, with the input capacitance of the first
+proc jetcor::cli::measured {folder {upto round2}} {
+    variable stages
+    set rows {}
+    set capacitance {}
+    foreach stage $stages {
+        set result [jetcor::measure::read_csv [file join $folder $stage.csv] [expr {$stage eq "grid"}]]
+        lappend rows {*}[dict get $result rows]
+        if {$stage eq "grid"} {
+            set capacitance [dict get $result capacitance]
+        }
+        if {$stage eq $upto} {
+            break
+        }
+    }
+    return [dict create rows $rows capacitance $capacitance]
+}
+
+# Window estimates of new points from measured ones: delay and slew of the nearest point that
+# is no faster, output slew of the nearest that is no slower
+proc jetcor::cli::with_estimates {points rows} {
+    set measured {}
+    foreach row $rows {
+        set key [list [dict get $row slew_ps] [dict get $row load_fF]]
+        set total [expr {abs([dict get $row delay_ps]) + [dict get $row transition_ps]}]
+        set edge [dict get $row transition_ps]
+        if {[dict exists $measured $key]} {
+            set total [expr {max($total, [dict get $measured $key total])}]
+            set edge [expr {min($edge, [dict get $measured $key edge])}]
+        }
+        dict set measured $key [dict create total $total edge $edge]
+    }
+    set result {}
+    foreach point $points {
+        set slew [dict get $point slew_ps]
+        set load [dict get $point load_fF]
+        set above ""
+        set below ""
+        dict for {key values} $measured {
+            lassign $key s l
+            set distance [expr {abs($s - $slew) / $slew + abs($l - $load) / $load}]
+            if {$s >= $slew && $l >= $load && ($above eq "" || $distance < [lindex $above 0])} {
+                set above [list $distance [dict get $values total]]
+            }
+            if {$s <= $slew && $l <= $load && ($below eq "" || $distance < [lindex $below 0])} {
+                set below [list $distance [dict get $values edge]]
+            }
+        }
+        if {$above eq "" || $below eq ""} {
+            error "point at $slew ps and $load fF lies outside the measured grid"
+        }
+        lappend result [dict merge $point [dict create estimate_ps [lindex $above 1] edge_ps [lindex $below 1]]]
+    }
+    return $result
+}
+
+proc jetcor::cli::write_status {path text} {
+    set channel [open $path w]
+    puts $channel $text
     close $channel
-    return $text
 }
 
 proc jetcor::cli::find_arc {type name} {
@@ -51,16 +125,6 @@ proc jetcor::cli::find_arc {type name} {
         }
     }
     error "cell type '$type' has no arc '$name'"
-}
-
-proc jetcor::cli::grid_points {grid} {
-    set points {}
-    foreach slew [dict get $grid slew_ps] {
-        foreach load [dict get $grid load_fF] {
-            lappend points [dict create slew_ps $slew load_fF $load]
-        }
-    }
-    return $points
 }
 
 # The kit's grid of a cell, in ps and fF
@@ -79,67 +143,198 @@ proc jetcor::cli::netlist {kit cell} {
     puts [jetcor::netlist::build $kit $cell $folder]
 }
 
-# One ngspice session for every point of one arc at one corner
-proc jetcor::cli::arc {kit corner cell name} {
+proc jetcor::cli::by_place {points} {
+    return [lsort -command {apply {{a b} {
+        set order [expr {[dict get $a slew_ps] < [dict get $b slew_ps] ? -1 : [dict get $a slew_ps] > [dict get $b slew_ps]}]
+        if {$order == 0} {
+            set order [expr {[dict get $a load_fF] < [dict get $b load_fF] ? -1 : [dict get $a load_fF] > [dict get $b load_fF]}]
+        }
+        return $order
+    }}} $points]
+}
+
+# Run one ngspice session on a list of points and parse it; a failed session is run once
+# more with longer windows, and a second failure returns the reason
+proc jetcor::cli::session {folder kit corner cell arc header netlist points charge_point} {
+    set vdd [jetcor::kit::corner $kit $corner vdd]
+    set derate [dict get $header slew_derate_from_library]
+    foreach settle [list 1.0 $jetcor::deck::retry_factor] {
+        set deck [jetcor::deck::write_arc $folder $kit $corner $cell $arc $header $netlist $points $charge_point $settle]
+        set log [jetcor::deck::run $kit $deck]
+        if {![catch {jetcor::measure::parse $log $points [dict get $arc sense] $vdd $derate [dict size $charge_point]} result]} {
+            return [list ok $result]
+        }
+        puts stderr "$cell [jetcor::cells::arc_name $arc] at $corner: $result"
+    }
+    return [list failed "no measurement after 2 sessions, see $log"]
+}
+
+# One ngspice session of one arc at one corner: the kit grid, the points a refinement round
+# inserted, or the last round's points with the held-out points of the written grid
+proc jetcor::cli::arc {kit corner cell name stage} {
+    variable stages
+    if {$stage ni $stages} {
+        error "unknown stage '$stage': the stages are [join $stages {, }]"
+    }
     set type [jetcor::kit::cell_type $kit $cell]
     set arc [find_arc $type $name]
-    set header [jetcor::libhead::read $kit $corner [list $cell]]
-    set grid [kit_grid $header $cell]
-    set points [grid_points $grid]
-    set middle [dict create \
-        slew_ps [lindex [dict get $grid slew_ps] [expr {[llength [dict get $grid slew_ps]] / 2}]] \
-        load_fF [lindex [dict get $grid load_fF] [expr {[llength [dict get $grid load_fF]] / 2}]]]
     set folder [run_folder $kit $corner $cell $arc]
+    set status [file join $folder $stage.status]
+    set csv [file join $folder $stage.csv]
+    set heldout_csv [file join $folder heldout.csv]
+    file mkdir $folder
+    file delete $status $csv {*}[expr {$stage eq "round2" ? [list $heldout_csv] : {}}]
+
+    set index [lsearch -exact $stages $stage]
+    if {$index > 0} {
+        set before [arc_status $folder [lindex $stages $index-1]]
+        if {$before ne "ok"} {
+            write_status $status "failed: the [lindex $stages $index-1] session did not pass"
+            return
+        }
+    }
+
     set netlist [netlist_path $kit $cell]
     if {![file exists $netlist]} {
         error "netlist $netlist does not exist: make it first"
     }
-    set vdd [jetcor::kit::corner $kit $corner vdd]
-    set derate [dict get $header slew_derate_from_library]
-    set csv [file join $folder measurements.csv]
-    set status [file join $folder status]
-    file delete $csv $status
+    set header [jetcor::libhead::read $kit $corner [list $cell]]
+    set grid [stage_grid $kit $corner $cell $stage $header]
+    if {$stage eq "grid"} {
+        set training [jetcor::grid::points $grid]
+        set heldout {}
+        set slews [dict get $grid slew_ps]
+        set loads [dict get $grid load_fF]
+        set charge_point [dict create slew_ps [lindex $slews [expr {[llength $slews] / 2}]] \
+            load_fF [lindex $loads [expr {[llength $loads] / 2}]]]
+    } else {
+        set rows [dict get [measured $folder [lindex $stages $index-1]] rows]
+        set training [with_estimates [jetcor::grid::missing $grid $rows] $rows]
+        set heldout [expr {$stage eq "round2" ? [with_estimates [jetcor::grid::heldout_points $grid] $rows] : {}}]
+        set charge_point {}
+    }
+    set points [by_place [concat $training $heldout]]
 
-    # a second try with longer windows, once
-    set result ""
-    foreach settle [list 1.0 $jetcor::deck::retry_factor] {
-        set deck [jetcor::deck::write_arc $folder $kit $corner $cell $arc $header $netlist $points $middle $settle]
-        set log [jetcor::deck::run $kit $deck]
-        if {![catch {jetcor::measure::parse $log $points [dict get $arc sense] $vdd $derate} result]} {
-            break
+    if {![llength $points]} {
+        jetcor::measure::write_csv $csv [dict create rows {} capacitance {}]
+    } else {
+        lassign [session [file join $folder $stage] $kit $corner $cell $arc $header $netlist $points $charge_point] outcome result
+        if {$outcome ne "ok"} {
+            # The fit leaves the cell out, so the rest of the corner is still written
+            write_status $status "failed: $stage: $result"
+            puts stderr "$cell $name at $corner failed in its $stage session"
+            return
         }
-        puts stderr "$cell $name at $corner: $result"
-        set result ""
+        set places {}
+        foreach point $heldout {
+            dict set places [list [dict get $point slew_ps] [dict get $point load_fF]] 1
+        }
+        set kept {}
+        set held {}
+        foreach row [dict get $result rows] {
+            if {[dict exists $places [list [dict get $row slew_ps] [dict get $row load_fF]]]} {
+                lappend held $row
+            } else {
+                lappend kept $row
+            }
+        }
+        jetcor::measure::write_csv $csv [dict create rows $kept capacitance [dict get $result capacitance]]
+        if {$stage eq "round2"} {
+            jetcor::measure::write_csv $heldout_csv [dict create rows $held capacitance {}]
+        }
     }
-    set channel [open $status w]
-    if {$result eq ""} {
-        # The fit leaves the cell out, so the rest of the corner is still written
-        puts $channel "failed: no measurement after [llength [list 1.0 $jetcor::deck::retry_factor]] sessions, see $log"
-        close $channel
-        puts stderr "$cell $name at $corner failed: see $log"
-        return
-    }
-    jetcor::measure::write_csv $csv $result
-    puts $channel ok
-    close $channel
+    write_status $status ok
     puts $csv
 }
 
-# Fit every named cell of a kit and corner, inv_1 first for tau
+# Measured surfaces of every arc of a cell on a grid, rows by slew and columns by load
+proc jetcor::cli::surfaces {grid rows} {
+    set values {}
+    foreach row $rows {
+        foreach quantity {delay_ps transition_ps} {
+            dict set values [dict get $row output_edge] $quantity \
+                [list [jetcor::grid::number [dict get $row slew_ps]] [jetcor::grid::number [dict get $row load_fF]]] \
+                [dict get $row $quantity]
+        }
+    }
+    set result {}
+    dict for {edge quantities} $values {
+        dict for {quantity table} $quantities {
+            set surface {}
+            foreach slew [dict get $grid slew_ps] {
+                set line {}
+                foreach load [dict get $grid load_fF] {
+                    set key [list [jetcor::grid::number $slew] [jetcor::grid::number $load]]
+                    if {![dict exists $table $key]} {
+                        error "no $edge $quantity measured at $slew ps and $load fF"
+                    }
+                    lappend line [dict get $table $key]
+                }
+                lappend surface $line
+            }
+            lappend result $surface
+        }
+    }
+    return $result
+}
+
+# One refinement round of a cell's written grid, over the surfaces of all its arcs
+proc jetcor::cli::refine {kit corner cell round} {
+    variable stages
+    set stage [lindex $stages [expr {$round - 1}]]
+    if {$round ni {1 2}} {
+        error "refinement round '$round' is not 1 or 2"
+    }
+    set header [jetcor::libhead::read $kit $corner [list $cell]]
+    set grid [stage_grid $kit $corner $cell $stage $header]
+    set output [file join [cell_folder $kit $corner $cell] round$round.grid]
+    set surfaces {}
+    foreach arc [jetcor::cells::arcs [jetcor::kit::cell_type $kit $cell]] {
+        set folder [run_folder $kit $corner $cell $arc]
+        if {[arc_status $folder $stage] ne "ok"} {
+            # the arc's next sessions will not run, and the fit leaves the cell out
+            jetcor::grid::write $output $grid
+            return
+        }
+        lappend surfaces {*}[surfaces $grid [dict get [measured $folder $stage] rows]]
+    }
+    puts [jetcor::grid::write $output [jetcor::grid::refine $grid [kit_grid $header $cell] $surfaces]]
+}
+
+# First session of an arc that did not pass, or ok
+proc jetcor::cli::arc_outcome {folder} {
+    variable stages
+    foreach stage $stages {
+        set status [arc_status $folder $stage]
+        if {$status ne "ok"} {
+            return $status
+        }
+    }
+    return ok
+}
+
+# Fit every named cell of a kit and corner, inv_1 first for tau. Where inv_1 is not among
+# them, tau comes from the model file given with -tau, or from inv_1's model in the folder.
 proc jetcor::cli::fit {kit corner folder args} {
+    variable stages
     set inverter [jetcor::kit::cell_name $kit inv_1]
+    set tau_model [file join $folder $kit $corner $inverter.le]
+    if {[lindex $args 0] eq "-tau"} {
+        set tau_model [lindex $args 1]
+        set args [lrange $args 2 end]
+    }
     set cells [lsort -unique $args]
     if {$inverter in $cells} {
         set cells [concat [list $inverter] [lsearch -all -inline -not -exact $cells $inverter]]
         set tau ""
     } else {
-        set tau [dict get [jetcor::model::read [file join $folder $kit $corner $inverter.le]] tau_ps]
+        set tau [dict get [jetcor::model::read $tau_model] tau_ps]
     }
     # cells with a failed arc are left out, and said so
     set left_out {}
     foreach cell $cells {
         foreach arc [jetcor::cells::arcs [jetcor::kit::cell_type $kit $cell]] {
-            set status [arc_status [run_folder $kit $corner $cell $arc]]
+            set status [arc_outcome [run_folder $kit $corner $cell $arc]]
             if {$status ne "ok"} {
                 lappend left_out "$cell: arc [jetcor::cells::arc_name $arc]: $status"
                 file delete [file join $folder $kit $corner $cell.le]
@@ -148,27 +343,27 @@ proc jetcor::cli::fit {kit corner folder args} {
             }
         }
     }
-    file mkdir [file dirname [left_out_file $kit $corner]]
-    set channel [open [left_out_file $kit $corner] w]
-    puts -nonewline $channel [join [lmap line $left_out {string cat $line \n}] ""]
-    close $channel
     if {$tau eq "" && $inverter ni $cells} {
+        write_left_out $kit $corner $left_out
         error "$inverter at $corner is left out, so no cell of the corner can be fitted: [join $left_out {; }]"
     }
-    if {![llength $cells]} {
-        return
-    }
 
-    set header [jetcor::libhead::read $kit $corner $cells]
+    if {[llength $cells]} {
+        set header [jetcor::libhead::read $kit $corner $cells]
+    }
     # the driver waveform's times are a kit table, so only its name is kept
-    set facts [dict remove $header cells kit corner library driver_waveform]
-    dict set facts driver_waveform [expr {[dict size [dict get $header driver_waveform]] ? [dict get $header driver_waveform name] : ""}]
     foreach cell $cells {
+        set facts [dict remove $header cells kit corner library driver_waveform]
+        dict set facts driver_waveform [expr {[dict size [dict get $header driver_waveform]] ? [dict get $header driver_waveform name] : ""}]
         set type [jetcor::kit::cell_type $kit $cell]
+        set grid [jetcor::grid::read [file join [cell_folder $kit $corner $cell] round2.grid]]
         set capacitance {}
         set fitted {}
         foreach arc [jetcor::cells::arcs $type] {
-            set measured [jetcor::measure::read_csv [file join [run_folder $kit $corner $cell $arc] measurements.csv]]
+            set arc_folder [run_folder $kit $corner $cell $arc]
+            set measured [measured $arc_folder]
+            # every point of the written grid must have been measured
+            surfaces $grid [dict get $measured rows]
             set related [dict get $arc related]
             foreach edge {rise fall} {
                 set value [dict get $measured capacitance $edge]
@@ -176,13 +371,21 @@ proc jetcor::cli::fit {kit corner folder args} {
                     dict set capacitance $related $edge $value
                 }
             }
-            lappend fitted $arc $measured
+            set heldout [dict get [jetcor::measure::read_csv [file join $arc_folder heldout.csv] 0] rows]
+            if {![llength $heldout]} {
+                error "$cell [jetcor::cells::arc_name $arc]: no held-out point was measured"
+            }
+            lappend fitted $arc $measured $heldout
         }
         set arcs {}
-        foreach {arc measured} $fitted {
+        foreach {arc measured heldout} $fitted {
             set edges [jetcor::fit::arc [dict get $measured rows] [dict get $capacitance [dict get $arc related]]]
+            set held [lmap row $heldout {
+                list [dict get $row slew_ps] [dict get $row load_fF] [dict get $row output_edge] \
+                    [jetcor::model::round [dict get $row delay_ps]] [jetcor::model::round [dict get $row transition_ps]]
+            }]
             lappend arcs [dict create related [dict get $arc related] output [dict get $arc output] \
-                state [dict get $arc state] edges $edges]
+                state [dict get $arc state] edges $edges heldout $held]
         }
         if {$cell eq $inverter} {
             set tau [jetcor::fit::tau [dict get [lindex $arcs 0] edges]]
@@ -199,23 +402,231 @@ proc jetcor::cli::fit {kit corner folder args} {
             tau_ps [jetcor::model::round $tau] \
             header $facts \
             capacitance_fF [dict map {pin edges} $capacitance {dict map {edge value} $edges {jetcor::model::round $value}}] \
-            grid [kit_grid $header $cell] \
+            kit_grid [kit_grid $header $cell] \
+            grid $grid \
             arcs $arcs]
+        set worst [jetcor::heldout::worst [jetcor::heldout::check $model]]
+        dict set model heldout_worst [dict create \
+            pct [format %.2f [dict get $worst error_pct]] \
+            share_of_bound [format %.3f [dict get $worst ratio]] \
+            at [jetcor::heldout::describe $worst]]
+        if {[dict get $worst ratio] > 1.0} {
+            lappend left_out "$cell: held-out miss: [jetcor::heldout::describe $worst]"
+        }
         puts [jetcor::model::write [file join $folder $kit $corner $cell.le] $model]
     }
+    write_left_out $kit $corner $left_out
 }
 
-# One-cell libraries from model files
+proc jetcor::cli::write_left_out {kit corner lines} {
+    file mkdir [file dirname [left_out_file $kit $corner]]
+    set channel [open [left_out_file $kit $corner] w]
+    puts -nonewline $channel [join [lmap line $lines {string cat $line \n}] ""]
+    close $channel
+}
+
+# One-cell libraries from model files. A model that misses its held-out bound is not written
+# and is said so in the folder's left_out.txt; sources.txt names the model of each cell written.
 proc jetcor::cli::lib {folder args} {
+    file mkdir $folder
+    set sources [open [file join $folder sources.txt] a]
+    set left_out [open [file join $folder left_out.txt] a]
     foreach path $args {
         set model [jetcor::model::read $path]
         set kit [dict get $model kit]
         set corner [dict get $model corner]
         set cell [dict get $model cell]
+        set worst [jetcor::heldout::worst [jetcor::heldout::check $model]]
+        if {[dict get $worst ratio] > 1.0} {
+            set line "$kit $corner $cell: held-out miss: [jetcor::heldout::describe $worst]"
+            puts $left_out $line
+            puts stderr "left out of the library: $line"
+            continue
+        }
         set output [file join $folder [library $kit] $corner $cell.lib]
         set comment "Generated by jetcor (make lib) from the model file of $cell; do not edit"
         puts [jetcor::liberty::write $output [jetcor::liberty::library_name $kit $corner] [list $model] $comment]
+        puts $sources [list $kit $corner $cell $path]
     }
+    close $sources
+    close $left_out
+}
+
+# Model file of each cell that a lib folder holds, from its sources.txt
+proc jetcor::cli::written_models {folder} {
+    set result {}
+    foreach line [split [string trim [jetcor::read_text [file join $folder sources.txt] "list of written models"]] \n] {
+        if {[llength $line] != 4} {
+            error "[file join $folder sources.txt]: garbled line '$line'"
+        }
+        lassign $line kit corner cell path
+        dict set result [list $kit $corner $cell] $path
+    }
+    return $result
+}
+
+# The held-out gate over a lib folder: the worst point of each cell written, and each cell
+# left out for a miss, which must stand in the pending list as LIBRARY:liberty:CELL/CORNER/present
+proc jetcor::cli::heldout {folder pending} {
+    set listed [jetcor::read_text $pending "pending list"]
+    dict for {key path} [written_models $folder] {
+        set worst [jetcor::heldout::worst [jetcor::heldout::check [jetcor::model::read $path]]]
+        puts [format "%-28s %-16s worst held-out %+7.2f%%, %.2f of the bound" [lindex $key 2] [lindex $key 1] \
+            [dict get $worst error_pct] [dict get $worst ratio]]
+    }
+    set unlisted {}
+    foreach line [split [string trim [jetcor::read_text [file join $folder left_out.txt] "list of cells left out"]] \n] {
+        if {$line eq ""} {
+            continue
+        }
+        puts "left out: $line"
+        if {![regexp {^(\S+) (\S+) (\S+): } $line -> kit corner cell]} {
+            error "[file join $folder left_out.txt]: garbled line '$line'"
+        }
+        set key "[library $kit]:liberty:$cell/$corner/present"
+        if {![regexp -line "^[string map {. \\.} $key]\\s" $listed]} {
+            lappend unlisted "$line (no row $key)"
+        }
+    }
+    if {[llength $unlisted]} {
+        error "held-out miss not in the pending list:\n[join $unlisted \n]"
+    }
+}
+
+# Points of a test case file, grouped by kit, corner, cell and arc
+proc jetcor::cli::case_points {path} {
+    set groups {}
+    foreach {number fields} [jetcor::read_csv $path {kit corner cell arc output_edge slew_ps load_fF} "test case of held-out points"] {
+        lassign $fields kit corner cell name edge slew load
+        if {$edge ni {rise fall} || ![string is double -strict $slew] || ![string is double -strict $load] || $slew <= 0 || $load <= 0} {
+            error "$path line $number: garbled point"
+        }
+        dict lappend groups [list $kit $corner $cell $name] [dict create output_edge $edge slew_ps $slew load_fF $load]
+    }
+    if {![dict size $groups]} {
+        error "$path: no point"
+    }
+    return $groups
+}
+
+# A test case of held-out points: each point simulated directly and compared with the written
+# table. The result goes to OUTPUT; a miss must stand in the pending list as jetcor:case:NAME,
+# and a pass must not.
+proc jetcor::cli::case {path folder output pending} {
+    set name [file rootname [file tail $path]]
+    set written [written_models $folder]
+    set results {}
+    dict for {key points} [case_points $path] {
+        lassign $key kit corner cell arc_name
+        if {![dict exists $written [list $kit $corner $cell]]} {
+            error "$cell at $corner is not in the written library, so case $name cannot run"
+        }
+        set model [jetcor::model::read [dict get $written [list $kit $corner $cell]]]
+        set arc [find_arc [dict get $model type] $arc_name]
+        set source [jetcor::liberty::model_arc $model $arc]
+        set slews [dict get $model grid slew_ps]
+        set loads [dict get $model grid load_fF]
+        set tables {}
+        foreach edge {rise fall} {
+            foreach quantity {delay transition} {
+                dict set tables $edge $quantity [jetcor::liberty::arc_table $model $source $edge $quantity]
+            }
+        }
+
+        # windows from the written tables, which bound the run's delay and slew closely
+        set runs {}
+        foreach point $points {
+            set slew [dict get $point slew_ps]
+            set load [dict get $point load_fF]
+            set total 0.0
+            set edge_ps ""
+            foreach edge {rise fall} {
+                set delay [jetcor::table::bilinear $slews $loads [dict get $tables $edge delay] $slew $load]
+                set transition [jetcor::table::bilinear $slews $loads [dict get $tables $edge transition] $slew $load]
+                set total [expr {max($total, abs($delay) + $transition)}]
+                set edge_ps [expr {$edge_ps eq "" ? $transition / 2.0 : min($edge_ps, $transition / 2.0)}]
+            }
+            lappend runs [dict create slew_ps $slew load_fF $load estimate_ps $total edge_ps $edge_ps]
+        }
+        set runs [by_place $runs]
+        set header [jetcor::libhead::read $kit $corner [list $cell]]
+        set netlist [netlist_path $kit $cell]
+        if {![file exists $netlist]} {
+            jetcor::netlist::build $kit $cell [file dirname $netlist]
+        }
+        set session_folder [root build case $name $cell $arc_name]
+        lassign [session $session_folder $kit $corner $cell $arc $header $netlist $runs {}] outcome result
+        if {$outcome ne "ok"} {
+            error "case $name, $cell $arc_name: $result"
+        }
+        foreach point $points {
+            set edge [dict get $point output_edge]
+            set row ""
+            foreach candidate [dict get $result rows] {
+                if {[dict get $candidate output_edge] eq $edge
+                        && [dict get $candidate slew_ps] == [dict get $point slew_ps]
+                        && [dict get $candidate load_fF] == [dict get $point load_fF]} {
+                    set row $candidate
+                }
+            }
+            if {$row eq ""} {
+                error "case $name, $cell $arc_name: no run at [dict get $point slew_ps] ps and [dict get $point load_fF] fF"
+            }
+            foreach quantity {delay transition} {
+                set value [jetcor::table::bilinear $slews $loads [dict get $tables $edge $quantity] [dict get $point slew_ps] [dict get $point load_fF]]
+                lappend results [dict merge [jetcor::heldout::compare $value [dict get $row ${quantity}_ps]] \
+                    [dict create arc "$cell [dict get $arc related] to [dict get $arc output]" edge $edge quantity $quantity \
+                        slew_ps [dict get $point slew_ps] load_fF [dict get $point load_fF]]]
+            }
+        }
+    }
+
+    set worst [jetcor::heldout::worst $results]
+    set misses 0
+    foreach result $results {
+        if {[dict get $result ratio] > 1.0} {
+            incr misses
+        }
+    }
+    set lines [list "case $name: [llength $results] comparisons, $misses past the bound of 5% or 2 ps" \
+        "worst: [jetcor::heldout::describe $worst]"]
+    foreach result $results {
+        lappend lines [format "  %s %s %s at %s ps, %s fF: table %.2f ps, ngspice %.2f ps, %+.2f%%%s" \
+            [dict get $result arc] [dict get $result edge] [dict get $result quantity] \
+            [dict get $result slew_ps] [dict get $result load_fF] [dict get $result table_ps] \
+            [dict get $result ngspice_ps] [dict get $result error_pct] [expr {[dict get $result ratio] > 1.0 ? " MISS" : ""}]]
+    }
+    file mkdir [file dirname $output]
+    set channel [open $output w]
+    puts $channel [join $lines \n]
+    close $channel
+    puts [join [lrange $lines 0 1] \n]
+
+    case_verdict $name $misses $pending
+}
+
+# A case that misses must stand in the pending list, and one that passes must not
+proc jetcor::cli::case_verdict {name misses pending} {
+    set listed [regexp -line "^jetcor:case:$name\\s" [jetcor::read_text $pending "pending list"]]
+    if {$misses && !$listed} {
+        error "case $name misses and is not listed as jetcor:case:$name in $pending"
+    }
+    if {!$misses && $listed} {
+        error "case $name passes, so its row jetcor:case:$name must leave $pending"
+    }
+}
+
+proc jetcor::cli::typical {kit} {
+    puts [jetcor::kit::get $kit typical]
+}
+
+# Model file of a kit's inv_1 at its typical corner in a models folder
+proc jetcor::cli::inverter_model {folder kit} {
+    set path [file join $folder $kit [jetcor::kit::get $kit typical] [jetcor::kit::cell_name $kit inv_1].le]
+    if {![file isfile $path]} {
+        error "no model $path"
+    }
+    puts $path
 }
 
 # Merge one-cell libraries of a kit and corner under one header
@@ -226,8 +637,8 @@ proc jetcor::cli::merge {output args} {
 proc jetcor::cli::main {argv} {
     set command [lindex $argv 0]
     set arguments [lrange $argv 1 end]
-    if {$command ni {netlist arc fit lib merge rules left_out}} {
-        error "usage: cli.tcl netlist|arc|fit|lib|merge|rules|left_out ..."
+    if {$command ni {netlist arc refine fit lib merge rules left_out heldout case typical inverter_model}} {
+        error "usage: cli.tcl netlist|arc|refine|fit|lib|merge|rules|left_out|heldout|case|typical|inverter_model ..."
     }
     $command {*}$arguments
 }
@@ -253,26 +664,43 @@ proc jetcor::cli::left_out {kit_corners} {
     }
 }
 
-# Make rules of every arc session and fit, for kits with their corners and cell types
+# Make rules of every arc session, refinement round and fit, for kits with their corners and
+# cell types. A cell's round of refinement waits for every arc of the cell, since its written
+# grid is shared by all of them.
 proc jetcor::cli::rules {kit_corners types} {
+    variable stages
     set lines {}
     foreach {kit corner} $kit_corners {
         set cells [lmap type $types {jetcor::kit::cell_name $kit $type}]
-        set all {}
+        set last {}
         foreach cell $cells {
             set netlist [file join build netlist [library $kit] $cell.spice]
-            foreach arc [jetcor::cells::arcs [jetcor::kit::cell_type $kit $cell]] {
-                set csv [file join build run $kit $corner $cell [jetcor::cells::arc_name $arc] status]
-                lappend all $csv
-                lappend lines "$csv: $netlist \$(JETCOR_SOURCES)"
-                lappend lines "\t\$(TCLSH) jetcor/cli.tcl arc $kit $corner $cell [jetcor::cells::arc_name $arc] > /dev/null"
+            set folder [file join build run $kit $corner $cell]
+            set arcs [lmap arc [jetcor::cells::arcs [jetcor::kit::cell_type $kit $cell]] {jetcor::cells::arc_name $arc}]
+            set previous ""
+            foreach stage $stages {
+                set statuses {}
+                foreach name $arcs {
+                    set status [file join $folder $name $stage.status]
+                    lappend statuses $status
+                    set needs [expr {$stage eq "grid" ? "$netlist \$(JETCOR_SOURCES)" : $previous}]
+                    lappend lines "$status: $needs"
+                    lappend lines "\t\$(TCLSH) jetcor/cli.tcl arc $kit $corner $cell $name $stage > /dev/null"
+                }
+                set round [expr {[lsearch -exact $stages $stage] + 1}]
+                if {$round < [llength $stages]} {
+                    set previous [file join $folder round$round.grid]
+                    lappend lines "$previous: [join $statuses " "]"
+                    lappend lines "\t\$(TCLSH) jetcor/cli.tcl refine $kit $corner $cell $round > /dev/null"
+                }
             }
+            lappend last {*}$statuses
             lappend lines "NETLISTS += $netlist"
         }
         set models [lmap cell $cells {file join \$(MODELS) $kit $corner $cell.le}]
-        lappend lines "[join $models " "] &: [join $all " "]"
-        lappend lines "\t\$(TCLSH) jetcor/cli.tcl fit $kit $corner \$(MODELS) [join $cells " "] > /dev/null"
-        lappend lines "MEASUREMENTS += [join $all " "]"
+        lappend lines "[join $models " "] &: [join $last " "]"
+        lappend lines "\t\$(TCLSH) jetcor/cli.tcl fit $kit $corner \$(MODELS) \$(TAU_$kit) [join $cells " "] > /dev/null"
+        lappend lines "MEASUREMENTS += [join $last " "]"
         lappend lines "MODEL_FILES += [join $models " "]"
     }
     puts [join $lines \n]

@@ -92,7 +92,10 @@ proc jetcor::deck::window_lines {ramp scale} {
 proc jetcor::deck::point_lines {index point ramp header vdd related output sense scale column_start} {
     set load [dict get $point load_fF]
     lappend lines "* point $index slew [dict get $point slew_ps] ps load $load fF"
-    if {$column_start} {
+    if {[dict exists $point estimate_ps]} {
+        lappend lines "set estimate = \"[number [expr {[dict get $point estimate_ps] * 1e-12}]]\""
+        lappend lines "set edge_estimate = \"[number [expr {[dict get $point edge_ps] * 1e-12}]]\""
+    } elseif {$column_start} {
         lappend lines "set edge_estimate = \"\$column_edge\""
     }
     lappend lines "alterparam cl = [number [expr {$load * 1e-15}]]"
@@ -148,7 +151,9 @@ proc jetcor::deck::pwl {ramp vdd} {
     return [join $words " "]
 }
 
-# Write the deck of one arc session; points are dicts with slew_ps and load_fF
+# Write the deck of one arc session; points are dicts with slew_ps and load_fF, and with
+# estimate_ps and edge_ps where neighbours measured before give the window. An empty charge
+# point leaves out the input charge run.
 proc jetcor::deck::write_arc {folder kit corner cell arc header netlist points charge_point {settle 1.0}} {
     file mkdir $folder
     set vdd [jetcor::kit::corner $kit $corner vdd]
@@ -170,7 +175,7 @@ proc jetcor::deck::write_arc {folder kit corner cell arc header netlist points c
         set load [dict get $point load_fF]
         set ramp [jetcor::libhead::ramp $header $slew]
         set scale $settle
-        if {$previous_slew eq $slew && $previous_load > 0 && $load > $previous_load} {
+        if {![dict exists $point estimate_ps] && $previous_slew eq $slew && $previous_load > 0 && $load > $previous_load} {
             set scale [expr {$settle * $load / $previous_load}]
         }
         lappend lines {*}[point_lines $index $point $ramp $header $vdd $related $output $sense $scale [expr {$previous_slew ne $slew}]]
@@ -179,9 +184,11 @@ proc jetcor::deck::write_arc {folder kit corner cell arc header netlist points c
         incr index
     }
 
-    set ramp [jetcor::libhead::ramp $header [dict get $charge_point slew_ps]]
-    lappend lines "alterparam cl = [number [expr {[dict get $charge_point load_fF] * 1e-15}]]"
-    lappend lines {*}[charge_lines $ramp $settle]
+    if {[dict size $charge_point]} {
+        set ramp [jetcor::libhead::ramp $header [dict get $charge_point slew_ps]]
+        lappend lines "alterparam cl = [number [expr {[dict get $charge_point load_fF] * 1e-15}]]"
+        lappend lines {*}[charge_lines $ramp $settle]
+    }
 
     set times {}
     for {set k 0} {$k < [llength $ramp]} {incr k} {

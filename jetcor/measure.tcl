@@ -11,7 +11,7 @@ proc jetcor::measure::value {text key context} {
 }
 
 # Parse one session's output; every point needs both edges, and a missing value fails the arc
-proc jetcor::measure::parse {log points sense vdd derate} {
+proc jetcor::measure::parse {log points sense vdd derate {with_charge 1}} {
     set text [jetcor::read_text $log "session output"]
 
     set found {}
@@ -50,6 +50,9 @@ proc jetcor::measure::parse {log points sense vdd derate} {
     }
 
     set capacitance {}
+    if {!$with_charge} {
+        return [dict create rows $rows capacitance $capacitance]
+    }
     foreach input_edge {rise fall} {
         if {![dict exists $charges $input_edge]} {
             error "$log: no input charge for the $input_edge edge"
@@ -74,26 +77,16 @@ proc jetcor::measure::write_csv {path result} {
             [dict get $row input_edge] [dict get $row output_edge] \
             [format %.6g [dict get $row delay_ps]] [format %.6g [dict get $row transition_ps]]] ,]
     }
-    foreach edge {rise fall} {
-        puts $channel "capacitance,,$edge,,,[format %.6g [dict get $result capacitance $edge]]"
+    dict for {edge value} [dict get $result capacitance] {
+        puts $channel "capacitance,,$edge,,,[format %.6g $value]"
     }
     close $channel
 }
 
-proc jetcor::measure::read_csv {path} {
-    set lines [split [string trim [jetcor::read_text $path "measurement file"]] \n]
-    if {[lindex $lines 0] ne "slew_ps,load_fF,input_edge,output_edge,delay_ps,transition_ps"} {
-        error "$path: not a measurement file"
-    }
+proc jetcor::measure::read_csv {path {with_charge 1}} {
     set rows {}
     set capacitance {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [split $line ,]
-        if {[llength $fields] != 6} {
-            error "$path line $number: expected 6 fields"
-        }
+    foreach {number fields} [jetcor::read_csv $path {slew_ps load_fF input_edge output_edge delay_ps transition_ps} "measurement file"] {
         lassign $fields slew load input_edge output_edge delay transition
         if {$slew eq "capacitance"} {
             if {$input_edge ni {rise fall} || ![string is double -strict $transition]} {
@@ -113,8 +106,11 @@ proc jetcor::measure::read_csv {path} {
         lappend rows [dict create slew_ps $slew load_fF $load input_edge $input_edge \
             output_edge $output_edge delay_ps $delay transition_ps $transition]
     }
-    if {[dict size $capacitance] != 2} {
+    if {$with_charge && [dict size $capacitance] != 2} {
         error "$path: input capacitance of both edges is missing"
+    }
+    if {!$with_charge && [dict size $capacitance]} {
+        error "$path: input capacitance where none was measured"
     }
     return [dict create rows $rows capacitance $capacitance]
 }

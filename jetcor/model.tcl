@@ -1,8 +1,8 @@
 namespace eval jetcor::model {
-    variable format jetcor-le-1
+    variable format jetcor-le-2
     variable required {
         format generator kit library corner cell type area vdd temp tau_ps
-        header capacitance_fF grid arcs
+        header capacitance_fF kit_grid grid arcs heldout_worst
     }
 }
 
@@ -33,13 +33,23 @@ proc jetcor::model::check {path model} {
     if {[dict get $model tau_ps] <= 0} {
         error "$path: tau_ps is not positive"
     }
-    foreach axis {slew_ps load_fF} {
-        set values [dict get $model grid $axis]
-        if {[llength $values] < 2} {
-            error "$path: grid $axis has fewer than two values"
-        }
-        foreach value $values {
-            check_number $path "grid $axis" $value
+    foreach key {kit_grid grid} {
+        foreach axis {slew_ps load_fF} {
+            if {![dict exists $model $key $axis]} {
+                error "$path: $key has no $axis"
+            }
+            set values [dict get $model $key $axis]
+            if {[llength $values] < 2} {
+                error "$path: $key $axis has fewer than two values"
+            }
+            set previous ""
+            foreach value $values {
+                check_number $path "$key $axis" $value
+                if {$previous ne "" && $value <= $previous} {
+                    error "$path: $key $axis does not rise at $value"
+                }
+                set previous $value
+            }
         }
     }
     dict for {pin edges} [dict get $model capacitance_fF] {
@@ -58,12 +68,20 @@ proc jetcor::model::check {path model} {
     }
     set slews [dict get $model grid slew_ps]
     foreach arc [dict get $model arcs] {
-        foreach key {related output state edges} {
+        foreach key {related output state edges heldout} {
             if {![dict exists $arc $key]} {
                 error "$path: an arc has no '$key'"
             }
         }
         set related [dict get $arc related]
+        foreach row [dict get $arc heldout] {
+            if {[llength $row] != 5 || [lindex $row 2] ni {rise fall}} {
+                error "$path: garbled held-out row '$row' of the arc from $related"
+            }
+            foreach value [concat [lrange $row 0 1] [lrange $row 3 4]] {
+                check_number $path "held-out value of the arc from $related" $value
+            }
+        }
         if {![dict exists $model capacitance_fF $related]} {
             error "$path: arc from $related has no input capacitance"
         }
@@ -156,7 +174,7 @@ proc jetcor::model::rounded_edges {edges} {
 proc jetcor::model::value {model tau_ps arc output_edge quantity slew_ps load_fF} {
     set description [dict get $arc edges $output_edge]
     set capacitance [dict get $model capacitance_fF [dict get $arc related] [dict get $description input_edge]]
-    set h [expr {$load_fF / $capacitance}]
+    set h [expr {double($load_fF) / $capacitance}]
     foreach column [dict get $description columns] {
         if {abs([dict get $column slew_ps] - $slew_ps) <= 1e-9 * abs($slew_ps)} {
             return [jetcor::fit::evaluate [dict get $column $quantity] $tau_ps $h]

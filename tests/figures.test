@@ -74,6 +74,50 @@ foreach edge {rise fall} {
     } -result 1
 }
 
+# One held-out point of the committed nor3_1 model against a second, separate run of that point
+# alone: the point of the arc from A with the largest held-out error, both output edges
+test figures-heldout {a held-out run of nor3_1 agrees with a second run of the same point within 1%} -body {
+    set cell sg13g2_nor3_1
+    set model [jetcor::model::read [file join $root models $kit $corner $cell.le]]
+    set source [lindex [dict get $model arcs] 0]
+    set worst ""
+    foreach result [jetcor::heldout::check $model] {
+        if {[dict get $result related] eq [dict get $source related]
+                && ($worst eq "" || [dict get $result ratio] > [dict get $worst ratio])} {
+            set worst $result
+        }
+    }
+    set point [dict create slew_ps [dict get $worst slew_ps] load_fF [dict get $worst load_fF]]
+    set estimate 0.0
+    set edge_ps ""
+    foreach stored [dict get $source heldout] {
+        lassign $stored slew load edge delay transition
+        if {$slew == [dict get $point slew_ps] && $load == [dict get $point load_fF]} {
+            set estimate [expr {max($estimate, abs($delay) + $transition)}]
+            set edge_ps [expr {$edge_ps eq "" ? $transition / 2.0 : min($edge_ps, $transition / 2.0)}]
+        }
+    }
+    # the window and step come from the first run; the measured values do not
+    set run_point [dict merge $point [dict create estimate_ps $estimate edge_ps $edge_ps]]
+    set folder [file join $work heldout]
+    set netlist [jetcor::netlist::build $kit $cell $folder]
+    set header [jetcor::libhead::read $kit $corner [list $cell]]
+    set arc [lindex [jetcor::cells::arcs nor3_1] 0]
+    set deck [jetcor::deck::write_arc [file join $folder run] $kit $corner $cell $arc $header $netlist [list $run_point] {}]
+    set rows [dict get [jetcor::measure::parse [jetcor::deck::run $kit $deck] [list $point] [dict get $arc sense] \
+        [jetcor::kit::corner $kit $corner vdd] 1.0 0] rows]
+    set agree {}
+    foreach row $rows {
+        foreach stored [dict get $source heldout] {
+            lassign $stored slew load edge delay transition
+            if {$slew == [dict get $point slew_ps] && $load == [dict get $point load_fF] && $edge eq [dict get $row output_edge]} {
+                lappend agree [within [dict get $row delay_ps] $delay 1] [within [dict get $row transition_ps] $transition 1]
+            }
+        }
+    }
+    set agree
+} -result {1 1 1 1}
+
 test figures-swap {rise and fall g of nand2 differ by more than the test's margin, so a swap would show} -body {
     set rise [lindex [committed $kit $corner sg13g2_nand2_1 rise] 1]
     set fall [lindex [committed $kit $corner sg13g2_nand2_1 fall] 1]

@@ -212,15 +212,15 @@ test fit-left-out {a cell with a failed arc is left out and said so; the rest of
 } -cleanup {
     set jetcor::cli::run_root ""
     set jetcor::cli::left_out_root ""
-} -match glob -result {1 0 {sky130_fd_sc_hd__nand2_1: arc A_Y_neg_B-1: failed: no measurement*} 1 {cells left out of the library:}}
+} -match glob -result {1 0 {sky130_fd_sc_hd__nand2_1: arc A_Y_neg_B-1: failed: grid: no measurement*} 1 {cells left out of the library:}}
 
 test fit-inverter-failed {with inv_1 left out no cell of the corner is fitted} -setup {
     set work [file join [file dirname $here] build test fit_inverter]
     file delete -force $work
     file mkdir $work/run
     file copy [file join $cases run sky130A] [file join $work run sky130A]
-    set channel [open [file join $work run sky130A tt_025C_1v80 sky130_fd_sc_hd__inv_1 A_Y_neg status] w]
-    puts $channel "failed: no measurement"
+    set channel [open [file join $work run sky130A tt_025C_1v80 sky130_fd_sc_hd__inv_1 A_Y_neg round1.status] w]
+    puts $channel "failed: round1: no measurement"
     close $channel
     set jetcor::cli::run_root [file join $work run]
     set jetcor::cli::left_out_root [file join $work left_out]
@@ -229,7 +229,7 @@ test fit-inverter-failed {with inv_1 left out no cell of the corner is fitted} -
 } -cleanup {
     set jetcor::cli::run_root ""
     set jetcor::cli::left_out_root ""
-} -returnCodes error -match glob -result {sky130_fd_sc_hd__inv_1 at tt_025C_1v80 is left out*}
+} -returnCodes error -match glob -result {sky130_fd_sc_hd__inv_1 at tt_025C_1v80 is left out*round1: no measurement*}
 
 # DECKS
 
@@ -247,6 +247,35 @@ test deck-1 {one session frees its vectors after every run and saves only the me
         [regexp -all -line {^save A Y vin#branch$} $text] [regexp -all -line {^set num_threads=1$} $text] \
         [regexp -all -line {^Xcell A VGND VNB VPB VPWR Y sky130_fd_sc_hd__inv_1$} $text]
 } -result {4 4 1 1 1}
+
+test deck-3 {points with estimates set their own windows, and an empty charge point runs no charge} -body {
+    set header [jetcor::libhead::read sky130A tt_025C_1v80 sky130_fd_sc_hd__inv_1]
+    set arc [lindex [jetcor::cells::arcs inv_1] 0]
+    set folder [file join [file dirname $here] build test deck_estimates]
+    set points {{slew_ps 10 load_fF 1 estimate_ps 40 edge_ps 8} {slew_ps 10 load_fF 5 estimate_ps 90 edge_ps 9}}
+    set deck [jetcor::deck::write_arc $folder sky130A tt_025C_1v80 sky130_fd_sc_hd__inv_1 $arc $header \
+        [file join $cases hand.le] $points {}]
+    set channel [open $deck]
+    set text [read $channel]
+    close $channel
+    list [regexp -all -line {^set estimate = "9e-11"$} $text] [regexp -all -line {^set edge_estimate = "8e-12"$} $text] \
+        [regexp -all {CHARGE} $text] [regexp -all -line {^tran } $text]
+} -result {1 1 0 2}
+
+test deck-4 {window estimates come from the nearest measured point no faster, and slews from one no slower} -body {
+    set rows {}
+    foreach {slew load delay transition} {10 1 20 10  10 4 50 30  40 1 30 20  40 4 70 40} {
+        foreach edge {rise fall} {
+            lappend rows [dict create slew_ps $slew load_fF $load output_edge $edge delay_ps $delay transition_ps $transition]
+        }
+    }
+    set point [lindex [jetcor::cli::with_estimates {{slew_ps 20 load_fF 2}} $rows] 0]
+    list [dict get $point estimate_ps] [dict get $point edge_ps]
+} -result {110 10}
+
+test deck-5 {a point outside the measured grid has no estimate and fails} -body {
+    jetcor::cli::with_estimates {{slew_ps 50 load_fF 2}} [list [dict create slew_ps 10 load_fF 1 output_edge rise delay_ps 20 transition_ps 10]]
+} -returnCodes error -match glob -result {*outside the measured grid}
 
 test deck-2 {a port that is neither a supply nor a side input fails} -body {
     jetcor::deck::sources sky130A {A B VGND VPWR Y} A Y {} 1.8

@@ -46,7 +46,8 @@ proc file_text {path} {
 
 # OUR EXTRACTION AGAINST SIGNOFF'S (DR-1)
 
-foreach cell {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1} {
+foreach type [jetcor::cells::types] {
+    set cell [jetcor::kit::cell_name sky130A $type]
     test netlist-dr1-$cell "extraction of $cell agrees with signoff extract" -body {
         set ours [file join $netlist_work ours]
         file delete [file join $ours $cell.spice]

@@ -1,0 +1,253 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+lappend auto_path [file join $root jetcor]
+package require jetcor
+
+set cases [file join $here cases]
+
+proc hand_model {} {
+    return [jetcor::model::read [file join $::cases hand.le]]
+}
+
+# Hand model with one held-out delay replaced
+proc with_heldout {model edge delay} {
+    set arc [lindex [dict get $model arcs] 0]
+    set rows [lmap row [dict get $arc heldout] {
+        expr {[lindex $row 2] eq $edge ? [lreplace $row 3 3 $delay] : $row}
+    }]
+    dict set arc heldout $rows
+    dict set model arcs [list $arc]
+    return $model
+}
+
+# INTERPOLATION
+
+# Corners all differ, and the fractions differ on the two axes, so a swap of axes shows
+set first {10 20 40}
+set second {1 3 7}
+set rows {{1 2 4} {3 5 9} {6 11 20}}
+
+test table-1 {a grid point is its own value} {
+    jetcor::table::bilinear $first $second $rows 20 7
+} 9.0
+
+test table-2 {off the grid in both axes, first intervals: 0.25 (1 + 2 + 3 + 5)} {
+    jetcor::table::bilinear $first $second $rows 15 2
+} 2.75
+
+test table-3 {off the grid in both axes, last intervals at a quarter and three quarters, by hand} {
+    # 0.75 0.25 5 + 0.75 0.75 9 + 0.25 0.25 11 + 0.25 0.75 20
+    jetcor::table::bilinear $first $second $rows 25 6
+} 10.4375
+
+test table-4 {the axes in the other order give another value} {
+    expr {[jetcor::table::bilinear $second $first [lmap j {0 1 2} {lmap row $rows {lindex $row $j}}] 6 25] == 10.4375}
+} 1
+
+test table-5 {beyond the last values the last intervals extrapolate, as in OpenSTA} {
+    # 0.25 5 - 0.75 9 - 0.75 11 + 2.25 20
+    jetcor::table::bilinear $first $second $rows 50 9
+} 31.25
+
+test table-6 {a table whose rows do not fit its axis fails} -body {
+    jetcor::table::bilinear $first $second {{1 2 4} {3 5 9}} 15 2
+} -returnCodes error -result {table has 2 rows for 3 values of its first axis}
+
+test table-7 {an axis that does not rise fails} -body {
+    jetcor::table::bilinear {10 10 40} $second $rows 15 2
+} -returnCodes error -match glob -result {axis * does not rise}
+
+# REFINEMENT
+
+test refine-1 {a bend just past half the bound asks for both midpoints} {
+    # curvature 10 per unit squared, error 10/8 ps against half of 2 ps
+    lmap ratio [jetcor::grid::interval_ratios {1 2 3} {0 10 10}] {format %.4f $ratio}
+} {1.2500 1.2500}
+
+test refine-2 {a bend just inside half the bound asks for none} {
+    lmap ratio [jetcor::grid::interval_ratios {1 2 3} {0 7.9 7.9}] {expr {$ratio < 1.0}}
+} {1 1}
+
+test refine-3 {a straight line asks for none} {
+    jetcor::grid::interval_ratios {1 2 4 8} {3 5 9 17}
+} {0.0 0.0 0.0}
+
+test refine-4 {the largest needs come first when the allowance is short, in either order of lines} {
+    list [jetcor::grid::choose {1 4 16 64} {{1.5 0.2 3.0} {0.1 2.0 0.1}} 2] \
+        [jetcor::grid::choose {1 4 16 64} {{0.1 2.0 0.1} {1.5 0.2 3.0}} 2]
+} {{8 32} {8 32}}
+
+test refine-5 {inserted points halve an interval on a log scale} {
+    jetcor::grid::choose {1 4 16 64} {{1.5 0.2 0.3}} 6
+} 2
+
+test refine-5a {nine times the threshold splits an interval in three, just past nine in four} {
+    list [jetcor::grid::choose {1 27} {{9.0}} 6] [jetcor::grid::choose {1 81} {{9.01}} 6]
+} {{3 9} {3 9 27}}
+
+test refine-5b {a short allowance splits the interval furthest over first} {
+    list [jetcor::grid::choose {1 27 729} {{9.01 4.0}} 1] [jetcor::grid::choose {1 27 729} {{4.0 9.01}} 1]
+} {5.19615 140.296}
+
+test refine-6 {a bend along loads inserts loads only, and the grid keeps its kit values} {
+    set grid {slew_ps {10 20 40} load_fF {1 4 16}}
+    # curvature 0.1 per fF squared: 1.8 ps off in the middle of the last interval, 0.11 ps in the first
+    set surface {{0 3 6} {0 3 6} {0 3 6}}
+    jetcor::grid::refine $grid $grid [list $surface]
+} {slew_ps {10 20 40} load_fF {1 4 8 16}}
+
+test refine-7 {no more than six indices are inserted on an axis over all rounds} {
+    set kit {slew_ps {10 20 40} load_fF {1 4 16}}
+    set grid {slew_ps {10 20 40} load_fF {1 1.5 2 3 4 6 8 12 16}}
+    set surface [lrepeat 3 {0 20 30 40 40 40 40 40 40}]
+    dict get [jetcor::grid::refine $grid $kit [list $surface]] load_fF
+} {1 1.5 2 3 4 6 8 12 16}
+
+test refine-8 {held-out points lie a third of the way along every interval, the last included} {
+    lmap point [jetcor::grid::heldout_points {slew_ps {10 40} load_fF {1 4 7}}] {
+        list [dict get $point slew_ps] [dict get $point load_fF]
+    }
+} {{20 2} {20 5}}
+
+test refine-9 {a garbled grid file fails} -body {
+    jetcor::grid::read [file join $cases grid_garbled.grid]
+} -returnCodes error -match glob -result {*slew_ps does not rise at 20}
+
+test refine-10 {a missing grid file fails} -body {
+    jetcor::grid::read [file join $cases none.grid]
+} -returnCodes error -match glob -result {*does not exist}
+
+# HELD-OUT POINTS
+
+test heldout-1 {the worst of two results is the one nearest its bound, in either order} {
+    set small {ratio 0.5 name small}
+    set large {ratio 0.8 name large}
+    list [dict get [jetcor::heldout::worst [list $small $large]] name] \
+        [dict get [jetcor::heldout::worst [list $large $small]] name]
+} {large large}
+
+test heldout-2 {the hand model meets its held-out points exactly} {
+    set worst [jetcor::heldout::worst [jetcor::heldout::check [hand_model]]]
+    list [format %.6f [dict get $worst table_ps]] [format %.6f [dict get $worst ratio]]
+} {30.000000 0.000000}
+
+test heldout-3 {a direct run 2.1 ps off a table of 30 ps fails the 2 ps part of the bound} {
+    set worst [jetcor::heldout::worst [jetcor::heldout::check [with_heldout [hand_model] fall 32.1]]]
+    list [dict get $worst edge] [expr {[dict get $worst ratio] > 1.0}] [format %.2f [dict get $worst error_ps]]
+} {fall 1 -2.10}
+
+test heldout-4 {a direct run 1.9 ps off passes} {
+    set worst [jetcor::heldout::worst [jetcor::heldout::check [with_heldout [hand_model] rise 28.1]]]
+    expr {[dict get $worst ratio] <= 1.0}
+} 1
+
+test heldout-5 {above 40 ps the 5% part of the bound holds: 5.1% fails, 4.9% passes} {
+    set model [hand_model]
+    set arc [lindex [dict get $model arcs] 0]
+    # at 20 ps and 10 fF the table extrapolates to 70 ps; the held-out rows below are set against it
+    set results {}
+    foreach simulated [list [expr {70.0 / 1.051}] [expr {70.0 / 1.049}]] {
+        dict set arc heldout [list [list 20 10 rise $simulated 60] [list 20 10 fall 70 60]]
+        dict set model arcs [list $arc]
+        lappend results [expr {[dict get [jetcor::heldout::worst [jetcor::heldout::check $model]] ratio] > 1.0}]
+    }
+    set results
+} {1 0}
+
+test heldout-6 {an arc with no held-out point fails} -body {
+    set model [hand_model]
+    set arc [lindex [dict get $model arcs] 0]
+    dict set arc heldout {}
+    dict set model arcs [list $arc]
+    jetcor::heldout::check $model
+} -returnCodes error -match glob -result {*has no held-out point}
+
+test heldout-7 {a garbled held-out row fails the model file} -body {
+    jetcor::model::read [file join $cases heldout_garbled.le]
+} -returnCodes error -match glob -result {*garbled held-out row*}
+
+test heldout-8 {a pin with several side states is also held to its slowest table} -body {
+    set model [hand_model]
+    set arc [lindex [dict get $model arcs] 0]
+    dict set model type a21oi_1
+    dict set model cell sky130_fd_sc_hd__a21oi_1
+    dict set model capacitance_fF {A1 {rise 2 fall 2} A2 {rise 2 fall 2} B1 {rise 2 fall 2}}
+    set arcs {}
+    foreach state {{A2 1 B1 0} {A1 1 B1 0} {A1 0 A2 0} {A1 0 A2 1} {A1 1 A2 0}} related {A1 A2 B1 B1 B1} {
+        lappend arcs [dict merge $arc [dict create related $related state $state]]
+    }
+    dict set model arcs $arcs
+    set names [lsort -unique [lmap result [jetcor::heldout::check $model] {dict get $result arc}]]
+    lsearch -all -inline $names {B1*}
+} -result {{B1 to Y, negative_unate when !A1&!A2} {B1 to Y, negative_unate when !A1&A2} {B1 to Y, negative_unate when A1&!A2} {B1 to Y, negative_unate, slowest state}}
+
+# THE GATE OVER A WRITTEN LIBRARY
+
+source [file join $root jetcor cli.tcl]
+
+proc lib_folder {left_out} {
+    set folder [file join [temporaryDirectory] lib_gate]
+    file delete -force $folder
+    file mkdir $folder
+    close [open [file join $folder sources.txt] w]
+    set channel [open [file join $folder left_out.txt] w]
+    puts $channel $left_out
+    close $channel
+    return $folder
+}
+
+set miss "ihp-sg13g2 typ_1p20V_25C sg13g2_inv_1: held-out miss: A to Y, rise delay at 225.8 ps and 2.9 fF: table 68.33 ps, ngspice 72.59 ps (-5.87%)"
+
+test gate-1 {a cell left out for a miss and not listed fails the gate} -body {
+    jetcor::cli::heldout [lib_folder $miss] [file join $cases pending_mixed]
+} -returnCodes error -match glob -result {held-out miss not in the pending list:*sg13g2_stdcell:liberty:sg13g2_inv_1/typ_1p20V_25C/present*}
+
+test gate-2 {a cell left out for a miss and listed by name passes the gate} -body {
+    jetcor::cli::heldout [lib_folder $miss] [file join $cases pending_left_out]
+} -output "left out: $miss\n"
+
+test gate-3 {a garbled line of cells left out fails} -body {
+    jetcor::cli::heldout [lib_folder "sg13g2_inv_1 held out"] [file join $cases pending_left_out]
+} -returnCodes error -match glob -result {*garbled line*}
+
+test gate-4 {a missing list of cells left out fails} -body {
+    set folder [lib_folder ""]
+    file delete [file join $folder left_out.txt]
+    jetcor::cli::heldout $folder [file join $cases pending_left_out]
+} -returnCodes error -match glob -result {*does not exist}
+
+test case-1 {a test case that misses must be listed, and one that passes must not} -body {
+    set pending [file join $cases pending_left_out]
+    list [catch {jetcor::cli::case_verdict first_load_interval 2 $pending} message] [string match "*is not listed*" $message] \
+        [catch {jetcor::cli::case_verdict listed_case 0 $pending} message] [string match "*must leave*" $message] \
+        [catch {jetcor::cli::case_verdict listed_case 1 $pending}] [catch {jetcor::cli::case_verdict first_load_interval 0 $pending}]
+} -result {1 1 1 1 0 0}
+
+test case-2 {a garbled test case fails} -body {
+    jetcor::cli::case_points [file join $cases case_garbled.csv]
+} -returnCodes error -match glob -result {*line 3: garbled point}
+
+file delete -force [file join [temporaryDirectory] lib_gate]
+
+# PACKAGE
+
+test package-1 {a part missing from a copy of the package fails package require, naming the file} -setup {
+    set copy [file join [temporaryDirectory] jetcor_copy]
+    file delete -force $copy
+    file mkdir $copy
+    file copy [file join $root jetcor] [file join $copy jetcor]
+    file delete [file join $copy jetcor grid.tcl]
+} -body {
+    set script [makeFile "lappend auto_path [list [file join $copy jetcor]]; package require jetcor" load.tcl]
+    list [catch {exec tclsh $script 2>@1} message] [string match "*part 'grid' is missing*grid.tcl*" $message]
+} -cleanup {
+    file delete -force $copy
+} -result {1 1}
+
+test package-2 {the tree loads every part} -body {
+    exec tclsh << "lappend auto_path [list [file join $root jetcor]]; puts \[package require jetcor\]"
+} -result 0.1
+
+cleanupTests

@@ -1,18 +1,40 @@
 # Method settings
 
-We characterise each arc in one ngspice session per corner and fit d = τ(p + g·h) to every slew column of it. The settings below are the method's; none is a limit of the specification.
+We characterise each arc in ngspice per corner and fit d = τ(p + g·h) to every slew column of it. The settings below are the method's; none is a limit of the specification.
 
 | setting | value | where |
 |---|---|---|
 | fit tolerance of a training point | 1% or 0.5 ps, whichever is larger | `jetcor/fit.tcl` |
 | segments of a column | as few as hold the tolerance, at most one per interval of the written grid | `jetcor/fit.tcl` |
-| largest time step | 1/20 of the shorter of the input ramp and the last point's output edge, and 1/1000 of the window | `jetcor/deck.tcl` |
-| settle time after an edge | the ramp, plus 4 times the last point's delay and slew scaled by the load ratio, plus 20 ps | `jetcor/deck.tcl` |
+| refinement threshold | an interval whose linear interpolation is estimated off by more than half the held-out bound | `jetcor/grid.tcl` |
+| refinement limits | two rounds, six inserted indices per axis over both rounds | `jetcor/grid.tcl` |
+| inserted point | the middle of the interval on a log scale | `jetcor/grid.tcl` |
+| held-out bound | 5% or 2 ps, whichever is larger, at a third of the way along every interval of both axes of the written grid | `jetcor/grid.tcl`, `jetcor/heldout.tcl` |
+| largest time step | 1/20 of the shorter of the input ramp and the output edge of a neighbouring point, and 1/1000 of the window | `jetcor/deck.tcl` |
+| settle time after an edge | the ramp, plus 4 times the delay and slew of a neighbouring point, plus 20 ps | `jetcor/deck.tcl` |
 | retry of a failed session | once, with windows 3 times as long; a second failure leaves the cell out of its corner, and the job ends non-zero after writing the library of the cells that passed | `jetcor/cli.tcl` |
-| input capacitance | charge over swing of the input source at the grid's middle slew and load; the largest over a pin's side states | `jetcor/deck.tcl`, `jetcor/cli.tcl` |
+| input capacitance | charge over swing of the input source at the kit grid's middle slew and load; the largest over a pin's side states | `jetcor/deck.tcl`, `jetcor/cli.tcl` |
+
+## Sessions and refinement
+
+Each arc runs three ngspice sessions at a corner, one after another:
+
+| session | points |
+|---|---|
+| grid | the kit's grid of the cell, and the input charge run |
+| round1 | the points that the first refinement round added to the written grid |
+| round2 | the points that the second round added, and every held-out point of the final written grid |
+
+A cell's written grid is shared by all its arcs, because the unconditional timing group of a pin holds the slowest of its side states at every point. So each refinement round waits for every arc of the cell and looks at the measured delay and slew surfaces of all of them, both edges, along both axes. Make runs each round as its own rule (`jetcor/cli.tcl refine`). A round that adds nothing leaves its session empty, and no ngspice runs for it.
+
+The estimate of an interval's interpolation error comes from the second difference of each three neighbouring grid values: curvature times the interval's width squared, over 8. An interval that belongs to two triples takes the larger curvature. Where more intervals ask than the six indices allow, those furthest over the threshold go first.
+
+The windows of round1, round2 and held-out points come from the measured delay and slew of the nearest grid point that is no faster, and their time step from the output slew of the nearest that is no slower.
 
 ## Where we left the plan
 
-- **Segments.** The plan allows three segments per column. On sky130 inv_1 at tt_025C_1v80, three segments missed the tolerance on every column from 282 ps up, by as much as 10.5% at 1500 ps (the output fall delay against load bends like a square root while the input is still moving). We add knots one at a time at training loads, each where it lowers the weighted error most, until the tolerance holds. Fast columns keep one or two segments, so the reported g and p are unchanged in kind. Counts per arc are in `reports/typical.md`.
+- **Segments.** The plan allows three segments per column. On sky130 inv_1 at tt_025C_1v80, three segments missed the tolerance on every column from 282 ps up, by as much as 10.5% at 1500 ps (the output fall delay against load bends like a square root while the input is still moving). We add knots one at a time at training loads, each where it lowers the weighted error most, until the tolerance holds. Fast columns keep one or two segments, so the reported g and p are unchanged in kind. Counts per arc are in the typical reports.
+- **Inserted points on a log scale.** The plan inserts the midpoint of an interval. sg13g2's first load interval runs from 1 fF to 23.4 fF, and at slow slews the delay rises like the square root of the load there. Two rounds of midpoints can only narrow it to 1 to 6.6 fF. In a run of sg13g2_inv_1 at typ_1p20V_25C the worst held-out point then stayed 5.87% under ngspice (output rise delay at 225.8 ps and 2.87 fF). The middle on a log scale (the geometric mean of the interval's ends) narrows it to 1 to 4.84 fF with the same number of points, and the same arc's worst held-out point fell to 4.16%. Across the load range that is nearly straight the two choices give nearly the same points.
 - **Time step.** With a fixed step of 1/1000 of the window, delays moved by up to 6% and slews by up to 80% against a run at 1/20,000. The step tied to the edges, at 1/20, stayed within 0.2% in delay and 0.4% in slew of that run over the 49 grid points of sky130 inv_1 at tt_025C_1v80, at about 0.1 s a point.
-- **Stimulus.** Our Liberty carries no driver waveform, whose times would be a kit table. Both kits' edges are straight ramps whose time between the slew thresholds is the slew (sky130's waveform is that ramp, sg13g2 has none). signoff drives a straight ramp where the Liberty gives none, and its arcs items at grid points lay within 0.94% of our tables in the `make test` run of 2026-12-20.
+- **Stimulus.** Our Liberty carries no driver waveform, whose times would be a kit table. Both kits' edges are straight ramps whose time between the slew thresholds is the slew (sky130's waveform is that ramp, sg13g2 has none). signoff drives a straight ramp where the Liberty gives none.
+- **Sessions per arc.** The plan runs one ngspice session per arc and corner. Refinement needs the measured surfaces of all arcs of a cell before the next points are known, so an arc runs up to three sessions. The sky130 model load (about 7 s) is paid once a session.
