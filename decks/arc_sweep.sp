@@ -9,7 +9,7 @@
 * SUPPLIES AND SIDE INPUTS
 {SOURCES}
 
-* RELATED INPUT, ONE RISING AND ONE FALLING EDGE
+* RELATED INPUT, ONE EDGE FROM V0 TO V1 A RUN
 Vin {RELATED} 0 PWL({PWL})
 
 Xcell {PORTS} {CELL}

@@ -140,6 +140,41 @@ Four findings on the landed inv_1 and nand2_1 of both kits.
      - the writer keeps one group per sense, and the typical reports say so
      - second review, case 2
 
+Findings while building the seven cells
+---------------------------------------
+
+Found by our own tests and runs, and by reading signoff's items, while the seven cells went in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B-1
+     - sg13g2_mux2_1 A0 to X with S and A1 at 0, output fall slew at 18.6 ps and 4.84 fF: our run gave 39.56 ps and signoff's 41.69 ps. Both edges ran in one tran, so the node that floats between the A1 and S pull-up devices started the falling edge charged by the rising one
+     - high
+     - each input edge is its own tran from the operating point of its initial level (``doc/method.md``); the same point then gave 41.57 ps
+     - ``tests/method.test``, ``deck-1`` and ``deck-1a``; signoff ``arcs`` on mux2_1 in ``make test``
+   * - B-2
+     - sg13g2_inv_8, whose first kit load interval runs from 1 fF to 187.2 fF: two rounds of one inserted point each left the worst held-out point 6.27% under ngspice
+     - high
+     - an interval is split into as many parts as its estimate asks for, on a log scale, within two rounds and six indices per axis
+     - ``tests/heldout.test``, ``refine-5a`` and ``refine-5b``; the held-out points of every committed model in ``make heldout``
+   * - B-3
+     - ``jetcor::model::value`` divided a load by the input capacitance as integers where both were written without a point, so a hand model at 1 fF and 2 fF gave h = 0
+     - medium
+     - the division is done in floating point
+     - ``tests/heldout.test``, ``heldout-2``
+   * - B-4
+     - the planted fault ``tau_ns_as_ps`` reaches our held-out gate, which shares the writer's tables, before signoff: every cell misses and none is written, so the fault's build failed and signoff counted no catch
+     - low
+     - the fault is now caught by ``make heldout``, an own check, with the words it prints; the gate is kept on the written tables
+     - signoff ``faults``, entry ``tau_ns_as_ps``
+
 Planted faults
 --------------
 
@@ -156,16 +191,16 @@ Each fault is a patch under ``tests/faults/`` and a ``[[fault]]`` entry in the c
    * - ``tau_ns_as_ps``: tau written in ns as ps
      - Liberty from the committed model files
      - ``arcs``
-     - FAULTS_TAU
+     - by ``make heldout``: every cell misses its held-out points by about 1000 times and is left out, unlisted. Our gate shares the writer's tables, so no Liberty reaches signoff (B-4)
    * - ``nand2_positive_unate``: nand2 given positive_unate
      - Liberty from the committed model files
      - ``liberty``
-     - FAULTS_NAND2
+     - by signoff ``liberty``, nand2_1 senses, by structure only. The catch by value waits for the timed paths (``jetcor:unbuilt:fault_nand2_value``)
    * - ``nor3_edges_exchanged``: rise and fall exchanged on the nor3 arcs
      - Liberty from the committed model files
      - ``arcs`` on nor3_1
-     - FAULTS_NOR3
+     - by signoff ``arcs``: nor3_1 A to Y fall delay 505.8 ps in the table against 77.0 ps in ngspice at 10 ps and 16.3 fF on sky130, and 245.9 ps against 176.9 ps at 459.4 ps and 8.18 fF on sg13g2
    * - ``inv8_length_doubled``: one NMOS length doubled in inv_8
      - ``make fault-inv8``: inv_8 of the entry's kit characterised again at its typical corner, tau from the committed inv_1
      - ``arcs`` on inv_8
-     - FAULTS_INV8
+     - not caught on either kit, and listed. sky130: one finger of eight at double length moves the fall delay by +2.3% at signoff's grid point and at most +8.7% (+3.75 ps) on the kit grid, so signoff's items stay inside 5%. sg13g2: the patched cell misses its own held-out points (1.05 of the bound) and is left out, so signoff has no inv_8 to judge (``LIBRARY:faults:inv8_length_doubled``)

@@ -62,7 +62,7 @@ proc jetcor::deck::levels {header vdd edge} {
     return $result
 }
 
-# Control lines of one run: windows from the last point's delay and slew, the ramp's times, one tran
+# Control lines of one point's window: from the last point's delay and slew, and the ramp's times
 proc jetcor::deck::window_lines {ramp scale} {
     variable settle_factor
     variable steps_per_edge
@@ -70,8 +70,7 @@ proc jetcor::deck::window_lines {ramp scale} {
     lappend lines "let full = [number [expr {$full * 1e-12}]]"
     lappend lines "let settle = full + $settle_factor * \$estimate * [number $scale] + 20e-12"
     lappend lines "let ta = 10e-12"
-    lappend lines "let tb = ta + full + settle"
-    lappend lines "let stop = tb + full + settle"
+    lappend lines "let stop = ta + full + settle"
     lappend lines "let step = min(full, \$edge_estimate) / $steps_per_edge"
     lappend lines "let step = min(step, stop / 1000)"
     set k 0
@@ -79,16 +78,23 @@ proc jetcor::deck::window_lines {ramp scale} {
         set fraction [expr {[lindex $pair 0] / $full}]
         lappend lines "let time = ta + [number $fraction] * full"
         lappend lines "alterparam ta$k = \$&time"
-        lappend lines "let time = tb + [number $fraction] * full"
-        lappend lines "alterparam tb$k = \$&time"
         incr k
     }
+    return $lines
+}
+
+# One tran of one input edge. Each edge starts from the operating point of its initial input
+# level, so that floating inner nodes of a cell start as they do after a long rest.
+proc jetcor::deck::edge_lines {input_edge vdd} {
+    set levels [expr {$input_edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}]
+    lappend lines "alterparam v0 = [number [lindex $levels 0]]"
+    lappend lines "alterparam v1 = [number [lindex $levels 1]]"
     lappend lines "reset"
     lappend lines "tran \$&step \$&stop"
     return $lines
 }
 
-# Control lines of one point: one tran, four measures, estimates for the next point
+# Control lines of one point: a tran and two measures per input edge, estimates for the next point
 proc jetcor::deck::point_lines {index point ramp header vdd related output sense scale column_start} {
     set load [dict get $point load_fF]
     lappend lines "* point $index slew [dict get $point slew_ps] ps load $load fF"
@@ -101,51 +107,54 @@ proc jetcor::deck::point_lines {index point ramp header vdd related output sense
     lappend lines "alterparam cl = [number [expr {$load * 1e-15}]]"
     lappend lines {*}[window_lines $ramp $scale]
 
-    foreach {tag input_edge start} {1 rise ta 2 fall tb} {
+    foreach input_edge {rise fall} {
         set output_edge [jetcor::cells::output_edge $sense $input_edge]
         set in [levels $header $vdd $input_edge]
         set out [levels $header $vdd $output_edge]
         set from [expr {$output_edge eq "rise" ? "lower" : "upper"}]
         set to [expr {$output_edge eq "rise" ? "upper" : "lower"}]
-        lappend lines "let start = $start"
-        lappend lines "meas tran delay$tag trig v($related) val=[number [dict get $in input]] $input_edge=1 td=\$&start targ v($output) val=[number [dict get $out output]] $output_edge=1 td=\$&start"
-        lappend lines "meas tran edge$tag trig v($output) val=[number [dict get $out $from]] $output_edge=1 td=\$&start targ v($output) val=[number [dict get $out $to]] $output_edge=1 td=\$&start"
+        lappend lines {*}[edge_lines $input_edge $vdd]
+        lappend lines "meas tran delay trig v($related) val=[number [dict get $in input]] $input_edge=1 td=\$&ta targ v($output) val=[number [dict get $out output]] $output_edge=1 td=\$&ta"
+        lappend lines "meas tran edge trig v($output) val=[number [dict get $out $from]] $output_edge=1 td=\$&ta targ v($output) val=[number [dict get $out $to]] $output_edge=1 td=\$&ta"
+        lappend lines "echo \"POINT $index $input_edge delay=\$&delay edge=\$&edge\""
+        if {$input_edge eq "rise"} {
+            lappend lines "let last = abs(delay) + edge"
+            lappend lines "set total_rise = \"\$&last\""
+            lappend lines "let last = edge"
+            lappend lines "set edge_rise = \"\$&last\""
+        } else {
+            lappend lines "let last = max(abs(delay) + edge, \$total_rise)"
+            lappend lines "set estimate = \"\$&last\""
+            lappend lines "let last = min(edge, \$edge_rise)"
+            lappend lines "set edge_estimate = \"\$&last\""
+            if {$column_start} {
+                lappend lines "set column_edge = \"\$&last\""
+            }
+        }
+        lappend lines "destroy all"
     }
-    lappend lines "echo \"POINT $index rise delay=\$&delay1 edge=\$&edge1\""
-    lappend lines "echo \"POINT $index fall delay=\$&delay2 edge=\$&edge2\""
-    lappend lines "let last = max(abs(delay1), abs(delay2)) + max(edge1, edge2)"
-    lappend lines "set estimate = \"\$&last\""
-    lappend lines "let last = min(edge1, edge2)"
-    lappend lines "set edge_estimate = \"\$&last\""
-    if {$column_start} {
-        lappend lines "set column_edge = \"\$&last\""
-    }
-    lappend lines "destroy all"
     return $lines
 }
 
 # Control lines of the input charge run: one rising and one falling edge
-proc jetcor::deck::charge_lines {ramp scale} {
+proc jetcor::deck::charge_lines {ramp scale vdd} {
     lappend lines "* input charge"
     lappend lines {*}[window_lines $ramp $scale]
-    lappend lines "meas tran charge1 integ vin#branch from=\$&ta to=\$&tb"
-    lappend lines "meas tran charge2 integ vin#branch from=\$&tb to=\$&stop"
-    lappend lines "echo \"CHARGE rise charge=\$&charge1\""
-    lappend lines "echo \"CHARGE fall charge=\$&charge2\""
-    lappend lines "destroy all"
+    foreach input_edge {rise fall} {
+        lappend lines {*}[edge_lines $input_edge $vdd]
+        lappend lines "meas tran charge integ vin#branch from=\$&ta to=\$&stop"
+        lappend lines "echo \"CHARGE $input_edge charge=\$&charge\""
+        lappend lines "destroy all"
+    }
     return $lines
 }
 
-proc jetcor::deck::pwl {ramp vdd} {
-    set words [list 0 0]
+# Input source of a ramp from level v0 to level v1
+proc jetcor::deck::pwl {ramp} {
+    set words [list 0 "{v0}"]
     set k 0
     foreach pair $ramp {
-        lappend words "{ta$k}" [number [expr {[lindex $pair 1] * $vdd}]]
-        incr k
-    }
-    set k 0
-    foreach pair $ramp {
-        lappend words "{tb$k}" [number [expr {(1.0 - [lindex $pair 1]) * $vdd}]]
+        lappend words "{ta$k}" "{v0+(v1-v0)*[number [lindex $pair 1]]}"
         incr k
     }
     return [join $words " "]
@@ -187,13 +196,12 @@ proc jetcor::deck::write_arc {folder kit corner cell arc header netlist points c
     if {[dict size $charge_point]} {
         set ramp [jetcor::libhead::ramp $header [dict get $charge_point slew_ps]]
         lappend lines "alterparam cl = [number [expr {[dict get $charge_point load_fF] * 1e-15}]]"
-        lappend lines {*}[charge_lines $ramp $settle]
+        lappend lines {*}[charge_lines $ramp $settle $vdd]
     }
 
-    set times {}
+    set times [list v0=0 v1=[number $vdd]]
     for {set k 0} {$k < [llength $ramp]} {incr k} {
         lappend times "ta$k=[number [expr {10e-12 + [lindex $ramp $k 0] * 1e-12}]]"
-        lappend times "tb$k=[number [expr {1e-9 + [lindex $ramp $k 0] * 1e-12}]]"
     }
 
     set text [string map [list \
@@ -208,7 +216,7 @@ proc jetcor::deck::write_arc {folder kit corner cell arc header netlist points c
         {{TIMES}} [join $times " "] \
         {{SOURCES}} [sources $kit $ports $related $output [dict get $arc state] $vdd] \
         {{RELATED}} $related \
-        {{PWL}} [pwl $ramp $vdd] \
+        {{PWL}} [pwl $ramp] \
         {{PORTS}} [join $ports " "] \
         {{OUTPUT}} $output \
         {{POINTS}} [join $lines \n] \

@@ -22,16 +22,21 @@ proc jetcor::report::median {values} {
     return [expr {([lindex $sorted [expr {$middle - 1}]] + [lindex $sorted $middle]) / 2.0}]
 }
 
-# Worst gated arc item of signoff's report as {error_pct name table simulated}, by share of the
-# bound of 5% or 2 ps. Where an item lists several side states, the table holds the slowest.
-proc jetcor::report::worst_arc {report} {
+# Worst gated arc item of signoff's report as {error_pct name table simulated share}, by share of
+# the bound of 5% or 2 ps. Items run under one side state are taken apart from those run under
+# several, whose table holds the slowest and which signoff passes within its states' range.
+proc jetcor::report::worst_arc {report several} {
     set worst {}
     foreach item [dict get $report checks arcs items] {
         if {![dict exists $item table_ps] || ![dict exists $item ngspice_ps]} {
             continue
         }
+        set runs [lsort -unique -real [dict get $item ngspice_ps]]
+        if {([llength $runs] > 1) != $several} {
+            continue
+        }
         set table [dict get $item table_ps]
-        set simulated [tcl::mathfunc::max {*}[dict get $item ngspice_ps]]
+        set simulated [tcl::mathfunc::max {*}$runs]
         set share [expr {abs($table - $simulated) / [jetcor::grid::bound $simulated]}]
         if {![llength $worst] || $share > [lindex $worst 4]} {
             set error [expr {100.0 * ($table - $simulated) / abs($simulated)}]
@@ -128,14 +133,20 @@ proc jetcor::report::kit_report {kit output} {
     if {$median eq ""} {
         error "signoff's report of $library has no kit median at $corner"
     }
-    lassign [worst_arc $report] error name table simulated share
     lappend lines "## Against signoff and the kit"
     lappend lines ""
-    lappend lines "The worst arc item is the one nearest its bound of 5% or 2 ps, against the slowest side state that signoff ran for it."
+    lappend lines "| kit median (signoff reference) | bound |"
+    lappend lines "|---|---|"
+    lappend lines "| $median | [jetcor::kit::get $kit reference_pct]% |"
     lappend lines ""
-    lappend lines "| kit median (signoff reference) | bound | worst arc error (signoff arcs) | share of the bound | at |"
-    lappend lines "|---|---|---|---|---|"
-    lappend lines "| $median | [jetcor::kit::get $kit reference_pct]% | [format %+.2f%% $error] ([format %.1f $table] ps against [format %.1f $simulated] ps) | [format %.2f $share] | $name |"
+    lappend lines "signoff's arcs items nearest their bound of 5% or 2 ps. An item of an unconditional group whose pin has several side states runs them all, and signoff passes it where the table lies within their range. Its row gives the gap to the slowest of them."
+    lappend lines ""
+    lappend lines "| items | worst arc error (signoff arcs) | share of the bound | at |"
+    lappend lines "|---|---|---|---|"
+    foreach {several label} {0 "one side state" 1 "several side states, against the slowest"} {
+        lassign [worst_arc $report $several] error name table simulated share
+        lappend lines "| $label | [format %+.2f%% $error] ([format %.1f $table] ps against [format %.1f $simulated] ps) | [format %.2f $share] | $name |"
+    }
     lappend lines ""
     set errors [kit_distance build/signoff/$library/models/reference.$corner.csv]
     lappend lines "Signed median of (ours - kit) / kit per table, from signoff's reference tables. Positive means our runs are slower than the kit's tables."

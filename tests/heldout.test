@@ -210,7 +210,7 @@ test gate-2 {a cell left out for a miss and listed by name passes the gate} -bod
 
 test gate-3 {a garbled line of cells left out fails} -body {
     jetcor::cli::heldout [lib_folder "sg13g2_inv_1 held out"] [file join $cases pending_left_out]
-} -returnCodes error -match glob -result {*garbled line*}
+} -returnCodes error -match glob -result {*garbled line*} -output "left out: sg13g2_inv_1 held out\n"
 
 test gate-4 {a missing list of cells left out fails} -body {
     set folder [lib_folder ""]

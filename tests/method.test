@@ -246,7 +246,12 @@ test deck-1 {one session frees its vectors after every run and saves only the me
     list [regexp -all -line {^tran } $text] [regexp -all -line {^destroy all$} $text] \
         [regexp -all -line {^save A Y vin#branch$} $text] [regexp -all -line {^set num_threads=1$} $text] \
         [regexp -all -line {^Xcell A VGND VNB VPB VPWR Y sky130_fd_sc_hd__inv_1$} $text]
-} -result {4 4 1 1 1}
+} -result {8 8 1 1 1}
+
+test deck-1a {each edge starts from the operating point of its own initial level} -body {
+    set lines [jetcor::deck::edge_lines fall 1.8]
+    list [lindex $lines 0] [lindex $lines 1] [lindex $lines 2] [jetcor::deck::pwl {{0 0} {50 0.5} {100 1}}]
+} -result {{alterparam v0 = 1.8} {alterparam v1 = 0} reset {0 {v0} {ta0} {v0+(v1-v0)*0} {ta1} {v0+(v1-v0)*0.5} {ta2} {v0+(v1-v0)*1}}}
 
 test deck-3 {points with estimates set their own windows, and an empty charge point runs no charge} -body {
     set header [jetcor::libhead::read sky130A tt_025C_1v80 sky130_fd_sc_hd__inv_1]
@@ -260,7 +265,7 @@ test deck-3 {points with estimates set their own windows, and an empty charge po
     close $channel
     list [regexp -all -line {^set estimate = "9e-11"$} $text] [regexp -all -line {^set edge_estimate = "8e-12"$} $text] \
         [regexp -all {CHARGE} $text] [regexp -all -line {^tran } $text]
-} -result {1 1 0 2}
+} -result {1 1 0 4}
 
 test deck-4 {window estimates come from the nearest measured point no faster, and slews from one no slower} -body {
     set rows {}
