@@ -119,7 +119,7 @@ proc jetcor::report::kit_report {kit output} {
     lappend lines "| run | wall time |"
     lappend lines "|---|---|"
     lappend lines "| \`make\`, seven cells of both kits at the typical corners from scratch | [timing_line build/timing/make.txt] |"
-    lappend lines "| \`make test\` | [timing_line build/timing/test.txt] |"
+    lappend lines "| \`make test\`, which \`.ci/run\` calls after its tool checks | [timing_line build/timing/test.txt] |"
     lappend lines ""
 
     # SIGNOFF
@@ -139,7 +139,7 @@ proc jetcor::report::kit_report {kit output} {
     lappend lines "|---|---|"
     lappend lines "| $median | [jetcor::kit::get $kit reference_pct]% |"
     lappend lines ""
-    lappend lines "signoff's arcs items nearest their bound of 5% or 2 ps. An item of an unconditional group whose pin has several side states runs them all, and signoff passes it where the table lies within their range. Its row gives the gap to the slowest of them."
+    lappend lines "signoff's arcs items nearest their bound of 5% or 2 ps, in this run where every arcs item passed. An item of an unconditional group whose pin has several side states lists one ngspice run per state, and its row gives the gap to the slowest of them."
     lappend lines ""
     lappend lines "| items | worst arc error (signoff arcs) | share of the bound | at |"
     lappend lines "|---|---|---|---|"

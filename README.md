@@ -11,7 +11,7 @@ On a machine with the tools below and `$PDK_ROOT` holding sky130A and ihp-sg13g2
 | command | what it does |
 |---|---|
 | `make` | the main job: netlists, three ngspice sessions per arc (kit grid, two refinement rounds with the held-out points), fit, `models/`, Liberty, merged typical libraries in `lib/` |
-| `make test` | the tests, as `.ci/run` calls them: tcltest suite, the CI sample (inv_1 and nor3_1 of both kits) characterised afresh, Liberty from the model files, the test cases of held-out points, `signoff run` on both libraries, the pending list |
+| `make test` | the tests, as `.ci/run` calls them: tcltest suite, the CI sample (inv_1 and nor3_1 of both kits) characterised afresh, Liberty from the model files, the held-out gate, the test cases of held-out points, `signoff run` on both libraries, the pending list |
 | `make report` | the typical report of each kit in `reports/`, after `make` and `make test` |
 
 ## Tools
