@@ -316,7 +316,6 @@ proc jetcor::cli::arc_outcome {folder} {
 # Fit every named cell of a kit and corner, inv_1 first for tau. Where inv_1 is not among
 # them, tau comes from the model file given with -tau, or from inv_1's model in the folder.
 proc jetcor::cli::fit {kit corner folder args} {
-    variable stages
     set inverter [jetcor::kit::cell_name $kit inv_1]
     set tau_model [file join $folder $kit $corner $inverter.le]
     if {[lindex $args 0] eq "-tau"} {
@@ -348,13 +347,13 @@ proc jetcor::cli::fit {kit corner folder args} {
         error "$inverter at $corner is left out, so no cell of the corner can be fitted: [join $left_out {; }]"
     }
 
+    # the driver waveform's times are a kit table, so only its name is kept
     if {[llength $cells]} {
         set header [jetcor::libhead::read $kit $corner $cells]
-    }
-    # the driver waveform's times are a kit table, so only its name is kept
-    foreach cell $cells {
         set facts [dict remove $header cells kit corner library driver_waveform]
         dict set facts driver_waveform [expr {[dict size [dict get $header driver_waveform]] ? [dict get $header driver_waveform name] : ""}]
+    }
+    foreach cell $cells {
         set type [jetcor::kit::cell_type $kit $cell]
         set grid [jetcor::grid::read [file join [cell_folder $kit $corner $cell] round2.grid]]
         set capacitance {}
