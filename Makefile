@@ -3,12 +3,15 @@ JOBS ?= $(shell nproc)
 MAKEFLAGS += --no-builtin-rules
 
 # Kits with their corners, cell types, and where fitted models go
-KIT_CORNERS ?= sky130A tt_025C_1v80 ihp-sg13g2 typ_1p20V_25C
+KIT_CORNERS ?= sky130A tt_025C_1v80 sky130A ss_100C_1v60 sky130A ff_n40C_1v95 \
+    ihp-sg13g2 typ_1p20V_25C ihp-sg13g2 slow_1p08V_125C ihp-sg13g2 fast_1p32V_m40C
 TYPES ?= inv_1 inv_8 nand2_1 nor3_1 a21oi_1 mux2_1 xor2_1
 MODELS ?= models
 
-# CI characterises this sample afresh and writes every other cell from its committed model
+# CI characterises this sample afresh at the typical corners and writes every other cell and
+# corner from its committed model
 SAMPLE_TYPES ?= inv_1 nor3_1
+TYPICAL_KIT_CORNERS := sky130A tt_025C_1v80 ihp-sg13g2 typ_1p20V_25C
 
 LIBRARIES := sky130_fd_sc_hd sg13g2_stdcell
 TYPICAL_sky130_fd_sc_hd := tt_025C_1v80
@@ -20,18 +23,19 @@ JETCOR_SOURCES := decks/arc_sweep.sp jetcor/deck.tcl jetcor/measure.tcl jetcor/g
 space := $() $()
 RULES := build/rules/$(subst $(space),_,$(KIT_CORNERS) $(TYPES)).mk
 
-.PHONY: all models model-files lib lib-from-models merge heldout test tests sample cases fault-inv8 signoff pending report clean
+.PHONY: all models model-files lib lib-from-models merge heldout corners test tests sample cases fault-inv8 signoff pending report clean
 .DELETE_ON_ERROR:
 
 # Whole-process wall time of a run, with the core count, for the report
 STAMP = mkdir -p build/timing && echo "$$(( $$(date +%s) - $$start )) s on $$(nproc) cores, $$(date -u +%Y-%m-%d)" > build/timing/$(1).txt
 
-# A cell left out fails the job, and the library of the cells that passed is still written
+# A cell left out fails the job, and the library of the cells that passed is still written.
+# The stamp times the characterisation alone, whether or not a cell was left out.
 all:
 	@start=$$(date +%s); \
 	$(MAKE) -j $(JOBS) models; status=$$?; \
+	$(call STAMP,make); \
 	$(MAKE) lib MODELS=$(MODELS) || status=1; \
-	test $$status -eq 0 && $(call STAMP,make); \
 	exit $$status
 
 # A fit without inv_1 takes tau from the model that TAU_kit names, as "-tau PATH"
@@ -49,29 +53,25 @@ include $(RULES)
 build/netlist/%.spice: magic/extract.tcl jetcor/netlist.tcl
 	$(TCLSH) jetcor/cli.tcl netlist $(KIT_$(patsubst %/,%,$(dir $*))) $(notdir $*) > /dev/null
 
-models: $(MODEL_FILES)
+# Sessions come first, longest first, so that make starts them in that order
+models: $(SESSION_ORDER) $(MODEL_FILES)
 	$(TCLSH) jetcor/cli.tcl left_out "$(KIT_CORNERS)"
 
-model-files: $(MODEL_FILES)
+model-files: $(SESSION_ORDER) $(MODEL_FILES)
 
 # LIBERTY
 
 # One-cell libraries from every committed model, the sample's from its fresh models, then merged
-SAMPLE_MODELS := $(foreach type,$(SAMPLE_TYPES),$(wildcard models/*/*/*_$(type).le))
+SAMPLE_MODELS := $(foreach type,$(SAMPLE_TYPES),$(wildcard models/sky130A/tt_025C_1v80/*_$(type).le models/ihp-sg13g2/typ_1p20V_25C/*_$(type).le))
 lib-from-models:
 	rm -rf build/lib
 	$(TCLSH) jetcor/cli.tcl lib build/lib $(filter-out $(SAMPLE_MODELS),$(wildcard models/*/*/*.le)) > /dev/null
 	$(if $(SAMPLE_TYPES),$(TCLSH) jetcor/cli.tcl lib build/lib $(foreach type,$(SAMPLE_TYPES),$(wildcard build/models/*/*/*_$(type).le)) > /dev/null)
 	$(MAKE) merge
 
-# A library with no cell written gets no file, and signoff fails on it
 merge:
 	@for library in $(LIBRARIES); do \
-	    for folder in build/lib/$$library/*/; do \
-	        if [ ! -d "$$folder" ]; then echo "no cell of $$library was written"; continue; fi; \
-	        corner=$$(basename $$folder); \
-	        $(TCLSH) jetcor/cli.tcl merge build/lib/$$library/jetcor_$${library}_$$corner.lib $$folder*.lib || exit 1; \
-	    done; \
+	    $(TCLSH) jetcor/cli.tcl merge_corners $$library signoff/$$library.toml > /dev/null || exit 1; \
 	done
 
 # The held-out gate of every model just written: a cell that misses is left out of the library
@@ -79,13 +79,26 @@ merge:
 heldout:
 	$(TCLSH) jetcor/cli.tcl heldout build/lib signoff/pending
 
-# The main job's libraries, committed at the typical corners
+# The main job's libraries, every written corner committed
 lib:
 	rm -rf build/lib
 	$(TCLSH) jetcor/cli.tcl lib build/lib $(wildcard $(MODELS)/*/*/*.le) > /dev/null
 	$(MAKE) merge
 	@mkdir -p lib
-	$(foreach library,$(LIBRARIES),cp build/lib/$(library)/jetcor_$(library)_$(TYPICAL_$(library)).lib lib/ &&) true
+	rm -f lib/jetcor_*.lib
+	$(foreach library,$(LIBRARIES),cp build/lib/$(library)/jetcor_$(library)_*.lib lib/ &&) true
+
+# The corner decision: signoff's reference check over every corner's library, written or left
+# out, whose medians must agree with the pending list and the configurations
+corners:
+	@status=0; \
+	for library in $(LIBRARIES); do \
+	    $(TCLSH) jetcor/cli.tcl corner_config $$library build/corners/$$library.toml > /dev/null || { status=1; continue; }; \
+	    signoff run build/corners/$$library.toml --only reference > build/corners/$$library.out 2>&1; \
+	    $(TCLSH) jetcor/cli.tcl corners $$library build/signoff/$$library build/corners/$$library \
+	        signoff/pending signoff/$$library.toml || status=1; \
+	done; \
+	exit $$status
 
 # TESTS
 
@@ -94,7 +107,7 @@ tests:
 
 sample:
 	rm -rf build/models
-	$(MAKE) -j $(JOBS) models MODELS=build/models TYPES="$(SAMPLE_TYPES)"
+	$(MAKE) -j $(JOBS) models MODELS=build/models TYPES="$(SAMPLE_TYPES)" KIT_CORNERS="$(TYPICAL_KIT_CORNERS)"
 
 # Test cases of held-out points, against the library just written
 cases:
@@ -122,10 +135,11 @@ pending:
 
 # The README's test command; the last line counts the steps
 test:
-	@start=$$(date +%s); passed=0; failed=0; \
-	for step in tests sample lib-from-models heldout cases signoff pending; do \
-	    echo "== make $$step"; \
+	@start=$$(date +%s); passed=0; failed=0; mkdir -p build/timing; : > build/timing/steps.txt; \
+	for step in tests sample lib-from-models heldout cases corners signoff pending; do \
+	    echo "== make $$step"; begin=$$(date +%s); \
 	    if $(MAKE) --no-print-directory $$step; then passed=$$((passed + 1)); else failed=$$((failed + 1)); echo "== make $$step failed"; fi; \
+	    echo "$$step $$(( $$(date +%s) - $$begin ))" >> build/timing/steps.txt; \
 	done; \
 	$(call STAMP,test); \
 	echo "make test: $$passed passed, $$failed failed"; \

@@ -43,12 +43,12 @@ Eleven findings, read from the plan against the kit files and ``signoff help`` (
      - sg13g2_inv_8's tables run to 2.4 pF and the template to 0.3 pF, so heavy loads would be extrapolated 8 times
      - high
      - grids read from each cell's own tables at each corner
-     - ``tests/libhead.test``, ``libhead-grid-sg13g2-inv8`` and ``libhead-grid-sky130-ss``; the written grid of sg13g2_inv_8 in ``models/`` starts from the kit's 2.4 pF grid
+     - ``tests/libhead.test``, ``libhead-grid-sg13g2-inv8`` and ``libhead-grid-sky130-ss``; in ``models/`` the written grid of sg13g2_inv_8 starts from the kit's 2.4 pF grid, and every sky130 cell at ss_100C_1v60 from slews to 5 ns
    * - DR-6
      - sky130 ff_n40C_1v95 (probe median 23.6%) passes the held-out check and is merged and committed
      - high
      - a corner whose median misses, read from signoff's report, is left out and listed with its median
-     - not built yet: no slow or fast corner is written; ``sky130_fd_sc_hd:liberty:ff_n40C_1v95/present`` holds the probe's median
+     - ``make corners`` in ``make test``: signoff's reference check over every corner's library, and a failure where the configuration or the pending list disagrees with it; ``tests/corners.test``, ``corners-1`` (medians just inside and just past the bound) to ``corners-13``
    * - DR-7
      - the inv_8 patch had no netlist to edit and no rebuild; the nand2 sense patch changed no value
      - medium
@@ -63,7 +63,7 @@ Eleven findings, read from the plan against the kit files and ``signoff help`` (
      - mux2_1 at ss_100C_1v60 in one serial session per cell: 21 to 80 minutes in one process
      - medium
      - sessions per arc and corner, windows from neighbouring points, refinement only where the surface bends; longest first
-     - ``jetcor/cli.tcl rules`` gives every arc its own make rules; wall times in ``reports/typical_*.md``. Longest-first order is not built yet: ``jetcor:unbuilt:longest_first``
+     - ``jetcor/cli.tcl rules`` gives every arc its own make rules and lists them longest first by estimated cost in ``SESSION_ORDER``; ``tests/order.test``, ``order-1`` to ``order-7``; the wall time of all 42 cell-corners in ``reports/*.md``
    * - DR-10
      - the tau patch touches every table, so its build would characterise 21 cell-corners again
      - medium
@@ -133,11 +133,11 @@ Four findings on the landed inv_1 and nand2_1 of both kits.
      - random off-grid points of the committed sg13g2 typical library: output rise of sg13g2_inv_1 and sg13g2_nand2_1 10 to 15% under ngspice at 2 to 4 fF and 0.27 to 1.8 ns, inside the kit grid's first load interval (1 to 23.4 fF)
      - high
      - refinement with held-out points; inserted points halve an interval on a log scale (``doc/method.md``)
-     - ``tests/cases/first_load_interval.csv``, run by ``make cases`` in ``make test`` against the library just written; result in ``reports/typical_sg13g2_stdcell.md``
+     - ``tests/cases/first_load_interval.csv``, run by ``make cases`` in ``make test`` against the library just written; result in ``reports/sg13g2_stdcell.md``
    * - R1-4
      - the seven-cell issue still asked for non_unate on xor2 and mux2 S, against the second review's case 2
      - medium
-     - the writer keeps one group per sense, and the typical reports say so
+     - the writer keeps one group per sense, and the kit reports say so
      - second review, case 2
 
 Findings while building the seven cells
@@ -175,6 +175,41 @@ Found by our own tests and runs, and by reading signoff's items, while the seven
      - the fault is now caught by ``make heldout``, an own check, with the words it prints; the gate is kept on the written tables
      - signoff ``faults``, entry ``tau_ns_as_ps``
 
+Findings while building the corners
+-----------------------------------
+
+Found by the run of all 42 cell-corners, by our own tests and by reading the histograms' inputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C-1
+     - sg13g2_mux2_1 at fast_1p32V_m40C after two rounds of refinement: A0 to X rise transition at 2022 ps and 8.47 fF, table 66.51 ps against 71.61 ps in ngspice (-7.13%, 1.43 of the bound), inside the kit grid's first load interval, where the second difference of three grid values cannot see the bend
+     - high
+     - a repair round splits the slew and load intervals of every held-out miss and runs the held-out points of the repaired grid (``doc/method.md``); the cell's worst point came to -2.88% (0.58)
+     - ``tests/heldout.test``, ``repair-1`` to ``repair-7``; the held-out points of every committed model in ``make heldout``
+   * - C-2
+     - a held-out delay near 0 ps, such as sky130 inv_1 fall at 1257 ps and 0.78 fF (table 2.91 ps, ngspice 3.88 ps), is -24.9% off and inside the bound of 2 ps, so a histogram in percent puts such points among the misses
+     - low
+     - the histograms of held-out points and of signoff's arcs items bin the signed error as a share of the bound of 5% or 2 ps; only the kit comparison stays in percent
+     - ``tests/histogram.test``, ``histogram-11a`` to ``histogram-11c``
+   * - C-3
+     - the playback of a model agrees with its written table wherever no segment knot lies inside a load interval, and the fit puts knots at training loads only, so playback finds no error between loads that the table does not also have
+     - low
+     - none in the method: playback still reads the model file alone, without the Liberty writer and its unit conversion, and differs from the table on a model with a knot inside an interval
+     - ``tests/heldout.test``, ``playback-1`` (36.667 ps against the table's 37.778 ps on a hand model bent inside an interval) and ``playback-2``
+   * - C-4
+     - the corner decision run and ``make signoff`` both write ``build/signoff/LIBRARY/``, so a report read after the decision run alone finds no arcs items
+     - low
+     - ``make corners`` copies its report.json and reference tables to ``build/corners/LIBRARY/``, runs before ``make signoff`` in ``make test``, and the report reads each from its own folder
+     - ``make test`` step order; ``tests/report.test``
+
 Planted faults
 --------------
 
@@ -187,7 +222,7 @@ Each fault is a patch under ``tests/faults/`` and a ``[[fault]]`` entry in the c
    * - fault
      - build
      - fails
-     - caught in the ``make test`` run of 2026-12-20
+     - caught in the runs of 2026-12-20
    * - ``tau_ns_as_ps``: tau written in ns as ps
      - Liberty from the committed model files
      - ``arcs``
@@ -203,4 +238,4 @@ Each fault is a patch under ``tests/faults/`` and a ``[[fault]]`` entry in the c
    * - ``inv8_length_doubled``: one NMOS length doubled in inv_8
      - ``make fault-inv8``: inv_8 of the entry's kit characterised again at its typical corner, tau from the committed inv_1
      - ``arcs`` on inv_8
-     - not caught on either kit, and listed. sky130: one finger of eight at double length moves the fall delay by +2.3% at signoff's grid point and at most +8.7% (+3.75 ps) on the kit grid, so signoff's items stay inside 5%. sg13g2: the patched cell misses its own held-out points (1.05 of the bound) and is left out, so signoff has no inv_8 to judge (``LIBRARY:faults:inv8_length_doubled``)
+     - sg13g2: by signoff ``arcs`` in the ``make signoff`` run of 2026-12-20, inv_8 A to Y fall delay 75.35 ps in the table against 106.1 ps in ngspice on the kit's netlist at 459.4 ps and 32.72 fF (-29.0%). Before the repair round the patched cell missed its own held-out points and was left out, so nothing reached signoff. sky130: not caught, and listed. One finger of eight at double length moves the fall delay by +2.3% at signoff's grid point and at most +8.7% (+3.75 ps) on the kit grid, so signoff's items stay inside 5% (``sky130_fd_sc_hd:faults:inv8_length_doubled``)

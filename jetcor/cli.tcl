@@ -18,8 +18,9 @@ proc jetcor::cli::netlist_path {kit cell} {
 namespace eval jetcor::cli {
     variable run_root ""
     variable left_out_root ""
-    # Sessions of an arc in order; the last also runs the held-out points
-    variable stages {grid round1 round2}
+    # Sessions of an arc in order. round2 also runs the held-out points, and round3 the points
+    # of intervals where they missed, with the held-out points of the grid so repaired.
+    variable stages {grid round1 round2 round3}
 }
 
 proc jetcor::cli::cell_folder {kit corner cell} {
@@ -36,7 +37,7 @@ proc jetcor::cli::run_folder {kit corner cell arc} {
 proc jetcor::cli::stage_grid {kit corner cell stage header} {
     switch -- $stage {
         grid { return [kit_grid $header $cell] }
-        round1 - round2 { return [jetcor::grid::read [file join [cell_folder $kit $corner $cell] $stage.grid]] }
+        round1 - round2 - round3 { return [jetcor::grid::read [file join [cell_folder $kit $corner $cell] $stage.grid]] }
         default { error "unknown stage '$stage'" }
     }
 }
@@ -48,7 +49,7 @@ proc jetcor::cli::left_out_file {kit corner} {
 }
 
 # Status of one arc session: ok, or the reason it failed
-proc jetcor::cli::arc_status {folder {stage round2}} {
+proc jetcor::cli::arc_status {folder {stage round3}} {
     set path [file join $folder $stage.status]
     if {![file isfile $path]} {
         return "no $stage session has run"
@@ -57,7 +58,7 @@ proc jetcor::cli::arc_status {folder {stage round2}} {
 }
 
 # Training rows of an arc measured up to a stage, with the input capacitance of the first
-proc jetcor::cli::measured {folder {upto round2}} {
+proc jetcor::cli::measured {folder {upto round3}} {
     variable stages
     set rows {}
     set capacitance {}
@@ -170,7 +171,8 @@ proc jetcor::cli::session {folder kit corner cell arc header netlist points char
 }
 
 # One ngspice session of one arc at one corner: the kit grid, the points a refinement round
-# inserted, or the last round's points with the held-out points of the written grid
+# inserted with the held-out points of the written grid in round2, or the points of a repair
+# with the held-out points of the repaired grid in round3
 proc jetcor::cli::arc {kit corner cell name stage} {
     variable stages
     if {$stage ni $stages} {
@@ -183,7 +185,7 @@ proc jetcor::cli::arc {kit corner cell name stage} {
     set csv [file join $folder $stage.csv]
     set heldout_csv [file join $folder heldout.csv]
     file mkdir $folder
-    file delete $status $csv {*}[expr {$stage eq "round2" ? [list $heldout_csv] : {}}]
+    file delete $status $csv
 
     set index [lsearch -exact $stages $stage]
     if {$index > 0} {
@@ -210,7 +212,11 @@ proc jetcor::cli::arc {kit corner cell name stage} {
     } else {
         set rows [dict get [measured $folder [lindex $stages $index-1]] rows]
         set training [with_estimates [jetcor::grid::missing $grid $rows] $rows]
-        set heldout [expr {$stage eq "round2" ? [with_estimates [jetcor::grid::heldout_points $grid] $rows] : {}}]
+        set heldout {}
+        if {$stage eq "round2" || ($stage eq "round3" && [llength $training])} {
+            file delete $heldout_csv
+            set heldout [with_estimates [jetcor::grid::heldout_points $grid] $rows]
+        }
         set charge_point {}
     }
     set points [by_place [concat $training $heldout]]
@@ -239,7 +245,7 @@ proc jetcor::cli::arc {kit corner cell name stage} {
             }
         }
         jetcor::measure::write_csv $csv [dict create rows $kept capacitance [dict get $result capacitance]]
-        if {$stage eq "round2"} {
+        if {[llength $heldout]} {
             jetcor::measure::write_csv $heldout_csv [dict create rows $held capacitance {}]
         }
     }
@@ -278,13 +284,14 @@ proc jetcor::cli::surfaces {grid rows} {
     return $result
 }
 
-# One refinement round of a cell's written grid, over the surfaces of all its arcs
+# One refinement round of a cell's written grid, over the surfaces of all its arcs, or in
+# round 3 the repair of the intervals where its held-out points missed
 proc jetcor::cli::refine {kit corner cell round} {
     variable stages
-    set stage [lindex $stages [expr {$round - 1}]]
-    if {$round ni {1 2}} {
-        error "refinement round '$round' is not 1 or 2"
+    if {$round ni {1 2 3}} {
+        error "refinement round '$round' is not 1, 2 or 3"
     }
+    set stage [lindex $stages [expr {$round - 1}]]
     set header [jetcor::libhead::read $kit $corner [list $cell]]
     set grid [stage_grid $kit $corner $cell $stage $header]
     set output [file join [cell_folder $kit $corner $cell] round$round.grid]
@@ -297,6 +304,16 @@ proc jetcor::cli::refine {kit corner cell round} {
             return
         }
         lappend surfaces {*}[surfaces $grid [dict get [measured $folder $stage] rows]]
+    }
+    if {$round == 3} {
+        set misses {}
+        foreach result [jetcor::heldout::check [cell_model $kit $corner $cell $grid $stage 1.0]] {
+            if {[dict get $result ratio] > 1.0} {
+                lappend misses [list [dict get $result slew_ps] [dict get $result load_fF] [dict get $result ratio]]
+            }
+        }
+        puts [jetcor::grid::write $output [jetcor::grid::repair $grid [kit_grid $header $cell] $misses]]
+        return
     }
     puts [jetcor::grid::write $output [jetcor::grid::refine $grid [kit_grid $header $cell] $surfaces]]
 }
@@ -316,6 +333,7 @@ proc jetcor::cli::arc_outcome {folder} {
 # Fit every named cell of a kit and corner, inv_1 first for tau. Where inv_1 is not among
 # them, tau comes from the model file given with -tau, or from inv_1's model in the folder.
 proc jetcor::cli::fit {kit corner folder args} {
+    variable stages
     set inverter [jetcor::kit::cell_name $kit inv_1]
     set tau_model [file join $folder $kit $corner $inverter.le]
     if {[lindex $args 0] eq "-tau"} {
@@ -355,37 +373,10 @@ proc jetcor::cli::fit {kit corner folder args} {
     }
     foreach cell $cells {
         set type [jetcor::kit::cell_type $kit $cell]
-        set grid [jetcor::grid::read [file join [cell_folder $kit $corner $cell] round2.grid]]
-        set capacitance {}
-        set fitted {}
-        foreach arc [jetcor::cells::arcs $type] {
-            set arc_folder [run_folder $kit $corner $cell $arc]
-            set measured [measured $arc_folder]
-            # every point of the written grid must have been measured
-            surfaces $grid [dict get $measured rows]
-            set related [dict get $arc related]
-            foreach edge {rise fall} {
-                set value [dict get $measured capacitance $edge]
-                if {![dict exists $capacitance $related $edge] || $value > [dict get $capacitance $related $edge]} {
-                    dict set capacitance $related $edge $value
-                }
-            }
-            set heldout [dict get [jetcor::measure::read_csv [file join $arc_folder heldout.csv] 0] rows]
-            if {![llength $heldout]} {
-                error "$cell [jetcor::cells::arc_name $arc]: no held-out point was measured"
-            }
-            lappend fitted $arc $measured $heldout
-        }
-        set arcs {}
-        foreach {arc measured heldout} $fitted {
-            set edges [jetcor::fit::arc [dict get $measured rows] [dict get $capacitance [dict get $arc related]]]
-            set held [lmap row $heldout {
-                list [dict get $row slew_ps] [dict get $row load_fF] [dict get $row output_edge] \
-                    [jetcor::model::round [dict get $row delay_ps]] [jetcor::model::round [dict get $row transition_ps]]
-            }]
-            lappend arcs [dict create related [dict get $arc related] output [dict get $arc output] \
-                state [dict get $arc state] edges $edges heldout $held]
-        }
+        set grid [jetcor::grid::read [file join [cell_folder $kit $corner $cell] [lindex $stages end].grid]]
+        set fitted [fitted_cell $kit $corner $cell $grid [lindex $stages end]]
+        set capacitance [dict get $fitted capacitance]
+        set arcs [dict get $fitted arcs]
         if {$cell eq $inverter} {
             set tau [jetcor::fit::tau [dict get [lindex $arcs 0] edges]]
         }
@@ -404,7 +395,7 @@ proc jetcor::cli::fit {kit corner folder args} {
             kit_grid [kit_grid $header $cell] \
             grid $grid \
             arcs $arcs]
-        set worst [jetcor::heldout::worst [jetcor::heldout::check $model]]
+        set worst [jetcor::heldout::worst [jetcor::heldout::gate $model]]
         dict set model heldout_worst [dict create \
             pct [format %.2f [dict get $worst error_pct]] \
             share_of_bound [format %.3f [dict get $worst ratio]] \
@@ -415,6 +406,50 @@ proc jetcor::cli::fit {kit corner folder args} {
         puts [jetcor::model::write [file join $folder $kit $corner $cell.le] $model]
     }
     write_left_out $kit $corner $left_out
+}
+
+# Arcs of a cell fitted in ps on its written grid from the runs up to a stage, each with its
+# held-out rows, and the largest input capacitance of each pin and edge over its arcs
+proc jetcor::cli::fitted_cell {kit corner cell grid upto} {
+    set capacitance {}
+    set fitted {}
+    foreach arc [jetcor::cells::arcs [jetcor::kit::cell_type $kit $cell]] {
+        set arc_folder [run_folder $kit $corner $cell $arc]
+        set measured [measured $arc_folder $upto]
+        # every point of the written grid must have been measured
+        surfaces $grid [dict get $measured rows]
+        set related [dict get $arc related]
+        foreach edge {rise fall} {
+            set value [dict get $measured capacitance $edge]
+            if {![dict exists $capacitance $related $edge] || $value > [dict get $capacitance $related $edge]} {
+                dict set capacitance $related $edge $value
+            }
+        }
+        set heldout [dict get [jetcor::measure::read_csv [file join $arc_folder heldout.csv] 0] rows]
+        if {![llength $heldout]} {
+            error "$cell [jetcor::cells::arc_name $arc]: no held-out point was measured"
+        }
+        lappend fitted $arc $measured $heldout
+    }
+    set arcs {}
+    foreach {arc measured heldout} $fitted {
+        set edges [jetcor::fit::arc [dict get $measured rows] [dict get $capacitance [dict get $arc related]]]
+        set held [lmap row $heldout {
+            list [dict get $row slew_ps] [dict get $row load_fF] [dict get $row output_edge] \
+                [jetcor::model::round [dict get $row delay_ps]] [jetcor::model::round [dict get $row transition_ps]]
+        }]
+        lappend arcs [dict create related [dict get $arc related] output [dict get $arc output] \
+            state [dict get $arc state] edges $edges heldout $held]
+    }
+    return [dict create capacitance $capacitance arcs $arcs]
+}
+
+# A cell's model as far as the held-out check reads it, from the runs up to a stage, with the
+# segments left in ps under a tau of 1 ps
+proc jetcor::cli::cell_model {kit corner cell grid upto tau} {
+    set fitted [fitted_cell $kit $corner $cell $grid $upto]
+    return [dict create kit $kit corner $corner cell $cell type [jetcor::kit::cell_type $kit $cell] \
+        tau_ps $tau grid $grid capacitance_fF [dict get $fitted capacitance] arcs [dict get $fitted arcs]]
 }
 
 proc jetcor::cli::write_left_out {kit corner lines} {
@@ -435,7 +470,7 @@ proc jetcor::cli::lib {folder args} {
         set kit [dict get $model kit]
         set corner [dict get $model corner]
         set cell [dict get $model cell]
-        set worst [jetcor::heldout::worst [jetcor::heldout::check $model]]
+        set worst [jetcor::heldout::worst [jetcor::heldout::gate $model]]
         if {[dict get $worst ratio] > 1.0} {
             set line "$kit $corner $cell: held-out miss: [jetcor::heldout::describe $worst]"
             puts $left_out $line
@@ -469,9 +504,13 @@ proc jetcor::cli::written_models {folder} {
 proc jetcor::cli::heldout {folder pending} {
     set listed [jetcor::read_text $pending "pending list"]
     dict for {key path} [written_models $folder] {
-        set worst [jetcor::heldout::worst [jetcor::heldout::check [jetcor::model::read $path]]]
-        puts [format "%-28s %-16s worst held-out %+7.2f%%, %.2f of the bound" [lindex $key 2] [lindex $key 1] \
-            [dict get $worst error_pct] [dict get $worst ratio]]
+        set model [jetcor::model::read $path]
+        set line [format "%-28s %-16s worst held-out" [lindex $key 2] [lindex $key 1]]
+        foreach source {table playback} {
+            set worst [jetcor::heldout::worst [jetcor::heldout::check $model $source]]
+            append line [format ", %s %+7.2f%% (%.2f of the bound)" $source [dict get $worst error_pct] [dict get $worst ratio]]
+        }
+        puts $line
     }
     set unlisted {}
     foreach line [split [string trim [jetcor::read_text [file join $folder left_out.txt] "list of cells left out"]] \n] {
@@ -628,16 +667,97 @@ proc jetcor::cli::inverter_model {folder kit} {
     puts $path
 }
 
-# Merge one-cell libraries of a kit and corner under one header
-proc jetcor::cli::merge {output args} {
-    puts [jetcor::liberty::merge $output $args]
+# CORNERS
+
+proc jetcor::cli::kit_of {library} {
+    foreach kit [jetcor::kit::names] {
+        if {[jetcor::kit::get $kit library] eq $library} {
+            return $kit
+        }
+    }
+    error "no kit has the library '$library'"
+}
+
+# Merged library of each corner of a kit, written or left out; a corner with none is an error
+proc jetcor::cli::corner_libraries {library} {
+    set result {}
+    foreach corner [dict keys [jetcor::kit::get [kit_of $library] corners]] {
+        set name jetcor_${library}_$corner.lib
+        set found [lsearch -inline -not -exact [list \
+            [expr {[file isfile [file join build lib $library $name]] ? [file join build lib $library $name] : ""}] \
+            [expr {[file isfile [file join build lib $library left_out $name]] ? [file join build lib $library left_out $name] : ""}]] ""]
+        if {$found eq ""} {
+            error "no library of $library at $corner was merged, written or left out"
+        }
+        dict set result $corner $found
+    }
+    return $result
+}
+
+# Merge the one-cell libraries of each corner of a library under one header. A corner that the
+# configuration gives a lib is written; any other goes to left_out/, for the corner decision.
+# A library with no cell written gets no file, and signoff fails on it.
+proc jetcor::cli::merge_corners {library config} {
+    set written [jetcor::corners::configured [jetcor::read_text $config "configuration"]]
+    set folders [lsearch -all -inline -not -exact [lsort [glob -nocomplain -type d [file join build lib $library *]]] \
+        [file join build lib $library left_out]]
+    if {![llength $folders]} {
+        puts stderr "no cell of $library was written"
+        return
+    }
+    foreach folder $folders {
+        set corner [file tail $folder]
+        set name jetcor_${library}_$corner.lib
+        set output [expr {$corner in $written ? [file join build lib $library $name] : [file join build lib $library left_out $name]}]
+        file mkdir [file dirname $output]
+        puts [jetcor::liberty::merge $output [lsort [glob [file join $folder *.lib]]]]
+    }
+}
+
+# Scratch configuration of every corner of a library, for signoff's reference check alone
+proc jetcor::cli::corner_config {library output} {
+    file mkdir [file dirname $output]
+    set channel [open $output w]
+    puts -nonewline $channel [jetcor::corners::config_text $library [corner_libraries $library]]
+    close $channel
+    puts $output
+}
+
+# The corner decision from signoff's report of the scratch run: the median of each corner
+# against the kit's bound, kept in FOLDER with the run's reference tables, and held to the
+# pending list and the configuration
+proc jetcor::cli::corners {library run folder pending config} {
+    package require json
+    set report [json::json2dict [jetcor::read_text [file join $run report.json] "signoff report"]]
+    set decisions [jetcor::corners::decisions [kit_of $library] $report]
+    file mkdir $folder
+    file copy -force [file join $run report.json] $folder
+    foreach decision $decisions {
+        set table [file join $run models reference.[dict get $decision corner].csv]
+        if {![file isfile $table]} {
+            error "signoff's run wrote no reference table $table"
+        }
+        file copy -force $table $folder
+    }
+    set channel [open [file join $folder decision.txt] w]
+    puts -nonewline $channel [jetcor::corners::decision_text $decisions]
+    close $channel
+    foreach decision $decisions {
+        puts [format "%s %-16s median %6.2f%% against %s%%: %s" $library [dict get $decision corner] \
+            [dict get $decision median] [dict get $decision bound] [string map {_ " "} [dict get $decision decision]]]
+    }
+    set lines [jetcor::corners::disagreements $library $decisions \
+        [jetcor::read_text $pending "pending list"] [jetcor::read_text $config "configuration"]]
+    if {[llength $lines]} {
+        error "the corner decision disagrees with $pending or $config:\n[join $lines \n]"
+    }
 }
 
 proc jetcor::cli::main {argv} {
     set command [lindex $argv 0]
     set arguments [lrange $argv 1 end]
-    if {$command ni {netlist arc refine fit lib merge rules left_out heldout case typical inverter_model}} {
-        error "usage: cli.tcl netlist|arc|refine|fit|lib|merge|rules|left_out|heldout|case|typical|inverter_model ..."
+    if {$command ni {netlist arc refine fit lib rules left_out heldout case typical inverter_model merge_corners corner_config corners}} {
+        error "usage: cli.tcl netlist|arc|refine|fit|lib|rules|left_out|heldout|case|typical|inverter_model|merge_corners|corner_config|corners ..."
     }
     $command {*}$arguments
 }
@@ -663,16 +783,77 @@ proc jetcor::cli::left_out {kit_corners} {
     }
 }
 
+# ORDER OF SESSIONS
+
+namespace eval jetcor::cli {
+    # Cost of one transistor's time step in each kit's models, relative to sky130A, from the
+    # session times of the typical corners (PSP through OSDI against BSIM4)
+    variable step_cost {sky130A 1.0 ihp-sg13g2 2.0}
+    # Window of a point past its input ramp before anything is measured: the deck's first settle
+    variable window_allowance_ps 420
+}
+
+# Transistors of a cell in the kit's own netlist
+proc jetcor::cli::transistors {kit cell} {
+    set count 0
+    set inside 0
+    foreach line [split [jetcor::read_text [jetcor::kit::path $kit schematic] "kit netlist"] \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+            set inside [expr {$name eq $cell}]
+        } elseif {$inside && [regexp -nocase {^\s*\.ends} $line]} {
+            break
+        } elseif {$inside && [regexp -nocase {^\s*[mx]} $line]} {
+            incr count
+        }
+    }
+    if {!$count} {
+        error "cell '$cell' has no transistor in the kit's netlist"
+    }
+    return $count
+}
+
+# Estimated cost of one session of a cell's arc: the kit grid's points times their mean window,
+# by the cell's transistors and the kit's cost of a step
+proc jetcor::cli::session_cost {kit header cell} {
+    variable step_cost
+    variable window_allowance_ps
+    set grid [kit_grid $header $cell]
+    set windows 0.0
+    foreach slew [dict get $grid slew_ps] {
+        set windows [expr {$windows + [lindex [jetcor::libhead::ramp $header $slew] end 0] + $window_allowance_ps}]
+    }
+    set points [expr {[llength [dict get $grid slew_ps]] * [llength [dict get $grid load_fF]]}]
+    set window [expr {$windows / [llength [dict get $grid slew_ps]]}]
+    return [expr {$points * $window * [transistors $kit $cell] * [dict get $step_cost $kit]}]
+}
+
+# Names of sessions longest first by estimated cost, equal costs by name
+proc jetcor::cli::longest_first {costs} {
+    if {[llength $costs] % 2} {
+        error "session costs are not name and cost pairs"
+    }
+    foreach {name cost} $costs {
+        if {![string is double -strict $cost] || $cost < 0} {
+            error "session $name: cost '$cost' is not a number of at least 0"
+        }
+    }
+    set sorted [lsort -stride 2 -index 1 -real -decreasing [lsort -stride 2 -index 0 $costs]]
+    return [lmap {name cost} $sorted {set name}]
+}
+
 # Make rules of every arc session, refinement round and fit, for kits with their corners and
 # cell types. A cell's round of refinement waits for every arc of the cell, since its written
-# grid is shared by all of them.
+# grid is shared by all of them. Sessions are listed longest first within each stage.
 proc jetcor::cli::rules {kit_corners types} {
     variable stages
     set lines {}
+    set costs {}
     foreach {kit corner} $kit_corners {
         set cells [lmap type $types {jetcor::kit::cell_name $kit $type}]
+        set header [jetcor::libhead::read $kit $corner $cells]
         set last {}
         foreach cell $cells {
+            set cost [session_cost $kit $header $cell]
             set netlist [file join build netlist [library $kit] $cell.spice]
             set folder [file join build run $kit $corner $cell]
             set arcs [lmap arc [jetcor::cells::arcs [jetcor::kit::cell_type $kit $cell]] {jetcor::cells::arc_name $arc}]
@@ -682,6 +863,7 @@ proc jetcor::cli::rules {kit_corners types} {
                 foreach name $arcs {
                     set status [file join $folder $name $stage.status]
                     lappend statuses $status
+                    dict lappend costs $stage $status $cost
                     set needs [expr {$stage eq "grid" ? "$netlist \$(JETCOR_SOURCES)" : $previous}]
                     lappend lines "$status: $needs"
                     lappend lines "\t\$(TCLSH) jetcor/cli.tcl arc $kit $corner $cell $name $stage > /dev/null"
@@ -701,6 +883,11 @@ proc jetcor::cli::rules {kit_corners types} {
         lappend lines "\t\$(TCLSH) jetcor/cli.tcl fit $kit $corner \$(MODELS) \$(TAU_$kit) [join $cells " "] > /dev/null"
         lappend lines "MEASUREMENTS += [join $last " "]"
         lappend lines "MODEL_FILES += [join $models " "]"
+    }
+
+    # make starts ready sessions in this order, so the last to start are short
+    foreach stage $stages {
+        lappend lines "SESSION_ORDER += [join [longest_first [dict get $costs $stage]] " "]"
     }
     puts [join $lines \n]
 }

@@ -125,6 +125,33 @@ proc jetcor::grid::refine {grid kit_grid surfaces} {
     return $result
 }
 
+# Repair of a written grid after its held-out points. Each miss, given as slew, load and share
+# of the bound, marks the slew and the load interval it lies in, and each marked interval is
+# split as refinement splits one, so that the miss would come down to the refinement threshold.
+proc jetcor::grid::repair {grid kit_grid misses} {
+    variable max_inserted
+    variable refine_share
+    set result {}
+    foreach {key place} {slew_ps 0 load_fF 1} {
+        set axis [dict get $grid $key]
+        set line [lrepeat [expr {[llength $axis] - 1}] 0.0]
+        foreach miss $misses {
+            if {[llength $miss] != 3 || ![string is double -strict [lindex $miss 2]]} {
+                error "held-out miss '$miss' is not a slew, a load and a share of the bound"
+            }
+            set value [lindex $miss $place]
+            if {$value <= [lindex $axis 0] || $value >= [lindex $axis end]} {
+                error "held-out miss at $value on the $key axis lies outside the grid"
+            }
+            set k [jetcor::table::interval $axis $value]
+            lset line $k [expr {max([lindex $line $k], [lindex $miss 2] / $refine_share)}]
+        }
+        set allowance [expr {$max_inserted - ([llength $axis] - [llength [dict get $kit_grid $key]])}]
+        dict set result $key [lsort -real [concat $axis [choose $axis [list $line] $allowance]]]
+    }
+    return $result
+}
+
 # Grid points as dicts, by slew then load
 proc jetcor::grid::points {grid} {
     set points {}

@@ -38,9 +38,13 @@ proc jetcor::heldout::measured {arc} {
     return $result
 }
 
-# Every held-out point of a model against the written tables: each side state against its
-# own table, and each pin with several states against its slowest table and slowest run
-proc jetcor::heldout::check {model} {
+# Every held-out point of a model against the written tables, or against the model itself
+# played back at the point: each side state on its own, and each pin with several states by
+# its slowest table or playback against its slowest run
+proc jetcor::heldout::check {model {source table}} {
+    if {$source ni {table playback}} {
+        error "held-out check against '$source': neither table nor playback"
+    }
     set slews [dict get $model grid slew_ps]
     set loads [dict get $model grid load_fF]
     set groups {}
@@ -52,33 +56,37 @@ proc jetcor::heldout::check {model} {
         lassign $key related sense
         set states {}
         foreach arc $arcs {
-            set source [jetcor::liberty::model_arc $model $arc]
-            if {![llength [dict get $source heldout]]} {
+            set source_arc [jetcor::liberty::model_arc $model $arc]
+            if {![llength [dict get $source_arc heldout]]} {
                 error "[dict get $model cell]: arc from $related under '[jetcor::cells::when [dict get $arc state]]' has no held-out point"
             }
-            lappend states [dict get $arc state] $source
+            lappend states [dict get $arc state] $source_arc
         }
         foreach edge {rise fall} {
             foreach quantity {delay transition} {
                 set tables {}
                 set runs {}
-                foreach {state source} $states {
-                    set table [jetcor::liberty::arc_table $model $source $edge $quantity]
+                foreach {state source_arc} $states {
+                    set table [jetcor::liberty::arc_table $model $source_arc $edge $quantity]
                     lappend tables $table
-                    set name "$related to [dict get $source output], $sense"
+                    set name "$related to [dict get $source_arc output], $sense"
                     if {[dict size $state]} {
                         append name " when [jetcor::cells::when $state]"
                     }
-                    dict for {place values} [measured $source] {
+                    dict for {place values} [measured $source_arc] {
                         lassign $place slew load output_edge
                         if {$output_edge ne $edge} {
                             continue
                         }
                         set simulated [dict get $values $quantity]
                         dict lappend runs [list $slew $load] $simulated
-                        set value [jetcor::table::bilinear $slews $loads $table $slew $load]
+                        if {$source eq "table"} {
+                            set value [jetcor::table::bilinear $slews $loads $table $slew $load]
+                        } else {
+                            set value [jetcor::model::playback $model $source_arc $edge $quantity $slew $load]
+                        }
                         lappend results [dict merge [compare $value $simulated] \
-                            [dict create arc $name related $related sense $sense edge $edge quantity $quantity slew_ps $slew load_fF $load]]
+                            [dict create arc $name related $related sense $sense edge $edge quantity $quantity slew_ps $slew load_fF $load source $source]]
                     }
                 }
                 if {[llength $states] > 2} {
@@ -88,10 +96,16 @@ proc jetcor::heldout::check {model} {
                             error "[dict get $model cell]: held-out point $place of $related is not run under every side state"
                         }
                         lassign $place slew load
-                        set value [jetcor::table::bilinear $slews $loads $slowest $slew $load]
+                        if {$source eq "table"} {
+                            set value [jetcor::table::bilinear $slews $loads $slowest $slew $load]
+                        } else {
+                            set value [tcl::mathfunc::max {*}[lmap {state source_arc} $states {
+                                jetcor::model::playback $model $source_arc $edge $quantity $slew $load
+                            }]]
+                        }
                         lappend results [dict merge [compare $value [tcl::mathfunc::max {*}$values]] \
-                            [dict create arc "$related to [dict get $source output], $sense, slowest state" \
-                                related $related sense $sense edge $edge quantity $quantity slew_ps $slew load_fF $load]]
+                            [dict create arc "$related to [dict get $source_arc output], $sense, slowest state" \
+                                related $related sense $sense edge $edge quantity $quantity slew_ps $slew load_fF $load source $source]]
                     }
                 }
             }
@@ -100,9 +114,15 @@ proc jetcor::heldout::check {model} {
     return $results
 }
 
+# Both held-out checks of a model, the written tables and the playback
+proc jetcor::heldout::gate {model} {
+    return [concat [check $model table] [check $model playback]]
+}
+
 proc jetcor::heldout::describe {result} {
-    return [format "%s, %s %s at %s ps and %s fF: table %.2f ps, ngspice %.2f ps (%+.2f%%)" \
+    set source [expr {[dict exists $result source] && [dict get $result source] eq "playback" ? "model" : "table"}]
+    return [format "%s, %s %s at %s ps and %s fF: %s %.2f ps, ngspice %.2f ps (%+.2f%%)" \
         [dict get $result arc] [dict get $result edge] [dict get $result quantity] \
-        [dict get $result slew_ps] [dict get $result load_fF] \
+        [dict get $result slew_ps] [dict get $result load_fF] $source \
         [dict get $result table_ps] [dict get $result ngspice_ps] [dict get $result error_pct]]
 }

@@ -182,3 +182,28 @@ proc jetcor::model::value {model tau_ps arc output_edge quantity slew_ps load_fF
     }
     error "[dict get $model cell]: slew $slew_ps ps is not a column of the model"
 }
+
+# The model's own delay or slew of an arc's output edge at any point in its slew range: each
+# column's segments at the point's h, linear in slew between the two columns around it
+proc jetcor::model::playback {model arc output_edge quantity slew_ps load_fF} {
+    set tau [dict get $model tau_ps]
+    set description [dict get $arc edges $output_edge]
+    set capacitance [dict get $model capacitance_fF [dict get $arc related] [dict get $description input_edge]]
+    set columns [dict get $description columns]
+    set slews [lmap column $columns {dict get $column slew_ps}]
+    if {![string is double -strict $slew_ps] || ![string is double -strict $load_fF] || $load_fF <= 0} {
+        error "[dict get $model cell]: playback at '$slew_ps' ps and '$load_fF' fF is not a point"
+    }
+    if {$slew_ps < [lindex $slews 0] || $slew_ps > [lindex $slews end]} {
+        error "[dict get $model cell]: slew $slew_ps ps lies outside the model's columns"
+    }
+    set h [expr {double($load_fF) / $capacitance}]
+    if {[llength $columns] == 1} {
+        return [jetcor::fit::evaluate [dict get [lindex $columns 0] $quantity] $tau $h]
+    }
+    set index [jetcor::table::interval $slews $slew_ps]
+    set low [jetcor::fit::evaluate [dict get [lindex $columns $index] $quantity] $tau $h]
+    set high [jetcor::fit::evaluate [dict get [lindex $columns $index+1] $quantity] $tau $h]
+    set fraction [expr {($slew_ps - [lindex $slews $index]) / double([lindex $slews $index+1] - [lindex $slews $index])}]
+    return [expr {$low + $fraction * ($high - $low)}]
+}

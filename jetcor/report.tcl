@@ -1,10 +1,20 @@
 lappend auto_path [file dirname [file normalize [info script]]]
 package require jetcor
-package require json
 
-namespace eval jetcor::report {}
+namespace eval jetcor::report {
+    # Bin edges: the kit's tables lie tens of percent away, in percent; direct runs as a share of
+    # the bound of 5% or 2 ps, since a percentage of a delay near 0 ps says nothing
+    variable kit_edges {-50 -25 -10 -5 0 5 10 25 50}
+    variable run_edges {-1 -0.5 -0.25 -0.1 0 0.1 0.25 0.5 1}
+    variable table_kinds {cell_rise cell_fall rise_transition fall_transition}
 
-# Inputs of the report come from make and make test
+    # Textbook logical effort g and parasitic delay p, in units of the inverter's
+    variable textbook {
+        inv_1 {1 1} inv_8 {1 1} nand2_1 {4/3 2} nor3_1 {7/3 3}
+    }
+}
+
+# Inputs of the report come from make, make test and the corner decision run
 proc jetcor::report::read_text {path} {
     return [jetcor::read_text $path "report input (run make and make test first)"]
 }
@@ -22,48 +32,26 @@ proc jetcor::report::median {values} {
     return [expr {([lindex $sorted [expr {$middle - 1}]] + [lindex $sorted $middle]) / 2.0}]
 }
 
-# Worst gated arc item of signoff's report as {error_pct name table simulated share}, by share of
-# the bound of 5% or 2 ps. Items run under one side state are taken apart from those run under
-# several, whose table holds the slowest and which signoff passes within its states' range.
-proc jetcor::report::worst_arc {report several} {
+# Worst of signoff's delay and slew items at a corner as {error_pct name table simulated share},
+# by share of the bound of 5% or 2 ps. Items run under one side state are taken apart from those
+# run under several, whose table holds the slowest and which signoff passes within its states' range.
+proc jetcor::report::worst_arc {records corner several} {
     set worst {}
-    foreach item [dict get $report checks arcs items] {
-        if {![dict exists $item table_ps] || ![dict exists $item ngspice_ps]} {
+    foreach record $records {
+        if {[dict get $record corner] ne $corner || ([dict get $record states] > 1) != $several} {
             continue
         }
-        set runs [lsort -unique -real [dict get $item ngspice_ps]]
-        if {([llength $runs] > 1) != $several} {
-            continue
-        }
-        set table [dict get $item table_ps]
-        set simulated [tcl::mathfunc::max {*}$runs]
+        set table [dict get $record table_ps]
+        set simulated [dict get $record ngspice_ps]
         set share [expr {abs($table - $simulated) / [jetcor::grid::bound $simulated]}]
         if {![llength $worst] || $share > [lindex $worst 4]} {
-            set error [expr {100.0 * ($table - $simulated) / abs($simulated)}]
-            set worst [list $error [dict get $item name] $table $simulated $share]
+            set worst [list [dict get $record error_pct] [dict get $record name] $table $simulated $share]
         }
     }
     if {![llength $worst]} {
-        error "signoff's report has no simulated arc item"
+        error "signoff's report has no simulated arc item at $corner"
     }
     return $worst
-}
-
-# Signed median of our tables against the kit's, per table kind
-proc jetcor::report::kit_distance {path} {
-    set lines [split [string trim [read_text $path]] \n]
-    if {[lindex $lines 0] ne "cell,arc,timing_type,table,index,own_ps,kit_ps"} {
-        error "$path: unknown columns"
-    }
-    set errors {}
-    foreach line [lrange $lines 1 end] {
-        lassign [split $line ,] cell arc type table index own kit
-        if {![string is double -strict $own] || ![string is double -strict $kit] || $kit == 0} {
-            error "$path: garbled row '$line'"
-        }
-        dict lappend errors $table [expr {100.0 * ($own - $kit) / abs($kit)}]
-    }
-    return $errors
 }
 
 proc jetcor::report::timing_line {path} {
@@ -73,136 +61,241 @@ proc jetcor::report::timing_line {path} {
     return [string trim [read_text $path]]
 }
 
-# Arc classes of the held-out table
-proc jetcor::report::arc_class {type related sense} {
-    switch -glob -- $type {
-        inv_* { return "inverting single stage" }
-        nand2_* - nor3_* - a21oi_* { return "stacked" }
-        mux2_* {
-            return [expr {$related eq "S" ? "non-unate pin" : "complex, positive"}]
-        }
-        xor2_* {
-            return [expr {$sense eq "positive_unate" ? "complex, positive" : "non-unate pin"}]
-        }
-        default { error "no arc class for cell type '$type'" }
+# Seconds of each step of the last make test, and their sum
+proc jetcor::report::step_times {path} {
+    if {![file isfile $path]} {
+        return {}
     }
+    set result {}
+    foreach line [split [string trim [read_text $path]] \n] {
+        if {[llength $line] != 2 || ![string is integer -strict [lindex $line 1]]} {
+            error "$path: garbled step time '$line'"
+        }
+        lappend result {*}$line
+    }
+    return $result
 }
 
-namespace eval jetcor::report {
-    variable classes {
-        "inverting single stage" "inv_1, inv_8"
-        "stacked" "nand2_1, nor3_1, a21oi_1"
-        "complex, positive" "mux2_1 A0 and A1, xor2_1 positive"
-        "non-unate pin" "xor2_1 negative, mux2_1 S both senses"
+# Kit median, bound and library of each corner of the corner decision run
+proc jetcor::report::decisions {path kit} {
+    set corners [jetcor::kit::get $kit corners]
+    set result {}
+    set number 0
+    foreach line [split [string trim [read_text $path]] \n] {
+        incr number
+        if {[llength $line] != 4} {
+            error "$path line $number: expected corner, median, bound and written or left_out"
+        }
+        lassign $line corner median bound library
+        if {![dict exists $corners $corner]} {
+            error "$path line $number: '$corner' is not a corner of $kit"
+        }
+        if {[dict exists $result $corner]} {
+            error "$path line $number: corner $corner is decided twice"
+        }
+        if {![string is double -strict $median] || ![string is double -strict $bound] || $library ni {written left_out}} {
+            error "$path line $number: garbled decision '$line'"
+        }
+        dict set result $corner [dict create median $median bound $bound library $library]
     }
+    if {![dict size $result]} {
+        error "$path decides no corner"
+    }
+    return $result
+}
 
-    # Textbook logical effort g and parasitic delay p, in units of the inverter's
-    variable textbook {
-        inv_1 {1 1} inv_8 {1 1} nand2_1 {4/3 2} nor3_1 {7/3 3}
+# Our merged Liberty of a corner, written or left out
+proc jetcor::report::our_liberty {library corner} {
+    set name jetcor_${library}_$corner.lib
+    foreach path [list [file join build lib $library $name] [file join build lib $library left_out $name]] {
+        if {[file isfile $path]} {
+            return $path
+        }
     }
+    error "no Liberty of $library at $corner in build/lib/$library or its left_out folder (run make and the corner decision first)"
+}
+
+proc jetcor::report::arc_name {arc} {
+    set name "[dict get $arc related] to [dict get $arc output]"
+    if {[dict size [dict get $arc state]]} {
+        append name " ([jetcor::cells::when [dict get $arc state]])"
+    }
+    return $name
+}
+
+proc jetcor::report::corner_list {corners} {
+    return [join $corners ", "]
 }
 
 proc jetcor::report::kit_report {kit output} {
-    variable classes
+    variable kit_edges
+    variable run_edges
+    variable table_kinds
     variable textbook
     set library [jetcor::kit::get $kit library]
-    set corner [jetcor::kit::get $kit typical]
-    set models [lsort [glob -nocomplain models/$kit/$corner/*.le]]
-    if {![llength $models]} {
-        error "no committed model of $kit at $corner"
+    set typical [jetcor::kit::get $kit typical]
+    set decided [decisions [file join build corners $library decision.txt] $kit]
+
+    # CORNERS
+    set models {}
+    set corners {}
+    foreach corner [dict keys [jetcor::kit::get $kit corners]] {
+        set paths [lsort [glob -nocomplain models/$kit/$corner/*.le]]
+        if {[llength $paths]} {
+            dict set models $corner $paths
+        } elseif {[dict exists $decided $corner]} {
+            error "no committed model of $kit at $corner, which the corner decision run names"
+        }
+        if {[llength $paths] || [dict exists $decided $corner]} {
+            lappend corners $corner
+        }
+    }
+    if {![dict exists $models $typical]} {
+        error "no committed model of $kit at $typical"
     }
 
-    lappend lines "# $library at $corner"
+    # REFERENCE TABLES
+    set reference {}
+    set reference_corners {}
+    foreach corner $corners {
+        if {![dict exists $decided $corner]} {
+            continue
+        }
+        set senses [jetcor::histogram::liberty_senses [our_liberty $library $corner]]
+        set path [file join build corners $library reference.$corner.csv]
+        dict set reference $corner [jetcor::histogram::reference_errors $path $kit $senses]
+        lappend reference_corners $corner
+    }
+
+    # SIGNOFF
+    set arcs [jetcor::histogram::signoff_errors [file join build signoff $library report.json] $kit]
+    set arcs_corners {}
+    foreach record $arcs {
+        if {[dict get $record corner] ni $arcs_corners} {
+            lappend arcs_corners [dict get $record corner]
+        }
+    }
+
+    # HELD-OUT POINTS
+    set heldout {}
+    set counts {}
+    dict for {corner paths} $models {
+        foreach path $paths {
+            set model [jetcor::model::read $path]
+            set type [dict get $model type]
+            foreach source {table playback} {
+                dict lappend heldout $source {*}[jetcor::histogram::heldout_errors $model $source]
+            }
+            set grid [dict get $model grid]
+            set kit_grid [dict get $model kit_grid]
+            set written [expr {[llength [dict get $grid slew_ps]] * [llength [dict get $grid load_fF]]}]
+            foreach arc [dict get $model arcs] {
+                set held [expr {[llength [dict get $arc heldout]] / 2}]
+                lappend counts [list $corner $type [arc_name $arc] \
+                    "[llength [dict get $kit_grid slew_ps]] x [llength [dict get $kit_grid load_fF]]" \
+                    "[llength [dict get $grid slew_ps]] x [llength [dict get $grid load_fF]]" \
+                    $written $held [expr {$written + $held + 1}]]
+            }
+        }
+    }
+
+    lappend lines "# $library"
     lappend lines ""
-    lappend lines "Generated by \`make report\` (jetcor/report.tcl) from the committed model files of \`make\` and from signoff's report.json, its reference tables and the test case of the last \`make test\`. Do not edit."
+    lappend lines "Generated by \`make report\` (jetcor/report.tcl) from the committed model files of \`make\`, signoff's report.json and the test case of the last \`make test\`, and the decision file, reference tables and libraries of the corner decision run. Do not edit."
     lappend lines ""
     lappend lines "| run | wall time |"
     lappend lines "|---|---|"
-    lappend lines "| \`make\`, seven cells of both kits at the typical corners from scratch | [timing_line build/timing/make.txt] |"
+    lappend lines "| \`make models\`, seven cells of both kits at three corners each (42 cell-corners) from scratch, as one process | [timing_line build/timing/make.txt] |"
     lappend lines "| \`make test\`, which \`.ci/run\` calls after its tool checks | [timing_line build/timing/test.txt] |"
     lappend lines ""
+    set steps [step_times build/timing/steps.txt]
+    if {[llength $steps]} {
+        lappend lines "Steps of that \`make test\`, in seconds, against the budget of 40 minutes (2400 s) for CI on 2 cores:"
+        lappend lines ""
+        lappend lines "| [join [dict keys $steps] { | }] | sum |"
+        lappend lines "|[string repeat ---| [expr {[dict size $steps] + 1}]]"
+        lappend lines "| [join [dict values $steps] { | }] | [tcl::mathop::+ {*}[dict values $steps]] |"
+        lappend lines ""
+    }
 
-    # SIGNOFF
-    set report [json::json2dict [read_text build/signoff/$library/report.json]]
-    set median ""
-    dict for {name value} [dict get $report figures] {
-        if {[string match "kit_median_error_${corner}_*_pct" $name]} {
-            set median [format %.2f%% $value]
-        }
-    }
-    if {$median eq ""} {
-        error "signoff's report of $library has no kit median at $corner"
-    }
-    lappend lines "## Against signoff and the kit"
+    lappend lines "## Corners"
     lappend lines ""
-    lappend lines "| kit median (signoff reference) | bound |"
-    lappend lines "|---|---|"
-    lappend lines "| $median | [jetcor::kit::get $kit reference_pct]% |"
+    lappend lines "The kit median, its bound and whether the corner's library is written or left out come from the corner decision run. The medians per table are signed medians of (ours - kit) / kit over that run's reference tables. Positive means our runs are slower than the kit's tables."
     lappend lines ""
-    lappend lines "signoff's arcs items nearest their bound of 5% or 2 ps, in this run where every arcs item passed. An item of an unconditional group whose pin has several side states lists one ngspice run per state, and its row gives the gap to the slowest of them."
-    lappend lines ""
-    lappend lines "| items | worst arc error (signoff arcs) | share of the bound | at |"
-    lappend lines "|---|---|---|---|"
-    foreach {several label} {0 "one side state" 1 "several side states, against the slowest"} {
-        lassign [worst_arc $report $several] error name table simulated share
-        lappend lines "| $label | [format %+.2f%% $error] ([format %.1f $table] ps against [format %.1f $simulated] ps) | [format %.2f $share] | $name |"
-    }
-    lappend lines ""
-    set errors [kit_distance build/signoff/$library/models/reference.$corner.csv]
-    lappend lines "Signed median of (ours - kit) / kit per table, from signoff's reference tables. Positive means our runs are slower than the kit's tables."
-    lappend lines ""
-    lappend lines "| cell_rise | cell_fall | rise_transition | fall_transition |"
-    lappend lines "|---|---|---|---|"
-    set row "|"
-    foreach kind {cell_rise cell_fall rise_transition fall_transition} {
-        append row " [format %+.1f%% [median [dict get $errors $kind]]] |"
-    }
-    lappend lines $row
-    lappend lines ""
-
-    # HELD-OUT POINTS
-    set worst {}
-    set counts {}
-    foreach path $models {
-        set model [jetcor::model::read $path]
-        set type [dict get $model type]
-        foreach result [jetcor::heldout::check $model] {
-            set class [arc_class $type [dict get $result related] [dict get $result sense]]
-            dict set result cell $type
-            if {![dict exists $worst $class] || [dict get $result ratio] > [dict get $worst $class ratio]} {
-                dict set worst $class $result
-            }
-        }
-        set grid [dict get $model grid]
-        set kit_grid [dict get $model kit_grid]
-        set written [expr {[llength [dict get $grid slew_ps]] * [llength [dict get $grid load_fF]]}]
-        foreach arc [dict get $model arcs] {
-            set held [expr {[llength [dict get $arc heldout]] / 2}]
-            set name "[dict get $arc related] to [dict get $arc output]"
-            if {[dict size [dict get $arc state]]} {
-                append name " ([jetcor::cells::when [dict get $arc state]])"
-            }
-            lappend counts [list $type $name \
-                "[llength [dict get $kit_grid slew_ps]] x [llength [dict get $kit_grid load_fF]]" \
-                "[llength [dict get $grid slew_ps]] x [llength [dict get $grid load_fF]]" \
-                $written $held [expr {$written + $held + 1}]]
-        }
-    }
-    lappend lines "## Held-out points"
-    lappend lines ""
-    lappend lines "Each held-out point lies a third of the way along an interval of both axes of the written grid, and is simulated directly and compared with the bilinear interpolation of the written table. The bound is 5% or 2 ps, whichever is larger. The worst point of each arc class over delay and slew, both edges, every side state and each pin's slowest-state table:"
-    lappend lines ""
-    lappend lines "| arc class | cells and arcs | worst error | share of the bound | at |"
-    lappend lines "|---|---|---|---|---|"
-    foreach {class members} $classes {
-        if {![dict exists $worst $class]} {
-            lappend lines "| $class | $members | no model | | |"
+    lappend lines "| corner | kit median | bound | library | [join $table_kinds { | }] |"
+    lappend lines "|[string repeat ---| [expr {4 + [llength $table_kinds]}]]"
+    foreach corner $corners {
+        if {![dict exists $decided $corner]} {
+            lappend lines "| $corner | not in the corner decision run |[string repeat { |} [expr {2 + [llength $table_kinds]}]]"
             continue
         }
-        set result [dict get $worst $class]
-        lappend lines "| $class | $members | [format %+.2f%% [dict get $result error_pct]] ([format %+.2f [dict get $result error_ps]] ps) | [format %.2f [dict get $result ratio]] | [dict get $result cell] [jetcor::heldout::describe $result] |"
+        set decision [dict get $decided $corner]
+        set errors {}
+        foreach record [dict get $reference $corner] {
+            dict lappend errors [dict get $record table] [dict get $record error_pct]
+        }
+        set row "| $corner | [format %.2f%% [dict get $decision median]] | [dict get $decision bound]% | [string map {_ " "} [dict get $decision library]] |"
+        foreach kind $table_kinds {
+            if {![dict exists $errors $kind]} {
+                error "reference tables of $library at $corner have no $kind"
+            }
+            append row " [format %+.1f%% [median [dict get $errors $kind]]] |"
+        }
+        lappend lines $row
     }
     lappend lines ""
+    lappend lines "signoff's arcs items nearest their bound of 5% or 2 ps in the last \`make test\`, at the written corners. An item of an unconditional group whose pin has several side states lists one ngspice run per state, and its row gives the gap to the slowest of them."
+    lappend lines ""
+    lappend lines "| corner | items | worst arc error (signoff arcs) | share of the bound | at |"
+    lappend lines "|---|---|---|---|---|"
+    foreach corner $corners {
+        if {![dict exists $decided $corner]} {
+            lappend lines "| $corner | | not in the corner decision run | | |"
+            continue
+        }
+        if {[dict get $decided $corner library] ne "written"} {
+            lappend lines "| $corner | | library left out, not run by signoff | | |"
+            continue
+        }
+        foreach {several label} {0 "one side state" 1 "several side states, against the slowest"} {
+            lassign [worst_arc $arcs $corner $several] error name table simulated share
+            lappend lines "| $corner | $label | [format %+.2f%% $error] ([format %.1f $table] ps against [format %.1f $simulated] ps) | [format %.2f $share] | $name |"
+        }
+    }
+    lappend lines ""
+
+    lappend lines "## Held-out points"
+    lappend lines ""
+    lappend lines "Each held-out point lies a third of the way along an interval of both axes of the written grid and is simulated directly. We compare it with the bilinear interpolation of the written table, and with the playback of the model file: each slew column's fitted segments at the point's h, linear in slew between columns. The bound is 5% or 2 ps, whichever is larger. Arc classes:"
+    lappend lines ""
+    lappend lines "| arc class | cells and arcs |"
+    lappend lines "|---|---|"
+    dict for {class members} $jetcor::histogram::classes {
+        lappend lines "| $class | $members |"
+    }
+    lappend lines ""
+    foreach {source phrase} {table "the written table" playback "the playback"} {
+        lappend lines "Worst point of each arc class and corner against $phrase, over delay and slew, both edges, every side state and each pin's slowest-state comparison:"
+        lappend lines ""
+        lappend lines "| arc class | corner | worst error | share of the bound | at |"
+        lappend lines "|---|---|---|---|---|"
+        set by_class {}
+        foreach result [dict get $heldout $source] {
+            dict lappend by_class [list [dict get $result class] [dict get $result corner]] $result
+        }
+        foreach class [jetcor::histogram::class_names] {
+            foreach corner [dict keys $models] {
+                set results [expr {[dict exists $by_class [list $class $corner]] ? [dict get $by_class [list $class $corner]] : {}}]
+                if {![llength $results]} {
+                    lappend lines "| $class | $corner | no model | | |"
+                    continue
+                }
+                set result [jetcor::heldout::worst $results]
+                lappend lines "| $class | $corner | [format %+.2f%% [dict get $result error_pct]] ([format %+.2f [dict get $result error_ps]] ps) | [format %.2f [dict get $result ratio]] | [dict get $result cell] [jetcor::heldout::describe $result] |"
+            }
+        }
+        lappend lines ""
+    }
     set case build/case/first_load_interval.txt
     lappend lines "Test case \`tests/cases/first_load_interval.csv\` (sg13g2_inv_1 and sg13g2_nand2_1 output rise at 2 to 4 fF and 0.27 to 1.8 ns, inside the kit grid's first load interval), from the last \`make test\`:"
     lappend lines ""
@@ -215,40 +308,77 @@ proc jetcor::report::kit_report {kit output} {
     }
     lappend lines ""
 
+    # HISTOGRAMS
+    set all_reference [concat {*}[dict values $reference]]
+    set percent "(ours - kit) / kit, %"
+    set shares "(ours - ngspice) / bound of 5% or 2 ps"
+    set panels [list \
+        "(a) our tables against the kit's" $kit_edges [jetcor::histogram::groups $all_reference] % $percent \
+        "(b) held-out points, written table" $run_edges [jetcor::histogram::groups [dict get $heldout table] share] "" $shares \
+        "(b) held-out points, playback" $run_edges [jetcor::histogram::groups [dict get $heldout playback] share] "" $shares \
+        "(c) signoff's arcs items" $run_edges [jetcor::histogram::groups $arcs share] "" $shares]
+    set png [file join [file dirname $output] $library.png]
+    jetcor::histogram::plot $png [file join build report] $panels
+
+    lappend lines "## Error histograms"
+    lappend lines ""
+    lappend lines "Counts per arc class and output edge over every corner with data. (a) bins the signed error (ours - kit) / kit in percent. (b) and (c) bin the signed error against ngspice as a share of the bound of 5% or 2 ps, so a point beyond -1 or 1 misses it. A bin holds its lower edge. Drawn in \`$png\`, one panel per histogram and output edge."
+    lappend lines ""
+    lappend lines "### (a) Our tables against the kit's"
+    lappend lines ""
+    lappend lines "Every point of the four tables of every timing group in the reference tables of the corner decision run at [corner_list $reference_corners]. Where a pin has a group of each sense (xor2_1, mux2_1 S), each point appears once per group, and the k-th appearance takes the sense of the pin's k-th timing group in our Liberty."
+    lappend lines ""
+    lappend lines {*}[jetcor::histogram::table $kit_edges [lindex $panels 2]]
+    lappend lines ""
+    lappend lines "### (b) Held-out points against the written table"
+    lappend lines ""
+    lappend lines "Delay and slew of every held-out point at [corner_list [dict keys $models]], each pin's slowest-state comparisons counted with the others."
+    lappend lines ""
+    lappend lines {*}[jetcor::histogram::table $run_edges [lindex $panels 7] ""]
+    lappend lines ""
+    lappend lines "### (b) Held-out points against the playback"
+    lappend lines ""
+    lappend lines "The same points and runs against the model file's own values."
+    lappend lines ""
+    lappend lines {*}[jetcor::histogram::table $run_edges [lindex $panels 12] ""]
+    lappend lines ""
+    lappend lines "### (c) signoff's arcs items"
+    lappend lines ""
+    lappend lines "signoff's delay and slew items of the last \`make test\` at [expr {[llength $arcs_corners] ? [corner_list $arcs_corners] : "no corner"}], each against the slowest of its runs. Capacitance items are not counted."
+    lappend lines ""
+    lappend lines {*}[jetcor::histogram::table $run_edges [lindex $panels 17] ""]
+    lappend lines ""
+
     # POINTS
     lappend lines "## Simulated points per arc"
     lappend lines ""
     lappend lines "Each arc runs on the written grid (the kit's grid of the cell with the points that refinement inserted), at its held-out points, and once for the input charge."
     lappend lines ""
-    lappend lines "| cell | arc | kit grid | written grid | grid points | held-out points | simulated points |"
-    lappend lines "|---|---|---|---|---|---|---|"
+    lappend lines "| corner | cell | arc | kit grid | written grid | grid points | held-out points | simulated points |"
+    lappend lines "|---|---|---|---|---|---|---|---|"
     foreach row $counts {
         lappend lines "| [join $row { | }] |"
     }
     lappend lines ""
 
     # LOGICAL EFFORT
-    lappend lines "## Logical effort"
+    lappend lines "## Logical effort at $typical"
     lappend lines ""
     lappend lines "g is the slope of the highest-h segment and p the zero-load intercept, both at the fastest slew column, in units of tau. Textbook values are those of the static CMOS gate with the inverter's pull-up to pull-down ratio."
     lappend lines ""
     lappend lines "| cell | arc | output edge | g | p | textbook g | textbook p | segments, delay |"
     lappend lines "|---|---|---|---|---|---|---|---|"
     set tau ""
-    foreach path $models {
+    foreach path [dict get $models $typical] {
         set model [jetcor::model::read $path]
         set type [dict get $model type]
         set tau [dict get $model tau_ps]
         lassign [expr {[dict exists $textbook $type] ? [dict get $textbook $type] : {{} {}}}] book_g book_p
         foreach arc [dict get $model arcs] {
-            set name "[dict get $arc related] to [dict get $arc output]"
-            if {[dict size [dict get $arc state]]} {
-                append name " ([jetcor::cells::when [dict get $arc state]])"
-            }
             foreach edge {rise fall} {
                 set column [lindex [dict get $arc edges $edge columns] 0]
                 set segments [dict get $column delay]
-                lappend lines "| $type | $name | $edge | [format %.3f [lindex $segments end 2]] | [format %.3f [lindex $segments 0 1]] | $book_g | $book_p | [llength $segments] |"
+                lappend lines "| $type | [arc_name $arc] | $edge | [format %.3f [lindex $segments end 2]] | [format %.3f [lindex $segments 0 1]] | $book_g | $book_p | [llength $segments] |"
             }
         }
     }
@@ -266,11 +396,12 @@ proc jetcor::report::kit_report {kit output} {
     puts $channel [join $lines \n]
     close $channel
     puts $output
+    puts $png
 }
 
 proc jetcor::report::main {folder} {
     foreach kit [jetcor::kit::names] {
-        kit_report $kit [file join $folder typical_[jetcor::kit::get $kit library].md]
+        kit_report $kit [file join $folder [jetcor::kit::get $kit library].md]
     }
 }
 

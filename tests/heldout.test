@@ -119,6 +119,41 @@ test refine-10 {a missing grid file fails} -body {
     jetcor::grid::read [file join $cases none.grid]
 } -returnCodes error -match glob -result {*does not exist}
 
+# REPAIR
+
+set small_grid {slew_ps {10 20 40} load_fF {1 4 16}}
+
+test repair-1 {a miss splits its slew and its load interval on a log scale, by hand} {
+    # 1.425 of the bound is 2.85 times the refinement threshold, so two parts bring it under
+    jetcor::grid::repair $small_grid $small_grid {{13.3333 2 1.425}}
+} {slew_ps {10 14.1421 20 40} load_fF {1 2 4 16}}
+
+test repair-2 {half the bound is at the threshold and splits nothing, just past it splits} {
+    list [jetcor::grid::repair $small_grid $small_grid {{13.3333 2 0.5}}] \
+        [dict get [jetcor::grid::repair $small_grid $small_grid {{13.3333 2 0.51}}] load_fF]
+} {{slew_ps {10 20 40} load_fF {1 4 16}} {1 2 4 16}}
+
+test repair-3 {of two misses in one interval the larger decides, in either order} {
+    # 4.6 of the bound is 9.2 times the threshold, and three parts would leave 1.02 of it, so
+    # four; 1.425 would ask for two
+    list [dict get [jetcor::grid::repair $small_grid $small_grid {{13.3333 2 1.425} {16 3 4.6}}] load_fF] \
+        [dict get [jetcor::grid::repair $small_grid $small_grid {{16 3 4.6} {13.3333 2 1.425}}] load_fF]
+} {{1 1.41421 2 2.82843 4 16} {1 1.41421 2 2.82843 4 16}}
+
+test repair-4 {an axis whose six indices are spent is not repaired} {
+    set kit {slew_ps {10 40} load_fF {1 16}}
+    set grid {slew_ps {10 12 14 16 20 25 30 40} load_fF {1 4 16}}
+    dict get [jetcor::grid::repair $grid $kit {{11 2 3.0}}] slew_ps
+} {10 12 14 16 20 25 30 40}
+
+test repair-5 {a miss outside the grid fails} -body {
+    jetcor::grid::repair $small_grid $small_grid {{50 2 1.5}}
+} -returnCodes error -result {held-out miss at 50 on the slew_ps axis lies outside the grid}
+
+test repair-6 {a garbled miss fails} -body {
+    jetcor::grid::repair $small_grid $small_grid {{13.3333 2 far}}
+} -returnCodes error -result {held-out miss '13.3333 2 far' is not a slew, a load and a share of the bound}
+
 # HELD-OUT POINTS
 
 test heldout-1 {the worst of two results is the one nearest its bound, in either order} {
@@ -183,6 +218,83 @@ test heldout-8 {a pin with several side states is also held to its slowest table
     lsearch -all -inline $names {B1*}
 } -result {{B1 to Y, negative_unate when !A1&!A2} {B1 to Y, negative_unate when !A1&A2} {B1 to Y, negative_unate when A1&!A2} {B1 to Y, negative_unate, slowest state}}
 
+# PLAYBACK
+
+# Hand model whose slow column bends at h = 1.5: d = tau (4 + h) below and tau (1 + 3 h) above,
+# with tau 10 ps and C_in 2 fF. At 13.3333 ps and 2 fF (h = 1) the columns give 30 and 50 ps,
+# so the model plays back 30 + 20 / 3 = 36.667 ps. The table interpolates 25, 40, 45 and 70 ps
+# at the grid's corners with weights 4/9, 2/9, 2/9 and 1/9, which gives 37.778 ps.
+proc bent_model {rise_delay} {
+    set model [hand_model]
+    set arc [lindex [dict get $model arcs] 0]
+    set columns [dict get $arc edges rise columns]
+    lset columns 1 [dict replace [lindex $columns 1] delay {{0 4 1} {1.5 1 3}}]
+    dict set arc edges rise columns $columns
+    dict set arc heldout [list [list 13.3333 2 rise $rise_delay 20] {13.3333 2 fall 30 20}]
+    dict set model arcs [list $arc]
+    return $model
+}
+
+proc rise_delay {model source} {
+    foreach result [jetcor::heldout::check $model $source] {
+        if {[dict get $result edge] eq "rise" && [dict get $result quantity] eq "delay"} {
+            return [format %.3f [dict get $result table_ps]]
+        }
+    }
+}
+
+test playback-1 {the model plays back its own segments, which the table does not, by hand} {
+    set model [bent_model 36.667]
+    list [rise_delay $model playback] [rise_delay $model table]
+} {36.667 37.778}
+
+test playback-2 {the gate takes the worse of table and playback, in either order} {
+    # 38.767 ps: playback 2.1 ps under fails, table 0.99 ps under passes; 35.0 ps the other way round
+    set results {}
+    foreach run {38.767 35.0} {
+        set worst [jetcor::heldout::worst [jetcor::heldout::gate [bent_model $run]]]
+        lappend results [dict get $worst source] [expr {[dict get $worst ratio] > 1.0}]
+    }
+    set results
+} {playback 1 table 1}
+
+test playback-3 {a slew outside the model's columns fails} -body {
+    set model [hand_model]
+    jetcor::model::playback $model [lindex [dict get $model arcs] 0] rise delay 25 2
+} -returnCodes error -match glob -result {*lies outside the model's columns}
+
+test playback-4 {a garbled point fails} -body {
+    set model [hand_model]
+    jetcor::model::playback $model [lindex [dict get $model arcs] 0] rise delay 15 {}
+} -returnCodes error -match glob -result {*is not a point}
+
+test playback-5 {a pin with several side states plays back its slowest state} {
+    set model [hand_model]
+    set arc [lindex [dict get $model arcs] 0]
+    dict set model type a21oi_1
+    dict set model cell sky130_fd_sc_hd__a21oi_1
+    dict set model capacitance_fF {A1 {rise 2 fall 2} A2 {rise 2 fall 2} B1 {rise 2 fall 2}}
+    set arcs {}
+    foreach state {{A2 1 B1 0} {A1 1 B1 0} {A1 0 A2 0} {A1 0 A2 1} {A1 1 A2 0}} related {A1 A2 B1 B1 B1} p {2 2 2 3 2} {
+        set edges [dict get $arc edges]
+        set columns [lmap column [dict get $edges rise columns] {dict replace $column delay [list [list 0 $p 1]]}]
+        dict set edges rise columns $columns
+        lappend arcs [dict merge $arc [dict create related $related state $state edges $edges]]
+    }
+    dict set model arcs $arcs
+    foreach result [jetcor::heldout::check $model playback] {
+        if {[string match "*slowest state" [dict get $result arc]] && [dict get $result edge] eq "rise"
+                && [dict get $result quantity] eq "delay"} {
+            # tau (3 + 1) from the state !A1&A2
+            return [format %.3f [dict get $result table_ps]]
+        }
+    }
+} 40.000
+
+test playback-6 {a check against neither table nor playback fails} -body {
+    jetcor::heldout::check [hand_model] liberty
+} -returnCodes error -result {held-out check against 'liberty': neither table nor playback}
+
 # THE GATE OVER A WRITTEN LIBRARY
 
 source [file join $root jetcor cli.tcl]
@@ -217,6 +329,32 @@ test gate-4 {a missing list of cells left out fails} -body {
     file delete [file join $folder left_out.txt]
     jetcor::cli::heldout $folder [file join $cases pending_left_out]
 } -returnCodes error -match glob -result {*does not exist}
+
+# Round 3 on the inv_1 runs of tests/cases/run: its held-out points pass, so the grid stays, and
+# a held-out rise delay moved 40% off makes round 3 split the intervals around it
+proc repair_run {factor} {
+    set work [file join $::root build test repair_run]
+    file delete -force $work
+    file mkdir $work
+    file copy [file join $::cases run sky130A] [file join $work sky130A]
+    set folder [file join $work sky130A tt_025C_1v80 sky130_fd_sc_hd__inv_1]
+    set path [file join $folder A_Y_neg heldout.csv]
+    set lines [split [string trim [jetcor::read_text $path "held-out runs"]] \n]
+    lset lines 2 [join [lreplace [split [lindex $lines 2] ,] 4 4 [expr {[lindex [split [lindex $lines 2] ,] 4] * $factor}]] ,]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    set jetcor::cli::run_root $work
+    file delete [file join $folder round3.grid]
+    catch {jetcor::cli::refine sky130A tt_025C_1v80 sky130_fd_sc_hd__inv_1 3} message
+    set jetcor::cli::run_root ""
+    set grids [list [jetcor::grid::read [file join $folder round2.grid]] [jetcor::grid::read [file join $folder round3.grid]]]
+    return [lmap key {slew_ps load_fF} {expr {[llength [dict get [lindex $grids 1] $key]] - [llength [dict get [lindex $grids 0] $key]]}}]
+}
+
+test repair-7 {round 3 leaves a grid whose held-out points pass, and repairs one that misses} -body {
+    list [repair_run 1.0] [repair_run 1.4]
+} -result {{0 0} {1 1}} -match glob -output {*}
 
 test case-1 {a test case that misses must be listed, and one that passes must not} -body {
     set pending [file join $cases pending_left_out]
