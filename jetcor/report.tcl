@@ -400,6 +400,7 @@ proc jetcor::report::kit_report {kit output} {
 }
 
 proc jetcor::report::main {folder} {
+    file mkdir $folder
     foreach kit [jetcor::kit::names] {
         kit_report $kit [file join $folder [jetcor::kit::get $kit library].md]
     }
