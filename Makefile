@@ -23,7 +23,7 @@ JETCOR_SOURCES := decks/arc_sweep.sp jetcor/deck.tcl jetcor/measure.tcl jetcor/g
 space := $() $()
 RULES := build/rules/$(subst $(space),_,$(KIT_CORNERS) $(TYPES)).mk
 
-.PHONY: all models model-files lib lib-from-models merge heldout corners test tests sample cases fault-inv8 signoff pending report clean
+.PHONY: all models model-files lib lib-from-models merge heldout corners paths paths-typical test tests sample cases fault-inv8 signoff pending report clean
 .DELETE_ON_ERROR:
 
 # Whole-process wall time of a run, with the core count, for the report
@@ -100,6 +100,30 @@ corners:
 	done; \
 	exit $$status
 
+# TIMED PATHS
+
+PATH_DESIGNS := adder4 chain
+TYPICAL_PATHS := $(foreach library,$(LIBRARIES),$(foreach design,$(PATH_DESIGNS),paths/$(library)/$(TYPICAL_$(library))/$(design)))
+
+# One design at one written corner of a library: mapping, sta, path decks and the gate
+paths/%:
+	$(TCLSH) jetcor/cli.tcl paths $(subst /, ,$*)
+
+paths-typical:
+	@$(MAKE) --no-print-directory -j $(JOBS) $(TYPICAL_PATHS)
+
+# Every written corner of both libraries
+paths:
+	@start=$$(date +%s); targets=""; \
+	for library in $(LIBRARIES); do \
+	    for corner in $$($(TCLSH) jetcor/cli.tcl written_corners $$library); do \
+	        for design in $(PATH_DESIGNS); do targets="$$targets paths/$$library/$$corner/$$design"; done; \
+	    done; \
+	done; \
+	$(MAKE) --no-print-directory -j $(JOBS) $$targets; status=$$?; \
+	$(call STAMP,paths); \
+	exit $$status
+
 # TESTS
 
 tests:
@@ -136,7 +160,7 @@ pending:
 # The README's test command; the last line counts the steps
 test:
 	@start=$$(date +%s); passed=0; failed=0; mkdir -p build/timing; : > build/timing/steps.txt; \
-	for step in tests sample lib-from-models heldout cases corners signoff pending; do \
+	for step in tests sample lib-from-models heldout cases corners paths signoff pending; do \
 	    echo "== make $$step"; begin=$$(date +%s); \
 	    if $(MAKE) --no-print-directory $$step; then passed=$$((passed + 1)); else failed=$$((failed + 1)); echo "== make $$step failed"; fi; \
 	    echo "$$step $$(( $$(date +%s) - $$begin ))" >> build/timing/steps.txt; \

@@ -28,7 +28,7 @@ Eleven findings, read from the plan against the kit files and ``signoff help`` (
      - adder path through xor2_1 A to X on its negative arc: write_path_spice holds B at 0, X moves the wrong way and the stage's measure fails
      - high
      - side inputs set again from the arc's ``when`` or its slowest state, and the deck's edges checked before it runs
-     - not built yet: ``jetcor:unbuilt:paths``
+     - ``tests/pathdeck.test`` on a sky130 deck whose xor2 stage needs A at 1, ``tests/timing.test``, ``stage-1``, ``edge-1`` and ``edge-2``; every path deck of ``make paths`` in ``make test``
    * - DR-3
      - CI rebuilds inv_1 and nor3_1 only, so the merged library holds two cells and ``[[rebuilt]]`` fails
      - high
@@ -53,7 +53,7 @@ Eleven findings, read from the plan against the kit files and ``signoff help`` (
      - the inv_8 patch had no netlist to edit and no rebuild; the nand2 sense patch changed no value
      - medium
      - the inv_8 patch edits the netlist build and its build characterises inv_8 again at the typical corner; the nand2 fault is held to signoff's arcs and to the timed paths
-     - signoff ``faults``, entries ``inv8_length_doubled`` on both kits; the nand2 catch by value waits for the timed paths, ``jetcor:unbuilt:fault_nand2_value``
+     - signoff ``faults``, entries ``inv8_length_doubled`` on both kits, and ``nand2_positive_unate_on_paths``, which fails the chain's timed path by value
    * - DR-8
      - write_path_spice drives the path input with a PWL, so the path end crosses at Q = 0 and every bisection fails
      - high
@@ -210,6 +210,51 @@ Found by the run of all 42 cell-corners, by our own tests and by reading the his
      - ``make corners`` copies its report.json and reference tables to ``build/corners/LIBRARY/``, runs before ``make signoff`` in ``make test``, and the report reads each from its own folder
      - ``make test`` step order; ``tests/report.test``
 
+Findings while building the timed paths
+---------------------------------------
+
+Found by the probe before the work, by our runs of ``make paths`` and by our tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P-1
+     - ``abc -liberty`` with its default script crashes in ``&nf`` on both libraries, which hold no buffer cell
+     - high
+     - the mapping script runs the default steps with the classic ``map`` in place of ``&nf``
+     - ``tests/mapping.test``, ``mapping-1``; the mapping of both designs in ``make paths``
+   * - P-2
+     - ``write_path_spice`` joins pins with 1e-4 ohm resistors, and the PSP models of sg13g2 then fail their operating point on every path deck
+     - high
+     - the wrapper makes each wire 1 ohm, which moves a delay by femtoseconds
+     - ``tests/pathdeck.test``; every sg13g2 path deck of ``make paths``
+   * - P-3
+     - sg13g2 fast_1p32V_m40C, adder4 b[0] to cout: sta's arrival 622.4 ps against 555.4 ps in ngspice (+12.06%). OpenSTA has no path-based analysis and takes at each pin the worst slew of any arc into it, here the 329 ps ramp of a port on a side input
+     - high
+     - none in the method: our tables along the path's own slews give +4.77%. The corner is left out of the written library while the gate misses, and stands in ``signoff/pending`` with both figures
+     - ``make paths`` of 2026-12-20; ``tests/timing.test``, ``path-based-1``; the last column of the paths table in ``reports/*.md``
+   * - P-4
+     - ``write_sdf`` gives the two B to X arcs of xor2 one IOPATH each without a condition, and after ``read_sdf`` both carry the same rise value, so the sky130 adder's sum[1] path moves by +5%
+     - low
+     - none: the SDF is read back for its warnings and annotation count only, and we never time from it
+     - ``tests/paths.test``, the SDF tests; ``make paths``
+   * - P-5
+     - a stage driving a real gate runs up to 15% faster than the same arc into a capacitor of the gate's Liberty capacitance (sg13g2 nand2_1 fall, 70.2 ps in the path against 81.9 ps alone)
+     - low
+     - none: the histogram of path stages against ``report_dcalc`` shows it, and the path gate holds
+     - ``tests/pathdeck.test``, the single-cell run of stage 5, which drives one gate and agrees within 2.6%
+   * - P-6
+     - off-path load gates keep ``write_path_spice``'s 0 on their other inputs; with 1 on two of them, a sg13g2 adder path grew from 563 ps to 578 ps (+2.7%)
+     - medium
+     - not fixed yet: the load gates' other inputs should follow the design's logic under the path's sensitisation
+     - named in the closing note of the paths issue; no test yet
+
 Planted faults
 --------------
 
@@ -230,7 +275,11 @@ Each fault is a patch under ``tests/faults/`` and a ``[[fault]]`` entry in the c
    * - ``nand2_positive_unate``: nand2 given positive_unate
      - Liberty from the committed model files
      - ``liberty``
-     - by signoff ``liberty``, nand2_1 senses, by structure only. The catch by value waits for the timed paths (``jetcor:unbuilt:fault_nand2_value``)
+     - by signoff ``liberty``, nand2_1 senses, by structure
+   * - ``nand2_positive_unate_on_paths``: the same patch, held to the timed paths
+     - Liberty from the committed model files
+     - ``make paths`` on the chain at the typical corner
+     - by value, ``paths past the bound``: sta times the chain's path from ``in`` at 1102.9 ps against 714.3 ps in ngspice (+54.4%) on sky130, and at 1064.1 ps against 791.8 ps (+34.4%) on sg13g2, since it carries the wrong edge through every later stage
    * - ``nor3_edges_exchanged``: rise and fall exchanged on the nor3 arcs
      - Liberty from the committed model files
      - ``arcs`` on nor3_1

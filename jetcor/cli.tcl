@@ -742,9 +742,14 @@ proc jetcor::cli::corners {library run folder pending config} {
     set channel [open [file join $folder decision.txt] w]
     puts -nonewline $channel [jetcor::corners::decision_text $decisions]
     close $channel
+    set configured [jetcor::corners::configured [jetcor::read_text $config "configuration"]]
     foreach decision $decisions {
+        set said [string map {_ " "} [dict get $decision decision]]
+        if {$said eq "written" && [dict get $decision corner] ni $configured} {
+            set said "passes, and stays out while a timed path misses"
+        }
         puts [format "%s %-16s median %6.2f%% against %s%%: %s" $library [dict get $decision corner] \
-            [dict get $decision median] [dict get $decision bound] [string map {_ " "} [dict get $decision decision]]]
+            [dict get $decision median] [dict get $decision bound] $said]
     }
     set lines [jetcor::corners::disagreements $library $decisions \
         [jetcor::read_text $pending "pending list"] [jetcor::read_text $config "configuration"]]
@@ -753,11 +758,285 @@ proc jetcor::cli::corners {library run folder pending config} {
     }
 }
 
+# TIMED PATHS
+
+namespace eval jetcor::cli {
+    # Designs timed at every written corner: Verilog (%s is the library), top and paths sta reports
+    variable designs {
+        adder4 {verilog designs/adder4.v top adder4 paths 10}
+        chain {verilog designs/chain_%s.v top chain paths 2}
+    }
+    # The specification's bound on a whole path against ngspice
+    variable path_bound_pct 10.0
+}
+
+proc jetcor::cli::design {name} {
+    variable designs
+    if {![dict exists $designs $name]} {
+        error "unknown design '$name': the designs are [join [dict keys $designs] {, }]"
+    }
+    return [dict get $designs $name]
+}
+
+proc jetcor::cli::path_folder {library corner name} {
+    return [file join build paths $library $corner $name]
+}
+
+# Corners of a library that its configuration writes
+proc jetcor::cli::written_corners {library} {
+    puts [jetcor::corners::configured [jetcor::read_text [file join signoff $library.toml] "configuration"]]
+}
+
+# Cell counts and area of the last statistics of a Yosys log
+proc jetcor::cli::mapping_stat {log} {
+    set lines [split [jetcor::read_text $log "Yosys log"] \n]
+    set start [lsearch -all -regexp $lines {Printing statistics}]
+    if {![llength $start]} {
+        error "$log: Yosys printed no statistics"
+    }
+    set cells ""
+    set counts {}
+    foreach line [lrange $lines [lindex $start end] end] {
+        if {[regexp {^\s*(\d+)\s+([0-9.]+)\s+cells$} $line -> count area]} {
+            set cells [list $count $area]
+        } elseif {$cells ne "" && [regexp {^\s*(\d+)\s+([0-9.]+)\s+(\S+)$} $line -> count area name]} {
+            dict set counts $name $count
+        } elseif {$cells ne ""} {
+            break
+        }
+    }
+    if {$cells eq "" || ![dict size $counts]} {
+        error "$log: no cell count and area in Yosys's last statistics"
+    }
+    return [dict create cells [lindex $cells 0] area [lindex $cells 1] counts $counts]
+}
+
+# One run of the mapping script; a generic cell left, a library that Yosys does not read or a
+# netlist that differs from the design fails
+proc jetcor::cli::run_map {verilog top liberty netlist log} {
+    global env
+    array set env [list JETCOR_VERILOG $verilog JETCOR_TOP $top JETCOR_LIBERTY $liberty JETCOR_NETLIST $netlist]
+    if {[catch {exec yosys -c [root designs map.tcl] > $log 2>@1} message]} {
+        error "Yosys failed to map $verilog with $liberty, see $log"
+    }
+}
+
+# Map a design with the library of a written corner
+proc jetcor::cli::map {library corner name} {
+    global env
+    set description [design $name]
+    set folder [path_folder $library $corner $name]
+    file mkdir $folder
+    set liberty [file join build lib $library jetcor_${library}_$corner.lib]
+    if {![file isfile $liberty]} {
+        error "no written library $liberty"
+    }
+    set log [file join $folder map.txt]
+    run_map [format [dict get $description verilog] $library] [dict get $description top] $liberty \
+        [file join $folder netlist.v] $log
+    set stat [mapping_stat $log]
+    set channel [open [file join $folder stat.txt] w]
+    puts $channel $stat
+    close $channel
+    puts "$library $corner $name: [dict get $stat cells] cells, area [dict get $stat area]"
+}
+
+# Instance to cell of a netlist that Yosys wrote
+proc jetcor::cli::instances {netlist} {
+    set result {}
+    foreach line [split [jetcor::read_text $netlist "netlist"] \n] {
+        if {[regexp {^\s*(\S+)\s+(\S+)\s*\($} $line -> cell instance] && $cell ni {module input output wire}} {
+            dict set result $instance $cell
+        }
+    }
+    return $result
+}
+
+# The side state of a timed stage whose delay the library wrote for its arc: the only state of
+# its pin and sense, or the slowest by the model at the stage's slew and load
+proc jetcor::cli::stage_state {model stage} {
+    set related [dict get $stage from_pin]
+    set edge [dict get $stage out_edge]
+    set sense [expr {[dict get $stage in_edge] eq $edge ? "positive_unate" : "negative_unate"}]
+    set chosen ""
+    foreach arc [jetcor::cells::arcs [dict get $model type]] {
+        if {[dict get $arc related] ne $related || [dict get $arc sense] ne $sense} {
+            continue
+        }
+        set delay [jetcor::model::playback $model [jetcor::liberty::model_arc $model $arc] $edge delay \
+            [dict get $stage in_slew_ps] [dict get $stage load_fF]]
+        if {$chosen eq "" || $delay > [lindex $chosen 0]} {
+            set chosen [list $delay [dict get $arc state]]
+        }
+    }
+    if {$chosen eq ""} {
+        error "[dict get $model cell] has no $sense arc from $related"
+    }
+    return [lindex $chosen 1]
+}
+
+# Output edge of a stage under its side state, from the cell's function: the edges the circuit
+# makes, which a wrong sense in the library would not change
+proc jetcor::cli::physical_edge {type related state in_edge} {
+    set function [dict get [jetcor::cells::get $type] function]
+    set low [jetcor::cells::evaluate $function [dict merge $state [list $related 0]]]
+    set high [jetcor::cells::evaluate $function [dict merge $state [list $related 1]]]
+    if {$low == $high} {
+        error "$type: the state [jetcor::cells::when $state] does not sensitise $related"
+    }
+    return [expr {($high > $low) == ($in_edge eq "rise") ? "rise" : "fall"}]
+}
+
+# The path timed again from our tables with its own slews: each stage's delay and output slew
+# at the slew its driver gives on this path, where sta takes the worst slew of any arc into a pin
+proc jetcor::cli::path_based {models stages slew} {
+    set total 0.0
+    foreach stage $stages {
+        set model [dict get $models [dict get $stage cell]]
+        set arc [jetcor::liberty::model_arc $model [dict create related [dict get $stage from_pin] \
+            output [dict get [jetcor::cells::get [dict get $model type]] output] state [dict get $stage state]]]
+        set edge [dict get $stage timed_out_edge]
+        set load [dict get $stage load_fF]
+        set slews [dict get $model grid slew_ps]
+        set loads [dict get $model grid load_fF]
+        set delay [jetcor::table::bilinear $slews $loads [jetcor::liberty::arc_table $model $arc $edge delay] $slew $load]
+        set slew [jetcor::table::bilinear $slews $loads [jetcor::liberty::arc_table $model $arc $edge transition] $slew $load]
+        set total [expr {$total + $delay}]
+    }
+    return $total
+}
+
+# Map, time and simulate every path of a design at a written corner. Each stage is compared
+# with report_dcalc and each path with its arrival; a path past the bound fails, after the
+# results are written.
+proc jetcor::cli::paths {library corner name} {
+    global env
+    variable path_bound_pct
+    map $library $corner $name
+    set kit [kit_of $library]
+    set description [design $name]
+    set folder [path_folder $library $corner $name]
+    set liberty [file join build lib $library jetcor_${library}_$corner.lib]
+    set cells [lmap type [jetcor::cells::types] {jetcor::kit::cell_name $kit $type}]
+    set header [jetcor::libhead::read $kit $corner $cells]
+    set models {}
+    foreach cell $cells {
+        dict set models $cell [jetcor::model::read [file join models $kit $corner $cell.le]]
+    }
+
+    # the grid's middle of inv_1, the stated transition and load
+    set grid [kit_grid $header [jetcor::kit::cell_name $kit inv_1]]
+    set slew [lindex [dict get $grid slew_ps] [expr {[llength [dict get $grid slew_ps]] / 2}]]
+    set load [lindex [dict get $grid load_fF] [expr {[llength [dict get $grid load_fF]] / 2}]]
+
+    # STA
+    foreach cell $cells {
+        if {$kit eq "sky130A" && ![file isfile [netlist_path $kit $cell]]} {
+            jetcor::netlist::build $kit $cell [file dirname [netlist_path $kit $cell]]
+        }
+    }
+    set subckt [file normalize [file join $folder cells.subckt]]
+    jetcor::pathdeck::subckt_file $kit $cells $subckt
+    set model_file [file normalize [file join $folder models.sp]]
+    set channel [open $model_file w]
+    puts $channel [jetcor::deck::models $kit $corner $folder]
+    close $channel
+    array set env [list JETCOR_LIBERTY $liberty JETCOR_NETLIST [file join $folder netlist.v] \
+        JETCOR_TOP [dict get $description top] JETCOR_OUT $folder JETCOR_SLEW_PS $slew JETCOR_LOAD_FF $load \
+        JETCOR_PATHS [dict get $description paths] JETCOR_SUBCKT $subckt JETCOR_MODEL $model_file \
+        JETCOR_POWER [jetcor::kit::get $kit power] JETCOR_GROUND [jetcor::kit::get $kit ground]]
+    set log [file join $folder sta.txt]
+    if {[catch {exec sta -no_init -exit jetcor/sta_paths.tcl > $log 2>@1} message]} {
+        error "sta failed on $name with $liberty, see $log"
+    }
+    set paths [jetcor::paths::parse_report [jetcor::read_text [file join $folder paths.txt] "path report"]]
+    set instances [instances [file join $folder netlist.v]]
+
+    # DECKS
+    set results {}
+    set stage_rows {}
+    set index 0
+    foreach path $paths {
+        incr index
+        set text [jetcor::read_text [file join $folder path_$index.sp] "path deck"]
+        jetcor::paths::match [dict get $path stages] [jetcor::pathdeck::deck_stages $text]
+        set dcalc [jetcor::paths::dcalc_stages [jetcor::read_text [file join $folder dcalc_$index.txt] "report_dcalc file"]]
+
+        set stages {}
+        set capacitance {}
+        set edge [dict get $path start_edge]
+        foreach stage [dict get $path stages] {
+            set model [dict get $models [dict get $stage cell]]
+            set state [stage_state $model $stage]
+            set out [physical_edge [dict get $model type] [dict get $stage from_pin] $state $edge]
+            lappend stages [dict merge $stage [dict create state $state timed_in_edge [dict get $stage in_edge] \
+                timed_out_edge [dict get $stage out_edge] in_edge $edge out_edge $out]]
+            set edge $out
+        }
+        dict for {instance cell} $instances {
+            set model [dict get $models $cell]
+            dict for {pin edges} [dict get $model capacitance_fF] {
+                dict set capacitance $instance/$pin [tcl::mathfunc::max {*}[dict values $edges]]
+            }
+        }
+        set run [file normalize [file join $folder run_$index]]
+        set deck [jetcor::pathdeck::wrap $text $kit $corner $stages [dict create load_fF $load \
+            pin_capacitance_fF $capacitance slew_ps $slew header $header folder $run \
+            subckt [file normalize [file join $folder path_$index.subckt]] arrival_ps [dict get $path arrival_ps]]]
+        set measured [jetcor::pathdeck::parse [jetcor::pathdeck::run $run $deck $kit] $stages]
+
+        # STAGES AGAINST REPORT_DCALC
+        foreach stage $stages simulated [dict get $measured stages] block $dcalc {
+            set key "[dict get $stage timed_in_edge] [dict get $stage timed_out_edge]"
+            set timed [dict get $block arcs $key delay_ps]
+            set delay [dict get $simulated delay_ps]
+            lappend stage_rows [dict create path $index instance [dict get $stage instance] cell [dict get $stage cell] \
+                type [dict get [dict get $models [dict get $stage cell]] type] \
+                related [dict get $stage from_pin] \
+                sense [expr {[dict get $stage in_edge] eq [dict get $stage out_edge] ? "positive_unate" : "negative_unate"}] \
+                edge [dict get $stage out_edge] timed_edge [dict get $stage timed_out_edge] \
+                dcalc_ps $timed ngspice_ps $delay error_pct [expr {100.0 * ($timed - $delay) / abs($delay)}] \
+                dcalc_slew_ps [dict get $block arcs $key slew_ps] ngspice_slew_ps [dict get $simulated slew_ps]]
+        }
+        set arrival [dict get $path arrival_ps]
+        set simulated [dict get $measured path_ps]
+        set own [path_based $models $stages $slew]
+        lappend results [dict create path $index from [dict get $path startpoint] to [dict get $path endpoint] \
+            stages [llength $stages] arrival_ps $arrival ngspice_ps $simulated \
+            error_pct [expr {100.0 * ($arrival - $simulated) / abs($simulated)}] \
+            path_based_ps $own path_based_pct [expr {100.0 * ($own - $simulated) / abs($simulated)}]]
+    }
+
+    # RESULTS
+    set channel [open [file join $folder results.txt] w]
+    puts $channel [list slew_ps $slew load_fF $load paths $results]
+    close $channel
+    set channel [open [file join $folder stages.txt] w]
+    foreach row $stage_rows {
+        puts $channel $row
+    }
+    close $channel
+    set misses {}
+    foreach result $results {
+        set line [format "%s %s %s path %d, %s to %s, %d stages: sta %.1f ps, ngspice %.1f ps, %+.2f%% (our tables along the path %+.2f%%)" \
+            $library $corner $name [dict get $result path] [dict get $result from] [dict get $result to] \
+            [dict get $result stages] [dict get $result arrival_ps] [dict get $result ngspice_ps] [dict get $result error_pct] \
+            [dict get $result path_based_pct]]
+        puts $line
+        if {abs([dict get $result error_pct]) > $path_bound_pct} {
+            lappend misses $line
+        }
+    }
+    if {[llength $misses]} {
+        error "paths past the bound of $path_bound_pct% against ngspice:\n[join $misses \n]"
+    }
+}
+
 proc jetcor::cli::main {argv} {
     set command [lindex $argv 0]
     set arguments [lrange $argv 1 end]
-    if {$command ni {netlist arc refine fit lib rules left_out heldout case typical inverter_model merge_corners corner_config corners}} {
-        error "usage: cli.tcl netlist|arc|refine|fit|lib|rules|left_out|heldout|case|typical|inverter_model|merge_corners|corner_config|corners ..."
+    if {$command ni {netlist arc refine fit lib rules left_out heldout case typical inverter_model merge_corners corner_config corners map paths written_corners}} {
+        error "usage: cli.tcl netlist|arc|refine|fit|lib|rules|left_out|heldout|case|typical|inverter_model|merge_corners|corner_config|corners|map|paths|written_corners ..."
     }
     $command {*}$arguments
 }

@@ -86,7 +86,12 @@ proc jetcor::corners::disagreements {library decisions pending config} {
         set median [format %.2f%% [dict get $decision median]]
         set key "$library:liberty:$corner/present"
         set row [lsearch -inline -regexp [split $pending \n] "^[string map {. \\.} $key]\\s"]
-        if {[dict get $decision decision] eq "written"} {
+        if {[dict get $decision decision] eq "written" && [string match "*timed path*" $row]} {
+            # a corner whose median passes stays out while a timed path misses at it
+            if {$corner in $configured} {
+                lappend lines "$corner is listed for a timed path miss: its configuration must drop its lib"
+            }
+        } elseif {[dict get $decision decision] eq "written"} {
             if {$row ne ""} {
                 lappend lines "$corner passes at $median: its row $key must leave the pending list"
             }

@@ -127,6 +127,64 @@ proc jetcor::report::corner_list {corners} {
     return [join $corners ", "]
 }
 
+# Stages of every timed path of a library, as histogram records
+proc jetcor::report::stage_records {kit library} {
+    set records {}
+    foreach path [lsort [glob -nocomplain [file join build paths $library * * stages.txt]]] {
+        foreach line [split [string trim [read_text $path]] \n] {
+            if {[catch {dict size $line}] || ![dict exists $line type] || ![dict exists $line error_pct]} {
+                error "$path: garbled stage '$line'"
+            }
+            lappend records [dict create class [jetcor::histogram::arc_class [dict get $line type] \
+                [dict get $line related] [dict get $line sense]] edge [dict get $line edge] error_pct [dict get $line error_pct]]
+        }
+    }
+    return $records
+}
+
+# Mapping and timed paths of a library at every corner that make paths or make test ran
+proc jetcor::report::path_section {kit library} {
+    lappend lines "## Mapping and timed paths"
+    lappend lines ""
+    lappend lines "Yosys maps each design with the written library of a corner (\`designs/map.tcl\`), and the netlist is proven equal to the design. sta times it at the middle slew and load of inv_1's kit grid, \`write_path_spice\` exports each path, and our wrapper runs it in ngspice with the side inputs of every stage at the state the library wrote for its arc. The gate is the specification's: sta's arrival within 10% of ngspice on every path. \`make paths\` took [timing_line build/timing/paths.txt]."
+    lappend lines ""
+    set folders [lsort [glob -nocomplain -type d [file join build paths $library * *]]]
+    if {![llength $folders]} {
+        lappend lines "No design was mapped or timed in this run."
+        lappend lines ""
+        return $lines
+    }
+    lappend lines "| corner | design | cells | area | cells by type |"
+    lappend lines "|---|---|---|---|---|"
+    foreach folder $folders {
+        set stat [read_text [file join $folder stat.txt]]
+        set counts [join [lmap {name count} [dict get $stat counts] {string cat $count " " $name}] ", "]
+        lappend lines "| [file tail [file dirname $folder]] | [file tail $folder] | [dict get $stat cells] | [dict get $stat area] | $counts |"
+    }
+    lappend lines ""
+    lappend lines "Each path against ngspice. The last column times the path again from our tables at the slews its own stages give, where sta takes at each pin the worst slew of any arc into it."
+    lappend lines ""
+    lappend lines "| corner | design | path | stages | sta arrival | ngspice | error | our tables along the path |"
+    lappend lines "|---|---|---|---|---|---|---|---|"
+    set worst {}
+    foreach folder $folders {
+        set corner [file tail [file dirname $folder]]
+        set results [read_text [file join $folder results.txt]]
+        foreach result [dict get $results paths] {
+            lappend lines [format "| %s | %s | %d, %s to %s | %d | %.1f ps | %.1f ps | %+.2f%% | %+.2f%% |" $corner [file tail $folder] \
+                [dict get $result path] [dict get $result from] [dict get $result to] [dict get $result stages] \
+                [dict get $result arrival_ps] [dict get $result ngspice_ps] [dict get $result error_pct] [dict get $result path_based_pct]]
+            dict set result where "$corner [file tail $folder] path [dict get $result path], [dict get $result from] to [dict get $result to]"
+            lappend worst $result
+        }
+    }
+    set chosen [jetcor::paths::worst $worst]
+    lappend lines ""
+    lappend lines [format "Worst path: %s, %+.2f%%." [dict get $chosen where] [dict get $chosen error_pct]]
+    lappend lines ""
+    return $lines
+}
+
 proc jetcor::report::kit_report {kit output} {
     variable kit_edges
     variable run_edges
@@ -308,6 +366,10 @@ proc jetcor::report::kit_report {kit output} {
     }
     lappend lines ""
 
+    # TIMED PATHS
+    set path_lines [path_section $kit $library]
+    set stage_records [stage_records $kit $library]
+
     # HISTOGRAMS
     set all_reference [concat {*}[dict values $reference]]
     set percent "(ours - kit) / kit, %"
@@ -316,7 +378,8 @@ proc jetcor::report::kit_report {kit output} {
         "(a) our tables against the kit's" $kit_edges [jetcor::histogram::groups $all_reference] % $percent \
         "(b) held-out points, written table" $run_edges [jetcor::histogram::groups [dict get $heldout table] share] "" $shares \
         "(b) held-out points, playback" $run_edges [jetcor::histogram::groups [dict get $heldout playback] share] "" $shares \
-        "(c) signoff's arcs items" $run_edges [jetcor::histogram::groups $arcs share] "" $shares]
+        "(c) signoff's arcs items" $run_edges [jetcor::histogram::groups $arcs share] "" $shares \
+        "(d) path stages, report_dcalc against ngspice" $kit_edges [jetcor::histogram::groups $stage_records] % "(sta - ngspice) / ngspice, %"]
     set png [file join [file dirname $output] $library.png]
     jetcor::histogram::plot $png [file join build report] $panels
 
@@ -348,6 +411,13 @@ proc jetcor::report::kit_report {kit output} {
     lappend lines ""
     lappend lines {*}[jetcor::histogram::table $run_edges [lindex $panels 17] ""]
     lappend lines ""
+    lappend lines "### (d) Stages of the timed paths against report_dcalc"
+    lappend lines ""
+    lappend lines "Each stage of every timed path of the last \`make paths\` or \`make test\`: the delay that report_dcalc gives for the timed arc against the stage's delay in the path deck, by the edge the circuit made. In percent, since path stages run at the grid's middle and not near 0 ps."
+    lappend lines ""
+    lappend lines {*}[jetcor::histogram::table $kit_edges [lindex $panels 22]]
+    lappend lines ""
+    lappend lines {*}$path_lines
 
     # POINTS
     lappend lines "## Simulated points per arc"

@@ -91,6 +91,12 @@ test corners-10 {a corner left out must have no lib} {
     disagreements $pending $with_fast
 } {{ff_n40C_1v95 misses at 10.01%: its configuration must drop its lib}}
 
+test corners-10a {a corner whose median passes may stay out for a timed path miss, without its lib} {
+    set listed "$pending\nsky130_fd_sc_hd:liberty:ss_100C_1v60/present  left out for a timed path miss: adder4 path 3 +12.06%\n"
+    set dropped [string map {ss_100C_1v60 ss_other} $config]
+    list [disagreements $listed $dropped] [disagreements $listed $config]
+} {{} {{ss_100C_1v60 is listed for a timed path miss: its configuration must drop its lib}}}
+
 test corners-11 {the configuration reader takes corners with a lib, not other tables} {
     jetcor::corners::configured $config
 } {tt_025C_1v80 ss_100C_1v60}

@@ -1,0 +1,152 @@
+set script [file normalize [info script]]
+lappend auto_path [file dirname $script]
+package require jetcor
+
+proc setting {name {kind text}} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "sta_paths: $name is not set"
+    }
+    set value $::env($name)
+    switch -- $kind {
+        file {
+            if {![file isfile $value]} {
+                error "sta_paths: $name names $value, which is not a file"
+            }
+        }
+        positive {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "sta_paths: $name is '$value', not a positive number"
+            }
+        }
+        count {
+            if {![string is integer -strict $value] || $value < 1} {
+                error "sta_paths: $name is '$value', not a count of at least 1"
+            }
+        }
+    }
+    return $value
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc read_design {liberty netlist top} {
+    read_liberty $liberty
+    read_verilog $netlist
+    link_design $top
+}
+
+set liberty [setting JETCOR_LIBERTY file]
+set netlist [setting JETCOR_NETLIST file]
+set top [setting JETCOR_TOP]
+set out [setting JETCOR_OUT]
+file mkdir $out
+
+# SDF READ BACK
+# The paths run starts this script again in a fresh sta with JETCOR_STEP at sdf_read
+if {[info exists ::env(JETCOR_STEP)] && $::env(JETCOR_STEP) eq "sdf_read"} {
+    read_design $liberty $netlist $top
+    read_sdf [file join $out design.sdf]
+    report_annotated_delay
+    exit 0
+}
+
+set slew_ps [setting JETCOR_SLEW_PS positive]
+set load_fF [setting JETCOR_LOAD_FF positive]
+set count [setting JETCOR_PATHS count]
+set subckt [setting JETCOR_SUBCKT file]
+set model [setting JETCOR_MODEL file]
+set power [setting JETCOR_POWER]
+set ground [setting JETCOR_GROUND]
+
+# clear an earlier run
+foreach pattern {path_*.sp path_*.subckt dcalc_*.txt paths.txt design.sdf sdf_read.log} {
+    file delete {*}[glob -nocomplain -directory $out $pattern]
+}
+
+# DESIGN AND CONSTRAINTS
+read_design $liberty $netlist $top
+
+# Set the command units after read_liberty, because the first library read sets them to its
+# own. Set before, they are dropped without a word and every number below is misread.
+set_cmd_units -time ps -capacitance fF
+set library_time_ps [dict get [jetcor::libhead::read_file $liberty {}] units time_unit ps]
+
+create_clock -name virtual -period 10000
+set_input_delay 0 -clock virtual [all_inputs]
+set_output_delay 0 -clock virtual [all_outputs]
+set_input_transition $slew_ps [all_inputs]
+set_load $load_fF [all_outputs]
+
+# PATHS
+set path_args [list -path_delay max -group_path_count $count -endpoint_path_count 2 -unique_paths_to_endpoint]
+set report_path [file join $out paths.txt]
+# An arrival of 10 ns or more outgrows its column at four digits, and parse_report refuses it
+sta::redirect_file_begin $report_path
+report_units
+report_checks {*}$path_args -format full -fields {input_pin slew capacitance} -digits 4
+sta::redirect_file_end
+set paths [jetcor::paths::parse_report [jetcor::read_text $report_path "path report"]]
+
+write_path_spice -path_args $path_args -spice_file [file join $out path] -lib_subckt_file $subckt \
+    -model_file $model -power $power -ground $ground -simulator ngspice
+
+# Deck K must be path K of the report, which its title line shows
+set decks [glob -nocomplain -directory $out path_*.sp]
+if {[llength $decks] != [llength $paths]} {
+    error "sta_paths: write_path_spice wrote [llength $decks] decks for [llength $paths] reported paths"
+}
+set index 0
+foreach path $paths {
+    incr index
+    set deck [file join $out path_$index.sp]
+    set title [lindex [split [jetcor::read_text $deck "path deck"] \n] 0]
+    if {$title ne [jetcor::paths::deck_title $path]} {
+        error "sta_paths: $deck is titled '$title', but path $index of the report is '[jetcor::paths::deck_title $path]'"
+    }
+}
+
+# STAGE DELAYS
+set index 0
+foreach path $paths {
+    incr index
+    set text ""
+    set number 0
+    foreach stage [dict get $path stages] {
+        incr number
+        dict with stage {}
+        sta::redirect_string_begin
+        report_dcalc -from $instance/$from_pin -to $instance/$to_pin -digits 4
+        set block [sta::redirect_string_end]
+        append text "# stage $number $instance $from_pin $to_pin library_time_ps $library_time_ps\n" $block
+
+        # the timed arc's delay must be the one report_checks added up
+        set arcs [jetcor::paths::parse_dcalc $block $library_time_ps]
+        if {![dict exists $arcs "$in_edge $out_edge"]} {
+            error "sta_paths: report_dcalc of path $index stage $number ($instance $from_pin -> $to_pin) has no $in_edge $out_edge arc"
+        }
+        set dcalc_ps [dict get $arcs "$in_edge $out_edge" delay_ps]
+        if {abs($dcalc_ps - $delay_ps) > 0.1} {
+            error "sta_paths: path $index stage $number ($instance $from_pin -> $to_pin) is $delay_ps ps in report_checks but $dcalc_ps ps in report_dcalc"
+        }
+    }
+    write_text [file join $out dcalc_$index.txt] $text
+}
+
+# SDF
+write_sdf -no_timestamp -no_version -digits 4 [file join $out design.sdf]
+
+set log [file join $out sdf_read.log]
+set ::env(JETCOR_STEP) sdf_read
+if {[catch {exec [info nameofexecutable] -no_init -exit $script >& $log} message]} {
+    error "sta_paths: the read_sdf run failed, see $log: $message"
+}
+unset ::env(JETCOR_STEP)
+set log_text [jetcor::read_text $log "read_sdf log"]
+jetcor::paths::sdf_clean $log_text
+lassign [jetcor::paths::sdf_annotated $log_text] annotated total
+
+puts "sta_paths: [llength $paths] paths of $top in $out, SDF read back with $annotated of $total arcs annotated"

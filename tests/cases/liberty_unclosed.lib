@@ -1,0 +1,2 @@
+library (broken) {
+  cell (x) {

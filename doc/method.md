@@ -65,3 +65,21 @@ The windows of round1, round2 and held-out points come from the measured delay a
 - **Stimulus.** Our Liberty carries no driver waveform, whose times would be a kit table. Both kits' edges are straight ramps whose time between the slew thresholds is the slew (sky130's waveform is that ramp, sg13g2 has none). signoff drives a straight ramp where the Liberty gives none.
 - **Sessions per arc.** The plan runs one ngspice session per arc and corner. Refinement needs the measured surfaces of all arcs of a cell before the next points are known, so an arc runs up to four sessions. The sky130 model load (about 7 s) is paid once a session.
 - **A repair round.** The plan allows two rounds of refinement. In the run of all 42 cell-corners on 2026-12-20, sg13g2_mux2_1 at fast_1p32V_m40C missed its held-out points after two rounds, A0 to X rise transition at 2022 ps and 8.47 fF 7.13% under ngspice (1.43 of the bound). The miss lies in the kit grid's first load interval (1 fF to 23.4 fF), where the second difference of three grid values cannot see the bend. The repair round split that load interval and five slew intervals, and the cell's worst held-out point came to 2.88% (0.58 of the bound). Every other cell-corner passed after round2, so its round3 ran no ngspice.
+
+## Timed paths
+
+We time two designs per written corner: `designs/adder4.v`, a 4-bit ripple-carry adder that Yosys maps, and `designs/chain_LIBRARY.v`, one path through all seven cells with side inputs on ports. `make paths` runs both at every written corner, and `make test` runs it too.
+
+| step | what it does | where |
+|---|---|---|
+| mapping | `synth`, `abc -liberty` with the classic `map`, `opt_clean`, no generic cell left, `stat -liberty`, and the netlist proven equal to the design with each cell read as its Liberty function | `designs/map.tcl` |
+| timing | a virtual clock, the middle slew and load of inv_1's kit grid on the ports, 10 paths of the adder and 2 of the chain, `report_dcalc` for every stage, `write_sdf` and `read_sdf` in a fresh sta with no warning | `jetcor/sta_paths.tcl` |
+| export | `write_path_spice` against our subcircuit file, whose cells pull their bodies in with `.include` | `jetcor/pathdeck.tcl` |
+| deck | side inputs set again, loads added, wires at 1 ohm, nodes renamed, measures written | `jetcor/pathdeck.tcl` |
+| gate | sta's arrival within 10% of ngspice on every path, and a failure of the step on a miss | `jetcor/cli.tcl paths` |
+
+- **Side inputs.** Each stage's side inputs take the state whose delay the library wrote for the timed arc. Where a pin has several states of one sense, it is the slowest by the model at the stage's slew and load. The deck's edges follow from the cell's function under those states, and a state that does not sensitise the pin fails before ngspice runs.
+- **Traps of write_path_spice in OpenSTA 3.1.0.** It takes an X card's last word as a subcircuit to find, so our cells pull their bodies in with `.include`. It leaves the end port without its load, so the wrapper adds the `set_load`, and it gives any open fanout pin its Liberty capacitance. Its wires are 1e-4 ohm resistors, on which the PSP models of sg13g2 fail their operating point, so the wrapper makes them 1 ohm. Its includes are relative to the deck's folder. Its side inputs come from the function alone and are set again.
+- **Mapping.** `abc`'s default script ends in `&nf`, which crashes on a library with no buffer cell, so we map with the classic `map`.
+- **Pessimism of sta.** OpenSTA has no path-based analysis. At each pin it takes the worst slew of any arc into it, so a stage whose side input carries the port's slow ramp passes that slew on. We time each path again from our tables at the slews its own stages give, and report both. The gap is sta's, not the library's.
+- **SDF.** `write_sdf` gives the two B to X arcs of xor2 one IOPATH each without a condition, and `read_sdf` then gives both the same rise value. We read the SDF back for its warnings and count only, and never time from it.
