@@ -333,7 +333,7 @@ proc jetcor::histogram::plot {png folder panels} {
     close $channel
 
     set rows [expr {[llength $panels] / 5}]
-    lappend script "set terminal pngcairo size 1600,[expr {420 * $rows}] font ',10'"
+    lappend script "set terminal pngcairo noenhanced size 1600,[expr {420 * $rows}] font ',10'"
     lappend script "set output '[string map $quote $png]'"
     lappend script "set datafile separator tab"
     lappend script "set style data histograms"

@@ -193,6 +193,7 @@ proc jetcor::report::kit_report {kit output} {
     set library [jetcor::kit::get $kit library]
     set typical [jetcor::kit::get $kit typical]
     set decided [decisions [file join build corners $library decision.txt] $kit]
+    set configured [jetcor::corners::configured [read_text [file join signoff $library.toml]]]
 
     # CORNERS
     set models {}
@@ -292,7 +293,11 @@ proc jetcor::report::kit_report {kit output} {
         foreach record [dict get $reference $corner] {
             dict lappend errors [dict get $record table] [dict get $record error_pct]
         }
-        set row "| $corner | [format %.2f%% [dict get $decision median]] | [dict get $decision bound]% | [string map {_ " "} [dict get $decision library]] |"
+        set said [string map {_ " "} [dict get $decision library]]
+        if {$said eq "written" && $corner ni $configured} {
+            set said "left out while a timed path misses"
+        }
+        set row "| $corner | [format %.2f%% [dict get $decision median]] | [dict get $decision bound]% | $said |"
         foreach kind $table_kinds {
             if {![dict exists $errors $kind]} {
                 error "reference tables of $library at $corner have no $kind"
@@ -311,7 +316,7 @@ proc jetcor::report::kit_report {kit output} {
             lappend lines "| $corner | | not in the corner decision run | | |"
             continue
         }
-        if {[dict get $decided $corner library] ne "written"} {
+        if {$corner ni $configured} {
             lappend lines "| $corner | | library left out, not run by signoff | | |"
             continue
         }
