@@ -93,27 +93,26 @@ proc jetcor::netlist::last_lines {log} {
     return [join [lrange [split [string trimright $log \n] \n] end-15 end] \n]
 }
 
+# Where a cell's .subckt header stands in a list of lines: the index of its .subckt line, the
+# index of its last continuation line, and the words after the cell's name
+proc jetcor::netlist::subckt_header {lines cell source} {
+    for {set start 0} {$start < [llength $lines]} {incr start} {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} [lindex $lines $start] -> name words] && $name eq $cell} {
+            set end $start
+            while {[regexp {^\s*\+(.*)$} [lindex $lines $end+1] -> more]} {
+                append words " $more"
+                incr end
+            }
+            return [list $start $end $words]
+        }
+    }
+    error "$source has no .subckt $cell"
+}
+
 # Rewrite the .subckt line of a netlist with the given port order
 proc jetcor::netlist::reorder {text cell ports} {
     set lines [split $text \n]
-    set start -1
-    for {set index 0} {$index < [llength $lines]} {incr index} {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} [lindex $lines $index] -> name words] && $name eq $cell} {
-            set start $index
-            break
-        }
-    }
-    if {$start < 0} {
-        error "netlist has no .subckt $cell"
-    }
-
-    # continuation lines
-    set end $start
-    while {[regexp {^\s*\+(.*)$} [lindex $lines $end+1] -> more]} {
-        append words " $more"
-        incr end
-    }
-
+    lassign [subckt_header $lines $cell netlist] start end words
     if {[lsort $words] ne [lsort $ports]} {
         error "$cell: extracted ports {$words} are not the kit's ports {$ports}"
     }

@@ -16,21 +16,7 @@ namespace eval jetcor::pathdeck {
 # Lines between a cell's .subckt line and its .ends, and the ports of its .subckt line
 proc jetcor::pathdeck::body {text cell source} {
     set lines [split $text \n]
-    set start -1
-    for {set index 0} {$index < [llength $lines]} {incr index} {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} [lindex $lines $index] -> name ports] && $name eq $cell} {
-            set start $index
-            break
-        }
-    }
-    if {$start < 0} {
-        error "$source has no .subckt $cell"
-    }
-    set index [expr {$start + 1}]
-    while {$index < [llength $lines] && [regexp {^\s*\+(.*)$} [lindex $lines $index] -> more]} {
-        append ports " $more"
-        incr index
-    }
+    lassign [jetcor::netlist::subckt_header $lines $cell $source] start end ports
     set names {}
     foreach word $ports {
         if {[string first = $word] >= 0} {
@@ -39,7 +25,7 @@ proc jetcor::pathdeck::body {text cell source} {
         lappend names $word
     }
     set body {}
-    for {} {$index < [llength $lines]} {incr index} {
+    for {set index [expr {$end + 1}]} {$index < [llength $lines]} {incr index} {
         set line [lindex $lines $index]
         if {[regexp -nocase {^\s*\.ends\M} $line]} {
             return [list $names $body]
