@@ -23,7 +23,7 @@ JETCOR_SOURCES := decks/arc_sweep.sp jetcor/deck.tcl jetcor/measure.tcl jetcor/g
 space := $() $()
 RULES := build/rules/$(subst $(space),_,$(KIT_CORNERS) $(TYPES)).mk
 
-.PHONY: all models model-files lib lib-from-models merge heldout corners paths paths-typical test tests sample cases fault-inv8 signoff pending report clean
+.PHONY: all models model-files lib lib-from-models merge heldout corners paths test tests sample cases fault-inv8 signoff pending report clean
 .DELETE_ON_ERROR:
 
 # Whole-process wall time of a run, with the core count, for the report
@@ -103,14 +103,10 @@ corners:
 # TIMED PATHS
 
 PATH_DESIGNS := adder4 chain
-TYPICAL_PATHS := $(foreach library,$(LIBRARIES),$(foreach design,$(PATH_DESIGNS),paths/$(library)/$(TYPICAL_$(library))/$(design)))
 
 # One design at one written corner of a library: mapping, sta, path decks and the gate
 paths/%:
 	$(TCLSH) jetcor/cli.tcl paths $(subst /, ,$*)
-
-paths-typical:
-	@$(MAKE) --no-print-directory -j $(JOBS) $(TYPICAL_PATHS)
 
 # Every written corner of both libraries
 paths:

@@ -135,6 +135,18 @@ proc jetcor::cells::output_edge {sense input_edge} {
     }
 }
 
+# Output edge that an input edge at a pin gives under a side state, by the function; a state
+# that does not sensitise the pin fails
+proc jetcor::cells::propagate {type related state input_edge} {
+    set function [dict get [get $type] function]
+    set low [evaluate $function [dict merge $state [list $related 0]]]
+    set high [evaluate $function [dict merge $state [list $related 1]]]
+    if {$low == $high} {
+        error "$type: the state [when $state] does not sensitise $related"
+    }
+    return [output_edge [expr {$high ? "positive_unate" : "negative_unate"}] $input_edge]
+}
+
 proc jetcor::cells::input_edge {sense output_edge} {
     return [output_edge $sense $output_edge]
 }

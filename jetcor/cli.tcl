@@ -683,13 +683,15 @@ proc jetcor::cli::corner_libraries {library} {
     set result {}
     foreach corner [dict keys [jetcor::kit::get [kit_of $library] corners]] {
         set name jetcor_${library}_$corner.lib
-        set found [lsearch -inline -not -exact [list \
-            [expr {[file isfile [file join build lib $library $name]] ? [file join build lib $library $name] : ""}] \
-            [expr {[file isfile [file join build lib $library left_out $name]] ? [file join build lib $library left_out $name] : ""}]] ""]
-        if {$found eq ""} {
+        foreach path [list [file join build lib $library $name] [file join build lib $library left_out $name]] {
+            if {[file isfile $path]} {
+                dict set result $corner $path
+                break
+            }
+        }
+        if {![dict exists $result $corner]} {
             error "no library of $library at $corner was merged, written or left out"
         }
-        dict set result $corner $found
     }
     return $result
 }
@@ -823,7 +825,6 @@ proc jetcor::cli::run_map {verilog top liberty netlist log} {
 
 # Map a design with the library of a written corner
 proc jetcor::cli::map {library corner name} {
-    global env
     set description [design $name]
     set folder [path_folder $library $corner $name]
     file mkdir $folder
@@ -875,18 +876,6 @@ proc jetcor::cli::stage_state {model stage} {
     return [lindex $chosen 1]
 }
 
-# Output edge of a stage under its side state, from the cell's function: the edges the circuit
-# makes, which a wrong sense in the library would not change
-proc jetcor::cli::physical_edge {type related state in_edge} {
-    set function [dict get [jetcor::cells::get $type] function]
-    set low [jetcor::cells::evaluate $function [dict merge $state [list $related 0]]]
-    set high [jetcor::cells::evaluate $function [dict merge $state [list $related 1]]]
-    if {$low == $high} {
-        error "$type: the state [jetcor::cells::when $state] does not sensitise $related"
-    }
-    return [expr {($high > $low) == ($in_edge eq "rise") ? "rise" : "fall"}]
-}
-
 # The path timed again from our tables with its own slews: each stage's delay and output slew
 # at the slew its driver gives on this path, where sta takes the worst slew of any arc into a pin
 proc jetcor::cli::path_based {models stages slew} {
@@ -919,9 +908,15 @@ proc jetcor::cli::paths {library corner name} {
     set liberty [file join build lib $library jetcor_${library}_$corner.lib]
     set cells [lmap type [jetcor::cells::types] {jetcor::kit::cell_name $kit $type}]
     set header [jetcor::libhead::read $kit $corner $cells]
+
+    # the models the library was written from, the CI sample's fresh ones among them
+    set written [written_models [file join build lib]]
     set models {}
     foreach cell $cells {
-        dict set models $cell [jetcor::model::read [file join models $kit $corner $cell.le]]
+        if {![dict exists $written [list $kit $corner $cell]]} {
+            error "$cell at $corner is not in the written library"
+        }
+        dict set models $cell [jetcor::model::read [dict get $written [list $kit $corner $cell]]]
     }
 
     # the grid's middle of inv_1, the stated transition and load
@@ -950,7 +945,14 @@ proc jetcor::cli::paths {library corner name} {
         error "sta failed on $name with $liberty, see $log"
     }
     set paths [jetcor::paths::parse_report [jetcor::read_text [file join $folder paths.txt] "path report"]]
-    set instances [instances [file join $folder netlist.v]]
+
+    # every input pin of the design, as the capacitance our Liberty writes for it
+    set capacitance {}
+    dict for {instance cell} [instances [file join $folder netlist.v]] {
+        dict for {pin edges} [dict get $models $cell capacitance_fF] {
+            dict set capacitance $instance/$pin [expr {([dict get $edges rise] + [dict get $edges fall]) / 2.0}]
+        }
+    }
 
     # DECKS
     set results {}
@@ -959,25 +961,18 @@ proc jetcor::cli::paths {library corner name} {
     foreach path $paths {
         incr index
         set text [jetcor::read_text [file join $folder path_$index.sp] "path deck"]
-        jetcor::paths::match [dict get $path stages] [jetcor::pathdeck::deck_stages $text]
         set dcalc [jetcor::paths::dcalc_stages [jetcor::read_text [file join $folder dcalc_$index.txt] "report_dcalc file"]]
 
         set stages {}
-        set capacitance {}
         set edge [dict get $path start_edge]
         foreach stage [dict get $path stages] {
             set model [dict get $models [dict get $stage cell]]
             set state [stage_state $model $stage]
-            set out [physical_edge [dict get $model type] [dict get $stage from_pin] $state $edge]
+            # the edges the circuit makes, which a wrong sense in the library would not change
+            set out [jetcor::cells::propagate [dict get $model type] [dict get $stage from_pin] $state $edge]
             lappend stages [dict merge $stage [dict create state $state timed_in_edge [dict get $stage in_edge] \
                 timed_out_edge [dict get $stage out_edge] in_edge $edge out_edge $out]]
             set edge $out
-        }
-        dict for {instance cell} $instances {
-            set model [dict get $models $cell]
-            dict for {pin edges} [dict get $model capacitance_fF] {
-                dict set capacitance $instance/$pin [tcl::mathfunc::max {*}[dict values $edges]]
-            }
         }
         set run [file normalize [file join $folder run_$index]]
         set deck [jetcor::pathdeck::wrap $text $kit $corner $stages [dict create load_fF $load \
@@ -1074,17 +1069,9 @@ namespace eval jetcor::cli {
 
 # Transistors of a cell in the kit's own netlist
 proc jetcor::cli::transistors {kit cell} {
-    set count 0
-    set inside 0
-    foreach line [split [jetcor::read_text [jetcor::kit::path $kit schematic] "kit netlist"] \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
-            set inside [expr {$name eq $cell}]
-        } elseif {$inside && [regexp -nocase {^\s*\.ends} $line]} {
-            break
-        } elseif {$inside && [regexp -nocase {^\s*[mx]} $line]} {
-            incr count
-        }
-    }
+    set text [jetcor::read_text [jetcor::kit::path $kit schematic] "kit netlist"]
+    set body [lindex [jetcor::netlist::subckt_body $text $cell "the netlist of kit $kit"] 1]
+    set count [llength [lsearch -all -regexp -nocase $body {^\s*[mx]}]]
     if {!$count} {
         error "cell '$cell' has no transistor in the kit's netlist"
     }

@@ -109,6 +109,28 @@ proc jetcor::netlist::subckt_header {lines cell source} {
     error "$source has no .subckt $cell"
 }
 
+# Lines between a cell's .subckt line and its .ends, and the ports of its .subckt line
+proc jetcor::netlist::subckt_body {text cell source} {
+    set lines [split $text \n]
+    lassign [subckt_header $lines $cell $source] start end ports
+    set names {}
+    foreach word $ports {
+        if {[string first = $word] >= 0} {
+            break
+        }
+        lappend names $word
+    }
+    set body {}
+    for {set index [expr {$end + 1}]} {$index < [llength $lines]} {incr index} {
+        set line [lindex $lines $index]
+        if {[regexp -nocase {^\s*\.ends\M} $line]} {
+            return [list $names $body]
+        }
+        lappend body $line
+    }
+    error "$source: .subckt $cell has no .ends"
+}
+
 # Rewrite the .subckt line of a netlist with the given port order
 proc jetcor::netlist::reorder {text cell ports} {
     set lines [split $text \n]

@@ -13,28 +13,6 @@ namespace eval jetcor::pathdeck {
 
 # SUBCIRCUIT FILE
 
-# Lines between a cell's .subckt line and its .ends, and the ports of its .subckt line
-proc jetcor::pathdeck::body {text cell source} {
-    set lines [split $text \n]
-    lassign [jetcor::netlist::subckt_header $lines $cell $source] start end ports
-    set names {}
-    foreach word $ports {
-        if {[string first = $word] >= 0} {
-            break
-        }
-        lappend names $word
-    }
-    set body {}
-    for {set index [expr {$end + 1}]} {$index < [llength $lines]} {incr index} {
-        set line [lindex $lines $index]
-        if {[regexp -nocase {^\s*\.ends\M} $line]} {
-            return [list $names $body]
-        }
-        lappend body $line
-    }
-    error "$source: .subckt $cell has no .ends"
-}
-
 # The netlist we simulate of a cell: our extraction, or the kit's block as shipped
 proc jetcor::pathdeck::cell_netlist {kit cell} {
     switch -- [jetcor::kit::get $kit netlist] {
@@ -67,7 +45,7 @@ proc jetcor::pathdeck::subckt_file {kit cells path} {
         jetcor::kit::cell_type $kit $cell
         set ports [jetcor::kit::ports $kit $cell]
         lassign [cell_netlist $kit $cell] text source
-        lassign [body $text $cell $source] found body
+        lassign [jetcor::netlist::subckt_body $text $cell $source] found body
         if {$found ne $ports} {
             error "$source: ports of $cell are {$found}, not the kit's {$ports}"
         }
@@ -237,10 +215,6 @@ proc jetcor::pathdeck::stage_name {index stage} {
     return "stage $index ([dict get $stage instance] [dict get $stage from_pin] -> [dict get $stage to_pin])"
 }
 
-proc jetcor::pathdeck::opposite {edge} {
-    return [expr {$edge eq "rise" ? "fall" : "rise"}]
-}
-
 # Each stage's output edge must follow from its input edge, its cell's function and its side
 # state, and each input edge from the edge before it (DR-2)
 proc jetcor::pathdeck::check_edges {kit stages start_edge} {
@@ -273,12 +247,9 @@ proc jetcor::pathdeck::check_edges {kit stages start_edge} {
         if {[lsort [dict keys $state]] ne [lsort $sides]} {
             error "$name: state {$state} does not set the side inputs {$sides}"
         }
-        set low [jetcor::cells::evaluate $function [dict merge $state [list $related 0]]]
-        set high [jetcor::cells::evaluate $function [dict merge $state [list $related 1]]]
-        if {$low == $high} {
-            error "$name: state {$state} does not sensitise $related"
+        if {[catch {jetcor::cells::propagate [jetcor::kit::cell_type $kit [dict get $stage cell]] $related $state $in} expected]} {
+            error "$name: $expected"
         }
-        set expected [expr {$high ? $in : [opposite $in]}]
         if {$out ne $expected} {
             error "$name: under state {$state} a $in at $related gives a $expected at the output, but the stage has $out"
         }
@@ -380,24 +351,6 @@ proc jetcor::pathdeck::option {options key} {
 
 proc jetcor::pathdeck::number {value} {
     return [jetcor::deck::number $value]
-}
-
-proc jetcor::pathdeck::match_stages {stages found} {
-    if {[llength $found] != [llength $stages]} {
-        error "deck has [llength $found] gate stages, the report [llength $stages]"
-    }
-    set index 0
-    foreach stage $stages deck_stage $found {
-        incr index
-        foreach key {instance cell from_pin to_pin} {
-            if {![dict exists $stage $key]} {
-                error "report stage $index has no $key"
-            }
-            if {[dict get $stage $key] ne [dict get $deck_stage $key]} {
-                error "deck [stage_name $index $deck_stage] is not the report's [stage_name $index $stage]"
-            }
-        }
-    }
 }
 
 # Every cell the stages place must be defined in the subcircuit file
@@ -620,7 +573,7 @@ proc jetcor::pathdeck::wrap {text kit corner stages options} {
     set vdd [jetcor::kit::corner $kit $corner vdd]
     set items [read_deck $text]
     set found [deck_stages $text]
-    match_stages $stages $found
+    jetcor::paths::match $stages $found
 
     # input ramp and edges
     set placed [stage_cards $items]

@@ -38,7 +38,7 @@ test order-5 {the estimated cost of a session, by hand} {
 
 test order-6 {a cell the kit's netlist does not hold fails} -body {
     jetcor::cli::transistors sky130A sky130_fd_sc_hd__nokit_1
-} -returnCodes error -result {cell 'sky130_fd_sc_hd__nokit_1' has no transistor in the kit's netlist}
+} -returnCodes error -result {the netlist of kit sky130A has no .subckt sky130_fd_sc_hd__nokit_1}
 
 # The rules list mux2_1's sessions (twelve transistors) before inv_1's (two), whichever type is named first
 proc first_session {types} {

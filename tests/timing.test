@@ -44,12 +44,12 @@ test stage-2 {a stage whose sense the cell does not have fails} -body {
 # EDGES
 
 test edge-1 {the output edge follows the function under the state, for both senses} {
-    list [jetcor::cli::physical_edge nand2_1 A {B 1} rise] [jetcor::cli::physical_edge xor2_1 A {B 0} rise] \
-        [jetcor::cli::physical_edge xor2_1 A {B 1} rise] [jetcor::cli::physical_edge mux2_1 S {A0 1 A1 0} fall]
+    list [jetcor::cells::propagate nand2_1 A {B 1} rise] [jetcor::cells::propagate xor2_1 A {B 0} rise] \
+        [jetcor::cells::propagate xor2_1 A {B 1} rise] [jetcor::cells::propagate mux2_1 S {A0 1 A1 0} fall]
 } {fall rise fall rise}
 
 test edge-2 {a state that does not sensitise the pin fails} -body {
-    jetcor::cli::physical_edge nand2_1 A {B 0} rise
+    jetcor::cells::propagate nand2_1 A {B 0} rise
 } -returnCodes error -result {nand2_1: the state !B does not sensitise A}
 
 # PATH-BASED ARRIVAL
