@@ -104,8 +104,9 @@ corners:
 
 PATH_DESIGNS := adder4 chain
 
-# One design at one written corner of a library: mapping, sta, path decks and the gate
-paths/%:
+# One design at one written corner of a library: mapping, sta, path decks and the gate. The
+# netlists come first, so that parallel designs do not extract one cell at once.
+paths/%: $(NETLISTS)
 	$(TCLSH) jetcor/cli.tcl paths $(subst /, ,$*)
 
 # Every written corner of both libraries

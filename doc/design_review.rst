@@ -254,6 +254,11 @@ Found by the probe before the work, by our runs of ``make paths`` and by our tes
      - medium
      - not fixed yet: the load gates' other inputs should follow the design's logic under the path's sensitisation
      - named in the closing note of the paths issue; no test yet
+   * - P-7
+     - the project's CI on 410c21e failed in ``make paths``: two sky130 chain designs extracted inv_8 at once into one folder, and one of them found its netlist deleted by the other
+     - medium
+     - magic writes into a folder of its own process and the side file carries the process id, and ``make`` builds every netlist once before the path designs start
+     - ``tests/netlist.test``, ``netlist-others-files`` (fails on the code before the fix) and ``netlist-twice-at-once``; ``.ci/run`` on a clean clone
 
 Planted faults
 --------------

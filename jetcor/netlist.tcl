@@ -19,9 +19,10 @@ proc jetcor::netlist::build {kit cell folder} {
         }
     }
 
-    # Write to a side file and rename it, so that a failed build leaves no partial netlist.
+    # Write to a side file of this process and rename it, so that a failed build leaves no
+    # partial netlist and two builds of one cell do not write into each other's file.
     file mkdir $folder
-    set partial $path.partial
+    set partial $path.[pid].partial
     set channel [open $partial w]
     fconfigure $channel -translation lf
     puts -nonewline $channel $text
@@ -69,23 +70,26 @@ proc jetcor::netlist::extract {kit cell folder} {
     }
     set magicrc [jetcor::kit::path $kit magicrc]
     set script [file join $jetcor::root magic extract.tcl]
-    set folder [file normalize $folder]
+    # Magic writes into a folder of this process alone, as make may extract one cell twice at once.
+    set folder [file normalize [file join $folder magic.[pid]]]
     set output [file join $folder $cell.magic.spice]
-    file delete $output
+    file delete -force $folder
 
     set command [list env PDK_ROOT=[jetcor::kit::pdk_root] JETCOR_CELL=$cell JETCOR_FOLDER=$folder \
         magic -dnull -noconsole -rcfile $magicrc $script]
     if {[catch {exec {*}$command << "" 2>@1} log]} {
+        file delete -force $folder
         error "magic failed on $cell:\n[last_lines $log]"
     }
     if {![file exists $output]} {
+        file delete -force $folder
         error "magic wrote no netlist for $cell:\n[last_lines $log]"
     }
 
     set channel [open $output]
     set text [read $channel]
     close $channel
-    file delete $output
+    file delete -force $folder
     return [reorder $text $cell [jetcor::kit::ports $kit $cell]]
 }
 

@@ -68,6 +68,46 @@ test netlist-missing-layout "a cell with no layout fails and leaves no file" -bo
         [string match "*no layout*" $problem] [glob -nocomplain -directory $folder *]
 } -result {1 1 {}}
 
+# CI once ran two path designs that each extracted inv_8 at once, and one of them found its
+# netlist deleted by the other. A build must leave alone what another build is writing.
+test netlist-others-files "a build leaves another build's files in its folder alone" -body {
+    set folder [file join $netlist_work others]
+    file delete -force $folder
+    file mkdir $folder
+    set others {sky130_fd_sc_hd__inv_1.magic.spice sky130_fd_sc_hd__inv_1.spice.partial}
+    foreach name $others {
+        set channel [open [file join $folder $name] w]
+        puts $channel "another build"
+        close $channel
+    }
+    jetcor::netlist::build sky130A sky130_fd_sc_hd__inv_1 $folder
+    list [lsort [lmap path [glob -directory $folder *] {file tail $path}]] \
+        [lmap name $others {string trim [file_text [file join $folder $name]]}]
+} -result [list [lsort [list sky130_fd_sc_hd__inv_1.spice sky130_fd_sc_hd__inv_1.magic.spice \
+    sky130_fd_sc_hd__inv_1.spice.partial]] {{another build} {another build}}]
+
+test netlist-twice-at-once "two builds of one cell into one folder at once both succeed" -body {
+    set folder [file join $netlist_work twice]
+    file delete -force $folder
+    file mkdir $folder
+    set script [file join $netlist_work twice.tcl]
+    set channel [open $script w]
+    puts $channel [list lappend auto_path [file join $root jetcor]]
+    puts $channel {package require jetcor}
+    puts $channel "puts \[[list jetcor::netlist::build sky130A sky130_fd_sc_hd__inv_1 $folder]\]"
+    close $channel
+
+    set pipes [lmap run {1 2} {open |[list [info nameofexecutable] $script 2>@1] r}]
+    set outputs [lmap pipe $pipes {
+        set text [string trim [read $pipe]]
+        list [catch {close $pipe}] $text
+    }]
+    list $outputs [lmap path [glob -directory $folder *] {file tail $path}] \
+        [jetcor::netlist::compare [file join $folder sky130_fd_sc_hd__inv_1.spice] \
+            [file join $netlist_work ours sky130_fd_sc_hd__inv_1.spice]]
+} -result [list [lrepeat 2 [list 0 [file join $netlist_work twice sky130_fd_sc_hd__inv_1.spice]]] \
+    sky130_fd_sc_hd__inv_1.spice {}]
+
 # SHIPPED NETLIST
 
 test netlist-sg13g2-import "sg13g2_inv_1 is the shipped block" -body {
