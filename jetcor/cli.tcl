@@ -955,6 +955,7 @@ proc jetcor::cli::paths {library corner name} {
     }
 
     # DECKS
+    set netlist [jetcor::logic::read_netlist [jetcor::read_text [file join $folder netlist.v] "netlist"]]
     set results {}
     set stage_rows {}
     set index 0
@@ -962,6 +963,8 @@ proc jetcor::cli::paths {library corner name} {
         incr index
         set text [jetcor::read_text [file join $folder path_$index.sp] "path deck"]
         set dcalc [jetcor::paths::dcalc_stages [jetcor::read_text [file join $folder dcalc_$index.txt] "report_dcalc file"]]
+        set own_path [lindex [jetcor::paths::parse_report [jetcor::read_text [file join $folder path_based_$index.txt] "path-based report"]] 0]
+        set own_dcalc [jetcor::paths::dcalc_stages [jetcor::read_text [file join $folder dcalc_path_based_$index.txt] "path-based report_dcalc file"]]
 
         set stages {}
         set edge [dict get $path start_edge]
@@ -974,16 +977,21 @@ proc jetcor::cli::paths {library corner name} {
                 timed_out_edge [dict get $stage out_edge] in_edge $edge out_edge $out]]
             set edge $out
         }
+        # off-path load gates at the levels the design gives under a vector that sensitises the path
+        set sensitised [jetcor::logic::sensitise $netlist $kit [dict get $path startpoint] $stages \
+            [jetcor::pathdeck::load_pins $text $kit]]
         set run [file normalize [file join $folder run_$index]]
         set deck [jetcor::pathdeck::wrap $text $kit $corner $stages [dict create load_fF $load \
             pin_capacitance_fF $capacitance slew_ps $slew header $header folder $run \
-            subckt [file normalize [file join $folder path_$index.subckt]] arrival_ps [dict get $path arrival_ps]]]
+            subckt [file normalize [file join $folder path_$index.subckt]] arrival_ps [dict get $path arrival_ps] \
+            load_levels [dict get $sensitised levels]]]
         set measured [jetcor::pathdeck::parse [jetcor::pathdeck::run $run $deck $kit] $stages]
 
         # STAGES AGAINST REPORT_DCALC
-        foreach stage $stages simulated [dict get $measured stages] block $dcalc {
+        foreach stage $stages simulated [dict get $measured stages] block $dcalc own_block $own_dcalc {
             set key "[dict get $stage timed_in_edge] [dict get $stage timed_out_edge]"
             set timed [dict get $block arcs $key delay_ps]
+            set own_timed [dict get $own_block arcs $key delay_ps]
             set delay [dict get $simulated delay_ps]
             lappend stage_rows [dict create path $index instance [dict get $stage instance] cell [dict get $stage cell] \
                 type [dict get [dict get $models [dict get $stage cell]] type] \
@@ -991,15 +999,19 @@ proc jetcor::cli::paths {library corner name} {
                 sense [expr {[dict get $stage in_edge] eq [dict get $stage out_edge] ? "positive_unate" : "negative_unate"}] \
                 edge [dict get $stage out_edge] timed_edge [dict get $stage timed_out_edge] \
                 dcalc_ps $timed ngspice_ps $delay error_pct [expr {100.0 * ($timed - $delay) / abs($delay)}] \
-                dcalc_slew_ps [dict get $block arcs $key slew_ps] ngspice_slew_ps [dict get $simulated slew_ps]]
+                dcalc_slew_ps [dict get $block arcs $key slew_ps] ngspice_slew_ps [dict get $simulated slew_ps] \
+                path_based_dcalc_ps $own_timed path_based_error_pct [expr {100.0 * ($own_timed - $delay) / abs($delay)}]]
         }
         set arrival [dict get $path arrival_ps]
         set simulated [dict get $measured path_ps]
         set own [path_based $models $stages $slew]
+        set sta_own [dict get $own_path arrival_ps]
         lappend results [dict create path $index from [dict get $path startpoint] to [dict get $path endpoint] \
             stages [llength $stages] arrival_ps $arrival ngspice_ps $simulated \
             error_pct [expr {100.0 * ($arrival - $simulated) / abs($simulated)}] \
-            path_based_ps $own path_based_pct [expr {100.0 * ($own - $simulated) / abs($simulated)}]]
+            path_based_ps $own path_based_pct [expr {100.0 * ($own - $simulated) / abs($simulated)}] \
+            sta_path_based_ps $sta_own sta_path_based_pct [expr {100.0 * ($sta_own - $simulated) / abs($simulated)}] \
+            vector [dict get $sensitised vector]]
     }
 
     # RESULTS
@@ -1013,10 +1025,10 @@ proc jetcor::cli::paths {library corner name} {
     close $channel
     set misses {}
     foreach result $results {
-        set line [format "%s %s %s path %d, %s to %s, %d stages: sta %.1f ps, ngspice %.1f ps, %+.2f%% (our tables along the path %+.2f%%)" \
+        set line [format "%s %s %s path %d, %s to %s, %d stages: sta %.1f ps, ngspice %.1f ps, %+.2f%% (path-based: our tables %+.2f%%, sta %+.2f%%)" \
             $library $corner $name [dict get $result path] [dict get $result from] [dict get $result to] \
             [dict get $result stages] [dict get $result arrival_ps] [dict get $result ngspice_ps] [dict get $result error_pct] \
-            [dict get $result path_based_pct]]
+            [dict get $result path_based_pct] [dict get $result sta_path_based_pct]]
         puts $line
         if {abs([dict get $result error_pct]) > $path_bound_pct} {
             lappend misses $line

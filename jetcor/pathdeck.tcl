@@ -8,7 +8,7 @@ namespace eval jetcor::pathdeck {
     variable slew_tolerance_pct 1
     # Levels closer than this are the same, in volts
     variable level_tolerance 1e-3
-    variable options_keys {folder subckt header slew_ps load_fF arrival_ps pin_capacitance_fF}
+    variable options_keys {folder subckt header slew_ps load_fF arrival_ps pin_capacitance_fF load_levels}
 }
 
 # SUBCIRCUIT FILE
@@ -434,6 +434,72 @@ proc jetcor::pathdeck::gate_sources {items placed stages found kit corner} {
     return [list $levels $pins]
 }
 
+# Off-path load gates that a deck places, each as its instance and the pins that
+# write_path_spice ties to a source, flat as INSTANCE PIN pairs in deck order
+proc jetcor::pathdeck::load_pins {text kit} {
+    set items [read_deck $text]
+    set result {}
+    foreach {gate source} [load_gate_sources $items [stage_cards $items] [deck_stages $text] $kit] {
+        lappend result {*}$gate
+    }
+    return $result
+}
+
+# Each load gate pin with the source card that ties it, as {INSTANCE PIN} {SCOPE SOURCE} pairs.
+# The stage's own gate is the card of its gate comment, and every other cell card is a load.
+proc jetcor::pathdeck::load_gate_sources {items placed found kit} {
+    set gates {}
+    foreach deck_stage $found {
+        dict set gates stage[dict get $deck_stage stage] [string tolower x[dict get $deck_stage instance]] 1
+    }
+    set result {}
+    foreach scope [lmap {number card} $placed {lindex [dict get $card words] end}] {
+        set sources {}
+        foreach card [cards $items $scope] {
+            if {[dict get $card kind] eq "v"} {
+                dict set sources [lindex [dict get $card words] 1] [lindex [dict get $card words] 0]
+            }
+        }
+        foreach card [cards $items $scope] {
+            set words [dict get $card words]
+            if {[dict get $card kind] ne "x" || [dict exists $gates $scope [string tolower [lindex $words 0]]]} {
+                continue
+            }
+            set instance [string range [lindex $words 0] 1 end]
+            set cell [lindex $words end]
+            set ports [jetcor::kit::ports $kit $cell]
+            set nodes [nodes $card]
+            if {[llength $nodes] != [llength $ports]} {
+                error "deck: load gate [lindex $words 0] in $scope has [llength $nodes] nodes for the ports {$ports} of $cell"
+            }
+            foreach port $ports node $nodes {
+                if {[jetcor::kit::supply_level $kit $port 1.0] ne "" || ![dict exists $sources $node]} {
+                    continue
+                }
+                lappend result [list $instance $port] [list $scope [dict get $sources $node]]
+            }
+        }
+    }
+    return $result
+}
+
+# New levels of the sources on the load gates' other inputs, keyed by stage subcircuit and
+# source, from levels keyed "INSTANCE PIN" as 0 or 1. write_path_spice ties them all to 0.
+proc jetcor::pathdeck::load_sources {items placed found kit vdd load_levels} {
+    set levels {}
+    foreach {gate source} [load_gate_sources $items $placed $found $kit] {
+        if {![dict exists $load_levels $gate]} {
+            error "deck: load gate pin [join $gate /] has no level"
+        }
+        set value [dict get $load_levels $gate]
+        if {$value ni {0 1}} {
+            error "deck: load gate pin [join $gate /] has level '$value', not 0 or 1"
+        }
+        dict set levels {*}$source [expr {$value ? $vdd : 0}]
+    }
+    return $levels
+}
+
 # Capacitors for the fanout pins that write_path_spice leaves open, keyed by stage subcircuit.
 # A node on one card only is open: a wire's end is a fanout pin off the path, and a cell's
 # output is an off-path load cell's, which floats as write_path_spice leaves it.
@@ -555,8 +621,9 @@ proc jetcor::pathdeck::measure_lines {stages pins map header vdd start end} {
 # The deck we run from a write_path_spice deck. Stages are the report's, each with the side
 # state of its timed arc. The options are folder (where the deck runs), subckt (a subcircuit
 # file that defines every cell, such as the deck's own), header (from jetcor::libhead::read),
-# slew_ps, load_fF, arrival_ps (the report's, at the end port) and pin_capacitance_fF (INST/PIN
-# to fF, for the pins that the deck leaves open).
+# slew_ps, load_fF, arrival_ps (the report's, at the end port), pin_capacitance_fF (INST/PIN
+# to fF, for the pins that the deck leaves open) and load_levels ("INST PIN" to 0 or 1, for the
+# other inputs of every load gate).
 proc jetcor::pathdeck::wrap {text kit corner stages options} {
     variable window_factor
     variable window_margin_ps
@@ -603,6 +670,11 @@ proc jetcor::pathdeck::wrap {text kit corner stages options} {
     }
     set map [rename $names]
     lassign [gate_sources $items $placed $stages $found $kit $corner] levels pins
+    dict for {scope sources} [load_sources $items $placed $found $kit $vdd $load_levels] {
+        dict for {source level} $sources {
+            dict set levels $scope $source $level
+        }
+    }
     set loads [open_pins $items $placed $kit $pin_capacitance_fF]
 
     # window

@@ -39,15 +39,53 @@ proc read_design {liberty netlist top} {
     link_design $top
 }
 
+# Set the command units after read_liberty, because the first library read sets them to its
+# own. Set before, they are dropped without a word and every number below is misread.
+proc constrain {slew_ps load_fF} {
+    set_cmd_units -time ps -capacitance fF
+    create_clock -name virtual -period 10000
+    set_input_delay 0 -clock virtual [all_inputs]
+    set_output_delay 0 -clock virtual [all_outputs]
+    set_input_transition $slew_ps [all_inputs]
+    set_load $load_fF [all_outputs]
+}
+
+# report_dcalc of every stage of a path, each block under its stage line. The timed arc's delay
+# must be the one report_checks added up.
+proc stage_dcalc {path index library_time_ps} {
+    set text ""
+    set number 0
+    foreach stage [dict get $path stages] {
+        incr number
+        dict with stage {}
+        sta::redirect_string_begin
+        report_dcalc -from $instance/$from_pin -to $instance/$to_pin -digits 4
+        set block [sta::redirect_string_end]
+        append text "# stage $number $instance $from_pin $to_pin library_time_ps $library_time_ps\n" $block
+
+        set arcs [jetcor::paths::parse_dcalc $block $library_time_ps]
+        if {![dict exists $arcs "$in_edge $out_edge"]} {
+            error "sta_paths: report_dcalc of path $index stage $number ($instance $from_pin -> $to_pin) has no $in_edge $out_edge arc"
+        }
+        set dcalc_ps [dict get $arcs "$in_edge $out_edge" delay_ps]
+        if {abs($dcalc_ps - $delay_ps) > 0.1} {
+            error "sta_paths: path $index stage $number ($instance $from_pin -> $to_pin) is $delay_ps ps in report_checks but $dcalc_ps ps in report_dcalc"
+        }
+    }
+    return $text
+}
+
 set liberty [setting JETCOR_LIBERTY file]
 set netlist [setting JETCOR_NETLIST file]
 set top [setting JETCOR_TOP]
 set out [setting JETCOR_OUT]
 file mkdir $out
 
+set step [expr {[info exists ::env(JETCOR_STEP)] ? $::env(JETCOR_STEP) : ""}]
+
 # SDF READ BACK
 # The paths run starts this script again in a fresh sta with JETCOR_STEP at sdf_read
-if {[info exists ::env(JETCOR_STEP)] && $::env(JETCOR_STEP) eq "sdf_read"} {
+if {$step eq "sdf_read"} {
     read_design $liberty $netlist $top
     read_sdf [file join $out design.sdf]
     report_annotated_delay
@@ -56,6 +94,57 @@ if {[info exists ::env(JETCOR_STEP)] && $::env(JETCOR_STEP) eq "sdf_read"} {
 
 set slew_ps [setting JETCOR_SLEW_PS positive]
 set load_fF [setting JETCOR_LOAD_FF positive]
+
+# PATH-BASED TIMING
+# The paths run starts this script again in a fresh sta for each path, with JETCOR_STEP at
+# path_based and JETCOR_PATH at the path's number in paths.txt. Every other input arc of each
+# stage is disabled, so that each pin on the path sees the slew of the path's own arc.
+if {$step eq "path_based"} {
+    set index [setting JETCOR_PATH count]
+    set paths [jetcor::paths::parse_report [jetcor::read_text [file join $out paths.txt] "path report"]]
+    if {$index > [llength $paths]} {
+        error "sta_paths: paths.txt holds [llength $paths] paths, not $index"
+    }
+    set path [lindex $paths [expr {$index - 1}]]
+    read_design $liberty $netlist $top
+    constrain $slew_ps $load_fF
+    set library_time_ps [dict get [jetcor::libhead::read_file $liberty {}] units time_unit ps]
+
+    set through {}
+    foreach stage [dict get $path stages] {
+        dict with stage {}
+        set cell_object [get_cells $instance]
+        foreach pin [get_pins -of_objects $cell_object] {
+            set name [get_property $pin lib_pin_name]
+            if {[get_property $pin direction] eq "input" && $name ne $from_pin} {
+                set_disable_timing -from $name -to $to_pin $cell_object
+            }
+        }
+        lappend through -${in_edge}_through [get_pins $instance/$from_pin]
+    }
+    set report [file join $out path_based_$index.txt]
+    sta::redirect_file_begin $report
+    report_units
+    report_checks -path_delay max -group_path_count 1 \
+        -[dict get $path start_edge]_from [get_ports [dict get $path startpoint]] {*}$through \
+        -[dict get $path end_edge]_to [get_ports [dict get $path endpoint]] \
+        -format full -fields {input_pin slew capacitance} -digits 4
+    sta::redirect_file_end
+
+    # the same stages as the graph-based path, each timed under the path's own slews
+    set found [jetcor::paths::parse_report [jetcor::read_text $report "path-based report"]]
+    if {[llength $found] != 1} {
+        error "sta_paths: the path-based report of path $index holds [llength $found] paths, not one"
+    }
+    set own [lindex $found 0]
+    set names [lmap stage [dict get $own stages] {jetcor::paths::stage_name $stage}]
+    set wanted [lmap stage [dict get $path stages] {jetcor::paths::stage_name $stage}]
+    if {$names ne $wanted} {
+        error "sta_paths: the path-based report of path $index runs through {[join $names {, }]}, not {[join $wanted {, }]}"
+    }
+    write_text [file join $out dcalc_path_based_$index.txt] [stage_dcalc $own $index $library_time_ps]
+    exit 0
+}
 set count [setting JETCOR_PATHS count]
 set subckt [setting JETCOR_SUBCKT file]
 set model [setting JETCOR_MODEL file]
@@ -63,23 +152,14 @@ set power [setting JETCOR_POWER]
 set ground [setting JETCOR_GROUND]
 
 # clear an earlier run
-foreach pattern {path_*.sp path_*.subckt dcalc_*.txt paths.txt design.sdf sdf_read.log} {
+foreach pattern {path_*.sp path_*.subckt dcalc_*.txt paths.txt path_based_*.txt path_based_*.log design.sdf sdf_read.log} {
     file delete {*}[glob -nocomplain -directory $out $pattern]
 }
 
 # DESIGN AND CONSTRAINTS
 read_design $liberty $netlist $top
-
-# Set the command units after read_liberty, because the first library read sets them to its
-# own. Set before, they are dropped without a word and every number below is misread.
-set_cmd_units -time ps -capacitance fF
+constrain $slew_ps $load_fF
 set library_time_ps [dict get [jetcor::libhead::read_file $liberty {}] units time_unit ps]
-
-create_clock -name virtual -period 10000
-set_input_delay 0 -clock virtual [all_inputs]
-set_output_delay 0 -clock virtual [all_outputs]
-set_input_transition $slew_ps [all_inputs]
-set_load $load_fF [all_outputs]
 
 # PATHS
 set path_args [list -path_delay max -group_path_count $count -endpoint_path_count 2 -unique_paths_to_endpoint]
@@ -113,27 +193,7 @@ foreach path $paths {
 set index 0
 foreach path $paths {
     incr index
-    set text ""
-    set number 0
-    foreach stage [dict get $path stages] {
-        incr number
-        dict with stage {}
-        sta::redirect_string_begin
-        report_dcalc -from $instance/$from_pin -to $instance/$to_pin -digits 4
-        set block [sta::redirect_string_end]
-        append text "# stage $number $instance $from_pin $to_pin library_time_ps $library_time_ps\n" $block
-
-        # the timed arc's delay must be the one report_checks added up
-        set arcs [jetcor::paths::parse_dcalc $block $library_time_ps]
-        if {![dict exists $arcs "$in_edge $out_edge"]} {
-            error "sta_paths: report_dcalc of path $index stage $number ($instance $from_pin -> $to_pin) has no $in_edge $out_edge arc"
-        }
-        set dcalc_ps [dict get $arcs "$in_edge $out_edge" delay_ps]
-        if {abs($dcalc_ps - $delay_ps) > 0.1} {
-            error "sta_paths: path $index stage $number ($instance $from_pin -> $to_pin) is $delay_ps ps in report_checks but $dcalc_ps ps in report_dcalc"
-        }
-    }
-    write_text [file join $out dcalc_$index.txt] $text
+    write_text [file join $out dcalc_$index.txt] [stage_dcalc $path $index $library_time_ps]
 }
 
 # SDF
@@ -144,7 +204,17 @@ set ::env(JETCOR_STEP) sdf_read
 if {[catch {exec [info nameofexecutable] -no_init -exit $script >& $log} message]} {
     error "sta_paths: the read_sdf run failed, see $log: $message"
 }
-unset ::env(JETCOR_STEP)
+
+# PATH-BASED RUNS
+set ::env(JETCOR_STEP) path_based
+for {set index 1} {$index <= [llength $paths]} {incr index} {
+    set ::env(JETCOR_PATH) $index
+    set path_log [file join $out path_based_$index.log]
+    if {[catch {exec [info nameofexecutable] -no_init -exit $script >& $path_log} message]} {
+        error "sta_paths: the path-based run of path $index failed, see $path_log: $message"
+    }
+}
+unset ::env(JETCOR_STEP) ::env(JETCOR_PATH)
 set log_text [jetcor::read_text $log "read_sdf log"]
 jetcor::paths::sdf_clean $log_text
 lassign [jetcor::paths::sdf_annotated $log_text] annotated total

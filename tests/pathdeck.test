@@ -58,7 +58,8 @@ proc sg13g2_options {args} {
         subckt [file join $::cases pathdeck_sg13g2_path.subckt] \
         header [jetcor::libhead::read $kit $corner {}] \
         slew_ps 96.6 load_fF 5 arrival_ps 593.1 \
-        pin_capacitance_fF [dict create _26_/B [pin_capacitance $kit $corner sg13g2_nand2_1 B]]]
+        pin_capacitance_fF [dict create _26_/B [pin_capacitance $kit $corner sg13g2_nand2_1 B]] \
+        load_levels {{_49_ B} 0 {_47_ A} 1 {_42_ B} 0 {_46_ A} 1}]
     return [dict merge $options $args]
 }
 
@@ -106,7 +107,8 @@ test pathdeck-side-1 {a side input is set from the stage's state, in both senses
 test pathdeck-side-2 {the sky130 xor2 stage on its negative arc gets A at 1, where write_path_spice tied it to 0 (DR-2)} -body {
     set options [dict create folder [file join $work wrap_sky130] subckt [file join $cases pathdeck_sky130_path.subckt] \
         header [jetcor::libhead::read sky130A tt_025C_1v80 {}] slew_ps 53.1329 load_fF 5 arrival_ps 476.112 \
-        pin_capacitance_fF [dict create _26_/B [pin_capacitance sky130A tt_025C_1v80 sky130_fd_sc_hd__nand2_1 B]]]
+        pin_capacitance_fF [dict create _26_/B [pin_capacitance sky130A tt_025C_1v80 sky130_fd_sc_hd__nand2_1 B]] \
+        load_levels {{_49_ B} 0 {_34_ B} 1}]
     set text [jetcor::pathdeck::wrap $sky130_deck sky130A tt_025C_1v80 $sky130_stages $options]
     list [lsearch -all -inline [split $text \n] {v1 _47__A 0 *}] [lsearch -all -inline [split $text \n] {meas tran delay_5 *}]
 } -result {{{v1 _47__A 0 1.8}} {{meas tran delay_5 trig v(_47__B) val=0.9 fall=1 targ v(_47__X) val=0.9 rise=1}}}
@@ -154,6 +156,30 @@ test pathdeck-corner {a deck written at another corner's supply fails} -body {
     jetcor::pathdeck::wrap $sg13g2_deck ihp-sg13g2 slow_1p08V_125C $sg13g2_stages \
         [sg13g2_options header [jetcor::libhead::read ihp-sg13g2 slow_1p08V_125C {}]]
 } -returnCodes error -match glob -result {input source 'v1 b\[0\] 0 pwl(*' does not ramp between 0 and 1.08 V}
+
+# LOAD GATES
+
+test pathdeck-load-pins {the load gates of a deck and their tied pins, without the stages' own gates} -body {
+    list [jetcor::pathdeck::load_pins $sg13g2_deck ihp-sg13g2] \
+        [jetcor::pathdeck::load_pins [jetcor::read_text [file join $cases pathdeck_sg13g2_path5.sp] "deck"] ihp-sg13g2]
+} -result {{_49_ B _47_ A _42_ B _46_ A} {_49_ B _47_ A _37_ A2 _37_ B1 _46_ A}}
+
+test pathdeck-load-levels {each load gate pin takes its level, 1 and 0 alike, where write_path_spice tied all to 0} -body {
+    set text [jetcor::pathdeck::wrap $sg13g2_deck ihp-sg13g2 typ_1p20V_25C $sg13g2_stages [sg13g2_options]]
+    set lines [split $text \n]
+    list [lsearch -all -inline -regexp [split $sg13g2_deck \n] {^v\d+ _(49|47|42|46)_/[AB] }] \
+        [lsearch -all -inline -regexp $lines {^v\d+ _(49|47|42|46)__[AB] }]
+} -result {{{v4 _49_/B 0 0.000} {v3 _47_/A 0 0.000} {v4 _42_/B 0 0.000} {v7 _46_/A 0 0.000}} {{v4 _49__B 0 0} {v3 _47__A 0 1.2} {v4 _42__B 0 0} {v7 _46__A 0 1.2}}}
+
+test pathdeck-load-missing {a load gate pin without a level fails} -body {
+    jetcor::pathdeck::wrap $sg13g2_deck ihp-sg13g2 typ_1p20V_25C $sg13g2_stages \
+        [sg13g2_options load_levels {{_49_ B} 0 {_47_ A} 1 {_46_ A} 1}]
+} -returnCodes error -result {deck: load gate pin _42_/B has no level}
+
+test pathdeck-load-garbled {a load gate level that is not 0 or 1 fails} -body {
+    jetcor::pathdeck::wrap $sg13g2_deck ihp-sg13g2 typ_1p20V_25C $sg13g2_stages \
+        [sg13g2_options load_levels {{_49_ B} 0 {_47_ A} 1 {_42_ B} x {_46_ A} 1}]
+} -returnCodes error -result {deck: load gate pin _42_/B has level 'x', not 0 or 1}
 
 # PARSING
 

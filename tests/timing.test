@@ -66,4 +66,37 @@ test path-based-1 {the first stage of a path, against report_checks at the same 
     list [format %.1f [dict get $first delay_ps]] [expr {abs($own - [dict get $first delay_ps]) < 0.5}]
 } {58.6 1}
 
+# The committed adder of sg13g2_stdcell at typ_1p20V_25C, timed again path-based in a fresh sta
+# on the committed typical library at the run's 329.4 ps and 64.8 fF. sta gives every other input
+# arc of each stage no path, and our tables follow the path's own slews from the model files that
+# library was written from. Graph-based, the same path arrives at 896.93 ps.
+test path-based-2 {sta's path-based arrival of one committed path against our tables along it, within 0.1 ps} -setup {
+    set work [file join $root build test timing sta]
+    file delete -force $work
+    file mkdir $work
+    file copy [file join $cases paths_adder_sg13g2.txt] [file join $work paths.txt]
+    set saved [array get ::env]
+    array set ::env [list JETCOR_LIBERTY [file join $root lib jetcor_sg13g2_stdcell_typ_1p20V_25C.lib] \
+        JETCOR_NETLIST [file join $cases adder4_sg13g2.v] JETCOR_TOP adder4 JETCOR_OUT $work \
+        JETCOR_SLEW_PS 329.4 JETCOR_LOAD_FF 64.8 JETCOR_STEP path_based JETCOR_PATH 5]
+} -body {
+    exec sta -no_init -exit [file join $root jetcor sta_paths.tcl] > [file join $work sta.txt] 2>@1
+    set sta [dict get [lindex [jetcor::paths::parse_report [jetcor::read_text [file join $work path_based_5.txt] "report"]] 0] arrival_ps]
+
+    set path [lindex [jetcor::paths::parse_report [jetcor::read_text [file join $cases paths_adder_sg13g2.txt] "report"]] 4]
+    set models {}
+    set stages {}
+    foreach stage [dict get $path stages] {
+        set cell [dict get $stage cell]
+        dict set models $cell [jetcor::model::read [file join $root models ihp-sg13g2 typ_1p20V_25C $cell.le]]
+        lappend stages [dict merge $stage [dict create state [jetcor::cli::stage_state [dict get $models $cell] $stage] \
+            timed_out_edge [dict get $stage out_edge]]]
+    }
+    set ours [jetcor::cli::path_based $models $stages 329.4]
+    list [format %.2f [dict get $path arrival_ps]] [expr {abs($sta - $ours) <= 0.1}] [expr {[dict get $path arrival_ps] - $sta > 10}]
+} -cleanup {
+    array unset ::env JETCOR_*
+    array set ::env $saved
+} -result {896.93 1 1}
+
 cleanupTests
