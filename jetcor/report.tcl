@@ -8,6 +8,10 @@ namespace eval jetcor::report {
     variable run_edges {-1 -0.5 -0.25 -0.1 0 0.1 0.25 0.5 1}
     variable table_kinds {cell_rise cell_fall rise_transition fall_transition}
 
+    # Signed error of our tables against the kit's, as the text and histogram (a) state it. It
+    # must read as jetcor::histogram::error_pct computes it, which tests/report.test checks.
+    variable kit_error {(ours - kit) / kit}
+
     # Textbook logical effort g and parasitic delay p, in units of the inverter's
     variable textbook {
         inv_1 {1 1} inv_8 {1 1} nand2_1 {4/3 2} nor3_1 {7/3 3}
@@ -17,6 +21,23 @@ namespace eval jetcor::report {
 # Inputs of the report come from make, make test and the corner decision run
 proc jetcor::report::read_text {path} {
     return [jetcor::read_text $path "report input (run make and make test first)"]
+}
+
+# Lines of a markdown table, one separator cell per header cell, and every row as wide
+proc jetcor::report::markdown_table {header rows} {
+    set columns [llength $header]
+    if {!$columns} {
+        error "markdown table without a column"
+    }
+    lappend lines "| [join $header { | }] |"
+    lappend lines "|[string repeat ---| $columns]"
+    foreach row $rows {
+        if {[llength $row] != $columns} {
+            error "markdown table row has [llength $row] cells, its header $columns: '[join $row { | }]'"
+        }
+        lappend lines "| [join $row { | }] |"
+    }
+    return $lines
 }
 
 proc jetcor::report::median {values} {
@@ -128,15 +149,15 @@ proc jetcor::report::corner_list {corners} {
 }
 
 # Stages of every timed path of a library, as histogram records
-proc jetcor::report::stage_records {kit library} {
+proc jetcor::report::stage_records {kit library {key error_pct}} {
     set records {}
     foreach path [lsort [glob -nocomplain [file join build paths $library * * stages.txt]]] {
         foreach line [split [string trim [read_text $path]] \n] {
-            if {[catch {dict size $line}] || ![dict exists $line type] || ![dict exists $line error_pct]} {
+            if {[catch {dict size $line}] || ![dict exists $line type] || ![dict exists $line $key]} {
                 error "$path: garbled stage '$line'"
             }
             lappend records [dict create class [jetcor::histogram::arc_class [dict get $line type] \
-                [dict get $line related] [dict get $line sense]] edge [dict get $line edge] error_pct [dict get $line error_pct]]
+                [dict get $line related] [dict get $line sense]] edge [dict get $line edge] error_pct [dict get $line $key]]
         }
     }
     return $records
@@ -154,30 +175,33 @@ proc jetcor::report::path_section {kit library} {
         lappend lines ""
         return $lines
     }
-    lappend lines "| corner | design | cells | area | cells by type |"
-    lappend lines "|---|---|---|---|---|"
+    set rows {}
     foreach folder $folders {
         set stat [read_text [file join $folder stat.txt]]
         set counts [join [lmap {name count} [dict get $stat counts] {string cat $count " " $name}] ", "]
-        lappend lines "| [file tail [file dirname $folder]] | [file tail $folder] | [dict get $stat cells] | [dict get $stat area] | $counts |"
+        lappend rows [list [file tail [file dirname $folder]] [file tail $folder] [dict get $stat cells] [dict get $stat area] $counts]
     }
+    lappend lines {*}[markdown_table {corner design cells area {cells by type}} $rows]
     lappend lines ""
-    lappend lines "Each path against ngspice. The last column times the path again from our tables at the slews its own stages give, where sta takes at each pin the worst slew of any arc into it."
+    lappend lines "Each path against ngspice, timed three ways. Graph-based is \`report_checks\` on the whole design, where sta takes at each pin the worst slew of any arc into it, and the gate stands on it. sta path-based times the path again in a fresh sta with every other input arc of its stages disabled, so each pin sees the slew of the path's own arc. Our tables along the path take each stage's delay and output slew from the state's own table at the slew its driver gives on this path. The off-path load gates of every deck hold the levels that the design gives under the path's sensitising vector."
     lappend lines ""
-    lappend lines "| corner | design | path | stages | sta arrival | ngspice | error | our tables along the path |"
-    lappend lines "|---|---|---|---|---|---|---|---|"
+    set rows {}
     set worst {}
     foreach folder $folders {
         set corner [file tail [file dirname $folder]]
         set results [read_text [file join $folder results.txt]]
         foreach result [dict get $results paths] {
-            lappend lines [format "| %s | %s | %d, %s to %s | %d | %.1f ps | %.1f ps | %+.2f%% | %+.2f%% |" $corner [file tail $folder] \
-                [dict get $result path] [dict get $result from] [dict get $result to] [dict get $result stages] \
-                [dict get $result arrival_ps] [dict get $result ngspice_ps] [dict get $result error_pct] [dict get $result path_based_pct]]
+            lappend rows [list $corner [file tail $folder] \
+                [format "%d, %s to %s" [dict get $result path] [dict get $result from] [dict get $result to]] \
+                [format %d [dict get $result stages]] [format "%.1f ps" [dict get $result ngspice_ps]] \
+                [format "%.1f ps, %+.2f%%" [dict get $result arrival_ps] [dict get $result error_pct]] \
+                [format "%.1f ps, %+.2f%%" [dict get $result sta_path_based_ps] [dict get $result sta_path_based_pct]] \
+                [format "%.1f ps, %+.2f%%" [dict get $result path_based_ps] [dict get $result path_based_pct]]]
             dict set result where "$corner [file tail $folder] path [dict get $result path], [dict get $result from] to [dict get $result to]"
             lappend worst $result
         }
     }
+    lappend lines {*}[markdown_table {corner design path stages ngspice {sta graph-based} {sta path-based} {our tables path-based}} $rows]
     set chosen [jetcor::paths::worst $worst]
     lappend lines ""
     lappend lines [format "Worst path: %s, %+.2f%%." [dict get $chosen where] [dict get $chosen error_pct]]
@@ -190,6 +214,7 @@ proc jetcor::report::kit_report {kit output} {
     variable run_edges
     variable table_kinds
     variable textbook
+    variable kit_error
     set library [jetcor::kit::get $kit library]
     set typical [jetcor::kit::get $kit typical]
     set decided [decisions [file join build corners $library decision.txt] $kit]
@@ -262,27 +287,25 @@ proc jetcor::report::kit_report {kit output} {
     lappend lines ""
     lappend lines "Generated by \`make report\` (jetcor/report.tcl) from the committed model files of \`make\`, signoff's report.json and the test case of the last \`make test\`, and the decision file, reference tables and libraries of the corner decision run. Do not edit."
     lappend lines ""
-    lappend lines "| run | wall time |"
-    lappend lines "|---|---|"
-    lappend lines "| \`make models\`, seven cells of both kits at three corners each (42 cell-corners) from scratch, as one process | [timing_line build/timing/make.txt] |"
-    lappend lines "| \`make test\`, which \`.ci/run\` calls after its tool checks | [timing_line build/timing/test.txt] |"
+    lappend lines {*}[markdown_table {run {wall time}} [list \
+        [list "\`make models\`, seven cells of both kits at three corners each (42 cell-corners) from scratch, as one process" [timing_line build/timing/make.txt]] \
+        [list "\`make test\`, which \`.ci/run\` calls after its tool checks" [timing_line build/timing/test.txt]]]]
     lappend lines ""
     set steps [step_times build/timing/steps.txt]
     if {[llength $steps]} {
         lappend lines "Steps of that \`make test\`, in seconds, against the budget of 40 minutes (2400 s) for CI on 2 cores:"
         lappend lines ""
-        lappend lines "| [join [dict keys $steps] { | }] | sum |"
-        lappend lines "|[string repeat ---| [expr {[dict size $steps] + 1}]]"
-        lappend lines "| [join [dict values $steps] { | }] | [tcl::mathop::+ {*}[dict values $steps]] |"
+        set seconds [dict values $steps]
+        lappend lines {*}[markdown_table [list {*}[dict keys $steps] sum] [list [list {*}$seconds [tcl::mathop::+ {*}$seconds]]]]
         lappend lines ""
     }
 
     lappend lines "## Corners"
     lappend lines ""
-    lappend lines "The kit median, its bound and whether the corner's library is written or left out come from the corner decision run. The medians per table are signed medians of (ours - kit) / kit over that run's reference tables. Positive means our runs are slower than the kit's tables."
+    lappend lines "The kit median, its bound and whether the corner's library is written or left out come from the corner decision run. The medians per table are signed medians of $kit_error over that run's reference tables. Positive means our runs are slower than the kit's tables."
     lappend lines ""
-    lappend lines "| corner | kit median | bound | library | [join $table_kinds { | }] |"
-    lappend lines "|[string repeat ---| [expr {4 + [llength $table_kinds]}]]"
+    # Header only. The rows below write a blank cell as one space, which markdown_table would widen.
+    lappend lines {*}[markdown_table [list corner {kit median} bound library {*}$table_kinds] {}]
     foreach corner $corners {
         if {![dict exists $decided $corner]} {
             lappend lines "| $corner | not in the corner decision run |[string repeat { |} [expr {2 + [llength $table_kinds]}]]"
@@ -309,8 +332,7 @@ proc jetcor::report::kit_report {kit output} {
     lappend lines ""
     lappend lines "signoff's arcs items nearest their bound of 5% or 2 ps in the last \`make test\`, at the written corners. An item of an unconditional group whose pin has several side states lists one ngspice run per state, and its row gives the gap to the slowest of them."
     lappend lines ""
-    lappend lines "| corner | items | worst arc error (signoff arcs) | share of the bound | at |"
-    lappend lines "|---|---|---|---|---|"
+    lappend lines {*}[markdown_table {corner items {worst arc error (signoff arcs)} {share of the bound} at} {}]
     foreach corner $corners {
         if {![dict exists $decided $corner]} {
             lappend lines "| $corner | | not in the corner decision run | | |"
@@ -331,17 +353,16 @@ proc jetcor::report::kit_report {kit output} {
     lappend lines ""
     lappend lines "Each held-out point lies a third of the way along an interval of both axes of the written grid and is simulated directly. We compare it with the bilinear interpolation of the written table, and with the playback of the model file: each slew column's fitted segments at the point's h, linear in slew between columns. The bound is 5% or 2 ps, whichever is larger. Arc classes:"
     lappend lines ""
-    lappend lines "| arc class | cells and arcs |"
-    lappend lines "|---|---|"
+    set rows {}
     dict for {class members} $jetcor::histogram::classes {
-        lappend lines "| $class | $members |"
+        lappend rows [list $class $members]
     }
+    lappend lines {*}[markdown_table {{arc class} {cells and arcs}} $rows]
     lappend lines ""
     foreach {source phrase} {table "the written table" playback "the playback"} {
         lappend lines "Worst point of each arc class and corner against $phrase, over delay and slew, both edges, every side state and each pin's slowest-state comparison:"
         lappend lines ""
-        lappend lines "| arc class | corner | worst error | share of the bound | at |"
-        lappend lines "|---|---|---|---|---|"
+        lappend lines {*}[markdown_table {{arc class} corner {worst error} {share of the bound} at} {}]
         set by_class {}
         foreach result [dict get $heldout $source] {
             dict lappend by_class [list [dict get $result class] [dict get $result corner]] $result
@@ -374,23 +395,25 @@ proc jetcor::report::kit_report {kit output} {
     # TIMED PATHS
     set path_lines [path_section $kit $library]
     set stage_records [stage_records $kit $library]
+    set own_stage_records [stage_records $kit $library path_based_error_pct]
 
     # HISTOGRAMS
     set all_reference [concat {*}[dict values $reference]]
-    set percent "(ours - kit) / kit, %"
+    set percent "$kit_error, %"
     set shares "(ours - ngspice) / bound of 5% or 2 ps"
     set panels [list \
         "(a) our tables against the kit's" $kit_edges [jetcor::histogram::groups $all_reference] % $percent \
         "(b) held-out points, written table" $run_edges [jetcor::histogram::groups [dict get $heldout table] share] "" $shares \
         "(b) held-out points, playback" $run_edges [jetcor::histogram::groups [dict get $heldout playback] share] "" $shares \
         "(c) signoff's arcs items" $run_edges [jetcor::histogram::groups $arcs share] "" $shares \
-        "(d) path stages, report_dcalc against ngspice" $kit_edges [jetcor::histogram::groups $stage_records] % "(sta - ngspice) / ngspice, %"]
+        "(d) path stages, report_dcalc against ngspice" $kit_edges [jetcor::histogram::groups $stage_records] % "(sta - ngspice) / ngspice, %" \
+        "(d) path stages, report_dcalc under path-based slews" $kit_edges [jetcor::histogram::groups $own_stage_records] % "(sta - ngspice) / ngspice, %"]
     set png [file join [file dirname $output] $library.png]
     jetcor::histogram::plot $png [file join build report] $panels
 
     lappend lines "## Error histograms"
     lappend lines ""
-    lappend lines "Counts per arc class and output edge over every corner with data. (a) bins the signed error (ours - kit) / kit in percent. (b) and (c) bin the signed error against ngspice as a share of the bound of 5% or 2 ps, so a point beyond -1 or 1 misses it. A bin holds its lower edge. Drawn in \`$png\`, one panel per histogram and output edge."
+    lappend lines "Counts per arc class and output edge over every corner with data. (a) bins the signed error $kit_error in percent. (b) and (c) bin the signed error against ngspice as a share of the bound of 5% or 2 ps, so a point beyond -1 or 1 misses it. A bin holds its lower edge. Drawn in \`$png\`, one panel per histogram and output edge."
     lappend lines ""
     lappend lines "### (a) Our tables against the kit's"
     lappend lines ""
@@ -422,6 +445,12 @@ proc jetcor::report::kit_report {kit output} {
     lappend lines ""
     lappend lines {*}[jetcor::histogram::table $kit_edges [lindex $panels 22]]
     lappend lines ""
+    lappend lines "### (d) Stages of the timed paths against report_dcalc under path-based slews"
+    lappend lines ""
+    lappend lines "The same stages against report_dcalc in the path-based sta run of their path, where every other input arc of each stage is disabled."
+    lappend lines ""
+    lappend lines {*}[jetcor::histogram::table $kit_edges [lindex $panels 27]]
+    lappend lines ""
     lappend lines {*}$path_lines
 
     # POINTS
@@ -429,11 +458,7 @@ proc jetcor::report::kit_report {kit output} {
     lappend lines ""
     lappend lines "Each arc runs on the written grid (the kit's grid of the cell with the points that refinement inserted), at its held-out points, and once for the input charge."
     lappend lines ""
-    lappend lines "| corner | cell | arc | kit grid | written grid | grid points | held-out points | simulated points |"
-    lappend lines "|---|---|---|---|---|---|---|---|"
-    foreach row $counts {
-        lappend lines "| [join $row { | }] |"
-    }
+    lappend lines {*}[markdown_table {corner cell arc {kit grid} {written grid} {grid points} {held-out points} {simulated points}} $counts]
     lappend lines ""
 
     # LOGICAL EFFORT
@@ -441,8 +466,7 @@ proc jetcor::report::kit_report {kit output} {
     lappend lines ""
     lappend lines "g is the slope of the highest-h segment and p the zero-load intercept, both at the fastest slew column, in units of tau. Textbook values are those of the static CMOS gate with the inverter's pull-up to pull-down ratio."
     lappend lines ""
-    lappend lines "| cell | arc | output edge | g | p | textbook g | textbook p | segments, delay |"
-    lappend lines "|---|---|---|---|---|---|---|---|"
+    set rows {}
     set tau ""
     foreach path [dict get $models $typical] {
         set model [jetcor::model::read $path]
@@ -453,10 +477,12 @@ proc jetcor::report::kit_report {kit output} {
             foreach edge {rise fall} {
                 set column [lindex [dict get $arc edges $edge columns] 0]
                 set segments [dict get $column delay]
-                lappend lines "| $type | [arc_name $arc] | $edge | [format %.3f [lindex $segments end 2]] | [format %.3f [lindex $segments 0 1]] | $book_g | $book_p | [llength $segments] |"
+                lappend rows [list $type [arc_name $arc] $edge [format %.3f [lindex $segments end 2]] \
+                    [format %.3f [lindex $segments 0 1]] $book_g $book_p [llength $segments]]
             }
         }
     }
+    lappend lines {*}[markdown_table {cell arc {output edge} g p {textbook g} {textbook p} {segments, delay}} $rows]
     lappend lines ""
     lappend lines "tau is [format %.3f $tau] ps."
     lappend lines ""

@@ -192,6 +192,20 @@ test liberty-4 {a fragment that is not a jetcor library fails to merge} -body {
     jetcor::liberty::merge [file join [temporaryDirectory] merged.lib] [list [file join $cases measurements_garbled.csv]]
 } -returnCodes error -match glob -result {*is not a one-cell library written by jetcor}
 
+# A has the larger rise capacitance and B the larger fall, so neither can stand in for the other
+test liberty-6 {each input pin writes its own rise and fall capacitance and their mean} -body {
+    set model [jetcor::model::read [file join $cases hand_nand2.le]]
+    set text [jetcor::liberty::library_text test [list $model] "test"]
+    set written {}
+    foreach pin {A B} {
+        set body [lindex [regexp -inline [format {pin \("%s"\) \{[^\}]*\}} $pin] $text] 0]
+        foreach attribute {capacitance rise_capacitance fall_capacitance} {
+            lappend written $pin $attribute [lindex [regexp -inline -line "^ *$attribute : (\\S+);" $body] 1]
+        }
+    }
+    set written
+} -result {A capacitance 0.0025 A rise_capacitance 0.003 A fall_capacitance 0.002 B capacitance 0.002 B rise_capacitance 0.0015 B fall_capacitance 0.0025}
+
 # LEAVING A CELL OUT
 
 source [file join [file dirname $here] jetcor cli.tcl]
@@ -281,6 +295,16 @@ test deck-4 {window estimates come from the nearest measured point no faster, an
 test deck-5 {a point outside the measured grid has no estimate and fails} -body {
     jetcor::cli::with_estimates {{slew_ps 50 load_fF 2}} [list [dict create slew_ps 10 load_fF 1 output_edge rise delay_ps 20 transition_ps 10]]
 } -returnCodes error -match glob -result {*outside the measured grid}
+
+# Rise has the larger total and the shorter edge, so no single row gives both estimates
+test deck-6 {two rows at one point give the longer total and the shorter edge, in either order} -body {
+    set rise [dict create slew_ps 10 load_fF 1 output_edge rise delay_ps 50 transition_ps 10]
+    set fall [dict create slew_ps 10 load_fF 1 output_edge fall delay_ps 20 transition_ps 30]
+    lmap rows [list [list $rise $fall] [list $fall $rise]] {
+        set point [lindex [jetcor::cli::with_estimates {{slew_ps 10 load_fF 1}} $rows] 0]
+        list [dict get $point estimate_ps] [dict get $point edge_ps]
+    }
+} -result {{60 10} {60 10}}
 
 test deck-2 {a port that is neither a supply nor a side input fails} -body {
     jetcor::deck::sources sky130A {A B VGND VPWR Y} A Y {} 1.8

@@ -69,4 +69,44 @@ test report-steps-2 {a garbled step time fails} -body {
     jetcor::report::step_times $path
 } -returnCodes error -match glob -result {*garbled step time 'tests 2m'}
 
+# MARKDOWN TABLES
+
+# Columns of each line, as a markdown reader splits it
+proc table_columns {lines} {
+    lsort -unique [lmap line $lines {expr {[llength [split $line |]] - 2}}]
+}
+
+test report-table-1 {a table of one column keeps one column on every line} -body {
+    set lines [jetcor::report::markdown_table {seconds} {{45} {680}}]
+    list [table_columns $lines] [llength $lines]
+} -result {1 4}
+
+test report-table-2 {the steps table has as many columns on every line as its header} -body {
+    set lines [jetcor::report::markdown_table {tests sample paths sum} {{45 680 165 890}}]
+    list [table_columns $lines] [join $lines \n]
+} -result {4 {| tests | sample | paths | sum |
+|---|---|---|---|
+| 45 | 680 | 165 | 890 |}}
+
+test report-table-3 {a row short of a cell fails} -body {
+    jetcor::report::markdown_table {tests sample sum} {{45 680 725} {45 680}}
+} -returnCodes error -result {markdown table row has 2 cells, its header 3: '45 | 680'}
+
+test report-table-4 {a row of one cell too many fails} -body {
+    jetcor::report::markdown_table {seconds} {{45 680}}
+} -returnCodes error -result {markdown table row has 2 cells, its header 1: '45 | 680'}
+
+# LEGEND
+
+# The legend's formula with numbers put in for ours and kit, in percent as histogram (a) bins it
+proc legend_pct {ours kit} {
+    expr "100.0 * ([string map [list ours $ours kit $kit] $jetcor::report::kit_error])"
+}
+
+test report-legend-1 {the legend of histogram (a) gives what error_pct computes, above and below the kit} -body {
+    lmap {ours kit} {110.0 100.0 90.0 100.0} {
+        list [format %.2f [legend_pct $ours $kit]] [format %.2f [jetcor::histogram::error_pct $ours $kit]]
+    }
+} -result {{10.00 10.00} {-10.00 -10.00}}
+
 cleanupTests
