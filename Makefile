@@ -23,7 +23,7 @@ JETCOR_SOURCES := decks/arc_sweep.sp jetcor/deck.tcl jetcor/measure.tcl jetcor/g
 space := $() $()
 RULES := build/rules/$(subst $(space),_,$(KIT_CORNERS) $(TYPES)).mk
 
-.PHONY: all models model-files lib lib-from-models merge heldout corners paths test tests sample cases fault-inv8 signoff pending report clean
+.PHONY: all models model-files lib lib-from-models merge heldout corners paths pincap test tests sample cases fault-inv8 signoff pending report clean
 .DELETE_ON_ERROR:
 
 # Whole-process wall time of a run, with the core count, for the report
@@ -121,6 +121,19 @@ paths:
 	$(call STAMP,paths); \
 	exit $$status
 
+# PIN CAPACITANCE
+
+# The delay-matched pin capacitance study at the typical corners, one process per kit
+PINCAP_KITS := sky130A ihp-sg13g2
+pincap: $(NETLISTS)
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory -j $(JOBS) $(addprefix pincap/,$(PINCAP_KITS)); status=$$?; \
+	$(call STAMP,pincap); \
+	exit $$status
+
+pincap/%: $(NETLISTS)
+	$(TCLSH) jetcor/cli.tcl pincap $*
+
 # TESTS
 
 tests:
@@ -157,7 +170,7 @@ pending:
 # The README's test command; the last line counts the steps
 test:
 	@start=$$(date +%s); passed=0; failed=0; mkdir -p build/timing; : > build/timing/steps.txt; \
-	for step in tests sample lib-from-models heldout cases corners paths signoff pending; do \
+	for step in tests sample lib-from-models heldout cases corners paths pincap signoff pending; do \
 	    echo "== make $$step"; begin=$$(date +%s); \
 	    if $(MAKE) --no-print-directory $$step; then passed=$$((passed + 1)); else failed=$$((failed + 1)); echo "== make $$step failed"; fi; \
 	    echo "$$step $$(( $$(date +%s) - $$begin ))" >> build/timing/steps.txt; \

@@ -453,6 +453,12 @@ proc jetcor::report::kit_report {kit output} {
     lappend lines ""
     lappend lines {*}$path_lines
 
+    # PIN CAPACITANCE
+    lappend lines "## Delay-matched pin capacitance"
+    lappend lines ""
+    lappend lines {*}[jetcor::pincap::report_lines $kit [jetcor::pincap::results_path $kit]]
+    lappend lines ""
+
     # POINTS
     lappend lines "## Simulated points per arc"
     lappend lines ""

@@ -9,7 +9,7 @@ Built so far: the seven cells (inv_1, inv_8, nand2_1, nor3_1, a21oi_1, mux2_1, x
 | sky130_fd_sc_hd | tt_025C_1v80, ss_100C_1v60 | ff_n40C_1v95, kit median over its 10% bound (`reports/sky130_fd_sc_hd.md`) |
 | sg13g2_stdcell | typ_1p20V_25C, slow_1p08V_125C | fast_1p32V_m40C, a timed path over its 10% bound (`signoff/pending`) |
 
-Yosys maps a 4-bit adder with the written libraries, `sta` times it and a chain of all seven cells, and every timed path is exported with `write_path_spice` and simulated in ngspice stage by stage (`make paths`). Everything else of the specification stands in `signoff/pending`.
+Yosys maps a 4-bit adder with the written libraries, `sta` times it and a chain of all seven cells, and every timed path is exported with `write_path_spice` and simulated in ngspice stage by stage, with its off-path load gates at the levels the design gives under a vector that sensitises the path (`make paths`). Everything else of the specification stands in `signoff/pending`.
 
 ## Set-up
 
@@ -19,8 +19,9 @@ On a machine with the tools below and `$PDK_ROOT` holding sky130A and ihp-sg13g2
 |---|---|
 | `make` | the main job: netlists, three ngspice sessions per arc and corner (kit grid, two refinement rounds with the held-out points) started longest first, fit, `models/`, Liberty, the merged library of every written corner in `lib/` |
 | `make corners` | the corner decision: signoff's reference check over every corner's library, which must agree with the configurations and `signoff/pending` |
-| `make test` | the tests, as `.ci/run` calls them: tcltest suite, the CI sample (inv_1 and nor3_1 of both kits at the typical corners) characterised afresh, Liberty of every other cell and corner from the model files, the held-out gate, the test cases of held-out points, the corner decision, the timed paths at every written corner, `signoff run` on both libraries, the pending list |
-| `make paths` | mapping, timing and the path decks of the adder and the chain at every written corner, failing on a path past 10% of ngspice |
+| `make test` | the tests, as `.ci/run` calls them: tcltest suite, the CI sample (inv_1 and nor3_1 of both kits at the typical corners) characterised afresh, Liberty of every other cell and corner from the model files, the held-out gate, the test cases of held-out points, the corner decision, the timed paths at every written corner, the pin capacitance study, `signoff run` on both libraries, the pending list |
+| `make paths` | mapping, timing (graph-based, and path-based in a fresh sta per path) and the path decks of the adder and the chain at every written corner, failing on a path past 10% of ngspice |
+| `make pincap` | the delay-matched capacitance of every input pin at the typical corners, beside the written one |
 | `make report` | the report of each kit in `reports/` with its error histograms, after `make` and `make test` |
 
 ## Tools

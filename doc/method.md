@@ -75,11 +75,32 @@ We time two designs per written corner: `designs/adder4.v`, a 4-bit ripple-carry
 | mapping | `synth`, `abc -liberty` with the classic `map`, `opt_clean`, no generic cell left, `stat -liberty`, and the netlist proven equal to the design with each cell read as its Liberty function | `designs/map.tcl` |
 | timing | a virtual clock, the middle slew and load of inv_1's kit grid on the ports, 10 paths of the adder and 2 of the chain, `report_dcalc` for every stage, `write_sdf` and `read_sdf` in a fresh sta with no warning | `jetcor/sta_paths.tcl` |
 | export | `write_path_spice` against our subcircuit file, whose cells pull their bodies in with `.include` | `jetcor/pathdeck.tcl` |
-| deck | side inputs set again, loads added, wires at 1 ohm, nodes renamed, measures written | `jetcor/pathdeck.tcl` |
+| path-based timing | each path again in a fresh sta with every other input arc of its stages disabled, and `report_dcalc` of every stage under it | `jetcor/sta_paths.tcl` |
+| load gate levels | a vector of the design's other inputs that gives every stage its state, and the levels it gives the other inputs of each off-path load gate | `jetcor/logic.tcl` |
+| deck | side inputs set again, load gates at the design's levels, loads added, wires at 1 ohm, nodes renamed, measures written | `jetcor/pathdeck.tcl` |
 | gate | sta's arrival within 10% of ngspice on every path, and a failure of the step on a miss | `jetcor/cli.tcl paths` |
 
 - **Side inputs.** Each stage's side inputs take the state whose delay the library wrote for the timed arc. Where a pin has several states of one sense, it is the slowest by the model at the stage's slew and load. The deck's edges follow from the cell's function under those states, and a state that does not sensitise the pin fails before ngspice runs.
 - **Traps of write_path_spice in OpenSTA 3.1.0.** It takes an X card's last word as a subcircuit to find, so our cells pull their bodies in with `.include`. It leaves the end port without its load, so the wrapper adds the `set_load`, and it gives any open fanout pin its Liberty capacitance. Its wires are 1e-4 ohm resistors, on which the PSP models of sg13g2 fail their operating point, so the wrapper makes them 1 ohm. Its includes are relative to the deck's folder. Its side inputs come from the function alone and are set again.
 - **Mapping.** `abc`'s default script ends in `&nf`, which crashes on a library with no buffer cell, so we map with the classic `map`.
-- **Pessimism of sta.** OpenSTA has no path-based analysis. At each pin it takes the worst slew of any arc into it, so a stage whose side input carries the port's slow ramp passes that slew on. We time each path again from our tables at the slews its own stages give, and report both. The gap is sta's, not the library's.
+- **Pessimism of sta.** OpenSTA has no path-based analysis. At each pin it takes the worst slew of any arc into it, so a stage whose side input carries the port's slow ramp passes that slew on. We time each path again twice. sta times it in a fresh process with `set_disable_timing -from PIN -to OUTPUT` on every other input of each stage and `report_checks` through the path's pins and edges. Our tables time it from each stage's state at the slew its driver gives on the path. The gap to the graph-based arrival is sta's, not the library's, and the gate stays on the graph-based arrival.
+- **Two path-based figures.** In the `make test` of 2026-12-20 they agree on every adder path and differ only on the chains, whose a21oi_1 B1 and mux2_1 A0 stages have several side states of one sense. There sta reads the unconditional group, whose every table holds the slowest state at each point, and our tables read the one state the deck runs. The largest gap is 0.37% of the ngspice delay, on the sg13g2 chain path from `nand2_B` at slow_1p08V_125C. A test holds the two within 0.1 ps on adder4 path 5 of sg13g2_stdcell at typ_1p20V_25C, 853.76 ps.
+- **Load gates.** write_path_spice ties every other input of an off-path load gate to 0. We search the design's inputs other than the launching one in counting order, from all 0, for the first vector under which every stage has its state and every load gate pin holds one level whether the launching input is at 0 or at 1, and set those pins to it. A search with no such vector fails the path, and so does a design with more than 16 free inputs.
 - **SDF.** `write_sdf` gives the two B to X arcs of xor2 one IOPATH each without a condition, and `read_sdf` then gives both the same rise value. We read the SDF back for its warnings and count only, and never time from it.
+
+## Delay-matched pin capacitance
+
+`make pincap` measures, at the typical corner of each kit, the plain capacitor that gives an inv_1 driver the same delay as a real input pin. signoff holds the written capacitance, charge over swing, only within a factor of 1.35, and a path stage into a real gate ran 15% faster than into a capacitor of the gate's Liberty capacitance (P-5). The study has no pass mark, and the written capacitance keeps its method.
+
+| setting | value | where |
+|---|---|---|
+| driver | the kit's inv_1, fed an ideal ramp shaped as the arc sweep's at the middle slew of inv_1's kit grid | `decks/pin_match.sp` |
+| pin | side inputs in the first side state of the pin's arcs, output at the middle load of the cell's own kit grid | `jetcor/pincap.tcl` |
+| delay | the ramp's input threshold to the pin's output threshold, one tran per pin edge from the operating point | `jetcor/pincap.tcl` |
+| sweep | plain capacitors at 12 a decade from half the smallest written capacitance to twice the largest, read linearly between the two around the pin's delay | `jetcor/pincap.tcl` |
+| check | nand2_1 A rise, the matched capacitor in a fresh ngspice, within 0.5% of the pin's delay | `jetcor/pincap.tcl` |
+
+- **Sessions.** Each cell's pins are one session and the plain capacitors another, eight a kit. A session holds all its circuits in one netlist, and each run gives the ramp to its own driver alone through a controlled source. A deck that switches circuits with `.if` fails on sky130A, whose model library leaves parameters of unused models undefined, and circuits loaded one after another in a session took 20 to 30 s a load after the first. Every idle circuit is computed in every run, which is why no session holds more than one cell.
+- **Results.** In `make pincap` of 2026-12-20 on 8 cores, sky130A took 110 s and ihp-sg13g2 28 s. The delay-matched capacitance came out under the written one on every pin edge but sky130 xor2_1 B rise (+4.4%). On average it was 10% under on sky130 pin rise and 20% on pin fall, and 24% and 27% under on sg13g2. On sg13g2, 18 of 30 pin edges have a written capacitance more than 1.35 times the delay-matched one. The tables per pin and edge are in `reports/LIBRARY.md`.
+- **Why they differ.** We read the gap as Miller charge, which no run here separated. The written capacitance takes the whole charge of the input swing, the charge of the output's move through the gate-drain overlap included. At the middle load the output moves late, so much of that charge would arrive after the pin has crossed its threshold, where the driver's delay no longer sees it.
+
