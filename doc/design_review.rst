@@ -252,13 +252,68 @@ Found by the probe before the work, by our runs of ``make paths`` and by our tes
    * - P-6
      - off-path load gates keep ``write_path_spice``'s 0 on their other inputs; with 1 on two of them, a sg13g2 adder path grew from 563 ps to 578 ps (+2.7%)
      - medium
-     - not fixed yet: the load gates' other inputs should follow the design's logic under the path's sensitisation
-     - named in the closing note of the paths issue; no test yet
+     - the other inputs of every load gate take the levels that the mapped netlist gives under the first input vector that sensitises the path (``doc/method.md``). Against the decks with every such pin at 0, the ngspice delay of each adder path grew by 0.00% to 2.62% (sg13g2 slow_1p08V_125C path 6, 1286.6 ps to 1320.3 ps), and the chains, whose load gates are none, did not move. At the left-out sg13g2 fast_1p32V_m40C the worst path went from +11.84% to +10.05% and still misses
+     - ``tests/logic.test``, ``logic-levels-hand`` (path 5's load gates worked out by hand) and ``logic-levels-undecided``; ``tests/pathdeck.test``, ``pathdeck-load-*``; every path deck of ``make paths`` in ``make test``
    * - P-7
      - the project's CI on 410c21e failed in ``make paths``: two sky130 chain designs extracted inv_8 at once into one folder, and one of them found its netlist deleted by the other
      - medium
      - magic writes into a folder of its own process and the side file carries the process id, and ``make`` builds every netlist once before the path designs start
      - ``tests/netlist.test``, ``netlist-others-files`` (fails on the code before the fix) and ``netlist-twice-at-once``; ``.ci/run`` on a clean clone
+
+Review of the corners and timed paths
+-------------------------------------
+
+Four findings on the landed corners and timed paths, and the five survivors of a random fault draw. For the draw, twelve single-line changes taken at random from ``jetcor/*.tcl`` were each applied to a copy and run against the tcltest suite alone, and five survived. Each survivor's test below was run on a copy with its change and fails there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - CP-1
+     - the path-based figure came from our own recomputation alone, so nothing showed what sta itself gives once the slew merging is taken away (P-3)
+     - medium
+     - each path is timed again in a fresh sta with every other input arc of its stages disabled, and ``report_dcalc`` of every stage runs under it. sg13g2 typ_1p20V_25C adder4 path 5 (b[0] to cout) gives 853.76 ps in sta and in our recomputation, against 896.93 ps graph-based. The gate stays on the graph-based arrival, and the sg13g2 fast corner stays listed with all three figures
+     - ``tests/timing.test``, ``path-based-2`` (the two path-based figures within 0.1 ps); the paths table and the second form of histogram (d) in ``reports/*.md``
+   * - CP-2
+     - off-path load gates at ``write_path_spice``'s 0 (P-6)
+     - medium
+     - the design's levels under a sensitising vector, as in P-6
+     - as in P-6
+   * - CP-3
+     - signoff compares pin capacitance only within a factor of 1.35, and a stage into a real gate ran 15% faster than into a capacitor of the gate's Liberty capacitance (P-5)
+     - low
+     - none in the method: a study measures the delay-matched capacitance of every input pin at the typical corners of both kits (``doc/method.md``). It lies under the written capacitance on every pin edge but sky130 xor2_1 B rise (+4.4%), by 24% and 27% on average on sg13g2 rise and fall, and 18 of sg13g2's 30 pin edges have a written capacitance more than 1.35 times it. The study has no pass mark, and the timed paths, which load each stage with real gates, stay the check on what it does to a delay
+     - ``make pincap`` in ``make test``, whose nand2_1 A rise check runs the matched capacitor in a fresh ngspice (+0.021% on sky130, +0.047% on sg13g2); ``tests/pincap.test``; the table in ``reports/*.md``
+   * - CP-4
+     - ``jetcor/liberty.tcl``, the fall capacitance read from ``rise``: every fall_capacitance written with the rise value, which signoff's factor of 1.35 lets through
+     - high
+     - a test on a hand nand2 model whose pin A has the larger rise capacitance and pin B the larger fall
+     - ``tests/method.test``, ``liberty-6``
+   * - CP-5
+     - ``jetcor/liberty.tcl``, ``rise_capacitance`` written with the fall value
+     - high
+     - the same test, in the other order
+     - ``tests/method.test``, ``liberty-6``
+   * - CP-6
+     - ``jetcor/cli.tcl``, ``with_estimates`` taking the longer of two neighbouring edges for the time step
+     - medium
+     - a test with two rows at one point whose longer total and shorter edge come from different rows, in both orders
+     - ``tests/method.test``, ``deck-6``
+   * - CP-7
+     - ``jetcor/report.tcl``, the steps table's separator row two columns short of its header
+     - low
+     - every markdown table of the report is built by one proc, which counts its separator from the header and fails on a row of another width
+     - ``tests/report.test``, ``report-table-1`` to ``report-table-4``
+   * - CP-8
+     - ``jetcor/report.tcl``, the legend of histogram (a) stating ``(ours + kit) / kit``
+     - low
+     - the formula stands once in the report's code, and a test evaluates it against ``jetcor::histogram::error_pct`` above and below the kit
+     - ``tests/report.test``, ``report-legend-1``
 
 Planted faults
 --------------
