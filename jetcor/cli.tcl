@@ -130,11 +130,7 @@ proc jetcor::cli::find_arc {type name} {
 
 # The kit's grid of a cell, in ps and fF
 proc jetcor::cli::kit_grid {header cell} {
-    set units [dict get $header units]
-    set grid [dict get $header cells $cell]
-    return [dict create \
-        slew_ps [lmap value [dict get $grid index_1] {format %.6g [expr {$value * [dict get $units time_unit ps]}]}] \
-        load_fF [lmap value [dict get $grid index_2] {format %.6g [expr {$value * [dict get $units capacitive_load_unit fF]}]}]]
+    return [jetcor::libhead::grid $header $cell]
 }
 
 # COMMANDS
@@ -920,9 +916,9 @@ proc jetcor::cli::paths {library corner name} {
     }
 
     # the grid's middle of inv_1, the stated transition and load
-    set grid [kit_grid $header [jetcor::kit::cell_name $kit inv_1]]
-    set slew [lindex [dict get $grid slew_ps] [expr {[llength [dict get $grid slew_ps]] / 2}]]
-    set load [lindex [dict get $grid load_fF] [expr {[llength [dict get $grid load_fF]] / 2}]]
+    set middle [jetcor::libhead::middle $header [jetcor::kit::cell_name $kit inv_1]]
+    set slew [dict get $middle slew_ps]
+    set load [dict get $middle load_fF]
 
     # STA
     foreach cell $cells {

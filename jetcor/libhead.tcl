@@ -658,6 +658,25 @@ proc jetcor::libhead::same_numbers {first second} {
     return 1
 }
 
+# KIT GRID
+
+# A cell's kit grid in ps and fF
+proc jetcor::libhead::grid {header cell} {
+    set units [dict get $header units]
+    set grid [dict get $header cells $cell]
+    return [dict create \
+        slew_ps [lmap value [dict get $grid index_1] {format %.6g [expr {$value * [dict get $units time_unit ps]}]}] \
+        load_fF [lmap value [dict get $grid index_2] {format %.6g [expr {$value * [dict get $units capacitive_load_unit fF]}]}]]
+}
+
+# The middle slew and load of a cell's kit grid, at index [llength]/2 of each axis
+proc jetcor::libhead::middle {header cell} {
+    set grid [grid $header $cell]
+    set slews [dict get $grid slew_ps]
+    set loads [dict get $grid load_fF]
+    return [dict create slew_ps [lindex $slews [expr {[llength $slews] / 2}]] load_fF [lindex $loads [expr {[llength $loads] / 2}]]]
+}
+
 # INPUT RAMP
 
 # Points {time_ps fraction_of_swing} of the whole input edge for a slew in ps

@@ -11,19 +11,6 @@ namespace eval jetcor::pincap {
 
 # PLAN
 
-# Middle of a cell's kit grid, at index [llength]/2 of each axis, in ps and fF
-proc jetcor::pincap::middle {header cell} {
-    set units [dict get $header units]
-    set grid [dict get $header cells $cell]
-    set slews [dict get $grid index_1]
-    set loads [dict get $grid index_2]
-    set slew [lindex $slews [expr {[llength $slews] / 2}]]
-    set load [lindex $loads [expr {[llength $loads] / 2}]]
-    return [dict create \
-        slew_ps [format %.6g [expr {$slew * [dict get $units time_unit ps]}]] \
-        load_fF [format %.6g [expr {$load * [dict get $units capacitive_load_unit fF]}]]]
-}
-
 proc jetcor::pincap::side_state {type pin} {
     foreach arc [jetcor::cells::arcs $type] {
         if {[dict get $arc related] eq $pin} {
@@ -57,7 +44,7 @@ proc jetcor::pincap::targets {kit corner header} {
         set cell [jetcor::kit::cell_name $kit $type]
         set description [jetcor::cells::get $type]
         set model [jetcor::model::read [model_path $kit $corner $cell]]
-        set load [dict get [middle $header $cell] load_fF]
+        set load [dict get [jetcor::libhead::middle $header $cell] load_fF]
         foreach pin [jetcor::cells::inputs [dict get $description function]] {
             lappend targets [dict create index [expr {[llength $targets] + 1}] cell $cell type $type \
                 pin $pin output [dict get $description output] state [side_state $type $pin] \
@@ -211,7 +198,7 @@ proc jetcor::pincap::write_deck {folder kit corner header name targets runs} {
     file mkdir $folder
     set vdd [jetcor::kit::corner $kit $corner vdd]
     set driver [jetcor::kit::cell_name $kit inv_1]
-    set ramp [jetcor::libhead::ramp $header [dict get [middle $header $driver] slew_ps]]
+    set ramp [jetcor::libhead::ramp $header [dict get [jetcor::libhead::middle $header $driver] slew_ps]]
     set supplies [dict keys [jetcor::kit::get $kit supplies]]
     set by_index {}
     foreach target $targets {
@@ -400,7 +387,7 @@ proc jetcor::pincap::run {kit} {
     set header [jetcor::libhead::read $kit $corner $cells]
     set driver_cell [jetcor::kit::cell_name $kit inv_1]
     set driver [jetcor::model::read [model_path $kit $corner $driver_cell]]
-    set slew [dict get [middle $header $driver_cell] slew_ps]
+    set slew [dict get [jetcor::libhead::middle $header $driver_cell] slew_ps]
     set targets [targets $kit $corner $header]
     set capacitances [capacitances $targets]
 

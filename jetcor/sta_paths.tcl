@@ -145,6 +145,7 @@ if {$step eq "path_based"} {
     write_text [file join $out dcalc_path_based_$index.txt] [stage_dcalc $own $index $library_time_ps]
     exit 0
 }
+
 set count [setting JETCOR_PATHS count]
 set subckt [setting JETCOR_SUBCKT file]
 set model [setting JETCOR_MODEL file]

@@ -173,6 +173,12 @@ namespace eval ::jetcor::test::libhead {
         list [dict get $header cells small_inv] [dict get $header cells small_nand]
     } -result {{index_1 {10 40 160} index_2 {0.5 8}} {index_1 {1 2 3} index_2 {0.5 8}}}
 
+    # small_inv has three slews and two loads, in a library of 1 ps and 1 fF
+    test libhead-middle {the grid in ps and fF, and its middle at index [llength]/2 of an odd and an even axis} -body {
+        set header [jetcor::libhead::read_file [case libhead_small.lib] {small_inv}]
+        list [jetcor::libhead::grid $header small_inv] [jetcor::libhead::middle $header small_inv]
+    } -result {{slew_ps {10 40 160} load_fF {0.5 8}} {slew_ps 40 load_fF 8}}
+
     test libhead-small-header {units, thresholds and derate of a small library} -body {
         set header [jetcor::libhead::read_file [case libhead_small.lib] {}]
         set units [dict get $header units]
