@@ -452,6 +452,7 @@ proc jetcor::pathdeck::load_gate_sources {items placed found kit} {
     foreach deck_stage $found {
         dict set gates stage[dict get $deck_stage stage] [string tolower x[dict get $deck_stage instance]] 1
     }
+    set supplies [jetcor::kit::get $kit supplies]
     set result {}
     foreach scope [lmap {number card} $placed {lindex [dict get $card words] end}] {
         set sources {}
@@ -473,7 +474,7 @@ proc jetcor::pathdeck::load_gate_sources {items placed found kit} {
                 error "deck: load gate [lindex $words 0] in $scope has [llength $nodes] nodes for the ports {$ports} of $cell"
             }
             foreach port $ports node $nodes {
-                if {[jetcor::kit::supply_level $kit $port 1.0] ne "" || ![dict exists $sources $node]} {
+                if {[dict exists $supplies $port] || ![dict exists $sources $node]} {
                     continue
                 }
                 lappend result [list $instance $port] [list $scope [dict get $sources $node]]
