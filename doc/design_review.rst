@@ -237,8 +237,8 @@ Found by the probe before the work, by our runs of ``make paths`` and by our tes
    * - P-3
      - sg13g2 fast_1p32V_m40C, adder4 b[0] to cout: sta's arrival 622.4 ps against 555.4 ps in ngspice (+12.06%). OpenSTA has no path-based analysis and takes at each pin the worst slew of any arc into it, here the 329 ps ramp of a port on a side input
      - high
-     - none in the method: our tables along the path's own slews give +4.77%. The corner is left out of the written library while the gate misses, and stands in ``signoff/pending`` with both figures
-     - ``make paths`` of 2026-12-20; ``tests/timing.test``, ``path-based-1``; the last column of the paths table in ``reports/*.md``
+     - none in the method: our tables along the path's own slews give +4.77%. The corner is left out of the written library while the gate misses, and stands in ``signoff/pending`` with its graph-based and both path-based figures (CP-1)
+     - ``make paths`` of 2026-12-20; ``tests/timing.test``, ``path-based-1``; the path-based columns of the paths table in ``reports/*.md`` (review CP-1)
    * - P-4
      - ``write_sdf`` gives the two B to X arcs of xor2 one IOPATH each without a condition, and after ``read_sdf`` both carry the same rise value, so the sky130 adder's sum[1] path moves by +5%
      - low
