@@ -23,7 +23,7 @@ JETCOR_SOURCES := decks/arc_sweep.sp jetcor/deck.tcl jetcor/measure.tcl jetcor/g
 space := $() $()
 RULES := build/rules/$(subst $(space),_,$(KIT_CORNERS) $(TYPES)).mk
 
-.PHONY: all models model-files lib lib-from-models merge heldout corners paths pincap test tests sample cases fault-inv8 signoff pending report clean
+.PHONY: all models model-files lib lib-from-models merge heldout corners paths pincap pulse pulses test tests sample cases fault-inv8 signoff pending report clean
 .DELETE_ON_ERROR:
 
 # Whole-process wall time of a run, with the core count, for the report
@@ -134,6 +134,38 @@ pincap: $(NETLISTS)
 pincap/%: $(NETLISTS)
 	$(TCLSH) jetcor/cli.tcl pincap $*
 
+# PULSE TABLES
+
+# Pulse tables of the typical corners. CI characterises its sample afresh and compares it with the
+# committed tables.
+PULSE_KIT_CORNERS := $(TYPICAL_KIT_CORNERS)
+PULSE_SAMPLE_TYPES ?= inv_1 nand2_1
+PULSE_STAMP ?= pulse
+
+# Every cell's table into $(MODELS), one ngspice session a cell, longest first. A cell that fails
+# writes no table and fails the job; the others are still written.
+pulse: $(NETLISTS)
+	@start=$$(date +%s); \
+	targets=$$($(TCLSH) jetcor/cli.tcl pulse_order "$(PULSE_KIT_CORNERS)" "$(TYPES)") || exit 1; \
+	$(MAKE) --no-print-directory -k -j $(JOBS) $$targets; status=$$?; \
+	$(call STAMP,$(PULSE_STAMP)); \
+	exit $$status
+
+pulse-cell/%: $(NETLISTS)
+	$(TCLSH) jetcor/cli.tcl pulse $(subst /, ,$*) $(MODELS) > /dev/null
+
+# The CI step: the sample afresh against the committed tables, every committed table loaded, the
+# bare-capacitor hand calculation and the second simulation of one entry
+pulses: $(NETLISTS)
+	@status=0; \
+	rm -rf build/pulse/models; \
+	$(MAKE) --no-print-directory pulse MODELS=build/pulse/models TYPES="$(PULSE_SAMPLE_TYPES)" PULSE_STAMP=pulse_sample || status=1; \
+	$(TCLSH) jetcor/cli.tcl pulse_compare build/pulse/models models "$(PULSE_KIT_CORNERS)" "$(PULSE_SAMPLE_TYPES)" || status=1; \
+	$(TCLSH) jetcor/cli.tcl pulse_tables models "$(PULSE_KIT_CORNERS)" "$(TYPES)" signoff/pending || status=1; \
+	$(TCLSH) jetcor/cli.tcl pulse_hand || status=1; \
+	$(TCLSH) jetcor/cli.tcl pulse_second build/pulse/models/sky130A/tt_025C_1v80/sky130_fd_sc_hd__nand2_1.pulse || status=1; \
+	exit $$status
+
 # TESTS
 
 tests:
@@ -170,7 +202,7 @@ pending:
 # The README's test command; the last line counts the steps
 test:
 	@start=$$(date +%s); passed=0; failed=0; mkdir -p build/timing; : > build/timing/steps.txt; \
-	for step in tests sample lib-from-models heldout cases corners paths pincap signoff pending; do \
+	for step in tests sample lib-from-models heldout cases corners paths pincap pulses signoff pending; do \
 	    echo "== make $$step"; begin=$$(date +%s); \
 	    if $(MAKE) --no-print-directory $$step; then passed=$$((passed + 1)); else failed=$$((failed + 1)); echo "== make $$step failed"; fi; \
 	    echo "$$step $$(( $$(date +%s) - $$begin ))" >> build/timing/steps.txt; \

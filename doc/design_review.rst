@@ -315,6 +315,61 @@ Four findings on the landed corners and timed paths, and the five survivors of a
      - the formula stands once in the report's code, and a test evaluates it against ``jetcor::histogram::error_pct`` above and below the kit
      - ``tests/report.test``, ``report-legend-1``
 
+Building the pulse tables
+-------------------------
+
+The release 0.2 plan's review (T-1 to T-5) and what our own runs and tests found while the pulse tables of seven cells on both kits went in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T-1
+     - a run that does not upset has no VDD/2 crossing, so its width ``meas`` fails, while reading a failed measure as no upset would let an aborted run pass
+     - high
+     - each run is judged from the output's extreme over the whole window and its last time point, which must equal the stop time. The width is measured only where the extreme passes VDD/2, and must then exist. A run that does not upset is a measured zero with its amplitude. An aborted run, a misnamed node, a missing value and an output that has not returned after three longer windows each fail the cell, and its table is not written
+     - ``tests/pulse.test``, ``session-2`` to ``session-9`` on a recorded sg13g2_inv_1 session and copies of it with one line edited, ``attempts-1`` to ``attempts-3``; ``make pulses`` in ``make test``
+   * - T-2
+     - direction from the resting level pushed sg13g2_nand2_1's stack node up at A=1 B=1, and Y crossed at 1000 fC
+     - high
+     - direction from the diffusion a net touches in the netlist we simulate: n toward ground, p toward the supply, one entry each for a net with both
+     - ``tests/pulse.test``, ``diffusion-1``, ``diffusion-3``, ``entries-1``, ``stack-net-1`` (the committed table pulls the stack net down only and finds it sensitive at A=1 B=0)
+   * - T-3
+     - an ``EXP`` source with zero delays adds charge that depends on the time step
+     - high
+     - one delay t0 = 100 ps for both exponentials, and t0 = 0 refused. The hand calculation runs at the 2 ps step of every strike deck, on a bare 10 fF capacitor with 5 fC through each diffusion. A deck with t0 = 0 at that step moved the node by +1.33% and integrated +1.33% of Q (run of 2026-12-20), past the hand calculation's 1%
+     - ``tests/pulse.test``, ``strike-delay-1`` to ``strike-delay-3``, ``hand-1`` to ``hand-5``; the hand calculation in ``make pulses``, which moved the node within 0.0026% of Q/C and integrated Q within 0.0002% on 2026-12-20
+   * - T-4
+     - the three parts of release 0.2 each kept a CI share of its own
+     - medium
+     - one line for the whole release in ``doc/method.md``, at most 420 s on 2 cores: pulse tables about 60 s from the sessions of ``make pulse``, strike decks and critical charges from a probe of one strike run a kit. The probe shows the strike decks must take a coarser step than the pulse tables' 2 ps to fit
+     - the line in ``doc/method.md``; the ``pulses`` step time in ``reports/*.md``. The strike decks and critical charges are not built yet (``jetcor:unbuilt:propagation``, ``jetcor:unbuilt:qcrit``)
+   * - T-5
+     - the early break leaves a load with no run below its break, so a lookup between two loads with different breaks has a corner with no run
+     - high
+     - each load stores its break charge and amplitude. Below it the width is zero on the break's premise that the amplitude grows with Q, and a run below a charge that did not upset fails the cell. Lookups interpolate only between runs and the zero region, and fail between a break and the first upset above it, where no run was made
+     - ``tests/pulse.test``, ``session-4`` (a run above the break that does not upset), ``lookup-4`` to ``lookup-6`` (gaps), ``lookup-1`` to ``lookup-3``, ``lookup-7``, ``lookup-8`` (off the grid, last intervals, outside), ``table-5``, ``table-6``
+   * - PT-1
+     - the second simulation as the issue names it, sky130 nand2_1 at A=1 B=1 with the output pulled down, has no charge above its break: Y rests at 0 V and a pull-down never upsets it
+     - low
+     - we run the pull-up of Y at that bias, the entry that upsets, at the middle load (9.13 fF) and the second listed charge above its break (200 fC)
+     - ``make pulses``, 604.079 ps in the fresh run against 604.079 ps in the table on 2026-12-20; ``tests/pulse.test``, ``second-run-1``, ``second-1``, ``second-2``
+   * - PT-2
+     - sg13g2_nand2_1's stack net is sensitive at A=0 B=1 as well, from 300 fC at the three smallest loads, where the plan names A=1 B=0 alone
+     - low
+     - none: the strike pulls the net far enough below ground that the A transistor, its gate at 0 V, turns on and pulls Y down. The table keeps what the run measured
+     - ``tests/pulse.test``, ``stack-net-1``
+   * - PT-3
+     - charges written as integers divided as integers in the lookup: ``log(70/50)`` was ``log(1)``, and the width at 70 fC came out as the run's at 50 fC
+     - medium
+     - every ratio of the lookup divides in floating point
+     - ``tests/pulse.test``, ``lookup-1`` and ``lookup-2``, which failed on the integer division
+
 Planted faults
 --------------
 

@@ -1040,11 +1040,95 @@ proc jetcor::cli::pincap {kit} {
     jetcor::pincap::run $kit
 }
 
+# PULSE TABLES
+
+proc jetcor::cli::pulse {kit corner cell models} {
+    puts [jetcor::pulse::characterise $kit $corner $cell $models]
+}
+
+proc jetcor::cli::pulse_order {kit_corners types} {
+    puts [join [jetcor::pulse::order $kit_corners $types] " "]
+}
+
+# Fresh tables against the committed ones; every difference is listed before the step fails
+proc jetcor::cli::pulse_compare {fresh committed kit_corners types} {
+    set lines {}
+    set failed 0
+    foreach {kit corner} $kit_corners {
+        foreach type $types {
+            set cell [jetcor::kit::cell_name $kit $type]
+            set ours [jetcor::pulsetable::read [jetcor::pulse::table_path $fresh $kit $corner $cell]]
+            set theirs [jetcor::pulsetable::read [jetcor::pulse::table_path $committed $kit $corner $cell]]
+            set found [jetcor::pulsetable::differences $ours $theirs]
+            if {[llength $found]} {
+                set failed 1
+                lappend lines "$cell $corner: [llength $found] differences"
+                foreach difference $found {
+                    lappend lines "  $difference"
+                }
+            } else {
+                lappend lines "$cell $corner: same entries and breaks, widths within 0.5% or 0.5 ps, amplitudes within 0.5% or 0.5 mV"
+            }
+        }
+    }
+    jetcor::pulsecheck::write_lines [root build pulse compare.txt] $lines
+    puts [join $lines \n]
+    if {$failed} {
+        error "fresh pulse tables differ from the committed ones"
+    }
+}
+
+# Every cell's committed table loads, or the cell stands in the pending list by name
+proc jetcor::cli::pulse_tables {models kit_corners types pending} {
+    set text [jetcor::read_text $pending "pending list"]
+    set problems {}
+    set loaded 0
+    foreach {kit corner} $kit_corners {
+        foreach type $types {
+            set cell [jetcor::kit::cell_name $kit $type]
+            set key "jetcor:pulse:$cell/$corner"
+            set path [jetcor::pulse::table_path $models $kit $corner $cell]
+            set listed [regexp -line "^[string map {. \\.} $key]\\s" $text]
+            if {[file exists $path]} {
+                if {$listed} {
+                    lappend problems "$key stands in $pending, but $path exists"
+                }
+                if {[catch {jetcor::pulsetable::read $path} message]} {
+                    lappend problems $message
+                } else {
+                    incr loaded
+                }
+            } elseif {!$listed} {
+                lappend problems "$path does not exist and $key does not stand in $pending"
+            }
+        }
+    }
+    if {[llength $problems]} {
+        error [join $problems \n]
+    }
+    puts "$loaded pulse tables loaded"
+}
+
+proc jetcor::cli::pulse_hand {} {
+    set result [jetcor::pulsecheck::hand]
+    foreach row [dict get $result rows] {
+        puts "strike on [dict get $result capacitor_fF] fF, [dict get $result charge_fC] fC, [dict get $row diffusion] diffusion:\
+            [dict get $row swing_V] V ([dict get $row swing_pct]%), [dict get $row charge_fC] fC integrated ([dict get $row charge_pct]%)"
+    }
+}
+
+proc jetcor::cli::pulse_second {table} {
+    set result [jetcor::pulsecheck::second $table]
+    puts "[dict get $result cell] [jetcor::pulse::bias_text [dict get $result bias]] [dict get $result net] [dict get $result diffusion],\
+        [dict get $result load_fF] fF, [dict get $result charge_fC] fC: [dict get $result width_ps] ps against the table's\
+        [dict get $result table_width_ps] ps ([dict get $result error_pct]%)"
+}
+
 proc jetcor::cli::main {argv} {
     set command [lindex $argv 0]
     set arguments [lrange $argv 1 end]
-    if {$command ni {netlist arc refine fit lib rules left_out heldout case typical inverter_model merge_corners corner_config corners map paths written_corners pincap}} {
-        error "usage: cli.tcl netlist|arc|refine|fit|lib|rules|left_out|heldout|case|typical|inverter_model|merge_corners|corner_config|corners|map|paths|written_corners|pincap ..."
+    if {$command ni {netlist arc refine fit lib rules left_out heldout case typical inverter_model merge_corners corner_config corners map paths written_corners pincap pulse pulse_order pulse_compare pulse_tables pulse_hand pulse_second}} {
+        error "usage: cli.tcl netlist|arc|refine|fit|lib|rules|left_out|heldout|case|typical|inverter_model|merge_corners|corner_config|corners|map|paths|written_corners|pincap|pulse|pulse_order|pulse_compare|pulse_tables|pulse_hand|pulse_second ..."
     }
     $command {*}$arguments
 }

@@ -33,7 +33,7 @@ proc jetcor::read_csv {path columns what} {
     return $rows
 }
 
-foreach part {kit cells libhead netlist deck measure fit model table grid heldout liberty histogram corners paths pathdeck logic pincap} {
+foreach part {kit cells libhead netlist deck measure fit model table grid heldout liberty histogram corners paths pathdeck logic pincap strike pulse pulsetable pulsecheck pulsereport} {
     set path [file join $jetcor::root jetcor $part.tcl]
     if {![file isfile $path]} {
         error "jetcor: part '$part' is missing, no $path"

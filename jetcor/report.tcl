@@ -459,6 +459,14 @@ proc jetcor::report::kit_report {kit output} {
     lappend lines {*}[jetcor::pincap::report_lines $kit [jetcor::pincap::results_path $kit]]
     lappend lines ""
 
+    # PULSE GENERATION
+    lappend lines "## Pulse generation at $typical"
+    lappend lines ""
+    set pulse_png [file join [file dirname $output] ${library}_pulse.png]
+    jetcor::pulsereport::plot $pulse_png [file join build report] [jetcor::pulsereport::tables models $kit]
+    lappend lines {*}[jetcor::pulsereport::lines $kit $pulse_png]
+    lappend lines {*}[jetcor::pulsereport::check_lines]
+
     # POINTS
     lappend lines "## Simulated points per arc"
     lappend lines ""
@@ -504,6 +512,7 @@ proc jetcor::report::kit_report {kit output} {
     close $channel
     puts $output
     puts $png
+    puts $pulse_png
 }
 
 proc jetcor::report::main {folder} {

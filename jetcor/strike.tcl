@@ -1,0 +1,129 @@
+namespace eval jetcor::strike {
+    # Stated inputs of every strike run, never fitted (second review, case 3)
+    variable tau_a_ps 200.0
+    variable tau_b_ps 50.0
+    # The one delay of both exponentials. ngspice replaces a delay of 0 by the time step, which
+    # adds Q * tstep / (tau_a - tau_b) of charge, so 0 is refused.
+    variable delay_ps 100.0
+    # Largest time step of any strike deck
+    variable step_ps 2.0
+    # Charge list of the pulse tables, from the largest down, four or more values a decade
+    variable charges_fC {1000 500 300 200 100 50 30 20 10 5 3 2 1}
+}
+
+# The one place where a charge in fC becomes coulombs
+proc jetcor::strike::coulombs {charge_fC} {
+    if {![string is double -strict $charge_fC] || $charge_fC <= 0} {
+        error "charge '$charge_fC' fC is not a positive number"
+    }
+    return [expr {$charge_fC / 1e15}]
+}
+
+proc jetcor::strike::number {value} {
+    return [format %.6g $value]
+}
+
+proc jetcor::strike::check_times {tau_a_ps tau_b_ps delay_ps} {
+    foreach {name value} [list tau_a $tau_a_ps tau_b $tau_b_ps t0 $delay_ps] {
+        if {![string is double -strict $value]} {
+            error "strike $name '$value' is not a number"
+        }
+    }
+    if {$delay_ps <= 0} {
+        error "strike delay t0 = $delay_ps ps refused: ngspice replaces a zero delay by the time step and adds charge"
+    }
+    if {$tau_b_ps <= 0 || $tau_a_ps <= $tau_b_ps} {
+        error "strike time constants tau_a = $tau_a_ps ps and tau_b = $tau_b_ps ps need tau_a > tau_b > 0"
+    }
+}
+
+# Eq (1) in amperes at a time in ps after t0, for a charge in fC
+proc jetcor::strike::current {charge_fC time_ps {a_ps ""} {b_ps ""}} {
+    variable tau_a_ps
+    variable tau_b_ps
+    if {$a_ps eq ""} {
+        set a_ps $tau_a_ps
+    }
+    if {$b_ps eq ""} {
+        set b_ps $tau_b_ps
+    }
+    if {$time_ps < 0} {
+        return 0.0
+    }
+    set scale [expr {[coulombs $charge_fC] / (($a_ps - $b_ps) * 1e-12)}]
+    return [expr {$scale * (exp(-$time_ps / $a_ps) - exp(-$time_ps / $b_ps))}]
+}
+
+# The strike as an ngspice EXP source. A net with n-diffusion is pulled toward ground, so the
+# current leaves it; a net with p-diffusion is pulled toward the supply, so the current enters it.
+# The charge is a parameter name holding coulombs, or a number of fC.
+proc jetcor::strike::source {name net diffusion charge} {
+    variable tau_a_ps
+    variable tau_b_ps
+    variable delay_ps
+    check_times $tau_a_ps $tau_b_ps $delay_ps
+    set span [number [expr {($tau_a_ps - $tau_b_ps) * 1e-12}]]
+    if {[string is double -strict $charge]} {
+        set amplitude [number [expr {[coulombs $charge] / $span}]]
+    } elseif {[regexp {^[a-z_][a-z0-9_]*$} $charge]} {
+        set amplitude "{$charge/$span}"
+    } else {
+        error "strike charge '$charge' is neither a number of fC nor a parameter name"
+    }
+    switch -- $diffusion {
+        n { set nodes [list $net 0] }
+        p { set nodes [list 0 $net] }
+        default { error "diffusion '$diffusion' is neither n nor p" }
+    }
+    set t0 [number [expr {$delay_ps * 1e-12}]]
+    return "$name [join $nodes] EXP(0 $amplitude $t0 [number [expr {$tau_b_ps * 1e-12}]] $t0 [number [expr {$tau_a_ps * 1e-12}]])"
+}
+
+# Stated inputs for a table file or a report
+proc jetcor::strike::inputs {} {
+    variable tau_a_ps
+    variable tau_b_ps
+    variable delay_ps
+    variable step_ps
+    return [dict create tau_a_ps $tau_a_ps tau_b_ps $tau_b_ps delay_ps $delay_ps step_ps $step_ps]
+}
+
+# DIFFUSION
+
+# n or p of a MOSFET model name
+proc jetcor::strike::device_kind {model} {
+    set name [string tolower $model]
+    if {[string match *nfet* $name] || [string match *nmos* $name]} {
+        return n
+    }
+    if {[string match *pfet* $name] || [string match *pmos* $name]} {
+        return p
+    }
+    error "device model '$model' is neither an n nor a p transistor"
+}
+
+# Diffusion kinds of every net that a drain or source touches, but the supplies and inputs, from a
+# netlist dict of jetcor::netlist::read_netlist
+proc jetcor::strike::diffusions {netlist kit inputs} {
+    set supplies [dict keys [jetcor::kit::get $kit supplies]]
+    set kinds {}
+    foreach device [dict get $netlist devices] {
+        set nodes [dict get $device nodes]
+        if {[llength $nodes] != 4} {
+            error "device [dict get $device name] has [llength $nodes] nodes, not four"
+        }
+        set kind [device_kind [dict get $device model]]
+        foreach net [list [lindex $nodes 0] [lindex $nodes 2]] {
+            if {$net in $supplies || $net in $inputs} {
+                continue
+            }
+            if {![dict exists $kinds $net] || $kind ni [dict get $kinds $net]} {
+                dict lappend kinds $net $kind
+            }
+        }
+    }
+    dict for {net found} $kinds {
+        dict set kinds $net [lsort $found]
+    }
+    return $kinds
+}

@@ -104,3 +104,32 @@ We time two designs per written corner: `designs/adder4.v`, a 4-bit ripple-carry
 - **Results.** In `make pincap` of 2026-12-20 on 8 cores, sky130A took 110 s and ihp-sg13g2 28 s. The delay-matched capacitance came out under the written one on every pin edge but sky130 xor2_1 B rise (+4.4%). On average it was 10% under on sky130 pin rise and 20% on pin fall, and 24% and 27% under on sg13g2. On sg13g2, 18 of 30 pin edges have a written capacitance more than 1.35 times the delay-matched one. The tables per pin and edge are in `reports/LIBRARY.md`.
 - **Why they differ.** We read the gap as Miller charge, which no run here separated. The written capacitance takes the whole charge of the input swing, the charge of the output's move through the gate-drain overlap included. At the middle load the output moves late, so much of that charge would arrive after the pin has crossed its threshold, where the driver's delay no longer sees it.
 
+
+## Pulse generation
+
+Release 0.2 starts from the pulse-generation tables of the reference paper (Quantitative Approach for Transient-Faults Susceptibility Analysis in Combinational Circuits, section 3, Table 1 and Figure 3). `make pulse` writes `models/KIT/CORNER/CELL.pulse` for the seven cells of both kits at tt_025C_1v80 and typ_1p20V_25C, one ngspice session a cell, and each file says in its first line that it is generated.
+
+| setting | value | where |
+|---|---|---|
+| strike | eq (1) of section 2.2 as an `EXP` current source with I1 = 0, I2 = Q/(τa − τb), τ1 = τb, τ2 = τa and one delay t0 = 100 ps for both exponentials; t0 = 0 is refused | `jetcor/strike.tcl` |
+| τa and τb | 200 ps and 50 ps on both kits, stated inputs (second review, case 3), written into every table | `jetcor/strike.tcl` |
+| charge | given in fC and turned into coulombs in `jetcor::strike::coulombs` alone | `jetcor/strike.tcl` |
+| direction | from the diffusion of the struck net in the netlist we simulate: n toward ground, p toward the supply, one entry each for a net with both | `jetcor/strike.tcl` |
+| struck nets | every net that a drain or source touches, but the supplies and the inputs, which the bench holds with ideal sources | `jetcor/pulse.tcl` |
+| bias | every input vector, each input at its DC level | `jetcor/pulse.tcl` |
+| loads | the cell's kit grid loads at the corner | `jetcor/pulse.tcl` |
+| charges | 1000, 500, 300, 200, 100, 50, 30, 20, 10, 5, 3, 2 and 1 fC, four a decade, run from the largest down | `jetcor/strike.tcl` |
+| largest time step | 2 ps, the step of the hand calculation too | `jetcor/strike.tcl` |
+| window | 2 ns after t0, then the window that the run before needed in the same entry; an output not back within 10 mV of its rail runs again with a window twice as long, at most three times, and then fails the cell | `jetcor/pulse.tcl` |
+| judging a run | upset where the output's extreme over the whole window passes VDD/2; only then the width between the first and the last VDD/2 crossing, which must exist; amplitude the extreme's distance from the output's resting rail; the last time point must equal the stop time | `jetcor/pulse.tcl` |
+| early break | inside the session, the first charge of a load that does not upset ends that load, and is stored as the load's break with its amplitude | `jetcor/pulse.tcl` |
+| lookup | linear in ln Q between two runs that upset, zero at or below a load's break, then linear in load between the two grid loads around the point; an error between a break and the first upset above it, and outside the charges and loads | `jetcor/pulsetable.tcl` |
+
+- **One session a cell.** Each struck net and diffusion has its own strike source in a copy of the cell's netlist, whose charge parameter is 0 except in its own entries. The control block sets each entry's input levels with `alterparam`, and loops over the loads and the charges with `foreach`. The early break is a `break` out of the charge loop. make starts the sessions longest first, by entries times loads at a cost per run of each kit taken from the first whole run.
+- **The parser judges again.** The session prints the extreme, the first and last time points and the return of every attempt, and the crossings only of an upset. The parser decides each upset again from the extreme, and fails the cell on a run that stopped early, a missing or garbled value, a width where the output did not pass VDD/2, an upset without a width, a load whose runs end with an upset before the last charge, and a run below a charge that did not upset. That last case is the premise of the early break, that the amplitude grows with Q, and it fails rather than being read as a second break.
+- **Amplitudes past the rails.** At 1000 fC the peak strike current is about 3 mA, and outputs swing well past the opposite rail before the junctions clamp them. sky130_fd_sc_hd__inv_1 with A at 0 and Y pulled down at 0.5 fF reaches 3.23 V below its 1.8 V rail. The amplitude is the measured excursion and is not clipped.
+- **The stack net of sg13g2_nand2_1.** It touches n-diffusion only, so it is only ever pulled down. It is sensitive at A=1 B=0, where the A transistor joins it to Y. It is sensitive at A=0 B=1 too, from 300 fC at the three smallest loads: the strike pulls it far enough below ground that the A transistor, gate at 0 V, turns on and pulls Y down.
+- **Determinism.** Two whole runs on 8 cores on 2026-12-20, one of them under `make pulse` (555 s), wrote byte-identical tables for all 14 cells.
+- **Second simulation.** The issue names sky130 nand2_1 at A=1 B=1 with the output pulled down. Y rests at 0 V there, so a pull-down never upsets it and the entry has no charge above its break. We run the pull-up of Y at that bias instead, the entry that upsets, at the middle load and the second listed charge above the break.
+
+Release 0.2 in CI (T-4): at most 420 s of the 2400 s on 2 cores, after `make test` took 1871 s before it (cd8f452). The pulse tables of inv_1 and nand2_1 of both kits with their checks cost about 60 s, from the sessions of `make pulse` (93 s of ngspice in four sessions). The strike decks of one path a kit need about 15 s and the critical charges of 24 paths at two levels (14 runs a level, one direct process of four runs a path) about 330 s. Those two figures use one probe a kit on 2026-12-20 of ten nand2_1 in series, each loaded by another, struck at the first output over a 4 ns window: a run costs 0.62 s on sky130A and 0.73 s on ihp-sg13g2 at a 10 ps step, against 1.7 s and 2.7 s at the 2 ps step of the pulse tables. The strike decks must therefore take the step that their crossing decisions need, and the hand calculation must then run at that step; at 10 ps it moved the node within 0.065% of Q/C.
