@@ -359,16 +359,20 @@ proc jetcor::histogram::plot {png folder panels} {
         incr block
     }
     lappend script "unset multiplot"
-    set channel [open $stem.gp w]
+    return [draw $stem.gp $png $script]
+}
+
+# Run a gnuplot script that writes one PNG; a PNG not written fails
+proc jetcor::histogram::draw {path png script} {
+    set channel [open $path w]
     puts $channel [join $script \n]
     close $channel
-
     file delete $png
-    if {[catch {exec gnuplot $stem.gp 2>@1} output]} {
-        error "gnuplot failed on $stem.gp: $output"
+    if {[catch {exec gnuplot $path 2>@1} output]} {
+        error "gnuplot failed on $path: $output"
     }
     if {![file isfile $png] || [file size $png] == 0} {
-        error "gnuplot wrote no $png from $stem.gp"
+        error "gnuplot wrote no $png from $path"
     }
     return $png
 }

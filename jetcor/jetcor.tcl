@@ -33,6 +33,38 @@ proc jetcor::read_csv {path columns what} {
     return $rows
 }
 
+# A generated dict file's text without its comment lines
+proc jetcor::read_generated {path what} {
+    set kept {}
+    foreach line [split [read_text $path $what] \n] {
+        if {![string match {#*} [string trimleft $line]]} {
+            lappend kept $line
+        }
+    }
+    return [join $kept \n]
+}
+
+# Write a dict as a generated file: a first comment line, a key and value a line, and the list
+# under one key an item a line
+proc jetcor::write_generated {path comment content long} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel "# $comment"
+    dict for {key value} $content {
+        if {$key eq $long} {
+            puts $channel "$key \{"
+            foreach item $value {
+                puts $channel "    [list $item]"
+            }
+            puts $channel "\}"
+        } else {
+            puts $channel "$key [list $value]"
+        }
+    }
+    close $channel
+    return $path
+}
+
 foreach part {kit cells libhead netlist deck measure fit model table grid heldout liberty histogram corners paths pathdeck logic pincap strike pulse pulsetable pulsecheck pulsereport} {
     set path [file join $jetcor::root jetcor $part.tcl]
     if {![file isfile $path]} {

@@ -117,17 +117,7 @@ proc jetcor::pulsereport::plot {png folder tables} {
         lappend script "plot \[1:1000\] [join $parts {, }]"
     }
     lappend script "unset multiplot"
-    set channel [open $stem.gp w]
-    puts $channel [join $script \n]
-    close $channel
-    file delete $png
-    if {[catch {exec gnuplot $stem.gp 2>@1} output]} {
-        error "gnuplot failed on $stem.gp: $output"
-    }
-    if {![file isfile $png] || [file size $png] == 0} {
-        error "gnuplot wrote no $png from $stem.gp"
-    }
-    return $png
+    return [jetcor::histogram::draw $stem.gp $png $script]
 }
 
 # The report's section of a kit
