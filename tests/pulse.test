@@ -54,6 +54,10 @@ test strike-times-1 {tau_a equal to tau_b is refused} -body {
     jetcor::strike::check_times 50 50 100
 } -returnCodes error -result {strike time constants tau_a = 50 ps and tau_b = 50 ps need tau_a > tau_b > 0}
 
+test strike-times-2 {tau_b of 0 is refused and just above 0 taken} {
+    list [catch {jetcor::strike::check_times 200 0 100} message] $message [jetcor::strike::check_times 200 0.001 100]
+} {1 {strike time constants tau_a = 200 ps and tau_b = 0 ps need tau_a > tau_b > 0} {}}
+
 test strike-charge-1 {fC to coulombs} {
     jetcor::strike::coulombs 5
 } 5e-15
@@ -122,14 +126,18 @@ test deck-lines-1 {an output resting at 1 is judged by its minimum against VDD/2
     set lines [jetcor::pulse::entry_lines 0 {bias {A 0} rest 1 net Y diffusion n} 0 "" {1} {100 50} 1.2 Y]
     list [expr {"meas tran extreme min v(y)" in $lines}] [expr {"if extreme < 0.6" in $lines}] \
         [expr {"meas tran lead when v(y)=0.6 fall=1" in $lines}] [expr {"meas tran trail when v(y)=0.6 rise=last" in $lines}] \
-        [expr {"foreach charge 1e-13 5e-14" in $lines}] [expr {"repeat 4" in $lines}]
-} {1 1 1 1 1 1}
+        [expr {"foreach charge 1e-13 5e-14" in $lines}] [expr {"repeat 4" in $lines}] \
+        [expr {"if abs(final - 1.2) < 0.01" in $lines}] [expr {"if abs(final - 1.2) >= 0.01" in $lines}] \
+        [expr {"let longer = 2 * \$window" in $lines}]
+} {1 1 1 1 1 1 1 1 1}
 
-test deck-lines-2 {an output resting at 0 is judged by its maximum} {
+test deck-lines-2 {an output resting at 0 is judged by its maximum, its pulse rising first} {
     set lines [jetcor::pulse::entry_lines 3 {bias {A 1} rest 0 net Y diffusion p} 1 0 {1} {100} 1.2 Y]
     list [expr {"meas tran extreme max v(y)" in $lines}] [expr {"if extreme > 0.6" in $lines}] \
-        [expr {"alterparam q0 = 0" in $lines}] [expr {"alterparam in_A = 1.2" in $lines}]
-} {1 1 1 1}
+        [expr {"alterparam q0 = 0" in $lines}] [expr {"alterparam in_A = 1.2" in $lines}] \
+        [expr {"meas tran lead when v(y)=0.6 rise=1" in $lines}] [expr {"meas tran trail when v(y)=0.6 fall=last" in $lines}] \
+        [expr {"if abs(final - 0) < 0.01" in $lines}]
+} {1 1 1 1 1 1 1}
 
 test deck-struck-1 {the strikes go in before .ends} {
     jetcor::pulse::struck_netlist ".subckt c Y A\nM1 Y A 0 0 n\n.ends\n" c {{Y n} {Y p}}
@@ -195,6 +203,29 @@ test session-8 {an output that has not returned after three longer windows fails
 test session-9 {a session with no output fails} -body {
     parse_case pulse_no_such_file.out
 } -returnCodes error -match glob -result {pulse session output * does not exist}
+
+proc edited_case {name from to} {
+    set text [jetcor::read_text [file join $::cases pulse_session.out] session]
+    if {[string first $from $text] < 0} {
+        error "no '$from' in the recorded session"
+    }
+    write_file [file join $::work $name] [string map [list $from $to] $text]
+    jetcor::pulse::parse [file join $::work $name] $::session_entries {1 300} {1000 200 100 50} 1.2
+}
+
+test session-10 {a run of an entry the deck does not have is garbled} -body {
+    edited_case entry_past.out "RUN 3 1e-15 1e-12" "RUN 4 1e-15 1e-12"
+} -returnCodes error -match glob -result {*garbled line 'RUN 4 1e-15 1e-12 *}
+
+test session-11 {a second width of one run fails} -body {
+    edited_case second_width.out "WIDTH 0 1e-15 1e-12 lead=1.06862E-10 trail=8.44413E-10\n" \
+        "WIDTH 0 1e-15 1e-12 lead=1.06862E-10 trail=8.44413E-10\nWIDTH 0 1e-15 1e-12 lead=1.06862E-10 trail=8.5E-10\n"
+} -returnCodes error -match glob -result {*entry 0, load 1 fF, 1000 fC: a second width}
+
+test session-12 {a width where the output did not pass VDD/2 fails} -body {
+    edited_case stray_width.out "RUN 0 1e-15 5e-14 window=2e-09 extreme=0.816537 initial=1.2 final=1.19997 last=2.1E-09 stop=2.1E-09\n" \
+        "RUN 0 1e-15 5e-14 window=2e-09 extreme=0.816537 initial=1.2 final=1.19997 last=2.1E-09 stop=2.1E-09\nWIDTH 0 1e-15 5e-14 lead=1e-10 trail=2e-10\n"
+} -returnCodes error -match glob -result {*load 1 fF, 50 fC: a width where the output did not pass VDD/2}
 
 test attempts-1 {the last attempt that has not returned fails, and one just inside 10 mV passes} {
     set good "window=2e-09 extreme=0.1 initial=1.2 final=1.1901 last=2.1E-09 stop=2.1E-09"
@@ -269,6 +300,14 @@ test table-7 {an entry marked sensitive whose largest charge at the smallest loa
     jetcor::pulsetable::check table [dict replace $table entries $entries]
 } -returnCodes error -result {table: entry 1: sensitive is 1, but the largest charge at the smallest load does not upset}
 
+test table-8 {a table of one load fails} -body {
+    jetcor::pulsetable::check table [dict replace $session_table loads_fF {1}]
+} -returnCodes error -result {table: loads_fF has fewer than two values}
+
+test table-9 {a load given twice fails} -body {
+    jetcor::pulsetable::check table [dict replace $session_table loads_fF {1 1}]
+} -returnCodes error -result {table: loads_fF is not increasing at 1}
+
 # LOOKUP
 
 # Loads 10, 20 and 40 fF, charges 100 to 5 fC. At 10 fF every charge down to 10 fC upsets; at 20
@@ -324,6 +363,10 @@ test lookup-7 {just outside the charges and loads fails} -body {
         [catch {jetcor::pulsetable::width $lookup $lookup_entry 50 9.99} d] $d
 } -result {1 {hand: 100.1 fC lies outside the charge list} 1 {hand: 4.99 fC lies outside the charge list} 1 {hand: 40.01 fF lies outside the loads} 1 {hand: 9.99 fF lies outside the loads}}
 
+test lookup-10 {a point on a grid load reads that load alone, though the next load has no run at its charge} {
+    format %.4f [jetcor::pulsetable::width $lookup $lookup_entry 30 10]
+} 244.2507
+
 test lookup-8 {the last load and the largest charge are inside} {
     jetcor::pulsetable::width $lookup $lookup_entry 100 40
 } 360.0
@@ -372,6 +415,27 @@ test compare-4 {a break at another charge is a difference} {
     jetcor::pulsetable::differences [dict replace $moved entries $entries] $lookup
 } {{A=0 Y n at 20 fF: break at 50 fC, committed 20 fC}}
 
+proc with_break_amplitude {table amplitude} {
+    set entries [dict get $table entries]
+    set records [dict get [lindex $entries 0] loads]
+    lset records 0 [dict replace [lindex $records 0] break [dict create charge_fC 5 amplitude_V $amplitude attempts 1]]
+    lset entries 0 [dict replace [lindex $entries 0] loads $records]
+    return [dict replace $table entries $entries]
+}
+
+test compare-5 {a break amplitude 1.5 mV (0.375%) off passes and 2.5 mV (0.625%) fails, in both orders} {
+    set base [with_break_amplitude $lookup 0.4]
+    set near [with_break_amplitude $lookup 0.4015]
+    set far [with_break_amplitude $lookup 0.4025]
+    list [jetcor::pulsetable::differences $near $base] [jetcor::pulsetable::differences $base $near] \
+        [jetcor::pulsetable::differences $far $base] [jetcor::pulsetable::differences $base $far]
+} {{} {} {{A=0 Y n at 10 fF: break amplitude 0.4025 V, committed 0.4 V}} {{A=0 Y n at 10 fF: break amplitude 0.4 V, committed 0.4025 V}}}
+
+test compare-6 {a fresh table from another strike is a difference} {
+    set other [dict replace $lookup strike [dict replace [dict get $lookup strike] tau_a_ps 250.0]]
+    llength [jetcor::pulsetable::differences $other $lookup]
+} 1
+
 # THE CHECKS
 
 test second-run-1 {the second simulation takes the middle load and the second listed charge above its break} {
@@ -400,6 +464,10 @@ test hand-4 {1.01% more charge fails and 0.99% passes} {
         [catch {jetcor::pulsecheck::judge_hand [write_file [file join $work hand_under.out] [hand_output -0.5 -5.0495e-15 0.5 5e-15]] 4.1e-09 [file join $work hand_under.txt]}]
 } {1 0}
 
+test hand-6 {2% too little charge through the n diffusion fails} -body {
+    jetcor::pulsecheck::judge_hand [write_file [file join $work hand_short.out] [hand_output -0.5 -4.9e-15 0.5 5e-15]] 4.1e-09 [file join $work hand_short.txt]
+} -returnCodes error -match glob -result {*n: the integrated current is -4.9 fC, not -5 fC within 1.0%*}
+
 test hand-5 {an output with no p line fails} -body {
     jetcor::pulsecheck::judge_hand [write_file [file join $work hand_half.out] "HAND n swing=-0.5 charge=-5e-15 last=4.1E-09\n"] 4.1e-09 [file join $work hand_half.txt]
 } -returnCodes error -match glob -result {*no result for the p diffusion}
@@ -414,6 +482,20 @@ test second-1 {the fresh run 1.05 ps and 0.28% off a 380 ps entry passes on the 
     list [dict get [jetcor::pulsecheck::judge_second [write_file [file join $work second_near.out] [second_output 1e-10 4.8105e-10]] $lookup $chosen $run 8.1e-09 [file join $work second.txt]] error_pct] \
         [catch {jetcor::pulsecheck::judge_second [write_file [file join $work second_far.out] [second_output 1e-10 4.8384e-10]] $lookup $chosen $run 8.1e-09 [file join $work second.txt]} message] $message
 } {0.2763 1 {hand: the fresh run gives 383.84 ps against the table's 380 ps, +1.011%, past 1.0% and 1.0 ps}}
+
+test second-4 {a fresh run that stopped short of its stop time fails} -body {
+    set chosen [dict create bias {A 0} rest 1 net Y diffusion n]
+    set run [jetcor::pulsecheck::chosen_run $lookup $lookup_entry]
+    jetcor::pulsecheck::judge_second [write_file [file join $work second_short.out] "SECOND peak=0.2 begins=1e-10 ends=4.8e-10 last=8.09E-09\n"] $lookup $chosen $run 8.1e-09 [file join $work second.txt]
+} -returnCodes error -match glob -result {*the run stopped at 8.09E-09 s, before 8.1e-09 s}
+
+test second-run-2 {an entry with one run above its break at the middle load fails} -body {
+    set entries [dict get $lookup entries]
+    set records [dict get [lindex $entries 0] loads]
+    lset records 1 [dict create load_fF 20 runs [lrange [dict get [lindex $records 1] runs] 0 0] break {charge_fC 50 amplitude_V 0.5 attempts 1}]
+    set entry [dict replace [lindex $entries 0] loads $records]
+    jetcor::pulsecheck::chosen_run $lookup $entry
+} -returnCodes error -result {hand: the entry has 1 runs above its break at 20 fF, fewer than two}
 
 test second-3 {an amplitude 0.98% under the table's passes and 1.02% under fails} {
     set chosen [dict create bias {A 0} rest 1 net Y diffusion n]
@@ -433,6 +515,16 @@ test second-2 {a fresh run with no end crossing fails} -body {
 test report-rows-1 {a bias row: the sensitive net with its least upsetting charge at the smallest and largest load, runs made and skipped} {
     jetcor::pulsereport::bias_rows $lookup
 } {{inv_1 A=0 1 {Y n (10 fC, 50 fC)} 11 4}}
+
+test report-least-1 {a load with no run that upsets reads none} {
+    list [jetcor::pulsereport::least {load_fF 1 runs {} break {charge_fC 1000 amplitude_V 0 attempts 1}}] \
+        [jetcor::pulsereport::least [lindex [dict get $lookup_entry loads] 1]]
+} {none {50 fC}}
+
+test report-plot-2 {the plot draws the output entries that upset and no other} {
+    jetcor::pulsereport::plot [file join $work session.png] $work [list $session_table]
+    llength [regexp -all -inline {\n\n\n} [jetcor::read_text [file join $work session.dat] data]]
+} 1
 
 test report-plot-1 {gnuplot draws the pulse widths of a table} {
     set png [jetcor::pulsereport::plot [file join $work widths.png] $work [list $lookup]]
