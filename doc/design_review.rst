@@ -369,6 +369,11 @@ The release 0.2 plan's review (T-1 to T-5) and what our own runs and tests found
      - medium
      - every ratio of the lookup divides in floating point
      - ``tests/pulse.test``, ``lookup-1`` and ``lookup-2``, which failed on the integer division
+   * - PT-4
+     - a survey of 49 one-line changes to the five new files, each on a copy against ``tests/pulse.test`` alone, found changes that no test caught. Fourteen change what a bad input does: tau_b of 0, a run of an entry past the last, a second width, a width without an upset, tables of one load or a load given twice, a point on a grid load beside a gap, break amplitudes and the strike in the comparison, a short fresh run and too little charge in the checks, one run above a break at the middle load, and the plot's choice of entries and its loads with no upset. Five change deck lines that only ngspice would judge
+     - medium
+     - a test for each of those nineteen. The rest are left: three change nothing, three change nothing for the seven cells and their 7-load grids, five move a limit at its exact value alone, three change only the message of a bad input or a case ngspice does not produce, and one adds an empty row to the plot
+     - ``tests/pulse.test``, ``strike-times-2``, ``deck-lines-1``, ``deck-lines-2``, ``session-10`` to ``session-12``, ``table-8``, ``table-9``, ``lookup-10``, ``compare-5``, ``compare-6``, ``hand-6``, ``second-4``, ``second-run-2``, ``report-least-1``, ``report-plot-2``
 
 Planted faults
 --------------
