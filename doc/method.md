@@ -128,8 +128,8 @@ Release 0.2 starts from the pulse-generation tables of the reference paper (Quan
 - **One session a cell.** Each struck net and diffusion has its own strike source in a copy of the cell's netlist, whose charge parameter is 0 except in its own entries. The control block sets each entry's input levels with `alterparam`, and loops over the loads and the charges with `foreach`. The early break is a `break` out of the charge loop. make starts the sessions longest first, by entries times loads at a cost per run of each kit taken from the first whole run.
 - **The parser judges again.** The session prints the extreme, the first and last time points and the return of every attempt, and the crossings only of an upset. The parser decides each upset again from the extreme, and fails the cell on a run that stopped early, a missing or garbled value, a width where the output did not pass VDD/2, an upset without a width, a load whose runs end with an upset before the last charge, and a run below a charge that did not upset. That last case is the premise of the early break, that the amplitude grows with Q, and it fails rather than being read as a second break.
 - **Amplitudes past the rails.** At 1000 fC the peak strike current is about 3 mA, and outputs swing well past the opposite rail before the junctions clamp them. sky130_fd_sc_hd__inv_1 with A at 0 and Y pulled down at 0.5 fF reaches 3.23 V below its 1.8 V rail. The amplitude is the measured excursion and is not clipped.
-- **The stack net of sg13g2_nand2_1.** It touches n-diffusion only, so it is only ever pulled down. It is sensitive at A=1 B=0, where the A transistor joins it to Y. It is sensitive at A=0 B=1 too, from 300 fC at the three smallest loads: the strike pulls it far enough below ground that the A transistor, gate at 0 V, turns on and pulls Y down.
+- **The stack net of sg13g2_nand2_1.** It touches n-diffusion only, so it is only ever pulled down. It is sensitive at A=1 B=0, where the A transistor joins it to Y. It is sensitive at A=0 B=1 too, from 300 fC at the three smallest loads: the strike pulls it far enough below ground that the A transistor, gate at 0 V, turns on and pulls Y down. sky130's stack net does the same at 1000 fC.
 - **Determinism.** Two whole runs on 8 cores on 2026-12-20, one of them under `make pulse` (555 s), wrote byte-identical tables for all 14 cells.
-- **Second simulation.** The issue names sky130 nand2_1 at A=1 B=1 with the output pulled down. Y rests at 0 V there, so a pull-down never upsets it and the entry has no charge above its break. We run the pull-up of Y at that bias instead, the entry that upsets, at the middle load and the second listed charge above the break.
+- **Second simulation.** The issue names sky130 nand2_1 at A=1 B=1 with the output pulled down. Y rests at 0 V there, so a pull-down never upsets it and the entry has no charge above its break. We run the pull-up of Y at that bias instead, the entry that upsets, at the middle load and the second listed charge above the break. The fresh deck takes the same 2 ps step, so its time points follow the session's up to the session's stop time and the widths agree to the printed digits.
 
-Release 0.2 in CI (T-4): at most 420 s of the 2400 s on 2 cores, after `make test` took 1871 s before it (cd8f452). The pulse tables of inv_1 and nand2_1 of both kits with their checks cost about 60 s, from the sessions of `make pulse` (93 s of ngspice in four sessions). The strike decks of one path a kit need about 15 s and the critical charges of 24 paths at two levels (14 runs a level, one direct process of four runs a path) about 330 s. Those two figures use one probe a kit on 2026-12-20 of ten nand2_1 in series, each loaded by another, struck at the first output over a 4 ns window: a run costs 0.62 s on sky130A and 0.73 s on ihp-sg13g2 at a 10 ps step, against 1.7 s and 2.7 s at the 2 ps step of the pulse tables. The strike decks must therefore take the step that their crossing decisions need, and the hand calculation must then run at that step; at 10 ps it moved the node within 0.065% of Q/C.
+Release 0.2 in CI (T-4): at most 420 s of the 2400 s on 2 cores, which stood at 1871 s before it in the `make test` of cd8f452. The pulse tables of inv_1 and nand2_1 of both kits with their checks took 50 s on 2 cores in the `make test` of beee45a (1214 s in all on a faster machine). The strike decks of one path a kit need about 15 s and the critical charges of 24 paths at two levels (14 runs a level, one direct process of four runs a path) about 330 s. Those two figures use one probe a kit on 2026-12-20 of ten nand2_1 in series, each loaded by another, struck at the first output over a 4 ns window: a run costs 0.62 s on sky130A and 0.73 s on ihp-sg13g2 at a 10 ps step, against 1.7 s and 2.7 s at the 2 ps step of the pulse tables. The strike decks must therefore take the step that their crossing decisions need, and the hand calculation must then run at that step; at 10 ps it moved the node within 0.065% of Q/C.
