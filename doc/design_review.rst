@@ -342,7 +342,7 @@ The release 0.2 plan's review (T-1 to T-5) and what our own runs and tests found
    * - T-3
      - an ``EXP`` source with zero delays adds charge that depends on the time step
      - high
-     - one delay t0 = 100 ps for both exponentials, and t0 = 0 refused. The hand calculation runs at the 2 ps step of every strike deck, on a bare 10 fF capacitor with 5 fC through each diffusion. A deck with t0 = 0 at that step moved the node by +1.33% and integrated +1.33% of Q (run of 2026-12-20), past the hand calculation's 1%
+     - one delay t0 = 100 ps for both exponentials, and t0 = 0 refused. The hand calculation runs at the 2 ps step of every strike deck, on a bare 10 fF capacitor with 5 fC through each diffusion. The hand calculation's deck with both delays at 0, run at that step on 2026-12-20, moved the node by +1.33% and integrated +1.33% more than Q, past its 1%
      - ``tests/pulse.test``, ``strike-delay-1`` to ``strike-delay-3``, ``hand-1`` to ``hand-5``; the hand calculation in ``make pulses``, which moved the node within 0.0026% of Q/C and integrated Q within 0.0002% on 2026-12-20
    * - T-4
      - the three parts of release 0.2 each kept a CI share of its own
