@@ -1067,7 +1067,7 @@ proc jetcor::cli::pulse_compare {fresh committed kit_corners types} {
                     lappend lines "  $difference"
                 }
             } else {
-                lappend lines "$cell $corner: same entries and breaks, widths within 0.5% or 0.5 ps, amplitudes within 0.5% or 0.5 mV"
+                lappend lines "$cell $corner: same entries and breaks, [jetcor::pulsetable::bounds_text]"
             }
         }
     }

@@ -29,7 +29,9 @@ proc jetcor::deck::models {kit corner folder} {
 proc jetcor::deck::environment {kit} {
     global env
     set env(OMP_NUM_THREADS) 1
-    set env(PDK) $kit
+    if {$kit ne ""} {
+        set env(PDK) $kit
+    }
 }
 
 # Sources for every port but the related input and the output

@@ -296,7 +296,7 @@ proc jetcor::pulse::parse {log entries loads charges vdd} {
                     dict set widths $key $rest
                 }
                 UNSETTLED {
-                    error "$context: the output did not return within 10 mV of its rail after [set jetcor::pulse::retries] longer windows"
+                    error "$context: the output did not return within [expr {$jetcor::pulse::return_volts * 1000}] mV of its rail after $jetcor::pulse::retries longer windows"
                 }
             }
         }
@@ -394,18 +394,23 @@ proc jetcor::pulse::counts {table} {
 
 # CHARACTERISATION
 
+# The text of the netlist we simulate of a cell, and its dict as read back from a copy in a folder
+proc jetcor::pulse::cell_netlist {kit cell folder} {
+    lassign [jetcor::pathdeck::cell_netlist $kit $cell] text source
+    file mkdir $folder
+    set path [file join $folder cell.spice]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    return [list $text [jetcor::netlist::read_netlist $path]]
+}
+
 proc jetcor::pulse::session_cost {kit cell loads} {
     variable run_cost_s
     variable start_cost_s
     variable runs_per_load
-    lassign [jetcor::pathdeck::cell_netlist $kit $cell] text source
-    set folder [file join $jetcor::root build pulse cost $kit]
-    file mkdir $folder
-    set path [file join $folder $cell.spice]
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-    set entries [entries $kit $cell [jetcor::netlist::read_netlist $path]]
+    lassign [cell_netlist $kit $cell [file join $jetcor::root build pulse cost $kit $cell]] text netlist
+    set entries [entries $kit $cell $netlist]
     return [expr {[dict get $start_cost_s $kit] + [llength $entries] * [llength $loads] * $runs_per_load * [dict get $run_cost_s $kit]}]
 }
 
@@ -436,12 +441,7 @@ proc jetcor::pulse::characterise {kit corner cell models} {
     set folder [run_folder $kit $corner $cell]
     file delete -force $folder
     file mkdir $folder
-    lassign [jetcor::pathdeck::cell_netlist $kit $cell] text source
-    set plain [file join $folder cell.spice]
-    set channel [open $plain w]
-    puts $channel $text
-    close $channel
-    set netlist [jetcor::netlist::read_netlist $plain]
+    lassign [cell_netlist $kit $cell $folder] text netlist
     set entries [entries $kit $cell $netlist]
 
     set deck [write_deck $folder $kit $corner $cell $text $entries $loads $charges]

@@ -21,13 +21,9 @@ proc jetcor::pulsecheck::write_lines {path lines} {
     return $path
 }
 
-proc jetcor::pulsecheck::run_deck {folder text} {
-    set deck [write_lines [file join $folder deck.sp] [list $text]]
-    set log [file join $folder session.out]
-    global env
-    set env(OMP_NUM_THREADS) 1
-    catch {exec -ignorestderr sh -c "cd \"$folder\" && exec ngspice -b deck.sp" > $log 2>@1}
-    return $log
+# Write a deck into its folder and run it in a fresh ngspice; a kit of "" loads no kit
+proc jetcor::pulsecheck::run_deck {kit folder text} {
+    return [jetcor::deck::run $kit [write_lines [file join $folder deck.sp] [list $text]]]
 }
 
 # HAND CALCULATION
@@ -65,7 +61,7 @@ proc jetcor::pulsecheck::hand {} {
     set folder [folder hand]
     file delete -force $folder
     file mkdir $folder
-    set log [run_deck $folder [join $lines \n]]
+    set log [run_deck "" $folder [join $lines \n]]
     return [judge_hand $log $stop [folder hand.txt]]
 }
 
@@ -179,8 +175,7 @@ proc jetcor::pulsecheck::second {table_path} {
     lappend lines "let last = time\[count - 1\]"
     lappend lines "echo \"SECOND peak=\$&peak begins=\$&begins ends=\$&ends last=\$&last\""
     lappend lines "quit" ".endc" ".end"
-    jetcor::deck::environment $kit
-    set log [run_deck $folder [join $lines \n]]
+    set log [run_deck $kit $folder [join $lines \n]]
     return [judge_second $log $table $chosen $run $stop [folder second.txt]]
 }
 

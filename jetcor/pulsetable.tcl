@@ -239,6 +239,13 @@ proc jetcor::pulsetable::width {table entry charge_fC load_fF} {
 
 # COMPARISON
 
+proc jetcor::pulsetable::bounds_text {} {
+    variable compare_pct
+    variable compare_ps
+    variable compare_volts
+    return "widths within $compare_pct% or $compare_ps ps, amplitudes within $compare_pct% or [expr {$compare_volts * 1000}] mV"
+}
+
 # Differences of a fresh table from a committed one: the same entries, loads, runs and breaks,
 # widths and amplitudes within the bounds
 proc jetcor::pulsetable::differences {fresh committed} {

@@ -198,7 +198,7 @@ test session-7 {an upset with no width measured fails the cell} -body {
 
 test session-8 {an output that has not returned after three longer windows fails the cell} -body {
     parse_case pulse_unsettled.out
-} -returnCodes error -match glob -result {*entry 0, load 300 fF, 1000 fC: the output did not return within 10 mV of its rail after 3 longer windows}
+} -returnCodes error -match glob -result {*entry 0, load 300 fF, 1000 fC: the output did not return within 10.0 mV of its rail after 3 longer windows}
 
 test session-9 {a session with no output fails} -body {
     parse_case pulse_no_such_file.out
