@@ -374,6 +374,11 @@ The release 0.2 plan's review (T-1 to T-5) and what our own runs and tests found
      - medium
      - a test for each of those nineteen. The rest are left: three change nothing, three change nothing for the seven cells and their 7-load grids, five move a limit at its exact value alone, three change only the message of a bad input or a case ngspice does not produce, and one adds an empty row to the plot
      - ``tests/pulse.test``, ``strike-times-2``, ``deck-lines-1``, ``deck-lines-2``, ``session-10`` to ``session-12``, ``table-8``, ``table-9``, ``lookup-10``, ``compare-5``, ``compare-6``, ``hand-6``, ``second-4``, ``second-run-2``, ``report-least-1``, ``report-plot-2``
+   * - PT-5
+     - a lookup on the last grid load read the load below it too, so a charge that load had no run for failed, though the last load held a value
+     - medium
+     - a point on either grid load of its interval reads that load alone
+     - ``tests/pulse.test``, ``lookup-11``, which failed before the fix
 
 Planted faults
 --------------

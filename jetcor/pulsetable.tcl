@@ -224,6 +224,10 @@ proc jetcor::pulsetable::width {table entry charge_fC load_fF} {
     set low [lindex $loads $index]
     set high [lindex $loads $index+1]
     set context "[dict get $table cell] [jetcor::pulse::bias_text [dict get $entry bias]] [dict get $entry net] [dict get $entry diffusion]"
+    # A point on a grid load reads that load alone, whatever its neighbour holds
+    if {$load_fF == $high && [catch {load_width [lindex $records $index+1] $charge_fC} at_high] == 0} {
+        return $at_high
+    }
     if {[catch {load_width [lindex $records $index] $charge_fC} at_low]} {
         error "$context: $at_low"
     }

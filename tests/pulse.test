@@ -367,6 +367,15 @@ test lookup-10 {a point on a grid load reads that load alone, though the next lo
     format %.4f [jetcor::pulsetable::width $lookup $lookup_entry 30 10]
 } 244.2507
 
+# At 40 fF, 30 fC lies between the runs at 20 and 50 fC: 120 + (ln 1.5 / ln 2.5) * 120 = 173.1008 ps
+test lookup-11 {a point on the last grid load reads that load alone, though the load below has no run at its charge} {
+    set records [dict get $lookup_entry loads]
+    lset records 2 [dict create load_fF 40 runs [list {*}[dict get [lindex $records 2] runs] {charge_fC 20 width_ps 120 amplitude_V 0.7 attempts 1}] \
+        break {charge_fC 10 amplitude_V 0.3 attempts 1}]
+    set entry [dict replace $lookup_entry loads $records]
+    list [format %.4f [jetcor::pulsetable::width $lookup $entry 30 40]] [catch {jetcor::pulsetable::width $lookup $entry 30 39} message] $message
+} {173.1008 1 {hand A=0 Y n: 30 fC lies between the break at 20 fC and the first upset at 50 fC at 20 fF, where no run was made}}
+
 test lookup-8 {the last load and the largest charge are inside} {
     jetcor::pulsetable::width $lookup $lookup_entry 100 40
 } 360.0
