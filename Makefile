@@ -23,7 +23,7 @@ JETCOR_SOURCES := decks/arc_sweep.sp jetcor/deck.tcl jetcor/measure.tcl jetcor/g
 space := $() $()
 RULES := build/rules/$(subst $(space),_,$(KIT_CORNERS) $(TYPES)).mk
 
-.PHONY: all models model-files lib lib-from-models merge heldout corners paths pincap pulse pulses test tests sample cases fault-inv8 signoff pending report clean
+.PHONY: all models model-files lib lib-from-models merge heldout corners paths pincap pulse pulses study strikes test tests sample cases fault-inv8 signoff pending report clean
 .DELETE_ON_ERROR:
 
 # Whole-process wall time of a run, with the core count, for the report
@@ -102,7 +102,7 @@ corners:
 
 # TIMED PATHS
 
-PATH_DESIGNS := adder4 chain
+PATH_DESIGNS := adder4 chain nand2_chain
 
 # One design at one written corner of a library: mapping, sta, path decks and the gate. The
 # netlists come first, so that parallel designs do not extract one cell at once.
@@ -166,6 +166,48 @@ pulses: $(NETLISTS)
 	$(TCLSH) jetcor/cli.tcl pulse_second build/pulse/models/sky130A/tt_025C_1v80/sky130_fd_sc_hd__nand2_1.pulse || status=1; \
 	exit $$status
 
+# STRIKE DECKS
+
+# The eq (2) study runs the strike decks of every typical path of these designs, one ngspice
+# session a path, and commits one strike file a design. CI runs one path a kit afresh.
+STRIKE_DESIGNS := adder4 chain nand2_chain
+STRIKE_CHAIN := nand2_chain
+STUDIES ?= studies
+STRIKE_CI_DESIGN := adder4
+STRIKE_CI_PATH := 3
+library_of = $(word 1,$(subst /, ,$(1)))
+
+# One path's session, after make paths at the typical corner: LIBRARY/DESIGN/PATH
+strike-path/%: $(NETLISTS)
+	$(TCLSH) jetcor/cli.tcl strike $(call library_of,$*) $(TYPICAL_$(call library_of,$*)) $(word 2,$(subst /, ,$*)) \
+	    $(word 3,$(subst /, ,$*)) $(MODELS) build/strike/parts/$(call library_of,$*)/$(word 2,$(subst /, ,$*))_$(word 3,$(subst /, ,$*)).strike
+
+# The whole study from the committed models and pulse tables: libraries written from them, the
+# designs timed, every path's session, and the strike files merged into $(STUDIES)
+study: $(NETLISTS)
+	@$(MAKE) --no-print-directory lib-from-models SAMPLE_TYPES= || exit 1; \
+	$(MAKE) --no-print-directory -j $(JOBS) $(foreach library,$(LIBRARIES),$(foreach design,$(STRIKE_DESIGNS),paths/$(library)/$(TYPICAL_$(library))/$(design))) || exit 1; \
+	rm -rf build/strike/parts; \
+	targets=$$($(TCLSH) jetcor/cli.tcl strike_targets "$(LIBRARIES)" "$(STRIKE_DESIGNS)") || exit 1; \
+	start=$$(date +%s); \
+	$(MAKE) --no-print-directory -j $(JOBS) $$targets; status=$$?; \
+	$(call STAMP,study); \
+	test $$status -eq 0 || exit 1; \
+	$(foreach library,$(LIBRARIES),$(foreach design,$(STRIKE_DESIGNS),$(TCLSH) jetcor/cli.tcl strike_merge \
+	    $(STUDIES)/$(KIT_$(library))/$(TYPICAL_$(library))/$(design).strike build/strike/parts/$(library)/$(design)_*.strike || exit 1;)) true
+
+# The CI step: one path a kit afresh against its committed strike file, then every committed
+# strike file carried by eq (2) on the paths that make paths timed in this run
+strikes: $(NETLISTS)
+	@status=0; \
+	rm -rf build/strike/parts build/strike/fresh; \
+	$(MAKE) --no-print-directory -j $(JOBS) $(foreach library,$(LIBRARIES),strike-path/$(library)/$(STRIKE_CI_DESIGN)/$(STRIKE_CI_PATH)) || status=1; \
+	$(foreach library,$(LIBRARIES),\
+	    $(TCLSH) jetcor/cli.tcl strike_compare build/strike/parts/$(library)/$(STRIKE_CI_DESIGN)_$(STRIKE_CI_PATH).strike \
+	        $(STUDIES)/$(KIT_$(library))/$(TYPICAL_$(library))/$(STRIKE_CI_DESIGN).strike || status=1; \
+	    $(TCLSH) jetcor/cli.tcl strike_study $(library) $(STUDIES) $(MODELS) build/strike/study_$(library).txt $(STRIKE_CHAIN) $(STRIKE_DESIGNS) || status=1;) \
+	exit $$status
+
 # TESTS
 
 tests:
@@ -202,7 +244,7 @@ pending:
 # The README's test command; the last line counts the steps
 test:
 	@start=$$(date +%s); passed=0; failed=0; mkdir -p build/timing; : > build/timing/steps.txt; \
-	for step in tests sample lib-from-models heldout cases corners paths pincap pulses signoff pending; do \
+	for step in tests sample lib-from-models heldout cases corners paths pincap pulses strikes signoff pending; do \
 	    echo "== make $$step"; begin=$$(date +%s); \
 	    if $(MAKE) --no-print-directory $$step; then passed=$$((passed + 1)); else failed=$$((failed + 1)); echo "== make $$step failed"; fi; \
 	    echo "$$step $$(( $$(date +%s) - $$begin ))" >> build/timing/steps.txt; \

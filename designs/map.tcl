@@ -4,11 +4,17 @@ foreach name {JETCOR_VERILOG JETCOR_TOP JETCOR_LIBERTY JETCOR_NETLIST} {
     }
 }
 set liberty $::env(JETCOR_LIBERTY)
+set defines {}
+if {[info exists ::env(JETCOR_DEFINES)]} {
+    foreach define $::env(JETCOR_DEFINES) {
+        lappend defines -D$define
+    }
+}
 
 # READ
 # Load the library cells as black boxes first, so that a netlist of them (the chains) reads too
 yosys read_liberty -lib $liberty
-yosys read_verilog $::env(JETCOR_VERILOG)
+yosys read_verilog {*}$defines $::env(JETCOR_VERILOG)
 
 # MAP
 yosys synth -top $::env(JETCOR_TOP)
@@ -28,7 +34,7 @@ yosys design -reset
 yosys read_liberty -ignore_miss_func $liberty
 yosys read_verilog $::env(JETCOR_NETLIST)
 yosys rename $top gate
-yosys read_verilog $::env(JETCOR_VERILOG)
+yosys read_verilog {*}$defines $::env(JETCOR_VERILOG)
 yosys proc
 yosys rename $top gold
 yosys flatten

@@ -342,13 +342,13 @@ The release 0.2 plan's review (T-1 to T-5) and what our own runs and tests found
    * - T-3
      - an ``EXP`` source with zero delays adds charge that depends on the time step
      - high
-     - one delay t0 = 100 ps for both exponentials, and t0 = 0 refused. The hand calculation runs at the 2 ps step of every strike deck, on a bare 10 fF capacitor with 5 fC through each diffusion. The hand calculation's deck with both delays at 0, run at that step on 2026-12-20, moved the node by +1.33% and integrated +1.33% more than Q, past its 1%
-     - ``tests/pulse.test``, ``strike-delay-1`` to ``strike-delay-3``, ``hand-1`` to ``hand-5``; the hand calculation in ``make pulses``, which moved the node within 0.0026% of Q/C and integrated Q within 0.0002% on 2026-12-20
+     - one delay t0 = 100 ps for both exponentials, and t0 = 0 refused. The hand calculation runs at the largest step of any strike deck, on a bare 10 fF capacitor with 5 fC through each diffusion: 2 ps while the pulse tables were the only strike decks, 10 ps since the path decks. The hand calculation's deck with both delays at 0, run at 2 ps on 2026-12-20, moved the node by +1.33% and integrated +1.33% more than Q, past its 1%
+     - ``tests/pulse.test``, ``strike-delay-1`` to ``strike-delay-3``, ``hand-1`` to ``hand-5``; the hand calculation in ``make pulses``, which moved the node within 0.0026% of Q/C at 2 ps and within 0.065% at 10 ps, and integrated Q within 0.1%, on 2026-12-20
    * - T-4
      - the three parts of release 0.2 each kept a CI share of its own
      - medium
      - one line for the whole release in ``doc/method.md``, at most 420 s on 2 cores: pulse tables about 60 s from the sessions of ``make pulse``, strike decks and critical charges from a probe of one strike run a kit. The probe shows the strike decks must take a coarser step than the pulse tables' 2 ps to fit
-     - the line in ``doc/method.md``; the ``pulses`` step time in ``reports/*.md``. The strike decks and critical charges are not built yet (``jetcor:unbuilt:propagation``, ``jetcor:unbuilt:qcrit``)
+     - the line in ``doc/method.md``; the ``pulses`` and ``strikes`` step times in ``reports/*.md``. The strike decks take a 10 ps step and one session a path. The critical charges are not built yet (``jetcor:unbuilt:qcrit``)
    * - T-5
      - the early break leaves a load with no run below its break, so a lookup between two loads with different breaks has a corner with no run
      - high
@@ -379,6 +379,41 @@ The release 0.2 plan's review (T-1 to T-5) and what our own runs and tests found
      - medium
      - a point on either grid load of its interval reads that load alone
      - ``tests/pulse.test``, ``lookup-11``, which failed before the fix
+
+Carrying pulses down the timed paths
+------------------------------------
+
+What our runs and tests found while the strike decks, eq (2) and its study went in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - SD-1
+     - the 2-NAND chain with its B inputs on ports: sta's graph-based arrival on sg13g2 at typ_1p20V_25C was 614.3 ps against 542.8 ps in ngspice (+13.2%, past the 10% gate), path-based +1.9%. Each port's slow ramp reaches a B pin and sta takes the worst slew into each output
+     - low
+     - B tied to 1, as the paper's chain holds it. The pessimism is sta's, the one listed for sg13g2's fast corner, and the chain with ports was a draft that never reached a commit
+     - ``make paths``: the chain at +2.46% on sg13g2 and -0.59% on sky130 at the typical corners on 2026-12-20
+   * - SD-2
+     - eq (2) only keeps or shortens a pulse, while in ngspice each stage moves a pulse by the difference between its leading and trailing delays; sky130's seven-cell chain at 100 fC ends at 42 ps in ngspice and 407 ps by eq (2)
+     - study
+     - none: that is eq (2) as the paper gives it, and the study reports it with no pass mark
+     - the study section of ``reports/*.md``; ``make study``
+   * - SD-3
+     - a strike deck judged as the path deck is judged would fail every stage the pulse never reaches, where a width ``meas`` finds no crossing (T-1 on the paths)
+     - high
+     - each stage output is judged from its extreme over the whole window and the run's last time point; the width is measured only where the extreme passes VDD/2 and is then required; a stage the pulse did not reach is a measured zero and is counted in the study apart from the errors
+     - ``tests/strike.test``, ``parse-1`` to ``parse-8`` on a recorded sg13g2 2-NAND chain session and copies with one line edited, a real session with a misnamed node, ``summary-1``, ``summary-2``
+   * - SD-4
+     - a strike deck with the path's launching ramp would cross at Q = 0 (DR-8)
+     - high
+     - the ramp card is replaced by a DC source at a parameter that each launching level sets; the circuit is the one ``jetcor::pathdeck::circuit`` builds for the delay decks. After that split the delay decks of sky130's adder and sg13g2's chain at the typical corners came out byte for byte as before
+     - the strike decks of ``make strikes``; ``tests/pathdeck.test``
 
 Planted faults
 --------------

@@ -666,12 +666,7 @@ proc jetcor::cli::inverter_model {folder kit} {
 # CORNERS
 
 proc jetcor::cli::kit_of {library} {
-    foreach kit [jetcor::kit::names] {
-        if {[jetcor::kit::get $kit library] eq $library} {
-            return $kit
-        }
-    }
-    error "no kit has the library '$library'"
+    return [jetcor::kit::of_library $library]
 }
 
 # Merged library of each corner of a kit, written or left out; a corner with none is an error
@@ -763,6 +758,7 @@ namespace eval jetcor::cli {
     variable designs {
         adder4 {verilog designs/adder4.v top adder4 paths 10}
         chain {verilog designs/chain_%s.v top chain paths 2}
+        nand2_chain {verilog designs/nand2_chain.v top nand2_chain paths 1 defines {NAND2 nand2_1}}
     }
     # The specification's bound on a whole path against ngspice
     variable path_bound_pct 10.0
@@ -777,7 +773,7 @@ proc jetcor::cli::design {name} {
 }
 
 proc jetcor::cli::path_folder {library corner name} {
-    return [file join build paths $library $corner $name]
+    return [jetcor::timedpath::folder $library $corner $name]
 }
 
 # Corners of a library that its configuration writes
@@ -811,9 +807,10 @@ proc jetcor::cli::mapping_stat {log} {
 
 # One run of the mapping script; a generic cell left, a library that Yosys does not read or a
 # netlist that differs from the design fails
-proc jetcor::cli::run_map {verilog top liberty netlist log} {
+proc jetcor::cli::run_map {verilog top liberty netlist log {defines {}}} {
     global env
-    array set env [list JETCOR_VERILOG $verilog JETCOR_TOP $top JETCOR_LIBERTY $liberty JETCOR_NETLIST $netlist]
+    array set env [list JETCOR_VERILOG $verilog JETCOR_TOP $top JETCOR_LIBERTY $liberty JETCOR_NETLIST $netlist \
+        JETCOR_DEFINES $defines]
     if {[catch {exec yosys -c [root designs map.tcl] > $log 2>@1} message]} {
         error "Yosys failed to map $verilog with $liberty, see $log"
     }
@@ -829,47 +826,19 @@ proc jetcor::cli::map {library corner name} {
         error "no written library $liberty"
     }
     set log [file join $folder map.txt]
+    set defines {}
+    if {[dict exists $description defines]} {
+        dict for {macro type} [dict get $description defines] {
+            lappend defines $macro=[jetcor::kit::cell_name [kit_of $library] $type]
+        }
+    }
     run_map [format [dict get $description verilog] $library] [dict get $description top] $liberty \
-        [file join $folder netlist.v] $log
+        [file join $folder netlist.v] $log $defines
     set stat [mapping_stat $log]
     set channel [open [file join $folder stat.txt] w]
     puts $channel $stat
     close $channel
     puts "$library $corner $name: [dict get $stat cells] cells, area [dict get $stat area]"
-}
-
-# Instance to cell of a netlist that Yosys wrote
-proc jetcor::cli::instances {netlist} {
-    set result {}
-    foreach line [split [jetcor::read_text $netlist "netlist"] \n] {
-        if {[regexp {^\s*(\S+)\s+(\S+)\s*\($} $line -> cell instance] && $cell ni {module input output wire}} {
-            dict set result $instance $cell
-        }
-    }
-    return $result
-}
-
-# The side state of a timed stage whose delay the library wrote for its arc: the only state of
-# its pin and sense, or the slowest by the model at the stage's slew and load
-proc jetcor::cli::stage_state {model stage} {
-    set related [dict get $stage from_pin]
-    set edge [dict get $stage out_edge]
-    set sense [expr {[dict get $stage in_edge] eq $edge ? "positive_unate" : "negative_unate"}]
-    set chosen ""
-    foreach arc [jetcor::cells::arcs [dict get $model type]] {
-        if {[dict get $arc related] ne $related || [dict get $arc sense] ne $sense} {
-            continue
-        }
-        set delay [jetcor::model::playback $model [jetcor::liberty::model_arc $model $arc] $edge delay \
-            [dict get $stage in_slew_ps] [dict get $stage load_fF]]
-        if {$chosen eq "" || $delay > [lindex $chosen 0]} {
-            set chosen [list $delay [dict get $arc state]]
-        }
-    }
-    if {$chosen eq ""} {
-        error "[dict get $model cell] has no $sense arc from $related"
-    }
-    return [lindex $chosen 1]
 }
 
 # The path timed again from our tables with its own slews: each stage's delay and output slew
@@ -891,6 +860,20 @@ proc jetcor::cli::path_based {models stages slew} {
     return $total
 }
 
+# The models the library of a corner was written from, the CI sample's fresh ones among them
+proc jetcor::cli::corner_models {kit corner} {
+    set written [written_models [file join build lib]]
+    set models {}
+    foreach type [jetcor::cells::types] {
+        set cell [jetcor::kit::cell_name $kit $type]
+        if {![dict exists $written [list $kit $corner $cell]]} {
+            error "$cell at $corner is not in the written library"
+        }
+        dict set models $cell [jetcor::model::read [dict get $written [list $kit $corner $cell]]]
+    }
+    return $models
+}
+
 # Map, time and simulate every path of a design at a written corner. Each stage is compared
 # with report_dcalc and each path with its arrival; a path past the bound fails, after the
 # results are written.
@@ -904,21 +887,7 @@ proc jetcor::cli::paths {library corner name} {
     set liberty [file join build lib $library jetcor_${library}_$corner.lib]
     set cells [lmap type [jetcor::cells::types] {jetcor::kit::cell_name $kit $type}]
     set header [jetcor::libhead::read $kit $corner $cells]
-
-    # the models the library was written from, the CI sample's fresh ones among them
-    set written [written_models [file join build lib]]
-    set models {}
-    foreach cell $cells {
-        if {![dict exists $written [list $kit $corner $cell]]} {
-            error "$cell at $corner is not in the written library"
-        }
-        dict set models $cell [jetcor::model::read [dict get $written [list $kit $corner $cell]]]
-    }
-
-    # the grid's middle of inv_1, the stated transition and load
-    set middle [jetcor::libhead::middle $header [jetcor::kit::cell_name $kit inv_1]]
-    set slew [dict get $middle slew_ps]
-    set load [dict get $middle load_fF]
+    set models [corner_models $kit $corner]
 
     # STA
     foreach cell $cells {
@@ -932,6 +901,9 @@ proc jetcor::cli::paths {library corner name} {
     set channel [open $model_file w]
     puts $channel [jetcor::deck::models $kit $corner $folder]
     close $channel
+    set middle [jetcor::libhead::middle $header [jetcor::kit::cell_name $kit inv_1]]
+    set slew [dict get $middle slew_ps]
+    set load [dict get $middle load_fF]
     array set env [list JETCOR_LIBERTY $liberty JETCOR_NETLIST [file join $folder netlist.v] \
         JETCOR_TOP [dict get $description top] JETCOR_OUT $folder JETCOR_SLEW_PS $slew JETCOR_LOAD_FF $load \
         JETCOR_PATHS [dict get $description paths] JETCOR_SUBCKT $subckt JETCOR_MODEL $model_file \
@@ -940,48 +912,26 @@ proc jetcor::cli::paths {library corner name} {
     if {[catch {exec sta -no_init -exit jetcor/sta_paths.tcl > $log 2>@1} message]} {
         error "sta failed on $name with $liberty, see $log"
     }
-    set paths [jetcor::paths::parse_report [jetcor::read_text [file join $folder paths.txt] "path report"]]
-
-    # every input pin of the design, as the capacitance our Liberty writes for it
-    set capacitance {}
-    dict for {instance cell} [instances [file join $folder netlist.v]] {
-        dict for {pin edges} [dict get $models $cell capacitance_fF] {
-            dict set capacitance $instance/$pin [expr {([dict get $edges rise] + [dict get $edges fall]) / 2.0}]
-        }
-    }
+    set design [jetcor::timedpath::design $library $corner $name $models]
+    set paths [jetcor::timedpath::reported $design]
 
     # DECKS
-    set netlist [jetcor::logic::read_netlist [jetcor::read_text [file join $folder netlist.v] "netlist"]]
     set results {}
     set stage_rows {}
     set index 0
     foreach path $paths {
         incr index
-        set text [jetcor::read_text [file join $folder path_$index.sp] "path deck"]
         set dcalc [jetcor::paths::dcalc_stages [jetcor::read_text [file join $folder dcalc_$index.txt] "report_dcalc file"]]
         set own_path [lindex [jetcor::paths::parse_report [jetcor::read_text [file join $folder path_based_$index.txt] "path-based report"]] 0]
         set own_dcalc [jetcor::paths::dcalc_stages [jetcor::read_text [file join $folder dcalc_path_based_$index.txt] "path-based report_dcalc file"]]
 
-        set stages {}
-        set edge [dict get $path start_edge]
-        foreach stage [dict get $path stages] {
-            set model [dict get $models [dict get $stage cell]]
-            set state [stage_state $model $stage]
-            # the edges the circuit makes, which a wrong sense in the library would not change
-            set out [jetcor::cells::propagate [dict get $model type] [dict get $stage from_pin] $state $edge]
-            lappend stages [dict merge $stage [dict create state $state timed_in_edge [dict get $stage in_edge] \
-                timed_out_edge [dict get $stage out_edge] in_edge $edge out_edge $out]]
-            set edge $out
-        }
         # off-path load gates at the levels the design gives under a vector that sensitises the path
-        set sensitised [jetcor::logic::sensitise $netlist $kit [dict get $path startpoint] $stages \
-            [jetcor::pathdeck::load_pins $text $kit]]
-        set run [file normalize [file join $folder run_$index]]
-        set deck [jetcor::pathdeck::wrap $text $kit $corner $stages [dict create load_fF $load \
-            pin_capacitance_fF $capacitance slew_ps $slew header $header folder $run \
-            subckt [file normalize [file join $folder path_$index.subckt]] arrival_ps [dict get $path arrival_ps] \
-            load_levels [dict get $sensitised levels]]]
-        set measured [jetcor::pathdeck::parse [jetcor::pathdeck::run $run $deck $kit] $stages]
+        set setup [jetcor::timedpath::path $design $path $index [file join $folder run_$index]]
+        set stages [dict get $setup stages]
+        set sensitised [dict get $setup sensitised]
+        set options [dict get $setup options]
+        set deck [jetcor::pathdeck::wrap [dict get $setup text] $kit $corner $stages $options]
+        set measured [jetcor::pathdeck::parse [jetcor::pathdeck::run [dict get $options folder] $deck $kit] $stages]
 
         # STAGES AGAINST REPORT_DCALC
         foreach stage $stages simulated [dict get $measured stages] block $dcalc own_block $own_dcalc {
@@ -1124,11 +1074,80 @@ proc jetcor::cli::pulse_second {table} {
         [dict get $result table_width_ps] ps ([dict get $result error_pct]%)"
 }
 
+# STRIKE DECKS
+
+# Strike session of one path of a design at a corner after make paths, into a strike file
+proc jetcor::cli::strike {library corner name index tables output} {
+    set design [jetcor::timedpath::design $library $corner $name [corner_models [kit_of $library] $corner]]
+    jetcor::study::run_path $design $index $tables $output
+}
+
+# Make targets of every path's strike session of the designs at each library's typical corner,
+# the paths with the most stages first
+proc jetcor::cli::strike_targets {libraries names} {
+    set targets {}
+    foreach library $libraries {
+        set corner [jetcor::kit::get [kit_of $library] typical]
+        foreach name $names {
+            set report [file join [path_folder $library $corner $name] paths.txt]
+            set index 0
+            foreach path [jetcor::paths::parse_report [jetcor::read_text $report "path report"]] {
+                incr index
+                lappend targets [list [llength [dict get $path stages]] strike-path/$library/$name/$index]
+            }
+        }
+    }
+    puts [join [lmap target [lsort -integer -decreasing -index 0 $targets] {lindex $target 1}]]
+}
+
+# Strike files of one path each merged into one file of the design
+proc jetcor::cli::strike_merge {output args} {
+    jetcor::study::write $output [jetcor::study::merge [lmap part $args {jetcor::study::read $part}]]
+}
+
+# Fresh strike runs against the committed file of their design
+proc jetcor::cli::strike_compare {fresh committed} {
+    set differences [jetcor::study::differences [jetcor::study::read $fresh] [jetcor::study::read $committed]]
+    set channel [open [file rootname $fresh].compare.txt w]
+    puts $channel [expr {[llength $differences] ? [join $differences \n] : "no difference ([jetcor::study::bounds_text])"}]
+    close $channel
+    if {[llength $differences]} {
+        error "$fresh differs from $committed:\n[join $differences \n]"
+    }
+    puts "$fresh: no difference from $committed ([jetcor::study::bounds_text])"
+}
+
+# The eq (2) study of every committed strike file of a library's typical corner, whose paths must
+# be the ones make paths timed in this run, with Table 3 of the chain design; its rows go to the
+# report
+proc jetcor::cli::strike_study {library studies tables output chain args} {
+    set kit [kit_of $library]
+    set corner [jetcor::kit::get $kit typical]
+    set models [corner_models $kit $corner]
+    set result {}
+    foreach name $args {
+        set path [jetcor::study::file_path $studies $kit $corner $name]
+        set content [jetcor::study::read $path]
+        set design [jetcor::timedpath::design $library $corner $name $models]
+        jetcor::study::same_paths $content $design
+        set rows [jetcor::study::carried $content $models [jetcor::study::tables $content $tables]]
+        dict set result $name [dict create rows $rows runs [llength $rows]]
+        if {$name eq $chain} {
+            dict set result $name table3 [dict create 0 [jetcor::study::table3 $content $models 0] 1 [jetcor::study::table3 $content $models 1]]
+        }
+        puts "$library $corner $name: [llength [dict get $content paths]] paths, [llength $rows] strike runs carried by eq (2)"
+    }
+    file mkdir [file dirname $output]
+    set channel [open $output w]
+    puts $channel [list library $library kit $kit corner $corner chain $chain designs $result]
+    close $channel
+}
+
 proc jetcor::cli::main {argv} {
     set command [lindex $argv 0]
     set arguments [lrange $argv 1 end]
-    if {$command ni {netlist arc refine fit lib rules left_out heldout case typical inverter_model merge_corners corner_config corners map paths written_corners pincap pulse pulse_order pulse_compare pulse_tables pulse_hand pulse_second}} {
-        error "usage: cli.tcl netlist|arc|refine|fit|lib|rules|left_out|heldout|case|typical|inverter_model|merge_corners|corner_config|corners|map|paths|written_corners|pincap|pulse|pulse_order|pulse_compare|pulse_tables|pulse_hand|pulse_second ..."
+    if {$command ni {netlist arc refine fit lib rules left_out heldout case typical inverter_model merge_corners corner_config corners map paths written_corners pincap pulse pulse_order pulse_compare pulse_tables pulse_hand pulse_second strike strike_targets strike_merge strike_compare strike_study}} {
+        error "usage: cli.tcl netlist|arc|refine|fit|lib|rules|left_out|heldout|case|typical|inverter_model|merge_corners|corner_config|corners|map|paths|written_corners|pincap|pulse|pulse_order|pulse_compare|pulse_tables|pulse_hand|pulse_second|strike|strike_targets|strike_merge|strike_compare|strike_study ..."
     }
     $command {*}$arguments
 }

@@ -180,3 +180,12 @@ proc jetcor::kit::area {kit cell} {
     }
     return $area
 }
+
+proc jetcor::kit::of_library {library} {
+    foreach kit [names] {
+        if {[get $kit library] eq $library} {
+            return $kit
+        }
+    }
+    error "no kit has the library '$library'"
+}

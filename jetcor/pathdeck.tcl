@@ -536,8 +536,9 @@ proc jetcor::pathdeck::open_pins {items placed kit pin_capacitance_fF} {
     return $loads
 }
 
-# Cards of the deck with renamed nodes, 1 ohm wires, new source levels and open pins loaded
-proc jetcor::pathdeck::circuit_lines {items map levels loads} {
+# Cards of the deck with renamed nodes, 1 ohm wires, new source levels, open pins loaded and
+# the replaced cards in place
+proc jetcor::pathdeck::circuit_lines {items map levels loads {replaced {}}} {
     variable written_wire_ohms
     variable wire_ohms
     set lines {}
@@ -568,6 +569,10 @@ proc jetcor::pathdeck::circuit_lines {items map levels loads} {
             }
             card {
                 set words [dict get $item words]
+                if {[dict exists $replaced $scope [lindex $words 0]]} {
+                    lappend lines [dict get $replaced $scope [lindex $words 0]]
+                    continue
+                }
                 foreach place [node_places $item] {
                     lset words $place [dict get $map [lindex $words $place]]
                 }
@@ -619,15 +624,14 @@ proc jetcor::pathdeck::measure_lines {stages pins map header vdd start end} {
     return $lines
 }
 
-# The deck we run from a write_path_spice deck. Stages are the report's, each with the side
-# state of its timed arc. The options are folder (where the deck runs), subckt (a subcircuit
-# file that defines every cell, such as the deck's own), header (from jetcor::libhead::read),
-# slew_ps, load_fF, arrival_ps (the report's, at the end port), pin_capacitance_fF (INST/PIN
-# to fF, for the pins that the deck leaves open) and load_levels ("INST PIN" to 0 or 1, for the
-# other inputs of every load gate).
-proc jetcor::pathdeck::wrap {text kit corner stages options} {
-    variable window_factor
-    variable window_margin_ps
+# The circuit of the deck we run from a write_path_spice deck, with the facts its control lines
+# need. Stages are the report's, each with the side state of its timed arc. The options are
+# folder (where the deck runs), subckt (a subcircuit file that defines every cell, such as the
+# deck's own), header (from jetcor::libhead::read), slew_ps, load_fF, arrival_ps (the report's,
+# at the end port), pin_capacitance_fF (INST/PIN to fF, for the pins that the deck leaves open)
+# and load_levels ("INST PIN" to 0 or 1, for the other inputs of every load gate). A launch
+# card, where given, replaces the input port's ramp source.
+proc jetcor::pathdeck::circuit {text kit corner stages options {launch ""}} {
     variable slew_tolerance_pct
     variable options_keys
     foreach key $options_keys {
@@ -654,7 +658,8 @@ proc jetcor::pathdeck::wrap {text kit corner stages options} {
     if {[llength $sources] != 1} {
         error "deck has [llength $sources] sources on its input port $start_node, not one"
     }
-    lassign [ramp [lindex $sources 0] $vdd $header] start_edge ramp_slew ramp_ps
+    set ramp_card [lindex $sources 0]
+    lassign [ramp $ramp_card $vdd $header] start_edge ramp_slew ramp_ps
     if {abs($ramp_slew - $slew_ps) > $slew_ps * $slew_tolerance_pct / 100.0} {
         error "deck's input ramp has a slew of [format %.4g $ramp_slew] ps, not $slew_ps ps"
     }
@@ -677,28 +682,47 @@ proc jetcor::pathdeck::wrap {text kit corner stages options} {
         }
     }
     set loads [open_pins $items $placed $kit $pin_capacitance_fF]
-
-    # window
-    set fastest $ramp_ps
-    foreach stage $stages {
-        set fastest [expr {min($fastest, [dict get $stage slew_ps])}]
+    set replaced {}
+    if {$launch ne ""} {
+        set source [lindex [dict get $ramp_card words] 0]
+        dict set replaced "" $source "$source [dict get $map $start_node] 0 $launch"
     }
-    set step [expr {$fastest / $jetcor::deck::steps_per_edge}]
-    set stop [expr {$ramp_ps + $window_factor * $arrival_ps + $window_margin_ps}]
 
     file mkdir $folder
     set lines [list [dict get [lindex $items 0] text] [jetcor::deck::models $kit $corner $folder] \
         ".include \"[relative $folder $subckt]\"" ".temp [jetcor::kit::corner $kit $corner temp]" ".option numdgt=8"]
-    lappend lines {*}[circuit_lines $items $map $levels $loads]
+    lappend lines {*}[circuit_lines $items $map $levels $loads $replaced]
     lappend lines "" "* END PORT LOAD" "Cload [dict get $map $end_node] 0 [number [expr {$load_fF * 1e-15}]]" ""
+    return [dict create lines $lines map $map pins $pins vdd $vdd ramp_ps $ramp_ps \
+        start [list $start_node $start_edge] end [list $end_node $end_edge]]
+}
 
+# The deck we run from a write_path_spice deck, with the options of jetcor::pathdeck::circuit
+proc jetcor::pathdeck::wrap {text kit corner stages options} {
+    variable window_factor
+    variable window_margin_ps
+    set built [circuit $text $kit $corner $stages $options]
+    set map [dict get $built map]
+    set pins [dict get $built pins]
+    lassign [dict get $built start] start_node start_edge
+    lassign [dict get $built end] end_node end_edge
+
+    # window
+    set fastest [dict get $built ramp_ps]
+    foreach stage $stages {
+        set fastest [expr {min($fastest, [dict get $stage slew_ps])}]
+    }
+    set step [expr {$fastest / $jetcor::deck::steps_per_edge}]
+    set stop [expr {[dict get $built ramp_ps] + $window_factor * [option $options arrival_ps] + $window_margin_ps}]
+
+    set lines [dict get $built lines]
     set saved [list [dict get $map $start_node] [dict get $map $end_node]]
     dict for {index stage_pins} $pins {
         lappend saved {*}[lmap pin [dict values $stage_pins] {dict get $map $pin}]
     }
     lappend lines ".control" "set noaskquit" "set num_threads=1" "save [join [lsort -unique $saved]]" \
         "tran [number [expr {$step * 1e-12}]] [number [expr {$stop * 1e-12}]]" \
-        {*}[measure_lines $stages $pins $map $header $vdd [list $start_node $start_edge] [list $end_node $end_edge]] \
+        {*}[measure_lines $stages $pins $map [option $options header] [dict get $built vdd] [list $start_node $start_edge] [list $end_node $end_edge]] \
         "quit" ".endc" ".end"
     return [join $lines \n]
 }

@@ -35,7 +35,7 @@ proc jetcor::pulsecheck::hand {} {
     variable capacitor_fF
     variable charge_fC
     variable hand_pct
-    set step [jetcor::strike::number [expr {$jetcor::strike::step_ps * 1e-12}]]
+    set step [jetcor::strike::number [expr {[jetcor::strike::largest_step_ps] * 1e-12}]]
     set t0 [jetcor::strike::number [expr {$jetcor::strike::delay_ps * 1e-12}]]
     set stop [jetcor::strike::number [expr {($jetcor::strike::delay_ps + 20 * $jetcor::strike::tau_a_ps) * 1e-12}]]
 
@@ -97,7 +97,7 @@ proc jetcor::pulsecheck::judge_hand {log stop output} {
             lappend failures "$diffusion: the integrated current is [format %.4g [expr {$charge * 1e15}]] fC, not [format %.4g [expr {$sign * $charge_fC}]] fC within $hand_pct%"
         }
     }
-    set result [dict create capacitor_fF $capacitor_fF charge_fC $charge_fC step_ps $jetcor::strike::step_ps rows $rows]
+    set result [dict create capacitor_fF $capacitor_fF charge_fC $charge_fC step_ps [jetcor::strike::largest_step_ps] rows $rows]
     write_lines $output [list $result]
     if {[llength $failures]} {
         error "strike on a bare capacitor: [join $failures {; }]"

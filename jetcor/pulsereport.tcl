@@ -138,7 +138,7 @@ proc jetcor::pulsereport::lines {kit png} {
     lappend lines {*}[jetcor::report::markdown_table {input value} [list \
         [list "tau_a, tau_b (stated, not fitted)" "[dict get $strike tau_a_ps] ps, [dict get $strike tau_b_ps] ps"] \
         [list "delay t0 of both exponentials" "[dict get $strike delay_ps] ps"] \
-        [list "largest time step" "[dict get $strike step_ps] ps"] \
+        [list "time step" "[dict get $strike step_ps] ps"] \
         [list "charges" "[join [lreverse [dict get $first charges_fC]] {, }] fC"] \
         [list "first window after t0, longer windows" "[dict get $window window_ps] ps, up to [dict get $window retries] times twice as long"] \
         [list "output returned" "within [expr {[dict get $window return_V] * 1000}] mV of its rail"]]]

@@ -5,8 +5,10 @@ namespace eval jetcor::strike {
     # The one delay of both exponentials. ngspice replaces a delay of 0 by the time step, which
     # adds Q * tstep / (tau_a - tau_b) of charge, so 0 is refused.
     variable delay_ps 100.0
-    # Largest time step of any strike deck
+    # Time step of the pulse-table decks, and of the strike decks of the timed paths, whose
+    # crossing decisions need no more (T-4)
     variable step_ps 2.0
+    variable path_step_ps 10.0
     # Charge list of the pulse tables, from the largest down, four or more values a decade
     variable charges_fC {1000 500 300 200 100 50 30 20 10 5 3 2 1}
 }
@@ -77,6 +79,13 @@ proc jetcor::strike::source {name net diffusion charge} {
     }
     set t0 [number [expr {$delay_ps * 1e-12}]]
     return "$name [join $nodes] EXP(0 $amplitude $t0 [number [expr {$tau_b_ps * 1e-12}]] $t0 [number [expr {$tau_a_ps * 1e-12}]])"
+}
+
+# Largest time step of any strike deck, at which the hand calculation runs
+proc jetcor::strike::largest_step_ps {} {
+    variable step_ps
+    variable path_step_ps
+    return [expr {max($step_ps, $path_step_ps)}]
 }
 
 # Stated inputs for a table file or a report

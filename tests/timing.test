@@ -33,12 +33,12 @@ set stage {instance u1 cell sky130_fd_sc_hd__a21oi_1 from_pin B1 to_pin Y in_edg
 # SIDE STATES
 
 test stage-1 {a stage takes the slowest state of its pin and sense, wherever it stands among them} {
-    list [jetcor::cli::stage_state [a21oi_model {2 5 3}] $stage] [jetcor::cli::stage_state [a21oi_model {5 2 3}] $stage] \
-        [jetcor::cli::stage_state [a21oi_model {2 3 5}] $stage]
+    list [jetcor::timedpath::stage_state [a21oi_model {2 5 3}] $stage] [jetcor::timedpath::stage_state [a21oi_model {5 2 3}] $stage] \
+        [jetcor::timedpath::stage_state [a21oi_model {2 3 5}] $stage]
 } {{A1 0 A2 1} {A1 0 A2 0} {A1 1 A2 0}}
 
 test stage-2 {a stage whose sense the cell does not have fails} -body {
-    jetcor::cli::stage_state [a21oi_model {2 5 3}] [dict replace $stage out_edge rise]
+    jetcor::timedpath::stage_state [a21oi_model {2 5 3}] [dict replace $stage out_edge rise]
 } -returnCodes error -result {sky130_fd_sc_hd__a21oi_1 has no positive_unate arc from B1}
 
 # EDGES
@@ -89,7 +89,7 @@ test path-based-2 {sta's path-based arrival of one committed path against our ta
     foreach stage [dict get $path stages] {
         set cell [dict get $stage cell]
         dict set models $cell [jetcor::model::read [file join $root models ihp-sg13g2 typ_1p20V_25C $cell.le]]
-        lappend stages [dict merge $stage [dict create state [jetcor::cli::stage_state [dict get $models $cell] $stage] \
+        lappend stages [dict merge $stage [dict create state [jetcor::timedpath::stage_state [dict get $models $cell] $stage] \
             timed_out_edge [dict get $stage out_edge]]]
     }
     set ours [jetcor::cli::path_based $models $stages 329.4]

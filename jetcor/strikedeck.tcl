@@ -1,0 +1,294 @@
+namespace eval jetcor::strikedeck {
+    # First window after t0, in ps: the pulse tables' window plus this multiple of the path's arrival
+    variable arrival_factor 2
+    variable retries 3
+    variable return_volts 0.01
+}
+
+# LEVELS AND THE FIRST STAGE
+
+# Resting level of each stage's output with the launching input held at a level
+proc jetcor::strikedeck::resting {kit stages launch_level} {
+    set level $launch_level
+    set result {}
+    foreach stage $stages {
+        set function [dict get [jetcor::cells::get [jetcor::kit::cell_type $kit [dict get $stage cell]]] function]
+        set level [jetcor::cells::evaluate $function [dict merge [dict get $stage state] [list [dict get $stage from_pin] $level]]]
+        lappend result $level
+    }
+    return $result
+}
+
+# The first stage's pulse-table entry: its bias with the launching input at a level, its output,
+# and the diffusion that pulls the output away from its resting rail
+proc jetcor::strikedeck::first_entry {kit stages launch_level} {
+    set stage [lindex $stages 0]
+    set bias [dict merge [dict get $stage state] [list [dict get $stage from_pin] $launch_level]]
+    set rest [lindex [resting $kit $stages $launch_level] 0]
+    return [dict create bias $bias net [dict get $stage to_pin] diffusion [expr {$rest ? "n" : "p"}] rest $rest]
+}
+
+# Charges of the table's list at which the first stage upsets at its load, by the table, from the
+# largest down
+proc jetcor::strikedeck::charges {table entry load_fF} {
+    set found [jetcor::pulsetable::entry $table [dict get $entry bias] [dict get $entry net] [dict get $entry diffusion]]
+    set result {}
+    foreach charge [dict get $table charges_fC] {
+        if {[jetcor::pulsetable::width $table $found $charge $load_fF] > 0} {
+            lappend result $charge
+        }
+    }
+    return $result
+}
+
+# DECK
+
+# Control lines of one launching level: every charge from the largest down, each run again with a
+# window twice as long while any stage output has not returned to its rail, each stage judged by
+# its extreme and measured only where it passes VDD/2
+proc jetcor::strikedeck::level_lines {level_index launch_volts diffusion charges nodes rests vdd window_ps} {
+    variable retries
+    variable return_volts
+    set half [jetcor::strike::number [expr {$vdd / 2.0}]]
+    set t0 [jetcor::strike::number [expr {$jetcor::strike::delay_ps * 1e-12}]]
+    set step [jetcor::strike::number [expr {$jetcor::strike::path_step_ps * 1e-12}]]
+    set other [expr {$diffusion eq "n" ? "p" : "n"}]
+
+    lappend lines "* launching level $level_index"
+    lappend lines "alterparam launch = [jetcor::strike::number $launch_volts]"
+    lappend lines "alterparam q_$other = 0"
+    lappend lines "set window = \"[jetcor::strike::number [expr {$window_ps * 1e-12}]]\""
+    lappend lines "foreach charge [join [jetcor::pulse::charge_words $charges]]"
+    lappend lines "alterparam q_$diffusion = \$charge"
+    lappend lines "reset"
+    lappend lines "repeat [expr {$retries + 1}]"
+    lappend lines "destroy all"
+    lappend lines "let stop = $t0 + \$window"
+    lappend lines "tran $step \$&stop 0 $step"
+    lappend lines "let count = length(time)"
+    lappend lines "let last = time\[count - 1\]"
+    lappend lines "echo \"RUN $level_index \$charge window=\$window last=\$&last stop=\$&stop\""
+    lappend lines "let unsettled = 0"
+    set index 0
+    foreach node $nodes rest $rests {
+        incr index
+        set volts [jetcor::strike::number [expr {$rest ? $vdd : 0}]]
+        lappend lines "meas tran extreme_$index [expr {$rest ? "min" : "max"}] v($node)"
+        lappend lines "let initial_$index = v($node)\[0\]"
+        lappend lines "let final_$index = v($node)\[count - 1\]"
+        lappend lines "echo \"NODE $level_index \$charge $index extreme=\$&extreme_$index initial=\$&initial_$index final=\$&final_$index\""
+        lappend lines "if abs(final_$index - $volts) >= $return_volts"
+        lappend lines "let unsettled = unsettled + 1"
+        lappend lines "end"
+    }
+    lappend lines "if unsettled = 0"
+    lappend lines "break"
+    lappend lines "end"
+    lappend lines "let longer = 2 * \$window"
+    lappend lines "set window = \"\$&longer\""
+    lappend lines "end"
+    lappend lines "if unsettled > 0"
+    lappend lines "echo \"UNSETTLED $level_index \$charge\""
+    lappend lines "quit"
+    lappend lines "end"
+    set index 0
+    foreach node $nodes rest $rests {
+        incr index
+        lappend lines "if extreme_$index [expr {$rest ? "<" : ">"}] $half"
+        lappend lines "meas tran lead_$index when v($node)=$half [expr {$rest ? "fall=1" : "rise=1"}]"
+        lappend lines "meas tran trail_$index when v($node)=$half [expr {$rest ? "rise=last" : "fall=last"}]"
+        lappend lines "echo \"WIDTH $level_index \$charge $index lead=\$&lead_$index trail=\$&trail_$index\""
+        lappend lines "end"
+    }
+    lappend lines "end"
+    return $lines
+}
+
+# The strike deck of one path: the path deck's circuit with the launching input at a parameter
+# level, a strike source of each diffusion on the first stage's output, and one block of runs a
+# launching level. Plan holds, for each launching level, the entry of jetcor::strikedeck::first_entry
+# and its charges.
+proc jetcor::strikedeck::write {setup kit corner plan} {
+    variable arrival_factor
+    set stages [dict get $setup stages]
+    set options [dict get $setup options]
+    set built [jetcor::pathdeck::circuit [dict get $setup text] $kit $corner $stages $options "{launch}"]
+    set map [dict get $built map]
+    set vdd [dict get $built vdd]
+    set nodes {}
+    dict for {index stage_pins} [dict get $built pins] {
+        lappend nodes [string tolower [dict get $map [dict get $stage_pins to_pin]]]
+    }
+    set struck [lindex $nodes 0]
+    set window [expr {$jetcor::pulse::window_ps + $arrival_factor * [dict get $options arrival_ps]}]
+
+    set lines [dict get $built lines]
+    lappend lines "* STRIKE ON THE FIRST STAGE'S OUTPUT" ".param launch=0 q_n=0 q_p=0" \
+        [jetcor::strike::source Istrike_n $struck n q_n] [jetcor::strike::source Istrike_p $struck p q_p] ""
+    lappend lines ".control" "set noaskquit" "set num_threads=1" "save [join $nodes]"
+    foreach level {0 1} {
+        set entry [dict get $plan $level entry]
+        set charges [dict get $plan $level charges]
+        if {![llength $charges]} {
+            lappend lines "* launching level $level: the first stage does not upset at any listed charge"
+            continue
+        }
+        lappend lines {*}[level_lines $level [expr {$level ? $vdd : 0}] [dict get $entry diffusion] $charges $nodes \
+            [resting $kit $stages $level] $vdd $window]
+    }
+    lappend lines "quit" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# SESSION OUTPUT
+
+# One run's attempts, each a RUN text and its NODE texts, judged: the last time point equals the
+# stop time, each window twice the one before, every stage output starts at its rail, and only
+# the last attempt has every output back within the return limit. Gives each stage's extreme.
+proc jetcor::strikedeck::judge_attempts {context attempts rests vdd} {
+    variable retries
+    variable return_volts
+    if {[llength $attempts] > $retries + 1} {
+        error "$context: [llength $attempts] attempts, more than [expr {$retries + 1}]"
+    }
+    set previous ""
+    set number 0
+    foreach attempt $attempts {
+        incr number
+        lassign $attempt run nodes
+        foreach key {window last stop} {
+            set $key [jetcor::measure::value $run $key "$context, attempt $number"]
+        }
+        if {$last < $stop * (1 - 1e-6) || $last > $stop * (1 + 1e-6)} {
+            error "$context, attempt $number: the run stopped at [format %.6g $last] s, before its stop time [format %.6g $stop] s"
+        }
+        if {$previous ne "" && abs($window - 2 * $previous) > 1e-6 * $window} {
+            error "$context, attempt $number: window $window s is not twice the $previous s before it"
+        }
+        set previous $window
+        set returned 1
+        set extremes {}
+        set index 0
+        foreach rest $rests {
+            incr index
+            if {![dict exists $nodes $index]} {
+                error "$context, attempt $number: stage $index has no result"
+            }
+            foreach key {extreme initial final} {
+                set $key [jetcor::measure::value [dict get $nodes $index] $key "$context, attempt $number, stage $index"]
+            }
+            set volts [expr {$rest ? $vdd : 0.0}]
+            if {abs($initial - $volts) >= $return_volts} {
+                error "$context: stage $index starts at $initial V, not at its resting $volts V"
+            }
+            if {abs($final - $volts) >= $return_volts} {
+                set returned 0
+            }
+            lappend extremes $extreme
+        }
+        if {[dict size $nodes] != [llength $rests]} {
+            error "$context, attempt $number: [dict size $nodes] stage results for [llength $rests] stages"
+        }
+        if {$returned && $number < [llength $attempts]} {
+            error "$context, attempt $number: ran again though every output had returned"
+        }
+    }
+    if {!$returned} {
+        error "$context: an output has not returned within [expr {$return_volts * 1000}] mV of its rail after [expr {[llength $attempts] - 1}] longer windows"
+    }
+    return [list $extremes $window]
+}
+
+# Runs of a strike session as a list per launching level of {charge window_ps stages}, each stage
+# {extreme_V amplitude_V upset width_ps}. A stage upsets where its extreme passes VDD/2 away from
+# its rail, and only then has a width, which it must have; a stage that does not is a measured zero.
+proc jetcor::strikedeck::parse {log plan rests vdd} {
+    set text [jetcor::read_text $log "strike session output"]
+    set half [expr {$vdd / 2.0}]
+    set attempts {}
+    set widths {}
+    set words {}
+    foreach level {0 1} {
+        dict set words $level [jetcor::pulse::charge_words [dict get $plan $level charges]]
+    }
+    foreach line [split $text \n] {
+        if {![regexp {^(RUN|NODE|WIDTH|UNSETTLED) (\S+) (\S+)(.*)$} $line -> kind level charge rest]} {
+            continue
+        }
+        if {$level ni {0 1} || [lsearch -exact [dict get $words $level] $charge] < 0} {
+            error "$log: garbled line '$line'"
+        }
+        set key [list $level $charge]
+        set charge_fC [lindex [dict get $plan $level charges] [lsearch -exact [dict get $words $level] $charge]]
+        switch -- $kind {
+            RUN {
+                dict lappend attempts $key [list $rest {}]
+            }
+            NODE - WIDTH {
+                if {![regexp {^ (\d+) (.*)$} $rest -> index values] || $index < 1 || $index > [llength [dict get $rests $level]]} {
+                    error "$log: garbled line '$line'"
+                }
+                if {$kind eq "WIDTH"} {
+                    if {[dict exists $widths $key $index]} {
+                        error "$log: launching level $level, $charge_fC fC: a second width at stage $index"
+                    }
+                    dict set widths $key $index $values
+                    continue
+                }
+                if {![dict exists $attempts $key]} {
+                    error "$log: garbled line '$line' before its run"
+                }
+                set list [dict get $attempts $key]
+                set attempt [lindex $list end]
+                if {[dict exists [lindex $attempt 1] $index]} {
+                    error "$log: launching level $level, $charge_fC fC: a second result of stage $index in one attempt"
+                }
+                lset attempt 1 [dict merge [lindex $attempt 1] [list $index $values]]
+                lset list end $attempt
+                dict set attempts $key $list
+            }
+            UNSETTLED {
+                error "$log: launching level $level, $charge_fC fC: an output did not return within [expr {$jetcor::strikedeck::return_volts * 1000}] mV of its rail after $jetcor::strikedeck::retries longer windows"
+            }
+        }
+    }
+
+    set result {}
+    foreach level {0 1} {
+        set runs {}
+        foreach charge [dict get $plan $level charges] word [dict get $words $level] {
+            set key [list $level $word]
+            set context "$log: launching level $level, $charge fC"
+            if {![dict exists $attempts $key]} {
+                error "$context: no run"
+            }
+            lassign [judge_attempts $context [dict get $attempts $key] [dict get $rests $level] $vdd] extremes window
+            set stages {}
+            set index 0
+            foreach extreme $extremes rest [dict get $rests $level] {
+                incr index
+                set amplitude [expr {$rest ? $vdd - $extreme : $extreme}]
+                set upset [expr {$rest ? $extreme < $half : $extreme > $half}]
+                set width 0.0
+                if {$upset} {
+                    if {![dict exists $widths $key $index]} {
+                        error "$context: stage $index passes VDD/2 but has no width"
+                    }
+                    set values [dict get $widths $key $index]
+                    set lead [jetcor::measure::value $values lead "$context, stage $index"]
+                    set trail [jetcor::measure::value $values trail "$context, stage $index"]
+                    set width [expr {($trail - $lead) * 1e12}]
+                    if {$width <= 0} {
+                        error "$context: stage $index has a width of [format %.6g $width] ps"
+                    }
+                } elseif {[dict exists $widths $key $index]} {
+                    error "$context: stage $index has a width but does not pass VDD/2"
+                }
+                lappend stages [list [format %.6g $extreme] [format %.6g $amplitude] $upset [format %.6g $width]]
+            }
+            lappend runs [dict create charge_fC $charge window_ps [format %.6g [expr {$window * 1e12}]] stages $stages]
+        }
+        dict set result $level $runs
+    }
+    return $result
+}

@@ -1,0 +1,487 @@
+namespace eval jetcor::study {
+    variable format jetcor-strike-1
+    variable stage_keys {instance cell type from_pin to_pin state load_fF}
+    # Bounds of a fresh strike run against the committed one
+    variable compare_pct 0.5
+    variable compare_ps 0.5
+}
+
+proc jetcor::study::file_path {folder kit corner name} {
+    return [file join $folder $kit $corner $name.strike]
+}
+
+proc jetcor::study::run_folder {library corner name index} {
+    return [file join $jetcor::root build strike run $library $corner $name path_$index]
+}
+
+# SESSIONS
+
+# One path's strike session at both launching levels. The first stage's table gives each level's
+# entry and the charges at which it upsets; the session runs them all and is judged run by run.
+proc jetcor::study::session {design path index tables} {
+    set kit [dict get $design kit]
+    set corner [dict get $design corner]
+    set folder [run_folder [dict get $design library] $corner [dict get $design name] $index]
+    file delete -force $folder
+    set setup [jetcor::timedpath::path $design $path $index $folder]
+    set stages [dict get $setup stages]
+    set first [lindex $stages 0]
+    set table [jetcor::pulsetable::read [jetcor::pulse::table_path $tables $kit $corner [dict get $first cell]]]
+    set vdd [jetcor::kit::corner $kit $corner vdd]
+
+    set plan {}
+    set rests {}
+    foreach level {0 1} {
+        set entry [jetcor::strikedeck::first_entry $kit $stages $level]
+        dict set plan $level [dict create entry $entry \
+            charges [jetcor::strikedeck::charges $table $entry [dict get $first load_fF]]]
+        dict set rests $level [jetcor::strikedeck::resting $kit $stages $level]
+    }
+    set text [jetcor::strikedeck::write $setup $kit $corner $plan]
+    set log [jetcor::pathdeck::run $folder $text $kit]
+    set runs [jetcor::strikedeck::parse $log $plan $rests $vdd]
+
+    set levels {}
+    foreach level {0 1} {
+        dict set levels $level [dict create entry [dict get $plan $level entry] rests [dict get $rests $level] \
+            runs [dict get $runs $level]]
+    }
+    return [dict create path $index from [dict get $path startpoint] to [dict get $path endpoint] \
+        arrival_ps [dict get $path arrival_ps] stages [stage_facts $design $stages] levels $levels]
+}
+
+# What the study keeps of each stage
+proc jetcor::study::stage_facts {design stages} {
+    variable stage_keys
+    set kit [dict get $design kit]
+    set result {}
+    foreach stage $stages {
+        set facts {}
+        foreach key $stage_keys {
+            if {$key eq "type"} {
+                dict set facts type [jetcor::kit::cell_type $kit [dict get $stage cell]]
+            } else {
+                dict set facts $key [dict get $stage $key]
+            }
+        }
+        lappend result $facts
+    }
+    return $result
+}
+
+# STRIKE FILES
+
+proc jetcor::study::check_number {where name value {least ""}} {
+    if {![string is double -strict $value] || ($least ne "" && $value < $least)} {
+        error "$where: $name '$value' is not a number[expr {$least ne "" ? " of at least $least" : ""}]"
+    }
+}
+
+# A strike file's content, each path with its stages, both launching levels, and each run's
+# stages judged as the session judged them
+proc jetcor::study::check {path content} {
+    variable format
+    variable stage_keys
+    if {[catch {dict size $content}]} {
+        error "$path: not a strike file"
+    }
+    foreach key {format kit library corner design vdd strike paths} {
+        if {![dict exists $content $key]} {
+            error "$path: no $key"
+        }
+    }
+    if {[dict get $content format] ne $format} {
+        error "$path: format '[dict get $content format]', not $format"
+    }
+    set vdd [dict get $content vdd]
+    check_number $path vdd $vdd 0
+    if {![llength [dict get $content paths]]} {
+        error "$path: no paths"
+    }
+    set charges [dict get $content strike charges_fC]
+    set numbers {}
+    foreach record [dict get $content paths] {
+        if {[catch {dict size $record}]} {
+            error "$path: a path is not a record"
+        }
+        foreach key {path from to arrival_ps stages levels} {
+            if {![dict exists $record $key]} {
+                error "$path: a path has no $key"
+            }
+        }
+        set where "$path: path [dict get $record path]"
+        if {![string is integer -strict [dict get $record path]] || [dict get $record path] in $numbers} {
+            error "$where: not a new path number"
+        }
+        lappend numbers [dict get $record path]
+        set count [llength [dict get $record stages]]
+        if {!$count} {
+            error "$where: no stages"
+        }
+        foreach stage [dict get $record stages] {
+            foreach key $stage_keys {
+                if {[catch {dict exists $stage $key} found] || !$found} {
+                    error "$where: a stage has no $key"
+                }
+            }
+            check_number $where load_fF [dict get $stage load_fF] 0
+        }
+        foreach level {0 1} {
+            if {![dict exists $record levels $level]} {
+                error "$where: no launching level $level"
+            }
+            set block [dict get $record levels $level]
+            foreach key {entry rests runs} {
+                if {![dict exists $block $key]} {
+                    error "$where, launching level $level: no $key"
+                }
+            }
+            set rests [dict get $block rests]
+            if {[llength $rests] != $count || [llength [lsearch -all -inline -not -regexp $rests {^[01]$}]]} {
+                error "$where, launching level $level: resting levels {$rests} are not one 0 or 1 a stage"
+            }
+            set previous ""
+            foreach run [dict get $block runs] {
+                foreach key {charge_fC window_ps stages} {
+                    if {![dict exists $run $key]} {
+                        error "$where, launching level $level: a run has no $key"
+                    }
+                }
+                set charge [dict get $run charge_fC]
+                set at "$where, launching level $level, $charge fC"
+                if {$charge ni $charges || ($previous ne "" && $charge >= $previous)} {
+                    error "$at: not a listed charge below the run before"
+                }
+                set previous $charge
+                check_number $at window_ps [dict get $run window_ps] 0
+                if {[llength [dict get $run stages]] != $count} {
+                    error "$at: [llength [dict get $run stages]] stage results for $count stages"
+                }
+                set index 0
+                foreach result [dict get $run stages] rest $rests {
+                    incr index
+                    if {[llength $result] != 4} {
+                        error "$at, stage $index: '$result' is not extreme, amplitude, upset and width"
+                    }
+                    lassign $result extreme amplitude upset width
+                    check_number "$at, stage $index" extreme $extreme
+                    check_number "$at, stage $index" amplitude $amplitude
+                    check_number "$at, stage $index" width $width 0
+                    set half [expr {$vdd / 2.0}]
+                    set passes [expr {$rest ? $extreme < $half : $extreme > $half}]
+                    if {$upset ni {0 1} || $upset != $passes || ($upset != ($width > 0))} {
+                        error "$at, stage $index: upset '$upset' with extreme $extreme V and width $width ps"
+                    }
+                }
+            }
+        }
+    }
+    return $content
+}
+
+proc jetcor::study::read {path} {
+    return [check $path [jetcor::read_generated $path "strike file"]]
+}
+
+proc jetcor::study::write {path content} {
+    check $path $content
+    return [jetcor::write_generated $path "Generated by jetcor strike from ngspice runs on the path decks; edit the method, not this file" $content paths]
+}
+
+# Stated inputs of every strike file
+proc jetcor::study::inputs {} {
+    return [dict merge [jetcor::strike::inputs] [dict create path_step_ps $jetcor::strike::path_step_ps \
+        charges_fC $jetcor::strike::charges_fC window_ps $jetcor::pulse::window_ps \
+        arrival_factor $jetcor::strikedeck::arrival_factor retries $jetcor::strikedeck::retries \
+        return_volts $jetcor::strikedeck::return_volts]]
+}
+
+# The strike file of some paths of a design at a corner
+proc jetcor::study::content {design records} {
+    set kit [dict get $design kit]
+    return [dict create format $jetcor::study::format generator "jetcor strike from ngspice runs (make study)" \
+        kit $kit library [dict get $design library] corner [dict get $design corner] design [dict get $design name] \
+        vdd [jetcor::kit::corner $kit [dict get $design corner] vdd] strike [inputs] paths $records]
+}
+
+# Strike files of one design merged, paths in order; each path once
+proc jetcor::study::merge {parts} {
+    set merged ""
+    set records {}
+    foreach part $parts {
+        if {$merged eq ""} {
+            set merged $part
+        }
+        foreach key {kit library corner design vdd strike} {
+            if {[dict get $part $key] ne [dict get $merged $key]} {
+                error "strike files differ in $key: [dict get $part $key] and [dict get $merged $key]"
+            }
+        }
+        foreach record [dict get $part paths] {
+            if {[dict exists $records [dict get $record path]]} {
+                error "path [dict get $record path] of [dict get $part design] is in two strike files"
+            }
+            dict set records [dict get $record path] $record
+        }
+    }
+    if {$merged eq ""} {
+        error "no strike files to merge"
+    }
+    dict set merged paths [lmap number [lsort -integer [dict keys $records]] {dict get $records $number}]
+    return $merged
+}
+
+# COMPARISON
+
+proc jetcor::study::bounds_text {} {
+    variable compare_pct
+    variable compare_ps
+    return "widths within $compare_pct% or $compare_ps ps, the same stages upset"
+}
+
+# Differences of fresh paths from the committed ones: the same stages, entries, resting levels
+# and charges, each stage upset alike and its width within the bounds
+proc jetcor::study::differences {fresh committed} {
+    variable compare_pct
+    variable compare_ps
+    set found {}
+    foreach key {kit corner design vdd strike} {
+        if {[dict get $fresh $key] ne [dict get $committed $key]} {
+            lappend found "$key is {[dict get $fresh $key]}, committed {[dict get $committed $key]}"
+        }
+    }
+    if {[llength $found]} {
+        return $found
+    }
+    set theirs {}
+    foreach record [dict get $committed paths] {
+        dict set theirs [dict get $record path] $record
+    }
+    foreach record [dict get $fresh paths] {
+        set name "path [dict get $record path]"
+        if {![dict exists $theirs [dict get $record path]]} {
+            lappend found "$name is not committed"
+            continue
+        }
+        set other [dict get $theirs [dict get $record path]]
+        set same 1
+        foreach key {from to} {
+            if {[dict get $record $key] ne [dict get $other $key]} {
+                lappend found "$name: $key is {[dict get $record $key]}, committed {[dict get $other $key]}"
+                set same 0
+            }
+        }
+        # Loads come from the written Liberty, whose CI sample is characterised afresh
+        set facts [lmap stage [dict get $record stages] {dict remove $stage load_fF}]
+        set committed_facts [lmap stage [dict get $other stages] {dict remove $stage load_fF}]
+        if {$facts ne $committed_facts} {
+            lappend found "$name: stages are {$facts}, committed {$committed_facts}"
+            set same 0
+        }
+        foreach stage [dict get $record stages] stage_other [dict get $other stages] {
+            if {$same && abs([dict get $stage load_fF] - [dict get $stage_other load_fF]) > $compare_pct / 100.0 * [dict get $stage_other load_fF]} {
+                lappend found "$name: [dict get $stage instance] loaded by [dict get $stage load_fF] fF, committed [dict get $stage_other load_fF] fF"
+                set same 0
+            }
+        }
+        if {!$same} {
+            continue
+        }
+        foreach level {0 1} {
+            set ours [dict get $record levels $level]
+            set block [dict get $other levels $level]
+            foreach key {entry rests} {
+                if {[dict get $ours $key] ne [dict get $block $key]} {
+                    lappend found "$name, launching level $level: $key is {[dict get $ours $key]}, committed {[dict get $block $key]}"
+                    set same 0
+                }
+            }
+            set charges [lmap run [dict get $ours runs] {dict get $run charge_fC}]
+            set committed_charges [lmap run [dict get $block runs] {dict get $run charge_fC}]
+            if {$charges ne $committed_charges} {
+                lappend found "$name, launching level $level: charges {$charges}, committed {$committed_charges}"
+                set same 0
+            }
+            if {!$same} {
+                continue
+            }
+            foreach run [dict get $ours runs] run_other [dict get $block runs] {
+                set index 0
+                foreach result [dict get $run stages] result_other [dict get $run_other stages] {
+                    incr index
+                    set at "$name, launching level $level, [dict get $run charge_fC] fC, stage $index"
+                    if {[lindex $result 2] != [lindex $result_other 2]} {
+                        lappend found "$at: upset is [lindex $result 2], committed [lindex $result_other 2]"
+                        continue
+                    }
+                    set difference [expr {abs([lindex $result 3] - [lindex $result_other 3])}]
+                    if {$difference > $compare_ps && $difference > $compare_pct / 100.0 * [lindex $result_other 3]} {
+                        lappend found "$at: width [lindex $result 3] ps, committed [lindex $result_other 3] ps"
+                    }
+                }
+            }
+        }
+    }
+    return $found
+}
+
+# THE STUDY
+
+# Every run of a strike file with eq (2)'s widths beside the simulated ones: chained from the
+# first stage's table width (the method), and chained from the simulated first stage's width
+# (eq (2) alone). Models and tables are by cell.
+proc jetcor::study::carried {content models tables} {
+    set rows {}
+    foreach record [dict get $content paths] {
+        set stages [dict get $record stages]
+        set first [lindex $stages 0]
+        set table [dict get $tables [dict get $first cell]]
+        foreach level {0 1} {
+            set block [dict get $record levels $level]
+            set entry [dict get $block entry]
+            set found [jetcor::pulsetable::entry $table [dict get $entry bias] [dict get $entry net] [dict get $entry diffusion]]
+            set rest [lindex [dict get $block rests] 0]
+            foreach run [dict get $block runs] {
+                set charge [dict get $run charge_fC]
+                set simulated [lmap result [dict get $run stages] {lindex $result 3}]
+                set start [jetcor::pulsetable::width $table $found $charge [dict get $first load_fF]]
+                set method [jetcor::propagation::carry $stages $models $start $rest]
+                set alone [jetcor::propagation::carry $stages $models [lindex $simulated 0] $rest]
+                lappend rows [dict create path [dict get $record path] from [dict get $record from] to [dict get $record to] \
+                    level $level charge_fC $charge simulated $simulated predicted [dict get $method widths] \
+                    alone [dict get $alone widths] delays [dict get $method delays] edges [dict get $method edges]]
+            }
+        }
+    }
+    return $rows
+}
+
+# Signed error in percent of a predicted width against a simulated one, or the kind of zero
+proc jetcor::study::compare_width {predicted simulated} {
+    if {$simulated > 0 && $predicted > 0} {
+        return [list error [jetcor::histogram::error_pct $predicted $simulated]]
+    }
+    if {$simulated > 0} {
+        return [list predicted_zero ""]
+    }
+    if {$predicted > 0} {
+        return [list simulated_zero ""]
+    }
+    return [list both_zero ""]
+}
+
+# Errors of the rows in three groups, first stage, later stages and path end, with the zeros of
+# each group counted apart
+proc jetcor::study::summary {rows {key predicted}} {
+    set groups {}
+    set zeros {}
+    foreach group {{first stage} {later stages} {path end}} {
+        dict set groups $group {}
+        dict set zeros $group [dict create predicted_zero 0 simulated_zero 0 both_zero 0]
+    }
+    foreach row $rows {
+        set count [llength [dict get $row simulated]]
+        set index 0
+        foreach predicted [dict get $row $key] simulated [dict get $row simulated] {
+            incr index
+            set names [expr {$index == 1 ? {{first stage}} : {{later stages}}}]
+            if {$index == $count && $count > 1} {
+                lappend names {path end}
+            }
+            lassign [compare_width $predicted $simulated] kind value
+            foreach name $names {
+                if {$kind eq "error"} {
+                    dict lappend groups $name $value
+                } else {
+                    dict set zeros $name $kind [expr {[dict get $zeros $name $kind] + 1}]
+                }
+            }
+        }
+    }
+    return [list $groups $zeros]
+}
+
+# Mean absolute error in percent at the path end over runs whose simulated end is not zero, a
+# predicted zero there counting 100%; with the runs counted and those left out
+proc jetcor::study::end_error {rows {key predicted}} {
+    set total 0.0
+    set counted 0
+    set left 0
+    foreach row $rows {
+        set simulated [lindex [dict get $row simulated] end]
+        set predicted [lindex [dict get $row $key] end]
+        if {$simulated == 0} {
+            incr left
+            continue
+        }
+        set total [expr {$total + abs(100.0 * ($predicted - $simulated) / $simulated)}]
+        incr counted
+    }
+    return [dict create mean_pct [expr {$counted ? $total / $counted : ""}] counted $counted left $left]
+}
+
+# The rows of the paper's Table 3 for the 2-NAND chain at one launching level: PW(n0) and PW(n4)
+# from ngspice, and PW(n4) by eq (2) from the simulated PW(n0), with the fit's intrinsic delay of
+# n0's leading edge at every stage and with each stage's own edge at its load
+proc jetcor::study::table3 {content models level} {
+    set record [lindex [dict get $content paths] 0]
+    set stages [dict get $record stages]
+    set block [dict get $record levels $level]
+    set rest [lindex [dict get $block rests] 0]
+    set edge [expr {$rest ? "fall" : "rise"}]
+    set rows {}
+    foreach run [dict get $block runs] {
+        set simulated [lmap result [dict get $run stages] {lindex $result 3}]
+        set n0 [lindex $simulated 0]
+        set n4 [lindex $simulated end]
+        set intrinsic [lindex [dict get [jetcor::propagation::carry $stages $models $n0 $rest intrinsic $edge] widths] end]
+        set load [lindex [dict get [jetcor::propagation::carry $stages $models $n0 $rest] widths] end]
+        set row [dict create charge_fC [dict get $run charge_fC] n0_ps $n0 n4_ps $n4 intrinsic_ps $intrinsic load_ps $load]
+        foreach kind {intrinsic load} {
+            dict set row ${kind}_pct [expr {$n4 > 0 ? 100.0 * ([dict get $row ${kind}_ps] - $n4) / $n4 : ""}]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# COMMANDS
+
+# Strike session of one path of a design at a corner, written as a strike file of that path
+proc jetcor::study::run_path {design index tables output} {
+    set paths [jetcor::timedpath::reported $design]
+    if {![string is integer -strict $index] || $index < 1 || $index > [llength $paths]} {
+        error "[dict get $design name] has no path '$index'; sta reported [llength $paths]"
+    }
+    set record [session $design [lindex $paths $index-1] $index $tables]
+    return [write $output [content $design [list $record]]]
+}
+
+# The stages of a committed strike file against those of sta's report in this run
+proc jetcor::study::same_paths {content design} {
+    set paths [jetcor::timedpath::reported $design]
+    set records [dict get $content paths]
+    if {[llength $records] != [llength $paths]} {
+        error "[dict get $content design] at [dict get $content corner]: the strike file has [llength $records] paths, sta reported [llength $paths]"
+    }
+    foreach record $records path $paths {
+        set stages [jetcor::timedpath::stages [dict get $design models] $path]
+        set ours [lmap stage [dict get $record stages] {dict filter $stage key instance cell from_pin to_pin state}]
+        set theirs [lmap stage $stages {dict filter $stage key instance cell from_pin to_pin state}]
+        if {$ours ne $theirs || [dict get $record from] ne [dict get $path startpoint] || [dict get $record to] ne [dict get $path endpoint]} {
+            error "[dict get $content design] at [dict get $content corner]: path [dict get $record path] of the strike file is not the path sta reported"
+        }
+    }
+}
+
+# Pulse tables of the first stages of a strike file's paths, by cell
+proc jetcor::study::tables {content folder} {
+    set tables {}
+    foreach record [dict get $content paths] {
+        set cell [dict get [lindex [dict get $record stages] 0] cell]
+        if {![dict exists $tables $cell]} {
+            dict set tables $cell [jetcor::pulsetable::read [jetcor::pulse::table_path $folder [dict get $content kit] [dict get $content corner] $cell]]
+        }
+    }
+    return $tables
+}

@@ -1,0 +1,195 @@
+namespace eval jetcor::studyreport {
+    # Bins of the signed error of eq (2)'s width against ngspice's, in percent
+    variable edges {-50 -20 -10 -5 -2 0 2 5 10 20 50}
+    # Mean error at n4 of the reference paper's Table 3, in percent
+    variable paper_method_pct 6.77
+    variable paper_intrinsic_pct 32.7
+}
+
+proc jetcor::studyreport::study_path {library} {
+    return [file join build strike study_$library.txt]
+}
+
+# The study file of the last make test, checked for the keys the report reads
+proc jetcor::studyreport::read_study {path} {
+    set study [jetcor::pulsereport::check_dict $path [jetcor::report::read_text $path] {library kit corner chain designs}]
+    dict for {name design} [dict get $study designs] {
+        if {[catch {dict get $design rows}]} {
+            error "$path: design $name has no rows"
+        }
+    }
+    return $study
+}
+
+proc jetcor::studyreport::all_rows {study} {
+    set rows {}
+    dict for {name design} [dict get $study designs] {
+        lappend rows {*}[dict get $design rows]
+    }
+    return $rows
+}
+
+proc jetcor::studyreport::percent {value} {
+    return [expr {$value eq "" ? "none" : [format %.2f%% $value]}]
+}
+
+proc jetcor::studyreport::width {value} {
+    return [format "%.1f ps" $value]
+}
+
+# Clustered bars of the signed error of each group; a PNG not written fails
+proc jetcor::studyreport::plot {png folder groups} {
+    variable edges
+    if {[auto_execok gnuplot] eq ""} {
+        error "gnuplot is not on PATH, and $png needs it (Debian package gnuplot-nox)"
+    }
+    file mkdir $folder
+    set stem [file join $folder [file rootname [file tail $png]]]
+    set quote {' ''}
+    set labels [jetcor::histogram::bin_labels $edges %]
+    set columns [dict values [dict map {name values} $groups {jetcor::histogram::counts $edges $values}]]
+    set rows {}
+    set bin 0
+    foreach label $labels {
+        lappend rows [join [list $label {*}[lmap column $columns {lindex $column $bin}]] \t]
+        incr bin
+    }
+    set channel [open $stem.dat w]
+    puts $channel [join $rows \n]
+    close $channel
+
+    lappend script "set terminal pngcairo noenhanced size 1000,420 font ',10'"
+    lappend script "set output '[string map $quote $png]'"
+    lappend script "set datafile separator tab"
+    lappend script "set style data histograms"
+    lappend script "set style histogram clustered gap 1"
+    lappend script "set style fill solid 0.8 border -1"
+    lappend script "set key top left"
+    lappend script "set xtics rotate by 30 right scale 0"
+    lappend script "set ylabel 'count'"
+    lappend script "set xlabel 'eq (2) width against ngspice, (eq2 - ngspice) / ngspice'"
+    lappend script "set yrange \[0:*\]"
+    set series {}
+    set column 2
+    foreach name [dict keys $groups] {
+        set using [expr {$column == 2 ? "2:xtic(1)" : $column}]
+        lappend series "'[string map $quote $stem.dat]' using $using title '[string map $quote $name]'"
+        incr column
+    }
+    lappend script "plot [join $series {, }]"
+    return [jetcor::histogram::draw $stem.gp $png $script]
+}
+
+# The report's section of a library: the study's histogram, the path end against the paper's
+# Table 3 figures, the chain's Table 3, and the runs with their wall time
+proc jetcor::studyreport::lines {library png} {
+    variable edges
+    variable paper_method_pct
+    variable paper_intrinsic_pct
+    set path [study_path $library]
+    if {![file isfile $path]} {
+        return [list "The eq (2) study did not run in this \`make test\`." ""]
+    }
+    set study [read_study $path]
+    set kit [dict get $study kit]
+    set corner [dict get $study corner]
+    set rows [all_rows $study]
+    set designs [dict keys [dict get $study designs]]
+
+    lappend lines "From the committed strike files of \`make study\` (studies/$kit/$corner), carried by eq (2) in the last \`make test\` on the paths that \`make paths\` timed there. Each typical path of [join $designs {, }] is one ngspice session. Its strike deck is the path deck with the launching input held at a DC level, once at 0 and once at 1, and the strike on the first stage's output through the diffusion that pulls it away from its rail. Each level runs the listed charges at which the first stage's pulse table gives a width at the stage's load, and each stage output is judged as the pulse tables judge a run."
+    lappend lines ""
+    lappend lines "Eq (2) starts from the first stage's width in its pulse table at the stage's load and charge. Each later stage's d is the fit's delay at the fastest slew column and the stage's load, for the output edge of the pulse's leading transition there. \"From ngspice's first stage\" starts eq (2) from the simulated width of the first stage instead, which leaves eq (2) alone. Zeros are counted apart: eq (2) zero where ngspice has a pulse, and the reverse."
+    lappend lines ""
+
+    # HISTOGRAM
+    lassign [jetcor::study::summary $rows] groups zeros
+    lappend lines "Signed error of eq (2)'s width against ngspice's, [llength $rows] runs:"
+    lappend lines ""
+    lappend lines {*}[jetcor::histogram::table $edges $groups %]
+    lappend lines ""
+    set zero_rows {}
+    foreach name [dict keys $zeros] {
+        set counts [dict get $zeros $name]
+        lappend zero_rows [list $name [dict get $counts predicted_zero] [dict get $counts simulated_zero] [dict get $counts both_zero]]
+    }
+    lappend lines {*}[jetcor::report::markdown_table {stages {eq (2) zero, ngspice not} {ngspice zero, eq (2) not} {both zero}} $zero_rows]
+    lappend lines ""
+    lappend lines "The histogram is drawn in \`$png\`."
+    lappend lines ""
+    plot $png [file join build report] $groups
+
+    # PATH END
+    set end_rows {}
+    foreach name $designs {
+        set design_rows [dict get $study designs $name rows]
+        foreach {label key} {{from the pulse table} predicted {from ngspice's first stage} alone} {
+            set end [jetcor::study::end_error $design_rows $key]
+            lappend end_rows [list $name $label [percent [dict get $end mean_pct]] [dict get $end counted] [dict get $end left]]
+        }
+    }
+    foreach {label key} {{from the pulse table} predicted {from ngspice's first stage} alone} {
+        set end [jetcor::study::end_error $rows $key]
+        lappend end_rows [list "all" $label [percent [dict get $end mean_pct]] [dict get $end counted] [dict get $end left]]
+    }
+    lappend lines "Mean absolute error at the path end, over runs whose simulated end is not zero (eq (2) zero there counts 100%). The paper's Table 3 gives [format %.2f $paper_method_pct]% for its method and [format %.1f $paper_intrinsic_pct]% with the intrinsic delay, on its 2-NAND chain."
+    lappend lines ""
+    lappend lines {*}[jetcor::report::markdown_table {design {eq (2) starts} {mean absolute error} {runs counted} {runs with a zero end}} $end_rows]
+    lappend lines ""
+
+    # TABLE 3
+    set chain [dict get $study chain]
+    if {![dict exists $study designs $chain table3]} {
+        error "$path: no Table 3 of $chain"
+    }
+    lappend lines "Table 3 of the paper from our runs: the 2-NAND chain ($chain, nand2_1 g0 to g4 with B at 1, each loading the next, n4 at the output port's load). PW(n4) by eq (2) starts from ngspice's PW(n0). The intrinsic d is tau times p of the fit at no load, of n0's leading edge at every stage (the paper's reading of its reference 7); ours is each stage's edge at its load."
+    lappend lines ""
+    foreach level {0 1} {
+        set table3 [dict get $study designs $chain table3 $level]
+        set table_rows {}
+        set sums {intrinsic 0.0 load 0.0}
+        set counted 0
+        foreach row $table3 {
+            lappend table_rows [list "[dict get $row charge_fC] fC" [width [dict get $row n0_ps]] [width [dict get $row n4_ps]] \
+                [width [dict get $row intrinsic_ps]] [percent [dict get $row intrinsic_pct]] \
+                [width [dict get $row load_ps]] [percent [dict get $row load_pct]]]
+            if {[dict get $row n4_ps] > 0} {
+                incr counted
+                foreach kind {intrinsic load} {
+                    dict set sums $kind [expr {[dict get $sums $kind] + abs([dict get $row ${kind}_pct])}]
+                }
+            }
+        }
+        lappend table_rows [list "mean absolute error" "" "" "" \
+            [percent [expr {$counted ? [dict get $sums intrinsic] / $counted : ""}]] "" \
+            [percent [expr {$counted ? [dict get $sums load] / $counted : ""}]]]
+        lappend lines "Launching input a at $level:"
+        lappend lines ""
+        lappend lines {*}[jetcor::report::markdown_table {Q {PW(n0), ngspice} {PW(n4), ngspice} {PW(n4), intrinsic d} error {PW(n4), our d} error} $table_rows]
+        lappend lines ""
+    }
+
+    # RUNS AND TIME
+    set runs 0
+    foreach name $designs {
+        incr runs [dict get $study designs $name runs]
+    }
+    lappend lines {*}[jetcor::report::markdown_table {run {strike runs} {wall time}} [list \
+        [list "\`make study\`, every typical path of both kits, one session a path" "$runs in this kit" [jetcor::report::timing_line build/timing/study.txt]] \
+        [list "\`make strikes\` in the last \`make test\`: one path a kit afresh, then every strike file carried by eq (2)" "" [jetcor::pulsereport::step_line build/timing/steps.txt strikes build/timing/test.txt]]]]
+    lappend lines ""
+    set compare [file join build strike parts $library]
+    set found [glob -nocomplain [file join $compare *.compare.txt]]
+    lappend lines "Fresh strike runs of the last \`make test\` against the committed ones:"
+    lappend lines ""
+    if {[llength $found]} {
+        foreach file $found {
+            foreach line [split [string trim [jetcor::report::read_text $file]] \n] {
+                lappend lines "    $line"
+            }
+        }
+    } else {
+        lappend lines "    not run"
+    }
+    lappend lines ""
+    return $lines
+}

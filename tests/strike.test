@@ -1,0 +1,313 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+lappend auto_path [file join $root jetcor]
+package require jetcor
+source [file join $root jetcor cli.tcl]
+
+set cases [file join $here cases]
+set work [file join $root build strike test]
+file delete -force $work
+file mkdir $work
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc read_case {name} {
+    return [jetcor::read_text [file join $::cases $name] "test case"]
+}
+
+# A model of one arc whose delay is tau * p with no load term, p set apart for rise and fall
+proc flat_model {type related state rise_p fall_p} {
+    set model [jetcor::model::read [file join $::cases hand.le]]
+    set arc [lindex [dict get $model arcs] 0]
+    set output [dict get [jetcor::cells::get $type] output]
+    set inputs [jetcor::cells::inputs [dict get [jetcor::cells::get $type] function]]
+    dict set model type $type
+    dict set model cell sky130_fd_sc_hd__$type
+    dict set model capacitance_fF [concat {*}[lmap pin $inputs {list $pin {rise 2 fall 2}}]]
+    set edges [dict get $arc edges]
+    foreach edge {rise fall} p [list $rise_p $fall_p] {
+        dict set edges $edge columns [lmap column [dict get $edges $edge columns] {dict replace $column delay [list [list 0 $p 0]]}]
+    }
+    dict set model arcs [list [dict merge $arc [dict create related $related output $output state $state edges $edges]]]
+    return $model
+}
+
+proc stage {instance type related state load} {
+    return [dict create instance $instance cell sky130_fd_sc_hd__$type type $type from_pin $related \
+        to_pin [dict get [jetcor::cells::get $type] output] state $state load_fF $load]
+}
+
+# The recorded session of sg13g2's 2-NAND chain at typ_1p20V_25C, with its plan and resting levels
+set session_plan {
+    0 {entry {bias {B 1 A 0} net Y diffusion n rest 1} charges {1000 500 300 200 100}}
+    1 {entry {bias {B 1 A 1} net Y diffusion p rest 0} charges {1000 500 300 200 100 50}}
+}
+set session_rests {0 {1 0 1 0 1} 1 {0 1 0 1 0}}
+
+proc parse_case {name} {
+    return [jetcor::strikedeck::parse [file join $::cases $name] $::session_plan $::session_rests 1.2]
+}
+
+proc run_widths {runs charge} {
+    foreach run $runs {
+        if {[dict get $run charge_fC] == $charge} {
+            return [lmap result [dict get $run stages] {lindex $result 3}]
+        }
+    }
+    error "no run at $charge fC"
+}
+
+# EQ (2)
+
+test eq2-hand-1 {eq (2) on the committed sky130 nand2_1, A to Y falling, at 2.4863 fF, worked by hand on its three branches} -body {
+    # tau 12.8456 ps; the fall delay's column at 10 ps has one segment, p 1.56314 and g 1.03957;
+    # A's rise capacitance 2.48628 fF, so h = 2.4863 / 2.48628 = 1.0000080 and
+    # d = 12.8456 * (1.56314 + 1.03957 * 1.0000080) = 12.8456 * 2.6027183 = 33.4335 ps.
+    # PW_i 30 ps < d gives 0; PW_i 50 ps lies between d and 2d = 66.867 ps and gives
+    # 2 * (50 - 33.4335) = 33.133 ps; PW_i 80 ps > 2d passes as 80 ps.
+    set model [jetcor::model::read [file join $root models sky130A tt_025C_1v80 sky130_fd_sc_hd__nand2_1.le]]
+    set nand [stage g1 nand2_1 A {B 1} 2.4863]
+    set d [jetcor::propagation::delay $model $nand fall]
+    list [format %.1f $d] {*}[lmap width {30 50 80} {format %.1f [jetcor::propagation::eq2 $width $d]}]
+} -result {33.4 0.0 33.1 80.0}
+
+test eq2-limits-1 {just below d gives 0 and just above it twice the excess} {
+    list [jetcor::propagation::eq2 39.99 40] [format %.2f [jetcor::propagation::eq2 40.01 40]] [jetcor::propagation::eq2 40 40]
+} {0.0 0.02 0.0}
+
+test eq2-limits-2 {just below 2d is still attenuated, just above it passes whole} {
+    list [format %.2f [jetcor::propagation::eq2 79.99 40]] [jetcor::propagation::eq2 80.01 40] [jetcor::propagation::eq2 80 40]
+} {79.98 80.01 80.0}
+
+test eq2-bad-1 {a negative width, a garbled one and a zero delay fail} -body {
+    list [catch {jetcor::propagation::eq2 -1 40} a] $a [catch {jetcor::propagation::eq2 x 40} b] $b \
+        [catch {jetcor::propagation::eq2 50 0} c] $c
+} -result {1 {eq (2): width '-1' is not a number of at least 0} 1 {eq (2): width 'x' is not a number of at least 0} 1 {eq (2): a stage delay of 0 ps}}
+
+# MASKING AND EDGES
+
+test mask-1 {a controlling side input masks the stage, a non-controlling one does not} {
+    list [jetcor::propagation::masked nand2_1 A {B 0}] [jetcor::propagation::masked nand2_1 A {B 1}] \
+        [jetcor::propagation::masked nor3_1 B {A 1 C 0}] [jetcor::propagation::masked mux2_1 A0 {A1 0 S 1}] \
+        [jetcor::propagation::masked xor2_1 A {B 1}]
+} {1 0 1 1 0}
+
+test mask-2 {the masked path case gives 0 from the masked stage on} -body {
+    set case [read_case strike_masked_path.txt]
+    set models {}
+    foreach type {nand2_1 inv_1} {
+        dict set models sky130_fd_sc_hd__$type [jetcor::model::read [file join $root models sky130A tt_025C_1v80 sky130_fd_sc_hd__$type.le]]
+    }
+    set carried [jetcor::propagation::carry [dict get $case stages] $models 300 [dict get $case first_rest]]
+    list [dict get $carried widths] [dict get $carried edges] [lrange [dict get $carried delays] 2 end]
+} -result {{300.0 300.0 0.0 0.0} {rise fall {} {}} {{} {}}}
+
+test edges-1 {an inverting then a non-inverting stage with unequal rise and fall delays: each d from its own leading edge} -body {
+    set models [dict create sky130_fd_sc_hd__inv_1 [flat_model inv_1 A {} 3 5] sky130_fd_sc_hd__xor2_1 [flat_model xor2_1 A {B 0} 7 9]]
+    set stages [list [stage g0 nand2_1 A {B 1} 2] [stage g1 inv_1 A {} 2] [stage g2 xor2_1 A {B 0} 2]]
+    set carried [jetcor::propagation::carry $stages $models 500 0]
+    list [dict get $carried edges] [dict get $carried delays]
+} -result {{rise fall fall} {{} 50.0 90.0}}
+
+test edges-2 {the same two stages in the other order} -body {
+    set models [dict create sky130_fd_sc_hd__inv_1 [flat_model inv_1 A {} 3 5] sky130_fd_sc_hd__xor2_1 [flat_model xor2_1 A {B 0} 7 9]]
+    set stages [list [stage g0 nand2_1 A {B 1} 2] [stage g2 xor2_1 A {B 0} 2] [stage g1 inv_1 A {} 2]]
+    set carried [jetcor::propagation::carry $stages $models 500 0]
+    list [dict get $carried edges] [dict get $carried delays]
+} -result {{rise rise fall} {{} 70.0 50.0}}
+
+test edges-3 {a first stage resting high leads with a fall, and the intrinsic delay keeps one edge at every stage} -body {
+    set models [dict create sky130_fd_sc_hd__inv_1 [flat_model inv_1 A {} 3 5] sky130_fd_sc_hd__xor2_1 [flat_model xor2_1 A {B 0} 7 9]]
+    set stages [list [stage g0 nand2_1 A {B 1} 2] [stage g1 inv_1 A {} 2] [stage g2 xor2_1 A {B 0} 2]]
+    list [dict get [jetcor::propagation::carry $stages $models 500 1] delays] \
+        [dict get [jetcor::propagation::carry $stages $models 500 1 intrinsic fall] delays]
+} -result {{{} 30.0 70.0} {{} 50.0 90.0}}
+
+test carry-1 {a pulse that dies stays dead, and widths between d and 2d shrink stage by stage} -body {
+    set models [dict create sky130_fd_sc_hd__inv_1 [flat_model inv_1 A {} 3 3]]
+    set stages [list [stage g0 nand2_1 A {B 1} 2] [stage g1 inv_1 A {} 2] [stage g2 inv_1 A {} 2] [stage g3 inv_1 A {} 2]]
+    dict get [jetcor::propagation::carry $stages $models 50 0] widths
+} -result {50.0 40.0 20.0 0.0}
+
+test carry-2 {a stage with no model, and an intrinsic delay without its edge, fail} -body {
+    set stages [list [stage g0 nand2_1 A {B 1} 2] [stage g1 inv_1 A {} 2]]
+    list [catch {jetcor::propagation::carry $stages {} 50 0} a] $a [catch {jetcor::propagation::carry $stages {} 50 0 intrinsic} b] $b
+} -result {1 {no model of sky130_fd_sc_hd__inv_1} 1 {an intrinsic delay needs one edge, rise or fall, not ''}}
+
+# STRIKE DECK
+
+test levels-1 {resting levels and the first stage's entry follow the launching level} {
+    set stages [list [stage g0 nand2_1 A {B 1} 2] [stage g1 xor2_1 A {B 0} 2] [stage g2 inv_1 A {} 2]]
+    list [jetcor::strikedeck::resting sky130A $stages 0] [jetcor::strikedeck::resting sky130A $stages 1] \
+        [jetcor::strikedeck::first_entry sky130A $stages 0] [jetcor::strikedeck::first_entry sky130A $stages 1]
+} {{1 1 0} {0 0 1} {bias {B 1 A 0} net Y diffusion n rest 1} {bias {B 1 A 1} net Y diffusion p rest 0}}
+
+test charges-1 {the charges of a level are the listed ones whose table width at the stage's load is not zero} -body {
+    set table [jetcor::pulsetable::read [file join $root models ihp-sg13g2 typ_1p20V_25C sg13g2_nand2_1.pulse]]
+    set entry [jetcor::strikedeck::first_entry ihp-sg13g2 [list [dict replace [stage g0 nand2_1 A {B 1} 2] cell sg13g2_nand2_1]] 1]
+    set charges [jetcor::strikedeck::charges $table $entry 4.1]
+    set found [jetcor::pulsetable::entry $table {B 1 A 1} Y p]
+    list $charges [jetcor::pulsetable::width $table $found [lindex $charges end] 4.1] \
+        [jetcor::pulsetable::width $table $found [lindex [dict get $table charges_fC] [llength $charges]] 4.1]
+} -match regexp -result {^\{1000 500 300 200 100 50\} [1-9][0-9.]* 0\.0$}
+
+# SESSION OUTPUT
+
+test parse-1 {the recorded session: every run judged, widths in ps, a stage the pulse did not reach a measured zero} -body {
+    set runs [parse_case strike_session.out]
+    list [llength [dict get $runs 0]] [llength [dict get $runs 1]] \
+        [lmap width [run_widths [dict get $runs 0] 100] {expr {$width > 0}}] \
+        [lmap width [run_widths [dict get $runs 1] 50] {expr {$width > 0}}]
+} -result {5 6 {1 1 1 1 0} {1 0 0 0 0}}
+
+test parse-2 {a stage's width is its trailing crossing less its leading one} -body {
+    set runs [parse_case strike_session.out]
+    set text [read_case strike_session.out]
+    regexp {WIDTH 0 1e-12 1 lead=(\S+) trail=(\S+)} $text -> lead trail
+    expr {abs([lindex [run_widths [dict get $runs 0] 1000] 0] - ($trail - $lead) * 1e12) < 1e-3}
+} -result 1
+
+test parse-3 {a missing width of a stage that passes VDD/2 fails} -body {
+    parse_case strike_missing_width.out
+} -returnCodes error -match glob -result {*launching level 0, 300 fC: stage 3 passes VDD/2 but has no width}
+
+test parse-4 {a run that stopped before its stop time fails and never counts as no upset} -body {
+    parse_case strike_stopped.out
+} -returnCodes error -match glob -result {*launching level 1, 200 fC, attempt 1: the run stopped at 1.5e-09 s, before its stop time 3.20426e-09 s}
+
+test parse-5 {an output that never returned fails} -body {
+    parse_case strike_unsettled.out
+} -returnCodes error -match glob -result {*launching level 0, 1000 fC: an output did not return within 10.0 mV of its rail after 3 longer windows}
+
+test parse-6 {a misnamed node fails, from a real session} -body {
+    parse_case strike_misnamed_node.out
+} -returnCodes error -match glob -result {*launching level 0, 1000 fC, attempt 1, stage 1: measure 'extreme' *}
+
+test parse-7 {a missing file and a garbled line fail} -body {
+    set garbled [write_file [file join $work garbled.out] "RUN 0 7e-15 window=1 last=1 stop=1\n"]
+    list [catch {parse_case no_such_session.out} a] [string match "*does not exist" $a] \
+        [catch {jetcor::strikedeck::parse $garbled $::session_plan $::session_rests 1.2} b] $b
+} -result [list 1 1 1 "[file join $work garbled.out]: garbled line 'RUN 0 7e-15 window=1 last=1 stop=1'"]
+
+test parse-8 {a run with no line at all fails} -body {
+    set text [read_case strike_session.out]
+    set lines [lsearch -all -inline -not -regexp [split $text \n] {^(RUN|NODE|WIDTH) 1 5e-14 }]
+    parse_case_text [join $lines \n]
+} -setup {
+    proc parse_case_text {text} {
+        jetcor::strikedeck::parse [write_file [file join $::work cut.out] $text] $::session_plan $::session_rests 1.2
+    }
+} -returnCodes error -match glob -result {*launching level 1, 50 fC: no run}
+
+test judge-1 {the return limit: 9.9 mV off is back, 10.1 mV off runs again} -body {
+    set run {window=2e-09 last=2.1e-09 stop=2.1e-09}
+    set good [list [list $run {1 {extreme=1.2 initial=0 final=0.0099}}]]
+    set bad [list [list $run {1 {extreme=1.2 initial=0 final=0.0101}}]]
+    list [jetcor::strikedeck::judge_attempts c $good {0} 1.2] [catch {jetcor::strikedeck::judge_attempts c $bad {0} 1.2} message] $message
+} -result {{1.2 2e-09} 1 {c: an output has not returned within 10.0 mV of its rail after 0 longer windows}}
+
+test judge-2 {a second attempt after every output had returned fails, and so does a window that did not double} -body {
+    set first {window=2e-09 last=2.1e-09 stop=2.1e-09}
+    set second {window=3e-09 last=3.1e-09 stop=3.1e-09}
+    set returned {1 {extreme=1.2 initial=0 final=0}}
+    list [catch {jetcor::strikedeck::judge_attempts c [list [list $first $returned] [list {window=4e-09 last=4.1e-09 stop=4.1e-09} $returned]] {0} 1.2} a] $a \
+        [catch {jetcor::strikedeck::judge_attempts c [list [list $first {1 {extreme=1.2 initial=0 final=0.5}}] [list $second $returned]] {0} 1.2} b] $b
+} -result {1 {c, attempt 1: ran again though every output had returned} 1 {c, attempt 2: window 3e-09 s is not twice the 2e-09 s before it}}
+
+# STRIKE FILES
+
+test file-1 {a strike file survives writing and reading} -body {
+    set content [strike_content]
+    set path [jetcor::study::write [file join $work one.strike] $content]
+    set read [jetcor::study::read $path]
+    expr {[dict replace $read paths [lrange [dict get $read paths] 0 end]] eq $content}
+} -setup {
+    proc strike_content {} {
+        set record [dict create path 1 from a to n4 arrival_ps 500 stages [list [stage g0 nand2_1 A {B 1} 2] [stage g1 nand2_1 A {B 1} 9]] \
+            levels [dict create 0 {entry {bias {B 1 A 0} net Y diffusion n rest 1} rests {1 0} runs {{charge_fC 100 window_ps 3000 stages {{0.1 1.7 1 400} {1.6 1.6 1 420}}} {charge_fC 50 window_ps 3000 stages {{0.5 1.3 1 150} {0.6 0.6 0 0}}}}} \
+                1 {entry {bias {B 1 A 1} net Y diffusion p rest 0} rests {0 1} runs {}}]]
+        return [dict create format jetcor-strike-1 kit sky130A library sky130_fd_sc_hd corner tt_025C_1v80 design nand2_chain \
+            vdd 1.8 strike [jetcor::study::inputs] paths [list $record]]
+    }
+} -result 1
+
+test file-2 {a width on a stage that did not upset, a charge out of order and a garbled file fail} -body {
+    set content [strike_content]
+    set record [lindex [dict get $content paths] 0]
+    set widened [dict replace $content paths [list [dict set record levels 0 runs [list {charge_fC 100 window_ps 3000 stages {{0.1 1.7 1 400} {1.6 1.6 0 420}}}]]]]
+    set record [lindex [dict get $content paths] 0]
+    set order [dict replace $content paths [list [dict set record levels 0 runs [list {charge_fC 50 window_ps 3000 stages {{0.1 1.7 1 400} {1.6 1.6 1 420}}} {charge_fC 100 window_ps 3000 stages {{0.1 1.7 1 400} {1.6 1.6 1 420}}}]]]]
+    set garbled [write_file [file join $work garbled.strike] "format jetcor-strike-1\npaths \{\n"]
+    list [catch {jetcor::study::check w $widened} a] $a [catch {jetcor::study::check o $order} b] $b [catch {jetcor::study::read $garbled} c]
+} -result {1 {w: path 1, launching level 0, 100 fC, stage 2: upset '0' with extreme 1.6 V and width 420 ps} 1 {o: path 1, launching level 0, 100 fC: not a listed charge below the run before} 1}
+
+test compare-1 {a width 0.5 ps or 0.5% off is the same, just past both differs, and an upset that changed differs} -body {
+    set content [strike_content]
+    set record [lindex [dict get $content paths] 0]
+    set lower [lindex [dict get $record levels 0 runs] 1]
+    set result {}
+    foreach second {{1.6 1.6 1 420.5} {1.6 1.6 1 422.2} {0.6 0.6 0 0}} {
+        set run [list charge_fC 100 window_ps 3000 stages [list {0.1 1.7 1 400} $second]]
+        set changed $record
+        dict set changed levels 0 runs [list $run $lower]
+        lappend result [jetcor::study::differences [dict replace $content paths [list $changed]] $content]
+    }
+    set result
+} -result {{} {{path 1, launching level 0, 100 fC, stage 2: width 422.2 ps, committed 420 ps}} {{path 1, launching level 0, 100 fC, stage 2: upset is 0, committed 1}}}
+
+test compare-2 {a stage load 0.5% off is the same, just past it differs, and another state differs} -body {
+    set content [strike_content]
+    set record [lindex [dict get $content paths] 0]
+    set result {}
+    foreach {key value} {load_fF 9.045 load_fF 9.046 state {B 0}} {
+        set changed $record
+        dict set changed stages [list [lindex [dict get $record stages] 0] [dict replace [lindex [dict get $record stages] 1] $key $value]]
+        lappend result [llength [jetcor::study::differences [dict replace $content paths [list $changed]] $content]]
+    }
+    set result
+} -result {0 1 1}
+
+test merge-1 {parts merge in path order, and a path in two parts fails} -body {
+    set one [strike_content]
+    set two [dict replace $one paths [list [dict replace [lindex [dict get $one paths] 0] path 2]]]
+    list [lmap record [dict get [jetcor::study::merge [list $two $one]] paths] {dict get $record path}] \
+        [catch {jetcor::study::merge [list $one $one]} message] $message
+} -result {{1 2} 1 {path 1 of nand2_chain is in two strike files}}
+
+# THE STUDY
+
+test width-1 {the kinds of zero, in both orders} {
+    list [jetcor::study::compare_width 0 100] [jetcor::study::compare_width 100 0] [jetcor::study::compare_width 0 0] \
+        [jetcor::study::compare_width 110 100] [jetcor::study::compare_width 100 110]
+} {{predicted_zero {}} {simulated_zero {}} {both_zero {}} {error 10.0} {error -9.090909090909092}}
+
+test summary-1 {a pulse that dies in the circuit is counted apart at its stage and the path end, not failed} -body {
+    set rows [list [dict create simulated {200 150 0} predicted {210 180 170}] [dict create simulated {300 300 300} predicted {270 330 0}]]
+    lassign [jetcor::study::summary $rows] groups zeros
+    list $groups $zeros [jetcor::study::end_error $rows]
+} -result {{{first stage} {5.0 -10.0} {later stages} {20.0 10.0} {path end} {}} {{first stage} {predicted_zero 0 simulated_zero 0 both_zero 0} {later stages} {predicted_zero 1 simulated_zero 1 both_zero 0} {path end} {predicted_zero 1 simulated_zero 1 both_zero 0}} {mean_pct 100.0 counted 1 left 1}}
+
+test summary-2 {the recorded session's dead stages are counted as simulated zeros against eq (2)} -body {
+    set runs [parse_case strike_session.out]
+    set rows {}
+    foreach run [dict get $runs 1] {
+        set simulated [run_widths [dict get $runs 1] [dict get $run charge_fC]]
+        lappend rows [dict create simulated $simulated predicted [lrepeat 5 100.0]]
+    }
+    dict get [lindex [jetcor::study::summary $rows] 1] {later stages}
+} -result {predicted_zero 0 simulated_zero 4 both_zero 0}
+
+test end-1 {the path end's mean counts each run once, a predicted zero as 100%, in either order} {
+    set a [dict create simulated {100 200} predicted {100 220}]
+    set b [dict create simulated {100 100} predicted {100 0}]
+    list [jetcor::study::end_error [list $a $b]] [jetcor::study::end_error [list $b $a]]
+} {{mean_pct 55.0 counted 2 left 0} {mean_pct 55.0 counted 2 left 0}}
+
+cleanupTests

@@ -9,9 +9,9 @@ Built so far: the seven cells (inv_1, inv_8, nand2_1, nor3_1, a21oi_1, mux2_1, x
 | sky130_fd_sc_hd | tt_025C_1v80, ss_100C_1v60 | ff_n40C_1v95, kit median over its 10% bound (`reports/sky130_fd_sc_hd.md`) |
 | sg13g2_stdcell | typ_1p20V_25C, slow_1p08V_125C | fast_1p32V_m40C, a timed path over its 10% bound (`signoff/pending`) |
 
-Yosys maps a 4-bit adder with the written libraries, `sta` times it and a chain of all seven cells, and every timed path is exported with `write_path_spice` and simulated in ngspice stage by stage, with its off-path load gates at the levels the design gives under a vector that sensitises the path (`make paths`).
+Yosys maps a 4-bit adder with the written libraries, `sta` times it, a chain of all seven cells and the reference paper's 2-NAND chain, and every timed path is exported with `write_path_spice` and simulated in ngspice stage by stage, with its off-path load gates at the levels the design gives under a vector that sensitises the path (`make paths`).
 
-Release 0.2 has begun with the pulse-generation tables: every cell of both kits at the typical corner, struck on every net that a drain or source touches, under every input vector, at each kit grid load and a fixed charge list from 1000 fC down to the first charge that does not upset the output (`make pulse`, `models/KIT/CORNER/CELL.pulse`). Everything else of the specification stands in `signoff/pending`.
+Release 0.2 has begun with the pulse-generation tables: every cell of both kits at the typical corner, struck on every net that a drain or source touches, under every input vector, at each kit grid load and a fixed charge list from 1000 fC down to the first charge that does not upset the output (`make pulse`, `models/KIT/CORNER/CELL.pulse`). A strike on the first stage of every typical path is carried to its end by eq (2) of the reference paper and by ngspice on the path decks, and the two are compared with no pass mark, beside the paper's Table 3 (`make study`, `studies/KIT/CORNER/DESIGN.strike`). Everything else of the specification stands in `signoff/pending`.
 
 ## Set-up
 
@@ -21,10 +21,11 @@ On a machine with the tools below and `$PDK_ROOT` holding sky130A and ihp-sg13g2
 |---|---|
 | `make` | the main job: netlists, three ngspice sessions per arc and corner (kit grid, two refinement rounds with the held-out points) started longest first, fit, `models/`, Liberty, the merged library of every written corner in `lib/` |
 | `make corners` | the corner decision: signoff's reference check over every corner's library, which must agree with the configurations and `signoff/pending` |
-| `make test` | the tests, as `.ci/run` calls them: tcltest suite, the CI sample (inv_1 and nor3_1 of both kits at the typical corners) characterised afresh, Liberty of every other cell and corner from the model files, the held-out gate, the test cases of held-out points, the corner decision, the timed paths at every written corner, the pin capacitance study, the pulse tables of inv_1 and nand2_1 of both kits afresh against the committed ones with the strike's hand calculation and a second simulation, `signoff run` on both libraries, the pending list |
-| `make paths` | mapping, timing (graph-based, and path-based in a fresh sta per path) and the path decks of the adder and the chain at every written corner, failing on a path past 10% of ngspice |
+| `make test` | the tests, as `.ci/run` calls them: tcltest suite, the CI sample (inv_1 and nor3_1 of both kits at the typical corners) characterised afresh, Liberty of every other cell and corner from the model files, the held-out gate, the test cases of held-out points, the corner decision, the timed paths at every written corner, the pin capacitance study, the pulse tables of inv_1 and nand2_1 of both kits afresh against the committed ones with the strike's hand calculation and a second simulation, the strike deck of one adder path a kit afresh against the committed one with the eq (2) study of every typical path, `signoff run` on both libraries, the pending list |
+| `make paths` | mapping, timing (graph-based, and path-based in a fresh sta per path) and the path decks of the adder and the two chains at every written corner, failing on a path past 10% of ngspice |
 | `make pincap` | the delay-matched capacitance of every input pin at the typical corners, beside the written one |
 | `make pulse` | the pulse-generation table of every cell of both kits at the typical corners into `models/`, one ngspice session a cell, longest first |
+| `make study` | the strike decks of every typical path of both kits, one ngspice session a path, into `studies/`, from libraries written from the committed models |
 | `make report` | the report of each kit in `reports/` with its error histograms, after `make` and `make test` |
 
 ## Tools
@@ -34,7 +35,7 @@ On a machine with the tools below and `$PDK_ROOT` holding sky130A and ihp-sg13g2
 | ngspice | every measurement |
 | magic | sky130 cell extraction (`magic/extract.tcl`) |
 | tclsh with tcllib, make, patch | the method, its jobs and the planted faults |
-| gnuplot | the histograms and pulse-width plots of the reports |
+| gnuplot | the histograms, pulse-width plots and eq (2) histograms of the reports |
 | yosys | maps the designs (`designs/map.tcl`), and reads our Liberty inside `signoff` |
 | sta | times the designs and exports their paths (`jetcor/sta_paths.tcl`), and reads our Liberty inside `signoff` |
 | `signoff` | the project's sign-off: logic, Liberty, arcs against ngspice, the kit median, rebuilt libraries and planted faults |
@@ -47,10 +48,11 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 |---|---|
 | `jetcor/` | the Tcl package and its command line (`jetcor/cli.tcl`) |
 | `decks/` | SPICE deck templates |
-| `designs/` | the adder and the chains of the timed paths, and the Yosys mapping script |
+| `designs/` | the adder and the chains of the timed paths, the 2-NAND chain among them, and the Yosys mapping script |
 | `magic/` | the extraction script |
 | `signoff/` | one configuration per library, its locked limits file, and `pending` |
 | `models/` | fitted model files (`.le`), generated by `make`, and pulse tables (`.pulse`), generated by `make pulse` |
+| `studies/` | strike files of the typical paths (`.strike`), generated by `make study` |
 | `lib/` | the merged library of every written corner, generated by `make` |
 | `reports/` | short reports, one per kit, generated by `make report` after `make test` |
 | `tests/` | tcltest files, `cases/` (inputs we write), `fixtures/` (inputs from elsewhere), `faults/` (planted-fault patches) |

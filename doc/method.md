@@ -68,12 +68,12 @@ The windows of round1, round2 and held-out points come from the measured delay a
 
 ## Timed paths
 
-We time two designs per written corner: `designs/adder4.v`, a 4-bit ripple-carry adder that Yosys maps, and `designs/chain_LIBRARY.v`, one path through all seven cells with side inputs on ports. `make paths` runs both at every written corner, and `make test` runs it too.
+We time three designs per written corner: `designs/adder4.v`, a 4-bit ripple-carry adder that Yosys maps, `designs/chain_LIBRARY.v`, one path through all seven cells with side inputs on ports, and `designs/nand2_chain.v`, the reference paper's 2-NAND chain (section 4.2, Figure 7) of five nand2_1 with B tied to 1, whose cell the mapping defines as the macro `NAND2`. `make paths` runs all three at every written corner, and `make test` runs it too.
 
 | step | what it does | where |
 |---|---|---|
 | mapping | `synth`, `abc -liberty` with the classic `map`, `opt_clean`, no generic cell left, `stat -liberty`, and the netlist proven equal to the design with each cell read as its Liberty function | `designs/map.tcl` |
-| timing | a virtual clock, the middle slew and load of inv_1's kit grid on the ports, 10 paths of the adder and 2 of the chain, `report_dcalc` for every stage, `write_sdf` and `read_sdf` in a fresh sta with no warning | `jetcor/sta_paths.tcl` |
+| timing | a virtual clock, the middle slew and load of inv_1's kit grid on the ports, 10 paths of the adder, 2 of the chain and 1 of the 2-NAND chain, `report_dcalc` for every stage, `write_sdf` and `read_sdf` in a fresh sta with no warning | `jetcor/sta_paths.tcl` |
 | export | `write_path_spice` against our subcircuit file, whose cells pull their bodies in with `.include` | `jetcor/pathdeck.tcl` |
 | path-based timing | each path again in a fresh sta with every other input arc of its stages disabled, and `report_dcalc` of every stage under it | `jetcor/sta_paths.tcl` |
 | load gate levels | a vector of the design's other inputs that gives every stage its state, and the levels it gives the other inputs of each off-path load gate | `jetcor/logic.tcl` |
@@ -119,7 +119,7 @@ Release 0.2 starts from the pulse-generation tables of the reference paper (Quan
 | bias | every input vector, each input at its DC level | `jetcor/pulse.tcl` |
 | loads | the cell's kit grid loads at the corner | `jetcor/pulse.tcl` |
 | charges | 1000, 500, 300, 200, 100, 50, 30, 20, 10, 5, 3, 2 and 1 fC, four a decade, run from the largest down | `jetcor/strike.tcl` |
-| largest time step | 2 ps, the step of the hand calculation too | `jetcor/strike.tcl` |
+| time step | 2 ps; the hand calculation runs at the largest step of any strike deck, 10 ps since the path decks | `jetcor/strike.tcl` |
 | window | 2 ns after t0, then the window that the run before needed in the same entry; an output not back within 10 mV of its rail runs again with a window twice as long, at most three times, and then fails the cell | `jetcor/pulse.tcl` |
 | judging a run | upset where the output's extreme over the whole window passes VDD/2; only then the width between the first and the last VDD/2 crossing, which must exist; amplitude the extreme's distance from the output's resting rail; the last time point must equal the stop time | `jetcor/pulse.tcl` |
 | early break | inside the session, the first charge of a load that does not upset ends that load, and is stored as the load's break with its amplitude | `jetcor/pulse.tcl` |
@@ -132,4 +132,37 @@ Release 0.2 starts from the pulse-generation tables of the reference paper (Quan
 - **Determinism.** Two whole runs on 8 cores on 2026-12-20, one of them under `make pulse` (555 s), wrote byte-identical tables for all 14 cells.
 - **Second simulation.** The issue names sky130 nand2_1 at A=1 B=1 with the output pulled down. Y rests at 0 V there, so a pull-down never upsets it and the entry has no charge above its break. We run the pull-up of Y at that bias instead, the entry that upsets, at the middle load and the second listed charge above the break. The fresh deck takes the same 2 ps step, so its time points follow the session's up to the session's stop time and the widths agree to the printed digits.
 
-Release 0.2 in CI (T-4): at most 420 s of the 2400 s on 2 cores, which stood at 1871 s before it in the `make test` of cd8f452. The pulse tables of inv_1 and nand2_1 of both kits with their checks took 50 s on 2 cores in the `make test` of beee45a (1214 s in all on a faster machine). The strike decks of one path a kit need about 15 s and the critical charges of 24 paths at two levels (14 runs a level, one direct process of four runs a path) about 330 s. Those two figures use one probe a kit on 2026-12-20 of ten nand2_1 in series, each loaded by another, struck at the first output over a 4 ns window: a run costs 0.62 s on sky130A and 0.73 s on ihp-sg13g2 at a 10 ps step, against 1.7 s and 2.7 s at the 2 ps step of the pulse tables. The strike decks must therefore take the step that their crossing decisions need, and the hand calculation must then run at that step. A run of the hand calculation's deck at 10 ps on 2026-12-20 moved the node within 0.065% of Q/C and integrated Q within 0.1%.
+Release 0.2 in CI (T-4): at most 420 s of the 2400 s on 2 cores, which stood at 1871 s before it in the `make test` of cd8f452. The pulse tables of inv_1 and nand2_1 of both kits with their checks took 50 s on 2 cores in the `make test` of beee45a (1214 s in all on a faster machine). The strike decks of one path a kit with the study took 18 s under `taskset -c 0,1 make strikes` on 2026-12-20, against the 15 s the line first gave them, and the 2-NAND chain adds one short path to `make paths` at each written corner. The critical charges of 26 paths at two levels (14 runs a level, one direct process of four runs a path) need about 360 s by the same probe. Those figures use one probe a kit on 2026-12-20 of ten nand2_1 in series, each loaded by another, struck at the first output over a 4 ns window: a run costs 0.62 s on sky130A and 0.73 s on ihp-sg13g2 at a 10 ps step, against 1.7 s and 2.7 s at the 2 ps step of the pulse tables. The strike decks therefore take the 10 ps step that their crossing decisions need, and the hand calculation runs at that step. A run of the hand calculation's deck at 10 ps on 2026-12-20 moved the node within 0.065% of Q/C and integrated Q within 0.1%.
+
+## Pulses on the timed paths
+
+The strike decks are the path decks of `make paths` at the typical corner, built by the same `jetcor::pathdeck::circuit` that builds the delay decks. `make study` runs one ngspice session per typical path of adder4, chain and nand2_chain on both kits, 26 paths, and merges them into `studies/KIT/CORNER/DESIGN.strike`, each file saying in its first line that it is generated. The eq (2) study is computed from those files, the committed pulse tables and the model files in every `make test`, on the paths that `make paths` timed in that run.
+
+| setting | value | where |
+|---|---|---|
+| launching input | the path deck's ramp replaced by a DC source at a parameter, run at 0 and at 1 in one session (DR-8) | `jetcor/strikedeck.tcl` |
+| side inputs and load gates | at the levels the path deck holds | `jetcor/pathdeck.tcl` |
+| strike | one `EXP` source of each diffusion on the first stage's gate output, the one that pulls it away from its resting rail carrying the charge, the other at 0 | `jetcor/strikedeck.tcl` |
+| charges | each launching level runs the listed charges at which the first stage's pulse table gives a width at the stage's load, from the largest down | `jetcor/strikedeck.tcl` |
+| time step | 10 ps (T-4) | `jetcor/strike.tcl` |
+| window | 2 ns after t0 plus twice the path's arrival, run again twice as long while any stage output is not back within 10 mV of its rail, at most three times | `jetcor/strikedeck.tcl` |
+| judging a stage | as the pulse tables judge a run: the extreme over the whole window decides whether the pulse reached that stage output, only then is its width at VDD/2 measured and required, and a stage it did not reach is a measured zero. A run that stopped early, a missing node or value, and an output that never returned fail the path | `jetcor/strikedeck.tcl` |
+| first stage by eq (2) | the pulse table of its cell, at the bias of its inputs, its output struck through that diffusion, the stage's load of sta's report and the run's charge | `jetcor/study.tcl` |
+| later stages | eq (2) of section 2.2, with d the fit's delay at the fastest slew column and the stage's load, of the output edge of the pulse's leading transition at that stage (rise where the first output rests at 0, then through each stage's sense) | `jetcor/propagation.tcl` |
+| masking | a stage whose side inputs leave its output the same for both levels of its path pin gives 0, and every stage after a 0 gives 0 | `jetcor/propagation.tcl` |
+
+- **Step.** A probe of sky130 adder4 path 3 (ten stages, 11 runs) on 2026-12-20 gave widths at the 10 ps step within 2.55 ps of those at 2 ps (the first stage at 1000 fC, 923.5 against 920.9 ps), and within 0.9 ps (0.7%) on the narrowest pulse, 116.5 against 117.4 ps. The session took 13.4 s against 24.3 s.
+- **The study.** For each run and stage, eq (2)'s width against ngspice's: a signed error where both are wider than zero, and counts of eq (2) zero against an ngspice pulse and of the reverse. At the path end we give the mean absolute error over the runs whose ngspice end is not zero, where eq (2) zero counts 100%. It is computed twice, with eq (2) started from the pulse table (the method) and from ngspice's first-stage width (eq (2) alone). It carries no pass mark.
+- **Table 3.** The 2-NAND chain at both launching levels, with PW(n0) and PW(n4) from ngspice and PW(n4) by eq (2) started from ngspice's PW(n0), once with d as the fit's intrinsic delay (tau times p at no load, of n0's leading edge at every stage, the paper's reading of its reference 7) and once with our d.
+- **Side inputs of the 2-NAND chain.** A first draft held B on ports. sta's graph-based arrival of its path on sg13g2 at typ_1p20V_25C was then 614.3 ps against 542.8 ps in ngspice (+13.2%), while path-based timing gave +1.9%: each port brings its slow ramp into a B pin, and sta takes the worst slew into each output. This is the pessimism that leaves sg13g2's fast corner out. With B tied to 1 as in the paper, sta gives +2.46% on sg13g2 and -0.59% on sky130.
+
+Results of the `make study` of 2026-12-20 (44 s on 8 cores, 279 runs), carried by eq (2) in the same tree:
+
+| kit | runs | first stage within 5% of its table | path end, eq (2) from the table | path end, from ngspice's first stage | 2-NAND chain, from the table |
+|---|---|---|---|---|---|
+| sky130A | 142 | 140 of 141 | 29.8% (119 runs) | 32.1% | 8.3% |
+| ihp-sg13g2 | 137 | 106 of 131 | 31.3% (111 runs) | 30.1% | 10.0% |
+
+- **What eq (2) misses.** It can only keep or shorten a pulse, and keeps every pulse wider than 2d whole. In ngspice a pulse changes at each stage by the difference between the delays of its leading and trailing edges. Along an inverting chain that difference alternates in sign and partly cancels, and on the 2-NAND chain eq (2)'s mean error at the path end is 8.3% and 10.0%. On sky130's seven-cell chain the mux2_1 and xor2_1 stages move each pulse by 140 to 250 ps, narrower at one launching level and wider at the other. Its path from `in` at 100 fC goes from 560 ps at the first stage to 42 ps at the end, where eq (2) gives 407 ps.
+- **Near the break.** Where the first stage's charge lies just above its table break, the table and the stage in the circuit disagree most, since the width rises steeply there. On sg13g2's 2-NAND chain at 50 fC the table gives 80 ps at n0 and ngspice 36 ps.
+- **Intrinsic against our d.** They differ only where a pulse lies below twice the larger d. On sg13g2's chain with a at 0 our d brings the n4 mean from 15.8% to 6.4%, and with a at 1 it goes from 11.7% to 12.5%. On sky130 every pulse of the chain is wider than 2d at every stage, and both columns match.
