@@ -200,7 +200,7 @@ study: $(NETLISTS)
 # strike file carried by eq (2) on the paths that make paths timed in this run
 strikes: $(NETLISTS)
 	@status=0; \
-	rm -rf build/strike/parts build/strike/fresh; \
+	rm -rf build/strike/parts; \
 	$(MAKE) --no-print-directory -j $(JOBS) $(foreach library,$(LIBRARIES),strike-path/$(library)/$(STRIKE_CI_DESIGN)/$(STRIKE_CI_PATH)) || status=1; \
 	$(foreach library,$(LIBRARIES),\
 	    $(TCLSH) jetcor/cli.tcl strike_compare build/strike/parts/$(library)/$(STRIKE_CI_DESIGN)_$(STRIKE_CI_PATH).strike \

@@ -415,6 +415,12 @@ What our runs and tests found while the strike decks, eq (2) and its study went 
      - the ramp card is replaced by a DC source at a parameter that each launching level sets; the circuit is the one ``jetcor::pathdeck::circuit`` builds for the delay decks. After that split the delay decks of sky130's adder and sg13g2's chain at the typical corners came out byte for byte as before
      - the strike decks of ``make strikes``; ``tests/pathdeck.test``
 
+   * - SD-5
+     - a survey of 47 one-line changes to ``strikedeck.tcl``, ``propagation.tcl``, ``study.tcl`` and ``timedpath.tcl``, each on a copy against ``tests/strike.test``, ``tests/timing.test`` and ``tests/pathdeck.test``, left 27 uncaught. Seventeen change what the code does: the deck's lines for each diffusion, edge and launching level, the attempt count and the starting rail, a stage numbered 0, amplitudes, delays after a dead pulse, a path or charge given twice, the width bound, the first stage's edge in the study, a one-stage path end, Table 3's edge, and the design's pin capacitance
+     - medium
+     - fifteen tests, which catch each of those seventeen. The rest are left: four change nothing (the two eq (2) limits, the report's edge in the stage list, the netlist's ``wire`` filter), and six move a limit at its exact value alone (10 mV twice, VDD/2, a width of 0, a load 0.5% off, a tie between side states)
+     - ``tests/strike.test``, ``deck-1`` to ``deck-3``, ``judge-3``, ``judge-4``, ``parse-9``, ``parse-10``, ``carry-3``, ``file-3``, ``file-4``, ``compare-3``, ``carried-1``, ``summary-3``, ``table3-1``, ``design-1``
+
 Planted faults
 --------------
 

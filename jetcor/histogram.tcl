@@ -333,16 +333,7 @@ proc jetcor::histogram::plot {png folder panels} {
     close $channel
 
     set rows [expr {[llength $panels] / 5}]
-    lappend script "set terminal pngcairo noenhanced size 1600,[expr {420 * $rows}] font ',10'"
-    lappend script "set output '[string map $quote $png]'"
-    lappend script "set datafile separator tab"
-    lappend script "set style data histograms"
-    lappend script "set style histogram clustered gap 1"
-    lappend script "set style fill solid 0.8 border -1"
-    lappend script "set key top left"
-    lappend script "set xtics rotate by 30 right scale 0"
-    lappend script "set ylabel 'count'"
-    lappend script "set yrange \[0:*\]"
+    set script [bars_script $png 1600 [expr {420 * $rows}]]
     lappend script "set multiplot layout $rows,2"
     set block 0
     foreach title $titles axis $axes {
@@ -360,6 +351,21 @@ proc jetcor::histogram::plot {png folder panels} {
     }
     lappend script "unset multiplot"
     return [draw $stem.gp $png $script]
+}
+
+# First lines of a gnuplot script of clustered count bars from a tab-separated file
+proc jetcor::histogram::bars_script {png width height} {
+    lappend script "set terminal pngcairo noenhanced size $width,$height font ',10'"
+    lappend script "set output '[string map {' ''} $png]'"
+    lappend script "set datafile separator tab"
+    lappend script "set style data histograms"
+    lappend script "set style histogram clustered gap 1"
+    lappend script "set style fill solid 0.8 border -1"
+    lappend script "set key top left"
+    lappend script "set xtics rotate by 30 right scale 0"
+    lappend script "set ylabel 'count'"
+    lappend script "set yrange \[0:*\]"
+    return $script
 }
 
 # Run a gnuplot script that writes one PNG; a PNG not written fails

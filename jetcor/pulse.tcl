@@ -243,15 +243,10 @@ proc jetcor::pulse::judge_attempts {context attempts rest_volts} {
     set number 0
     foreach attempt $attempts {
         incr number
-        foreach key {window extreme initial final last stop} {
+        foreach key {extreme initial final} {
             set $key [jetcor::measure::value $attempt $key "$context, attempt $number"]
         }
-        if {$last < $stop * (1 - 1e-6) || $last > $stop * (1 + 1e-6)} {
-            error "$context, attempt $number: the run stopped at [format %.6g $last] s, before its stop time [format %.6g $stop] s"
-        }
-        if {$previous ne "" && abs($window - 2 * $previous) > 1e-6 * $window} {
-            error "$context, attempt $number: window $window s is not twice the $previous s before it"
-        }
+        set window [jetcor::strike::attempt_window "$context, attempt $number" $attempt $previous]
         if {abs($initial - $rest_volts) >= $return_volts} {
             error "$context: the output starts at $initial V, not at its resting $rest_volts V"
         }

@@ -88,6 +88,21 @@ proc jetcor::strike::largest_step_ps {} {
     return [expr {max($step_ps, $path_step_ps)}]
 }
 
+# The window of one attempt of a strike run from its keys: its last time point must equal its
+# stop time, and its window must be twice the one of the attempt before, if any
+proc jetcor::strike::attempt_window {context text previous} {
+    foreach key {window last stop} {
+        set $key [jetcor::measure::value $text $key $context]
+    }
+    if {$last < $stop * (1 - 1e-6) || $last > $stop * (1 + 1e-6)} {
+        error "$context: the run stopped at [format %.6g $last] s, before its stop time [format %.6g $stop] s"
+    }
+    if {$previous ne "" && abs($window - 2 * $previous) > 1e-6 * $window} {
+        error "$context: window $window s is not twice the $previous s before it"
+    }
+    return $window
+}
+
 # Stated inputs for a table file or a report
 proc jetcor::strike::inputs {} {
     variable tau_a_ps

@@ -156,15 +156,7 @@ proc jetcor::strikedeck::judge_attempts {context attempts rests vdd} {
     foreach attempt $attempts {
         incr number
         lassign $attempt run nodes
-        foreach key {window last stop} {
-            set $key [jetcor::measure::value $run $key "$context, attempt $number"]
-        }
-        if {$last < $stop * (1 - 1e-6) || $last > $stop * (1 + 1e-6)} {
-            error "$context, attempt $number: the run stopped at [format %.6g $last] s, before its stop time [format %.6g $stop] s"
-        }
-        if {$previous ne "" && abs($window - 2 * $previous) > 1e-6 * $window} {
-            error "$context, attempt $number: window $window s is not twice the $previous s before it"
-        }
+        set window [jetcor::strike::attempt_window "$context, attempt $number" $run $previous]
         set previous $window
         set returned 1
         set extremes {}

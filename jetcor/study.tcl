@@ -4,6 +4,9 @@ namespace eval jetcor::study {
     # Bounds of a fresh strike run against the committed one
     variable compare_pct 0.5
     variable compare_ps 0.5
+    # The first stage of one path against its pulse table, a deck written apart, at one charge
+    variable first_charge_fC 200
+    variable first_bound_pct 5.0
 }
 
 proc jetcor::study::file_path {folder kit corner name} {
@@ -239,17 +242,23 @@ proc jetcor::study::bounds_text {} {
     return "widths within $compare_pct% or $compare_ps ps, the same stages upset"
 }
 
+# Keys whose values differ, each a line with its prefix
+proc jetcor::study::unequal_keys {prefix ours theirs keys} {
+    set lines {}
+    foreach key $keys {
+        if {[dict get $ours $key] ne [dict get $theirs $key]} {
+            lappend lines "[expr {$prefix eq "" ? "" : "$prefix: "}]$key is {[dict get $ours $key]}, committed {[dict get $theirs $key]}"
+        }
+    }
+    return $lines
+}
+
 # Differences of fresh paths from the committed ones: the same stages, entries, resting levels
 # and charges, each stage upset alike and its width within the bounds
 proc jetcor::study::differences {fresh committed} {
     variable compare_pct
     variable compare_ps
-    set found {}
-    foreach key {kit corner design vdd strike} {
-        if {[dict get $fresh $key] ne [dict get $committed $key]} {
-            lappend found "$key is {[dict get $fresh $key]}, committed {[dict get $committed $key]}"
-        }
-    }
+    set found [unequal_keys "" $fresh $committed {kit corner design vdd strike}]
     if {[llength $found]} {
         return $found
     }
@@ -264,13 +273,9 @@ proc jetcor::study::differences {fresh committed} {
             continue
         }
         set other [dict get $theirs [dict get $record path]]
-        set same 1
-        foreach key {from to} {
-            if {[dict get $record $key] ne [dict get $other $key]} {
-                lappend found "$name: $key is {[dict get $record $key]}, committed {[dict get $other $key]}"
-                set same 0
-            }
-        }
+        set unequal [unequal_keys $name $record $other {from to}]
+        lappend found {*}$unequal
+        set same [expr {![llength $unequal]}]
         # Loads come from the written Liberty, whose CI sample is characterised afresh
         set facts [lmap stage [dict get $record stages] {dict remove $stage load_fF}]
         set committed_facts [lmap stage [dict get $other stages] {dict remove $stage load_fF}]
@@ -290,11 +295,10 @@ proc jetcor::study::differences {fresh committed} {
         foreach level {0 1} {
             set ours [dict get $record levels $level]
             set block [dict get $other levels $level]
-            foreach key {entry rests} {
-                if {[dict get $ours $key] ne [dict get $block $key]} {
-                    lappend found "$name, launching level $level: $key is {[dict get $ours $key]}, committed {[dict get $block $key]}"
-                    set same 0
-                }
+            set unequal [unequal_keys "$name, launching level $level" $ours $block {entry rests}]
+            lappend found {*}$unequal
+            if {[llength $unequal]} {
+                set same 0
             }
             set charges [lmap run [dict get $ours runs] {dict get $run charge_fC}]
             set committed_charges [lmap run [dict get $block runs] {dict get $run charge_fC}]
@@ -354,6 +358,36 @@ proc jetcor::study::carried {content models tables} {
         }
     }
     return $rows
+}
+
+# The first stage's width in the strike deck against its pulse table at both launching levels of
+# a path at one charge; a missing run or a gap past the bound fails
+proc jetcor::study::first_stage {rows path} {
+    variable first_charge_fC
+    variable first_bound_pct
+    set result {}
+    foreach level {0 1} {
+        set found ""
+        foreach row $rows {
+            if {[dict get $row path] == $path && [dict get $row level] == $level && [dict get $row charge_fC] == $first_charge_fC} {
+                set found $row
+            }
+        }
+        if {$found eq ""} {
+            error "path $path, launching level $level: no strike run at $first_charge_fC fC to hold against the pulse table"
+        }
+        set simulated [lindex [dict get $found simulated] 0]
+        set table [lindex [dict get $found predicted] 0]
+        if {$simulated <= 0} {
+            error "path $path, launching level $level, $first_charge_fC fC: the first stage does not upset in the strike deck, where its table gives $table ps"
+        }
+        set error [jetcor::histogram::error_pct $table $simulated]
+        if {abs($error) > $first_bound_pct} {
+            error "path $path, launching level $level, $first_charge_fC fC: the first stage's table gives $table ps against $simulated ps in the strike deck ([format %+.2f $error]%), past $first_bound_pct%"
+        }
+        lappend result [dict create level $level charge_fC $first_charge_fC simulated_ps $simulated table_ps $table error_pct $error]
+    }
+    return $result
 }
 
 # Signed error in percent of a predicted width against a simulated one, or the kind of zero

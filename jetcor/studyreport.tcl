@@ -58,17 +58,8 @@ proc jetcor::studyreport::plot {png folder groups} {
     puts $channel [join $rows \n]
     close $channel
 
-    lappend script "set terminal pngcairo noenhanced size 1000,420 font ',10'"
-    lappend script "set output '[string map $quote $png]'"
-    lappend script "set datafile separator tab"
-    lappend script "set style data histograms"
-    lappend script "set style histogram clustered gap 1"
-    lappend script "set style fill solid 0.8 border -1"
-    lappend script "set key top left"
-    lappend script "set xtics rotate by 30 right scale 0"
-    lappend script "set ylabel 'count'"
+    set script [jetcor::histogram::bars_script $png 1000 420]
     lappend script "set xlabel 'eq (2) width against ngspice, (eq2 - ngspice) / ngspice'"
-    lappend script "set yrange \[0:*\]"
     set series {}
     set column 2
     foreach name [dict keys $groups] {
@@ -168,14 +159,30 @@ proc jetcor::studyreport::lines {library png} {
         lappend lines ""
     }
 
+    if {[dict exists $study designs $chain first_stage]} {
+        set checks [dict get $study designs $chain first_stage]
+        lappend lines "Second simulation of the first stage: n0's width in the strike deck of the chain against its pulse table, a deck written apart with a plain capacitor for the load, at [dict get [lindex $checks 0] charge_fC] fC within $jetcor::study::first_bound_pct%: [join [lmap check $checks {format "a at %d, %.1f ps against %.1f ps (%+.2f%%)" [dict get $check level] [dict get $check simulated_ps] [dict get $check table_ps] [dict get $check error_pct]}] {, }]."
+    } else {
+        lappend lines "Second simulation of the first stage: not run."
+    }
+    lappend lines ""
+
     # RUNS AND TIME
     set runs 0
     foreach name $designs {
         incr runs [dict get $study designs $name runs]
     }
-    lappend lines {*}[jetcor::report::markdown_table {run {strike runs} {wall time}} [list \
-        [list "\`make study\`, every typical path of both kits, one session a path" "$runs in this kit" [jetcor::report::timing_line build/timing/study.txt]] \
-        [list "\`make strikes\` in the last \`make test\`: one path a kit afresh, then every strike file carried by eq (2)" "" [jetcor::pulsereport::step_line build/timing/steps.txt strikes build/timing/test.txt]]]]
+    set fresh_runs 0
+    foreach part [glob -nocomplain [file join build strike parts $library *.strike]] {
+        foreach record [dict get [jetcor::study::read $part] paths] {
+            foreach level {0 1} {
+                incr fresh_runs [llength [dict get $record levels $level runs]]
+            }
+        }
+    }
+    lappend lines {*}[jetcor::report::markdown_table {run {strike runs of this kit} {wall time}} [list \
+        [list "\`make study\`, every typical path of both kits, one session a path" $runs [jetcor::report::timing_line build/timing/study.txt]] \
+        [list "\`make strikes\` in the last \`make test\`: one path a kit afresh, then every strike file carried by eq (2)" $fresh_runs [jetcor::pulsereport::step_line build/timing/steps.txt strikes build/timing/test.txt]]]]
     lappend lines ""
     set compare [file join build strike parts $library]
     set found [glob -nocomplain [file join $compare *.compare.txt]]

@@ -5,6 +5,7 @@ set root [file dirname $here]
 lappend auto_path [file join $root jetcor]
 package require jetcor
 source [file join $root jetcor cli.tcl]
+source [file join $root jetcor report.tcl]
 
 set cases [file join $here cases]
 set work [file join $root build strike test]
@@ -309,5 +310,179 @@ test end-1 {the path end's mean counts each run once, a predicted zero as 100%, 
     set b [dict create simulated {100 100} predicted {100 0}]
     list [jetcor::study::end_error [list $a $b]] [jetcor::study::end_error [list $b $a]]
 } {{mean_pct 55.0 counted 2 left 0} {mean_pct 55.0 counted 2 left 0}}
+
+test first-1 {the first stage against its table: 4.9% passes, 5.1% fails either way, a missing run and a dead first stage fail} -body {
+    proc first_rows {simulated table} {
+        return [list [dict create path 1 level 0 charge_fC 200 simulated [list $simulated 10] predicted [list $table 10]] \
+            [dict create path 1 level 1 charge_fC 200 simulated {100 10} predicted {100 10}]]
+    }
+    list [llength [jetcor::study::first_stage [first_rows 100 104.9] 1]] [llength [jetcor::study::first_stage [first_rows 100 95.1] 1]] \
+        [catch {jetcor::study::first_stage [first_rows 100 105.1] 1}] [catch {jetcor::study::first_stage [first_rows 100 94.9] 1}] \
+        [catch {jetcor::study::first_stage [lrange [first_rows 100 100] 0 0] 1} a] $a [catch {jetcor::study::first_stage [first_rows 0 100] 1} b] $b
+} -result {2 2 1 1 1 {path 1, launching level 1: no strike run at 200 fC to hold against the pulse table} 1 {path 1, launching level 0, 200 fC: the first stage does not upset in the strike deck, where its table gives 100 ps}}
+
+# WHAT A SURVEY OF ONE-LINE CHANGES FOUND UNTESTED
+
+test deck-1 {a level zeroes the other diffusion's charge and sweeps its own} -body {
+    set lines [jetcor::strikedeck::level_lines 0 0 n {100} {n1} {1} 1.2 1000]
+    list [lsearch -inline -glob $lines "alterparam q_p*"] [lsearch -inline -glob $lines "alterparam q_n*"]
+} -result {{alterparam q_p = 0} {alterparam q_n = $charge}}
+
+test deck-2 {a stage resting high is judged by its min, upsets below VDD/2 and leads with a fall; one resting low the reverse} -body {
+    set lines [jetcor::strikedeck::level_lines 0 0 n {100} {n1 n2} {1 0} 1.2 1000]
+    lsearch -all -inline -regexp $lines {^(meas tran (extreme|lead|trail)_|if extreme_)}
+} -result {{meas tran extreme_1 min v(n1)} {meas tran extreme_2 max v(n2)} {if extreme_1 < 0.6} {meas tran lead_1 when v(n1)=0.6 fall=1} {meas tran trail_1 when v(n1)=0.6 rise=last} {if extreme_2 > 0.6} {meas tran lead_2 when v(n2)=0.6 rise=1} {meas tran trail_2 when v(n2)=0.6 fall=last}}
+
+proc report_stages {prefix rows} {
+    set stages {}
+    foreach {instance type from to in out delay slew load in_slew state} $rows {
+        lappend stages [dict create instance $instance cell $prefix$type from_pin $from to_pin $to \
+            in_edge $in out_edge $out delay_ps $delay slew_ps $slew load_fF $load in_slew_ps $in_slew state $state]
+    }
+    return $stages
+}
+test deck-3 {the strike deck launches level 0 at 0 V and level 1 at VDD} -body {
+    set kit ihp-sg13g2
+    set corner typ_1p20V_25C
+    set stages [report_stages sg13g2_ {
+        _29_ inv_1   A  Y fall rise  53.9  37.0  3.7 96.6 {}
+        _30_ nand2_1 B  Y rise fall  69.2  54.3  7.4 37.0 {A 1}
+        _31_ a21oi_1 A1 Y fall rise  77.4  61.8  3.8 54.3 {A2 1 B1 0}
+        _32_ inv_1   A  Y rise fall  56.0  34.6  9.0 61.8 {}
+        _34_ nand2_1 A  Y fall rise  36.7  36.8  3.8 34.6 {B 1}
+        _35_ nand2_1 A  Y rise fall  85.5  82.9 12.7 36.8 {B 1}
+        _37_ a21oi_1 A1 Y fall rise  96.9  74.6  5.4 82.9 {A2 1 B1 0}
+        _40_ xor2_1  B  X rise rise 117.4  71.6  5.0 74.6 {A 0}
+    }]
+    set model [jetcor::model::read [file join $root models $kit $corner sg13g2_nand2_1.le]]
+    set edges [dict get $model capacitance_fF B]
+    set options [dict create folder [file join $work m08] subckt [file join $::cases pathdeck_sg13g2_path.subckt] \
+        header [jetcor::libhead::read $kit $corner {}] slew_ps 96.6 load_fF 5 arrival_ps 593.1 \
+        pin_capacitance_fF [dict create _26_/B [expr {([dict get $edges rise] + [dict get $edges fall]) / 2.0}]] \
+        load_levels {{_49_ B} 0 {_47_ A} 1 {_42_ B} 0 {_46_ A} 1}]
+    set setup [dict create text [read_case pathdeck_sg13g2_path.sp] stages $stages options $options]
+    set plan [dict create 0 [dict create entry [jetcor::strikedeck::first_entry $kit $stages 0] charges {100}] \
+        1 [dict create entry [jetcor::strikedeck::first_entry $kit $stages 1] charges {100}]]
+    lsearch -all -inline -glob [split [jetcor::strikedeck::write $setup $kit $corner $plan] \n] "alterparam launch*"
+} -result {{alterparam launch = 0} {alterparam launch = 1.2}}
+
+test judge-3 {a run that returns only on its third longer window is accepted} -body {
+    set out {1 {extreme=1.2 initial=0 final=0.5}}
+    set back {1 {extreme=1.2 initial=0 final=0}}
+    set attempts [list [list {window=1e-09 last=1e-09 stop=1e-09} $out] [list {window=2e-09 last=2e-09 stop=2e-09} $out] \
+        [list {window=4e-09 last=4e-09 stop=4e-09} $out] [list {window=8e-09 last=8e-09 stop=8e-09} $back]]
+    jetcor::strikedeck::judge_attempts c $attempts {0} 1.2
+} -result {1.2 8e-09}
+
+test judge-4 {a stage output that does not start at its rail fails} -body {
+    jetcor::strikedeck::judge_attempts c [list [list {window=2e-09 last=2.1e-09 stop=2.1e-09} {1 {extreme=1.2 initial=0.5 final=0}}]] {0} 1.2
+} -returnCodes error -result {c: stage 1 starts at 0.5 V, not at its resting 0.0 V}
+
+test parse-9 {a NODE line of stage 0 is garbled} -body {
+    set path [write_file [file join $work stage0.out] "[read_case strike_session.out]\nNODE 0 1e-12 0 extreme=0 initial=0 final=0\n"]
+    jetcor::strikedeck::parse $path $::session_plan $::session_rests 1.2
+} -returnCodes error -match glob -result {*garbled line 'NODE 0 1e-12 0 *'}
+
+test parse-10 {amplitude is the swing away from the rail: VDD less the extreme for a stage resting high, the extreme for one resting low} -body {
+    set stages [dict get [lindex [dict get [parse_case strike_session.out] 0] 0] stages]
+    lassign [lindex $stages 0] e1 a1
+    lassign [lindex $stages 1] e2 a2
+    list [expr {abs($e1 + $a1 - 1.2) < 1e-4}] [expr {$a2 == $e2}]
+} -result {1 1}
+
+test carry-3 {a stage after a dead pulse has no delay} -body {
+    set models [dict create sky130_fd_sc_hd__inv_1 [flat_model inv_1 A {} 3 3]]
+    set stages [list [stage g0 nand2_1 A {B 1} 2] [stage g1 inv_1 A {} 2] [stage g2 inv_1 A {} 2] [stage g3 inv_1 A {} 2] [stage g4 inv_1 A {} 2]]
+    set carried [jetcor::propagation::carry $stages $models 50 0]
+    list [dict get $carried widths] [dict get $carried delays]
+} -result {{50.0 40.0 20.0 0.0 0.0} {{} 30.0 30.0 30.0 {}}}
+
+test file-3 {a path number twice in one strike file fails} -body {
+    set content [strike_content]
+    set record [lindex [dict get $content paths] 0]
+    jetcor::study::check w [dict replace $content paths [list $record $record]]
+} -returnCodes error -result {w: path 1: not a new path number}
+
+test file-4 {two runs at the same charge fail} -body {
+    set content [strike_content]
+    set record [lindex [dict get $content paths] 0]
+    set run {charge_fC 100 window_ps 3000 stages {{0.1 1.7 1 400} {1.6 1.6 1 420}}}
+    dict set record levels 0 runs [list $run $run]
+    jetcor::study::check w [dict replace $content paths [list $record]]
+} -returnCodes error -result {w: path 1, launching level 0, 100 fC: not a listed charge below the run before}
+
+test compare-3 {a width 1 ps off but within 0.5% is the same} -body {
+    set content [strike_content]
+    set record [lindex [dict get $content paths] 0]
+    set lower [lindex [dict get $record levels 0 runs] 1]
+    dict set record levels 0 runs [list {charge_fC 100 window_ps 3000 stages {{0.1 1.7 1 400} {1.6 1.6 1 421}}} $lower]
+    jetcor::study::differences [dict replace $content paths [list $record]] $content
+} -result {}
+
+test carried-1 {carried leads with the first stage's own resting level} -body {
+    set cell sky130_fd_sc_hd__nand2_1
+    set models [dict create $cell [jetcor::model::read [file join $root models sky130A tt_025C_1v80 $cell.le]]]
+    set tables [dict create $cell [jetcor::pulsetable::read [file join $root models sky130A tt_025C_1v80 $cell.pulse]]]
+    dict get [lindex [jetcor::study::carried [strike_content] $models $tables] 0] edges
+} -result {fall rise}
+
+test summary-3 {a one-stage path has no path end} -body {
+    lindex [jetcor::study::summary [list [dict create simulated {100} predicted {110}]]] 0
+} -result {{first stage} 10.0 {later stages} {} {path end} {}}
+
+test table3-1 {table3's intrinsic delay takes n0's leading edge, a fall where the first stage rests high} -body {
+    set content [strike_content]
+    set record [lindex [dict get $content paths] 0]
+    dict set record stages [list [stage g0 nand2_1 A {B 1} 2] [stage g1 inv_1 A {} 2]]
+    dict set record levels 0 runs [list {charge_fC 100 window_ps 3000 stages {{0.1 1.7 1 80} {0.6 0.6 1 60}}}]
+    set models [dict create sky130_fd_sc_hd__inv_1 [flat_model inv_1 A {} 3 5]]
+    dict get [lindex [jetcor::study::table3 [dict replace $content paths [list $record]] $models 0] 0] intrinsic_ps
+} -result 60.0
+
+test design-1 {a pin's capacitance in a design is the mean of its rise and fall} -body {
+    set kit ihp-sg13g2
+    set corner typ_1p20V_25C
+    set folder [file join $work design build paths sg13g2_stdcell $corner adder4]
+    file mkdir $folder
+    file copy -force [file join $::cases adder4_sg13g2.v] [file join $folder netlist.v]
+    set models {}
+    foreach type [jetcor::cells::types] {
+        set cell [jetcor::kit::cell_name $kit $type]
+        if {[file exists [file join $root models $kit $corner $cell.le]]} {
+            dict set models $cell [jetcor::model::read [file join $root models $kit $corner $cell.le]]
+        }
+    }
+    set saved [pwd]
+    cd [file join $work design]
+    try {
+        set design [jetcor::timedpath::design sg13g2_stdcell $corner adder4 $models]
+    } finally {
+        cd $saved
+    }
+    set edges [dict get $models sg13g2_nand2_1 capacitance_fF B]
+    expr {[dict get $design capacitance _30_/B] == ([dict get $edges rise] + [dict get $edges fall]) / 2.0}
+} -result 1
+
+# REPORT
+
+test report-1 {the report's Table 3 means count only runs whose n4 is not zero, and a missing study says it did not run} -body {
+    set rows {{charge_fC 300 n0_ps 500 n4_ps 400 intrinsic_ps 440 intrinsic_pct 10.0 load_ps 380 load_pct -5.0}
+        {charge_fC 200 n0_ps 400 n4_ps 200 intrinsic_ps 260 intrinsic_pct 30.0 load_ps 210 load_pct 5.0}
+        {charge_fC 100 n0_ps 100 n4_ps 0 intrinsic_ps 100 intrinsic_pct {} load_ps 0 load_pct {}}}
+    set design [dict create rows [list [dict create simulated {500 400} predicted {510 380} alone {500 380}]] runs 1 table3 [dict create 0 $rows 1 {}]]
+    file mkdir [file join $root build strike]
+    set path [jetcor::studyreport::study_path test_library]
+    write_file $path [list library test_library kit sky130A corner tt_025C_1v80 chain nand2_chain designs [dict create nand2_chain $design]]
+    set lines [jetcor::studyreport::lines test_library [file join $work eq2.png]]
+    file delete $path
+    list [lsearch -inline -glob $lines {| mean absolute error |*}] [lsearch -inline -glob $lines {| 100 fC |*}] \
+        [lindex [jetcor::studyreport::lines no_library [file join $work none.png]] 0]
+} -result {{| mean absolute error |  |  |  | 20.00% |  | 5.00% |} {| 100 fC | 100.0 ps | 0.0 ps | 100.0 ps | none | 0.0 ps | none |} {The eq (2) study did not run in this `make test`.}}
+
+test report-2 {a study file without its rows or its chain's Table 3 fails} -body {
+    set path [write_file [file join $work study.txt] "library x kit sky130A corner tt designs {adder4 {runs 1}} chain nand2_chain"]
+    set chainless [write_file [file join $work chainless.txt] "library x kit sky130A corner tt designs {adder4 {rows {} runs 0}}"]
+    list [catch {jetcor::studyreport::read_study $path} a] $a [catch {jetcor::studyreport::read_study $chainless} b] $b
+} -result [list 1 "[file join $work study.txt]: design adder4 has no rows" 1 "[file join $work chainless.txt]: no 'chain'"]
 
 cleanupTests

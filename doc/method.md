@@ -132,7 +132,7 @@ Release 0.2 starts from the pulse-generation tables of the reference paper (Quan
 - **Determinism.** Two whole runs on 8 cores on 2026-12-20, one of them under `make pulse` (555 s), wrote byte-identical tables for all 14 cells.
 - **Second simulation.** The issue names sky130 nand2_1 at A=1 B=1 with the output pulled down. Y rests at 0 V there, so a pull-down never upsets it and the entry has no charge above its break. We run the pull-up of Y at that bias instead, the entry that upsets, at the middle load and the second listed charge above the break. The fresh deck takes the same 2 ps step, so its time points follow the session's up to the session's stop time and the widths agree to the printed digits.
 
-Release 0.2 in CI (T-4): at most 420 s of the 2400 s on 2 cores, which stood at 1871 s before it in the `make test` of cd8f452. The pulse tables of inv_1 and nand2_1 of both kits with their checks took 50 s on 2 cores in the `make test` of beee45a (1214 s in all on a faster machine). The strike decks of one path a kit with the study took 18 s under `taskset -c 0,1 make strikes` on 2026-12-20, against the 15 s the line first gave them, and the 2-NAND chain adds one short path to `make paths` at each written corner. The critical charges of 26 paths at two levels (14 runs a level, one direct process of four runs a path) need about 360 s by the same probe. Those figures use one probe a kit on 2026-12-20 of ten nand2_1 in series, each loaded by another, struck at the first output over a 4 ns window: a run costs 0.62 s on sky130A and 0.73 s on ihp-sg13g2 at a 10 ps step, against 1.7 s and 2.7 s at the 2 ps step of the pulse tables. The strike decks therefore take the 10 ps step that their crossing decisions need, and the hand calculation runs at that step. A run of the hand calculation's deck at 10 ps on 2026-12-20 moved the node within 0.065% of Q/C and integrated Q within 0.1%.
+Release 0.2 in CI (T-4): at most 420 s of the 2400 s on 2 cores, which stood at 1871 s before it in the `make test` of cd8f452. The pulse tables of inv_1 and nand2_1 of both kits with their checks took 50 s on 2 cores in the `make test` of beee45a (1214 s in all on a faster machine). The strike decks of one path a kit with the study took 18 s under `taskset -c 0,1 make strikes` on 2026-12-20, against the 15 s the line first gave them, and the 2-NAND chain adds one short path to `make paths` at each written corner. The critical charges of the 24 adder and chain paths at two levels (14 runs a level, one direct process of four runs a path) need about 330 s by the same probe, and the 2-NAND chain, a study design, is not among them. That leaves 64 + 18 + 330 = 412 s of the 420 s. Those figures use one probe a kit on 2026-12-20 of ten nand2_1 in series, each loaded by another, struck at the first output over a 4 ns window: a run costs 0.62 s on sky130A and 0.73 s on ihp-sg13g2 at a 10 ps step, against 1.7 s and 2.7 s at the 2 ps step of the pulse tables. The strike decks therefore take the 10 ps step that their crossing decisions need, and the hand calculation runs at that step. A run of the hand calculation's deck at 10 ps on 2026-12-20 moved the node within 0.065% of Q/C and integrated Q within 0.1%.
 
 ## Pulses on the timed paths
 
@@ -150,6 +150,8 @@ The strike decks are the path decks of `make paths` at the typical corner, built
 | first stage by eq (2) | the pulse table of its cell, at the bias of its inputs, its output struck through that diffusion, the stage's load of sta's report and the run's charge | `jetcor/study.tcl` |
 | later stages | eq (2) of section 2.2, with d the fit's delay at the fastest slew column and the stage's load, of the output edge of the pulse's leading transition at that stage (rise where the first output rests at 0, then through each stage's sense) | `jetcor/propagation.tcl` |
 | masking | a stage whose side inputs leave its output the same for both levels of its path pin gives 0, and every stage after a 0 gives 0 | `jetcor/propagation.tcl` |
+| second simulation | the 2-NAND chain's n0 width in its strike deck against the pulse table, a deck written apart with a plain capacitor for the load, at 200 fC and both launching levels, within 5%; a miss fails `make strikes` | `jetcor/study.tcl` |
+| hand calculation | eq (2) on the committed sky130 nand2_1 at 2.4863 fF, d = 33.4 ps, on each of its three branches | `tests/strike.test` |
 
 - **Step.** A probe of sky130 adder4 path 3 (ten stages, 11 runs) on 2026-12-20 gave widths at the 10 ps step within 2.55 ps of those at 2 ps (the first stage at 1000 fC, 923.5 against 920.9 ps), and within 0.9 ps (0.7%) on the narrowest pulse, 116.5 against 117.4 ps. The session took 13.4 s against 24.3 s.
 - **The study.** For each run and stage, eq (2)'s width against ngspice's: a signed error where both are wider than zero, and counts of eq (2) zero against an ngspice pulse and of the reverse. At the path end we give the mean absolute error over the runs whose ngspice end is not zero, where eq (2) zero counts 100%. It is computed twice, with eq (2) started from the pulse table (the method) and from ngspice's first-stage width (eq (2) alone). It carries no pass mark.
