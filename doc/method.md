@@ -132,7 +132,7 @@ Release 0.2 starts from the pulse-generation tables of the reference paper (Quan
 - **Determinism.** Two whole runs on 8 cores on 2026-12-20, one of them under `make pulse` (555 s), wrote byte-identical tables for all 14 cells.
 - **Second simulation.** The issue names sky130 nand2_1 at A=1 B=1 with the output pulled down. Y rests at 0 V there, so a pull-down never upsets it and the entry has no charge above its break. We run the pull-up of Y at that bias instead, the entry that upsets, at the middle load and the second listed charge above the break. The fresh deck takes the same 2 ps step, so its time points follow the session's up to the session's stop time and the widths agree to the printed digits.
 
-Release 0.2 in CI (T-4): at most 420 s of the 2400 s on 2 cores, which stood at 1871 s before it in the `make test` of cd8f452. The pulse tables of inv_1 and nand2_1 of both kits with their checks took 50 s on 2 cores in the `make test` of beee45a (1214 s in all on a faster machine). The strike decks of one path a kit with the study took 18 s under `taskset -c 0,1 make strikes` on 2026-12-20, against the 15 s the line first gave them, and the 2-NAND chain adds one short path to `make paths` at each written corner. The critical charges of the 24 adder and chain paths at two levels (14 runs a level, one direct process of four runs a path) need about 330 s by the same probe, and the 2-NAND chain, a study design, is not among them. That leaves 64 + 18 + 330 = 412 s of the 420 s. Those figures use one probe a kit on 2026-12-20 of ten nand2_1 in series, each loaded by another, struck at the first output over a 4 ns window: a run costs 0.62 s on sky130A and 0.73 s on ihp-sg13g2 at a 10 ps step, against 1.7 s and 2.7 s at the 2 ps step of the pulse tables. The strike decks therefore take the 10 ps step that their crossing decisions need, and the hand calculation runs at that step. A run of the hand calculation's deck at 10 ps on 2026-12-20 moved the node within 0.065% of Q/C and integrated Q within 0.1%.
+Release 0.2 in CI (T-4): at most 420 s of the 2400 s on 2 cores, which stood at 1871 s before it in the `make test` of cd8f452. The pulse tables of inv_1 and nand2_1 of both kits with their checks took 50 s on 2 cores in the `make test` of beee45a (1214 s in all on a faster machine). The strike decks of one path a kit with the study took 18 s in the `make test` of 026b973 (1275 s in all on 2 cores), against the 15 s the line first gave them, and the pulse tables 57 s there. The 2-NAND chain adds one short path to `make paths` at each written corner, which took 120 s there against 121 s before it. The critical charges of the 24 adder and chain paths at two levels (14 runs a level, one direct process of four runs a path) need about 330 s by the same probe, and the 2-NAND chain, a study design, is not among them. That leaves 64 + 18 + 330 = 412 s of the 420 s. Those figures use one probe a kit on 2026-12-20 of ten nand2_1 in series, each loaded by another, struck at the first output over a 4 ns window: a run costs 0.62 s on sky130A and 0.73 s on ihp-sg13g2 at a 10 ps step, against 1.7 s and 2.7 s at the 2 ps step of the pulse tables. The strike decks therefore take the 10 ps step that their crossing decisions need, and the hand calculation runs at that step. A run of the hand calculation's deck at 10 ps on 2026-12-20 moved the node within 0.065% of Q/C and integrated Q within 0.1%.
 
 ## Pulses on the timed paths
 
