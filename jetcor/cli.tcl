@@ -886,8 +886,7 @@ proc jetcor::cli::paths {library corner name} {
     set folder [path_folder $library $corner $name]
     set liberty [file join build lib $library jetcor_${library}_$corner.lib]
     set cells [lmap type [jetcor::cells::types] {jetcor::kit::cell_name $kit $type}]
-    set header [jetcor::libhead::read $kit $corner $cells]
-    set models [corner_models $kit $corner]
+    set design [jetcor::timedpath::design $library $corner $name [corner_models $kit $corner]]
 
     # STA
     foreach cell $cells {
@@ -901,9 +900,8 @@ proc jetcor::cli::paths {library corner name} {
     set channel [open $model_file w]
     puts $channel [jetcor::deck::models $kit $corner $folder]
     close $channel
-    set middle [jetcor::libhead::middle $header [jetcor::kit::cell_name $kit inv_1]]
-    set slew [dict get $middle slew_ps]
-    set load [dict get $middle load_fF]
+    set slew [dict get $design slew_ps]
+    set load [dict get $design load_fF]
     array set env [list JETCOR_LIBERTY $liberty JETCOR_NETLIST [file join $folder netlist.v] \
         JETCOR_TOP [dict get $description top] JETCOR_OUT $folder JETCOR_SLEW_PS $slew JETCOR_LOAD_FF $load \
         JETCOR_PATHS [dict get $description paths] JETCOR_SUBCKT $subckt JETCOR_MODEL $model_file \
@@ -912,7 +910,7 @@ proc jetcor::cli::paths {library corner name} {
     if {[catch {exec sta -no_init -exit jetcor/sta_paths.tcl > $log 2>@1} message]} {
         error "sta failed on $name with $liberty, see $log"
     }
-    set design [jetcor::timedpath::design $library $corner $name $models]
+    set models [dict get $design models]
     set paths [jetcor::timedpath::reported $design]
 
     # DECKS

@@ -54,8 +54,8 @@ proc jetcor::timedpath::instances {netlist} {
     return $result
 }
 
-# What every path deck of a design at a corner is built from, once sta has written its reports
-# into the design's folder: the kit's header, the models the library was written from, the
+# What every path deck of a design at a corner is built from, once the design is mapped into its
+# folder: the kit's header, the models the library was written from, the
 # middle slew and load of inv_1's kit grid, every input pin's capacitance and the netlist's logic
 proc jetcor::timedpath::design {library corner name models} {
     set kit [jetcor::kit::of_library $library]
