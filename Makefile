@@ -23,7 +23,7 @@ JETCOR_SOURCES := decks/arc_sweep.sp jetcor/deck.tcl jetcor/measure.tcl jetcor/g
 space := $() $()
 RULES := build/rules/$(subst $(space),_,$(KIT_CORNERS) $(TYPES)).mk
 
-.PHONY: all models model-files lib lib-from-models merge heldout corners paths pincap pulse pulses study strikes test tests sample cases fault-inv8 signoff pending report clean
+.PHONY: all models model-files lib lib-from-models merge heldout corners paths pincap pulse pulses study strikes qcrit test tests sample cases fault-inv8 signoff pending report clean
 .DELETE_ON_ERROR:
 
 # Whole-process wall time of a run, with the core count, for the report
@@ -208,6 +208,33 @@ strikes: $(NETLISTS)
 	    $(TCLSH) jetcor/cli.tcl strike_study $(library) $(STUDIES) $(MODELS) build/strike/study_$(library).txt $(STRIKE_CHAIN) $(STRIKE_DESIGNS) || status=1;) \
 	exit $$status
 
+# CRITICAL CHARGE
+
+# Every typical path of these designs at both launching levels, in CI: the bisection in one
+# ngspice session a path, then the direct runs in a fresh one
+QCRIT_DESIGNS := adder4 chain
+
+# One path after make paths at the typical corner: LIBRARY/DESIGN/PATH
+qcrit-path/%: $(NETLISTS)
+	$(TCLSH) jetcor/cli.tcl qcrit $(call library_of,$*) $(TYPICAL_$(call library_of,$*)) $(word 2,$(subst /, ,$*)) \
+	    $(word 3,$(subst /, ,$*)) $(MODELS) build/qcrit/$(call library_of,$*)/$(word 2,$(subst /, ,$*))_$(word 3,$(subst /, ,$*)).qcrit
+
+# The CI step: every path, the bare-capacitor anchor of each kit, and each library's summary,
+# which fails on a path without a result or one that its direct runs did not hold. The stamp
+# times the paths' sessions.
+qcrit: $(NETLISTS)
+	@status=0; \
+	rm -rf build/qcrit; \
+	targets=$$($(TCLSH) jetcor/cli.tcl qcrit_targets "$(LIBRARIES)" "$(QCRIT_DESIGNS)") || exit 1; \
+	start=$$(date +%s); \
+	$(MAKE) --no-print-directory -k -j $(JOBS) $$targets || status=1; \
+	$(call STAMP,qcrit); \
+	$(foreach library,$(LIBRARIES),\
+	    $(TCLSH) jetcor/cli.tcl qcrit_anchor $(KIT_$(library)) build/qcrit/anchor_$(KIT_$(library)).txt || status=1; \
+	    $(TCLSH) jetcor/cli.tcl qcrit_summary $(library) build/qcrit/anchor_$(KIT_$(library)).txt \
+	        build/qcrit/summary_$(library).txt $(QCRIT_DESIGNS) || status=1;) \
+	exit $$status
+
 # TESTS
 
 tests:
@@ -244,7 +271,7 @@ pending:
 # The README's test command; the last line counts the steps
 test:
 	@start=$$(date +%s); passed=0; failed=0; mkdir -p build/timing; : > build/timing/steps.txt; \
-	for step in tests sample lib-from-models heldout cases corners paths pincap pulses strikes signoff pending; do \
+	for step in tests sample lib-from-models heldout cases corners paths pincap pulses strikes qcrit signoff pending; do \
 	    echo "== make $$step"; begin=$$(date +%s); \
 	    if $(MAKE) --no-print-directory $$step; then passed=$$((passed + 1)); else failed=$$((failed + 1)); echo "== make $$step failed"; fi; \
 	    echo "$$step $$(( $$(date +%s) - $$begin ))" >> build/timing/steps.txt; \

@@ -1142,11 +1142,65 @@ proc jetcor::cli::strike_study {library studies tables output chain args} {
     close $channel
 }
 
+# CRITICAL CHARGE
+
+# One path's critical charge at a library's corner after make paths, into a result file
+proc jetcor::cli::qcrit {library corner name index tables output} {
+    set design [jetcor::timedpath::design $library $corner $name [corner_models [kit_of $library] $corner]]
+    set content [jetcor::qcrit::run_path $design $index $tables $output]
+    puts "$library $name path $index: [dict get $content qcrit_fC] fC at launching level [dict get $content level],\
+        held by its direct runs"
+}
+
+# Make targets of every path's critical charge of the designs at each library's typical corner,
+# the paths with the most stages first
+proc jetcor::cli::qcrit_targets {libraries names} {
+    set targets {}
+    foreach library $libraries {
+        set corner [jetcor::kit::get [kit_of $library] typical]
+        foreach name $names {
+            set report [file join [path_folder $library $corner $name] paths.txt]
+            set index 0
+            foreach path [jetcor::paths::parse_report [jetcor::read_text $report "path report"]] {
+                incr index
+                lappend targets [list [llength [dict get $path stages]] qcrit-path/$library/$name/$index]
+            }
+        }
+    }
+    puts [join [lmap target [lsort -integer -decreasing -index 0 $targets] {lindex $target 1}]]
+}
+
+# The bare-capacitor anchor of a kit through the bisection
+proc jetcor::cli::qcrit_anchor {kit output} {
+    set result [jetcor::qcrit::anchor $kit]
+    file mkdir [file dirname $output]
+    set channel [open $output w]
+    puts $channel $result
+    close $channel
+    foreach row [dict get $result rows] {
+        puts "$kit bare [dict get $result capacitor_fF] fF, [dict get $row diffusion] diffusion: [dict get $row qcrit_fC] fC against\
+            C VDD/2 = [dict get $row expected_fC] fC ([dict get $row error_pct]%)"
+    }
+}
+
+# Every path's result of the designs at a library's typical corner, with the kit's anchor, into
+# the report's file; a missing or missed path fails
+proc jetcor::cli::qcrit_summary {library anchor output args} {
+    set records [jetcor::qcrit::collect $library $args]
+    set anchor_result [jetcor::read_text $anchor "anchor result"]
+    lassign [jetcor::qcrit::least_path $records] least value
+    file mkdir [file dirname $output]
+    set channel [open $output w]
+    puts $channel [list library $library designs $args anchor $anchor_result least [list $least $value] records $records]
+    close $channel
+    puts "$library: [llength $records] paths held by their direct runs, least critical charge $value fC on $least"
+}
+
 proc jetcor::cli::main {argv} {
     set command [lindex $argv 0]
     set arguments [lrange $argv 1 end]
-    if {$command ni {netlist arc refine fit lib rules left_out heldout case typical inverter_model merge_corners corner_config corners map paths written_corners pincap pulse pulse_order pulse_compare pulse_tables pulse_hand pulse_second strike strike_targets strike_merge strike_compare strike_study}} {
-        error "usage: cli.tcl netlist|arc|refine|fit|lib|rules|left_out|heldout|case|typical|inverter_model|merge_corners|corner_config|corners|map|paths|written_corners|pincap|pulse|pulse_order|pulse_compare|pulse_tables|pulse_hand|pulse_second|strike|strike_targets|strike_merge|strike_compare|strike_study ..."
+    if {$command ni {netlist arc refine fit lib rules left_out heldout case typical inverter_model merge_corners corner_config corners map paths written_corners pincap pulse pulse_order pulse_compare pulse_tables pulse_hand pulse_second strike strike_targets strike_merge strike_compare strike_study qcrit qcrit_targets qcrit_anchor qcrit_summary}} {
+        error "usage: cli.tcl netlist|arc|refine|fit|lib|rules|left_out|heldout|case|typical|inverter_model|merge_corners|corner_config|corners|map|paths|written_corners|pincap|pulse|pulse_order|pulse_compare|pulse_tables|pulse_hand|pulse_second|strike|strike_targets|strike_merge|strike_compare|strike_study|qcrit|qcrit_targets|qcrit_anchor|qcrit_summary ..."
     }
     $command {*}$arguments
 }

@@ -1,0 +1,602 @@
+namespace eval jetcor::qcrit {
+    variable bottom_fC 0.01
+    variable top_fC 1000.0
+    variable steps 12
+    # The deck echoes its charges to six digits, far inside the last step's 0.28%
+    variable replay_tolerance 1e-4
+    variable anchor_fF 10.0
+    variable anchor_pct 1.0
+}
+
+proc jetcor::qcrit::run_folder {library corner name index part} {
+    return [file join $jetcor::root build qcrit run $library $corner $name path_$index $part]
+}
+
+# Relative to the repository root, as the path folders of jetcor::timedpath::folder are
+proc jetcor::qcrit::result_path {library name index} {
+    return [file join build qcrit $library ${name}_$index.qcrit]
+}
+
+# Charges of a bisection's runs in order: both ends of the bracket, then each step's geometric
+# middle, as the deck must have run them given each run's verdict
+proc jetcor::qcrit::replay {verdicts} {
+    variable bottom_fC
+    variable top_fC
+    variable steps
+    set low $bottom_fC
+    set high $top_fC
+    set charges [list $low $high]
+    foreach crossed [lrange $verdicts 2 end] {
+        set charge [expr {sqrt($low * $high)}]
+        lappend charges $charge
+        if {$crossed} {
+            set high $charge
+        } else {
+            set low $charge
+        }
+    }
+    return [list $charges $low $high]
+}
+
+# DECK
+
+# Control lines of the bisection at one launching level. Each run stops at the path end's first
+# crossing of VDD/2. A run that does not cross runs its whole window, and again with a window
+# twice as long while any watched output has not returned to its rail. Settle of 0 watches no
+# return, for a capacitor that keeps its charge.
+proc jetcor::qcrit::level_lines {level launch_volts diffusion nodes rests vdd window_ps settle {uic 0}} {
+    variable bottom_fC
+    variable top_fC
+    variable steps
+    set retries $jetcor::strikedeck::retries
+    set return_volts $jetcor::strikedeck::return_volts
+    set half [jetcor::strike::number [expr {$vdd / 2.0}]]
+    set t0 [jetcor::strike::number [expr {$jetcor::strike::delay_ps * 1e-12}]]
+    set step [jetcor::strike::number [expr {$jetcor::strike::path_step_ps * 1e-12}]]
+    set scale [jetcor::strike::number [jetcor::strike::coulombs 1]]
+    set other [expr {$diffusion eq "n" ? "p" : "n"}]
+    set end [lindex $nodes end]
+    set end_rest [lindex $rests end]
+    set toward [expr {$end_rest ? "<" : ">"}]
+    set runs [expr {$steps + 2}]
+    set numbers {}
+    for {set index 1} {$index <= $runs} {incr index} {
+        lappend numbers $index
+    }
+
+    lappend lines "* launching level $level"
+    lappend lines "alterparam launch = [jetcor::strike::number $launch_volts]"
+    lappend lines "alterparam q_$other = 0"
+    lappend lines "set low = \"[jetcor::strike::number $bottom_fC]\""
+    lappend lines "set high = \"[jetcor::strike::number $top_fC]\""
+    lappend lines "set searching = \"1\""
+    lappend lines "foreach run [join $numbers]"
+    lappend lines "if \$searching = 1"
+
+    # charge of this run
+    lappend lines "if \$run = 1" "let charge = \$low" "end"
+    lappend lines "if \$run = 2" "let charge = \$high" "end"
+    lappend lines "if \$run > 2" "let charge = sqrt(\$low * \$high)" "end"
+    lappend lines "set charge = \"\$&charge\""
+    lappend lines "let coulombs = \$charge * $scale"
+    lappend lines "alterparam q_$diffusion = \$&coulombs"
+    lappend lines "reset"
+
+    # attempts
+    lappend lines "set window = \"[jetcor::strike::number [expr {$window_ps * 1e-12}]]\""
+    lappend lines "set crossed = \"0\""
+    lappend lines "repeat [expr {$retries + 1}]"
+    lappend lines "destroy all"
+    lappend lines "let stop = $t0 + \$window"
+    lappend lines "stop when v($end) $toward $half"
+    lappend lines "tran $step \$&stop 0 $step[expr {$uic ? " uic" : ""}]"
+    lappend lines "delete all"
+    lappend lines "let count = length(time)"
+    lappend lines "let last = time\[count - 1\]"
+    lappend lines "meas tran extreme [expr {$end_rest ? "min" : "max"}] v($end)"
+    lappend lines "let prior = v($end)\[count - 2\]"
+    lappend lines "let final = v($end)\[count - 1\]"
+    lappend lines "echo \"BISECT $level \$run \$charge window=\$window last=\$&last stop=\$&stop extreme=\$&extreme prior=\$&prior final=\$&final\""
+    lappend lines "let unsettled = 0"
+    set index 0
+    foreach node $nodes rest $rests {
+        incr index
+        lappend lines "let initial_$index = v($node)\[0\]"
+        lappend lines "let final_$index = v($node)\[count - 1\]"
+        lappend lines "echo \"NODE $level \$run $index initial=\$&initial_$index final=\$&final_$index\""
+        if {$settle} {
+            lappend lines "if abs(final_$index - [jetcor::strike::number [expr {$rest ? $vdd : 0}]]) >= $return_volts"
+            lappend lines "let unsettled = unsettled + 1"
+            lappend lines "end"
+        }
+    }
+    lappend lines "if extreme $toward $half" "set crossed = \"1\"" "break" "end"
+    lappend lines "if unsettled = 0" "break" "end"
+    lappend lines "let longer = 2 * \$window"
+    lappend lines "set window = \"\$&longer\""
+    lappend lines "end"
+    lappend lines "if \$crossed = 0" "if unsettled > 0" "echo \"UNSETTLED $level \$run\"" "set searching = \"0\"" "end" "end"
+
+    # bracket
+    lappend lines "if \$run = 1" "if \$crossed = 1" "set searching = \"0\"" "end" "end"
+    lappend lines "if \$run = 2" "if \$crossed = 0" "set searching = \"0\"" "end" "end"
+    lappend lines "if \$run > 2" "if \$crossed = 1" "set high = \"\$charge\"" "else" "set low = \"\$charge\"" "end" "end"
+    lappend lines "end" "end"
+    return $lines
+}
+
+# The bisection deck of one path: the path deck's circuit with the launching input at a parameter
+# level, a strike source of each diffusion on the first stage's output, and both launching levels'
+# searches. Plan holds each level's first-stage entry and resting levels.
+proc jetcor::qcrit::write {setup kit corner plan} {
+    set stages [dict get $setup stages]
+    set options [dict get $setup options]
+    set built [jetcor::pathdeck::circuit [dict get $setup text] $kit $corner $stages $options "{launch}"]
+    set map [dict get $built map]
+    set vdd [dict get $built vdd]
+    set nodes {}
+    dict for {index stage_pins} [dict get $built pins] {
+        lappend nodes [string tolower [dict get $map [dict get $stage_pins to_pin]]]
+    }
+    set struck [lindex $nodes 0]
+    set window [expr {$jetcor::pulse::window_ps + $jetcor::strikedeck::arrival_factor * [dict get $options arrival_ps]}]
+
+    set lines [dict get $built lines]
+    lappend lines "* STRIKE ON THE FIRST STAGE'S OUTPUT" ".param launch=0 q_n=0 q_p=0" \
+        [jetcor::strike::source Istrike_n $struck n q_n] [jetcor::strike::source Istrike_p $struck p q_p] ""
+    lappend lines ".control" "set noaskquit" "set num_threads=1" "save [join $nodes]"
+    foreach level {0 1} {
+        lappend lines {*}[level_lines $level [expr {$level ? $vdd : 0}] [dict get $plan $level entry diffusion] \
+            $nodes [dict get $plan $level rests] $vdd $window 1]
+    }
+    lappend lines "quit" ".endc" ".end"
+    return [dict create text [join $lines \n] nodes $nodes window_ps $window vdd $vdd]
+}
+
+# SESSION OUTPUT
+
+# Verdict of one run from its attempts, each a BISECT text and its NODE texts. Every watched
+# output starts at its rail. A run that crossed ended at the path end's first point past VDD/2 or
+# ran its whole window; one that did not ran its whole window, and only its last attempt has
+# every output back on its rail where settle is asked for. Gives crossed and the last window in s.
+proc jetcor::qcrit::judge {context attempts rests vdd settle} {
+    set retries $jetcor::strikedeck::retries
+    set return_volts $jetcor::strikedeck::return_volts
+    set half [expr {$vdd / 2.0}]
+    set end_rest [lindex $rests end]
+    if {![llength $attempts]} {
+        error "$context: no run"
+    }
+    if {[llength $attempts] > $retries + 1} {
+        error "$context: [llength $attempts] attempts, more than [expr {$retries + 1}]"
+    }
+    set previous ""
+    set number 0
+    foreach attempt $attempts {
+        incr number
+        set at "$context, attempt $number"
+        lassign $attempt run nodes
+        foreach key {window last stop extreme prior final} {
+            set $key [jetcor::measure::value $run $key $at]
+        }
+        if {$previous ne "" && abs($window - 2 * $previous) > 1e-6 * $window} {
+            error "$at: window $window s is not twice the $previous s before it"
+        }
+        set previous $window
+        if {[dict size $nodes] != [llength $rests]} {
+            error "$at: [dict size $nodes] watched outputs for [llength $rests] stages"
+        }
+        set returned 1
+        set index 0
+        foreach rest $rests {
+            incr index
+            if {![dict exists $nodes $index]} {
+                error "$at: stage $index has no result"
+            }
+            set rail [expr {$rest ? $vdd : 0.0}]
+            set initial [jetcor::measure::value [dict get $nodes $index] initial "$at, stage $index"]
+            set last_value [jetcor::measure::value [dict get $nodes $index] final "$at, stage $index"]
+            if {abs($initial - $rail) >= $return_volts} {
+                error "$at: stage $index starts at $initial V, not at its resting $rail V"
+            }
+            if {abs($last_value - $rail) >= $return_volts} {
+                set returned 0
+            }
+        }
+        set passes [expr {$end_rest ? $extreme < $half : $extreme > $half}]
+        set final_passes [expr {$end_rest ? $final < $half : $final > $half}]
+        set prior_passes [expr {$end_rest ? $prior < $half : $prior > $half}]
+        if {$last > $stop * (1 + 1e-6)} {
+            error "$at: the run ended at [format %.6g $last] s, past its stop time [format %.6g $stop] s"
+        }
+        set whole [expr {$last >= $stop * (1 - 1e-6)}]
+        if {!$whole && !($passes && $final_passes && !$prior_passes)} {
+            error "$at: the run stopped at [format %.6g $last] s, before its stop time [format %.6g $stop] s, and not at the path end's first crossing of VDD/2"
+        }
+        set last_attempt [expr {$number == [llength $attempts]}]
+        if {$passes || !$settle || $returned} {
+            if {!$last_attempt} {
+                error "$at: ran again though its verdict was known"
+            }
+            return [list $passes $window]
+        }
+        if {$last_attempt} {
+            if {$number == $retries + 1} {
+                error "$context: an output has not returned within [expr {$return_volts * 1000}] mV of its rail after $retries longer windows"
+            }
+            error "$context: an output has not returned to its rail and the run was not made again"
+        }
+    }
+}
+
+# Both launching levels of a bisection session: each run judged, the charges replayed from the
+# verdicts, and the bracket's top as the level's critical charge. A bracket whose bottom crosses
+# or whose top does not, a missing run or a line that cannot be read fails the search.
+proc jetcor::qcrit::parse {log rests vdd settle} {
+    variable bottom_fC
+    variable top_fC
+    variable steps
+    variable replay_tolerance
+    set text [jetcor::read_text $log "bisection output"]
+    set runs [expr {$steps + 2}]
+    set attempts {}
+    set charges {}
+    foreach line [split $text \n] {
+        if {![regexp {^(BISECT|NODE|UNSETTLED) (\S+) (\S+)(.*)$} $line -> kind level run rest]} {
+            continue
+        }
+        if {$level ni [dict keys $rests] || ![string is integer -strict $run] || $run < 1 || $run > $runs} {
+            error "$log: garbled line '$line'"
+        }
+        set key [list $level $run]
+        switch -- $kind {
+            BISECT {
+                if {![regexp {^ (\S+) (.*)$} $rest -> charge values] || ![string is double -strict $charge]} {
+                    error "$log: garbled line '$line'"
+                }
+                if {[dict exists $charges $key] && [dict get $charges $key] != $charge} {
+                    error "$log: launching level $level, run $run: charge $charge fC after [dict get $charges $key] fC"
+                }
+                dict set charges $key $charge
+                dict lappend attempts $key [list $values {}]
+            }
+            NODE {
+                if {![regexp {^ (\d+) (.*)$} $rest -> index values] || ![dict exists $attempts $key]} {
+                    error "$log: garbled line '$line'"
+                }
+                set list [dict get $attempts $key]
+                set attempt [lindex $list end]
+                if {[dict exists [lindex $attempt 1] $index]} {
+                    error "$log: launching level $level, run $run: a second result of stage $index in one attempt"
+                }
+                lset attempt 1 [dict merge [lindex $attempt 1] [list $index $values]]
+                lset list end $attempt
+                dict set attempts $key $list
+            }
+            UNSETTLED {
+                error "$log: launching level $level, run $run: an output did not return within [expr {$jetcor::strikedeck::return_volts * 1000}] mV of its rail after $jetcor::strikedeck::retries longer windows"
+            }
+        }
+    }
+
+    set result {}
+    foreach level [dict keys $rests] {
+        set verdicts {}
+        set records {}
+        for {set run 1} {$run <= $runs} {incr run} {
+            set key [list $level $run]
+            set context "$log: launching level $level, run $run"
+            if {![dict exists $attempts $key]} {
+                error "$context: no run"
+            }
+            lassign [judge $context [dict get $attempts $key] [dict get $rests $level] $vdd $settle] crossed window
+            set expected [lindex [lindex [replay [concat $verdicts 0]] 0] $run-1]
+            set charge [dict get $charges $key]
+            if {abs($charge - $expected) > $replay_tolerance * $expected} {
+                error "$context: charge $charge fC, where the bisection needs [format %.6g $expected] fC"
+            }
+            if {$run == 1 && $crossed} {
+                error "$log: launching level $level: the path end already crosses VDD/2 at the bracket's bottom, $bottom_fC fC"
+            }
+            if {$run == 2 && !$crossed} {
+                error "$log: launching level $level: the path end does not cross VDD/2 at the bracket's top, $top_fC fC"
+            }
+            lappend verdicts $crossed
+            lappend records [list [format %.6g $charge] $crossed [format %.6g [expr {$window * 1e12}]]]
+        }
+        foreach key [dict keys $attempts] {
+            if {[lindex $key 0] == $level && [lindex $key 1] > $runs} {
+                error "$log: launching level $level: a run past the last step"
+            }
+        }
+        set low ""
+        set top ""
+        foreach record $records {
+            lassign $record charge crossed
+            if {$crossed && ($top eq "" || $charge < $top)} {
+                set top $charge
+            }
+            if {!$crossed && ($low eq "" || $charge > $low)} {
+                set low $charge
+            }
+        }
+        dict set result $level [dict create qcrit_fC $top bracket_fC [list $low $top] runs $records]
+    }
+    return $result
+}
+
+# The smaller of two critical charges by key, with its key; a tie keeps the first
+proc jetcor::qcrit::least {values} {
+    set found ""
+    dict for {key value} $values {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "critical charge '$value' of $key is not a positive number"
+        }
+        if {$found eq "" || $value < [lindex $found 1]} {
+            set found [list $key $value]
+        }
+    }
+    if {$found eq ""} {
+        error "no critical charges to compare"
+    }
+    return $found
+}
+
+# SESSIONS
+
+# One path's bisection at both launching levels in one ngspice session
+proc jetcor::qcrit::session {design path index} {
+    set kit [dict get $design kit]
+    set corner [dict get $design corner]
+    set folder [run_folder [dict get $design library] $corner [dict get $design name] $index bisection]
+    file delete -force $folder
+    set setup [jetcor::timedpath::path $design $path $index $folder]
+    set stages [dict get $setup stages]
+
+    set plan {}
+    set rests {}
+    foreach level {0 1} {
+        dict set rests $level [jetcor::strikedeck::resting $kit $stages $level]
+        dict set plan $level [dict create entry [jetcor::strikedeck::first_entry $kit $stages $level] rests [dict get $rests $level]]
+    }
+    set deck [write $setup $kit $corner $plan]
+    set log [jetcor::pathdeck::run $folder [dict get $deck text] $kit]
+    set levels [parse $log $rests [dict get $deck vdd] 1]
+    foreach level {0 1} {
+        dict set levels $level [dict merge [dict get $plan $level] [dict get $levels $level]]
+    }
+    return [dict create setup $setup plan $plan levels $levels window_ps [dict get $deck window_ps]]
+}
+
+# ANCHOR
+
+# A bare capacitor with no driver through the same bisection, at the largest step of any strike
+# deck: pulled up by the p diffusion from 0 V at launching level 0, and down by the n diffusion
+# from VDD at level 1. Both must need C VDD/2 within the anchor's bound.
+proc jetcor::qcrit::anchor_deck {vdd} {
+    variable anchor_fF
+    set window $jetcor::pulse::window_ps
+
+    # The node floats on its capacitor alone and starts from its IC, as it has no operating point
+    lappend lines "* jetcor critical charge of a bare capacitor"
+    lappend lines ".option numdgt=8"
+    lappend lines ".param launch=0 q_n=0 q_p=0"
+    lappend lines "Cbare bare 0 [jetcor::strike::number [expr {$anchor_fF * 1e-15}]] IC={launch}"
+    lappend lines [jetcor::strike::source Istrike_n bare n q_n] [jetcor::strike::source Istrike_p bare p q_p] ""
+    lappend lines ".control" "set noaskquit" "set num_threads=1" "save bare"
+    lappend lines {*}[level_lines 0 0 p bare 0 $vdd $window 0 1]
+    lappend lines {*}[level_lines 1 $vdd n bare 1 $vdd $window 0 1]
+    lappend lines "quit" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Each level's critical charge against C VDD/2; a miss past the bound fails
+proc jetcor::qcrit::anchor_check {levels vdd} {
+    variable anchor_fF
+    variable anchor_pct
+    set expected [expr {$anchor_fF * $vdd / 2.0}]
+    set rows {}
+    set failures {}
+    foreach level {0 1} {
+        set found [dict get $levels $level qcrit_fC]
+        set error [expr {100.0 * ($found - $expected) / $expected}]
+        lappend rows [dict create level $level diffusion [expr {$level ? "n" : "p"}] qcrit_fC $found expected_fC [format %.6g $expected] error_pct [format %.4f $error]]
+        if {abs($error) > $anchor_pct} {
+            lappend failures "launching level $level: $found fC against C VDD/2 = [format %.6g $expected] fC ([format %+.3f $error]%), past $anchor_pct%"
+        }
+    }
+    if {[llength $failures]} {
+        error "critical charge of a bare $anchor_fF fF capacitor: [join $failures {; }]"
+    }
+    return $rows
+}
+
+proc jetcor::qcrit::anchor {kit} {
+    set corner [jetcor::kit::get $kit typical]
+    set vdd [jetcor::kit::corner $kit $corner vdd]
+    set folder [file join $jetcor::root build qcrit anchor $kit]
+    file delete -force $folder
+    file mkdir $folder
+    set deck [file join $folder deck.sp]
+    set channel [open $deck w]
+    puts $channel [anchor_deck $vdd]
+    close $channel
+    set log [jetcor::deck::run "" $deck]
+    set levels [parse $log [dict create 0 0 1 1] $vdd 0]
+    return [dict create kit $kit corner $corner vdd $vdd capacitor_fF $jetcor::qcrit::anchor_fF \
+        step_ps [jetcor::strike::largest_step_ps] rows [anchor_check $levels $vdd]]
+}
+
+# THE MODEL'S FIGURE
+
+# The least listed charge of the first stage's pulse table at which eq (2) carries a nonzero
+# width to the path's end at one launching level, or "" where none does
+proc jetcor::qcrit::model {stages models table entry rest} {
+    set found [jetcor::pulsetable::entry $table [dict get $entry bias] [dict get $entry net] [dict get $entry diffusion]]
+    set load [dict get [lindex $stages 0] load_fF]
+    set least ""
+    foreach charge [jetcor::strikedeck::charges $table $entry $load] {
+        set width [jetcor::pulsetable::width $table $found $charge $load]
+        set carried [dict get [jetcor::propagation::carry $stages $models $width $rest] widths]
+        if {[lindex $carried end] > 0 && ($least eq "" || $charge < $least)} {
+            set least $charge
+        }
+    }
+    return $least
+}
+
+# RESULT FILES
+
+namespace eval jetcor::qcrit {
+    variable format jetcor-qcrit-1
+}
+
+# A path's result, each launching level with its search and direct runs; a record that lacks a
+# key or holds a charge that is not positive fails
+proc jetcor::qcrit::check {path content} {
+    variable format
+    if {[catch {dict size $content}]} {
+        error "$path: not a critical-charge file"
+    }
+    foreach key {format kit library corner design path from to stages levels qcrit_fC level model_fC bisection_s direct_s} {
+        if {![dict exists $content $key]} {
+            error "$path: no $key"
+        }
+    }
+    if {[dict get $content format] ne $format} {
+        error "$path: format '[dict get $content format]', not $format"
+    }
+    set levels {}
+    foreach level {0 1} {
+        if {![dict exists $content levels $level]} {
+            error "$path: no launching level $level"
+        }
+        set block [dict get $content levels $level]
+        foreach key {entry rests qcrit_fC bracket_fC runs direct failures model_fC} {
+            if {![dict exists $block $key]} {
+                error "$path, launching level $level: no $key"
+            }
+        }
+        dict set levels $level [dict get $block qcrit_fC]
+    }
+    lassign [least $levels] level value
+    if {$level != [dict get $content level] || $value != [dict get $content qcrit_fC]} {
+        error "$path: critical charge [dict get $content qcrit_fC] fC at level [dict get $content level], where the levels give $value fC at level $level"
+    }
+    return $content
+}
+
+proc jetcor::qcrit::read {path} {
+    return [check $path [jetcor::read_generated $path "critical-charge file"]]
+}
+
+# The model's least charge over both levels, where either level has one
+proc jetcor::qcrit::model_least {levels} {
+    set found {}
+    dict for {level block} $levels {
+        if {[dict get $block model_fC] ne ""} {
+            dict set found $level [dict get $block model_fC]
+        }
+    }
+    return [expr {[dict size $found] ? [lindex [least $found] 1] : ""}]
+}
+
+# COMMANDS
+
+# One path's critical charge: the bisection, the direct runs in a fresh process and the model's
+# figure, written to a result file whether or not the direct runs hold it. A path they do not
+# hold fails.
+proc jetcor::qcrit::run_path {design index tables output} {
+    set paths [jetcor::timedpath::reported $design]
+    if {![string is integer -strict $index] || $index < 1 || $index > [llength $paths]} {
+        error "[dict get $design name] has no path '$index'; sta reported [llength $paths]"
+    }
+    set path [lindex $paths $index-1]
+    set kit [dict get $design kit]
+    set corner [dict get $design corner]
+
+    set start [clock milliseconds]
+    set bisection [session $design $path $index]
+    set middle [clock milliseconds]
+    set direct [jetcor::direct::session $design $index $bisection]
+    set end [clock milliseconds]
+
+    set stages [jetcor::study::stage_facts $design [dict get $bisection setup stages]]
+    set table [jetcor::pulsetable::read [jetcor::pulse::table_path $tables $kit $corner [dict get [lindex $stages 0] cell]]]
+    set levels {}
+    set qcrits {}
+    set failures {}
+    foreach level {0 1} {
+        set block [dict get $bisection levels $level]
+        set qcrit [dict get $block qcrit_fC]
+        set missed [jetcor::direct::verdict $qcrit [dict get $direct $level]]
+        lappend failures {*}[lmap failure $missed {string cat "launching level $level: " $failure}]
+        dict set qcrits $level $qcrit
+        dict set levels $level [dict create entry [dict get $block entry] rests [dict get $block rests] qcrit_fC $qcrit \
+            bracket_fC [dict get $block bracket_fC] runs [dict get $block runs] direct [dict get $direct $level] \
+            failures $missed model_fC [model $stages [dict get $design models] $table [dict get $block entry] [lindex [dict get $block rests] 0]]]
+    }
+    lassign [least $qcrits] least_level least_fC
+    set content [dict create format $jetcor::qcrit::format \
+        generator "jetcor qcrit from ngspice runs on the path decks (make qcrit)" \
+        kit $kit library [dict get $design library] corner $corner design [dict get $design name] path $index \
+        from [dict get $path startpoint] to [dict get $path endpoint] \
+        stages $stages qcrit_fC $least_fC level $least_level \
+        model_fC [model_least $levels] bisection_s [format %.1f [expr {($middle - $start) / 1000.0}]] \
+        direct_s [format %.1f [expr {($end - $middle) / 1000.0}]] levels $levels]
+    check $output $content
+    jetcor::write_generated $output "Generated by jetcor qcrit from ngspice runs on the path decks; edit the method, not this file" $content stages
+    if {[llength $failures]} {
+        error "[dict get $design name] path $index: critical charge not held by its direct runs: [join $failures {; }]"
+    }
+    return $content
+}
+
+# Every path's result of some designs at a library's typical corner, against sta's report of
+# this run: a path without a result, a result of another path or one its direct runs missed fails
+proc jetcor::qcrit::collect {library names} {
+    set kit [jetcor::kit::of_library $library]
+    set corner [jetcor::kit::get $kit typical]
+    set records {}
+    set problems {}
+    foreach name $names {
+        set report [file join [jetcor::timedpath::folder $library $corner $name] paths.txt]
+        set index 0
+        foreach path [jetcor::paths::parse_report [jetcor::read_text $report "path report"]] {
+            incr index
+            set file [result_path $library $name $index]
+            if {![file isfile $file]} {
+                lappend problems "$name path $index has no critical charge: $file does not exist"
+                continue
+            }
+            if {[catch {read $file} record]} {
+                lappend problems $record
+                continue
+            }
+            if {[dict get $record from] ne [dict get $path startpoint] || [dict get $record to] ne [dict get $path endpoint]
+                || [dict get $record corner] ne $corner || [dict get $record library] ne $library} {
+                lappend problems "$file is not the result of $name path $index at $corner"
+                continue
+            }
+            foreach level {0 1} {
+                foreach failure [dict get $record levels $level failures] {
+                    lappend problems "$name path $index, launching level $level: $failure"
+                }
+            }
+            lappend records $record
+        }
+    }
+    if {[llength $problems]} {
+        error [join $problems \n]
+    }
+    return $records
+}
+
+# The path of least critical charge among records, as design and path with its charge
+proc jetcor::qcrit::least_path {records} {
+    set values {}
+    foreach record $records {
+        dict set values "[dict get $record design] [dict get $record path]" [dict get $record qcrit_fC]
+    }
+    return [least $values]
+}
