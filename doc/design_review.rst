@@ -38,7 +38,7 @@ Eleven findings, read from the plan against the kit files and ``signoff help`` (
      - bisection and direct runs share the charge reader, so a 1000 times slip of Q still brackets
      - high
      - both bracket ends simulated first; the direct deck integrates its strike current against a charge converted apart; a bare-capacitor anchor
-     - not built yet: ``jetcor:unbuilt:qcrit``, ``jetcor:unbuilt:fault_q_in_pc``
+     - ``tests/qcrit.test``, ``parse-2``, ``parse-3`` (bracket ends), ``direct-deck-1``, ``direct-deck-2``, ``direct-4``, ``anchor-1`` to ``anchor-3``; ``make qcrit`` in ``make test`` (the anchor and every path's delivered charge); signoff ``faults``, entry ``q_read_as_pc`` on both kits
    * - DR-5
      - sg13g2_inv_8's tables run to 2.4 pF and the template to 0.3 pF, so heavy loads would be extrapolated 8 times
      - high
@@ -58,7 +58,7 @@ Eleven findings, read from the plan against the kit files and ``signoff help`` (
      - write_path_spice drives the path input with a PWL, so the path end crosses at Q = 0 and every bisection fails
      - high
      - the strike deck holds the input at a DC level and watches the end for a move off its resting rail
-     - not built yet: ``jetcor:unbuilt:qcrit``
+     - ``tests/qcrit.test``, ``deck-1``, ``deck-2``, ``judge-3``, ``parse-8`` (a stage output off its rail at t = 0); the bisection sessions of ``make qcrit``, where no path end crosses at the bracket's bottom of 0.01 fC
    * - DR-9
      - mux2_1 at ss_100C_1v60 in one serial session per cell: 21 to 80 minutes in one process
      - medium
@@ -93,7 +93,7 @@ Three cases, each run as the shortest simulation that shows it.
      - CI never runs the critical-charge gate on the unpatched paths, so a miss lands unseen
      - high
      - CI runs the bisection and both direct runs on the typical paths of both kits and fails on a miss or a missing result
-     - not built yet: ``jetcor:unbuilt:qcrit_in_ci``
+     - ``make qcrit`` in ``make test``: every typical path of adder4 and chain on both kits at both levels, and ``qcrit_summary`` fails on a path without a result or one its direct runs missed; ``tests/qcrit.test``, ``collect-1``
    * - 2
      - one non_unate group for xor2 A to X: a probe at sky130 tt_025C_1v80, fastest slew, 6.2 fF, gave an output fall of 69.5 ps on the negative arc and 164.6 ps on the positive one, and one group would time the negative arc at 164.6 ps
      - high
@@ -103,7 +103,7 @@ Three cases, each run as the shortest simulation that shows it.
      - critical charge found for one resting state only: sky130 inv_1, 5 fF, eq (1) with tau_a 200 ps and tau_b 50 ps, upset at 40 to 45 fC with the input at 0 and 80 to 100 fC with it at 1
      - high
      - bisection and direct runs with the launching pin at 0 and at 1, the smaller kept
-     - not built yet: ``jetcor:unbuilt:qcrit_both_levels``
+     - ``tests/qcrit.test``, ``least-1`` to ``least-3``, ``parse-1``; ``make qcrit``, where the two levels of sky130 adder4 path 3 need 51.8 fC and 105.8 fC
 
 Review of the first cells
 -------------------------
@@ -348,7 +348,7 @@ The release 0.2 plan's review (T-1 to T-5) and what our own runs and tests found
      - the three parts of release 0.2 each kept a CI share of its own
      - medium
      - one line for the whole release in ``doc/method.md``, at most 420 s on 2 cores: pulse tables about 60 s from the sessions of ``make pulse``, strike decks and critical charges from a probe of one strike run a kit. The probe shows the strike decks must take a coarser step than the pulse tables' 2 ps to fit
-     - the line in ``doc/method.md``; the ``pulses`` and ``strikes`` step times in ``reports/*.md``. The strike decks take a 10 ps step and one session a path. The critical charges are not built yet (``jetcor:unbuilt:qcrit``)
+     - the line in ``doc/method.md``; the ``pulses``, ``strikes`` and ``qcrit`` step times in ``reports/*.md``. The strike decks take a 10 ps step and one session a path. The bisection keeps both levels in one session, ends each crossing run at its crossing, and puts all four direct runs of a path in one process
    * - T-5
      - the early break leaves a load with no run below its break, so a lookup between two loads with different breaks has a corner with no run
      - high
@@ -421,6 +421,52 @@ What our runs and tests found while the strike decks, eq (2) and its study went 
      - fifteen tests, which catch each of those seventeen. The rest are left: four change nothing (the two eq (2) limits, the report's edge in the stage list, the netlist's ``wire`` filter), and six move a limit at its exact value alone (10 mV twice, VDD/2, a width of 0, a load 0.5% off, a tie between side states)
      - ``tests/strike.test``, ``deck-1`` to ``deck-3``, ``judge-3``, ``judge-4``, ``parse-9``, ``parse-10``, ``carry-3``, ``file-3``, ``file-4``, ``compare-3``, ``carried-1``, ``summary-3``, ``table3-1``, ``design-1``
 
+Critical charge
+---------------
+
+What our runs and tests found while the bisection, the direct runs and the anchor went in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - QC-1
+     - a run that ends at its crossing has a last time point before its stop time, which T-1 alone fails, while letting any early end count as a crossing would pass an aborted run
+     - high
+     - a run may end early only where the path end's last point is past VDD/2 and the point before it is not, which is where ``stop when`` interrupts it. Any other early end fails the search
+     - ``tests/qcrit.test``, ``parse-4``, ``parse-6``, ``judge-2``
+   * - QC-2
+     - the direct deck writes its charges to six digits, so a run lay a millionth inside its margin, and the first ``make qcrit`` failed four held paths (sg13g2 adder4 path 2, level 1: 126.258 fC against 126.25785 fC)
+     - medium
+     - the verdict allows 1e-5 of rounding, far inside the margin
+     - ``tests/qcrit.test``, ``direct-2`` and ``direct-3`` at 4.9% and 5.1%, 0.99 fC and 1.01 fC
+   * - QC-3
+     - under the Q-in-pC fault the critical charge comes out below the 1 fC margin, and refusing to write a lower charge that is not positive stopped the direct deck before any run, a crash and not a catch by value
+     - high
+     - a lower charge that is not positive is left out of the deck and counted as a miss, and the higher run is still made
+     - ``tests/qcrit.test``, ``margin-1``, ``direct-5``; signoff ``faults``, entry ``q_read_as_pc`` on both kits
+   * - QC-4
+     - the bare capacitor of the anchor has no path back to its rail, so the settling rule of the path decks would run it again at every window and fail it
+     - medium
+     - the anchor's search watches no return: its node only moves one way, so the extreme at the window's end decides
+     - ``tests/qcrit.test``, ``anchor-1`` on the recorded sg13g2 anchor, ``deck-2``; the anchors of ``make qcrit``
+   * - QC-5
+     - the model's figure can only take a listed charge. On sky130 it gives 50 fC at level 0 of every adder path, where ngspice needs 50.7 fC to 52.4 fC
+     - study
+     - none: the figure is the issue's, the least listed charge. The report gives its error and whether the critical charge lies between it and the listed charge below
+     - ``tests/qcrit.test``, ``model-1``, ``report-1``; the report section of ``make qcrit``
+
+   * - QC-6
+     - a survey of 65 one-line changes to ``qcrit.tcl``, ``direct.tcl`` and the attempt helpers they share in ``strike.tcl``, each on a copy against ``tests/qcrit.test``, left 40 uncaught. Thirty-three change what the code does: the deck's charge order, bracket updates, retry count, window growth, last and prior points, rails, crossing side and launching levels, the anchor's diffusions, the direct deck's extreme and retries, the stop-time and doubling checks of both parsers, a run 0, a charge changed between attempts, a stage given twice, the result file's level, charge, format, corner and library checks, the direct session's plan and the window it records
+     - medium
+     - eleven tests, which catch each of those thirty-three. The rest are left: six move a limit at its exact value alone (a prior point at VDD/2, the anchor's 1%, a critical charge of exactly 1 fC, the message for a lower charge of exactly 0 fC, the judge's 10 mV, the delivered charge's 1%), and one changes nothing (a run past the last step, which reading refuses already)
+     - ``tests/qcrit.test``, ``deck-3`` to ``deck-5``, ``judge-4``, ``parse-10``, ``anchor-4``, ``file-2``, ``collect-2``, ``direct-deck-3``, ``direct-9``, ``direct-10``
+
 Planted faults
 --------------
 
@@ -454,3 +500,7 @@ Each fault is a patch under ``tests/faults/`` and a ``[[fault]]`` entry in the c
      - ``make fault-inv8``: inv_8 of the entry's kit characterised again at its typical corner, tau from the committed inv_1
      - ``arcs`` on inv_8
      - sg13g2: by signoff ``arcs`` in the ``make signoff`` run of 2026-12-20, inv_8 A to Y fall delay 75.35 ps in the table against 106.1 ps in ngspice on the kit's netlist at 459.4 ps and 32.72 fF (-29.0%). Before the repair round the patched cell missed its own held-out points and was left out, so nothing reached signoff. sky130: not caught, and listed. One finger of eight at double length moves the fall delay by +2.3% at signoff's grid point and at most +8.7% (+3.75 ps) on the kit grid, so signoff's items stay inside 5% (``sky130_fd_sc_hd:faults:inv8_length_doubled``)
+   * - ``q_read_as_pc``: the transient code's charge reader takes fC as pC
+     - none: the patch changes ``jetcor/strike.tcl``, which the command reads
+     - ``make qcrit-path/LIBRARY/adder4/3``, which must print ``critical charge not held by its direct runs``
+     - by value on both kits, in a run of the faults check alone on 2026-12-20 (40 s on sg13g2). The bisection brackets a thousand times low, 0.0868 fC and 0.0772 fC on sg13g2. Less 1 fC is no charge, so the lower run is not made, and the direct run at 1.087 fC, converted by its own writer, does not cross

@@ -1080,9 +1080,9 @@ proc jetcor::cli::strike {library corner name index tables output} {
     jetcor::study::run_path $design $index $tables $output
 }
 
-# Make targets of every path's strike session of the designs at each library's typical corner,
-# the paths with the most stages first
-proc jetcor::cli::strike_targets {libraries names} {
+# Make targets of one kind for every path of the designs at each library's typical corner, the
+# paths with the most stages first
+proc jetcor::cli::path_targets {libraries names prefix} {
     set targets {}
     foreach library $libraries {
         set corner [jetcor::kit::get [kit_of $library] typical]
@@ -1091,11 +1091,15 @@ proc jetcor::cli::strike_targets {libraries names} {
             set index 0
             foreach path [jetcor::paths::parse_report [jetcor::read_text $report "path report"]] {
                 incr index
-                lappend targets [list [llength [dict get $path stages]] strike-path/$library/$name/$index]
+                lappend targets [list [llength [dict get $path stages]] $prefix/$library/$name/$index]
             }
         }
     }
     puts [join [lmap target [lsort -integer -decreasing -index 0 $targets] {lindex $target 1}]]
+}
+
+proc jetcor::cli::strike_targets {libraries names} {
+    path_targets $libraries $names strike-path
 }
 
 # Strike files of one path each merged into one file of the design
@@ -1152,22 +1156,8 @@ proc jetcor::cli::qcrit {library corner name index tables output} {
         held by its direct runs"
 }
 
-# Make targets of every path's critical charge of the designs at each library's typical corner,
-# the paths with the most stages first
 proc jetcor::cli::qcrit_targets {libraries names} {
-    set targets {}
-    foreach library $libraries {
-        set corner [jetcor::kit::get [kit_of $library] typical]
-        foreach name $names {
-            set report [file join [path_folder $library $corner $name] paths.txt]
-            set index 0
-            foreach path [jetcor::paths::parse_report [jetcor::read_text $report "path report"]] {
-                incr index
-                lappend targets [list [llength [dict get $path stages]] qcrit-path/$library/$name/$index]
-            }
-        }
-    }
-    puts [join [lmap target [lsort -integer -decreasing -index 0 $targets] {lindex $target 1}]]
+    path_targets $libraries $names qcrit-path
 }
 
 # The bare-capacitor anchor of a kit through the bisection

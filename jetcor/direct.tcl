@@ -103,18 +103,8 @@ proc jetcor::direct::run_lines {level side launch_volts diffusion charge_fC node
 # stage's output, and the lower and higher charge of each launching level. Plan holds each
 # level's entry, resting levels and critical charge.
 proc jetcor::direct::write {setup kit corner plan} {
-    set stages [dict get $setup stages]
-    set options [dict get $setup options]
-    set built [jetcor::pathdeck::circuit [dict get $setup text] $kit $corner $stages $options "{launch}"]
-    set map [dict get $built map]
-    set vdd [dict get $built vdd]
-    set nodes {}
-    dict for {index stage_pins} [dict get $built pins] {
-        lappend nodes [string tolower [dict get $map [dict get $stage_pins to_pin]]]
-    }
-    set window [expr {$jetcor::pulse::window_ps + $jetcor::strikedeck::arrival_factor * [dict get $options arrival_ps]}]
+    lassign [jetcor::strikedeck::path_circuit $setup $kit $corner] lines nodes vdd window
 
-    set lines [dict get $built lines]
     lappend lines "* DIRECT STRIKE ON THE FIRST STAGE'S OUTPUT" ".param launch=0 direct_n=0 direct_p=0"
     lappend lines {*}[source_lines [lindex $nodes 0] n direct_n] {*}[source_lines [lindex $nodes 0] p direct_p] ""
     lappend lines ".control" "set noaskquit" "set num_threads=1" "save [join $nodes] vsense_n#branch vsense_p#branch"
@@ -157,11 +147,7 @@ proc jetcor::direct::parse {log plan vdd} {
         if {![dict exists $attempts $key] || ![string is integer -strict $word]} {
             error "$log: garbled line '$line'"
         }
-        set list [dict get $attempts $key]
-        set attempt [lindex $list end]
-        lset attempt 2 [dict merge [lindex $attempt 2] [list $word $values]]
-        lset list end $attempt
-        dict set attempts $key $list
+        set attempts [jetcor::strike::add_result $attempts $key $word $values "$log: launching level $level, $side charge"]
     }
 
     set half [expr {$vdd / 2.0}]
@@ -197,26 +183,7 @@ proc jetcor::direct::parse {log plan vdd} {
                     error "$at: window $window s is not twice the $previous s before it"
                 }
                 set previous $window
-                if {[dict size $outputs] != [llength $level_rests]} {
-                    error "$at: [dict size $outputs] outputs for [llength $level_rests] stages"
-                }
-                set returned 1
-                set index 0
-                foreach rest $level_rests {
-                    incr index
-                    if {![dict exists $outputs $index]} {
-                        error "$at: stage $index has no result"
-                    }
-                    set rail [expr {$rest ? $vdd : 0.0}]
-                    set initial [jetcor::measure::value [dict get $outputs $index] initial "$at, stage $index"]
-                    set final [jetcor::measure::value [dict get $outputs $index] final "$at, stage $index"]
-                    if {abs($initial - $rail) >= $return_volts} {
-                        error "$at: stage $index starts at $initial V, not at its resting $rail V"
-                    }
-                    if {abs($final - $rail) >= $return_volts} {
-                        set returned 0
-                    }
-                }
+                set returned [jetcor::strike::returned $at $outputs $level_rests $vdd $return_volts]
                 set crossed [expr {$end_rest ? $extreme < $half : $extreme > $half}]
                 set done [expr {$crossed || $returned}]
                 if {$done != ($number == [llength $list])} {

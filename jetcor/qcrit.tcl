@@ -44,7 +44,7 @@ proc jetcor::qcrit::replay {verdicts} {
 # crossing of VDD/2. A run that does not cross runs its whole window, and again with a window
 # twice as long while any watched output has not returned to its rail. Settle of 0 watches no
 # return, for a capacitor that keeps its charge.
-proc jetcor::qcrit::level_lines {level launch_volts diffusion nodes rests vdd window_ps settle {uic 0}} {
+proc jetcor::qcrit::level_lines {level launch_volts diffusion nodes rests vdd window_ps settle {uic 0} {step_ps ""}} {
     variable bottom_fC
     variable top_fC
     variable steps
@@ -52,7 +52,10 @@ proc jetcor::qcrit::level_lines {level launch_volts diffusion nodes rests vdd wi
     set return_volts $jetcor::strikedeck::return_volts
     set half [jetcor::strike::number [expr {$vdd / 2.0}]]
     set t0 [jetcor::strike::number [expr {$jetcor::strike::delay_ps * 1e-12}]]
-    set step [jetcor::strike::number [expr {$jetcor::strike::path_step_ps * 1e-12}]]
+    if {$step_ps eq ""} {
+        set step_ps $jetcor::strike::path_step_ps
+    }
+    set step [jetcor::strike::number [expr {$step_ps * 1e-12}]]
     set scale [jetcor::strike::number [jetcor::strike::coulombs 1]]
     set other [expr {$diffusion eq "n" ? "p" : "n"}]
     set end [lindex $nodes end]
@@ -129,19 +132,9 @@ proc jetcor::qcrit::level_lines {level launch_volts diffusion nodes rests vdd wi
 # level, a strike source of each diffusion on the first stage's output, and both launching levels'
 # searches. Plan holds each level's first-stage entry and resting levels.
 proc jetcor::qcrit::write {setup kit corner plan} {
-    set stages [dict get $setup stages]
-    set options [dict get $setup options]
-    set built [jetcor::pathdeck::circuit [dict get $setup text] $kit $corner $stages $options "{launch}"]
-    set map [dict get $built map]
-    set vdd [dict get $built vdd]
-    set nodes {}
-    dict for {index stage_pins} [dict get $built pins] {
-        lappend nodes [string tolower [dict get $map [dict get $stage_pins to_pin]]]
-    }
+    lassign [jetcor::strikedeck::path_circuit $setup $kit $corner] lines nodes vdd window
     set struck [lindex $nodes 0]
-    set window [expr {$jetcor::pulse::window_ps + $jetcor::strikedeck::arrival_factor * [dict get $options arrival_ps]}]
 
-    set lines [dict get $built lines]
     lappend lines "* STRIKE ON THE FIRST STAGE'S OUTPUT" ".param launch=0 q_n=0 q_p=0" \
         [jetcor::strike::source Istrike_n $struck n q_n] [jetcor::strike::source Istrike_p $struck p q_p] ""
     lappend lines ".control" "set noaskquit" "set num_threads=1" "save [join $nodes]"
@@ -183,26 +176,7 @@ proc jetcor::qcrit::judge {context attempts rests vdd settle} {
             error "$at: window $window s is not twice the $previous s before it"
         }
         set previous $window
-        if {[dict size $nodes] != [llength $rests]} {
-            error "$at: [dict size $nodes] watched outputs for [llength $rests] stages"
-        }
-        set returned 1
-        set index 0
-        foreach rest $rests {
-            incr index
-            if {![dict exists $nodes $index]} {
-                error "$at: stage $index has no result"
-            }
-            set rail [expr {$rest ? $vdd : 0.0}]
-            set initial [jetcor::measure::value [dict get $nodes $index] initial "$at, stage $index"]
-            set last_value [jetcor::measure::value [dict get $nodes $index] final "$at, stage $index"]
-            if {abs($initial - $rail) >= $return_volts} {
-                error "$at: stage $index starts at $initial V, not at its resting $rail V"
-            }
-            if {abs($last_value - $rail) >= $return_volts} {
-                set returned 0
-            }
-        }
+        set returned [jetcor::strike::returned $at $nodes $rests $vdd $return_volts]
         set passes [expr {$end_rest ? $extreme < $half : $extreme > $half}]
         set final_passes [expr {$end_rest ? $final < $half : $final > $half}]
         set prior_passes [expr {$end_rest ? $prior < $half : $prior > $half}]
@@ -264,14 +238,7 @@ proc jetcor::qcrit::parse {log rests vdd settle} {
                 if {![regexp {^ (\d+) (.*)$} $rest -> index values] || ![dict exists $attempts $key]} {
                     error "$log: garbled line '$line'"
                 }
-                set list [dict get $attempts $key]
-                set attempt [lindex $list end]
-                if {[dict exists [lindex $attempt 1] $index]} {
-                    error "$log: launching level $level, run $run: a second result of stage $index in one attempt"
-                }
-                lset attempt 1 [dict merge [lindex $attempt 1] [list $index $values]]
-                lset list end $attempt
-                dict set attempts $key $list
+                set attempts [jetcor::strike::add_result $attempts $key $index $values "$log: launching level $level, run $run"]
             }
             UNSETTLED {
                 error "$log: launching level $level, run $run: an output did not return within [expr {$jetcor::strikedeck::return_volts * 1000}] mV of its rail after $jetcor::strikedeck::retries longer windows"
@@ -384,8 +351,9 @@ proc jetcor::qcrit::anchor_deck {vdd} {
     lappend lines "Cbare bare 0 [jetcor::strike::number [expr {$anchor_fF * 1e-15}]] IC={launch}"
     lappend lines [jetcor::strike::source Istrike_n bare n q_n] [jetcor::strike::source Istrike_p bare p q_p] ""
     lappend lines ".control" "set noaskquit" "set num_threads=1" "save bare"
-    lappend lines {*}[level_lines 0 0 p bare 0 $vdd $window 0 1]
-    lappend lines {*}[level_lines 1 $vdd n bare 1 $vdd $window 0 1]
+    set step [jetcor::strike::largest_step_ps]
+    lappend lines {*}[level_lines 0 0 p bare 0 $vdd $window 0 1 $step]
+    lappend lines {*}[level_lines 1 $vdd n bare 1 $vdd $window 0 1 $step]
     lappend lines "quit" ".endc" ".end"
     return [join $lines \n]
 }

@@ -473,6 +473,11 @@ proc jetcor::report::kit_report {kit output} {
     set study_png [file join [file dirname $output] ${library}_eq2.png]
     lappend lines {*}[jetcor::studyreport::lines $library $study_png]
 
+    # CRITICAL CHARGE
+    lappend lines "## Critical charge of the timed paths at $typical"
+    lappend lines ""
+    lappend lines {*}[jetcor::qcritreport::lines $library]
+
     # POINTS
     lappend lines "## Simulated points per arc"
     lappend lines ""

@@ -112,6 +112,48 @@ proc jetcor::strike::inputs {} {
     return [dict create tau_a_ps $tau_a_ps tau_b_ps $tau_b_ps delay_ps $delay_ps step_ps $step_ps]
 }
 
+# ATTEMPTS OF A RUN
+
+# Attempts by key, each a list whose last item holds stage results by index: one stage's result
+# added to the key's last attempt, once
+proc jetcor::strike::add_result {attempts key index values context} {
+    set list [dict get $attempts $key]
+    set attempt [lindex $list end]
+    if {[dict exists [lindex $attempt end] $index]} {
+        error "$context: a second result of stage $index in one attempt"
+    }
+    lset attempt end [dict merge [lindex $attempt end] [list $index $values]]
+    lset list end $attempt
+    dict set attempts $key $list
+    return $attempts
+}
+
+# Whether every stage output of one attempt ended back within the return limit of its rail. A
+# stage without a result, a result too many and an output that did not start at its rail fail.
+proc jetcor::strike::returned {context results rests vdd return_volts} {
+    if {[dict size $results] != [llength $rests]} {
+        error "$context: [dict size $results] stage results for [llength $rests] stages"
+    }
+    set returned 1
+    set index 0
+    foreach rest $rests {
+        incr index
+        if {![dict exists $results $index]} {
+            error "$context: stage $index has no result"
+        }
+        set rail [expr {$rest ? $vdd : 0.0}]
+        set initial [jetcor::measure::value [dict get $results $index] initial "$context, stage $index"]
+        set final [jetcor::measure::value [dict get $results $index] final "$context, stage $index"]
+        if {abs($initial - $rail) >= $return_volts} {
+            error "$context: stage $index starts at $initial V, not at its resting $rail V"
+        }
+        if {abs($final - $rail) >= $return_volts} {
+            set returned 0
+        }
+    }
+    return $returned
+}
+
 # DIFFUSION
 
 # n or p of a MOSFET model name

@@ -104,25 +104,30 @@ proc jetcor::strikedeck::level_lines {level_index launch_volts diffusion charges
     return $lines
 }
 
+# The path deck's circuit with the launching input at the parameter launch, as its lines, each
+# stage's output node, VDD and the first window after t0 in ps
+proc jetcor::strikedeck::path_circuit {setup kit corner} {
+    variable arrival_factor
+    set options [dict get $setup options]
+    set built [jetcor::pathdeck::circuit [dict get $setup text] $kit $corner [dict get $setup stages] $options "{launch}"]
+    set map [dict get $built map]
+    set nodes {}
+    dict for {index stage_pins} [dict get $built pins] {
+        lappend nodes [string tolower [dict get $map [dict get $stage_pins to_pin]]]
+    }
+    set window [expr {$jetcor::pulse::window_ps + $arrival_factor * [dict get $options arrival_ps]}]
+    return [list [dict get $built lines] $nodes [dict get $built vdd] $window]
+}
+
 # The strike deck of one path: the path deck's circuit with the launching input at a parameter
 # level, a strike source of each diffusion on the first stage's output, and one block of runs a
 # launching level. Plan holds, for each launching level, the entry of jetcor::strikedeck::first_entry
 # and its charges.
 proc jetcor::strikedeck::write {setup kit corner plan} {
-    variable arrival_factor
+    lassign [path_circuit $setup $kit $corner] lines nodes vdd window
     set stages [dict get $setup stages]
-    set options [dict get $setup options]
-    set built [jetcor::pathdeck::circuit [dict get $setup text] $kit $corner $stages $options "{launch}"]
-    set map [dict get $built map]
-    set vdd [dict get $built vdd]
-    set nodes {}
-    dict for {index stage_pins} [dict get $built pins] {
-        lappend nodes [string tolower [dict get $map [dict get $stage_pins to_pin]]]
-    }
     set struck [lindex $nodes 0]
-    set window [expr {$jetcor::pulse::window_ps + $arrival_factor * [dict get $options arrival_ps]}]
 
-    set lines [dict get $built lines]
     lappend lines "* STRIKE ON THE FIRST STAGE'S OUTPUT" ".param launch=0 q_n=0 q_p=0" \
         [jetcor::strike::source Istrike_n $struck n q_n] [jetcor::strike::source Istrike_p $struck p q_p] ""
     lappend lines ".control" "set noaskquit" "set num_threads=1" "save [join $nodes]"
@@ -230,14 +235,7 @@ proc jetcor::strikedeck::parse {log plan rests vdd} {
                 if {![dict exists $attempts $key]} {
                     error "$log: garbled line '$line' before its run"
                 }
-                set list [dict get $attempts $key]
-                set attempt [lindex $list end]
-                if {[dict exists [lindex $attempt 1] $index]} {
-                    error "$log: launching level $level, $charge_fC fC: a second result of stage $index in one attempt"
-                }
-                lset attempt 1 [dict merge [lindex $attempt 1] [list $index $values]]
-                lset list end $attempt
-                dict set attempts $key $list
+                set attempts [jetcor::strike::add_result $attempts $key $index $values "$log: launching level $level, $charge_fC fC"]
             }
             UNSETTLED {
                 error "$log: launching level $level, $charge_fC fC: an output did not return within [expr {$jetcor::strikedeck::return_volts * 1000}] mV of its rail after $jetcor::strikedeck::retries longer windows"

@@ -361,4 +361,194 @@ test collect-1 {every reported path needs its result: a missing one and one that
     list [llength $paths] $status [lmap line [split $message \n] {regsub {: build/qcrit/.*} $line {}}]
 } -result {10 1 {{adder4 path 2, launching level 0: the path end does not cross VDD/2 at the higher charge, 134.54 fC} {adder4 path 3 has no critical charge}}}
 
+test parse-9 {a charge 0.9e-4 off the bisection's passes as printing, 1.1e-4 off fails} -body {
+    set near [edited qcrit_session.out [list $level0_run3 [list [string map {{ 3.16228 } { 3.16256 }} $level0_run3]]]]
+    set far [edited qcrit_session.out [list $level0_run3 [list [string map {{ 3.16228 } { 3.16263 }} $level0_run3]]]]
+    list [dict get [parse_session $near] 0 qcrit_fC] [catch {parse_session $far} message] [string match {*run 3: charge 3.16263 fC, where the bisection needs 3.16228 fC} $message]
+} -result {128.133 1 1}
+
+test direct-7 {rounding: a lower run 0.9e-5 inside its margin passes, 1.1e-5 inside fails, and a garbled line fails} -body {
+    set line {DIRECT 1 higher 69.6966 window=3.35532e-09 last=3.45532E-09 stop=3.45532E-09 extreme=0.421008 delivered=6.97564E-14}
+    set garbled [edited qcrit_direct.out [list $line [list [string map {{DIRECT 1 higher} {DIRECT 1 highest}} $line]]]]
+    list [jetcor::direct::verdict 40 [dict create lower [run 38.000342 38.000342 0] higher [run 42 42 1]]] \
+        [llength [jetcor::direct::verdict 40 [dict create lower [run 38.000418 38.000418 0] higher [run 42 42 1]]]] \
+        [catch {jetcor::direct::parse $garbled $direct_plan 1.2} message] [string match {*garbled line 'DIRECT 1 highest*} $message]
+} -result {{} 1 1 1}
+
+# REPORT
+
+test report-1 {a critical charge within the model's interval: above the listed charge below its figure, at most the figure} {
+    list [jetcor::qcritreport::within_model 100 66] [jetcor::qcritreport::within_model 100 50] [jetcor::qcritreport::within_model 100 50.01] \
+        [jetcor::qcritreport::within_model 100 100] [jetcor::qcritreport::within_model 100 100.01] [jetcor::qcritreport::within_model {} 66] \
+        [jetcor::qcritreport::within_model 1 0.5]
+} {1 0 1 1 0 0 1}
+
+test report-2 {a summary without its records fails, and one not written says the step did not run} -body {
+    set folder [file join $work report]
+    file mkdir [file join $folder build qcrit]
+    set channel [open [file join $folder build qcrit summary_sg13g2_stdcell.txt] w]
+    puts $channel {library sg13g2_stdcell designs adder4 anchor {} least {}}
+    close $channel
+    set here_before [pwd]
+    cd $folder
+    set status [catch {jetcor::qcritreport::lines sg13g2_stdcell} message]
+    set absent [jetcor::qcritreport::lines sky130_fd_sc_hd]
+    cd $here_before
+    list $status $message $absent
+} -result {1 {build/qcrit/summary_sg13g2_stdcell.txt: no 'records'} {{The critical charges did not run in this `make test`.} {}}}
+
+# FOUND BY A SURVEY OF ONE-LINE CHANGES
+
+test deck-3 {a run's charge is the bracket's bottom, then its top, then the middle; a crossing lowers the top, and a bracket end on the wrong side stops the search} -body {
+    set lines [jetcor::qcrit::level_lines 1 1.8 p {a b c} {0 1 1} 1.8 2500 1]
+    set first [lsearch -exact $lines {if $run = 1}]
+    set bracket [lsearch -exact -start [expr {$first + 1}] $lines {if $run = 1}]
+    list [lrange $lines $first [expr {$first + 8}]] [lrange $lines $bracket [expr {$bracket + 16}]]
+} -result {{{if $run = 1} {let charge = $low} end {if $run = 2} {let charge = $high} end {if $run > 2} {let charge = sqrt($low * $high)} end} {{if $run = 1} {if $crossed = 1} {set searching = "0"} end end {if $run = 2} {if $crossed = 0} {set searching = "0"} end end {if $run > 2} {if $crossed = 1} {set high = "$charge"} else {set low = "$charge"} end end}}
+
+test deck-4 {each run: four attempts at most, the last point and the one before it, each stage held to its own rail, the crossing on the path end's side and a window twice as long} -body {
+    set lines [jetcor::qcrit::level_lines 1 1.8 p {a b c} {0 1 1} 1.8 2500 1]
+    lsearch -all -inline -regexp $lines {^(repeat|let (last|prior|final|longer) =|if extreme|if abs)}
+} -result {{repeat 4} {let last = time[count - 1]} {let prior = v(c)[count - 2]} {let final = v(c)[count - 1]} {if abs(final_1 - 0) >= 0.01} {if abs(final_2 - 1.8) >= 0.01} {if abs(final_3 - 1.8) >= 0.01} {if extreme < 0.9} {let longer = 2 * $window}}
+
+test deck-5 {the bisection deck strikes the first stage's output and launches level 0 at 0 V and level 1 at VDD} -body {
+    set kit ihp-sg13g2
+    set corner typ_1p20V_25C
+    set stages {}
+    foreach {instance type from to in out delay slew load in_slew state} {
+        _29_ inv_1   A  Y fall rise  53.9  37.0  3.7 96.6 {}
+        _30_ nand2_1 B  Y rise fall  69.2  54.3  7.4 37.0 {A 1}
+        _31_ a21oi_1 A1 Y fall rise  77.4  61.8  3.8 54.3 {A2 1 B1 0}
+        _32_ inv_1   A  Y rise fall  56.0  34.6  9.0 61.8 {}
+        _34_ nand2_1 A  Y fall rise  36.7  36.8  3.8 34.6 {B 1}
+        _35_ nand2_1 A  Y rise fall  85.5  82.9 12.7 36.8 {B 1}
+        _37_ a21oi_1 A1 Y fall rise  96.9  74.6  5.4 82.9 {A2 1 B1 0}
+        _40_ xor2_1  B  X rise rise 117.4  71.6  5.0 74.6 {A 0}
+    } {
+        lappend stages [dict create instance $instance cell sg13g2_$type from_pin $from to_pin $to in_edge $in out_edge $out \
+            delay_ps $delay slew_ps $slew load_fF $load in_slew_ps $in_slew state $state]
+    }
+    set options [dict create folder [file join $work write] subckt [file join $cases pathdeck_sg13g2_path.subckt] \
+        header [jetcor::libhead::read $kit $corner {}] slew_ps 96.6 load_fF 5 arrival_ps 593.1 \
+        pin_capacitance_fF {_26_/B 2.5} load_levels {{_49_ B} 0 {_47_ A} 1 {_42_ B} 0 {_46_ A} 1}]
+    set setup [dict create text [jetcor::read_text [file join $cases pathdeck_sg13g2_path.sp] "test case"] stages $stages options $options]
+    set plan {}
+    foreach level {0 1} {
+        dict set plan $level [dict create entry [jetcor::strikedeck::first_entry $kit $stages $level] \
+            rests [jetcor::strikedeck::resting $kit $stages $level]]
+    }
+    set lines [split [dict get [jetcor::qcrit::write $setup $kit $corner $plan] text] \n]
+    list [lsearch -all -inline -glob $lines {Istrike_*}] [lsearch -all -inline -glob $lines {alterparam launch*}]
+} -result {{{Istrike_n _29__y 0 EXP(0 {q_n/1.5e-10} 1e-10 5e-11 1e-10 2e-10)} {Istrike_p 0 _29__y EXP(0 {q_p/1.5e-10} 1e-10 5e-11 1e-10 2e-10)}} {{alterparam launch = 0} {alterparam launch = 1.2}}}
+
+test judge-4 {a last point just past the stop time or just short of it fails, and four attempts that never return give the retry limit} -body {
+    set past [attempt 2e-09 2.10003e-09 1.1 1.2 1.2 {0 1.2}]
+    set short [attempt 2e-09 2.09e-09 1.1 1.2 1.2 {0 1.2}]
+    set attempts {}
+    foreach window {2e-09 4e-09 8e-09 1.6e-08} {
+        lappend attempts [attempt $window [expr {$window + 1e-10}] 1.1 1.2 1.2 {0.0101 1.2}]
+    }
+    list [catch {jetcor::qcrit::judge run [list $past] {0 1} 1.2 1} a] $a \
+        [catch {jetcor::qcrit::judge run [list $short] {0 1} 1.2 1} b] $b \
+        [catch {jetcor::qcrit::judge run $attempts {0 1} 1.2 1} c] $c
+} -result {1 {run, attempt 1: the run ended at 2.10003e-09 s, past its stop time 2.1e-09 s} 1 {run, attempt 1: the run stopped at 2.09e-09 s, before its stop time 2.1e-09 s, and not at the path end's first crossing of VDD/2} 1 {run: an output has not returned within 10.0 mV of its rail after 3 longer windows}}
+
+test parse-10 {a run 0, a second attempt at another charge and a stage given twice in one attempt fail} -body {
+    set zero [edited qcrit_session.out [list $level0_run1 [list {BISECT 0 0 0.01 x=1} $level0_run1]]]
+    set again [edited qcrit_session.out [list $level0_run3 [list $level0_run3 [string map {3.16228 3.2} $level0_run3]]]]
+    set node {NODE 0 3 2 initial=2.82672E-07 final=2.82654E-07}
+    set twice [edited qcrit_session.out [list $node [list $node $node]]]
+    list [catch {parse_session $zero} a] [string match {*garbled line 'BISECT 0 0 0.01 x=1'} $a] \
+        [catch {parse_session $again} b] [string match {*launching level 0, run 3: charge 3.2 fC after 3.16228 fC} $b] \
+        [catch {parse_session $twice} c] [string match {*launching level 0, run 3: a second result of stage 2 in one attempt} $c]
+} -result {1 1 1 1 1 1}
+
+test anchor-4 {the anchor strikes with p at level 0 and n at level 1, and its rows name them so} -body {
+    list [regexp -all -inline {alterparam q_[np] = \S+} [jetcor::qcrit::anchor_deck 1.2]] \
+        [lmap row [jetcor::qcrit::anchor_check {0 {qcrit_fC 6} 1 {qcrit_fC 6}} 1.2] {dict get $row diffusion}]
+} -result {{{alterparam q_n = 0} {alterparam q_p = $&coulombs} {alterparam q_p = 0} {alterparam q_n = $&coulombs}} {p n}}
+
+test file-2 {a result with the right charge at the wrong level, the wrong charge at the right level, or another format fails} -body {
+    list [catch {jetcor::qcrit::check r [dict replace [record] level 0]} a] $a \
+        [catch {jetcor::qcrit::check r [dict replace [record] qcrit_fC 70]} b] $b \
+        [catch {jetcor::qcrit::check r [dict replace [record] format jetcor-qcrit-0]} c] $c
+} -result {1 {r: critical charge 66.3777 fC at level 0, where the levels give 66.3777 fC at level 1} 1 {r: critical charge 70 fC at level 1, where the levels give 66.3777 fC at level 1} 1 {r: format 'jetcor-qcrit-0', not jetcor-qcrit-1}}
+
+test collect-2 {a result of another corner or another library fails} -body {
+    set folder [file join $work collect2]
+    set report [file join $folder build paths sg13g2_stdcell typ_1p20V_25C adder4 paths.txt]
+    file mkdir [file dirname $report]
+    file copy -force [file join $cases paths_adder_sg13g2.txt] $report
+    set here_before [pwd]
+    cd $folder
+    set index 0
+    foreach path [jetcor::paths::parse_report [jetcor::read_text $report "report"]] {
+        incr index
+        set content [dict replace [record] path $index from [dict get $path startpoint] to [dict get $path endpoint]]
+        switch -- $index {
+            4 { dict set content corner typ_1p50V_25C }
+            5 { dict set content library sg13g2_other }
+        }
+        jetcor::write_generated [jetcor::qcrit::result_path sg13g2_stdcell adder4 $index] test $content stages
+    }
+    set status [catch {jetcor::qcrit::collect sg13g2_stdcell adder4} message]
+    cd $here_before
+    list $status [split $message \n]
+} -result {1 {{build/qcrit/sg13g2_stdcell/adder4_4.qcrit is not the result of adder4 path 4 at typ_1p20V_25C} {build/qcrit/sg13g2_stdcell/adder4_5.qcrit is not the result of adder4 path 5 at typ_1p20V_25C}}}
+
+test direct-deck-3 {each direct run: four attempts at most, the path end's extreme on its side, each stage held to its own rail and a window twice as long} -body {
+    set lines [jetcor::direct::run_lines 1 higher 1.2 p 69.6966 {a b c} {0 1 1} 1.2 3355.32]
+    lsearch -all -inline -regexp $lines {^(repeat|meas tran extreme|if extreme|if abs|let longer)}
+} -result {{repeat 4} {meas tran extreme min v(c)} {if abs(final_1 - 0) >= 0.01} {if abs(final_2 - 1.2) >= 0.01} {if abs(final_3 - 1.2) >= 0.01} {if extreme < 0.6} {let longer = 2 * $window}}
+
+test direct-9 {the recorded window in ps; a run just short of its stop, one not back on its rail, a window not doubled and five attempts fail} -body {
+    set line {DIRECT 0 lower 121.726 window=3.35532e-09 last=3.45532E-09 stop=3.45532E-09 extreme=0.576685 delivered=1.21831E-13}
+    set first {OUTPUT 0 lower 1 initial=1.2 final=1.19997}
+    set second {OUTPUT 0 lower 2 initial=2.82672E-07 final=-1.15389E-06}
+    set third {OUTPUT 0 lower 3 initial=5.43048E-08 final=5.91715E-08}
+    set away [string map {final=-1.15389E-06 final=0.3} $second]
+    set short [edited qcrit_direct.out [list $line [list [string map {last=3.45532E-09 last=3.45528E-09} $line]]]]
+    set unreturned [edited qcrit_direct.out [list $second [list $away]]]
+    set same [edited qcrit_direct.out [list $line [list $line $first $away $third $line]]]
+    set attempts {}
+    foreach scale {1 2 4 8 16} {
+        set window [format %.6g [expr {3.35532e-09 * $scale}]]
+        set stop [format %.6g [expr {$window + 1e-10}]]
+        lappend attempts [string map [list window=3.35532e-09 window=$window last=3.45532E-09 last=$stop stop=3.45532E-09 stop=$stop] $line]
+        if {$scale < 16} {
+            lappend attempts $first $away $third
+        }
+    }
+    set five [edited qcrit_direct.out [list $line $attempts]]
+    set runs [jetcor::direct::parse [file join $cases qcrit_direct.out] $direct_plan 1.2]
+    list [dict get $runs 0 lower window_ps] \
+        [catch {jetcor::direct::parse $short $direct_plan 1.2} a] [string match {*lower charge, attempt 1: the run stopped at 3.45528e-09 s, before its stop time 3.45532e-09 s} $a] \
+        [catch {jetcor::direct::parse $unreturned $direct_plan 1.2} b] [string match {*launching level 0, lower charge: an output has not returned within 10.0 mV of its rail after 0 longer windows} $b] \
+        [catch {jetcor::direct::parse $same $direct_plan 1.2} c] [string match {*lower charge, attempt 2: window 3.35532e-09 s is not twice the 3.35532e-09 s before it} $c] \
+        [catch {jetcor::direct::parse $five $direct_plan 1.2} d] [string match {*launching level 0, lower charge: 5 attempts, more than 4} $d]
+} -result {3355.32 1 1 1 1 1 1 1 1}
+
+# The session's deck, ngspice run and parser are replaced for this test, so that it sees the
+# plan the session builds without running ngspice
+test direct-10 {the direct session plans each level's own resting levels and its charges around its critical charge} -setup {
+    rename jetcor::direct::write saved_write
+    rename jetcor::pathdeck::run saved_run
+    rename jetcor::direct::parse saved_parse
+    proc jetcor::direct::write {setup kit corner plan} { return [dict create text "" vdd 1.2] }
+    proc jetcor::pathdeck::run {folder text kit} { return "" }
+    proc jetcor::direct::parse {log plan vdd} { return $plan }
+} -body {
+    set design [dict create kit ihp-sg13g2 corner typ_1p20V_25C library test_library name stub]
+    set bisection [dict create setup {options {}} levels [dict create \
+        0 [dict create entry low rests {1 0 0} qcrit_fC 128.133] 1 [dict create entry high rests {0 1 1} qcrit_fC 66.3777]]]
+    jetcor::direct::session $design 1 $bisection
+} -cleanup {
+    rename jetcor::direct::write {}
+    rename jetcor::pathdeck::run {}
+    rename jetcor::direct::parse {}
+    rename saved_write jetcor::direct::write
+    rename saved_run jetcor::pathdeck::run
+    rename saved_parse jetcor::direct::parse
+} -result {0 {entry low rests {1 0 0} charges {lower 121.726 higher 134.54}} 1 {entry high rests {0 1 1} charges {lower 63.0588 higher 69.6966}}}
+
 cleanupTests

@@ -11,7 +11,7 @@ Built so far: the seven cells (inv_1, inv_8, nand2_1, nor3_1, a21oi_1, mux2_1, x
 
 Yosys maps a 4-bit adder with the written libraries, `sta` times it, a chain of all seven cells and the reference paper's 2-NAND chain, and every timed path is exported with `write_path_spice` and simulated in ngspice stage by stage, with its off-path load gates at the levels the design gives under a vector that sensitises the path (`make paths`).
 
-Release 0.2 has begun with the pulse-generation tables: every cell of both kits at the typical corner, struck on every net that a drain or source touches, under every input vector, at each kit grid load and a fixed charge list from 1000 fC down to the first charge that does not upset the output (`make pulse`, `models/KIT/CORNER/CELL.pulse`). A strike on the first stage of every typical path is carried to its end by eq (2) of the reference paper and by ngspice on the path decks, and the two are compared with no pass mark, beside the paper's Table 3 (`make study`, `studies/KIT/CORNER/DESIGN.strike`). Everything else of the specification stands in `signoff/pending`.
+Release 0.2 has begun with the pulse-generation tables: every cell of both kits at the typical corner, struck on every net that a drain or source touches, under every input vector, at each kit grid load and a fixed charge list from 1000 fC down to the first charge that does not upset the output (`make pulse`, `models/KIT/CORNER/CELL.pulse`). A strike on the first stage of every typical path is carried to its end by eq (2) of the reference paper and by ngspice on the path decks, and the two are compared with no pass mark, beside the paper's Table 3 (`make study`, `studies/KIT/CORNER/DESIGN.strike`). Every typical path of the adder and the seven-cell chain on both kits has its critical charge, the least charge on its first stage for which its end crosses VDD/2. It is found by bisection with the launching input at 0 and at 1 and held by direct runs in a fresh ngspice, in every `make test` (`make qcrit`). Everything else of the specification stands in `signoff/pending`.
 
 ## Set-up
 
@@ -21,11 +21,12 @@ On a machine with the tools below and `$PDK_ROOT` holding sky130A and ihp-sg13g2
 |---|---|
 | `make` | the main job: netlists, three ngspice sessions per arc and corner (kit grid, two refinement rounds with the held-out points) started longest first, fit, `models/`, Liberty, the merged library of every written corner in `lib/` |
 | `make corners` | the corner decision: signoff's reference check over every corner's library, which must agree with the configurations and `signoff/pending` |
-| `make test` | the tests, as `.ci/run` calls them: tcltest suite, the CI sample (inv_1 and nor3_1 of both kits at the typical corners) characterised afresh, Liberty of every other cell and corner from the model files, the held-out gate, the test cases of held-out points, the corner decision, the timed paths at every written corner, the pin capacitance study, the pulse tables of inv_1 and nand2_1 of both kits afresh against the committed ones with the strike's hand calculation and a second simulation, the strike deck of one adder path a kit afresh against the committed one with the eq (2) study of every typical path, `signoff run` on both libraries, the pending list |
+| `make test` | the tests, as `.ci/run` calls them: tcltest suite, the CI sample (inv_1 and nor3_1 of both kits at the typical corners) characterised afresh, Liberty of every other cell and corner from the model files, the held-out gate, the test cases of held-out points, the corner decision, the timed paths at every written corner, the pin capacitance study, the pulse tables of inv_1 and nand2_1 of both kits afresh against the committed ones with the strike's hand calculation and a second simulation, the strike deck of one adder path a kit afresh against the committed one with the eq (2) study of every typical path, the critical charge of every typical adder and chain path with its direct runs and the bare-capacitor anchor, `signoff run` on both libraries, the pending list |
 | `make paths` | mapping, timing (graph-based, and path-based in a fresh sta per path) and the path decks of the adder and the two chains at every written corner, failing on a path past 10% of ngspice |
 | `make pincap` | the delay-matched capacitance of every input pin at the typical corners, beside the written one |
 | `make pulse` | the pulse-generation table of every cell of both kits at the typical corners into `models/`, one ngspice session a cell, longest first |
 | `make study` | the strike decks of every typical path of both kits, one ngspice session a path, into `studies/`, from libraries written from the committed models |
+| `make qcrit` | the critical charge of every typical adder and chain path of both kits at both launching levels, one bisection session and one direct process a path, after `make paths`; `make qcrit-path/LIBRARY/DESIGN/PATH` runs one path |
 | `make report` | the report of each kit in `reports/` with its error histograms, after `make` and `make test` |
 
 ## Tools

@@ -168,3 +168,27 @@ Results of the `make study` of 2026-12-20 (44 s on 8 cores, 279 runs), carried b
 - **What eq (2) misses.** It can only keep or shorten a pulse, and keeps every pulse wider than 2d whole. In ngspice a pulse changes at each stage by the difference between the delays of its leading and trailing edges. Along an inverting chain that difference alternates in sign and partly cancels, and on the 2-NAND chain eq (2)'s mean error at the path end is 8.3% and 10.0%. On sky130's seven-cell chain the mux2_1 and xor2_1 stages move each pulse by 140 to 250 ps, narrower at one launching level and wider at the other. Its path from `in` at 100 fC goes from 560 ps at the first stage to 42 ps at the end, where eq (2) gives 407 ps.
 - **Near the break.** Where the first stage's charge lies just above its table break, the table and the stage in the circuit disagree most, since the width rises steeply there. On sg13g2's 2-NAND chain at 50 fC the table gives 80 ps at n0 and ngspice 36 ps.
 - **Intrinsic against our d.** They differ only where a pulse lies below twice the larger d. On sg13g2's chain with a at 0 our d brings the n4 mean from 15.8% to 6.4%, and with a at 1 it goes from 11.7% to 12.5%. On sky130 every pulse of the chain is wider than 2d at every stage, and both columns match.
+
+## Critical charge
+
+A path's critical charge is the least charge on its first stage's output for which the path's end crosses VDD/2. `make qcrit` finds it for every typical path of adder4 and chain on both kits, 24 paths, in every `make test`. Each path has one bisection session on its strike deck with both launching levels, then one fresh ngspice process of direct runs on a deck written apart. The bare-capacitor anchor runs through the same bisection. Results go to `build/qcrit/LIBRARY/DESIGN_PATH.qcrit`, and the report section to `reports/*.md`.
+
+| setting | value | where |
+|---|---|---|
+| deck | the strike deck of the path: the launching input at a DC parameter, 0 then 1 in one session, each level with its own resting levels and its own first-stage entry (DR-8, second review case 3) | `jetcor/qcrit.tcl` |
+| bracket | 0.01 fC to 1000 fC on log Q. Both ends run first, and a bottom that crosses or a top that does not fails the search | `jetcor/qcrit.tcl` |
+| steps | 12 at the geometric middle, which leaves a bracket of 0.28%. The level's critical charge is the bracket's top, the least charge that crossed | `jetcor/qcrit.tcl` |
+| the path's figure | the smaller of the two levels, both reported | `jetcor/qcrit.tcl` |
+| end of a run | ngspice's `stop when` at the path end's first time point past VDD/2. A run that does not cross runs its whole window, 2 ns after t0 plus twice the arrival, and again twice as long while any stage output is 10 mV or more off its rail, three times at most | `jetcor/qcrit.tcl` |
+| judging a run | the path end's extreme decides. A run may end before its stop time only at the end's first point past VDD/2. Any other early end, a missing node or value, a stage output not at its rail at t = 0 and a charge other than the one the verdicts so far call for fail the search | `jetcor/qcrit.tcl` |
+| charge in the deck | each run's fC times the scale that `jetcor::strike::coulombs` gives for 1 fC, the transient code's one charge reader | `jetcor/strike.tcl` |
+| direct runs | a fresh process a path. Its writer and its fC to coulombs conversion are its own. At each level it runs the level's critical charge less and more 5% or 1 fC, whichever is larger, over the whole window. The lower must not cross and the higher must. A lower charge that would not be positive is not run and counts as a miss | `jetcor/direct.tcl` |
+| delivered charge | the strike current through a sense source integrated from t0 to the window's end, within 1% of the requested charge (DR-4, T-3) | `jetcor/direct.tcl` |
+| anchor | a bare 10 fF capacitor with no driver, started at each level's rail by `uic`, through the same bisection at the 10 ps step. It must need C VDD/2 within 1% on each kit's typical VDD | `jetcor/qcrit.tcl` |
+| the model's figure | the least listed charge of the first stage's pulse table at which eq (2) carries a nonzero width to the path's end, at each level. A study figure with no pass mark | `jetcor/qcrit.tcl` |
+| planted fault | `tests/faults/q_read_as_pc.patch` makes the charge reader take fC as pC. Its `[[fault]]` entry runs adder4 path 3 of the library and must print that the direct runs do not hold it | `signoff/*.toml` |
+
+- **Early end.** `stop when` interrupts the transient at the first accepted point past VDD/2, and the control script goes on. Crossing runs end there, about half of a bisection's runs. On sg13g2's adder4 path 9 the bracket's top ran 573 ps of its 3455 ps window. The run's last point and the one before it are echoed, so an aborted run that merely stopped early cannot pass as a crossing.
+- **Six digits.** The direct deck writes its charges to six digits, so a run may lie a millionth inside its margin. The first run of `make qcrit` failed four paths that way (sg13g2 adder4 path 2, level 1: 126.258 fC against 126.25785 fC). The verdict allows 1e-5 of rounding, far inside the 5% margin.
+- **The fault.** With charges read as pC, the bisection's bottom strikes 10 fC and its top 1 nC. Every path's critical charge lies above 10 fC, so the bracket still holds and the search ends a thousand times low, 0.0868 fC and 0.0772 fC on sg13g2's adder4 path 3. Less 1 fC is no charge, so the lower run is not made, and the higher run at 1.087 fC does not cross. Both kits' faults check catches it by value. The anchor would miss by the same factor.
+- **The model's figure.** It can only take a listed charge, so it is the top of an interval of the list. On sg13g2 every path's critical charge lies in the model's interval. On sky130 the model gives 50 fC at level 0 of every adder path, where ngspice needs 50.7 fC to 52.4 fC.
