@@ -503,4 +503,4 @@ Each fault is a patch under ``tests/faults/`` and a ``[[fault]]`` entry in the c
    * - ``q_read_as_pc``: the transient code's charge reader takes fC as pC
      - none: the patch changes ``jetcor/strike.tcl``, which the command reads
      - ``make qcrit-path/LIBRARY/adder4/3``, which must print ``critical charge not held by its direct runs``
-     - by value on both kits, in a run of the faults check alone on 2026-12-20 (40 s on sg13g2). The bisection brackets a thousand times low, 0.0868 fC and 0.0772 fC on sg13g2. Less 1 fC is no charge, so the lower run is not made, and the direct run at 1.087 fC, converted by its own writer, does not cross
+     - by value on both kits, in the ``make signoff`` of the ``make test`` of ba0e8c9. The bisection brackets a thousand times low, 0.0868 fC and 0.0772 fC on sg13g2. Less 1 fC is no charge, so the lower run is not made, and the direct run at 1.087 fC, converted by its own writer, does not cross

@@ -132,7 +132,7 @@ Release 0.2 starts from the pulse-generation tables of the reference paper (Quan
 - **Determinism.** Two whole runs on 8 cores on 2026-12-20, one of them under `make pulse` (555 s), wrote byte-identical tables for all 14 cells.
 - **Second simulation.** The issue names sky130 nand2_1 at A=1 B=1 with the output pulled down. Y rests at 0 V there, so a pull-down never upsets it and the entry has no charge above its break. We run the pull-up of Y at that bias instead, the entry that upsets, at the middle load and the second listed charge above the break. The fresh deck takes the same 2 ps step, so its time points follow the session's up to the session's stop time and the widths agree to the printed digits.
 
-Release 0.2 in CI (T-4): at most 420 s of the 2400 s on 2 cores, which stood at 1871 s before it in the `make test` of cd8f452. The pulse tables of inv_1 and nand2_1 of both kits with their checks took 50 s on 2 cores in the `make test` of beee45a (1214 s in all on a faster machine). The strike decks of one path a kit with the study took 18 s in the `make test` of 026b973 (1275 s in all on 2 cores), against the 15 s the line first gave them, and the pulse tables 57 s there. The 2-NAND chain adds one short path to `make paths` at each written corner, which took 120 s there against 121 s before it. The critical charges of the 24 adder and chain paths at two levels (14 runs a level, one direct process of four runs a path) need about 330 s by the same probe, and the 2-NAND chain, a study design, is not among them. That leaves 64 + 18 + 330 = 412 s of the 420 s. Those figures use one probe a kit on 2026-12-20 of ten nand2_1 in series, each loaded by another, struck at the first output over a 4 ns window: a run costs 0.62 s on sky130A and 0.73 s on ihp-sg13g2 at a 10 ps step, against 1.7 s and 2.7 s at the 2 ps step of the pulse tables. The strike decks therefore take the 10 ps step that their crossing decisions need, and the hand calculation runs at that step. A run of the hand calculation's deck at 10 ps on 2026-12-20 moved the node within 0.065% of Q/C and integrated Q within 0.1%.
+Release 0.2 in CI (T-4): at most 420 s of the 2400 s on 2 cores, which stood at 1871 s before it in the `make test` of cd8f452. The line was set from one probe a kit on 2026-12-20 of ten nand2_1 in series, each loaded by another, struck at the first output over a 4 ns window: a run costs 0.62 s on sky130A and 0.73 s on ihp-sg13g2 at a 10 ps step, against 1.7 s and 2.7 s at the 2 ps step of the pulse tables. The strike decks therefore take the 10 ps step that their crossing decisions need, and the hand calculation and the anchor run at that step. A run of the hand calculation's deck at 10 ps on 2026-12-20 moved the node within 0.065% of Q/C and integrated Q within 0.1%. In the `make test` of ba0e8c9 on 2 cores (1652 s in all, and 1654 s for the whole `.ci/run` on a clean clone) the pulse tables took 63 s, the strike decks 21 s and the critical charges of the 24 adder and chain paths 288 s, against the 330 s the probe gave them: 63 + 21 + 288 = 372 s of the 420 s. The bisections and direct processes of those paths summed 562 s of single-core time, 364 s on sky130A, where each fresh process loads the models for about 6 s, and 198 s on ihp-sg13g2. The faults check runs one path's critical charge twice a kit for the Q-in-pC fault, and `make signoff` took 459 s there against 447 s in the `make test` of 026b973.
 
 ## Pulses on the timed paths
 
@@ -188,7 +188,15 @@ A path's critical charge is the least charge on its first stage's output for whi
 | the model's figure | the least listed charge of the first stage's pulse table at which eq (2) carries a nonzero width to the path's end, at each level. A study figure with no pass mark | `jetcor/qcrit.tcl` |
 | planted fault | `tests/faults/q_read_as_pc.patch` makes the charge reader take fC as pC. Its `[[fault]]` entry runs adder4 path 3 of the library and must print that the direct runs do not hold it | `signoff/*.toml` |
 
+Results of the `make test` of ba0e8c9 on 2 cores, from `reports/*.md`:
+
+| kit | paths held by their direct runs | least critical charge | levels, smaller on | anchor, C VDD/2 | critical charge within the model's interval |
+|---|---|---|---|---|---|
+| sky130A | 12 of 12 | 50.68 fC, adder4 path 8, input at 0 | 11 paths at 0, 1 at 1 | 9.022 fC against 9 fC (+0.25%) | 2 of 12 |
+| ihp-sg13g2 | 12 of 12 | 66.01 fC, chain path 2, input at 1 | 6 paths at 0, 6 at 1 | 6.019 fC against 6 fC (+0.32%) | 12 of 12 |
+
+- **Both levels matter.** The two launching levels differ by up to 3.3 times on one path (sg13g2 chain path 2: 220.4 fC at 0 and 66.01 fC at 1), and the smaller one falls on either level. Searching at 0 alone would have given sg13g2's least figure as 81.72 fC instead of 66.01 fC, and searching at 1 alone sky130's as 63.64 fC instead of 50.68 fC.
 - **Early end.** `stop when` interrupts the transient at the first accepted point past VDD/2, and the control script goes on. Crossing runs end there, about half of a bisection's runs. On sg13g2's adder4 path 9 the bracket's top ran 573 ps of its 3455 ps window. The run's last point and the one before it are echoed, so an aborted run that merely stopped early cannot pass as a crossing.
 - **Six digits.** The direct deck writes its charges to six digits, so a run may lie a millionth inside its margin. The first run of `make qcrit` failed four paths that way (sg13g2 adder4 path 2, level 1: 126.258 fC against 126.25785 fC). The verdict allows 1e-5 of rounding, far inside the 5% margin.
 - **The fault.** With charges read as pC, the bisection's bottom strikes 10 fC and its top 1 nC. Every path's critical charge lies above 10 fC, so the bracket still holds and the search ends a thousand times low, 0.0868 fC and 0.0772 fC on sg13g2's adder4 path 3. Less 1 fC is no charge, so the lower run is not made, and the higher run at 1.087 fC does not cross. Both kits' faults check catches it by value. The anchor would miss by the same factor.
-- **The model's figure.** It can only take a listed charge, so it is the top of an interval of the list. On sg13g2 every path's critical charge lies in the model's interval. On sky130 the model gives 50 fC at level 0 of every adder path, where ngspice needs 50.7 fC to 52.4 fC.
+- **The model's figure.** It can only take a listed charge, so it is the top of an interval of the list. On sg13g2 every path's critical charge lies in the model's interval. On sky130 the model gives 50 fC at level 0 of every adder path, where ngspice needs 50.7 fC to 52.4 fC, so the table with eq (2) puts the onset 1% to 5% low there.
