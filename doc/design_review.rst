@@ -464,7 +464,7 @@ What our runs and tests found while the bisection, the direct runs and the ancho
    * - QC-6
      - a survey of 65 one-line changes to ``qcrit.tcl``, ``direct.tcl`` and the attempt helpers they share in ``strike.tcl``, each on a copy against ``tests/qcrit.test``, left 40 uncaught. Thirty-three change what the code does: the deck's charge order, bracket updates, retry count, window growth, last and prior points, rails, crossing side and launching levels, the anchor's diffusions, the direct deck's extreme and retries, the stop-time and doubling checks of both parsers, a run 0, a charge changed between attempts, a stage given twice, the result file's level, charge, format, corner and library checks, the direct session's plan and the window it records
      - medium
-     - eleven tests, which catch each of those thirty-three. The rest are left: six move a limit at its exact value alone (a prior point at VDD/2, the anchor's 1%, a critical charge of exactly 1 fC, the message for a lower charge of exactly 0 fC, the judge's 10 mV, the delivered charge's 1%), and one changes nothing (a run past the last step, which reading refuses already)
+     - eleven tests, which catch each of those thirty-three. The rest are left: six move a limit at its exact value alone (a prior point at VDD/2, the anchor's 1%, a critical charge of exactly 1 fC, the message for a lower charge of exactly 0 fC, the judge's 10 mV, the delivered charge's 1%), and one changed nothing: a second refusal of a run past the last step, which reading makes already, and which is now removed
      - ``tests/qcrit.test``, ``deck-3`` to ``deck-5``, ``judge-4``, ``parse-10``, ``anchor-4``, ``file-2``, ``collect-2``, ``direct-deck-3``, ``direct-9``, ``direct-10``
 
 Planted faults

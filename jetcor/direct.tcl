@@ -161,9 +161,7 @@ proc jetcor::direct::parse {log plan vdd} {
                 error "$context: no run"
             }
             set list [dict get $attempts [list $level $side]]
-            if {[llength $list] > $retries + 1} {
-                error "$context: [llength $list] attempts, more than [expr {$retries + 1}]"
-            }
+            jetcor::strike::check_attempts $context [llength $list] $retries
             set number 0
             set previous ""
             foreach attempt $list {
@@ -173,15 +171,10 @@ proc jetcor::direct::parse {log plan vdd} {
                 if {$charge != $planned} {
                     error "$at: charge $charge fC, planned $planned fC"
                 }
-                foreach key {window last stop extreme delivered} {
+                foreach key {extreme delivered} {
                     set $key [jetcor::measure::value $values $key $at]
                 }
-                if {abs($last - $stop) > 1e-6 * $stop} {
-                    error "$at: the run stopped at [format %.6g $last] s, before its stop time [format %.6g $stop] s"
-                }
-                if {$previous ne "" && abs($window - 2 * $previous) > 1e-6 * $window} {
-                    error "$at: window $window s is not twice the $previous s before it"
-                }
+                set window [jetcor::strike::attempt_window $at $values $previous]
                 set previous $window
                 set returned [jetcor::strike::returned $at $outputs $level_rests $vdd $return_volts]
                 set crossed [expr {$end_rest ? $extreme < $half : $extreme > $half}]

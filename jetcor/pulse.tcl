@@ -236,9 +236,7 @@ proc jetcor::pulse::write_deck {folder kit corner cell text entries loads charge
 proc jetcor::pulse::judge_attempts {context attempts rest_volts} {
     variable retries
     variable return_volts
-    if {[llength $attempts] > $retries + 1} {
-        error "$context: [llength $attempts] attempts, more than [expr {$retries + 1}]"
-    }
+    jetcor::strike::check_attempts $context [llength $attempts] $retries
     set previous ""
     set number 0
     foreach attempt $attempts {

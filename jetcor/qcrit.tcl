@@ -22,7 +22,6 @@ proc jetcor::qcrit::result_path {library name index} {
 proc jetcor::qcrit::replay {verdicts} {
     variable bottom_fC
     variable top_fC
-    variable steps
     set low $bottom_fC
     set high $top_fC
     set charges [list $low $high]
@@ -160,9 +159,7 @@ proc jetcor::qcrit::judge {context attempts rests vdd settle} {
     if {![llength $attempts]} {
         error "$context: no run"
     }
-    if {[llength $attempts] > $retries + 1} {
-        error "$context: [llength $attempts] attempts, more than [expr {$retries + 1}]"
-    }
+    jetcor::strike::check_attempts $context [llength $attempts] $retries
     set previous ""
     set number 0
     foreach attempt $attempts {
@@ -270,11 +267,6 @@ proc jetcor::qcrit::parse {log rests vdd settle} {
             }
             lappend verdicts $crossed
             lappend records [list [format %.6g $charge] $crossed [format %.6g [expr {$window * 1e12}]]]
-        }
-        foreach key [dict keys $attempts] {
-            if {[lindex $key 0] == $level && [lindex $key 1] > $runs} {
-                error "$log: launching level $level: a run past the last step"
-            }
         }
         set low ""
         set top ""

@@ -114,6 +114,13 @@ proc jetcor::strike::inputs {} {
 
 # ATTEMPTS OF A RUN
 
+# A run has at most its first attempt and the retries
+proc jetcor::strike::check_attempts {context count retries} {
+    if {$count > $retries + 1} {
+        error "$context: $count attempts, more than [expr {$retries + 1}]"
+    }
+}
+
 # Attempts by key, each a list whose last item holds stage results by index: one stage's result
 # added to the key's last attempt, once
 proc jetcor::strike::add_result {attempts key index values context} {

@@ -153,9 +153,7 @@ proc jetcor::strikedeck::write {setup kit corner plan} {
 proc jetcor::strikedeck::judge_attempts {context attempts rests vdd} {
     variable retries
     variable return_volts
-    if {[llength $attempts] > $retries + 1} {
-        error "$context: [llength $attempts] attempts, more than [expr {$retries + 1}]"
-    }
+    jetcor::strike::check_attempts $context [llength $attempts] $retries
     set previous ""
     set number 0
     foreach attempt $attempts {
