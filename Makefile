@@ -35,6 +35,7 @@ all:
 	@start=$$(date +%s); \
 	$(MAKE) -j $(JOBS) models; status=$$?; \
 	$(call STAMP,make); \
+	$(TCLSH) jetcor/cli.tcl sessions "$(KIT_CORNERS)" "$(TYPES)" > build/timing/make_sessions.txt || status=1; \
 	$(MAKE) lib MODELS=$(MODELS) || status=1; \
 	exit $$status
 
@@ -243,6 +244,8 @@ tests:
 sample:
 	rm -rf build/models
 	$(MAKE) -j $(JOBS) models MODELS=build/models TYPES="$(SAMPLE_TYPES)" KIT_CORNERS="$(TYPICAL_KIT_CORNERS)"
+	@mkdir -p build/timing
+	$(TCLSH) jetcor/cli.tcl sessions "$(TYPICAL_KIT_CORNERS)" "$(SAMPLE_TYPES)" > build/timing/sample_sessions.txt
 
 # Test cases of held-out points, against the library just written
 cases:

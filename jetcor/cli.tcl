@@ -150,20 +150,29 @@ proc jetcor::cli::by_place {points} {
     }}} $points]
 }
 
-# Run one ngspice session on a list of points and parse it; a failed session is run once
-# more with longer windows, and a second failure returns the reason
+# Run one ngspice session on a list of points and parse it. A failed session is run once more
+# with longer windows, and its first output is kept as first.out, which marks the session as
+# run twice. A second failure returns the reason.
 proc jetcor::cli::session {folder kit corner cell arc header netlist points charge_point} {
     set vdd [jetcor::kit::corner $kit $corner vdd]
     set derate [dict get $header slew_derate_from_library]
+    set name "$cell [jetcor::cells::arc_name $arc] at $corner"
+    set first [file join $folder first.out]
+    file delete $first
     foreach settle [list 1.0 $jetcor::deck::retry_factor] {
         set deck [jetcor::deck::write_arc $folder $kit $corner $cell $arc $header $netlist $points $charge_point $settle]
         set log [jetcor::deck::run $kit $deck]
         if {![catch {jetcor::measure::parse $log $points [dict get $arc sense] $vdd $derate [dict size $charge_point]} result]} {
             return [list ok $result]
         }
-        puts stderr "$cell [jetcor::cells::arc_name $arc] at $corner: $result"
+        if {![file exists $first]} {
+            file rename $log $first
+            puts stderr "$name: $result; running the session again with windows $jetcor::deck::retry_factor times as long"
+        } else {
+            puts stderr "$name: $result; the second session failed too, so the arc fails and its cell is left out of $corner"
+        }
     }
-    return [list failed "no measurement after 2 sessions, see $log"]
+    return [list failed "no measurement after 2 sessions, see $first and $log"]
 }
 
 # One ngspice session of one arc at one corner: the kit grid, the points a refinement round
@@ -1189,8 +1198,8 @@ proc jetcor::cli::qcrit_summary {library anchor output args} {
 proc jetcor::cli::main {argv} {
     set command [lindex $argv 0]
     set arguments [lrange $argv 1 end]
-    if {$command ni {netlist arc refine fit lib rules left_out heldout case typical inverter_model merge_corners corner_config corners map paths written_corners pincap pulse pulse_order pulse_compare pulse_tables pulse_hand pulse_second strike strike_targets strike_merge strike_compare strike_study qcrit qcrit_targets qcrit_anchor qcrit_summary}} {
-        error "usage: cli.tcl netlist|arc|refine|fit|lib|rules|left_out|heldout|case|typical|inverter_model|merge_corners|corner_config|corners|map|paths|written_corners|pincap|pulse|pulse_order|pulse_compare|pulse_tables|pulse_hand|pulse_second|strike|strike_targets|strike_merge|strike_compare|strike_study|qcrit|qcrit_targets|qcrit_anchor|qcrit_summary ..."
+    if {$command ni {netlist arc refine fit lib rules left_out sessions heldout case typical inverter_model merge_corners corner_config corners map paths written_corners pincap pulse pulse_order pulse_compare pulse_tables pulse_hand pulse_second strike strike_targets strike_merge strike_compare strike_study qcrit qcrit_targets qcrit_anchor qcrit_summary}} {
+        error "usage: cli.tcl netlist|arc|refine|fit|lib|rules|left_out|sessions|heldout|case|typical|inverter_model|merge_corners|corner_config|corners|map|paths|written_corners|pincap|pulse|pulse_order|pulse_compare|pulse_tables|pulse_hand|pulse_second|strike|strike_targets|strike_merge|strike_compare|strike_study|qcrit|qcrit_targets|qcrit_anchor|qcrit_summary ..."
     }
     $command {*}$arguments
 }
@@ -1214,6 +1223,11 @@ proc jetcor::cli::left_out {kit_corners} {
     if {[llength $lines]} {
         error "cells left out of the library:\n[join $lines \n]"
     }
+}
+
+# Arc sessions of kits, corners and cell types in the run folder, and those that ran twice
+proc jetcor::cli::sessions {kit_corners types} {
+    puts [jetcor::sessions::count_text [jetcor::sessions::count [root build run] $kit_corners $types]]
 }
 
 # ORDER OF SESSIONS

@@ -3,6 +3,9 @@ namespace eval jetcor::deck {
     variable settle_factor 4
     # A failed session is run once more with this much longer windows
     variable retry_factor 3
+    # Runs of one edge, each with a window retry_factor times the last, until the output has
+    # passed its far slew threshold
+    variable window_attempts 3
     # Largest time step, as a share of the shorter of input ramp and output edge
     variable steps_per_edge 20
 }
@@ -64,13 +67,15 @@ proc jetcor::deck::levels {header vdd edge} {
     return $result
 }
 
-# Control lines of one point's window: from the last point's delay and slew, and the ramp's times
-proc jetcor::deck::window_lines {ramp scale} {
+# Control lines of one point's window: from the last point's delay and slew, and the ramp's times.
+# A span names a control variable that widens the settle time.
+proc jetcor::deck::window_lines {ramp scale {span ""}} {
     variable settle_factor
     variable steps_per_edge
     set full [lindex $ramp end 0]
+    set widen [expr {$span eq "" ? "" : " * \$$span"}]
     lappend lines "let full = [number [expr {$full * 1e-12}]]"
-    lappend lines "let settle = full + $settle_factor * \$estimate * [number $scale] + 20e-12"
+    lappend lines "let settle = full + $settle_factor * \$estimate * [number $scale]$widen + 20e-12"
     lappend lines "let ta = 10e-12"
     lappend lines "let stop = ta + full + settle"
     lappend lines "let step = min(full, \$edge_estimate) / $steps_per_edge"
@@ -96,6 +101,28 @@ proc jetcor::deck::edge_lines {input_edge vdd} {
     return $lines
 }
 
+# Runs of one edge of one point. The first point's window is a guess, and any point's estimate
+# can fall short of a slower edge, so a run whose output has not passed its far slew threshold
+# by the stop time runs again with a window retry_factor times as long, at most window_attempts
+# runs. The last run is measured, and fails there if it still falls short.
+proc jetcor::deck::attempt_lines {index input_edge ramp scale vdd output output_edge far} {
+    variable retry_factor
+    variable window_attempts
+    set beyond [expr {$output_edge eq "rise" ? ">" : "<"}]
+    lappend lines "set span = \"1\""
+    lappend lines "repeat $window_attempts"
+    lappend lines "destroy all"
+    lappend lines {*}[window_lines $ramp $scale span]
+    lappend lines {*}[edge_lines $input_edge $vdd]
+    lappend lines "let final = v($output)\[length(time) - 1\]"
+    lappend lines "echo \"WINDOW $index $input_edge span=\$span stop=\$&stop final=\$&final\""
+    lappend lines "if final $beyond [number $far]" "break" "end"
+    lappend lines "let wider = \$span * $retry_factor"
+    lappend lines "set span = \"\$&wider\""
+    lappend lines "end"
+    return $lines
+}
+
 # Control lines of one point: a tran and two measures per input edge, estimates for the next point
 proc jetcor::deck::point_lines {index point ramp header vdd related output sense scale column_start} {
     set load [dict get $point load_fF]
@@ -107,7 +134,6 @@ proc jetcor::deck::point_lines {index point ramp header vdd related output sense
         lappend lines "set edge_estimate = \"\$column_edge\""
     }
     lappend lines "alterparam cl = [number [expr {$load * 1e-15}]]"
-    lappend lines {*}[window_lines $ramp $scale]
 
     foreach input_edge {rise fall} {
         set output_edge [jetcor::cells::output_edge $sense $input_edge]
@@ -115,7 +141,7 @@ proc jetcor::deck::point_lines {index point ramp header vdd related output sense
         set out [levels $header $vdd $output_edge]
         set from [expr {$output_edge eq "rise" ? "lower" : "upper"}]
         set to [expr {$output_edge eq "rise" ? "upper" : "lower"}]
-        lappend lines {*}[edge_lines $input_edge $vdd]
+        lappend lines {*}[attempt_lines $index $input_edge $ramp $scale $vdd $output $output_edge [dict get $out $to]]
         lappend lines "meas tran delay trig v($related) val=[number [dict get $in input]] $input_edge=1 td=\$&ta targ v($output) val=[number [dict get $out output]] $output_edge=1 td=\$&ta"
         lappend lines "meas tran edge trig v($output) val=[number [dict get $out $from]] $output_edge=1 td=\$&ta targ v($output) val=[number [dict get $out $to]] $output_edge=1 td=\$&ta"
         lappend lines "echo \"POINT $index $input_edge delay=\$&delay edge=\$&edge\""

@@ -10,6 +10,34 @@ proc jetcor::measure::value {text key context} {
     return $word
 }
 
+# Runs of each point and input edge as {span stop final} lists in run order. A point's runs
+# must widen by the deck's factor from 1, at most the deck's count of runs.
+proc jetcor::measure::windows {text context} {
+    set result {}
+    foreach line [split $text \n] {
+        if {![string match "WINDOW *" $line]} {
+            continue
+        }
+        if {![regexp {^WINDOW (\d+) (rise|fall) (.*)$} $line -> index edge rest]} {
+            error "$context: garbled window line '$line'"
+        }
+        set run {}
+        foreach key {span stop final} {
+            lappend run [value $rest $key "$context: point $index, $edge input, window"]
+        }
+        set runs [expr {[dict exists $result $index $edge] ? [dict get $result $index $edge] : {}}]
+        set span [expr {$jetcor::deck::retry_factor ** [llength $runs]}]
+        if {[llength $runs] >= $jetcor::deck::window_attempts} {
+            error "$context: point $index, $edge input, ran more than $jetcor::deck::window_attempts times"
+        }
+        if {abs([lindex $run 0] - $span) > 1e-9 * $span} {
+            error "$context: point $index, $edge input, run [expr {[llength $runs] + 1}] has a window span of [lindex $run 0], not $span"
+        }
+        dict set result $index $edge [linsert $runs end $run]
+    }
+    return $result
+}
+
 # Parse one session's output; every point needs both edges, and a missing value fails the arc
 proc jetcor::measure::parse {log points sense vdd derate {with_charge 1}} {
     set text [jetcor::read_text $log "session output"]
@@ -23,6 +51,7 @@ proc jetcor::measure::parse {log points sense vdd derate {with_charge 1}} {
             dict set charges $edge $rest
         }
     }
+    set windows [windows $text $log]
 
     set rows {}
     set index 0
@@ -45,6 +74,17 @@ proc jetcor::measure::parse {log points sense vdd derate {with_charge 1}} {
                 output_edge [jetcor::cells::output_edge $sense $input_edge] \
                 delay_ps [expr {$delay * 1e12}] \
                 transition_ps [expr {$edge * 1e12 / $derate}]]
+        }
+        incr index
+    }
+
+    # every run needs its window lines, after its values, so that a failed meas is named first
+    set index 0
+    foreach point $points {
+        foreach input_edge {rise fall} {
+            if {![dict exists $windows $index $input_edge]} {
+                error "$log: point $index ($input_edge input, slew [dict get $point slew_ps] ps, load [dict get $point load_fF] fF): no window line"
+            }
         }
         incr index
     }

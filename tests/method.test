@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $here] jetcor]
 package require jetcor
+source [file join [file dirname $here] jetcor cli.tcl]
 
 set cases [file join $here cases]
 
@@ -138,6 +139,173 @@ test measure-5 {a garbled measurement file fails} -body {
     jetcor::measure::read_csv [file join $cases measurements_garbled.csv]
 } -returnCodes error -match glob -result {*line 3: 'fast' is not a number}
 
+# WINDOWS OF A POINT
+
+# A sky130 mux2_1 A1 to X session at ss_100C_1v60 with A0 and S at 1, recorded to the end of its
+# point 0. The fall delay there is 469 ps against 169 ps for the rise.
+set window_point {{slew_ps 10 load_fF 0.5}}
+
+# A session output of the given lines, under the test's build folder
+proc session_file {name lines} {
+    set folder [file join [file dirname $::here] build test window]
+    file mkdir $folder
+    set path [file join $folder $name]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+proc window_lines {spans} {
+    set lines {}
+    foreach span $spans {
+        lappend lines "WINDOW 0 rise span=$span stop=[expr {$span * 4.5e-10}] final=0"
+    }
+    lappend lines "POINT 0 rise delay=1.4E-11 edge=8.1E-12" "WINDOW 0 fall span=1 stop=4.5e-10 final=1.8" \
+        "POINT 0 fall delay=2.5E-11 edge=2.0E-11"
+    return $lines
+}
+
+test window-1 {the first session of the deck before runs of one edge failed at point 0, on its fall edge} -body {
+    jetcor::measure::parse [file join $cases window_first_session.out] $window_point positive_unate 1.6 1.0 0
+} -returnCodes error -match glob -result {*point 0 (fall input, slew 10 ps, load 0.5 fF): measure 'delay' failed}
+
+# Each edge needs the ramp's start, its full ramp and the output's delay and 20 to 80% edge
+test window-2 {point 0's first window fell short of its slower edge, and the run three times as long covers both} -body {
+    set path [file join $cases window_session.out]
+    set rows [dict get [jetcor::measure::parse $path $window_point positive_unate 1.6 1.0 0] rows]
+    set windows [jetcor::measure::windows [jetcor::read_text $path "session"] $path]
+    set full_ps [expr {10 / 0.6}]
+    lmap row $rows {
+        set edge [dict get $row input_edge]
+        set needed_ps [expr {10 + $full_ps + [dict get $row delay_ps] + [dict get $row transition_ps]}]
+        set runs [dict get $windows 0 $edge]
+        list $edge [llength $runs] [expr {[lindex $runs 0 1] * 1e12 >= $needed_ps}] [expr {[lindex $runs end 1] * 1e12 >= $needed_ps}]
+    }
+} -result {{rise 1 1 1} {fall 2 0 1}}
+
+test window-3 {every edge runs again at most three times while its output is short of its far slew threshold} -body {
+    set header [jetcor::libhead::read sky130A ss_100C_1v60 sky130_fd_sc_hd__mux2_1]
+    set arc [jetcor::cli::find_arc mux2_1 A1_X_pos_A0-1_S-1]
+    set folder [file join [file dirname $here] build test deck_windows]
+    set deck [jetcor::deck::write_arc $folder sky130A ss_100C_1v60 sky130_fd_sc_hd__mux2_1 $arc $header \
+        [file join $cases hand.le] $window_point {}]
+    set text [jetcor::read_text $deck "deck"]
+    list [regexp -all -line {^repeat 3$} $text] [regexp -all -line {^if final > 1.28$} $text] \
+        [regexp -all -line {^if final < 0.32$} $text] [regexp -all -line {^let wider = \$span \* 3$} $text] \
+        [regexp -all -line {^let settle = full \+ 4 \* \$estimate \* 1 \* \$span \+ 20e-12$} $text]
+} -result {2 1 1 2 2}
+
+test window-4 {three runs of one edge are read, a fourth fails} -body {
+    set three [jetcor::measure::windows [join [window_lines {1 3 9}] \n] three]
+    list [lmap run [dict get $three 0 rise] {lindex $run 0}] \
+        [catch {jetcor::measure::windows [join [window_lines {1 3 9 27}] \n] four} message] $message
+} -result {{1 3 9} 1 {four: point 0, rise input, ran more than 3 times}}
+
+test window-5 {a run whose window does not widen by three from the last fails} -body {
+    jetcor::measure::windows [join [window_lines {1 2}] \n] spans
+} -returnCodes error -result {spans: point 0, rise input, run 2 has a window span of 2, not 3}
+
+test window-6 {a garbled window line fails} -body {
+    jetcor::measure::windows "WINDOW 0 rise span=1 stop=4.5e-10 final=high" garbled
+} -returnCodes error -result {garbled: point 0, rise input, window: measure 'final' gave 'high', not a number}
+
+test window-7 {a window line without an edge fails} -body {
+    jetcor::measure::windows "WINDOW 0 span=1 stop=4.5e-10 final=0" garbled
+} -returnCodes error -result {garbled: garbled window line 'WINDOW 0 span=1 stop=4.5e-10 final=0'}
+
+test window-8 {a run without its window line fails} -body {
+    set path [session_file no_window.out [lrange [window_lines 1] 1 end]]
+    jetcor::measure::parse $path {{slew_ps 10 load_fF 1}} negative_unate 1.8 1.0 0
+} -returnCodes error -match glob -result {*point 0 (rise input, slew 10 ps, load 1 fF): no window line}
+
+# SESSIONS RUN TWICE
+
+# The session's ngspice is replaced by a copy of recorded outputs, one a session
+proc recorded_sessions {outputs} {
+    set ::recorded $outputs
+    rename jetcor::deck::run real_deck_run
+    proc jetcor::deck::run {kit deck} {
+        set log [file join [file dirname $deck] session.out]
+        file copy -force [file join $::cases [lindex $::recorded 0]] $log
+        set ::recorded [lrange $::recorded 1 end]
+        return $log
+    }
+}
+
+proc real_sessions {} {
+    rename jetcor::deck::run {}
+    rename real_deck_run jetcor::deck::run
+}
+
+proc inverter_session {folder} {
+    set header [jetcor::libhead::read sky130A tt_025C_1v80 sky130_fd_sc_hd__inv_1]
+    set arc [lindex [jetcor::cells::arcs inv_1] 0]
+    jetcor::cli::session $folder sky130A tt_025C_1v80 sky130_fd_sc_hd__inv_1 $arc $header \
+        [file join $::cases hand.le] {{slew_ps 10 load_fF 1}} {slew_ps 10 load_fF 1}
+}
+
+test session-1 {a failed first session says that it runs again, keeps its output as first.out, and the second passes} -setup {
+    recorded_sessions {session_no_charge.out session_good.out}
+} -body {
+    set folder [file join [file dirname $here] build test session_twice grid]
+    file delete -force $folder
+    set outcome [lindex [inverter_session $folder] 0]
+    list $outcome [file exists [file join $folder first.out]]
+} -cleanup {
+    real_sessions
+} -match glob -result {ok 1} \
+    -errorOutput "sky130_fd_sc_hd__inv_1 A_Y_neg at tt_025C_1v80: *session.out: no input charge for the fall edge; running the session again with windows 3 times as long\n"
+
+test session-2 {a second failure says that the arc fails and names both outputs} -setup {
+    recorded_sessions {session_no_charge.out session_no_charge.out}
+} -body {
+    set folder [file join [file dirname $here] build test session_failed grid]
+    file delete -force $folder
+    inverter_session $folder
+} -cleanup {
+    real_sessions
+} -match glob -result {failed {no measurement after 2 sessions, see */first.out and */session.out}} \
+    -errorOutput {*running the session again*the second session failed too, so the arc fails and its cell is left out of tt_025C_1v80*}
+
+test session-3 {a session that passes at once removes an earlier first.out} -setup {
+    recorded_sessions {session_good.out}
+} -body {
+    set folder [file join [file dirname $here] build test session_once grid]
+    file delete -force $folder
+    file mkdir $folder
+    close [open [file join $folder first.out] w]
+    list [lindex [inverter_session $folder] 0] [file exists [file join $folder first.out]]
+} -cleanup {
+    real_sessions
+} -result {ok 0}
+
+test sessions-1 {the count names each session that ran twice} -body {
+    set root [file join [file dirname $here] build test sessions]
+    file delete -force $root
+    foreach {arc stage twice} {A_Y_neg grid 1  A_Y_neg round1 0  B_Y_neg grid 0} {
+        set folder [file join $root ihp-sg13g2 typ_1p20V_25C sg13g2_nand2_1 $arc $stage]
+        file mkdir $folder
+        close [open [file join $folder session.out] w]
+        if {$twice} {
+            close [open [file join $folder first.out] w]
+        }
+    }
+    file mkdir [file join $root ihp-sg13g2 typ_1p20V_25C sg13g2_inv_1 A_Y_neg grid]
+    jetcor::sessions::count_text [jetcor::sessions::count $root {ihp-sg13g2 typ_1p20V_25C} {inv_1 nand2_1}]
+} -result "1 of 3 arc sessions ran twice\nihp-sg13g2 typ_1p20V_25C sg13g2_nand2_1 A_Y_neg grid"
+
+test sessions-2 {a count file reads back, and one that names fewer sessions than it counts fails} -body {
+    set good [session_file count.txt {{1 of 3 arc sessions ran twice} {sky130A ss_100C_1v60 sky130_fd_sc_hd__mux2_1 S_X_neg_A0-1_A1-0 grid}}]
+    set short [session_file short.txt {{2 of 3 arc sessions ran twice} {sky130A ss_100C_1v60 sky130_fd_sc_hd__mux2_1 S_X_neg_A0-1_A1-0 grid}}]
+    list [dict get [jetcor::sessions::read_count $good] total] [catch {jetcor::sessions::read_count $short} message] $message
+} -match glob -result {3 1 {*short.txt: 2 sessions ran twice, but 1 are named}}
+
+test sessions-3 {a garbled or missing count file fails} -body {
+    list [catch {jetcor::sessions::read_count [session_file garbled.txt {{4 of 3 arc sessions ran twice}}]} message] $message \
+        [catch {jetcor::sessions::read_count [file join $cases no_such_count.txt]} missing] $missing
+} -match glob -result {1 {*garbled session count '4 of 3 arc sessions ran twice'} 1 {session count * does not exist}}
+
 # MODEL FILES
 
 test model-1 {a garbled model file fails} -body {
@@ -208,8 +376,6 @@ test liberty-6 {each input pin writes its own rise and fall capacitance and thei
 
 # LEAVING A CELL OUT
 
-source [file join [file dirname $here] jetcor cli.tcl]
-
 test fit-left-out {a cell with a failed arc is left out and said so; the rest of the corner is fitted} -setup {
     set work [file join [file dirname $here] build test fit]
     file delete -force $work
@@ -247,6 +413,8 @@ test fit-inverter-failed {with inv_1 left out no cell of the corner is fitted} -
 
 # DECKS
 
+# Six point edges each free their vectors before every run and after the last, and the two
+# charge runs after theirs
 test deck-1 {one session frees its vectors after every run and saves only the measured nodes} -body {
     set header [jetcor::libhead::read sky130A tt_025C_1v80 sky130_fd_sc_hd__inv_1]
     set arc [lindex [jetcor::cells::arcs inv_1] 0]
@@ -260,7 +428,7 @@ test deck-1 {one session frees its vectors after every run and saves only the me
     list [regexp -all -line {^tran } $text] [regexp -all -line {^destroy all$} $text] \
         [regexp -all -line {^save A Y vin#branch$} $text] [regexp -all -line {^set num_threads=1$} $text] \
         [regexp -all -line {^Xcell A VGND VNB VPB VPWR Y sky130_fd_sc_hd__inv_1$} $text]
-} -result {8 8 1 1 1}
+} -result {8 14 1 1 1}
 
 test deck-1a {each edge starts from the operating point of its own initial level} -body {
     set lines [jetcor::deck::edge_lines fall 1.8]
