@@ -12,6 +12,10 @@ namespace eval jetcor::report {
     # must read as jetcor::histogram::error_pct computes it, which tests/report.test checks.
     variable kit_error {(ours - kit) / kit}
 
+    # Signed error of a path stage, as histogram (d) labels it. It must read as jetcor::cli::paths
+    # computes a stage's error_pct, which tests/report.test checks against that proc's body.
+    variable stage_error {(sta - ngspice) / ngspice}
+
     # Textbook logical effort g and parasitic delay p, in units of the inverter's
     variable textbook {
         inv_1 {1 1} inv_8 {1 1} nand2_1 {4/3 2} nor3_1 {7/3 3}
@@ -228,6 +232,7 @@ proc jetcor::report::kit_report {kit output} {
     variable table_kinds
     variable textbook
     variable kit_error
+    variable stage_error
     set library [jetcor::kit::get $kit library]
     set typical [jetcor::kit::get $kit typical]
     set decided [decisions [file join build corners $library decision.txt] $kit]
@@ -416,13 +421,14 @@ proc jetcor::report::kit_report {kit output} {
     set all_reference [concat {*}[dict values $reference]]
     set percent "$kit_error, %"
     set shares "(ours - ngspice) / bound of 5% or 2 ps"
+    set stage_percent "$stage_error, %"
     set panels [list \
         "(a) our tables against the kit's" $kit_edges [jetcor::histogram::groups $all_reference] % $percent \
         "(b) held-out points, written table" $run_edges [jetcor::histogram::groups [dict get $heldout table] share] "" $shares \
         "(b) held-out points, playback" $run_edges [jetcor::histogram::groups [dict get $heldout playback] share] "" $shares \
         "(c) signoff's arcs items" $run_edges [jetcor::histogram::groups $arcs share] "" $shares \
-        "(d) path stages, report_dcalc against ngspice" $kit_edges [jetcor::histogram::groups $stage_records] % "(sta - ngspice) / ngspice, %" \
-        "(d) path stages, report_dcalc under path-based slews" $kit_edges [jetcor::histogram::groups $own_stage_records] % "(sta - ngspice) / ngspice, %"]
+        "(d) path stages, report_dcalc against ngspice" $kit_edges [jetcor::histogram::groups $stage_records] % $stage_percent \
+        "(d) path stages, report_dcalc under path-based slews" $kit_edges [jetcor::histogram::groups $own_stage_records] % $stage_percent]
     set png [file join [file dirname $output] $library.png]
     jetcor::histogram::plot $png [file join build report] $panels
 

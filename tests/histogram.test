@@ -77,6 +77,17 @@ test histogram-6 {a value that is not a number in floating point fails} -body {
     jetcor::histogram::counts {-5 0 5} {NaN}
 } -returnCodes error -result {histogram value 'NaN' is not a number}
 
+# Tcl reads Inf as a double, and only abs(value) < Inf keeps it out of the overflow bin
+test histogram-6a {an infinite value fails, of either sign} -body {
+    lmap value {Inf -Inf} {
+        list [catch {jetcor::histogram::counts {-5 0 5} [list 1 $value]} message] $message
+    }
+} -result {{1 {histogram value 'Inf' is not a number}} {1 {histogram value '-Inf' is not a number}}}
+
+test histogram-6b {an infinite bin edge fails} -body {
+    jetcor::histogram::counts {-5 0 Inf} {1}
+} -returnCodes error -result {bin edge 'Inf' is not a number}
+
 test histogram-7 {unsorted edges fail} -body {
     jetcor::histogram::counts {-5 5 0} {1}
 } -returnCodes error -result {bin edges must rise strictly, '5' is followed by '0'}
@@ -136,6 +147,10 @@ test histogram-14 {the Markdown table has a row per bin, a column per group and 
     {| error | inverting single stage, rise | inverting single stage, fall | stacked, rise | stacked, fall | two-stage positive, rise | two-stage positive, fall | other sense, rise | other sense, fall |} \
     {| [-5%, 0%) | 1 | 1 | 2 | 2 | 0 | 0 | 0 | 0 |} \
     {| total | 3 | 3 | 4 | 4 | 0 | 0 | 0 | 0 |}]
+
+test histogram-14a {the separator has one cell per header cell} {
+    lrange [jetcor::histogram::table {0 1} {early {0.5} late {}}] 0 1
+} {{| error | early | late |} |---|---|---|}
 
 test histogram-15 {a non-number in own_ps fails, naming the line} -body {
     reference histogram_not_number.csv

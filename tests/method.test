@@ -112,6 +112,27 @@ test fit-6 {the tolerance is 1% or 0.5 ps, whichever is larger} {
     list [jetcor::fit::tolerance 10.0] [jetcor::fit::tolerance 100.0] [jetcor::fit::tolerance -200.0]
 } {0.5 1.0 2.0}
 
+# A zigzag of n points bends at every interior point, so it needs n - 1 segments
+proc zigzag {count} {
+    set hs {}
+    set values {}
+    for {set h 1} {$h <= $count} {incr h} {
+        lappend hs $h
+        lappend values [expr {$h % 2 ? 100.0 : 200.0}]
+    }
+    return [list $hs $values]
+}
+
+test fit-7 {a column that needs exactly the segment limit gets it and holds the tolerance} -body {
+    set fitted [jetcor::fit::column {*}[zigzag [expr {$jetcor::fit::max_segments + 1}]]]
+    list [expr {[llength [dict get $fitted segments]] == $jetcor::fit::max_segments}] [expr {[dict get $fitted worst] <= 1.0}]
+} -result {1 1}
+
+test fit-8 {a column that needs one segment past the limit stops at the limit and misses the tolerance} -body {
+    set fitted [jetcor::fit::column {*}[zigzag [expr {$jetcor::fit::max_segments + 2}]]]
+    list [expr {[llength [dict get $fitted segments]] == $jetcor::fit::max_segments}] [expr {[dict get $fitted worst] > 1.0}]
+} -result {1 1}
+
 # MEASUREMENTS
 
 test measure-1 {a session with a failed meas fails its point, and nothing is defaulted} -body {

@@ -20,6 +20,14 @@ test order-3 {a garbled cost fails} -body {
     jetcor::cli::longest_first {a 5 b fast}
 } -returnCodes error -result {session b: cost 'fast' is not a number of at least 0}
 
+test order-3a {a cost of exactly 0 is taken} {
+    jetcor::cli::longest_first {idle 0 busy 5}
+} {busy idle}
+
+test order-3b {a cost just below 0 fails} -body {
+    jetcor::cli::longest_first {a 5 b -0.001}
+} -returnCodes error -result {session b: cost '-0.001' is not a number of at least 0}
+
 test order-4 {a cost without its name fails} -body {
     jetcor::cli::longest_first {a 5 b}
 } -returnCodes error -result {session costs are not name and cost pairs}

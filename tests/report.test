@@ -5,6 +5,7 @@ set root [file dirname $here]
 lappend auto_path [file join $root jetcor]
 package require jetcor
 source [file join $root jetcor report.tcl]
+source [file join $root jetcor cli.tcl]
 
 set cases [file join $here cases]
 set work [file join $root build test report]
@@ -106,6 +107,25 @@ proc legend_pct {ours kit} {
 test report-legend-1 {the legend of histogram (a) gives what error_pct computes, above and below the kit} -body {
     lmap {ours kit} {110.0 100.0 90.0 100.0} {
         list [format %.2f [legend_pct $ours $kit]] [format %.2f [jetcor::histogram::error_pct $ours $kit]]
+    }
+} -result {{10.00 10.00} {-10.00 -10.00}}
+
+# The label of histogram (d) with numbers put in, beside the stage's error_pct read from the body
+# of jetcor::cli::paths, so that a change to either formula shows here
+proc stage_label_pct {sta ngspice} {
+    expr "100.0 * ([string map [list sta $sta ngspice $ngspice] $jetcor::report::stage_error])"
+}
+
+proc stage_error_pct {timed delay} {
+    if {![regexp {ngspice_ps \$delay error_pct \[expr \{([^\n]*?)\}\]} [info body jetcor::cli::paths] -> formula]} {
+        error "jetcor::cli::paths writes no error_pct of a stage"
+    }
+    expr $formula
+}
+
+test report-legend-2 {the label of histogram (d) gives a stage's error_pct, above and below ngspice} -body {
+    lmap {sta ngspice} {55.0 50.0 45.0 50.0} {
+        list [format %.2f [stage_label_pct $sta $ngspice]] [format %.2f [stage_error_pct $sta $ngspice]]
     }
 } -result {{10.00 10.00} {-10.00 -10.00}}
 
