@@ -13,7 +13,8 @@ We characterise each arc in ngspice per corner and fit d = τ(p + g·h) to every
 | input edges | one tran per edge, each from the operating point of its initial input level | `jetcor/deck.tcl` |
 | largest time step | 1/20 of the shorter of the input ramp and the output edge of a neighbouring point, and 1/1000 of the window | `jetcor/deck.tcl` |
 | settle time after an edge | the ramp, plus 4 times the delay and slew of a neighbouring point, plus 20 ps | `jetcor/deck.tcl` |
-| retry of a failed session | once, with windows 3 times as long; a second failure leaves the cell out of its corner, and the job ends non-zero after writing the library of the cells that passed | `jetcor/cli.tcl` |
+| runs of one edge | a run whose output has not passed its far slew threshold by its stop time runs again with the settle time 3 times as long, at most 3 runs, and the last is measured | `jetcor/deck.tcl` |
+| retry of a failed session | once, with windows 3 times as long, saying so; the first output is kept as `first.out`, and `make` counts such sessions. A second failure leaves the cell out of its corner, and the job ends non-zero after writing the library of the cells that passed | `jetcor/cli.tcl` |
 | input capacitance | charge over swing of the input source at the kit grid's middle slew and load, each edge from its operating point; the largest over a pin's side states | `jetcor/deck.tcl`, `jetcor/cli.tcl` |
 
 ## Sessions and refinement
@@ -30,6 +31,12 @@ Each arc runs up to four ngspice sessions at a corner, one after another:
 A cell's written grid is shared by all its arcs, because the unconditional timing group of a pin holds the slowest of its side states at every point. So each refinement round waits for every arc of the cell and looks at the measured delay and slew surfaces of all of them, both edges, along both axes. Make runs each round as its own rule (`jetcor/cli.tcl refine`). A round that adds nothing leaves its session empty, and no ngspice runs for it.
 
 The estimate of an interval's interpolation error comes from the second difference of each three neighbouring grid values: curvature times the interval's width squared, over 8. An interval that belongs to two triples takes the larger curvature. Splitting an interval into n parts divides the estimate by n squared, so each inserted index goes to the interval whose estimate, so divided, stands furthest over the threshold, until none is over or the six indices are spent.
+
+## Windows
+
+A point's window comes from the delay and slew of the point measured before it, and the first point of a session has none. It starts from 100 ps of delay and slew, which four sky130 mux2_1 arcs at ss_100C_1v60 outgrow at their first grid point (10 ps, 0.5 fF). A1 to X with A0 and S at 1 has a fall delay of 469 ps there against 169 ps for the rise, so the falling output was still at 1.11 V when its first window ended at 463 ps. The whole session then failed and ran again with every window three times as long. On 2026-12-21 the pair took 5.4 minutes, and one session with the change below 1.8 minutes, on the same machine shared with other jobs.
+
+Each edge now runs again in the same session while its output is short of its far slew threshold at the stop time, with the settle time three times as long, at most three runs. The measurement and its thresholds are unchanged, and a point whose first run reaches that threshold runs exactly as before. In our runs of 2026-12-21 all four sessions (A0 with A1 at 1, A1 with A0 at 1, S in both senses) passed on their first session, each with one edge of point 0 run twice. `tests/method.test` holds the recorded first session of A1 before the change and the new one to point 0 (`window-1`, `window-2`).
 
 ## Order of sessions
 
