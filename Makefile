@@ -23,7 +23,7 @@ JETCOR_SOURCES := decks/arc_sweep.sp jetcor/deck.tcl jetcor/measure.tcl jetcor/g
 space := $() $()
 RULES := build/rules/$(subst $(space),_,$(KIT_CORNERS) $(TYPES)).mk
 
-.PHONY: all models model-files lib lib-from-models merge heldout corners paths pincap pulse pulses study strikes qcrit test tests sample cases fault-inv8 signoff pending report clean
+.PHONY: all models model-files lib lib-from-models merge heldout corners paths pincap pulse pulses study strikes qcrit test tests sample cases fault-inv8 signoff pending report clean plain plain-check
 .DELETE_ON_ERROR:
 
 # Whole-process wall time of a run, with the core count, for the report
@@ -235,6 +235,31 @@ qcrit: $(NETLISTS)
 	        build/qcrit/summary_$(library).txt $(QCRIT_DESIGNS) || status=1;) \
 	exit $$status
 
+# PLAIN NETLISTS
+
+# sky130's own SPICE netlists at every point of the corner decision's reference tables, one
+# ngspice session an arc and corner, longest first, into a study file. Not in CI.
+PLAIN_STUDY := studies/sky130A/plain_reference.txt
+
+plain:
+	@$(MAKE) --no-print-directory lib-from-models SAMPLE_TYPES= || exit 1; \
+	$(MAKE) --no-print-directory corners || exit 1; \
+	rm -rf build/plain/run; \
+	commit=$$(git rev-parse --short HEAD) || exit 1; \
+	targets=$$($(TCLSH) jetcor/cli.tcl plain_order "$(TYPES)") || exit 1; \
+	start=$$(date +%s); \
+	$(MAKE) --no-print-directory -k -j $(JOBS) $$targets; status=$$?; \
+	$(call STAMP,plain); \
+	test $$status -eq 0 || exit 1; \
+	$(TCLSH) jetcor/cli.tcl plain_summary $(PLAIN_STUDY) "make plain at $$commit, $$(cat build/timing/plain.txt), JOBS=$(JOBS)"
+
+plain-arc/%:
+	$(TCLSH) jetcor/cli.tcl plain_arc $(subst /, ,$*) > /dev/null
+
+# The CI step: the study's probe point in a fresh ngspice from a deck of its own
+plain-check:
+	$(TCLSH) jetcor/cli.tcl plain_check $(PLAIN_STUDY)
+
 # TESTS
 
 tests:
@@ -271,7 +296,7 @@ pending:
 # The README's test command; the last line counts the steps
 test:
 	@start=$$(date +%s); passed=0; failed=0; mkdir -p build/timing; : > build/timing/steps.txt; \
-	for step in tests sample lib-from-models heldout cases corners paths pincap pulses strikes qcrit signoff pending; do \
+	for step in tests sample lib-from-models heldout cases corners plain-check paths pincap pulses strikes qcrit signoff pending; do \
 	    echo "== make $$step"; begin=$$(date +%s); \
 	    if $(MAKE) --no-print-directory $$step; then passed=$$((passed + 1)); else failed=$$((failed + 1)); echo "== make $$step failed"; fi; \
 	    echo "$$step $$(( $$(date +%s) - $$begin ))" >> build/timing/steps.txt; \

@@ -1186,11 +1186,30 @@ proc jetcor::cli::qcrit_summary {library anchor output args} {
     puts "$library: [llength $records] paths held by their direct runs, least critical charge $value fC on $least"
 }
 
+# PLAIN NETLISTS
+
+proc jetcor::cli::plain_order {types} {
+    set kit $jetcor::plain::kit
+    puts [jetcor::plain::order [dict keys [jetcor::kit::get $kit corners]] $types [corner_libraries [library $kit]]]
+}
+
+proc jetcor::cli::plain_arc {corner cell name} {
+    puts [jetcor::plain::arc $corner $cell $name [dict get [corner_libraries [library $jetcor::plain::kit]] $corner]]
+}
+
+proc jetcor::cli::plain_summary {output run} {
+    puts [jetcor::plain::summary $output [corner_libraries [library $jetcor::plain::kit]] $run]
+}
+
+proc jetcor::cli::plain_check {study} {
+    jetcor::plain::check $study
+}
+
 proc jetcor::cli::main {argv} {
     set command [lindex $argv 0]
     set arguments [lrange $argv 1 end]
-    if {$command ni {netlist arc refine fit lib rules left_out heldout case typical inverter_model merge_corners corner_config corners map paths written_corners pincap pulse pulse_order pulse_compare pulse_tables pulse_hand pulse_second strike strike_targets strike_merge strike_compare strike_study qcrit qcrit_targets qcrit_anchor qcrit_summary}} {
-        error "usage: cli.tcl netlist|arc|refine|fit|lib|rules|left_out|heldout|case|typical|inverter_model|merge_corners|corner_config|corners|map|paths|written_corners|pincap|pulse|pulse_order|pulse_compare|pulse_tables|pulse_hand|pulse_second|strike|strike_targets|strike_merge|strike_compare|strike_study|qcrit|qcrit_targets|qcrit_anchor|qcrit_summary ..."
+    if {$command ni {netlist arc refine fit lib rules left_out heldout case typical inverter_model merge_corners corner_config corners map paths written_corners pincap pulse pulse_order pulse_compare pulse_tables pulse_hand pulse_second strike strike_targets strike_merge strike_compare strike_study qcrit qcrit_targets qcrit_anchor qcrit_summary plain_order plain_arc plain_summary plain_check}} {
+        error "usage: cli.tcl netlist|arc|refine|fit|lib|rules|left_out|heldout|case|typical|inverter_model|merge_corners|corner_config|corners|map|paths|written_corners|pincap|pulse|pulse_order|pulse_compare|pulse_tables|pulse_hand|pulse_second|strike|strike_targets|strike_merge|strike_compare|strike_study|qcrit|qcrit_targets|qcrit_anchor|qcrit_summary|plain_order|plain_arc|plain_summary|plain_check ..."
     }
     $command {*}$arguments
 }

@@ -170,13 +170,14 @@ proc jetcor::histogram::liberty_senses {path} {
 
 # (A) OUR TABLES AGAINST THE KIT'S
 
-# Records of signoff's reference tables. A pin with a group of each sense has each point twice,
-# and the k-th time it appears belongs to the pin's k-th timing group in our Liberty.
-proc jetcor::histogram::reference_errors {path kit senses} {
+# Rows of signoff's reference tables with the timing group each belongs to. A pin with a group
+# of each sense has each point twice, and the k-th time it appears belongs to the pin's k-th
+# timing group in our Liberty.
+proc jetcor::histogram::reference_rows {path kit senses} {
     variable reference_columns
     variable table_edges
     set seen {}
-    set records {}
+    set rows {}
     foreach {line fields} [jetcor::read_csv $path $reference_columns "reference table of signoff (run the corner decision first)"] {
         lassign $fields cell arc type table index own kit_value
         set where "$path line $line"
@@ -203,11 +204,22 @@ proc jetcor::histogram::reference_errors {path kit senses} {
         if {[catch {arc_class $cell_type $related $sense} class]} {
             error "$where: $class"
         }
-        lappend records [dict create class $class edge [dict get $table_edges $table] table $table \
-            error_pct [error_pct $own $kit_value]]
+        lappend rows [dict create line $line cell $cell type $cell_type related $related output $output \
+            when $when sense $sense class $class table $table edge [dict get $table_edges $table] \
+            index $index own_ps $own kit_ps $kit_value]
     }
-    if {![llength $records]} {
+    if {![llength $rows]} {
         error "$path has no row"
+    }
+    return $rows
+}
+
+# Records of signoff's reference tables, our tables against the kit's
+proc jetcor::histogram::reference_errors {path kit senses} {
+    set records {}
+    foreach row [reference_rows $path $kit $senses] {
+        lappend records [dict create class [dict get $row class] edge [dict get $row edge] table [dict get $row table] \
+            error_pct [error_pct [dict get $row own_ps] [dict get $row kit_ps]]]
     }
     return $records
 }
