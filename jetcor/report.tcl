@@ -300,15 +300,16 @@ proc jetcor::report::kit_report {kit output} {
         lappend lines ""
     }
 
+    set plain [jetcor::plain::report_study $kit]
     lappend lines "## Corners"
     lappend lines ""
     lappend lines "The kit median, its bound and whether the corner's library is written or left out come from the corner decision run. The medians per table are signed medians of $kit_error over that run's reference tables. Positive means our runs are slower than the kit's tables."
     lappend lines ""
     # Header only. The rows below write a blank cell as one space, which markdown_table would widen.
-    lappend lines {*}[markdown_table [list corner {kit median} bound library {*}$table_kinds] {}]
+    lappend lines {*}[markdown_table [list corner {kit median} bound library {*}$table_kinds {*}[jetcor::plain::report_header $plain]] {}]
     foreach corner $corners {
         if {![dict exists $decided $corner]} {
-            lappend lines "| $corner | not in the corner decision run |[string repeat { |} [expr {2 + [llength $table_kinds]}]]"
+            lappend lines "| $corner | not in the corner decision run |[string repeat { |} [expr {2 + [llength $table_kinds] + [llength [jetcor::plain::report_header $plain]]}]]"
             continue
         }
         set decision [dict get $decided $corner]
@@ -327,9 +328,15 @@ proc jetcor::report::kit_report {kit output} {
             }
             append row " [format %+.1f%% [median [dict get $errors $kind]]] |"
         }
+        foreach cell [jetcor::plain::report_cells $plain $corner $errors [dict get $decision median]] {
+            append row " $cell |"
+        }
         lappend lines $row
     }
     lappend lines ""
+    foreach line [jetcor::plain::report_lines $plain] {
+        lappend lines $line ""
+    }
     lappend lines "signoff's arcs items nearest their bound of 5% or 2 ps in the last \`make test\`, at the written corners. An item of an unconditional group whose pin has several side states lists one ngspice run per state, and its row gives the gap to the slowest of them."
     lappend lines ""
     lappend lines {*}[markdown_table {corner items {worst arc error (signoff arcs)} {share of the bound} at} {}]
