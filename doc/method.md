@@ -45,6 +45,20 @@ make starts ready sessions in the order of the rules' `SESSION_ORDER`, longest f
 
 Each kit has three corner libraries, each from its own Liberty header and each cell's own grid at that corner. A corner is written only where signoff's reference item passes at it, 10% extracted for sky130 and 25% plain for sg13g2 (DR-6). `make corners` runs `signoff run --only reference` on a scratch configuration that lists every corner's merged library, reads each corner's median from that run's report.json and keeps the report and its reference tables in `build/corners/LIBRARY/`. We never compute the median ourselves. The step fails where the decision and the project disagree: a corner that misses must have no `lib` in `signoff/LIBRARY.toml` and a row `LIBRARY:liberty:CORNER/present` in `signoff/pending` that gives its median, and a corner that passes must have its `lib` and no row. `make merge` writes a corner without a `lib` to `build/lib/LIBRARY/left_out/`, where only the corner decision reads it.
 
+**The kit's own netlist.** `make plain` runs the kit's own SPICE netlist of each sky130 cell, as shipped and with no wiring capacitance, with the kit's models at every point of the corner decision's reference tables at all three corners. It takes the grid sessions' deck, thresholds, ramp and parser, one session an arc and corner, and an unconditional group takes its slowest side state at each point, as our writer does. signoff's reference tables index our written grid (the kit's grid with the inserted points), so the plain runs cover the points of ours. At an inserted point the kit's value is one that signoff reads between the kit's grid points. sg13g2 needs no such run, since its netlist is the kit's own. `make plain` at add77ba on 2026-12-21 (1911 s of sessions, 4 jobs on 8 shared cores) gave these medians against the kit's tables:
+
+| corner | netlist | kit median | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | kit's own | 9.49% | -1.1% | -11.4% | -1.0% | -7.9% |
+| tt_025C_1v80 | ours, extracted | 7.24% | +11.8% | +1.8% | +10.9% | +2.1% |
+| ss_100C_1v60 | kit's own | 19.75% | -8.8% | -27.1% | -9.0% | -22.9% |
+| ss_100C_1v60 | ours, extracted | 9.64% | +0.0% | -18.7% | -1.4% | -15.2% |
+| ff_n40C_1v95 | kit's own | 13.05% | +15.7% | +3.1% | +22.4% | -4.9% |
+| ff_n40C_1v95 | ours, extracted | 20.88% | +27.9% | +17.5% | +32.7% | +4.0% |
+
+- **Why ff misses.** With no wiring of ours in it, the kit's own netlist is 15.7% slow on cell_rise and 22.4% on rise_transition at ff, where it is within 1.1% at tt. So more than half of the ff rise gap lies between the kit's ff tables and the kit's own netlist and models. Our extraction's wiring adds 8 to 14 points at every corner. The corner stays left out, and nothing in the method moves toward the kit's tables.
+- **The probe.** The issue's point is inv_1, A fall to Y rise, at ff_n40C_1v95, 122.474 ps and 10.8888 fF. 122.474 ps is the grid's slew between the 20 and 80% thresholds, so the ramp runs 204.1 ps. The plain netlist gives 132.04 ps there. `make plain-check` runs it again in every `make test`, in a fresh ngspice from a deck written apart (a straight ramp from the header's slew thresholds and derate, and measures of its own), and fails past 1% of the study. It took 9 s on 8 cores.
+
 ## Playback
 
 The model file is a model that neither OpenSTA nor Yosys reads, so it is held to the held-out points on its own. At every held-out point the model is evaluated directly: each slew column's segments at the point's h, and linear in slew between the two columns around the point. The value is compared with the same direct run as the written table, with the same bound, and a cell whose playback misses is left out as for a table miss. Segment knots lie at training loads, so within a load interval the fitted delay is a straight line in h and the playback agrees with the bilinear table to rounding. The check still reads the model alone, without the Liberty writer and its unit conversion.
