@@ -154,6 +154,11 @@ test plain-index-1 {a reference index past the grid fails} -body {
     jetcor::plain::errors [reference past.csv $rows] [dict create $inv $line3] $odd_results
 } -returnCodes error -match glob -result {*line 4: index '0 3' is not a point of the 1 x 3 grid of sky130_fd_sc_hd__inv_1}
 
+test plain-index-7 {a reference slew index just past the grid fails} -body {
+    set rows [lreplace $odd_rows 2 2 [lreplace [lindex $odd_rows 2] 3 3 "1 2"]]
+    jetcor::plain::errors [reference slew_past.csv $rows] [dict create $inv $line3] $odd_results
+} -returnCodes error -match glob -result {*line 4: index '1 2' is not a point of the 1 x 3 grid of sky130_fd_sc_hd__inv_1}
+
 test plain-index-2 {a reference table that leaves out a point of the grid fails} -body {
     jetcor::plain::errors [reference short.csv [lreplace $odd_rows 2 2]] [dict create $inv $line3] $odd_results
 } -returnCodes error -result {reference table cell_rise of sky130_fd_sc_hd__inv_1 from A covers 2 of the 3 points of its grid}
