@@ -7,7 +7,8 @@ namespace eval jetcor::plain {
         rise_transition {rise transition_ps}
         fall_transition {fall transition_ps}
     }
-    # The issue's probe: inv_1, A fall to Y rise, at the fourth slew and fourth load of the kit grid
+    # The first probe of the fast corner's miss: inv_1, A fall to Y rise, at the fourth slew and
+    # fourth load of the kit grid
     variable probe {corner ff_n40C_1v95 type inv_1 related A output_edge rise slew_index 3 load_index 3}
     # The check of the probe in a fresh ngspice against the study's figure
     variable check_pct 1.0

@@ -63,8 +63,8 @@ Each kit has three corner libraries, each from its own Liberty header and each c
 | ff_n40C_1v95 | kit's own | 13.05% | +15.7% | +3.1% | +22.4% | -4.9% |
 | ff_n40C_1v95 | ours, extracted | 20.88% | +27.9% | +17.5% | +32.7% | +4.0% |
 
-- **Why ff misses.** With no wiring of ours in it, the kit's own netlist is 15.7% slow on cell_rise and 22.4% on rise_transition at ff, where it is within 1.1% at tt. So more than half of the ff rise gap lies between the kit's ff tables and the kit's own netlist and models. Our extraction's wiring adds 8 to 14 points at every corner. The corner stays left out, and nothing in the method moves toward the kit's tables.
-- **The probe.** The issue's point is inv_1, A fall to Y rise, at ff_n40C_1v95, 122.474 ps and 10.8888 fF. 122.474 ps is the grid's slew between the 20 and 80% thresholds, so the ramp runs 204.1 ps. The plain netlist gives 132.04 ps there. `make plain-check` runs it again in every `make test`, in a fresh ngspice from a deck written apart (a straight ramp from the header's slew thresholds and derate, and measures of its own), and fails past 1% of the study. It took 9 s on 8 cores.
+- **Why ff misses.** The kit's own netlist is 15.7% slow on cell_rise and 22.4% on rise_transition at ff, where it is within 1.1% at tt. So more than half of the ff rise gap lies between the kit's ff tables and the kit's own netlist and models. Our extracted netlist runs slower than the kit's own by 7.6 to 14.3 points of signed median in every table at every corner. No run here took its wiring capacitance apart from its other differences to the kit's netlist. The corner stays left out, and nothing in the method moves toward the kit's tables.
+- **The probe.** The point of the first probe of the miss is inv_1, A fall to Y rise, at ff_n40C_1v95, 122.474 ps and 10.8888 fF. 122.474 ps is the grid's slew between the 20 and 80% thresholds, so the ramp runs 204.1 ps. The plain netlist gives 132.04 ps there. `make plain-check` runs it again in every `make test`, in a fresh ngspice from a deck written apart (a straight ramp from the header's slew thresholds and derate, and measures of its own), and fails past 1% of the study. It took 9 s on 8 cores.
 
 ## Playback
 
