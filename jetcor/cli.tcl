@@ -922,6 +922,9 @@ proc jetcor::cli::paths {library corner name} {
     set models [dict get $design models]
     set paths [jetcor::timedpath::reported $design]
 
+    # KIT LIBRARY
+    set kit_study [jetcor::kitpaths::run $design [dict get $description top] $paths]
+
     # DECKS
     set results {}
     set stage_rows {}
@@ -968,8 +971,9 @@ proc jetcor::cli::paths {library corner name} {
     }
 
     # RESULTS
+    set results [jetcor::kitpaths::merge $results $kit_study]
     set channel [open [file join $folder results.txt] w]
-    puts $channel [list slew_ps $slew load_fF $load paths $results]
+    puts $channel [list slew_ps $slew load_fF $load paths $results {*}[jetcor::kitpaths::check_keys $kit_study]]
     close $channel
     set channel [open [file join $folder stages.txt] w]
     foreach row $stage_rows {
@@ -987,6 +991,7 @@ proc jetcor::cli::paths {library corner name} {
             lappend misses $line
         }
     }
+    jetcor::kitpaths::verdict "$library $corner $name" $results $kit_study
     if {[llength $misses]} {
         error "paths past the bound of $path_bound_pct% against ngspice:\n[join $misses \n]"
     }

@@ -658,6 +658,95 @@ proc jetcor::libhead::same_numbers {first second} {
     return 1
 }
 
+# TIMING GROUPS
+
+# Timing groups of the named cells, each with its pin, related pin, sense, type, condition and
+# the index and values of its delay tables in library units
+proc jetcor::libhead::timing_groups {path cells} {
+    set text [strip_comments $path [jetcor::read_text $path "Liberty file"]]
+    check_braces $path $text
+    if {![regexp -indices {\mcell\s*\(} $text first_cell]} {
+        error "$path: the library has no cell"
+    }
+    set library [parse_library $path [string range $text 0 [expr {[lindex $first_cell 0] - 1}]] 1]
+    set templates [templates $library]
+
+    set places [cell_places $path $text $cells]
+    set result [dict create]
+    foreach cell $cells {
+        lassign [dict get $places $cell] start open_brace line
+        set statement [parse_cell $path [cell_block $path $text $cell $start $open_brace $line] $line $cell]
+        dict set result $cell [cell_timing $path $cell [lindex $statement 3] "" $templates]
+    }
+    return $result
+}
+
+proc jetcor::libhead::cell_timing {path cell body pin templates} {
+    variable delay_tables
+    set groups {}
+    foreach statement $body {
+        if {[lindex $statement 0] ne "group"} {
+            continue
+        }
+        set name [lindex $statement 1]
+        if {$name in {pin bus bundle}} {
+            lappend groups {*}[cell_timing $path $cell [lindex $statement 3] [lindex $statement 2 0] $templates]
+            continue
+        }
+        if {$name ne "timing"} {
+            continue
+        }
+        set body [lindex $statement 3]
+        set where "timing group of cell '$cell' at line [lindex $statement 4]"
+        set group [dict create pin $pin line [lindex $statement 4]]
+        foreach {key attribute default} {related_pin related_pin "" sense timing_sense "" type timing_type combinational when when ""} {
+            set found [find $body attribute $attribute]
+            if {[llength $found] > 1} {
+                error "$path: $where gives $attribute [llength $found] times"
+            }
+            dict set group $key [expr {[llength $found] ? [lindex $found 0 2] : $default}]
+        }
+        set tables [dict create]
+        foreach table $body {
+            set kind [lindex $table 1]
+            if {[lindex $table 0] ne "group" || $kind ni $delay_tables} {
+                continue
+            }
+            if {[dict exists $tables $kind]} {
+                error "$path line [lindex $table 4]: $where gives $kind twice"
+            }
+            dict set tables $kind [table_values $path $cell $table $templates "$kind of pin $pin from [dict get $group related_pin]"]
+        }
+        dict set group tables $tables
+        lappend groups $group
+    }
+    return $groups
+}
+
+# Index and values of one table, every row as long as index_2 and every value a number
+proc jetcor::libhead::table_values {path cell table templates where} {
+    check_axes $path $cell $table $templates $where
+    set index_1 [table_index $path $table $templates index_1 "$where of cell '$cell'"]
+    set index_2 [table_index $path $table $templates index_2 "$where of cell '$cell'"]
+    set statement [only $path [lindex $table 3] complex values "$where of cell '$cell'"]
+    set rows [lindex $statement 2]
+    if {[llength $rows] != [llength $index_1]} {
+        error "$path line [lindex $statement 4]: $where of cell '$cell' has [llength $rows] rows of values for [llength $index_1] values of index_1"
+    }
+    set values {}
+    foreach row $rows {
+        set row [regexp -all -inline {[^,\s]+} $row]
+        if {[llength $row] != [llength $index_2]} {
+            error "$path line [lindex $statement 4]: $where of cell '$cell' has a row of [llength $row] values for [llength $index_2] values of index_2"
+        }
+        foreach value $row {
+            number $path $statement $value
+        }
+        lappend values $row
+    }
+    return [dict create index_1 $index_1 index_2 $index_2 values $values]
+}
+
 # KIT GRID
 
 # A cell's kit grid in ps and fF

@@ -278,7 +278,7 @@ proc jetcor::paths::parse_dcalc {text unit_ps} {
     return $arcs
 }
 
-# Stage blocks of a dcalc file, each opened by a line
+# Stage blocks of a dcalc file, each with its arcs and its text, and each opened by a line
 # "# stage NUMBER INSTANCE FROM_PIN TO_PIN library_time_ps UNIT"
 proc jetcor::paths::dcalc_stages {text} {
     set stages {}
@@ -288,6 +288,7 @@ proc jetcor::paths::dcalc_stages {text} {
         if {[string match "# *" $line]} {
             if {$stage ne ""} {
                 dict set stage arcs [parse_dcalc $block [dict get $stage unit_ps]]
+                dict set stage text $block
                 lappend stages $stage
             }
             if {$line eq "# end"} {

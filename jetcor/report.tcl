@@ -204,25 +204,41 @@ proc jetcor::report::path_section {kit library} {
     lappend lines ""
     set rows {}
     set worst {}
+    set summary_rows {}
+    set check_lines {}
     foreach folder $folders {
         set corner [file tail [file dirname $folder]]
-        set results [read_text [file join $folder results.txt]]
+        set results [jetcor::kitpaths::read_results [file join $folder results.txt]]
+        lappend summary_rows [jetcor::kitpaths::summary_row $corner [file tail $folder] [dict get $results paths]]
+        set check_line [jetcor::kitpaths::check_line $results]
+        if {$check_line ne ""} {
+            lappend check_lines "$corner [file tail $folder]: $check_line"
+        }
         foreach result [dict get $results paths] {
             lappend rows [list $corner [file tail $folder] \
                 [format "%d, %s to %s" [dict get $result path] [dict get $result from] [dict get $result to]] \
                 [format %d [dict get $result stages]] [format "%.1f ps" [dict get $result ngspice_ps]] \
                 [format "%.1f ps, %+.2f%%" [dict get $result arrival_ps] [dict get $result error_pct]] \
                 [format "%.1f ps, %+.2f%%" [dict get $result sta_path_based_ps] [dict get $result sta_path_based_pct]] \
-                [format "%.1f ps, %+.2f%%" [dict get $result path_based_ps] [dict get $result path_based_pct]]]
+                [format "%.1f ps, %+.2f%%" [dict get $result path_based_ps] [dict get $result path_based_pct]] \
+                [jetcor::kitpaths::arrival_cell $result graph] [jetcor::kitpaths::arrival_cell $result path_based]]
             dict set result where "$corner [file tail $folder] path [dict get $result path], [dict get $result from] to [dict get $result to]"
             lappend worst $result
         }
     }
-    lappend lines {*}[markdown_table {corner design path stages ngspice {sta graph-based} {sta path-based} {our tables path-based}} $rows]
+    lappend lines {*}[markdown_table {corner design path stages ngspice {sta graph-based} {sta path-based} {our tables path-based} {kit graph-based} {kit path-based}} $rows]
     set chosen [jetcor::paths::worst $worst]
     lappend lines ""
     lappend lines [format "Worst path: %s, %+.2f%%." [dict get $chosen where] [dict get $chosen error_pct]]
     lappend lines ""
+    lappend lines "The kit's columns time the same mapped netlist under the same constraints with the kit's own Liberty of the corner, graph-based and path-based, through the same startpoint, pins, edges and endpoint as ours. A stage whose kit cell has no arc for its pins, edges or side state is named in place of the figure. It is a study and carries no bound. Each design's mean and worst signed error (sta - ngspice) / ngspice over its paths, the worst being the largest either way:"
+    lappend lines ""
+    lappend lines {*}[markdown_table [jetcor::kitpaths::summary_header] $summary_rows]
+    lappend lines ""
+    foreach line $check_lines {
+        lappend lines $line
+        lappend lines ""
+    }
     return $lines
 }
 

@@ -52,14 +52,14 @@ proc constrain {slew_ps load_fF} {
 
 # report_dcalc of every stage of a path, each block under its stage line. The timed arc's delay
 # must be the one report_checks added up.
-proc stage_dcalc {path index library_time_ps} {
+proc stage_dcalc {path index library_time_ps {digits 4}} {
     set text ""
     set number 0
     foreach stage [dict get $path stages] {
         incr number
         dict with stage {}
         sta::redirect_string_begin
-        report_dcalc -from $instance/$from_pin -to $instance/$to_pin -digits 4
+        report_dcalc -from $instance/$from_pin -to $instance/$to_pin -digits $digits
         set block [sta::redirect_string_end]
         append text "# stage $number $instance $from_pin $to_pin library_time_ps $library_time_ps\n" $block
 
@@ -94,6 +94,14 @@ if {$step eq "sdf_read"} {
 
 set slew_ps [setting JETCOR_SLEW_PS positive]
 set load_fF [setting JETCOR_LOAD_FF positive]
+
+# KIT LIBRARY
+# The paths run starts this script again in a fresh sta with JETCOR_STEP at kit, which times the
+# paths of paths.txt with the kit's own Liberty under the same constraints
+if {$step eq "kit"} {
+    source [file join [file dirname $script] sta_kit.tcl]
+    exit 0
+}
 
 # PATH-BASED TIMING
 # The paths run starts this script again in a fresh sta for each path, with JETCOR_STEP at

@@ -100,6 +100,7 @@ We time three designs per written corner: `designs/adder4.v`, a 4-bit ripple-car
 | load gate levels | a vector of the design's other inputs that gives every stage its state, and the levels it gives the other inputs of each off-path load gate | `jetcor/logic.tcl` |
 | deck | side inputs set again, load gates at the design's levels, loads added, wires at 1 ohm, nodes renamed, measures written | `jetcor/pathdeck.tcl` |
 | gate | sta's arrival within 10% of ngspice on every path, and a failure of the step on a miss | `jetcor/cli.tcl paths` |
+| kit library | every path timed again with the kit's own Liberty of the corner, graph-based and path-based in one sta, and on adder4 at the typical corner its table check | `jetcor/kitpaths.tcl`, `jetcor/sta_kit.tcl` |
 
 - **Side inputs.** Each stage's side inputs take the state whose delay the library wrote for the timed arc. Where a pin has several states of one sense, it is the slowest by the model at the stage's slew and load. The deck's edges follow from the cell's function under those states, and a state that does not sensitise the pin fails before ngspice runs.
 - **Traps of write_path_spice in OpenSTA 3.1.0.** It takes an X card's last word as a subcircuit to find, so our cells pull their bodies in with `.include`. It leaves the end port without its load, so the wrapper adds the `set_load`, and it gives any open fanout pin its Liberty capacitance. Its wires are 1e-4 ohm resistors, on which the PSP models of sg13g2 fail their operating point, so the wrapper makes them 1 ohm. Its includes are relative to the deck's folder. Its side inputs come from the function alone and are set again.
@@ -108,6 +109,8 @@ We time three designs per written corner: `designs/adder4.v`, a 4-bit ripple-car
 - **Two path-based figures.** In the `make test` of 2026-12-20 they agree on every adder path and differ only on the chains, whose a21oi_1 B1 and mux2_1 A0 stages have several side states of one sense. There sta reads the unconditional group, whose every table holds the slowest state at each point, and our tables read the one state the deck runs. The largest gap is 0.37% of the ngspice delay, on the sg13g2 chain path from `nand2_B` at slow_1p08V_125C. A test holds the two within 0.1 ps on adder4 path 5 of sg13g2_stdcell at typ_1p20V_25C, 853.76 ps.
 - **Load gates.** write_path_spice ties every other input of an off-path load gate to 0. We search the design's inputs other than the launching one in counting order, from all 0, for the first vector under which every stage has its state and every load gate pin holds one level whether the launching input is at 0 or at 1, and set those pins to it. A search with no such vector fails the path, and so does a design with more than 16 free inputs.
 - **SDF.** `write_sdf` gives the two B to X arcs of xor2 one IOPATH each without a condition, and `read_sdf` then gives both the same rise value. We read the SDF back for its warnings and count only, and never time from it.
+- **The kit's own library.** We time the same mapped netlist under the same `constrain` with the kit's shipped Liberty of the corner, in one sta per design and corner. Each path runs from the same startpoint and edge through both pins of every stage with their edges (`-rise_through`, `-fall_through`) to the same endpoint and edge, since the kit's own worst paths may differ. All paths are timed graph-based first, then path-based one by one, with `set_disable_timing` on every other input arc of the path's stages and `unset_disable_timing` after it, and path 1 must time as before at the end. The report puts both kit arrivals beside ours against the same ngspice figure, with each design's mean and worst signed error of the four. It is a study with no bound. A stage whose kit cell has no arc for its pins and edges, or none whose `when` holds under the stage's side state, is named in place of the kit figure.
+- **Kit table check.** On adder4 at each kit's typical corner we take the first stage of path 1 whose kit cell has exactly one timing group for its pins and edges, so that report_dcalc prints that group's table alone. We read that table's `index_1`, `index_2` and `values` from the kit's Liberty at run time, and interpolate it bilinearly at the slew and load report_dcalc prints, from the end interval beyond the grid as sta does. It must lie within 0.1 ps of report_dcalc's delay. A miss, a missing table or a value that is not a number fails `make paths`. The kit runs add 14.5 s of one core over the twelve designs and corners of `make paths`.
 
 ## Delay-matched pin capacitance
 
