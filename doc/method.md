@@ -85,6 +85,7 @@ The windows of round1, round2 and held-out points come from the measured delay a
 - **Time step.** With a fixed step of 1/1000 of the window, delays moved by up to 6% and slews by up to 80% against a run at 1/20,000. The step tied to the edges, at 1/20, stayed within 0.2% in delay and 0.4% in slew of that run over the 49 grid points of sky130 inv_1 at tt_025C_1v80, at about 0.1 s a point.
 - **Stimulus.** Our Liberty carries no driver waveform, whose times would be a kit table. Both kits' edges are straight ramps whose time between the slew thresholds is the slew (sky130's waveform is that ramp, sg13g2 has none). signoff drives a straight ramp where the Liberty gives none.
 - **Sessions per arc.** The plan runs one ngspice session per arc and corner. Refinement needs the measured surfaces of all arcs of a cell before the next points are known, so an arc runs up to four sessions. The sky130 model load (about 7 s) is paid once a session.
+- **Kit table values.** The plan reads only the headers and index grids of the kit's Liberty. The comparison of the timed paths with the kit's own library has sta read the kit's whole Liberty, and its check reads one table's values, both at run time. No kit value enters our Liberty, fit or model files or any committed file, and the check's tests run on tables of made-up numbers.
 - **A repair round.** The plan allows two rounds of refinement. In the run of all 42 cell-corners on 2026-12-20, sg13g2_mux2_1 at fast_1p32V_m40C missed its held-out points after two rounds, A0 to X rise transition at 2022 ps and 8.47 fF 7.13% under ngspice (1.43 of the bound). The miss lies in the kit grid's first load interval (1 fF to 23.4 fF), where the second difference of three grid values cannot see the bend. The repair round split that load interval and five slew intervals, and the cell's worst held-out point came to 2.88% (0.58 of the bound). Every other cell-corner passed after round2, so its round3 ran no ngspice.
 
 ## Timed paths
