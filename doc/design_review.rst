@@ -467,6 +467,66 @@ What our runs and tests found while the bisection, the direct runs and the ancho
      - eleven tests, which catch each of those thirty-three. The rest are left: six move a limit at its exact value alone (a prior point at VDD/2, the anchor's 1%, a critical charge of exactly 1 fC, the message for a lower charge of exactly 0 fC, the judge's 10 mV, the delivered charge's 1%), and one changed nothing: a second refusal of a run past the last step, which reading makes already, and which is now removed
      - ``tests/qcrit.test``, ``deck-3`` to ``deck-5``, ``judge-4``, ``parse-10``, ``anchor-4``, ``file-2``, ``collect-2``, ``direct-deck-3``, ``direct-9``, ``direct-10``
 
+Repairs from the review of the path-based figures
+-------------------------------------------------
+
+The review after the path-based repairs found five survivors of a second random fault draw, no comparison with the kit's own library on the timed paths, a retry that reads as a failure, and no cause for the sky130 fast corner's miss. The lock gained the two flip-flops at the same time. Each survivor's test below was run on a copy with its change and fails there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - RP-1
+     - ``jetcor/fit.tcl``, the segment loop's ``+ 1 < max_segments`` made ``<=``: a column that needs one segment past the limit gets it
+     - medium
+     - tests on columns that need exactly the limit and one segment past it
+     - ``tests/method.test``, ``fit-7``, ``fit-8``
+   * - RP-2
+     - ``jetcor/histogram.tcl``, ``finite`` taking ``abs(value) <= Inf``: an infinite error or bin edge is binned as overflow instead of failing
+     - low
+     - tests with Inf and -Inf as values and as a bin edge. NaN cannot tell the two apart, since ``value == value`` already refuses it
+     - ``tests/histogram.test``, ``histogram-6a``, ``histogram-6b``
+   * - RP-3
+     - ``jetcor/cli.tcl``, ``longest_first`` refusing a session cost of exactly 0
+     - low
+     - tests at a cost of 0, taken, and of -0.001, refused
+     - ``tests/order.test``, ``order-3a``, ``order-3b``
+   * - RP-4
+     - ``jetcor/report.tcl``, the label of histogram (d) stating ``(sta + ngspice) / ngspice``
+     - low
+     - the label's formula stands once in the report's code, and a test evaluates it against the stage error that ``jetcor::cli::paths`` computes, read from that proc's body, above and below ngspice
+     - ``tests/report.test``, ``report-legend-2``
+   * - RP-5
+     - ``jetcor/histogram.tcl``, the histogram table's separator two cells short of its header
+     - low
+     - a test of the separator against a header of three cells
+     - ``tests/histogram.test``, ``histogram-14a``
+   * - RP-6
+     - nothing showed whether our library times real paths better or worse than the kit's own, and the kit's arrivals carry no bound, so a table reader that took the wrong group, axis or row order, or a kit path through other pins and edges than ours, would pass unseen
+     - medium
+     - every path of every written corner is timed again with the kit's Liberty of the corner, graph-based and path-based, through both pins of every stage with their edges, and reported beside ours with each design's mean and worst. On adder4 at each kit's typical corner, the first stage of path 1 with one kit timing group is recomputed from the kit's own table read at run time, within 0.1 ps of report_dcalc, and a miss or a check that cannot run fails ``make paths``
+     - ``tests/kitpaths.test``, ``read-1`` to ``read-5``, ``table-1`` to ``table-3``, ``interpolate-1``, ``check-1`` to ``check-5``, ``same-1``, ``summary-1`` to ``summary-4``; ``make paths`` in ``make test`` (sky130 +0.000001 ps, sg13g2 +0.000007 ps on 2026-12-21); the paths tables of ``reports/*.md``
+   * - RP-7
+     - sky130 mux2_1 at ss_100C_1v60, A1 to X with A0 and S at 1: point 0 (10 ps, 0.5 fF) has a fall delay of 469 ps, its first window ended at 463 ps with the output at 1.11 V, ``make`` printed ``measure 'delay' failed`` and the whole session ran again with windows three times as long. Three other arcs of the cell did the same
+     - low
+     - each edge runs again in its session, with the settle time three times as long, while its output is short of its far slew threshold at the stop time, at most three runs. A failed session says that it runs again and, after a second failure, that the arc fails and its cell is left out. Its first output is kept as ``first.out``, and the report counts such sessions
+     - ``tests/method.test``, ``window-1`` (the recorded first session before the change) to ``window-8``, ``session-1`` to ``session-3``, ``sessions-1`` to ``sessions-3``; the four grid sessions run on 2026-12-21, each passing its first session with one edge of point 0 run twice; the session count of the fresh ``make`` in ``reports/*.md``
+   * - RP-8
+     - sky130 ff_n40C_1v95 misses its kit median at 20.88% and its pending row gave no cause, so a fault in our extraction or deck would look the same as kit tables that the kit's own netlist and models do not reproduce
+     - low
+     - ``make plain`` runs the kit's own SPICE netlists at every point of the corner decision's reference tables at all three corners, with our arc-sweep deck, and commits the signed medians beside ours. At ff the kit's own netlist gives +15.7% on cell_rise and +22.4% on rise_transition, against -1.1% and -1.0% at tt. The figures stand in the report's corners table and the ff pending row, and the corner stays left out
+     - ``tests/plain.test``, ``plain-median-1`` to ``plain-check-5``; ``make plain`` at add77ba on 2026-12-21; ``make plain-check`` in ``make test``, the probe point in a fresh ngspice from a deck written apart within 1% (132.041 ps against 132.040 ps)
+   * - RP-9
+     - the locked cell lists gained sky130_fd_sc_hd__dfxtp_1 and sg13g2_dfrbp_1, and ``signoff run`` fails its lock check until a change copies them (R5-3)
+     - medium
+     - the lock is copied unchanged, and each flip-flop stands in ``signoff/pending`` as ``LIBRARY:liberty:CELL/*/present``, not built yet
+     - ``signoff lock`` and the ``liberty`` items of ``make signoff`` in ``make test``
+
 Planted faults
 --------------
 
