@@ -78,18 +78,7 @@ set first [kit_report [lindex $paths 0]]
 set index 0
 foreach path $paths {
     incr index
-    set disabled {}
-    foreach stage [dict get $path stages] {
-        dict with stage {}
-        set cell_object [get_cells $instance]
-        foreach pin [get_pins -of_objects $cell_object] {
-            set name [get_property $pin lib_pin_name]
-            if {[get_property $pin direction] eq "input" && $name ne $from_pin} {
-                set_disable_timing -from $name -to $to_pin $cell_object
-                lappend disabled [list $name $to_pin $cell_object]
-            }
-        }
-    }
+    set disabled [disable_side_arcs $path]
     kit_path $path $index path_based
     foreach item $disabled {
         lassign $item from to cell_object

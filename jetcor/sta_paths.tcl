@@ -50,6 +50,24 @@ proc constrain {slew_ps load_fF} {
     set_load $load_fF [all_outputs]
 }
 
+# Disable every other input arc of each stage of a path, so that each pin on the path sees the
+# slew of the path's own arc. Returns the disabled arcs as {from to cell} lists.
+proc disable_side_arcs {path} {
+    set disabled {}
+    foreach stage [dict get $path stages] {
+        dict with stage {}
+        set cell_object [get_cells $instance]
+        foreach pin [get_pins -of_objects $cell_object] {
+            set name [get_property $pin lib_pin_name]
+            if {[get_property $pin direction] eq "input" && $name ne $from_pin} {
+                set_disable_timing -from $name -to $to_pin $cell_object
+                lappend disabled [list $name $to_pin $cell_object]
+            }
+        }
+    }
+    return $disabled
+}
+
 # report_dcalc of every stage of a path, each block under its stage line. The timed arc's delay
 # must be the one report_checks added up.
 proc stage_dcalc {path index library_time_ps {digits 4}} {
@@ -118,17 +136,10 @@ if {$step eq "path_based"} {
     constrain $slew_ps $load_fF
     set library_time_ps [dict get [jetcor::libhead::read_file $liberty {}] units time_unit ps]
 
+    disable_side_arcs $path
     set through {}
     foreach stage [dict get $path stages] {
-        dict with stage {}
-        set cell_object [get_cells $instance]
-        foreach pin [get_pins -of_objects $cell_object] {
-            set name [get_property $pin lib_pin_name]
-            if {[get_property $pin direction] eq "input" && $name ne $from_pin} {
-                set_disable_timing -from $name -to $to_pin $cell_object
-            }
-        }
-        lappend through -${in_edge}_through [get_pins $instance/$from_pin]
+        lappend through -[dict get $stage in_edge]_through [get_pins [dict get $stage instance]/[dict get $stage from_pin]]
     }
     set report [file join $out path_based_$index.txt]
     sta::redirect_file_begin $report
