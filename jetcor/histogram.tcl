@@ -43,6 +43,19 @@ proc jetcor::histogram::arc_class {type related sense} {
 
 # BINS
 
+proc jetcor::histogram::median {values} {
+    if {![llength $values]} {
+        error "median of nothing"
+    }
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {([lindex $sorted [expr {$middle - 1}]] + [lindex $sorted $middle]) / 2.0}]
+}
+
 proc jetcor::histogram::finite {value} {
     return [expr {[string is double -strict $value] && $value == $value && abs($value) < Inf}]
 }

@@ -231,18 +231,6 @@ proc jetcor::plain::errors {rows grids results} {
     return $errors
 }
 
-proc jetcor::plain::median {values} {
-    if {![llength $values]} {
-        error "median of nothing"
-    }
-    set sorted [lsort -real $values]
-    set middle [expr {[llength $sorted] / 2}]
-    if {[llength $sorted] % 2} {
-        return [lindex $sorted $middle]
-    }
-    return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
-}
-
 # Count and signed medians per table, every table present
 proc jetcor::plain::medians {errors} {
     variable tables
@@ -253,8 +241,8 @@ proc jetcor::plain::medians {errors} {
         }
         set values [dict get $errors $table]
         dict set result $table [dict create points [llength $values] \
-            plain_pct [format %.2f [median [lmap value $values {dict get $value plain_pct}]]] \
-            ours_pct [format %.2f [median [lmap value $values {dict get $value ours_pct}]]]]
+            plain_pct [format %.2f [jetcor::histogram::median [lmap value $values {dict get $value plain_pct}]]] \
+            ours_pct [format %.2f [jetcor::histogram::median [lmap value $values {dict get $value ours_pct}]]]]
     }
     return $result
 }
@@ -269,7 +257,7 @@ proc jetcor::plain::kit_median {errors} {
             lappend ours [expr {abs([dict get $value ours_pct])}]
         }
     }
-    return [dict create points [llength $plain] plain_pct [format %.2f [median $plain]] ours_pct [format %.2f [median $ours]]]
+    return [dict create points [llength $plain] plain_pct [format %.2f [jetcor::histogram::median $plain]] ours_pct [format %.2f [jetcor::histogram::median $ours]]]
 }
 
 # Measured tables of every arc of a cell at a corner, from its sessions
@@ -443,7 +431,7 @@ proc jetcor::plain::report_cells {study corner errors median} {
     foreach table [dict keys $tables] {
         set values [dict get $errors $table]
         set figures [dict get $study $corner $table]
-        same_reference $corner $table $figures [llength $values] [median $values]
+        same_reference $corner $table $figures [llength $values] [jetcor::histogram::median $values]
         lappend cells [format %+.1f%% [dict get $figures plain_pct]]
     }
     return $cells

@@ -44,19 +44,6 @@ proc jetcor::report::markdown_table {header rows} {
     return $lines
 }
 
-proc jetcor::report::median {values} {
-    if {![llength $values]} {
-        error "median of nothing"
-    }
-    set sorted [lsort -real $values]
-    set count [llength $sorted]
-    set middle [expr {$count / 2}]
-    if {$count % 2} {
-        return [lindex $sorted $middle]
-    }
-    return [expr {([lindex $sorted [expr {$middle - 1}]] + [lindex $sorted $middle]) / 2.0}]
-}
-
 # Worst of signoff's delay and slew items at a corner as {error_pct name table simulated share},
 # by share of the bound of 5% or 2 ps. Items run under one side state are taken apart from those
 # run under several, whose table holds the slowest and which signoff passes within its states' range.
@@ -362,7 +349,7 @@ proc jetcor::report::kit_report {kit output} {
             if {![dict exists $errors $kind]} {
                 error "reference tables of $library at $corner have no $kind"
             }
-            append row " [format %+.1f%% [median [dict get $errors $kind]]] |"
+            append row " [format %+.1f%% [jetcor::histogram::median [dict get $errors $kind]]] |"
         }
         foreach cell [jetcor::plain::report_cells $plain $corner $errors [dict get $decision median]] {
             append row " $cell |"
