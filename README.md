@@ -9,7 +9,9 @@ Built so far: the seven cells (inv_1, inv_8, nand2_1, nor3_1, a21oi_1, mux2_1, x
 | sky130_fd_sc_hd | tt_025C_1v80, ss_100C_1v60 | ff_n40C_1v95, kit median over its 10% bound (`reports/sky130_fd_sc_hd.md`) |
 | sg13g2_stdcell | typ_1p20V_25C, slow_1p08V_125C | fast_1p32V_m40C, a timed path over its 10% bound (`signoff/pending`) |
 
-Yosys maps a 4-bit adder with the written libraries, `sta` times it, a chain of all seven cells and the reference paper's 2-NAND chain, and every timed path is exported with `write_path_spice` and simulated in ngspice stage by stage, with its off-path load gates at the levels the design gives under a vector that sensitises the path (`make paths`).
+Yosys maps a 4-bit adder with the written libraries, `sta` times it, a chain of all seven cells and the reference paper's 2-NAND chain, and every timed path is exported with `write_path_spice` and simulated in ngspice stage by stage, with its off-path load gates at the levels the design gives under a vector that sensitises the path (`make paths`). The same paths are timed again with the kit's own Liberty of each corner as a study beside ours. The kit's own sky130 netlists run at every point of the corner decision's reference tables (`make plain`), which shows how much of the fast corner's miss lies between the kit's tables and the kit's own netlists and models.
+
+The flip-flops that the locked cell lists now name (sky130_fd_sc_hd__dfxtp_1, sg13g2_dfrbp_1) are not built yet and stand in `signoff/pending`.
 
 Release 0.2 has begun with the pulse-generation tables: every cell of both kits at the typical corner, struck on every net that a drain or source touches, under every input vector, at each kit grid load and a fixed charge list from 1000 fC down to the first charge that does not upset the output (`make pulse`, `models/KIT/CORNER/CELL.pulse`). A strike on the first stage of every typical path is carried to its end by eq (2) of the reference paper and by ngspice on the path decks, and the two are compared with no pass mark, beside the paper's Table 3 (`make study`, `studies/KIT/CORNER/DESIGN.strike`). Every typical path of the adder and the seven-cell chain on both kits has its critical charge, the least charge on its first stage for which its end crosses VDD/2. It is found by bisection with the launching input at 0 and at 1 and held by direct runs in a fresh ngspice, in every `make test` (`make qcrit`). Everything else of the specification stands in `signoff/pending`.
 
