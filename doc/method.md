@@ -36,7 +36,7 @@ The estimate of an interval's interpolation error comes from the second differen
 
 A point's window comes from the delay and slew of the point measured before it, and the first point of a session has none. It starts from 100 ps of delay and slew, which four sky130 mux2_1 arcs at ss_100C_1v60 outgrow at their first grid point (10 ps, 0.5 fF). A1 to X with A0 and S at 1 has a fall delay of 469 ps there against 169 ps for the rise, so the falling output was still at 1.11 V when its first window ended at 463 ps. The whole session then failed and ran again with every window three times as long. On 2026-12-21 the pair took 5.4 minutes, and one session with the change below 1.8 minutes, on the same machine shared with other jobs.
 
-Each edge now runs again in the same session while its output is short of its far slew threshold at the stop time, with the settle time three times as long, at most three runs. The measurement and its thresholds are unchanged, and a point whose first run reaches that threshold runs exactly as before. In our runs of 2026-12-21 all four sessions (A0 with A1 at 1, A1 with A0 at 1, S in both senses) passed on their first session, each with one edge of point 0 run twice. `tests/method.test` holds the recorded first session of A1 before the change and the new one to point 0 (`window-1`, `window-2`).
+Each edge now runs again in the same session while its output is short of its far slew threshold at the stop time, with the settle time three times as long, at most three runs. The measurement and its thresholds are unchanged, and a point whose first run reaches that threshold runs exactly as before. In our runs of 2026-12-21 all four sessions (A0 with A1 at 1, A1 with A0 at 1, S in both senses) passed on their first session, each with one edge of point 0 run twice. The fresh `make` of 2026-12-21 (4805 s on 6 cores) ran 402 arc sessions, none of them twice, and wrote every model file and library byte for byte as committed but that cell's, whose four arcs moved in the fourth digit or later with the shorter windows. `tests/method.test` holds the recorded first session of A1 before the change and the new one to point 0 (`window-1`, `window-2`).
 
 ## Order of sessions
 
