@@ -109,8 +109,8 @@ proc jetcor::pulse::struck_netlist {text cell pairs} {
 
 # Control lines of one entry: each load from its smallest, each charge from the largest down until
 # the first that does not upset, each run again with a window twice as long while the output has
-# not returned
-proc jetcor::pulse::entry_lines {index entry pair_index previous loads charges vdd output} {
+# not returned, and an upset's width and edges measured
+proc jetcor::pulse::entry_lines {index entry pair_index previous loads charges vdd output header} {
     variable window_ps
     variable retries
     variable return_volts
@@ -161,6 +161,8 @@ proc jetcor::pulse::entry_lines {index entry pair_index previous loads charges v
     lappend lines "meas tran lead when v($node)=$half $lead"
     lappend lines "meas tran trail when v($node)=$half $trail"
     lappend lines "echo \"WIDTH $index \$load \$charge lead=\$&lead trail=\$&trail\""
+    lappend lines {*}[jetcor::strike::edge_lines $node [dict get $entry rest] \
+        [jetcor::strike::edge_levels $header $vdd [dict get $entry rest]] extreme "" "EDGE $index \$load \$charge"]
     lappend lines "else"
     lappend lines "break"
     lappend lines "end"
@@ -169,7 +171,7 @@ proc jetcor::pulse::entry_lines {index entry pair_index previous loads charges v
     return $lines
 }
 
-proc jetcor::pulse::write_deck {folder kit corner cell text entries loads charges} {
+proc jetcor::pulse::write_deck {folder kit corner cell text entries loads charges header} {
     file mkdir $folder
     set vdd [jetcor::kit::corner $kit $corner vdd]
     set ports [jetcor::kit::ports $kit $cell]
@@ -202,7 +204,7 @@ proc jetcor::pulse::write_deck {folder kit corner cell text entries loads charge
     set index 0
     foreach entry $entries {
         set pair_index [lsearch -exact $pairs [list [dict get $entry net] [dict get $entry diffusion]]]
-        lappend runs {*}[entry_lines $index $entry $pair_index $previous $loads $charges $vdd $output]
+        lappend runs {*}[entry_lines $index $entry $pair_index $previous $loads $charges $vdd $output $header]
         set previous $pair_index
         incr index
     }
@@ -261,9 +263,9 @@ proc jetcor::pulse::judge_attempts {context attempts rest_volts} {
 }
 
 # Runs of every entry and load from one session's output. A run upsets where the extreme passes
-# VDD/2; its width must then be measured. A run that does not upset ends its load as the break,
-# and every run above it must have upset.
-proc jetcor::pulse::parse {log entries loads charges vdd} {
+# VDD/2; its width and both edges must then be measured. A run that does not upset ends its load
+# as the break, and every run above it must have upset.
+proc jetcor::pulse::parse {log entries loads charges vdd header} {
     set text [jetcor::read_text $log "pulse session output"]
     set load_words [load_words $loads]
     set charge_words [charge_words $charges]
@@ -271,8 +273,9 @@ proc jetcor::pulse::parse {log entries loads charges vdd} {
 
     set attempts {}
     set widths {}
+    set edges {}
     foreach line [split $text \n] {
-        if {[regexp {^(RUN|WIDTH|UNSETTLED) (\S+) (\S+) (\S+)(.*)$} $line -> kind index load charge rest]} {
+        if {[regexp {^(RUN|WIDTH|EDGE|UNSETTLED) (\S+) (\S+) (\S+)(.*)$} $line -> kind index load charge rest]} {
             set load_index [lsearch -exact $load_words $load]
             set charge_index [lsearch -exact $charge_words $charge]
             if {![string is integer -strict $index] || $index < 0 || $index >= [llength $entries] || $load_index < 0 || $charge_index < 0} {
@@ -288,6 +291,15 @@ proc jetcor::pulse::parse {log entries loads charges vdd} {
                     }
                     dict set widths $key $rest
                 }
+                EDGE {
+                    if {![regexp {^ (lead|trail) (.*)$} $rest -> side values]} {
+                        error "$log: garbled line '$line'"
+                    }
+                    if {[dict exists $edges $key $side]} {
+                        error "$context: a second $side edge"
+                    }
+                    dict set edges $key $side $values
+                }
                 UNSETTLED {
                     error "$context: the output did not return within [expr {$jetcor::pulse::return_volts * 1000}] mV of its rail after $jetcor::pulse::retries longer windows"
                 }
@@ -299,6 +311,7 @@ proc jetcor::pulse::parse {log entries loads charges vdd} {
     set index 0
     foreach entry $entries {
         set rest_volts [expr {[dict get $entry rest] ? $vdd : 0.0}]
+        set levels [jetcor::strike::edge_levels $header $vdd [dict get $entry rest]]
         set load_results {}
         set load_index 0
         foreach load $loads {
@@ -321,7 +334,7 @@ proc jetcor::pulse::parse {log entries loads charges vdd} {
                 set extreme [judge_attempts $context [dict get $attempts $key] $rest_volts]
                 set amplitude [expr {[dict get $entry rest] ? $vdd - $extreme : $extreme}]
                 set upset [expr {[dict get $entry rest] ? $extreme < $half : $extreme > $half}]
-                set run [dict create charge_fC $charge upset $upset amplitude_V [format %.6g $amplitude] \
+                set run [dict create charge_fC $charge upset $upset amplitude_V [jetcor::strike::volts_text $amplitude] \
                     attempts [llength [dict get $attempts $key]]]
                 if {$upset} {
                     if {![dict exists $widths $key]} {
@@ -332,9 +345,17 @@ proc jetcor::pulse::parse {log entries loads charges vdd} {
                     if {$trail <= $lead} {
                         error "$context: the pulse ends at $trail s, not after it begins at $lead s"
                     }
-                    dict set run width_ps [format %.6g [expr {($trail - $lead) * 1e12}]]
-                } elseif {[dict exists $widths $key]} {
-                    error "$context: a width where the output did not pass VDD/2"
+                    dict set run width_ps [jetcor::strike::time_text [expr {($trail - $lead) * 1e12}]]
+                    foreach side {lead trail} {
+                        if {![dict exists $edges $key $side]} {
+                            error "$context: the output passed VDD/2 and its $side edge was not measured"
+                        }
+                        set transition [jetcor::strike::transition $context [dict get $edges $key $side] $levels $side \
+                            [dict get $entry rest] $extreme $half [set $side]]
+                        dict set run ${side}_transition_ps [jetcor::strike::time_text $transition]
+                    }
+                } elseif {[dict exists $widths $key] || [dict exists $edges $key]} {
+                    error "$context: a width or an edge where the output did not pass VDD/2"
                 }
                 lappend judged $run
             }
@@ -344,6 +365,7 @@ proc jetcor::pulse::parse {log entries loads charges vdd} {
                 set upset [dict get $run upset]
                 if {$upset} {
                     lappend runs [dict create charge_fC [dict get $run charge_fC] width_ps [dict get $run width_ps] \
+                        lead_transition_ps [dict get $run lead_transition_ps] trail_transition_ps [dict get $run trail_transition_ps] \
                         amplitude_V [dict get $run amplitude_V] attempts [dict get $run attempts]]
                 } else {
                     set break [dict create charge_fC [dict get $run charge_fC] amplitude_V [dict get $run amplitude_V] \
@@ -359,6 +381,13 @@ proc jetcor::pulse::parse {log entries loads charges vdd} {
         incr index
     }
     return $results
+}
+
+# Stated inputs of the widths and edges: the kit's slew thresholds and the files' resolution
+proc jetcor::pulse::edge_inputs {header} {
+    set thresholds [dict map {key value} [dict filter [dict get $header thresholds] key slew_*] {format %g $value}]
+    return [dict create slew_thresholds_pct [lsort -stride 2 $thresholds] \
+        time_resolution_ps $jetcor::strike::time_resolution_ps amplitude_resolution_V $jetcor::strike::amplitude_resolution_V]
 }
 
 # Runs made, runs of more than one attempt, and listed charges below a break that were not run
@@ -437,9 +466,9 @@ proc jetcor::pulse::characterise {kit corner cell models} {
     lassign [cell_netlist $kit $cell $folder] text netlist
     set entries [entries $kit $cell $netlist]
 
-    set deck [write_deck $folder $kit $corner $cell $text $entries $loads $charges]
+    set deck [write_deck $folder $kit $corner $cell $text $entries $loads $charges $header]
     set log [jetcor::deck::run $kit $deck]
-    set results [parse $log $entries $loads $charges $vdd]
+    set results [parse $log $entries $loads $charges $vdd $header]
 
     set table [dict create \
         format $jetcor::pulsetable::format \
@@ -447,7 +476,7 @@ proc jetcor::pulse::characterise {kit corner cell models} {
         kit $kit library [jetcor::kit::get $kit library] corner $corner cell $cell \
         type [jetcor::kit::cell_type $kit $cell] vdd $vdd temp [jetcor::kit::corner $kit $corner temp] \
         output [dict get [cell_facts $kit $cell $netlist] output] \
-        strike [jetcor::strike::inputs] \
+        strike [jetcor::strike::inputs] edges [edge_inputs $header] \
         window [dict create window_ps $jetcor::pulse::window_ps retries $jetcor::pulse::retries return_V $jetcor::pulse::return_volts] \
         charges_fC $charges loads_fF $loads entries $results]
     dict set table runs [counts $table]

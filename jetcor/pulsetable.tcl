@@ -1,11 +1,11 @@
 namespace eval jetcor::pulsetable {
-    variable format jetcor-pulse-1
+    variable format jetcor-pulse-2
     variable required {
-        format generator kit library corner cell type vdd temp output strike window charges_fC
+        format generator kit library corner cell type vdd temp output strike edges window charges_fC
         loads_fF entries runs
     }
-    # Fresh tables against committed ones: widths within 0.5% or 0.5 ps, amplitudes within 0.5%
-    # or 0.5 mV
+    # Fresh tables against committed ones: widths and edge transitions within 0.5% or 0.5 ps,
+    # amplitudes within 0.5% or 0.5 mV
     variable compare_pct 0.5
     variable compare_ps 0.5
     variable compare_volts 0.0005
@@ -92,7 +92,7 @@ proc jetcor::pulsetable::check {path table} {
             }
             set position 0
             foreach run [dict get $record runs] {
-                foreach key {charge_fC width_ps amplitude_V} {
+                foreach key {charge_fC width_ps lead_transition_ps trail_transition_ps amplitude_V} {
                     if {![dict exists $run $key]} {
                         error "$where, load $load fF: a run has no '$key'"
                     }
@@ -103,6 +103,9 @@ proc jetcor::pulsetable::check {path table} {
                 }
                 if {[dict get $run width_ps] <= 0 || [dict get $run amplitude_V] <= $half} {
                     error "$where, load $load fF, [dict get $run charge_fC] fC: an upset with width [dict get $run width_ps] ps and amplitude [dict get $run amplitude_V] V"
+                }
+                if {[dict get $run lead_transition_ps] <= 0 || [dict get $run trail_transition_ps] <= 0} {
+                    error "$where, load $load fF, [dict get $run charge_fC] fC: an upset with edge transitions of [dict get $run lead_transition_ps] and [dict get $run trail_transition_ps] ps"
                 }
                 incr position
             }
@@ -166,10 +169,10 @@ proc jetcor::pulsetable::same_bias {first second} {
 
 # LOOKUP
 
-# Width in ps of one load's record at a charge: zero at or below its break, on the break's premise
-# that the amplitude grows with Q; linear in log Q between two runs that upset; an error between
-# the break and the first upset, where no run was made
-proc jetcor::pulsetable::load_width {record charge_fC} {
+# Width in ps of one load's record at a charge, or another quantity of its runs: zero at or below
+# its break, on the break's premise that the amplitude grows with Q; linear in log Q between two
+# runs that upset; an error between the break and the first upset, where no run was made
+proc jetcor::pulsetable::load_width {record charge_fC {key width_ps}} {
     set runs [dict get $record runs]
     set break [dict get $record break]
     set load [dict get $record load_fF]
@@ -192,20 +195,21 @@ proc jetcor::pulsetable::load_width {record charge_fC} {
     for {set k 0} {$k < [llength $runs]} {incr k} {
         set high [lindex $runs $k]
         if {$charge_fC == [dict get $high charge_fC]} {
-            return [expr {double([dict get $high width_ps])}]
+            return [expr {double([dict get $high $key])}]
         }
         set low [lindex $runs $k+1]
         if {$charge_fC > [dict get $low charge_fC]} {
             set fraction [expr {log($charge_fC / double([dict get $low charge_fC])) / log([dict get $high charge_fC] / double([dict get $low charge_fC]))}]
-            return [expr {[dict get $low width_ps] + $fraction * ([dict get $high width_ps] - [dict get $low width_ps])}]
+            return [expr {[dict get $low $key] + $fraction * ([dict get $high $key] - [dict get $low $key])}]
         }
     }
     error "$charge_fC fC: no interval of the runs at $load fF"
 }
 
-# Width in ps of an entry at a charge and load: each of the two grid loads around the load at the
-# charge, then linear in load. A load or charge outside the table is an error.
-proc jetcor::pulsetable::width {table entry charge_fC load_fF} {
+# Width in ps of an entry at a charge and load, or another quantity of its runs: each of the two
+# grid loads around the load at the charge, then linear in load. A load or charge outside the
+# table is an error.
+proc jetcor::pulsetable::width {table entry charge_fC load_fF {key width_ps}} {
     foreach {name value} [list charge $charge_fC load $load_fF] {
         if {![string is double -strict $value] || $value <= 0} {
             error "[dict get $table cell]: $name '$value' is not a positive number"
@@ -225,16 +229,16 @@ proc jetcor::pulsetable::width {table entry charge_fC load_fF} {
     set high [lindex $loads $index+1]
     set context "[dict get $table cell] [jetcor::pulse::bias_text [dict get $entry bias]] [dict get $entry net] [dict get $entry diffusion]"
     # A point on a grid load reads that load alone, whatever its neighbour holds
-    if {$load_fF == $high && [catch {load_width [lindex $records $index+1] $charge_fC} at_high] == 0} {
+    if {$load_fF == $high && [catch {load_width [lindex $records $index+1] $charge_fC $key} at_high] == 0} {
         return $at_high
     }
-    if {[catch {load_width [lindex $records $index] $charge_fC} at_low]} {
+    if {[catch {load_width [lindex $records $index] $charge_fC $key} at_low]} {
         error "$context: $at_low"
     }
     if {$load_fF == $low} {
         return $at_low
     }
-    if {[catch {load_width [lindex $records $index+1] $charge_fC} at_high]} {
+    if {[catch {load_width [lindex $records $index+1] $charge_fC $key} at_high]} {
         error "$context: $at_high"
     }
     set fraction [expr {($load_fF - $low) / double($high - $low)}]
@@ -247,7 +251,7 @@ proc jetcor::pulsetable::bounds_text {} {
     variable compare_pct
     variable compare_ps
     variable compare_volts
-    return "widths within $compare_pct% or $compare_ps ps, amplitudes within $compare_pct% or [expr {$compare_volts * 1000}] mV"
+    return "widths and edge transitions within $compare_pct% or $compare_ps ps, amplitudes within $compare_pct% or [expr {$compare_volts * 1000}] mV"
 }
 
 # Differences of a fresh table from a committed one: the same entries, loads, runs and breaks,
@@ -257,7 +261,7 @@ proc jetcor::pulsetable::differences {fresh committed} {
     variable compare_ps
     variable compare_volts
     set found {}
-    foreach key {cell corner charges_fC loads_fF strike} {
+    foreach key {cell corner charges_fC loads_fF strike edges} {
         if {[dict get $fresh $key] ne [dict get $committed $key]} {
             lappend found "$key is {[dict get $fresh $key]}, committed {[dict get $committed $key]}"
         }
@@ -304,9 +308,11 @@ proc jetcor::pulsetable::differences {fresh committed} {
             }
             foreach run [dict get $record runs] run_other [dict get $record_other runs] {
                 set at "$name at $load fF, [dict get $run charge_fC] fC"
-                set difference [expr {abs([dict get $run width_ps] - [dict get $run_other width_ps])}]
-                if {$difference > $compare_ps && $difference > $compare_pct / 100.0 * abs([dict get $run_other width_ps])} {
-                    lappend found "$at: width [dict get $run width_ps] ps, committed [dict get $run_other width_ps] ps"
+                foreach {key quantity} {width_ps width lead_transition_ps {leading edge} trail_transition_ps {trailing edge}} {
+                    set difference [expr {abs([dict get $run $key] - [dict get $run_other $key])}]
+                    if {$difference > $compare_ps && $difference > $compare_pct / 100.0 * abs([dict get $run_other $key])} {
+                        lappend found "$at: $quantity [dict get $run $key] ps, committed [dict get $run_other $key] ps"
+                    }
                 }
                 set difference [expr {abs([dict get $run amplitude_V] - [dict get $run_other amplitude_V])}]
                 if {$difference > $compare_volts && $difference > $compare_pct / 100.0 * abs([dict get $run_other amplitude_V])} {

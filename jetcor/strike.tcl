@@ -11,6 +11,11 @@ namespace eval jetcor::strike {
     variable path_step_ps 10.0
     # Charge list of the pulse tables, from the largest down, four or more values a decade
     variable charges_fC {1000 500 300 200 100 50 30 20 10 5 3 2 1}
+    # Resolution of widths, transitions and amplitudes in the files. Two hosts' runs of release
+    # 0.2's tables agreed to 0.001 ps and 0.01 mV but once at a few nanovolts, so we write ten
+    # times coarser than that, fixed and not in significant digits.
+    variable time_resolution_ps 0.01
+    variable amplitude_resolution_V 0.0001
 }
 
 # The one place where a charge in fC becomes coulombs
@@ -23,6 +28,26 @@ proc jetcor::strike::coulombs {charge_fC} {
 
 proc jetcor::strike::number {value} {
     return [format %.6g $value]
+}
+
+# A value at a fixed resolution, zero without a sign
+proc jetcor::strike::rounded {value resolution} {
+    set digits [expr {max(0, int(round(-log10($resolution))))}]
+    set text [format %.*f $digits $value]
+    if {$text == 0} {
+        set text [format %.*f $digits 0.0]
+    }
+    return $text
+}
+
+proc jetcor::strike::time_text {picoseconds} {
+    variable time_resolution_ps
+    return [rounded $picoseconds $time_resolution_ps]
+}
+
+proc jetcor::strike::volts_text {volts} {
+    variable amplitude_resolution_V
+    return [rounded $volts $amplitude_resolution_V]
 }
 
 proc jetcor::strike::check_times {tau_a_ps tau_b_ps delay_ps} {
@@ -101,6 +126,62 @@ proc jetcor::strike::attempt_window {context text previous} {
         error "$context: window $window s is not twice the $previous s before it"
     }
     return $window
+}
+
+# EDGES OF A PULSE
+
+# Thresholds of a pulse's two edges from the kit's slew thresholds: each edge's near threshold
+# lies toward the output's resting rail, its far one toward the pulse's extreme
+proc jetcor::strike::edge_levels {header vdd rest} {
+    set result {}
+    set thresholds [dict get $header thresholds]
+    foreach side {lead trail} edge [expr {$rest ? {fall rise} : {rise fall}}] {
+        foreach name {lower upper} {
+            set $name [expr {$vdd * [dict get $thresholds slew_${name}_threshold_pct_$edge] / 100.0}]
+        }
+        dict set result $side [dict create edge $edge near [expr {$rest ? $upper : $lower}] far [expr {$rest ? $lower : $upper}]]
+    }
+    return $result
+}
+
+# Control lines that echo both edges' threshold crossings of an upset output, after its extreme
+# (a control vector) is known. A far threshold that the extreme does not reach is not measured.
+proc jetcor::strike::edge_lines {node rest levels extreme suffix echo} {
+    set beyond [expr {$rest ? "<" : ">"}]
+    foreach side {lead trail} {
+        set edge [dict get $levels $side edge]
+        set count [expr {$side eq "lead" ? "$edge=1" : "$edge=last"}]
+        set near ${side}_near$suffix
+        set far ${side}_far$suffix
+        lappend lines "meas tran $near when v($node)=[number [dict get $levels $side near]] $count"
+        lappend lines "if $extreme $beyond [number [dict get $levels $side far]]"
+        lappend lines "meas tran $far when v($node)=[number [dict get $levels $side far]] $count"
+        lappend lines "echo \"$echo $side near=\$&$near far=\$&$far\""
+        lappend lines "else"
+        lappend lines "echo \"$echo $side near=\$&$near\""
+        lappend lines "end"
+    }
+    return $lines
+}
+
+# Transition in ps of one edge of an upset output, by the kit's slew thresholds. Where the
+# extreme stops short of the far threshold, the edge's ramp through the near threshold and VDD/2
+# is scaled to the thresholds' span. The far crossing must be there exactly where it is reached.
+proc jetcor::strike::transition {context values levels side rest extreme half crossing} {
+    set near [dict get $levels $side near]
+    set far [dict get $levels $side far]
+    set reached [expr {$rest ? $extreme < $far : $extreme > $far}]
+    set near_time [jetcor::measure::value $values near "$context, $side edge"]
+    set measured [regexp {(?:^|\s)far=} $values]
+    if {$reached != $measured} {
+        error "$context: the $side edge's far crossing of [number $far] V is [expr {$measured ? "measured" : "missing"}], where the extreme $extreme V [expr {$reached ? "passes" : "does not pass"}] it"
+    }
+    if {$reached} {
+        set seconds [expr {abs([jetcor::measure::value $values far "$context, $side edge"] - $near_time)}]
+    } else {
+        set seconds [expr {abs($crossing - $near_time) * abs($far - $near) / abs($half - $near)}]
+    }
+    return [expr {$seconds * 1e12}]
 }
 
 # Stated inputs for a table file or a report

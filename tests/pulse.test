@@ -122,8 +122,13 @@ test stack-net-1 {the committed sg13g2_nand2_1 table pulls the stack net down on
 
 # DECK
 
+# Slew thresholds of 20 and 80% on the rise, 30 and 70% on the fall
+set thresholds_header {thresholds {input_threshold_pct_rise 50 input_threshold_pct_fall 50 output_threshold_pct_rise 50
+    output_threshold_pct_fall 50 slew_lower_threshold_pct_rise 20 slew_upper_threshold_pct_rise 80
+    slew_lower_threshold_pct_fall 30 slew_upper_threshold_pct_fall 70}}
+
 test deck-lines-1 {an output resting at 1 is judged by its minimum against VDD/2, and the load breaks on the first hold} {
-    set lines [jetcor::pulse::entry_lines 0 {bias {A 0} rest 1 net Y diffusion n} 0 "" {1} {100 50} 1.2 Y]
+    set lines [jetcor::pulse::entry_lines 0 {bias {A 0} rest 1 net Y diffusion n} 0 "" {1} {100 50} 1.2 Y $thresholds_header]
     list [expr {"meas tran extreme min v(y)" in $lines}] [expr {"if extreme < 0.6" in $lines}] \
         [expr {"meas tran lead when v(y)=0.6 fall=1" in $lines}] [expr {"meas tran trail when v(y)=0.6 rise=last" in $lines}] \
         [expr {"foreach charge 1e-13 5e-14" in $lines}] [expr {"repeat 4" in $lines}] \
@@ -132,12 +137,36 @@ test deck-lines-1 {an output resting at 1 is judged by its minimum against VDD/2
 } {1 1 1 1 1 1 1 1 1}
 
 test deck-lines-2 {an output resting at 0 is judged by its maximum, its pulse rising first} {
-    set lines [jetcor::pulse::entry_lines 3 {bias {A 1} rest 0 net Y diffusion p} 1 0 {1} {100} 1.2 Y]
+    set lines [jetcor::pulse::entry_lines 3 {bias {A 1} rest 0 net Y diffusion p} 1 0 {1} {100} 1.2 Y $thresholds_header]
     list [expr {"meas tran extreme max v(y)" in $lines}] [expr {"if extreme > 0.6" in $lines}] \
         [expr {"alterparam q0 = 0" in $lines}] [expr {"alterparam in_A = 1.2" in $lines}] \
         [expr {"meas tran lead when v(y)=0.6 rise=1" in $lines}] [expr {"meas tran trail when v(y)=0.6 fall=last" in $lines}] \
         [expr {"if abs(final - 0) < 0.01" in $lines}]
 } {1 1 1 1 1 1 1}
+
+test deck-edges-1 {both edges of a pulse from the rail at 1 are measured by the fall's thresholds then the rise's, far ones only where reached} {
+    set lines [jetcor::pulse::entry_lines 0 {bias {A 0} rest 1 net Y diffusion n} 0 "" {1} {100 50} 1.2 Y $thresholds_header]
+    list [expr {"meas tran lead_near when v(y)=0.84 fall=1" in $lines}] [expr {"if extreme < 0.36" in $lines}] \
+        [expr {"meas tran lead_far when v(y)=0.36 fall=1" in $lines}] [expr {"meas tran trail_near when v(y)=0.96 rise=last" in $lines}] \
+        [expr {"if extreme < 0.24" in $lines}] [expr {"meas tran trail_far when v(y)=0.24 rise=last" in $lines}] \
+        [expr {"echo \"EDGE 0 \$load \$charge trail near=\$&trail_near\"" in $lines}]
+} {1 1 1 1 1 1 1}
+
+test deck-edges-2 {a pulse from the rail at 0 rises through the rise's thresholds first} {
+    set lines [jetcor::pulse::entry_lines 3 {bias {A 1} rest 0 net Y diffusion p} 1 0 {1} {100} 1.2 Y $thresholds_header]
+    list [expr {"meas tran lead_near when v(y)=0.24 rise=1" in $lines}] [expr {"if extreme > 0.96" in $lines}] \
+        [expr {"meas tran trail_near when v(y)=0.36 fall=last" in $lines}] [expr {"if extreme > 0.84" in $lines}]
+} {1 1 1 1}
+
+test edge-levels-1 {near thresholds lie toward the resting rail, in both resting levels} {
+    list [jetcor::strike::edge_levels $thresholds_header 1.2 1] [jetcor::strike::edge_levels $thresholds_header 1.2 0]
+} {{lead {edge fall near 0.84 far 0.36} trail {edge rise near 0.96 far 0.24}} {lead {edge rise near 0.24 far 0.96} trail {edge fall near 0.36 far 0.84}}}
+
+test resolution-1 {amplitudes and times at their fixed resolution, either side of a rounding step, with no signed zero} {
+    list [jetcor::strike::volts_text 3.08612e-09] [jetcor::strike::volts_text -1e-9] [jetcor::strike::volts_text 0.00004999] \
+        [jetcor::strike::volts_text 0.00005001] [jetcor::strike::time_text 737.5549] [jetcor::strike::time_text 737.5551] \
+        [jetcor::strike::time_text -0.001]
+} {0.0000 0.0000 0.0000 0.0001 737.55 737.56 0.00}
 
 test deck-struck-1 {the strikes go in before .ends} {
     jetcor::pulse::struck_netlist ".subckt c Y A\nM1 Y A 0 0 n\n.ends\n" c {{Y n} {Y p}}
@@ -157,8 +186,10 @@ set session_entries {
     {bias {A 1} rest 0 net Y diffusion n}
     {bias {A 1} rest 0 net Y diffusion p}
 }
+set session_header {thresholds {slew_lower_threshold_pct_rise 20 slew_upper_threshold_pct_rise 80
+    slew_lower_threshold_pct_fall 20 slew_upper_threshold_pct_fall 80}}
 proc parse_case {name} {
-    jetcor::pulse::parse [file join $::cases $name] $::session_entries {1 300} {1000 200 100 50} 1.2
+    jetcor::pulse::parse [file join $::cases $name] $::session_entries {1 300} {1000 200 100 50} 1.2 $::session_header
 }
 proc load_summary {results entry load} {
     set record [lindex [dict get [lindex $results $entry] loads] $load]
@@ -170,15 +201,15 @@ test session-1 {the recorded session: Y pulled down at A=0 breaks at 50 fC at 1 
     set results [parse_case pulse_session.out]
     list [load_summary $results 0 0] [dict get [lindex [dict get [lindex [dict get [lindex $results 0] loads] 1] runs] 0] attempts] \
         [lmap entry $results {dict get $entry sensitive}]
-} {{{{1000 737.551 2.19905} {200 401.035 2.12279} {100 237.276 1.84464}} {charge_fC 50 amplitude_V 0.383463 attempts 1}} 3 {1 0 0 1}}
+} {{{{1000 737.55 2.1991} {200 401.03 2.1228} {100 237.28 1.8446}} {charge_fC 50 amplitude_V 0.3835 attempts 1}} 3 {1 0 0 1}}
 
 test session-2 {an amplitude just above VDD/2 (0.601 V) upsets and the load goes on} {
     load_summary [parse_case pulse_break_above_half.out] 0 0
-} {{{1000 737.551 2.19905} {200 401.035 2.12279} {100 237.276 0.601}} {charge_fC 50 amplitude_V 0.383463 attempts 1}}
+} {{{1000 737.55 2.1991} {200 401.03 2.1228} {100 237.28 0.6010}} {charge_fC 50 amplitude_V 0.3835 attempts 1}}
 
 test session-3 {an amplitude just below VDD/2 (0.599 V) is the load's break} {
     load_summary [parse_case pulse_break_below_half.out] 0 0
-} {{{1000 737.551 2.19905} {200 401.035 2.12279}} {charge_fC 100 amplitude_V 0.599 attempts 1}}
+} {{{1000 737.55 2.1991} {200 401.03 2.1228}} {charge_fC 100 amplitude_V 0.5990 attempts 1}}
 
 test session-4 {a run above the break that does not upset fails the cell} -body {
     parse_case pulse_nonupset_above_break.out
@@ -210,7 +241,7 @@ proc edited_case {name from to} {
         error "no '$from' in the recorded session"
     }
     write_file [file join $::work $name] [string map [list $from $to] $text]
-    jetcor::pulse::parse [file join $::work $name] $::session_entries {1 300} {1000 200 100 50} 1.2
+    jetcor::pulse::parse [file join $::work $name] $::session_entries {1 300} {1000 200 100 50} 1.2 $::session_header
 }
 
 test session-10 {a run of an entry the deck does not have is garbled} -body {
@@ -225,7 +256,51 @@ test session-11 {a second width of one run fails} -body {
 test session-12 {a width where the output did not pass VDD/2 fails} -body {
     edited_case stray_width.out "RUN 0 1e-15 5e-14 window=2e-09 extreme=0.816537 initial=1.2 final=1.19997 last=2.1E-09 stop=2.1E-09\n" \
         "RUN 0 1e-15 5e-14 window=2e-09 extreme=0.816537 initial=1.2 final=1.19997 last=2.1E-09 stop=2.1E-09\nWIDTH 0 1e-15 5e-14 lead=1e-10 trail=2e-10\n"
-} -returnCodes error -match glob -result {*load 1 fF, 50 fC: a width where the output did not pass VDD/2}
+} -returnCodes error -match glob -result {*load 1 fF, 50 fC: a width or an edge where the output did not pass VDD/2}
+
+proc run_edges {results entry load charge} {
+    set record [lindex [dict get [lindex $results $entry] loads] $load]
+    foreach run [dict get $record runs] {
+        if {[dict get $run charge_fC] == $charge} {
+            return [list [dict get $run lead_transition_ps] [dict get $run trail_transition_ps]]
+        }
+    }
+    error "no run at $charge fC"
+}
+
+# 1000 fC at 1 fF: lead 1.08766e-10 - 1.04133e-10 s, trail 9.21317e-10 - 8.19737e-10 s. Pulled
+# down from 1.2 V, the lead falls through 80% first and the trail rises through 20% first.
+test edges-1 {the recorded session's edge transitions between the kit's 20 and 80% thresholds} {
+    set results [parse_case pulse_session.out]
+    list [run_edges $results 0 0 1000] [run_edges $results 3 0 1000]
+} {{4.63 101.58} {4.79 58.36}}
+
+# Extreme 0.599 V stops short of the far 0.24 V: lead (1.40493e-10 - 1.20183e-10) s and trail
+# (4.5975e-10 - 3.77769e-10) s from 80% to VDD/2, each times (0.96 - 0.24) / (0.96 - 0.6) = 2
+test edges-2 {an extreme short of the far threshold takes the ramp through the near threshold and VDD/2} {
+    run_edges [parse_case pulse_break_above_half.out] 0 0 100
+} {40.62 163.96}
+
+test edges-3 {a far crossing missing where the extreme passes the far threshold fails} -body {
+    edited_case no_far.out "EDGE 0 1e-15 1e-12 lead near=1.04133E-10 far=1.08766E-10" "EDGE 0 1e-15 1e-12 lead near=1.04133E-10"
+} -returnCodes error -match glob -result {*load 1 fF, 1000 fC: the lead edge's far crossing of 0.24 V is missing, where the extreme -0.999055 V passes it}
+
+test edges-4 {a second edge of one side fails} -body {
+    edited_case second_edge.out "EDGE 0 1e-15 1e-12 trail near=9.21317E-10 far=8.19737E-10" \
+        "EDGE 0 1e-15 1e-12 trail near=9.21317E-10 far=8.19737E-10\nEDGE 0 1e-15 1e-12 trail near=9.2E-10 far=8.1E-10"
+} -returnCodes error -match glob -result {*entry 0, load 1 fF, 1000 fC: a second trail edge}
+
+test edges-5 {an upset without its trailing edge fails} -body {
+    edited_case no_trail.out "EDGE 0 1e-15 2e-13 trail near=5.99308E-10 far=4.96983E-10" ""
+} -returnCodes error -match glob -result {*load 1 fF, 200 fC: the output passed VDD/2 and its trail edge was not measured}
+
+test edges-6 {an edge of neither side is garbled} -body {
+    edited_case middle_edge.out "EDGE 0 1e-15 2e-13 trail near" "EDGE 0 1e-15 2e-13 middle near"
+} -returnCodes error -match glob -result {*garbled line 'EDGE 0 1e-15 2e-13 middle near=*}
+
+test edges-7 {a near crossing that ngspice did not find fails} -body {
+    edited_case failed_near.out "EDGE 0 1e-15 2e-13 lead near=1.11672E-10" "EDGE 0 1e-15 2e-13 lead near=failed"
+} -returnCodes error -match glob -result {*load 1 fF, 200 fC, lead edge: measure 'near' gave 'failed', not a number}
 
 test attempts-1 {the last attempt that has not returned fails, and one just inside 10 mV passes} {
     set good "window=2e-09 extreme=0.1 initial=1.2 final=1.1901 last=2.1E-09 stop=2.1E-09"
@@ -246,8 +321,9 @@ test attempts-3 {five attempts are one more than three retries allow} -body {
 
 # TABLE FILE
 
-set session_table [dict create format jetcor-pulse-1 generator test kit ihp-sg13g2 library sg13g2_stdcell \
+set session_table [dict create format jetcor-pulse-2 generator test kit ihp-sg13g2 library sg13g2_stdcell \
     corner typ_1p20V_25C cell sg13g2_inv_1 type inv_1 vdd 1.2 temp 25 output Y strike [jetcor::strike::inputs] \
+    edges [jetcor::pulse::edge_inputs $session_header] \
     window {window_ps 2000.0 retries 3 return_V 0.01} charges_fC {1000 200 100 50} loads_fF {1 300} \
     entries [parse_case pulse_session.out]]
 dict set session_table runs [jetcor::pulse::counts $session_table]
@@ -266,7 +342,7 @@ test table-2 {a table written and read back is the same} {
         }
     }
     list $same [dict size $read] [dict size $session_table]
-} {1 16 16}
+} {1 17 17}
 
 test table-3 {a truncated table file fails} -body {
     set text [jetcor::read_text [file join $work inv_1.pulse] table]
@@ -314,16 +390,21 @@ test table-9 {a load given twice fails} -body {
 # and 40 fF the break is at 20 fC. The corners around 70 fC and 30 fF are 270, 380, 240 and 360 ps.
 proc lookup_table {} {
     set loads {
-        {load_fF 10 runs {{charge_fC 100 width_ps 400 amplitude_V 1 attempts 1} {charge_fC 50 width_ps 300 amplitude_V 1 attempts 1}
-            {charge_fC 20 width_ps 200 amplitude_V 0.9 attempts 1} {charge_fC 10 width_ps 150 amplitude_V 0.8 attempts 1}}
+        {load_fF 10 runs {{charge_fC 100 width_ps 400 lead_transition_ps 10 trail_transition_ps 90 amplitude_V 1 attempts 1}
+            {charge_fC 50 width_ps 300 lead_transition_ps 14 trail_transition_ps 80 amplitude_V 1 attempts 1}
+            {charge_fC 20 width_ps 200 lead_transition_ps 20 trail_transition_ps 70 amplitude_V 0.9 attempts 1}
+            {charge_fC 10 width_ps 150 lead_transition_ps 30 trail_transition_ps 60 amplitude_V 0.8 attempts 1}}
             break {charge_fC 5 amplitude_V 0.3 attempts 1}}
-        {load_fF 20 runs {{charge_fC 100 width_ps 380 amplitude_V 1 attempts 1} {charge_fC 50 width_ps 270 amplitude_V 0.9 attempts 1}}
+        {load_fF 20 runs {{charge_fC 100 width_ps 380 lead_transition_ps 12 trail_transition_ps 100 amplitude_V 1 attempts 1}
+            {charge_fC 50 width_ps 270 lead_transition_ps 17 trail_transition_ps 85 amplitude_V 0.9 attempts 1}}
             break {charge_fC 20 amplitude_V 0.4 attempts 1}}
-        {load_fF 40 runs {{charge_fC 100 width_ps 360 amplitude_V 0.9 attempts 1} {charge_fC 50 width_ps 240 amplitude_V 0.8 attempts 1}}
+        {load_fF 40 runs {{charge_fC 100 width_ps 360 lead_transition_ps 15 trail_transition_ps 120 amplitude_V 0.9 attempts 1}
+            {charge_fC 50 width_ps 240 lead_transition_ps 21 trail_transition_ps 95 amplitude_V 0.8 attempts 1}}
             break {charge_fC 20 amplitude_V 0.35 attempts 1}}
     }
-    set table [dict create format jetcor-pulse-1 generator test kit ihp-sg13g2 library sg13g2_stdcell \
+    set table [dict create format jetcor-pulse-2 generator test kit ihp-sg13g2 library sg13g2_stdcell \
         corner typ_1p20V_25C cell hand type inv_1 vdd 1.2 temp 25 output Y strike [jetcor::strike::inputs] \
+        edges [jetcor::pulse::edge_inputs $::session_header] \
         window {window_ps 2000.0 retries 3 return_V 0.01} charges_fC {100 50 20 10 5} loads_fF {10 20 40} \
         entries [list [dict create bias {A 0} rest 1 net Y diffusion n sensitive 1 loads $loads]] runs {made 13 again 0 skipped 2}]
     return [jetcor::pulsetable::check lookup $table]
@@ -370,7 +451,7 @@ test lookup-10 {a point on a grid load reads that load alone, though the next lo
 # At 40 fF, 30 fC lies between the runs at 20 and 50 fC: 120 + (ln 1.5 / ln 2.5) * 120 = 173.1008 ps
 test lookup-11 {a point on the last grid load reads that load alone, though the load below has no run at its charge} {
     set records [dict get $lookup_entry loads]
-    lset records 2 [dict create load_fF 40 runs [list {*}[dict get [lindex $records 2] runs] {charge_fC 20 width_ps 120 amplitude_V 0.7 attempts 1}] \
+    lset records 2 [dict create load_fF 40 runs [list {*}[dict get [lindex $records 2] runs] {charge_fC 20 width_ps 120 lead_transition_ps 25 trail_transition_ps 75 amplitude_V 0.7 attempts 1}] \
         break {charge_fC 10 amplitude_V 0.3 attempts 1}]
     set entry [dict replace $lookup_entry loads $records]
     list [format %.4f [jetcor::pulsetable::width $lookup $entry 30 40]] [catch {jetcor::pulsetable::width $lookup $entry 30 39} message] $message
@@ -379,6 +460,13 @@ test lookup-11 {a point on the last grid load reads that load alone, though the 
 test lookup-8 {the last load and the largest charge are inside} {
     jetcor::pulsetable::width $lookup $lookup_entry 100 40
 } 360.0
+
+# Trail at 70 fC: 85 + 0.4854268 * 15 at 20 fF and 95 + 0.4854268 * 25 at 40 fF, then halfway
+test lookup-12 {edge transitions off the grid in both axes, in the last intervals, each from its own column} {
+    list [format %.4f [jetcor::pulsetable::width $lookup $lookup_entry 70 30 trail_transition_ps]] \
+        [format %.4f [jetcor::pulsetable::width $lookup $lookup_entry 70 30 lead_transition_ps]] \
+        [format %.4f [jetcor::pulsetable::width $lookup $lookup_entry 70 15 lead_transition_ps]]
+} {99.7085 16.3302 13.3156}
 
 test lookup-9 {an entry the table does not have fails} -body {
     jetcor::pulsetable::entry $lookup {A 1} Y n
@@ -449,7 +537,7 @@ test compare-6 {a fresh table from another strike is a difference} {
 
 test second-run-1 {the second simulation takes the middle load and the second listed charge above its break} {
     jetcor::pulsecheck::chosen_run $lookup $lookup_entry
-} {charge_fC 100 width_ps 380 amplitude_V 1 attempts 1 load_fF 20}
+} {charge_fC 100 width_ps 380 lead_transition_ps 12 trail_transition_ps 100 amplitude_V 1 attempts 1 load_fF 20}
 
 proc hand_output {n_swing n_charge p_swing p_charge} {
     return "HAND n swing=$n_swing charge=$n_charge last=4.1E-09\nHAND p swing=$p_swing charge=$p_charge last=4.1E-09\n"
