@@ -101,7 +101,7 @@ proc jetcor::pulsetable::check {path table} {
                 if {[dict get $run charge_fC] != [lindex $charges $position]} {
                     error "$where, load $load fF: run [expr {$position + 1}] is at [dict get $run charge_fC] fC, not [lindex $charges $position] fC"
                 }
-                if {[dict get $run width_ps] <= 0 || [dict get $run amplitude_V] <= $half} {
+                if {[dict get $run width_ps] <= 0 || [dict get $run amplitude_V] < $half} {
                     error "$where, load $load fF, [dict get $run charge_fC] fC: an upset with width [dict get $run width_ps] ps and amplitude [dict get $run amplitude_V] V"
                 }
                 if {[dict get $run lead_transition_ps] <= 0 || [dict get $run trail_transition_ps] <= 0} {

@@ -45,8 +45,8 @@ proc jetcor::strikedeck::charges {table entry load_fF} {
 
 # Control lines of one launching level: every charge from the largest down, each run again with a
 # window twice as long while any stage output has not returned to its rail, each stage judged by
-# its extreme and measured only where it passes VDD/2
-proc jetcor::strikedeck::level_lines {level_index launch_volts diffusion charges nodes rests vdd window_ps} {
+# its extreme, and its width and edges measured only where it passes VDD/2
+proc jetcor::strikedeck::level_lines {level_index launch_volts diffusion charges nodes rests vdd window_ps header} {
     variable retries
     variable return_volts
     set half [jetcor::strike::number [expr {$vdd / 2.0}]]
@@ -98,6 +98,8 @@ proc jetcor::strikedeck::level_lines {level_index launch_volts diffusion charges
         lappend lines "meas tran lead_$index when v($node)=$half [expr {$rest ? "fall=1" : "rise=1"}]"
         lappend lines "meas tran trail_$index when v($node)=$half [expr {$rest ? "rise=last" : "fall=last"}]"
         lappend lines "echo \"WIDTH $level_index \$charge $index lead=\$&lead_$index trail=\$&trail_$index\""
+        lappend lines {*}[jetcor::strike::edge_lines $node $rest [jetcor::strike::edge_levels $header $vdd $rest] \
+            extreme_$index _$index "EDGE $level_index \$charge $index"]
         lappend lines "end"
     }
     lappend lines "end"
@@ -139,7 +141,7 @@ proc jetcor::strikedeck::write {setup kit corner plan} {
             continue
         }
         lappend lines {*}[level_lines $level [expr {$level ? $vdd : 0}] [dict get $entry diffusion] $charges $nodes \
-            [resting $kit $stages $level] $vdd $window]
+            [resting $kit $stages $level] $vdd $window [dict get $setup options header]]
     }
     lappend lines "quit" ".endc" ".end"
     return [join $lines \n]
@@ -195,19 +197,21 @@ proc jetcor::strikedeck::judge_attempts {context attempts rests vdd} {
 }
 
 # Runs of a strike session as a list per launching level of {charge window_ps stages}, each stage
-# {extreme_V amplitude_V upset width_ps}. A stage upsets where its extreme passes VDD/2 away from
-# its rail, and only then has a width, which it must have; a stage that does not is a measured zero.
-proc jetcor::strikedeck::parse {log plan rests vdd} {
+# {extreme_V amplitude_V upset width_ps lead_transition_ps trail_transition_ps}. A stage upsets
+# where its extreme passes VDD/2 away from its rail, and only then has a width and two edges, which
+# it must have; a stage that does not is a measured zero.
+proc jetcor::strikedeck::parse {log plan rests vdd header} {
     set text [jetcor::read_text $log "strike session output"]
     set half [expr {$vdd / 2.0}]
     set attempts {}
     set widths {}
+    set edges {}
     set words {}
     foreach level {0 1} {
         dict set words $level [jetcor::pulse::charge_words [dict get $plan $level charges]]
     }
     foreach line [split $text \n] {
-        if {![regexp {^(RUN|NODE|WIDTH|UNSETTLED) (\S+) (\S+)(.*)$} $line -> kind level charge rest]} {
+        if {![regexp {^(RUN|NODE|WIDTH|EDGE|UNSETTLED) (\S+) (\S+)(.*)$} $line -> kind level charge rest]} {
             continue
         }
         if {$level ni {0 1} || [lsearch -exact [dict get $words $level] $charge] < 0} {
@@ -219,9 +223,19 @@ proc jetcor::strikedeck::parse {log plan rests vdd} {
             RUN {
                 dict lappend attempts $key [list $rest {}]
             }
-            NODE - WIDTH {
+            NODE - WIDTH - EDGE {
                 if {![regexp {^ (\d+) (.*)$} $rest -> index values] || $index < 1 || $index > [llength [dict get $rests $level]]} {
                     error "$log: garbled line '$line'"
+                }
+                if {$kind eq "EDGE"} {
+                    if {![regexp {^(lead|trail) (.*)$} $values -> side values]} {
+                        error "$log: garbled line '$line'"
+                    }
+                    if {[dict exists $edges $key $index $side]} {
+                        error "$log: launching level $level, $charge_fC fC: a second $side edge at stage $index"
+                    }
+                    dict set edges $key $index $side $values
+                    continue
                 }
                 if {$kind eq "WIDTH"} {
                     if {[dict exists $widths $key $index]} {
@@ -255,6 +269,8 @@ proc jetcor::strikedeck::parse {log plan rests vdd} {
             set index 0
             foreach extreme $extremes rest [dict get $rests $level] {
                 incr index
+                set levels [jetcor::strike::edge_levels $header $vdd $rest]
+                set transitions {0 0}
                 set amplitude [expr {$rest ? $vdd - $extreme : $extreme}]
                 set upset [expr {$rest ? $extreme < $half : $extreme > $half}]
                 set width 0.0
@@ -269,10 +285,19 @@ proc jetcor::strikedeck::parse {log plan rests vdd} {
                     if {$width <= 0} {
                         error "$context: stage $index has a width of [format %.6g $width] ps"
                     }
-                } elseif {[dict exists $widths $key $index]} {
-                    error "$context: stage $index has a width but does not pass VDD/2"
+                    set transitions {}
+                    foreach side {lead trail} crossing [list $lead $trail] {
+                        if {![dict exists $edges $key $index $side]} {
+                            error "$context: stage $index passes VDD/2 but has no $side edge"
+                        }
+                        lappend transitions [jetcor::strike::transition "$context, stage $index" [dict get $edges $key $index $side] \
+                            $levels $side $rest $extreme $half $crossing]
+                    }
+                } elseif {[dict exists $widths $key $index] || [dict exists $edges $key $index]} {
+                    error "$context: stage $index has a width or an edge but does not pass VDD/2"
                 }
-                lappend stages [list [format %.6g $extreme] [format %.6g $amplitude] $upset [format %.6g $width]]
+                lappend stages [list [jetcor::strike::volts_text $extreme] [jetcor::strike::volts_text $amplitude] $upset \
+                    [jetcor::strike::time_text $width] {*}[lmap transition $transitions {jetcor::strike::time_text $transition}]]
             }
             lappend runs [dict create charge_fC $charge window_ps [format %.6g [expr {$window * 1e12}]] stages $stages]
         }

@@ -1,5 +1,5 @@
 namespace eval jetcor::study {
-    variable format jetcor-strike-1
+    variable format jetcor-strike-2
     variable stage_keys {instance cell type from_pin to_pin state load_fF}
     # Bounds of a fresh strike run against the committed one
     variable compare_pct 0.5
@@ -42,7 +42,7 @@ proc jetcor::study::session {design path index tables} {
     }
     set text [jetcor::strikedeck::write $setup $kit $corner $plan]
     set log [jetcor::pathdeck::run $folder $text $kit]
-    set runs [jetcor::strikedeck::parse $log $plan $rests $vdd]
+    set runs [jetcor::strikedeck::parse $log $plan $rests $vdd [dict get $design header]]
 
     set levels {}
     foreach level {0 1} {
@@ -88,7 +88,7 @@ proc jetcor::study::check {path content} {
     if {[catch {dict size $content}]} {
         error "$path: not a strike file"
     }
-    foreach key {format kit library corner design vdd strike paths} {
+    foreach key {format kit library corner design vdd strike edges paths} {
         if {![dict exists $content $key]} {
             error "$path: no $key"
         }
@@ -163,17 +163,23 @@ proc jetcor::study::check {path content} {
                 set index 0
                 foreach result [dict get $run stages] rest $rests {
                     incr index
-                    if {[llength $result] != 4} {
-                        error "$at, stage $index: '$result' is not extreme, amplitude, upset and width"
+                    if {[llength $result] != 6} {
+                        error "$at, stage $index: '$result' is not extreme, amplitude, upset, width and two edge transitions"
                     }
-                    lassign $result extreme amplitude upset width
-                    check_number "$at, stage $index" extreme $extreme
-                    check_number "$at, stage $index" amplitude $amplitude
-                    check_number "$at, stage $index" width $width 0
+                    lassign $result extreme amplitude upset width lead trail
+                    foreach name {extreme amplitude} {
+                        check_number "$at, stage $index" $name [set $name]
+                    }
+                    foreach name {width lead trail} {
+                        check_number "$at, stage $index" $name [set $name] 0
+                    }
                     set half [expr {$vdd / 2.0}]
                     set passes [expr {$rest ? $extreme < $half : $extreme > $half}]
-                    if {$upset ni {0 1} || $upset != $passes || ($upset != ($width > 0))} {
-                        error "$at, stage $index: upset '$upset' with extreme $extreme V and width $width ps"
+                    # An extreme within half the resolution of VDD/2 may have been rounded onto it
+                    set rounded [expr {abs($extreme - $half) <= $jetcor::strike::amplitude_resolution_V / 2.0}]
+                    if {$upset ni {0 1} || (!$rounded && $upset != $passes) || $upset != ($width > 0)
+                            || $upset != ($lead > 0) || $upset != ($trail > 0)} {
+                        error "$at, stage $index: upset '$upset' with extreme $extreme V, width $width ps and edges of $lead and $trail ps"
                     }
                 }
             }
@@ -204,7 +210,8 @@ proc jetcor::study::content {design records} {
     set kit [dict get $design kit]
     return [dict create format $jetcor::study::format generator "jetcor strike from ngspice runs (make study)" \
         kit $kit library [dict get $design library] corner [dict get $design corner] design [dict get $design name] \
-        vdd [jetcor::kit::corner $kit [dict get $design corner] vdd] strike [inputs] paths $records]
+        vdd [jetcor::kit::corner $kit [dict get $design corner] vdd] strike [inputs] \
+        edges [jetcor::pulse::edge_inputs [dict get $design header]] paths $records]
 }
 
 # Strike files of one design merged, paths in order; each path once
@@ -215,7 +222,7 @@ proc jetcor::study::merge {parts} {
         if {$merged eq ""} {
             set merged $part
         }
-        foreach key {kit library corner design vdd strike} {
+        foreach key {kit library corner design vdd strike edges} {
             if {[dict get $part $key] ne [dict get $merged $key]} {
                 error "strike files differ in $key: [dict get $part $key] and [dict get $merged $key]"
             }
@@ -239,7 +246,7 @@ proc jetcor::study::merge {parts} {
 proc jetcor::study::bounds_text {} {
     variable compare_pct
     variable compare_ps
-    return "widths within $compare_pct% or $compare_ps ps, the same stages upset"
+    return "widths and edge transitions within $compare_pct% or $compare_ps ps, the same stages upset"
 }
 
 # Keys whose values differ, each a line with its prefix
@@ -258,7 +265,7 @@ proc jetcor::study::unequal_keys {prefix ours theirs keys} {
 proc jetcor::study::differences {fresh committed} {
     variable compare_pct
     variable compare_ps
-    set found [unequal_keys "" $fresh $committed {kit corner design vdd strike}]
+    set found [unequal_keys "" $fresh $committed {kit corner design vdd strike edges}]
     if {[llength $found]} {
         return $found
     }
@@ -318,9 +325,11 @@ proc jetcor::study::differences {fresh committed} {
                         lappend found "$at: upset is [lindex $result 2], committed [lindex $result_other 2]"
                         continue
                     }
-                    set difference [expr {abs([lindex $result 3] - [lindex $result_other 3])}]
-                    if {$difference > $compare_ps && $difference > $compare_pct / 100.0 * [lindex $result_other 3]} {
-                        lappend found "$at: width [lindex $result 3] ps, committed [lindex $result_other 3] ps"
+                    foreach position {3 4 5} quantity {width {leading edge} {trailing edge}} {
+                        set difference [expr {abs([lindex $result $position] - [lindex $result_other $position])}]
+                        if {$difference > $compare_ps && $difference > $compare_pct / 100.0 * [lindex $result_other $position]} {
+                            lappend found "$at: $quantity [lindex $result $position] ps, committed [lindex $result_other $position] ps"
+                        }
                     }
                 }
             }

@@ -52,8 +52,11 @@ set session_plan {
 }
 set session_rests {0 {1 0 1 0 1} 1 {0 1 0 1 0}}
 
+set session_header {thresholds {slew_lower_threshold_pct_rise 20 slew_upper_threshold_pct_rise 80
+    slew_lower_threshold_pct_fall 20 slew_upper_threshold_pct_fall 80}}
+
 proc parse_case {name} {
-    return [jetcor::strikedeck::parse [file join $::cases $name] $::session_plan $::session_rests 1.2]
+    return [jetcor::strikedeck::parse [file join $::cases $name] $::session_plan $::session_rests 1.2 $::session_header]
 }
 
 proc run_widths {runs charge} {
@@ -172,7 +175,7 @@ test parse-2 {a stage's width is its trailing crossing less its leading one} -bo
     set runs [parse_case strike_session.out]
     set text [read_case strike_session.out]
     regexp {WIDTH 0 1e-12 1 lead=(\S+) trail=(\S+)} $text -> lead trail
-    expr {abs([lindex [run_widths [dict get $runs 0] 1000] 0] - ($trail - $lead) * 1e12) < 1e-3}
+    expr {abs([lindex [run_widths [dict get $runs 0] 1000] 0] - ($trail - $lead) * 1e12) <= 0.005}
 } -result 1
 
 test parse-3 {a missing width of a stage that passes VDD/2 fails} -body {
@@ -194,16 +197,16 @@ test parse-6 {a misnamed node fails, from a real session} -body {
 test parse-7 {a missing file and a garbled line fail} -body {
     set garbled [write_file [file join $work garbled.out] "RUN 0 7e-15 window=1 last=1 stop=1\n"]
     list [catch {parse_case no_such_session.out} a] [string match "*does not exist" $a] \
-        [catch {jetcor::strikedeck::parse $garbled $::session_plan $::session_rests 1.2} b] $b
+        [catch {jetcor::strikedeck::parse $garbled $::session_plan $::session_rests 1.2 $::session_header} b] $b
 } -result [list 1 1 1 "[file join $work garbled.out]: garbled line 'RUN 0 7e-15 window=1 last=1 stop=1'"]
 
 test parse-8 {a run with no line at all fails} -body {
     set text [read_case strike_session.out]
-    set lines [lsearch -all -inline -not -regexp [split $text \n] {^(RUN|NODE|WIDTH) 1 5e-14 }]
+    set lines [lsearch -all -inline -not -regexp [split $text \n] {^(RUN|NODE|WIDTH|EDGE) 1 5e-14 }]
     parse_case_text [join $lines \n]
 } -setup {
     proc parse_case_text {text} {
-        jetcor::strikedeck::parse [write_file [file join $::work cut.out] $text] $::session_plan $::session_rests 1.2
+        jetcor::strikedeck::parse [write_file [file join $::work cut.out] $text] $::session_plan $::session_rests 1.2 $::session_header
     }
 } -returnCodes error -match glob -result {*launching level 1, 50 fC: no run}
 
@@ -232,30 +235,30 @@ test file-1 {a strike file survives writing and reading} -body {
 } -setup {
     proc strike_content {} {
         set record [dict create path 1 from a to n4 arrival_ps 500 stages [list [stage g0 nand2_1 A {B 1} 2] [stage g1 nand2_1 A {B 1} 9]] \
-            levels [dict create 0 {entry {bias {B 1 A 0} net Y diffusion n rest 1} rests {1 0} runs {{charge_fC 100 window_ps 3000 stages {{0.1 1.7 1 400} {1.6 1.6 1 420}}} {charge_fC 50 window_ps 3000 stages {{0.5 1.3 1 150} {0.6 0.6 0 0}}}}} \
+            levels [dict create 0 {entry {bias {B 1 A 0} net Y diffusion n rest 1} rests {1 0} runs {{charge_fC 100 window_ps 3000 stages {{0.1 1.7 1 400 10 20} {1.6 1.6 1 420 10 20}}} {charge_fC 50 window_ps 3000 stages {{0.5 1.3 1 150 10 20} {0.6 0.6 0 0 0 0}}}}} \
                 1 {entry {bias {B 1 A 1} net Y diffusion p rest 0} rests {0 1} runs {}}]]
-        return [dict create format jetcor-strike-1 kit sky130A library sky130_fd_sc_hd corner tt_025C_1v80 design nand2_chain \
-            vdd 1.8 strike [jetcor::study::inputs] paths [list $record]]
+        return [dict create format jetcor-strike-2 kit sky130A library sky130_fd_sc_hd corner tt_025C_1v80 design nand2_chain \
+            vdd 1.8 strike [jetcor::study::inputs] edges [jetcor::pulse::edge_inputs $::session_header] paths [list $record]]
     }
 } -result 1
 
 test file-2 {a width on a stage that did not upset, a charge out of order and a garbled file fail} -body {
     set content [strike_content]
     set record [lindex [dict get $content paths] 0]
-    set widened [dict replace $content paths [list [dict set record levels 0 runs [list {charge_fC 100 window_ps 3000 stages {{0.1 1.7 1 400} {1.6 1.6 0 420}}}]]]]
+    set widened [dict replace $content paths [list [dict set record levels 0 runs [list {charge_fC 100 window_ps 3000 stages {{0.1 1.7 1 400 10 20} {1.6 1.6 0 420 0 0}}}]]]]
     set record [lindex [dict get $content paths] 0]
-    set order [dict replace $content paths [list [dict set record levels 0 runs [list {charge_fC 50 window_ps 3000 stages {{0.1 1.7 1 400} {1.6 1.6 1 420}}} {charge_fC 100 window_ps 3000 stages {{0.1 1.7 1 400} {1.6 1.6 1 420}}}]]]]
-    set garbled [write_file [file join $work garbled.strike] "format jetcor-strike-1\npaths \{\n"]
+    set order [dict replace $content paths [list [dict set record levels 0 runs [list {charge_fC 50 window_ps 3000 stages {{0.1 1.7 1 400 10 20} {1.6 1.6 1 420 10 20}}} {charge_fC 100 window_ps 3000 stages {{0.1 1.7 1 400 10 20} {1.6 1.6 1 420 10 20}}}]]]]
+    set garbled [write_file [file join $work garbled.strike] "format jetcor-strike-2\npaths \{\n"]
     list [catch {jetcor::study::check w $widened} a] $a [catch {jetcor::study::check o $order} b] $b [catch {jetcor::study::read $garbled} c]
-} -result {1 {w: path 1, launching level 0, 100 fC, stage 2: upset '0' with extreme 1.6 V and width 420 ps} 1 {o: path 1, launching level 0, 100 fC: not a listed charge below the run before} 1}
+} -result {1 {w: path 1, launching level 0, 100 fC, stage 2: upset '0' with extreme 1.6 V, width 420 ps and edges of 0 and 0 ps} 1 {o: path 1, launching level 0, 100 fC: not a listed charge below the run before} 1}
 
 test compare-1 {a width 0.5 ps or 0.5% off is the same, just past both differs, and an upset that changed differs} -body {
     set content [strike_content]
     set record [lindex [dict get $content paths] 0]
     set lower [lindex [dict get $record levels 0 runs] 1]
     set result {}
-    foreach second {{1.6 1.6 1 420.5} {1.6 1.6 1 422.2} {0.6 0.6 0 0}} {
-        set run [list charge_fC 100 window_ps 3000 stages [list {0.1 1.7 1 400} $second]]
+    foreach second {{1.6 1.6 1 420.5 10 20} {1.6 1.6 1 422.2 10 20} {0.6 0.6 0 0 0 0}} {
+        set run [list charge_fC 100 window_ps 3000 stages [list {0.1 1.7 1 400 10 20} $second]]
         set changed $record
         dict set changed levels 0 runs [list $run $lower]
         lappend result [jetcor::study::differences [dict replace $content paths [list $changed]] $content]
@@ -324,13 +327,13 @@ test first-1 {the first stage against its table: 4.9% passes, 5.1% fails either 
 # WHAT A SURVEY OF ONE-LINE CHANGES FOUND UNTESTED
 
 test deck-1 {a level zeroes the other diffusion's charge and sweeps its own} -body {
-    set lines [jetcor::strikedeck::level_lines 0 0 n {100} {n1} {1} 1.2 1000]
+    set lines [jetcor::strikedeck::level_lines 0 0 n {100} {n1} {1} 1.2 1000 $::session_header]
     list [lsearch -inline -glob $lines "alterparam q_p*"] [lsearch -inline -glob $lines "alterparam q_n*"]
 } -result {{alterparam q_p = 0} {alterparam q_n = $charge}}
 
 test deck-2 {a stage resting high is judged by its min, upsets below VDD/2 and leads with a fall; one resting low the reverse} -body {
-    set lines [jetcor::strikedeck::level_lines 0 0 n {100} {n1 n2} {1 0} 1.2 1000]
-    lsearch -all -inline -regexp $lines {^(meas tran (extreme|lead|trail)_|if extreme_)}
+    set lines [jetcor::strikedeck::level_lines 0 0 n {100} {n1 n2} {1 0} 1.2 1000 $::session_header]
+    lsearch -all -inline -regexp $lines {^(meas tran (extreme|lead|trail)_[0-9]|if extreme_[0-9]+ [<>] 0.6$)}
 } -result {{meas tran extreme_1 min v(n1)} {meas tran extreme_2 max v(n2)} {if extreme_1 < 0.6} {meas tran lead_1 when v(n1)=0.6 fall=1} {meas tran trail_1 when v(n1)=0.6 rise=last} {if extreme_2 > 0.6} {meas tran lead_2 when v(n2)=0.6 rise=1} {meas tran trail_2 when v(n2)=0.6 fall=last}}
 
 proc report_stages {prefix rows} {
@@ -380,7 +383,7 @@ test judge-4 {a stage output that does not start at its rail fails} -body {
 
 test parse-9 {a NODE line of stage 0 is garbled} -body {
     set path [write_file [file join $work stage0.out] "[read_case strike_session.out]\nNODE 0 1e-12 0 extreme=0 initial=0 final=0\n"]
-    jetcor::strikedeck::parse $path $::session_plan $::session_rests 1.2
+    jetcor::strikedeck::parse $path $::session_plan $::session_rests 1.2 $::session_header
 } -returnCodes error -match glob -result {*garbled line 'NODE 0 1e-12 0 *'}
 
 test parse-10 {amplitude is the swing away from the rail: VDD less the extreme for a stage resting high, the extreme for one resting low} -body {
@@ -406,7 +409,7 @@ test file-3 {a path number twice in one strike file fails} -body {
 test file-4 {two runs at the same charge fail} -body {
     set content [strike_content]
     set record [lindex [dict get $content paths] 0]
-    set run {charge_fC 100 window_ps 3000 stages {{0.1 1.7 1 400} {1.6 1.6 1 420}}}
+    set run {charge_fC 100 window_ps 3000 stages {{0.1 1.7 1 400 10 20} {1.6 1.6 1 420 10 20}}}
     dict set record levels 0 runs [list $run $run]
     jetcor::study::check w [dict replace $content paths [list $record]]
 } -returnCodes error -result {w: path 1, launching level 0, 100 fC: not a listed charge below the run before}
@@ -415,7 +418,7 @@ test compare-3 {a width 1 ps off but within 0.5% is the same} -body {
     set content [strike_content]
     set record [lindex [dict get $content paths] 0]
     set lower [lindex [dict get $record levels 0 runs] 1]
-    dict set record levels 0 runs [list {charge_fC 100 window_ps 3000 stages {{0.1 1.7 1 400} {1.6 1.6 1 421}}} $lower]
+    dict set record levels 0 runs [list {charge_fC 100 window_ps 3000 stages {{0.1 1.7 1 400 10 20} {1.6 1.6 1 421 10 20}}} $lower]
     jetcor::study::differences [dict replace $content paths [list $record]] $content
 } -result {}
 
@@ -434,7 +437,7 @@ test table3-1 {table3's intrinsic delay takes n0's leading edge, a fall where th
     set content [strike_content]
     set record [lindex [dict get $content paths] 0]
     dict set record stages [list [stage g0 nand2_1 A {B 1} 2] [stage g1 inv_1 A {} 2]]
-    dict set record levels 0 runs [list {charge_fC 100 window_ps 3000 stages {{0.1 1.7 1 80} {0.6 0.6 1 60}}}]
+    dict set record levels 0 runs [list {charge_fC 100 window_ps 3000 stages {{0.1 1.7 1 80 10 20} {0.6 0.6 1 60 10 20}}}]
     set models [dict create sky130_fd_sc_hd__inv_1 [flat_model inv_1 A {} 3 5]]
     dict get [lindex [jetcor::study::table3 [dict replace $content paths [list $record]] $models 0] 0] intrinsic_ps
 } -result 60.0

@@ -1,5 +1,4 @@
-# Writes the edited copies of pulse_session.out that tests/pulse.test names, each with the lines
-# its test names changed. Run from this folder after pulse_session.out is recorded again.
+# PULSE SESSIONS
 
 proc edit {name changes} {
     set channel [open pulse_session.out]
@@ -56,3 +55,31 @@ puts $channel "RUN 0 3e-13 1e-12 window=8E-09 extreme=-0.962075 initial=1.2 fina
 puts $channel "RUN 0 3e-13 1e-12 window=1.6E-08 extreme=-0.962075 initial=1.2 final=1.15 last=1.61E-08 stop=1.61E-08"
 puts $channel "UNSETTLED 0 3e-13 1e-12"
 close $channel
+
+# STRIKE SESSIONS
+
+proc edit_strike {name changes} {
+    set channel [open strike_session.out]
+    fconfigure $channel -translation binary
+    set lines [split [read $channel] \n]
+    close $channel
+    foreach {pattern replacement} $changes {
+        set index [lsearch -regexp $lines $pattern]
+        if {$index < 0} {
+            error "$name: no line matches '$pattern'"
+        }
+        switch -- [lindex $replacement 0] {
+            delete { set lines [lreplace $lines $index $index] }
+            after { set lines [linsert $lines $index+1 [lindex $replacement 1]] }
+            default { lset lines $index [regsub $pattern [lindex $lines $index] [lindex $replacement 1]] }
+        }
+    }
+    set channel [open $name w]
+    fconfigure $channel -translation binary
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+}
+
+edit_strike strike_missing_width.out {{^WIDTH 0 3e-13 3 } delete}
+edit_strike strike_stopped.out {{^(RUN 1 2e-13 window=3.10426e-09 last=)3.20426E-09} {replace {\11.5E-09}}}
+edit_strike strike_unsettled.out {{^NODE 0 1e-12 5 } {after {UNSETTLED 0 1e-12}}}
