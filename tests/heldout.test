@@ -295,6 +295,31 @@ test playback-6 {a check against neither table nor playback fails} -body {
     jetcor::heldout::check [hand_model] liberty
 } -returnCodes error -result {held-out check against 'liberty': neither table nor playback}
 
+test playback-7 {a slew at the first column plays back that column, and one just below it fails} -body {
+    set model [hand_model]
+    set arc [lindex [dict get $model arcs] 0]
+    list [jetcor::model::playback $model $arc rise delay 10 2] [catch {jetcor::model::playback $model $arc rise delay 9.999999 2} message] $message
+} -result {30.0 1 {sky130_fd_sc_hd__inv_1: slew 9.999999 ps lies outside the model's columns}}
+
+# A slew of 1e9 times 2^-26 has the exact binary 2^-26 as its tolerance of one part in 1e9, so a
+# column can lie exactly that far from it, and one more bit farther
+test value-1 {a column exactly one part in 1e9 from the slew is read, one bit farther is not, and a column at 0 ps is read at 0 ps} -body {
+    set model [hand_model]
+    set arc [lindex [dict get $model arcs] 0]
+    set slew [expr {2.0 ** -26 * 1e9}]
+    set result {}
+    foreach column_slew [list [expr {$slew + 2.0 ** -26}] [expr {$slew + 2.0 ** -26 + 2.0 ** -49}] 0.0] query [list $slew $slew 0.0] {
+        set columns [dict get $arc edges rise columns]
+        lset columns 0 [dict replace [lindex $columns 0] slew_ps $column_slew]
+        dict set arc edges rise columns $columns
+        if {[catch {jetcor::model::value $model 10 $arc rise delay $query 2} value] && [string match {*is not a column of the model} $value]} {
+            set value refused
+        }
+        lappend result $value
+    }
+    set result
+} -result {30.0 refused 30.0}
+
 # THE GATE OVER A WRITTEN LIBRARY
 
 source [file join $root jetcor cli.tcl]

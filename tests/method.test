@@ -4,6 +4,7 @@ set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $here] jetcor]
 package require jetcor
 source [file join [file dirname $here] jetcor cli.tcl]
+source [file join $here control.tcl]
 
 set cases [file join $here cases]
 
@@ -132,6 +133,15 @@ test fit-8 {a column that needs one segment past the limit stops at the limit an
     set fitted [jetcor::fit::column {*}[zigzag [expr {$jetcor::fit::max_segments + 2}]]]
     list [expr {[llength [dict get $fitted segments]] == $jetcor::fit::max_segments}] [expr {[dict get $fitted worst] > 1.0}]
 } -result {1 1}
+
+# Three points with the middle 0.75 ps off a straight line leave its fit exactly one
+# tolerance of 0.5 ps from the middle point
+test fit-9 {a column whose one segment misses by exactly the tolerance keeps it, and one just past gets a knot} -body {
+    lmap middle {10.75 10.7500001} {
+        set fitted [jetcor::fit::column {1 2 3} [list 10 $middle 10]]
+        list [llength [dict get $fitted segments]] [expr {[dict get $fitted worst] <= 1.0}]
+    }
+} -result {{1 1} {2 1}}
 
 # MEASUREMENTS
 
@@ -498,5 +508,28 @@ test deck-6 {two rows at one point give the longer total and the shorter edge, i
 test deck-2 {a port that is neither a supply nor a side input fails} -body {
     jetcor::deck::sources sky130A {A B VGND VPWR Y} A Y {} 1.8
 } -returnCodes error -result {port 'B' is neither a supply nor a side input of the arc}
+
+test deck-7 {the largest time step is a twentieth of the shorter of input ramp and output edge} -body {
+    lmap edge {8e-12 400e-12} {
+        set vectors [dict get [control [jetcor::deck::window_lines {{0 0} {100 1}} 1] [list estimate 2e-9 edge_estimate $edge]] vectors]
+        format %.4g [expr {[dict get $vectors step] * 1e12}]
+    }
+} -result {0.4 5}
+
+# Each edge's measures are given to the lines after its echo. Each case has one negative
+# delay, and each edge has the longer total in one case.
+test deck-8 {the next point's estimate is the longer delay plus edge of both edges, and its edge estimate the shorter edge} -body {
+    set header [dict get [jetcor::model::read [file join $cases hand.le]] header]
+    set lines [jetcor::deck::point_lines 0 {slew_ps 10 load_fF 1} {{0 0} {10 1}} $header 1.8 A Y negative_unate 1 0]
+    lmap measured {{-50e-12 10e-12 20e-12 30e-12} {20e-12 10e-12 -40e-12 30e-12}} {
+        set variables {}
+        foreach input_edge {rise fall} {delay edge} $measured {
+            set first [expr {[lsearch -glob $lines "echo \"POINT 0 $input_edge *"] + 1}]
+            set last [lsearch -exact -start $first $lines "destroy all"]
+            set variables [dict get [control [lrange $lines $first $last] $variables [list delay $delay edge $edge]] variables]
+        }
+        lmap name {estimate edge_estimate} {format %.4g [expr {[dict get $variables $name] * 1e12}]}
+    }
+} -result {{60 10} {70 10}}
 
 cleanupTests

@@ -157,6 +157,17 @@ test pathdeck-corner {a deck written at another corner's supply fails} -body {
         [sg13g2_options header [jetcor::libhead::read ihp-sg13g2 slow_1p08V_125C {}]]
 } -returnCodes error -match glob -result {input source 'v1 b\[0\] 0 pwl(*' does not ramp between 0 and 1.08 V}
 
+test pathdeck-ramp {an input that moves by its tolerance of 1 mV after its ramp fails, and one just inside it does not} -body {
+    set header [jetcor::libhead::read ihp-sg13g2 typ_1p20V_25C {}]
+    lmap late {0.000999 0.001} {
+        set card [dict create words [list v1 a 0 "pwl(0 1.2 1e-10 0 2e-10 $late)"]]
+        if {[catch {jetcor::pathdeck::ramp $card 1.2 $header} result] && [string match {*moves again after its ramp} $result]} {
+            set result "moves again"
+        }
+        set result
+    }
+} -result {{fall 60.0 100.0} {moves again}}
+
 # LOAD GATES
 
 test pathdeck-load-pins {the load gates of a deck and their tied pins, without the stages' own gates} -body {

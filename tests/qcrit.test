@@ -6,6 +6,7 @@ lappend auto_path [file join $root jetcor]
 package require jetcor
 source [file join $root jetcor cli.tcl]
 source [file join $root jetcor report.tcl]
+source [file join $here control.tcl]
 
 set cases [file join $here cases]
 set work [file join $root build qcrit test]
@@ -550,5 +551,30 @@ test direct-10 {the direct session plans each level's own resting levels and its
     rename saved_run jetcor::pathdeck::run
     rename saved_parse jetcor::direct::parse
 } -result {0 {entry low rests {1 0 0} charges {lower 121.726 higher 134.54}} 1 {entry high rests {0 1 1} charges {lower 63.0588 higher 69.6966}}}
+
+test direct-deck-4 {a direct run stops one window after the strike's t0, as the recorded session did} -body {
+    set lines [jetcor::direct::run_lines 0 lower 0 n 121.726 {a b c} {1 0 0} 1.2 3355.32]
+    set vectors [dict get [control [lrange $lines 0 [lsearch -glob $lines {let stop = *}]]] vectors]
+    format %.6g [dict get $vectors stop]
+} -result 3.45532e-09
+
+# The report and the session are replaced, so that the test sees which index gets past the check
+test path-1 {the last path sta reported is run, and one past it fails} -setup {
+    rename jetcor::timedpath::reported saved_reported
+    rename jetcor::qcrit::session saved_session
+    proc jetcor::timedpath::reported {design} { return {first second third} }
+    proc jetcor::qcrit::session {design path index} { error "session of path $index, $path" }
+} -body {
+    set design [dict create kit ihp-sg13g2 corner typ_1p20V_25C name adder4]
+    lmap index {3 4} {
+        catch {jetcor::qcrit::run_path $design $index {} {}} message
+        set message
+    }
+} -cleanup {
+    rename jetcor::timedpath::reported {}
+    rename jetcor::qcrit::session {}
+    rename saved_reported jetcor::timedpath::reported
+    rename saved_session jetcor::qcrit::session
+} -result {{session of path 3, third} {adder4 has no path '4'; sta reported 3}}
 
 cleanupTests

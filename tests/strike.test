@@ -488,4 +488,20 @@ test report-2 {a study file without its rows or its chain's Table 3 fails} -body
     list [catch {jetcor::studyreport::read_study $path} a] $a [catch {jetcor::studyreport::read_study $chainless} b] $b
 } -result [list 1 "[file join $work study.txt]: design adder4 has no rows" 1 "[file join $work chainless.txt]: no 'chain'"]
 
+# A FRESH WIDTH AT THE BOUND
+
+# 0.5% of a committed width of 60 ps is 0.3 ps, so the bound of 0.5 ps decides alone
+test compare-4 {a width 0.5 ps off a narrow committed width is the same, and just past it differs} -body {
+    set content [strike_content]
+    set record [lindex [dict get $content paths] 0]
+    set upper [lindex [dict get $record levels 0 runs] 0]
+    set files {}
+    foreach width {60 60.5 60.51} {
+        dict set record levels 0 runs [list $upper [list charge_fC 50 window_ps 3000 stages [list [list 0.5 1.3 1 $width] {0.6 0.6 0 0}]]]
+        lappend files [dict replace $content paths [list $record]]
+    }
+    lassign $files committed same past
+    list [jetcor::study::differences $same $committed] [jetcor::study::differences $past $committed]
+} -result {{} {{path 1, launching level 0, 50 fC, stage 1: width 60.51 ps, committed 60 ps}}}
+
 cleanupTests
