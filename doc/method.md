@@ -177,6 +177,7 @@ The strike decks are the path decks of `make paths` at the typical corner, built
 | masking | a stage whose side inputs leave its output the same for both levels of its path pin gives 0, and every stage after a 0 gives 0 | `jetcor/propagation.tcl` |
 | second simulation | the 2-NAND chain's n0 width in its strike deck against the pulse table, a deck written apart with a plain capacitor for the load, at 200 fC and both launching levels, within 5%; a miss fails `make strikes` | `jetcor/study.tcl` |
 | hand calculation | eq (2) on the committed sky130 nand2_1 at 2.4863 fF, d = 33.4 ps, on each of its three branches | `tests/strike.test` |
+| hand calculation, edge timing | an 80 ps pulse through the committed sky130 nand2_1 at 5 fF, its leading edge in 30 ps and its trailing edge in 100 ps, gives 101.82 ps with the first output at 0 (fall 53.78 ps, rise 103.17 ps) and 20.51 ps with it at 1 (rise 72.17 ps, fall 77.02 ps) | `tests/propagation.test` |
 
 - **Step.** A probe of sky130 adder4 path 3 (ten stages, 11 runs) on 2026-12-20 gave widths at the 10 ps step within 2.55 ps of those at 2 ps (the first stage at 1000 fC, 923.5 against 920.9 ps), and within 0.9 ps (0.7%) on the narrowest pulse, 116.5 against 117.4 ps. The session took 13.4 s against 24.3 s.
 - **The study.** For each run and stage, eq (2)'s width against ngspice's: a signed error where both are wider than zero, and counts of eq (2) zero against an ngspice pulse and of the reverse. At the path end we give the mean absolute error over the runs whose ngspice end is not zero, where eq (2) zero counts 100%. It is computed twice, with eq (2) started from the pulse table (the method) and from ngspice's first-stage width (eq (2) alone). It carries no pass mark.
@@ -191,6 +192,7 @@ Results of the `make study` of 2026-12-20 (44 s on 8 cores, 279 runs), carried b
 | ihp-sg13g2 | 137 | 106 of 131 | 31.3% (111 runs) | 30.1% | 10.0% |
 
 - **What eq (2) misses.** It can only keep or shorten a pulse, and keeps every pulse wider than 2d whole. In ngspice a pulse changes at each stage by the difference between the delays of its leading and trailing edges. Along an inverting chain that difference alternates in sign and partly cancels, and on the 2-NAND chain eq (2)'s mean error at the path end is 8.3% and 10.0%. On sky130's seven-cell chain the mux2_1 and xor2_1 stages move each pulse by 140 to 250 ps, narrower at one launching level and wider at the other. Its path from `in` at 100 fC goes from 560 ps at the first stage to 42 ps at the end, where eq (2) gives 407 ps.
+- **Edge timing.** Beside eq (2) we carry both edges of the pulse down the path (`jetcor::propagation::carry_edges`). The first stage gives the width and the transitions of its leading and trailing output edges, between the kit's slew thresholds (20 and 80% on both kits), the quantity the fit calls transition. At each later stage the leading output edge is the one eq (2) follows and the trailing edge is the other. Each edge takes the fit's delay and output transition at the stage's load and at its own input transition, the previous stage's output transition of that edge, linear in slew between the model's columns. The width is eq (2) with the leading edge's d, so a pulse narrower than d is removed and one between d and 2d attenuated. A width left above 0 then gains the trailing edge's delay less the leading edge's, the shift between the two arrivals at VDD/2, and a result at or below 0 is 0. A masked stage gives 0 and every stage after a 0 gives 0, as in eq (2). An input transition outside the model's slew columns takes the nearest column, and we count those lookups, one per edge and stage, so the study can state how many there were.
 - **Near the break.** Where the first stage's charge lies just above its table break, the table and the stage in the circuit disagree most, since the width rises steeply there. On sg13g2's 2-NAND chain at 50 fC the table gives 80 ps at n0 and ngspice 36 ps.
 - **Intrinsic against our d.** They differ only where a pulse lies below twice the larger d. On sg13g2's chain with a at 0 our d brings the n4 mean from 15.8% to 6.4%, and with a at 1 it goes from 11.7% to 12.5%. On sky130 every pulse of the chain is wider than 2d at every stage, and both columns match.
 
