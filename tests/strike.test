@@ -497,7 +497,7 @@ test compare-4 {a width 0.5 ps off a narrow committed width is the same, and jus
     set upper [lindex [dict get $record levels 0 runs] 0]
     set files {}
     foreach width {60 60.5 60.51} {
-        dict set record levels 0 runs [list $upper [list charge_fC 50 window_ps 3000 stages [list [list 0.5 1.3 1 $width] {0.6 0.6 0 0}]]]
+        dict set record levels 0 runs [list $upper [list charge_fC 50 window_ps 3000 stages [list [list 0.5 1.3 1 $width 10 20] {0.6 0.6 0 0 0 0}]]]
         lappend files [dict replace $content paths [list $record]]
     }
     lassign $files committed same past
