@@ -342,7 +342,8 @@ proc jetcor::study::differences {fresh committed} {
 
 # Every run of a strike file with eq (2)'s widths beside the simulated ones: chained from the
 # first stage's table width (the method), and chained from the simulated first stage's width
-# (eq (2) alone). Models and tables are by cell.
+# (eq (2) alone). The edge-timing model runs from both starts too, each with its first stage's
+# edge transitions. Models and tables are by cell.
 proc jetcor::study::carried {content models tables} {
     set rows {}
     foreach record [dict get $content paths] {
@@ -357,12 +358,19 @@ proc jetcor::study::carried {content models tables} {
             foreach run [dict get $block runs] {
                 set charge [dict get $run charge_fC]
                 set simulated [lmap result [dict get $run stages] {lindex $result 3}]
-                set start [jetcor::pulsetable::width $table $found $charge [dict get $first load_fF]]
-                set method [jetcor::propagation::carry $stages $models $start $rest]
+                set start {}
+                foreach key {width_ps lead_transition_ps trail_transition_ps} {
+                    lappend start [jetcor::pulsetable::width $table $found $charge [dict get $first load_fF] $key]
+                }
+                set method [jetcor::propagation::carry $stages $models [lindex $start 0] $rest]
                 set alone [jetcor::propagation::carry $stages $models [lindex $simulated 0] $rest]
+                set timed [jetcor::propagation::carry_edges $stages $models {*}$start $rest]
+                set timed_alone [jetcor::propagation::carry_edges $stages $models {*}[lrange [lindex [dict get $run stages] 0] 3 5] $rest]
                 lappend rows [dict create path [dict get $record path] from [dict get $record from] to [dict get $record to] \
                     level $level charge_fC $charge simulated $simulated predicted [dict get $method widths] \
-                    alone [dict get $alone widths] delays [dict get $method delays] edges [dict get $method edges]]
+                    alone [dict get $alone widths] delays [dict get $method delays] edges [dict get $method edges] \
+                    timed [dict get $timed widths] timed_alone [dict get $timed_alone widths] \
+                    clamped [expr {[dict get $timed clamped] + [dict get $timed_alone clamped]}]]
             }
         }
     }
@@ -465,27 +473,51 @@ proc jetcor::study::end_error {rows {key predicted}} {
 
 # The rows of the paper's Table 3 for the 2-NAND chain at one launching level: PW(n0) and PW(n4)
 # from ngspice, and PW(n4) by eq (2) from the simulated PW(n0), with the fit's intrinsic delay of
-# n0's leading edge at every stage and with each stage's own edge at its load
-proc jetcor::study::table3 {content models level} {
-    set record [lindex [dict get $content paths] 0]
-    set stages [dict get $record stages]
-    set block [dict get $record levels $level]
-    set rest [lindex [dict get $block rests] 0]
+# n0's leading edge at every stage and with each stage's own edge at its load, and by the
+# edge-timing model from n0's simulated width and edges. Runs are strike runs, each with its
+# charge and stage results.
+proc jetcor::study::table3_rows {stages rest runs models} {
     set edge [expr {$rest ? "fall" : "rise"}]
     set rows {}
-    foreach run [dict get $block runs] {
+    foreach run $runs {
         set simulated [lmap result [dict get $run stages] {lindex $result 3}]
         set n0 [lindex $simulated 0]
         set n4 [lindex $simulated end]
         set intrinsic [lindex [dict get [jetcor::propagation::carry $stages $models $n0 $rest intrinsic $edge] widths] end]
         set load [lindex [dict get [jetcor::propagation::carry $stages $models $n0 $rest] widths] end]
-        set row [dict create charge_fC [dict get $run charge_fC] n0_ps $n0 n4_ps $n4 intrinsic_ps $intrinsic load_ps $load]
-        foreach kind {intrinsic load} {
+        set timed [lindex [dict get [jetcor::propagation::carry_edges $stages $models \
+            {*}[lrange [lindex [dict get $run stages] 0] 3 5] $rest] widths] end]
+        set row [dict create charge_fC [dict get $run charge_fC] n0_ps $n0 n4_ps $n4 intrinsic_ps $intrinsic load_ps $load timed_ps $timed]
+        foreach kind {intrinsic load timed} {
             dict set row ${kind}_pct [expr {$n4 > 0 ? 100.0 * ([dict get $row ${kind}_ps] - $n4) / $n4 : ""}]
         }
         lappend rows $row
     }
     return $rows
+}
+
+# Mean absolute error of one model's PW(n4) over Table 3 rows whose n4 is not zero in ngspice,
+# with the rows counted and those left out
+proc jetcor::study::table3_mean {rows kind} {
+    set total 0.0
+    set counted 0
+    set zero 0
+    foreach row $rows {
+        if {[dict get $row n4_ps] > 0} {
+            set total [expr {$total + abs([dict get $row ${kind}_pct])}]
+            incr counted
+        } else {
+            incr zero
+        }
+    }
+    return [dict create mean_pct [expr {$counted ? $total / $counted : ""}] counted $counted zero $zero]
+}
+
+# Table 3's wide-pulse rows: the strike file's runs of the chain at the listed charges
+proc jetcor::study::table3 {content models level} {
+    set record [lindex [dict get $content paths] 0]
+    set block [dict get $record levels $level]
+    return [table3_rows [dict get $record stages] [lindex [dict get $block rests] 0] [dict get $block runs] $models]
 }
 
 # COMMANDS

@@ -37,6 +37,27 @@ proc jetcor::studyreport::width {value} {
     return [format "%.1f ps" $value]
 }
 
+# One launching level of Table 3 with each model's mean absolute error over rows whose n4 is not
+# zero in ngspice
+proc jetcor::studyreport::table3_table {rows} {
+    set table_rows {}
+    foreach row $rows {
+        lappend table_rows [list "[format %.4g [dict get $row charge_fC]] fC" [width [dict get $row n0_ps]] [width [dict get $row n4_ps]] \
+            [width [dict get $row intrinsic_ps]] [percent [dict get $row intrinsic_pct]] \
+            [width [dict get $row load_ps]] [percent [dict get $row load_pct]] \
+            [width [dict get $row timed_ps]] [percent [dict get $row timed_pct]]]
+    }
+    set mean [list "mean absolute error" "" ""]
+    foreach kind {intrinsic load timed} {
+        set found [jetcor::study::table3_mean $rows $kind]
+        lappend mean "" [percent [dict get $found mean_pct]]
+    }
+    set zero [dict get [jetcor::study::table3_mean $rows load] zero]
+    lappend table_rows $mean
+    lappend table_rows [list "rows with n4 zero in ngspice" "" $zero "" "" "" "" "" ""]
+    return [jetcor::report::markdown_table {Q {PW(n0), ngspice} {PW(n4), ngspice} {PW(n4), intrinsic d} error {PW(n4), our d} error {PW(n4), edge timing} error} $table_rows]
+}
+
 # Clustered bars of the signed error of each group; a PNG not written fails
 proc jetcor::studyreport::plot {png folder groups} {
     variable edges
@@ -59,7 +80,7 @@ proc jetcor::studyreport::plot {png folder groups} {
     close $channel
 
     set script [jetcor::histogram::bars_script $png 1000 420]
-    lappend script "set xlabel 'eq (2) width against ngspice, (eq2 - ngspice) / ngspice'"
+    lappend script "set xlabel 'model width against ngspice, (model - ngspice) / ngspice'"
     set series {}
     set column 2
     foreach name [dict keys $groups] {
@@ -91,10 +112,18 @@ proc jetcor::studyreport::lines {library png} {
     lappend lines ""
     lappend lines "Eq (2) starts from the first stage's width in its pulse table at the stage's load and charge. Each later stage's d is the fit's delay at the fastest slew column and the stage's load, for the output edge of the pulse's leading transition there. \"From ngspice's first stage\" starts eq (2) from the simulated width of the first stage instead, which leaves eq (2) alone. Zeros are counted apart: eq (2) zero where ngspice has a pulse, and the reverse."
     lappend lines ""
+    set clamped [tcl::mathop::+ 0 {*}[lmap row $rows {dict get $row clamped}]]
+    lappend lines "The edge-timing column is the second model of the study, with no pass mark. It starts from the same first-stage width and that stage's two edge transitions, from the pulse table or from ngspice. At each later stage each edge takes the fit's delay and output transition at its own input transition and the stage's load. Eq (2) with the leading edge's d removes or shortens the pulse, and what is left moves by the trailing edge's delay less the leading edge's. $clamped edge lookups of these runs had an input transition outside the model's slew columns and took the nearest column. Eq (2) as printed stays the model of the critical charge."
+    lappend lines ""
 
     # HISTOGRAM
     lassign [jetcor::study::summary $rows] groups zeros
-    lappend lines "Signed error of eq (2)'s width against ngspice's, [llength $rows] runs:"
+    lassign [jetcor::study::summary $rows timed] timed_groups timed_zeros
+    foreach name {{later stages} {path end}} {
+        dict set groups "$name, edge timing" [dict get $timed_groups $name]
+        dict set zeros "$name, edge timing" [dict get $timed_zeros $name]
+    }
+    lappend lines "Signed error of each model's width against ngspice's, [llength $rows] runs, both from the pulse table. The first stage is the table's width in both:"
     lappend lines ""
     lappend lines {*}[jetcor::histogram::table $edges $groups %]
     lappend lines ""
@@ -103,7 +132,7 @@ proc jetcor::studyreport::lines {library png} {
         set counts [dict get $zeros $name]
         lappend zero_rows [list $name [dict get $counts predicted_zero] [dict get $counts simulated_zero] [dict get $counts both_zero]]
     }
-    lappend lines {*}[jetcor::report::markdown_table {stages {eq (2) zero, ngspice not} {ngspice zero, eq (2) not} {both zero}} $zero_rows]
+    lappend lines {*}[jetcor::report::markdown_table {stages {model zero, ngspice not} {ngspice zero, model not} {both zero}} $zero_rows]
     lappend lines ""
     lappend lines "The histogram is drawn in \`$png\`."
     lappend lines ""
@@ -111,51 +140,45 @@ proc jetcor::studyreport::lines {library png} {
 
     # PATH END
     set end_rows {}
-    foreach name $designs {
-        set design_rows [dict get $study designs $name rows]
-        foreach {label key} {{from the pulse table} predicted {from ngspice's first stage} alone} {
+    foreach name [list {*}$designs all] {
+        set design_rows [expr {$name eq "all" ? $rows : [dict get $study designs $name rows]}]
+        foreach {label key timed} {{from the pulse table} predicted timed {from ngspice's first stage} alone timed_alone} {
             set end [jetcor::study::end_error $design_rows $key]
-            lappend end_rows [list $name $label [percent [dict get $end mean_pct]] [dict get $end counted] [dict get $end left]]
+            set timed_end [jetcor::study::end_error $design_rows $timed]
+            lappend end_rows [list $name $label [percent [dict get $end mean_pct]] [percent [dict get $timed_end mean_pct]] \
+                [dict get $end counted] [dict get $end left]]
         }
     }
-    foreach {label key} {{from the pulse table} predicted {from ngspice's first stage} alone} {
-        set end [jetcor::study::end_error $rows $key]
-        lappend end_rows [list "all" $label [percent [dict get $end mean_pct]] [dict get $end counted] [dict get $end left]]
-    }
-    lappend lines "Mean absolute error at the path end, over runs whose simulated end is not zero (eq (2) zero there counts 100%). The paper's Table 3 gives [format %.2f $paper_method_pct]% for its method and [format %.1f $paper_intrinsic_pct]% with the intrinsic delay, on its 2-NAND chain."
+    lappend lines "Mean absolute error at the path end, over runs whose simulated end is not zero (a model's zero there counts 100%). The paper's Table 3 gives [format %.2f $paper_method_pct]% for its method and [format %.1f $paper_intrinsic_pct]% with the intrinsic delay, on its 2-NAND chain."
     lappend lines ""
-    lappend lines {*}[jetcor::report::markdown_table {design {eq (2) starts} {mean absolute error} {runs counted} {runs with a zero end}} $end_rows]
+    lappend lines {*}[jetcor::report::markdown_table {design {models start} {eq (2)} {edge timing} {runs counted} {runs with a zero end}} $end_rows]
     lappend lines ""
 
     # TABLE 3
     set chain [dict get $study chain]
-    if {![dict exists $study designs $chain table3]} {
-        error "$path: no Table 3 of $chain"
+    foreach key {regime table3} {
+        if {![dict exists $study designs $chain $key]} {
+            error "$path: no Table 3 of $chain ($key)"
+        }
     }
-    lappend lines "Table 3 of the paper from our runs: the 2-NAND chain ($chain, nand2_1 g0 to g4 with B at 1, each loading the next, n4 at the output port's load). PW(n4) by eq (2) starts from ngspice's PW(n0). The intrinsic d is tau times p of the fit at no load, of n0's leading edge at every stage (the paper's reading of its reference 7); ours is each stage's edge at its load."
+    lappend lines "Table 3 of the paper from our runs: the 2-NAND chain ($chain, nand2_1 g0 to g4 with B at 1, each loading the next, n4 at the output port's load). PW(n4) by each model starts from ngspice's PW(n0), and the edge-timing column from n0's two edge transitions too. The intrinsic d is tau times p of the fit at no load, of n0's leading edge at every stage (the paper's reading of its reference 7). Ours is each stage's edge at its load. Rows whose n4 is zero in ngspice are counted apart, as the paper's dashes are, and each mean is over the rest."
+    lappend lines ""
+    set regime [dict get $study designs $chain regime]
+    lappend lines "In the paper's regime, where eq (2) attenuates: nine charges a launching level, each bisected on the chain's strike deck at a time step of [dict get $regime step_ps] ps for a target PW(n0) within [dict get $regime target_pct]%. The targets are spread evenly from the narrowest pulse that n0 shows to four times the largest stage d of the chain (\`make study\`, \`[dict get $regime file]\`)."
     lappend lines ""
     foreach level {0 1} {
-        set table3 [dict get $study designs $chain table3 $level]
-        set table_rows {}
-        set sums {intrinsic 0.0 load 0.0}
-        set counted 0
-        foreach row $table3 {
-            lappend table_rows [list "[dict get $row charge_fC] fC" [width [dict get $row n0_ps]] [width [dict get $row n4_ps]] \
-                [width [dict get $row intrinsic_ps]] [percent [dict get $row intrinsic_pct]] \
-                [width [dict get $row load_ps]] [percent [dict get $row load_pct]]]
-            if {[dict get $row n4_ps] > 0} {
-                incr counted
-                foreach kind {intrinsic load} {
-                    dict set sums $kind [expr {[dict get $sums $kind] + abs([dict get $row ${kind}_pct])}]
-                }
-            }
-        }
-        lappend table_rows [list "mean absolute error" "" "" "" \
-            [percent [expr {$counted ? [dict get $sums intrinsic] / $counted : ""}]] "" \
-            [percent [expr {$counted ? [dict get $sums load] / $counted : ""}]]]
+        set block [dict get $regime levels $level]
+        lappend lines "Launching input a at $level, narrowest pulse [width [dict get $block narrowest_ps]] at [format %.4g [dict get $block onset_fC]] fC, largest stage d [width [dict get $block dmax_ps]]:"
+        lappend lines ""
+        lappend lines {*}[table3_table [dict get $block rows]]
+        lappend lines ""
+    }
+    lappend lines "Wide pulses, the listed charges of the strike file, where PW(n0) passes twice every stage's d and eq (2) returns its input, so the intrinsic and our d give the same column:"
+    lappend lines ""
+    foreach level {0 1} {
         lappend lines "Launching input a at $level:"
         lappend lines ""
-        lappend lines {*}[jetcor::report::markdown_table {Q {PW(n0), ngspice} {PW(n4), ngspice} {PW(n4), intrinsic d} error {PW(n4), our d} error} $table_rows]
+        lappend lines {*}[table3_table [dict get $study designs $chain table3 $level]]
         lappend lines ""
     }
 

@@ -210,6 +210,44 @@ test parse-8 {a run with no line at all fails} -body {
     }
 } -returnCodes error -match glob -result {*launching level 1, 50 fC: no run}
 
+# Level 0 at 1000 fC, stage 1: lead 1.10522e-10 - 1.03403e-10 s, trail 9.54577e-10 - 8.44518e-10 s.
+# Level 1 at 50 fC, stage 1 peaks at 0.613 V, short of the far 0.96 V: lead (2.28275e-10 -
+# 1.44103e-10) s and trail (3.7909e-10 - 2.64342e-10) s to VDD/2, each times 0.72 / 0.36.
+test parse-11 {stage edges between the kit's thresholds, and a pulse short of the far threshold by its ramp to VDD/2} -body {
+    set runs [parse_case strike_session.out]
+    list [lrange [lindex [dict get [lindex [dict get $runs 0] 0] stages] 0] 3 5] \
+        [lrange [lindex [dict get [lindex [dict get $runs 1] end] stages] 0] 3 5] \
+        [lindex [dict get [lindex [dict get $runs 1] end] stages] 1]
+} -result {{768.53 7.12 110.06} {36.07 168.34 229.50} {1.0894 0.1106 0 0.00 0.00 0.00}}
+
+test parse-12 {each run's window is written in ps} -body {
+    lsort -unique [lmap run [dict get [parse_case strike_session.out] 0] {dict get $run window_ps}]
+} -result 3104.26
+
+proc edited_strike {name from to} {
+    set text [read_case strike_session.out]
+    if {[string first $from $text] < 0} {
+        error "no '$from' in the recorded session"
+    }
+    jetcor::strikedeck::parse [write_file [file join $::work $name] [string map [list $from $to] $text]] \
+        $::session_plan $::session_rests 1.2 $::session_header
+}
+
+test parse-13 {a stage that upsets without its trailing edge fails} -body {
+    edited_strike no_trail.out "EDGE 0 1e-12 1 trail near=9.54577E-10 far=8.44518E-10" ""
+} -returnCodes error -match glob -result {*launching level 0, 1000 fC: stage 1 passes VDD/2 but has no trail edge}
+
+test parse-14 {an edge on a stage that does not pass VDD/2 fails} -body {
+    edited_strike stray_edge.out "NODE 1 5e-14 2 extreme=1.08943 initial=1.2 final=1.2" \
+        "NODE 1 5e-14 2 extreme=1.08943 initial=1.2 final=1.2\nEDGE 1 5e-14 2 lead near=1e-10"
+} -returnCodes error -match glob -result {*launching level 1, 50 fC: stage 2 has a width or an edge but does not pass VDD/2}
+
+test parse-15 {a far crossing where the stage stops short of the far threshold fails, and a second edge fails} -body {
+    list [catch {edited_strike far.out "EDGE 1 5e-14 1 lead near=1.44103E-10" "EDGE 1 5e-14 1 lead near=1.44103E-10 far=2.5E-10"} a] $a \
+        [catch {edited_strike second.out "EDGE 0 1e-12 1 lead near=1.03403E-10 far=1.10522E-10" \
+            "EDGE 0 1e-12 1 lead near=1.03403E-10 far=1.10522E-10\nEDGE 0 1e-12 1 lead near=1.03403E-10 far=1.10522E-10"} b] $b
+} -match glob -result {1 {*launching level 1, 50 fC, stage 1: the lead edge's far crossing of 0.96 V is measured, where the extreme 0.613441 V does not pass it} 1 {*launching level 0, 1000 fC: a second lead edge at stage 1}}
+
 test judge-1 {the return limit: 9.9 mV off is back, 10.1 mV off runs again} -body {
     set run {window=2e-09 last=2.1e-09 stop=2.1e-09}
     set good [list [list $run {1 {extreme=1.2 initial=0 final=0.0099}}]]
@@ -465,6 +503,22 @@ test design-1 {a pin's capacitance in a design is the mean of its rise and fall}
     set edges [dict get $models sg13g2_nand2_1 capacitance_fF B]
     expr {[dict get $design capacitance _30_/B] == ([dict get $edges rise] + [dict get $edges fall]) / 2.0}
 } -result 1
+
+# TABLE 3
+
+# inv_1 of tau 10 ps with p 3 on the rise and 5 on the fall, n0 resting at 1. At 400 ps the
+# intrinsic d is the fall's 50 ps and ours the rise's 30 ps, both below half the width, and edge
+# timing adds the trailing fall's 50 ps less the leading rise's 30 ps. At 60 ps eq (2) gives
+# 2 (60 - 50) and 2 (60 - 30), and edge timing 60 + 20.
+test table3-1 {each model's PW(n4), a zero n4 in ngspice left without an error, and the mean over the rest} -body {
+    set models [dict create sky130_fd_sc_hd__inv_1 [flat_model inv_1 A {} 3 5]]
+    set stages [list [stage g0 nand2_1 A {B 1} 2] [stage g1 inv_1 A {} 2]]
+    set runs [list {charge_fC 200 stages {{0.1 1.7 1 400 10 20} {1.7 1.7 1 410 12 22}}} \
+        {charge_fC 50 stages {{0.5 1.3 1 60 30 40} {1.7 0.1 0 0 0 0}}}]
+    set rows [jetcor::study::table3_rows $stages 1 $runs $models]
+    list [lmap row $rows {dict filter $row key *_ps}] [lmap row $rows {expr {[dict get $row timed_pct] eq "" ? "" : [format %.3f [dict get $row timed_pct]]}}] \
+        [jetcor::study::table3_mean $rows timed] [jetcor::study::table3_mean [lreverse $rows] intrinsic]
+} -result {{{n0_ps 400 n4_ps 410 intrinsic_ps 400.0 load_ps 400.0 timed_ps 420.0} {n0_ps 60 n4_ps 0 intrinsic_ps 20.0 load_ps 60.0 timed_ps 80.0}} {2.439 {}} {mean_pct 2.4390243902439024 counted 1 zero 1} {mean_pct 2.4390243902439024 counted 1 zero 1}}
 
 # REPORT
 
