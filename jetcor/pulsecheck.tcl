@@ -171,9 +171,22 @@ proc jetcor::pulsecheck::second {table_path} {
     lappend lines "meas tran peak [expr {$rest ? "min" : "max"}] v($node)"
     lappend lines "meas tran begins when v($node)=$half [expr {$rest ? "fall=1" : "rise=1"}]"
     lappend lines "meas tran ends when v($node)=$half [expr {$rest ? "rise=last" : "fall=last"}]"
+
+    # both edges between the kit's slew thresholds
+    set thresholds [dict get $table edges slew_thresholds_pct]
+    set lead_edge [expr {$rest ? "fall" : "rise"}]
+    set trail_edge [expr {$rest ? "rise" : "fall"}]
+    set echo {}
+    foreach name {lead trail} edge [list $lead_edge $trail_edge] count {1 last} {
+        foreach level {lower upper} {
+            set volts [jetcor::strike::number [expr {$vdd * [dict get $thresholds slew_${level}_threshold_pct_$edge] / 100.0}]]
+            lappend lines "meas tran ${name}_$level when v($node)=$volts $edge=$count"
+            lappend echo "${name}_$level=\$&${name}_$level"
+        }
+    }
     lappend lines "let count = length(time)"
     lappend lines "let last = time\[count - 1\]"
-    lappend lines "echo \"SECOND peak=\$&peak begins=\$&begins ends=\$&ends last=\$&last\""
+    lappend lines "echo \"SECOND peak=\$&peak begins=\$&begins ends=\$&ends [join $echo] last=\$&last\""
     lappend lines "quit" ".endc" ".end"
     set log [run_deck $kit $folder [join $lines \n]]
     return [judge_second $log $table $chosen $run $stop [folder second.txt]]
@@ -186,7 +199,7 @@ proc jetcor::pulsecheck::judge_second {log table chosen run stop output} {
     if {![regexp -line {^SECOND (.*)$} $text -> rest]} {
         error "$log: no result"
     }
-    foreach key {peak begins ends last} {
+    foreach key {peak begins ends last lead_lower lead_upper trail_lower trail_upper} {
         set $key [jetcor::measure::value $rest $key $log]
     }
     if {abs($last - $stop) > 1e-6 * $stop} {
@@ -198,14 +211,27 @@ proc jetcor::pulsecheck::judge_second {log table chosen run stop output} {
     set expected [dict get $run width_ps]
     set error_ps [expr {$width - $expected}]
     set error_pct [expr {100.0 * $error_ps / $expected}]
+    set lead [expr {abs($lead_upper - $lead_lower) * 1e12}]
+    set trail [expr {abs($trail_upper - $trail_lower) * 1e12}]
     set result [dict create cell [dict get $table cell] bias [dict get $chosen bias] net [dict get $chosen net] \
         diffusion [dict get $chosen diffusion] load_fF [dict get $run load_fF] charge_fC [dict get $run charge_fC] \
         table_width_ps $expected width_ps [format %.6g $width] error_ps [format %.4f $error_ps] error_pct [format %.4f $error_pct] \
-        table_amplitude_V [dict get $run amplitude_V] amplitude_V [format %.6g $amplitude]]
+        table_amplitude_V [dict get $run amplitude_V] amplitude_V [format %.6g $amplitude] \
+        table_lead_ps [dict get $run lead_transition_ps] lead_ps [format %.6g $lead] \
+        table_trail_ps [dict get $run trail_transition_ps] trail_ps [format %.6g $trail]]
     write_lines $output [list $result]
     if {abs($error_ps) > $second_ps && abs($error_pct) > $second_pct} {
         error "[dict get $table cell]: the fresh run gives [format %.2f $width] ps against the table's $expected ps,\
             [format %+.3f $error_pct]%, past $second_pct% and $second_ps ps"
+    }
+    foreach name {lead trail} key {lead_transition_ps trail_transition_ps} {
+        set fresh [set $name]
+        set tabled [dict get $run $key]
+        set difference [expr {$fresh - $tabled}]
+        if {abs($difference) > $second_ps && abs($difference) > $second_pct / 100.0 * $tabled} {
+            error "[dict get $table cell]: the fresh run's $name edge takes [format %.2f $fresh] ps against the table's $tabled ps,\
+                past $second_pct% and $second_ps ps"
+        }
     }
     set table_amplitude [dict get $run amplitude_V]
     if {abs($amplitude - $table_amplitude) > $second_pct / 100.0 * abs($table_amplitude)} {

@@ -569,8 +569,11 @@ test hand-5 {an output with no p line fails} -body {
     jetcor::pulsecheck::judge_hand [write_file [file join $work hand_half.out] "HAND n swing=-0.5 charge=-5e-15 last=4.1E-09\n"] 4.1e-09 [file join $work hand_half.txt]
 } -returnCodes error -match glob -result {*no result for the p diffusion}
 
-proc second_output {begins ends {peak 0.2}} {
-    return "SECOND peak=$peak begins=$begins ends=$ends last=8.1E-09\n"
+# The chosen run of the lookup table falls in 12 ps and rises back in 100 ps
+proc second_output {begins ends {peak 0.2} {lead {1e-10 8.8e-11}} {trail {4.3e-10 5.3e-10}}} {
+    lassign $lead lead_lower lead_upper
+    lassign $trail trail_lower trail_upper
+    return "SECOND peak=$peak begins=$begins ends=$ends lead_lower=$lead_lower lead_upper=$lead_upper trail_lower=$trail_lower trail_upper=$trail_upper last=8.1E-09\n"
 }
 
 test second-1 {the fresh run 1.05 ps and 0.28% off a 380 ps entry passes on the percentage, 1.01% and 3.84 ps fails} {
@@ -583,7 +586,7 @@ test second-1 {the fresh run 1.05 ps and 0.28% off a 380 ps entry passes on the 
 test second-4 {a fresh run that stopped short of its stop time fails} -body {
     set chosen [dict create bias {A 0} rest 1 net Y diffusion n]
     set run [jetcor::pulsecheck::chosen_run $lookup $lookup_entry]
-    jetcor::pulsecheck::judge_second [write_file [file join $work second_short.out] "SECOND peak=0.2 begins=1e-10 ends=4.8e-10 last=8.09E-09\n"] $lookup $chosen $run 8.1e-09 [file join $work second.txt]
+    jetcor::pulsecheck::judge_second [write_file [file join $work second_short.out] [string map {last=8.1E-09 last=8.09E-09} [second_output 1e-10 4.8e-10]]] $lookup $chosen $run 8.1e-09 [file join $work second.txt]
 } -returnCodes error -match glob -result {*the run stopped at 8.09E-09 s, before 8.1e-09 s}
 
 test second-run-2 {an entry with one run above its break at the middle load fails} -body {
@@ -604,8 +607,26 @@ test second-3 {an amplitude 0.98% under the table's passes and 1.02% under fails
 test second-2 {a fresh run with no end crossing fails} -body {
     set chosen [dict create bias {A 0} rest 1 net Y diffusion n]
     set run [jetcor::pulsecheck::chosen_run $lookup $lookup_entry]
-    jetcor::pulsecheck::judge_second [write_file [file join $work second_none.out] "SECOND peak=0.2 begins=1e-10 ends= last=8.1E-09\n"] $lookup $chosen $run 8.1e-09 [file join $work second.txt]
+    jetcor::pulsecheck::judge_second [write_file [file join $work second_none.out] [second_output 1e-10 ""]] $lookup $chosen $run 8.1e-09 [file join $work second.txt]
 } -returnCodes error -match glob -result {*measure 'ends' failed}
+
+test second-5 {edges 0.99 ps off pass, a trailing edge 1.01 ps and 1.01% off fails, and swapped edges fail} {
+    set chosen [dict create bias {A 0} rest 1 net Y diffusion n]
+    set run [jetcor::pulsecheck::chosen_run $lookup $lookup_entry]
+    set judge {apply {{name lead trail} {
+        jetcor::pulsecheck::judge_second [write_file [file join $::work $name] [second_output 1e-10 4.8e-10 0.2 $lead $trail]] \
+            $::lookup [dict create bias {A 0} rest 1 net Y diffusion n] [jetcor::pulsecheck::chosen_run $::lookup $::lookup_entry] 8.1e-09 [file join $::work second.txt]
+    }}}
+    list [dict get [{*}$judge second_edges.out {1e-10 8.701e-11} {4.3e-10 5.2901e-10}] lead_ps] \
+        [catch {{*}$judge second_trail.out {1e-10 8.8e-11} {4.3e-10 5.3101e-10}} a] $a \
+        [catch {{*}$judge second_swapped.out {1e-10 0} {4.3e-10 4.42e-10}} b] $b
+} {12.99 1 {hand: the fresh run's trail edge takes 101.01 ps against the table's 100 ps, past 1.0% and 1.0 ps} 1 {hand: the fresh run's lead edge takes 100.00 ps against the table's 12 ps, past 1.0% and 1.0 ps}}
+
+test second-6 {a fresh run whose pulse misses a far threshold fails} -body {
+    set chosen [dict create bias {A 0} rest 1 net Y diffusion n]
+    set run [jetcor::pulsecheck::chosen_run $lookup $lookup_entry]
+    jetcor::pulsecheck::judge_second [write_file [file join $work second_short_edge.out] [second_output 1e-10 4.8e-10 0.2 {"" 8.8e-11}]] $lookup $chosen $run 8.1e-09 [file join $work second.txt]
+} -returnCodes error -match glob -result {*measure 'lead_lower' failed}
 
 # REPORT
 
