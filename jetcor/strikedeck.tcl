@@ -196,13 +196,55 @@ proc jetcor::strikedeck::judge_attempts {context attempts rests vdd} {
     return [list $extremes $window]
 }
 
+# Each stage's result of one run, {extreme_V amplitude_V upset width_ps lead_transition_ps
+# trail_transition_ps}, from its extremes and the WIDTH and EDGE texts of the run by stage index.
+# A stage upsets where its extreme passes VDD/2 away from its rail, and only then has a width and
+# two edges, which it must have.
+proc jetcor::strikedeck::stage_results {context extremes rests widths edges vdd header} {
+    set half [expr {$vdd / 2.0}]
+    set stages {}
+    set index 0
+    foreach extreme $extremes rest $rests {
+        incr index
+        set levels [jetcor::strike::edge_levels $header $vdd $rest]
+        set transitions {0 0}
+        set amplitude [expr {$rest ? $vdd - $extreme : $extreme}]
+        set upset [expr {$rest ? $extreme < $half : $extreme > $half}]
+        set width 0.0
+        if {$upset} {
+            if {![dict exists $widths $index]} {
+                error "$context: stage $index passes VDD/2 but has no width"
+            }
+            set values [dict get $widths $index]
+            set lead [jetcor::measure::value $values lead "$context, stage $index"]
+            set trail [jetcor::measure::value $values trail "$context, stage $index"]
+            set width [expr {($trail - $lead) * 1e12}]
+            if {$width <= 0} {
+                error "$context: stage $index has a width of [format %.6g $width] ps"
+            }
+            set transitions {}
+            foreach side {lead trail} crossing [list $lead $trail] {
+                if {![dict exists $edges $index $side]} {
+                    error "$context: stage $index passes VDD/2 but has no $side edge"
+                }
+                lappend transitions [jetcor::strike::transition "$context, stage $index" [dict get $edges $index $side] \
+                    $levels $side $rest $extreme $half $crossing]
+            }
+        } elseif {[dict exists $widths $index] || [dict exists $edges $index]} {
+            error "$context: stage $index has a width or an edge but does not pass VDD/2"
+        }
+        lappend stages [list [jetcor::strike::volts_text $extreme] [jetcor::strike::volts_text $amplitude] $upset \
+            [jetcor::strike::time_text $width] {*}[lmap transition $transitions {jetcor::strike::time_text $transition}]]
+    }
+    return $stages
+}
+
 # Runs of a strike session as a list per launching level of {charge window_ps stages}, each stage
 # {extreme_V amplitude_V upset width_ps lead_transition_ps trail_transition_ps}. A stage upsets
 # where its extreme passes VDD/2 away from its rail, and only then has a width and two edges, which
 # it must have; a stage that does not is a measured zero.
 proc jetcor::strikedeck::parse {log plan rests vdd header} {
     set text [jetcor::read_text $log "strike session output"]
-    set half [expr {$vdd / 2.0}]
     set attempts {}
     set widths {}
     set edges {}
@@ -265,40 +307,9 @@ proc jetcor::strikedeck::parse {log plan rests vdd header} {
                 error "$context: no run"
             }
             lassign [judge_attempts $context [dict get $attempts $key] [dict get $rests $level] $vdd] extremes window
-            set stages {}
-            set index 0
-            foreach extreme $extremes rest [dict get $rests $level] {
-                incr index
-                set levels [jetcor::strike::edge_levels $header $vdd $rest]
-                set transitions {0 0}
-                set amplitude [expr {$rest ? $vdd - $extreme : $extreme}]
-                set upset [expr {$rest ? $extreme < $half : $extreme > $half}]
-                set width 0.0
-                if {$upset} {
-                    if {![dict exists $widths $key $index]} {
-                        error "$context: stage $index passes VDD/2 but has no width"
-                    }
-                    set values [dict get $widths $key $index]
-                    set lead [jetcor::measure::value $values lead "$context, stage $index"]
-                    set trail [jetcor::measure::value $values trail "$context, stage $index"]
-                    set width [expr {($trail - $lead) * 1e12}]
-                    if {$width <= 0} {
-                        error "$context: stage $index has a width of [format %.6g $width] ps"
-                    }
-                    set transitions {}
-                    foreach side {lead trail} crossing [list $lead $trail] {
-                        if {![dict exists $edges $key $index $side]} {
-                            error "$context: stage $index passes VDD/2 but has no $side edge"
-                        }
-                        lappend transitions [jetcor::strike::transition "$context, stage $index" [dict get $edges $key $index $side] \
-                            $levels $side $rest $extreme $half $crossing]
-                    }
-                } elseif {[dict exists $widths $key $index] || [dict exists $edges $key $index]} {
-                    error "$context: stage $index has a width or an edge but does not pass VDD/2"
-                }
-                lappend stages [list [jetcor::strike::volts_text $extreme] [jetcor::strike::volts_text $amplitude] $upset \
-                    [jetcor::strike::time_text $width] {*}[lmap transition $transitions {jetcor::strike::time_text $transition}]]
-            }
+            set found_widths [expr {[dict exists $widths $key] ? [dict get $widths $key] : {}}]
+            set found_edges [expr {[dict exists $edges $key] ? [dict get $edges $key] : {}}]
+            set stages [stage_results $context $extremes [dict get $rests $level] $found_widths $found_edges $vdd $header]
             lappend runs [dict create charge_fC $charge window_ps [format %.6g [expr {$window * 1e12}]] stages $stages]
         }
         dict set result $level $runs
