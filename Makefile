@@ -183,22 +183,36 @@ strike-path/%: $(NETLISTS)
 	$(TCLSH) jetcor/cli.tcl strike $(call library_of,$*) $(TYPICAL_$(call library_of,$*)) $(word 2,$(subst /, ,$*)) \
 	    $(word 3,$(subst /, ,$*)) $(MODELS) build/strike/parts/$(call library_of,$*)/$(word 2,$(subst /, ,$*))_$(word 3,$(subst /, ,$*)).strike
 
+# Table 3 of the 2-NAND chain where eq (2) changes widths, one ngspice session for the onset and
+# one for the targets, after make paths at the typical corner: LIBRARY
+TABLE3_DESIGN := nand2_chain
+table3/%: $(NETLISTS)
+	$(TCLSH) jetcor/cli.tcl table3 $* $(TYPICAL_$*) $(TABLE3_DESIGN) $(MODELS) \
+	    $(STUDIES)/$(KIT_$*)/$(TYPICAL_$*)/$(TABLE3_DESIGN).table3
+
+# One row of a kit's committed Table 3 run again at its charge: LIBRARY
+table3-check/%: $(NETLISTS)
+	$(TCLSH) jetcor/cli.tcl table3_check $* $(TYPICAL_$*) $(TABLE3_DESIGN) \
+	    $(STUDIES)/$(KIT_$*)/$(TYPICAL_$*)/$(TABLE3_DESIGN).table3 build/table3/check_$*.txt
+
 # The whole study from the committed models and pulse tables: libraries written from them, the
-# designs timed, every path's session, and the strike files merged into $(STUDIES)
+# designs timed, every path's session and each kit's Table 3, and the strike files merged into
+# $(STUDIES)
 study: $(NETLISTS)
 	@$(MAKE) --no-print-directory lib-from-models SAMPLE_TYPES= || exit 1; \
 	$(MAKE) --no-print-directory -j $(JOBS) $(foreach library,$(LIBRARIES),$(foreach design,$(STRIKE_DESIGNS),paths/$(library)/$(TYPICAL_$(library))/$(design))) || exit 1; \
 	rm -rf build/strike/parts; \
 	targets=$$($(TCLSH) jetcor/cli.tcl strike_targets "$(LIBRARIES)" "$(STRIKE_DESIGNS)") || exit 1; \
 	start=$$(date +%s); \
-	$(MAKE) --no-print-directory -j $(JOBS) $$targets; status=$$?; \
+	$(MAKE) --no-print-directory -j $(JOBS) $(addprefix table3/,$(LIBRARIES)) $$targets; status=$$?; \
 	$(call STAMP,study); \
 	test $$status -eq 0 || exit 1; \
 	$(foreach library,$(LIBRARIES),$(foreach design,$(STRIKE_DESIGNS),$(TCLSH) jetcor/cli.tcl strike_merge \
 	    $(STUDIES)/$(KIT_$(library))/$(TYPICAL_$(library))/$(design).strike build/strike/parts/$(library)/$(design)_*.strike || exit 1;)) true
 
 # The CI step: one path a kit afresh against its committed strike file, then every committed
-# strike file carried by eq (2) on the paths that make paths timed in this run
+# strike file carried by eq (2) on the paths that make paths timed in this run, and one row of
+# each kit's Table 3 run again at its committed charge
 strikes: $(NETLISTS)
 	@status=0; \
 	rm -rf build/strike/parts; \
@@ -207,6 +221,7 @@ strikes: $(NETLISTS)
 	    $(TCLSH) jetcor/cli.tcl strike_compare build/strike/parts/$(library)/$(STRIKE_CI_DESIGN)_$(STRIKE_CI_PATH).strike \
 	        $(STUDIES)/$(KIT_$(library))/$(TYPICAL_$(library))/$(STRIKE_CI_DESIGN).strike || status=1; \
 	    $(TCLSH) jetcor/cli.tcl strike_study $(library) $(STUDIES) $(MODELS) build/strike/study_$(library).txt $(STRIKE_CHAIN) $(STRIKE_DESIGNS) || status=1;) \
+	$(MAKE) --no-print-directory -j $(JOBS) $(addprefix table3-check/,$(LIBRARIES)) || status=1; \
 	exit $$status
 
 # CRITICAL CHARGE

@@ -1160,6 +1160,27 @@ proc jetcor::cli::strike_study {library studies tables output chain args} {
     close $channel
 }
 
+# TABLE 3
+
+# Table 3 of a design's one path at a library's corner after make paths, into a table 3 file
+proc jetcor::cli::table3 {library corner name models output} {
+    set design [jetcor::timedpath::design $library $corner $name [corner_models [kit_of $library] $corner]]
+    set content [jetcor::table3::run $design $models $output]
+    foreach level {0 1} {
+        set block [dict get $content levels $level]
+        puts "$library $corner $name, launching level $level: onset [join [dict get $block onset bracket_fC] { to }] fC,\
+            narrowest [dict get $block narrowest_ps] ps, dmax [dict get $block dmax_ps] ps,\
+            [llength [dict get $block rows]] rows in [tcl::mathop::+ {*}[lmap row [dict get $block rows] {dict get $row runs}]] target runs"
+    }
+}
+
+# One committed row of a design's table 3 file run again after make paths
+proc jetcor::cli::table3_check {library corner name committed output} {
+    set design [jetcor::timedpath::design $library $corner $name [corner_models [kit_of $library] $corner]]
+    set row [jetcor::table3::verify $design $committed $output]
+    puts "$committed: no difference at [dict get $row charge_fC] fC ([jetcor::study::bounds_text])"
+}
+
 # CRITICAL CHARGE
 
 # One path's critical charge at a library's corner after make paths, into a result file
@@ -1222,8 +1243,8 @@ proc jetcor::cli::plain_check {study} {
 proc jetcor::cli::main {argv} {
     set command [lindex $argv 0]
     set arguments [lrange $argv 1 end]
-    if {$command ni {netlist arc refine fit lib rules left_out sessions heldout case typical inverter_model merge_corners corner_config corners map paths written_corners pincap pulse pulse_order pulse_compare pulse_tables pulse_hand pulse_second strike strike_targets strike_merge strike_compare strike_study qcrit qcrit_targets qcrit_anchor qcrit_summary plain_order plain_arc plain_summary plain_check}} {
-        error "usage: cli.tcl netlist|arc|refine|fit|lib|rules|left_out|sessions|heldout|case|typical|inverter_model|merge_corners|corner_config|corners|map|paths|written_corners|pincap|pulse|pulse_order|pulse_compare|pulse_tables|pulse_hand|pulse_second|strike|strike_targets|strike_merge|strike_compare|strike_study|qcrit|qcrit_targets|qcrit_anchor|qcrit_summary|plain_order|plain_arc|plain_summary|plain_check ..."
+    if {$command ni {netlist arc refine fit lib rules left_out sessions heldout case typical inverter_model merge_corners corner_config corners map paths written_corners pincap pulse pulse_order pulse_compare pulse_tables pulse_hand pulse_second strike strike_targets strike_merge strike_compare strike_study table3 table3_check qcrit qcrit_targets qcrit_anchor qcrit_summary plain_order plain_arc plain_summary plain_check}} {
+        error "usage: cli.tcl netlist|arc|refine|fit|lib|rules|left_out|sessions|heldout|case|typical|inverter_model|merge_corners|corner_config|corners|map|paths|written_corners|pincap|pulse|pulse_order|pulse_compare|pulse_tables|pulse_hand|pulse_second|strike|strike_targets|strike_merge|strike_compare|strike_study|table3|table3_check|qcrit|qcrit_targets|qcrit_anchor|qcrit_summary|plain_order|plain_arc|plain_summary|plain_check ..."
     }
     $command {*}$arguments
 }
