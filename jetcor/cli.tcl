@@ -1150,6 +1150,8 @@ proc jetcor::cli::strike_study {library studies tables output chain args} {
         dict set result $name [dict create rows $rows runs [llength $rows]]
         if {$name eq $chain} {
             dict set result $name table3 [dict create 0 [jetcor::study::table3 $content $models 0] 1 [jetcor::study::table3 $content $models 1]]
+            set regime [file join $studies $kit $corner $name.table3]
+            dict set result $name regime [jetcor::study::regime [jetcor::table3::read $regime] $content $models $regime]
             dict set result $name first_stage [jetcor::study::first_stage $rows 1]
         }
         puts "$library $corner $name: [llength [dict get $content paths]] paths, [llength $rows] strike runs carried by eq (2)"

@@ -513,6 +513,26 @@ proc jetcor::study::table3_mean {rows kind} {
     return [dict create mean_pct [expr {$counted ? $total / $counted : ""}] counted $counted zero $zero]
 }
 
+# Table 3 in the paper's regime from a table 3 file, whose path must be the strike file's: each
+# level's bisected rows by every model, with the level's onset, narrowest pulse and largest d
+proc jetcor::study::regime {table content models path} {
+    set keys {instance cell from_pin to_pin state}
+    set record [lindex [dict get $content paths] 0]
+    set ours [lmap stage [dict get $table stages] {dict filter $stage key {*}$keys}]
+    set theirs [lmap stage [dict get $record stages] {dict filter $stage key {*}$keys}]
+    if {$ours ne $theirs} {
+        error "$path: stages {$ours} are not those of the strike file, {$theirs}"
+    }
+    set levels {}
+    foreach level {0 1} {
+        set block [dict get $table levels $level]
+        dict set levels $level [dict create onset_fC [lindex [dict get $block onset bracket_fC] 1] \
+            narrowest_ps [dict get $block narrowest_ps] dmax_ps [dict get $block dmax_ps] \
+            rows [table3_rows [dict get $table stages] [lindex [dict get $block rests] 0] [dict get $block rows] $models]]
+    }
+    return [dict create file $path step_ps [dict get $table strike step_ps] target_pct [dict get $table search band_pct] levels $levels]
+}
+
 # Table 3's wide-pulse rows: the strike file's runs of the chain at the listed charges
 proc jetcor::study::table3 {content models level} {
     set record [lindex [dict get $content paths] 0]

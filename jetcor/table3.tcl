@@ -13,9 +13,9 @@ namespace eval jetcor::table3 {
     # The deck prints its charges to six digits, at most 5e-6 off, where the last onset step moves
     # the charge by 2.8e-4 and a search's sixteenth run by 3.5e-5
     variable replay_tolerance 1e-5
-    # The row that CI runs again
+    # The row that CI runs again, one whose pulse reaches n4 on both kits
     variable check_level 0
-    variable check_target 5
+    variable check_target 7
 }
 
 proc jetcor::table3::run_folder {library corner name part} {
@@ -590,7 +590,6 @@ proc jetcor::table3::session {design models} {
     set path [lindex $paths 0]
 
     # ONSET
-    set start [clock milliseconds]
     set folder [run_folder $library $corner $name onset]
     file delete -force $folder
     set setup [jetcor::timedpath::path $design $path 1 $folder]
@@ -600,7 +599,6 @@ proc jetcor::table3::session {design models} {
     set vdd [lindex $circuit 2]
     set log [jetcor::pathdeck::run $folder [deck $circuit [onset_control $plan $circuit $header]] $kit]
     set onsets [onsets $log $plan $vdd $header]
-    set middle [clock milliseconds]
 
     # TARGETS
     set levels {}
@@ -645,7 +643,6 @@ proc jetcor::table3::session {design models} {
         set log [jetcor::pathdeck::run $folder [deck $circuit [target_control $plan $circuit $header]] $kit]
         set found [searches $log $plan $vdd $header]
     }
-    set end [clock milliseconds]
 
     # ROWS
     foreach level {0 1} {
@@ -671,8 +668,7 @@ proc jetcor::table3::session {design models} {
         dict set levels $level [dict merge [dict remove $block starts] [dict create rows $rows]]
     }
     return [dict create path [dict create path 1 from [dict get $path startpoint] to [dict get $path endpoint] \
-        arrival_ps [dict get $path arrival_ps]] vdd $vdd stages $stages levels $levels \
-        onset_s [format %.1f [expr {($middle - $start) / 1000.0}]] targets_s [format %.1f [expr {($end - $middle) / 1000.0}]]]
+        arrival_ps [dict get $path arrival_ps]] vdd $vdd stages $stages levels $levels]
 }
 
 # TABLE 3 FILES
@@ -686,7 +682,7 @@ proc jetcor::table3::check {path content} {
     if {[catch {dict size $content}]} {
         error "$path: not a table 3 file"
     }
-    foreach key {format kit library corner design vdd path stages strike search edges levels onset_s targets_s} {
+    foreach key {format kit library corner design vdd path stages strike search edges levels} {
         if {![dict exists $content $key]} {
             error "$path: no $key"
         }
@@ -856,8 +852,7 @@ proc jetcor::table3::run {design folder output} {
     set content [dict create format $jetcor::table3::format generator "jetcor table3 from ngspice runs (make study)" \
         kit $kit library [dict get $design library] corner $corner design [dict get $design name] vdd [dict get $found vdd] \
         path [dict get $found path] stages [dict get $found stages] strike [strike_inputs] search [search_inputs] \
-        edges [jetcor::pulse::edge_inputs [dict get $design header]] onset_s [dict get $found onset_s] \
-        targets_s [dict get $found targets_s] levels [dict get $found levels]]
+        edges [jetcor::pulse::edge_inputs [dict get $design header]] levels [dict get $found levels]]
     write $output $content
     return $content
 }
