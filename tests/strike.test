@@ -520,21 +520,37 @@ test table3-1 {each model's PW(n4), a zero n4 in ngspice left without an error, 
         [jetcor::study::table3_mean $rows timed] [jetcor::study::table3_mean [lreverse $rows] intrinsic]
 } -result {{{n0_ps 400 n4_ps 410 intrinsic_ps 400.0 load_ps 400.0 timed_ps 420.0} {n0_ps 60 n4_ps 0 intrinsic_ps 20.0 load_ps 60.0 timed_ps 80.0}} {2.439 {}} {mean_pct 2.4390243902439024 counted 1 zero 1} {mean_pct 2.4390243902439024 counted 1 zero 1}}
 
+test regime-1 {the committed sky130 Table 3 in its regime: nine rows a level, and a table 3 file of other stages fails} -body {
+    set folder [file join $root studies sky130A tt_025C_1v80]
+    set table [jetcor::table3::read [file join $folder nand2_chain.table3]]
+    set content [jetcor::study::read [file join $folder nand2_chain.strike]]
+    set models [dict create sky130_fd_sc_hd__nand2_1 [jetcor::model::read [file join $root models sky130A tt_025C_1v80 sky130_fd_sc_hd__nand2_1.le]]]
+    set regime [jetcor::study::regime $table $content $models t3]
+    set other [dict replace $table stages [lreplace [dict get $table stages] 1 1 [dict replace [lindex [dict get $table stages] 1] from_pin B]]]
+    list [lmap level {0 1} {llength [dict get $regime levels $level rows]}] [dict get $regime step_ps] \
+        [catch {jetcor::study::regime $other $content $models t3} message] [string match {t3: stages * are not those of the strike file*} $message]
+} -result {{9 9} 2.0 1 1}
+
 # REPORT
 
 test report-1 {the report's Table 3 means count only runs whose n4 is not zero, and a missing study says it did not run} -body {
-    set rows {{charge_fC 300 n0_ps 500 n4_ps 400 intrinsic_ps 440 intrinsic_pct 10.0 load_ps 380 load_pct -5.0}
-        {charge_fC 200 n0_ps 400 n4_ps 200 intrinsic_ps 260 intrinsic_pct 30.0 load_ps 210 load_pct 5.0}
-        {charge_fC 100 n0_ps 100 n4_ps 0 intrinsic_ps 100 intrinsic_pct {} load_ps 0 load_pct {}}}
-    set design [dict create rows [list [dict create simulated {500 400} predicted {510 380} alone {500 380}]] runs 1 table3 [dict create 0 $rows 1 {}]]
+    set rows {{charge_fC 300 n0_ps 500 n4_ps 400 intrinsic_ps 440 intrinsic_pct 10.0 load_ps 380 load_pct -5.0 timed_ps 404 timed_pct 1.0}
+        {charge_fC 200 n0_ps 400 n4_ps 200 intrinsic_ps 260 intrinsic_pct 30.0 load_ps 210 load_pct 5.0 timed_ps 190 timed_pct -5.0}
+        {charge_fC 100 n0_ps 100 n4_ps 0 intrinsic_ps 100 intrinsic_pct {} load_ps 0 load_pct {} timed_ps 0 timed_pct {}}}
+    set level [dict create onset_fC 90 narrowest_ps 20 dmax_ps 60 rows $rows]
+    set regime [dict create file studies/x.table3 step_ps 2.0 target_pct 2.0 levels [dict create 0 $level 1 $level]]
+    set design [dict create rows [list [dict create simulated {500 400} predicted {510 380} alone {500 380} timed {510 410} \
+        timed_alone {500 396} clamped 2]] runs 1 table3 [dict create 0 $rows 1 {}] regime $regime]
     file mkdir [file join $root build strike]
     set path [jetcor::studyreport::study_path test_library]
     write_file $path [list library test_library kit sky130A corner tt_025C_1v80 chain nand2_chain designs [dict create nand2_chain $design]]
     set lines [jetcor::studyreport::lines test_library [file join $work eq2.png]]
     file delete $path
     list [lsearch -inline -glob $lines {| mean absolute error |*}] [lsearch -inline -glob $lines {| 100 fC |*}] \
+        [lsearch -inline -glob $lines {| all | from the pulse table |*}] [lsearch -inline -glob $lines {| rows with n4 zero*}] \
+        [llength [lsearch -all -glob $lines {*2 edge lookups*}]] \
         [lindex [jetcor::studyreport::lines no_library [file join $work none.png]] 0]
-} -result {{| mean absolute error |  |  |  | 20.00% |  | 5.00% |} {| 100 fC | 100.0 ps | 0.0 ps | 100.0 ps | none | 0.0 ps | none |} {The eq (2) study did not run in this `make test`.}}
+} -result {{| mean absolute error |  |  |  | 20.00% |  | 5.00% |  | 3.00% |} {| 100 fC | 100.0 ps | 0.0 ps | 100.0 ps | none | 0.0 ps | none | 0.0 ps | none |} {| all | from the pulse table | 5.00% | 2.50% | 1 | 0 |} {| rows with n4 zero in ngspice |  | 1 |  |  |  |  |  |  |} 1 {The eq (2) study did not run in this `make test`.}}
 
 test report-2 {a study file without its rows or its chain's Table 3 fails} -body {
     set path [write_file [file join $work study.txt] "library x kit sky130A corner tt designs {adder4 {runs 1}} chain nand2_chain"]

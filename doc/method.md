@@ -147,6 +147,8 @@ Release 0.2 starts from the pulse-generation tables of the reference paper (Quan
 | time step | 2 ps; the hand calculation runs at the largest step of any strike deck, 10 ps since the path decks | `jetcor/strike.tcl` |
 | window | 2 ns after t0, then the window that the run before needed in the same entry; an output not back within 10 mV of its rail runs again with a window twice as long, at most three times, and then fails the cell | `jetcor/pulse.tcl` |
 | judging a run | upset where the output's extreme over the whole window passes VDD/2; only then the width between the first and the last VDD/2 crossing, which must exist; amplitude the extreme's distance from the output's resting rail; the last time point must equal the stop time | `jetcor/pulse.tcl` |
+| edges | each upset's leading and trailing edge transitions between the kit's slew thresholds, read from the kit's Liberty (20 and 80% on both kits), the near threshold of each edge toward the resting rail. Where the extreme stops short of an edge's far threshold, its time from the near threshold to VDD/2 is scaled to the thresholds' span | `jetcor/strike.tcl` |
+| resolution | widths and edge transitions written to 0.01 ps and amplitudes to 0.1 mV, fixed rather than in significant digits, in the pulse tables and the strike files | `jetcor/strike.tcl` |
 | early break | inside the session, the first charge of a load that does not upset ends that load, and is stored as the load's break with its amplitude | `jetcor/pulse.tcl` |
 | lookup | linear in ln Q between two runs that upset, zero at or below a load's break, then linear in load between the two grid loads around the point; an error between a break and the first upset above it, and outside the charges and loads | `jetcor/pulsetable.tcl` |
 
