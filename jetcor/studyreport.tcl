@@ -117,11 +117,15 @@ proc jetcor::studyreport::lines {library png} {
     lappend lines ""
 
     # HISTOGRAM
-    lassign [jetcor::study::summary $rows] groups zeros
+    lassign [jetcor::study::summary $rows] eq2_groups eq2_zeros
     lassign [jetcor::study::summary $rows timed] timed_groups timed_zeros
-    foreach name {{later stages} {path end}} {
-        dict set groups "$name, edge timing" [dict get $timed_groups $name]
-        dict set zeros "$name, edge timing" [dict get $timed_zeros $name]
+    set groups [dict create {first stage} [dict get $eq2_groups {first stage}]]
+    set zeros [dict create {first stage} [dict get $eq2_zeros {first stage}]]
+    foreach model {{eq (2)} {edge timing}} found [list [list $eq2_groups $eq2_zeros] [list $timed_groups $timed_zeros]] {
+        foreach name {{later stages} {path end}} {
+            dict set groups "$name, $model" [dict get [lindex $found 0] $name]
+            dict set zeros "$name, $model" [dict get [lindex $found 1] $name]
+        }
     }
     lappend lines "Signed error of each model's width against ngspice's, [llength $rows] runs, both from the pulse table. The first stage is the table's width in both:"
     lappend lines ""
