@@ -177,7 +177,17 @@ proc jetcor::studyreport::lines {library png} {
         lappend lines {*}[table3_table [dict get $block rows]]
         lappend lines ""
     }
-    lappend lines "Wide pulses, the listed charges of the strike file, where PW(n0) passes twice every stage's d and eq (2) returns its input, so the intrinsic and our d give the same column:"
+    set wide 0
+    set identity 0
+    foreach level {0 1} {
+        foreach row [dict get $study designs $chain table3 $level] {
+            incr wide
+            if {[dict get $row intrinsic_ps] == [dict get $row n0_ps] && [dict get $row load_ps] == [dict get $row n0_ps]} {
+                incr identity
+            }
+        }
+    }
+    lappend lines "Wide pulses, the listed charges of the strike file, the regime where eq (2) returns its input. In $identity of these $wide rows it does so at every stage with both d, and the intrinsic and our d give the same PW(n4):"
     lappend lines ""
     foreach level {0 1} {
         lappend lines "Launching input a at $level:"
