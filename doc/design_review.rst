@@ -527,6 +527,91 @@ The review after the path-based repairs found five survivors of a second random 
      - the lock is copied unchanged, and each flip-flop stands in ``signoff/pending`` as ``LIBRARY:liberty:CELL/*/present``, not built yet
      - ``signoff lock`` and the ``liberty`` items of ``make signoff`` in ``make test``
 
+Repairs from the review of release 0.2
+--------------------------------------
+
+The review of release 0.2 found Table 3 outside the regime the paper measures, eq (2) blind to the different delays of a pulse's two edges, eleven survivors of a third random fault draw (seed 20261221), and one pulse table that a fresh run did not reproduce byte for byte. Each survivor's test below was run on a copy with its change and fails there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - RT-1
+     - every Table 3 row of both kits had PW(n0) of 205 to 930 ps, wider than 2d at every sky130 stage, so eq (2) returned its input and the intrinsic and fitted columns were one number
+     - medium
+     - nine charges a launching level bisected on the chain's strike deck at a 2 ps step until PW(n0) is within 2% of targets spread from the narrowest pulse n0 shows to four times the chain's largest d, rows with a zero n4 counted apart. The listed charges stay as a second table of wide pulses, with a count of the rows where eq (2) returns its input. The two columns now differ on both kits
+     - ``tests/table3.test``, ``replay-1`` to ``compare-1``; ``tests/strike.test``, ``regime-1``, ``table3-1``, ``report-1``; ``make study`` of 2026-12-21, run twice with byte-identical files; ``make table3-check`` in ``make strikes``
+   * - RT-2
+     - eq (2) keeps or shortens a pulse, while each stage delays its two edges by different amounts, which left a path-end mean error of 30% (SD-2)
+     - medium
+     - the pulse tables and every stage of the strike decks record both edge transitions between the kit's slew thresholds. A second study model carries both edges with the fit's delay and transition at each edge's own input transition, eq (2) with the leading edge's d still removing and attenuating. It stands beside eq (2) in every study table, Table 3 and the histogram PNG. Eq (2) stays the model of the critical charge
+     - ``tests/propagation.test``, ``edges-hand-1`` and ``edges-hand-2`` (one stage of the committed nand2_1, both polarities) to ``edges-bad-2``; ``tests/pulse.test``, ``deck-edges-1``, ``deck-edges-2``, ``edge-levels-1``, ``edges-1`` to ``edges-7``, ``lookup-12``, ``second-5``, ``second-6``; ``tests/strike.test``, ``parse-11``, ``parse-13`` to ``parse-15``; ``make pulses`` (second simulation of the edges) and ``make strikes`` in ``make test``
+   * - RT-3
+     - ``jetcor/deck.tcl``, ``window_lines``, ``min(full, $edge_estimate)`` made ``max``: a step of 5 ps where the edge asks for 0.4 ps
+     - medium
+     - a test that evaluates the deck's control lines in Tcl and reads the step it asks for
+     - ``tests/method.test``, ``deck-7``
+   * - RT-4
+     - ``jetcor/deck.tcl``, the next point's estimate ``abs(delay) + edge`` made ``- edge``, on either edge's line
+     - medium
+     - a test of both edges' estimates, 60 and 70 ps
+     - ``tests/method.test``, ``deck-8``
+   * - RT-5
+     - ``jetcor/direct.tcl``, ``let stop = $t0 + $window`` made ``-``: a negative stop time
+     - medium
+     - the stop time of the recorded session's deck, 3.45532e-09 s
+     - ``tests/qcrit.test``, ``direct-deck-4``
+   * - RT-6
+     - ``jetcor/qcrit.tcl``, ``run_path``, ``$index > [llength $paths]`` made ``>=``: the last path refused
+     - medium
+     - the last of three paths taken and the fourth refused
+     - ``tests/qcrit.test``, ``path-1``
+   * - RT-7
+     - ``jetcor/model.tcl``, ``playback``, ``$slew_ps < [lindex $slews 0]`` made ``<=``: a lookup at the first slew column refused, the column eq (2) reads
+     - medium
+     - a lookup exactly at 10 ps taken and one at 9.999999 ps refused
+     - ``tests/heldout.test``, ``playback-7``
+   * - RT-8
+     - ``jetcor/study.tcl``, ``table3``, ``$n4 > 0 ?`` made ``>=``: a zero n4 divides by zero
+     - medium
+     - a Table 3 row whose n4 is zero in ngspice gives no error and is counted apart
+     - ``tests/strike.test``, ``table3-1``
+   * - RT-9
+     - ``jetcor/strikedeck.tcl``, the window in ps ``$window * 1e12`` made ``/ 1e12``
+     - medium
+     - the recorded session's window, 3104.26 ps
+     - ``tests/strike.test``, ``parse-12``
+   * - RT-10
+     - ``jetcor/model.tcl``, ``value``, ``<= 1e-9 * abs($slew_ps)`` made ``<``
+     - low
+     - a column exactly at the tolerance taken, at a slew whose tolerance is exact in binary, and a column of 0 ps read at 0 ps
+     - ``tests/heldout.test``, ``value-1``
+   * - RT-11
+     - ``jetcor/pathdeck.tcl``, a ramp's later point ``>= $level_tolerance`` made ``>``
+     - low
+     - a point exactly 1 mV off refused and 0.999 mV taken
+     - ``tests/pathdeck.test``, ``pathdeck-ramp``
+   * - RT-12
+     - ``jetcor/fit.tcl``, ``worst] > 1.0`` made ``>= 1.0``: a column exactly at its tolerance gets a knot more
+     - low
+     - a column whose one segment sits exactly at the tolerance, and one just past it
+     - ``tests/method.test``, ``fit-9``
+   * - RT-13
+     - ``jetcor/study.tcl``, ``differences``, ``$difference > $compare_ps`` made ``>=``: a width exactly 0.5 ps off a narrow one is a difference
+     - low
+     - a committed width of 60 ps, where 0.5% is 0.3 ps and the 0.5 ps bound decides alone, against 60.5 and 60.51 ps
+     - ``tests/strike.test``, ``compare-4``
+   * - RT-14
+     - a fresh ``make pulse`` gave two amplitudes of sky130 a21oi_1 as 3.08612e-09 V against 3.08613e-09 V committed, so the tables were not reproducible byte for byte
+     - low
+     - widths and transitions written to 0.01 ps and amplitudes to 0.1 mV, fixed, in the pulse tables, strike files and Table 3 files, zero without a sign. The README says that ``make pulse`` reproduces every table
+     - ``tests/pulse.test``, ``resolution-1``; two ``make pulse`` runs in fresh clones on 2026-12-21, all 14 tables byte-identical
+
 Planted faults
 --------------
 

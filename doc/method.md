@@ -156,8 +156,10 @@ Release 0.2 starts from the pulse-generation tables of the reference paper (Quan
 - **The parser judges again.** The session prints the extreme, the first and last time points and the return of every attempt, and the crossings only of an upset. The parser decides each upset again from the extreme, and fails the cell on a run that stopped early, a missing or garbled value, a width where the output did not pass VDD/2, an upset without a width, a load whose runs end with an upset before the last charge, and a run below a charge that did not upset. That last case is the premise of the early break, that the amplitude grows with Q, and it fails rather than being read as a second break.
 - **Amplitudes past the rails.** At 1000 fC the peak strike current is about 3 mA, and outputs swing well past the opposite rail before the junctions clamp them. sky130_fd_sc_hd__inv_1 with A at 0 and Y pulled down at 0.5 fF reaches 3.23 V below its 1.8 V rail. The amplitude is the measured excursion and is not clipped.
 - **The stack net of sg13g2_nand2_1.** It touches n-diffusion only, so it is only ever pulled down. It is sensitive at A=1 B=0, where the A transistor joins it to Y. It is sensitive at A=0 B=1 too, from 300 fC at the three smallest loads: the strike pulls it far enough below ground that the A transistor, gate at 0 V, turns on and pulls Y down. sky130's stack net does the same at 1000 fC.
-- **Determinism.** Two whole runs on 8 cores on 2026-12-20, one of them under `make pulse` (555 s), wrote byte-identical tables for all 14 cells.
-- **Second simulation.** The issue names sky130 nand2_1 at A=1 B=1 with the output pulled down. Y rests at 0 V there, so a pull-down never upsets it and the entry has no charge above its break. We run the pull-up of Y at that bias instead, the entry that upsets, at the middle load and the second listed charge above the break. The fresh deck takes the same 2 ps step, so its time points follow the session's up to the session's stop time and the widths agree to the printed digits.
+- **Edges.** The session echoes each upset's crossings of its near and far slew thresholds on both edges, the leading edge's first and the trailing edge's last, and the parser turns them into transitions. A far crossing that is measured where the extreme does not pass the threshold, or missing where it does, fails the cell. Near the onset a pulse can cross VDD/2 without reaching its far threshold, and there the ramp through the near threshold and VDD/2 stands in. sg13g2's 2-NAND chain at 50 fC with a at 1 peaks at 0.613 V at n0, short of 0.96 V, and its edges come out at 168.34 and 229.50 ps that way.
+- **Resolution.** Release 0.2 wrote widths and amplitudes in six significant digits. A fresh clone's `make pulse` then gave 3.08612e-09 V where the committed table held 3.08613e-09 V, on two entries of sky130 a21oi_1 that never upset. Two hosts' runs had agreed on every other value to 0.001 ps and 0.01 mV, so the files now hold 0.01 ps and 0.1 mV, ten times coarser and fixed, and a nanovolt is 0.0000 V.
+- **Determinism.** Two `make pulse` runs in fresh clones on 2026-12-21, 892 s with JOBS=5 and 870 s with JOBS=4 on 8 cores, wrote byte-identical tables for all 14 cells. The first kept the widths and amplitudes of all 4457 upsets of release 0.2's tables within the new resolution, so adding the edges changed no width.
+- **Second simulation.** The issue names sky130 nand2_1 at A=1 B=1 with the output pulled down. Y rests at 0 V there, so a pull-down never upsets it and the entry has no charge above its break. We run the pull-up of Y at that bias instead, the entry that upsets, at the middle load and the second listed charge above the break. The fresh deck takes the same 2 ps step, so its time points follow the session's up to the session's stop time and the widths agree to the printed digits. It measures both edges' threshold crossings with its own lines too, and holds the table's transitions within 1% or 1 ps, which catches the leading and trailing edges exchanged.
 
 Release 0.2 in CI (T-4): at most 420 s of the 2400 s on 2 cores, which stood at 1871 s before it in the `make test` of cd8f452. The line was set from one probe a kit on 2026-12-20 of ten nand2_1 in series, each loaded by another, struck at the first output over a 4 ns window: a run costs 0.62 s on sky130A and 0.73 s on ihp-sg13g2 at a 10 ps step, against 1.7 s and 2.7 s at the 2 ps step of the pulse tables. The strike decks therefore take the 10 ps step that their crossing decisions need, and the hand calculation and the anchor run at that step. A run of the hand calculation's deck at 10 ps on 2026-12-20 moved the node within 0.065% of Q/C and integrated Q within 0.1%. In the `make test` of ba0e8c9 on 2 cores (1652 s in all, and 1654 s for the whole `.ci/run` on a clean clone) the pulse tables took 63 s, the strike decks 21 s and the critical charges of the 24 adder and chain paths 288 s, against the 330 s the probe gave them: 63 + 21 + 288 = 372 s of the 420 s. The bisections and direct processes of those paths summed 562 s of single-core time, 364 s on sky130A, where each fresh process loads the models for about 6 s, and 198 s on ihp-sg13g2. The faults check runs one path's critical charge twice a kit for the Q-in-pC fault, and `make signoff` took 459 s there against 447 s in the `make test` of 026b973.
 
@@ -179,24 +181,38 @@ The strike decks are the path decks of `make paths` at the typical corner, built
 | masking | a stage whose side inputs leave its output the same for both levels of its path pin gives 0, and every stage after a 0 gives 0 | `jetcor/propagation.tcl` |
 | second simulation | the 2-NAND chain's n0 width in its strike deck against the pulse table, a deck written apart with a plain capacitor for the load, at 200 fC and both launching levels, within 5%; a miss fails `make strikes` | `jetcor/study.tcl` |
 | hand calculation | eq (2) on the committed sky130 nand2_1 at 2.4863 fF, d = 33.4 ps, on each of its three branches | `tests/strike.test` |
+| edges | each stage's leading and trailing edge transitions where it upsets, measured and judged as the pulse tables' are | `jetcor/strikedeck.tcl` |
+| Table 3 in its regime | the 2-NAND chain's strike deck at a 2 ps step, each launching level's onset at n0 bisected from 1 fC to 10 pC in 14 steps (0.056%), then nine targets for PW(n0) from the narrowest pulse to four times the chain's largest d, each met within 2% by a geometric bisection of at most 16 runs | `jetcor/table3.tcl` |
 | hand calculation, edge timing | an 80 ps pulse through the committed sky130 nand2_1 at 5 fF, its leading edge in 30 ps and its trailing edge in 100 ps, gives 101.82 ps with the first output at 0 (fall 53.78 ps, rise 103.17 ps) and 20.51 ps with it at 1 (rise 72.17 ps, fall 77.02 ps) | `tests/propagation.test` |
 
 - **Step.** A probe of sky130 adder4 path 3 (ten stages, 11 runs) on 2026-12-20 gave widths at the 10 ps step within 2.55 ps of those at 2 ps (the first stage at 1000 fC, 923.5 against 920.9 ps), and within 0.9 ps (0.7%) on the narrowest pulse, 116.5 against 117.4 ps. The session took 13.4 s against 24.3 s.
 - **The study.** For each run and stage, eq (2)'s width against ngspice's: a signed error where both are wider than zero, and counts of eq (2) zero against an ngspice pulse and of the reverse. At the path end we give the mean absolute error over the runs whose ngspice end is not zero, where eq (2) zero counts 100%. It is computed twice, with eq (2) started from the pulse table (the method) and from ngspice's first-stage width (eq (2) alone). It carries no pass mark.
-- **Table 3.** The 2-NAND chain at both launching levels, with PW(n0) and PW(n4) from ngspice and PW(n4) by eq (2) started from ngspice's PW(n0), once with d as the fit's intrinsic delay (tau times p at no load, of n0's leading edge at every stage, the paper's reading of its reference 7) and once with our d.
+- **Table 3.** The 2-NAND chain at both launching levels, with PW(n0) and PW(n4) from ngspice and PW(n4) started from ngspice's PW(n0) three ways: eq (2) with d as the fit's intrinsic delay (tau times p at no load, of n0's leading edge at every stage, the paper's reading of its reference 7), eq (2) with our d, and edge timing from n0's two edges. Rows whose n4 is zero in ngspice are counted apart, as the paper's dashes are. The bisected rows come first. The strike file's rows at the listed charges follow as a second table of wide pulses, with a count of the rows where eq (2) returns its input.
+- **Table 3's targets.** The narrowest pulse is PW(n0) at the top of the onset bracket, so it depends on where the bracket falls. sky130 at a=1 gives 0.55 ps and sg13g2 at a=0 6.08 ps. The largest d on sg13g2 is g4's into the output port's 64.8 fF, 290.5 ps at a=0, so its targets reach 1162 ps, past the 766 ps that 1000 fC gives n0. The search's top is 10 pC for that reason. An onset run already within 2% of a target is taken as its row with no search.
+- **Table 3 in CI.** `make strikes` runs the seventh row at a=0 of each kit again at its committed charge, in one session, and holds every stage to the committed row within 0.5% or 0.5 ps with the same stages upset. That row reaches n4 on both kits. The sky130 session takes about 12 s, 11.5 s of it loading the kit's models.
 - **Side inputs of the 2-NAND chain.** A first draft held B on ports. sta's graph-based arrival of its path on sg13g2 at typ_1p20V_25C was then 614.3 ps against 542.8 ps in ngspice (+13.2%), while path-based timing gave +1.9%: each port brings its slow ramp into a B pin, and sta takes the worst slew into each output. This is the pessimism that leaves sg13g2's fast corner out. With B tied to 1 as in the paper, sta gives +2.46% on sg13g2 and -0.59% on sky130.
 
-Results of the `make study` of 2026-12-20 (44 s on 8 cores, 279 runs), carried by eq (2) in the same tree:
+Results of the `make study` of 2026-12-21 (186 s with JOBS=3 on 8 cores, 279 strike runs and both kits' Table 3), carried by both models in the same tree. A second `make study` in a fresh clone wrote every strike file and Table 3 file byte for byte.
 
-| kit | runs | first stage within 5% of its table | path end, eq (2) from the table | path end, from ngspice's first stage | 2-NAND chain, from the table |
-|---|---|---|---|---|---|
-| sky130A | 142 | 140 of 141 | 29.8% (119 runs) | 32.1% | 8.3% |
-| ihp-sg13g2 | 137 | 106 of 131 | 31.3% (111 runs) | 30.1% | 10.0% |
+| kit | runs | first stage within 5% of its table | path end, eq (2) from the table | eq (2) from ngspice's first stage | edge timing from the table | edge timing from ngspice's first stage | 2-NAND chain from the table, eq (2) and edge timing |
+|---|---|---|---|---|---|---|---|
+| sky130A | 142 | 140 of 141 | 29.8% (119 runs) | 32.1% | 9.6% | 10.0% | 8.3% and 6.0% |
+| ihp-sg13g2 | 137 | 106 of 131 | 31.3% (111 runs) | 30.1% | 21.0% | 20.8% | 10.0% and 3.5% |
+
+Table 3 in its regime from the same run, each mean over the rows whose n4 is not zero in ngspice. The paper gives 32.7% with the intrinsic d and 6.77% for its method.
+
+| kit | a | narrowest pulse | largest d | rows with n4 zero | intrinsic d | our d | edge timing |
+|---|---|---|---|---|---|---|---|
+| sky130A | 0 | 6.48 ps at 39.40 fC | 71.21 ps | 6 of 9 | 5.92% | 5.92% | 8.42% |
+| sky130A | 1 | 0.55 ps at 56.68 fC | 97.14 ps | 3 of 9 | 11.14% | 4.47% | 11.85% |
+| ihp-sg13g2 | 0 | 6.08 ps at 65.23 fC | 290.50 ps | 2 of 9 | 40.91% | 16.52% | 16.86% |
+| ihp-sg13g2 | 1 | 7.82 ps at 49.58 fC | 199.46 ps | 3 of 9 | 14.78% | 12.35% | 7.64% |
 
 - **What eq (2) misses.** It can only keep or shorten a pulse, and keeps every pulse wider than 2d whole. In ngspice a pulse changes at each stage by the difference between the delays of its leading and trailing edges. Along an inverting chain that difference alternates in sign and partly cancels, and on the 2-NAND chain eq (2)'s mean error at the path end is 8.3% and 10.0%. On sky130's seven-cell chain the mux2_1 and xor2_1 stages move each pulse by 140 to 250 ps, narrower at one launching level and wider at the other. Its path from `in` at 100 fC goes from 560 ps at the first stage to 42 ps at the end, where eq (2) gives 407 ps.
 - **Edge timing.** Beside eq (2) we carry both edges of the pulse down the path (`jetcor::propagation::carry_edges`). The first stage gives the width and the transitions of its leading and trailing output edges, between the kit's slew thresholds (20 and 80% on both kits), the quantity the fit calls transition. At each later stage the leading output edge is the one eq (2) follows and the trailing edge is the other. Each edge takes the fit's delay and output transition at the stage's load and at its own input transition, the previous stage's output transition of that edge, linear in slew between the model's columns. The width is eq (2) with the leading edge's d, so a pulse narrower than d is removed and one between d and 2d attenuated. A width left above 0 then gains the trailing edge's delay less the leading edge's, the shift between the two arrivals at VDD/2, and a result at or below 0 is 0. A masked stage gives 0 and every stage after a 0 gives 0, as in eq (2). An input transition outside the model's slew columns takes the nearest column, and we count those lookups, one per edge and stage, so the study can state how many there were.
+- **What edge timing gives.** At the path end it brings the mean error from 29.8% to 9.6% on sky130 and from 31.3% to 21.0% on sg13g2, and on sky130's seven-cell chain from 109.4% to 12.9%. It is worse than eq (2) just above d, where it adds the whole skew to a pulse that eq (2) has already attenuated. sky130's bisected row at 63.78 fC with a at 1 has 102.3 ps at n4, eq (2) with our d gives 99.0 ps and edge timing 152.5 ps. Of its edge lookups, 63 on sky130 and 198 on sg13g2 took the nearest slew column.
 - **Near the break.** Where the first stage's charge lies just above its table break, the table and the stage in the circuit disagree most, since the width rises steeply there. On sg13g2's 2-NAND chain at 50 fC the table gives 80 ps at n0 and ngspice 36 ps.
-- **Intrinsic against our d.** They differ only where a pulse lies below twice the larger d. On sg13g2's chain with a at 0 our d brings the n4 mean from 15.8% to 6.4%, and with a at 1 it goes from 11.7% to 12.5%. On sky130 every pulse of the chain is wider than 2d at every stage, and both columns match.
+- **Intrinsic against our d.** They differ only where a pulse lies below twice the larger d. In the bisected rows they differ on both kits. Our d brings sky130's mean at a=1 from 11.14% to 4.47% and sg13g2's at a=0 from 40.91% to 16.52%. Of the wide-pulse rows at the listed charges, sky130's are wider than 2d at every stage and both columns match in all 11. sg13g2's match in 6 of 11.
 
 ## Critical charge
 
