@@ -48,8 +48,6 @@ proc jetcor::strikedeck::charges {table entry load_fF} {
 # its extreme, and its width and edges measured only where it passes VDD/2
 proc jetcor::strikedeck::level_lines {level_index launch_volts diffusion charges nodes rests vdd window_ps header} {
     variable retries
-    variable return_volts
-    set half [jetcor::strike::number [expr {$vdd / 2.0}]]
     set t0 [jetcor::strike::number [expr {$jetcor::strike::delay_ps * 1e-12}]]
     set step [jetcor::strike::number [expr {$jetcor::strike::path_step_ps * 1e-12}]]
     set other [expr {$diffusion eq "n" ? "p" : "n"}]
@@ -68,19 +66,7 @@ proc jetcor::strikedeck::level_lines {level_index launch_volts diffusion charges
     lappend lines "let count = length(time)"
     lappend lines "let last = time\[count - 1\]"
     lappend lines "echo \"RUN $level_index \$charge window=\$window last=\$&last stop=\$&stop\""
-    lappend lines "let unsettled = 0"
-    set index 0
-    foreach node $nodes rest $rests {
-        incr index
-        set volts [jetcor::strike::number [expr {$rest ? $vdd : 0}]]
-        lappend lines "meas tran extreme_$index [expr {$rest ? "min" : "max"}] v($node)"
-        lappend lines "let initial_$index = v($node)\[0\]"
-        lappend lines "let final_$index = v($node)\[count - 1\]"
-        lappend lines "echo \"NODE $level_index \$charge $index extreme=\$&extreme_$index initial=\$&initial_$index final=\$&final_$index\""
-        lappend lines "if abs(final_$index - $volts) >= $return_volts"
-        lappend lines "let unsettled = unsettled + 1"
-        lappend lines "end"
-    }
+    lappend lines {*}[node_lines $nodes $rests $vdd "$level_index \$charge"]
     lappend lines "if unsettled = 0"
     lappend lines "break"
     lappend lines "end"
@@ -91,18 +77,46 @@ proc jetcor::strikedeck::level_lines {level_index launch_volts diffusion charges
     lappend lines "echo \"UNSETTLED $level_index \$charge\""
     lappend lines "quit"
     lappend lines "end"
+    lappend lines {*}[stage_lines $nodes $rests $vdd $header "$level_index \$charge"]
+    lappend lines "end"
+    return $lines
+}
+
+# Control lines that echo each stage output's extreme, first and last values after a run, and
+# count the outputs not back within the return limit of their rails in unsettled
+proc jetcor::strikedeck::node_lines {nodes rests vdd tag} {
+    variable return_volts
+    lappend lines "let unsettled = 0"
+    set index 0
+    foreach node $nodes rest $rests {
+        incr index
+        set volts [jetcor::strike::number [expr {$rest ? $vdd : 0}]]
+        lappend lines "meas tran extreme_$index [expr {$rest ? "min" : "max"}] v($node)"
+        lappend lines "let initial_$index = v($node)\[0\]"
+        lappend lines "let final_$index = v($node)\[count - 1\]"
+        lappend lines "echo \"NODE $tag $index extreme=\$&extreme_$index initial=\$&initial_$index final=\$&final_$index\""
+        lappend lines "if abs(final_$index - $volts) >= $return_volts"
+        lappend lines "let unsettled = unsettled + 1"
+        lappend lines "end"
+    }
+    return $lines
+}
+
+# Control lines that measure the width and both edges of each stage output whose extreme passes
+# VDD/2
+proc jetcor::strikedeck::stage_lines {nodes rests vdd header tag} {
+    set half [jetcor::strike::number [expr {$vdd / 2.0}]]
     set index 0
     foreach node $nodes rest $rests {
         incr index
         lappend lines "if extreme_$index [expr {$rest ? "<" : ">"}] $half"
         lappend lines "meas tran lead_$index when v($node)=$half [expr {$rest ? "fall=1" : "rise=1"}]"
         lappend lines "meas tran trail_$index when v($node)=$half [expr {$rest ? "rise=last" : "fall=last"}]"
-        lappend lines "echo \"WIDTH $level_index \$charge $index lead=\$&lead_$index trail=\$&trail_$index\""
+        lappend lines "echo \"WIDTH $tag $index lead=\$&lead_$index trail=\$&trail_$index\""
         lappend lines {*}[jetcor::strike::edge_lines $node $rest [jetcor::strike::edge_levels $header $vdd $rest] \
-            extreme_$index _$index "EDGE $level_index \$charge $index"]
+            extreme_$index _$index "EDGE $tag $index"]
         lappend lines "end"
     }
-    lappend lines "end"
     return $lines
 }
 

@@ -175,7 +175,6 @@ proc jetcor::table3::start {runs target_ps} {
 # only where it passes VDD/2. The vector pulse holds n0's width in seconds, or 0.
 proc jetcor::table3::run_lines {level search diffusion nodes rests vdd window_ps header} {
     set retries $jetcor::strikedeck::retries
-    set return_volts $jetcor::strikedeck::return_volts
     set half [jetcor::strike::number [expr {$vdd / 2.0}]]
     set t0 [jetcor::strike::number [expr {$jetcor::strike::delay_ps * 1e-12}]]
     set step [jetcor::strike::number [expr {$jetcor::strike::step_ps * 1e-12}]]
@@ -192,39 +191,16 @@ proc jetcor::table3::run_lines {level search diffusion nodes rests vdd window_ps
     lappend lines "let count = length(time)"
     lappend lines "let last = time\[count - 1\]"
     lappend lines "echo \"RUN $tag \$charge window=\$window last=\$&last stop=\$&stop\""
-    lappend lines "let unsettled = 0"
-    set index 0
-    foreach node $nodes rest $rests {
-        incr index
-        lappend lines "meas tran extreme_$index [expr {$rest ? "min" : "max"}] v($node)"
-        lappend lines "let initial_$index = v($node)\[0\]"
-        lappend lines "let final_$index = v($node)\[count - 1\]"
-        lappend lines "echo \"NODE $tag $index extreme=\$&extreme_$index initial=\$&initial_$index final=\$&final_$index\""
-        lappend lines "if abs(final_$index - [jetcor::strike::number [expr {$rest ? $vdd : 0}]]) >= $return_volts"
-        lappend lines "let unsettled = unsettled + 1"
-        lappend lines "end"
-    }
+    lappend lines {*}[jetcor::strikedeck::node_lines $nodes $rests $vdd $tag]
     lappend lines "if unsettled = 0" "break" "end"
     lappend lines "let longer = 2 * \$window"
     lappend lines "set window = \"\$&longer\""
     lappend lines "end"
     lappend lines "if unsettled > 0" "echo \"UNSETTLED $tag\"" "quit" "end"
 
+    lappend lines {*}[jetcor::strikedeck::stage_lines $nodes $rests $vdd $header $tag]
     lappend lines "let pulse = 0"
-    set index 0
-    foreach node $nodes rest $rests {
-        incr index
-        lappend lines "if extreme_$index [expr {$rest ? "<" : ">"}] $half"
-        lappend lines "meas tran lead_$index when v($node)=$half [expr {$rest ? "fall=1" : "rise=1"}]"
-        lappend lines "meas tran trail_$index when v($node)=$half [expr {$rest ? "rise=last" : "fall=last"}]"
-        lappend lines "echo \"WIDTH $tag $index lead=\$&lead_$index trail=\$&trail_$index\""
-        lappend lines {*}[jetcor::strike::edge_lines $node $rest [jetcor::strike::edge_levels $header $vdd $rest] \
-            extreme_$index _$index "EDGE $tag $index"]
-        if {$index == 1} {
-            lappend lines "let pulse = trail_1 - lead_1"
-        }
-        lappend lines "end"
-    }
+    lappend lines "if extreme_1 [expr {[lindex $rests 0] ? "<" : ">"}] $half" "let pulse = trail_1 - lead_1" "end"
     return $lines
 }
 
