@@ -602,7 +602,7 @@ The review of release 0.2 found Table 3 outside the regime the paper measures, e
      - a column whose one segment sits exactly at the tolerance, and one just past it
      - ``tests/method.test``, ``fit-9``
    * - RT-13
-     - ``jetcor/study.tcl``, ``differences``, ``$difference > $compare_ps`` made ``>=``: a width exactly 0.5 ps off a narrow one is a difference
+     - ``jetcor/study.tcl``, ``differences`` (now ``stage_differences``, which Table 3's CI check shares), ``$difference > $compare_ps`` made ``>=``: a width exactly 0.5 ps off a narrow one is a difference
      - low
      - a committed width of 60 ps, where 0.5% is 0.3 ps and the 0.5 ps bound decides alone, against 60.5 and 60.51 ps
      - ``tests/strike.test``, ``compare-4``

@@ -317,21 +317,34 @@ proc jetcor::study::differences {fresh committed} {
                 continue
             }
             foreach run [dict get $ours runs] run_other [dict get $block runs] {
-                set index 0
-                foreach result [dict get $run stages] result_other [dict get $run_other stages] {
-                    incr index
-                    set at "$name, launching level $level, [dict get $run charge_fC] fC, stage $index"
-                    if {[lindex $result 2] != [lindex $result_other 2]} {
-                        lappend found "$at: upset is [lindex $result 2], committed [lindex $result_other 2]"
-                        continue
-                    }
-                    foreach position {3 4 5} quantity {width {leading edge} {trailing edge}} {
-                        set difference [expr {abs([lindex $result $position] - [lindex $result_other $position])}]
-                        if {$difference > $compare_ps && $difference > $compare_pct / 100.0 * [lindex $result_other $position]} {
-                            lappend found "$at: $quantity [lindex $result $position] ps, committed [lindex $result_other $position] ps"
-                        }
-                    }
-                }
+                lappend found {*}[stage_differences "$name, launching level $level, [dict get $run charge_fC] fC" \
+                    [dict get $run stages] [dict get $run_other stages]]
+            }
+        }
+    }
+    return $found
+}
+
+# Differences of one run's stage results from the committed run's: each stage upset alike, with
+# its width and edge transitions within the bounds
+proc jetcor::study::stage_differences {at fresh committed} {
+    variable compare_pct
+    variable compare_ps
+    if {[llength $fresh] != [llength $committed]} {
+        return [list "$at: [llength $fresh] stages, committed [llength $committed]"]
+    }
+    set found {}
+    set index 0
+    foreach result $fresh other $committed {
+        incr index
+        if {[lindex $result 2] != [lindex $other 2]} {
+            lappend found "$at, stage $index: upset is [lindex $result 2], committed [lindex $other 2]"
+            continue
+        }
+        foreach position {3 4 5} quantity {width {leading edge} {trailing edge}} {
+            set difference [expr {abs([lindex $result $position] - [lindex $other $position])}]
+            if {$difference > $compare_ps && $difference > $compare_pct / 100.0 * [lindex $other $position]} {
+                lappend found "$at, stage $index: $quantity [lindex $result $position] ps, committed [lindex $other $position] ps"
             }
         }
     }

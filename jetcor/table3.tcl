@@ -833,32 +833,6 @@ proc jetcor::table3::run {design folder output} {
     return $content
 }
 
-# Differences of a fresh run's stage results from a committed row's. Each stage must upset alike,
-# with its width and edge transitions within the strike files' bounds.
-proc jetcor::table3::compare_stages {at fresh committed} {
-    set pct $jetcor::study::compare_pct
-    set ps $jetcor::study::compare_ps
-    set found {}
-    if {[llength $fresh] != [llength $committed]} {
-        return [list "$at: [llength $fresh] stages, committed [llength $committed]"]
-    }
-    set index 0
-    foreach result $fresh other $committed {
-        incr index
-        if {[lindex $result 2] != [lindex $other 2]} {
-            lappend found "$at, stage $index: upset is [lindex $result 2], committed [lindex $other 2]"
-            continue
-        }
-        foreach position {3 4 5} quantity {width {leading edge} {trailing edge}} {
-            set difference [expr {abs([lindex $result $position] - [lindex $other $position])}]
-            if {$difference > $ps && $difference > $pct / 100.0 * [lindex $other $position]} {
-                lappend found "$at, stage $index: $quantity [lindex $result $position] ps, committed [lindex $other $position] ps"
-            }
-        }
-    }
-    return $found
-}
-
 # One committed row run again in one session at its charge, each stage against the committed
 # one within the strike files' bounds. The stated inputs, the path's stages and loads must be the
 # committed ones. Writes the differences, or none, to a file, and fails on any.
@@ -906,7 +880,7 @@ proc jetcor::table3::verify {design committed output} {
         set log [jetcor::pathdeck::run $folder [deck $circuit $control] $kit]
         set runs [collect $log [dict create $check_level {check 1}] [dict create $check_level [llength $rests]]]
         set found [judge $log $runs [list $check_level check 1] $rests $vdd [dict get $design header]]
-        lappend differences {*}[compare_stages "launching level $check_level, target $check_target, $charge fC" \
+        lappend differences {*}[jetcor::study::stage_differences "launching level $check_level, target $check_target, $charge fC" \
             [dict get $found stages] [dict get $row stages]]
     }
 

@@ -344,7 +344,7 @@ test compare-1 {a width or edge 0.5 ps or 0.5% off is the same, just past both d
     set committed {{-0.4 1.6 1 200.00 10.00 100.00} {1.2 1.2 1 400.00 20.00 60.00} {0.6 0.6 0 0.00 0.00 0.00}}
     set near {{-0.4 1.6 1 200.50 10.50 100.50} {1.2 1.2 1 402.00 20.00 60.00} {0.6 0.6 0 0.00 0.00 0.00}}
     set far {{-0.4 1.6 1 201.01 10.00 100.00} {1.2 1.2 1 400.00 20.51 60.00} {0.7 0.5 1 5.00 1.00 1.00}}
-    list [jetcor::table3::compare_stages row $near $committed] [jetcor::table3::compare_stages row $far $committed]
+    list [jetcor::study::stage_differences row $near $committed] [jetcor::study::stage_differences row $far $committed]
 } -result {{} {{row, stage 1: width 201.01 ps, committed 200.00 ps} {row, stage 2: leading edge 20.51 ps, committed 20.00 ps} {row, stage 3: upset is 1, committed 0}}}
 
 cleanupTests
