@@ -60,26 +60,11 @@ proc jetcor::qcrit::level_lines {level launch_volts diffusion nodes rests vdd wi
     set end [lindex $nodes end]
     set end_rest [lindex $rests end]
     set toward [expr {$end_rest ? "<" : ">"}]
-    set runs [expr {$steps + 2}]
-    set numbers {}
-    for {set index 1} {$index <= $runs} {incr index} {
-        lappend numbers $index
-    }
 
     lappend lines "* launching level $level"
     lappend lines "alterparam launch = [jetcor::strike::number $launch_volts]"
     lappend lines "alterparam q_$other = 0"
-    lappend lines "set low = \"[jetcor::strike::number $bottom_fC]\""
-    lappend lines "set high = \"[jetcor::strike::number $top_fC]\""
-    lappend lines "set searching = \"1\""
-    lappend lines "foreach run [join $numbers]"
-    lappend lines "if \$searching = 1"
-
-    # charge of this run
-    lappend lines "if \$run = 1" "let charge = \$low" "end"
-    lappend lines "if \$run = 2" "let charge = \$high" "end"
-    lappend lines "if \$run > 2" "let charge = sqrt(\$low * \$high)" "end"
-    lappend lines "set charge = \"\$&charge\""
+    lappend lines {*}[bisection_open $bottom_fC $top_fC [expr {$steps + 2}]]
     lappend lines "let coulombs = \$charge * $scale"
     lappend lines "alterparam q_$diffusion = \$&coulombs"
     lappend lines "reset"
@@ -119,10 +104,35 @@ proc jetcor::qcrit::level_lines {level launch_volts diffusion nodes rests vdd wi
     lappend lines "end"
     lappend lines "if \$crossed = 0" "if unsettled > 0" "echo \"UNSETTLED $level \$run\"" "set searching = \"0\"" "end" "end"
 
-    # bracket
-    lappend lines "if \$run = 1" "if \$crossed = 1" "set searching = \"0\"" "end" "end"
-    lappend lines "if \$run = 2" "if \$crossed = 0" "set searching = \"0\"" "end" "end"
-    lappend lines "if \$run > 2" "if \$crossed = 1" "set high = \"\$charge\"" "else" "set low = \"\$charge\"" "end" "end"
+    lappend lines {*}[bisection_close crossed]
+    return $lines
+}
+
+# Control lines that open a geometric bisection of the variable charge in fC over a count of
+# runs: both ends of the bracket first, then its middle, while searching holds 1
+proc jetcor::qcrit::bisection_open {bottom_fC top_fC runs} {
+    set numbers {}
+    for {set index 1} {$index <= $runs} {incr index} {
+        lappend numbers $index
+    }
+    lappend lines "set low = \"[jetcor::strike::number $bottom_fC]\""
+    lappend lines "set high = \"[jetcor::strike::number $top_fC]\""
+    lappend lines "set searching = \"1\""
+    lappend lines "foreach run [join $numbers]"
+    lappend lines "if \$searching = 1"
+    lappend lines "if \$run = 1" "let charge = \$low" "end"
+    lappend lines "if \$run = 2" "let charge = \$high" "end"
+    lappend lines "if \$run > 2" "let charge = sqrt(\$low * \$high)" "end"
+    lappend lines "set charge = \"\$&charge\""
+    return $lines
+}
+
+# Control lines that close the bisection on a control variable of 1 or 0: a bottom that is 1 or
+# a top that is 0 ends the search, and any later run moves one end of the bracket
+proc jetcor::qcrit::bisection_close {verdict} {
+    lappend lines "if \$run = 1" "if \$$verdict = 1" "set searching = \"0\"" "end" "end"
+    lappend lines "if \$run = 2" "if \$$verdict = 0" "set searching = \"0\"" "end" "end"
+    lappend lines "if \$run > 2" "if \$$verdict = 1" "set high = \"\$charge\"" "else" "set low = \"\$charge\"" "end" "end"
     lappend lines "end" "end"
     return $lines
 }

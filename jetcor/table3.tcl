@@ -219,30 +219,15 @@ proc jetcor::table3::onset_lines {level diffusion nodes rests vdd window_ps head
     variable onset_steps
     check_steps
     set half [jetcor::strike::number [expr {$vdd / 2.0}]]
-    set numbers {}
-    for {set run 1} {$run <= $onset_steps + 2} {incr run} {
-        lappend numbers $run
-    }
 
     lappend lines "* onset"
-    lappend lines "set low = \"[jetcor::strike::number $bottom_fC]\""
-    lappend lines "set high = \"[jetcor::strike::number $top_fC]\""
-    lappend lines "set searching = \"1\""
-    lappend lines "foreach run [join $numbers]"
-    lappend lines "if \$searching = 1"
-    lappend lines "if \$run = 1" "let charge = \$low" "end"
-    lappend lines "if \$run = 2" "let charge = \$high" "end"
-    lappend lines "if \$run > 2" "let charge = sqrt(\$low * \$high)" "end"
-    lappend lines "set charge = \"\$&charge\""
+    lappend lines {*}[jetcor::qcrit::bisection_open $bottom_fC $top_fC [expr {$onset_steps + 2}]]
     lappend lines {*}[run_lines $level onset $diffusion $nodes $rests $vdd $window_ps $header]
 
     # bracket
     lappend lines "set upset = \"0\""
     lappend lines "if extreme_1 [expr {[lindex $rests 0] ? "<" : ">"}] $half" "set upset = \"1\"" "end"
-    lappend lines "if \$run = 1" "if \$upset = 1" "set searching = \"0\"" "end" "end"
-    lappend lines "if \$run = 2" "if \$upset = 0" "set searching = \"0\"" "end" "end"
-    lappend lines "if \$run > 2" "if \$upset = 1" "set high = \"\$charge\"" "else" "set low = \"\$charge\"" "end" "end"
-    lappend lines "end" "end"
+    lappend lines {*}[jetcor::qcrit::bisection_close upset]
     return $lines
 }
 
