@@ -47,9 +47,6 @@ proc jetcor::strikedeck::charges {table entry load_fF} {
 # window twice as long while any stage output has not returned to its rail, each stage judged by
 # its extreme, and its width and edges measured only where it passes VDD/2
 proc jetcor::strikedeck::level_lines {level_index launch_volts diffusion charges nodes rests vdd window_ps header} {
-    variable retries
-    set t0 [jetcor::strike::number [expr {$jetcor::strike::delay_ps * 1e-12}]]
-    set step [jetcor::strike::number [expr {$jetcor::strike::path_step_ps * 1e-12}]]
     set other [expr {$diffusion eq "n" ? "p" : "n"}]
 
     lappend lines "* launching level $level_index"
@@ -59,12 +56,7 @@ proc jetcor::strikedeck::level_lines {level_index launch_volts diffusion charges
     lappend lines "foreach charge [join [jetcor::pulse::charge_words $charges]]"
     lappend lines "alterparam q_$diffusion = \$charge"
     lappend lines "reset"
-    lappend lines "repeat [expr {$retries + 1}]"
-    lappend lines "destroy all"
-    lappend lines "let stop = $t0 + \$window"
-    lappend lines "tran $step \$&stop 0 $step"
-    lappend lines "let count = length(time)"
-    lappend lines "let last = time\[count - 1\]"
+    lappend lines {*}[attempt_lines $jetcor::strike::path_step_ps]
     lappend lines "echo \"RUN $level_index \$charge window=\$window last=\$&last stop=\$&stop\""
     lappend lines {*}[node_lines $nodes $rests $vdd "$level_index \$charge"]
     lappend lines "if unsettled = 0"
@@ -79,6 +71,21 @@ proc jetcor::strikedeck::level_lines {level_index launch_volts diffusion charges
     lappend lines "end"
     lappend lines {*}[stage_lines $nodes $rests $vdd $header "$level_index \$charge"]
     lappend lines "end"
+    return $lines
+}
+
+# Control lines that open the attempts of one run, each a transient over t0 and the window that
+# the variable window holds, at a time step
+proc jetcor::strikedeck::attempt_lines {step_ps} {
+    variable retries
+    set t0 [jetcor::strike::number [expr {$jetcor::strike::delay_ps * 1e-12}]]
+    set step [jetcor::strike::number [expr {$step_ps * 1e-12}]]
+    lappend lines "repeat [expr {$retries + 1}]"
+    lappend lines "destroy all"
+    lappend lines "let stop = $t0 + \$window"
+    lappend lines "tran $step \$&stop 0 $step"
+    lappend lines "let count = length(time)"
+    lappend lines "let last = time\[count - 1\]"
     return $lines
 }
 

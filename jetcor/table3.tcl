@@ -174,22 +174,14 @@ proc jetcor::table3::start {runs target_ps} {
 # returned to its rail, each stage is judged by its extreme, and its width and edges are measured
 # only where it passes VDD/2. The vector pulse holds n0's width in seconds, or 0.
 proc jetcor::table3::run_lines {level search diffusion nodes rests vdd window_ps header} {
-    set retries $jetcor::strikedeck::retries
     set half [jetcor::strike::number [expr {$vdd / 2.0}]]
-    set t0 [jetcor::strike::number [expr {$jetcor::strike::delay_ps * 1e-12}]]
-    set step [jetcor::strike::number [expr {$jetcor::strike::step_ps * 1e-12}]]
     set tag "$level $search \$run"
 
     lappend lines "let coulombs = \$charge * [jetcor::strike::number [jetcor::strike::coulombs 1]]"
     lappend lines "alterparam q_$diffusion = \$&coulombs"
     lappend lines "reset"
     lappend lines "set window = \"[jetcor::strike::number [expr {$window_ps * 1e-12}]]\""
-    lappend lines "repeat [expr {$retries + 1}]"
-    lappend lines "destroy all"
-    lappend lines "let stop = $t0 + \$window"
-    lappend lines "tran $step \$&stop 0 $step"
-    lappend lines "let count = length(time)"
-    lappend lines "let last = time\[count - 1\]"
+    lappend lines {*}[jetcor::strikedeck::attempt_lines $jetcor::strike::step_ps]
     lappend lines "echo \"RUN $tag \$charge window=\$window last=\$&last stop=\$&stop\""
     lappend lines {*}[jetcor::strikedeck::node_lines $nodes $rests $vdd $tag]
     lappend lines "if unsettled = 0" "break" "end"

@@ -179,7 +179,8 @@ test deck-struck-2 {a netlist with two .ends fails} -body {
 # SESSION OUTPUT
 
 # The recorded session: sg13g2_inv_1 at typ_1p20V_25C, loads 1 and 300 fF, charges 1000, 200,
-# 100 and 50 fC. The other session files are copies of it with the lines their tests name edited.
+# 100 and 50 fC. The other session files are copies of it with the lines their tests name edited,
+# written by tests/cases/edit_sessions.tcl.
 set session_entries {
     {bias {A 0} rest 1 net Y diffusion n}
     {bias {A 0} rest 1 net Y diffusion p}

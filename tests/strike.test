@@ -45,7 +45,9 @@ proc stage {instance type related state load} {
         to_pin [dict get [jetcor::cells::get $type] output] state $state load_fF $load]
 }
 
-# The recorded session of sg13g2's 2-NAND chain at typ_1p20V_25C, with its plan and resting levels
+# The recorded session of sg13g2's 2-NAND chain at typ_1p20V_25C, with its plan and resting levels.
+# strike_missing_width.out, strike_stopped.out and strike_unsettled.out are copies of it that
+# tests/cases/edit_sessions.tcl writes, each with the line its test names edited.
 set session_plan {
     0 {entry {bias {B 1 A 0} net Y diffusion n rest 1} charges {1000 500 300 200 100}}
     1 {entry {bias {B 1 A 1} net Y diffusion p rest 0} charges {1000 500 300 200 100 50}}
