@@ -193,8 +193,8 @@ proc jetcor::pulsereport::check_lines {} {
     lappend lines ""
     set second build/pulse/check/second.txt
     if {[file isfile $second]} {
-        set result [check_dict $second [jetcor::report::read_text $second] {cell bias net diffusion load_fF charge_fC width_ps table_width_ps error_pct amplitude_V table_amplitude_V}]
-        lappend lines "Second simulation in the last \`make test\`: [dict get $result cell], [jetcor::pulse::bias_text [dict get $result bias]], [dict get $result net] struck through its [dict get $result diffusion]-diffusion, [dict get $result load_fF] fF, [dict get $result charge_fC] fC, in a fresh ngspice from a deck written apart from the session: [dict get $result width_ps] ps against the table's [dict get $result table_width_ps] ps ([dict get $result error_pct]%), amplitude [dict get $result amplitude_V] V against [dict get $result table_amplitude_V] V."
+        set result [check_dict $second [jetcor::report::read_text $second] {cell bias net diffusion load_fF charge_fC width_ps table_width_ps error_pct amplitude_V table_amplitude_V lead_ps table_lead_ps trail_ps table_trail_ps}]
+        lappend lines "Second simulation in the last \`make test\`: [dict get $result cell], [jetcor::pulse::bias_text [dict get $result bias]], [dict get $result net] struck through its [dict get $result diffusion]-diffusion, [dict get $result load_fF] fF, [dict get $result charge_fC] fC, in a fresh ngspice from a deck written apart from the session: [dict get $result width_ps] ps against the table's [dict get $result table_width_ps] ps ([dict get $result error_pct]%), amplitude [dict get $result amplitude_V] V against [dict get $result table_amplitude_V] V, leading edge [dict get $result lead_ps] ps against [dict get $result table_lead_ps] ps and trailing edge [dict get $result trail_ps] ps against [dict get $result table_trail_ps] ps."
     } else {
         lappend lines "Second simulation: not run."
     }
