@@ -235,5 +235,16 @@ proc jetcor::studyreport::lines {library png} {
         lappend lines "    not run"
     }
     lappend lines ""
+    set check [file join build table3 check_$library.txt]
+    lappend lines "Table 3's row $jetcor::table3::check_target at launching level $jetcor::table3::check_level, run again at its committed charge in the last \`make test\`:"
+    lappend lines ""
+    if {[file isfile $check]} {
+        foreach line [split [string trim [jetcor::report::read_text $check]] \n] {
+            lappend lines "    $line"
+        }
+    } else {
+        lappend lines "    not run"
+    }
+    lappend lines ""
     return $lines
 }
