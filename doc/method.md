@@ -190,6 +190,7 @@ The strike decks are the path decks of `make paths` at the typical corner, built
 - **Table 3.** The 2-NAND chain at both launching levels, with PW(n0) and PW(n4) from ngspice and PW(n4) started from ngspice's PW(n0) three ways: eq (2) with d as the fit's intrinsic delay (tau times p at no load, of n0's leading edge at every stage, the paper's reading of its reference 7), eq (2) with our d, and edge timing from n0's two edges. Rows whose n4 is zero in ngspice are counted apart, as the paper's dashes are. The bisected rows come first. The strike file's rows at the listed charges follow as a second table of wide pulses, with a count of the rows where eq (2) returns its input.
 - **Table 3's targets.** The narrowest pulse is PW(n0) at the top of the onset bracket, so it depends on where the bracket falls. sky130 at a=1 gives 0.55 ps and sg13g2 at a=0 6.08 ps. The largest d on sg13g2 is g4's into the output port's 64.8 fF, 290.5 ps at a=0, so its targets reach 1162 ps, past the 766 ps that 1000 fC gives n0. The search's top is 10 pC for that reason. An onset run already within 2% of a target is taken as its row with no search.
 - **Table 3 in CI.** `make strikes` runs the seventh row at a=0 of each kit again at its committed charge, in one session, and holds every stage to the committed row within 0.5% or 0.5 ps with the same stages upset. That row reaches n4 on both kits. The sky130 session takes about 12 s, 11.5 s of it loading the kit's models.
+- **CI share (R5-5).** Table 3 in its regime and the edges had 30 s on 2 cores. We ran `make pulses` and `make strikes` twice each, alternately, on 2 cores by taskset, in the trees of two clean-clone CI runs, one of 8e5cac0 before this change and one of e87da3c with it (2026-12-21). `make pulses` took 53.1 and 52.0 s before and 52.2 and 51.0 s after. `make strikes` took 18.3 and 15.8 s before and 23.5 and 27.7 s after. The change costs about 9 s of its 30 s. The whole `.ci/run` of e87da3c took 2145 s (`make test` 2142 s) on a host that ran every step slower than these runs an hour later, the CI sample 855 s against 602 s in the run of d287e15 with the same work, so the two runs' step times do not measure the change.
 - **Side inputs of the 2-NAND chain.** A first draft held B on ports. sta's graph-based arrival of its path on sg13g2 at typ_1p20V_25C was then 614.3 ps against 542.8 ps in ngspice (+13.2%), while path-based timing gave +1.9%: each port brings its slow ramp into a B pin, and sta takes the worst slew into each output. This is the pessimism that leaves sg13g2's fast corner out. With B tied to 1 as in the paper, sta gives +2.46% on sg13g2 and -0.59% on sky130.
 
 Results of the `make study` of 2026-12-21 (186 s with JOBS=3 on 8 cores, 279 strike runs and both kits' Table 3), carried by both models in the same tree. A second `make study` in a fresh clone wrote every strike file and Table 3 file byte for byte.
