@@ -172,13 +172,7 @@ proc jetcor::pulsereport::check_lines {} {
     set compare build/pulse/compare.txt
     lappend lines "Fresh tables of the last \`make test\` against the committed ones:"
     lappend lines ""
-    if {[file isfile $compare]} {
-        foreach line [split [string trim [jetcor::report::read_text $compare]] \n] {
-            lappend lines "    $line"
-        }
-    } else {
-        lappend lines "    not run"
-    }
+    lappend lines {*}[jetcor::report::quoted_files [glob -nocomplain $compare]]
     lappend lines ""
     set hand build/pulse/check/hand.txt
     if {[file isfile $hand]} {

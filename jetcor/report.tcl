@@ -27,6 +27,17 @@ proc jetcor::report::read_text {path} {
     return [jetcor::read_text $path "report input (run make and make test first)"]
 }
 
+# The lines of some result files, each indented as a block, or "not run" where there are none
+proc jetcor::report::quoted_files {paths} {
+    set lines {}
+    foreach path $paths {
+        foreach line [split [string trim [read_text $path]] \n] {
+            lappend lines "    $line"
+        }
+    }
+    return [expr {[llength $lines] ? $lines : [list "    not run"]}]
+}
+
 # Lines of a markdown table, one separator cell per header cell, and every row as wide
 proc jetcor::report::markdown_table {header rows} {
     set columns [llength $header]

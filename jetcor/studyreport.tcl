@@ -225,26 +225,11 @@ proc jetcor::studyreport::lines {library png} {
     set found [glob -nocomplain [file join $compare *.compare.txt]]
     lappend lines "Fresh strike runs of the last \`make test\` against the committed ones:"
     lappend lines ""
-    if {[llength $found]} {
-        foreach file $found {
-            foreach line [split [string trim [jetcor::report::read_text $file]] \n] {
-                lappend lines "    $line"
-            }
-        }
-    } else {
-        lappend lines "    not run"
-    }
+    lappend lines {*}[jetcor::report::quoted_files $found]
     lappend lines ""
-    set check [file join build table3 check_$library.txt]
     lappend lines "Table 3's row $jetcor::table3::check_target at launching level $jetcor::table3::check_level, run again at its committed charge in the last \`make test\`:"
     lappend lines ""
-    if {[file isfile $check]} {
-        foreach line [split [string trim [jetcor::report::read_text $check]] \n] {
-            lappend lines "    $line"
-        }
-    } else {
-        lappend lines "    not run"
-    }
+    lappend lines {*}[jetcor::report::quoted_files [glob -nocomplain [file join build table3 check_$library.txt]]]
     lappend lines ""
     return $lines
 }

@@ -129,4 +129,15 @@ test report-legend-2 {the label of histogram (d) gives a stage's error_pct, abov
     }
 } -result {{10.00 10.00} {-10.00 -10.00}}
 
+test quoted-1 {result files quoted in order as one block, none is "not run", and a named file that is missing fails} -body {
+    file mkdir $work
+    foreach {name text} {first.txt "one\ntwo\n" second.txt "three\n"} {
+        set channel [open [file join $work $name] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    list [jetcor::report::quoted_files [list [file join $work first.txt] [file join $work second.txt]]] \
+        [jetcor::report::quoted_files {}] [catch {jetcor::report::quoted_files [list [file join $work none.txt]]}]
+} -result {{{    one} {    two} {    three}} {{    not run}} 1}
+
 cleanupTests
