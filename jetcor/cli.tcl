@@ -1040,35 +1040,54 @@ proc jetcor::cli::pulse_compare {fresh committed kit_corners types} {
     }
 }
 
-# Every cell's committed table loads, or the cell stands in the pending list by name
+# Every cell's committed table loads and its held-out points are judged again from the file. A
+# cell whose points miss, or that has no table, stands in the pending list by name; a listed cell
+# that passes fails.
 proc jetcor::cli::pulse_tables {models kit_corners types pending} {
     set text [jetcor::read_text $pending "pending list"]
     set problems {}
-    set loaded 0
+    set lines {}
     foreach {kit corner} $kit_corners {
         foreach type $types {
             set cell [jetcor::kit::cell_name $kit $type]
             set key "jetcor:pulse:$cell/$corner"
             set path [jetcor::pulse::table_path $models $kit $corner $cell]
             set listed [regexp -line "^[string map {. \\.} $key]\\s" $text]
-            if {[file exists $path]} {
+            if {![file exists $path]} {
+                if {!$listed} {
+                    lappend problems "$path does not exist and $key does not stand in $pending"
+                }
+                continue
+            }
+            if {[catch {
+                set table [jetcor::pulsetable::read $path]
+                set missed [jetcor::pulsepoints::recheck $path $table]
+            } message]} {
+                lappend problems $message
+                continue
+            }
+            set points [dict get $table points]
+            set held [llength [lmap point $points {expr {[jetcor::pulsepoints::tabled $table $point] ? [continue] : 1}}]]
+            if {[llength $missed]} {
+                set worst [jetcor::pulsepoints::describe $table [jetcor::pulsepoints::worst $table $missed]]
+                lappend lines "$cell $corner: [llength $missed] of $held held-out points miss, the worst $worst"
+                if {!$listed} {
+                    lappend problems "$cell $corner: [llength $missed] held-out points miss and $key does not stand in $pending"
+                }
+            } else {
+                set worst [jetcor::pulsepoints::worst $table $points]
+                lappend lines "$cell $corner: $held held-out points pass, [llength [dict get $table repairs]] loads added, the worst [jetcor::pulsepoints::describe $table $worst]"
                 if {$listed} {
-                    lappend problems "$key stands in $pending, but $path exists"
+                    lappend problems "$key stands in $pending, but its table passes its held-out points"
                 }
-                if {[catch {jetcor::pulsetable::read $path} message]} {
-                    lappend problems $message
-                } else {
-                    incr loaded
-                }
-            } elseif {!$listed} {
-                lappend problems "$path does not exist and $key does not stand in $pending"
             }
         }
     }
+    jetcor::pulsecheck::write_lines [root build pulse heldout.txt] $lines
+    puts [join $lines \n]
     if {[llength $problems]} {
         error [join $problems \n]
     }
-    puts "$loaded pulse tables loaded"
 }
 
 proc jetcor::cli::pulse_hand {} {

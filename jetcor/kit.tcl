@@ -25,6 +25,7 @@ namespace eval jetcor::kit {
             }
             typical tt_025C_1v80
             reference_pct 10
+            qs_fC 5.0
         }
         ihp-sg13g2 {
             library sg13g2_stdcell
@@ -48,6 +49,7 @@ namespace eval jetcor::kit {
             }
             typical typ_1p20V_25C
             reference_pct 25
+            qs_fC 5.0
         }
     }
 }

@@ -8,7 +8,13 @@ namespace eval jetcor::pulse {
     # whole run of the tables on 8 cores; for the order of sessions only
     variable run_cost_s {sky130A 0.15 ihp-sg13g2 0.3}
     variable start_cost_s {sky130A 7.0 ihp-sg13g2 0.2}
-    variable runs_per_load 3
+    variable runs_per_load 12
+    # Onset of each load to 1% of its break or Q_s/20, whichever is smaller, in at most this many
+    # steps, and the charges added above it
+    variable tolerance_pct 1.0
+    variable bisection_steps 24
+    variable added 4
+    variable intervals 2
 }
 
 proc jetcor::pulse::run_folder {kit corner cell} {
@@ -21,7 +27,7 @@ proc jetcor::pulse::table_path {folder kit corner cell} {
 
 # Words of the charge and load lists as the session writes and echoes them
 proc jetcor::pulse::charge_words {charges} {
-    return [lmap charge $charges {jetcor::strike::number [jetcor::strike::coulombs $charge]}]
+    return [lmap charge $charges {jetcor::strike::coulombs $charge; jetcor::strike::number $charge}]
 }
 
 proc jetcor::pulse::load_words {loads} {
@@ -107,10 +113,10 @@ proc jetcor::pulse::struck_netlist {text cell pairs} {
     return $struck
 }
 
-# Control lines of one entry: each load from its smallest, each charge from the largest down until
-# the first that does not upset, each run again with a window twice as long while the output has
-# not returned, and an upset's width and edges measured
-proc jetcor::pulse::entry_lines {index entry pair_index previous loads charges vdd output header} {
+# Control lines of one run at the charge in fC of the control variable charge: again with a window
+# twice as long while the output has not returned, an upset's width and edges measured, and the
+# control variable crossed set to 1 where it upset. Every echo carries the run's tag.
+proc jetcor::pulse::run_lines {tag entry pair_index vdd output header} {
     variable window_ps
     variable retries
     variable return_volts
@@ -123,20 +129,12 @@ proc jetcor::pulse::entry_lines {index entry pair_index previous loads charges v
     set node [string tolower $output]
     set t0 [jetcor::strike::number [expr {$jetcor::strike::delay_ps * 1e-12}]]
     set step [jetcor::strike::number [expr {$jetcor::strike::step_ps * 1e-12}]]
+    set key "$tag \$load \$charge"
 
-    lappend lines "* entry $index: [bias_text [dict get $entry bias]], [dict get $entry net] [dict get $entry diffusion], $output rests at [dict get $entry rest]"
-    foreach {pin level} [dict get $entry bias] {
-        lappend lines "alterparam in_$pin = [jetcor::strike::number [expr {$level ? $vdd : 0}]]"
-    }
-    if {$previous ne "" && $previous != $pair_index} {
-        lappend lines "alterparam q$previous = 0"
-    }
-    lappend lines "set window = \"[jetcor::strike::number [expr {$window_ps * 1e-12}]]\""
-    lappend lines "foreach load [join [load_words $loads]]"
-    lappend lines "alterparam cl = \$load"
-    lappend lines "foreach charge [join [charge_words $charges]]"
-    lappend lines "alterparam q$pair_index = \$charge"
+    lappend lines "let coulombs = \$charge * 1e-15"
+    lappend lines "alterparam q$pair_index = \$&coulombs"
     lappend lines "reset"
+    lappend lines "set window = \"[jetcor::strike::number [expr {$window_ps * 1e-12}]]\""
     lappend lines "repeat [expr {$retries + 1}]"
     lappend lines "destroy all"
     lappend lines "let stop = $t0 + \$window"
@@ -146,7 +144,7 @@ proc jetcor::pulse::entry_lines {index entry pair_index previous loads charges v
     lappend lines "let last = time\[count - 1\]"
     lappend lines "let final = v($node)\[count - 1\]"
     lappend lines "let initial = v($node)\[0\]"
-    lappend lines "echo \"RUN $index \$load \$charge window=\$window extreme=\$&extreme initial=\$&initial final=\$&final last=\$&last stop=\$&stop\""
+    lappend lines "echo \"RUN $key window=\$window extreme=\$&extreme initial=\$&initial final=\$&final last=\$&last stop=\$&stop\""
     lappend lines "if abs(final - [jetcor::strike::number $rest]) < $return_volts"
     lappend lines "break"
     lappend lines "end"
@@ -154,24 +152,136 @@ proc jetcor::pulse::entry_lines {index entry pair_index previous loads charges v
     lappend lines "set window = \"\$&longer\""
     lappend lines "end"
     lappend lines "if abs(final - [jetcor::strike::number $rest]) >= $return_volts"
-    lappend lines "echo \"UNSETTLED $index \$load \$charge\""
+    lappend lines "echo \"UNSETTLED $key\""
     lappend lines "quit"
     lappend lines "end"
+    lappend lines "set crossed = \"0\""
     lappend lines "if extreme $away $half"
+    lappend lines "set crossed = \"1\""
     lappend lines "meas tran lead when v($node)=$half $lead"
     lappend lines "meas tran trail when v($node)=$half $trail"
-    lappend lines "echo \"WIDTH $index \$load \$charge lead=\$&lead trail=\$&trail\""
+    lappend lines "echo \"WIDTH $key lead=\$&lead trail=\$&trail\""
     lappend lines {*}[jetcor::strike::edge_lines $node [dict get $entry rest] \
-        [jetcor::strike::edge_levels $header $vdd [dict get $entry rest]] extreme "" "EDGE $index \$load \$charge"]
-    lappend lines "else"
-    lappend lines "break"
-    lappend lines "end"
-    lappend lines "end"
+        [jetcor::strike::edge_levels $header $vdd [dict get $entry rest]] extreme "" "EDGE $key"]
     lappend lines "end"
     return $lines
 }
 
-proc jetcor::pulse::write_deck {folder kit corner cell text entries loads charges header} {
+# Control lines that set an entry's bias and strike its pair, the previous pair's charge cleared
+proc jetcor::pulse::bias_lines {entry pair_index previous vdd} {
+    foreach {pin level} [dict get $entry bias] {
+        lappend lines "alterparam in_$pin = [jetcor::strike::number [expr {$level ? $vdd : 0}]]"
+    }
+    if {$previous ne "" && $previous != $pair_index} {
+        lappend lines "alterparam q$previous = 0"
+    }
+    return $lines
+}
+
+# Control lines of one entry at each of its loads from the smallest: the listed charges from the
+# largest down until the first that does not upset; then the onset bisected between that break
+# and the last listed upset until the two ends lie within the tolerance, at most a count of
+# steps; then the added charges, geometric in each of the first listed intervals above the onset,
+# since widths still rise steeply up to about twice the onset
+proc jetcor::pulse::entry_lines {index entry pair_index previous loads charges vdd output header onset_inputs} {
+    set added [dict get $onset_inputs added]
+    set parts {}
+    for {set part 1} {$part <= $added} {incr part} {
+        lappend parts $part
+    }
+    set run [list $entry $pair_index $vdd $output $header]
+
+    lappend lines "* entry $index: [bias_text [dict get $entry bias]], [dict get $entry net] [dict get $entry diffusion], $output rests at [dict get $entry rest]"
+    lappend lines {*}[bias_lines $entry $pair_index $previous $vdd]
+    lappend lines "foreach load [join [load_words $loads]]"
+    lappend lines "alterparam cl = \$load"
+    lappend lines "set upset_least = \"0\"" "set upset_prior = \"0\"" "set upset_third = \"0\"" "set broke = \"0\""
+
+    # listed charges
+    lappend lines "foreach charge [join [charge_words $charges]]"
+    lappend lines {*}[run_lines "LISTED $index" {*}$run]
+    lappend lines "if \$crossed = 1" "set upset_third = \"\$upset_prior\"" "set upset_prior = \"\$upset_least\"" "set upset_least = \"\$charge\""
+    lappend lines "else" "set broke = \"\$charge\"" "break" "end"
+    lappend lines "end"
+
+    # bisection of the onset. Each run destroys the plots and the vectors made in them, so the
+    # bracket lives in control variables and each step makes its vectors again.
+    lappend lines "if \$broke > 0" "if \$upset_least > 0"
+    lappend lines "set low = \"\$broke\"" "set high = \"\$upset_least\""
+    set twentieth [jetcor::strike::number [expr {[dict get $onset_inputs qs_fC] / 20.0}]]
+    lappend lines "repeat [dict get $onset_inputs steps]"
+    lappend lines "let tolerance = [jetcor::strike::number [expr {[dict get $onset_inputs tolerance_pct] / 100.0}]] * \$low"
+    lappend lines "if tolerance > $twentieth" "let tolerance = $twentieth" "end"
+    lappend lines "let gap = \$high - \$low"
+    lappend lines "if gap > tolerance"
+    lappend lines "let middle = (\$low + \$high) / 2"
+    lappend lines "set charge = \"\$&middle\""
+    lappend lines {*}[run_lines "BISECTION $index" {*}$run]
+    lappend lines "if \$crossed = 1" "set high = \"\$charge\"" "else" "set low = \"\$charge\"" "end"
+    lappend lines "end"
+    lappend lines "end"
+
+    # added charges above the onset, in each of the listed intervals above it
+    lappend lines "let onset = \$high" "let listed = \$upset_least"
+    lappend lines "if onset < listed" "set next = \"\$upset_least\"" "set after = \"\$upset_prior\""
+    lappend lines "else" "set next = \"\$upset_prior\"" "set after = \"\$upset_third\"" "end"
+    lappend lines "set from = \"\$high\""
+    foreach to [lrange {next after} 0 [dict get $onset_inputs intervals]-1] {
+        lappend lines "if \$$to > 0"
+        lappend lines "foreach part [join $parts]"
+        lappend lines "let added = \$from * exp(\$part * ln(\$$to / \$from) / [expr {$added + 1}])"
+        lappend lines "set charge = \"\$&added\""
+        lappend lines {*}[run_lines "ADDED $index" {*}$run]
+        lappend lines "end"
+        lappend lines "set from = \"\$$to\""
+        lappend lines "end"
+    }
+    lappend lines "end" "end"
+    lappend lines "end"
+    return $lines
+}
+
+# Control lines of held-out points, each one run at its entry, load and charge
+proc jetcor::pulse::point_lines {points entries pairs vdd output header} {
+    set previous ""
+    set number 0
+    foreach point $points {
+        set entry [lindex $entries [dict get $point entry]]
+        set pair_index [lsearch -exact $pairs [list [dict get $entry net] [dict get $entry diffusion]]]
+        lappend lines "* held-out point $number: entry [dict get $point entry], [dict get $point load_fF] fF, [dict get $point charge_fC] fC"
+        lappend lines {*}[bias_lines $entry $pair_index $previous $vdd]
+        lappend lines "set load = \"[load_words [list [dict get $point load_fF]]]\""
+        lappend lines "alterparam cl = \$load"
+        lappend lines "set charge = \"[charge_words [list [dict get $point charge_fC]]]\""
+        lappend lines {*}[run_lines "POINT $number" $entry $pair_index $vdd $output $header]
+        set previous $pair_index
+        incr number
+    }
+    return $lines
+}
+
+# Control lines of a table session: each entry at each of its loads, a list of load and grid
+# flag pairs, with its listed charges, bisection and added charges. Entries left out have no
+# loads.
+proc jetcor::pulse::table_lines {entries loads charges vdd output header onset_inputs} {
+    set pairs [pairs $entries]
+    set lines {}
+    set previous ""
+    set index 0
+    foreach entry $entries entry_loads $loads {
+        if {[llength $entry_loads]} {
+            set pair_index [lsearch -exact $pairs [list [dict get $entry net] [dict get $entry diffusion]]]
+            lappend lines {*}[entry_lines $index $entry $pair_index $previous [dict keys $entry_loads] $charges $vdd $output $header $onset_inputs]
+            set previous $pair_index
+        }
+        incr index
+    }
+    return $lines
+}
+
+# A deck of the cell with a strike source on every struck pair of its entries and the control
+# lines given, written into its own folder
+proc jetcor::pulse::write_deck {folder kit corner cell text entries load_fF lines} {
     file mkdir $folder
     set vdd [jetcor::kit::corner $kit $corner vdd]
     set ports [jetcor::kit::ports $kit $cell]
@@ -199,16 +309,6 @@ proc jetcor::pulse::write_deck {folder kit corner cell text entries loads charge
         lappend parameters q$index=0
     }
 
-    set runs {}
-    set previous ""
-    set index 0
-    foreach entry $entries {
-        set pair_index [lsearch -exact $pairs [list [dict get $entry net] [dict get $entry diffusion]]]
-        lappend runs {*}[entry_lines $index $entry $pair_index $previous $loads $charges $vdd $output $header]
-        set previous $pair_index
-        incr index
-    }
-
     set text [string map [list \
         {{CELL}} $cell \
         {{CORNER}} $corner \
@@ -216,12 +316,12 @@ proc jetcor::pulse::write_deck {folder kit corner cell text entries loads charge
         {{NETLIST}} [file normalize $netlist] \
         {{TEMP}} [jetcor::kit::corner $kit $corner temp] \
         {{VDD}} [jetcor::strike::number $vdd] \
-        {{LOAD}} [jetcor::strike::number [expr {[lindex $loads 0] * 1e-15}]] \
+        {{LOAD}} [jetcor::strike::number [expr {$load_fF * 1e-15}]] \
         {{PARAMETERS}} [join $parameters " "] \
         {{SOURCES}} [join $sources \n] \
         {{PORTS}} [join $ports " "] \
         {{OUTPUT}} $output \
-        {{RUNS}} [join $runs \n] \
+        {{RUNS}} [join $lines \n] \
     ] [jetcor::deck::template pulse.sp]]
     set path [file join $folder deck.sp]
     set channel [open $path w]
@@ -262,123 +362,283 @@ proc jetcor::pulse::judge_attempts {context attempts rest_volts} {
     return $extreme
 }
 
-# Runs of every entry and load from one session's output. A run upsets where the extreme passes
-# VDD/2; its width and both edges must then be measured. A run that does not upset ends its load
-# as the break, and every run above it must have upset.
-proc jetcor::pulse::parse {log entries loads charges vdd header} {
+# Every run of a session's output by its tag, index, load and charge words: the charges of each
+# tag, index and load in the order run, and each run's attempts, width and edges
+proc jetcor::pulse::collect {log} {
     set text [jetcor::read_text $log "pulse session output"]
-    set load_words [load_words $loads]
-    set charge_words [charge_words $charges]
-    set half [expr {$vdd / 2.0}]
-
-    set attempts {}
-    set widths {}
-    set edges {}
+    set order {}
+    set facts {}
+    set last ""
     foreach line [split $text \n] {
-        if {[regexp {^(RUN|WIDTH|EDGE|UNSETTLED) (\S+) (\S+) (\S+)(.*)$} $line -> kind index load charge rest]} {
-            set load_index [lsearch -exact $load_words $load]
-            set charge_index [lsearch -exact $charge_words $charge]
-            if {![string is integer -strict $index] || $index < 0 || $index >= [llength $entries] || $load_index < 0 || $charge_index < 0} {
-                error "$log: garbled line '$line'"
+        if {![regexp {^(RUN|WIDTH|EDGE|UNSETTLED)\M} $line]} {
+            continue
+        }
+        if {![regexp {^(RUN|WIDTH|EDGE|UNSETTLED) (LISTED|BISECTION|ADDED|POINT) (\S+) (\S+) (\S+)(.*)$} $line -> kind tag index load charge rest]
+            || ![string is integer -strict $index] || ![string is double -strict $load] || ![string is double -strict $charge]} {
+            error "$log: garbled line '$line'"
+        }
+        set key [list $tag $index $load $charge]
+        set context "$log: [string tolower $tag] run of entry or point $index at $load F, $charge fC"
+        switch -- $kind {
+            RUN {
+                if {$key ne $last} {
+                    if {[dict exists $facts $key]} {
+                        error "$context: a second run"
+                    }
+                    dict lappend order [list $tag $index $load] $charge
+                    dict set facts $key [dict create attempts {}]
+                    set last $key
+                }
+                dict set facts $key attempts [concat [dict get $facts $key attempts] [list $rest]]
             }
-            set key [list $index $load_index $charge_index]
-            set context "$log: entry $index, load [lindex $loads $load_index] fF, [lindex $charges $charge_index] fC"
-            switch -- $kind {
-                RUN { dict lappend attempts $key $rest }
-                WIDTH {
-                    if {[dict exists $widths $key]} {
-                        error "$context: a second width"
-                    }
-                    dict set widths $key $rest
+            WIDTH {
+                if {$key ne $last} {
+                    error "$context: a width of no run"
                 }
-                EDGE {
-                    if {![regexp {^ (lead|trail) (.*)$} $rest -> side values]} {
-                        error "$log: garbled line '$line'"
-                    }
-                    if {[dict exists $edges $key $side]} {
-                        error "$context: a second $side edge"
-                    }
-                    dict set edges $key $side $values
+                if {[dict exists $facts $key width]} {
+                    error "$context: a second width"
                 }
-                UNSETTLED {
-                    error "$context: the output did not return within [expr {$jetcor::pulse::return_volts * 1000}] mV of its rail after $jetcor::pulse::retries longer windows"
+                dict set facts $key width $rest
+            }
+            EDGE {
+                if {$key ne $last || ![regexp {^ (lead|trail) (.*)$} $rest -> side values]} {
+                    error "$log: garbled line '$line'"
                 }
+                if {[dict exists $facts $key edges $side]} {
+                    error "$context: a second $side edge"
+                }
+                dict set facts $key edges $side $values
+            }
+            UNSETTLED {
+                error "$context: the output did not return within [expr {$jetcor::pulse::return_volts * 1000}] mV of its rail after $jetcor::pulse::retries longer windows"
             }
         }
     }
+    return [dict create order $order facts $facts used {}]
+}
 
+# One run judged from the collected facts: its charge, whether it upset, its amplitude and
+# attempts, and an upset's width and both edge transitions
+proc jetcor::pulse::run_result {collected key context entry vdd header kind} {
+    if {![dict exists $collected facts $key]} {
+        error "$context: no run"
+    }
+    set fact [dict get $collected facts $key]
+    set rest_volts [expr {[dict get $entry rest] ? $vdd : 0.0}]
+    set half [expr {$vdd / 2.0}]
+    set extreme [judge_attempts $context [dict get $fact attempts] $rest_volts]
+    set amplitude [expr {[dict get $entry rest] ? $vdd - $extreme : $extreme}]
+    set upset [expr {[dict get $entry rest] ? $extreme < $half : $extreme > $half}]
+    set run [dict create charge_fC [lindex $key 3] upset $upset amplitude_V [jetcor::strike::volts_text $amplitude] \
+        attempts [llength [dict get $fact attempts]] kind $kind]
+    if {!$upset} {
+        if {[dict exists $fact width] || [dict exists $fact edges]} {
+            error "$context: a width or an edge where the output did not pass VDD/2"
+        }
+        return $run
+    }
+    if {![dict exists $fact width]} {
+        error "$context: the output passed VDD/2 and no width was measured"
+    }
+    set lead [jetcor::measure::value [dict get $fact width] lead $context]
+    set trail [jetcor::measure::value [dict get $fact width] trail $context]
+    if {$trail <= $lead} {
+        error "$context: the pulse ends at $trail s, not after it begins at $lead s"
+    }
+    dict set run width_ps [jetcor::strike::time_text [expr {($trail - $lead) * 1e12}]]
+    set levels [jetcor::strike::edge_levels $header $vdd [dict get $entry rest]]
+    foreach side {lead trail} {
+        if {![dict exists $fact edges $side]} {
+            error "$context: the output passed VDD/2 and its $side edge was not measured"
+        }
+        set transition [jetcor::strike::transition $context [dict get $fact edges $side] $levels $side \
+            [dict get $entry rest] $extreme $half [set $side]]
+        dict set run ${side}_transition_ps [jetcor::strike::time_text $transition]
+    }
+    return $run
+}
+
+# Charge words a tag ran at one index and load, in order
+proc jetcor::pulse::ran {collected tag index load_word} {
+    set key [list $tag $index $load_word]
+    return [expr {[dict exists $collected order $key] ? [dict get $collected order $key] : {}}]
+}
+
+# A deck's charge word against the charge the method needs there, within the deck's six digits
+proc jetcor::pulse::same_charge {context word expected} {
+    if {abs($word - $expected) > 1e-5 * $expected} {
+        error "$context: charge $word fC, where the method needs [format %.6g $expected] fC"
+    }
+}
+
+# One entry's record at one load: the listed charges from the largest down to the break, the
+# bisection replayed against the deck's verdicts, and the added charges, each run where the
+# method puts it
+proc jetcor::pulse::load_record {collected index entry load grid charges vdd header onset_inputs log} {
+    set load_word [load_words [list $load]]
+    set context "$log: entry $index ([bias_text [dict get $entry bias]], [dict get $entry net] [dict get $entry diffusion]), load $load fF"
+    set judged {}
+    set made 0
+
+    # listed charges
+    set listed_words [ran $collected LISTED $index $load_word]
+    set words [charge_words $charges]
+    if {[llength $listed_words] > [llength $words] || $listed_words ne [lrange $words 0 [llength $listed_words]-1]} {
+        error "$context: listed runs at {$listed_words} fC, where the list runs {$words} fC"
+    }
+    set break {}
+    set upsets {}
+    foreach word $listed_words {
+        set run [run_result $collected [list LISTED $index $load_word $word] "$context, $word fC" $entry $vdd $header listed]
+        incr made
+        if {[dict size $break]} {
+            error "$context: a run at $word fC below the break at [dict get $break charge_fC] fC"
+        }
+        if {[dict get $run upset]} {
+            lappend upsets $run
+        } else {
+            set break $run
+        }
+    }
+    if {![dict size $break] && [llength $listed_words] < [llength $words]} {
+        error "$context: runs end at [lindex $listed_words end] fC with no break"
+    }
+    set record [dict create load_fF $load grid $grid runs {} break {} bisection {} made 0]
+    set bisection_words [ran $collected BISECTION $index $load_word]
+    set added_words [ran $collected ADDED $index $load_word]
+    if {![dict size $break] || ![llength $upsets]} {
+        if {[llength $bisection_words] || [llength $added_words]} {
+            error "$context: a bisection or added charges with no onset to find"
+        }
+        dict set record runs [lmap run $upsets {strip $run}]
+        if {[dict size $break]} {
+            dict set record break [strip $break]
+        }
+        dict set record made $made
+        return $record
+    }
+
+    # bisection replayed
+    set low [dict get $break charge_fC]
+    set high [dict get [lindex $upsets end] charge_fC]
+    dict set record bisection [dict create low_fC $low high_fC $high runs 0]
+    set step 0
+    while {$step < [dict get $onset_inputs steps]} {
+        set tolerance [expr {min([dict get $onset_inputs tolerance_pct] / 100.0 * $low, [dict get $onset_inputs qs_fC] / 20.0)}]
+        if {$high - $low <= $tolerance} {
+            break
+        }
+        if {$step >= [llength $bisection_words]} {
+            error "$context: the bisection ends at $low and $high fC, [format %.6g [expr {$high - $low}]] fC apart, more than [format %.6g $tolerance] fC"
+        }
+        set word [lindex $bisection_words $step]
+        same_charge "$context, bisection step [expr {$step + 1}]" $word [expr {($low + $high) / 2.0}]
+        set run [run_result $collected [list BISECTION $index $load_word $word] "$context, $word fC" $entry $vdd $header bisection]
+        incr made
+        if {[dict get $run upset]} {
+            set high $word
+            lappend upsets $run
+        } else {
+            set low $word
+            set break $run
+        }
+        incr step
+    }
+    if {$step != [llength $bisection_words]} {
+        error "$context: [llength $bisection_words] bisection runs, where the bracket needs $step"
+    }
+    dict set record bisection runs $step
+
+    # added charges
+    set expected [added_charges $charges $high $onset_inputs]
+    if {[llength $added_words] != [llength $expected]} {
+        error "$context: [llength $added_words] added charges, where the onset $high fC needs [llength $expected]"
+    }
+    set part 0
+    foreach word $added_words charge $expected {
+        incr part
+        same_charge "$context, added charge $part" $word $charge
+        set run [run_result $collected [list ADDED $index $load_word $word] "$context, $word fC" $entry $vdd $header added]
+        incr made
+        if {![dict get $run upset]} {
+            error "$context: the added charge $word fC above the onset $high fC did not upset"
+        }
+        lappend upsets $run
+    }
+    set sorted [lsort -real -decreasing -index 0 [lmap run $upsets {list [dict get $run charge_fC] $run}]]
+    dict set record runs [lmap pair $sorted {strip [lindex $pair 1]}]
+    dict set record break [strip $break]
+    dict set record made $made
+    return $record
+}
+
+# Charges the method adds above an onset: a count geometric in each of the first listed intervals
+# above it, the first from the onset to the next listed charge
+proc jetcor::pulse::added_charges {charges onset onset_inputs} {
+    set count [dict get $onset_inputs added]
+    set result {}
+    set from $onset
+    for {set interval 0} {$interval < [dict get $onset_inputs intervals]} {incr interval} {
+        set to [jetcor::pulsetable::next_listed $charges $from]
+        if {$to eq ""} {
+            break
+        }
+        for {set part 1} {$part <= $count} {incr part} {
+            lappend result [expr {$from * exp($part * log($to / double($from)) / ($count + 1))}]
+        }
+        set from $to
+    }
+    return $result
+}
+
+# A run as the table keeps it
+proc jetcor::pulse::strip {run} {
+    if {[dict get $run upset]} {
+        return [dict remove $run upset]
+    }
+    return [dict create charge_fC [dict get $run charge_fC] amplitude_V [dict get $run amplitude_V] \
+        attempts [dict get $run attempts] kind [dict get $run kind]]
+}
+
+# Records of every entry at its loads from one table session. Loads is a list of each entry's
+# loads with 1 for a grid load and 0 for an added one.
+proc jetcor::pulse::parse {log entries loads charges vdd header onset_inputs} {
+    set collected [collect $log]
     set results {}
     set index 0
-    foreach entry $entries {
-        set rest_volts [expr {[dict get $entry rest] ? $vdd : 0.0}]
-        set levels [jetcor::strike::edge_levels $header $vdd [dict get $entry rest]]
-        set load_results {}
-        set load_index 0
-        foreach load $loads {
-            set judged {}
-            set charge_index 0
-            foreach charge $charges {
-                set key [list $index $load_index $charge_index]
-                set context "$log: entry $index ([bias_text [dict get $entry bias]], [dict get $entry net] [dict get $entry diffusion]), load $load fF, $charge fC"
-                incr charge_index
-                if {![dict exists $attempts $key]} {
-                    if {[llength $judged] && ![dict get [lindex $judged end] upset]} {
-                        continue
-                    }
-                    error "$context: no run, and no break above it"
-                }
-                if {[llength $judged] && ![dict get [lindex $judged end] upset]} {
-                    set above [lindex $judged end]
-                    error "$context: a run below [dict get $above charge_fC] fC, so the run at [dict get $above charge_fC] fC above the break did not upset"
-                }
-                set extreme [judge_attempts $context [dict get $attempts $key] $rest_volts]
-                set amplitude [expr {[dict get $entry rest] ? $vdd - $extreme : $extreme}]
-                set upset [expr {[dict get $entry rest] ? $extreme < $half : $extreme > $half}]
-                set run [dict create charge_fC $charge upset $upset amplitude_V [jetcor::strike::volts_text $amplitude] \
-                    attempts [llength [dict get $attempts $key]]]
-                if {$upset} {
-                    if {![dict exists $widths $key]} {
-                        error "$context: the output passed VDD/2 and no width was measured"
-                    }
-                    set lead [jetcor::measure::value [dict get $widths $key] lead $context]
-                    set trail [jetcor::measure::value [dict get $widths $key] trail $context]
-                    if {$trail <= $lead} {
-                        error "$context: the pulse ends at $trail s, not after it begins at $lead s"
-                    }
-                    dict set run width_ps [jetcor::strike::time_text [expr {($trail - $lead) * 1e12}]]
-                    foreach side {lead trail} {
-                        if {![dict exists $edges $key $side]} {
-                            error "$context: the output passed VDD/2 and its $side edge was not measured"
-                        }
-                        set transition [jetcor::strike::transition $context [dict get $edges $key $side] $levels $side \
-                            [dict get $entry rest] $extreme $half [set $side]]
-                        dict set run ${side}_transition_ps [jetcor::strike::time_text $transition]
-                    }
-                } elseif {[dict exists $widths $key] || [dict exists $edges $key]} {
-                    error "$context: a width or an edge where the output did not pass VDD/2"
-                }
-                lappend judged $run
-            }
-            set runs {}
-            set break {}
-            foreach run $judged {
-                set upset [dict get $run upset]
-                if {$upset} {
-                    lappend runs [dict create charge_fC [dict get $run charge_fC] width_ps [dict get $run width_ps] \
-                        lead_transition_ps [dict get $run lead_transition_ps] trail_transition_ps [dict get $run trail_transition_ps] \
-                        amplitude_V [dict get $run amplitude_V] attempts [dict get $run attempts]]
-                } else {
-                    set break [dict create charge_fC [dict get $run charge_fC] amplitude_V [dict get $run amplitude_V] \
-                        attempts [dict get $run attempts]]
-                }
-            }
-            lappend load_results [dict create load_fF $load runs $runs break $break]
-            incr load_index
+    set consumed 0
+    foreach entry $entries entry_loads $loads {
+        set records {}
+        foreach {load grid} $entry_loads {
+            set record [load_record $collected $index $entry $load $grid $charges $vdd $header $onset_inputs $log]
+            incr consumed [dict get $record made]
+            lappend records $record
         }
-        set first [lindex $load_results 0]
-        set sensitive [expr {[llength [dict get $first runs]] > 0}]
-        lappend results [dict merge $entry [dict create sensitive $sensitive loads $load_results]]
+        set sensitive [expr {[llength $records] && [llength [dict get [lindex $records 0] runs]] > 0}]
+        lappend results [dict merge $entry [dict create sensitive $sensitive loads $records]]
         incr index
+    }
+    if {$consumed != [dict size [dict get $collected facts]]} {
+        error "$log: [dict size [dict get $collected facts]] runs, of which the entries and loads take $consumed"
+    }
+    return $results
+}
+
+# Held-out points' runs from one session: each point's upset and width
+proc jetcor::pulse::parse_points {log points entries vdd header} {
+    set collected [collect $log]
+    set results {}
+    set number 0
+    foreach point $points {
+        set entry [lindex $entries [dict get $point entry]]
+        set key [list POINT $number [load_words [list [dict get $point load_fF]]] [charge_words [list [dict get $point charge_fC]]]]
+        set run [run_result $collected $key "$log: held-out point $number" $entry $vdd $header point]
+        lappend results [dict merge $point [dict create upset [dict get $run upset] \
+            width_ps [expr {[dict get $run upset] ? [dict get $run width_ps] : "0.00"}]]]
+        incr number
+    }
+    if {$number != [dict size [dict get $collected facts]]} {
+        error "$log: [dict size [dict get $collected facts]] runs for $number held-out points"
     }
     return $results
 }
@@ -390,7 +650,8 @@ proc jetcor::pulse::edge_inputs {header} {
         time_resolution_ps $jetcor::strike::time_resolution_ps amplitude_resolution_V $jetcor::strike::amplitude_resolution_V]
 }
 
-# Runs made, runs of more than one attempt, and listed charges below a break that were not run
+# Runs made, kept runs of more than one attempt, and listed charges below a break that were not
+# run
 proc jetcor::pulse::counts {table} {
     set made 0
     set again 0
@@ -402,8 +663,14 @@ proc jetcor::pulse::counts {table} {
             if {[dict size [dict get $load break]]} {
                 lappend runs [dict get $load break]
             }
-            incr made [llength $runs]
-            incr skipped [expr {$listed - [llength $runs]}]
+            incr made [dict get $load made]
+            set ran 0
+            foreach run $runs {
+                if {[dict get $run kind] eq "listed"} {
+                    incr ran
+                }
+            }
+            incr skipped [expr {$listed - $ran}]
             foreach run $runs {
                 if {[dict get $run attempts] > 1} {
                     incr again
@@ -450,7 +717,60 @@ proc jetcor::pulse::order {kit_corners types} {
     return [lmap pair [lsort -real -decreasing -index 1 $costs] {lindex $pair 0}]
 }
 
-# One cell's pulse table at one corner in one ngspice session; a cell that fails writes no table
+# Stated inputs of each load's onset: Q_s of the kit, the bisection's tolerance as a share of the
+# break, its bound on steps, and the added charges in each listed interval above the onset
+proc jetcor::pulse::onset_inputs {kit} {
+    variable tolerance_pct
+    variable bisection_steps
+    variable added
+    variable intervals
+    return [dict create qs_fC [jetcor::kit::get $kit qs_fC] tolerance_pct $tolerance_pct steps $bisection_steps \
+        added $added intervals $intervals]
+}
+
+# Held-out points run in a session of their own in a folder of the run, and judged against the
+# table
+proc jetcor::pulse::run_points {table points folder kit corner cell text entries header} {
+    if {![llength $points]} {
+        return {}
+    }
+    set vdd [dict get $table vdd]
+    set lines [point_lines $points $entries [pairs $entries] $vdd [dict get $table output] $header]
+    set deck [write_deck $folder $kit $corner $cell $text $entries [lindex [dict get $table loads_fF] 0] $lines]
+    set log [jetcor::deck::run $kit $deck]
+    return [parse_points $log $points $entries $vdd $header]
+}
+
+# Each missed point's load added to its entry in a table session of its own, the records merged
+# in load order
+proc jetcor::pulse::add_loads {table missed folder kit corner cell text entries header} {
+    set loads [lrepeat [llength $entries] {}]
+    foreach point $missed {
+        set index [dict get $point entry]
+        set entry_loads [lindex $loads $index]
+        dict set entry_loads [dict get $point load_fF] 0
+        lset loads $index $entry_loads
+    }
+    set vdd [dict get $table vdd]
+    set charges [dict get $table charges_fC]
+    set lines [table_lines $entries $loads $charges $vdd [dict get $table output] $header [dict get $table onset]]
+    set deck [write_deck $folder $kit $corner $cell $text $entries [lindex [dict get $table loads_fF] 0] $lines]
+    set log [jetcor::deck::run $kit $deck]
+    set results [parse $log $entries $loads $charges $vdd $header [dict get $table onset]]
+    set merged {}
+    foreach entry [dict get $table entries] result $results {
+        set records [concat [dict get $entry loads] [dict get $result loads]]
+        set sorted [lsort -real -index 0 [lmap record $records {list [dict get $record load_fF] $record}]]
+        lappend merged [dict replace $entry loads [lmap pair $sorted {lindex $pair 1}]]
+    }
+    return [dict replace $table entries $merged]
+}
+
+# One cell's pulse table at one corner: the table session, then its held-out points in a session
+# of their own, then for a bounded count of rounds the loads of missed points added and new
+# points drawn beside them. Each session runs in its own folder of the cell's run folder, one
+# after the other. A cell that fails writes no table; a cell whose points still miss writes its
+# table, which no transient analysis reads.
 proc jetcor::pulse::characterise {kit corner cell models} {
     set started [clock milliseconds]
     set path [table_path $models $kit $corner $cell]
@@ -459,32 +779,62 @@ proc jetcor::pulse::characterise {kit corner cell models} {
     set loads [dict get [jetcor::libhead::grid $header $cell] load_fF]
     set charges $jetcor::strike::charges_fC
     set vdd [jetcor::kit::corner $kit $corner vdd]
+    set onset [onset_inputs $kit]
 
     set folder [run_folder $kit $corner $cell]
     file delete -force $folder
     file mkdir $folder
     lassign [cell_netlist $kit $cell $folder] text netlist
     set entries [entries $kit $cell $netlist]
+    set output [dict get [cell_facts $kit $cell $netlist] output]
 
-    set deck [write_deck $folder $kit $corner $cell $text $entries $loads $charges $header]
+    # table session
+    set grid {}
+    foreach load $loads {
+        dict set grid $load 1
+    }
+    set all [lrepeat [llength $entries] $grid]
+    set lines [table_lines $entries $all $charges $vdd $output $header $onset]
+    set deck [write_deck [file join $folder table] $kit $corner $cell $text $entries [lindex $loads 0] $lines]
     set log [jetcor::deck::run $kit $deck]
-    set results [parse $log $entries $loads $charges $vdd $header]
+    set results [parse $log $entries $all $charges $vdd $header $onset]
 
     set table [dict create \
         format $jetcor::pulsetable::format \
         generator "jetcor pulse from ngspice runs (make pulse)" \
         kit $kit library [jetcor::kit::get $kit library] corner $corner cell $cell \
         type [jetcor::kit::cell_type $kit $cell] vdd $vdd temp [jetcor::kit::corner $kit $corner temp] \
-        output [dict get [cell_facts $kit $cell $netlist] output] \
-        strike [jetcor::strike::inputs] edges [edge_inputs $header] \
+        output $output strike [jetcor::strike::inputs] edges [edge_inputs $header] \
         window [dict create window_ps $jetcor::pulse::window_ps retries $jetcor::pulse::retries return_V $jetcor::pulse::return_volts] \
-        charges_fC $charges loads_fF $loads entries $results]
+        onset $onset heldout [jetcor::pulsepoints::inputs] \
+        charges_fC $charges loads_fF $loads entries $results points {} repairs {} runs {}]
+
+    # held-out points and repairs
+    set state [dict get $table heldout seed]
+    lassign [jetcor::pulsepoints::draw $table $state] drawn state
+    set points [run_points $table $drawn [file join $folder points_0] $kit $corner $cell $text $entries $header]
+    set points [lmap point $points {jetcor::pulsepoints::judge $table $point}]
+    for {set round 1} {$round <= [dict get $table heldout rounds]} {incr round} {
+        set missed [jetcor::pulsepoints::misses $table $points]
+        if {![llength $missed]} {
+            break
+        }
+        set table [add_loads $table $missed [file join $folder repair_$round] $kit $corner $cell $text $entries $header]
+        foreach point $missed {
+            dict lappend table repairs [dict create round $round entry [dict get $point entry] load_fF [dict get $point load_fF]]
+        }
+        lassign [jetcor::pulsepoints::redraw $table $state $missed $round] drawn state
+        lappend points {*}[run_points $table $drawn [file join $folder points_$round] $kit $corner $cell $text $entries $header]
+        set points [lmap point $points {jetcor::pulsepoints::judge $table $point}]
+    }
+    dict set table points $points
     dict set table runs [counts $table]
     jetcor::pulsetable::write $path $table
 
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set channel [open [file join $folder facts.txt] w]
-    puts $channel [list kit $kit corner $corner cell $cell session_s [format %.1f $seconds] {*}[dict get $table runs]]
+    puts $channel [list kit $kit corner $corner cell $cell session_s [format %.1f $seconds] {*}[dict get $table runs] \
+        points [llength $points] missed [llength [jetcor::pulsepoints::misses $table $points]]]
     close $channel
     return $path
 }

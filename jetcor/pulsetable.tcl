@@ -1,8 +1,8 @@
 namespace eval jetcor::pulsetable {
-    variable format jetcor-pulse-2
+    variable format jetcor-pulse-3
     variable required {
-        format generator kit library corner cell type vdd temp output strike edges window charges_fC
-        loads_fF entries runs
+        format generator kit library corner cell type vdd temp output strike edges window onset heldout
+        charges_fC loads_fF entries points repairs runs
     }
     # Fresh tables against committed ones: widths and edge transitions within 0.5% or 0.5 ps,
     # amplitudes within 0.5% or 0.5 mV
@@ -17,7 +17,175 @@ proc jetcor::pulsetable::check_number {path name value} {
     }
 }
 
+proc jetcor::pulsetable::check_keys {where record keys} {
+    if {[catch {dict size $record}]} {
+        error "$where: not a dict"
+    }
+    foreach key $keys {
+        if {![dict exists $record $key]} {
+            error "$where: no '$key'"
+        }
+    }
+}
+
+# Widest gap between a load's break and its onset: the smaller of a share of the break and a
+# twentieth of Q_s
+proc jetcor::pulsetable::tolerance {onset_inputs break_fC} {
+    return [expr {min([dict get $onset_inputs tolerance_pct] / 100.0 * $break_fC, [dict get $onset_inputs qs_fC] / 20.0)}]
+}
+
+# The listed charge next above a charge, or "" at the top of the list
+proc jetcor::pulsetable::next_listed {charges charge_fC} {
+    set next ""
+    foreach listed $charges {
+        if {$listed > $charge_fC} {
+            set next $listed
+        }
+    }
+    return $next
+}
+
 # FILE
+
+# One load's record: upsets from the largest charge down, the listed ones first in the list's
+# order down to the last that upsets, then the bisection's and the added charges above the onset.
+# The break is the largest charge that did not upset, the onset the least that did, within the
+# tolerance of each other.
+proc jetcor::pulsetable::check_record {where record charges half onset_inputs} {
+    check_keys $where $record {load_fF grid runs break bisection made}
+    set load [dict get $record load_fF]
+    check_number $where load_fF $load
+    if {[dict get $record grid] ni {0 1}} {
+        error "$where: grid '[dict get $record grid]' is neither 0 nor 1"
+    }
+    set where "$where, load $load fF"
+    set previous ""
+    set listed {}
+    set added {}
+    foreach run [dict get $record runs] {
+        check_keys "$where, a run" $run {charge_fC width_ps lead_transition_ps trail_transition_ps amplitude_V attempts kind}
+        foreach key {charge_fC width_ps lead_transition_ps trail_transition_ps amplitude_V attempts} {
+            check_number $where $key [dict get $run $key]
+        }
+        set charge [dict get $run charge_fC]
+        if {$previous ne "" && $charge >= $previous} {
+            error "$where: the run at $charge fC does not lie below the one at $previous fC"
+        }
+        set previous $charge
+        switch -- [dict get $run kind] {
+            listed { lappend listed $charge }
+            added { lappend added $charge }
+            bisection {}
+            default { error "$where, $charge fC: kind '[dict get $run kind]' is not listed, bisection or added" }
+        }
+        if {[dict get $run width_ps] <= 0 || [dict get $run amplitude_V] < $half} {
+            error "$where, $charge fC: an upset with width [dict get $run width_ps] ps and amplitude [dict get $run amplitude_V] V"
+        }
+        if {[dict get $run lead_transition_ps] <= 0 || [dict get $run trail_transition_ps] <= 0} {
+            error "$where, $charge fC: an upset with edge transitions of [dict get $run lead_transition_ps] and [dict get $run trail_transition_ps] ps"
+        }
+    }
+    set count [llength $listed]
+    foreach charge $listed expected [lrange $charges 0 $count-1] {
+        if {$charge != $expected} {
+            error "$where: listed runs at {$listed} fC, where the list runs {[lrange $charges 0 $count-1]} fC"
+        }
+    }
+    set runs [dict get $record runs]
+    set break [dict get $record break]
+    set bisection [dict get $record bisection]
+
+    # nothing upsets, or everything does
+    if {![llength $runs]} {
+        if {![dict size $break] || [dict get $break kind] ne "listed" || [dict get $break charge_fC] != [lindex $charges 0]} {
+            error "$where: no upset, and no break at the largest listed charge [lindex $charges 0] fC"
+        }
+    }
+    if {![dict size $break]} {
+        if {$count != [llength $charges] || [dict size $bisection] || [llength $added]} {
+            error "$where: runs end at [lindex $listed end] fC with no break"
+        }
+        return
+    }
+    check_keys "$where, the break" $break {charge_fC amplitude_V attempts kind}
+    foreach key {charge_fC amplitude_V attempts} {
+        check_number $where "break $key" [dict get $break $key]
+    }
+    if {[dict get $break amplitude_V] > $half} {
+        error "$where: the break's amplitude [dict get $break amplitude_V] V passes VDD/2"
+    }
+    if {![llength $runs]} {
+        if {[dict size $bisection] || [llength $added]} {
+            error "$where: a bisection or added charges with no upset"
+        }
+        return
+    }
+
+    # the onset's bracket
+    set low [lindex $charges $count]
+    set high [lindex $charges $count-1]
+    set onset [dict get [lindex $runs end] charge_fC]
+    set below [dict get $break charge_fC]
+    switch -- [dict get $break kind] {
+        listed {
+            if {$below != $low} {
+                error "$where: the break at $below fC is not the listed charge $low fC after the last listed upset"
+            }
+        }
+        bisection {}
+        default { error "$where: the break's kind '[dict get $break kind]' is neither listed nor bisection" }
+    }
+    check_keys "$where, the bisection" $bisection {low_fC high_fC runs}
+    if {[dict get $bisection low_fC] != $low || [dict get $bisection high_fC] != $high} {
+        error "$where: the bisection starts from [dict get $bisection low_fC] and [dict get $bisection high_fC] fC, not from the break $low fC and the last listed upset $high fC"
+    }
+    if {$below < $low || $onset > $high || $below >= $onset} {
+        error "$where: break $below fC and onset $onset fC do not lie in order between $low and $high fC"
+    }
+    set gap [tolerance $onset_inputs $below]
+    if {$onset - $below > $gap * (1 + 1e-9)} {
+        error "$where: onset $onset fC lies [format %.6g [expr {$onset - $below}]] fC above the break $below fC, more than [format %.6g $gap] fC"
+    }
+
+    # the added charges
+    set expected [jetcor::pulse::added_charges $charges $onset $onset_inputs]
+    if {[llength $added] != [llength $expected]} {
+        error "$where: [llength $added] added charges above the onset $onset fC, not [llength $expected]"
+    }
+    foreach charge $added {
+        set near 0
+        foreach wanted $expected {
+            if {abs($charge - $wanted) <= 1e-5 * $wanted} {
+                set near 1
+            }
+        }
+        if {!$near} {
+            error "$where: added charge $charge fC is none of the charges the method adds above the onset $onset fC"
+        }
+    }
+}
+
+# A held-out point as simulated, with its verdict against the lookup
+proc jetcor::pulsetable::check_point {where point entries} {
+    check_keys $where $point {round entry load_fF charge_fC band upset width_ps lookup_ps error_ps error_pct pass}
+    foreach key {round entry load_fF charge_fC width_ps lookup_ps error_ps} {
+        check_number $where $key [dict get $point $key]
+    }
+    foreach key {band upset pass} {
+        if {[dict get $point $key] ni {0 1}} {
+            error "$where: $key '[dict get $point $key]' is neither 0 nor 1"
+        }
+    }
+    if {![string is integer -strict [dict get $point entry]] || [dict get $point entry] < 0 || [dict get $point entry] >= $entries} {
+        error "$where: no entry [dict get $point entry]"
+    }
+    if {[dict get $point error_pct] ne "" } {
+        check_number $where error_pct [dict get $point error_pct]
+    }
+    if {[dict get $point upset] != ([dict get $point width_ps] > 0)} {
+        error "$where: upset [dict get $point upset] with width [dict get $point width_ps] ps"
+    }
+}
 
 # Check a table dict; any gap or garbled value is an error naming the file
 proc jetcor::pulsetable::check {path table} {
@@ -43,6 +211,15 @@ proc jetcor::pulsetable::check {path table} {
         }
         check_number $path "strike $key" [dict get $table strike $key]
     }
+    set onset_inputs [dict get $table onset]
+    check_keys "$path: onset" $onset_inputs {qs_fC tolerance_pct steps added intervals}
+    dict for {key value} $onset_inputs {
+        check_number $path "onset $key" $value
+        if {$value <= 0} {
+            error "$path: onset $key is $value, not positive"
+        }
+    }
+    check_keys "$path: heldout" [dict get $table heldout] {seed count band bound_pct bound_ps rounds}
     set vdd [dict get $table vdd]
     set half [expr {$vdd / 2.0}]
     foreach {key order} {charges_fC decreasing loads_fF increasing} {
@@ -69,69 +246,44 @@ proc jetcor::pulsetable::check {path table} {
     }
     set index 0
     foreach entry [dict get $table entries] {
-        foreach key {bias rest net diffusion sensitive loads} {
-            if {![dict exists $entry $key]} {
-                error "$path: entry $index has no '$key'"
-            }
-        }
         set where "$path: entry $index"
+        check_keys $where $entry {bias rest net diffusion sensitive loads}
         if {[dict get $entry rest] ni {0 1} || [dict get $entry diffusion] ni {n p} || [dict get $entry sensitive] ni {0 1}} {
             error "$where: garbled rest, diffusion or sensitive"
         }
-        if {[llength [dict get $entry loads]] != [llength $loads]} {
-            error "$where: [llength [dict get $entry loads]] loads for [llength $loads] in loads_fF"
+        set grid {}
+        set previous ""
+        foreach record [dict get $entry loads] {
+            check_record $where $record $charges $half $onset_inputs
+            set load [dict get $record load_fF]
+            if {$previous ne "" && $load <= $previous} {
+                error "$where: load $load fF does not lie above $previous fF"
+            }
+            set previous $load
+            if {[dict get $record grid]} {
+                lappend grid $load
+            } elseif {$load <= [lindex $loads 0] || $load >= [lindex $loads end]} {
+                error "$where: added load $load fF lies outside the grid"
+            }
         }
-        foreach record [dict get $entry loads] load $loads {
-            foreach key {load_fF runs break} {
-                if {![dict exists $record $key]} {
-                    error "$where: a load has no '$key'"
-                }
-            }
-            if {[dict get $record load_fF] != $load} {
-                error "$where: load [dict get $record load_fF] fF is not $load fF of loads_fF"
-            }
-            set position 0
-            foreach run [dict get $record runs] {
-                foreach key {charge_fC width_ps lead_transition_ps trail_transition_ps amplitude_V} {
-                    if {![dict exists $run $key]} {
-                        error "$where, load $load fF: a run has no '$key'"
-                    }
-                    check_number $path "$key at load $load fF" [dict get $run $key]
-                }
-                if {[dict get $run charge_fC] != [lindex $charges $position]} {
-                    error "$where, load $load fF: run [expr {$position + 1}] is at [dict get $run charge_fC] fC, not [lindex $charges $position] fC"
-                }
-                if {[dict get $run width_ps] <= 0 || [dict get $run amplitude_V] < $half} {
-                    error "$where, load $load fF, [dict get $run charge_fC] fC: an upset with width [dict get $run width_ps] ps and amplitude [dict get $run amplitude_V] V"
-                }
-                if {[dict get $run lead_transition_ps] <= 0 || [dict get $run trail_transition_ps] <= 0} {
-                    error "$where, load $load fF, [dict get $run charge_fC] fC: an upset with edge transitions of [dict get $run lead_transition_ps] and [dict get $run trail_transition_ps] ps"
-                }
-                incr position
-            }
-            set break [dict get $record break]
-            if {[dict size $break]} {
-                foreach key {charge_fC amplitude_V} {
-                    if {![dict exists $break $key]} {
-                        error "$where, load $load fF: the break has no '$key'"
-                    }
-                    check_number $path "break $key at load $load fF" [dict get $break $key]
-                }
-                if {$position >= [llength $charges] || [dict get $break charge_fC] != [lindex $charges $position]} {
-                    error "$where, load $load fF: the break at [dict get $break charge_fC] fC is not the charge after the last upset"
-                }
-                if {[dict get $break amplitude_V] > $half} {
-                    error "$where, load $load fF: the break's amplitude [dict get $break amplitude_V] V passes VDD/2"
-                }
-            } elseif {$position != [llength $charges]} {
-                error "$where, load $load fF: runs end at [lindex $charges $position-1] fC with no break"
-            }
+        if {[llength $grid] != [llength $loads] || [lmap load $grid {expr {double($load)}}] ne [lmap load $loads {expr {double($load)}}]} {
+            error "$where: grid loads {$grid} fF are not loads_fF {$loads}"
         }
         set upset [expr {[llength [dict get [lindex [dict get $entry loads] 0] runs]] > 0}]
         if {$upset != [dict get $entry sensitive]} {
             error "$where: sensitive is [dict get $entry sensitive], but the largest charge at the smallest load [expr {$upset ? {upsets} : {does not upset}}]"
         }
         incr index
+    }
+    set number 0
+    foreach point [dict get $table points] {
+        incr number
+        check_point "$path: held-out point $number" $point $index
+    }
+    set number 0
+    foreach repair [dict get $table repairs] {
+        incr number
+        check_keys "$path: repair $number" $repair {round entry load_fF}
     }
     return $table
 }
@@ -169,46 +321,98 @@ proc jetcor::pulsetable::same_bias {first second} {
 
 # LOOKUP
 
-# Width in ps of one load's record at a charge, or another quantity of its runs: zero at or below
-# its break, on the break's premise that the amplitude grows with Q; linear in log Q between two
-# runs that upset; an error between the break and the first upset, where no run was made
-proc jetcor::pulsetable::load_width {record charge_fC {key width_ps}} {
+# The least charge that upsets at one load, or "" where no listed charge does
+proc jetcor::pulsetable::load_onset {record} {
     set runs [dict get $record runs]
-    set break [dict get $record break]
-    set load [dict get $record load_fF]
-    if {[dict size $break] && $charge_fC <= [dict get $break charge_fC]} {
-        return 0.0
-    }
     if {![llength $runs]} {
-        error "$charge_fC fC lies above every run at $load fF"
+        return ""
     }
-    set lowest [lindex $runs end]
-    if {$charge_fC < [dict get $lowest charge_fC]} {
-        if {[dict size $break]} {
-            error "$charge_fC fC lies between the break at [dict get $break charge_fC] fC and the first upset at [dict get $lowest charge_fC] fC at $load fF, where no run was made"
-        }
-        error "$charge_fC fC lies below every run at $load fF"
-    }
-    if {$charge_fC > [dict get [lindex $runs 0] charge_fC]} {
-        error "$charge_fC fC lies above every run at $load fF"
-    }
-    for {set k 0} {$k < [llength $runs]} {incr k} {
-        set high [lindex $runs $k]
-        if {$charge_fC == [dict get $high charge_fC]} {
-            return [expr {double([dict get $high $key])}]
-        }
-        set low [lindex $runs $k+1]
-        if {$charge_fC > [dict get $low charge_fC]} {
-            set fraction [expr {log($charge_fC / double([dict get $low charge_fC])) / log([dict get $high charge_fC] / double([dict get $low charge_fC]))}]
-            return [expr {[dict get $low $key] + $fraction * ([dict get $high $key] - [dict get $low $key])}]
-        }
-    }
-    error "$charge_fC fC: no interval of the runs at $load fF"
+    return [dict get [lindex $runs end] charge_fC]
 }
 
-# Width in ps of an entry at a charge and load, or another quantity of its runs: each of the two
-# grid loads around the load at the charge, then linear in load. A load or charge outside the
-# table is an error.
+# Width in ps of one load's record at a charge, or another quantity of its runs: zero below the
+# onset, linear in ln Q between two runs. Above the largest run the two largest are extended only
+# where asked, for the reading at equal ln(Q/onset) of a load whose onset lies higher.
+proc jetcor::pulsetable::load_width {record charge_fC {key width_ps} {extend 0}} {
+    set runs [dict get $record runs]
+    set load [dict get $record load_fF]
+    set onset [load_onset $record]
+    if {$onset eq "" || $charge_fC < $onset} {
+        if {![dict size [dict get $record break]]} {
+            error "$charge_fC fC lies below every run at $load fF"
+        }
+        return 0.0
+    }
+    set top [lindex $runs 0]
+    if {$charge_fC > [dict get $top charge_fC]} {
+        if {!$extend} {
+            error "$charge_fC fC lies above every run at $load fF"
+        }
+        if {[llength $runs] == 1} {
+            return [expr {double([dict get $top $key])}]
+        }
+        set high $top
+        set low [lindex $runs 1]
+    } else {
+        for {set k 0} {$k < [llength $runs]} {incr k} {
+            set high [lindex $runs $k]
+            if {$charge_fC == [dict get $high charge_fC]} {
+                return [expr {double([dict get $high $key])}]
+            }
+            set low [lindex $runs $k+1]
+            if {$charge_fC > [dict get $low charge_fC]} {
+                break
+            }
+        }
+    }
+    set fraction [expr {log($charge_fC / double([dict get $low charge_fC])) / log([dict get $high charge_fC] / double([dict get $low charge_fC]))}]
+    return [expr {[dict get $low $key] + $fraction * ([dict get $high $key] - [dict get $low $key])}]
+}
+
+# The two records around a load of an entry, with the load's fraction between them
+proc jetcor::pulsetable::bracket {table entry load_fF} {
+    set records [dict get $entry loads]
+    set loads [lmap record $records {dict get $record load_fF}]
+    if {![string is double -strict $load_fF] || $load_fF < [lindex $loads 0] || $load_fF > [lindex $loads end]} {
+        error "[dict get $table cell]: load '$load_fF' fF lies outside the loads"
+    }
+    set index [jetcor::table::interval $loads $load_fF]
+    set low [lindex $loads $index]
+    set high [lindex $loads $index+1]
+    return [list [lindex $records $index] [lindex $records $index+1] [expr {($load_fF - $low) / double($high - $low)}]]
+}
+
+proc jetcor::pulsetable::context {table entry} {
+    return "[dict get $table cell] [jetcor::pulse::bias_text [dict get $entry bias]] [dict get $entry net] [dict get $entry diffusion]"
+}
+
+# The onset of an entry at a load, linear in load between its two records; "" where neither
+# record upsets within the list. Where only one of them does, the onset between them lies past
+# the list and is an error.
+proc jetcor::pulsetable::onset {table entry load_fF} {
+    lassign [bracket $table $entry $load_fF] low high fraction
+    set low_onset [load_onset $low]
+    set high_onset [load_onset $high]
+    if {$fraction == 0} {
+        return $low_onset
+    }
+    if {$fraction == 1} {
+        return $high_onset
+    }
+    if {$low_onset eq "" && $high_onset eq ""} {
+        return ""
+    }
+    if {$low_onset eq "" || $high_onset eq ""} {
+        error "[context $table $entry]: the onset leaves the charge list between [dict get $low load_fF] and [dict get $high load_fF] fF"
+    }
+    return [expr {$low_onset + $fraction * ($high_onset - $low_onset)}]
+}
+
+# Width in ps of an entry at a charge and load, or another quantity of its runs. On a record's
+# load the record is read alone. Between two records the onset is linear in load, the lookup is
+# zero below it, and above it each record is read at the same ln(Q/onset) and the two values are
+# linear in load, so that no width is mixed with the zero below the other record's onset. Where
+# only one record upsets within the list, charges below its onset read zero and others fail.
 proc jetcor::pulsetable::width {table entry charge_fC load_fF {key width_ps}} {
     foreach {name value} [list charge $charge_fC load $load_fF] {
         if {![string is double -strict $value] || $value <= 0} {
@@ -219,29 +423,35 @@ proc jetcor::pulsetable::width {table entry charge_fC load_fF {key width_ps}} {
     if {$charge_fC > [lindex $charges 0] || $charge_fC < [lindex $charges end]} {
         error "[dict get $table cell]: $charge_fC fC lies outside the charge list"
     }
-    set loads [dict get $table loads_fF]
-    set records [dict get $entry loads]
-    if {$load_fF < [lindex $loads 0] || $load_fF > [lindex $loads end]} {
-        error "[dict get $table cell]: $load_fF fF lies outside the loads"
+    set context [context $table $entry]
+    lassign [bracket $table $entry $load_fF] low high fraction
+    foreach {record at} [list $low 0 $high 1] {
+        if {$fraction == $at} {
+            if {[catch {load_width $record $charge_fC $key} value]} {
+                error "$context: $value"
+            }
+            return $value
+        }
     }
-    set index [jetcor::table::interval $loads $load_fF]
-    set low [lindex $loads $index]
-    set high [lindex $loads $index+1]
-    set context "[dict get $table cell] [jetcor::pulse::bias_text [dict get $entry bias]] [dict get $entry net] [dict get $entry diffusion]"
-    # A point on a grid load reads that load alone, whatever its neighbour holds
-    if {$load_fF == $high && [catch {load_width [lindex $records $index+1] $charge_fC $key} at_high] == 0} {
-        return $at_high
+    set low_onset [load_onset $low]
+    set high_onset [load_onset $high]
+    if {$low_onset eq "" && $high_onset eq ""} {
+        return 0.0
     }
-    if {[catch {load_width [lindex $records $index] $charge_fC $key} at_low]} {
-        error "$context: $at_low"
+    if {$low_onset eq "" || $high_onset eq ""} {
+        set known [expr {$low_onset eq "" ? $high_onset : $low_onset}]
+        if {$charge_fC < $known} {
+            return 0.0
+        }
+        error "$context: $charge_fC fC at $load_fF fF lies above the onset $known fC, where the onset leaves the charge list between [dict get $low load_fF] and [dict get $high load_fF] fF"
     }
-    if {$load_fF == $low} {
-        return $at_low
+    set onset [expr {$low_onset + $fraction * ($high_onset - $low_onset)}]
+    if {$charge_fC < $onset} {
+        return 0.0
     }
-    if {[catch {load_width [lindex $records $index+1] $charge_fC $key} at_high]} {
-        error "$context: $at_high"
-    }
-    set fraction [expr {($load_fF - $low) / double($high - $low)}]
+    set ratio [expr {$charge_fC / $onset}]
+    set at_low [load_width $low [expr {$low_onset * $ratio}] $key 1]
+    set at_high [load_width $high [expr {$high_onset * $ratio}] $key 1]
     return [expr {$at_low + $fraction * ($at_high - $at_low)}]
 }
 
@@ -254,14 +464,19 @@ proc jetcor::pulsetable::bounds_text {} {
     return "widths and edge transitions within $compare_pct% or $compare_ps ps, amplitudes within $compare_pct% or [expr {$compare_volts * 1000}] mV"
 }
 
-# Differences of a fresh table from a committed one: the same entries, loads, runs and breaks,
-# widths and amplitudes within the bounds
-proc jetcor::pulsetable::differences {fresh committed} {
+proc jetcor::pulsetable::apart {ours theirs absolute} {
     variable compare_pct
+    set difference [expr {abs($ours - $theirs)}]
+    return [expr {$difference > $absolute && $difference > $compare_pct / 100.0 * abs($theirs)}]
+}
+
+# Differences of a fresh table from a committed one: the same entries, loads, charges, breaks
+# and held-out points, widths and amplitudes within the bounds
+proc jetcor::pulsetable::differences {fresh committed} {
     variable compare_ps
     variable compare_volts
     set found {}
-    foreach key {cell corner charges_fC loads_fF strike edges} {
+    foreach key {cell corner charges_fC loads_fF strike edges onset heldout} {
         if {[dict get $fresh $key] ne [dict get $committed $key]} {
             lappend found "$key is {[dict get $fresh $key]}, committed {[dict get $committed $key]}"
         }
@@ -287,6 +502,12 @@ proc jetcor::pulsetable::differences {fresh committed} {
             lappend found "$name: committed bias [jetcor::pulse::bias_text [dict get $other bias]]"
             set same 0
         }
+        set ours_loads [lmap record [dict get $entry loads] {dict get $record load_fF}]
+        set their_loads [lmap record [dict get $other loads] {dict get $record load_fF}]
+        if {$ours_loads ne $their_loads} {
+            lappend found "$name: loads {$ours_loads} fF, committed {$their_loads} fF"
+            set same 0
+        }
         if {!$same} {
             continue
         }
@@ -300,26 +521,59 @@ proc jetcor::pulsetable::differences {fresh committed} {
                 lappend found "$name at $load fF: break at $ours_charge fC, committed $their_charge fC"
                 continue
             }
-            if {[dict size $ours_break]} {
-                set difference [expr {abs([dict get $ours_break amplitude_V] - [dict get $their_break amplitude_V])}]
-                if {$difference > $compare_volts && $difference > $compare_pct / 100.0 * abs([dict get $their_break amplitude_V])} {
-                    lappend found "$name at $load fF: break amplitude [dict get $ours_break amplitude_V] V, committed [dict get $their_break amplitude_V] V"
-                }
+            set ours_charges [lmap run [dict get $record runs] {dict get $run charge_fC}]
+            set their_charges [lmap run [dict get $record_other runs] {dict get $run charge_fC}]
+            if {$ours_charges ne $their_charges} {
+                lappend found "$name at $load fF: upsets at {$ours_charges} fC, committed {$their_charges} fC"
+                continue
+            }
+            if {[dict size $ours_break] && [apart [dict get $ours_break amplitude_V] [dict get $their_break amplitude_V] $compare_volts]} {
+                lappend found "$name at $load fF: break amplitude [dict get $ours_break amplitude_V] V, committed [dict get $their_break amplitude_V] V"
             }
             foreach run [dict get $record runs] run_other [dict get $record_other runs] {
                 set at "$name at $load fF, [dict get $run charge_fC] fC"
                 foreach {key quantity} {width_ps width lead_transition_ps {leading edge} trail_transition_ps {trailing edge}} {
-                    set difference [expr {abs([dict get $run $key] - [dict get $run_other $key])}]
-                    if {$difference > $compare_ps && $difference > $compare_pct / 100.0 * abs([dict get $run_other $key])} {
+                    if {[apart [dict get $run $key] [dict get $run_other $key] $compare_ps]} {
                         lappend found "$at: $quantity [dict get $run $key] ps, committed [dict get $run_other $key] ps"
                     }
                 }
-                set difference [expr {abs([dict get $run amplitude_V] - [dict get $run_other amplitude_V])}]
-                if {$difference > $compare_volts && $difference > $compare_pct / 100.0 * abs([dict get $run_other amplitude_V])} {
+                if {[apart [dict get $run amplitude_V] [dict get $run_other amplitude_V] $compare_volts]} {
                     lappend found "$at: amplitude [dict get $run amplitude_V] V, committed [dict get $run_other amplitude_V] V"
                 }
             }
         }
+    }
+
+    # held-out points
+    set points [dict get $fresh points]
+    set their_points [dict get $committed points]
+    if {[llength $points] != [llength $their_points]} {
+        lappend found "[llength $points] held-out points, committed [llength $their_points]"
+        return $found
+    }
+    set number 0
+    foreach point $points other $their_points {
+        incr number
+        set place {}
+        foreach key {round entry load_fF charge_fC band} {
+            lappend place [dict get $point $key]
+        }
+        set their_place {}
+        foreach key {round entry load_fF charge_fC band} {
+            lappend their_place [dict get $other $key]
+        }
+        if {$place ne $their_place} {
+            lappend found "held-out point $number: round, entry, load, charge and band {$place}, committed {$their_place}"
+            continue
+        }
+        if {[dict get $point upset] != [dict get $other upset] || [dict get $point pass] != [dict get $other pass]} {
+            lappend found "held-out point $number: upset [dict get $point upset] and pass [dict get $point pass], committed [dict get $other upset] and [dict get $other pass]"
+        } elseif {[apart [dict get $point width_ps] [dict get $other width_ps] $compare_ps]} {
+            lappend found "held-out point $number: width [dict get $point width_ps] ps, committed [dict get $other width_ps] ps"
+        }
+    }
+    if {[dict get $fresh repairs] ne [dict get $committed repairs]} {
+        lappend found "repairs {[dict get $fresh repairs]}, committed {[dict get $committed repairs]}"
     }
     return $found
 }

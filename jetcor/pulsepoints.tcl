@@ -1,0 +1,238 @@
+namespace eval jetcor::pulsepoints {
+    # One seed for every cell, so that a cell's points depend on its own table alone
+    variable seed 25
+    # Points a cell, of which this many lie in the band between two loads' onsets
+    variable count 10
+    variable band 5
+    # The bound of the delay tables' held-out points
+    variable bound_pct 5.0
+    variable bound_ps 5.0
+    # Rounds of repair, each adding the loads of the points that missed
+    variable rounds 2
+}
+
+proc jetcor::pulsepoints::inputs {} {
+    variable seed
+    variable count
+    variable band
+    variable bound_pct
+    variable bound_ps
+    variable rounds
+    return [dict create seed $seed count $count band $band bound_pct $bound_pct bound_ps $bound_ps rounds $rounds]
+}
+
+# Park and Miller's minimal standard generator, written out so that no Tcl build changes a draw:
+# the next state and a fraction strictly between 0 and 1
+proc jetcor::pulsepoints::next {state} {
+    set state [expr {(16807 * $state) % 2147483647}]
+    return [list $state [expr {$state / 2147483647.0}]]
+}
+
+# PLACES
+
+# Load intervals of an entry's records where both loads upset within the charge list, each as
+# the entry's index, both loads, both onsets and the smaller of the two largest charges run
+proc jetcor::pulsepoints::intervals {table index} {
+    set entry [lindex [dict get $table entries] $index]
+    set records [dict get $entry loads]
+    set result {}
+    foreach low [lrange $records 0 end-1] high [lrange $records 1 end] {
+        set low_onset [jetcor::pulsetable::load_onset $low]
+        set high_onset [jetcor::pulsetable::load_onset $high]
+        if {$low_onset eq "" || $high_onset eq "" || ![dict size [dict get $low break]] || ![dict size [dict get $high break]]} {
+            continue
+        }
+        set top [expr {min([dict get [lindex [dict get $low runs] 0] charge_fC], [dict get [lindex [dict get $high runs] 0] charge_fC])}]
+        lappend result [dict create entry $index low_fF [dict get $low load_fF] high_fF [dict get $high load_fF] \
+            low_onset $low_onset high_onset $high_onset top_fC $top]
+    }
+    return $result
+}
+
+# Intervals where a point of a kind can lie: in the band, the two onsets must differ; above it,
+# the larger onset must lie below the top charge
+proc jetcor::pulsepoints::fits {interval band} {
+    set least [expr {min([dict get $interval low_onset], [dict get $interval high_onset])}]
+    set most [expr {max([dict get $interval low_onset], [dict get $interval high_onset])}]
+    return [expr {$band ? $most > $least : $most < [dict get $interval top_fC]}]
+}
+
+proc jetcor::pulsepoints::candidates {table band} {
+    set result {}
+    for {set index 0} {$index < [llength [dict get $table entries]]} {incr index} {
+        foreach interval [intervals $table $index] {
+            if {[fits $interval $band]} {
+                lappend result $interval
+            }
+        }
+    }
+    return $result
+}
+
+# A point in an interval: the load uniform between its two loads, the charge geometric between
+# the two onsets in the band or between the larger onset and the top charge above it, both
+# written to the six digits of the deck
+proc jetcor::pulsepoints::place {state interval band round} {
+    lassign [next $state] state load_fraction
+    lassign [next $state] state charge_fraction
+    set low [dict get $interval low_fF]
+    set high [dict get $interval high_fF]
+    set load [jetcor::strike::number [expr {$low + $load_fraction * ($high - $low)}]]
+    set least [expr {min([dict get $interval low_onset], [dict get $interval high_onset])}]
+    set most [expr {max([dict get $interval low_onset], [dict get $interval high_onset])}]
+    if {$band} {
+        set charge [expr {$least * pow($most / double($least), $charge_fraction)}]
+    } else {
+        set charge [expr {$most * pow([dict get $interval top_fC] / double($most), $charge_fraction)}]
+    }
+    set point [dict create round $round entry [dict get $interval entry] load_fF $load \
+        charge_fC [jetcor::strike::number $charge] band $band]
+    return [list $state $point]
+}
+
+# The first round's points of a table: the band's share among intervals whose onsets differ,
+# the rest above the band. A kind without an interval gives its share to the other.
+proc jetcor::pulsepoints::draw {table state} {
+    variable count
+    variable band
+    set in_band [candidates $table 1]
+    set above [candidates $table 0]
+    set shares [list 1 $band 0 [expr {$count - $band}]]
+    if {![llength $in_band]} {
+        set shares [list 0 $count]
+    } elseif {![llength $above]} {
+        set shares [list 1 $count]
+    }
+    set points {}
+    foreach {kind share} $shares {
+        set intervals [expr {$kind ? $in_band : $above}]
+        for {set number 0} {$number < $share} {incr number} {
+            lassign [next $state] state fraction
+            set interval [lindex $intervals [expr {int($fraction * [llength $intervals])}]]
+            lassign [place $state $interval $kind 0] state point
+            lappend points $point
+        }
+    }
+    return [list $points $state]
+}
+
+# After a repair round, a missed point's load is a record of its entry: one new point in each of
+# the two intervals beside it, of the point's kind where that interval allows it
+proc jetcor::pulsepoints::redraw {table state missed round} {
+    set points {}
+    foreach point $missed {
+        set index [dict get $point entry]
+        foreach interval [intervals $table $index] {
+            if {[dict get $interval low_fF] != [dict get $point load_fF] && [dict get $interval high_fF] != [dict get $point load_fF]} {
+                continue
+            }
+            set kind [dict get $point band]
+            if {![fits $interval $kind]} {
+                set kind [expr {!$kind}]
+                if {![fits $interval $kind]} {
+                    continue
+                }
+            }
+            lassign [place $state $interval $kind $round] state new
+            lappend points $new
+        }
+    }
+    return [list $points $state]
+}
+
+# JUDGEMENT
+
+# A point against the table's lookup: the upset verdicts must agree and the width lie within the
+# bound in ps or in percent of ngspice's width
+proc jetcor::pulsepoints::judge {table point} {
+    set bound_pct [dict get $table heldout bound_pct]
+    set bound_ps [dict get $table heldout bound_ps]
+    set entry [lindex [dict get $table entries] [dict get $point entry]]
+    set lookup [jetcor::pulsetable::width $table $entry [dict get $point charge_fC] [dict get $point load_fF]]
+    set width [dict get $point width_ps]
+    set error [expr {$lookup - $width}]
+    set error_pct [expr {$width > 0 ? [format %.2f [expr {100.0 * $error / $width}]] : ""}]
+    set agree [expr {($lookup > 0) == [dict get $point upset]}]
+    set within [expr {abs($error) <= $bound_ps || ($error_pct ne "" && abs($error_pct) <= $bound_pct)}]
+    return [dict merge $point [dict create lookup_ps [jetcor::strike::time_text $lookup] \
+        error_ps [jetcor::strike::time_text $error] error_pct $error_pct pass [expr {$agree && $within}]]]
+}
+
+# Whether a point's load became a record of its entry by a repair, so that it is held out no longer
+proc jetcor::pulsepoints::tabled {table point} {
+    set entry [lindex [dict get $table entries] [dict get $point entry]]
+    foreach record [dict get $entry loads] {
+        if {[dict get $record load_fF] == [dict get $point load_fF]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Held-out points that miss
+proc jetcor::pulsepoints::misses {table points} {
+    set result {}
+    foreach point $points {
+        if {![dict get $point pass] && ![tabled $table $point]} {
+            lappend result $point
+        }
+    }
+    return $result
+}
+
+# The worst held-out point by its width error in ps; a point whose verdict differs from the
+# lookup's counts as worse than any that agrees
+proc jetcor::pulsepoints::worst {table points} {
+    set worst ""
+    set worst_rank ""
+    foreach point $points {
+        if {[tabled $table $point]} {
+            continue
+        }
+        set agree [expr {([dict get $point lookup_ps] > 0) == [dict get $point upset]}]
+        set rank [list [expr {!$agree}] [expr {abs([dict get $point error_ps])}]]
+        if {$worst eq "" || [lindex $rank 0] > [lindex $worst_rank 0]
+            || ([lindex $rank 0] == [lindex $worst_rank 0] && [lindex $rank 1] > [lindex $worst_rank 1])} {
+            set worst $point
+            set worst_rank $rank
+        }
+    }
+    return $worst
+}
+
+proc jetcor::pulsepoints::describe {table point} {
+    set entry [lindex [dict get $table entries] [dict get $point entry]]
+    set error [expr {[dict get $point error_pct] eq "" ? "[dict get $point error_ps] ps" : "[dict get $point error_ps] ps ([dict get $point error_pct]%)"}]
+    return "[jetcor::pulse::bias_text [dict get $entry bias]] [dict get $entry net] [dict get $entry diffusion],\
+        [dict get $point load_fF] fF, [dict get $point charge_fC] fC[expr {[dict get $point band] ? " in the onset band" : ""}]:\
+        ngspice [dict get $point width_ps] ps, lookup [dict get $point lookup_ps] ps, $error"
+}
+
+# Every point of a committed table judged again from the file against the recorded verdicts; a
+# point judged otherwise fails. Gives the points that still miss.
+proc jetcor::pulsepoints::recheck {path table} {
+    if {![llength [dict get $table points]]} {
+        error "$path: no held-out points"
+    }
+    set number 0
+    foreach point [dict get $table points] {
+        incr number
+        set again [judge $table $point]
+        foreach key {lookup_ps error_ps error_pct pass} {
+            if {[dict get $again $key] ne [dict get $point $key]} {
+                error "$path: held-out point $number has $key [dict get $point $key], where the table gives [dict get $again $key]"
+            }
+        }
+    }
+    return [misses $table [dict get $table points]]
+}
+
+# A table that an analysis may read: one whose held-out points all pass
+proc jetcor::pulsepoints::usable {path} {
+    set table [jetcor::pulsetable::read $path]
+    set missed [recheck $path $table]
+    if {[llength $missed]} {
+        error "[dict get $table cell] [dict get $table corner] is left out of every transient analysis: [llength $missed] held-out points miss, the worst [describe $table [worst $table $missed]]"
+    }
+    return $table
+}
