@@ -624,21 +624,30 @@ proc jetcor::pulse::parse {log entries loads charges vdd header onset_inputs} {
     return $results
 }
 
-# Held-out points' runs from one session: each point's upset and width
-proc jetcor::pulse::parse_points {log points entries vdd header} {
+# Held-out points' runs from one session: each point's upset and width, or for runs at added
+# charges every quantity of an upset
+proc jetcor::pulse::parse_points {log points entries vdd header {runs 0}} {
     set collected [collect $log]
     set results {}
     set number 0
     foreach point $points {
         set entry [lindex $entries [dict get $point entry]]
         set key [list POINT $number [load_words [list [dict get $point load_fF]]] [charge_words [list [dict get $point charge_fC]]]]
-        set run [run_result $collected $key "$log: held-out point $number" $entry $vdd $header point]
-        lappend results [dict merge $point [dict create upset [dict get $run upset] \
-            width_ps [expr {[dict get $run upset] ? [dict get $run width_ps] : "0.00"}]]]
+        set context "$log: [expr {$runs ? "added run" : "held-out point"}] $number"
+        set run [run_result $collected $key $context $entry $vdd $header repair]
+        if {$runs} {
+            if {![dict get $run upset]} {
+                error "$context: the added charge [dict get $point charge_fC] fC above the onset did not upset"
+            }
+            lappend results [dict merge $point [dict remove $run charge_fC kind]]
+        } else {
+            lappend results [dict merge $point [dict create upset [dict get $run upset] \
+                width_ps [expr {[dict get $run upset] ? [dict get $run width_ps] : "0.00"}]]]
+        }
         incr number
     }
     if {$number != [dict size [dict get $collected facts]]} {
-        error "$log: [dict size [dict get $collected facts]] runs for $number held-out points"
+        error "$log: [dict size [dict get $collected facts]] runs for $number points"
     }
     return $results
 }
@@ -728,9 +737,9 @@ proc jetcor::pulse::onset_inputs {kit} {
         added $added intervals $intervals]
 }
 
-# Held-out points run in a session of their own in a folder of the run, and judged against the
-# table
-proc jetcor::pulse::run_points {table points folder kit corner cell text entries header} {
+# Held-out points, or runs at added charges, in a session of their own in a folder of the run.
+# Runs keep every measured quantity and must upset.
+proc jetcor::pulse::run_points {table points folder kit corner cell text entries header {runs 0}} {
     if {![llength $points]} {
         return {}
     }
@@ -738,30 +747,68 @@ proc jetcor::pulse::run_points {table points folder kit corner cell text entries
     set lines [point_lines $points $entries [pairs $entries] $vdd [dict get $table output] $header]
     set deck [write_deck $folder $kit $corner $cell $text $entries [lindex [dict get $table loads_fF] 0] $lines]
     set log [jetcor::deck::run $kit $deck]
-    return [parse_points $log $points $entries $vdd $header]
+    return [parse_points $log $points $entries $vdd $header $runs]
 }
 
-# Each missed point's load added to its entry in a table session of its own, the records merged
-# in load order
-proc jetcor::pulse::add_loads {table missed folder kit corner cell text entries header} {
-    set loads [lrepeat [llength $entries] {}]
-    foreach point $missed {
-        set index [dict get $point entry]
-        set entry_loads [lindex $loads $index]
-        dict set entry_loads [dict get $point load_fF] 0
-        lset loads $index $entry_loads
-    }
+# A repair round in sessions of its own: the loads of the plan added to their entries with their
+# onsets and charges, and the runs of the plan at their records' loads, kept as repair runs. The
+# records stay in load order and the runs from the largest charge down.
+proc jetcor::pulse::repair {table plan folder kit corner cell text entries header} {
     set vdd [dict get $table vdd]
     set charges [dict get $table charges_fC]
-    set lines [table_lines $entries $loads $charges $vdd [dict get $table output] $header [dict get $table onset]]
-    set deck [write_deck $folder $kit $corner $cell $text $entries [lindex [dict get $table loads_fF] 0] $lines]
-    set log [jetcor::deck::run $kit $deck]
-    set results [parse $log $entries $loads $charges $vdd $header [dict get $table onset]]
+    set onset [dict get $table onset]
+    set first [lindex [dict get $table loads_fF] 0]
+
+    # loads
+    set loads [lrepeat [llength $entries] {}]
+    set adding 0
+    foreach repair $plan {
+        if {[dict get $repair by] eq "load"} {
+            set index [dict get $repair entry]
+            set entry_loads [lindex $loads $index]
+            dict set entry_loads [dict get $repair load_fF] 0
+            lset loads $index $entry_loads
+            set adding 1
+        }
+    }
+    set results [lrepeat [llength $entries] {}]
+    if {$adding} {
+        set lines [table_lines $entries $loads $charges $vdd [dict get $table output] $header $onset]
+        set deck [write_deck [file join $folder loads] $kit $corner $cell $text $entries $first $lines]
+        set log [jetcor::deck::run $kit $deck]
+        set results [lmap result [parse $log $entries $loads $charges $vdd $header $onset] {dict get $result loads}]
+    }
+
+    # runs at added charges
+    set runs {}
+    foreach repair $plan {
+        if {[dict get $repair by] eq "charge"} {
+            foreach run [dict get $repair runs] {
+                lappend runs [dict merge $run [dict create entry [dict get $repair entry]]]
+            }
+        }
+    }
+    set done [run_points $table $runs [file join $folder charges] $kit $corner $cell $text $entries $header 1]
+
     set merged {}
-    foreach entry [dict get $table entries] result $results {
-        set records [concat [dict get $entry loads] [dict get $result loads]]
+    set index 0
+    foreach entry [dict get $table entries] added $results {
+        set records {}
+        foreach record [concat [dict get $entry loads] $added] {
+            foreach run $done {
+                if {[dict get $run entry] == $index && [dict get $run load_fF] == [dict get $record load_fF]} {
+                    set kept [dict remove $run entry load_fF upset]
+                    dict set kept kind repair
+                    dict set record runs [lsort -real -decreasing -index 0 [lmap item [concat [dict get $record runs] [list $kept]] {list [dict get $item charge_fC] $item}]]
+                    dict set record runs [lmap pair [dict get $record runs] {lindex $pair 1}]
+                    dict incr record made
+                }
+            }
+            lappend records $record
+        }
         set sorted [lsort -real -index 0 [lmap record $records {list [dict get $record load_fF] $record}]]
         lappend merged [dict replace $entry loads [lmap pair $sorted {lindex $pair 1}]]
+        incr index
     }
     return [dict replace $table entries $merged]
 }
@@ -819,11 +866,12 @@ proc jetcor::pulse::characterise {kit corner cell models} {
         if {![llength $missed]} {
             break
         }
-        set table [add_loads $table $missed [file join $folder repair_$round] $kit $corner $cell $text $entries $header]
-        foreach point $missed {
-            dict lappend table repairs [dict create round $round entry [dict get $point entry] load_fF [dict get $point load_fF]]
+        set plan [jetcor::pulsepoints::repair_plan $table $missed]
+        set table [repair $table $plan [file join $folder repair_$round] $kit $corner $cell $text $entries $header]
+        foreach step $plan {
+            dict lappend table repairs [dict create round $round entry [dict get $step entry] load_fF [dict get $step load_fF] by [dict get $step by]]
         }
-        lassign [jetcor::pulsepoints::redraw $table $state $missed $round] drawn state
+        lassign [jetcor::pulsepoints::redraw $table $state $plan $round] drawn state
         lappend points {*}[run_points $table $drawn [file join $folder points_$round] $kit $corner $cell $text $entries $header]
         set points [lmap point $points {jetcor::pulsepoints::judge $table $point}]
     }

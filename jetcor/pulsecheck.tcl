@@ -107,15 +107,16 @@ proc jetcor::pulsecheck::judge_hand {log stop output} {
 
 # SECOND SIMULATION
 
-# The entry's run at the middle load and the second listed charge above that load's break
+# The entry's run at the middle load and the second listed charge above that load's break, a run
+# of the listed descent
 proc jetcor::pulsecheck::chosen_run {table entry} {
     set loads [dict get $table loads_fF]
     set load [lindex $loads [expr {[llength $loads] / 2}]]
     foreach record [dict get $entry loads] {
         if {[dict get $record load_fF] == $load} {
-            set runs [dict get $record runs]
+            set runs [lmap run [dict get $record runs] {expr {[dict get $run kind] eq "listed" ? $run : [continue]}}]
             if {[llength $runs] < 2} {
-                error "[dict get $table cell]: the entry has [llength $runs] runs above its break at $load fF, fewer than two"
+                error "[dict get $table cell]: the entry has [llength $runs] listed runs above its break at $load fF, fewer than two"
             }
             return [dict merge [lindex $runs end-1] [dict create load_fF $load]]
         }

@@ -31,7 +31,7 @@ proc jetcor::pulsepoints::next {state} {
 # PLACES
 
 # Load intervals of an entry's records where both loads upset within the charge list, each as
-# the entry's index, both loads, both onsets and the smaller of the two largest charges run
+# the entry's index, both loads, both onsets and the largest listed charge
 proc jetcor::pulsepoints::intervals {table index} {
     set entry [lindex [dict get $table entries] $index]
     set records [dict get $entry loads]
@@ -42,7 +42,7 @@ proc jetcor::pulsepoints::intervals {table index} {
         if {$low_onset eq "" || $high_onset eq "" || ![dict size [dict get $low break]] || ![dict size [dict get $high break]]} {
             continue
         }
-        set top [expr {min([dict get [lindex [dict get $low runs] 0] charge_fC], [dict get [lindex [dict get $high runs] 0] charge_fC])}]
+        set top [lindex [dict get $table charges_fC] 0]
         lappend result [dict create entry $index low_fF [dict get $low load_fF] high_fF [dict get $high load_fF] \
             low_onset $low_onset high_onset $high_onset top_fC $top]
     }
@@ -116,25 +116,71 @@ proc jetcor::pulsepoints::draw {table state} {
     return [list $points $state]
 }
 
-# After a repair round, a missed point's load is a record of its entry: one new point in each of
-# the two intervals beside it, of the point's kind where that interval allows it
-proc jetcor::pulsepoints::redraw {table state missed round} {
-    set points {}
+# REPAIR
+
+# What each missed point adds to its entry. A point in the onset band, or one whose upset verdict
+# differs from the lookup's, adds its load, since the onset between two loads is what missed. A
+# point above the band adds a run at each of the two records around it, at the charge where the
+# lookup read that record, since the width along ln Q is what missed there; a point that missed
+# again after that adds its load.
+proc jetcor::pulsepoints::repair_plan {table missed} {
+    set plan {}
     foreach point $missed {
         set index [dict get $point entry]
-        foreach interval [intervals $table $index] {
-            if {[dict get $interval low_fF] != [dict get $point load_fF] && [dict get $interval high_fF] != [dict get $point load_fF]} {
-                continue
+        set again 0
+        foreach repair [dict get $table repairs] {
+            if {[dict get $repair entry] == $index && [dict get $repair load_fF] == [dict get $point load_fF]} {
+                set again 1
             }
-            set kind [dict get $point band]
-            if {![fits $interval $kind]} {
-                set kind [expr {!$kind}]
-                if {![fits $interval $kind]} {
+        }
+        set agree [expr {([dict get $point lookup_ps] > 0) == [dict get $point upset]}]
+        if {[dict get $point band] || !$agree || $again} {
+            lappend plan [dict create entry $index load_fF [dict get $point load_fF] by load band [dict get $point band]]
+            continue
+        }
+        set entry [lindex [dict get $table entries] $index]
+        set onset [jetcor::pulsetable::onset $table $entry [dict get $point load_fF]]
+        lassign [jetcor::pulsetable::bracket $table $entry [dict get $point load_fF]] low high
+        set runs {}
+        foreach record [list $low $high] {
+            set charge [jetcor::strike::number [expr {[jetcor::pulsetable::load_onset $record] * [dict get $point charge_fC] / $onset}]]
+            if {$charge ni [lmap run [dict get $record runs] {dict get $run charge_fC}]} {
+                lappend runs [dict create load_fF [dict get $record load_fF] charge_fC $charge]
+            }
+        }
+        lappend plan [dict create entry $index load_fF [dict get $point load_fF] by charge runs $runs]
+    }
+    return $plan
+}
+
+# New points after a repair round: a load added gets one point in each of the two intervals
+# beside it, of the missed point's kind where that interval allows it; charges added get two
+# points in the interval that holds them
+proc jetcor::pulsepoints::redraw {table state plan round} {
+    set points {}
+    foreach repair $plan {
+        set index [dict get $repair entry]
+        set load [dict get $repair load_fF]
+        foreach interval [intervals $table $index] {
+            if {[dict get $repair by] eq "load"} {
+                if {[dict get $interval low_fF] != $load && [dict get $interval high_fF] != $load} {
                     continue
                 }
+                set kind [dict get $repair band]
+                if {![fits $interval $kind]} {
+                    set kind [expr {!$kind}]
+                    if {![fits $interval $kind]} {
+                        continue
+                    }
+                }
+                lassign [place $state $interval $kind $round] state new
+                lappend points $new
+            } elseif {[dict get $interval low_fF] < $load && $load < [dict get $interval high_fF] && [fits $interval 0]} {
+                foreach number {1 2} {
+                    lassign [place $state $interval 0 $round] state new
+                    lappend points $new
+                }
             }
-            lassign [place $state $interval $kind $round] state new
-            lappend points $new
         }
     }
     return [list $points $state]

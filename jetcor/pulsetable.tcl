@@ -62,6 +62,7 @@ proc jetcor::pulsetable::check_record {where record charges half onset_inputs} {
     set previous ""
     set listed {}
     set added {}
+    set repaired {}
     foreach run [dict get $record runs] {
         check_keys "$where, a run" $run {charge_fC width_ps lead_transition_ps trail_transition_ps amplitude_V attempts kind}
         foreach key {charge_fC width_ps lead_transition_ps trail_transition_ps amplitude_V attempts} {
@@ -76,7 +77,8 @@ proc jetcor::pulsetable::check_record {where record charges half onset_inputs} {
             listed { lappend listed $charge }
             added { lappend added $charge }
             bisection {}
-            default { error "$where, $charge fC: kind '[dict get $run kind]' is not listed, bisection or added" }
+            repair { lappend repaired $charge }
+            default { error "$where, $charge fC: kind '[dict get $run kind]' is not listed, bisection, added or repair" }
         }
         if {[dict get $run width_ps] <= 0 || [dict get $run amplitude_V] < $half} {
             error "$where, $charge fC: an upset with width [dict get $run width_ps] ps and amplitude [dict get $run amplitude_V] V"
@@ -100,6 +102,9 @@ proc jetcor::pulsetable::check_record {where record charges half onset_inputs} {
         if {![dict size $break] || [dict get $break kind] ne "listed" || [dict get $break charge_fC] != [lindex $charges 0]} {
             error "$where: no upset, and no break at the largest listed charge [lindex $charges 0] fC"
         }
+    }
+    if {[llength $repaired] && [lindex $repaired end] <= [dict get [lindex [dict get $record runs] end] charge_fC]} {
+        error "$where: a repair run at [lindex $repaired end] fC at or below the onset"
     }
     if {![dict size $break]} {
         if {$count != [llength $charges] || [dict size $bisection] || [llength $added]} {
@@ -283,7 +288,10 @@ proc jetcor::pulsetable::check {path table} {
     set number 0
     foreach repair [dict get $table repairs] {
         incr number
-        check_keys "$path: repair $number" $repair {round entry load_fF}
+        check_keys "$path: repair $number" $repair {round entry load_fF by}
+        if {[dict get $repair by] ni {load charge}} {
+            error "$path: repair $number is by '[dict get $repair by]', neither load nor charge"
+        }
     }
     return $table
 }
