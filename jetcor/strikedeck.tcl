@@ -28,17 +28,72 @@ proc jetcor::strikedeck::first_entry {kit stages launch_level} {
     return [dict create bias $bias net [dict get $stage to_pin] diffusion [expr {$rest ? "n" : "p"}] rest $rest]
 }
 
-# Charges of the table's list at which the first stage upsets at its load, by the table, from the
-# largest down
+# The first stage's onset at its load as the deck writes it, to six digits and a step of the
+# sixth up where rounding lands below the onset, so that the table upsets there; "" where no
+# listed charge upsets or every one does, so that the table bisected no onset at the load
+proc jetcor::strikedeck::onset {table entry load_fF} {
+    set found [jetcor::pulsetable::entry $table [dict get $entry bias] [dict get $entry net] [dict get $entry diffusion]]
+    set onset [jetcor::pulsetable::onset $table $found $load_fF]
+    if {$onset eq "" || $onset <= [lindex [dict get $table charges_fC] end]} {
+        return ""
+    }
+    return [written_onset $onset]
+}
+
+proc jetcor::strikedeck::written_onset {onset_fC} {
+    set word [jetcor::strike::number $onset_fC]
+    if {$word < $onset_fC} {
+        set word [jetcor::strike::number [expr {$word + pow(10, floor(log10($word)) - 5)}]]
+    }
+    return $word
+}
+
+# Refined charges of a written onset: the onset and the charges the pulse tables add above an
+# onset, each to six digits, from the largest down and each once
+proc jetcor::strikedeck::refined {charges onset_fC onset_inputs} {
+    set result [list $onset_fC]
+    foreach charge [jetcor::pulse::added_charges $charges $onset_fC $onset_inputs] {
+        lappend result [jetcor::strike::number $charge]
+    }
+    return [lsort -real -decreasing -unique $result]
+}
+
+# A level's charges, from the largest down and each once: the refined ones, and the listed ones
+# kept as the list writes them where a refined charge rounds onto one
+proc jetcor::strikedeck::merged {listed refined} {
+    return [lsort -real -decreasing -unique [concat $refined $listed]]
+}
+
+# Charges at which the first stage upsets at its load, by the table, from the largest down: the
+# listed ones and the refined ones of its onset there
 proc jetcor::strikedeck::charges {table entry load_fF} {
     set found [jetcor::pulsetable::entry $table [dict get $entry bias] [dict get $entry net] [dict get $entry diffusion]]
-    set result {}
+    set listed {}
     foreach charge [dict get $table charges_fC] {
         if {[jetcor::pulsetable::width $table $found $charge $load_fF] > 0} {
-            lappend result $charge
+            lappend listed $charge
         }
     }
-    return $result
+    set onset [onset $table $entry $load_fF]
+    if {$onset eq ""} {
+        return $listed
+    }
+    set refined [refined [dict get $table charges_fC] $onset [dict get $table onset]]
+    foreach charge $refined {
+        if {[jetcor::pulsetable::width $table $found $charge $load_fF] <= 0} {
+            error "[jetcor::pulsetable::context $table $found]: no width at the refined charge $charge fC at $load_fF fF"
+        }
+    }
+    return [merged $listed $refined]
+}
+
+# Words of a charge list as the strike deck writes and echoes them, in coulombs
+proc jetcor::strikedeck::charge_words {charges} {
+    set words [lmap charge $charges {jetcor::strike::number [jetcor::strike::coulombs $charge]}]
+    if {[llength [lsort -unique $words]] != [llength $words]} {
+        error "charges {$charges} fC give a word twice in the strike deck"
+    }
+    return $words
 }
 
 # DECK
@@ -53,7 +108,7 @@ proc jetcor::strikedeck::level_lines {level_index launch_volts diffusion charges
     lappend lines "alterparam launch = [jetcor::strike::number $launch_volts]"
     lappend lines "alterparam q_$other = 0"
     lappend lines "set window = \"[jetcor::strike::number [expr {$window_ps * 1e-12}]]\""
-    lappend lines "foreach charge [join [jetcor::pulse::charge_words $charges]]"
+    lappend lines "foreach charge [join [charge_words $charges]]"
     lappend lines "alterparam q_$diffusion = \$charge"
     lappend lines "reset"
     lappend lines {*}[attempt_lines $jetcor::strike::path_step_ps]
@@ -271,7 +326,7 @@ proc jetcor::strikedeck::parse {log plan rests vdd header} {
     set edges {}
     set words {}
     foreach level {0 1} {
-        dict set words $level [jetcor::pulse::charge_words [dict get $plan $level charges]]
+        dict set words $level [charge_words [dict get $plan $level charges]]
     }
     foreach line [split $text \n] {
         if {![regexp {^(RUN|NODE|WIDTH|EDGE|UNSETTLED) (\S+) (\S+)(.*)$} $line -> kind level charge rest]} {

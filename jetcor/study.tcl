@@ -1,5 +1,5 @@
 namespace eval jetcor::study {
-    variable format jetcor-strike-2
+    variable format jetcor-strike-3
     variable stage_keys {instance cell type from_pin to_pin state load_fF}
     # Bounds of a fresh strike run against the committed one
     variable compare_pct 0.5
@@ -20,7 +20,8 @@ proc jetcor::study::run_folder {library corner name index} {
 # SESSIONS
 
 # One path's strike session at both launching levels. The first stage's table gives each level's
-# entry and the charges at which it upsets; the session runs them all and is judged run by run.
+# entry, its onset at the stage's load and the charges at which it upsets; the session runs them
+# all and is judged run by run.
 proc jetcor::study::session {design path index tables} {
     set kit [dict get $design kit]
     set corner [dict get $design corner]
@@ -29,7 +30,9 @@ proc jetcor::study::session {design path index tables} {
     set setup [jetcor::timedpath::path $design $path $index $folder]
     set stages [dict get $setup stages]
     set first [lindex $stages 0]
-    set table [jetcor::pulsetable::read [jetcor::pulse::table_path $tables $kit $corner [dict get $first cell]]]
+    set path [jetcor::pulse::table_path $tables $kit $corner [dict get $first cell]]
+    set table [jetcor::pulsepoints::usable $path]
+    fits_method $path $table [jetcor::pulse::onset_inputs $kit]
     set vdd [jetcor::kit::corner $kit $corner vdd]
 
     set plan {}
@@ -37,6 +40,7 @@ proc jetcor::study::session {design path index tables} {
     foreach level {0 1} {
         set entry [jetcor::strikedeck::first_entry $kit $stages $level]
         dict set plan $level [dict create entry $entry \
+            onset [jetcor::strikedeck::onset $table $entry [dict get $first load_fF]] \
             charges [jetcor::strikedeck::charges $table $entry [dict get $first load_fF]]]
         dict set rests $level [jetcor::strikedeck::resting $kit $stages $level]
     }
@@ -47,10 +51,25 @@ proc jetcor::study::session {design path index tables} {
     set levels {}
     foreach level {0 1} {
         dict set levels $level [dict create entry [dict get $plan $level entry] rests [dict get $rests $level] \
-            runs [dict get $runs $level]]
+            onset_fC [dict get $plan $level onset] runs [dict get $runs $level]]
     }
     return [dict create path $index from [dict get $path startpoint] to [dict get $path endpoint] \
         arrival_ps [dict get $path arrival_ps] stages [stage_facts $design $stages] levels $levels]
+}
+
+# A table's charge list and onset inputs against the strike files', each a number. The strike
+# file's check refines each onset again on its own list and inputs, so both must be the table's.
+proc jetcor::study::fits_method {path table onset_inputs} {
+    set ours [lmap charge $jetcor::strike::charges_fC {expr {double($charge)}}]
+    if {[lmap charge [dict get $table charges_fC] {expr {double($charge)}}] ne $ours} {
+        error "$path: charges {[dict get $table charges_fC]} fC, where the strike files list {$jetcor::strike::charges_fC} fC"
+    }
+    set found [dict get $table onset]
+    dict for {key value} $onset_inputs {
+        if {![dict exists $found $key] || [dict get $found $key] != $value} {
+            error "$path: onset inputs {$found}, where the strike files state {$onset_inputs}"
+        }
+    }
 }
 
 # What the study keeps of each stage
@@ -88,13 +107,19 @@ proc jetcor::study::check {path content} {
     if {[catch {dict size $content}]} {
         error "$path: not a strike file"
     }
-    foreach key {format kit library corner design vdd strike edges paths} {
+    if {![dict exists $content format] || [dict get $content format] ne $format} {
+        error "$path: format '[expr {[dict exists $content format] ? [dict get $content format] : ""}]', not $format"
+    }
+    foreach key {kit library corner design vdd strike edges onset paths} {
         if {![dict exists $content $key]} {
             error "$path: no $key"
         }
     }
-    if {[dict get $content format] ne $format} {
-        error "$path: format '[dict get $content format]', not $format"
+    set onset_inputs [dict get $content onset]
+    foreach key {added intervals} {
+        if {[catch {dict get $onset_inputs $key} value] || ![string is integer -strict $value] || $value < 1} {
+            error "$path: onset's $key is not a whole number of at least 1"
+        }
     }
     set vdd [dict get $content vdd]
     check_number $path vdd $vdd 0
@@ -134,10 +159,19 @@ proc jetcor::study::check {path content} {
                 error "$where: no launching level $level"
             }
             set block [dict get $record levels $level]
-            foreach key {entry rests runs} {
+            foreach key {entry rests onset_fC runs} {
                 if {![dict exists $block $key]} {
                     error "$where, launching level $level: no $key"
                 }
+            }
+            set onset [dict get $block onset_fC]
+            set refined {}
+            if {$onset ne ""} {
+                check_number "$where, launching level $level" onset_fC $onset
+                if {$onset <= [lindex $charges end] || $onset > [lindex $charges 0]} {
+                    error "$where, launching level $level: onset $onset fC lies outside the listed charges' span"
+                }
+                set refined [jetcor::strikedeck::refined $charges $onset $onset_inputs]
             }
             set rests [dict get $block rests]
             if {[llength $rests] != $count || [llength [lsearch -all -inline -not -regexp $rests {^[01]$}]]} {
@@ -152,10 +186,14 @@ proc jetcor::study::check {path content} {
                 }
                 set charge [dict get $run charge_fC]
                 set at "$where, launching level $level, $charge fC"
-                if {$charge ni $charges || ($previous ne "" && $charge >= $previous)} {
-                    error "$at: not a listed charge below the run before"
+                check_number $at charge_fC $charge
+                if {$previous ne "" && $charge >= $previous} {
+                    error "$at: not below the run before"
                 }
                 set previous $charge
+                if {![run_charge $charge $charges $onset $refined]} {
+                    error "$at: neither a listed charge at or above the onset '$onset' fC nor one of its refined charges {$refined} fC"
+                }
                 check_number $at window_ps [dict get $run window_ps] 0
                 if {[llength [dict get $run stages]] != $count} {
                     error "$at: [llength [dict get $run stages]] stage results for $count stages"
@@ -188,6 +226,22 @@ proc jetcor::study::check {path content} {
     return $content
 }
 
+# Whether a run's charge is one a level runs: a listed charge at or above its onset, or one of the
+# onset's refined charges within the deck's six digits
+proc jetcor::study::run_charge {charge charges onset refined} {
+    foreach listed $charges {
+        if {$charge == $listed && ($onset eq "" || $listed >= $onset)} {
+            return 1
+        }
+    }
+    foreach wanted $refined {
+        if {abs($charge - $wanted) <= 1e-5 * $wanted} {
+            return 1
+        }
+    }
+    return 0
+}
+
 proc jetcor::study::read {path} {
     return [check $path [jetcor::read_generated $path "strike file"]]
 }
@@ -211,7 +265,7 @@ proc jetcor::study::content {design records} {
     return [dict create format $jetcor::study::format generator "jetcor strike from ngspice runs (make study)" \
         kit $kit library [dict get $design library] corner [dict get $design corner] design [dict get $design name] \
         vdd [jetcor::kit::corner $kit [dict get $design corner] vdd] strike [inputs] \
-        edges [jetcor::pulse::edge_inputs [dict get $design header]] paths $records]
+        edges [jetcor::pulse::edge_inputs [dict get $design header]] onset [jetcor::pulse::onset_inputs $kit] paths $records]
 }
 
 # Strike files of one design merged, paths in order; each path once
@@ -222,7 +276,7 @@ proc jetcor::study::merge {parts} {
         if {$merged eq ""} {
             set merged $part
         }
-        foreach key {kit library corner design vdd strike edges} {
+        foreach key {kit library corner design vdd strike edges onset} {
             if {[dict get $part $key] ne [dict get $merged $key]} {
                 error "strike files differ in $key: [dict get $part $key] and [dict get $merged $key]"
             }
@@ -265,7 +319,7 @@ proc jetcor::study::unequal_keys {prefix ours theirs keys} {
 proc jetcor::study::differences {fresh committed} {
     variable compare_pct
     variable compare_ps
-    set found [unequal_keys "" $fresh $committed {kit corner design vdd strike edges}]
+    set found [unequal_keys "" $fresh $committed {kit corner design vdd strike edges onset}]
     if {[llength $found]} {
         return $found
     }
@@ -302,7 +356,7 @@ proc jetcor::study::differences {fresh committed} {
         foreach level {0 1} {
             set ours [dict get $record levels $level]
             set block [dict get $other levels $level]
-            set unequal [unequal_keys "$name, launching level $level" $ours $block {entry rests}]
+            set unequal [unequal_keys "$name, launching level $level" $ours $block {entry rests onset_fC}]
             lappend found {*}$unequal
             if {[llength $unequal]} {
                 set same 0
@@ -368,6 +422,10 @@ proc jetcor::study::carried {content models tables} {
             set entry [dict get $block entry]
             set found [jetcor::pulsetable::entry $table [dict get $entry bias] [dict get $entry net] [dict get $entry diffusion]]
             set rest [lindex [dict get $block rests] 0]
+            set onset [jetcor::strikedeck::onset $table $entry [dict get $first load_fF]]
+            if {$onset ne [dict get $block onset_fC]} {
+                error "path [dict get $record path], launching level $level: the strike file's onset '[dict get $block onset_fC]' fC is not the first stage's table's '$onset' fC at [dict get $first load_fF] fF"
+            }
             foreach run [dict get $block runs] {
                 set charge [dict get $run charge_fC]
                 set simulated [lmap result [dict get $run stages] {lindex $result 3}]
@@ -546,11 +604,19 @@ proc jetcor::study::regime {table content models path} {
     return [dict create file $path step_ps [dict get $table strike step_ps] target_pct [dict get $table search band_pct] levels $levels]
 }
 
-# Table 3's wide-pulse rows: the strike file's runs of the chain at the listed charges
+# Table 3's wide-pulse rows: the strike file's runs of the chain at the listed charges, leaving
+# out the refined ones near the onset
 proc jetcor::study::table3 {content models level} {
     set record [lindex [dict get $content paths] 0]
     set block [dict get $record levels $level]
-    return [table3_rows [dict get $record stages] [lindex [dict get $block rests] 0] [dict get $block runs] $models]
+    set charges [dict get $content strike charges_fC]
+    set runs {}
+    foreach run [dict get $block runs] {
+        if {[lsearch -exact -real $charges [dict get $run charge_fC]] >= 0} {
+            lappend runs $run
+        }
+    }
+    return [table3_rows [dict get $record stages] [lindex [dict get $block rests] 0] $runs $models]
 }
 
 # COMMANDS
@@ -588,7 +654,7 @@ proc jetcor::study::tables {content folder} {
     foreach record [dict get $content paths] {
         set cell [dict get [lindex [dict get $record stages] 0] cell]
         if {![dict exists $tables $cell]} {
-            dict set tables $cell [jetcor::pulsetable::read [jetcor::pulse::table_path $folder [dict get $content kit] [dict get $content corner] $cell]]
+            dict set tables $cell [jetcor::pulsepoints::usable [jetcor::pulse::table_path $folder [dict get $content kit] [dict get $content corner] $cell]]
         }
     }
     return $tables

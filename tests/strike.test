@@ -155,14 +155,88 @@ test levels-1 {resting levels and the first stage's entry follow the launching l
         [jetcor::strikedeck::first_entry sky130A $stages 0] [jetcor::strikedeck::first_entry sky130A $stages 1]
 } {{1 1 0} {0 0 1} {bias {B 1 A 0} net Y diffusion n rest 1} {bias {B 1 A 1} net Y diffusion p rest 0}}
 
-test charges-1 {the charges of a level are the listed ones whose table width at the stage's load is not zero} -body {
-    set table [jetcor::pulsetable::read [file join $root models ihp-sg13g2 typ_1p20V_25C sg13g2_nand2_1.pulse]]
-    set entry [jetcor::strikedeck::first_entry ihp-sg13g2 [list [dict replace [stage g0 nand2_1 A {B 1} 2] cell sg13g2_nand2_1]] 1]
-    set charges [jetcor::strikedeck::charges $table $entry 4.1]
-    set found [jetcor::pulsetable::entry $table {B 1 A 1} Y p]
-    list $charges [jetcor::pulsetable::width $table $found [lindex $charges end] 4.1] \
-        [jetcor::pulsetable::width $table $found [lindex [dict get $table charges_fC] [llength $charges]] 4.1]
-} -match regexp -result {^\{1000 500 300 200 100 50\} [1-9][0-9.]* 0\.0$}
+# A recorded first stage: sky130 nand2_1 at tt_025C_1v80 from a fresh make pulse, whose held-out
+# points pass. Its charges run 1000 to 1 fC, and Q_s is 5 fC, with four charges added in each of
+# two listed intervals above an onset.
+set stage_table [jetcor::pulsepoints::usable [file join $cases strike_sky130_nand2_1.pulse]]
+set inputs [dict get $stage_table onset]
+
+test charges-1 {the listed charges of a level are those whose table width at the stage's load is not zero} -body {
+    set entry [jetcor::strikedeck::first_entry sky130A [list [stage g0 nand2_1 A {B 1} 2]] 1]
+    set charges [jetcor::strikedeck::charges $stage_table $entry 4.1]
+    set listed [lmap charge $charges {expr {[lsearch -exact -real [dict get $stage_table charges_fC] $charge] >= 0 ? $charge : [continue]}}]
+    set found [jetcor::pulsetable::entry $stage_table {B 1 A 1} Y p]
+    list $listed [jetcor::pulsetable::width $stage_table $found [lindex $listed end] 4.1] \
+        [jetcor::pulsetable::width $stage_table $found [lindex [dict get $stage_table charges_fC] [llength $listed]] 4.1]
+} -match regexp -result {^\{1000 500 300 200 100\} [1-9][0-9.]* 0\.0$}
+
+# B 1 A 1, Y struck through p. At 3.46659 fF the onset is 58.0079 fC and at 9.12787 fF 66.2109 fC,
+# so at 4.1 fF the fraction is (4.1 - 3.46659) / 5.66128 = 0.111885 and the onset
+# 58.0079 + 0.111885 * 8.2030 = 58.92569 fC, written 58.9257. Up to 100 fC each step is
+# (100 / 58.92569)^(1/5) = 1.111575: 65.5004, 72.8086, 80.9323, 89.9624. From 100 to 200 fC each
+# is 2^(1/5): 114.870, 131.951, 151.572, 174.110. The listed charges from 100 fC up upset.
+test charges-2 {a recorded first stage between two loads: the listed charges that upset and the refined ones from its onset, worked by hand} -body {
+    set entry [jetcor::strikedeck::first_entry sky130A [list [stage g0 nand2_1 A {B 1} 4.1]] 1]
+    set found [jetcor::pulsetable::entry $stage_table {B 1 A 1} Y p]
+    set charges [jetcor::strikedeck::charges $stage_table $entry 4.1]
+    list $charges [jetcor::strikedeck::onset $stage_table $entry 4.1] \
+        [expr {[jetcor::pulsetable::width $stage_table $found [lindex $charges end] 4.1] > 0}]
+} -result {{1000 500 300 200 174.11 151.572 131.951 114.87 100 89.9624 80.9323 72.8086 65.5004 58.9257} 58.9257 1}
+
+# At 3.5 fF the fraction is 0.03341 / 5.66128 = 0.0059015 and the onset 58.05631 fC, which six
+# digits would write 58.0563, below it
+test charges-3 {an onset that six digits would write below itself is written one step up, where the table upsets} -body {
+    set entry {bias {B 1 A 1} net Y diffusion p}
+    set found [jetcor::pulsetable::entry $stage_table {B 1 A 1} Y p]
+    set onset [jetcor::pulsetable::onset $stage_table $found 3.5]
+    set charges [jetcor::strikedeck::charges $stage_table $entry 3.5]
+    list [format %.7g $onset] [lindex $charges end] [expr {[lindex $charges end] > $onset}] \
+        [jetcor::pulsetable::width $stage_table $found 58.0563 3.5] [expr {[jetcor::pulsetable::width $stage_table $found 58.0564 3.5] > 0}]
+} -result {58.05631 58.0564 1 0.0 1}
+
+# B 1 A 0, Y struck through n, at its load 9.12787 fF: the onset 49.2188 fC lies just below the
+# listed 50 fC, and the four charges between are 0.3% apart
+test charges-4 {an onset just below a listed charge on a load of the table: the close added charges, the same as the table's own} -body {
+    set entry {bias {B 1 A 0} net Y diffusion n}
+    set found [jetcor::pulsetable::entry $stage_table {B 1 A 0} Y n]
+    set record [lindex [dict get $found loads] 3]
+    set kept [lmap run [dict get $record runs] {expr {[dict get $run kind] eq "bisection" ? [continue] : [dict get $run charge_fC]}}]
+    set charges [jetcor::strikedeck::charges $stage_table $entry 9.12787]
+    list [dict get $record load_fF] $charges [expr {$charges eq [concat $kept [jetcor::pulsetable::load_onset $record]]}]
+} -result {9.12787 {1000 500 300 200 100 87.0551 75.7858 65.9754 57.4349 50 49.8428 49.686 49.5298 49.3741 49.2188} 1}
+
+# The internal node of B 1 A 0 upsets only from 877.929 fC at 0.5 fF and 930.176 fC at 1.31655 fF
+test charges-5 {a load with no onset within the list gives no charges, a load where the onset leaves the list fails, and an onset near the top refines up to it alone} -body {
+    set entry {bias {B 1 A 0} net a_113_47# diffusion n}
+    list [jetcor::strikedeck::charges $stage_table $entry 3.46659] [jetcor::strikedeck::onset $stage_table $entry 3.46659] \
+        [catch {jetcor::strikedeck::charges $stage_table $entry 2} message] $message \
+        [jetcor::strikedeck::charges $stage_table $entry 1]
+} -result {{} {} 1 {sky130_fd_sc_hd__nand2_1 A=0 B=1 a_113_47# n: 1000 fC at 2 fF lies above the onset 930.176 fC, where the onset leaves the charge list between 1.31655 and 3.46659 fF} {1000 981.298 962.945 944.936 927.264 909.922}}
+
+test fits-1 {a table of the strike files' charge list and onset inputs fits, one of another count, Q_s or list fails} -body {
+    set kit_inputs [jetcor::pulse::onset_inputs sky130A]
+    set other_qs [dict replace $stage_table onset [dict replace [dict get $stage_table onset] qs_fC 5.1]]
+    list [jetcor::study::fits_method t $stage_table $kit_inputs] \
+        [catch {jetcor::study::fits_method t $stage_table [dict replace $kit_inputs added 5]} a] $a \
+        [catch {jetcor::study::fits_method t $other_qs $kit_inputs} b] [string match {t: onset inputs *} $b] \
+        [catch {jetcor::study::fits_method t [dict replace $stage_table charges_fC {1000 500}] $kit_inputs} c] $c
+} -result {{} 1 {t: onset inputs {qs_fC 5.0 tolerance_pct 1.0 steps 24 added 4 intervals 2}, where the strike files state {qs_fC 5.0 tolerance_pct 1.0 steps 24 added 5 intervals 2}} 1 1 1 {t: charges {1000 500} fC, where the strike files list {1000 500 300 200 100 50 30 20 10 5 3 2 1} fC}}
+
+test written-1 {an onset just above its six digits goes one step up, one just below stays, and a step up may reach the next decade} {
+    list [jetcor::strikedeck::written_onset 58.92574] [jetcor::strikedeck::written_onset 58.92576] \
+        [jetcor::strikedeck::written_onset 58.9257] [jetcor::strikedeck::written_onset 9.9999949]
+} {58.9258 58.9258 58.9257 10}
+
+# From 49.9999 to 50 fC each step is 4e-7 fC: 49.99992 and 49.99994 write as the onset, 49.99996
+# and 49.99998 as 50
+test refined-1 {added charges that six digits round onto the onset or a listed charge are run once, the listed one as the list writes it} -body {
+    set refined [jetcor::strikedeck::refined {100 50.0 20} 49.9999 $inputs]
+    list $refined [jetcor::strikedeck::merged {100 50.0} $refined]
+} -result {{87.0551 75.7858 65.9754 57.4349 50 49.9999} {100 87.0551 75.7858 65.9754 57.4349 50.0 49.9999}}
+
+test words-1 {the strike deck writes and echoes its charges in coulombs, and two charges of one word fail} -body {
+    list [jetcor::strikedeck::charge_words {1000 58.9257}] [catch {jetcor::strikedeck::charge_words {50 50.0000001}} message] $message
+} -result {{1e-12 5.89257e-14} 1 {charges {50 50.0000001} fC give a word twice in the strike deck}}
 
 # SESSION OUTPUT
 
@@ -275,10 +349,11 @@ test file-1 {a strike file survives writing and reading} -body {
 } -setup {
     proc strike_content {} {
         set record [dict create path 1 from a to n4 arrival_ps 500 stages [list [stage g0 nand2_1 A {B 1} 2] [stage g1 nand2_1 A {B 1} 9]] \
-            levels [dict create 0 {entry {bias {B 1 A 0} net Y diffusion n rest 1} rests {1 0} runs {{charge_fC 100 window_ps 3000 stages {{0.1 1.7 1 400 10 20} {1.6 1.6 1 420 10 20}}} {charge_fC 50 window_ps 3000 stages {{0.5 1.3 1 150 10 20} {0.6 0.6 0 0 0 0}}}}} \
-                1 {entry {bias {B 1 A 1} net Y diffusion p rest 0} rests {0 1} runs {}}]]
-        return [dict create format jetcor-strike-2 kit sky130A library sky130_fd_sc_hd corner tt_025C_1v80 design nand2_chain \
-            vdd 1.8 strike [jetcor::study::inputs] edges [jetcor::pulse::edge_inputs $::session_header] paths [list $record]]
+            levels [dict create 0 {entry {bias {B 1 A 0} net Y diffusion n rest 1} rests {1 0} onset_fC {} runs {{charge_fC 100 window_ps 3000 stages {{0.1 1.7 1 400 10 20} {1.6 1.6 1 420 10 20}}} {charge_fC 50 window_ps 3000 stages {{0.5 1.3 1 150 10 20} {0.6 0.6 0 0 0 0}}}}} \
+                1 {entry {bias {B 1 A 1} net Y diffusion p rest 0} rests {0 1} onset_fC {} runs {}}]]
+        return [dict create format jetcor-strike-3 kit sky130A library sky130_fd_sc_hd corner tt_025C_1v80 design nand2_chain \
+            vdd 1.8 strike [jetcor::study::inputs] edges [jetcor::pulse::edge_inputs $::session_header] \
+            onset [jetcor::pulse::onset_inputs sky130A] paths [list $record]]
     }
 } -result 1
 
@@ -288,9 +363,9 @@ test file-2 {a width on a stage that did not upset, a charge out of order and a 
     set widened [dict replace $content paths [list [dict set record levels 0 runs [list {charge_fC 100 window_ps 3000 stages {{0.1 1.7 1 400 10 20} {1.6 1.6 0 420 0 0}}}]]]]
     set record [lindex [dict get $content paths] 0]
     set order [dict replace $content paths [list [dict set record levels 0 runs [list {charge_fC 50 window_ps 3000 stages {{0.1 1.7 1 400 10 20} {1.6 1.6 1 420 10 20}}} {charge_fC 100 window_ps 3000 stages {{0.1 1.7 1 400 10 20} {1.6 1.6 1 420 10 20}}}]]]]
-    set garbled [write_file [file join $work garbled.strike] "format jetcor-strike-2\npaths \{\n"]
+    set garbled [write_file [file join $work garbled.strike] "format jetcor-strike-3\npaths \{\n"]
     list [catch {jetcor::study::check w $widened} a] $a [catch {jetcor::study::check o $order} b] $b [catch {jetcor::study::read $garbled} c]
-} -result {1 {w: path 1, launching level 0, 100 fC, stage 2: upset '0' with extreme 1.6 V, width 420 ps and edges of 0 and 0 ps} 1 {o: path 1, launching level 0, 100 fC: not a listed charge below the run before} 1}
+} -result {1 {w: path 1, launching level 0, 100 fC, stage 2: upset '0' with extreme 1.6 V, width 420 ps and edges of 0 and 0 ps} 1 {o: path 1, launching level 0, 100 fC: not below the run before} 1}
 
 test compare-1 {a width 0.5 ps or 0.5% off is the same, just past both differs, and an upset that changed differs} -body {
     set content [strike_content]
@@ -452,7 +527,7 @@ test file-4 {two runs at the same charge fail} -body {
     set run {charge_fC 100 window_ps 3000 stages {{0.1 1.7 1 400 10 20} {1.6 1.6 1 420 10 20}}}
     dict set record levels 0 runs [list $run $run]
     jetcor::study::check w [dict replace $content paths [list $record]]
-} -returnCodes error -result {w: path 1, launching level 0, 100 fC: not a listed charge below the run before}
+} -returnCodes error -result {w: path 1, launching level 0, 100 fC: not below the run before}
 
 test compare-3 {a width 1 ps off but within 0.5% is the same} -body {
     set content [strike_content]
@@ -462,12 +537,73 @@ test compare-3 {a width 1 ps off but within 0.5% is the same} -body {
     jetcor::study::differences [dict replace $content paths [list $record]] $content
 } -result {}
 
+# The first stage loaded by 2 fF has its onset of B 1 A 0 at 39.2746 fC, where launching at 0
+# strikes it, and the strike file records it
+proc onset_content {} {
+    set content [strike_content]
+    set record [lindex [dict get $content paths] 0]
+    dict set record levels 0 onset_fC 39.2746
+    dict set record levels 1 onset_fC [jetcor::strikedeck::onset $::stage_table {bias {B 1 A 1} net Y diffusion p} 2]
+    return [dict replace $content paths [list $record]]
+}
+
 test carried-1 {carried leads with the first stage's own resting level} -body {
     set cell sky130_fd_sc_hd__nand2_1
     set models [dict create $cell [jetcor::model::read [file join $root models sky130A tt_025C_1v80 $cell.le]]]
-    set tables [dict create $cell [jetcor::pulsetable::read [file join $root models sky130A tt_025C_1v80 $cell.pulse]]]
-    dict get [lindex [jetcor::study::carried [strike_content] $models $tables] 0] edges
+    dict get [lindex [jetcor::study::carried [onset_content] $models [dict create $cell $stage_table]] 0] edges
 } -result {fall rise}
+
+test carried-2 {a strike file whose onset is not the table's at the stage's load fails} -body {
+    set cell sky130_fd_sc_hd__nand2_1
+    set models [dict create $cell [jetcor::model::read [file join $root models sky130A tt_025C_1v80 $cell.le]]]
+    set content [onset_content]
+    set record [lindex [dict get $content paths] 0]
+    dict set record levels 0 onset_fC 39.2747
+    list [catch {jetcor::study::carried [dict replace $content paths [list $record]] $models [dict create $cell $stage_table]} a] $a \
+        [catch {jetcor::study::carried [strike_content] $models [dict create $cell $stage_table]} b] $b
+} -result {1 {path 1, launching level 0: the strike file's onset '39.2747' fC is not the first stage's table's '39.2746' fC at 2 fF} 1 {path 1, launching level 0: the strike file's onset '' fC is not the first stage's table's '39.2746' fC at 2 fF}}
+
+# A level with its onset at 58.9257 fC: the refined charges from it up to 100 fC are 65.5004,
+# 72.8086, 80.9323 and 89.9624, and from 100 to 200 fC 114.87 to 174.11
+proc refined_content {runs {onset 58.9257}} {
+    set content [strike_content]
+    set record [lindex [dict get $content paths] 0]
+    set stages {{1.7 1.7 1 300 10 20} {0.1 1.7 1 320 10 20}}
+    dict set record levels 1 onset_fC $onset
+    dict set record levels 1 runs [lmap charge $runs {dict create charge_fC $charge window_ps 3000 stages $stages}]
+    return [dict replace $content paths [list $record]]
+}
+
+test file-5 {refined charges survive writing and reading, and Table 3's wide-pulse rows keep the listed charges alone} -body {
+    set content [refined_content {200 114.87 100 89.9624 65.5004 58.9257}]
+    set read [jetcor::study::read [jetcor::study::write [file join $work refined.strike] $content]]
+    set models [dict create sky130_fd_sc_hd__nand2_1 [flat_model nand2_1 A {B 1} 3 5]]
+    list [lmap run [dict get [lindex [dict get $read paths] 0] levels 1 runs] {dict get $run charge_fC}] [dict get [lindex [dict get $read paths] 0] levels 1 onset_fC] \
+        [lmap row [jetcor::study::table3 $read $models 1] {dict get $row charge_fC}]
+} -result {{200 114.87 100 89.9624 65.5004 58.9257} 58.9257 {200 100}}
+
+test file-6 {a refined charge out of order, garbled, past the deck's six digits or with no onset fails, and a listed charge below the onset fails} -body {
+    set result {}
+    foreach {runs onset} {
+        {200 89.9624 100 58.9257} 58.9257
+        {200 89.96x4 58.9257} 58.9257
+        {200 89.9634 58.9257} 58.9257
+        {200 89.9632 58.9257} 58.9257
+        {200 89.9624} {}
+        {200 58.9257 50} 58.9257
+        {200 100} 58.92x
+    } {
+        lappend result [catch {jetcor::study::check f [refined_content $runs $onset]} message] [expr {[string match f:* $message] ? $message : {}}]
+    }
+    set result
+} -result {1 {f: path 1, launching level 1, 100 fC: not below the run before} 1 {f: path 1, launching level 1, 89.96x4 fC: charge_fC '89.96x4' is not a number} 1 {f: path 1, launching level 1, 89.9634 fC: neither a listed charge at or above the onset '58.9257' fC nor one of its refined charges {174.11 151.572 131.951 114.87 89.9624 80.9323 72.8086 65.5004 58.9257} fC} 0 {} 1 {f: path 1, launching level 1, 89.9624 fC: neither a listed charge at or above the onset '' fC nor one of its refined charges {} fC} 1 {f: path 1, launching level 1, 50 fC: neither a listed charge at or above the onset '58.9257' fC nor one of its refined charges {174.11 151.572 131.951 114.87 89.9624 80.9323 72.8086 65.5004 58.9257} fC} 1 {f: path 1, launching level 1: onset_fC '58.92x' is not a number}}
+
+test file-7 {an onset outside the list's span, onset inputs without their counts, and a strike file of the last format fail} -body {
+    set content [refined_content {200} 1000.5]
+    list [catch {jetcor::study::check f $content} a] $a \
+        [catch {jetcor::study::check f [dict replace [refined_content {200}] onset {qs_fC 5}]} b] $b \
+        [catch {jetcor::study::check f [dict replace [refined_content {200}] format jetcor-strike-2]} c] $c
+} -result {1 {f: path 1, launching level 1: onset 1000.5 fC lies outside the listed charges' span} 1 {f: onset's added is not a whole number of at least 1} 1 {f: format 'jetcor-strike-2', not jetcor-strike-3}}
 
 test summary-3 {a one-stage path has no path end} -body {
     lindex [jetcor::study::summary [list [dict create simulated {100} predicted {110}]]] 0
