@@ -399,36 +399,158 @@ proc jetcor::qcrit::anchor {kit} {
 
 # THE MODEL'S FIGURE
 
-# The least listed charge of the first stage's pulse table at which eq (2) carries a nonzero
-# width to the path's end at one launching level, or "" where none does
-proc jetcor::qcrit::model {stages models table entry rest} {
-    set found [jetcor::pulsetable::entry $table [dict get $entry bias] [dict get $entry net] [dict get $entry diffusion]]
-    set load [dict get [lindex $stages 0] load_fF]
-    set least ""
-    foreach charge [jetcor::strikedeck::charges $table $entry $load] {
-        set width [jetcor::pulsetable::width $table $found $charge $load]
-        set carried [dict get [jetcor::propagation::carry $stages $models $width $rest] widths]
-        if {[lindex $carried end] > 0 && ($least eq "" || $charge < $least)} {
-            set least $charge
+namespace eval jetcor::qcrit {
+    # Sixteen halvings of ln(1000/1) leave a bracket of 0.011% on the charge list of both kits
+    variable model_steps 16
+}
+
+# Eq (2) down the path from the first stage's lookup at a charge. A lookup that fails, as where
+# the onset leaves the charge list between two loads, fails the model's figure with the charge
+# named, and is never read as no pulse.
+proc jetcor::qcrit::model_run {stages models table entry load rest charge} {
+    if {[catch {jetcor::pulsetable::width $table $entry $charge $load} width]} {
+        error "the model at [jetcor::strike::number $charge] fC: $width"
+    }
+    return [jetcor::propagation::carry $stages $models $width $rest]
+}
+
+proc jetcor::qcrit::reaches {carried} {
+    return [expr {[lindex [dict get $carried widths] end] > 0}]
+}
+
+# Where a pulse that does not reach the path's end dies: the stage whose width is zero first,
+# that stage's d and the width it was given, with the first stage's width at the figure and the
+# first stage's onset at its load
+proc jetcor::qcrit::limit {carried first_ps onset} {
+    set widths [dict get $carried widths]
+    set stage [expr {[lsearch -exact -real $widths 0.0] + 1}]
+    if {$stage == 0} {
+        error "the model's limit of a pulse that reaches the path's end"
+    }
+    set delay ""
+    set cut ""
+    if {$stage > 1} {
+        set delay [lindex [dict get $carried delays] $stage-1]
+        set cut [jetcor::strike::time_text [lindex $widths $stage-2]]
+        if {$delay ne ""} {
+            set delay [jetcor::strike::time_text $delay]
         }
     }
-    return $least
+    return [dict create stage $stage delay_ps $delay cut_ps $cut first_ps [jetcor::strike::time_text $first_ps] \
+        onset_fC [expr {$onset eq "" ? "" : [jetcor::strike::number $onset]}]]
+}
+
+# The model's critical charge at one launching level, bisected geometrically on the first stage's
+# lookup and eq (2) between the table's least and largest listed charges: the bracket's top after
+# model_steps steps. Gives the figure, "" where the largest charge does not reach the path's end,
+# and the limit at the bracket's bottom, or at its top where there is no figure. A bottom that
+# already reaches the end leaves the figure below the table and fails.
+proc jetcor::qcrit::model {stages models table entry rest} {
+    variable model_steps
+    set found [jetcor::pulsetable::entry $table [dict get $entry bias] [dict get $entry net] [dict get $entry diffusion]]
+    set load [dict get [lindex $stages 0] load_fF]
+    set charges [dict get $table charges_fC]
+    set low [lindex $charges end]
+    set high [lindex $charges 0]
+
+    # bracket
+    set at_low [model_run $stages $models $table $found $load $rest $low]
+    if {[reaches $at_low]} {
+        error "[jetcor::pulsetable::context $table $found]: eq (2) carries the pulse at the table's least charge, $low fC, to the path's end"
+    }
+    set at_high [model_run $stages $models $table $found $load $rest $high]
+    set onset [jetcor::pulsetable::onset $table $found $load]
+    if {![reaches $at_high]} {
+        return [dict create model_fC "" limit [limit $at_high [lindex [dict get $at_high widths] 0] $onset]]
+    }
+
+    # bisection
+    for {set step 0} {$step < $model_steps} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        set carried [model_run $stages $models $table $found $load $rest $middle]
+        if {[reaches $carried]} {
+            set high $middle
+            set at_high $carried
+        } else {
+            set low $middle
+            set at_low $carried
+        }
+    }
+    return [dict create model_fC [jetcor::strike::number $high] \
+        limit [limit $at_low [lindex [dict get $at_high widths] 0] $onset]]
+}
+
+# The model's error against the path's bisection in percent, or "" without a figure
+proc jetcor::qcrit::model_error {model_fC qcrit_fC} {
+    if {$model_fC eq ""} {
+        return ""
+    }
+    return [format %.2f [expr {100.0 * ($model_fC - $qcrit_fC) / $qcrit_fC}]]
 }
 
 # RESULT FILES
 
 namespace eval jetcor::qcrit {
-    variable format jetcor-qcrit-1
+    variable format jetcor-qcrit-2
 }
 
-# A path's result, each launching level with its search and direct runs; a record that lacks a
-# key or holds a charge that is not positive fails
+# A figure of the model with its error against the bisection's charge: a positive charge or
+# none, and the error as the two charges give it to its two decimals
+proc jetcor::qcrit::check_model {where model_fC error_pct qcrit_fC} {
+    if {$model_fC eq ""} {
+        if {$error_pct ne ""} {
+            error "$where: a model error of '$error_pct'% with no model figure"
+        }
+        return
+    }
+    if {![string is double -strict $model_fC] || $model_fC <= 0} {
+        error "$where: model figure '$model_fC' is not a positive number or none"
+    }
+    if {![string is double -strict $error_pct]} {
+        error "$where: model error '$error_pct' is not a number"
+    }
+    set expected [expr {100.0 * ($model_fC - $qcrit_fC) / $qcrit_fC}]
+    if {abs($error_pct - $expected) > 0.005 + 1e-9} {
+        error "$where: model error $error_pct%, where $model_fC fC against $qcrit_fC fC gives [format %.2f $expected]%"
+    }
+}
+
+# Where the model's pulse dies below its figure: a stage of the path, with that stage's d and
+# the width it was given from the second stage on
+proc jetcor::qcrit::check_limit {where limit count} {
+    if {[catch {dict size $limit}]} {
+        error "$where: model limit '$limit' is not a record"
+    }
+    foreach key {stage delay_ps cut_ps first_ps onset_fC} {
+        if {![dict exists $limit $key]} {
+            error "$where: model limit has no $key"
+        }
+    }
+    set stage [dict get $limit stage]
+    if {![string is integer -strict $stage] || $stage < 1 || $stage > $count} {
+        error "$where: model limit at stage '$stage', not one of the path's $count stages"
+    }
+    foreach key {delay_ps first_ps onset_fC} {
+        set value [dict get $limit $key]
+        if {$value ne "" && ![string is double -strict $value]} {
+            error "$where: model limit's $key '$value' is not a number"
+        }
+    }
+    set cut [dict get $limit cut_ps]
+    if {$stage > 1 != [string is double -strict $cut]} {
+        error "$where: model limit at stage $stage with a cut width of '$cut' ps"
+    }
+}
+
+# A path's result, each launching level with its search, direct runs and the model's figure; a
+# record that lacks a key, holds a charge that is not positive or an error its charges do not
+# give fails
 proc jetcor::qcrit::check {path content} {
     variable format
     if {[catch {dict size $content}]} {
         error "$path: not a critical-charge file"
     }
-    foreach key {format kit library corner design path from to stages levels qcrit_fC level model_fC bisection_s direct_s} {
+    foreach key {format kit library corner design path from to stages levels qcrit_fC level model_fC model_error_pct bisection_s direct_s} {
         if {![dict exists $content $key]} {
             error "$path: no $key"
         }
@@ -436,23 +558,32 @@ proc jetcor::qcrit::check {path content} {
     if {[dict get $content format] ne $format} {
         error "$path: format '[dict get $content format]', not $format"
     }
+    set count [llength [dict get $content stages]]
     set levels {}
     foreach level {0 1} {
         if {![dict exists $content levels $level]} {
             error "$path: no launching level $level"
         }
         set block [dict get $content levels $level]
-        foreach key {entry rests qcrit_fC bracket_fC runs direct failures model_fC} {
+        foreach key {entry rests qcrit_fC bracket_fC runs direct failures model_fC model_error_pct model_limit} {
             if {![dict exists $block $key]} {
                 error "$path, launching level $level: no $key"
             }
         }
         dict set levels $level [dict get $block qcrit_fC]
+        check_model "$path, launching level $level" [dict get $block model_fC] [dict get $block model_error_pct] [dict get $block qcrit_fC]
+        check_limit "$path, launching level $level" [dict get $block model_limit] $count
     }
     lassign [least $levels] level value
     if {$level != [dict get $content level] || $value != [dict get $content qcrit_fC]} {
         error "$path: critical charge [dict get $content qcrit_fC] fC at level [dict get $content level], where the levels give $value fC at level $level"
     }
+    set model [dict get $content model_fC]
+    set least_model [model_least [dict get $content levels]]
+    if {$model eq "" ? $least_model ne "" : ($least_model eq "" || $model != $least_model)} {
+        error "$path: model figure '$model' fC, where the levels give '$least_model' fC"
+    }
+    check_model $path $model [dict get $content model_error_pct] $value
     return $content
 }
 
@@ -473,9 +604,10 @@ proc jetcor::qcrit::model_least {levels} {
 
 # COMMANDS
 
-# One path's critical charge: the bisection, the direct runs in a fresh process and the model's
-# figure, written to a result file whether or not the direct runs hold it. A path they do not
-# hold fails.
+# One path's critical charge: the bisection, the model's figure, and the direct runs in a fresh
+# process, written to a result file whether or not the direct runs hold it. A path they do not
+# hold fails. The first stage's pulse table is read before any run, so that a cell left out of
+# the transient analyses costs no session, and the model before the direct runs.
 proc jetcor::qcrit::run_path {design index tables output} {
     set paths [jetcor::timedpath::reported $design]
     if {![string is integer -strict $index] || $index < 1 || $index > [llength $paths]} {
@@ -484,15 +616,25 @@ proc jetcor::qcrit::run_path {design index tables output} {
     set path [lindex $paths $index-1]
     set kit [dict get $design kit]
     set corner [dict get $design corner]
+    set first [dict get [lindex [dict get $path stages] 0] cell]
+    set table [jetcor::pulsepoints::usable [jetcor::pulse::table_path $tables $kit $corner $first]]
 
     set start [clock milliseconds]
     set bisection [session $design $path $index]
     set middle [clock milliseconds]
+    set stages [jetcor::study::stage_facts $design [dict get $bisection setup stages]]
+    set models {}
+    foreach level {0 1} {
+        set block [dict get $bisection levels $level]
+        if {[catch {model $stages [dict get $design models] $table [dict get $block entry] [lindex [dict get $block rests] 0]} found]} {
+            error "[dict get $design name] path $index, launching level $level: $found"
+        }
+        dict set models $level $found
+    }
+    set direct_start [clock milliseconds]
     set direct [jetcor::direct::session $design $index $bisection]
     set end [clock milliseconds]
 
-    set stages [jetcor::study::stage_facts $design [dict get $bisection setup stages]]
-    set table [jetcor::pulsetable::read [jetcor::pulse::table_path $tables $kit $corner [dict get [lindex $stages 0] cell]]]
     set levels {}
     set qcrits {}
     set failures {}
@@ -502,18 +644,21 @@ proc jetcor::qcrit::run_path {design index tables output} {
         set missed [jetcor::direct::verdict $qcrit [dict get $direct $level]]
         lappend failures {*}[lmap failure $missed {string cat "launching level $level: " $failure}]
         dict set qcrits $level $qcrit
+        set model [dict get $models $level model_fC]
         dict set levels $level [dict create entry [dict get $block entry] rests [dict get $block rests] qcrit_fC $qcrit \
             bracket_fC [dict get $block bracket_fC] runs [dict get $block runs] direct [dict get $direct $level] \
-            failures $missed model_fC [model $stages [dict get $design models] $table [dict get $block entry] [lindex [dict get $block rests] 0]]]
+            failures $missed model_fC $model model_error_pct [model_error $model $qcrit] model_limit [dict get $models $level limit]]
     }
     lassign [least $qcrits] least_level least_fC
+    set model [model_least $levels]
     set content [dict create format $jetcor::qcrit::format \
         generator "jetcor qcrit from ngspice runs on the path decks (make qcrit)" \
         kit $kit library [dict get $design library] corner $corner design [dict get $design name] path $index \
         from [dict get $path startpoint] to [dict get $path endpoint] \
         stages $stages qcrit_fC $least_fC level $least_level \
-        model_fC [model_least $levels] bisection_s [format %.1f [expr {($middle - $start) / 1000.0}]] \
-        direct_s [format %.1f [expr {($end - $middle) / 1000.0}]] levels $levels]
+        model_fC $model model_error_pct [model_error $model $least_fC] \
+        bisection_s [format %.1f [expr {($middle - $start) / 1000.0}]] \
+        direct_s [format %.1f [expr {($end - $direct_start) / 1000.0}]] levels $levels]
     check $output $content
     jetcor::write_generated $output "Generated by jetcor qcrit from ngspice runs on the path decks; edit the method, not this file" $content stages
     if {[llength $failures]} {

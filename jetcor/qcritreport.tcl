@@ -1,4 +1,7 @@
-namespace eval jetcor::qcritreport {}
+namespace eval jetcor::qcritreport {
+    # No pass mark: we expect the model within this of ngspice, and name every level past it
+    variable expected_pct 5.0
+}
 
 proc jetcor::qcritreport::summary_path {library} {
     return [file join build qcrit summary_$library.txt]
@@ -22,72 +25,114 @@ proc jetcor::qcritreport::direct_text {block} {
     return "[join $parts {, }]: [expr {[llength [dict get $block failures]] ? "missed" : "held"}]"
 }
 
-# The model's figure against the bisection's, in percent, or none
-proc jetcor::qcritreport::model_error {model qcrit} {
-    if {$model eq ""} {
-        return "none"
-    }
-    return [format %+.1f%% [expr {100.0 * ($model - $qcrit) / $qcrit}]]
+proc jetcor::qcritreport::error_text {error_pct} {
+    return [expr {$error_pct eq "" ? "none" : [format %+.2f%% $error_pct]}]
 }
 
-# Whether a critical charge lies above the listed charge below the model's figure and at most
-# at the figure, the interval that the charge list leaves the model
-proc jetcor::qcritreport::within_model {model qcrit} {
-    if {$model eq ""} {
-        return 0
-    }
-    set below 0.0
-    foreach listed $jetcor::strike::charges_fC {
-        if {$listed < $model && $listed > $below} {
-            set below $listed
+# Whether a level's model lies past the expected share of ngspice's figure; no figure is past it
+proc jetcor::qcritreport::past {error_pct} {
+    variable expected_pct
+    return [expr {$error_pct eq "" || abs($error_pct) > $expected_pct}]
+}
+
+# What sets a level's model figure, from where eq (2) loses the pulse just below it
+proc jetcor::qcritreport::cause {stages block} {
+    set limit [dict get $block model_limit]
+    set stage [dict get $limit stage]
+    set onset [dict get $limit onset_fC]
+    set onset_text [expr {$onset eq "" ? "no onset in the table" : "onset [format %.4g $onset] fC"}]
+    set name "stage $stage ([dict get [lindex $stages $stage-1] type])"
+    if {[dict get $block model_fC] eq ""} {
+        if {$stage == 1} {
+            return "the first stage's table gives no pulse at its load up to its largest charge"
         }
+        if {[dict get $limit delay_ps] eq ""} {
+            return "$name masks the pulse"
+        }
+        return "eq (2) removes the pulse at $name even at the table's largest charge: [dict get $limit cut_ps] ps against d = [dict get $limit delay_ps] ps"
     }
-    return [expr {$qcrit > $below && $qcrit <= $model}]
+    if {$stage == 1} {
+        return "the first stage's onset at its load sets the figure: eq (2) carries its [dict get $limit first_ps] ps pulse there to the end"
+    }
+    if {[dict get $limit delay_ps] eq ""} {
+        return "$name masks the pulse below the figure"
+    }
+    return "the first stage's pulse is narrower than eq (2)'s cut-off at its $onset_text: below the figure the pulse dies at $name, d = [dict get $limit delay_ps] ps, and at the figure the first stage gives [dict get $limit first_ps] ps"
 }
 
-# The report's section of a library: each path at both launching levels with its direct runs and
-# the model's figure, the anchor, and the wall time
+# The report's section of a library: each path at both launching levels with its direct runs,
+# the model's figure against ngspice's with its error and the levels past the expected share, the
+# anchor, and the wall time
 proc jetcor::qcritreport::lines {library} {
+    variable expected_pct
     set path [summary_path $library]
     if {![file isfile $path]} {
         return [list "The critical charges did not run in this \`make test\`." ""]
     }
     set summary [jetcor::pulsereport::check_dict $path [jetcor::report::read_text $path] {library designs anchor least records}]
     set anchor [jetcor::pulsereport::check_dict $path [dict get $summary anchor] {kit corner vdd capacitor_fF step_ps rows}]
-    set records [dict get $summary records]
+    set records {}
+    foreach record [dict get $summary records] {
+        lappend records [jetcor::qcrit::check $path $record]
+    }
+    set charges [lsort -real $jetcor::strike::charges_fC]
+    set span [expr {[lindex $charges end] / double([lindex $charges 0])}]
 
     lappend lines "Each typical path of [join [dict get $summary designs] { and }] has one bisection session. Its deck is the strike deck of the path: the launching input held at 0 and then at 1, each with its own resting levels, and the strike on the first stage's output through the diffusion that pulls it off its rail. Each level's bisection runs on log Q from $jetcor::qcrit::bottom_fC fC to [format %g $jetcor::qcrit::top_fC] fC. Both ends run first and only the top may cross, then $jetcor::qcrit::steps steps leave a bracket of [format %.2f [expr {(pow($jetcor::qcrit::top_fC / $jetcor::qcrit::bottom_fC, 1.0 / (1 << $jetcor::qcrit::steps)) - 1) * 100}]]%, and the bracket's top is the level's critical charge. A run ends at the path end's first time point past VDD/2, and a run that does not cross runs its whole window, again with a longer one while an output is off its rail. The path's critical charge is the smaller level's."
     lappend lines ""
-    lappend lines "The direct runs of a path are a fresh ngspice process on a deck that its own writer builds, with its own conversion from fC to coulombs. At each level they strike the critical charge less and more the margin, [format %g $jetcor::direct::margin_pct]% or [format %g $jetcor::direct::margin_fC] fC whichever is larger. The lower must not cross and the higher must, and the strike current integrated from t0 to the window's end must equal the requested charge within [format %g $jetcor::direct::charge_pct]%. The model's figure is the least listed charge of the first stage's pulse table at which eq (2) carries a width to the path's end, so it moves in the steps of the charge list ([join [lsort -real $jetcor::strike::charges_fC] {, }] fC)."
+    lappend lines "The direct runs of a path are a fresh ngspice process on a deck that its own writer builds, with its own conversion from fC to coulombs. At each level they strike the critical charge less and more the margin, [format %g $jetcor::direct::margin_pct]% or [format %g $jetcor::direct::margin_fC] fC whichever is larger. The lower must not cross and the higher must, and the strike current integrated from t0 to the window's end must equal the requested charge within [format %g $jetcor::direct::charge_pct]%."
+    lappend lines ""
+    lappend lines "The model's figure at each level is bisected on log Q over the first stage's pulse table, from its least listed charge [format %g [lindex $charges 0]] fC to its largest [format %g [lindex $charges end]] fC. Each step reads the table's lookup at the first stage's load and carries that width down the path by eq (2), and the level's figure is the least charge whose pulse reaches the path's end. $jetcor::qcrit::model_steps steps leave a bracket of [format %.3f [expr {(pow($span, 1.0 / (1 << $jetcor::qcrit::model_steps)) - 1) * 100}]]%. Only tables whose held-out points all pass are read, and a lookup that fails fails the path. The model's figure carries no pass mark. We expect it within [format %g $expected_pct]% of ngspice's and list every level past that."
     lappend lines ""
 
     # PATHS
     set rows {}
+    set model_rows {}
+    set past_rows {}
     set within 0
     set bisection_s 0.0
     set direct_s 0.0
     foreach record $records {
         set stages [dict get $record stages]
         set first [lindex $stages 0]
-        set row [list "[dict get $record design] [dict get $record path]" "[dict get $record from] to [dict get $record to]" [llength $stages] \
+        set name "[dict get $record design] [dict get $record path]"
+        set row [list $name "[dict get $record from] to [dict get $record to]" [llength $stages] \
             "[dict get $first type] [dict get $first from_pin]"]
+        set model_row [list $name]
         foreach level {0 1} {
             set block [dict get $record levels $level]
             lappend row [charge [dict get $block qcrit_fC]] [direct_text $block]
+            lappend model_row [charge [dict get $block qcrit_fC]] [charge [dict get $block model_fC]] [error_text [dict get $block model_error_pct]]
+            if {[past [dict get $block model_error_pct]]} {
+                lappend past_rows [list $name $level [charge [dict get $block qcrit_fC]] [charge [dict get $block model_fC]] \
+                    [error_text [dict get $block model_error_pct]] [cause $stages $block]]
+            }
         }
-        lappend row "**[charge [dict get $record qcrit_fC]]** at [dict get $record level]" [charge [dict get $record model_fC]] \
-            [model_error [dict get $record model_fC] [dict get $record qcrit_fC]]
+        lappend row "**[charge [dict get $record qcrit_fC]]** at [dict get $record level]"
+        lappend model_row [charge [dict get $record qcrit_fC]] [charge [dict get $record model_fC]] [error_text [dict get $record model_error_pct]]
         lappend rows $row
-        incr within [within_model [dict get $record model_fC] [dict get $record qcrit_fC]]
+        lappend model_rows $model_row
+        incr within [expr {![past [dict get $record model_error_pct]]}]
         set bisection_s [expr {$bisection_s + [dict get $record bisection_s]}]
         set direct_s [expr {$direct_s + [dict get $record direct_s]}]
     }
     lappend lines {*}[jetcor::report::markdown_table {path {from, to} stages {first stage} {Qcrit, input at 0} {direct runs at 0} \
-        {Qcrit, input at 1} {direct runs at 1} {path's Qcrit} {model} {model error}} $rows]
+        {Qcrit, input at 1} {direct runs at 1} {path's Qcrit}} $rows]
     lappend lines ""
     lassign [dict get $summary least] least value
-    lappend lines "The least critical charge of the kit's paths is [charge $value], on $least. On $within of [llength $records] paths the critical charge lies between the model's figure and the listed charge below it."
+    lappend lines "The least critical charge of the kit's paths is [charge $value], on $least."
     lappend lines ""
+
+    # MODEL
+    lappend lines {*}[jetcor::report::markdown_table {path {ngspice at 0} {model at 0} {error at 0} {ngspice at 1} {model at 1} {error at 1} \
+        {path's ngspice} {path's model} {path's error}} $model_rows]
+    lappend lines ""
+    lappend lines "The path's model figure lies within [format %g $expected_pct]% of ngspice's on $within of [llength $records] paths. [expr {[llength $past_rows] ? "[llength $past_rows] levels lie past it or have no figure. The cause column gives what sets the model's figure, from where eq (2) loses the pulse just below it, and not why ngspice differs." : "Every level lies within it."}]"
+    lappend lines ""
+    if {[llength $past_rows]} {
+        lappend lines {*}[jetcor::report::markdown_table {path level ngspice model error cause} $past_rows]
+        lappend lines ""
+    }
 
     # ANCHOR
     set anchor_rows {}
