@@ -1,4 +1,8 @@
-namespace eval jetcor::pulsereport {}
+namespace eval jetcor::pulsereport {
+    # Bins of a held-out point's |error|, the same edges in ps and in percent of ngspice's width.
+    # The held-out bounds must be edges, which the plot marks.
+    variable error_edges {1 2 5 10 25}
+}
 
 # Committed tables of a kit's typical corner, in the cell table's order
 proc jetcor::pulsereport::tables {models kit} {
@@ -14,17 +18,68 @@ proc jetcor::pulsereport::tables {models kit} {
     return $tables
 }
 
-# Least listed charge that upsets a load record, or none
+# ONSETS
+
+# The bisected onset of a load record, or "" where no onset was bisected: no listed charge upsets,
+# or every one does
+proc jetcor::pulsereport::bisected {record} {
+    set runs [dict get $record runs]
+    if {![llength $runs] || ![dict size [dict get $record break]]} {
+        return ""
+    }
+    return [dict get [lindex $runs end] charge_fC]
+}
+
+# The least charge that upsets a load record, its bisected onset. Where every listed charge upsets
+# no onset was bisected, and it is at most the least listed charge.
 proc jetcor::pulsereport::least {record} {
     set runs [dict get $record runs]
     if {![llength $runs]} {
         return none
     }
-    return "[dict get [lindex $runs end] charge_fC] fC"
+    set onset [dict get [lindex $runs end] charge_fC]
+    if {![dict size [dict get $record break]]} {
+        return "at most $onset fC"
+    }
+    return "$onset fC"
 }
 
-# One row per cell and bias: its sensitive nets with the least upsetting charge at the smallest
-# and largest load, and the runs made and skipped by the early break
+# Listed charges run at a load: its listed upsets and the listed charge where it first broke,
+# which a bisection then starts from
+proc jetcor::pulsereport::listed_runs {record} {
+    set count 0
+    foreach run [dict get $record runs] {
+        if {[dict get $run kind] eq "listed"} {
+            incr count
+        }
+    }
+    if {[dict size [dict get $record break]]} {
+        incr count
+    }
+    return $count
+}
+
+# Least and largest bisected onset among load records
+proc jetcor::pulsereport::onset_range {records} {
+    set onsets {}
+    foreach record $records {
+        set onset [bisected $record]
+        if {$onset ne ""} {
+            lappend onsets $onset
+        }
+    }
+    if {![llength $onsets]} {
+        return none
+    }
+    set sorted [lsort -real $onsets]
+    if {[lindex $sorted 0] == [lindex $sorted end]} {
+        return "[lindex $sorted 0] fC"
+    }
+    return "[lindex $sorted 0] to [lindex $sorted end] fC"
+}
+
+# One row per cell and bias: its sensitive nets with the onset at the smallest and largest load,
+# the runs made at its loads and the listed charges skipped below each load's break
 proc jetcor::pulsereport::bias_rows {table} {
     set rows {}
     set order {}
@@ -49,12 +104,8 @@ proc jetcor::pulsereport::bias_rows {table} {
                 lappend sensitive "[dict get $entry net] [dict get $entry diffusion] ([least [lindex $records 0]], [least [lindex $records end]])"
             }
             foreach record $records {
-                set count [llength [dict get $record runs]]
-                if {[dict size [dict get $record break]]} {
-                    incr count
-                }
-                incr made $count
-                incr skipped [expr {$listed - $count}]
+                incr made [dict get $record made]
+                incr skipped [expr {$listed - [listed_runs $record]}]
             }
         }
         lappend rows [list [dict get $table type] $bias $rest \
@@ -63,8 +114,261 @@ proc jetcor::pulsereport::bias_rows {table} {
     return $rows
 }
 
+# One row per cell: its entry-loads with a bisected onset, the onsets at the smallest and the
+# largest grid load, the largest gap from break to onset as a share of its tolerance, and the
+# runs of each kind
+proc jetcor::pulsereport::onset_row {table} {
+    set loads [dict get $table loads_fF]
+    set first [lindex $loads 0]
+    set last [lindex $loads end]
+    set count 0
+    set found 0
+    set smallest {}
+    set largest {}
+    set gap ""
+    set steps 0
+    set added 0
+    set repair 0
+    set repaired_loads 0
+    foreach entry [dict get $table entries] {
+        foreach record [dict get $entry loads] {
+            incr count
+            set load [dict get $record load_fF]
+            if {$load == $first} {
+                lappend smallest $record
+            }
+            if {$load == $last} {
+                lappend largest $record
+            }
+            if {![dict get $record grid]} {
+                incr repaired_loads
+            }
+            foreach run [dict get $record runs] {
+                switch -- [dict get $run kind] {
+                    added { incr added }
+                    repair { incr repair }
+                }
+            }
+            set onset [bisected $record]
+            if {$onset eq ""} {
+                continue
+            }
+            incr found
+            incr steps [dict get $record bisection runs]
+            set below [dict get $record break charge_fC]
+            set share [expr {($onset - $below) / [jetcor::pulsetable::tolerance [dict get $table onset] $below]}]
+            if {$gap eq "" || $share > $gap} {
+                set gap $share
+            }
+        }
+    }
+    if {$gap eq ""} {
+        set gap none
+    } else {
+        set gap [format %.2f $gap]
+    }
+    return [list [dict get $table type] "$found of $count" "[onset_range $smallest] at $first fF" \
+        "[onset_range $largest] at $last fF" $gap $steps $added $repair $repaired_loads [dict get $table runs made]]
+}
+
+# HELD-OUT POINTS
+
+# A table's held-out points judged again from its file, and the counts the report gives. A point
+# whose load a repair made a record of its entry is tabled, and held out no longer.
+proc jetcor::pulsereport::point_summary {table} {
+    set missed [jetcor::pulsepoints::recheck "[dict get $table cell] [dict get $table corner]" $table]
+    set held {}
+    set tabled 0
+    foreach point [dict get $table points] {
+        if {[jetcor::pulsepoints::tabled $table $point]} {
+            incr tabled
+        } else {
+            lappend held $point
+        }
+    }
+    set passed 0
+    set band 0
+    set differ 0
+    foreach point $held {
+        incr passed [dict get $point pass]
+        incr band [dict get $point band]
+        if {([dict get $point lookup_ps] > 0) != [dict get $point upset]} {
+            incr differ
+        }
+    }
+    return [dict create held $held tabled $tabled passed $passed band $band differ $differ \
+        missed $missed worst [jetcor::pulsepoints::worst $table [dict get $table points]]]
+}
+
+# Held-out |errors| of tables in ps and in percent of ngspice's width, in the onset band and above
+# it; a point where ngspice gives no width has no error in percent
+proc jetcor::pulsereport::error_groups {summaries} {
+    set groups {}
+    foreach unit {ps %} {
+        foreach place {"in the onset band" "above the band"} {
+            dict set groups "$unit, $place" {}
+        }
+    }
+    foreach summary $summaries {
+        foreach point [dict get $summary held] {
+            set place [expr {[dict get $point band] ? "in the onset band" : "above the band"}]
+            dict lappend groups "ps, $place" [expr {abs([dict get $point error_ps])}]
+            if {[dict get $point error_pct] ne ""} {
+                dict lappend groups "%, $place" [expr {abs([dict get $point error_pct])}]
+            }
+        }
+    }
+    return $groups
+}
+
+# Markdown lines of the counts by |error| bin, with the points that have no error in percent
+proc jetcor::pulsereport::error_table {groups} {
+    variable error_edges
+    set places {"in the onset band" "above the band"}
+    set header {{error size, either sign}}
+    set columns {}
+    foreach unit {ps %} {
+        foreach place $places {
+            lappend header "in $unit, $place"
+            lappend columns [jetcor::histogram::counts $error_edges [dict get $groups "$unit, $place"]]
+        }
+    }
+    set rows {}
+    set bin 0
+    foreach label [jetcor::histogram::bin_labels $error_edges ""] {
+        lappend rows [list $label {*}[lmap column $columns {lindex $column $bin}]]
+        incr bin
+    }
+    set widthless {- -}
+    set total {}
+    foreach place $places {
+        lappend widthless [expr {[llength [dict get $groups "ps, $place"]] - [llength [dict get $groups "%, $place"]]}]
+        lappend total [llength [dict get $groups "ps, $place"]]
+    }
+    lappend rows [list "no width in ngspice" {*}$widthless]
+    lappend rows [list total {*}$total {*}$total]
+    return [jetcor::report::markdown_table $header $rows]
+}
+
+# One PNG of the held-out |errors| of a kit, a panel in ps and one in percent
+proc jetcor::pulsereport::points_plot {png folder groups} {
+    variable error_edges
+    if {[auto_execok gnuplot] eq ""} {
+        error "gnuplot is not on PATH, and $png needs it (Debian package gnuplot-nox)"
+    }
+    file mkdir $folder
+    set stem [file join $folder [file rootname [file tail $png]]]
+    set quote {' ''}
+    set labels [jetcor::histogram::bin_labels $error_edges ""]
+    set blocks {}
+    set most 0
+    foreach unit {ps %} {
+        set columns [lmap place {"in the onset band" "above the band"} {jetcor::histogram::counts $error_edges [dict get $groups "$unit, $place"]}]
+        set most [tcl::mathfunc::max $most {*}[concat {*}$columns]]
+        set rows {}
+        set bin 0
+        foreach label $labels {
+            lappend rows [join [list $label {*}[lmap column $columns {lindex $column $bin}]] \t]
+            incr bin
+        }
+        lappend blocks [join $rows \n]
+    }
+    set channel [open $stem.dat w]
+    puts $channel [join $blocks \n\n\n]
+    close $channel
+
+    set script [jetcor::histogram::bars_script $png 1400 420]
+    lappend script "set key top right"
+    lappend script "set yrange \[0:[expr {$most + 1}]\]"
+    lappend script "set ytics [expr {max(1, ($most + 9) / 10)}]"
+    lappend script "set multiplot layout 1,2"
+    set block 0
+    foreach {unit axis bound} [list ps {|error|, ps} $jetcor::pulsepoints::bound_ps % {|error|, % of the ngspice width} $jetcor::pulsepoints::bound_pct] {
+        # the bound is a bin edge, drawn between the bins below and above it
+        set at [lsearch -exact -real $error_edges $bound]
+        if {$at < 0} {
+            error "the error bins {$error_edges} have no edge at the held-out bound $bound $unit"
+        }
+        lappend script "set arrow 1 from [expr {$at + 0.5}], graph 0 to [expr {$at + 0.5}], graph 1 nohead dashtype 2"
+        lappend script "set label 1 'bound $bound $unit' at [expr {$at + 0.55}], graph 0.95"
+        lappend script "set title 'held-out points by |lookup - ngspice| in $unit'"
+        lappend script "set xlabel '$axis'"
+        lappend script "plot '[string map $quote $stem.dat]' index $block using 2:xtic(1) title 'in the onset band', '' index $block using 3 title 'above the band'"
+        incr block
+    }
+    lappend script "unset multiplot"
+    return [jetcor::histogram::draw $stem.gp $png $script]
+}
+
+# One row per cell of its held-out points and the worst of them, and a row of the kit
+proc jetcor::pulsereport::point_rows {tables summaries} {
+    set rows {}
+    set sums {0 0 0 0 0 0}
+    foreach table $tables summary $summaries {
+        set worst [dict get $summary worst]
+        set counts [list [llength [dict get $summary held]] [dict get $summary band] [dict get $summary tabled] \
+            [dict get $summary passed] [llength [dict get $summary missed]] [dict get $summary differ]]
+        lappend rows [list [dict get $table type] {*}$counts \
+            [expr {$worst eq "" ? "none held out" : [jetcor::pulsepoints::describe $table $worst]}]]
+        set sums [lmap sum $sums count $counts {expr {$sum + $count}}]
+    }
+    lappend rows [list "all cells" {*}$sums -]
+    return $rows
+}
+
+# Cells whose held-out points still miss, each named with its worst point
+proc jetcor::pulsereport::left_out {tables summaries} {
+    set lines {}
+    foreach table $tables summary $summaries {
+        set missed [dict get $summary missed]
+        if {[llength $missed]} {
+            lappend lines "- [dict get $table cell] is left out of every transient analysis: [llength $missed] held-out points miss after [llength [lsort -unique [lmap repair [dict get $table repairs] {dict get $repair round}]]] of [dict get $table heldout rounds] repair rounds, the worst [jetcor::pulsepoints::describe $table [jetcor::pulsepoints::worst $table $missed]]."
+        }
+    }
+    return $lines
+}
+
+# STATED INPUTS
+
+# The inputs that every table of a kit states alike; a table that states others fails
+proc jetcor::pulsereport::stated {tables} {
+    set first [lindex $tables 0]
+    foreach table [lrange $tables 1 end] {
+        foreach key {strike window onset heldout charges_fC} {
+            if {[dict get $table $key] ne [dict get $first $key]} {
+                error "[dict get $table cell] states $key {[dict get $table $key]}, [dict get $first cell] {[dict get $first $key]}"
+            }
+        }
+    }
+    return [dict filter $first key strike window onset heldout charges_fC]
+}
+
+# Rows of the stated inputs of a kit's tables
+proc jetcor::pulsereport::input_rows {kit inputs} {
+    set strike [dict get $inputs strike]
+    set window [dict get $inputs window]
+    set onset [dict get $inputs onset]
+    set heldout [dict get $inputs heldout]
+    set qs [dict get $onset qs_fC]
+    return [list \
+        [list "tau_a, tau_b (stated, not fitted)" "[dict get $strike tau_a_ps] ps, [dict get $strike tau_b_ps] ps"] \
+        [list "delay t0 of both exponentials" "[dict get $strike delay_ps] ps"] \
+        [list "time step" "[dict get $strike step_ps] ps"] \
+        [list "charges listed" "[join [lreverse [dict get $inputs charges_fC]] {, }] fC"] \
+        [list "first window after t0, longer windows" "[dict get $window window_ps] ps, up to [dict get $window retries] times twice as long"] \
+        [list "output returned" "within [expr {[dict get $window return_V] * 1000}] mV of its rail"] \
+        [list "Q_s of $kit (stated, its source in \`doc/method.md\`)" "$qs fC"] \
+        [list "onset tolerance, break to onset" "[dict get $onset tolerance_pct]% of the break or Q_s/20 = [jetcor::strike::number [expr {$qs / 20.0}]] fC, whichever is smaller, in at most [dict get $onset steps] bisection steps"] \
+        [list "charges added above the onset" "[dict get $onset added] geometric in each of the [dict get $onset intervals] listed intervals above it, the first from the onset to the next listed charge"] \
+        [list "held-out points a cell" "[dict get $heldout count] drawn with seed [dict get $heldout seed], [dict get $heldout band] of them in the band between two loads' onsets"] \
+        [list "held-out bound" "the lookup's upset verdict, and its width within [dict get $heldout bound_pct]% or [dict get $heldout bound_ps] ps of ngspice's"] \
+        [list "repair rounds" "at most [dict get $heldout rounds]"]]
+}
+
+# PLOT
+
 # Pulse width against charge at the smallest load for each sensitive entry of each cell's output,
-# one panel a cell
+# one panel a cell, with each curve's bisected onset marked
 proc jetcor::pulsereport::plot {png folder tables} {
     if {[auto_execok gnuplot] eq ""} {
         error "gnuplot is not on PATH, and $png needs it (Debian package gnuplot-nox)"
@@ -73,6 +377,7 @@ proc jetcor::pulsereport::plot {png folder tables} {
     set stem [file join $folder [file rootname [file tail $png]]]
     set quote {' ''}
     set blocks {}
+    set marks {}
     set panels {}
     foreach table $tables {
         set series {}
@@ -83,12 +388,23 @@ proc jetcor::pulsereport::plot {png folder tables} {
             set record [lindex [dict get $entry loads] 0]
             set rows [lmap run [lreverse [dict get $record runs]] {format "%s\t%s" [dict get $run charge_fC] [dict get $run width_ps]}]
             lappend blocks [join $rows \n]
-            lappend series [list [llength $blocks] "[jetcor::pulse::bias_text [dict get $entry bias]], [dict get $entry diffusion]"]
+            set label "[jetcor::pulse::bias_text [dict get $entry bias]], [dict get $entry diffusion]"
+            set onset [bisected $record]
+            set mark ""
+            if {$onset ne ""} {
+                lappend marks [format "%s\t%s" $onset [dict get [lindex [dict get $record runs] end] width_ps]]
+                set mark [llength $marks]
+                append label ", onset $onset fC"
+            }
+            lappend series [list [llength $blocks] $label $mark]
         }
         lappend panels [list "[dict get $table cell], [dict get $table output] at [lindex [dict get $table loads_fF] 0] fF" $series]
     }
     set channel [open $stem.dat w]
     puts $channel [join $blocks \n\n\n]
+    close $channel
+    set channel [open $stem.onsets.dat w]
+    puts $channel [join $marks \n\n\n]
     close $channel
 
     set rows [expr {([llength $panels] + 1) / 2}]
@@ -110,54 +426,83 @@ proc jetcor::pulsereport::plot {png folder tables} {
             lappend script "unset label 1"
             continue
         }
-        set parts [lmap item $series {
-            lassign $item block label
-            string cat "'[string map $quote $stem.dat]' index [expr {$block - 1}] using 1:2 title '[string map $quote $label]'"
-        }]
+        set parts {}
+        set colour 0
+        foreach item $series {
+            lassign $item block label mark
+            incr colour
+            lappend parts "'[string map $quote $stem.dat]' index [expr {$block - 1}] using 1:2 linecolor $colour title '[string map $quote $label]'"
+            if {$mark ne ""} {
+                lappend parts "'[string map $quote $stem.onsets.dat]' index [expr {$mark - 1}] using 1:2 with points pointtype 7 pointsize 1.5 linecolor $colour notitle"
+            }
+        }
         lappend script "plot \[1:1000\] [join $parts {, }]"
     }
     lappend script "unset multiplot"
     return [jetcor::histogram::draw $stem.gp $png $script]
 }
 
-# The report's section of a kit
-proc jetcor::pulsereport::lines {kit png} {
+# SECTION
+
+# The report's section of a kit from its tables, naming the two PNGs that the plots draw
+proc jetcor::pulsereport::lines {kit tables png points_png} {
     set corner [jetcor::kit::get $kit typical]
-    set tables [tables models $kit]
     if {![llength $tables]} {
         error "no committed pulse table of $kit at $corner"
     }
-    set first [lindex $tables 0]
-    set strike [dict get $first strike]
-    set window [dict get $first window]
+    set inputs [stated $tables]
     set present [lmap table $tables {dict get $table type}]
     set absent [lmap type [jetcor::cells::types] {expr {$type in $present ? [continue] : $type}}]
+    set summaries [lmap table $tables {point_summary $table}]
 
-    lappend lines "From the committed pulse tables of \`make pulse\` at $corner ([llength $tables] cells[expr {[llength $absent] ? ", none for [join $absent {, }]" : ""}]). Each cell is one ngspice session. Every input vector is a bias, every net that a drain or source touches is struck through each diffusion it has, and each load of the kit grid runs the charge list from the largest down until the first charge that does not upset the output, the load's break."
+    lappend lines "From the committed pulse tables of \`make pulse\` at $corner ([llength $tables] [expr {[llength $tables] == 1 ? "cell" : "cells"}][expr {[llength $absent] ? ", none for [join $absent {, }]" : ""}]). Each cell is one ngspice session. Every input vector is a bias, every net that a drain or source touches is struck through each diffusion it has, and each load of the kit grid runs the charge list from the largest down until the first charge that does not upset the output, the load's break. The onset, the least charge that upsets, is then bisected between the break and the last listed upset, and charges are added geometrically above it. Held-out points, simulated in the same session, hold each table to its lookup."
     lappend lines ""
-    lappend lines {*}[jetcor::report::markdown_table {input value} [list \
-        [list "tau_a, tau_b (stated, not fitted)" "[dict get $strike tau_a_ps] ps, [dict get $strike tau_b_ps] ps"] \
-        [list "delay t0 of both exponentials" "[dict get $strike delay_ps] ps"] \
-        [list "time step" "[dict get $strike step_ps] ps"] \
-        [list "charges" "[join [lreverse [dict get $first charges_fC]] {, }] fC"] \
-        [list "first window after t0, longer windows" "[dict get $window window_ps] ps, up to [dict get $window retries] times twice as long"] \
-        [list "output returned" "within [expr {[dict get $window return_V] * 1000}] mV of its rail"]]]
+    lappend lines {*}[jetcor::report::markdown_table {input value} [input_rows $kit $inputs]]
     lappend lines ""
-    lappend lines "Per cell and bias: the sensitive nets (the largest charge at the smallest load upsets the output) with their diffusion, and the least listed charge that upsets the output at the smallest and the largest load. Runs made include each load's break; runs skipped are listed charges below a break."
+    lappend lines "### Onsets"
+    lappend lines ""
+    lappend lines "Per cell: the entry-loads whose onset was bisected (the others upset at no listed charge, or at every one), the least and largest onset at the smallest and the largest grid load, the largest gap between a break and its onset as a share of its tolerance, the bisection steps, the runs at charges added above the onset and at charges a repair added, the loads a repair added, and every run of the table."
+    lappend lines ""
+    lappend lines {*}[jetcor::report::markdown_table {cell {entry-loads with an onset} {onsets at the smallest load} {onsets at the largest load} {largest gap / tolerance} {bisection steps} {added runs} {repair runs} {loads added by repair} {runs made}} [lmap table $tables {onset_row $table}]]
+    lappend lines ""
+    lappend lines "Per cell and bias: the sensitive nets (the largest charge at the smallest load upsets the output) with their diffusion and their onset at the smallest and the largest load. Runs made count every run at the bias's loads, the breaks and bisection steps among them; listed charges skipped lie below a load's break."
     lappend lines ""
     set rows {}
     set made 0
     set skipped 0
     set again 0
     foreach table $tables {
-        lappend rows {*}[bias_rows $table]
-        incr made [dict get $table runs made]
-        incr skipped [dict get $table runs skipped]
+        foreach row [bias_rows $table] {
+            lappend rows $row
+            incr made [lindex $row 4]
+            incr skipped [lindex $row 5]
+        }
         incr again [dict get $table runs again]
     }
-    lappend lines {*}[jetcor::report::markdown_table {cell bias {output rests at} {sensitive nets (smallest load, largest load)} {runs made} {runs skipped}} $rows]
+    lappend lines {*}[jetcor::report::markdown_table {cell bias {output rests at} {sensitive nets (onset at the smallest load, at the largest)} {runs made} {listed charges skipped}} $rows]
     lappend lines ""
-    lappend lines "In all, $made runs made, $skipped skipped by the early break, and $again runs that took a longer window. Pulse width against charge at each cell's smallest load is drawn in \`$png\`."
+    lappend lines "In all, $made runs made, $skipped listed charges skipped by the early break, and $again runs that took a longer window. Pulse width against charge at each cell's smallest load, with each curve's onset marked, is drawn in \`$png\`."
+    lappend lines ""
+
+    lappend lines "### Held-out points"
+    lappend lines ""
+    lappend lines "Each point is judged again from its table file. A point passes where ngspice and the lookup agree on whether it upsets and the width lies within [dict get $inputs heldout bound_pct]% or [dict get $inputs heldout bound_ps] ps, so a point may lie past the bound in one column below and pass by the other. A point whose load a repair made a record of its entry is tabled and no longer held out."
+    lappend lines ""
+    lappend lines {*}[jetcor::report::markdown_table {cell {held out} {in the onset band} {tabled by repair} passed missed {upset verdict differs} {worst point}} [point_rows $tables $summaries]]
+    lappend lines ""
+    set groups [error_groups $summaries]
+    lappend lines "Held-out points of $kit by the size of their error, the lookup less ngspice, in ps and in percent of ngspice's width, drawn in \`$points_png\`:"
+    lappend lines ""
+    lappend lines {*}[error_table $groups]
+    lappend lines ""
+    set left [left_out $tables $summaries]
+    if {[llength $left]} {
+        lappend lines "Cells left out of every transient analysis, each listed in \`signoff/pending\`:"
+        lappend lines ""
+        lappend lines {*}$left
+    } else {
+        lappend lines "No cell is left out: every held-out point passes."
+    }
     lappend lines ""
     return $lines
 }

@@ -505,8 +505,12 @@ proc jetcor::report::kit_report {kit output} {
     lappend lines "## Pulse generation at $typical"
     lappend lines ""
     set pulse_png [file join [file dirname $output] ${library}_pulse.png]
-    jetcor::pulsereport::plot $pulse_png [file join build report] [jetcor::pulsereport::tables models $kit]
-    lappend lines {*}[jetcor::pulsereport::lines $kit $pulse_png]
+    set points_png [file join [file dirname $output] ${library}_pulse_points.png]
+    set pulse_tables [jetcor::pulsereport::tables models $kit]
+    lappend lines {*}[jetcor::pulsereport::lines $kit $pulse_tables $pulse_png $points_png]
+    jetcor::pulsereport::plot $pulse_png [file join build report] $pulse_tables
+    jetcor::pulsereport::points_plot $points_png [file join build report] \
+        [jetcor::pulsereport::error_groups [lmap table $pulse_tables {jetcor::pulsereport::point_summary $table}]]
     lappend lines {*}[jetcor::pulsereport::check_lines]
 
     # PULSES ON THE TIMED PATHS
@@ -566,6 +570,7 @@ proc jetcor::report::kit_report {kit output} {
     puts $output
     puts $png
     puts $pulse_png
+    puts $points_png
     if {[file isfile $study_png]} {
         puts $study_png
     }
