@@ -547,6 +547,10 @@ proc jetcor::pulse::load_record {collected index entry load grid charges vdd hea
     if {$step != [llength $bisection_words]} {
         error "$context: [llength $bisection_words] bisection runs, where the bracket needs $step"
     }
+    set tolerance [expr {min([dict get $onset_inputs tolerance_pct] / 100.0 * $low, [dict get $onset_inputs qs_fC] / 20.0)}]
+    if {$high - $low > $tolerance} {
+        error "$context: the bisection ends after its bound of $step steps at $low and $high fC, more than [format %.6g $tolerance] fC apart"
+    }
     dict set record bisection runs $step
 
     # added charges
@@ -660,7 +664,7 @@ proc jetcor::pulse::edge_inputs {header} {
 }
 
 # Runs made, kept runs of more than one attempt, and listed charges below a break that were not
-# run
+# run. A break found by the bisection started from the listed break, which was run.
 proc jetcor::pulse::counts {table} {
     set made 0
     set again 0
@@ -673,8 +677,8 @@ proc jetcor::pulse::counts {table} {
                 lappend runs [dict get $load break]
             }
             incr made [dict get $load made]
-            set ran 0
-            foreach run $runs {
+            set ran [expr {[dict size [dict get $load break]] > 0}]
+            foreach run [dict get $load runs] {
                 if {[dict get $run kind] eq "listed"} {
                     incr ran
                 }

@@ -197,9 +197,14 @@ proc jetcor::pulsepoints::judge {table point} {
     set lookup [jetcor::pulsetable::width $table $entry [dict get $point charge_fC] [dict get $point load_fF]]
     set width [dict get $point width_ps]
     set error [expr {$lookup - $width}]
-    set error_pct [expr {$width > 0 ? [format %.2f [expr {100.0 * $error / $width}]] : ""}]
+    set error_pct ""
+    set within [expr {abs($error) <= $bound_ps}]
+    if {$width > 0} {
+        set share [expr {100.0 * $error / $width}]
+        set error_pct [format %.2f $share]
+        set within [expr {$within || abs($share) <= $bound_pct}]
+    }
     set agree [expr {($lookup > 0) == [dict get $point upset]}]
-    set within [expr {abs($error) <= $bound_ps || ($error_pct ne "" && abs($error_pct) <= $bound_pct)}]
     return [dict merge $point [dict create lookup_ps [jetcor::strike::time_text $lookup] \
         error_ps [jetcor::strike::time_text $error] error_pct $error_pct pass [expr {$agree && $within}]]]
 }

@@ -407,6 +407,11 @@ proc jetcor::pulsetable::onset {table entry load_fF} {
     if {$fraction == 1} {
         return $high_onset
     }
+    foreach record [list $low $high] {
+        if {[llength [dict get $record runs]] && ![dict size [dict get $record break]]} {
+            error "[context $table $entry]: every listed charge upsets at [dict get $record load_fF] fF, so the onset there lies below the list"
+        }
+    }
     if {$low_onset eq "" && $high_onset eq ""} {
         return ""
     }
@@ -439,6 +444,11 @@ proc jetcor::pulsetable::width {table entry charge_fC load_fF {key width_ps}} {
                 error "$context: $value"
             }
             return $value
+        }
+    }
+    foreach record [list $low $high] {
+        if {[llength [dict get $record runs]] && ![dict size [dict get $record break]]} {
+            error "$context: every listed charge upsets at [dict get $record load_fF] fF, so the onset there lies below the list"
         }
     }
     set low_onset [load_onset $low]
