@@ -270,20 +270,32 @@ proc jetcor::pulsepoints::recheck {path table} {
         incr number
         set again [judge $table $point]
         foreach key {lookup_ps error_ps error_pct pass} {
-            if {[dict get $again $key] ne [dict get $point $key]} {
-                error "$path: held-out point $number has $key [dict get $point $key], where the table gives [dict get $again $key]"
+            set recorded [dict get $point $key]
+            set judged [dict get $again $key]
+            if {($recorded eq "") != ($judged eq "") || ($recorded ne "" && (![string is double -strict $recorded] || $recorded != $judged))} {
+                error "$path: held-out point $number has $key $recorded, where the table gives $judged"
             }
         }
     }
     return [misses $table [dict get $table points]]
 }
 
-# A table that an analysis may read: one whose held-out points all pass
-proc jetcor::pulsepoints::usable {path} {
+# Why a table is left out of every transient analysis, or "" where its held-out points all pass.
+# A table that does not load or whose recorded verdicts do not hold fails.
+proc jetcor::pulsepoints::left_out {path} {
     set table [jetcor::pulsetable::read $path]
     set missed [recheck $path $table]
-    if {[llength $missed]} {
-        error "[dict get $table cell] [dict get $table corner] is left out of every transient analysis: [llength $missed] held-out points miss, the worst [describe $table [worst $table $missed]]"
+    if {![llength $missed]} {
+        return ""
     }
-    return $table
+    return "[dict get $table cell] [dict get $table corner] is left out of every transient analysis: [llength $missed] held-out points miss, the worst [describe $table [worst $table $missed]]"
+}
+
+# A table that an analysis may read: one whose held-out points all pass
+proc jetcor::pulsepoints::usable {path} {
+    set reason [left_out $path]
+    if {$reason ne ""} {
+        error $reason
+    }
+    return [jetcor::pulsetable::read $path]
 }

@@ -521,6 +521,12 @@ proc jetcor::qcrit::check_limit {where limit count} {
     if {[catch {dict size $limit}]} {
         error "$where: model limit '$limit' is not a record"
     }
+    if {[dict exists $limit left_out]} {
+        if {[dict size $limit] != 1 || [dict get $limit left_out] eq ""} {
+            error "$where: a model limit of a left-out table with no reason or with other keys"
+        }
+        return
+    }
     foreach key {stage delay_ps cut_ps first_ps onset_fC} {
         if {![dict exists $limit $key]} {
             error "$where: model limit has no $key"
@@ -606,8 +612,8 @@ proc jetcor::qcrit::model_least {levels} {
 
 # One path's critical charge: the bisection, the model's figure, and the direct runs in a fresh
 # process, written to a result file whether or not the direct runs hold it. A path they do not
-# hold fails. The first stage's pulse table is read before any run, so that a cell left out of
-# the transient analyses costs no session, and the model before the direct runs.
+# hold fails. A first stage whose pulse table is left out of the transient analyses gives the
+# path no model figure, with the reason as its limit. The model runs before the direct runs.
 proc jetcor::qcrit::run_path {design index tables output} {
     set paths [jetcor::timedpath::reported $design]
     if {![string is integer -strict $index] || $index < 1 || $index > [llength $paths]} {
@@ -617,7 +623,11 @@ proc jetcor::qcrit::run_path {design index tables output} {
     set kit [dict get $design kit]
     set corner [dict get $design corner]
     set first [dict get [lindex [dict get $path stages] 0] cell]
-    set table [jetcor::pulsepoints::usable [jetcor::pulse::table_path $tables $kit $corner $first]]
+    set table_path [jetcor::pulse::table_path $tables $kit $corner $first]
+    set left_out [jetcor::pulsepoints::left_out $table_path]
+    if {$left_out eq ""} {
+        set table [jetcor::pulsetable::read $table_path]
+    }
 
     set start [clock milliseconds]
     set bisection [session $design $path $index]
@@ -626,6 +636,10 @@ proc jetcor::qcrit::run_path {design index tables output} {
     set models {}
     foreach level {0 1} {
         set block [dict get $bisection levels $level]
+        if {$left_out ne ""} {
+            dict set models $level [dict create model_fC "" limit [dict create left_out $left_out]]
+            continue
+        }
         if {[catch {model $stages [dict get $design models] $table [dict get $block entry] [lindex [dict get $block rests] 0]} found]} {
             error "[dict get $design name] path $index, launching level $level: $found"
         }

@@ -38,6 +38,9 @@ proc jetcor::qcritreport::past {error_pct} {
 # What sets a level's model figure, from where eq (2) loses the pulse just below it
 proc jetcor::qcritreport::cause {stages block} {
     set limit [dict get $block model_limit]
+    if {[dict exists $limit left_out]} {
+        return "no figure: [dict get $limit left_out]"
+    }
     set stage [dict get $limit stage]
     set onset [dict get $limit onset_fC]
     set onset_text [expr {$onset eq "" ? "no onset in the table" : "onset [format %.4g $onset] fC"}]

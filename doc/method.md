@@ -149,8 +149,8 @@ Release 0.2 starts from the pulse-generation tables of the reference paper (Quan
 | judging a run | upset where the output's extreme over the whole window passes VDD/2; only then the width between the first and the last VDD/2 crossing, which must exist; amplitude the extreme's distance from the output's resting rail; the last time point must equal the stop time | `jetcor/pulse.tcl` |
 | edges | each upset's leading and trailing edge transitions between the kit's slew thresholds, read from the kit's Liberty (20 and 80% on both kits), the near threshold of each edge toward the resting rail. Where the extreme stops short of an edge's far threshold, its time from the near threshold to VDD/2 is scaled to the thresholds' span | `jetcor/strike.tcl` |
 | resolution | widths and edge transitions written to 0.01 ps and amplitudes to 0.1 mV, fixed rather than in significant digits, in the pulse tables and the strike files | `jetcor/strike.tcl` |
-| early break | inside the session, the first charge of a load that does not upset ends that load, and is stored as the load's break with its amplitude | `jetcor/pulse.tcl` |
-| lookup | linear in ln Q between two runs that upset, zero at or below a load's break, then linear in load between the two grid loads around the point; an error between a break and the first upset above it, and outside the charges and loads | `jetcor/pulsetable.tcl` |
+| early break | inside the session, the first listed charge of a load that does not upset ends that load's listed runs. The onset is then bisected below it, see the next section | `jetcor/pulse.tcl` |
+| lookup | zero below a load's onset, linear in ln Q above it. Between two loads the onset is linear in load and each load is read at the same ln(Q/onset), then linear in load. An error outside the charges and loads, and above the onset where only one of two loads upsets within the list | `jetcor/pulsetable.tcl` |
 
 - **One session a cell.** Each struck net and diffusion has its own strike source in a copy of the cell's netlist, whose charge parameter is 0 except in its own entries. The control block sets each entry's input levels with `alterparam`, and loops over the loads and the charges with `foreach`. The early break is a `break` out of the charge loop. make starts the sessions longest first, by entries times loads at a cost per run of each kit taken from the first whole run.
 - **The parser judges again.** The session prints the extreme, the first and last time points and the return of every attempt, and the crossings only of an upset. The parser decides each upset again from the extreme, and fails the cell on a run that stopped early, a missing or garbled value, a width where the output did not pass VDD/2, an upset without a width, a load whose runs end with an upset before the last charge, and a run below a charge that did not upset. That last case is the premise of the early break, that the amplitude grows with Q, and it fails rather than being read as a second break.
