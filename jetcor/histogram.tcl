@@ -322,16 +322,32 @@ proc jetcor::histogram::signoff_errors {path kit} {
 
 # DRAWING
 
+# The stem of a plot's data and script files in a folder; no gnuplot on PATH fails
+proc jetcor::histogram::plot_stem {png folder} {
+    if {[auto_execok gnuplot] eq ""} {
+        error "gnuplot is not on PATH, and $png needs it (Debian package gnuplot-nox)"
+    }
+    file mkdir $folder
+    return [file join $folder [file rootname [file tail $png]]]
+}
+
+# Data rows of clustered bars: each bin's label and its count in each column, tab separated
+proc jetcor::histogram::bin_rows {labels columns} {
+    set rows {}
+    set bin 0
+    foreach label $labels {
+        lappend rows [join [list $label {*}[lmap column $columns {lindex $column $bin}]] \t]
+        incr bin
+    }
+    return $rows
+}
+
 # One PNG of clustered bars, a panel per histogram and output edge and a series per arc class.
 # Panels are given as title, bin edges, groups as groups returns them, unit and axis label.
 proc jetcor::histogram::plot {png folder panels} {
     variable output_edges
-    if {[auto_execok gnuplot] eq ""} {
-        error "gnuplot is not on PATH, and $png needs it (Debian package gnuplot-nox)"
-    }
+    set stem [plot_stem $png $folder]
     set classes [class_names]
-    file mkdir $folder
-    set stem [file join $folder [file rootname [file tail $png]]]
     set quote {' ''}
 
     # one block of the data file per panel and edge
@@ -342,13 +358,7 @@ proc jetcor::histogram::plot {png folder panels} {
         set labels [bin_labels $edges $unit]
         foreach edge $output_edges {
             set columns [lmap class $classes {counts $edges [dict get $groups "$class, $edge"]}]
-            set rows {}
-            set bin 0
-            foreach label $labels {
-                lappend rows [join [list $label {*}[lmap column $columns {lindex $column $bin}]] \t]
-                incr bin
-            }
-            lappend blocks [join $rows \n]
+            lappend blocks [join [bin_rows $labels $columns] \n]
             lappend titles [string map $quote "$title, output $edge"]
             lappend axes [string map $quote $axis]
         }

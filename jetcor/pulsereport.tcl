@@ -253,11 +253,7 @@ proc jetcor::pulsereport::error_table {groups} {
 # One PNG of the held-out |errors| of a kit, a panel in ps and one in percent
 proc jetcor::pulsereport::points_plot {png folder groups} {
     variable error_edges
-    if {[auto_execok gnuplot] eq ""} {
-        error "gnuplot is not on PATH, and $png needs it (Debian package gnuplot-nox)"
-    }
-    file mkdir $folder
-    set stem [file join $folder [file rootname [file tail $png]]]
+    set stem [jetcor::histogram::plot_stem $png $folder]
     set quote {' ''}
     set labels [jetcor::histogram::bin_labels $error_edges ""]
     set blocks {}
@@ -265,13 +261,7 @@ proc jetcor::pulsereport::points_plot {png folder groups} {
     foreach unit {ps %} {
         set columns [lmap place {"in the onset band" "above the band"} {jetcor::histogram::counts $error_edges [dict get $groups "$unit, $place"]}]
         set most [tcl::mathfunc::max $most {*}[concat {*}$columns]]
-        set rows {}
-        set bin 0
-        foreach label $labels {
-            lappend rows [join [list $label {*}[lmap column $columns {lindex $column $bin}]] \t]
-            incr bin
-        }
-        lappend blocks [join $rows \n]
+        lappend blocks [join [jetcor::histogram::bin_rows $labels $columns] \n]
     }
     set channel [open $stem.dat w]
     puts $channel [join $blocks \n\n\n]
@@ -370,11 +360,7 @@ proc jetcor::pulsereport::input_rows {kit inputs} {
 # Pulse width against charge at the smallest load for each sensitive entry of each cell's output,
 # one panel a cell, with each curve's bisected onset marked
 proc jetcor::pulsereport::plot {png folder tables} {
-    if {[auto_execok gnuplot] eq ""} {
-        error "gnuplot is not on PATH, and $png needs it (Debian package gnuplot-nox)"
-    }
-    file mkdir $folder
-    set stem [file join $folder [file rootname [file tail $png]]]
+    set stem [jetcor::histogram::plot_stem $png $folder]
     set quote {' ''}
     set blocks {}
     set marks {}

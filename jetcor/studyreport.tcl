@@ -61,20 +61,11 @@ proc jetcor::studyreport::table3_table {rows} {
 # Clustered bars of the signed error of each group; a PNG not written fails
 proc jetcor::studyreport::plot {png folder groups} {
     variable edges
-    if {[auto_execok gnuplot] eq ""} {
-        error "gnuplot is not on PATH, and $png needs it (Debian package gnuplot-nox)"
-    }
-    file mkdir $folder
-    set stem [file join $folder [file rootname [file tail $png]]]
+    set stem [jetcor::histogram::plot_stem $png $folder]
     set quote {' ''}
     set labels [jetcor::histogram::bin_labels $edges %]
     set columns [dict values [dict map {name values} $groups {jetcor::histogram::counts $edges $values}]]
-    set rows {}
-    set bin 0
-    foreach label $labels {
-        lappend rows [join [list $label {*}[lmap column $columns {lindex $column $bin}]] \t]
-        incr bin
-    }
+    set rows [jetcor::histogram::bin_rows $labels $columns]
     set channel [open $stem.dat w]
     puts $channel [join $rows \n]
     close $channel

@@ -145,7 +145,7 @@ Release 0.2 starts from the pulse-generation tables of the reference paper (Quan
 | loads | the cell's kit grid loads at the corner | `jetcor/pulse.tcl` |
 | charges | 1000, 500, 300, 200, 100, 50, 30, 20, 10, 5, 3, 2 and 1 fC, four a decade, run from the largest down | `jetcor/strike.tcl` |
 | time step | 2 ps; the hand calculation runs at the largest step of any strike deck, 10 ps since the path decks | `jetcor/strike.tcl` |
-| window | 2 ns after t0, then the window that the run before needed in the same entry; an output not back within 10 mV of its rail runs again with a window twice as long, at most three times, and then fails the cell | `jetcor/pulse.tcl` |
+| window | 2 ns after t0 for every run; an output not back within 10 mV of its rail runs again with a window twice as long, at most three times, and then fails the cell | `jetcor/pulse.tcl` |
 | judging a run | upset where the output's extreme over the whole window passes VDD/2; only then the width between the first and the last VDD/2 crossing, which must exist; amplitude the extreme's distance from the output's resting rail; the last time point must equal the stop time | `jetcor/pulse.tcl` |
 | edges | each upset's leading and trailing edge transitions between the kit's slew thresholds, read from the kit's Liberty (20 and 80% on both kits), the near threshold of each edge toward the resting rail. Where the extreme stops short of an edge's far threshold, its time from the near threshold to VDD/2 is scaled to the thresholds' span | `jetcor/strike.tcl` |
 | resolution | widths and edge transitions written to 0.01 ps and amplitudes to 0.1 mV, fixed rather than in significant digits, in the pulse tables and the strike files | `jetcor/strike.tcl` |
@@ -162,6 +162,30 @@ Release 0.2 starts from the pulse-generation tables of the reference paper (Quan
 - **Second simulation.** The issue names sky130 nand2_1 at A=1 B=1 with the output pulled down. Y rests at 0 V there, so a pull-down never upsets it and the entry has no charge above its break. We run the pull-up of Y at that bias instead, the entry that upsets, at the middle load and the second listed charge above the break. The fresh deck takes the same 2 ps step, so its time points follow the session's up to the session's stop time and the widths agree to the printed digits. It measures both edges' threshold crossings with its own lines too, and holds the table's transitions within 1% or 1 ps, which catches the leading and trailing edges exchanged.
 
 Release 0.2 in CI (T-4): at most 420 s of the 2400 s on 2 cores, which stood at 1871 s before it in the `make test` of cd8f452. The line was set from one probe a kit on 2026-12-20 of ten nand2_1 in series, each loaded by another, struck at the first output over a 4 ns window: a run costs 0.62 s on sky130A and 0.73 s on ihp-sg13g2 at a 10 ps step, against 1.7 s and 2.7 s at the 2 ps step of the pulse tables. The strike decks therefore take the 10 ps step that their crossing decisions need, and the hand calculation and the anchor run at that step. A run of the hand calculation's deck at 10 ps on 2026-12-20 moved the node within 0.065% of Q/C and integrated Q within 0.1%. In the `make test` of ba0e8c9 on 2 cores (1652 s in all, and 1654 s for the whole `.ci/run` on a clean clone) the pulse tables took 63 s, the strike decks 21 s and the critical charges of the 24 adder and chain paths 288 s, against the 330 s the probe gave them: 63 + 21 + 288 = 372 s of the 420 s. The bisections and direct processes of those paths summed 562 s of single-core time, 364 s on sky130A, where each fresh process loads the models for about 6 s, and 198 s on ihp-sg13g2. The faults check runs one path's critical charge twice a kit for the Q-in-pC fault, and `make signoff` took 459 s there against 447 s in the `make test` of 026b973.
+
+## Pulse tables at the onset
+
+Width rises from zero to hundreds of ps within one interval of the charge list above each load's break, and that interval decides both the model's critical charge and the integral over Q of the latching issue. Release 0.2's tables read it by a straight line in ln Q from the break's zero to the next listed upset. So each table session now finds each load's onset and tables the interval above it, and each table is held to points it was not built from.
+
+| setting | value | where |
+|---|---|---|
+| Q_s | 5 fC on both kits, a stated input (`qs_fC` of each kit) | `jetcor/kit.tcl` |
+| onset | the least charge that upsets at a load, bisected at the arithmetic middle between the listed break and the last listed upset, until the two ends lie within 1% of the lower end or Q_s/20 (0.25 fC), whichever is smaller, at most 24 steps | `jetcor/pulse.tcl` |
+| break | the largest charge run that did not upset, the bisection's lower end | `jetcor/pulse.tcl` |
+| added charges | 4 geometric in each of the first 2 listed intervals above the onset, the first from the onset to the next listed charge | `jetcor/pulse.tcl` |
+| held-out points | 10 a cell from seed 25 (Park and Miller's generator written out in Tcl), 5 in the band between the two onsets of a load interval and 5 above it, each at a load uniform inside the interval and a charge geometric in its range, written to the deck's six digits | `jetcor/pulsepoints.tcl` |
+| judging a point | ngspice's upset verdict must equal the lookup's, and its width lie within 5% or 5 ps of the lookup's, the bound of the delay tables' held-out points | `jetcor/pulsepoints.tcl` |
+| repair | at most 2 rounds. A point in the band, or whose verdict differs, adds its load to its entry with its own onset and charges. A point above the band adds a run at each of its two loads at the charge where the lookup read that load, and its load if it misses again. Each repair draws new points beside it | `jetcor/pulsepoints.tcl` |
+| a cell that still misses | its table is written and committed, no transient analysis reads it (`jetcor::pulsepoints::usable`), and it stands in `signoff/pending` as `jetcor:pulse:CELL/CORNER` with its worst point. CI fails on a miss that is not listed there | `jetcor/cli.tcl` |
+
+- **Q_s.** The reference paper (section 2.2) takes R(Q) = exp(-Q/Q_s)/Q_s from its reference 3 and gives no value. No measured collection slope of either kit is on this machine. We state 5 fC for both kits, the figure of case N-2 in the design review of release 0.2, where it sets the onset's resolution. The latching issue integrates over R(Q) and names Q_s and Q_max per kit with their source. If its Q_s/20 falls below 0.25 fC, the tables are bisected again.
+- **Bisection in the deck.** The bracket lives in control variables, since each run destroys the plots and the vectors made in them. The deck echoes each middle to six digits and the parser replays the bisection against the deck's verdicts, so a bracket whose two ends agree, a step too few or too many, or a middle off its place fails the cell.
+- **Two intervals.** The first draft added charges only up to the next listed charge. Where the onset lies just below a listed charge, that interval is short, and sky130 inv_1 with A at 0 missed held-out points by 8 to 15% at 50 to 90 fC between 3.6 and 9.5 fF, where width still rises from 70 ps to 530 ps across the next interval from 50 to 100 fC. With the second interval the cell passed all 10 points with no repair.
+- **Charges above the band.** At 180 to 300 fF and 500 to 1000 fC sg13g2 nand2_1's widths of 1.7 to 2.4 ns grow faster than ln Q, so lines in ln Q read them 5 to 9% short, and adding the point's load did not help. A run at each of the two loads at the charge the lookup read mends it.
+- **Held-out points in a session of their own.** Their loads and charges come from the onsets the table session finds, so they run in a second ngspice process in the cell's run folder after it, as does each repair round. The plan had them in the same session.
+- **One window a run.** Every run starts from the 2 ns window, so that no run depends on the runs before it. Release 0.2 carried the window a run needed to the next run of its entry. A probe of sg13g2 nand2_1 on one core on 2026-12-21 took 192 s that way against 199 s with a fresh window, with 16 against 169 runs needing a longer one, since the carried windows make the later runs longer.
+- **A left-out cell in the transient analyses.** A path whose first stage's table is left out keeps its critical charge and its direct runs and has no model figure. Its eq (2) study fails, since its strike charges come from the table. No committed table is left out.
+- **Between two loads.** Where one load upsets within the list and the next does not, the onset between them lies past 1000 fC. The lookup reads zero below the lower onset and fails above it, and no point is drawn there.
 
 ## Pulses on the timed paths
 
@@ -231,7 +255,7 @@ A path's critical charge is the least charge on its first stage's output for whi
 | direct runs | a fresh process a path. Its writer and its fC to coulombs conversion are its own. At each level it runs the level's critical charge less and more 5% or 1 fC, whichever is larger, over the whole window. The lower must not cross and the higher must. A lower charge that would not be positive is not run and counts as a miss | `jetcor/direct.tcl` |
 | delivered charge | the strike current through a sense source integrated from t0 to the window's end, within 1% of the requested charge (DR-4, T-3) | `jetcor/direct.tcl` |
 | anchor | a bare 10 fF capacitor with no driver, started at each level's rail by `uic`, through the same bisection at the 10 ps step. It must need C VDD/2 within 1% on each kit's typical VDD | `jetcor/qcrit.tcl` |
-| the model's figure | the least listed charge of the first stage's pulse table at which eq (2) carries a nonzero width to the path's end, at each level. A study figure with no pass mark | `jetcor/qcrit.tcl` |
+| the model's figure | at each level, the least charge at which eq (2) carries the first stage's lookup to the path's end, bisected geometrically between the table's least and largest listed charges in 16 steps (0.011%). A lookup that fails fails the figure. It carries no pass mark. We expect each path within 5% of ngspice, and the report names every level past it with what sets its figure | `jetcor/qcrit.tcl` |
 | planted fault | `tests/faults/q_read_as_pc.patch` makes the charge reader take fC as pC. Its `[[fault]]` entry runs adder4 path 3 of the library and must print that the direct runs do not hold it | `signoff/*.toml` |
 
 Results of the `make test` of ba0e8c9 on 2 cores, from `reports/*.md`:
