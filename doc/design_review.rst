@@ -612,6 +612,86 @@ The review of release 0.2 found Table 3 outside the regime the paper measures, e
      - widths and transitions written to 0.01 ps and amplitudes to 0.1 mV, fixed, in the pulse tables, strike files and Table 3 files, zero without a sign. The README says that ``make pulse`` reproduces every table
      - ``tests/pulse.test``, ``resolution-1``; two ``make pulse`` runs in fresh clones on 2026-12-21, all 14 tables byte-identical
 
+Pulse tables at the onset
+-------------------------
+
+The plan's review after release 0.2 (N-2, R5-2), a hidden check of the committed tables with ngspice decks written outside the project, and what our own runs and tests found while each load's onset, the charges above it and the held-out pulse points went in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 8 26 18
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - N-2
+     - trapezoids on the pulse table's charge list miss the integral over Q: a break at 20 fC, the next listed charge 50 fC and Q_s = 5 fC leave P_L 49 times low
+     - high
+     - each load's onset is bisected between the break and the next listed charge to 1% of the break or Q_s/20, whichever is smaller, in the cell's table session, at most 24 steps. Q_s is a stated input of each kit, 5 fC, named with its source in ``doc/method.md``. P_L on steps of at most Q_s/10 and R integrated exactly per step belong to the latching window, which is not built (``jetcor:unbuilt:latching_window``)
+     - ``tests/pulse.test``, ``session-2``, ``onset-bracket-1`` to ``onset-bracket-3``, ``bisection-1`` to ``bisection-11``, ``check-gap-1`` to ``check-gap-3``; ``make pulse`` of 2026-12-21, every onset within its tolerance; ``make pulses`` in ``make test``
+   * - R5-2
+     - between two grid loads the lookup mixed one load's width with the zero below the other load's onset: sg13g2 nand2_1 A=0 B=1, Y pulled down, upsets from 110 to 115 fC at 57 fF, where the lookup gave 65.8 ps at 110 fC and 77.7 ps against 113.1 ps at 115 fC
+     - high
+     - the onset is linear in load between two records and the lookup is zero below it. Above it each record is read at the same ln(Q/onset) and the two values are linear in load. Half of each cell's held-out points lie at off-grid loads in the band between two onsets and are judged on their upset verdict as well as their width
+     - ``tests/pulse.test``, ``lookup-4`` to ``lookup-9``, ``lookup-17``, ``lookup-18``, ``judge-3``, ``draw-1`` to ``draw-3``; the held-out points of every committed table, judged again from the files in ``make pulses``
+   * - OT-1
+     - the hidden check found the lookup 22.8% short on sky130 xor2_1 just above a break, 19.8% on sky130 nor3_1 and 13.2% in sg13g2 a21oi_1's last load interval, though every tabled run reproduced within 2 ps
+     - high
+     - the onset bisected, 4 charges added geometric in each of the first 2 listed intervals above it, and 10 held-out points a cell from a fixed seed held to 5% or 5 ps, the bound of the delay tables. A miss adds a load or runs at the charges the lookup read, for at most 2 rounds with new points. A cell that still misses is left out of every transient analysis and stands in ``signoff/pending``
+     - ``tests/pulse.test``, ``judge-1``, ``judge-2``, ``worst-1`` to ``worst-3``, ``recheck-1`` to ``recheck-3``, ``usable-1``, ``usable-2``, ``redraw-1``, ``redraw-2``, ``repair-plan-1``, ``repair-plan-2``, ``tables-1``; ``make pulse`` of 2026-12-21
+   * - OT-2
+     - the model's critical charge stepped along the charge list: sky130 chain path 2 at 63.64 fC in ngspice and 100 fC by the model (+57%)
+     - medium
+     - bisected geometrically on the lookup and eq (2) between the table's least and largest charges in 16 steps, reported beside the path's bisection with its error, and each level past 5% named with its cause. A lookup that fails fails the figure and is never read as no pulse
+     - ``tests/qcrit.test``, ``model-1`` to ``model-7``, ``file-3`` to ``file-5``, ``report-1`` to ``report-4``, ``path-3``; ``make qcrit`` in ``make test``
+   * - OT-3
+     - eq (2) was studied where it attenuates on the 2-NAND chain alone
+     - low
+     - each path's strike runs add the first stage's onset at its load and the charges the table adds above it
+     - ``tests/strike.test``, ``charges-1`` to ``charges-5``, ``written-1``, ``refined-1``, ``file-5`` to ``file-7``, ``carried-2``, ``fits-1``; ``make study`` of 2026-12-21
+   * - OT-4
+     - the first draft added charges only up to the next listed charge. sky130 inv_1 with A at 0 then missed held-out points by 8 to 15% at 50 to 90 fC between 3.6 and 9.5 fF, where the onset lies just below 50 fC and the width still rises from 69 to 530 ps up to 100 fC
+     - medium
+     - charges added in the first two listed intervals above the onset. The cell then passed all 10 points with no repair
+     - probe runs of sky130 inv_1 on 2026-12-21; ``tests/pulse.test``, ``session-2``, ``added-1`` to ``added-3``
+   * - OT-5
+     - sg13g2 nand2_1 A=0 B=1 missed by 5 to 9% at 230 to 290 fF and 550 to 900 fC, where widths of 1.7 to 2.4 ns grow faster than ln Q. Adding the point's load moved the miss to the next point, and the cell was left out after two rounds
+     - medium
+     - a point above the band that misses adds a run at each of its two loads at the charge the lookup read there, and its load only if it misses again. In the ``make pulse`` of 2026-12-21 the cell passed with three loads and the runs of one point added
+     - probe runs of sg13g2 nand2_1 on 2026-12-21; ``tests/pulse.test``, ``repair-plan-1``, ``repair-plan-2``, ``check-repair-1``, ``points-5``
+   * - OT-6
+     - ``jetcor::pulsepoints::judge`` held the error to its bound after rounding it to 0.01%, so a point 5.0045% off passed
+     - medium
+     - the bound is held on the unrounded error, which is written rounded
+     - ``tests/pulse.test``, ``judge-4``
+   * - OT-7
+     - the session parser accepted a bisection that reached its bound of steps with its bracket still open, which only the table check caught after the held-out points had run
+     - low
+     - the parser fails it
+     - ``tests/pulse.test``, ``bisection-10``
+   * - OT-8
+     - ``jetcor::pulse::charge_words`` moved to fC for the bisection, and the strike decks, which wrote its words into their charge parameters as coulombs, would have struck 10^15 times the charge
+     - high
+     - the strike decks write their own words in coulombs and fail two charges with one word
+     - ``tests/strike.test``, ``words-1``
+   * - OT-9
+     - the run counts took the listed break as skipped wherever the bisection moved it, 37 too many on sky130 nand2_1
+     - low
+     - the listed break counts as run
+     - ``tests/pulse.test``, ``table-1``
+   * - OT-10
+     - a record where every listed charge upsets has no onset within the list, and the lookup between it and the next load took its least charge as one
+     - low
+     - such a record is read alone on its load and fails between loads. No committed table has one
+     - ``tests/pulse.test``, ``lookup-18``
+   * - OT-11
+     - a path whose first stage's table is left out failed its critical charge before the bisection, so a listed cell would still fail CI
+     - medium
+     - the path keeps its critical charge and its direct runs and has no model figure, its limit naming why. The eq (2) study of such a path still fails, since its strike charges come from the table; no committed table is left out
+     - ``tests/qcrit.test``, ``path-2``, ``path-5``
+
 Planted faults
 --------------
 

@@ -1076,7 +1076,8 @@ proc jetcor::cli::pulse_tables {models kit_corners types pending} {
                 }
             } else {
                 set worst [jetcor::pulsepoints::worst $table $points]
-                lappend lines "$cell $corner: $held held-out points pass, [llength [dict get $table repairs]] loads added, the worst [jetcor::pulsepoints::describe $table $worst]"
+                set by [lmap repair [dict get $table repairs] {dict get $repair by}]
+                lappend lines "$cell $corner: $held held-out points pass after [llength [lsearch -all -exact $by load]] loads and [llength [lsearch -all -exact $by charge]] points' runs added, the worst [jetcor::pulsepoints::describe $table $worst]"
                 if {$listed} {
                     lappend problems "$key stands in $pending, but its table passes its held-out points"
                 }
