@@ -30,9 +30,9 @@ proc jetcor::study::session {design path index tables} {
     set setup [jetcor::timedpath::path $design $path $index $folder]
     set stages [dict get $setup stages]
     set first [lindex $stages 0]
-    set path [jetcor::pulse::table_path $tables $kit $corner [dict get $first cell]]
-    set table [jetcor::pulsepoints::usable $path]
-    fits_method $path $table [jetcor::pulse::onset_inputs $kit]
+    set table_path [jetcor::pulse::table_path $tables $kit $corner [dict get $first cell]]
+    set table [jetcor::pulsepoints::usable $table_path]
+    fits_method $table_path $table [jetcor::pulse::onset_inputs $kit]
     set vdd [jetcor::kit::corner $kit $corner vdd]
 
     set plan {}
