@@ -441,7 +441,7 @@ proc jetcor::pulsereport::lines {kit tables png points_png} {
     set absent [lmap type [jetcor::cells::types] {expr {$type in $present ? [continue] : $type}}]
     set summaries [lmap table $tables {point_summary $table}]
 
-    lappend lines "From the committed pulse tables of \`make pulse\` at $corner ([llength $tables] [expr {[llength $tables] == 1 ? "cell" : "cells"}][expr {[llength $absent] ? ", none for [join $absent {, }]" : ""}]). Each cell is one ngspice session. Every input vector is a bias, every net that a drain or source touches is struck through each diffusion it has, and each load of the kit grid runs the charge list from the largest down until the first charge that does not upset the output, the load's break. The onset, the least charge that upsets, is then bisected between the break and the last listed upset, and charges are added geometrically above it. Held-out points, simulated in the same session, hold each table to its lookup."
+    lappend lines "From the committed pulse tables of \`make pulse\` at $corner ([llength $tables] [expr {[llength $tables] == 1 ? "cell" : "cells"}][expr {[llength $absent] ? ", none for [join $absent {, }]" : ""}]). Each cell is one job of ngspice sessions in its run folder. Every input vector is a bias, every net that a drain or source touches is struck through each diffusion it has, and each load of the kit grid runs the charge list from the largest down until the first charge that does not upset the output, the load's break. The onset, the least charge that upsets, is then bisected between the break and the last listed upset, and charges are added geometrically above it. Held-out points, simulated in a session of their own after the table's, hold each table to its lookup, and a point that misses starts a repair round."
     lappend lines ""
     lappend lines {*}[jetcor::report::markdown_table {input value} [input_rows $kit $inputs]]
     lappend lines ""
@@ -467,7 +467,7 @@ proc jetcor::pulsereport::lines {kit tables png points_png} {
     }
     lappend lines {*}[jetcor::report::markdown_table {cell bias {output rests at} {sensitive nets (onset at the smallest load, at the largest)} {runs made} {listed charges skipped}} $rows]
     lappend lines ""
-    lappend lines "In all, $made runs made, $skipped listed charges skipped by the early break, and $again runs that took a longer window. Pulse width against charge at each cell's smallest load, with each curve's onset marked, is drawn in \`$png\`."
+    lappend lines "In all, $made runs made, $skipped listed charges skipped by the early break, and $again of the runs kept in the tables took a longer window. Pulse width against charge at each cell's smallest load, with each curve's onset marked, is drawn in \`$png\`."
     lappend lines ""
 
     lappend lines "### Held-out points"
