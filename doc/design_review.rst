@@ -692,6 +692,12 @@ The plan's review after release 0.2 (N-2, R5-2), a hidden check of the committed
      - the path keeps its critical charge and its direct runs and has no model figure, its limit naming why. The eq (2) study of such a path still fails, since its strike charges come from the table; no committed table is left out
      - ``tests/qcrit.test``, ``path-2``, ``path-5``
 
+   * - OT-12
+     - the strike session named the first stage's pulse table file ``path``, the name of the sta path it was given, so every path's session failed on the path's start point
+     - medium
+     - the file has a name of its own. No unit test runs a strike session, which needs ngspice
+     - ``make study`` of 2026-12-21, which failed before the repair and wrote every strike file after it
+
 Planted faults
 --------------
 

@@ -158,7 +158,7 @@ Release 0.2 starts from the pulse-generation tables of the reference paper (Quan
 - **The stack net of sg13g2_nand2_1.** It touches n-diffusion only, so it is only ever pulled down. It is sensitive at A=1 B=0, where the A transistor joins it to Y. It is sensitive at A=0 B=1 too, from 300 fC at the three smallest loads: the strike pulls it far enough below ground that the A transistor, gate at 0 V, turns on and pulls Y down. sky130's stack net does the same at 1000 fC.
 - **Edges.** The session echoes each upset's crossings of its near and far slew thresholds on both edges, the leading edge's first and the trailing edge's last, and the parser turns them into transitions. A far crossing that is measured where the extreme does not pass the threshold, or missing where it does, fails the cell. Near the onset a pulse can cross VDD/2 without reaching its far threshold, and there the ramp through the near threshold and VDD/2 stands in. sg13g2's 2-NAND chain at 50 fC with a at 1 peaks at 0.613 V at n0, short of 0.96 V, and its edges come out at 168.34 and 229.50 ps that way.
 - **Resolution.** Release 0.2 wrote widths and amplitudes in six significant digits. A fresh clone's `make pulse` then gave 3.08612e-09 V where the committed table held 3.08613e-09 V, on two entries of sky130 a21oi_1 that never upset. Two hosts' runs had agreed on every other value to 0.001 ps and 0.01 mV, so the files now hold 0.01 ps and 0.1 mV, ten times coarser and fixed, and a nanovolt is 0.0000 V.
-- **Determinism.** Two `make pulse` runs in fresh clones on 2026-12-21, 892 s with JOBS=5 and 870 s with JOBS=4 on 8 cores, wrote byte-identical tables for all 14 cells. The first kept the widths and amplitudes of all 4457 upsets of release 0.2's tables within the new resolution, so adding the edges changed no width.
+- **Determinism.** Two `make pulse` runs in fresh clones on 2026-12-21, 892 s with JOBS=5 and 870 s with JOBS=4 on 8 cores, wrote byte-identical tables for all 14 cells. The first kept the widths and amplitudes of all 4457 upsets of release 0.2's tables within the new resolution, so adding the edges changed no width. With the onsets and held-out points, a second `make pulse` in a fresh clone of f561be4 (2764 s with JOBS=4) wrote all 14 committed tables byte for byte. The committed tables come from a run of 879acc8, whose run counts and held-out verdicts we wrote again with the code of f561be4 (its mended skipped count, and its bound held on the unrounded error, which changed no verdict), so the two runs agree on every bisection, added charge, held-out point and repair.
 - **Second simulation.** The issue names sky130 nand2_1 at A=1 B=1 with the output pulled down. Y rests at 0 V there, so a pull-down never upsets it and the entry has no charge above its break. We run the pull-up of Y at that bias instead, the entry that upsets, at the middle load and the second listed charge above the break. The fresh deck takes the same 2 ps step, so its time points follow the session's up to the session's stop time and the widths agree to the printed digits. It measures both edges' threshold crossings with its own lines too, and holds the table's transitions within 1% or 1 ps, which catches the leading and trailing edges exchanged.
 
 Release 0.2 in CI (T-4): at most 420 s of the 2400 s on 2 cores, which stood at 1871 s before it in the `make test` of cd8f452. The line was set from one probe a kit on 2026-12-20 of ten nand2_1 in series, each loaded by another, struck at the first output over a 4 ns window: a run costs 0.62 s on sky130A and 0.73 s on ihp-sg13g2 at a 10 ps step, against 1.7 s and 2.7 s at the 2 ps step of the pulse tables. The strike decks therefore take the 10 ps step that their crossing decisions need, and the hand calculation and the anchor run at that step. A run of the hand calculation's deck at 10 ps on 2026-12-20 moved the node within 0.065% of Q/C and integrated Q within 0.1%. In the `make test` of ba0e8c9 on 2 cores (1652 s in all, and 1654 s for the whole `.ci/run` on a clean clone) the pulse tables took 63 s, the strike decks 21 s and the critical charges of the 24 adder and chain paths 288 s, against the 330 s the probe gave them: 63 + 21 + 288 = 372 s of the 420 s. The bisections and direct processes of those paths summed 562 s of single-core time, 364 s on sky130A, where each fresh process loads the models for about 6 s, and 198 s on ihp-sg13g2. The faults check runs one path's critical charge twice a kit for the Q-in-pC fault, and `make signoff` took 459 s there against 447 s in the `make test` of 026b973.
@@ -205,7 +205,7 @@ The strike decks are the path decks of `make paths` at the typical corner, built
 | launching input | the path deck's ramp replaced by a DC source at a parameter, run at 0 and at 1 in one session (DR-8) | `jetcor/strikedeck.tcl` |
 | side inputs and load gates | at the levels the path deck holds | `jetcor/pathdeck.tcl` |
 | strike | one `EXP` source of each diffusion on the first stage's gate output, the one that pulls it away from its resting rail carrying the charge, the other at 0 | `jetcor/strikedeck.tcl` |
-| charges | each launching level runs the listed charges at which the first stage's pulse table gives a width at the stage's load, from the largest down | `jetcor/strikedeck.tcl` |
+| charges | each launching level runs the listed charges at which the first stage's pulse table gives a width at the stage's load, then the onset there, written to six digits and a digit up where rounding falls below it, and the charges the table adds above an onset, all from the largest down | `jetcor/strikedeck.tcl` |
 | time step | 10 ps (T-4) | `jetcor/strike.tcl` |
 | window | 2 ns after t0 plus twice the path's arrival, run again twice as long while any stage output is not back within 10 mV of its rail, at most three times | `jetcor/strikedeck.tcl` |
 | judging a stage | as the pulse tables judge a run: the extreme over the whole window decides whether the pulse reached that stage output, only then is its width at VDD/2 measured and required, and a stage it did not reach is a measured zero. A run that stopped early, a missing node or value, and an output that never returned fail the path | `jetcor/strikedeck.tcl` |
