@@ -226,12 +226,14 @@ The strike decks are the path decks of `make paths` at the typical corner, built
 - **CI share (R5-5).** Table 3 in its regime and the edges had 30 s on 2 cores. We ran `make pulses` and `make strikes` twice each, alternately, on 2 cores by taskset, in the trees of two clean-clone CI runs, one of 8e5cac0 before this change and one of e87da3c with it (2026-12-21). `make pulses` took 53.1 and 52.0 s before and 52.2 and 51.0 s after. `make strikes` took 18.3 and 15.8 s before and 23.5 and 27.7 s after. The change costs about 9 s of its 30 s. The whole `.ci/run` of e87da3c took 2145 s (`make test` 2142 s) on a host that ran every step slower than these runs an hour later, the CI sample 855 s against 602 s in the run of d287e15 with the same work, so the two runs' step times do not measure the change.
 - **Side inputs of the 2-NAND chain.** A first draft held B on ports. sta's graph-based arrival of its path on sg13g2 at typ_1p20V_25C was then 614.3 ps against 542.8 ps in ngspice (+13.2%), while path-based timing gave +1.9%: each port brings its slow ramp into a B pin, and sta takes the worst slew into each output. This is the pessimism that leaves sg13g2's fast corner out. With B tied to 1 as in the paper, sta gives +2.46% on sg13g2 and -0.59% on sky130.
 
-Results of the `make study` of 2026-12-21 (186 s with JOBS=3 on 8 cores, 279 strike runs and both kits' Table 3), carried by both models in the same tree. A second `make study` in a fresh clone wrote every strike file and Table 3 file byte for byte.
+Results of the strike files of the `make study` of 2026-12-21 (286 s with JOBS=3 on 8 cores, with each path's first stage struck at its onset and the charges added above it), carried by both models in the `make test` of the clean-clone CI run of c6f94bd. An earlier `make study` in a fresh clone, before the onsets, wrote every strike file and Table 3 file byte for byte again.
 
 | kit | runs | first stage within 5% of its table | path end, eq (2) from the table | eq (2) from ngspice's first stage | edge timing from the table | edge timing from ngspice's first stage | 2-NAND chain from the table, eq (2) and edge timing |
 |---|---|---|---|---|---|---|---|
-| sky130A | 142 | 140 of 141 | 29.8% (119 runs) | 32.1% | 9.6% | 10.0% | 8.3% and 6.0% |
-| ihp-sg13g2 | 137 | 106 of 131 | 31.3% (111 runs) | 30.1% | 21.0% | 20.8% | 10.0% and 3.5% |
+| sky130A | 375 | 323 of 368 | 31.7% (223 runs) | 32.7% | 17.5% | 17.7% | 8.1% and 7.1% |
+| ihp-sg13g2 | 363 | 306 of 362 | 45.4% (217 runs) | 44.8% | 33.7% | 33.7% | 18.2% and 17.5% |
+
+- **The refined charges.** The runs near each first stage's onset, 233 more on sky130 and 226 more on sg13g2 than before, are where eq (2) attenuates and where the first stage in the circuit departs most from its table. So every mean above rose from the study before the onsets, 29.8% and 31.3% at the path end with eq (2), 9.6% and 21.0% with edge timing, on the listed charges alone. The first stages within 5% of their tables fell from 140 of 141 to 323 of 368 on sky130 and from 106 of 131 to 306 of 362 on sg13g2.
 
 Table 3 in its regime from the same run, each mean over the rows whose n4 is not zero in ngspice. The paper gives 32.7% with the intrinsic d and 6.77% for its method.
 
@@ -267,15 +269,15 @@ A path's critical charge is the least charge on its first stage's output for whi
 | the model's figure | at each level, the least charge at which eq (2) carries the first stage's lookup to the path's end, bisected geometrically between the table's least and largest listed charges in 16 steps (0.011%). A lookup that fails fails the figure. It carries no pass mark. We expect each path within 5% of ngspice, and the report names every level past it with what sets its figure | `jetcor/qcrit.tcl` |
 | planted fault | `tests/faults/q_read_as_pc.patch` makes the charge reader take fC as pC. Its `[[fault]]` entry runs adder4 path 3 of the library and must print that the direct runs do not hold it | `signoff/*.toml` |
 
-Results of the `make test` of ba0e8c9 on 2 cores, from `reports/*.md`:
+Results of the `make test` of the clean-clone CI run of c6f94bd on 2 cores, from `reports/*.md`. The critical charges are those of the `make test` of ba0e8c9 to four digits.
 
-| kit | paths held by their direct runs | least critical charge | levels, smaller on | anchor, C VDD/2 | critical charge within the model's interval |
-|---|---|---|---|---|---|
-| sky130A | 12 of 12 | 50.68 fC, adder4 path 8, input at 0 | 11 paths at 0, 1 at 1 | 9.022 fC against 9 fC (+0.25%) | 2 of 12 |
-| ihp-sg13g2 | 12 of 12 | 66.01 fC, chain path 2, input at 1 | 6 paths at 0, 6 at 1 | 6.019 fC against 6 fC (+0.32%) | 12 of 12 |
+| kit | paths held by their direct runs | least critical charge | levels, smaller on | anchor, C VDD/2 | model within 5% of ngspice | model's error on the path's figure |
+|---|---|---|---|---|---|---|
+| sky130A | 12 of 12 | 50.68 fC, adder4 path 8, input at 0 | 11 paths at 0, 1 at 1 | 9.022 fC against 9 fC (+0.25%) | 1 of 12 paths | -15.39% to +4.28% |
+| ihp-sg13g2 | 12 of 12 | 66.01 fC, chain path 2, input at 1 | 6 paths at 0, 6 at 1 | 6.019 fC against 6 fC (+0.32%) | 4 of 12 paths | -5.65% to +16.13% |
 
 - **Both levels matter.** The two launching levels differ by up to 3.3 times on one path (sg13g2 chain path 2: 220.4 fC at 0 and 66.01 fC at 1), and the smaller one falls on either level. Searching at 0 alone would have given sg13g2's least figure as 81.72 fC instead of 66.01 fC, and searching at 1 alone sky130's as 63.64 fC instead of 50.68 fC.
 - **Early end.** `stop when` interrupts the transient at the first accepted point past VDD/2, and the control script goes on. Crossing runs end there, about half of a bisection's runs. On sg13g2's adder4 path 9 the bracket's top ran 573 ps of its 3455 ps window. The run's last point and the one before it are echoed, so an aborted run that merely stopped early cannot pass as a crossing.
 - **Six digits.** The direct deck writes its charges to six digits, so a run may lie a millionth inside its margin. The first run of `make qcrit` failed four paths that way (sg13g2 adder4 path 2, level 1: 126.258 fC against 126.25785 fC). The verdict allows 1e-5 of rounding, far inside the 5% margin.
 - **The fault.** With charges read as pC, the bisection's bottom strikes 10 fC and its top 1 nC. Every path's critical charge lies above 10 fC, so the bracket still holds and the search ends a thousand times low, 0.0868 fC and 0.0772 fC on sg13g2's adder4 path 3. Less 1 fC is no charge, so the lower run is not made, and the higher run at 1.087 fC does not cross. Both kits' faults check catches it by value. The anchor would miss by the same factor.
-- **The model's figure.** It can only take a listed charge, so it is the top of an interval of the list. On sg13g2 every path's critical charge lies in the model's interval. On sky130 the model gives 50 fC at level 0 of every adder path, where ngspice needs 50.7 fC to 52.4 fC, so the table with eq (2) puts the onset 1% to 5% low there.
+- **The model's figure.** Bisected on the lookup, it no longer steps along the charge list. sky130's chain path 2 at level 1 is 66.36 fC against 63.64 fC in ngspice (+4.28%), where the stepped figure was 100 fC (+57%). The report names each level past 5% with what sets its figure. On every such level eq (2) carries the first stage's pulse to a stage whose d it does not pass just below the figure, mostly an xor2_1, and on sky130's adder paths at level 0 it keeps pulses that ngspice removes, so the figure lies 9 to 15% low. The study counts 302 later stages of sky130 and 170 of sg13g2 where ngspice's pulse is gone and eq (2)'s is not. The lookup itself is held to its held-out points within 5% or 5 ps, so what is left is eq (2) and the first stage in the circuit, whose width near the onset departs from the table's plain capacitor load (45 of sky130's 368 first stages and 56 of sg13g2's 362 lie past 5% of their tables).
