@@ -866,7 +866,7 @@ proc jetcor::pulse::characterise {kit corner cell models} {
     set points [run_points $table $drawn [file join $folder points_0] $kit $corner $cell $text $entries $header]
     set points [lmap point $points {jetcor::pulsepoints::judge $table $point}]
     for {set round 1} {$round <= [dict get $table heldout rounds]} {incr round} {
-        set missed [jetcor::pulsepoints::misses $table $points]
+        set missed [jetcor::pulsepoints::unmet $table $points]
         if {![llength $missed]} {
             break
         }

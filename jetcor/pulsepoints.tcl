@@ -209,8 +209,14 @@ proc jetcor::pulsepoints::judge {table point} {
         error_ps [jetcor::strike::time_text $error] error_pct $error_pct pass [expr {$agree && $within}]]]
 }
 
-# Whether a point's load became a record of its entry by a repair, so that it is held out no longer
+# Whether a repair was made for a point, its load added to its entry or runs added where the
+# lookup read it, so that the table was changed to meet it and it is held out no longer
 proc jetcor::pulsepoints::tabled {table point} {
+    foreach repair [dict get $table repairs] {
+        if {[dict get $repair entry] == [dict get $point entry] && [dict get $repair load_fF] == [dict get $point load_fF]} {
+            return 1
+        }
+    }
     set entry [lindex [dict get $table entries] [dict get $point entry]]
     foreach record [dict get $entry loads] {
         if {[dict get $record load_fF] == [dict get $point load_fF]} {
@@ -225,6 +231,20 @@ proc jetcor::pulsepoints::misses {table points} {
     set result {}
     foreach point $points {
         if {![dict get $point pass] && ![tabled $table $point]} {
+            lappend result $point
+        }
+    }
+    return $result
+}
+
+# Points that miss and whose load is not a record of their entry: the next repair round's work.
+# A point whose runs were added and that misses again is among them, and adds its load.
+proc jetcor::pulsepoints::unmet {table points} {
+    set result {}
+    foreach point $points {
+        set entry [lindex [dict get $table entries] [dict get $point entry]]
+        set recorded [lsearch -exact -real [lmap record [dict get $entry loads] {dict get $record load_fF}] [dict get $point load_fF]]
+        if {![dict get $point pass] && $recorded < 0} {
             lappend result $point
         }
     }
