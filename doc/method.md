@@ -175,17 +175,17 @@ Width rises from zero to hundreds of ps within one interval of the charge list a
 | added charges | 4 geometric in each of the first 2 listed intervals above the onset, the first from the onset to the next listed charge | `jetcor/pulse.tcl` |
 | held-out points | 10 a cell from seed 25 (Park and Miller's generator written out in Tcl), 5 in the band between the two onsets of a load interval and 5 above it, each at a load uniform inside the interval and a charge geometric in its range, written to the deck's six digits | `jetcor/pulsepoints.tcl` |
 | judging a point | ngspice's upset verdict must equal the lookup's, and its width lie within 5% or 5 ps of the lookup's, the bound of the delay tables' held-out points | `jetcor/pulsepoints.tcl` |
-| repair | at most 2 rounds. A point in the band, or whose verdict differs, adds its load to its entry with its own onset and charges. A point above the band adds a run at each of its two loads at the charge where the lookup read that load, and its load if it misses again. Each repair draws new points beside it | `jetcor/pulsepoints.tcl` |
+| repair | at most 2 rounds. A point in the band, or whose verdict differs, adds its load to its entry with its own onset and charges. A point above the band adds a run at each of its two loads at the charge where the lookup read that load, and its load if it misses again. Each repair draws new points beside it, and the point itself is held out no longer | `jetcor/pulsepoints.tcl` |
 | a cell that still misses | its table is written and committed, no transient analysis reads it (`jetcor::pulsepoints::usable`), and it stands in `signoff/pending` as `jetcor:pulse:CELL/CORNER` with its worst point. CI fails on a miss that is not listed there | `jetcor/cli.tcl` |
 
 Results of the `make pulse` of 2026-12-21 (2846 s with JOBS=5 on 8 cores). Every onset lies within its tolerance and every cell passes its held-out points, so no cell is left out.
 
 | kit | cells | entry-loads with an onset | runs made | points drawn | held out at the end | in the onset band | loads added | points' runs added | worst point in ps | worst point in % |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sky130A | 7 | 483 of 1349 | 11420 | 84 | 79 | 39 | 5 | 2 | nand2_1 A=1 B=0, 132.6 fF, 424.2 fC: 2239.22 against 2212.36 ps (-1.20%) | inv_8 A=0, 6.24 fF, 291.7 fC, in the band: 5.75 against 3.76 ps (-1.99 ps) |
-| ihp-sg13g2 | 7 | 549 of 1358 | 12587 | 108 | 94 | 48 | 14 | 5 | nand2_1 A=0 B=1, 201.1 fF, 580.0 fC: 1740.75 against 1683.37 ps (-3.30%) | mux2_1 A0=0 S=0 A1=1 net1, 297.2 fF, 778.3 fC, in the band: 39.30 against 37.31 ps (-1.99 ps) |
+| sky130A | 7 | 483 of 1349 | 11420 | 84 | 78 | 39 | 5 | 2 | nand2_1 A=1 B=0, 132.6 fF, 424.2 fC: 2239.22 against 2212.36 ps (-1.20%) | inv_8 A=0, 6.24 fF, 291.7 fC, in the band: 5.75 against 3.76 ps (-1.99 ps) |
+| ihp-sg13g2 | 7 | 549 of 1358 | 12587 | 108 | 90 | 48 | 14 | 5 | nand2_1 A=0 B=1, 201.1 fF, 580.0 fC: 1740.75 against 1683.37 ps (-3.30%) | mux2_1 A0=0 S=0 A1=1 net1, 297.2 fF, 778.3 fC, in the band: 39.30 against 37.31 ps (-1.99 ps) |
 
-A point passes on 5 ps or on 5%, so the worst in percent are narrow pulses within 2 ps. Points whose load a repair added are tabled and no longer held out.
+A point passes on 5 ps or on 5%, so the worst in percent are narrow pulses within 2 ps. A point for which a repair added its load or runs was met by changing the table, so it is held out no longer, and the points drawn beside it stand in its place. A point whose runs were added and that still missed added its load in the next round, twice in this run (sg13g2 xor2_1 and sky130 mux2_1).
 
 - **Q_s.** The reference paper (section 2.2) takes R(Q) = exp(-Q/Q_s)/Q_s from its reference 3 and gives no value. No measured collection slope of either kit is on this machine. We state 5 fC for both kits, the figure of case N-2 in the design review of release 0.2, where it sets the onset's resolution. The latching issue integrates over R(Q) and names Q_s and Q_max per kit with their source. If its Q_s/20 falls below 0.25 fC, the tables are bisected again.
 - **Bisection in the deck.** The bracket lives in control variables, since each run destroys the plots and the vectors made in them. The deck echoes each middle to six digits and the parser replays the bisection against the deck's verdicts, so a bracket whose two ends agree, a step too few or too many, or a middle off its place fails the cell.
