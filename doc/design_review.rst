@@ -698,6 +698,12 @@ The plan's review after release 0.2 (N-2, R5-2), a hidden check of the committed
      - the file has a name of its own. No unit test runs a strike session, which needs ngspice
      - ``make study`` of 2026-12-21, which failed before the repair and wrote every strike file after it
 
+   * - OT-13
+     - a point whose miss added runs at the charges its lookup read stayed among the held-out points and was judged again against the table changed to meet it, so it no longer tested the table
+     - medium
+     - a point for which a repair added its load or runs is held out no longer, and the points drawn beside it stand in its place. It stays the next round's work until its load is a record, so one that still misses adds its load, as the committed tables were made
+     - ``tests/pulse.test``, ``worst-3``, ``worst-4``; the report's held-out counts of the committed tables
+
 Planted faults
 --------------
 
