@@ -194,6 +194,7 @@ A point passes on 5 ps or on 5%, so the worst in percent are narrow pulses withi
 - **Held-out points in a session of their own.** Their loads and charges come from the onsets the table session finds, so they run in a second ngspice process in the cell's run folder after it, as does each repair round. The plan had them in the same session.
 - **One window a run.** Every run starts from the 2 ns window, so that no run depends on the runs before it. Release 0.2 carried the window a run needed to the next run of its entry. A probe of sg13g2 nand2_1 on one core on 2026-12-21 took 192 s that way against 199 s with a fresh window, with 16 against 169 runs needing a longer one, since the carried windows make the later runs longer.
 - **A left-out cell in the transient analyses.** A path whose first stage's table is left out keeps its critical charge and its direct runs and has no model figure. Its eq (2) study fails, since its strike charges come from the table. No committed table is left out.
+- **CI share (R5-5).** The step had 120 s on 2 cores. We ran `make pulses` and `make strikes` twice each, alternately, on 2 cores by taskset on an otherwise idle host, in the trees of two clean-clone CI runs, one of 16c2fd2 before this change and one of c6f94bd with it (2026-12-21). `make pulses` took 74.3 and 74.4 s before and 223.8 and 234.9 s after, and `make strikes` 44.2 and 33.0 s before and 69.3 and 55.7 s after, with the refined charges of each strike deck. The change costs about 155 s in `make pulses` and 24 s in `make strikes`, about 180 s in all, 60 s past its share. sg13g2 nand2_1 alone runs 933 table runs, 18 points and two repair rounds in about 200 s on one core, and sets the step's length. `make qcrit` was not measured apart; its model now bisects in Tcl, with no ngspice run. The whole `.ci/run` of c6f94bd took 2240 s (`make test` 2238 s) while up to six other ngspice jobs ran on the host, so its step times do not measure the change either.
 - **Between two loads.** Where one load upsets within the list and the next does not, the onset between them lies past 1000 fC. The lookup reads zero below the lower onset and fails above it, and no point is drawn there.
 
 ## Pulses on the timed paths

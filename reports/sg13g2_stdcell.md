@@ -374,26 +374,26 @@ Each point is judged again from its table file. A point passes where ngspice and
 | cell | held out | in the onset band | tabled by repair | passed | missed | upset verdict differs | worst point |
 |---|---|---|---|---|---|---|---|
 | inv_1 | 11 | 6 | 1 | 11 | 0 | 0 | A=0 Y n, 136.799 fF, 473.019 fC: ngspice 1372.2 ps, lookup 1315.64 ps, -56.56 ps (-4.12%) |
-| inv_8 | 16 | 7 | 2 | 16 | 0 | 0 | A=0 Y n, 33.2535 fF, 743.98 fC: ngspice 234.81 ps, lookup 227.29 ps, -7.52 ps (-3.20%) |
-| nand2_1 | 15 | 8 | 3 | 15 | 0 | 0 | A=0 B=1 Y n, 201.117 fF, 580.027 fC: ngspice 1740.75 ps, lookup 1683.37 ps, -57.38 ps (-3.30%) |
+| inv_8 | 14 | 7 | 4 | 14 | 0 | 0 | A=0 Y n, 10.4512 fF, 761.292 fC: ngspice 221.68 ps, lookup 217.63 ps, -4.05 ps (-1.83%) |
+| nand2_1 | 14 | 8 | 4 | 14 | 0 | 0 | A=0 B=1 Y n, 201.117 fF, 580.027 fC: ngspice 1740.75 ps, lookup 1683.37 ps, -57.38 ps (-3.30%) |
 | nor3_1 | 10 | 5 | 0 | 10 | 0 | 0 | A=0 B=0 C=1 Y p, 120.472 fF, 363.209 fC: ngspice 896.71 ps, lookup 855.27 ps, -41.44 ps (-4.62%) |
 | a21oi_1 | 11 | 6 | 1 | 11 | 0 | 0 | A1=0 A2=1 B1=0 Y n, 18.4437 fF, 94.0135 fC: ngspice 636.58 ps, lookup 621.16 ps, -15.42 ps (-2.42%) |
 | mux2_1 | 14 | 9 | 4 | 14 | 0 | 0 | A0=1 S=0 A1=0 net5 p, 260.527 fF, 291.803 fC: ngspice 1045.22 ps, lookup 1014.90 ps, -30.32 ps (-2.90%) |
-| xor2_1 | 17 | 7 | 3 | 17 | 0 | 0 | A=0 B=0 net1 n, 200.517 fF, 534.31 fC: ngspice 827.68 ps, lookup 805.70 ps, -21.98 ps (-2.66%) |
-| all cells | 94 | 48 | 14 | 94 | 0 | 0 | - |
+| xor2_1 | 16 | 7 | 4 | 16 | 0 | 0 | A=0 B=0 net1 n, 200.517 fF, 534.31 fC: ngspice 827.68 ps, lookup 805.70 ps, -21.98 ps (-2.66%) |
+| all cells | 90 | 48 | 18 | 90 | 0 | 0 | - |
 
 Held-out points of ihp-sg13g2 by the size of their error, the lookup less ngspice, in ps and in percent of ngspice's width, drawn in `reports/sg13g2_stdcell_pulse_points.png`:
 
 | error size, either sign | in ps, in the onset band | in ps, above the band | in %, in the onset band | in %, above the band |
 |---|---|---|---|---|
-| below 1 | 32 | 10 | 5 | 23 |
+| below 1 | 32 | 10 | 5 | 21 |
 | [1, 2) | 7 | 4 | 9 | 11 |
-| [2, 5) | 6 | 13 | 9 | 12 |
-| [5, 10) | 2 | 8 | 1 | 0 |
+| [2, 5) | 6 | 10 | 9 | 10 |
+| [5, 10) | 2 | 7 | 1 | 0 |
 | [10, 25) | 1 | 7 | 0 | 0 |
 | 25 and above | 0 | 4 | 0 | 0 |
 | no width in ngspice | - | - | 24 | 0 |
-| total | 48 | 46 | 48 | 46 |
+| total | 48 | 42 | 48 | 42 |
 
 No cell is left out: every held-out point passes.
 

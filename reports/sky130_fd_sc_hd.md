@@ -380,9 +380,9 @@ Each point is judged again from its table file. A point passes where ngspice and
 | nand2_1 | 10 | 5 | 0 | 10 | 0 | 0 | A=1 B=0 Y n, 132.639 fF, 424.243 fC: ngspice 2239.22 ps, lookup 2212.36 ps, -26.86 ps (-1.20%) |
 | nor3_1 | 11 | 6 | 1 | 11 | 0 | 0 | A=1 B=0 C=0 Y p, 42.9382 fF, 355.207 fC: ngspice 800.76 ps, lookup 784.69 ps, -16.07 ps (-2.01%) |
 | a21oi_1 | 10 | 5 | 0 | 10 | 0 | 0 | A1=0 A2=1 B1=1 Y p, 45.6198 fF, 154.914 fC in the onset band: ngspice 133.01 ps, lookup 139.45 ps, 6.44 ps (4.84%) |
-| mux2_1 | 16 | 6 | 2 | 16 | 0 | 0 | A0=0 S=1 A1=0 a_218_47# n, 40.9103 fF, 580.747 fC: ngspice 644.39 ps, lookup 621.05 ps, -23.34 ps (-3.62%) |
+| mux2_1 | 15 | 6 | 3 | 15 | 0 | 0 | A0=0 S=1 A1=0 a_218_47# n, 40.9103 fF, 580.747 fC: ngspice 644.39 ps, lookup 621.05 ps, -23.34 ps (-3.62%) |
 | xor2_1 | 11 | 6 | 1 | 11 | 0 | 0 | A=0 B=1 X n, 12.5507 fF, 74.5533 fC: ngspice 892.89 ps, lookup 874.84 ps, -18.05 ps (-2.02%) |
-| all cells | 79 | 39 | 5 | 79 | 0 | 0 | - |
+| all cells | 78 | 39 | 6 | 78 | 0 | 0 | - |
 
 Held-out points of sky130A by the size of their error, the lookup less ngspice, in ps and in percent of ngspice's width, drawn in `reports/sky130_fd_sc_hd_pulse_points.png`:
 
@@ -390,12 +390,12 @@ Held-out points of sky130A by the size of their error, the lookup less ngspice, 
 |---|---|---|---|---|
 | below 1 | 24 | 12 | 8 | 29 |
 | [1, 2) | 9 | 8 | 3 | 6 |
-| [2, 5) | 4 | 4 | 8 | 5 |
+| [2, 5) | 4 | 4 | 8 | 4 |
 | [5, 10) | 2 | 8 | 3 | 0 |
-| [10, 25) | 0 | 7 | 1 | 0 |
+| [10, 25) | 0 | 6 | 1 | 0 |
 | 25 and above | 0 | 1 | 1 | 0 |
 | no width in ngspice | - | - | 15 | 0 |
-| total | 39 | 40 | 39 | 40 |
+| total | 39 | 39 | 39 | 39 |
 
 No cell is left out: every held-out point passes.
 
