@@ -65,4 +65,4 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 ## Open items
 
-`signoff/pending` holds one row per open item. Rows keyed `LIBRARY:CHECK:ITEM` are signoff's. Rows keyed `jetcor:unbuilt:PART` are parts of the specification not built yet, and `jetcor:case:NAME` a test case in `tests/cases/` that misses, with its measured error. A missed accuracy figure (arcs, reference, held-out points, timed paths, critical charge) never stands there: `make pending` fails on such a row. A cell whose held-out points miss is left out of the written library instead, and stands as `LIBRARY:liberty:CELL/CORNER/present` with its measured error. A cell whose pulse table misses its held-out points is left out of every transient analysis and stands as `jetcor:pulse:CELL/CORNER` with its worst point.
+`signoff/pending` holds one row per open item. Rows keyed `LIBRARY:CHECK:ITEM` are signoff's. Rows keyed `jetcor:unbuilt:PART` are parts of the specification not built yet, `jetcor:case:NAME` a test case in `tests/cases/` that misses, with its measured error, and `jetcor:budget:NAME` a CI share that a step overran, with its measured cost. A missed accuracy figure (arcs, reference, held-out points, timed paths, critical charge) never stands there: `make pending` fails on such a row. A cell whose held-out points miss is left out of the written library instead, and stands as `LIBRARY:liberty:CELL/CORNER/present` with its measured error. A cell whose pulse table misses its held-out points is left out of every transient analysis and stands as `jetcor:pulse:CELL/CORNER` with its worst point.
