@@ -97,6 +97,9 @@ proc jetcor::pulsepoints::draw {table state} {
     variable band
     set in_band [candidates $table 1]
     set above [candidates $table 0]
+    if {![llength $in_band] && ![llength $above]} {
+        error "[dict get $table cell]: no load interval of any entry where both loads upset within the charge list, so no held-out point can be drawn"
+    }
     set shares [list 1 $band 0 [expr {$count - $band}]]
     if {![llength $in_band]} {
         set shares [list 0 $count]

@@ -553,7 +553,7 @@ Each typical path of adder4 and chain has one bisection session. Its deck is the
 
 The direct runs of a path are a fresh ngspice process on a deck that its own writer builds, with its own conversion from fC to coulombs. At each level they strike the critical charge less and more the margin, 5% or 1 fC whichever is larger. The lower must not cross and the higher must, and the strike current integrated from t0 to the window's end must equal the requested charge within 1%.
 
-The model's figure at each level is bisected on log Q over the first stage's pulse table, from its least listed charge 1 fC to its largest 1000 fC. Each step reads the table's lookup at the first stage's load and carries that width down the path by eq (2), and the level's figure is the least charge whose pulse reaches the path's end. 16 steps leave a bracket of 0.011%. Only tables whose held-out points all pass are read, and a lookup that fails fails the path. The model's figure carries no pass mark. We expect it within 5% of ngspice's and list every level past that.
+The model's figure at each level is bisected on log Q over the first stage's pulse table, from its least listed charge 1 fC to its largest 1000 fC. Each step reads the table's lookup at the first stage's load and carries that width down the path by eq (2), and the level's figure is the least charge whose pulse reaches the path's end. 16 steps leave a bracket of 0.011%. A first stage whose table misses its held-out points gives its path no figure, and a lookup that fails fails the path. The model's figure carries no pass mark. We expect it within 5% of ngspice's and list every level past that.
 
 | path | from, to | stages | first stage | Qcrit, input at 0 | direct runs at 0 | Qcrit, input at 1 | direct runs at 1 | path's Qcrit |
 |---|---|---|---|---|---|---|---|---|
