@@ -174,7 +174,7 @@ proc jetcor::pulsereport::onset_row {table} {
 # HELD-OUT POINTS
 
 # A table's held-out points judged again from its file, and the counts the report gives. A point
-# whose load a repair made a record of its entry is tabled, and held out no longer.
+# for which a repair added its load or runs is tabled, and held out no longer.
 proc jetcor::pulsereport::point_summary {table} {
     set missed [jetcor::pulsepoints::recheck "[dict get $table cell] [dict get $table corner]" $table]
     set held {}
@@ -472,7 +472,7 @@ proc jetcor::pulsereport::lines {kit tables png points_png} {
 
     lappend lines "### Held-out points"
     lappend lines ""
-    lappend lines "Each point is judged again from its table file. A point passes where ngspice and the lookup agree on whether it upsets and the width lies within [dict get $inputs heldout bound_pct]% or [dict get $inputs heldout bound_ps] ps, so a point may lie past the bound in one column below and pass by the other. A point whose load a repair made a record of its entry is tabled and no longer held out."
+    lappend lines "Each point is judged again from its table file. A point passes where ngspice and the lookup agree on whether it upsets and the width lies within [dict get $inputs heldout bound_pct]% or [dict get $inputs heldout bound_ps] ps, so a point may lie past the bound in one column below and pass by the other. A point for which a repair added its load or runs is tabled and no longer held out."
     lappend lines ""
     lappend lines {*}[jetcor::report::markdown_table {cell {held out} {in the onset band} {tabled by repair} passed missed {upset verdict differs} {worst point}} [point_rows $tables $summaries]]
     lappend lines ""
