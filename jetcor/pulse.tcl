@@ -373,7 +373,7 @@ proc jetcor::pulse::collect {log} {
         if {![regexp {^(RUN|WIDTH|EDGE|UNSETTLED)\M} $line]} {
             continue
         }
-        if {![regexp {^(RUN|WIDTH|EDGE|UNSETTLED) (LISTED|BISECTION|ADDED|POINT) (\S+) (\S+) (\S+)(.*)$} $line -> kind tag index load charge rest]
+        if {![regexp {^(RUN|WIDTH|EDGE|UNSETTLED) (LISTED|BISECTION|ADDED|POINT|BOUNDARY) (\S+) (\S+) (\S+)(.*)$} $line -> kind tag index load charge rest]
             || ![string is integer -strict $index] || ![string is double -strict $load] || ![string is double -strict $charge]} {
             error "$log: garbled line '$line'"
         }
@@ -503,7 +503,7 @@ proc jetcor::pulse::load_record {collected index entry load grid charges vdd hea
     if {![dict size $break] && [llength $listed_words] < [llength $words]} {
         error "$context: runs end at [lindex $listed_words end] fC with no break"
     }
-    set record [dict create load_fF $load grid $grid runs {} break {} bisection {} made 0]
+    set record [dict create load_fF $load grid $grid boundary 0 runs {} break {} bisection {} made 0]
     set bisection_words [ran $collected BISECTION $index $load_word]
     set added_words [ran $collected ADDED $index $load_word]
     if {![dict size $break] || ![llength $upsets]} {
@@ -755,50 +755,34 @@ proc jetcor::pulse::run_points {table points folder kit corner cell text entries
 }
 
 # A repair round in sessions of its own: the loads of the plan added to their entries with their
-# onsets and charges, and the runs of the plan at their records' loads, kept as repair runs. The
-# records stay in load order and the runs from the largest charge down.
-proc jetcor::pulse::repair {table plan folder kit corner cell text entries header} {
-    set vdd [dict get $table vdd]
-    set charges [dict get $table charges_fC]
-    set onset [dict get $table onset]
-    set first [lindex [dict get $table loads_fF] 0]
-
-    # loads
-    set loads [lrepeat [llength $entries] {}]
-    set adding 0
-    foreach repair $plan {
-        if {[dict get $repair by] eq "load"} {
-            set index [dict get $repair entry]
-            set entry_loads [lindex $loads $index]
-            dict set entry_loads [dict get $repair load_fF] 0
-            lset loads $index $entry_loads
-            set adding 1
+# onsets, charges and boundaries, and the runs of the plan at their records' loads, kept as repair
+# runs. The records stay in load order and the runs from the largest charge down.
+proc jetcor::pulse::repair {table plan round folder context} {
+    set additions {}
+    foreach step $plan {
+        if {[dict get $step by] eq "load"} {
+            lappend additions [list [dict get $step entry] [dict get $step load_fF]]
         }
     }
-    set results [lrepeat [llength $entries] {}]
-    if {$adding} {
-        set lines [table_lines $entries $loads $charges $vdd [dict get $table output] $header $onset]
-        set deck [write_deck [file join $folder loads] $kit $corner $cell $text $entries $first $lines]
-        set log [jetcor::deck::run $kit $deck]
-        set results [lmap result [parse $log $entries $loads $charges $vdd $header $onset] {dict get $result loads}]
-    }
+    set table [jetcor::pulseloads::add_loads $table $additions repair $round $folder $context]
 
     # runs at added charges
     set runs {}
-    foreach repair $plan {
-        if {[dict get $repair by] eq "charge"} {
-            foreach run [dict get $repair runs] {
-                lappend runs [dict merge $run [dict create entry [dict get $repair entry]]]
+    foreach step $plan {
+        if {[dict get $step by] eq "charge"} {
+            foreach run [dict get $step runs] {
+                lappend runs [dict merge $run [dict create entry [dict get $step entry]]]
             }
         }
     }
-    set done [run_points $table $runs [file join $folder charges] $kit $corner $cell $text $entries $header 1]
+    set done [run_points $table $runs [file join $folder charges] [dict get $context kit] [dict get $context corner] \
+        [dict get $context cell] [dict get $context text] [dict get $context entries] [dict get $context header] 1]
 
     set merged {}
     set index 0
-    foreach entry [dict get $table entries] added $results {
+    foreach entry [dict get $table entries] {
         set records {}
-        foreach record [concat [dict get $entry loads] $added] {
+        foreach record [dict get $entry loads] {
             foreach run $done {
                 if {[dict get $run entry] == $index && [dict get $run load_fF] == [dict get $record load_fF]} {
                     set kept [dict remove $run entry load_fF upset]
@@ -810,17 +794,17 @@ proc jetcor::pulse::repair {table plan folder kit corner cell text entries heade
             }
             lappend records $record
         }
-        set sorted [lsort -real -index 0 [lmap record $records {list [dict get $record load_fF] $record}]]
-        lappend merged [dict replace $entry loads [lmap pair $sorted {lindex $pair 1}]]
+        lappend merged [dict replace $entry loads $records]
         incr index
     }
     return [dict replace $table entries $merged]
 }
 
-# One cell's pulse table at one corner: the table session, then its held-out points in a session
-# of their own, then for a bounded count of rounds the loads of missed points added and new
-# points drawn beside them. Each session runs in its own folder of the cell's run folder, one
-# after the other. A cell that fails writes no table; a cell whose points still miss writes its
+# One cell's pulse table at one corner: the table session at the grid loads, the boundary loads of
+# intervals left open, rounds of probes between the loads, then held-out points and for a bounded
+# count of rounds the loads of missed points added and new points drawn beside them, and last the
+# fixed cases of the cell. Each session runs in its own folder of the cell's run folder, one after
+# the other. A cell that fails writes no table; a cell whose points or cases still miss writes its
 # table, which no transient analysis reads.
 proc jetcor::pulse::characterise {kit corner cell models} {
     set started [clock milliseconds]
@@ -838,6 +822,7 @@ proc jetcor::pulse::characterise {kit corner cell models} {
     lassign [cell_netlist $kit $cell $folder] text netlist
     set entries [entries $kit $cell $netlist]
     set output [dict get [cell_facts $kit $cell $netlist] output]
+    set context [jetcor::pulseloads::context $kit $corner $cell $text $entries $header [lindex $loads 0]]
 
     # table session
     set grid {}
@@ -857,8 +842,13 @@ proc jetcor::pulse::characterise {kit corner cell models} {
         type [jetcor::kit::cell_type $kit $cell] vdd $vdd temp [jetcor::kit::corner $kit $corner temp] \
         output $output strike [jetcor::strike::inputs] edges [edge_inputs $header] \
         window [dict create window_ps $jetcor::pulse::window_ps retries $jetcor::pulse::retries return_V $jetcor::pulse::return_volts] \
-        onset $onset heldout [jetcor::pulsepoints::inputs] \
-        charges_fC $charges loads_fF $loads entries $results points {} repairs {} runs {}]
+        onset $onset heldout [jetcor::pulsepoints::inputs] probe [jetcor::pulseloads::probe_inputs] \
+        boundary [jetcor::pulseloads::boundary_inputs] \
+        charges_fC $charges loads_fF $loads entries $results boundaries {} probes {} points {} repairs {} cases {} runs {}]
+
+    # boundaries and probes
+    set table [jetcor::pulseloads::add_loads $table {} grid 0 [file join $folder grid] $context]
+    set table [jetcor::pulseloads::probe $table $folder $context]
 
     # held-out points and repairs
     set state [dict get $table heldout seed]
@@ -871,7 +861,7 @@ proc jetcor::pulse::characterise {kit corner cell models} {
             break
         }
         set plan [jetcor::pulsepoints::repair_plan $table $missed]
-        set table [repair $table $plan [file join $folder repair_$round] $kit $corner $cell $text $entries $header]
+        set table [repair $table $plan $round [file join $folder repair_$round] $context]
         foreach step $plan {
             dict lappend table repairs [dict create round $round entry [dict get $step entry] load_fF [dict get $step load_fF] by [dict get $step by]]
         }
@@ -880,12 +870,19 @@ proc jetcor::pulse::characterise {kit corner cell models} {
         set points [lmap point $points {jetcor::pulsepoints::judge $table $point}]
     }
     dict set table points $points
+
+    # fixed cases
+    set cases [jetcor::pulsecases::points $table [jetcor::pulsecases::read $jetcor::pulsecases::path]]
+    set ran [run_points $table $cases [file join $folder cases] $kit $corner $cell $text $entries $header]
+    dict set table cases [lmap point $ran {jetcor::pulsepoints::judge $table $point}]
+
     dict set table runs [counts $table]
     jetcor::pulsetable::write $path $table
 
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set channel [open [file join $folder facts.txt] w]
     puts $channel [list kit $kit corner $corner cell $cell session_s [format %.1f $seconds] {*}[dict get $table runs] \
+        probes [llength [dict get $table probes]] boundaries [llength [dict get $table boundaries]] \
         points [llength $points] missed [llength [jetcor::pulsepoints::misses $table $points]]]
     close $channel
     return $path

@@ -1,9 +1,10 @@
 namespace eval jetcor::pulsepoints {
     # One seed for every cell, so that a cell's points depend on its own table alone
     variable seed 25
-    # Points a cell, of which this many lie in the band between two loads' onsets
-    variable count 10
-    variable band 5
+    # Points a cell, of which a share lie in the last grid load interval, and half of each part
+    # in the band between two loads' onsets
+    variable count 40
+    variable last 10
     # The bound of the delay tables' held-out points
     variable bound_pct 5.0
     variable bound_ps 5.0
@@ -14,11 +15,11 @@ namespace eval jetcor::pulsepoints {
 proc jetcor::pulsepoints::inputs {} {
     variable seed
     variable count
-    variable band
+    variable last
     variable bound_pct
     variable bound_ps
     variable rounds
-    return [dict create seed $seed count $count band $band bound_pct $bound_pct bound_ps $bound_ps rounds $rounds]
+    return [dict create seed $seed count $count last $last band [expr {$count / 2}] bound_pct $bound_pct bound_ps $bound_ps rounds $rounds]
 }
 
 # Park and Miller's minimal standard generator, written out so that no Tcl build changes a draw:
@@ -57,11 +58,13 @@ proc jetcor::pulsepoints::fits {interval band} {
     return [expr {$band ? $most > $least : $most < [dict get $interval top_fC]}]
 }
 
-proc jetcor::pulsepoints::candidates {table band} {
+# Intervals of a kind inside the last grid load interval, or outside it
+proc jetcor::pulsepoints::candidates {table band last} {
+    set edge [lindex [dict get $table loads_fF] end-1]
     set result {}
     for {set index 0} {$index < [llength [dict get $table entries]]} {incr index} {
         foreach interval [intervals $table $index] {
-            if {[fits $interval $band]} {
+            if {[fits $interval $band] && ([dict get $interval low_fF] >= $edge) == $last} {
                 lappend result $interval
             }
         }
@@ -90,30 +93,45 @@ proc jetcor::pulsepoints::place {state interval band round} {
     return [list $state $point]
 }
 
-# The first round's points of a table: the band's share among intervals whose onsets differ,
-# the rest above the band. A kind without an interval gives its share to the other.
+# The first round's points of a table: a share inside the last grid load interval and the rest
+# below it, half of each among intervals whose onsets differ and half above the band. A kind
+# without an interval gives its share to the other kind of the same part, and a part without an
+# interval gives its share to the other part.
 proc jetcor::pulsepoints::draw {table state} {
     variable count
-    variable band
-    set in_band [candidates $table 1]
-    set above [candidates $table 0]
-    if {![llength $in_band] && ![llength $above]} {
+    variable last
+    set parts {}
+    foreach {inside share} [list 0 [expr {$count - $last}] 1 $last] {
+        dict set parts $inside [dict create 1 [candidates $table 1 $inside] 0 [candidates $table 0 $inside] share $share]
+    }
+    foreach {inside other} {0 1 1 0} {
+        if {![llength [dict get $parts $inside 1]] && ![llength [dict get $parts $inside 0]]} {
+            dict set parts $other share [expr {[dict get $parts $other share] + [dict get $parts $inside share]}]
+            dict set parts $inside share 0
+        }
+    }
+    if {[dict get $parts 0 share] + [dict get $parts 1 share] == 0} {
         error "[dict get $table cell]: no load interval of any entry where both loads upset within the charge list, so no held-out point can be drawn"
     }
-    set shares [list 1 $band 0 [expr {$count - $band}]]
-    if {![llength $in_band]} {
-        set shares [list 0 $count]
-    } elseif {![llength $above]} {
-        set shares [list 1 $count]
-    }
     set points {}
-    foreach {kind share} $shares {
-        set intervals [expr {$kind ? $in_band : $above}]
-        for {set number 0} {$number < $share} {incr number} {
-            lassign [next $state] state fraction
-            set interval [lindex $intervals [expr {int($fraction * [llength $intervals])}]]
-            lassign [place $state $interval $kind 0] state point
-            lappend points $point
+    foreach inside {0 1} {
+        set part [dict get $parts $inside]
+        set share [dict get $part share]
+        set band [expr {$share / 2}]
+        set shares [list 1 $band 0 [expr {$share - $band}]]
+        if {![llength [dict get $part 1]]} {
+            set shares [list 0 $share]
+        } elseif {![llength [dict get $part 0]]} {
+            set shares [list 1 $share]
+        }
+        foreach {kind number} $shares {
+            set intervals [dict get $part $kind]
+            for {set drawn 0} {$drawn < $number} {incr drawn} {
+                lassign [next $state] state fraction
+                set interval [lindex $intervals [expr {int($fraction * [llength $intervals])}]]
+                lassign [place $state $interval $kind 0] state point
+                lappend points $point
+            }
         }
     }
     return [list $points $state]
@@ -194,10 +212,14 @@ proc jetcor::pulsepoints::redraw {table state plan round} {
 # A point against the table's lookup: the upset verdicts must agree and the width lie within the
 # bound in ps or in percent of ngspice's width
 proc jetcor::pulsepoints::judge {table point} {
-    set bound_pct [dict get $table heldout bound_pct]
-    set bound_ps [dict get $table heldout bound_ps]
     set entry [lindex [dict get $table entries] [dict get $point entry]]
     set lookup [jetcor::pulsetable::width $table $entry [dict get $point charge_fC] [dict get $point load_fF]]
+    return [verdict $table $point $lookup]
+}
+
+proc jetcor::pulsepoints::verdict {table point lookup} {
+    set bound_pct [dict get $table heldout bound_pct]
+    set bound_ps [dict get $table heldout bound_ps]
     set width [dict get $point width_ps]
     set error [expr {$lookup - $width}]
     set error_pct ""
@@ -282,36 +304,68 @@ proc jetcor::pulsepoints::describe {table point} {
         ngspice [dict get $point width_ps] ps, lookup [dict get $point lookup_ps] ps, $error"
 }
 
-# Every point of a committed table judged again from the file against the recorded verdicts; a
-# point judged otherwise fails. Gives the points that still miss.
+# Points judged again against a lookup, each against its recorded verdict; a point judged
+# otherwise fails
+proc jetcor::pulsepoints::same_verdicts {path name points judged} {
+    set number 0
+    foreach point $points again $judged {
+        incr number
+        foreach key {lookup_ps error_ps error_pct pass} {
+            set recorded [dict get $point $key]
+            set found [dict get $again $key]
+            if {($recorded eq "") != ($found eq "") || ($recorded ne "" && (![string is double -strict $recorded] || $recorded != $found))} {
+                error "$path: $name $number has $key $recorded, where the table gives $found"
+            }
+        }
+    }
+}
+
+# Whether a probe still lies at the middle of the interval it probed. A probe whose load was
+# added must be a record of its entry, and one that missed must have been added. A load added in
+# a later round or by a repair changes the probe's interval, and its lookup with it.
+proc jetcor::pulsepoints::probe_interval_kept {path table probe} {
+    set entry [lindex [dict get $table entries] [dict get $probe entry]]
+    set load [dict get $probe load_fF]
+    set recorded [expr {[lsearch -exact -real [lmap record [dict get $entry loads] {dict get $record load_fF}] $load] >= 0}]
+    if {[dict get $probe added] != $recorded || (![dict get $probe pass] && ![dict get $probe added])} {
+        error "$path: the probe at [dict get $probe charge_fC] fC and $load fF of entry [dict get $probe entry] has pass [dict get $probe pass] and added [dict get $probe added], where its load is[expr {$recorded ? "" : " not"}] a record"
+    }
+    if {$recorded} {
+        return 0
+    }
+    lassign [jetcor::pulsetable::bracket $table $entry $load] low high
+    return [expr {[jetcor::strike::number [expr {sqrt([dict get $low load_fF] * [dict get $high load_fF])}]] == $load}]
+}
+
+# Every held-out point and fixed case of a committed table judged again from the file against the
+# recorded verdicts, and every probe whose interval no later load changed. Gives the points and
+# cases that miss.
 proc jetcor::pulsepoints::recheck {path table} {
     if {![llength [dict get $table points]]} {
         error "$path: no held-out points"
     }
-    set number 0
-    foreach point [dict get $table points] {
-        incr number
-        set again [judge $table $point]
-        foreach key {lookup_ps error_ps error_pct pass} {
-            set recorded [dict get $point $key]
-            set judged [dict get $again $key]
-            if {($recorded eq "") != ($judged eq "") || ($recorded ne "" && (![string is double -strict $recorded] || $recorded != $judged))} {
-                error "$path: held-out point $number has $key $recorded, where the table gives $judged"
-            }
+    same_verdicts $path "held-out point" [dict get $table points] [lmap point [dict get $table points] {judge $table $point}]
+    same_verdicts $path case [dict get $table cases] [lmap point [dict get $table cases] {judge $table $point}]
+    set kept [lmap probe [dict get $table probes] {expr {[probe_interval_kept $path $table $probe] ? $probe : [continue]}}]
+    same_verdicts $path "unchanged probe" $kept [lmap probe $kept {judge $table $probe}]
+    set missed [misses $table [dict get $table points]]
+    foreach point [dict get $table cases] {
+        if {![dict get $point pass]} {
+            lappend missed $point
         }
     }
-    return [misses $table [dict get $table points]]
+    return $missed
 }
 
-# Why a table is left out of every transient analysis, or "" where its held-out points all pass.
-# A table that does not load or whose recorded verdicts do not hold fails.
+# Why a table is left out of every transient analysis, or "" where its held-out points and fixed
+# cases all pass. A table that does not load or whose recorded verdicts do not hold fails.
 proc jetcor::pulsepoints::left_out {path} {
     set table [jetcor::pulsetable::read $path]
     set missed [recheck $path $table]
     if {![llength $missed]} {
         return ""
     }
-    return "[dict get $table cell] [dict get $table corner] is left out of every transient analysis: [llength $missed] held-out points miss, the worst [describe $table [worst $table $missed]]"
+    return "[dict get $table cell] [dict get $table corner] is left out of every transient analysis: [llength $missed] held-out points or fixed cases miss, the worst [describe $table [worst $table $missed]]"
 }
 
 # A table that an analysis may read: one whose held-out points all pass

@@ -1,8 +1,8 @@
 namespace eval jetcor::pulsetable {
-    variable format jetcor-pulse-3
+    variable format jetcor-pulse-4
     variable required {
         format generator kit library corner cell type vdd temp output strike edges window onset heldout
-        charges_fC loads_fF entries points repairs runs
+        probe boundary charges_fC loads_fF entries boundaries probes points repairs cases runs
     }
     # Fresh tables against committed ones: widths and edge transitions within 0.5% or 0.5 ps,
     # amplitudes within 0.5% or 0.5 mV
@@ -52,11 +52,16 @@ proc jetcor::pulsetable::next_listed {charges charge_fC} {
 # The break is the largest charge that did not upset, the onset the least that did, within the
 # tolerance of each other.
 proc jetcor::pulsetable::check_record {where record charges half onset_inputs} {
-    check_keys $where $record {load_fF grid runs break bisection made}
+    check_keys $where $record {load_fF grid boundary runs break bisection made}
     set load [dict get $record load_fF]
     check_number $where load_fF $load
-    if {[dict get $record grid] ni {0 1}} {
-        error "$where: grid '[dict get $record grid]' is neither 0 nor 1"
+    foreach key {grid boundary} {
+        if {[dict get $record $key] ni {0 1}} {
+            error "$where: $key '[dict get $record $key]' is neither 0 nor 1"
+        }
+    }
+    if {[dict get $record grid] && [dict get $record boundary]} {
+        error "$where: a grid load marked as a boundary"
     }
     set where "$where, load $load fF"
     set previous ""
@@ -96,6 +101,9 @@ proc jetcor::pulsetable::check_record {where record charges half onset_inputs} {
     set runs [dict get $record runs]
     set break [dict get $record break]
     set bisection [dict get $record bisection]
+    if {[dict get $record boundary] && !$count} {
+        error "$where: a boundary load where the largest listed charge [lindex $charges 0] fC does not upset"
+    }
 
     # nothing upsets, or everything does
     if {![llength $runs]} {
@@ -224,7 +232,7 @@ proc jetcor::pulsetable::check {path table} {
             error "$path: onset $key is $value, not positive"
         }
     }
-    check_keys "$path: heldout" [dict get $table heldout] {seed count band bound_pct bound_ps rounds}
+    check_keys "$path: heldout" [dict get $table heldout] {seed count last band bound_pct bound_ps rounds}
     set vdd [dict get $table vdd]
     set half [expr {$vdd / 2.0}]
     foreach {key order} {charges_fC decreasing loads_fF increasing} {
@@ -284,6 +292,45 @@ proc jetcor::pulsetable::check {path table} {
     foreach point [dict get $table points] {
         incr number
         check_point "$path: held-out point $number" $point $index
+    }
+
+    # probes, boundaries and fixed cases
+    check_keys "$path: probe" [dict get $table probe] {ratios rounds}
+    check_keys "$path: boundary" [dict get $table boundary] {pct steps}
+    set number 0
+    foreach probe [dict get $table probes] {
+        incr number
+        check_point "$path: probe $number" $probe $index
+        check_keys "$path: probe $number" $probe {ratio added}
+        if {[dict get $probe added] ni {0 1}} {
+            error "$path: probe $number: added '[dict get $probe added]' is neither 0 nor 1"
+        }
+    }
+    set number 0
+    foreach boundary [dict get $table boundaries] {
+        incr number
+        check_keys "$path: boundary $number" $boundary {stage round entry from_fF to_fF load_fF far_fF steps}
+        if {[dict get $boundary stage] ni {grid probe repair}} {
+            error "$path: boundary $number: stage '[dict get $boundary stage]' is none of grid, probe and repair"
+        }
+        foreach key {round from_fF to_fF load_fF far_fF steps} {
+            check_number "$path: boundary $number" $key [dict get $boundary $key]
+        }
+        set entry [dict get $boundary entry]
+        if {![string is integer -strict $entry] || $entry < 0 || $entry >= $index} {
+            error "$path: boundary $number: no entry $entry"
+        }
+        set records [dict get [lindex [dict get $table entries] $entry] loads]
+        set found [lsearch -exact -real [lmap record $records {dict get $record load_fF}] [dict get $boundary load_fF]]
+        if {$found < 0 || ![dict get [lindex $records $found] boundary]} {
+            error "$path: boundary $number at [dict get $boundary load_fF] fF is no boundary load of entry $entry"
+        }
+    }
+    set number 0
+    foreach point [dict get $table cases] {
+        incr number
+        check_point "$path: case $number" $point $index
+        check_keys "$path: case $number" $point {name reference_ps}
     }
     set number 0
     foreach repair [dict get $table repairs] {
@@ -394,9 +441,21 @@ proc jetcor::pulsetable::context {table entry} {
     return "[dict get $table cell] [jetcor::pulse::bias_text [dict get $entry bias]] [dict get $entry net] [dict get $entry diffusion]"
 }
 
+# Whether one of two neighbouring records upsets within the list and is the boundary load, where
+# the largest listed charge just upsets, so that nothing in the list upsets between the two
+proc jetcor::pulsetable::bounded {low high} {
+    set low_onset [load_onset $low]
+    set high_onset [load_onset $high]
+    if {($low_onset eq "") == ($high_onset eq "")} {
+        return 0
+    }
+    set upsetting [expr {$low_onset eq "" ? $high : $low}]
+    return [dict get $upsetting boundary]
+}
+
 # The onset of an entry at a load, linear in load between its two records; "" where neither
-# record upsets within the list. Where only one of them does, the onset between them lies past
-# the list and is an error.
+# record upsets within the list, or where one does and is a boundary load. Where only one of them
+# does and it is no boundary load, the onset between them lies past the list and is an error.
 proc jetcor::pulsetable::onset {table entry load_fF} {
     lassign [bracket $table $entry $load_fF] low high fraction
     set low_onset [load_onset $low]
@@ -416,6 +475,9 @@ proc jetcor::pulsetable::onset {table entry load_fF} {
         return ""
     }
     if {$low_onset eq "" || $high_onset eq ""} {
+        if {[bounded $low $high]} {
+            return ""
+        }
         error "[context $table $entry]: the onset leaves the charge list between [dict get $low load_fF] and [dict get $high load_fF] fF"
     }
     return [expr {$low_onset + $fraction * ($high_onset - $low_onset)}]
@@ -425,7 +487,8 @@ proc jetcor::pulsetable::onset {table entry load_fF} {
 # load the record is read alone. Between two records the onset is linear in load, the lookup is
 # zero below it, and above it each record is read at the same ln(Q/onset) and the two values are
 # linear in load, so that no width is mixed with the zero below the other record's onset. Where
-# only one record upsets within the list, charges below its onset read zero and others fail.
+# only one record upsets within the list, charges below its onset read zero and others fail,
+# unless that record is a boundary load, past which the whole list reads zero.
 proc jetcor::pulsetable::width {table entry charge_fC load_fF {key width_ps}} {
     foreach {name value} [list charge $charge_fC load $load_fF] {
         if {![string is double -strict $value] || $value <= 0} {
@@ -458,7 +521,7 @@ proc jetcor::pulsetable::width {table entry charge_fC load_fF {key width_ps}} {
     }
     if {$low_onset eq "" || $high_onset eq ""} {
         set known [expr {$low_onset eq "" ? $high_onset : $low_onset}]
-        if {$charge_fC < $known} {
+        if {$charge_fC < $known || [bounded $low $high]} {
             return 0.0
         }
         error "$context: $charge_fC fC at $load_fF fF lies above the onset $known fC, where the onset leaves the charge list between [dict get $low load_fF] and [dict get $high load_fF] fF"
@@ -494,7 +557,7 @@ proc jetcor::pulsetable::differences {fresh committed} {
     variable compare_ps
     variable compare_volts
     set found {}
-    foreach key {cell corner charges_fC loads_fF strike edges onset heldout} {
+    foreach key {cell corner charges_fC loads_fF strike edges onset heldout probe boundary} {
         if {[dict get $fresh $key] ne [dict get $committed $key]} {
             lappend found "$key is {[dict get $fresh $key]}, committed {[dict get $committed $key]}"
         }
@@ -562,36 +625,44 @@ proc jetcor::pulsetable::differences {fresh committed} {
         }
     }
 
-    # held-out points
-    set points [dict get $fresh points]
-    set their_points [dict get $committed points]
+    # probes, held-out points and fixed cases
+    foreach {key name} {probes probe points {held-out point} cases case} {
+        lappend found {*}[point_differences $name [dict get $fresh $key] [dict get $committed $key]]
+    }
+    foreach key {boundaries repairs} {
+        if {[dict get $fresh $key] ne [dict get $committed $key]} {
+            lappend found "$key {[dict get $fresh $key]}, committed {[dict get $committed $key]}"
+        }
+    }
+    return $found
+}
+
+# Differences of fresh runs at places from committed ones: the same places, verdicts and widths
+# within the bounds
+proc jetcor::pulsetable::point_differences {name points their_points} {
+    variable compare_ps
+    set found {}
     if {[llength $points] != [llength $their_points]} {
-        lappend found "[llength $points] held-out points, committed [llength $their_points]"
-        return $found
+        return [list "[llength $points] runs of kind $name, committed [llength $their_points]"]
     }
     set number 0
     foreach point $points other $their_points {
         incr number
         set place {}
-        foreach key {round entry load_fF charge_fC band} {
-            lappend place [dict get $point $key]
-        }
         set their_place {}
         foreach key {round entry load_fF charge_fC band} {
+            lappend place [dict get $point $key]
             lappend their_place [dict get $other $key]
         }
         if {$place ne $their_place} {
-            lappend found "held-out point $number: round, entry, load, charge and band {$place}, committed {$their_place}"
+            lappend found "$name $number: round, entry, load, charge and band {$place}, committed {$their_place}"
             continue
         }
         if {[dict get $point upset] != [dict get $other upset] || [dict get $point pass] != [dict get $other pass]} {
-            lappend found "held-out point $number: upset [dict get $point upset] and pass [dict get $point pass], committed [dict get $other upset] and [dict get $other pass]"
+            lappend found "$name $number: upset [dict get $point upset] and pass [dict get $point pass], committed [dict get $other upset] and [dict get $other pass]"
         } elseif {[apart [dict get $point width_ps] [dict get $other width_ps] $compare_ps]} {
-            lappend found "held-out point $number: width [dict get $point width_ps] ps, committed [dict get $other width_ps] ps"
+            lappend found "$name $number: width [dict get $point width_ps] ps, committed [dict get $other width_ps] ps"
         }
-    }
-    if {[dict get $fresh repairs] ne [dict get $committed repairs]} {
-        lappend found "repairs {[dict get $fresh repairs]}, committed {[dict get $committed repairs]}"
     }
     return $found
 }
