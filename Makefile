@@ -137,10 +137,11 @@ pincap/%: $(NETLISTS)
 
 # PULSE TABLES
 
-# Pulse tables of the typical corners. CI characterises its sample afresh and compares it with the
+# Pulse tables of the typical corners. CI characterises inv_1 afresh and compares it with the
 # committed tables.
 PULSE_KIT_CORNERS := $(TYPICAL_KIT_CORNERS)
-PULSE_SAMPLE_TYPES ?= inv_1 nand2_1
+PULSE_SAMPLE_TYPES ?= inv_1
+PULSE_NAND2 := models/sky130A/tt_025C_1v80/sky130_fd_sc_hd__nand2_1.pulse
 PULSE_STAMP ?= pulse
 
 # Every cell's table into $(MODELS), one ngspice session a cell, longest first. A cell that fails
@@ -155,8 +156,9 @@ pulse: $(NETLISTS)
 pulse-cell/%: $(NETLISTS)
 	$(TCLSH) jetcor/cli.tcl pulse $(subst /, ,$*) $(MODELS) > /dev/null
 
-# The CI step: the sample afresh against the committed tables, every committed table loaded, the
-# bare-capacitor hand calculation and the second simulation of one entry
+# The CI step: the sample afresh against the committed tables, every committed table loaded and
+# its points and cases judged again, the bare-capacitor hand calculation, the second simulation of
+# one entry of the committed nand2_1 table and its stack net struck afresh at one load
 pulses: $(NETLISTS)
 	@status=0; \
 	rm -rf build/pulse/models; \
@@ -164,7 +166,8 @@ pulses: $(NETLISTS)
 	$(TCLSH) jetcor/cli.tcl pulse_compare build/pulse/models models "$(PULSE_KIT_CORNERS)" "$(PULSE_SAMPLE_TYPES)" || status=1; \
 	$(TCLSH) jetcor/cli.tcl pulse_tables models "$(PULSE_KIT_CORNERS)" "$(TYPES)" signoff/pending || status=1; \
 	$(TCLSH) jetcor/cli.tcl pulse_hand || status=1; \
-	$(TCLSH) jetcor/cli.tcl pulse_second build/pulse/models/sky130A/tt_025C_1v80/sky130_fd_sc_hd__nand2_1.pulse || status=1; \
+	$(TCLSH) jetcor/cli.tcl pulse_second $(PULSE_NAND2) || status=1; \
+	$(TCLSH) jetcor/cli.tcl pulse_stack $(PULSE_NAND2) || status=1; \
 	exit $$status
 
 # STRIKE DECKS

@@ -1106,6 +1106,10 @@ proc jetcor::cli::pulse_second {table} {
         [dict get $result table_width_ps] ps ([dict get $result error_pct]%)"
 }
 
+proc jetcor::cli::pulse_stack {table} {
+    puts [jetcor::pulsecheck::stack $table]
+}
+
 # STRIKE DECKS
 
 # Strike session of one path of a design at a corner after make paths, into a strike file
@@ -1265,7 +1269,7 @@ proc jetcor::cli::plain_check {study} {
 proc jetcor::cli::main {argv} {
     set command [lindex $argv 0]
     set arguments [lrange $argv 1 end]
-    if {$command ni {netlist arc refine fit lib rules left_out sessions heldout case typical inverter_model merge_corners corner_config corners map paths written_corners pincap pulse pulse_order pulse_compare pulse_tables pulse_hand pulse_second strike strike_targets strike_merge strike_compare strike_study table3 table3_check qcrit qcrit_targets qcrit_anchor qcrit_summary plain_order plain_arc plain_summary plain_check}} {
+    if {$command ni {netlist arc refine fit lib rules left_out sessions heldout case typical inverter_model merge_corners corner_config corners map paths written_corners pincap pulse pulse_order pulse_compare pulse_tables pulse_hand pulse_second pulse_stack strike strike_targets strike_merge strike_compare strike_study table3 table3_check qcrit qcrit_targets qcrit_anchor qcrit_summary plain_order plain_arc plain_summary plain_check}} {
         error "usage: cli.tcl netlist|arc|refine|fit|lib|rules|left_out|sessions|heldout|case|typical|inverter_model|merge_corners|corner_config|corners|map|paths|written_corners|pincap|pulse|pulse_order|pulse_compare|pulse_tables|pulse_hand|pulse_second|strike|strike_targets|strike_merge|strike_compare|strike_study|table3|table3_check|qcrit|qcrit_targets|qcrit_anchor|qcrit_summary|plain_order|plain_arc|plain_summary|plain_check ..."
     }
     $command {*}$arguments

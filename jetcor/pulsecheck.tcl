@@ -7,6 +7,8 @@ namespace eval jetcor::pulsecheck {
     variable entry {kit sky130A type nand2_1 bias {A 1 B 1} net Y diffusion p}
     variable second_pct 1.0
     variable second_ps 1.0
+    # A stack net struck afresh at one load, so that an internal net stays in CI
+    variable stack {kit sky130A type nand2_1 bias {A 1 B 0} net a_113_47# diffusion n}
 }
 
 proc jetcor::pulsecheck::folder {args} {
@@ -239,4 +241,68 @@ proc jetcor::pulsecheck::judge_second {log table chosen run stop output} {
         error "[dict get $table cell]: the fresh run's amplitude is [format %.4g $amplitude] V against the table's $table_amplitude V, past $second_pct%"
     }
     return $result
+}
+
+# STACK NET
+
+# A table with one entry at one of its records and nothing judged beside it, for the comparison of
+# a fresh record with a committed one
+proc jetcor::pulsecheck::one_record {table entry record} {
+    return [dict replace $table entries [list [dict replace $entry loads [list $record]]] \
+        boundaries {} probes {} points {} repairs {} cases {}]
+}
+
+# The stack net's entry of the committed table made afresh at the middle grid load, in a session of
+# its own with the deck of make pulse: the same listed runs, break, onset and added charges, and
+# every run within the bounds of a fresh table. Runs that a repair added to the committed record
+# are set aside, since the table session does not make them.
+proc jetcor::pulsecheck::stack {table_path} {
+    variable stack
+    set table [jetcor::pulsetable::read $table_path]
+    set kit [dict get $table kit]
+    set corner [dict get $table corner]
+    set cell [dict get $table cell]
+    if {$kit ne [dict get $stack kit] || [dict get $table type] ne [dict get $stack type]} {
+        error "$table_path is not the table of [dict get $stack kit] [dict get $stack type]"
+    }
+    set chosen [jetcor::pulsetable::entry $table [dict get $stack bias] [dict get $stack net] [dict get $stack diffusion]]
+    set index [lsearch -exact [dict get $table entries] $chosen]
+    set loads [dict get $table loads_fF]
+    set load [lindex $loads [expr {[llength $loads] / 2}]]
+    set committed ""
+    foreach record [dict get $chosen loads] {
+        if {[dict get $record load_fF] == $load} {
+            set committed $record
+        }
+    }
+    if {$committed eq "" || ![llength [dict get $committed runs]]} {
+        error "[jetcor::pulsetable::context $table $chosen]: no upset at the middle grid load $load fF to hold"
+    }
+    dict set committed runs [lmap run [dict get $committed runs] {expr {[dict get $run kind] eq "repair" ? [continue] : $run}}]
+
+    set folder [folder stack]
+    file delete -force $folder
+    file mkdir $folder
+    set header [jetcor::libhead::read $kit $corner [list $cell]]
+    lassign [jetcor::pulse::cell_netlist $kit $cell $folder] text netlist
+    set entries [jetcor::pulse::entries $kit $cell $netlist]
+    set wanted [lrepeat [llength $entries] {}]
+    lset wanted $index [list $load 1]
+    set lines [jetcor::pulse::table_lines $entries $wanted [dict get $table charges_fC] [dict get $table vdd] \
+        [dict get $table output] $header [dict get $table onset]]
+    set deck [jetcor::pulse::write_deck $folder $kit $corner $cell $text $entries $load $lines]
+    set log [jetcor::deck::run $kit $deck]
+    set results [jetcor::pulse::parse $log $entries $wanted [dict get $table charges_fC] [dict get $table vdd] $header [dict get $table onset]]
+    set fresh [lindex [dict get [lindex $results $index] loads] 0]
+
+    set found [jetcor::pulsetable::differences [one_record $table $chosen $fresh] [one_record $table $chosen $committed]]
+    set runs [llength [dict get $fresh runs]]
+    set lines [list "[jetcor::pulsetable::context $table $chosen] at $load fF: $runs upsets, onset [jetcor::pulsetable::load_onset $fresh] fC,\
+        [expr {[llength $found] ? "[llength $found] differences from the committed table" : "the committed record within [jetcor::pulsetable::bounds_text]"}]"]
+    lappend lines {*}[lmap difference $found {string cat "  " $difference}]
+    write_lines [folder stack.txt] $lines
+    if {[llength $found]} {
+        error [join $lines \n]
+    }
+    return [lindex $lines 0]
 }

@@ -189,11 +189,12 @@ proc jetcor::pulseloads::parse_boundaries {log open entries top_fC vdd header} {
         set far [expr {[dict get $interval far_fF] * 1e-15}]
         set step 0
         while {max($near, $far) / min($near, $far) > 1 + $boundary_pct / 100.0} {
+            set ends "[jetcor::strike::number [expr {$near * 1e15}]] and [jetcor::strike::number [expr {$far * 1e15}]] fF"
             if {$step >= $boundary_steps} {
-                error "$context: the bisection ends after its bound of $step steps at $near and $far F, more than $boundary_pct% apart"
+                error "$context: the bisection ends after its bound of $step steps at $ends, more than $boundary_pct% apart"
             }
             if {$step >= [llength $words]} {
-                error "$context: the runs end at $near and $far F, more than $boundary_pct% apart"
+                error "$context: the runs end at $ends, more than $boundary_pct% apart"
             }
             set word [lindex $words $step]
             set middle [expr {sqrt($near * $far)}]

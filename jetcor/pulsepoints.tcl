@@ -104,14 +104,14 @@ proc jetcor::pulsepoints::draw {table state} {
     foreach {inside share} [list 0 [expr {$count - $last}] 1 $last] {
         dict set parts $inside [dict create 1 [candidates $table 1 $inside] 0 [candidates $table 0 $inside] share $share]
     }
-    foreach {inside other} {0 1 1 0} {
-        if {![llength [dict get $parts $inside 1]] && ![llength [dict get $parts $inside 0]]} {
-            dict set parts $other share [expr {[dict get $parts $other share] + [dict get $parts $inside share]}]
-            dict set parts $inside share 0
-        }
-    }
-    if {[dict get $parts 0 share] + [dict get $parts 1 share] == 0} {
+    set empty [lmap inside {0 1} {expr {[llength [dict get $parts $inside 1]] + [llength [dict get $parts $inside 0]] ? [continue] : $inside}}]
+    if {[llength $empty] == 2} {
         error "[dict get $table cell]: no load interval of any entry where both loads upset within the charge list, so no held-out point can be drawn"
+    }
+    foreach inside $empty {
+        set other [expr {!$inside}]
+        dict set parts $other share [expr {[dict get $parts $other share] + [dict get $parts $inside share]}]
+        dict set parts $inside share 0
     }
     set points {}
     foreach inside {0 1} {

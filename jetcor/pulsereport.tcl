@@ -140,9 +140,6 @@ proc jetcor::pulsereport::onset_row {table} {
             if {$load == $last} {
                 lappend largest $record
             }
-            if {![dict get $record grid]} {
-                incr repaired_loads
-            }
             foreach run [dict get $record runs] {
                 switch -- [dict get $run kind] {
                     added { incr added }
@@ -168,7 +165,80 @@ proc jetcor::pulsereport::onset_row {table} {
         set gap [format %.2f $gap]
     }
     return [list [dict get $table type] "$found of $count" "[onset_range $smallest] at $first fF" \
-        "[onset_range $largest] at $last fF" $gap $steps $added $repair $repaired_loads [dict get $table runs made]]
+        "[onset_range $largest] at $last fF" $gap $steps $added $repair [dict get [load_counts $table] repair] [dict get $table runs made]]
+}
+
+# LOADS BETWEEN THE GRID
+
+# Probes and the loads that each stage added: probes run and missed in each round, loads added
+# where a probe missed, boundary loads with their bisection runs, and loads added by repair
+proc jetcor::pulsereport::load_counts {table} {
+    set rounds [dict get $table probe rounds]
+    set run [lrepeat $rounds 0]
+    set missed [lrepeat $rounds 0]
+    set probe_loads {}
+    foreach probe [dict get $table probes] {
+        set round [expr {[dict get $probe round] - 1}]
+        lset run $round [expr {[lindex $run $round] + 1}]
+        if {![dict get $probe pass]} {
+            lset missed $round [expr {[lindex $missed $round] + 1}]
+        }
+        if {[dict get $probe added]} {
+            set pair [list [dict get $probe entry] [dict get $probe load_fF]]
+            if {$pair ni $probe_loads} {
+                lappend probe_loads $pair
+            }
+        }
+    }
+    set steps 0
+    foreach boundary [dict get $table boundaries] {
+        incr steps [dict get $boundary steps]
+    }
+    set repair 0
+    foreach step [dict get $table repairs] {
+        if {[dict get $step by] eq "load"} {
+            incr repair
+        }
+    }
+    return [dict create run $run missed $missed probe [llength $probe_loads] boundary [llength [dict get $table boundaries]] \
+        boundary_runs $steps repair $repair]
+}
+
+# One row per cell of its probes and added loads, and a row of the kit
+proc jetcor::pulsereport::load_rows {tables} {
+    set rows {}
+    set sums {0 0 0 0 0 0}
+    foreach table $tables {
+        set counts [load_counts $table]
+        set run [dict get $counts run]
+        set missed [dict get $counts missed]
+        set values [list [tcl::mathop::+ {*}$run] [tcl::mathop::+ {*}$missed] [dict get $counts probe] \
+            [dict get $counts boundary] [dict get $counts boundary_runs] [dict get $counts repair]]
+        lappend rows [list [dict get $table type] [join $run " / "] [join $missed " / "] {*}$values]
+        set sums [lmap sum $sums value $values {expr {$sum + $value}}]
+    }
+    lappend rows [list "all cells" - - {*}$sums]
+    return $rows
+}
+
+# FIXED CASES
+
+# One row per fixed case of a kit's tables, judged again from its file, with the width the review
+# gave for scale
+proc jetcor::pulsereport::case_rows {tables} {
+    set rows {}
+    foreach table $tables {
+        foreach case [dict get $table cases] {
+            set entry [lindex [dict get $table entries] [dict get $case entry]]
+            set again [jetcor::pulsepoints::judge $table $case]
+            lappend rows [list [dict get $case name] [dict get $table type] [jetcor::pulse::bias_text [dict get $entry bias]] \
+                "[dict get $entry net], [dict get $entry diffusion]" "[dict get $case load_fF] fF" "[dict get $case charge_fC] fC" \
+                "[dict get $case width_ps] ps" "[dict get $again lookup_ps] ps" \
+                [expr {[dict get $again error_pct] eq "" ? "[dict get $again error_ps] ps" : "[dict get $again error_ps] ps ([dict get $again error_pct]%)"}] \
+                [expr {[dict get $again pass] ? "pass" : "miss"}] "[dict get $case reference_ps] ps"]
+        }
+    }
+    return $rows
 }
 
 # HELD-OUT POINTS
@@ -312,7 +382,7 @@ proc jetcor::pulsereport::left_out {tables summaries} {
     foreach table $tables summary $summaries {
         set missed [dict get $summary missed]
         if {[llength $missed]} {
-            lappend lines "- [dict get $table cell] is left out of every transient analysis: [llength $missed] held-out points miss after [llength [lsort -unique [lmap repair [dict get $table repairs] {dict get $repair round}]]] of [dict get $table heldout rounds] repair rounds, the worst [jetcor::pulsepoints::describe $table [jetcor::pulsepoints::worst $table $missed]]."
+            lappend lines "- [dict get $table cell] is left out of every transient analysis: [llength $missed] held-out points or fixed cases miss after [llength [lsort -unique [lmap repair [dict get $table repairs] {dict get $repair round}]]] of [dict get $table heldout rounds] repair rounds, the worst [jetcor::pulsepoints::describe $table [jetcor::pulsepoints::worst $table $missed]]."
         }
     }
     return $lines
@@ -324,13 +394,13 @@ proc jetcor::pulsereport::left_out {tables summaries} {
 proc jetcor::pulsereport::stated {tables} {
     set first [lindex $tables 0]
     foreach table [lrange $tables 1 end] {
-        foreach key {strike window onset heldout charges_fC} {
+        foreach key {strike window onset heldout probe boundary charges_fC} {
             if {[dict get $table $key] ne [dict get $first $key]} {
                 error "[dict get $table cell] states $key {[dict get $table $key]}, [dict get $first cell] {[dict get $first $key]}"
             }
         }
     }
-    return [dict filter $first key strike window onset heldout charges_fC]
+    return [dict filter $first key strike window onset heldout probe boundary charges_fC]
 }
 
 # Rows of the stated inputs of a kit's tables
@@ -350,7 +420,9 @@ proc jetcor::pulsereport::input_rows {kit inputs} {
         [list "Q_s of $kit (stated, its source in \`doc/method.md\`)" "$qs fC"] \
         [list "onset tolerance, break to onset" "[dict get $onset tolerance_pct]% of the break or Q_s/20 = [jetcor::strike::number [expr {$qs / 20.0}]] fC, whichever is smaller, in at most [dict get $onset steps] bisection steps"] \
         [list "charges added above the onset" "[dict get $onset added] geometric in each of the [dict get $onset intervals] listed intervals above it, the first from the onset to the next listed charge"] \
-        [list "held-out points a cell" "[dict get $heldout count] drawn with seed [dict get $heldout seed], [dict get $heldout band] of them in the band between two loads' onsets"] \
+        [list "probes" "at the geometric middle of each load interval with an onset at both loads, at [join [dict get $inputs probe ratios] {, }] times the onset read there, within the charge list; a load added where one misses, for at most [dict get $inputs probe rounds] rounds"] \
+        [list "boundary loads" "where one load of an interval upsets within the list and the other does not, the load where the largest listed charge just upsets, bisected on ln C to [dict get $inputs boundary pct]% in at most [dict get $inputs boundary steps] steps, and tabled"] \
+        [list "held-out points a cell" "[dict get $heldout count] drawn with seed [dict get $heldout seed], [dict get $heldout last] of them in the last grid load interval, half of each part in the band between two loads' onsets"] \
         [list "held-out bound" "the lookup's upset verdict, and its width within [dict get $heldout bound_pct]% or [dict get $heldout bound_ps] ps of ngspice's"] \
         [list "repair rounds" "at most [dict get $heldout rounds]"]]
 }
@@ -470,6 +542,13 @@ proc jetcor::pulsereport::lines {kit tables png points_png} {
     lappend lines "In all, $made runs made, $skipped listed charges skipped by the early break, and $again of the runs kept in the tables took a longer window. Pulse width against charge at each cell's smallest load, with each curve's onset marked, is drawn in \`$png\`."
     lappend lines ""
 
+    lappend lines "### Loads between the grid"
+    lappend lines ""
+    lappend lines "Per cell: the probes run and missed in each round, the loads they added, the boundary loads with their bisection runs, and the loads a held-out point's repair added. Each added load has its own listed charges, onset and added charges, counted among the runs made above."
+    lappend lines ""
+    lappend lines {*}[jetcor::report::markdown_table {cell {probes by round} {missed by round} probes missed {loads added by probes} {boundary loads} {boundary runs} {loads added by repair}} [load_rows $tables]]
+    lappend lines ""
+
     lappend lines "### Held-out points"
     lappend lines ""
     lappend lines "Each point is judged again from its table file. A point passes where ngspice and the lookup agree on whether it upsets and the width lies within [dict get $inputs heldout bound_pct]% or [dict get $inputs heldout bound_ps] ps, so a point may lie past the bound in one column below and pass by the other. A point for which a repair added its load or runs is tabled and no longer held out."
@@ -481,13 +560,20 @@ proc jetcor::pulsereport::lines {kit tables png points_png} {
     lappend lines ""
     lappend lines {*}[error_table $groups]
     lappend lines ""
+    set cases [case_rows $tables]
+    if {[llength $cases]} {
+        lappend lines "Fixed cases, the points of the review of the onset tables (\`tests/cases/pulse_review.csv\`), run by every \`make pulse\` in the cell's last session and judged again from the table file. The review's own width is given for scale only; the verdict is against our run:"
+        lappend lines ""
+        lappend lines {*}[jetcor::report::markdown_table {case cell bias {net, diffusion} load charge ngspice lookup error verdict {review's width}} $cases]
+        lappend lines ""
+    }
     set left [left_out $tables $summaries]
     if {[llength $left]} {
         lappend lines "Cells left out of every transient analysis, each listed in \`signoff/pending\`:"
         lappend lines ""
         lappend lines {*}$left
     } else {
-        lappend lines "No cell is left out: every held-out point passes."
+        lappend lines "No cell is left out: every held-out point and fixed case passes."
     }
     lappend lines ""
     return $lines
@@ -498,7 +584,7 @@ proc jetcor::pulsereport::check_lines {} {
     set lines {}
     lappend lines {*}[jetcor::report::markdown_table {run {wall time}} [list \
         [list "\`make pulse\`, the tables of seven cells of both kits at the typical corners" [jetcor::report::timing_line build/timing/pulse.txt]] \
-        [list "\`make pulses\` in the last \`make test\`: inv_1 and nand2_1 of both kits afresh, the checks below" [step_line build/timing/steps.txt pulses build/timing/test.txt]]]]
+        [list "\`make pulses\` in the last \`make test\`: inv_1 of both kits afresh, the checks below" [step_line build/timing/steps.txt pulses build/timing/test.txt]]]]
     lappend lines ""
     set compare build/pulse/compare.txt
     lappend lines "Fresh tables of the last \`make test\` against the committed ones:"
@@ -522,6 +608,15 @@ proc jetcor::pulsereport::check_lines {} {
         lappend lines "Second simulation in the last \`make test\`: [dict get $result cell], [jetcor::pulse::bias_text [dict get $result bias]], [dict get $result net] struck through its [dict get $result diffusion]-diffusion, [dict get $result load_fF] fF, [dict get $result charge_fC] fC, in a fresh ngspice from a deck written apart from the session: [dict get $result width_ps] ps against the table's [dict get $result table_width_ps] ps ([dict get $result error_pct]%), amplitude [dict get $result amplitude_V] V against [dict get $result table_amplitude_V] V, leading edge [dict get $result lead_ps] ps against [dict get $result table_lead_ps] ps and trailing edge [dict get $result trail_ps] ps against [dict get $result table_trail_ps] ps."
     } else {
         lappend lines "Second simulation: not run."
+    }
+    lappend lines ""
+    set stack build/pulse/check/stack.txt
+    if {[file isfile $stack]} {
+        lappend lines "Stack net struck afresh in the last \`make test\`, one entry at one load with the deck of \`make pulse\`, against the committed table:"
+        lappend lines ""
+        lappend lines {*}[jetcor::report::quoted_files [list $stack]]
+    } else {
+        lappend lines "Stack net struck afresh: not run."
     }
     lappend lines ""
     return $lines

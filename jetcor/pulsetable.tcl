@@ -60,10 +60,10 @@ proc jetcor::pulsetable::check_record {where record charges half onset_inputs} {
             error "$where: $key '[dict get $record $key]' is neither 0 nor 1"
         }
     }
+    set where "$where, load $load fF"
     if {[dict get $record grid] && [dict get $record boundary]} {
         error "$where: a grid load marked as a boundary"
     }
-    set where "$where, load $load fF"
     set previous ""
     set listed {}
     set added {}
@@ -626,8 +626,8 @@ proc jetcor::pulsetable::differences {fresh committed} {
     }
 
     # probes, held-out points and fixed cases
-    foreach {key name} {probes probe points {held-out point} cases case} {
-        lappend found {*}[point_differences $name [dict get $fresh $key] [dict get $committed $key]]
+    foreach {key name} {probes probe points {held-out point} cases {fixed case}} {
+        lappend found {*}[point_differences $key $name [dict get $fresh $key] [dict get $committed $key]]
     }
     foreach key {boundaries repairs} {
         if {[dict get $fresh $key] ne [dict get $committed $key]} {
@@ -639,11 +639,11 @@ proc jetcor::pulsetable::differences {fresh committed} {
 
 # Differences of fresh runs at places from committed ones: the same places, verdicts and widths
 # within the bounds
-proc jetcor::pulsetable::point_differences {name points their_points} {
+proc jetcor::pulsetable::point_differences {key name points their_points} {
     variable compare_ps
     set found {}
     if {[llength $points] != [llength $their_points]} {
-        return [list "[llength $points] runs of kind $name, committed [llength $their_points]"]
+        return [list "[llength $points] [expr {$key eq "points" ? "held-out points" : $key}], committed [llength $their_points]"]
     }
     set number 0
     foreach point $points other $their_points {

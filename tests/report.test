@@ -164,7 +164,7 @@ proc pulse_record {load onset slope {gap 0.2} {grid 1}} {
             width_ps [format %.2f [expr {20 + $slope * log($charge / double($onset))}]] lead_transition_ps 10.0 trail_transition_ps 20.0
     }]
     set steps 7
-    return [dict create load_fF $load grid $grid runs $runs \
+    return [dict create load_fF $load grid $grid boundary 0 runs $runs \
         break [dict create charge_fC [jetcor::strike::number [expr {$onset - $gap}]] amplitude_V 0.3 attempts 1 kind bisection] \
         bisection [dict create low_fC [lindex $::pulse_charges [llength $listed]] high_fC [lindex $listed end] runs $steps] \
         made [expr {[llength $listed] + 1 + $steps + [llength $added]}]]
@@ -172,7 +172,7 @@ proc pulse_record {load onset slope {gap 0.2} {grid 1}} {
 
 # A load record where the largest charge does not upset
 proc quiet_record {load} {
-    dict create load_fF $load grid 1 runs {} break {charge_fC 100 amplitude_V 0.2 attempts 1 kind listed} bisection {} made 1
+    dict create load_fF $load grid 1 boundary 0 runs {} break {charge_fC 100 amplitude_V 0.2 attempts 1 kind listed} bisection {} made 1
 }
 
 # A small table of sky130A at tt: A=0 upsets at every load with onsets 30.2, 40.1 and 60.2 fC, A=1
@@ -187,12 +187,12 @@ proc pulse_table {type points {repaired 0} {gaps {0.2 0.2 0.2}}} {
     }
     set upset [dict create bias {A 0} rest 1 net Y diffusion n sensitive 1 loads $records]
     set quiet [dict create bias {A 1} rest 0 net Y diffusion p sensitive 0 loads [lmap load {10 20 40} {quiet_record $load}]]
-    set table [dict create format jetcor-pulse-3 generator test kit sky130A library sky130_fd_sc_hd corner tt_025C_1v80 \
+    set table [dict create format jetcor-pulse-4 generator test kit sky130A library sky130_fd_sc_hd corner tt_025C_1v80 \
         cell [jetcor::kit::cell_name sky130A $type] type $type vdd 1.8 temp 25 output Y \
         strike {tau_a_ps 200.0 tau_b_ps 50.0 delay_ps 100.0 step_ps 2.0} edges {} \
         window {window_ps 2000.0 retries 3 return_V 0.01} onset $::pulse_onset \
-        heldout {seed 25 count 10 band 5 bound_pct 5.0 bound_ps 5.0 rounds 2} \
-        charges_fC $::pulse_charges loads_fF {10 20 40} entries [list $upset $quiet] points {} repairs $repairs runs {}]
+        heldout {seed 25 count 10 last 0 band 5 bound_pct 5.0 bound_ps 5.0 rounds 2} \
+        probe [jetcor::pulseloads::probe_inputs] boundary [jetcor::pulseloads::boundary_inputs] charges_fC $::pulse_charges loads_fF {10 20 40} entries [list $upset $quiet] boundaries {} probes {} points {} repairs $repairs cases {} runs {}]
     dict set table runs [jetcor::pulse::counts $table]
     set judged {}
     foreach point $points {
@@ -219,7 +219,7 @@ set passing_points [list {0 15 33 1 0.0} [list 0 15 38 1 [lookup_off 0 15 38 -2]
 set missing_points [list [list 0 25 70 0 [lookup_off 0 25 70 -20 1]] [list 0 35 90 0 [lookup_off 0 35 90 30 1]] {0 30 80 0 1.0}]
 
 test pulse-report-1 {a load's least upsetting charge is its bisected onset, none where nothing upsets, and at most the least listed charge where every one does} {
-    set every {load_fF 1 grid 1 runs {{charge_fC 5 width_ps 30 kind listed}} break {} bisection {} made 5}
+    set every {load_fF 1 grid 1 boundary 0 runs {{charge_fC 5 width_ps 30 kind listed}} break {} bisection {} made 5}
     list [jetcor::pulsereport::least [pulse_record 10 30.2 100]] [jetcor::pulsereport::least [quiet_record 10]] \
         [jetcor::pulsereport::least $every] [jetcor::pulsereport::bisected $every]
 } {{30.2 fC} none {at most 5 fC} {}}
@@ -265,7 +265,7 @@ test pulse-report-6 {a cell with a missed point after a repair, and no point in 
     list [lindex [jetcor::pulsereport::point_rows [list $table] [list $summary]] 0] \
         [jetcor::pulsereport::left_out [list $table] [list $summary]] \
         [jetcor::pulsereport::left_out [list $swapped] [list [jetcor::pulsereport::point_summary $swapped]]]
-} {{nand2_1 2 0 1 0 2 0 {A=0 Y n, 35 fF, 90 fC: ngspice 113.47 ps, lookup 83.47 ps, -30.00 ps (-26.44%)}} {{- sky130_fd_sc_hd__nand2_1 is left out of every transient analysis: 2 held-out points miss after 1 of 2 repair rounds, the worst A=0 Y n, 35 fF, 90 fC: ngspice 113.47 ps, lookup 83.47 ps, -30.00 ps (-26.44%).}} {{- sky130_fd_sc_hd__nand2_1 is left out of every transient analysis: 2 held-out points miss after 1 of 2 repair rounds, the worst A=0 Y n, 35 fF, 90 fC: ngspice 113.47 ps, lookup 83.47 ps, -30.00 ps (-26.44%).}}}
+} {{nand2_1 2 0 1 0 2 0 {A=0 Y n, 35 fF, 90 fC: ngspice 113.47 ps, lookup 83.47 ps, -30.00 ps (-26.44%)}} {{- sky130_fd_sc_hd__nand2_1 is left out of every transient analysis: 2 held-out points or fixed cases miss after 1 of 2 repair rounds, the worst A=0 Y n, 35 fF, 90 fC: ngspice 113.47 ps, lookup 83.47 ps, -30.00 ps (-26.44%).}} {{- sky130_fd_sc_hd__nand2_1 is left out of every transient analysis: 2 held-out points or fixed cases miss after 1 of 2 repair rounds, the worst A=0 Y n, 35 fF, 90 fC: ngspice 113.47 ps, lookup 83.47 ps, -30.00 ps (-26.44%).}}}
 
 test pulse-report-7 {a cell with no point in the onset band gives its errors to the columns above the band, and errors on a bin edge fall in the bin above} {
     set table [pulse_table nor3_1 [list [list 0 30 80 0 [lookup_off 0 30 80 -5]] [list 0 30 70 0 [lookup_off 0 30 70 -4.99]] {1 25 90 0 0.0}]]
@@ -315,16 +315,16 @@ test pulse-report-10 {inputs stated alike by every table are given once; a table
     set rows [jetcor::pulsereport::input_rows sky130A [jetcor::pulsereport::stated [list $first $second]]]
     set other [dict replace $second onset [dict replace $::pulse_onset qs_fC 10.0]]
     list [lrange $rows 6 end] [catch {jetcor::pulsereport::stated [list $first $other]} message] $message
-} -result {{{{Q_s of sky130A (stated, its source in `doc/method.md`)} {5.0 fC}} {{onset tolerance, break to onset} {1.0% of the break or Q_s/20 = 0.25 fC, whichever is smaller, in at most 24 bisection steps}} {{charges added above the onset} {4 geometric in each of the 2 listed intervals above it, the first from the onset to the next listed charge}} {{held-out points a cell} {10 drawn with seed 25, 5 of them in the band between two loads' onsets}} {{held-out bound} {the lookup's upset verdict, and its width within 5.0% or 5.0 ps of ngspice's}} {{repair rounds} {at most 2}}} 1 {sky130_fd_sc_hd__nand2_1 states onset {qs_fC 10.0 tolerance_pct 1.0 steps 24 added 4 intervals 2}, sky130_fd_sc_hd__inv_1 {qs_fC 5.0 tolerance_pct 1.0 steps 24 added 4 intervals 2}}}
+} -result {{{{Q_s of sky130A (stated, its source in `doc/method.md`)} {5.0 fC}} {{onset tolerance, break to onset} {1.0% of the break or Q_s/20 = 0.25 fC, whichever is smaller, in at most 24 bisection steps}} {{charges added above the onset} {4 geometric in each of the 2 listed intervals above it, the first from the onset to the next listed charge}} {probes {at the geometric middle of each load interval with an onset at both loads, at 0.98, 1.02, 1.5, 3 times the onset read there, within the charge list; a load added where one misses, for at most 3 rounds}} {{boundary loads} {where one load of an interval upsets within the list and the other does not, the load where the largest listed charge just upsets, bisected on ln C to 1.0% in at most 12 steps, and tabled}} {{held-out points a cell} {10 drawn with seed 25, 0 of them in the last grid load interval, half of each part in the band between two loads' onsets}} {{held-out bound} {the lookup's upset verdict, and its width within 5.0% or 5.0 ps of ngspice's}} {{repair rounds} {at most 2}}} 1 {sky130_fd_sc_hd__nand2_1 states onset {qs_fC 10.0 tolerance_pct 1.0 steps 24 added 4 intervals 2}, sky130_fd_sc_hd__inv_1 {qs_fC 5.0 tolerance_pct 1.0 steps 24 added 4 intervals 2}}}
 
 test pulse-report-11 {the section of a kit with a cell left out names it, and one whose cells pass says none is; no table fails} -body {
     set passing [pulse_table inv_1 $passing_points]
     set missing [pulse_table nand2_1 $missing_points 1]
     set lines [jetcor::pulsereport::lines sky130A [list $passing $missing] pulse.png points.png]
     set clean [jetcor::pulsereport::lines sky130A [list $passing] pulse.png points.png]
-    list [lsearch -all -inline -glob $lines {- *}] [lsearch -inline -glob $lines {| all cells *}] \
+    list [lsearch -all -inline -glob $lines {- *}] [lindex [lsearch -all -inline -glob $lines {| all cells *}] end] \
         [lsearch -inline -glob $clean {No cell*}] [catch {jetcor::pulsereport::lines sky130A {} pulse.png points.png} message] $message
-} -result {{{- sky130_fd_sc_hd__nand2_1 is left out of every transient analysis: 2 held-out points miss after 1 of 2 repair rounds, the worst A=0 Y n, 35 fF, 90 fC: ngspice 113.47 ps, lookup 83.47 ps, -30.00 ps (-26.44%).}} {| all cells | 6 | 2 | 1 | 4 | 2 | 0 | - |} {No cell is left out: every held-out point passes.} 1 {no committed pulse table of sky130A at tt_025C_1v80}}
+} -result {{{- sky130_fd_sc_hd__nand2_1 is left out of every transient analysis: 2 held-out points or fixed cases miss after 1 of 2 repair rounds, the worst A=0 Y n, 35 fF, 90 fC: ngspice 113.47 ps, lookup 83.47 ps, -30.00 ps (-26.44%).}} {| all cells | 6 | 2 | 1 | 4 | 2 | 0 | - |} {No cell is left out: every held-out point and fixed case passes.} 1 {no committed pulse table of sky130A at tt_025C_1v80}}
 
 test pulse-report-12 {gnuplot draws the held-out errors and the widths with a mark at each curve's onset} -body {
     set tables [list [pulse_table inv_1 $passing_points] [pulse_table nand2_1 $missing_points 1]]

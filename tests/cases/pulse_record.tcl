@@ -44,3 +44,24 @@ file copy -force [jetcor::deck::run $kit $deck] [file join $root tests cases pul
 set lines [jetcor::pulse::table_lines $entries $all $charges $vdd Z $header $onset]
 set deck [jetcor::pulse::write_deck [file join $folder misnamed] $kit $corner $cell $text $entries [lindex $loads 0] $lines]
 file copy -force [jetcor::deck::run $kit $deck] [file join $root tests cases pulse_misnamed_node.out]
+
+# boundary loads: entry 0 upsets at 1000 fC at 300 fF and holds at 3000 fF, and entry 3 upsets
+# at 1 fF and holds at 3000 fF
+set open {
+    {entry 0 near_fF 300 far_fF 3000}
+    {entry 3 near_fF 1 far_fF 3000}
+}
+set lines {}
+set previous ""
+set number 0
+set pairs [jetcor::pulse::pairs $entries]
+foreach interval $open {
+    set entry [lindex $entries [dict get $interval entry]]
+    set pair_index [lsearch -exact $pairs [list [dict get $entry net] [dict get $entry diffusion]]]
+    lappend lines {*}[jetcor::pulseloads::boundary_lines $number $entry $pair_index $previous [dict get $interval near_fF] \
+        [dict get $interval far_fF] [lindex $charges 0] $vdd $output $header]
+    set previous $pair_index
+    incr number
+}
+set deck [jetcor::pulse::write_deck [file join $folder boundaries] $kit $corner $cell $text $entries [lindex $loads 0] $lines]
+file copy -force [jetcor::deck::run $kit $deck] [file join $root tests cases pulse_boundaries.out]

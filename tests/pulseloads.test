@@ -1,0 +1,284 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+lappend auto_path [file join $root jetcor]
+package require jetcor
+
+set cases [file join $here cases]
+set work [file join $root build pulseloads test]
+file delete -force $work
+file mkdir $work
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+source [file join $here pulsehand.tcl]
+set hand [lookup_table]
+
+# The hand table with entry 1's record at 30 fF added as a boundary load: 100 fC upsets there
+# just above its onset 99.5 fC, with one added charge between, and nothing in the list upsets at
+# 40 fF
+proc bounded_table {} {
+    set table $::hand
+    set entry [lindex [dict get $table entries] 1]
+    set boundary [dict create load_fF 30 grid 0 boundary 1 \
+        runs [list [hand_run 100 12 20 80 0.61 listed] [hand_run 99.7497 8 21 81 0.605 added] [hand_run 99.5 4 22 82 0.6 bisection]] \
+        break {charge_fC 99.25 amplitude_V 0.59 attempts 1 kind bisection} \
+        bisection {low_fC 50 high_fC 100 runs 8} made 10]
+    dict set entry loads [linsert [dict get $entry loads] 2 $boundary]
+    dict set table entries [lreplace [dict get $table entries] 1 1 $entry]
+    dict set table boundaries [list [dict create stage grid round 0 entry 1 from_fF 20 to_fF 40 load_fF 30 far_fF 30.2 steps 6]]
+    return [jetcor::pulsetable::check bounded $table]
+}
+set bounded [bounded_table]
+set bounded_entry [lindex [dict get $bounded entries] 1]
+set hand_entry [lindex [dict get $hand entries] 1]
+
+# INTERVALS
+
+test interval-1 {both, neither, open and bounded intervals, and a record where every listed charge upsets} {
+    set records [dict get $bounded_entry loads]
+    set every [dict replace [lindex $records 0] break {}]
+    list [jetcor::pulseloads::interval_kind [lindex $records 0] [lindex $records 1]] \
+        [jetcor::pulseloads::interval_kind [lindex $records 1] [lindex $records 2]] \
+        [jetcor::pulseloads::interval_kind [lindex $records 2] [lindex $records 3]] \
+        [jetcor::pulseloads::interval_kind [lindex $records 3] [lindex $records 3]] \
+        [jetcor::pulseloads::interval_kind [lindex [dict get $hand_entry loads] 1] [lindex [dict get $hand_entry loads] 2]] \
+        [catch {jetcor::pulseloads::interval_kind $every [lindex $records 1]} message] $message
+} {both both bounded neither open 1 {every listed charge upsets at 10 fF, so the onset there lies below the list}}
+
+# The hand table's entry 1 upsets at 20 fF and not at 40 fF. With its 10 fF record made one at 5
+# fF that holds, its upsetting load is the larger of that interval.
+test open-1 {an open interval names its upsetting load first, whichever of the two loads it is} {
+    set entry $hand_entry
+    set records [dict get $entry loads]
+    set turned [list [dict replace [lindex $records 2] load_fF 5 grid 0] {*}[lrange $records 1 end]]
+    set other [dict replace $hand entries [list [lindex [dict get $hand entries] 0] [dict replace $entry loads $turned]]]
+    list [jetcor::pulseloads::open_intervals $hand] [jetcor::pulseloads::open_intervals $bounded] \
+        [jetcor::pulseloads::open_intervals $other]
+} {{{entry 1 near_fF 20 far_fF 40}} {} {{entry 1 near_fF 20 far_fF 5} {entry 1 near_fF 20 far_fF 40}}}
+
+# LOOKUP ACROSS A BOUNDARY
+
+# Between 20 fF (onset 80 fC) and the boundary at 30 fF (onset 99.5 fC) the lookup reads as
+# between any two onsets: at 25 fF the onset is 89.75 fC. Past 30 fF nothing in the list upsets.
+# Before the boundary was tabled, 35 fF at 90 fC lay above the one onset of an open interval.
+test boundary-lookup-1 {the lookup up to a boundary load, on it and past it, and the open interval it closed} {
+    list [jetcor::pulsetable::onset $bounded $bounded_entry 25] \
+        [format %.4f [jetcor::pulsetable::width $bounded $bounded_entry 89 25]] \
+        [expr {[jetcor::pulsetable::width $bounded $bounded_entry 99.9 25] > 0}] \
+        [format %.4f [jetcor::pulsetable::width $bounded $bounded_entry 100 30]] \
+        [jetcor::pulsetable::onset $bounded $bounded_entry 35] \
+        [format %.4f [jetcor::pulsetable::width $bounded $bounded_entry 100 30.01]] \
+        [format %.4f [jetcor::pulsetable::width $bounded $bounded_entry 5 40]] \
+        [catch {jetcor::pulsetable::width $hand $hand_entry 90 35} message] $message
+} {89.75 0.0000 1 12.0000 {} 0.0000 0.0000 1 {hand A=1 Y p: 90 fC at 35 fF lies above the onset 80 fC, where the onset leaves the charge list between 20 and 40 fF}}
+
+test boundary-lookup-2 {a boundary load where the largest listed charge holds, and a grid load marked as one, fail the check} {
+    set entry $bounded_entry
+    set records [dict get $entry loads]
+    set holding [dict replace [lindex $records 2] runs {} bisection {} break {charge_fC 100 amplitude_V 0.5 attempts 1 kind listed}]
+    set table [dict replace $bounded entries [list [lindex [dict get $bounded entries] 0] [dict replace $entry loads [lreplace $records 2 2 $holding]]]]
+    set grid [dict replace $bounded entries [list [lindex [dict get $bounded entries] 0] [dict replace $entry loads [lreplace $records 0 0 [dict replace [lindex $records 0] boundary 1]]]]]
+    list [catch {jetcor::pulsetable::check table $table} a] $a [catch {jetcor::pulsetable::check table $grid} b] $b
+} {1 {table: entry 1, load 30 fF: a boundary load where the largest listed charge 100 fC does not upset} 1 {table: entry 1, load 10 fF: a grid load marked as a boundary}}
+
+test boundary-lookup-3 {a boundary entry that names no boundary load of its entry fails} -body {
+    jetcor::pulsetable::check table [dict replace $bounded boundaries {{stage grid round 0 entry 0 from_fF 20 to_fF 40 load_fF 30 far_fF 30.2 steps 6}}]
+} -returnCodes error -result {table: boundary 1 at 30 fF is no boundary load of entry 0}
+
+# BOUNDARY SESSION
+
+# The recorded boundary session of tests/cases/pulse_record.tcl: sg13g2_inv_1 at 1000 fC, entry 0
+# from 300 fF, where it upsets, to 3000 fF, where it holds, and entry 3 from 1 fF to 3000 fF
+set session_entries {
+    {bias {A 0} rest 1 net Y diffusion n}
+    {bias {A 0} rest 1 net Y diffusion p}
+    {bias {A 1} rest 0 net Y diffusion n}
+    {bias {A 1} rest 0 net Y diffusion p}
+}
+set open_intervals {{entry 0 near_fF 300 far_fF 3000} {entry 3 near_fF 1 far_fF 3000}}
+proc parse_boundaries {path {open ""}} {
+    if {$open eq ""} {
+        set open $::open_intervals
+    }
+    jetcor::pulseloads::parse_boundaries $path $open $::session_entries 1000 1.2 $::hand_header
+}
+proc edited_boundaries {name args} {
+    set text [jetcor::read_text [file join $::cases pulse_boundaries.out] session]
+    foreach {from to} $args {
+        if {[string first $from $text] < 0} {
+            error "no '$from' in the recorded session"
+        }
+        set text [string map [list $from $to] $text]
+    }
+    parse_boundaries [write_file [file join $::work $name] $text]
+}
+
+# Entry 0 upsets at 948.683 fF (0.3229 V against 0.6 V) and holds at 1687.02 fF; 1422 / 1409.27 =
+# 1.00903, within 1%
+test boundary-session-1 {the recorded bisections: the last load that upset and the last that held, within 1%} {
+    parse_boundaries [file join $cases pulse_boundaries.out]
+} {{entry 0 from_fF 300 to_fF 3000 load_fF 1409.27 far_fF 1422 steps 8} {entry 3 from_fF 1 to_fF 3000 load_fF 1351.34 far_fF 1361.95 steps 10}}
+
+test boundary-session-2 {a load off the middle of its bracket fails} -body {
+    edited_boundaries off_middle.out "BOUNDARY 0 1.26509E-12 " "BOUNDARY 0 1.26511E-12 "
+} -returnCodes error -match glob -result {*boundary 0 (A=0, Y n), step 3: load 1.26511E-12 F, where the method needs 1.26509e-12 F}
+
+test boundary-session-3 {a bisection cut one run short fails, and a run past the bracket fails} {
+    set text [jetcor::read_text [file join $cases pulse_boundaries.out] session]
+    regsub -all -line {^RUN BOUNDARY 0 1\.422E-12 .*$} $text "" short
+    regsub -all -line {^(WIDTH|EDGE[^\n]*) BOUNDARY 0 1\.422E-12 .*$} $short "" short
+    set path [write_file [file join $work short.out] $short]
+    list [catch {parse_boundaries $path} a] [string match {*boundary 0 (A=0, Y n): the runs end at 1409.27 and 1434.85 fF, more than 1.0% apart} $a] \
+        [catch {parse_boundaries [file join $cases pulse_boundaries.out] {{entry 0 near_fF 300 far_fF 3000} {entry 3 near_fF 1 far_fF 1400}}} b] \
+        [string match {*boundary 1 (A=1, Y p), step 1: load 5.47723E-14 F, where the method needs 3.74166e-14 F} $b]
+} {1 1 1 1}
+
+test boundary-session-4 {a bound of 7 steps where the recorded bisection took 8 fails} -body {
+    set saved $jetcor::pulseloads::boundary_steps
+    set jetcor::pulseloads::boundary_steps 7
+    parse_boundaries [file join $cases pulse_boundaries.out]
+} -cleanup {
+    set jetcor::pulseloads::boundary_steps $saved
+} -returnCodes error -match glob -result {*boundary 0 (A=0, Y n): the bisection ends after its bound of 7 steps at 1409.27 and 1434.85 fF, more than 1.0% apart}
+
+test boundary-session-5 {a run at another charge, a garbled load and an output with no runs fail} {
+    set text [jetcor::read_text [file join $cases pulse_boundaries.out] session]
+    set charge [write_file [file join $work charge.out] [string map {"RUN BOUNDARY 1 1.36195E-12 1000 " "RUN BOUNDARY 1 1.36195E-12 500 "} $text]]
+    set garbled [write_file [file join $work garbled.out] [string map {"RUN BOUNDARY 0 1.422E-12 1000 window=2e-09" "RUN BOUNDARY 0 1.422Ex12 1000 window=2e-09"} $text]]
+    set empty [write_file [file join $work empty.out] "ngspice stopped\n"]
+    list [catch {parse_boundaries $charge} a] [string match {*boundary 1 (A=1, Y p): runs at {500} fC at 1.36195E-12 F, where it runs 1000 fC once} $a] \
+        [catch {parse_boundaries $garbled} b] [string match {*garbled line 'RUN BOUNDARY 0 1.422Ex12 1000 *} $b] \
+        [catch {parse_boundaries $empty} c] [string match {*boundary 0 (A=0, Y n): the runs end at 300 and 3000 fF, more than 1.0% apart} $c]
+} {1 1 1 1 1 1}
+
+test boundary-deck-1 {the deck bisects on the geometric middle at the largest listed charge until the ends lie within 1%} {
+    set entry [lindex $session_entries 0]
+    set lines [jetcor::pulseloads::boundary_lines 2 $entry 0 1 300 3000 1000 1.2 Y $hand_header]
+    list [lrange $lines 1 10] [lindex $lines 12]
+} {{{alterparam in_A = 0} {alterparam q1 = 0} {set charge = "1000"} {set near = "3e-13"} {set far = "3e-12"} {repeat 12} {let ratio = $far / $near} {if ratio < 1} {let ratio = 1 / ratio} end} {let middle = sqrt($near * $far)}}
+
+# PROBES
+
+# Entry 0's intervals: 10 to 20 fF at 14.1421 fF, onset 12.8 + 0.414214 * 19.2 = 20.7529 fC;
+# 20 to 40 fF at 28.2843 fF, onset 32 + 0.414214 * 32 = 45.2548 fC. Three times that, 135.76
+# fC, lies above the list's 100 fC and is not run. Entry 1 from 10 to 20 fF has its onset 64 +
+# 0.414214 * 16 = 70.6274 fC at 14.1421 fF, so only 0.98 and 1.02 times it lie in the list.
+# Its interval from 20 to 40 fF is open and gets no probe.
+test probe-plan-1 {probes at the geometric middle of each interval with two onsets, at 0.98, 1.02, 1.5 and 3 times the onset read there} {
+    lmap probe [jetcor::pulseloads::plan $hand 1] {list [dict get $probe entry] [dict get $probe load_fF] [dict get $probe charge_fC] [dict get $probe band]}
+} {{0 14.1421 20.3378 1} {0 14.1421 21.1679 1} {0 14.1421 31.1292 1} {0 14.1421 62.2585 0} {0 28.2843 44.3498 1} {0 28.2843 46.16 1} {0 28.2843 67.8823 0} {1 14.1421 69.2148 1} {1 14.1421 72.0399 1}}
+
+test probe-plan-2 {a later round probes only the intervals beside the loads the round before added} {
+    list [lsort -unique [lmap probe [jetcor::pulseloads::plan $hand 2 {{0 40}}] {list [dict get $probe entry] [dict get $probe load_fF]}]] \
+        [jetcor::pulseloads::plan $hand 2 {}] \
+        [lsort -unique [lmap probe [jetcor::pulseloads::plan $bounded 1] {list [dict get $probe entry] [dict get $probe load_fF]}]]
+} {{{0 28.2843}} {} {{0 14.1421} {0 28.2843} {1 14.1421} {1 24.4949}}}
+
+proc probe {entry load charge width lookup} {
+    set point [dict create round 1 entry $entry load_fF $load charge_fC $charge band 0 ratio 1.5 upset [expr {$width > 0}] width_ps $width]
+    return [jetcor::pulsepoints::verdict $::hand $point $lookup]
+}
+
+# 200 ps wide: 10.02 ps is 5.01% and 9.98 ps 4.99%. 50 ps wide: 5.01 ps is 10.02% and 4.99 ps
+# passes on its ps.
+test probe-bound-1 {a probe just past 5% and 5 ps misses, and one just inside passes, either side of ngspice} {
+    lmap case {{200 210.02} {200 189.98} {200 209.98} {200 190.02} {50 55.01} {50 44.99} {50 54.99} {50 45.01}} {
+        dict get [probe 0 14.1421 31.1294 {*}$case] pass
+    }
+} {0 0 1 1 0 0 1 1}
+
+test probe-add-1 {a probe whose verdict differs from the lookup adds its load, once for its interval; one that agrees within the bound adds none} {
+    set agree [probe 0 14.1421 31.1294 200 204]
+    set differs [probe 0 14.1421 20.3378 0 3.2]
+    set wide [probe 0 14.1421 62.2587 300 330]
+    set quiet [probe 0 28.2843 44.3497 0 0]
+    list [dict get $differs pass] [jetcor::pulseloads::additions [list $agree $quiet]] \
+        [jetcor::pulseloads::additions [list $agree $differs $wide $quiet]] [jetcor::pulseloads::additions [list $quiet $wide]]
+} {0 {} {{0 14.1421}} {{0 14.1421}}}
+
+# A probe kept in a table is judged again from the file while its interval is unchanged
+proc probed {probes} {
+    return [dict replace $::hand probes $probes points {{round 0 entry 0 load_fF 15 charge_fC 28 band 1 upset 1 width_ps 135 lookup_ps 135.00 error_ps 0.00 error_pct 0.00 pass 1}}]
+}
+
+test probe-recheck-1 {a kept probe whose verdict the table still gives passes; a missed probe not added, or an added one whose load is no record, fails} {
+    set lookup [format %.2f [jetcor::pulsetable::width $hand [lindex [dict get $hand entries] 0] 31.1294 14.1421]]
+    set good [dict merge [probe 0 14.1421 31.1294 $lookup $lookup] {added 0}]
+    set missed [dict merge [probe 0 14.1421 31.1294 300 $lookup] {added 0}]
+    set added [dict merge $good {added 1}]
+    list $lookup [jetcor::pulsepoints::recheck table [probed [list $good]]] \
+        [catch {jetcor::pulsepoints::recheck table [probed [list $missed]]} a] $a \
+        [catch {jetcor::pulsepoints::recheck table [probed [list $added]]} b] $b
+} {211.33 {} 1 {table: the probe at 31.1294 fC and 14.1421 fF of entry 0 has pass 0 and added 0, where its load is not a record} 1 {table: the probe at 31.1294 fC and 14.1421 fF of entry 0 has pass 1 and added 1, where its load is not a record}}
+
+test probe-recheck-2 {a kept probe whose recorded verdict the table no longer gives fails} -body {
+    set lookup [format %.2f [jetcor::pulsetable::width $hand [lindex [dict get $hand entries] 0] 31.1294 14.1421]]
+    set good [dict merge [probe 0 14.1421 31.1294 $lookup $lookup] {added 0}]
+    jetcor::pulsepoints::recheck table [probed [list [dict replace $good lookup_ps 150.00]]]
+} -returnCodes error -result {table: unchanged probe 1 has lookup_ps 150.00, where the table gives 211.33}
+
+# HELD-OUT POINTS IN THE LAST INTERVAL
+
+test draw-last-1 {a quarter of the points lie in the last grid load interval, half of each part in the band} {
+    lassign [jetcor::pulsepoints::draw $hand 25] points
+    set inside [lmap point $points {expr {[dict get $point load_fF] >= 20 ? $point : [continue]}}]
+    set outside [lmap point $points {expr {[dict get $point load_fF] < 20 ? $point : [continue]}}]
+    list [llength $points] [llength $inside] [llength [lmap point $inside {expr {[dict get $point band] ? 1 : [continue]}}]] \
+        [llength $outside] [llength [lmap point $outside {expr {[dict get $point band] ? 1 : [continue]}}]]
+} {40 10 5 30 15}
+
+test draw-last-2 {a table with no interval of two onsets in its last grid load interval draws every point below it} {
+    set entries [lmap entry [dict get $hand entries] {
+        set records [dict get $entry loads]
+        dict set entry loads [lreplace $records end end [dict replace [lindex $records end] runs {} bisection {} break {charge_fC 100 amplitude_V 0.3 attempts 1 kind listed}]]
+    }]
+    lassign [jetcor::pulsepoints::draw [dict replace $hand entries $entries] 25] points
+    list [llength $points] [llength [lmap point $points {expr {[dict get $point load_fF] >= 20 ? 1 : [continue]}}]]
+} {40 0}
+
+# FIXED CASES
+
+test cases-1 {the review's nine points, each with its bias, net, diffusion, load and charge} {
+    set read [jetcor::pulsecases::read $jetcor::pulsecases::path]
+    list [llength $read] [lindex $read 0] [lsort -unique [lmap case $read {dict get $case cell}]]
+} {9 {name {line 2} kit sky130A cell sky130_fd_sc_hd__mux2_1 bias {A0 0 S 0 A1 0} net a_76_199# diffusion n load_fF 99.41 charge_fC 43.05 reference_ps 609.21} {sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_nand2_1 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor3_1}}
+
+test cases-2 {a garbled bias, diffusion, load or header, and a missing file, fail} {
+    set header "kit,cell,bias,net,diffusion,load_fF,charge_fC,reference_ps"
+    set results {}
+    foreach row {
+        "sky130A,c,A=2,Y,n,1,2,3"
+        "sky130A,c,A=1,Y,x,1,2,3"
+        "sky130A,c,A=1,Y,n,-1,2,3"
+        "sky130A,c,A=1,Y,n,1,2"
+    } {
+        set path [write_file [file join $work cases.csv] "$header\n$row\n"]
+        lappend results [catch {jetcor::pulsecases::read $path} message] [string range $message [string length $path] end]
+    }
+    set path [write_file [file join $work cases.csv] "kit,cell\nsky130A,c\n"]
+    lappend results [catch {jetcor::pulsecases::read $path} message] [string range $message [string length $path] end]
+    lappend results [catch {jetcor::pulsecases::read [file join $work none.csv]} message]
+} {1 { line 2: bias 'A=2' is not a list of PIN=0 or PIN=1} 1 { line 2: diffusion 'x' is neither n nor p} 1 { line 2: load_fF '-1' is not a positive number} 1 { line 2: expected 8 fields} 1 {: not a pulse case list} 1}
+
+test cases-3 {a case becomes a point of its cell's entry, and a case of an entry the cell does not have fails} {
+    set rows [list [dict create name {line 2} kit ihp-sg13g2 cell hand bias {A 0} net Y diffusion n load_fF 15 charge_fC 28 reference_ps 140] \
+        [dict create name {line 3} kit ihp-sg13g2 cell other bias {A 0} net Y diffusion n load_fF 15 charge_fC 28 reference_ps 140]]
+    set wrong [list [dict create name {line 4} kit ihp-sg13g2 cell hand bias {A 0} net Z diffusion n load_fF 15 charge_fC 28 reference_ps 140]]
+    list [jetcor::pulsecases::points $hand $rows] [catch {jetcor::pulsecases::points $hand $wrong} message] $message
+} {{{round 0 entry 0 load_fF 15 charge_fC 28 band 1 name {line 2} reference_ps 140}} 1 {hand: no entry for A=0, Z n}}
+
+test cases-4 {a fixed case that misses leaves its table out, with the case named as the worst} {
+    set case [jetcor::pulsepoints::judge $hand {round 0 entry 0 load_fF 15 charge_fC 28 band 1 name {line 2} reference_ps 140 upset 1 width_ps 160}]
+    set path [jetcor::pulsetable::write [file join $work missed.pulse] [dict replace $hand cases [list $case] \
+        points {{round 0 entry 0 load_fF 15 charge_fC 28 band 1 upset 1 width_ps 135 lookup_ps 135.00 error_ps 0.00 error_pct 0.00 pass 1}}]]
+    list [dict get $case pass] [jetcor::pulsepoints::left_out $path]
+} {0 {hand typ_1p20V_25C is left out of every transient analysis: 1 held-out points or fixed cases miss, the worst A=0 Y n, 15 fF, 28 fC in the onset band: ngspice 160 ps, lookup 135.00 ps, -25.00 ps (-15.62%)}}
+
+cleanupTests
