@@ -209,4 +209,14 @@ test paths-25 {an IOPATH the SDF does not hold fails} -body {
     jetcor::paths::sdf_iopath [case sdf_adder_sky130.sdf] _30_ C Y
 } -returnCodes error -result {SDF has no IOPATH C -> Y of instance _30_}
 
+# FAULT DRAW SURVIVORS
+
+# A clock's falling edge launches and captures the paths of negative-edge flops and of delays set
+# with -clock_fall
+test paths-26 {a report clocked at the falling edge parses as at the rising edge, and a clock edge of neither kind fails} -body {
+    set falling [jetcor::paths::parse_report [string map {"(rise edge)" "(fall edge)"} $report]]
+    set late [string map {"10000.0000   clock virtual (rise edge)" "10000.0000   clock virtual (late edge)"} $report]
+    list [expr {$falling eq $paths}] [catch {jetcor::paths::parse_report $late} message] $message
+} -result {1 1 {path report line 38: unparsed line '0.0000 10000.0000 10000.0000   clock virtual (late edge)'}}
+
 cleanupTests

@@ -407,4 +407,23 @@ test plain-check-5 {the check's deck takes its ramp and thresholds from the head
     lsearch -all -inline -regexp [split $text \n] {^(Vin|Cload|meas|VVP)}
 } {{VVPB VPB 0 1.95} {VVPWR VPWR 0 1.95} {Vin A 0 PWL(0 1.95 2.000000e-11 1.95 1.450000e-10 0)} {Cload Y 0 1.000000e-14} {meas tran delay trig v(A) val=1.17 fall=1 targ v(Y) val=0.8775 rise=1} {meas tran edge trig v(Y) val=0.195 rise=1 targ v(Y) val=1.755 rise=1}}
 
+# FAULT DRAW SURVIVORS
+
+# The ramp of plain-check-5 ends at 145 ps, and the window runs on for five times delay and slew
+# and 100 ps more
+test plain-check-6 {the check's window grows with the probe's delay and slew} {
+    set header [dict create slew_derate_from_library 0.5 thresholds {
+        input_threshold_pct_fall 60 output_threshold_pct_rise 45
+        slew_lower_threshold_pct_fall 30 slew_upper_threshold_pct_fall 70
+        slew_lower_threshold_pct_rise 10 slew_upper_threshold_pct_rise 90}]
+    set folder [file join $work window]
+    file mkdir $folder
+    lmap delay {50 150} {
+        set probe [dict create corner ff_n40C_1v95 cell sky130_fd_sc_hd__inv_1 related A output Y input_edge fall output_edge rise \
+            slew_ps 100 load_fF 10 delay_ps $delay transition_ps 40]
+        set text [jetcor::read_text [jetcor::plain::check_deck $folder $header $probe [file join $folder cell.spice]] deck]
+        lsearch -inline -regexp [split $text \n] {^tran }
+    }
+} {{tran 4.000000e-13 6.950000e-10 0 8.000000e-13} {tran 4.000000e-13 1.195000e-09 0 8.000000e-13}}
+
 cleanupTests

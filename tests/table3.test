@@ -347,4 +347,17 @@ test compare-1 {a width or edge 0.5 ps or 0.5% off is the same, just past both d
     list [jetcor::study::stage_differences row $near $committed] [jetcor::study::stage_differences row $far $committed]
 } -result {{} {{row, stage 1: width 201.01 ps, committed 200.00 ps} {row, stage 2: leading edge 20.51 ps, committed 20.00 ps} {row, stage 3: upset is 1, committed 0}}}
 
+# FAULT DRAW SURVIVORS
+
+# Runs at one charge differ here only in how the charge is written, which shows the run kept
+test start-4 {the highest charge below and the lowest above bracket a target in both orders, and of runs at one charge the first is kept} -body {
+    set spread {{1 0} {65.19 0} {65.23 6e-12} {100 258e-12}}
+    set below {{65.20 0} {65.2 0}}
+    set above {{100 258e-12} {1e2 258e-12}}
+    set band {{65.230 6e-12} {65.23 6e-12}}
+    list [jetcor::table3::start $spread 3] [jetcor::table3::start [lreverse $spread] 3] \
+        [jetcor::table3::start [concat $below $above] 150] [jetcor::table3::start [concat [lreverse $below] [lreverse $above]] 150] \
+        [jetcor::table3::start $band 6] [jetcor::table3::start [lreverse $band] 6]
+} -result {{bracket 65.19 65.23} {bracket 65.19 65.23} {bracket 65.20 100} {bracket 65.2 1e2} {met 65.230} {met 65.23}}
+
 cleanupTests
