@@ -281,4 +281,38 @@ test cases-4 {a fixed case that misses leaves its table out, with the case named
     list [dict get $case pass] [jetcor::pulsepoints::left_out $path]
 } {0 {hand typ_1p20V_25C is left out of every transient analysis: 1 held-out points or fixed cases miss, the worst A=0 Y n, 15 fF, 28 fC in the onset band: ngspice 160 ps, lookup 135.00 ps, -25.00 ps (-15.62%)}}
 
+# REPORT
+
+# Round 1: three probes, one missed at 14.1421 fF, whose load was added with its interval's other
+# probe; round 2: one probe that passed. Two boundaries of 6 and 8 runs, and one repair by load.
+test report-loads-1 {probes by round, the loads they added once each, boundary loads with their runs and repairs by load} {
+    set probes [list \
+        [dict merge [probe 0 14.1421 20.3378 0 3.2] {added 1}] [dict merge [probe 0 14.1421 31.1294 200 204] {added 1}] \
+        [dict merge [probe 0 28.2843 44.3497 0 0] {added 0}] [dict merge [probe 0 12 15 100 101] {round 2 added 0}]]
+    set table [dict replace $bounded probes $probes repairs {{round 1 entry 0 load_fF 15 by load} {round 1 entry 0 load_fF 25 by charge}} \
+        boundaries {{stage grid round 0 entry 1 from_fF 20 to_fF 40 load_fF 30 far_fF 30.2 steps 6} {stage probe round 1 entry 1 from_fF 20 to_fF 40 load_fF 30 far_fF 30.2 steps 8}}]
+    list [jetcor::pulsereport::load_counts $table] [jetcor::pulsereport::load_rows [list $table $table]]
+} {{run {3 1 0} missed {1 0 0} probe 1 boundary 2 boundary_runs 14 repair 1} {{inv_1 {3 / 1 / 0} {1 / 0 / 0} 4 1 1 2 14 1} {inv_1 {3 / 1 / 0} {1 / 0 / 0} 4 1 1 2 14 1} {{all cells} - - 8 2 2 4 28 2}}}
+
+# STACK NET
+
+# The strike tests' sky130 nand2_1 table with the stack net's record at 9.12787 fF, the middle grid
+# load, holding at every listed charge
+test stack-1 {the stack net's check refuses another kit's table and an entry with no upset at the middle load} {
+    set path [jetcor::pulsetable::write [file join $work other.pulse] $hand]
+    set table [jetcor::pulsetable::read [file join $cases strike_sky130_nand2_1.pulse]]
+    set entries [lmap entry [dict get $table entries] {
+        if {[dict get $entry net] eq "a_113_47#" && [dict get $entry bias] eq {A 1 B 0}} {
+            set records [dict get $entry loads]
+            lset records 3 [dict create load_fF 9.12787 grid 1 boundary 0 runs {} \
+                break {charge_fC 1000 amplitude_V 0.2 attempts 1 kind listed} bisection {} made 1]
+            dict set entry loads $records
+        }
+        set entry
+    }]
+    set quiet [jetcor::pulsetable::write [file join $work quiet.pulse] [dict replace $table entries $entries]]
+    list [catch {jetcor::pulsecheck::stack $path} a] [string match {*other.pulse is not the table of sky130A nand2_1} $a] \
+        [catch {jetcor::pulsecheck::stack $quiet} b] $b
+} {1 1 1 {sky130_fd_sc_hd__nand2_1 A=1 B=0 a_113_47# n: no upset at the middle grid load 9.12787 fF to hold}}
+
 cleanupTests
