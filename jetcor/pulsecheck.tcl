@@ -109,6 +109,15 @@ proc jetcor::pulsecheck::judge_hand {log stop output} {
 
 # SECOND SIMULATION
 
+# A committed table and its entry that a check names by kit, cell type, bias, net and diffusion
+proc jetcor::pulsecheck::chosen_entry {table_path spec} {
+    set table [jetcor::pulsetable::read $table_path]
+    if {[dict get $table kit] ne [dict get $spec kit] || [dict get $table type] ne [dict get $spec type]} {
+        error "$table_path is not the table of [dict get $spec kit] [dict get $spec type]"
+    }
+    return [list $table [jetcor::pulsetable::entry $table [dict get $spec bias] [dict get $spec net] [dict get $spec diffusion]]]
+}
+
 # The entry's run at the middle load and the second listed charge above that load's break, a run
 # of the listed descent
 proc jetcor::pulsecheck::chosen_run {table entry} {
@@ -132,14 +141,10 @@ proc jetcor::pulsecheck::second {table_path} {
     variable entry
     variable second_pct
     variable second_ps
-    set table [jetcor::pulsetable::read $table_path]
+    lassign [chosen_entry $table_path $entry] table chosen
     set kit [dict get $table kit]
     set corner [dict get $table corner]
     set cell [dict get $table cell]
-    if {$kit ne [dict get $entry kit] || [dict get $table type] ne [dict get $entry type]} {
-        error "$table_path is not the table of [dict get $entry kit] [dict get $entry type]"
-    }
-    set chosen [jetcor::pulsetable::entry $table [dict get $entry bias] [dict get $entry net] [dict get $entry diffusion]]
     set run [chosen_run $table $chosen]
     set vdd [dict get $table vdd]
     set half [jetcor::strike::number [expr {$vdd / 2.0}]]
@@ -258,14 +263,10 @@ proc jetcor::pulsecheck::one_record {table entry record} {
 # are set aside, since the table session does not make them.
 proc jetcor::pulsecheck::stack {table_path} {
     variable stack
-    set table [jetcor::pulsetable::read $table_path]
+    lassign [chosen_entry $table_path $stack] table chosen
     set kit [dict get $table kit]
     set corner [dict get $table corner]
     set cell [dict get $table cell]
-    if {$kit ne [dict get $stack kit] || [dict get $table type] ne [dict get $stack type]} {
-        error "$table_path is not the table of [dict get $stack kit] [dict get $stack type]"
-    }
-    set chosen [jetcor::pulsetable::entry $table [dict get $stack bias] [dict get $stack net] [dict get $stack diffusion]]
     set index [lsearch -exact [dict get $table entries] $chosen]
     set loads [dict get $table loads_fF]
     set load [lindex $loads [expr {[llength $loads] / 2}]]

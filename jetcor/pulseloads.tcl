@@ -57,9 +57,9 @@ proc jetcor::pulseloads::in_band {table entry load_fF charge_fC} {
     return [expr {$charge_fC >= [tcl::mathfunc::min {*}$onsets] && $charge_fC <= [tcl::mathfunc::max {*}$onsets]}]
 }
 
-# Open intervals of every entry, each as the entry, the load that upsets within the list and the
-# one that does not
-proc jetcor::pulseloads::open_intervals {table} {
+# Every interval of two neighbouring records of every entry, as the entry's index, its two
+# records and what the interval holds
+proc jetcor::pulseloads::intervals {table} {
     set result {}
     set index 0
     foreach entry [dict get $table entries] {
@@ -68,14 +68,25 @@ proc jetcor::pulseloads::open_intervals {table} {
             if {[catch {interval_kind $low $high} kind]} {
                 error "[jetcor::pulsetable::context $table $entry]: $kind"
             }
-            if {$kind eq "open"} {
-                set upsets [expr {[jetcor::pulsetable::load_onset $low] ne ""}]
-                set near [expr {$upsets ? $low : $high}]
-                set far [expr {$upsets ? $high : $low}]
-                lappend result [dict create entry $index near_fF [dict get $near load_fF] far_fF [dict get $far load_fF]]
-            }
+            lappend result [list $index $low $high $kind]
         }
         incr index
+    }
+    return $result
+}
+
+# Open intervals of every entry, each as the entry, the load that upsets within the list and the
+# one that does not
+proc jetcor::pulseloads::open_intervals {table} {
+    set result {}
+    foreach interval [intervals $table] {
+        lassign $interval index low high kind
+        if {$kind eq "open"} {
+            set upsets [expr {[jetcor::pulsetable::load_onset $low] ne ""}]
+            set near [expr {$upsets ? $low : $high}]
+            set far [expr {$upsets ? $high : $low}]
+            lappend result [dict create entry $index near_fF [dict get $near load_fF] far_fF [dict get $far load_fF]]
+        }
     }
     return $result
 }
@@ -92,32 +103,26 @@ proc jetcor::pulseloads::plan {table round {beside {}}} {
     set top [lindex $charges 0]
     set bottom [lindex $charges end]
     set probes {}
-    set index 0
-    foreach entry [dict get $table entries] {
-        set records [dict get $entry loads]
-        foreach low [lrange $records 0 end-1] high [lrange $records 1 end] {
-            if {[catch {interval_kind $low $high} kind]} {
-                error "[jetcor::pulsetable::context $table $entry]: $kind"
-            }
-            if {$kind ne "both"} {
-                continue
-            }
-            set ends [list [list $index [dict get $low load_fF]] [list $index [dict get $high load_fF]]]
-            if {$round > 1 && [lindex $ends 0] ni $beside && [lindex $ends 1] ni $beside} {
-                continue
-            }
-            set load [jetcor::strike::number [expr {sqrt([dict get $low load_fF] * [dict get $high load_fF])}]]
-            set onset [jetcor::pulsetable::onset $table $entry $load]
-            foreach ratio $ratios {
-                set charge [jetcor::strike::number [expr {$ratio * $onset}]]
-                if {$charge > $top || $charge < $bottom} {
-                    continue
-                }
-                lappend probes [dict create round $round entry $index load_fF $load charge_fC $charge \
-                    band [in_band $table $entry $load $charge] ratio $ratio]
-            }
+    foreach interval [intervals $table] {
+        lassign $interval index low high kind
+        if {$kind ne "both"} {
+            continue
         }
-        incr index
+        set ends [list [list $index [dict get $low load_fF]] [list $index [dict get $high load_fF]]]
+        if {$round > 1 && [lindex $ends 0] ni $beside && [lindex $ends 1] ni $beside} {
+            continue
+        }
+        set entry [lindex [dict get $table entries] $index]
+        set load [jetcor::strike::number [expr {sqrt([dict get $low load_fF] * [dict get $high load_fF])}]]
+        set onset [jetcor::pulsetable::onset $table $entry $load]
+        foreach ratio $ratios {
+            set charge [jetcor::strike::number [expr {$ratio * $onset}]]
+            if {$charge > $top || $charge < $bottom} {
+                continue
+            }
+            lappend probes [dict create round $round entry $index load_fF $load charge_fC $charge \
+                band [in_band $table $entry $load $charge] ratio $ratio]
+        }
     }
     return $probes
 }
