@@ -15,6 +15,8 @@ namespace eval jetcor::pulse {
     variable bisection_steps 24
     variable added 4
     variable intervals 2
+    # Charges just above each onset, at 1, 2 and 4% over it, where the width rises steepest
+    variable near 3
 }
 
 proc jetcor::pulse::run_folder {kit corner cell} {
@@ -181,8 +183,8 @@ proc jetcor::pulse::bias_lines {entry pair_index previous vdd} {
 # Control lines of one entry at each of its loads from the smallest: the listed charges from the
 # largest down until the first that does not upset; then the onset bisected between that break
 # and the last listed upset until the two ends lie within the tolerance, at most a count of
-# steps; then the added charges, geometric in each of the first listed intervals above the onset,
-# since widths still rise steeply up to about twice the onset
+# steps; then the added charges, a few just above the onset and the rest geometric in each of the
+# first listed intervals above it, since widths still rise steeply up to about twice the onset
 proc jetcor::pulse::entry_lines {index entry pair_index previous loads charges vdd output header onset_inputs} {
     set added [dict get $onset_inputs added]
     set parts {}
@@ -225,6 +227,13 @@ proc jetcor::pulse::entry_lines {index entry pair_index previous loads charges v
     lappend lines "let onset = \$high" "let listed = \$upset_least"
     lappend lines "if onset < listed" "set next = \"\$upset_least\"" "set after = \"\$upset_prior\""
     lappend lines "else" "set next = \"\$upset_prior\"" "set after = \"\$upset_third\"" "end"
+    lappend lines "foreach ratio [join [near_ratios $onset_inputs]]"
+    lappend lines "let added = \$high * \$ratio"
+    lappend lines "if added < [charge_words [list [lindex $charges 0]]]"
+    lappend lines "set charge = \"\$&added\""
+    lappend lines {*}[run_lines "ADDED $index" {*}$run]
+    lappend lines "end"
+    lappend lines "end"
     lappend lines "set from = \"\$high\""
     foreach to [lrange {next after} 0 [dict get $onset_inputs intervals]-1] {
         lappend lines "if \$$to > 0"
@@ -576,11 +585,26 @@ proc jetcor::pulse::load_record {collected index entry load grid charges vdd hea
     return $record
 }
 
-# Charges the method adds above an onset: a count geometric in each of the first listed intervals
-# above it, the first from the onset to the next listed charge
+# Shares of the onset at which the charges just above it are run: 1, 2, 4% and so on over it
+proc jetcor::pulse::near_ratios {onset_inputs} {
+    set ratios {}
+    for {set part 0} {$part < [dict get $onset_inputs near]} {incr part} {
+        lappend ratios [jetcor::strike::number [expr {1 + 0.01 * (1 << $part)}]]
+    }
+    return $ratios
+}
+
+# Charges the method adds above an onset: those just above it below the largest listed charge,
+# then a count geometric in each of the first listed intervals above it, the first from the onset
+# to the next listed charge
 proc jetcor::pulse::added_charges {charges onset onset_inputs} {
     set count [dict get $onset_inputs added]
     set result {}
+    foreach ratio [near_ratios $onset_inputs] {
+        if {$onset * $ratio < [lindex $charges 0]} {
+            lappend result [expr {$onset * $ratio}]
+        }
+    }
     set from $onset
     for {set interval 0} {$interval < [dict get $onset_inputs intervals]} {incr interval} {
         set to [jetcor::pulsetable::next_listed $charges $from]
@@ -731,14 +755,16 @@ proc jetcor::pulse::order {kit_corners types} {
 }
 
 # Stated inputs of each load's onset: Q_s of the kit, the bisection's tolerance as a share of the
-# break, its bound on steps, and the added charges in each listed interval above the onset
+# break, its bound on steps, the charges just above the onset and the added charges in each listed
+# interval above it
 proc jetcor::pulse::onset_inputs {kit} {
     variable tolerance_pct
     variable bisection_steps
     variable added
     variable intervals
+    variable near
     return [dict create qs_fC [jetcor::kit::get $kit qs_fC] tolerance_pct $tolerance_pct steps $bisection_steps \
-        added $added intervals $intervals]
+        near $near added $added intervals $intervals]
 }
 
 # Held-out points, or runs at added charges, in a session of their own in a folder of the run.

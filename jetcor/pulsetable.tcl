@@ -225,11 +225,11 @@ proc jetcor::pulsetable::check {path table} {
         check_number $path "strike $key" [dict get $table strike $key]
     }
     set onset_inputs [dict get $table onset]
-    check_keys "$path: onset" $onset_inputs {qs_fC tolerance_pct steps added intervals}
+    check_keys "$path: onset" $onset_inputs {qs_fC tolerance_pct steps near added intervals}
     dict for {key value} $onset_inputs {
         check_number $path "onset $key" $value
-        if {$value <= 0} {
-            error "$path: onset $key is $value, not positive"
+        if {$key eq "near" ? ![string is integer -strict $value] || $value < 0 : $value <= 0} {
+            error "$path: onset $key is $value, not [expr {$key eq "near" ? "a count" : "positive"}]"
         }
     }
     check_keys "$path: heldout" [dict get $table heldout] {seed count last band bound_pct bound_ps rounds}

@@ -32,7 +32,7 @@ proc lookup_table {} {
     set table [dict create format jetcor-pulse-4 generator test kit ihp-sg13g2 library sg13g2_stdcell \
         corner typ_1p20V_25C cell hand type inv_1 vdd 1.2 temp 25 output Y strike [jetcor::strike::inputs] \
         edges [jetcor::pulse::edge_inputs $::hand_header] window {window_ps 2000.0 retries 3 return_V 0.01} \
-        onset {qs_fC 5.0 tolerance_pct 1.0 steps 24 added 1 intervals 1} heldout [jetcor::pulsepoints::inputs] probe [jetcor::pulseloads::probe_inputs] boundary [jetcor::pulseloads::boundary_inputs] \
+        onset {qs_fC 5.0 tolerance_pct 1.0 steps 24 near 0 added 1 intervals 1} heldout [jetcor::pulsepoints::inputs] probe [jetcor::pulseloads::probe_inputs] boundary [jetcor::pulseloads::boundary_inputs] \
         charges_fC {100 50 20 10 5} loads_fF {10 20 40} \
         entries [list [dict create bias {A 0} rest 1 net Y diffusion n sensitive 1 loads $zero] \
             [dict create bias {A 1} rest 0 net Y diffusion p sensitive 1 loads $one]] \
