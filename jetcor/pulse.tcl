@@ -227,13 +227,15 @@ proc jetcor::pulse::entry_lines {index entry pair_index previous loads charges v
     lappend lines "let onset = \$high" "let listed = \$upset_least"
     lappend lines "if onset < listed" "set next = \"\$upset_least\"" "set after = \"\$upset_prior\""
     lappend lines "else" "set next = \"\$upset_prior\"" "set after = \"\$upset_third\"" "end"
-    lappend lines "foreach ratio [join [near_ratios $onset_inputs]]"
-    lappend lines "let added = \$high * \$ratio"
-    lappend lines "if added < [charge_words [list [lindex $charges 0]]]"
-    lappend lines "set charge = \"\$&added\""
-    lappend lines {*}[run_lines "ADDED $index" {*}$run]
-    lappend lines "end"
-    lappend lines "end"
+    if {[dict get $onset_inputs near]} {
+        lappend lines "foreach ratio [join [near_ratios $onset_inputs]]"
+        lappend lines "let added = \$high * \$ratio"
+        lappend lines "if added < [charge_words [list [lindex $charges 0]]]"
+        lappend lines "set charge = \"\$&added\""
+        lappend lines {*}[run_lines "ADDED $index" {*}$run]
+        lappend lines "end"
+        lappend lines "end"
+    }
     lappend lines "set from = \"\$high\""
     foreach to [lrange {next after} 0 [dict get $onset_inputs intervals]-1] {
         lappend lines "if \$$to > 0"

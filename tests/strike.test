@@ -213,14 +213,15 @@ test charges-5 {a load with no onset within the list gives no charges, a load wh
         [jetcor::strikedeck::charges $stage_table $entry 1]
 } -result {{} {} 1 {sky130_fd_sc_hd__nand2_1 A=0 B=1 a_113_47# n: 1000 fC at 2 fF lies above the onset 930.176 fC, where the onset leaves the charge list between 1.31655 and 3.46659 fF} {1000 981.298 962.945 944.936 927.264 909.922}}
 
+# The test case's table was made before the charges just above each onset, so it states none
 test fits-1 {a table of the strike files' charge list and onset inputs fits, one of another count, Q_s or list fails} -body {
-    set kit_inputs [jetcor::pulse::onset_inputs sky130A]
+    set kit_inputs [dict replace [jetcor::pulse::onset_inputs sky130A] near 0]
     set other_qs [dict replace $stage_table onset [dict replace [dict get $stage_table onset] qs_fC 5.1]]
     list [jetcor::study::fits_method t $stage_table $kit_inputs] \
         [catch {jetcor::study::fits_method t $stage_table [dict replace $kit_inputs added 5]} a] $a \
         [catch {jetcor::study::fits_method t $other_qs $kit_inputs} b] [string match {t: onset inputs *} $b] \
         [catch {jetcor::study::fits_method t [dict replace $stage_table charges_fC {1000 500}] $kit_inputs} c] $c
-} -result {{} 1 {t: onset inputs {qs_fC 5.0 tolerance_pct 1.0 steps 24 added 4 intervals 2}, where the strike files state {qs_fC 5.0 tolerance_pct 1.0 steps 24 added 5 intervals 2}} 1 1 1 {t: charges {1000 500} fC, where the strike files list {1000 500 300 200 100 50 30 20 10 5 3 2 1} fC}}
+} -result {{} 1 {t: onset inputs {qs_fC 5.0 tolerance_pct 1.0 steps 24 near 0 added 4 intervals 2}, where the strike files state {qs_fC 5.0 tolerance_pct 1.0 steps 24 near 0 added 5 intervals 2}} 1 1 1 {t: charges {1000 500} fC, where the strike files list {1000 500 300 200 100 50 30 20 10 5 3 2 1} fC}}
 
 test written-1 {an onset just above its six digits goes one step up, one just below stays, and a step up may reach the next decade} {
     list [jetcor::strikedeck::written_onset 58.92574] [jetcor::strikedeck::written_onset 58.92576] \
@@ -596,7 +597,7 @@ test file-6 {a refined charge out of order, garbled, past the deck's six digits 
         lappend result [catch {jetcor::study::check f [refined_content $runs $onset]} message] [expr {[string match f:* $message] ? $message : {}}]
     }
     set result
-} -result {1 {f: path 1, launching level 1, 100 fC: not below the run before} 1 {f: path 1, launching level 1, 89.96x4 fC: charge_fC '89.96x4' is not a number} 1 {f: path 1, launching level 1, 89.9634 fC: neither a listed charge at or above the onset '58.9257' fC nor one of its refined charges {174.11 151.572 131.951 114.87 89.9624 80.9323 72.8086 65.5004 58.9257} fC} 0 {} 1 {f: path 1, launching level 1, 89.9624 fC: neither a listed charge at or above the onset '' fC nor one of its refined charges {} fC} 1 {f: path 1, launching level 1, 50 fC: neither a listed charge at or above the onset '58.9257' fC nor one of its refined charges {174.11 151.572 131.951 114.87 89.9624 80.9323 72.8086 65.5004 58.9257} fC} 1 {f: path 1, launching level 1: onset_fC '58.92x' is not a number}}
+} -result {1 {f: path 1, launching level 1, 100 fC: not below the run before} 1 {f: path 1, launching level 1, 89.96x4 fC: charge_fC '89.96x4' is not a number} 1 {f: path 1, launching level 1, 89.9634 fC: neither a listed charge at or above the onset '58.9257' fC nor one of its refined charges {174.11 151.572 131.951 114.87 89.9624 80.9323 72.8086 65.5004 61.2827 60.1042 59.515 58.9257} fC} 0 {} 1 {f: path 1, launching level 1, 89.9624 fC: neither a listed charge at or above the onset '' fC nor one of its refined charges {} fC} 1 {f: path 1, launching level 1, 50 fC: neither a listed charge at or above the onset '58.9257' fC nor one of its refined charges {174.11 151.572 131.951 114.87 89.9624 80.9323 72.8086 65.5004 61.2827 60.1042 59.515 58.9257} fC} 1 {f: path 1, launching level 1: onset_fC '58.92x' is not a number}}
 
 test file-7 {an onset outside the list's span, onset inputs without their counts, and a strike file of the last format fail} -body {
     set content [refined_content {200} 1000.5]
