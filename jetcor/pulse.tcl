@@ -578,13 +578,34 @@ proc jetcor::pulse::load_record {collected index entry load grid charges vdd hea
         if {![dict get $run upset]} {
             error "$context: the added charge $word fC above the onset $high fC did not upset"
         }
-        lappend upsets $run
+        if {[lsearch -exact -real [lmap kept $upsets {dict get $kept charge_fC}] $word] < 0} {
+            lappend upsets $run
+        }
     }
     set sorted [lsort -real -decreasing -index 0 [lmap run $upsets {list [dict get $run charge_fC] $run}]]
     dict set record runs [lmap pair $sorted {strip [lindex $pair 1]}]
     dict set record break [strip $break]
     dict set record made $made
     return $record
+}
+
+# Added charges that a record keeps: a charge that lands on a run the record already has, to the
+# deck's six digits, is run but kept once. A bisection middle can land on one, as 31.25 fC times
+# 1.04 lands on the middle 32.5 fC between 30 and 35 fC.
+proc jetcor::pulse::kept_added {expected others} {
+    set kept {}
+    foreach charge $expected {
+        set found 0
+        foreach other [concat $others $kept] {
+            if {abs($charge - $other) <= 1e-5 * $other} {
+                set found 1
+            }
+        }
+        if {!$found} {
+            lappend kept $charge
+        }
+    }
+    return $kept
 }
 
 # Shares of the onset at which the charges just above it are run: 1, 2, 4% and so on over it

@@ -161,7 +161,13 @@ proc jetcor::pulsetable::check_record {where record charges half onset_inputs} {
     }
 
     # the added charges
-    set expected [jetcor::pulse::added_charges $charges $onset $onset_inputs]
+    set others {}
+    foreach run $runs {
+        if {[dict get $run kind] in {listed bisection}} {
+            lappend others [dict get $run charge_fC]
+        }
+    }
+    set expected [jetcor::pulse::kept_added [jetcor::pulse::added_charges $charges $onset $onset_inputs] $others]
     if {[llength $added] != [llength $expected]} {
         error "$where: [llength $added] added charges above the onset $onset fC, not [llength $expected]"
     }
