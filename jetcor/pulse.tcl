@@ -597,7 +597,7 @@ proc jetcor::pulse::kept_added {expected others} {
     foreach charge $expected {
         set found 0
         foreach other [concat $others $kept] {
-            if {abs($charge - $other) <= 1e-5 * $other} {
+            if {[jetcor::strike::number $charge] == [jetcor::strike::number $other]} {
                 set found 1
             }
         }
