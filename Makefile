@@ -124,7 +124,8 @@ paths:
 
 # PIN CAPACITANCE
 
-# The delay-matched pin capacitance study at the typical corners, one process per kit
+# The delay-matched pin capacitance study at the typical corners, one process per kit, into a
+# study file a kit in $(STUDIES). Not in CI: the report reads the committed files.
 PINCAP_KITS := sky130A ihp-sg13g2
 pincap: $(NETLISTS)
 	@start=$$(date +%s); \
@@ -133,7 +134,7 @@ pincap: $(NETLISTS)
 	exit $$status
 
 pincap/%: $(NETLISTS)
-	$(TCLSH) jetcor/cli.tcl pincap $*
+	$(TCLSH) jetcor/cli.tcl pincap $* $(STUDIES)
 
 # PULSE TABLES
 
@@ -314,7 +315,7 @@ pending:
 # The README's test command; the last line counts the steps
 test:
 	@start=$$(date +%s); passed=0; failed=0; mkdir -p build/timing; : > build/timing/steps.txt; \
-	for step in tests sample lib-from-models heldout cases corners plain-check paths pincap pulses strikes qcrit signoff pending; do \
+	for step in tests sample lib-from-models heldout cases corners plain-check paths pulses strikes qcrit signoff pending; do \
 	    echo "== make $$step"; begin=$$(date +%s); \
 	    if $(MAKE) --no-print-directory $$step; then passed=$$((passed + 1)); else failed=$$((failed + 1)); echo "== make $$step failed"; fi; \
 	    echo "$$step $$(( $$(date +%s) - $$begin ))" >> build/timing/steps.txt; \

@@ -998,8 +998,8 @@ proc jetcor::cli::paths {library corner name} {
 }
 
 # The delay-matched pin capacitance study of a kit at its typical corner
-proc jetcor::cli::pincap {kit} {
-    jetcor::pincap::run $kit
+proc jetcor::cli::pincap {kit studies} {
+    jetcor::pincap::run $kit $studies
 }
 
 # PULSE TABLES

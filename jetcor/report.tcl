@@ -498,7 +498,7 @@ proc jetcor::report::kit_report {kit output} {
     # PIN CAPACITANCE
     lappend lines "## Delay-matched pin capacitance"
     lappend lines ""
-    lappend lines {*}[jetcor::pincap::report_lines $kit [jetcor::pincap::results_path $kit]]
+    lappend lines {*}[jetcor::pincap::report_lines $kit [jetcor::pincap::study_path [file join $jetcor::root studies] $kit]]
     lappend lines ""
 
     # PULSE GENERATION

@@ -133,21 +133,47 @@ test pincap-deck-3 {the plain capacitor takes cm, and each run gives the ramp to
 
 # REPORT
 
-test pincap-report {the table gives the cell type, the side state and the change against the written capacitance} -setup {
-    file mkdir [file join $work ihp-sg13g2]
-    set results [file join $work sg13g2_stdcell.txt]
-    set channel [open $results w]
-    puts $channel [list cell sg13g2_nand2_1 pin A edge rise written_fF 3.75 matched_fF 3.0 pin_delay_ps 82.9 state {B 1}]
-    puts $channel [list cell sg13g2_inv_1 pin A edge fall written_fF 4 matched_fF 4.2 pin_delay_ps 84.1 state {}]
-    close $channel
-    set channel [open [file join $work ihp-sg13g2 run.txt] w]
-    puts $channel [list corner typ_1p20V_25C driver sg13g2_inv_1 slew_ps 329.4 sweep {count 19 first_fF 1.76 last_fF 49.1} \
+# A study file of two pin edges with some of its values set at paths of keys
+proc study {args} {
+    set content [dict create format jetcor-pincap-1 generator test kit ihp-sg13g2 corner typ_1p20V_25C driver sg13g2_inv_1 \
+        slew_ps 329.4 sweep {count 19 first_fF 1.76 last_fF 49.1} \
         check {cell sg13g2_nand2_1 pin A edge rise matched_fF 3.0 pin_delay_ps 82.9 check_delay_ps 82.95 error_pct 0.06} \
-        sessions 8 session_s 300 cores 8]
-    close $channel
-} -body {
-    lrange [jetcor::pincap::report_lines ihp-sg13g2 $results] end-1 end
+        sessions 8 session_s 300 cores 2 total_s 310.0 rows [list \
+        [list cell sg13g2_nand2_1 pin A edge rise written_fF 3.75 matched_fF 3.0 pin_delay_ps 82.9 state {B 1}] \
+        [list cell sg13g2_inv_1 pin A edge fall written_fF 4 matched_fF 4.2 pin_delay_ps 84.1 state {}]]]
+    foreach {keys value} $args {
+        dict set content {*}$keys $value
+    }
+    return $content
+}
+
+proc study_file {name content} {
+    return [jetcor::write_generated [jetcor::pincap::study_path [file join $::work $name] ihp-sg13g2] test $content rows]
+}
+
+test pincap-report {the table gives the cell type, the side state and the change against the written capacitance} -body {
+    lrange [jetcor::pincap::report_lines ihp-sg13g2 [study_file report [study]]] end-1 end
 } -result {{| nand2_1 | A | B=1 | rise | 3.750 | 3.000 | -20.0% |} {| inv_1 | A | none | fall | 4.000 | 4.200 | +5.0% |}}
+
+test pincap-study-1 {the study file lies under the kit's typical corner; a missing one, one without rows and one of another format fail} -body {
+    set rowless [study]
+    dict set rowless rows {}
+    list [file tail [file dirname [jetcor::pincap::study_path studies sky130A]]] \
+        [catch {jetcor::pincap::read_study [file join $work none pincap.txt]} a] [string match {*does not exist} $a] \
+        [catch {jetcor::pincap::read_study [study_file rowless $rowless]} b] [string match {*: no rows} $b] \
+        [catch {jetcor::pincap::read_study [study_file old [study format jetcor-pincap-0]]} c] [string match {*: format 'jetcor-pincap-0', not jetcor-pincap-1} $c]
+} -result {tt_025C_1v80 1 1 1 1 1 1}
+
+test pincap-study-2 {a row whose matched capacitance is not a number, a row without its state and a check without its delay fail} -body {
+    set rows [dict get [study] rows]
+    set garbled [study rows [list [dict replace [lindex $rows 0] matched_fF x] [lindex $rows 1]]]
+    set stateless [study rows [list [dict remove [lindex $rows 0] state] [lindex $rows 1]]]
+    set unchecked [study]
+    dict unset unchecked check check_delay_ps
+    list [catch {jetcor::pincap::read_study [study_file garbled $garbled]} a] [string match {*row 1: matched_fF 'x' is not a number} $a] \
+        [catch {jetcor::pincap::read_study [study_file stateless $stateless]} b] [string match {*row 1: no 'state'} $b] \
+        [catch {jetcor::pincap::read_study [study_file unchecked $unchecked]} c] [string match {*: check has no check_delay_ps} $c]
+} -result {1 1 1 1 1 1}
 
 file delete -force $work
 

@@ -115,7 +115,7 @@ We time three designs per written corner: `designs/adder4.v`, a 4-bit ripple-car
 
 ## Delay-matched pin capacitance
 
-`make pincap` measures, at the typical corner of each kit, the plain capacitor that gives an inv_1 driver the same delay as a real input pin. signoff holds the written capacitance, charge over swing, only within a factor of 1.35, and a path stage into a real gate ran 15% faster than into a capacitor of the gate's Liberty capacitance (P-5). The study has no pass mark, and the written capacitance keeps its method.
+`make pincap` measures, at the typical corner of each kit, the plain capacitor that gives an inv_1 driver the same delay as a real input pin. signoff holds the written capacitance, charge over swing, only within a factor of 1.35, and a path stage into a real gate ran 15% faster than into a capacitor of the gate's Liberty capacitance (P-5). The study has no pass mark, and the written capacitance keeps its method. It writes one study file a kit, `studies/KIT/CORNER/pincap.txt`, from the committed models, and the report reads that file. `make test` does not run it (R6-4).
 
 | setting | value | where |
 |---|---|---|
@@ -124,9 +124,10 @@ We time three designs per written corner: `designs/adder4.v`, a 4-bit ripple-car
 | delay | the ramp's input threshold to the pin's output threshold, one tran per pin edge from the operating point | `jetcor/pincap.tcl` |
 | sweep | plain capacitors at 12 a decade from half the smallest written capacitance to twice the largest, read linearly between the two around the pin's delay | `jetcor/pincap.tcl` |
 | check | nand2_1 A rise, the matched capacitor in a fresh ngspice, within 0.5% of the pin's delay | `jetcor/pincap.tcl` |
+| study file | the run's facts, the check, and each pin edge's written and delay-matched capacitance and delay, written before a miss of the check fails the step | `jetcor/pincap.tcl` |
 
 - **Sessions.** Each cell's pins are one session and the plain capacitors another, eight a kit. A session holds all its circuits in one netlist, and each run gives the ramp to its own driver alone through a controlled source. A deck that switches circuits with `.if` fails on sky130A, whose model library leaves parameters of unused models undefined, and circuits loaded one after another in a session took 20 to 30 s a load after the first. Every idle circuit is computed in every run, which is why no session holds more than one cell.
-- **Results.** In `make pincap` of 2026-12-20 on 8 cores, sky130A took 110 s and ihp-sg13g2 28 s. The delay-matched capacitance came out under the written one on every pin edge but sky130 xor2_1 B rise (+4.4%). On average it was 10% under on sky130 pin rise and 20% on pin fall, and 24% and 27% under on sg13g2. On sg13g2, 18 of 30 pin edges have a written capacitance more than 1.35 times the delay-matched one. The tables per pin and edge are in `reports/LIBRARY.md`.
+- **Results.** In `make pincap` of 2026-12-20 on 8 cores, sky130A took 110 s and ihp-sg13g2 28 s. The committed study files come from the `make pincap` of 2026-12-21 on 2 cores, 72 s in all, and give the same figures as below. The delay-matched capacitance came out under the written one on every pin edge but sky130 xor2_1 B rise (+4.4%). On average it was 10% under on sky130 pin rise and 20% on pin fall, and 24% and 27% under on sg13g2. On sg13g2, 18 of 30 pin edges have a written capacitance more than 1.35 times the delay-matched one. The tables per pin and edge are in `reports/LIBRARY.md`.
 - **Why they differ.** We read the gap as Miller charge, which no run here separated. The written capacitance takes the whole charge of the input swing, the charge of the output's move through the gate-drain overlap included. At the middle load the output moves late, so much of that charge would arrive after the pin has crossed its threshold, where the driver's delay no longer sees it.
 
 
