@@ -9,8 +9,14 @@ TYPES ?= inv_1 inv_8 nand2_1 nor3_1 a21oi_1 mux2_1 xor2_1
 MODELS ?= models
 
 # CI characterises this sample afresh at the typical corners and writes every other cell and
-# corner from its committed model
+# corner from its committed model. Of nor3_1 it runs the arcs from A, the first input of its
+# function, with their side states, on the committed model's written grid, and keeps that
+# model's arcs from B and C and its tau.
 SAMPLE_TYPES ?= inv_1 nor3_1
+SAMPLE_PINS ?= nor3_1 A
+
+# Cell types with the related pins whose arcs alone run, for the sample; empty runs every arc
+PINS ?=
 TYPICAL_KIT_CORNERS := sky130A tt_025C_1v80 ihp-sg13g2 typ_1p20V_25C
 
 LIBRARIES := sky130_fd_sc_hd sg13g2_stdcell
@@ -21,7 +27,7 @@ KIT_sg13g2_stdcell := ihp-sg13g2
 
 JETCOR_SOURCES := decks/arc_sweep.sp jetcor/deck.tcl jetcor/measure.tcl jetcor/grid.tcl
 space := $() $()
-RULES := build/rules/$(subst $(space),_,$(KIT_CORNERS) $(TYPES)).mk
+RULES := build/rules/$(subst $(space),_,$(KIT_CORNERS) $(TYPES) $(PINS)).mk
 
 .PHONY: all models model-files lib lib-from-models merge heldout corners paths pincap pulse pulses study strikes qcrit test tests sample cases fault-inv8 signoff pending report clean plain plain-check
 .DELETE_ON_ERROR:
@@ -45,7 +51,7 @@ TAU_ihp-sg13g2 ?=
 
 $(RULES): jetcor/cli.tcl jetcor/cells.tcl jetcor/kit.tcl
 	@mkdir -p $(dir $@)
-	$(TCLSH) jetcor/cli.tcl rules "$(KIT_CORNERS)" "$(TYPES)" > $@
+	$(TCLSH) jetcor/cli.tcl rules "$(KIT_CORNERS)" "$(TYPES)" "$(PINS)" > $@
 
 include $(RULES)
 
@@ -284,7 +290,7 @@ tests:
 
 sample:
 	rm -rf build/models
-	$(MAKE) -j $(JOBS) models MODELS=build/models TYPES="$(SAMPLE_TYPES)" KIT_CORNERS="$(TYPICAL_KIT_CORNERS)"
+	$(MAKE) -j $(JOBS) models MODELS=build/models TYPES="$(SAMPLE_TYPES)" KIT_CORNERS="$(TYPICAL_KIT_CORNERS)" PINS="$(SAMPLE_PINS)"
 	@mkdir -p build/timing
 	$(TCLSH) jetcor/cli.tcl sessions "$(TYPICAL_KIT_CORNERS)" "$(SAMPLE_TYPES)" > build/timing/sample_sessions.txt
 

@@ -289,6 +289,12 @@ proc jetcor::cli::surfaces {grid rows} {
     return $result
 }
 
+# The written grid of a committed model as a cell's grid after a round, for a cell whose arcs
+# run only in part
+proc jetcor::cli::model_grid {model output} {
+    puts [jetcor::grid::write $output [dict get [jetcor::model::read $model] grid]]
+}
+
 # One refinement round of a cell's written grid, over the surfaces of all its arcs, or in
 # round 3 the repair of the intervals where its held-out points missed
 proc jetcor::cli::refine {kit corner cell round} {
@@ -337,12 +343,19 @@ proc jetcor::cli::arc_outcome {folder} {
 
 # Fit every named cell of a kit and corner, inv_1 first for tau. Where inv_1 is not among
 # them, tau comes from the model file given with -tau, or from inv_1's model in the folder.
+# -pins names cells with the related pins whose arcs ran; such a cell is fitted on those arcs
+# alone and keeps every other arc of its committed model.
 proc jetcor::cli::fit {kit corner folder args} {
     variable stages
     set inverter [jetcor::kit::cell_name $kit inv_1]
     set tau_model [file join $folder $kit $corner $inverter.le]
-    if {[lindex $args 0] eq "-tau"} {
-        set tau_model [lindex $args 1]
+    set partial {}
+    while {[lindex $args 0] in {-tau -pins}} {
+        if {[lindex $args 0] eq "-tau"} {
+            set tau_model [lindex $args 1]
+        } else {
+            set partial [lindex $args 1]
+        }
         set args [lrange $args 2 end]
     }
     set cells [lsort -unique $args]
@@ -356,6 +369,9 @@ proc jetcor::cli::fit {kit corner folder args} {
     set left_out {}
     foreach cell $cells {
         foreach arc [jetcor::cells::arcs [jetcor::kit::cell_type $kit $cell]] {
+            if {[dict exists $partial $cell] && [dict get $arc related] ni [dict get $partial $cell]} {
+                continue
+            }
             set status [arc_outcome [run_folder $kit $corner $cell $arc]]
             if {$status ne "ok"} {
                 lappend left_out "$cell: arc [jetcor::cells::arc_name $arc]: $status"
@@ -379,6 +395,15 @@ proc jetcor::cli::fit {kit corner folder args} {
     foreach cell $cells {
         set type [jetcor::kit::cell_type $kit $cell]
         set grid [jetcor::grid::read [file join [cell_folder $kit $corner $cell] [lindex $stages end].grid]]
+        if {[dict exists $partial $cell]} {
+            set model [partial_model $kit $corner $cell [dict get $partial $cell] $grid]
+            set worst [jetcor::heldout::worst [jetcor::heldout::gate $model]]
+            if {[dict get $worst ratio] > 1.0} {
+                lappend left_out "$cell: held-out miss: [jetcor::heldout::describe $worst]"
+            }
+            puts [jetcor::model::write [file join $folder $kit $corner $cell.le] $model]
+            continue
+        }
         set fitted [fitted_cell $kit $corner $cell $grid [lindex $stages end]]
         set capacitance [dict get $fitted capacitance]
         set arcs [dict get $fitted arcs]
@@ -401,10 +426,7 @@ proc jetcor::cli::fit {kit corner folder args} {
             grid $grid \
             arcs $arcs]
         set worst [jetcor::heldout::worst [jetcor::heldout::gate $model]]
-        dict set model heldout_worst [dict create \
-            pct [format %.2f [dict get $worst error_pct]] \
-            share_of_bound [format %.3f [dict get $worst ratio]] \
-            at [jetcor::heldout::describe $worst]]
+        dict set model heldout_worst [heldout_record $worst]
         if {[dict get $worst ratio] > 1.0} {
             lappend left_out "$cell: held-out miss: [jetcor::heldout::describe $worst]"
         }
@@ -413,12 +435,66 @@ proc jetcor::cli::fit {kit corner folder args} {
     write_left_out $kit $corner $left_out
 }
 
+# The worst held-out point of a model as the model file records it
+proc jetcor::cli::heldout_record {worst} {
+    return [dict create pct [format %.2f [dict get $worst error_pct]] \
+        share_of_bound [format %.3f [dict get $worst ratio]] at [jetcor::heldout::describe $worst]]
+}
+
+# A cell's committed model with the arcs from some of its pins fitted again from this run, and
+# those pins' input capacitance measured again. The cell keeps the committed written grid and tau,
+# so that the arcs it keeps read in ps as committed.
+proc jetcor::cli::partial_model {kit corner cell pins grid} {
+    set path [root models $kit $corner $cell.le]
+    set model [jetcor::model::read $path]
+    foreach axis {slew_ps load_fF} {
+        set ours [lmap value [dict get $grid $axis] {jetcor::grid::number $value}]
+        set theirs [lmap value [dict get $model grid $axis] {jetcor::grid::number $value}]
+        if {$ours ne $theirs} {
+            error "$cell at $corner: the runs' $axis {$ours} is not the written grid of $path"
+        }
+    }
+    set tau [dict get $model tau_ps]
+    set fitted [fitted_cell $kit $corner $cell $grid [lindex $jetcor::cli::stages end] $pins]
+    set fresh {}
+    foreach arc [dict get $fitted arcs] {
+        dict set arc edges [jetcor::model::rounded_edges [jetcor::fit::edges_in_tau [dict get $arc edges] $tau]]
+        dict set fresh [list [dict get $arc related] [dict get $arc output] [dict get $arc state]] $arc
+    }
+    set arcs {}
+    foreach arc [dict get $model arcs] {
+        set key [list [dict get $arc related] [dict get $arc output] [dict get $arc state]]
+        if {[dict get $arc related] in $pins} {
+            if {![dict exists $fresh $key]} {
+                error "$cell at $corner: no run of the committed arc from [dict get $arc related] under {[dict get $arc state]}"
+            }
+            set arc [dict get $fresh $key]
+            dict unset fresh $key
+        }
+        lappend arcs $arc
+    }
+    if {[dict size $fresh]} {
+        error "$cell at $corner: arcs run that $path does not hold: [join [dict keys $fresh] {, }]"
+    }
+    dict for {pin edges} [dict get $fitted capacitance] {
+        dict set model capacitance_fF $pin [dict map {edge value} $edges {jetcor::model::round $value}]
+    }
+    dict set model generator "jetcor fit from ngspice runs of the arcs from [join $pins {, }], the others from the committed model (make sample)"
+    dict set model arcs $arcs
+    dict set model heldout_worst [heldout_record [jetcor::heldout::worst [jetcor::heldout::gate $model]]]
+    return $model
+}
+
 # Arcs of a cell fitted in ps on its written grid from the runs up to a stage, each with its
-# held-out rows, and the largest input capacitance of each pin and edge over its arcs
-proc jetcor::cli::fitted_cell {kit corner cell grid upto} {
+# held-out rows, and the largest input capacitance of each pin and edge over its arcs. Pins, where
+# given, limits the arcs to those related to them.
+proc jetcor::cli::fitted_cell {kit corner cell grid upto {pins {}}} {
     set capacitance {}
     set fitted {}
     foreach arc [jetcor::cells::arcs [jetcor::kit::cell_type $kit $cell]] {
+        if {[llength $pins] && [dict get $arc related] ni $pins} {
+            continue
+        }
         set arc_folder [run_folder $kit $corner $cell $arc]
         set measured [measured $arc_folder $upto]
         # every point of the written grid must have been measured
@@ -1265,8 +1341,8 @@ proc jetcor::cli::plain_check {study} {
 proc jetcor::cli::main {argv} {
     set command [lindex $argv 0]
     set arguments [lrange $argv 1 end]
-    if {$command ni {netlist arc refine fit lib rules left_out sessions heldout case typical inverter_model merge_corners corner_config corners map paths written_corners pincap pulse pulse_order pulse_compare pulse_tables pulse_hand pulse_second strike strike_targets strike_merge strike_compare strike_study table3 table3_check qcrit qcrit_targets qcrit_anchor qcrit_summary plain_order plain_arc plain_summary plain_check}} {
-        error "usage: cli.tcl netlist|arc|refine|fit|lib|rules|left_out|sessions|heldout|case|typical|inverter_model|merge_corners|corner_config|corners|map|paths|written_corners|pincap|pulse|pulse_order|pulse_compare|pulse_tables|pulse_hand|pulse_second|strike|strike_targets|strike_merge|strike_compare|strike_study|table3|table3_check|qcrit|qcrit_targets|qcrit_anchor|qcrit_summary|plain_order|plain_arc|plain_summary|plain_check ..."
+    if {$command ni {netlist arc refine model_grid fit lib rules left_out sessions heldout case typical inverter_model merge_corners corner_config corners map paths written_corners pincap pulse pulse_order pulse_compare pulse_tables pulse_hand pulse_second strike strike_targets strike_merge strike_compare strike_study table3 table3_check qcrit qcrit_targets qcrit_anchor qcrit_summary plain_order plain_arc plain_summary plain_check}} {
+        error "usage: cli.tcl netlist|arc|refine|model_grid|fit|lib|rules|left_out|sessions|heldout|case|typical|inverter_model|merge_corners|corner_config|corners|map|paths|written_corners|pincap|pulse|pulse_order|pulse_compare|pulse_tables|pulse_hand|pulse_second|strike|strike_targets|strike_merge|strike_compare|strike_study|table3|table3_check|qcrit|qcrit_targets|qcrit_anchor|qcrit_summary|plain_order|plain_arc|plain_summary|plain_check ..."
     }
     $command {*}$arguments
 }
@@ -1349,20 +1425,48 @@ proc jetcor::cli::longest_first {costs} {
 
 # Make rules of every arc session, refinement round and fit, for kits with their corners and
 # cell types. A cell's round of refinement waits for every arc of the cell, since its written
-# grid is shared by all of them. Sessions are listed longest first within each stage.
-proc jetcor::cli::rules {kit_corners types} {
+# grid is shared by all of them. Sessions are listed longest first within each stage. Pins
+# names some types with the related pins whose arcs alone run; such a cell takes each round's
+# grid from its committed model, and the fit keeps that model's other arcs.
+proc jetcor::cli::rules {kit_corners types {pins {}}} {
+    puts [rule_text $kit_corners $types $pins]
+}
+
+proc jetcor::cli::rule_text {kit_corners types pins} {
     variable stages
+    if {[llength $pins] % 2} {
+        error "pins '$pins' are not pairs of a cell type and its related pins"
+    }
+    dict for {type related} $pins {
+        if {$type ni $types} {
+            error "pins of $type, which is not among the cell types $types"
+        }
+    }
     set lines {}
     set costs {}
     foreach {kit corner} $kit_corners {
         set cells [lmap type $types {jetcor::kit::cell_name $kit $type}]
         set header [jetcor::libhead::read $kit $corner $cells]
         set last {}
+        set partial {}
         foreach cell $cells {
+            set type [jetcor::kit::cell_type $kit $cell]
             set cost [session_cost $kit $header $cell]
             set netlist [file join build netlist [library $kit] $cell.spice]
             set folder [file join build run $kit $corner $cell]
-            set arcs [lmap arc [jetcor::cells::arcs [jetcor::kit::cell_type $kit $cell]] {jetcor::cells::arc_name $arc}]
+            set related [expr {[dict exists $pins $type] ? [dict get $pins $type] : ""}]
+            set arcs {}
+            foreach arc [jetcor::cells::arcs $type] {
+                if {$related eq "" || [dict get $arc related] in $related} {
+                    lappend arcs [jetcor::cells::arc_name $arc]
+                }
+            }
+            if {$related ne ""} {
+                if {![llength $arcs]} {
+                    error "$type has no arc from [join $related {, }]"
+                }
+                lappend partial $cell $related
+            }
             set previous ""
             foreach stage $stages {
                 set statuses {}
@@ -1377,8 +1481,14 @@ proc jetcor::cli::rules {kit_corners types} {
                 set round [expr {[lsearch -exact $stages $stage] + 1}]
                 if {$round < [llength $stages]} {
                     set previous [file join $folder round$round.grid]
-                    lappend lines "$previous: [join $statuses " "]"
-                    lappend lines "\t\$(TCLSH) jetcor/cli.tcl refine $kit $corner $cell $round > /dev/null"
+                    if {$related eq ""} {
+                        lappend lines "$previous: [join $statuses " "]"
+                        lappend lines "\t\$(TCLSH) jetcor/cli.tcl refine $kit $corner $cell $round > /dev/null"
+                    } else {
+                        set committed [file join models $kit $corner $cell.le]
+                        lappend lines "$previous: [join $statuses " "] $committed"
+                        lappend lines "\t\$(TCLSH) jetcor/cli.tcl model_grid $committed $previous > /dev/null"
+                    }
                 }
             }
             lappend last {*}$statuses
@@ -1386,7 +1496,8 @@ proc jetcor::cli::rules {kit_corners types} {
         }
         set models [lmap cell $cells {file join \$(MODELS) $kit $corner $cell.le}]
         lappend lines "[join $models " "] &: [join $last " "]"
-        lappend lines "\t\$(TCLSH) jetcor/cli.tcl fit $kit $corner \$(MODELS) \$(TAU_$kit) [join $cells " "] > /dev/null"
+        set keep [expr {[llength $partial] ? "-pins \"$partial\" " : ""}]
+        lappend lines "\t\$(TCLSH) jetcor/cli.tcl fit $kit $corner \$(MODELS) \$(TAU_$kit) $keep[join $cells " "] > /dev/null"
         lappend lines "MEASUREMENTS += [join $last " "]"
         lappend lines "MODEL_FILES += [join $models " "]"
     }
@@ -1395,7 +1506,7 @@ proc jetcor::cli::rules {kit_corners types} {
     foreach stage $stages {
         lappend lines "SESSION_ORDER += [join [longest_first [dict get $costs $stage]] " "]"
     }
-    puts [join $lines \n]
+    return [join $lines \n]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

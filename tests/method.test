@@ -442,6 +442,60 @@ test fit-inverter-failed {with inv_1 left out no cell of the corner is fitted} -
     set jetcor::cli::left_out_root ""
 } -returnCodes error -match glob -result {sky130_fd_sc_hd__inv_1 at tt_025C_1v80 is left out*round1: no measurement*}
 
+# THE CI SAMPLE
+
+test rules-pins-1 {a cell fitted from one pin runs only that pin's arcs and takes each round's grid from its committed model} -body {
+    set lines [split [jetcor::cli::rule_text {sky130A tt_025C_1v80} {inv_1 nor3_1} {nor3_1 A}] \n]
+    set nor3 [lsearch -all -inline -glob $lines {build/run/*nor3_1/*status:*}]
+    list [lsort -unique [lmap line $nor3 {lindex [file split [lindex [split $line :] 0]] end-1}]] \
+        [llength [lsearch -all -glob $lines {*cli.tcl model_grid models/sky130A/tt_025C_1v80/sky130_fd_sc_hd__nor3_1.le *}]] \
+        [llength [lsearch -all -glob $lines {*cli.tcl refine sky130A tt_025C_1v80 sky130_fd_sc_hd__inv_1 *}]] \
+        [llength [lsearch -all -glob $lines {*cli.tcl refine *nor3_1*}]] \
+        [lsearch -inline -glob $lines {*cli.tcl fit *}]
+} -result {A_Y_neg_B-0_C-0 3 3 0 {	$(TCLSH) jetcor/cli.tcl fit sky130A tt_025C_1v80 $(MODELS) $(TAU_sky130A) -pins "sky130_fd_sc_hd__nor3_1 A" sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nor3_1 > /dev/null}}
+
+test rules-pins-2 {pins of a pin with no arc, of a type not run, or not in pairs fail} -body {
+    list [catch {jetcor::cli::rule_text {sky130A tt_025C_1v80} {nor3_1} {nor3_1 D}} a] $a \
+        [catch {jetcor::cli::rule_text {sky130A tt_025C_1v80} {inv_1} {nor3_1 A}} b] $b \
+        [catch {jetcor::cli::rule_text {sky130A tt_025C_1v80} {nor3_1} {nor3_1}} c] $c
+} -result {1 {nor3_1 has no arc from D} 1 {pins of nor3_1, which is not among the cell types inv_1} 1 {pins 'nor3_1' are not pairs of a cell type and its related pins}}
+
+test fit-pins-1 {a cell fitted from its runs of A keeps the committed model's tau, grid and header and takes the fresh arc, its held-out rows and A's capacitance} -setup {
+    set work [file join [file dirname $here] build test fit_pins]
+    file delete -force $work
+    set jetcor::cli::run_root [file join $cases run]
+    set jetcor::cli::left_out_root [file join $work left_out]
+} -body {
+    set inverter sky130_fd_sc_hd__inv_1
+    jetcor::cli::fit sky130A tt_025C_1v80 [file join $work models] -pins [list $inverter A] $inverter
+    set model [jetcor::model::read [file join $work models sky130A tt_025C_1v80 $inverter.le]]
+    set committed [jetcor::model::read [file join [file dirname $here] models sky130A tt_025C_1v80 $inverter.le]]
+    set rows [dict get [jetcor::measure::read_csv [file join $cases run sky130A tt_025C_1v80 $inverter A_Y_neg heldout.csv] 0] rows]
+    list [dict get $model generator] [expr {[dict get $model tau_ps] == [dict get $committed tau_ps]}] \
+        [expr {[dict get $model grid] eq [dict get $committed grid] && [dict get $model header] eq [dict get $committed header]}] \
+        [expr {[llength [dict get [lindex [dict get $model arcs] 0] heldout]] == [llength $rows]}] \
+        [dict keys [dict get $model capacitance_fF]]
+} -cleanup {
+    set jetcor::cli::run_root ""
+    set jetcor::cli::left_out_root ""
+} -result {{jetcor fit from ngspice runs of the arcs from A, the others from the committed model (make sample)} 1 1 1 A}
+
+test fit-pins-2 {runs on a grid other than the committed model's written grid fail} -setup {
+    set work [file join [file dirname $here] build test fit_pins_grid]
+    file delete -force $work
+    file mkdir $work/run
+    file copy [file join $cases run sky130A] [file join $work run sky130A]
+    set grid [file join $work run sky130A tt_025C_1v80 sky130_fd_sc_hd__inv_1 round3.grid]
+    jetcor::grid::write $grid [dict replace [jetcor::grid::read $grid] load_fF {0.5 1.33517 2.18182}]
+    set jetcor::cli::run_root [file join $work run]
+    set jetcor::cli::left_out_root [file join $work left_out]
+} -body {
+    jetcor::cli::fit sky130A tt_025C_1v80 [file join $work models] -pins {sky130_fd_sc_hd__inv_1 A} sky130_fd_sc_hd__inv_1
+} -cleanup {
+    set jetcor::cli::run_root ""
+    set jetcor::cli::left_out_root ""
+} -returnCodes error -match glob -result {sky130_fd_sc_hd__inv_1 at tt_025C_1v80: the runs' load_fF {0.5 1.33517 2.18182} is not the written grid of *sky130_fd_sc_hd__inv_1.le}
+
 # DECKS
 
 # Six point edges each free their vectors before every run and after the last, and the two

@@ -23,7 +23,7 @@ On a machine with the tools below and `$PDK_ROOT` holding sky130A and ihp-sg13g2
 |---|---|
 | `make` | the main job: netlists, three ngspice sessions per arc and corner (kit grid, two refinement rounds with the held-out points) started longest first, fit, `models/`, Liberty, the merged library of every written corner in `lib/`. A session that fails runs once more with windows three times as long and says so, and the count of such sessions goes to the report |
 | `make corners` | the corner decision: signoff's reference check over every corner's library, which must agree with the configurations and `signoff/pending` |
-| `make test` | the tests, as `.ci/run` calls them: tcltest suite, the CI sample (inv_1 and nor3_1 of both kits at the typical corners) characterised afresh, Liberty of every other cell and corner from the model files, the held-out gate, the test cases of held-out points, the corner decision, the probe point of the plain study in a fresh ngspice, the timed paths at every written corner with the kit's own Liberty beside ours, the pulse tables of inv_1 and nand2_1 of both kits afresh with their onsets and held-out points against the committed ones, the held-out verdicts of every committed table judged again from its file, the strike's hand calculation and a second simulation, the strike deck of one adder path and one Table 3 row a kit afresh against the committed ones with the eq (2) and edge-timing study of every typical path, one row of each kit's Table 3 run again at its committed charge, the critical charge of every typical adder and chain path with its direct runs and the bare-capacitor anchor, `signoff run` on both libraries, the pending list |
+| `make test` | the tests, as `.ci/run` calls them: tcltest suite, the CI sample (inv_1, and nor3_1's arcs from A on the committed model's written grid, of both kits at the typical corners) characterised afresh, Liberty of every other cell and corner from the model files, nor3_1's with its other arcs from its committed model, the held-out gate, the test cases of held-out points, the corner decision, the probe point of the plain study in a fresh ngspice, the timed paths at every written corner with the kit's own Liberty beside ours, the pulse tables of inv_1 and nand2_1 of both kits afresh with their onsets and held-out points against the committed ones, the held-out verdicts of every committed table judged again from its file, the strike's hand calculation and a second simulation, the strike deck of one adder path and one Table 3 row a kit afresh against the committed ones with the eq (2) and edge-timing study of every typical path, one row of each kit's Table 3 run again at its committed charge, the critical charge of every typical adder and chain path with its direct runs and the bare-capacitor anchor, `signoff run` on both libraries, the pending list |
 | `make paths` | mapping, timing (graph-based, and path-based in a fresh sta per path) and the path decks of the adder and the two chains at every written corner, failing on a path past 10% of ngspice; the same paths timed with the kit's own Liberty as a study, and the check of our reading of the kit's tables on the adder at the typical corners |
 | `make pincap` | the delay-matched capacitance of every input pin at the typical corners, beside the written one, into `studies/KIT/CORNER/pincap.txt`, which the report reads. Not in `make test` |
 | `make pulse` | the pulse-generation table of every cell of both kits at the typical corners into `models/`, one job a cell, longest first: the table session with each load's bisected onset and the charges added above it, then the cell's held-out points and at most two repair rounds, each an ngspice session of its own in the cell's run folder. A fresh clone's run reproduces every committed table byte for byte |

@@ -32,6 +32,19 @@ A cell's written grid is shared by all its arcs, because the unconditional timin
 
 The estimate of an interval's interpolation error comes from the second difference of each three neighbouring grid values: curvature times the interval's width squared, over 8. An interval that belongs to two triples takes the larger curvature. Splitting an interval into n parts divides the estimate by n squared, so each inserted index goes to the interval whose estimate, so divided, stands furthest over the threshold, until none is over or the six indices are spent.
 
+## The CI sample
+
+`make sample` characterises the sample of `make test` afresh at both typical corners. Every other cell and corner is written from its committed model.
+
+| cell | arcs run | written grid | fit |
+|---|---|---|---|
+| inv_1 | its one arc | refined as in `make` | τ of the kit and corner, as in `make` |
+| nor3_1 | the arc from A, the first input of its function, with its one side state (B and C at 0) | the committed model's, written as each round's grid (`jetcor/cli.tcl model_grid`) | the arc from A and A's input capacitance replace theirs in the committed model, which keeps its arcs from B and C and its τ |
+
+- **Why the grid is given.** A round of refinement needs the measured surfaces of every arc of the cell, and the arcs from B and C no longer run. So round1 runs every point that the committed grid inserts, round2 the held-out points of that grid, and round3 none.
+- **Why τ is kept.** The kept arcs hold their segments in units of the committed τ, and a cell has one τ. The fresh arc is written in that τ too, so every arc reads in ps as measured.
+- **Last digits.** In `make`, the points inserted in round2 took their windows from neighbours that round1 had measured. Here they take them from the kit grid's, so the arc's figures can move in their last digits. In our run of 2026-12-21 on 2 cores (223 s), inv_1 came out byte for byte as committed on both kits. nor3_1's Liberty at the typical corner lay within 0.0002% of `lib/` on sky130A and within 0.030% (0.048 ps) on ihp-sg13g2, against the 1% or 0.5 ps that `[[rebuilt]]` allows. The held-out gate judges the whole cell again.
+
 ## Windows
 
 A point's window comes from the delay and slew of the point measured before it, and the first point of a session has none. It starts from 100 ps of delay and slew, which four sky130 mux2_1 arcs at ss_100C_1v60 outgrow at their first grid point (10 ps, 0.5 fF). A1 to X with A0 and S at 1 has a fall delay of 469 ps there against 169 ps for the rise, so the falling output was still at 1.11 V when its first window ended at 463 ps. The whole session then failed and ran again with every window three times as long. On 2026-12-21 the pair took 5.4 minutes, and one session with the change below 1.8 minutes, on the same machine shared with other jobs.
