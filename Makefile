@@ -29,7 +29,7 @@ JETCOR_SOURCES := decks/arc_sweep.sp jetcor/deck.tcl jetcor/measure.tcl jetcor/g
 space := $() $()
 RULES := build/rules/$(subst $(space),_,$(KIT_CORNERS) $(TYPES) $(PINS)).mk
 
-.PHONY: all models model-files lib lib-from-models merge heldout corners paths pincap pulse pulses study strikes qcrit test tests sample cases fault-inv8 signoff pending report clean plain plain-check
+.PHONY: all models model-files lib lib-from-models merge heldout corners paths pincap pulse pulses study strikes qcrit qcrit-check test tests sample cases fault-inv8 signoff pending report clean plain plain-check
 .DELETE_ON_ERROR:
 
 # Whole-process wall time of a run, with the core count, for the report
@@ -233,17 +233,35 @@ strikes: $(NETLISTS)
 
 # CRITICAL CHARGE
 
-# Every typical path of these designs at both launching levels, in CI: the bisection in one
-# ngspice session a path, then the direct runs in a fresh one
+# Every typical path of these designs at both launching levels: the bisection in one ngspice
+# session a path, then the direct runs in a fresh one. make qcrit commits one study file a design.
 QCRIT_DESIGNS := adder4 chain
 
-# One path after make paths at the typical corner: LIBRARY/DESIGN/PATH
-qcrit-path/%: $(NETLISTS)
-	$(TCLSH) jetcor/cli.tcl qcrit $(call library_of,$*) $(TYPICAL_$(call library_of,$*)) $(word 2,$(subst /, ,$*)) \
-	    $(word 3,$(subst /, ,$*)) $(MODELS) build/qcrit/$(call library_of,$*)/$(word 2,$(subst /, ,$*))_$(word 3,$(subst /, ,$*)).qcrit
+# CI bisects this path of each library afresh against its committed critical charges, and holds
+# every other path's committed charges by their direct runs alone
+QCRIT_CI_DESIGN := adder4
+QCRIT_CI_PATH := 3
 
-# The CI step: every path, the bare-capacitor anchor of each kit, and each library's summary,
-# which fails on a path without a result or one that its direct runs did not hold. The stamp
+qcrit_result = build/qcrit/$(call library_of,$(1))/$(word 2,$(subst /, ,$(1)))_$(word 3,$(subst /, ,$(1))).qcrit
+qcrit_where = $(call library_of,$(1)) $(TYPICAL_$(call library_of,$(1))) $(word 2,$(subst /, ,$(1))) $(word 3,$(subst /, ,$(1)))
+
+# One path bisected after make paths at the typical corner: LIBRARY/DESIGN/PATH
+qcrit-path/%: $(NETLISTS)
+	$(TCLSH) jetcor/cli.tcl qcrit $(call qcrit_where,$*) $(MODELS) $(call qcrit_result,$*)
+
+# One path's committed critical charges held by its direct runs after make paths: LIBRARY/DESIGN/PATH
+qcrit-hold/%: $(NETLISTS)
+	$(TCLSH) jetcor/cli.tcl qcrit_hold $(call qcrit_where,$*) $(MODELS) $(STUDIES) $(call qcrit_result,$*)
+
+# Every path's result in build/qcrit, the bare-capacitor anchor of each kit, and each library's
+# summary for the report, which fails on a path without a result or one that its direct runs did
+# not hold
+QCRIT_SUMMARIES = $(foreach library,$(LIBRARIES),\
+	    $(TCLSH) jetcor/cli.tcl qcrit_anchor $(KIT_$(library)) build/qcrit/anchor_$(KIT_$(library)).txt || status=1; \
+	    $(TCLSH) jetcor/cli.tcl qcrit_summary $(library) build/qcrit/anchor_$(KIT_$(library)).txt \
+	        build/qcrit/summary_$(library).txt $(QCRIT_DESIGNS) || status=1;)
+
+# The study: every path bisected and held, then one study file a design in $(STUDIES). The stamp
 # times the paths' sessions.
 qcrit: $(NETLISTS)
 	@status=0; \
@@ -252,10 +270,24 @@ qcrit: $(NETLISTS)
 	start=$$(date +%s); \
 	$(MAKE) --no-print-directory -k -j $(JOBS) $$targets || status=1; \
 	$(call STAMP,qcrit); \
+	$(QCRIT_SUMMARIES) \
+	test $$status -eq 0 || exit 1; \
+	$(foreach library,$(LIBRARIES),$(foreach design,$(QCRIT_DESIGNS),\
+	    $(TCLSH) jetcor/cli.tcl qcrit_merge $(library) $(design) $(STUDIES) || exit 1;)) true
+
+# The CI step: the fixed path bisected afresh and every other path held, each study file against
+# the paths just timed, the fresh path against its committed result, the anchors and summaries
+qcrit-check: $(NETLISTS)
+	@status=0; \
+	rm -rf build/qcrit; \
+	targets=$$($(TCLSH) jetcor/cli.tcl qcrit_check_targets "$(LIBRARIES)" "$(QCRIT_DESIGNS)" $(QCRIT_CI_DESIGN) $(QCRIT_CI_PATH)) || exit 1; \
+	start=$$(date +%s); \
+	$(MAKE) --no-print-directory -k -j $(JOBS) $$targets || status=1; \
+	$(call STAMP,qcrit_check); \
 	$(foreach library,$(LIBRARIES),\
-	    $(TCLSH) jetcor/cli.tcl qcrit_anchor $(KIT_$(library)) build/qcrit/anchor_$(KIT_$(library)).txt || status=1; \
-	    $(TCLSH) jetcor/cli.tcl qcrit_summary $(library) build/qcrit/anchor_$(KIT_$(library)).txt \
-	        build/qcrit/summary_$(library).txt $(QCRIT_DESIGNS) || status=1;) \
+	    $(TCLSH) jetcor/cli.tcl qcrit_compare $(library) $(STUDIES) $(QCRIT_CI_DESIGN) $(QCRIT_CI_PATH) \
+	        build/qcrit/compare_$(library).txt $(QCRIT_DESIGNS) || status=1;) \
+	$(QCRIT_SUMMARIES) \
 	exit $$status
 
 # PLAIN NETLISTS
@@ -321,7 +353,7 @@ pending:
 # The README's test command; the last line counts the steps
 test:
 	@start=$$(date +%s); passed=0; failed=0; mkdir -p build/timing; : > build/timing/steps.txt; \
-	for step in tests sample lib-from-models heldout cases corners plain-check paths pulses strikes qcrit signoff pending; do \
+	for step in tests sample lib-from-models heldout cases corners plain-check paths pulses strikes qcrit-check signoff pending; do \
 	    echo "== make $$step"; begin=$$(date +%s); \
 	    if $(MAKE) --no-print-directory $$step; then passed=$$((passed + 1)); else failed=$$((failed + 1)); echo "== make $$step failed"; fi; \
 	    echo "$$step $$(( $$(date +%s) - $$begin ))" >> build/timing/steps.txt; \

@@ -1193,6 +1193,10 @@ proc jetcor::cli::strike {library corner name index tables output} {
 # Make targets of one kind for every path of the designs at each library's typical corner, the
 # paths with the most stages first
 proc jetcor::cli::path_targets {libraries names prefix} {
+    puts [join [path_targets_list $libraries $names $prefix]]
+}
+
+proc jetcor::cli::path_targets_list {libraries names prefix} {
     set targets {}
     foreach library $libraries {
         set corner [jetcor::kit::get [kit_of $library] typical]
@@ -1205,7 +1209,7 @@ proc jetcor::cli::path_targets {libraries names prefix} {
             }
         }
     }
-    puts [join [lmap target [lsort -integer -decreasing -index 0 $targets] {lindex $target 1}]]
+    return [lmap target [lsort -integer -decreasing -index 0 $targets] {lindex $target 1}]
 }
 
 proc jetcor::cli::strike_targets {libraries names} {
@@ -1293,6 +1297,72 @@ proc jetcor::cli::qcrit_targets {libraries names} {
     path_targets $libraries $names qcrit-path
 }
 
+# One path's committed critical charges held by its direct runs after make paths, into a result file
+proc jetcor::cli::qcrit_hold {library corner name index tables studies output} {
+    set design [jetcor::timedpath::design $library $corner $name [corner_models [kit_of $library] $corner]]
+    set study [jetcor::qcrit::study_path $studies [kit_of $library] $corner $name]
+    set content [jetcor::qcrit::hold_path $design $index $study $tables $output]
+    puts "$library $name path $index: the committed [dict get $content qcrit_fC] fC at launching level [dict get $content level],\
+        held by its direct runs"
+}
+
+# The CI step's targets: one path of each library bisected afresh, and every other path held at
+# its committed critical charges, the paths with the most stages first
+proc jetcor::cli::qcrit_check_targets {libraries names bisected index} {
+    set targets {}
+    foreach target [path_targets_list $libraries $names qcrit-hold] {
+        lassign [split $target /] prefix library name number
+        if {$name eq $bisected && $number == $index} {
+            set target qcrit-path/$library/$name/$number
+        }
+        lappend targets $target
+    }
+    puts [join $targets]
+}
+
+# A design's study file of a library's typical corner from every path's result of make qcrit
+proc jetcor::cli::qcrit_merge {library name studies} {
+    set kit [kit_of $library]
+    set corner [jetcor::kit::get $kit typical]
+    set design [jetcor::timedpath::design $library $corner $name [corner_models $kit $corner]]
+    set content [jetcor::qcrit::study_content $design [jetcor::qcrit::collect $library [list $name]]]
+    set path [jetcor::qcrit::study_path $studies $kit $corner $name]
+    jetcor::qcrit::same_paths $path $content $design
+    puts [jetcor::qcrit::write_study $path $content]
+}
+
+# The committed study files of a library against the paths sta timed in this run, and the path
+# bisected afresh against its committed result; the comparison goes to OUTPUT for the report
+proc jetcor::cli::qcrit_compare {library studies bisected index output args} {
+    set kit [kit_of $library]
+    set corner [jetcor::kit::get $kit typical]
+    set models [corner_models $kit $corner]
+    set problems {}
+    foreach name $args {
+        set path [jetcor::qcrit::study_path $studies $kit $corner $name]
+        if {[catch {jetcor::qcrit::same_paths $path [jetcor::qcrit::read_study $path] \
+                [jetcor::timedpath::design $library $corner $name $models]} message]} {
+            lappend problems $message
+        }
+    }
+    set fresh [jetcor::qcrit::read [jetcor::qcrit::result_path $library $bisected $index]]
+    if {[catch {jetcor::qcrit::compare $fresh [jetcor::qcrit::study_path $studies $kit $corner $bisected]} result]} {
+        lappend problems $result
+    } else {
+        file mkdir [file dirname $output]
+        set channel [open $output w]
+        puts $channel $result
+        close $channel
+        foreach row [dict get $result rows] {
+            puts "$library $bisected path $index, launching level [dict get $row level]: bisected [dict get $row fresh_fC] fC\
+                against the committed [dict get $row committed_fC] fC ([dict get $row error_pct]%, bound [dict get $result bound_pct]%)"
+        }
+    }
+    if {[llength $problems]} {
+        error [join $problems \n]
+    }
+}
+
 # The bare-capacitor anchor of a kit through the bisection
 proc jetcor::cli::qcrit_anchor {kit output} {
     set result [jetcor::qcrit::anchor $kit]
@@ -1341,8 +1411,8 @@ proc jetcor::cli::plain_check {study} {
 proc jetcor::cli::main {argv} {
     set command [lindex $argv 0]
     set arguments [lrange $argv 1 end]
-    if {$command ni {netlist arc refine model_grid fit lib rules left_out sessions heldout case typical inverter_model merge_corners corner_config corners map paths written_corners pincap pulse pulse_order pulse_compare pulse_tables pulse_hand pulse_second strike strike_targets strike_merge strike_compare strike_study table3 table3_check qcrit qcrit_targets qcrit_anchor qcrit_summary plain_order plain_arc plain_summary plain_check}} {
-        error "usage: cli.tcl netlist|arc|refine|model_grid|fit|lib|rules|left_out|sessions|heldout|case|typical|inverter_model|merge_corners|corner_config|corners|map|paths|written_corners|pincap|pulse|pulse_order|pulse_compare|pulse_tables|pulse_hand|pulse_second|strike|strike_targets|strike_merge|strike_compare|strike_study|table3|table3_check|qcrit|qcrit_targets|qcrit_anchor|qcrit_summary|plain_order|plain_arc|plain_summary|plain_check ..."
+    if {$command ni {netlist arc refine model_grid fit lib rules left_out sessions heldout case typical inverter_model merge_corners corner_config corners map paths written_corners pincap pulse pulse_order pulse_compare pulse_tables pulse_hand pulse_second strike strike_targets strike_merge strike_compare strike_study table3 table3_check qcrit qcrit_targets qcrit_hold qcrit_check_targets qcrit_merge qcrit_compare qcrit_anchor qcrit_summary plain_order plain_arc plain_summary plain_check}} {
+        error "usage: cli.tcl netlist|arc|refine|model_grid|fit|lib|rules|left_out|sessions|heldout|case|typical|inverter_model|merge_corners|corner_config|corners|map|paths|written_corners|pincap|pulse|pulse_order|pulse_compare|pulse_tables|pulse_hand|pulse_second|strike|strike_targets|strike_merge|strike_compare|strike_study|table3|table3_check|qcrit|qcrit_targets|qcrit_hold|qcrit_check_targets|qcrit_merge|qcrit_compare|qcrit_anchor|qcrit_summary|plain_order|plain_arc|plain_summary|plain_check ..."
     }
     $command {*}$arguments
 }

@@ -491,7 +491,7 @@ proc jetcor::qcrit::model_error {model_fC qcrit_fC} {
 # RESULT FILES
 
 namespace eval jetcor::qcrit {
-    variable format jetcor-qcrit-2
+    variable format jetcor-qcrit-3
 }
 
 # A figure of the model with its error against the bisection's charge: a positive charge or
@@ -556,13 +556,17 @@ proc jetcor::qcrit::check {path content} {
     if {[catch {dict size $content}]} {
         error "$path: not a critical-charge file"
     }
-    foreach key {format kit library corner design path from to stages levels qcrit_fC level model_fC model_error_pct bisection_s direct_s} {
+    foreach key {format kit library corner design path source from to stages levels qcrit_fC level model_fC model_error_pct bisection_s direct_s} {
         if {![dict exists $content $key]} {
             error "$path: no $key"
         }
     }
     if {[dict get $content format] ne $format} {
         error "$path: format '[dict get $content format]', not $format"
+    }
+    set bisected [expr {[dict get $content source] eq "bisection"}]
+    if {$bisected != [string is double -strict [dict get $content bisection_s]]} {
+        error "$path: critical charges from '[dict get $content source]' with a bisection time of '[dict get $content bisection_s]' s"
     }
     set count [llength [dict get $content stages]]
     set levels {}
@@ -610,75 +614,137 @@ proc jetcor::qcrit::model_least {levels} {
 
 # COMMANDS
 
-# One path's critical charge: the bisection, the model's figure, and the direct runs in a fresh
-# process, written to a result file whether or not the direct runs hold it. A path they do not
-# hold fails. A first stage whose pulse table is left out of the transient analyses gives the
-# path no model figure, with the reason as its limit. The model runs before the direct runs.
-proc jetcor::qcrit::run_path {design index tables output} {
+# One reported path of a design by its index
+proc jetcor::qcrit::reported_path {design index} {
     set paths [jetcor::timedpath::reported $design]
     if {![string is integer -strict $index] || $index < 1 || $index > [llength $paths]} {
         error "[dict get $design name] has no path '$index'; sta reported [llength $paths]"
     }
-    set path [lindex $paths $index-1]
-    set kit [dict get $design kit]
-    set corner [dict get $design corner]
-    set first [dict get [lindex [dict get $path stages] 0] cell]
-    set table_path [jetcor::pulse::table_path $tables $kit $corner $first]
-    set left_out [jetcor::pulsepoints::left_out $table_path]
-    if {$left_out eq ""} {
-        set table [jetcor::pulsetable::read $table_path]
-    }
+    return [lindex $paths $index-1]
+}
 
-    set start [clock milliseconds]
-    set bisection [session $design $path $index]
-    set middle [clock milliseconds]
-    set stages [jetcor::study::stage_facts $design [dict get $bisection setup stages]]
+# The first stage's pulse table, or the reason it is left out of the transient analyses
+proc jetcor::qcrit::first_table {design cell tables} {
+    set table_path [jetcor::pulse::table_path $tables [dict get $design kit] [dict get $design corner] $cell]
+    set left_out [jetcor::pulsepoints::left_out $table_path]
+    if {$left_out ne ""} {
+        return [dict create left_out $left_out]
+    }
+    return [dict create table [jetcor::pulsetable::read $table_path]]
+}
+
+# The model's figure at both launching levels from the first stage's table. A table left out
+# gives no figure, with the reason as its limit.
+proc jetcor::qcrit::model_levels {design index stages levels first} {
     set models {}
     foreach level {0 1} {
-        set block [dict get $bisection levels $level]
-        if {$left_out ne ""} {
-            dict set models $level [dict create model_fC "" limit [dict create left_out $left_out]]
+        set block [dict get $levels $level]
+        if {[dict exists $first left_out]} {
+            dict set models $level [dict create model_fC "" limit [dict create left_out [dict get $first left_out]]]
             continue
         }
-        if {[catch {model $stages [dict get $design models] $table [dict get $block entry] [lindex [dict get $block rests] 0]} found]} {
+        if {[catch {model $stages [dict get $design models] [dict get $first table] [dict get $block entry] [lindex [dict get $block rests] 0]} found]} {
             error "[dict get $design name] path $index, launching level $level: $found"
         }
         dict set models $level $found
     }
-    set direct_start [clock milliseconds]
-    set direct [jetcor::direct::session $design $index $bisection]
-    set end [clock milliseconds]
+    return $models
+}
 
-    set levels {}
+# A path's result from each level's critical charge, its direct runs and the model's figure,
+# written whether or not the direct runs hold it; a path they do not hold fails. Source names
+# where the critical charges come from, this run's bisection or a committed study file.
+proc jetcor::qcrit::write_result {design path index stages levels direct models source times output} {
+    set results {}
     set qcrits {}
     set failures {}
     foreach level {0 1} {
-        set block [dict get $bisection levels $level]
+        set block [dict get $levels $level]
         set qcrit [dict get $block qcrit_fC]
         set missed [jetcor::direct::verdict $qcrit [dict get $direct $level]]
         lappend failures {*}[lmap failure $missed {string cat "launching level $level: " $failure}]
         dict set qcrits $level $qcrit
         set model [dict get $models $level model_fC]
-        dict set levels $level [dict create entry [dict get $block entry] rests [dict get $block rests] qcrit_fC $qcrit \
+        dict set results $level [dict create entry [dict get $block entry] rests [dict get $block rests] qcrit_fC $qcrit \
             bracket_fC [dict get $block bracket_fC] runs [dict get $block runs] direct [dict get $direct $level] \
             failures $missed model_fC $model model_error_pct [model_error $model $qcrit] model_limit [dict get $models $level limit]]
     }
     lassign [least $qcrits] least_level least_fC
-    set model [model_least $levels]
+    set model [model_least $results]
     set content [dict create format $jetcor::qcrit::format \
         generator "jetcor qcrit from ngspice runs on the path decks (make qcrit)" \
-        kit $kit library [dict get $design library] corner $corner design [dict get $design name] path $index \
+        kit [dict get $design kit] library [dict get $design library] corner [dict get $design corner] \
+        design [dict get $design name] path $index source $source \
         from [dict get $path startpoint] to [dict get $path endpoint] \
         stages $stages qcrit_fC $least_fC level $least_level \
-        model_fC $model model_error_pct [model_error $model $least_fC] \
-        bisection_s [format %.1f [expr {($middle - $start) / 1000.0}]] \
-        direct_s [format %.1f [expr {($end - $direct_start) / 1000.0}]] levels $levels]
+        model_fC $model model_error_pct [model_error $model $least_fC] {*}$times levels $results]
     check $output $content
     jetcor::write_generated $output "Generated by jetcor qcrit from ngspice runs on the path decks; edit the method, not this file" $content stages
     if {[llength $failures]} {
         error "[dict get $design name] path $index: critical charge not held by its direct runs: [join $failures {; }]"
     }
     return $content
+}
+
+# One path's critical charge: the bisection, the model's figure, and the direct runs in a fresh
+# process. The model runs before the direct runs.
+proc jetcor::qcrit::run_path {design index tables output} {
+    set path [reported_path $design $index]
+    set first [first_table $design [dict get [lindex [dict get $path stages] 0] cell] $tables]
+
+    set start [clock milliseconds]
+    set bisection [session $design $path $index]
+    set middle [clock milliseconds]
+    set stages [jetcor::study::stage_facts $design [dict get $bisection setup stages]]
+    set models [model_levels $design $index $stages [dict get $bisection levels] $first]
+    set direct_start [clock milliseconds]
+    set direct [jetcor::direct::session $design $index $bisection]
+    set end [clock milliseconds]
+    set times [dict create bisection_s [format %.1f [expr {($middle - $start) / 1000.0}]] \
+        direct_s [format %.1f [expr {($end - $direct_start) / 1000.0}]]]
+    return [write_result $design $path $index $stages [dict get $bisection levels] $direct $models bisection $times $output]
+}
+
+# One path's committed critical charges held by its direct runs in a fresh process, with the
+# model's figure from the pulse tables. The committed path must be the one sta reported in this
+# run, stage by stage, and each level's entry and resting levels must follow from it as before.
+proc jetcor::qcrit::hold_path {design index study tables output} {
+    set path [reported_path $design $index]
+    set first [first_table $design [dict get [lindex [dict get $path stages] 0] cell] $tables]
+    set content [read_study $study]
+    set record ""
+    foreach candidate [dict get $content paths] {
+        if {[dict get $candidate path] == $index} {
+            set record $candidate
+        }
+    }
+    if {$record eq ""} {
+        error "$study: no [dict get $design name] path $index"
+    }
+    set folder [run_folder [dict get $design library] [dict get $design corner] [dict get $design name] $index direct]
+    set setup [jetcor::timedpath::path $design $path $index $folder]
+    set stages [jetcor::study::stage_facts $design [dict get $setup stages]]
+    set problems [path_differences $record $path $stages]
+    if {[llength $problems]} {
+        error "$study: [dict get $design name] path $index is no longer the path that sta timed: [join $problems {; }]"
+    }
+
+    set levels {}
+    set kit [dict get $design kit]
+    foreach level {0 1} {
+        set block [dict get $record levels $level]
+        set entry [jetcor::strikedeck::first_entry $kit [dict get $setup stages] $level]
+        set rests [jetcor::strikedeck::resting $kit [dict get $setup stages] $level]
+        if {$entry ne [dict get $block entry] || $rests ne [dict get $block rests]} {
+            error "$study: [dict get $design name] path $index, launching level $level: entry {[dict get $block entry]} resting at {[dict get $block rests]}, where the path gives {$entry} resting at {$rests}"
+        }
+        dict set levels $level $block
+    }
+    set models [model_levels $design $index $stages $levels $first]
+    set start [clock milliseconds]
+    set direct [jetcor::direct::session $design $index [dict create setup $setup levels $levels]]
+    set times [dict create bisection_s "" direct_s [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]]
+    return [write_result $design $path $index $stages $levels $direct $models $study $times $output]
 }
 
 # Every path's result of some designs at a library's typical corner, against sta's report of
@@ -728,4 +794,255 @@ proc jetcor::qcrit::least_path {records} {
         dict set values "[dict get $record design] [dict get $record path]" [dict get $record qcrit_fC]
     }
     return [least $values]
+}
+
+# STUDY FILES
+
+namespace eval jetcor::qcrit {
+    variable study_format jetcor-qcrit-study-1
+}
+
+proc jetcor::qcrit::study_path {folder kit corner name} {
+    return [file join $folder $kit $corner $name.qcrit]
+}
+
+# The last step's bracket in percent, which bounds how far two bisections of one path may part
+proc jetcor::qcrit::bracket_pct {} {
+    variable bottom_fC
+    variable top_fC
+    variable steps
+    return [expr {(pow($top_fC / $bottom_fC, 1.0 / (1 << $steps)) - 1) * 100}]
+}
+
+# Settings that a study file's charges depend on
+proc jetcor::qcrit::study_inputs {} {
+    variable bottom_fC
+    variable top_fC
+    variable steps
+    set strike [jetcor::strike::inputs]
+    return [dict create tau_a_ps [dict get $strike tau_a_ps] tau_b_ps [dict get $strike tau_b_ps] \
+        delay_ps [dict get $strike delay_ps] path_step_ps $jetcor::strike::path_step_ps \
+        bottom_fC $bottom_fC top_fC $top_fC steps $steps margin_pct $jetcor::direct::margin_pct \
+        margin_fC $jetcor::direct::margin_fC charge_pct $jetcor::direct::charge_pct]
+}
+
+# What a study file keeps of a path's result: its stages, and each level's search and direct
+# runs. The model's figure is left out, since each run takes it from the pulse tables of the day.
+proc jetcor::qcrit::study_record {result} {
+    set levels {}
+    foreach level {0 1} {
+        dict set levels $level [dict filter [dict get $result levels $level] key entry rests qcrit_fC bracket_fC runs direct]
+    }
+    return [dict create path [dict get $result path] from [dict get $result from] to [dict get $result to] \
+        stages [lmap stage [dict get $result stages] {lrange $stage 0 end}] qcrit_fC [dict get $result qcrit_fC] level [dict get $result level] levels $levels]
+}
+
+proc jetcor::qcrit::study_content {design records} {
+    return [dict create format $jetcor::qcrit::study_format generator "jetcor qcrit from ngspice runs on the path decks (make qcrit)" \
+        kit [dict get $design kit] library [dict get $design library] corner [dict get $design corner] \
+        design [dict get $design name] inputs [study_inputs] paths [lmap record $records {study_record $record}]]
+}
+
+# One committed path: its stages, and at each level a positive critical charge at the top of its
+# bracket, resting levels for every stage, and direct runs that hold it
+proc jetcor::qcrit::check_study_path {where record} {
+    foreach key {path from to stages qcrit_fC level levels} {
+        if {![dict exists $record $key]} {
+            error "$where: no $key"
+        }
+    }
+    set stages [dict get $record stages]
+    if {![llength $stages]} {
+        error "$where: no stages"
+    }
+    set number 0
+    foreach stage $stages {
+        incr number
+        if {[catch {dict size $stage}]} {
+            error "$where, stage $number: not a record"
+        }
+        foreach key $jetcor::study::stage_keys {
+            if {![dict exists $stage $key]} {
+                error "$where, stage $number: no $key"
+            }
+        }
+        set load [dict get $stage load_fF]
+        if {![string is double -strict $load] || $load <= 0} {
+            error "$where, stage $number: load '$load' fF is not a positive number"
+        }
+    }
+    set charges {}
+    foreach level {0 1} {
+        set at "$where, launching level $level"
+        if {![dict exists $record levels $level]} {
+            error "$where: no launching level $level"
+        }
+        set block [dict get $record levels $level]
+        foreach key {entry rests qcrit_fC bracket_fC runs direct} {
+            if {![dict exists $block $key]} {
+                error "$at: no $key"
+            }
+        }
+        set qcrit [dict get $block qcrit_fC]
+        if {![string is double -strict $qcrit] || $qcrit <= 0} {
+            error "$at: critical charge '$qcrit' fC is not a positive number"
+        }
+        set bracket [dict get $block bracket_fC]
+        if {[llength $bracket] != 2 || ![string is double -strict [lindex $bracket 0]] || [lindex $bracket 1] != $qcrit
+            || [lindex $bracket 0] >= $qcrit} {
+            error "$at: bracket '$bracket' fC does not close on the critical charge $qcrit fC"
+        }
+        if {[llength [dict get $block rests]] != [llength $stages]} {
+            error "$at: [llength [dict get $block rests]] resting levels for [llength $stages] stages"
+        }
+        set direct [dict get $block direct]
+        if {[catch {dict size $direct}]} {
+            error "$at: direct runs '$direct' are not a record"
+        }
+        dict for {side run} $direct {
+            if {$side ni {lower higher} || [catch {dict size $run}] || ![dict exists $run charge_fC] || ![dict exists $run delivered_fC]
+                || ![dict exists $run crossed] || ![string is double -strict [dict get $run charge_fC]]
+                || ![string is double -strict [dict get $run delivered_fC]] || [dict get $run crossed] ni {0 1}} {
+                error "$at: garbled $side direct run '$run'"
+            }
+        }
+        set failures [jetcor::direct::verdict $qcrit $direct]
+        if {[llength $failures]} {
+            error "$at: the direct runs did not hold it: [join $failures {; }]"
+        }
+        dict set charges $level $qcrit
+    }
+    lassign [least $charges] level value
+    if {$level != [dict get $record level] || $value != [dict get $record qcrit_fC]} {
+        error "$where: critical charge [dict get $record qcrit_fC] fC at level [dict get $record level], where the levels give $value fC at level $level"
+    }
+}
+
+# A study file of one design: its settings the method's of today, and its paths numbered from 1
+proc jetcor::qcrit::check_study {path content} {
+    variable study_format
+    if {[catch {dict size $content}]} {
+        error "$path: not a critical-charge study file"
+    }
+    foreach key {format generator kit library corner design inputs paths} {
+        if {![dict exists $content $key]} {
+            error "$path: no $key"
+        }
+    }
+    if {[dict get $content format] ne $study_format} {
+        error "$path: format '[dict get $content format]', not $study_format"
+    }
+    dict for {key value} [study_inputs] {
+        if {![dict exists $content inputs $key] || ![string is double -strict [dict get $content inputs $key]]
+            || [dict get $content inputs $key] != $value} {
+            error "$path: made with $key '[expr {[dict exists $content inputs $key] ? [dict get $content inputs $key] : ""}]', where the method now has $value"
+        }
+    }
+    if {![llength [dict get $content paths]]} {
+        error "$path: no paths"
+    }
+    set number 0
+    foreach record [dict get $content paths] {
+        incr number
+        if {[catch {dict size $record}] || ![dict exists $record path] || [dict get $record path] ne $number} {
+            error "$path: path $number is not the file's path $number"
+        }
+        check_study_path "$path, path $number" $record
+    }
+    return $content
+}
+
+proc jetcor::qcrit::read_study {path} {
+    return [check_study $path [jetcor::read_generated $path "critical-charge study file"]]
+}
+
+proc jetcor::qcrit::write_study {path content} {
+    check_study $path $content
+    return [jetcor::write_generated $path "Generated by jetcor qcrit from ngspice runs on the path decks (make qcrit); edit the method, not this file" $content paths]
+}
+
+# Where a committed path differs from a path of sta's report with its stages as the study keeps
+# them: its ends, and each stage's instance, cell, pins, side state and load
+proc jetcor::qcrit::path_differences {record path stages} {
+    set problems {}
+    foreach key {from to} theirs [list [dict get $path startpoint] [dict get $path endpoint]] {
+        if {[dict get $record $key] ne $theirs} {
+            lappend problems "$key [dict get $record $key], timed $theirs"
+        }
+    }
+    set ours [dict get $record stages]
+    if {[llength $ours] != [llength $stages]} {
+        lappend problems "[llength $ours] stages, timed [llength $stages]"
+        return $problems
+    }
+    set number 0
+    foreach committed $ours timed $stages {
+        incr number
+        foreach key $jetcor::study::stage_keys {
+            set value [dict get $committed $key]
+            set other [dict get $timed $key]
+            if {$key eq "load_fF" ? !([string is double -strict $other] && $value == $other) : $value ne $other} {
+                lappend problems "stage $number ([dict get $committed instance]) $key {$value}, timed {$other}"
+            }
+        }
+    }
+    return $problems
+}
+
+# A study file against sta's report of this run: every path sta reported, and each the same path
+proc jetcor::qcrit::same_paths {path content design} {
+    set paths [jetcor::timedpath::reported $design]
+    set records [dict get $content paths]
+    set problems {}
+    if {[llength $records] != [llength $paths]} {
+        lappend problems "[llength $records] paths, sta reported [llength $paths]"
+    }
+    foreach record $records timed $paths {
+        if {$record eq "" || $timed eq ""} {
+            break
+        }
+        set stages [jetcor::study::stage_facts $design [jetcor::timedpath::stages [dict get $design models] $timed]]
+        foreach problem [path_differences $record $timed $stages] {
+            lappend problems "path [dict get $record path]: $problem"
+        }
+    }
+    if {[llength $problems]} {
+        error "$path is no longer the result of the paths that sta timed:\n[join $problems \n]"
+    }
+}
+
+# A path bisected in this run against its committed result: the same path, and each level's
+# critical charge within the last step's bracket
+proc jetcor::qcrit::compare {fresh study} {
+    set bound [bracket_pct]
+    set content [read_study $study]
+    set index [dict get $fresh path]
+    set record ""
+    foreach candidate [dict get $content paths] {
+        if {[dict get $candidate path] == $index} {
+            set record $candidate
+        }
+    }
+    if {$record eq ""} {
+        error "$study: no path $index"
+    }
+    set problems [path_differences $record [dict create startpoint [dict get $fresh from] endpoint [dict get $fresh to]] [dict get $fresh stages]]
+    if {[llength $problems]} {
+        error "$study: path $index is not the path bisected in this run: [join $problems {; }]"
+    }
+    set rows {}
+    set misses {}
+    foreach level {0 1} {
+        set ours [dict get $fresh levels $level qcrit_fC]
+        set theirs [dict get $record levels $level qcrit_fC]
+        set error [expr {100.0 * ($ours - $theirs) / $theirs}]
+        lappend rows [dict create level $level fresh_fC $ours committed_fC $theirs error_pct [format %.4f $error]]
+        if {abs($error) > $bound} {
+            lappend misses "launching level $level: $ours fC against the committed $theirs fC ([format %+.3f $error]%), past [format %.2f $bound]%"
+        }
+    }
+    if {[llength $misses]} {
+        error "$study, path $index: [join $misses {; }]"
+    }
+    return [dict create design [dict get $fresh design] path $index bound_pct [format %.4f $bound] rows $rows]
 }

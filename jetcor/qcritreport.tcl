@@ -7,6 +7,10 @@ proc jetcor::qcritreport::summary_path {library} {
     return [file join build qcrit summary_$library.txt]
 }
 
+proc jetcor::qcritreport::compare_path {library} {
+    return [file join build qcrit compare_$library.txt]
+}
+
 proc jetcor::qcritreport::charge {value} {
     return [expr {$value eq "" ? "none" : [format "%.4g fC" $value]}]
 }
@@ -81,7 +85,23 @@ proc jetcor::qcritreport::lines {library} {
     set charges [lsort -real $jetcor::strike::charges_fC]
     set span [expr {[lindex $charges end] / double([lindex $charges 0])}]
 
-    lappend lines "Each typical path of [join [dict get $summary designs] { and }] has one bisection session. Its deck is the strike deck of the path: the launching input held at 0 and then at 1, each with its own resting levels, and the strike on the first stage's output through the diffusion that pulls it off its rail. Each level's bisection runs on log Q from $jetcor::qcrit::bottom_fC fC to [format %g $jetcor::qcrit::top_fC] fC. Both ends run first and only the top may cross, then $jetcor::qcrit::steps steps leave a bracket of [format %.2f [expr {(pow($jetcor::qcrit::top_fC / $jetcor::qcrit::bottom_fC, 1.0 / (1 << $jetcor::qcrit::steps)) - 1) * 100}]]%, and the bracket's top is the level's critical charge. A run ends at the path end's first time point past VDD/2, and a run that does not cross runs its whole window, again with a longer one while an output is off its rail. The path's critical charge is the smaller level's."
+    set bisected [lmap record $records {
+        if {[dict get $record source] ne "bisection"} continue
+        string cat [dict get $record design] " " [dict get $record path]
+    }]
+    set held [expr {[llength $records] - [llength $bisected]}]
+    lappend lines "\`make qcrit\` bisects every typical path of [join [dict get $summary designs] { and }] and commits each design's critical charges with the path they were found on, stage by stage (\`studies/[dict get $anchor kit]/[dict get $anchor corner]/DESIGN.qcrit\`). \`make test\` bisects one path of the kit afresh and holds its charges to the committed ones within the last step's bracket, and holds every other path's committed charges by their direct runs alone. A committed path that is no longer the path \`make paths\` timed, in its ends, cells, pins, side states or loads, fails the step. In the run reported here [llength $bisected] of [llength $records] paths ran their bisection ([expr {[llength $bisected] ? [join $bisected {, }] : "none"}]) and $held stood at their committed charges."
+    lappend lines ""
+    set compare [compare_path $library]
+    if {[llength $bisected] && $held && [file isfile $compare]} {
+        set found [jetcor::pulsereport::check_dict $compare [jetcor::report::read_text $compare] {design path bound_pct rows}]
+        set parts [lmap row [dict get $found rows] {
+            format "%.6g fC against %.6g fC at level %s (%+.3f%%)" [dict get $row fresh_fC] [dict get $row committed_fC] [dict get $row level] [dict get $row error_pct]
+        }]
+        lappend lines "[dict get $found design] path [dict get $found path] bisected afresh gives [join $parts { and }], within the bound of [format %.2f [dict get $found bound_pct]]%."
+        lappend lines ""
+    }
+    lappend lines "A path's bisection is one session. Its deck is the strike deck of the path: the launching input held at 0 and then at 1, each with its own resting levels, and the strike on the first stage's output through the diffusion that pulls it off its rail. Each level's bisection runs on log Q from $jetcor::qcrit::bottom_fC fC to [format %g $jetcor::qcrit::top_fC] fC. Both ends run first and only the top may cross, then $jetcor::qcrit::steps steps leave a bracket of [format %.2f [expr {(pow($jetcor::qcrit::top_fC / $jetcor::qcrit::bottom_fC, 1.0 / (1 << $jetcor::qcrit::steps)) - 1) * 100}]]%, and the bracket's top is the level's critical charge. A run ends at the path end's first time point past VDD/2, and a run that does not cross runs its whole window, again with a longer one while an output is off its rail. The path's critical charge is the smaller level's."
     lappend lines ""
     lappend lines "The direct runs of a path are a fresh ngspice process on a deck that its own writer builds, with its own conversion from fC to coulombs. At each level they strike the critical charge less and more the margin, [format %g $jetcor::direct::margin_pct]% or [format %g $jetcor::direct::margin_fC] fC whichever is larger. The lower must not cross and the higher must, and the strike current integrated from t0 to the window's end must equal the requested charge within [format %g $jetcor::direct::charge_pct]%."
     lappend lines ""
@@ -95,10 +115,14 @@ proc jetcor::qcritreport::lines {library} {
     set within 0
     set bisection_s 0.0
     set direct_s 0.0
+    set sessions 0
     foreach record $records {
         set stages [dict get $record stages]
         set first [lindex $stages 0]
         set name "[dict get $record design] [dict get $record path]"
+        if {[dict get $record source] eq "bisection" && $held} {
+            append name " (bisected)"
+        }
         set row [list $name "[dict get $record from] to [dict get $record to]" [llength $stages] \
             "[dict get $first type] [dict get $first from_pin]"]
         set model_row [list $name]
@@ -116,7 +140,10 @@ proc jetcor::qcritreport::lines {library} {
         lappend rows $row
         lappend model_rows $model_row
         incr within [expr {![past [dict get $record model_error_pct]]}]
-        set bisection_s [expr {$bisection_s + [dict get $record bisection_s]}]
+        if {[dict get $record source] eq "bisection"} {
+            set bisection_s [expr {$bisection_s + [dict get $record bisection_s]}]
+            incr sessions
+        }
         set direct_s [expr {$direct_s + [dict get $record direct_s]}]
     }
     lappend lines {*}[jetcor::report::markdown_table {path {from, to} stages {first stage} {Qcrit, input at 0} {direct runs at 0} \
@@ -150,10 +177,11 @@ proc jetcor::qcritreport::lines {library} {
 
     # TIME
     lappend lines {*}[jetcor::report::markdown_table {run {wall time}} [list \
-        [list "every path's bisection and direct runs in \`make qcrit\` of the last \`make test\`, both kits" [jetcor::report::timing_line build/timing/qcrit.txt]] \
-        [list "the whole \`make qcrit\` step with the anchors and summaries" [jetcor::pulsereport::step_line build/timing/steps.txt qcrit build/timing/test.txt]] \
-        [list "this kit's bisection sessions, one core each, summed" [format "%.0f s" $bisection_s]] \
-        [list "this kit's direct processes, one core each, summed" [format "%.0f s" $direct_s]]]]
+        [list "every path bisected and held in the last \`make qcrit\`, both kits" [jetcor::report::timing_line build/timing/qcrit.txt]] \
+        [list "the paths' sessions of \`make qcrit-check\` in the last \`make test\`, both kits" [jetcor::report::timing_line build/timing/qcrit_check.txt]] \
+        [list "the whole \`make qcrit-check\` step with the comparisons, anchors and summaries" [jetcor::pulsereport::step_line build/timing/steps.txt qcrit-check build/timing/test.txt]] \
+        [list "this kit's bisection sessions ($sessions), one core each, summed" [format "%.0f s" $bisection_s]] \
+        [list "this kit's direct processes ([llength $records]), one core each, summed" [format "%.0f s" $direct_s]]]]
     lappend lines ""
     return $lines
 }

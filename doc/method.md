@@ -267,7 +267,17 @@ Table 3 in its regime from the same run, each mean over the rows whose n4 is not
 
 ## Critical charge
 
-A path's critical charge is the least charge on its first stage's output for which the path's end crosses VDD/2. `make qcrit` finds it for every typical path of adder4 and chain on both kits, 24 paths, in every `make test`. Each path has one bisection session on its strike deck with both launching levels, then one fresh ngspice process of direct runs on a deck written apart. The bare-capacitor anchor runs through the same bisection. Results go to `build/qcrit/LIBRARY/DESIGN_PATH.qcrit`, and the report section to `reports/*.md`.
+A path's critical charge is the least charge on its first stage's output for which the path's end crosses VDD/2. `make qcrit` finds it for every typical path of adder4 and chain on both kits, 24 paths. Each path has one bisection session on its strike deck with both launching levels, then one fresh ngspice process of direct runs on a deck written apart. The bare-capacitor anchor runs through the same bisection. Each path's result goes to `build/qcrit/LIBRARY/DESIGN_PATH.qcrit`, and `make qcrit` commits one study file a design, `studies/KIT/CORNER/DESIGN.qcrit`.
+
+`make qcrit-check` is the step of `make test` (R6-4). It bisects adder4 path 3 of each library afresh, and runs only the direct runs of every other path at its committed charges, one process a path. The model's figure of every path is computed again in each run from the committed pulse tables, so it is never frozen into the study files. The report section (`reports/*.md`) reads the step's results.
+
+| file or check | what it holds or does | where |
+|---|---|---|
+| study file | each path's ends and stages (instance, cell, pins, side state, load), and at each level its entry, resting levels, critical charge, bracket, bisection runs and direct runs, with the settings the charges depend on (τa, τb, t0, step, bracket, steps, margins) | `jetcor/qcrit.tcl` |
+| reading it | a missing file, another format, other settings, a path out of order, a charge not at its bracket's top, and direct runs that do not hold it fail | `jetcor/qcrit.tcl` |
+| the path just timed | a study file with a path more or less than sta reported, or a path whose ends or any stage's instance, cell, pins, side state or load (to the 0.0001 fF that sta prints) differ from this run's `make paths`, fails. Each held path checks its own path, and its entry and resting levels, before it runs | `jetcor/qcrit.tcl` |
+| the path bisected in CI | adder4 path 3 of each library (`QCRIT_CI_DESIGN`, `QCRIT_CI_PATH`), held to its committed charges at both levels within the last step's bracket, 0.28%, and by its own direct runs | `jetcor/qcrit.tcl` |
+| the paths held in CI | every other path: its committed charge at each level less and more the margin, in a fresh process | `jetcor/qcrit.tcl`, `jetcor/direct.tcl` |
 
 | setting | value | where |
 |---|---|---|
@@ -284,7 +294,7 @@ A path's critical charge is the least charge on its first stage's output for whi
 | the model's figure | at each level, the least charge at which eq (2) carries the first stage's lookup to the path's end, bisected geometrically between the table's least and largest listed charges in 16 steps (0.011%). A lookup that fails fails the figure. It carries no pass mark. We expect each path within 5% of ngspice, and the report names every level past it with what sets its figure | `jetcor/qcrit.tcl` |
 | planted fault | `tests/faults/q_read_as_pc.patch` makes the charge reader take fC as pC. Its `[[fault]]` entry runs adder4 path 3 of the library and must print that the direct runs do not hold it | `signoff/*.toml` |
 
-Results of the `make test` of the clean-clone CI run of c6f94bd on 2 cores, from `reports/*.md`. The critical charges are those of the `make test` of ba0e8c9 to four digits.
+Results of the `make test` of the clean-clone CI run of c6f94bd on 2 cores, from `reports/*.md`. The critical charges are those of the `make test` of ba0e8c9 to four digits, and so are those of the committed study files.
 
 | kit | paths held by their direct runs | least critical charge | levels, smaller on | anchor, C VDD/2 | model within 5% of ngspice | model's error on the path's figure |
 |---|---|---|---|---|---|---|
@@ -296,3 +306,4 @@ Results of the `make test` of the clean-clone CI run of c6f94bd on 2 cores, from
 - **Six digits.** The direct deck writes its charges to six digits, so a run may lie a millionth inside its margin. The first run of `make qcrit` failed four paths that way (sg13g2 adder4 path 2, level 1: 126.258 fC against 126.25785 fC). The verdict allows 1e-5 of rounding, far inside the 5% margin.
 - **The fault.** With charges read as pC, the bisection's bottom strikes 10 fC and its top 1 nC. Every path's critical charge lies above 10 fC, so the bracket still holds and the search ends a thousand times low, 0.0868 fC and 0.0772 fC on sg13g2's adder4 path 3. Less 1 fC is no charge, so the lower run is not made, and the higher run at 1.087 fC does not cross. Both kits' faults check catches it by value. The anchor would miss by the same factor.
 - **The model's figure.** Bisected on the lookup, it no longer steps along the charge list. sky130's chain path 2 at level 1 is 66.36 fC against 63.64 fC in ngspice (+4.28%), where the stepped figure was 100 fC (+57%). The report names each level past 5% with what sets its figure. On every such level eq (2) carries the first stage's pulse to a stage whose d it does not pass just below the figure, mostly an xor2_1, and on sky130's adder paths at level 0 it keeps pulses that ngspice removes, so the figure lies 9 to 15% low. The study counts 302 later stages of sky130 and 170 of sg13g2 where ngspice's pulse is gone and eq (2)'s is not. The lookup itself is held to its held-out points within 5% or 5 ps, so what is left is eq (2) and the first stage in the circuit, whose width near the onset departs from the table's plain capacitor load (45 of sky130's 368 first stages and 56 of sg13g2's 362 lie past 5% of their tables).
+- **CI share (R6-4).** We ran both on 2 cores by taskset, JOBS=2, in one tree on 2026-12-21, after `make paths` at the typical corners. `make qcrit` took 239 s, 236 s of them the paths' sessions, and its second run wrote every study file with the same figures. `make qcrit-check` took 98 s, 95 s of them the paths' sessions. Its sessions summed 175 s of one core: the two bisections 18 s on sky130A and 15 s on ihp-sg13g2, and the direct processes 112 s and 30 s, where each of sky130A's loads the kit's models afresh.
