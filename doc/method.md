@@ -32,6 +32,19 @@ A cell's written grid is shared by all its arcs, because the unconditional timin
 
 The estimate of an interval's interpolation error comes from the second difference of each three neighbouring grid values: curvature times the interval's width squared, over 8. An interval that belongs to two triples takes the larger curvature. Splitting an interval into n parts divides the estimate by n squared, so each inserted index goes to the interval whose estimate, so divided, stands furthest over the threshold, until none is over or the six indices are spent.
 
+## The CI sample
+
+`make sample` characterises the sample of `make test` afresh at both typical corners. Every other cell and corner is written from its committed model.
+
+| cell | arcs run | written grid | fit |
+|---|---|---|---|
+| inv_1 | its one arc | refined as in `make` | τ of the kit and corner, as in `make` |
+| nor3_1 | the arc from A, the first input of its function, with its one side state (B and C at 0) | the committed model's, written as each round's grid (`jetcor/cli.tcl model_grid`) | the arc from A and A's input capacitance replace theirs in the committed model, which keeps its arcs from B and C and its τ |
+
+- **Why the grid is given.** A round of refinement needs the measured surfaces of every arc of the cell, and the arcs from B and C no longer run. So round1 runs every point that the committed grid inserts, round2 the held-out points of that grid, and round3 none.
+- **Why τ is kept.** The kept arcs hold their segments in units of the committed τ, and a cell has one τ. The fresh arc is written in that τ too, so every arc reads in ps as measured.
+- **Last digits.** In `make`, the points inserted in round2 took their windows from neighbours that round1 had measured. Here they take them from the kit grid's, so the arc's figures can move in their last digits. In our run of 2026-12-21 on 2 cores (223 s), inv_1 came out byte for byte as committed on both kits. nor3_1's Liberty at the typical corner lay within 0.0002% of `lib/` on sky130A and within 0.030% (0.048 ps) on ihp-sg13g2, against the 1% or 0.5 ps that `[[rebuilt]]` allows. The held-out gate judges the whole cell again.
+
 ## Windows
 
 A point's window comes from the delay and slew of the point measured before it, and the first point of a session has none. It starts from 100 ps of delay and slew, which four sky130 mux2_1 arcs at ss_100C_1v60 outgrow at their first grid point (10 ps, 0.5 fF). A1 to X with A0 and S at 1 has a fall delay of 469 ps there against 169 ps for the rise, so the falling output was still at 1.11 V when its first window ended at 463 ps. The whole session then failed and ran again with every window three times as long. On 2026-12-21 the pair took 5.4 minutes, and one session with the change below 1.8 minutes, on the same machine shared with other jobs.
@@ -115,7 +128,7 @@ We time three designs per written corner: `designs/adder4.v`, a 4-bit ripple-car
 
 ## Delay-matched pin capacitance
 
-`make pincap` measures, at the typical corner of each kit, the plain capacitor that gives an inv_1 driver the same delay as a real input pin. signoff holds the written capacitance, charge over swing, only within a factor of 1.35, and a path stage into a real gate ran 15% faster than into a capacitor of the gate's Liberty capacitance (P-5). The study has no pass mark, and the written capacitance keeps its method.
+`make pincap` measures, at the typical corner of each kit, the plain capacitor that gives an inv_1 driver the same delay as a real input pin. signoff holds the written capacitance, charge over swing, only within a factor of 1.35, and a path stage into a real gate ran 15% faster than into a capacitor of the gate's Liberty capacitance (P-5). The study has no pass mark, and the written capacitance keeps its method. It writes one study file a kit, `studies/KIT/CORNER/pincap.txt`, from the committed models, and the report reads that file. `make test` does not run it (R6-4).
 
 | setting | value | where |
 |---|---|---|
@@ -124,9 +137,10 @@ We time three designs per written corner: `designs/adder4.v`, a 4-bit ripple-car
 | delay | the ramp's input threshold to the pin's output threshold, one tran per pin edge from the operating point | `jetcor/pincap.tcl` |
 | sweep | plain capacitors at 12 a decade from half the smallest written capacitance to twice the largest, read linearly between the two around the pin's delay | `jetcor/pincap.tcl` |
 | check | nand2_1 A rise, the matched capacitor in a fresh ngspice, within 0.5% of the pin's delay | `jetcor/pincap.tcl` |
+| study file | the run's facts, the check, and each pin edge's written and delay-matched capacitance and delay, written before a miss of the check fails the step | `jetcor/pincap.tcl` |
 
 - **Sessions.** Each cell's pins are one session and the plain capacitors another, eight a kit. A session holds all its circuits in one netlist, and each run gives the ramp to its own driver alone through a controlled source. A deck that switches circuits with `.if` fails on sky130A, whose model library leaves parameters of unused models undefined, and circuits loaded one after another in a session took 20 to 30 s a load after the first. Every idle circuit is computed in every run, which is why no session holds more than one cell.
-- **Results.** In `make pincap` of 2026-12-20 on 8 cores, sky130A took 110 s and ihp-sg13g2 28 s. The delay-matched capacitance came out under the written one on every pin edge but sky130 xor2_1 B rise (+4.4%). On average it was 10% under on sky130 pin rise and 20% on pin fall, and 24% and 27% under on sg13g2. On sg13g2, 18 of 30 pin edges have a written capacitance more than 1.35 times the delay-matched one. The tables per pin and edge are in `reports/LIBRARY.md`.
+- **Results.** In `make pincap` of 2026-12-20 on 8 cores, sky130A took 110 s and ihp-sg13g2 28 s. The committed study files come from the `make pincap` of 2026-12-21 on 2 cores, 72 s in all, and give the same figures as below. The delay-matched capacitance came out under the written one on every pin edge but sky130 xor2_1 B rise (+4.4%). On average it was 10% under on sky130 pin rise and 20% on pin fall, and 24% and 27% under on sg13g2. On sg13g2, 18 of 30 pin edges have a written capacitance more than 1.35 times the delay-matched one. The tables per pin and edge are in `reports/LIBRARY.md`.
 - **Why they differ.** We read the gap as Miller charge, which no run here separated. The written capacitance takes the whole charge of the input swing, the charge of the output's move through the gate-drain overlap included. At the middle load the output moves late, so much of that charge would arrive after the pin has crossed its threshold, where the driver's delay no longer sees it.
 
 
@@ -253,7 +267,17 @@ Table 3 in its regime from the same run, each mean over the rows whose n4 is not
 
 ## Critical charge
 
-A path's critical charge is the least charge on its first stage's output for which the path's end crosses VDD/2. `make qcrit` finds it for every typical path of adder4 and chain on both kits, 24 paths, in every `make test`. Each path has one bisection session on its strike deck with both launching levels, then one fresh ngspice process of direct runs on a deck written apart. The bare-capacitor anchor runs through the same bisection. Results go to `build/qcrit/LIBRARY/DESIGN_PATH.qcrit`, and the report section to `reports/*.md`.
+A path's critical charge is the least charge on its first stage's output for which the path's end crosses VDD/2. `make qcrit` finds it for every typical path of adder4 and chain on both kits, 24 paths. Each path has one bisection session on its strike deck with both launching levels, then one fresh ngspice process of direct runs on a deck written apart. The bare-capacitor anchor runs through the same bisection. Each path's result goes to `build/qcrit/LIBRARY/DESIGN_PATH.qcrit`, and `make qcrit` commits one study file a design, `studies/KIT/CORNER/DESIGN.qcrit`.
+
+`make qcrit-check` is the step of `make test` (R6-4). It bisects adder4 path 3 of each library afresh, and runs only the direct runs of every other path at its committed charges, one process a path. The model's figure of every path is computed again in each run from the committed pulse tables, so it is never frozen into the study files. The report section (`reports/*.md`) reads the step's results.
+
+| file or check | what it holds or does | where |
+|---|---|---|
+| study file | each path's ends and stages (instance, cell, pins, side state, load), and at each level its entry, resting levels, critical charge, bracket, bisection runs and direct runs, with the settings the charges depend on (τa, τb, t0, step, bracket, steps, margins) | `jetcor/qcrit.tcl` |
+| reading it | a missing file, another format, other settings, a path out of order, a charge not at its bracket's top, and direct runs that do not hold it fail | `jetcor/qcrit.tcl` |
+| the path just timed | a study file with a path more or less than sta reported, or a path whose ends or any stage's instance, cell, pins, side state or load (to the 0.0001 fF that sta prints) differ from this run's `make paths`, fails. Each held path checks its own path, and its entry and resting levels, before it runs | `jetcor/qcrit.tcl` |
+| the path bisected in CI | adder4 path 3 of each library (`QCRIT_CI_DESIGN`, `QCRIT_CI_PATH`), held to its committed charges at both levels within the last step's bracket, 0.28%, and by its own direct runs | `jetcor/qcrit.tcl` |
+| the paths held in CI | every other path: its committed charge at each level less and more the margin, in a fresh process | `jetcor/qcrit.tcl`, `jetcor/direct.tcl` |
 
 | setting | value | where |
 |---|---|---|
@@ -270,7 +294,7 @@ A path's critical charge is the least charge on its first stage's output for whi
 | the model's figure | at each level, the least charge at which eq (2) carries the first stage's lookup to the path's end, bisected geometrically between the table's least and largest listed charges in 16 steps (0.011%). A lookup that fails fails the figure. It carries no pass mark. We expect each path within 5% of ngspice, and the report names every level past it with what sets its figure | `jetcor/qcrit.tcl` |
 | planted fault | `tests/faults/q_read_as_pc.patch` makes the charge reader take fC as pC. Its `[[fault]]` entry runs adder4 path 3 of the library and must print that the direct runs do not hold it | `signoff/*.toml` |
 
-Results of the `make test` of the clean-clone CI run of c6f94bd on 2 cores, from `reports/*.md`. The critical charges are those of the `make test` of ba0e8c9 to four digits.
+Results of the `make test` of the clean-clone CI run of c6f94bd on 2 cores, from `reports/*.md`. The critical charges are those of the `make test` of ba0e8c9 to four digits, and so are those of the committed study files.
 
 | kit | paths held by their direct runs | least critical charge | levels, smaller on | anchor, C VDD/2 | model within 5% of ngspice | model's error on the path's figure |
 |---|---|---|---|---|---|---|
@@ -282,3 +306,4 @@ Results of the `make test` of the clean-clone CI run of c6f94bd on 2 cores, from
 - **Six digits.** The direct deck writes its charges to six digits, so a run may lie a millionth inside its margin. The first run of `make qcrit` failed four paths that way (sg13g2 adder4 path 2, level 1: 126.258 fC against 126.25785 fC). The verdict allows 1e-5 of rounding, far inside the 5% margin.
 - **The fault.** With charges read as pC, the bisection's bottom strikes 10 fC and its top 1 nC. Every path's critical charge lies above 10 fC, so the bracket still holds and the search ends a thousand times low, 0.0868 fC and 0.0772 fC on sg13g2's adder4 path 3. Less 1 fC is no charge, so the lower run is not made, and the higher run at 1.087 fC does not cross. Both kits' faults check catches it by value. The anchor would miss by the same factor.
 - **The model's figure.** Bisected on the lookup, it no longer steps along the charge list. sky130's chain path 2 at level 1 is 66.36 fC against 63.64 fC in ngspice (+4.28%), where the stepped figure was 100 fC (+57%). The report names each level past 5% with what sets its figure. On every such level eq (2) carries the first stage's pulse to a stage whose d it does not pass just below the figure, mostly an xor2_1, and on sky130's adder paths at level 0 it keeps pulses that ngspice removes, so the figure lies 9 to 15% low. The study counts 302 later stages of sky130 and 170 of sg13g2 where ngspice's pulse is gone and eq (2)'s is not. The lookup itself is held to its held-out points within 5% or 5 ps, so what is left is eq (2) and the first stage in the circuit, whose width near the onset departs from the table's plain capacitor load (45 of sky130's 368 first stages and 56 of sg13g2's 362 lie past 5% of their tables).
+- **CI share (R6-4).** We ran both on 2 cores by taskset, JOBS=2, in one tree on 2026-12-21, after `make paths` at the typical corners. `make qcrit` took 239 s, 236 s of them the paths' sessions, and its second run wrote every study file with the same figures. `make qcrit-check` took 98 s, 95 s of them the paths' sessions. Its sessions summed 175 s of one core: the two bisections 18 s on sky130A and 15 s on ihp-sg13g2, and the direct processes 112 s and 30 s, where each of sky130A's loads the kit's models afresh.
