@@ -704,6 +704,86 @@ The plan's review after release 0.2 (N-2, R5-2), a hidden check of the committed
      - a point for which a repair added its load or runs is held out no longer, and the points drawn beside it stand in its place. It stays the next round's work until its load is a record, so one that still misses adds its load, as the committed tables were made
      - ``tests/pulse.test``, ``worst-3``, ``worst-4``; the report's held-out counts of the committed tables
 
+Repairs from the review of the onset tables
+-------------------------------------------
+
+The review after the onset tables landed drew 120 pulse points at off-grid loads in decks of its own and found 8 past 5% or 5 ps, all short, and one wrong verdict. It also found CI at 35 to 39 minutes on 2 cores before the flip-flops, and five survivors of a fourth random fault draw. Each survivor's test below was run on a copy with its change and fails there. The rows marked LG are what our own runs and tests found while the probes went in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R6-1
+     - the onset moves steeply between two grid loads, where ten held-out points a cell rarely land: sky130 mux2_1 A0=0 S=0 A1=0 on a_76_199# through n-diffusion, onset 22.2 fC at 65.3 fF and 65.6 fC at 173.0 fF, so the lookup at 99.4 fF called 30 fC no upset and gave 475.26 ps at 43.05 fC where the review's deck gave 609.21 ps. A rule on two loads' onsets or widths would fire in most intervals
+     - high
+     - each interval with an onset at both loads is probed at its geometric middle load, at 0.98, 1.02, 1.5 and 3 times the onset read there. A probe whose verdict differs or whose width misses 5% or 5 ps adds the middle load with its own onset, for at most three rounds, each probing beside the loads the round before added. The probes stay in the table and are judged again from the file where no later load changed their interval
+     - ``tests/pulseloads.test``, ``probe-plan-1``, ``probe-plan-2``, ``probe-bound-1``, ``probe-add-1``, ``probe-recheck-1``, ``probe-recheck-2``, ``report-loads-1``; PROBE_RUN
+   * - R6-2
+     - where one load of an interval upsets within the list and the other does not, the lookup fails above the one onset: sky130 nand2_1 A=0 B=1 on a_113_47#, 930.2 fC at 1.32 fF and no upset to 1000 fC at 3.47 fF, with adder gates at 2.49 fF; 21 such intervals in 11 of 14 tables
+     - high
+     - the load where 1000 fC just upsets is bisected on ln C to 1% in at most 12 steps and tabled as a boundary load, after the table session and after every session that adds loads. Past it the lookup is zero at every listed charge. The session's loads are replayed against its verdicts
+     - ``tests/pulseloads.test``, ``interval-1``, ``open-1``, ``boundary-lookup-1`` to ``boundary-lookup-3``, ``boundary-session-1`` to ``boundary-session-5``, ``boundary-deck-1``; BOUNDARY_RUN
+   * - R6-1a
+     - the review's nine points were drawn outside the project and judged once
+     - medium
+     - they are fixed cases (``tests/cases/pulse_review.csv``) that every ``make pulse`` runs with our deck and judges as held-out points. The review's widths are kept for scale only. A case that misses leaves its cell out
+     - ``tests/pulseloads.test``, ``cases-1`` to ``cases-4``; CASES_RUN
+   * - R6-1b
+     - ten held-out points a cell, none sure to land in the last load interval, where release 0.2 missed by 13.2%
+     - medium
+     - 40 points a cell, 10 in the last grid load interval, half of each part in the band. A part with no interval of two onsets gives its share to the other (sg13g2 inv_8's last grid interval has none)
+     - ``tests/pulse.test``, ``draw-1``, ``draw-2``; ``tests/pulseloads.test``, ``draw-last-1``, ``draw-last-2``
+   * - R6-4
+     - ``make test`` took 2100 to 2325 s on 2 cores before the flip-flops (180 s) and the latching window (150 s)
+     - medium
+     - the pin capacitance study to ``make`` with a committed study file; the sample keeps inv_1 and nor3_1's arc from A; the critical charge bisected afresh on adder4 path 3 a kit and every other path's committed charge held by its direct runs, the committed files failing where their path differs from the one just timed; the pulse tables of inv_1 alone afresh, the second simulation on the committed nand2_1 table and sky130 nand2_1's stack net struck afresh at one load
+     - ``tests/qcrit.test``, ``study-1`` to ``study-5``, ``compare-1``, ``hold-1``, ``file-6``; ``tests/method.test``, ``rules-pins-1``, ``rules-pins-2``, ``fit-pins-1``, ``fit-pins-2``; ``tests/pincap.test``, ``pincap-study-1``, ``pincap-study-2``; ``tests/pulseloads.test``, ``stack-1``; CI_RUN
+   * - RO-1
+     - ``jetcor/table3.tcl``, ``$charge > $low`` made ``>=`` in the onset bracket's search
+     - low
+     - a test of runs at one charge written two ways, in both orders. The change only moves which spelling of an equal charge is kept, which no session makes, since one bisection never repeats a charge
+     - ``tests/table3.test``, ``start-4``
+   * - RO-2
+     - ``jetcor/qcritreport.tcl``, the summed bisection time taking ``-`` for ``+``
+     - low
+     - a test of two records of 5.4 and 12.7 s summing to 18 s, and a record without its time failing
+     - ``tests/qcrit.test``, ``report-5``
+   * - RO-3
+     - ``jetcor/plain.tcl``, the check deck's window ``5 * (delay + slew)`` made ``5 / (...)``
+     - low
+     - a test that the window grows with the probe's delay and slew, 695 ps at 50 ps and 1195 ps at 150 ps
+     - ``tests/plain.test``, ``plain-check-6``
+   * - RO-4
+     - ``jetcor/pulse.tcl``, an extreme at exactly VDD/2 read as an upset (``<`` made ``<=``)
+     - medium
+     - a recorded session whose breaks at 300 fF sit at exactly 0.6 V from either rail: both stay breaks, and the runs just past VDD/2 upset
+     - ``tests/pulse.test``, ``session-15``
+   * - RO-5
+     - ``jetcor/paths.tcl``, the clock line's ``(rise|fall) edge`` made ``(rise|rise) edge``
+     - low
+     - a test of the adder report clocked at the falling edge, which parses, and a clock edge of neither kind, which fails
+     - ``tests/paths.test``, ``paths-26``
+   * - LG-1
+     - the first ``make pulse`` with probes left sky130 nor3_1 out: A=1 B=0 C=0 on a_109_297# through p-diffusion, a held-out point at 46.61 fF and 237.5 fC gave 59.86 ps against the lookup's 46.91 ps, and the review's case 37.95 ps against 30.65 ps. Probes at 1.02 times the onset missed on the same entries in all three rounds. Width rises from the onset like a square root, and the first geometric charge lay 4.8% above it
+     - high
+     - three charges just above every onset, at 1, 2 and 4% over it
+     - ``tests/pulse.test``, ``added-4``; NOR3_RUN
+   * - LG-2
+     - sky130 xor2_1 failed its table: the onset 31.25 fC at 9.43 fF times 1.04 landed on the bisection's middle 32.5 fC, so the record held one charge twice
+     - medium
+     - the parser and the table's check keep an added charge that lands on a run of the record once, compared at the deck's six digits
+     - ``tests/pulse.test``, ``added-5``; the ``make pulse`` of RUN_COMMIT
+   * - LG-3
+     - a probe judged against the final table would meet a lookup that a later load changed, and fail a table that was right in its round
+     - medium
+     - each probe keeps the lookup it met. A probe is judged again from the file only where its interval is unchanged, and a probe that missed must have had its load added
+     - ``tests/pulseloads.test``, ``probe-recheck-1``, ``probe-recheck-2``
+
 Planted faults
 --------------
 

@@ -164,7 +164,7 @@ Release 0.2 starts from the pulse-generation tables of the reference paper (Quan
 | edges | each upset's leading and trailing edge transitions between the kit's slew thresholds, read from the kit's Liberty (20 and 80% on both kits), the near threshold of each edge toward the resting rail. Where the extreme stops short of an edge's far threshold, its time from the near threshold to VDD/2 is scaled to the thresholds' span | `jetcor/strike.tcl` |
 | resolution | widths and edge transitions written to 0.01 ps and amplitudes to 0.1 mV, fixed rather than in significant digits, in the pulse tables and the strike files | `jetcor/strike.tcl` |
 | early break | inside the session, the first listed charge of a load that does not upset ends that load's listed runs. The onset is then bisected below it, see the next section | `jetcor/pulse.tcl` |
-| lookup | zero below a load's onset, linear in ln Q above it. Between two loads the onset is linear in load and each load is read at the same ln(Q/onset), then linear in load. An error outside the charges and loads, and above the onset where only one of two loads upsets within the list | `jetcor/pulsetable.tcl` |
+| lookup | zero below a load's onset, linear in ln Q above it. Between two loads the onset is linear in load and each load is read at the same ln(Q/onset), then linear in load. Past a boundary load, toward the load that does not upset within the list, zero. An error outside the charges and loads, and above the onset where only one of two loads upsets within the list and no boundary load lies between them | `jetcor/pulsetable.tcl` |
 
 - **One session a cell.** Each struck net and diffusion has its own strike source in a copy of the cell's netlist, whose charge parameter is 0 except in its own entries. The control block sets each entry's input levels with `alterparam`, and loops over the loads and the charges with `foreach`. The early break is a `break` out of the charge loop. make starts the sessions longest first, by entries times loads at a cost per run of each kit taken from the first whole run.
 - **The parser judges again.** The session prints the extreme, the first and last time points and the return of every attempt, and the crossings only of an upset. The parser decides each upset again from the extreme, and fails the cell on a run that stopped early, a missing or garbled value, a width where the output did not pass VDD/2, an upset without a width, a load whose runs end with an upset before the last charge, and a run below a charge that did not upset. That last case is the premise of the early break, that the amplitude grows with Q, and it fails rather than being read as a second break.
@@ -173,7 +173,7 @@ Release 0.2 starts from the pulse-generation tables of the reference paper (Quan
 - **Edges.** The session echoes each upset's crossings of its near and far slew thresholds on both edges, the leading edge's first and the trailing edge's last, and the parser turns them into transitions. A far crossing that is measured where the extreme does not pass the threshold, or missing where it does, fails the cell. Near the onset a pulse can cross VDD/2 without reaching its far threshold, and there the ramp through the near threshold and VDD/2 stands in. sg13g2's 2-NAND chain at 50 fC with a at 1 peaks at 0.613 V at n0, short of 0.96 V, and its edges come out at 168.34 and 229.50 ps that way.
 - **Resolution.** Release 0.2 wrote widths and amplitudes in six significant digits. A fresh clone's `make pulse` then gave 3.08612e-09 V where the committed table held 3.08613e-09 V, on two entries of sky130 a21oi_1 that never upset. Two hosts' runs had agreed on every other value to 0.001 ps and 0.01 mV, so the files now hold 0.01 ps and 0.1 mV, ten times coarser and fixed, and a nanovolt is 0.0000 V.
 - **Determinism.** Two `make pulse` runs in fresh clones on 2026-12-21, 892 s with JOBS=5 and 870 s with JOBS=4 on 8 cores, wrote byte-identical tables for all 14 cells. The first kept the widths and amplitudes of all 4457 upsets of release 0.2's tables within the new resolution, so adding the edges changed no width. With the onsets and held-out points, a second `make pulse` in a fresh clone of f561be4 (2764 s with JOBS=4) wrote all 14 committed tables byte for byte. The committed tables come from a run of 879acc8, whose run counts and held-out verdicts we wrote again with the code of f561be4 (its mended skipped count, and its bound held on the unrounded error, which changed no verdict), so the two runs agree on every bisection, added charge, held-out point and repair.
-- **Second simulation.** The issue names sky130 nand2_1 at A=1 B=1 with the output pulled down. Y rests at 0 V there, so a pull-down never upsets it and the entry has no charge above its break. We run the pull-up of Y at that bias instead, the entry that upsets, at the middle load and the second listed charge above the break. The fresh deck takes the same 2 ps step, so its time points follow the session's up to the session's stop time and the widths agree to the printed digits. It measures both edges' threshold crossings with its own lines too, and holds the table's transitions within 1% or 1 ps, which catches the leading and trailing edges exchanged.
+- **Second simulation.** It reads the committed nand2_1 table, since CI no longer makes that table afresh (R6-4). The issue names sky130 nand2_1 at A=1 B=1 with the output pulled down. Y rests at 0 V there, so a pull-down never upsets it and the entry has no charge above its break. We run the pull-up of Y at that bias instead, the entry that upsets, at the middle load and the second listed charge above the break. The fresh deck takes the same 2 ps step, so its time points follow the session's up to the session's stop time and the widths agree to the printed digits. It measures both edges' threshold crossings with its own lines too, and holds the table's transitions within 1% or 1 ps, which catches the leading and trailing edges exchanged.
 
 Release 0.2 in CI (T-4): at most 420 s of the 2400 s on 2 cores, which stood at 1871 s before it in the `make test` of cd8f452. The line was set from one probe a kit on 2026-12-20 of ten nand2_1 in series, each loaded by another, struck at the first output over a 4 ns window: a run costs 0.62 s on sky130A and 0.73 s on ihp-sg13g2 at a 10 ps step, against 1.7 s and 2.7 s at the 2 ps step of the pulse tables. The strike decks therefore take the 10 ps step that their crossing decisions need, and the hand calculation and the anchor run at that step. A run of the hand calculation's deck at 10 ps on 2026-12-20 moved the node within 0.065% of Q/C and integrated Q within 0.1%. In the `make test` of ba0e8c9 on 2 cores (1652 s in all, and 1654 s for the whole `.ci/run` on a clean clone) the pulse tables took 63 s, the strike decks 21 s and the critical charges of the 24 adder and chain paths 288 s, against the 330 s the probe gave them: 63 + 21 + 288 = 372 s of the 420 s. The bisections and direct processes of those paths summed 562 s of single-core time, 364 s on sky130A, where each fresh process loads the models for about 6 s, and 198 s on ihp-sg13g2. The faults check runs one path's critical charge twice a kit for the Q-in-pC fault, and `make signoff` took 459 s there against 447 s in the `make test` of 026b973.
 
@@ -186,13 +186,13 @@ Width rises from zero to hundreds of ps within one interval of the charge list a
 | Q_s | 5 fC on both kits, a stated input (`qs_fC` of each kit) | `jetcor/kit.tcl` |
 | onset | the least charge that upsets at a load, bisected at the arithmetic middle between the listed break and the last listed upset, until the two ends lie within 1% of the lower end or Q_s/20 (0.25 fC), whichever is smaller, at most 24 steps | `jetcor/pulse.tcl` |
 | break | the largest charge run that did not upset, the bisection's lower end | `jetcor/pulse.tcl` |
-| added charges | 4 geometric in each of the first 2 listed intervals above the onset, the first from the onset to the next listed charge | `jetcor/pulse.tcl` |
-| held-out points | 10 a cell from seed 25 (Park and Miller's generator written out in Tcl), 5 in the band between the two onsets of a load interval and 5 above it, each at a load uniform inside the interval and a charge geometric in its range, written to the deck's six digits | `jetcor/pulsepoints.tcl` |
+| added charges | 3 just above the onset, at 1, 2 and 4% over it and below the largest listed charge, then 4 geometric in each of the first 2 listed intervals above it, the first from the onset to the next listed charge. A charge that lands on a run the record already has, to the deck's six digits, is kept once | `jetcor/pulse.tcl` |
+| held-out points | 40 a cell from seed 25 (Park and Miller's generator written out in Tcl), after the probes of the next section. 10 lie inside the last grid load interval and 30 below it, and half of each part in the band between the two onsets of a load interval and half above it, each at a load uniform inside the interval and a charge geometric in its range, written to the deck's six digits. A part with no interval of two onsets gives its share to the other. The first draft drew 10 a cell, 5 in the band | `jetcor/pulsepoints.tcl` |
 | judging a point | ngspice's upset verdict must equal the lookup's, and its width lie within 5% or 5 ps of the lookup's, the bound of the delay tables' held-out points | `jetcor/pulsepoints.tcl` |
 | repair | at most 2 rounds. A point in the band, or whose verdict differs, adds its load to its entry with its own onset and charges. A point above the band adds a run at each of its two loads at the charge where the lookup read that load, and its load if it misses again. Each repair draws new points beside it, and the point itself is held out no longer | `jetcor/pulsepoints.tcl` |
 | a cell that still misses | its table is written and committed, no transient analysis reads it (`jetcor::pulsepoints::usable`), and it stands in `signoff/pending` as `jetcor:pulse:CELL/CORNER` with its worst point. CI fails on a miss that is not listed there | `jetcor/cli.tcl` |
 
-Results of the `make pulse` of 2026-12-21 (2846 s with JOBS=5 on 8 cores). Every onset lies within its tolerance and every cell passes its held-out points, so no cell is left out.
+Results of the first `make pulse` with onsets, of 2026-12-21 at 879acc8 (2846 s with JOBS=5 on 8 cores), whose tables the probes of the next section replaced. Every onset lay within its tolerance and every cell passed its held-out points.
 
 | kit | cells | entry-loads with an onset | runs made | points drawn | held out at the end | in the onset band | loads added | points' runs added | worst point in ps | worst point in % |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -209,7 +209,28 @@ A point passes on 5 ps or on 5%, so the worst in percent are narrow pulses withi
 - **One window a run.** Every run starts from the 2 ns window, so that no run depends on the runs before it. Release 0.2 carried the window a run needed to the next run of its entry. A probe of sg13g2 nand2_1 on one core on 2026-12-21 took 192 s that way against 199 s with a fresh window, with 16 against 169 runs needing a longer one, since the carried windows make the later runs longer.
 - **A left-out cell in the transient analyses.** A path whose first stage's table is left out keeps its critical charge and its direct runs and has no model figure. Its eq (2) study fails, since its strike charges come from the table. No committed table is left out.
 - **CI share (R5-5).** The step had 120 s on 2 cores. We ran `make pulses` and `make strikes` twice each, alternately, on 2 cores by taskset on an otherwise idle host, in the trees of two clean-clone CI runs, one of 16c2fd2 before this change and one of c6f94bd with it (2026-12-21). `make pulses` took 74.3 and 74.4 s before and 223.8 and 234.9 s after, and `make strikes` 44.2 and 33.0 s before and 69.3 and 55.7 s after, with the refined charges of each strike deck. The change costs about 155 s in `make pulses` and 24 s in `make strikes`, about 180 s in all, 60 s past its share. sg13g2 nand2_1 alone runs 933 table runs, 18 points and two repair rounds in about 200 s on one core, and sets the step's length. `make qcrit` was not measured apart; its model now bisects in Tcl, with no ngspice run. The whole `.ci/run` of c6f94bd took 2240 s (`make test` 2238 s) while up to six other ngspice jobs ran on the host, so its step times do not measure the change either.
-- **Between two loads.** Where one load upsets within the list and the next does not, the onset between them lies past 1000 fC. The lookup reads zero below the lower onset and fails above it, and no point is drawn there.
+- **Between two loads.** Where one load upsets within the list and the next does not, the onset between them lies past 1000 fC. The first tables had 21 such intervals in 11 of 14 tables. The lookup read zero below the lower onset and failed above it, and no point was drawn there. The next section's boundary loads close them.
+
+## Loads between the grid
+
+The review of the onset tables ran 120 points at off-grid loads in decks of its own and found 8 past 5% or 5 ps, every one short, and one wrong verdict (Repairs from the review of the onset tables, R6-1 and R6-2). The worst lay where an entry's onset moves steeply between two grid loads, which ten held-out points a cell rarely reach. So every load interval is probed, the load where the onset leaves the charge list is bisected, the draw of held-out points is four times as large, and the review's points are fixed cases.
+
+| setting | value | where |
+|---|---|---|
+| probes | in each interval of two neighbouring records of an entry with an onset at both loads, runs at the geometric middle load at 0.98, 1.02, 1.5 and 3 times the onset that the lookup gives there. A charge past the largest listed charge or below the least is not run | `jetcor/pulseloads.tcl` |
+| judging a probe | as a held-out point, against the table as it stands in its round | `jetcor/pulsepoints.tcl` |
+| rounds | at most 3. Round 1 probes every interval, each later round the intervals beside the loads that the round before added. Where one probe of an interval misses, its middle load is added to the entry with its own listed charges, onset and added charges. The probes stay in the table, each with the lookup it met and whether its load was added | `jetcor/pulseloads.tcl` |
+| boundary load | where one load of an interval upsets within the list and the other does not, the largest listed charge is run at the geometric middle of the two until they lie within 1% of each other, at most 12 steps, in a session of its own. The last load that upset is tabled as a boundary load, with its listed charges, onset and added charges | `jetcor/pulseloads.tcl` |
+| lookup past a boundary load | zero at every charge of the list, since the largest no longer upsets there | `jetcor/pulsetable.tcl` |
+| when | after the table session, and after every session that adds loads (a probe round, a repair), so that every interval has an onset at both loads, at neither, or at a boundary load | `jetcor/pulseloads.tcl` |
+| fixed cases | the review's nine points (`tests/cases/pulse_review.csv`), run by every `make pulse` in the cell's last session and judged as held-out points. The review's widths are kept for scale only, and the verdict is against our run. A case that misses leaves its cell out | `jetcor/pulsecases.tcl` |
+| rechecked from the file | every held-out point and case against the table, and every probe whose interval no later load changed against its recorded lookup. A probe that missed must have had its load added | `jetcor/pulsepoints.tcl` |
+
+RESULTS
+
+- **No rule on two loads' onsets.** A rule that compares the onsets or widths of two neighbouring loads would fire in most intervals, because near the onset the width is set by where the bisection's top fell (R6-1). The probes ask the lookup the question the held-out points ask.
+- **Charges just above the onset.** The first run with probes (857d938) left sky130 nor3_1 out. At A=1 B=0 C=0 on a_109_297# through p-diffusion a held-out point at 46.61 fF and 237.5 fC gave 59.86 ps against the lookup's 46.91 ps (-21.6%), and the review's case at 41.4 fF and 211.0 fC 37.95 ps against 30.65 ps. Probes at 1.02 times the onset missed on the same entries in all three rounds, so added loads did not help. Width rises from the onset like a square root. At 0.5 fF it is 6.71 ps at the onset of 93.36 fC, 26.04 ps 0.4% above it, 45.82 ps 1.4% above and 64.18 ps 2.8% above. The first geometric charge lay up to 5% above the onset, so a line in ln Q read the rise short. So each onset now has runs at 1, 2 and 4% above it.
+- **A charge run twice.** The first run with those charges failed sky130 xor2_1, whose onset of 31.25 fC at 9.43 fF times 1.04 landed on the bisection's middle 32.5 fC. The parser and the table's check now keep such a charge once, compared at the deck's six digits.
 
 ## Pulses on the timed paths
 
