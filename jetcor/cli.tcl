@@ -1250,15 +1250,23 @@ proc jetcor::cli::strike_study {library studies tables output chain args} {
         set content [jetcor::study::read $path]
         set design [jetcor::timedpath::design $library $corner $name $models]
         jetcor::study::same_paths $content $design
-        set rows [jetcor::study::carried $content $models [jetcor::study::tables $content $tables]]
-        dict set result $name [dict create rows $rows runs [llength $rows]]
+        set first_tables [jetcor::study::tables $content $tables]
+        set rows [jetcor::study::carried $content $models $first_tables]
+        set left [lmap record [dict get $content paths] {
+            expr {[dict get $first_tables [dict get [lindex [dict get $record stages] 0] cell]] eq "" ? [dict get $record path] : [continue]}
+        }]
+        dict set result $name [dict create rows $rows runs [llength $rows] left_out $left]
         if {$name eq $chain} {
             dict set result $name table3 [dict create 0 [jetcor::study::table3 $content $models 0] 1 [jetcor::study::table3 $content $models 1]]
             set regime [file join $studies $kit $corner $name.table3]
             dict set result $name regime [jetcor::study::regime [jetcor::table3::read $regime] $content $models $regime]
-            dict set result $name first_stage [jetcor::study::first_stage $rows 1]
+            # The chain's first stage is held to its table only where the table is not left out
+            if {1 ni $left} {
+                dict set result $name first_stage [jetcor::study::first_stage $rows 1]
+            }
         }
-        puts "$library $corner $name: [llength [dict get $content paths]] paths, [llength $rows] strike runs carried by eq (2)"
+        puts "$library $corner $name: [llength [dict get $content paths]] paths, [llength $rows] strike runs carried by eq (2),\
+            [llength $left] paths with no runs, their first stage's table left out"
     }
     file mkdir [file dirname $output]
     set channel [open $output w]

@@ -320,9 +320,10 @@ proc jetcor::pulsepoints::same_verdicts {path name points judged} {
     }
 }
 
-# Whether a probe still lies at the middle of the interval it probed. A probe whose load was
-# added must be a record of its entry, and one that missed must have been added. A load added in
-# a later round or by a repair changes the probe's interval, and its lookup with it.
+# Whether a probe still lies at the middle of the interval it probed, whose records have no run
+# that a repair added. A probe whose load was added must be a record of its entry, and one that
+# missed must have been added. A load added in a later round or by a repair, or a repair's run at
+# either record, changes the probe's lookup.
 proc jetcor::pulsepoints::probe_interval_kept {path table probe} {
     set entry [lindex [dict get $table entries] [dict get $probe entry]]
     set load [dict get $probe load_fF]
@@ -334,6 +335,13 @@ proc jetcor::pulsepoints::probe_interval_kept {path table probe} {
         return 0
     }
     lassign [jetcor::pulsetable::bracket $table $entry $load] low high
+    foreach record [list $low $high] {
+        foreach run [dict get $record runs] {
+            if {[dict get $run kind] eq "repair"} {
+                return 0
+            }
+        }
+    }
     return [expr {[jetcor::strike::number [expr {sqrt([dict get $low load_fF] * [dict get $high load_fF])}]] == $load}]
 }
 
@@ -357,22 +365,27 @@ proc jetcor::pulsepoints::recheck {path table} {
     return $missed
 }
 
-# Why a table is left out of every transient analysis, or "" where its held-out points and fixed
-# cases all pass. A table that does not load or whose recorded verdicts do not hold fails.
-proc jetcor::pulsepoints::left_out {path} {
+# A committed table read once, with the reason it is left out of every transient analysis, or ""
+# where its held-out points and fixed cases all pass. A table that does not load or whose
+# recorded verdicts do not hold fails.
+proc jetcor::pulsepoints::judged {path} {
     set table [jetcor::pulsetable::read $path]
     set missed [recheck $path $table]
     if {![llength $missed]} {
-        return ""
+        return [list $table ""]
     }
-    return "[dict get $table cell] [dict get $table corner] is left out of every transient analysis: [llength $missed] held-out points or fixed cases miss, the worst [describe $table [worst $table $missed]]"
+    return [list $table "[dict get $table cell] [dict get $table corner] is left out of every transient analysis: [llength $missed] held-out points or fixed cases miss, the worst [describe $table [worst $table $missed]]"]
+}
+
+proc jetcor::pulsepoints::left_out {path} {
+    return [lindex [judged $path] 1]
 }
 
 # A table that an analysis may read: one whose held-out points all pass
 proc jetcor::pulsepoints::usable {path} {
-    set reason [left_out $path]
+    lassign [judged $path] table reason
     if {$reason ne ""} {
         error $reason
     }
-    return [jetcor::pulsetable::read $path]
+    return $table
 }

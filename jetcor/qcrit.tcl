@@ -626,11 +626,11 @@ proc jetcor::qcrit::reported_path {design index} {
 # The first stage's pulse table, or the reason it is left out of the transient analyses
 proc jetcor::qcrit::first_table {design cell tables} {
     set table_path [jetcor::pulse::table_path $tables [dict get $design kit] [dict get $design corner] $cell]
-    set left_out [jetcor::pulsepoints::left_out $table_path]
+    lassign [jetcor::pulsepoints::judged $table_path] table left_out
     if {$left_out ne ""} {
         return [dict create left_out $left_out]
     }
-    return [dict create table [jetcor::pulsetable::read $table_path]]
+    return [dict create table $table]
 }
 
 # The model's figure at both launching levels from the first stage's table. A table left out

@@ -31,9 +31,20 @@ proc jetcor::study::session {design path index tables} {
     set stages [dict get $setup stages]
     set first [lindex $stages 0]
     set table_path [jetcor::pulse::table_path $tables $kit $corner [dict get $first cell]]
-    set table [jetcor::pulsepoints::usable $table_path]
-    fits_method $table_path $table [jetcor::pulse::onset_inputs $kit]
+    lassign [jetcor::pulsepoints::judged $table_path] table left_out
     set vdd [jetcor::kit::corner $kit $corner vdd]
+
+    # A first stage whose table is left out gives no charges, so the path runs nothing
+    if {$left_out ne ""} {
+        set levels {}
+        foreach level {0 1} {
+            dict set levels $level [dict create entry [jetcor::strikedeck::first_entry $kit $stages $level] \
+                rests [jetcor::strikedeck::resting $kit $stages $level] onset_fC "" runs {}]
+        }
+        return [dict create path $index from [dict get $path startpoint] to [dict get $path endpoint] \
+            arrival_ps [dict get $path arrival_ps] stages [stage_facts $design $stages] levels $levels]
+    }
+    fits_method $table_path $table [jetcor::pulse::onset_inputs $kit]
 
     set plan {}
     set rests {}
@@ -417,6 +428,14 @@ proc jetcor::study::carried {content models tables} {
         set stages [dict get $record stages]
         set first [lindex $stages 0]
         set table [dict get $tables [dict get $first cell]]
+        if {$table eq ""} {
+            foreach level {0 1} {
+                if {[llength [dict get $record levels $level runs]] || [dict get $record levels $level onset_fC] ne ""} {
+                    error "path [dict get $record path], launching level $level: runs or an onset where the first stage's table is left out"
+                }
+            }
+            continue
+        }
         foreach level {0 1} {
             set block [dict get $record levels $level]
             set entry [dict get $block entry]
@@ -654,7 +673,8 @@ proc jetcor::study::tables {content folder} {
     foreach record [dict get $content paths] {
         set cell [dict get [lindex [dict get $record stages] 0] cell]
         if {![dict exists $tables $cell]} {
-            dict set tables $cell [jetcor::pulsepoints::usable [jetcor::pulse::table_path $folder [dict get $content kit] [dict get $content corner] $cell]]
+            lassign [jetcor::pulsepoints::judged [jetcor::pulse::table_path $folder [dict get $content kit] [dict get $content corner] $cell]] table left_out
+            dict set tables $cell [expr {$left_out eq "" ? $table : ""}]
         }
     }
     return $tables

@@ -103,6 +103,17 @@ proc jetcor::studyreport::lines {library png} {
     lappend lines ""
     lappend lines "Eq (2) starts from the first stage's width in its pulse table at the stage's load and charge. Each later stage's d is the fit's delay at the fastest slew column and the stage's load, for the output edge of the pulse's leading transition there. \"From ngspice's first stage\" starts eq (2) from the simulated width of the first stage instead, which leaves eq (2) alone. Zeros are counted apart: eq (2) zero where ngspice has a pulse, and the reverse."
     lappend lines ""
+    set left {}
+    foreach name $designs {
+        set paths [expr {[dict exists $study designs $name left_out] ? [dict get $study designs $name left_out] : {}}]
+        if {[llength $paths]} {
+            lappend left "$name [expr {[llength $paths] == 1 ? "path" : "paths"}] [join $paths {, }]"
+        }
+    }
+    if {[llength $left]} {
+        lappend lines "Paths whose first stage's pulse table is left out of every transient analysis run no strike and have no rows below: [join $left {; }]. Their cells stand in \`signoff/pending\`."
+        lappend lines ""
+    }
     set clamped [tcl::mathop::+ 0 {*}[lmap row $rows {dict get $row clamped}]]
     lappend lines "The edge-timing column is the second model of the study, with no pass mark. It starts from the same first-stage width and that stage's two edge transitions, from the pulse table or from ngspice. At each later stage each edge takes the fit's delay and output transition at its own input transition and the stage's load. Eq (2) with the leading edge's d removes or shortens the pulse, and what is left moves by the trailing edge's delay less the leading edge's. $clamped edge lookups of these runs had an input transition outside the model's slew columns and took the nearest column. Eq (2) as printed stays the model of the critical charge."
     lappend lines ""
@@ -191,7 +202,7 @@ proc jetcor::studyreport::lines {library png} {
         set checks [dict get $study designs $chain first_stage]
         lappend lines "Second simulation of the first stage: n0's width in the strike deck of the chain against its pulse table, a deck written apart with a plain capacitor for the load, at [dict get [lindex $checks 0] charge_fC] fC within $jetcor::study::first_bound_pct%: [join [lmap check $checks {format "a at %d, %.1f ps against %.1f ps (%+.2f%%)" [dict get $check level] [dict get $check simulated_ps] [dict get $check table_ps] [dict get $check error_pct]}] {, }]."
     } else {
-        lappend lines "Second simulation of the first stage: not run."
+        lappend lines "Second simulation of the first stage: not run, since the chain's first stage's pulse table is left out."
     }
     lappend lines ""
 

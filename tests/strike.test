@@ -713,4 +713,20 @@ test compare-4 {a width 0.5 ps off a narrow committed width is the same, and jus
     list [jetcor::study::differences $same $committed] [jetcor::study::differences $past $committed]
 } -result {{} {{path 1, launching level 0, 50 fC, stage 1: width 60.51 ps, committed 60 ps}}}
 
+
+# LEFT-OUT FIRST STAGE
+
+test leftout-1 {a path whose first stage's table is left out carries no rows, and one that holds runs or an onset fails} -body {
+    set content [strike_content]
+    set record [lindex [dict get $content paths] 0]
+    set empty $record
+    foreach level {0 1} {
+        dict set empty levels $level runs {}
+        dict set empty levels $level onset_fC ""
+    }
+    set tables [dict create sky130_fd_sc_hd__nand2_1 ""]
+    list [jetcor::study::carried [dict replace $content paths [list $empty]] {} $tables] \
+        [catch {jetcor::study::carried $content {} $tables} message] $message
+} -result {{} 1 {path 1, launching level 0: runs or an onset where the first stage's table is left out}}
+
 cleanupTests
