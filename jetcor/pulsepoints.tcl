@@ -217,6 +217,7 @@ proc jetcor::pulsepoints::judge {table point} {
     return [verdict $table $point $lookup]
 }
 
+# A point's verdict against a given lookup in ps
 proc jetcor::pulsepoints::verdict {table point lookup} {
     set bound_pct [dict get $table heldout bound_pct]
     set bound_ps [dict get $table heldout bound_ps]
