@@ -224,6 +224,19 @@ test probe-recheck-2 {a kept probe whose recorded verdict the table no longer gi
     jetcor::pulsepoints::recheck table [probed [list [dict replace $good lookup_ps 150.00]]]
 } -returnCodes error -result {table: unchanged probe 1 has lookup_ps 150.00, where the table gives 211.33}
 
+# A repair's run at 10 fF changes the lookup at 14.1421 fF, so the probe is no longer judged again
+test probe-recheck-3 {a probe whose interval's record gained a repair run is not judged again} {
+    set lookup [format %.2f [jetcor::pulsetable::width $hand [lindex [dict get $hand entries] 0] 31.1294 14.1421]]
+    set stale [dict merge [probe 0 14.1421 31.1294 $lookup $lookup] {added 0 lookup_ps 150.00}]
+    set entry [lindex [dict get $hand entries] 0]
+    set records [dict get $entry loads]
+    set record [lindex $records 0]
+    dict set record runs [linsert [dict get $record runs] 2 [hand_run 30 240 18 72 0.95 repair]]
+    set repaired [dict replace $hand entries [lreplace [dict get $hand entries] 0 0 [dict replace $entry loads [lreplace $records 0 0 $record]]]]
+    set table [dict replace $repaired probes [list $stale] points {{round 0 entry 0 load_fF 12 charge_fC 12 band 1 upset 0 width_ps 0 lookup_ps 0.00 error_ps 0.00 error_pct {} pass 1}}]
+    list [jetcor::pulsepoints::probe_interval_kept table $table $stale] [jetcor::pulsepoints::recheck table $table]
+} {0 {}}
+
 # HELD-OUT POINTS IN THE LAST INTERVAL
 
 test draw-last-1 {a quarter of the points lie in the last grid load interval, half of each part in the band} {
