@@ -328,3 +328,16 @@ Results of the `make test` of the clean-clone CI run of c6f94bd on 2 cores, from
 - **The fault.** With charges read as pC, the bisection's bottom strikes 10 fC and its top 1 nC. Every path's critical charge lies above 10 fC, so the bracket still holds and the search ends a thousand times low, 0.0868 fC and 0.0772 fC on sg13g2's adder4 path 3. Less 1 fC is no charge, so the lower run is not made, and the higher run at 1.087 fC does not cross. Both kits' faults check catches it by value. The anchor would miss by the same factor.
 - **The model's figure.** Bisected on the lookup, it no longer steps along the charge list. sky130's chain path 2 at level 1 is 66.36 fC against 63.64 fC in ngspice (+4.28%), where the stepped figure was 100 fC (+57%). The report names each level past 5% with what sets its figure. On every such level eq (2) carries the first stage's pulse to a stage whose d it does not pass just below the figure, mostly an xor2_1, and on sky130's adder paths at level 0 it keeps pulses that ngspice removes, so the figure lies 9 to 15% low. The study counts 302 later stages of sky130 and 170 of sg13g2 where ngspice's pulse is gone and eq (2)'s is not. The lookup itself is held to its held-out points within 5% or 5 ps, so what is left is eq (2) and the first stage in the circuit, whose width near the onset departs from the table's plain capacitor load (45 of sky130's 368 first stages and 56 of sg13g2's 362 lie past 5% of their tables).
 - **CI share (R6-4).** We ran both on 2 cores by taskset, JOBS=2, in one tree on 2026-12-21, after `make paths` at the typical corners. `make qcrit` took 239 s, 236 s of them the paths' sessions, and its second run wrote every study file with the same figures. `make qcrit-check` took 98 s, 95 s of them the paths' sessions. Its sessions summed 175 s of one core: the two bisections 18 s on sky130A and 15 s on ihp-sg13g2, and the direct processes 112 s and 30 s, where each of sky130A's loads the kit's models afresh.
+
+## CI time
+
+The review of the onset tables set `make test` at 1400 s on 2 cores before the flip-flops land (R6-4), and CI was cut by sampling the fresh work while every committed figure is still judged in every run.
+
+| step | what it runs now | what it ran before |
+|---|---|---|
+| `make sample` | inv_1, and nor3_1's arc from A on its committed grid | inv_1 and nor3_1, every arc |
+| `make pincap` | not in `make test`; its study file is committed | the study afresh |
+| `make pulses` | inv_1's table of both kits afresh, every committed table judged again from its file, the hand calculation, the second simulation of the committed nand2_1 table and its stack net struck afresh at one load | inv_1 and nand2_1 of both kits afresh |
+| `make qcrit-check` | adder4 path 3 of each kit bisected afresh, every other path held by its direct runs at its committed charges | every path bisected and held |
+
+TIMES
