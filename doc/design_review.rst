@@ -721,18 +721,18 @@ The review after the onset tables landed drew 120 pulse points at off-grid loads
    * - R6-1
      - the onset moves steeply between two grid loads, where ten held-out points a cell rarely land: sky130 mux2_1 A0=0 S=0 A1=0 on a_76_199# through n-diffusion, onset 22.2 fC at 65.3 fF and 65.6 fC at 173.0 fF, so the lookup at 99.4 fF called 30 fC no upset and gave 475.26 ps at 43.05 fC where the review's deck gave 609.21 ps. A rule on two loads' onsets or widths would fire in most intervals
      - high
-     - each interval with an onset at both loads is probed at its geometric middle load, at 0.98, 1.02, 1.5 and 3 times the onset read there. A probe whose verdict differs or whose width misses 5% or 5 ps adds the middle load with its own onset, for at most three rounds, each probing beside the loads the round before added. The probes stay in the table and are judged again from the file where no later load changed their interval
-     - ``tests/pulseloads.test``, ``probe-plan-1``, ``probe-plan-2``, ``probe-bound-1``, ``probe-add-1``, ``probe-recheck-1``, ``probe-recheck-2``, ``report-loads-1``; PROBE_RUN
+     - each interval with an onset at both loads is probed at its geometric middle load, at 0.98, 1.02, 1.5 and 3 times the onset read there. A probe whose verdict differs or whose width misses 5% or 5 ps adds the middle load with its own onset, for at most three rounds, each probing beside the loads the round before added. The probes stay in the table and are judged again from the file where no later load or repair run changed their interval
+     - ``tests/pulseloads.test``, ``probe-plan-1``, ``probe-plan-2``, ``probe-bound-1``, ``probe-add-1``, ``probe-recheck-1``, ``probe-recheck-2``, ``report-loads-1``; the ``make pulse`` of 2026-12-21, 3601 probes on sky130 and 4938 on sg13g2 adding 361 and 588 loads, and the review's worst case, sky130 mux2_1 at 99.41 fF and 43.05 fC, read 607.81 ps against our run's 609.22 ps (the method notes, Loads between the grid)
    * - R6-2
      - where one load of an interval upsets within the list and the other does not, the lookup fails above the one onset: sky130 nand2_1 A=0 B=1 on a_113_47#, 930.2 fC at 1.32 fF and no upset to 1000 fC at 3.47 fF, with adder gates at 2.49 fF; 21 such intervals in 11 of 14 tables
      - high
      - the load where 1000 fC just upsets is bisected on ln C to 1% in at most 12 steps and tabled as a boundary load, after the table session and after every session that adds loads. Past it the lookup is zero at every listed charge. The session's loads are replayed against its verdicts
-     - ``tests/pulseloads.test``, ``interval-1``, ``open-1``, ``boundary-lookup-1`` to ``boundary-lookup-3``, ``boundary-session-1`` to ``boundary-session-5``, ``boundary-deck-1``; BOUNDARY_RUN
+     - ``tests/pulseloads.test``, ``interval-1``, ``open-1``, ``boundary-lookup-1`` to ``boundary-lookup-3``, ``boundary-session-1`` to ``boundary-session-5``, ``boundary-deck-1``; the same ``make pulse``, 11 boundary loads a kit and no interval left open
    * - R6-1a
      - the review's nine points were drawn outside the project and judged once
      - medium
      - they are fixed cases (``tests/cases/pulse_review.csv``) that every ``make pulse`` runs with our deck and judges as held-out points. The review's widths are kept for scale only. A case that misses leaves its cell out
-     - ``tests/pulseloads.test``, ``cases-1`` to ``cases-4``; CASES_RUN
+     - ``tests/pulseloads.test``, ``cases-1`` to ``cases-4``; the same ``make pulse``: 7 of the 9 pass. sg13g2 mux2_1 and nand2_1 miss by -10.64% and -10.29% and stand in ``signoff/pending`` (LG-4)
    * - R6-1b
      - ten held-out points a cell, none sure to land in the last load interval, where release 0.2 missed by 13.2%
      - medium
@@ -772,12 +772,22 @@ The review after the onset tables landed drew 120 pulse points at off-grid loads
      - the first ``make pulse`` with probes left sky130 nor3_1 out: A=1 B=0 C=0 on a_109_297# through p-diffusion, a held-out point at 46.61 fF and 237.5 fC gave 59.86 ps against the lookup's 46.91 ps, and the review's case 37.95 ps against 30.65 ps. Probes at 1.02 times the onset missed on the same entries in all three rounds. Width rises from the onset like a square root, and the first geometric charge lay 4.8% above it
      - high
      - three charges just above every onset, at 1, 2 and 4% over it
-     - ``tests/pulse.test``, ``added-4``; NOR3_RUN
+     - ``tests/pulse.test``, ``added-4``; the ``make pulse`` of 2026-12-21, where nor3_1 passed its 40 points and the case read 33.22 ps against 37.95 ps
    * - LG-2
      - sky130 xor2_1 failed its table: the onset 31.25 fC at 9.43 fF times 1.04 landed on the bisection's middle 32.5 fC, so the record held one charge twice
      - medium
      - the parser and the table's check keep an added charge that lands on a run of the record once, compared at the deck's six digits
-     - ``tests/pulse.test``, ``added-5``; the ``make pulse`` of RUN_COMMIT
+     - ``tests/pulse.test``, ``added-5``; the run of ca2e66d that wrote sky130 xor2_1's table
+   * - LG-4
+     - the review's two sg13g2 cases at 232.4 fF, 632.8 fC (mux2_1) and 249.5 fF, 766.4 fC (nand2_1) read 10.6% and 10.3% short. Widths of 1.5 to 2.4 ns bend in ln Q between the listed 500 and 1000 fC, where the tables have no run, and the probes at three times the onset missed there by 6 to 10% in every round
+     - high
+     - none yet: a probe's miss adds its load, as R6-1 sets, and a load does not mend a miss along Q. Both cells are left out of every transient analysis and listed, and the study and the model's critical charge skip a path whose first stage is one of them. The repair that mends it, runs where the lookup read each record, is the held-out points' and not the probes'
+     - ``signoff/pending``, ``jetcor:pulse:sg13g2_mux2_1/typ_1p20V_25C``, ``jetcor:pulse:sg13g2_nand2_1/typ_1p20V_25C``; ``tests/strike.test``, ``leftout-1``
+   * - LG-5
+     - sky130 mux2_1 at A0=1 S=1 A1=0 on a_439_47#: the width jumps from 0 to between 50 and 135 ps within 0.7% above an onset that moves from 23.75 to 24.53 fC between 83.3 and 94.1 fF, and two held-out points beside the loads a repair added missed by 7% after the second round
+     - medium
+     - none yet: the cell is left out of every transient analysis and listed. No typical path of sky130 starts at mux2_1
+     - ``signoff/pending``, ``jetcor:pulse:sky130_fd_sc_hd__mux2_1/tt_025C_1v80``
    * - LG-3
      - a probe judged against the final table would meet a lookup that a later load changed, and fail a table that was right in its round
      - medium

@@ -224,12 +224,41 @@ The review of the onset tables ran 120 points at off-grid loads in decks of its 
 | lookup past a boundary load | zero at every charge of the list, since the largest no longer upsets there | `jetcor/pulsetable.tcl` |
 | when | after the table session, and after every session that adds loads (a probe round, a repair), so that every interval has an onset at both loads, at neither, or at a boundary load | `jetcor/pulseloads.tcl` |
 | fixed cases | the review's nine points (`tests/cases/pulse_review.csv`), run by every `make pulse` in the cell's last session and judged as held-out points. The review's widths are kept for scale only, and the verdict is against our run. A case that misses leaves its cell out | `jetcor/pulsecases.tcl` |
-| rechecked from the file | every held-out point and case against the table, and every probe whose interval no later load changed against its recorded lookup. A probe that missed must have had its load added | `jetcor/pulsepoints.tcl` |
+| rechecked from the file | every held-out point and case against the table, and every probe whose interval no later load or repair run changed against its recorded lookup. A probe that missed must have had its load added | `jetcor/pulsepoints.tcl` |
 
-RESULTS
+Results of the `make pulse` of 2026-12-21 on 8 cores, from the committed tables. Eleven cells came from a run of 73e620b with JOBS=8. sky130 xor2_1 and mux2_1 ran again alone at ca2e66d, after the fix of the charge run twice below. A second `make pulse` in a fresh clone of c7f244c, with JOBS=4, wrote NUMBER_SAME of the 14 tables byte for byte. Its sg13g2 mux2_1 REPRODUCTION_MUX2. sg13g2 mux2_1, the longest job, took 6821 s on one core while up to seven others ran.
+
+| kit | entry-loads with an onset | runs made | probes run | probes missed | loads added by probes | boundary loads, their runs | held-out points drawn | held out at the end | in the onset band | loads added by repair | fixed cases passed | cells left out |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130A | 853 of 1719 | 21827 | 3601 | 561 | 361 | 11, 77 | 296 | 288 | 143 | 3 | 5 of 5 | mux2_1, 2 held-out points |
+| ihp-sg13g2 | 1142 of 1951 | 28326 | 4938 | 686 | 588 | 11, 66 | 324 | 302 | 148 | 8 | 2 of 4 | nand2_1 and mux2_1, one case each |
+
+| kit | worst held-out point in ps | worst in % |
+|---|---|---|
+| sky130A | a21oi_1 A1=1 A2=0 B1=0 Y n, 4.45 fF, 71.77 fC: 687.37 against 701.60 ps (-14.23 ps, -2.03%) | inv_8 A=0 Y n, 0.87 fF, 285.77 fC, in the band: 16.91 against 20.14 ps (-3.23 ps) |
+| ihp-sg13g2 | xor2_1 A=0 B=1 X n, 233.30 fF, 763.07 fC: 3400.91 against 3496.01 ps (-95.10 ps, -2.72%) | mux2_1 A0=1 S=1 A1=0 net3 n, 217.89 fF, 535.06 fC, in the band: 26.07 against 30.27 ps (-4.20 ps) |
+
+The review's nine points, each run by our deck at its load and charge and judged against the lookup:
+
+| case | cell | entry | load, charge | review's deck | our run | lookup | verdict |
+|---|---|---|---|---|---|---|---|
+| line 2 | sky130 mux2_1 | A0=0 S=0 A1=0, a_76_199# n | 99.41 fF, 43.05 fC | 609.21 ps | 609.22 ps | 607.81 ps | pass |
+| line 3 | sky130 mux2_1 | A0=0 S=0 A1=0, a_76_199# n | 99.41 fF, 30.0 fC | 365.73 ps | 365.64 ps | 360.77 ps | pass |
+| line 4 | sky130 mux2_1 | A0=1 S=0 A1=0, a_505_21# n | 150.5 fF, 527.3 fC | 903.09 ps | 903.40 ps | 896.21 ps | pass |
+| line 5 | sky130 nand2_1 | A=1 B=0, a_113_47# n | 84.09 fF, 166.4 fC | 604.37 ps | 604.64 ps | 598.17 ps | pass |
+| line 6 | sky130 nor3_1 | A=1 B=0 C=0, a_109_297# p | 41.4 fF, 211.0 fC | 38.46 ps | 37.95 ps | 33.22 ps | pass, 4.73 ps short |
+| line 7 | sg13g2 mux2_1 | A0=0 S=1 A1=1, X n | 232.4 fF, 632.8 fC | 1909.37 ps | 1909.36 ps | 1706.29 ps | miss, -10.64% |
+| line 8 | sg13g2 nand2_1 | A=1 B=0, Y n | 249.5 fF, 766.4 fC | 2163.08 ps | 2163.15 ps | 1940.66 ps | miss, -10.29% |
+| line 9 | sg13g2 mux2_1 | A0=0 S=0 A1=1, net1 n | 209.9 fF, 743.8 fC | 334.82 ps | 334.59 ps | 333.06 ps | pass |
+| line 10 | sg13g2 a21oi_1 | A1=0 A2=1 B1=0, net1 n | 33.9 fF, 404.5 fC | 123.98 ps | 123.93 ps | 121.64 ps | pass |
+
+- **What the probes mended.** The review's worst point, sky130 mux2_1 at 99.41 fF and 43.05 fC, read 475.26 ps in the onset tables and 607.81 ps now against 609.22 ps in our run, and 30 fC there now upsets. Every case where the onset moves between two loads passes.
+- **What they did not.** The two sg13g2 cases that miss lie at 210 to 250 fF and 630 to 770 fC, where widths of 1.5 to 2.4 ns bend in ln Q between the listed 500 and 1000 fC and the table has no run in that interval. The probes at three times the onset find it, 6 to 10% short in every round, but a probe's miss adds a load, and a load does not mend a miss along Q. The held-out points' repair adds runs at the charges the lookup read, which would, and the probes do not. Both cells stand in `signoff/pending`.
+- **The band in sky130 mux2_1.** At A0=1 S=1 A1=0 on a_439_47# the width jumps from 0 to between 50 and 135 ps within 0.7% above the onset, which moves from 23.75 fC at 83.3 fF to 24.53 fC at 94.1 fF. Two points drawn beside the loads a repair added missed by 7% after the second round.
+- **The left-out cells in the transient analyses.** A path whose first stage's table is left out runs no strike in `make study` and has no model figure of its critical charge, and the report names it. On sg13g2 that is 6 of the 10 adder paths, one of the two chain paths and the 2-NAND chain, whose first stages are nand2_1 or mux2_1. Its Table 3 in the regime does not read the pulse tables and stands.
 
 - **No rule on two loads' onsets.** A rule that compares the onsets or widths of two neighbouring loads would fire in most intervals, because near the onset the width is set by where the bisection's top fell (R6-1). The probes ask the lookup the question the held-out points ask.
-- **Charges just above the onset.** The first run with probes (857d938) left sky130 nor3_1 out. At A=1 B=0 C=0 on a_109_297# through p-diffusion a held-out point at 46.61 fF and 237.5 fC gave 59.86 ps against the lookup's 46.91 ps (-21.6%), and the review's case at 41.4 fF and 211.0 fC 37.95 ps against 30.65 ps. Probes at 1.02 times the onset missed on the same entries in all three rounds, so added loads did not help. Width rises from the onset like a square root. At 0.5 fF it is 6.71 ps at the onset of 93.36 fC, 26.04 ps 0.4% above it, 45.82 ps 1.4% above and 64.18 ps 2.8% above. The first geometric charge lay up to 5% above the onset, so a line in ln Q read the rise short. So each onset now has runs at 1, 2 and 4% above it.
+- **Charges just above the onset.** The first run with probes (857d938) left sky130 nor3_1 out. At A=1 B=0 C=0 on a_109_297# through p-diffusion a held-out point at 46.61 fF and 237.5 fC gave 59.86 ps against the lookup's 46.91 ps (-21.6%), and the review's case at 41.4 fF and 211.0 fC 37.95 ps against 30.65 ps. Probes at 1.02 times the onset missed on the same entries in all three rounds, so added loads did not help. Width rises from the onset like a square root. At 0.5 fF it is 6.71 ps at the onset of 93.36 fC, 26.04 ps 0.4% above it, 45.82 ps 1.4% above and 64.18 ps 2.8% above. The first geometric charge lay 4.8% above the onset at 47.38 fF, so a line in ln Q read the rise short. So each onset now has runs at 1, 2 and 4% above it.
 - **A charge run twice.** The first run with those charges failed sky130 xor2_1, whose onset of 31.25 fC at 9.43 fF times 1.04 landed on the bisection's middle 32.5 fC. The parser and the table's check now keep such a charge once, compared at the deck's six digits.
 
 ## Pulses on the timed paths
