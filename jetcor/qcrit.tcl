@@ -711,16 +711,7 @@ proc jetcor::qcrit::run_path {design index tables output} {
 proc jetcor::qcrit::hold_path {design index study tables output} {
     set path [reported_path $design $index]
     set first [first_table $design [dict get [lindex [dict get $path stages] 0] cell] $tables]
-    set content [read_study $study]
-    set record ""
-    foreach candidate [dict get $content paths] {
-        if {[dict get $candidate path] == $index} {
-            set record $candidate
-        }
-    }
-    if {$record eq ""} {
-        error "$study: no [dict get $design name] path $index"
-    }
+    set record [study_path_record $study [read_study $study] $index "[dict get $design name] path $index"]
     set folder [run_folder [dict get $design library] [dict get $design corner] [dict get $design name] $index direct]
     set setup [jetcor::timedpath::path $design $path $index $folder]
     set stages [jetcor::study::stage_facts $design [dict get $setup stages]]
@@ -1013,19 +1004,20 @@ proc jetcor::qcrit::same_paths {path content design} {
 
 # A path bisected in this run against its committed result: the same path, and each level's
 # critical charge within the last step's bracket
-proc jetcor::qcrit::compare {fresh study} {
-    set bound [bracket_pct]
-    set content [read_study $study]
-    set index [dict get $fresh path]
-    set record ""
+# A study file's record of one path, which must be there
+proc jetcor::qcrit::study_path_record {study content index name} {
     foreach candidate [dict get $content paths] {
         if {[dict get $candidate path] == $index} {
-            set record $candidate
+            return $candidate
         }
     }
-    if {$record eq ""} {
-        error "$study: no path $index"
-    }
+    error "$study: no $name"
+}
+
+proc jetcor::qcrit::compare {fresh study} {
+    set bound [bracket_pct]
+    set index [dict get $fresh path]
+    set record [study_path_record $study [read_study $study] $index "path $index"]
     set problems [path_differences $record [dict create startpoint [dict get $fresh from] endpoint [dict get $fresh to]] [dict get $fresh stages]]
     if {[llength $problems]} {
         error "$study: path $index is not the path bisected in this run: [join $problems {; }]"
