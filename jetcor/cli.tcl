@@ -1146,7 +1146,9 @@ proc jetcor::cli::pulse_tables {models kit_corners types pending} {
             set held [llength [lmap point $points {expr {[jetcor::pulsepoints::tabled $table $point] ? [continue] : 1}}]]
             if {[llength $missed]} {
                 set worst [jetcor::pulsepoints::describe $table [jetcor::pulsepoints::worst $table $missed]]
-                lappend lines "$cell $corner: [llength $missed] of $held held-out points miss, the worst $worst"
+                set cases [dict get $table cases]
+                set missed_cases [llength [lmap point $cases {expr {[dict get $point pass] ? [continue] : 1}}]]
+                lappend lines "$cell $corner: [expr {[llength $missed] - $missed_cases}] of $held held-out points and $missed_cases of [llength $cases] fixed cases miss, the worst $worst"
                 if {!$listed} {
                     lappend problems "$cell $corner: [llength $missed] held-out points miss and $key does not stand in $pending"
                 }

@@ -300,7 +300,7 @@ proc jetcor::pulsepoints::worst {table points} {
 proc jetcor::pulsepoints::describe {table point} {
     set entry [lindex [dict get $table entries] [dict get $point entry]]
     set error [expr {[dict get $point error_pct] eq "" ? "[dict get $point error_ps] ps" : "[dict get $point error_ps] ps ([dict get $point error_pct]%)"}]
-    return "[jetcor::pulse::bias_text [dict get $entry bias]] [dict get $entry net] [dict get $entry diffusion],\
+    return "[expr {[dict exists $point name] ? "fixed case [dict get $point name], " : ""}][jetcor::pulse::bias_text [dict get $entry bias]] [dict get $entry net] [dict get $entry diffusion],\
         [dict get $point load_fF] fF, [dict get $point charge_fC] fC[expr {[dict get $point band] ? " in the onset band" : ""}]:\
         ngspice [dict get $point width_ps] ps, lookup [dict get $point lookup_ps] ps, $error"
 }

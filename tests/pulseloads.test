@@ -292,7 +292,7 @@ test cases-4 {a fixed case that misses leaves its table out, with the case named
     set path [jetcor::pulsetable::write [file join $work missed.pulse] [dict replace $hand cases [list $case] \
         points {{round 0 entry 0 load_fF 15 charge_fC 28 band 1 upset 1 width_ps 135 lookup_ps 135.00 error_ps 0.00 error_pct 0.00 pass 1}}]]
     list [dict get $case pass] [jetcor::pulsepoints::left_out $path]
-} {0 {hand typ_1p20V_25C is left out of every transient analysis: 1 held-out points or fixed cases miss, the worst A=0 Y n, 15 fF, 28 fC in the onset band: ngspice 160 ps, lookup 135.00 ps, -25.00 ps (-15.62%)}}
+} {0 {hand typ_1p20V_25C is left out of every transient analysis: 1 held-out points or fixed cases miss, the worst fixed case line 2, A=0 Y n, 15 fF, 28 fC in the onset band: ngspice 160 ps, lookup 135.00 ps, -25.00 ps (-15.62%)}}
 
 # REPORT
 
