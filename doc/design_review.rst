@@ -742,7 +742,7 @@ The review after the onset tables landed drew 120 pulse points at off-grid loads
      - ``make test`` took 2100 to 2325 s on 2 cores before the flip-flops (180 s) and the latching window (150 s)
      - medium
      - the pin capacitance study to ``make`` with a committed study file; the sample keeps inv_1 and nor3_1's arc from A; the critical charge bisected afresh on adder4 path 3 a kit and every other path's committed charge held by its direct runs, the committed files failing where their path differs from the one just timed; the pulse tables of inv_1 alone afresh, the second simulation on the committed nand2_1 table and sky130 nand2_1's stack net struck afresh at one load
-     - ``tests/qcrit.test``, ``study-1`` to ``study-5``, ``compare-1``, ``hold-1``, ``file-6``; ``tests/method.test``, ``rules-pins-1``, ``rules-pins-2``, ``fit-pins-1``, ``fit-pins-2``; ``tests/pincap.test``, ``pincap-study-1``, ``pincap-study-2``; ``tests/pulseloads.test``, ``stack-1``; CI_RUN
+     - ``tests/qcrit.test``, ``study-1`` to ``study-5``, ``compare-1``, ``hold-1``, ``file-6``; ``tests/method.test``, ``rules-pins-1``, ``rules-pins-2``, ``fit-pins-1``, ``fit-pins-2``; ``tests/pincap.test``, ``pincap-study-1``, ``pincap-study-2``; ``tests/pulseloads.test``, ``stack-1``; the clean-clone runs of 2026-12-21, ``make test`` in 1134 s on 2 cores against 1654 s before the change (the method notes, CI time)
    * - RO-1
      - ``jetcor/table3.tcl``, ``$charge > $low`` made ``>=`` in the onset bracket's search
      - low
