@@ -226,7 +226,7 @@ The review of the onset tables ran 120 points at off-grid loads in decks of its 
 | fixed cases | the review's nine points (`tests/cases/pulse_review.csv`), run by every `make pulse` in the cell's last session and judged as held-out points. The review's widths are kept for scale only, and the verdict is against our run. A case that misses leaves its cell out | `jetcor/pulsecases.tcl` |
 | rechecked from the file | every held-out point and case against the table, and every probe whose interval no later load or repair run changed against its recorded lookup. A probe that missed must have had its load added | `jetcor/pulsepoints.tcl` |
 
-Results of the `make pulse` of 2026-12-21 on 8 cores, from the committed tables. Eleven cells came from a run of 73e620b with JOBS=8. sky130 xor2_1 and mux2_1 ran again alone at ca2e66d, after the fix of the charge run twice below. A second `make pulse` in a fresh clone of c7f244c, with JOBS=4, wrote NUMBER_SAME of the 14 tables byte for byte. Its sg13g2 mux2_1 REPRODUCTION_MUX2. sg13g2 mux2_1, the longest job, took 6821 s on one core while up to seven others ran.
+Results of the `make pulse` of 2026-12-21 on 8 cores, from the committed tables. Eleven cells came from a run of 73e620b with JOBS=8. sky130 xor2_1 and mux2_1 ran again alone at ca2e66d, after the fix of the charge run twice below. A second `make pulse` in a fresh clone of c7f244c, with JOBS=4 and 6352 s in all, wrote all 14 tables byte for byte again, with no cell failing. sg13g2 mux2_1, the longest job, took 6821 s on one core in the first run while up to seven others ran, and 6351 s in the second.
 
 | kit | entry-loads with an onset | runs made | probes run | probes missed | loads added by probes | boundary loads, their runs | held-out points drawn | held out at the end | in the onset band | loads added by repair | fixed cases passed | cells left out |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
