@@ -373,17 +373,17 @@ We ran `.ci/run` in clean clones with an empty HOME on 2 cores by taskset, the h
 
 | step | before, run 1 | after, run 1 | before, run 2 | after, run 2 |
 |---|---|---|---|---|
-| tests | 45 | 49 | B2_tests | A2_tests |
-| sample | 492 | 215 | B2_sample | A2_sample |
-| lib-from-models, heldout, cases, corners, plain-check | 44 | 41 | B2_small | A2_small |
-| paths | 145 | 146 | B2_paths | A2_paths |
-| pincap | 76 | not run | B2_pincap | not run |
-| pulses | 166 | 122 | B2_pulses | A2_pulses |
-| strikes | 38 | 45 | B2_strikes | A2_strikes |
-| qcrit, now qcrit-check | 261 | 102 | B2_qcrit | A2_qcrit |
-| signoff | 387 | 414 | B2_signoff | A2_signoff |
-| `make test` | 1654 | 1134 | B2_total | A2_total |
+| tests | 45 | 49 | 39 | 39 |
+| sample | 492 | 215 | 427 | 193 |
+| lib-from-models, heldout, cases, corners, plain-check | 44 | 41 | 39 | 34 |
+| paths | 145 | 146 | 161 | 126 |
+| pincap | 76 | not run | 81 | not run |
+| pulses | 166 | 122 | 175 | 114 |
+| strikes | 38 | 45 | 39 | 44 |
+| qcrit, now qcrit-check | 261 | 102 | 245 | 112 |
+| signoff | 387 | 414 | 404 | 431 |
+| `make test` | 1654 | 1134 | 1610 | 1093 |
 
-- **The line.** `make test` of the change takes about 1130 s, under the 1400 s of R6-4, so the row of the onsets' overrun has left `signoff/pending`. The review's 2100 to 2325 s came from clean runs on an idle 2-core host, and the runs above before the change took 1654 s, so hosts differ by a quarter. We hold the shares below against the runs here.
-- **Where it went.** The sample saves about 280 s, the critical charge about 160 s, the pin capacitance study 76 s and the pulse tables about 45 s. The pulse tables of inv_1 now run their probes and 40 points, so `make pulses` keeps about 120 s.
-- **Shares of the next steps,** on 2 cores, from the 1134 s measured here: flip-flops 180 s, latching window 150 s, FIT 20 s, block propagation 120 s, which brings `make test` to about 1600 s. ASAP7 has the rest of the 2400 s, about 800 s, and starts from a probe of one whole three-kit `make test`.
+- **The line.** `make test` of the change took 1134 and 1093 s, under the 1400 s of R6-4, so the row of the onsets' overrun has left `signoff/pending`. The review's 2100 to 2325 s came from clean runs on an idle 2-core host, and the same head took 1654 and 1610 s here, so hosts differ by about a quarter. We hold the shares below against the runs here.
+- **Where it went.** The sample saves about 250 s, the critical charge about 150 s, the pin capacitance study about 80 s and the pulse tables about 50 s. The pulse tables of inv_1 now run their probes and 40 points, so `make pulses` keeps about 120 s.
+- **Shares of the next steps,** on 2 cores, from the 1110 s measured here: flip-flops 180 s, latching window 150 s, FIT 20 s, block propagation 120 s, which brings `make test` to about 1580 s. ASAP7 has the rest of the 2400 s, about 820 s, and starts from a probe of one whole three-kit `make test`.
