@@ -185,7 +185,10 @@ STRIKE_DESIGNS := adder4 chain nand2_chain
 STRIKE_CHAIN := nand2_chain
 STUDIES ?= studies
 STRIKE_CI_DESIGN := adder4
-STRIKE_CI_PATH := 3
+# A path a library whose first stage's pulse table is not left out: sg13g2's adder4 path 3
+# starts at nand2_1, whose table is, so it would run no strike
+STRIKE_CI_PATH_sky130_fd_sc_hd := 3
+STRIKE_CI_PATH_sg13g2_stdcell := 2
 library_of = $(word 1,$(subst /, ,$(1)))
 
 # One path's session, after make paths at the typical corner: LIBRARY/DESIGN/PATH
@@ -226,9 +229,9 @@ study: $(NETLISTS)
 strikes: $(NETLISTS)
 	@status=0; \
 	rm -rf build/strike/parts; \
-	$(MAKE) --no-print-directory -j $(JOBS) $(foreach library,$(LIBRARIES),strike-path/$(library)/$(STRIKE_CI_DESIGN)/$(STRIKE_CI_PATH)) || status=1; \
+	$(MAKE) --no-print-directory -j $(JOBS) $(foreach library,$(LIBRARIES),strike-path/$(library)/$(STRIKE_CI_DESIGN)/$(STRIKE_CI_PATH_$(library))) || status=1; \
 	$(foreach library,$(LIBRARIES),\
-	    $(TCLSH) jetcor/cli.tcl strike_compare build/strike/parts/$(library)/$(STRIKE_CI_DESIGN)_$(STRIKE_CI_PATH).strike \
+	    $(TCLSH) jetcor/cli.tcl strike_compare build/strike/parts/$(library)/$(STRIKE_CI_DESIGN)_$(STRIKE_CI_PATH_$(library)).strike \
 	        $(STUDIES)/$(KIT_$(library))/$(TYPICAL_$(library))/$(STRIKE_CI_DESIGN).strike || status=1; \
 	    $(TCLSH) jetcor/cli.tcl strike_study $(library) $(STUDIES) $(MODELS) build/strike/study_$(library).txt $(STRIKE_CHAIN) $(STRIKE_DESIGNS) || status=1;) \
 	$(MAKE) --no-print-directory -j $(JOBS) $(addprefix table3-check/,$(LIBRARIES)) || status=1; \

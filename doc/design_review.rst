@@ -788,6 +788,11 @@ The review after the onset tables landed drew 120 pulse points at off-grid loads
      - medium
      - none yet: the cell is left out of every transient analysis and listed. No typical path of sky130 starts at mux2_1
      - ``signoff/pending``, ``jetcor:pulse:sky130_fd_sc_hd__mux2_1/tt_025C_1v80``
+   * - LG-6
+     - with sg13g2 nand2_1's table left out, CI's fresh strike path, adder4 path 3, starts at nand2_1, so its session ran no strike and its comparison with the committed file held nothing
+     - medium
+     - each library names its own CI strike path, sg13g2's adder4 path 2 from inv_1, and a fresh strike file with no run fails its comparison
+     - ``tests/strike.test``, ``leftout-2``; ``make strikes`` of 2026-12-21, sg13g2 adder4 path 2 with no difference from its committed runs
    * - LG-3
      - a probe judged against the final table would meet a lookup that a later load changed, and fail a table that was right in its round
      - medium

@@ -1229,7 +1229,12 @@ proc jetcor::cli::strike_merge {output args} {
 
 # Fresh strike runs against the committed file of their design
 proc jetcor::cli::strike_compare {fresh committed} {
-    set differences [jetcor::study::differences [jetcor::study::read $fresh] [jetcor::study::read $committed]]
+    set ours [jetcor::study::read $fresh]
+    # A fresh path that ran no strike, as one whose first stage's table is left out, holds nothing
+    if {![jetcor::study::run_count $ours]} {
+        error "$fresh: no strike run, so it holds nothing of $committed"
+    }
+    set differences [jetcor::study::differences $ours [jetcor::study::read $committed]]
     set channel [open [file rootname $fresh].compare.txt w]
     puts $channel [expr {[llength $differences] ? [join $differences \n] : "no difference ([jetcor::study::bounds_text])"}]
     close $channel

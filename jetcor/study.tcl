@@ -327,6 +327,17 @@ proc jetcor::study::unequal_keys {prefix ours theirs keys} {
 
 # Differences of fresh paths from the committed ones: the same stages, entries, resting levels
 # and charges, each stage upset alike and its width within the bounds
+# Strike runs of a strike file at both levels of all its paths
+proc jetcor::study::run_count {content} {
+    set count 0
+    foreach record [dict get $content paths] {
+        foreach level {0 1} {
+            incr count [llength [dict get $record levels $level runs]]
+        }
+    }
+    return $count
+}
+
 proc jetcor::study::differences {fresh committed} {
     variable compare_pct
     variable compare_ps
