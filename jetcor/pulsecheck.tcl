@@ -287,6 +287,12 @@ proc jetcor::pulsecheck::stack {table_path} {
     set header [jetcor::libhead::read $kit $corner [list $cell]]
     lassign [jetcor::pulse::cell_netlist $kit $cell $folder] text netlist
     set entries [jetcor::pulse::entries $kit $cell $netlist]
+    set ours [lindex $entries $index]
+    foreach key {bias net diffusion} {
+        if {[dict get $ours $key] ne [dict get $chosen $key]} {
+            error "$table_path: entry $index of the netlist is [jetcor::pulse::bias_text [dict get $ours bias]] [dict get $ours net] [dict get $ours diffusion], not the table's"
+        }
+    }
     set wanted [lrepeat [llength $entries] {}]
     lset wanted $index [list $load 1]
     set lines [jetcor::pulse::table_lines $entries $wanted [dict get $table charges_fC] [dict get $table vdd] \
