@@ -675,8 +675,8 @@ proc jetcor::pulse::parse {log entries loads charges vdd header onset_inputs} {
     return $results
 }
 
-# Held-out points' runs from one session: each point's upset and width, or for runs at added
-# charges every quantity of an upset
+# Held-out points' runs from one session: each point's upset and width; for runs at added
+# charges (runs 1) every quantity of an upset; for checks (runs 2) every quantity where it upset
 proc jetcor::pulse::parse_points {log points entries vdd header {runs 0}} {
     set collected [collect $log]
     set results {}
@@ -684,12 +684,14 @@ proc jetcor::pulse::parse_points {log points entries vdd header {runs 0}} {
     foreach point $points {
         set entry [lindex $entries [dict get $point entry]]
         set key [list POINT $number [load_words [list [dict get $point load_fF]]] [charge_words [list [dict get $point charge_fC]]]]
-        set context "$log: [expr {$runs ? "added run" : "held-out point"}] $number"
+        set context "$log: [lindex {{held-out point} {added run} check} $runs] $number"
         set run [run_result $collected $key $context $entry $vdd $header repair]
-        if {$runs} {
+        if {$runs == 1} {
             if {![dict get $run upset]} {
                 error "$context: the added charge [dict get $point charge_fC] fC above the onset did not upset"
             }
+            lappend results [dict merge $point [dict remove $run charge_fC kind]]
+        } elseif {$runs == 2 && [dict get $run upset]} {
             lappend results [dict merge $point [dict remove $run charge_fC kind]]
         } else {
             lappend results [dict merge $point [dict create upset [dict get $run upset] \
@@ -710,8 +712,8 @@ proc jetcor::pulse::edge_inputs {header} {
         time_resolution_ps $jetcor::strike::time_resolution_ps amplitude_resolution_V $jetcor::strike::amplitude_resolution_V]
 }
 
-# Runs made, kept runs of more than one attempt, and listed charges below a break that were not
-# run. A break found by the bisection started from the listed break, which was run.
+# Runs made, checks among them, kept runs of more than one attempt, and listed charges below a
+# break that were not run. A break found by the bisection started from the listed break, which was run.
 proc jetcor::pulse::counts {table} {
     set made 0
     set again 0
@@ -738,6 +740,7 @@ proc jetcor::pulse::counts {table} {
             }
         }
     }
+    incr made [llength [dict get $table checks]]
     return [dict create made $made again $again skipped $skipped]
 }
 
@@ -892,8 +895,8 @@ proc jetcor::pulse::characterise {kit corner cell models} {
         output $output strike [jetcor::strike::inputs] edges [edge_inputs $header] \
         window [dict create window_ps $jetcor::pulse::window_ps retries $jetcor::pulse::retries return_V $jetcor::pulse::return_volts] \
         onset $onset heldout [jetcor::pulsepoints::inputs] probe [jetcor::pulseloads::probe_inputs] \
-        boundary [jetcor::pulseloads::boundary_inputs] \
-        charges_fC $charges loads_fF $loads entries $results boundaries {} probes {} points {} repairs {} cases {} runs {}]
+        boundary [jetcor::pulseloads::boundary_inputs] check [jetcor::pulsecharges::inputs] \
+        charges_fC $charges loads_fF $loads entries $results boundaries {} probes {} checks {} points {} repairs {} cases {} runs {}]
 
     # boundaries and probes
     set table [jetcor::pulseloads::add_loads $table {} grid 0 [file join $folder grid] $context]
@@ -921,7 +924,7 @@ proc jetcor::pulse::characterise {kit corner cell models} {
     dict set table points $points
 
     # fixed cases
-    set cases [jetcor::pulsecases::points $table [jetcor::pulsecases::read $jetcor::pulsecases::path]]
+    set cases [jetcor::pulsecases::points $table [jetcor::pulsecases::all]]
     set ran [run_points $table $cases [file join $folder cases] $kit $corner $cell $text $entries $header]
     dict set table cases [lmap point $ran {jetcor::pulsepoints::judge $table $point}]
 

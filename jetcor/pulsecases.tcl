@@ -1,11 +1,13 @@
 namespace eval jetcor::pulsecases {
-    # Points of the review of the onset tables that every make pulse judges. The width that the
-    # review's own decks gave is kept for the report, never as the expected value.
-    variable path [file join $jetcor::root tests cases pulse_review.csv]
+    # Points that every make pulse judges: those of the review of the onset tables, and those
+    # found later between a table's runs. A width that an earlier deck gave is kept for the
+    # report, never as the expected value, and may be empty.
+    variable paths [lmap name {pulse_review.csv pulse_cases.csv} {file join $jetcor::root tests cases $name}]
     variable columns {kit cell bias net diffusion load_fF charge_fC reference_ps}
 }
 
-# Every case of the file; a garbled bias, diffusion or number fails naming its line
+# Every case of the file, named by the file and line; a garbled bias, diffusion or number fails
+# naming its line
 proc jetcor::pulsecases::read {path} {
     variable columns
     set cases {}
@@ -22,12 +24,25 @@ proc jetcor::pulsecases::read {path} {
             error "$path line $line: diffusion '$diffusion' is neither n nor p"
         }
         foreach {name value} [list load_fF $load charge_fC $charge reference_ps $reference] {
+            if {$name eq "reference_ps" && $value eq ""} {
+                continue
+            }
             if {![string is double -strict $value] || $value <= 0} {
                 error "$path line $line: $name '$value' is not a positive number"
             }
         }
-        lappend cases [dict create name "line $line" kit $kit cell $cell bias $levels net $net diffusion $diffusion \
+        lappend cases [dict create name "[file rootname [file tail $path]] line $line" kit $kit cell $cell bias $levels net $net diffusion $diffusion \
             load_fF $load charge_fC $charge reference_ps $reference]
+    }
+    return $cases
+}
+
+# Every case of the files in order
+proc jetcor::pulsecases::all {} {
+    variable paths
+    set cases {}
+    foreach path $paths {
+        lappend cases {*}[read $path]
     }
     return $cases
 }
@@ -48,4 +63,14 @@ proc jetcor::pulsecases::points {table cases} {
             reference_ps [dict get $case reference_ps]]
     }
     return $points
+}
+
+# A table's recorded cases against the case files: the same names at the same entries, loads and
+# charges, in order, so that a case added to a file fails until make pulse has run it
+proc jetcor::pulsecases::held {path table cases} {
+    set wanted [lmap point [points $table $cases] {list [dict get $point name] [dict get $point entry] [dict get $point load_fF] [dict get $point charge_fC]}]
+    set recorded [lmap point [dict get $table cases] {list [dict get $point name] [dict get $point entry] [dict get $point load_fF] [dict get $point charge_fC]}]
+    if {$wanted ne $recorded} {
+        error "$path: the case files give the cases {$wanted}, where the table holds {$recorded}"
+    }
 }

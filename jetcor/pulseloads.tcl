@@ -285,14 +285,15 @@ proc jetcor::pulseloads::table_loads {table additions boundary folder context} {
 
 # Loads added to their entries, then a boundary load bisected and tabled in every interval that
 # is left open, so that every interval has an onset at both loads, at neither, or at a boundary
-# load. Each boundary keeps the stage and round that called for it.
+# load, and last the checks along the charge axis of every record. Each boundary keeps the stage
+# and round that called for it.
 proc jetcor::pulseloads::add_loads {table additions stage round folder context} {
     if {[llength $additions]} {
         set table [table_loads $table $additions 0 [file join $folder loads] $context]
     }
     set open [open_intervals $table]
     if {![llength $open]} {
-        return $table
+        return [jetcor::pulsecharges::refine $table [file join $folder checks] $context]
     }
 
     # bisected boundaries
@@ -322,7 +323,7 @@ proc jetcor::pulseloads::add_loads {table additions stage round folder context} 
     if {[llength [open_intervals $table]]} {
         error "[dict get $table cell]: intervals still open after their boundary loads"
     }
-    return $table
+    return [jetcor::pulsecharges::refine $table [file join $folder checks] $context]
 }
 
 # Rounds of probes, each judged against the table as it stands and adding the loads where one

@@ -277,13 +277,14 @@ proc jetcor::pulsepoints::unmet {table points} {
     return $result
 }
 
-# The worst held-out point by its width error in ps; a point whose verdict differs from the
-# lookup's counts as worse than any that agrees
+# The worst held-out point or check by its width error in ps; a point whose verdict differs from
+# the lookup's counts as worse than any that agrees. A check lies on a record's load, which makes
+# no point tabled.
 proc jetcor::pulsepoints::worst {table points} {
     set worst ""
     set worst_rank ""
     foreach point $points {
-        if {[tabled $table $point]} {
+        if {![dict exists $point low_fC] && [tabled $table $point]} {
             continue
         }
         set agree [expr {([dict get $point lookup_ps] > 0) == [dict get $point upset]}]
@@ -300,7 +301,11 @@ proc jetcor::pulsepoints::worst {table points} {
 proc jetcor::pulsepoints::describe {table point} {
     set entry [lindex [dict get $table entries] [dict get $point entry]]
     set error [expr {[dict get $point error_pct] eq "" ? "[dict get $point error_ps] ps" : "[dict get $point error_ps] ps ([dict get $point error_pct]%)"}]
-    return "[expr {[dict exists $point name] ? "fixed case [dict get $point name], " : ""}][jetcor::pulse::bias_text [dict get $entry bias]] [dict get $entry net] [dict get $entry diffusion],\
+    set kind [expr {[dict exists $point name] ? "fixed case [dict get $point name], " : ""}]
+    if {[dict exists $point low_fC]} {
+        set kind "check between [dict get $point low_fC] and [dict get $point high_fC] fC, "
+    }
+    return "$kind[jetcor::pulse::bias_text [dict get $entry bias]] [dict get $entry net] [dict get $entry diffusion],\
         [dict get $point load_fF] fF, [dict get $point charge_fC] fC[expr {[dict get $point band] ? " in the onset band" : ""}]:\
         ngspice [dict get $point width_ps] ps, lookup [dict get $point lookup_ps] ps, $error"
 }
@@ -323,8 +328,8 @@ proc jetcor::pulsepoints::same_verdicts {path name points judged} {
 
 # Whether a probe still lies at the middle of the interval it probed, whose records have no run
 # that a repair added. A probe whose load was added must be a record of its entry, and one that
-# missed must have been added. A load added in a later round or by a repair, or a repair's run at
-# either record, changes the probe's lookup.
+# missed must have been added. A load added in a later round or by a repair, or a repair's run or
+# a run kept from a later check at either record, changes the probe's lookup.
 proc jetcor::pulsepoints::probe_interval_kept {path table probe} {
     set entry [lindex [dict get $table entries] [dict get $probe entry]]
     set load [dict get $probe load_fF]
@@ -343,12 +348,20 @@ proc jetcor::pulsepoints::probe_interval_kept {path table probe} {
             }
         }
     }
+    set number [lsearch -exact [dict get $table probes] $probe]
+    foreach check [dict get $table checks] {
+        if {[dict get $check kept] && [dict get $check probes] > $number && [dict get $check entry] == [dict get $probe entry]
+            && [dict get $check load_fF] in [list [dict get $low load_fF] [dict get $high load_fF]]} {
+            return 0
+        }
+    }
     return [expr {[jetcor::strike::number [expr {sqrt([dict get $low load_fF] * [dict get $high load_fF])}]] == $load}]
 }
 
 # Every held-out point and fixed case of a committed table judged again from the file against the
-# recorded verdicts, and every probe whose interval no later load changed. Gives the points and
-# cases that miss.
+# recorded verdicts, every probe whose interval no later load changed and every passed check whose
+# interval stands. Gives the points and cases that miss, and the checks whose interval is not
+# borne out.
 proc jetcor::pulsepoints::recheck {path table} {
     if {![llength [dict get $table points]]} {
         error "$path: no held-out points"
@@ -357,12 +370,15 @@ proc jetcor::pulsepoints::recheck {path table} {
     same_verdicts $path case [dict get $table cases] [lmap point [dict get $table cases] {judge $table $point}]
     set kept [lmap probe [dict get $table probes] {expr {[probe_interval_kept $path $table $probe] ? $probe : [continue]}}]
     same_verdicts $path "unchanged probe" $kept [lmap probe $kept {judge $table $probe}]
+    set standing [lmap check [dict get $table checks] {expr {[dict get $check pass] && [jetcor::pulsecharges::standing $table $check] ? $check : [continue]}}]
+    same_verdicts $path "standing check" $standing [lmap check $standing {jetcor::pulsecharges::judge $table $check}]
     set missed [misses $table [dict get $table points]]
     foreach point [dict get $table cases] {
         if {![dict get $point pass]} {
             lappend missed $point
         }
     }
+    lappend missed {*}[jetcor::pulsecharges::unborne $table]
     return $missed
 }
 
@@ -375,7 +391,7 @@ proc jetcor::pulsepoints::judged {path} {
     if {![llength $missed]} {
         return [list $table ""]
     }
-    return [list $table "[dict get $table cell] [dict get $table corner] is left out of every transient analysis: [llength $missed] held-out points or fixed cases miss, the worst [describe $table [worst $table $missed]]"]
+    return [list $table "[dict get $table cell] [dict get $table corner] is left out of every transient analysis: [llength $missed] held-out points, fixed cases or checks miss, the worst [describe $table [worst $table $missed]]"]
 }
 
 proc jetcor::pulsepoints::left_out {path} {

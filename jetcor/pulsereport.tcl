@@ -223,8 +223,8 @@ proc jetcor::pulsereport::load_rows {tables} {
 
 # FIXED CASES
 
-# One row per fixed case of a kit's tables, judged again from its file, with the width the review
-# gave for scale
+# One row per fixed case of a kit's tables, judged again from its file, with the width an earlier
+# deck gave for scale where the case file has one
 proc jetcor::pulsereport::case_rows {tables} {
     set rows {}
     foreach table $tables {
@@ -235,7 +235,7 @@ proc jetcor::pulsereport::case_rows {tables} {
                 "[dict get $entry net], [dict get $entry diffusion]" "[dict get $case load_fF] fF" "[dict get $case charge_fC] fC" \
                 "[dict get $case width_ps] ps" "[dict get $again lookup_ps] ps" \
                 [expr {[dict get $again error_pct] eq "" ? "[dict get $again error_ps] ps" : "[dict get $again error_ps] ps ([dict get $again error_pct]%)"}] \
-                [expr {[dict get $again pass] ? "pass" : "miss"}] "[dict get $case reference_ps] ps"]
+                [expr {[dict get $again pass] ? "pass" : "miss"}] [expr {[dict get $case reference_ps] eq "" ? "none" : "[dict get $case reference_ps] ps"}]]
         }
     }
     return $rows
@@ -382,7 +382,7 @@ proc jetcor::pulsereport::left_out {tables summaries} {
     foreach table $tables summary $summaries {
         set missed [dict get $summary missed]
         if {[llength $missed]} {
-            lappend lines "- [dict get $table cell] is left out of every transient analysis: [llength $missed] held-out points or fixed cases miss after [llength [lsort -unique [lmap repair [dict get $table repairs] {dict get $repair round}]]] of [dict get $table heldout rounds] repair rounds, the worst [jetcor::pulsepoints::describe $table [jetcor::pulsepoints::worst $table $missed]]."
+            lappend lines "- [dict get $table cell] is left out of every transient analysis: [llength $missed] held-out points, fixed cases or checks miss after [llength [lsort -unique [lmap repair [dict get $table repairs] {dict get $repair round}]]] of [dict get $table heldout rounds] repair rounds, the worst [jetcor::pulsepoints::describe $table [jetcor::pulsepoints::worst $table $missed]]."
         }
     }
     return $lines
@@ -562,9 +562,9 @@ proc jetcor::pulsereport::lines {kit tables png points_png} {
     lappend lines ""
     set cases [case_rows $tables]
     if {[llength $cases]} {
-        lappend lines "Fixed cases, the points of the review of the onset tables (\`tests/cases/pulse_review.csv\`), run by every \`make pulse\` in the cell's last session and judged again from the table file. The review's own width is given for scale only; the verdict is against our run:"
+        lappend lines "Fixed cases, the points of the review of the onset tables (\`tests/cases/pulse_review.csv\`) and those found later between a table's runs (\`tests/cases/pulse_cases.csv\`), run by every \`make pulse\` in the cell's last session and judged again from the table file. The width an earlier deck gave is for scale only; the verdict is against our run:"
         lappend lines ""
-        lappend lines {*}[jetcor::report::markdown_table {case cell bias {net, diffusion} load charge ngspice lookup error verdict {review's width}} $cases]
+        lappend lines {*}[jetcor::report::markdown_table {case cell bias {net, diffusion} load charge ngspice lookup error verdict {earlier width}} $cases]
         lappend lines ""
     }
     set left [left_out $tables $summaries]

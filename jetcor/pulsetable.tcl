@@ -1,8 +1,8 @@
 namespace eval jetcor::pulsetable {
-    variable format jetcor-pulse-4
+    variable format jetcor-pulse-5
     variable required {
         format generator kit library corner cell type vdd temp output strike edges window onset heldout
-        probe boundary charges_fC loads_fF entries boundaries probes points repairs cases runs
+        probe boundary check charges_fC loads_fF entries boundaries probes checks points repairs cases runs
     }
     # Fresh tables against committed ones: widths and edge transitions within 0.5% or 0.5 ps,
     # amplitudes within 0.5% or 0.5 mV
@@ -83,7 +83,8 @@ proc jetcor::pulsetable::check_record {where record charges half onset_inputs} {
             added { lappend added $charge }
             bisection {}
             repair { lappend repaired $charge }
-            default { error "$where, $charge fC: kind '[dict get $run kind]' is not listed, bisection, added or repair" }
+            middle {}
+            default { error "$where, $charge fC: kind '[dict get $run kind]' is not listed, bisection, added, repair or middle" }
         }
         if {[dict get $run width_ps] <= 0 || [dict get $run amplitude_V] < $half} {
             error "$where, $charge fC: an upset with width [dict get $run width_ps] ps and amplitude [dict get $run amplitude_V] V"
@@ -310,6 +311,22 @@ proc jetcor::pulsetable::check {path table} {
         check_keys "$path: probe $number" $probe {ratio added}
         if {[dict get $probe added] ni {0 1}} {
             error "$path: probe $number: added '[dict get $probe added]' is neither 0 nor 1"
+        }
+    }
+    check_keys "$path: check" [dict get $table check] {rounds}
+    set number 0
+    foreach check [dict get $table checks] {
+        incr number
+        check_point "$path: check $number" $check $index
+        check_keys "$path: check $number" $check {low_fC high_fC kept probes}
+        foreach key {low_fC high_fC probes} {
+            check_number "$path: check $number" $key [dict get $check $key]
+        }
+        if {[dict get $check kept] ni {0 1} || ([dict get $check kept] && ([dict get $check pass] || ![dict get $check upset]))} {
+            error "$path: check $number: kept '[dict get $check kept]' with pass [dict get $check pass] and upset [dict get $check upset]"
+        }
+        if {!([dict get $check low_fC] < [dict get $check charge_fC] && [dict get $check charge_fC] < [dict get $check high_fC])} {
+            error "$path: check $number at [dict get $check charge_fC] fC does not lie between [dict get $check low_fC] and [dict get $check high_fC] fC"
         }
     }
     set number 0
@@ -563,7 +580,7 @@ proc jetcor::pulsetable::differences {fresh committed} {
     variable compare_ps
     variable compare_volts
     set found {}
-    foreach key {cell corner charges_fC loads_fF strike edges onset heldout probe boundary} {
+    foreach key {cell corner charges_fC loads_fF strike edges onset heldout probe boundary check} {
         if {[dict get $fresh $key] ne [dict get $committed $key]} {
             lappend found "$key is {[dict get $fresh $key]}, committed {[dict get $committed $key]}"
         }
@@ -632,7 +649,7 @@ proc jetcor::pulsetable::differences {fresh committed} {
     }
 
     # probes, held-out points and fixed cases
-    foreach {key name} {probes probe points {held-out point} cases {fixed case}} {
+    foreach {key name} {probes probe checks check points {held-out point} cases {fixed case}} {
         lappend found {*}[point_differences $key $name [dict get $fresh $key] [dict get $committed $key]]
     }
     foreach key {boundaries repairs} {

@@ -258,10 +258,10 @@ test draw-last-2 {a table with no interval of two onsets in its last grid load i
 
 # FIXED CASES
 
-test cases-1 {the review's nine points, each with its bias, net, diffusion, load and charge} {
-    set read [jetcor::pulsecases::read $jetcor::pulsecases::path]
-    list [llength $read] [lindex $read 0] [lsort -unique [lmap case $read {dict get $case cell}]]
-} {9 {name {line 2} kit sky130A cell sky130_fd_sc_hd__mux2_1 bias {A0 0 S 0 A1 0} net a_76_199# diffusion n load_fF 99.41 charge_fC 43.05 reference_ps 609.21} {sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_nand2_1 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor3_1}}
+test cases-1 {the review's nine points and the twelve found later, each with its bias, net, diffusion, load and charge, and an empty earlier width} {
+    set read [jetcor::pulsecases::all]
+    list [llength $read] [lindex $read 0] [lindex $read 13] [lsort -unique [lmap case $read {dict get $case cell}]]
+} {21 {name {pulse_review line 2} kit sky130A cell sky130_fd_sc_hd__mux2_1 bias {A0 0 S 0 A1 0} net a_76_199# diffusion n load_fF 99.41 charge_fC 43.05 reference_ps 609.21} {name {pulse_cases line 6} kit sky130A cell sky130_fd_sc_hd__inv_1 bias {A 0} net Y diffusion n load_fF 162.73 charge_fC 639.83 reference_ps {}} {sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_nand2_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor3_1}}
 
 test cases-2 {a garbled bias, diffusion, load or header, and a missing file, fail} {
     set header "kit,cell,bias,net,diffusion,load_fF,charge_fC,reference_ps"
@@ -292,7 +292,7 @@ test cases-4 {a fixed case that misses leaves its table out, with the case named
     set path [jetcor::pulsetable::write [file join $work missed.pulse] [dict replace $hand cases [list $case] \
         points {{round 0 entry 0 load_fF 15 charge_fC 28 band 1 upset 1 width_ps 135 lookup_ps 135.00 error_ps 0.00 error_pct 0.00 pass 1}}]]
     list [dict get $case pass] [jetcor::pulsepoints::left_out $path]
-} {0 {hand typ_1p20V_25C is left out of every transient analysis: 1 held-out points or fixed cases miss, the worst fixed case line 2, A=0 Y n, 15 fF, 28 fC in the onset band: ngspice 160 ps, lookup 135.00 ps, -25.00 ps (-15.62%)}}
+} {0 {hand typ_1p20V_25C is left out of every transient analysis: 1 held-out points, fixed cases or checks miss, the worst fixed case line 2, A=0 Y n, 15 fF, 28 fC in the onset band: ngspice 160 ps, lookup 135.00 ps, -25.00 ps (-15.62%)}}
 
 # REPORT
 

@@ -187,12 +187,12 @@ proc pulse_table {type points {repaired 0} {gaps {0.2 0.2 0.2}}} {
     }
     set upset [dict create bias {A 0} rest 1 net Y diffusion n sensitive 1 loads $records]
     set quiet [dict create bias {A 1} rest 0 net Y diffusion p sensitive 0 loads [lmap load {10 20 40} {quiet_record $load}]]
-    set table [dict create format jetcor-pulse-4 generator test kit sky130A library sky130_fd_sc_hd corner tt_025C_1v80 \
+    set table [dict create format jetcor-pulse-5 generator test kit sky130A library sky130_fd_sc_hd corner tt_025C_1v80 \
         cell [jetcor::kit::cell_name sky130A $type] type $type vdd 1.8 temp 25 output Y \
         strike {tau_a_ps 200.0 tau_b_ps 50.0 delay_ps 100.0 step_ps 2.0} edges {} \
         window {window_ps 2000.0 retries 3 return_V 0.01} onset $::pulse_onset \
         heldout {seed 25 count 10 last 0 band 5 bound_pct 5.0 bound_ps 5.0 rounds 2} \
-        probe [jetcor::pulseloads::probe_inputs] boundary [jetcor::pulseloads::boundary_inputs] charges_fC $::pulse_charges loads_fF {10 20 40} entries [list $upset $quiet] boundaries {} probes {} points {} repairs $repairs cases {} runs {}]
+        probe [jetcor::pulseloads::probe_inputs] boundary [jetcor::pulseloads::boundary_inputs] check [jetcor::pulsecharges::inputs] charges_fC $::pulse_charges loads_fF {10 20 40} entries [list $upset $quiet] boundaries {} probes {} checks {} points {} repairs $repairs cases {} runs {}]
     dict set table runs [jetcor::pulse::counts $table]
     set judged {}
     foreach point $points {
@@ -265,7 +265,7 @@ test pulse-report-6 {a cell with a missed point after a repair, and no point in 
     list [lindex [jetcor::pulsereport::point_rows [list $table] [list $summary]] 0] \
         [jetcor::pulsereport::left_out [list $table] [list $summary]] \
         [jetcor::pulsereport::left_out [list $swapped] [list [jetcor::pulsereport::point_summary $swapped]]]
-} {{nand2_1 2 0 1 0 2 0 {A=0 Y n, 35 fF, 90 fC: ngspice 113.47 ps, lookup 83.47 ps, -30.00 ps (-26.44%)}} {{- sky130_fd_sc_hd__nand2_1 is left out of every transient analysis: 2 held-out points or fixed cases miss after 1 of 2 repair rounds, the worst A=0 Y n, 35 fF, 90 fC: ngspice 113.47 ps, lookup 83.47 ps, -30.00 ps (-26.44%).}} {{- sky130_fd_sc_hd__nand2_1 is left out of every transient analysis: 2 held-out points or fixed cases miss after 1 of 2 repair rounds, the worst A=0 Y n, 35 fF, 90 fC: ngspice 113.47 ps, lookup 83.47 ps, -30.00 ps (-26.44%).}}}
+} {{nand2_1 2 0 1 0 2 0 {A=0 Y n, 35 fF, 90 fC: ngspice 113.47 ps, lookup 83.47 ps, -30.00 ps (-26.44%)}} {{- sky130_fd_sc_hd__nand2_1 is left out of every transient analysis: 2 held-out points, fixed cases or checks miss after 1 of 2 repair rounds, the worst A=0 Y n, 35 fF, 90 fC: ngspice 113.47 ps, lookup 83.47 ps, -30.00 ps (-26.44%).}} {{- sky130_fd_sc_hd__nand2_1 is left out of every transient analysis: 2 held-out points, fixed cases or checks miss after 1 of 2 repair rounds, the worst A=0 Y n, 35 fF, 90 fC: ngspice 113.47 ps, lookup 83.47 ps, -30.00 ps (-26.44%).}}}
 
 test pulse-report-7 {a cell with no point in the onset band gives its errors to the columns above the band, and errors on a bin edge fall in the bin above} {
     set table [pulse_table nor3_1 [list [list 0 30 80 0 [lookup_off 0 30 80 -5]] [list 0 30 70 0 [lookup_off 0 30 70 -4.99]] {1 25 90 0 0.0}]]
@@ -324,7 +324,7 @@ test pulse-report-11 {the section of a kit with a cell left out names it, and on
     set clean [jetcor::pulsereport::lines sky130A [list $passing] pulse.png points.png]
     list [lsearch -all -inline -glob $lines {- *}] [lindex [lsearch -all -inline -glob $lines {| all cells *}] end] \
         [lsearch -inline -glob $clean {No cell*}] [catch {jetcor::pulsereport::lines sky130A {} pulse.png points.png} message] $message
-} -result {{{- sky130_fd_sc_hd__nand2_1 is left out of every transient analysis: 2 held-out points or fixed cases miss after 1 of 2 repair rounds, the worst A=0 Y n, 35 fF, 90 fC: ngspice 113.47 ps, lookup 83.47 ps, -30.00 ps (-26.44%).}} {| all cells | 6 | 2 | 1 | 4 | 2 | 0 | - |} {No cell is left out: every held-out point and fixed case passes.} 1 {no committed pulse table of sky130A at tt_025C_1v80}}
+} -result {{{- sky130_fd_sc_hd__nand2_1 is left out of every transient analysis: 2 held-out points, fixed cases or checks miss after 1 of 2 repair rounds, the worst A=0 Y n, 35 fF, 90 fC: ngspice 113.47 ps, lookup 83.47 ps, -30.00 ps (-26.44%).}} {| all cells | 6 | 2 | 1 | 4 | 2 | 0 | - |} {No cell is left out: every held-out point and fixed case passes.} 1 {no committed pulse table of sky130A at tt_025C_1v80}}
 
 test pulse-report-12 {gnuplot draws the held-out errors and the widths with a mark at each curve's onset} -body {
     set tables [list [pulse_table inv_1 $passing_points] [pulse_table nand2_1 $missing_points 1]]

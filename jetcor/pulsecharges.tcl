@@ -1,0 +1,156 @@
+namespace eval jetcor::pulsecharges {
+    # Rounds of checks along the charge axis, each halving in ln Q the intervals that missed
+    variable rounds 5
+}
+
+proc jetcor::pulsecharges::inputs {} {
+    variable rounds
+    return [dict create rounds $rounds]
+}
+
+# INTERVALS
+
+# Intervals of records' runs that wait for a check at their geometric middle: two neighbouring
+# listed runs, since nothing else was run between them, or a run kept from a missed check and its
+# neighbour, each with no check on record. An interval whose middle the deck's six digits cannot
+# tell from its ends holds no check.
+proc jetcor::pulsecharges::due {table} {
+    set checked {}
+    foreach check [dict get $table checks] {
+        dict set checked [list [dict get $check entry] [dict get $check load_fF] [dict get $check low_fC] [dict get $check high_fC]] 1
+    }
+    set result {}
+    set index 0
+    foreach entry [dict get $table entries] {
+        foreach record [dict get $entry loads] {
+            set load [dict get $record load_fF]
+            set runs [dict get $record runs]
+            foreach high [lrange $runs 0 end-1] low [lrange $runs 1 end] {
+                set kinds [list [dict get $high kind] [dict get $low kind]]
+                if {$kinds ne {listed listed} && "middle" ni $kinds} {
+                    continue
+                }
+                set low_fC [dict get $low charge_fC]
+                set high_fC [dict get $high charge_fC]
+                if {[dict exists $checked [list $index $load $low_fC $high_fC]]} {
+                    continue
+                }
+                set middle [jetcor::strike::number [expr {sqrt($low_fC * double($high_fC))}]]
+                if {$middle <= $low_fC || $middle >= $high_fC} {
+                    continue
+                }
+                lappend result [dict create entry $index load_fF $load low_fC $low_fC high_fC $high_fC charge_fC $middle band 0]
+            }
+        }
+        incr index
+    }
+    return $result
+}
+
+# The record of an entry at a load
+proc jetcor::pulsecharges::record {table index load_fF} {
+    foreach record [dict get [lindex [dict get $table entries] $index] loads] {
+        if {[dict get $record load_fF] == $load_fF} {
+            return $record
+        }
+    }
+    error "[dict get $table cell]: entry $index has no record at $load_fF fF"
+}
+
+# A check against its record's straight line in ln Q between the two runs around it
+proc jetcor::pulsecharges::judge {table check} {
+    set record [record $table [dict get $check entry] [dict get $check load_fF]]
+    return [jetcor::pulsepoints::verdict $table $check [jetcor::pulsetable::load_width $record [dict get $check charge_fC]]]
+}
+
+# Whether a check still stands: its two runs are neighbours in its record, so that the lookup
+# it met is the file's
+proc jetcor::pulsecharges::standing {table check} {
+    set record [record $table [dict get $check entry] [dict get $check load_fF]]
+    set charges [lmap run [dict get $record runs] {dict get $run charge_fC}]
+    set high [lsearch -exact -real $charges [dict get $check high_fC]]
+    return [expr {$high >= 0 && [lindex $charges $high+1] ne "" && [lindex $charges $high+1] == [dict get $check low_fC]}]
+}
+
+# Checks whose interval is not borne out: one that missed and kept no run, or one whose run was
+# kept and whose halves still wait for a check
+proc jetcor::pulsecharges::unborne {table} {
+    set waiting [lmap interval [due $table] {list [dict get $interval entry] [dict get $interval load_fF] [dict get $interval low_fC] [dict get $interval high_fC]}]
+    set result {}
+    foreach check [dict get $table checks] {
+        if {[dict get $check pass]} {
+            continue
+        }
+        set index [dict get $check entry]
+        set load [dict get $check load_fF]
+        set middle [dict get $check charge_fC]
+        set halves [list [list $index $load [dict get $check low_fC] $middle] [list $index $load $middle [dict get $check high_fC]]]
+        if {![dict get $check kept] || [lindex $halves 0] in $waiting || [lindex $halves 1] in $waiting} {
+            lappend result $check
+        }
+    }
+    return $result
+}
+
+# CHECKS
+
+# Rounds of checks: a run at the geometric middle of every interval that waits, judged against
+# the line between its two runs. A check that misses and upsets is kept as a run of its record,
+# so that its two halves wait for the next round. Each check keeps the count of probes judged
+# before it, since a run kept later changes their lookup.
+proc jetcor::pulsecharges::refine {table folder context} {
+    variable rounds
+    for {set round 1} {$round <= $rounds} {incr round} {
+        set due [due $table]
+        if {![llength $due]} {
+            break
+        }
+        set points [lmap check $due {dict replace $check round $round}]
+        set ran [jetcor::pulse::run_points $table $points [file join $folder checks_$round] [dict get $context kit] \
+            [dict get $context corner] [dict get $context cell] [dict get $context text] [dict get $context entries] \
+            [dict get $context header] 2]
+        set probes [llength [dict get $table probes]]
+        set checks {}
+        set kept {}
+        foreach run $ran {
+            set judged [judge $table [dict create round $round entry [dict get $run entry] load_fF [dict get $run load_fF] \
+                low_fC [dict get $run low_fC] high_fC [dict get $run high_fC] charge_fC [dict get $run charge_fC] band 0 \
+                upset [dict get $run upset] width_ps [dict get $run width_ps]]]
+            set keep [expr {![dict get $judged pass] && [dict get $run upset]}]
+            lappend checks [dict merge $judged [dict create kept $keep probes $probes]]
+            if {$keep} {
+                lappend kept $run
+            }
+        }
+        set table [keep $table $kept]
+        dict lappend table checks {*}$checks
+    }
+    return $table
+}
+
+# Runs of missed checks added to their records as middle runs, the runs from the largest charge
+# down
+proc jetcor::pulsecharges::keep {table runs} {
+    set merged {}
+    set index 0
+    foreach entry [dict get $table entries] {
+        set records {}
+        foreach record [dict get $entry loads] {
+            set added {}
+            foreach run $runs {
+                if {[dict get $run entry] == $index && [dict get $run load_fF] == [dict get $record load_fF]} {
+                    lappend added [dict merge [dict remove $run entry load_fF low_fC high_fC round band upset] {kind middle}]
+                }
+            }
+            if {[llength $added]} {
+                set all [concat [dict get $record runs] $added]
+                set sorted [lsort -real -decreasing -index 0 [lmap run $all {list [dict get $run charge_fC] $run}]]
+                dict set record runs [lmap pair $sorted {lindex $pair 1}]
+            }
+            lappend records $record
+        }
+        lappend merged [dict replace $entry loads $records]
+        incr index
+    }
+    return [dict replace $table entries $merged]
+}
