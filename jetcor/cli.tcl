@@ -1159,7 +1159,7 @@ proc jetcor::cli::pulse_tables {models kit_corners types pending} {
                 set by [lmap repair [dict get $table repairs] {dict get $repair by}]
                 lappend lines "$cell $corner: $held held-out points and [llength [dict get $table cases]] fixed cases pass, with [llength [dict get $table checks]] checks along the charge axis, after [llength [lsearch -all -exact $by load]] loads and [llength [lsearch -all -exact $by charge]] points' runs added, the worst point [jetcor::pulsepoints::describe $table $worst]"
                 if {$listed} {
-                    lappend problems "$key stands in $pending, but its table passes its held-out points"
+                    lappend problems "$key stands in $pending, but its table passes its held-out points, fixed cases and checks"
                 }
             }
         }

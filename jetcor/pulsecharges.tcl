@@ -1,11 +1,15 @@
 namespace eval jetcor::pulsecharges {
     # Rounds of checks along the charge axis, each halving in ln Q the intervals that missed
     variable rounds 5
+    # A check passes within this share of the held-out bound. At the whole bound sky130 nand2_1's
+    # middle check between 500 and 1000 fC passed at -4.85% where its run at 600 fC read 7.1% short.
+    variable share 0.5
 }
 
 proc jetcor::pulsecharges::inputs {} {
     variable rounds
-    return [dict create rounds $rounds]
+    variable share
+    return [dict create rounds $rounds share $share]
 }
 
 # INTERVALS
@@ -57,10 +61,12 @@ proc jetcor::pulsecharges::record {table index load_fF} {
     error "[dict get $table cell]: entry $index has no record at $load_fF fF"
 }
 
-# A check against its record's straight line in ln Q between the two runs around it
+# A check against its record's straight line in ln Q between the two runs around it, within the
+# table's share of the held-out bound
 proc jetcor::pulsecharges::judge {table check} {
     set record [record $table [dict get $check entry] [dict get $check load_fF]]
-    return [jetcor::pulsepoints::verdict $table $check [jetcor::pulsetable::load_width $record [dict get $check charge_fC]]]
+    return [jetcor::pulsepoints::verdict $table $check [jetcor::pulsetable::load_width $record [dict get $check charge_fC]] \
+        [dict get $table check share]]
 }
 
 # Whether a check still stands: its two runs are neighbours in its record, so that the lookup

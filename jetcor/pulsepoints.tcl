@@ -217,10 +217,10 @@ proc jetcor::pulsepoints::judge {table point} {
     return [verdict $table $point $lookup]
 }
 
-# A point's verdict against a given lookup in ps
-proc jetcor::pulsepoints::verdict {table point lookup} {
-    set bound_pct [dict get $table heldout bound_pct]
-    set bound_ps [dict get $table heldout bound_ps]
+# A point's verdict against a given lookup in ps, within the bound or a share of it
+proc jetcor::pulsepoints::verdict {table point lookup {share 1.0}} {
+    set bound_pct [expr {$share * [dict get $table heldout bound_pct]}]
+    set bound_ps [expr {$share * [dict get $table heldout bound_ps]}]
     set width [dict get $point width_ps]
     set error [expr {$lookup - $width}]
     set error_pct ""
@@ -278,13 +278,13 @@ proc jetcor::pulsepoints::unmet {table points} {
 }
 
 # The worst held-out point or check by its width error in ps; a point whose verdict differs from
-# the lookup's counts as worse than any that agrees. A check lies on a record's load, which makes
-# no point tabled.
+# the lookup's counts as worse than any that agrees. A held-out point that a repair tabled is
+# passed over, but no check or fixed case, though either may lie on a record's load.
 proc jetcor::pulsepoints::worst {table points} {
     set worst ""
     set worst_rank ""
     foreach point $points {
-        if {![dict exists $point low_fC] && [tabled $table $point]} {
+        if {![dict exists $point low_fC] && ![dict exists $point name] && [tabled $table $point]} {
             continue
         }
         set agree [expr {([dict get $point lookup_ps] > 0) == [dict get $point upset]}]

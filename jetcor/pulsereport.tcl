@@ -221,6 +221,45 @@ proc jetcor::pulsereport::load_rows {tables} {
     return $rows
 }
 
+# CHARGES BETWEEN THE RUNS
+
+# Checks of a table by round: run, missed, and kept as middle runs, with the worst check and the
+# count whose interval is not borne out
+proc jetcor::pulsereport::check_counts {table} {
+    set rounds [dict get $table check rounds]
+    set run [lrepeat $rounds 0]
+    set missed [lrepeat $rounds 0]
+    set kept 0
+    foreach check [dict get $table checks] {
+        set round [expr {[dict get $check round] - 1}]
+        lset run $round [expr {[lindex $run $round] + 1}]
+        if {![dict get $check pass]} {
+            lset missed $round [expr {[lindex $missed $round] + 1}]
+        }
+        incr kept [dict get $check kept]
+    }
+    set worst [jetcor::pulsepoints::worst $table [dict get $table checks]]
+    return [dict create run $run missed $missed kept $kept unborne [llength [jetcor::pulsecharges::unborne $table]] worst $worst]
+}
+
+# One row per cell of its checks, and a row of the kit
+proc jetcor::pulsereport::check_rows {tables} {
+    set rows {}
+    set sums {0 0 0 0}
+    foreach table $tables {
+        set counts [check_counts $table]
+        set run [dict get $counts run]
+        set missed [dict get $counts missed]
+        set values [list [tcl::mathop::+ {*}$run] [tcl::mathop::+ {*}$missed] [dict get $counts kept] [dict get $counts unborne]]
+        set worst [dict get $counts worst]
+        lappend rows [list [dict get $table type] [join $run " / "] [join $missed " / "] {*}$values \
+            [expr {$worst eq "" ? "none" : [jetcor::pulsepoints::describe $table $worst]}]]
+        set sums [lmap sum $sums value $values {expr {$sum + $value}}]
+    }
+    lappend rows [list "all cells" - - {*}$sums -]
+    return $rows
+}
+
 # FIXED CASES
 
 # One row per fixed case of a kit's tables, judged again from its file, with the width an earlier
@@ -547,6 +586,13 @@ proc jetcor::pulsereport::lines {kit tables png points_png} {
     lappend lines "Per cell: the probes run and missed in each round, the loads they added, the boundary loads with their bisection runs, and the loads a held-out point's repair added. Each added load has its own listed charges, onset and added charges, counted among the runs made above."
     lappend lines ""
     lappend lines {*}[jetcor::report::markdown_table {cell {probes by round} {missed by round} probes missed {loads added by probes} {boundary loads} {boundary runs} {loads added by repair}} [load_rows $tables]]
+    lappend lines ""
+
+    lappend lines "### Charges between the runs"
+    lappend lines ""
+    lappend lines "Per cell: the checks at the geometric middle of two neighbouring listed runs of a record, and of each half of an interval whose check missed, by round, judged against the record's line at the held-out bound. A check that misses is kept as a middle run of its record. A check not borne out missed in the last round, or missed without an upset, and leaves its table out. The worst check is the one that missed by most before its run was kept."
+    lappend lines ""
+    lappend lines {*}[jetcor::report::markdown_table {cell {checks by round} {missed by round} checks missed {runs kept} {not borne out} {worst check}} [check_rows $tables]]
     lappend lines ""
 
     lappend lines "### Held-out points"

@@ -313,7 +313,10 @@ proc jetcor::pulsetable::check {path table} {
             error "$path: probe $number: added '[dict get $probe added]' is neither 0 nor 1"
         }
     }
-    check_keys "$path: check" [dict get $table check] {rounds}
+    check_keys "$path: check" [dict get $table check] {rounds share}
+    foreach key {rounds share} {
+        check_number "$path: check" $key [dict get $table check $key]
+    }
     set number 0
     foreach check [dict get $table checks] {
         incr number

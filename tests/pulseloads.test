@@ -294,6 +294,28 @@ test cases-4 {a fixed case that misses leaves its table out, with the case named
     list [dict get $case pass] [jetcor::pulsepoints::left_out $path]
 } {0 {hand typ_1p20V_25C is left out of every transient analysis: 1 held-out points, fixed cases or checks miss, the worst fixed case line 2, A=0 Y n, 15 fF, 28 fC in the onset band: ngspice 160 ps, lookup 135.00 ps, -25.00 ps (-15.62%)}}
 
+test cases-5 {a table whose recorded cases are the case files' passes; a case added to a file, or one moved, fails; a missing case file fails} {
+    set rows [list [dict create name {line 2} kit ihp-sg13g2 cell hand bias {A 0} net Y diffusion n load_fF 15 charge_fC 28 reference_ps 140]]
+    set recorded [jetcor::pulsecases::points $hand $rows]
+    set table [dict replace $hand cases $recorded]
+    set added [concat $rows [list [dict replace [lindex $rows 0] name {line 3} charge_fC 40]]]
+    set moved [list [dict replace [lindex $rows 0] load_fF 16]]
+    set saved $jetcor::pulsecases::paths
+    set jetcor::pulsecases::paths [list [file join $work none.csv]]
+    set missing [catch {jetcor::pulsecases::all} message]
+    set jetcor::pulsecases::paths $saved
+    list [jetcor::pulsecases::held t.pulse $table $rows] [catch {jetcor::pulsecases::held t.pulse $table $added} a] $a \
+        [catch {jetcor::pulsecases::held t.pulse $table $moved} b] $b $missing [string match {pulse case list * does not exist} $message]
+} {{} 1 {t.pulse: the case files give the cases {{{line 2} 0 15 28} {{line 3} 0 15 40}}, where the table holds {{{line 2} 0 15 28}}} 1 {t.pulse: the case files give the cases {{{line 2} 0 16 28}}, where the table holds {{{line 2} 0 15 28}}} 1 1}
+
+test cases-6 {a fixed case that misses on a record's load is named as the worst over a lesser miss, in either order; a tabled point is passed over} {
+    set case [jetcor::pulsepoints::judge $hand {round 0 entry 0 load_fF 20 charge_fC 45 band 0 name {line 2} reference_ps {} upset 1 width_ps 260}]
+    set point [jetcor::pulsepoints::judge $hand {round 0 entry 0 load_fF 15 charge_fC 28 band 1 upset 1 width_ps 150}]
+    set tabled [jetcor::pulsepoints::judge $hand {round 0 entry 0 load_fF 10 charge_fC 45 band 0 upset 1 width_ps 500}]
+    list [dict get $case error_ps] [dict get $point error_ps] \
+        [lmap order [list [list $case $point $tabled] [list $tabled $point $case]] {dict get [jetcor::pulsepoints::worst $hand $order] width_ps}]
+} {-46.66 -15.00 {260 260}}
+
 # REPORT
 
 # Round 1: three probes, one missed at 14.1421 fF, whose load was added with its interval's other
