@@ -799,6 +799,26 @@ The review after the onset tables landed drew 120 pulse points at off-grid loads
      - each probe keeps the lookup it met. A probe is judged again from the file only where its interval is unchanged, and a probe that missed must have had its load added
      - ``tests/pulseloads.test``, ``probe-recheck-1``, ``probe-recheck-2``
 
+Widths between the listed charges
+---------------------------------
+
+Found on the committed sky130 tables after the probes landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - WL-1
+     - sky130 inv_1 and nand2_1 read up to 11.6% short between the listed 500 and 1000 fC on their heaviest loads
+     - high
+     - a run at the middle of each interval of two listed runs, kept where it misses
+     - ``tests/pulsecharges.test``, ``pulse_cases.csv``
+
 Planted faults
 --------------
 

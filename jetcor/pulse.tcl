@@ -713,7 +713,8 @@ proc jetcor::pulse::edge_inputs {header} {
 }
 
 # Runs made, checks among them, kept runs of more than one attempt, and listed charges below a
-# break that were not run. A break found by the bisection started from the listed break, which was run.
+# break that were not run. A break found by the bisection started from the listed break, which
+# was run.
 proc jetcor::pulse::counts {table} {
     set made 0
     set again 0

@@ -254,13 +254,18 @@ proc jetcor::pulsecheck::judge_second {log table chosen run stop output} {
 # a fresh record with a committed one
 proc jetcor::pulsecheck::one_record {table entry record} {
     return [dict replace $table entries [list [dict replace $entry loads [list $record]]] \
-        boundaries {} probes {} points {} repairs {} cases {}]
+        boundaries {} probes {} checks {} points {} repairs {} cases {}]
+}
+
+# A record with only the runs that a table session makes
+proc jetcor::pulsecheck::session_runs {record} {
+    return [dict replace $record runs [lmap run [dict get $record runs] {expr {[dict get $run kind] in {repair middle} ? [continue] : $run}}]]
 }
 
 # The stack net's entry of the committed table made afresh at the middle grid load, in a session of
 # its own with the deck of make pulse: the same listed runs, break, onset and added charges, and
-# every run within the bounds of a fresh table. Runs that a repair added to the committed record
-# are set aside, since the table session does not make them.
+# every run within the bounds of a fresh table. Runs that a repair or a check added to the
+# committed record are set aside, since the table session does not make them.
 proc jetcor::pulsecheck::stack {table_path} {
     variable stack
     lassign [chosen_entry $table_path $stack] table chosen
@@ -279,7 +284,7 @@ proc jetcor::pulsecheck::stack {table_path} {
     if {$committed eq "" || ![llength [dict get $committed runs]]} {
         error "[jetcor::pulsetable::context $table $chosen]: no upset at the middle grid load $load fF to hold"
     }
-    dict set committed runs [lmap run [dict get $committed runs] {expr {[dict get $run kind] eq "repair" ? [continue] : $run}}]
+    set committed [session_runs $committed]
 
     set folder [folder stack]
     file delete -force $folder

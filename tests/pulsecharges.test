@@ -195,8 +195,8 @@ test refine-2 {a bend that every round misses stops after the rounds and leaves 
 test report-1 {the report counts checks by round and names the worst check whichever order the checks take} {
     set small [judged $hand [check_at 0 20 50 100 70.7107 345 1] 0]
     set large [judged $hand [check_at 0 10 50 100 70.7107 390 2] 1]
-    set passed [judged $hand [check_at 0 10 20 50 31.6228 250 1] 0]
-    lmap order [list [list $small $large $passed] [list $passed $large $small]] {
+    set within [judged $hand [check_at 0 10 20 50 31.6228 250 1] 0]
+    lmap order [list [list $small $large $within] [list $within $large $small]] {
         set counts [jetcor::pulsereport::check_counts [dict replace $hand checks $order]]
         list [dict get $counts run] [dict get $counts missed] [dict get $counts kept] [dict get [dict get $counts worst] width_ps]
     }

@@ -333,6 +333,12 @@ test report-loads-1 {probes by round, the loads they added once each, boundary l
 
 # The strike tests' sky130 nand2_1 table with the stack net's record at 9.12787 fF, the middle grid
 # load, holding at every listed charge
+test stack-2 {the committed record that a fresh table session meets keeps its listed, bisection and added runs, and sets aside repair and middle runs} {
+    set record [hand_record 10 {{100 400 10 90 1.0 listed} {70.7107 380 12 85 1.0 middle} {50 300 14 80 1.0 listed} {35 250 15 78 1.0 repair}
+        {20 200 20 70 0.9 listed} {16 120 24 66 0.8 added} {12.8 40 30 60 0.62 bisection}} 12.7 10 20 7 12]
+    lmap run [dict get [jetcor::pulsecheck::session_runs $record] runs] {dict get $run charge_fC}
+} {100 50 20 16 12.8}
+
 test stack-1 {the stack net's check refuses another kit's table and an entry with no upset at the middle load} {
     set path [jetcor::pulsetable::write [file join $work other.pulse] $hand]
     set table [jetcor::pulsetable::read [file join $cases strike_sky130_nand2_1.pulse]]

@@ -207,7 +207,7 @@ A point passes on 5 ps or on 5%, so the worst in percent are narrow pulses withi
 - **Charges above the band.** At 180 to 300 fF and 500 to 1000 fC sg13g2 nand2_1's widths of 1.7 to 2.4 ns grow faster than ln Q, so lines in ln Q read them 5 to 9% short, and adding the point's load did not help. A run at each of the two loads at the charge the lookup read mends it.
 - **Held-out points in a session of their own.** Their loads and charges come from the onsets the table session finds, so they run in a second ngspice process in the cell's run folder after it, as does each repair round. The plan had them in the same session.
 - **One window a run.** Every run starts from the 2 ns window, so that no run depends on the runs before it. Release 0.2 carried the window a run needed to the next run of its entry. A probe of sg13g2 nand2_1 on one core on 2026-12-21 took 192 s that way against 199 s with a fresh window, with 16 against 169 runs needing a longer one, since the carried windows make the later runs longer.
-- **A left-out cell in the transient analyses.** A path whose first stage's table is left out keeps its critical charge and its direct runs and has no model figure. Its eq (2) study fails, since its strike charges come from the table. No committed table is left out.
+- **A left-out cell in the transient analyses.** A path whose first stage's table is left out keeps its critical charge and its direct runs and has no model figure. Its eq (2) study fails, since its strike charges come from the table.
 - **CI share (R5-5).** The step had 120 s on 2 cores. We ran `make pulses` and `make strikes` twice each, alternately, on 2 cores by taskset on an otherwise idle host, in the trees of two clean-clone CI runs, one of 16c2fd2 before this change and one of c6f94bd with it (2026-12-21). `make pulses` took 74.3 and 74.4 s before and 223.8 and 234.9 s after, and `make strikes` 44.2 and 33.0 s before and 69.3 and 55.7 s after, with the refined charges of each strike deck. The change costs about 155 s in `make pulses` and 24 s in `make strikes`, about 180 s in all, 60 s past its share. sg13g2 nand2_1 alone runs 933 table runs, 18 points and two repair rounds in about 200 s on one core, and sets the step's length. `make qcrit` was not measured apart; its model now bisects in Tcl, with no ngspice run. The whole `.ci/run` of c6f94bd took 2240 s (`make test` 2238 s) while up to six other ngspice jobs ran on the host, so its step times do not measure the change either.
 - **Between two loads.** Where one load upsets within the list and the next does not, the onset between them lies past 1000 fC. The first tables had 21 such intervals in 11 of 14 tables. The lookup read zero below the lower onset and failed above it, and no point was drawn there. The next section's boundary loads close them.
 
@@ -223,20 +223,20 @@ The review of the onset tables ran 120 points at off-grid loads in decks of its 
 | boundary load | where one load of an interval upsets within the list and the other does not, the largest listed charge is run at the geometric middle of the two until they lie within 1% of each other, at most 12 steps, in a session of its own. The last load that upset is tabled as a boundary load, with its listed charges, onset and added charges | `jetcor/pulseloads.tcl` |
 | lookup past a boundary load | zero at every charge of the list, since the largest no longer upsets there | `jetcor/pulsetable.tcl` |
 | when | after the table session, and after every session that adds loads (a probe round, a repair), so that every interval has an onset at both loads, at neither, or at a boundary load | `jetcor/pulseloads.tcl` |
-| fixed cases | the review's nine points (`tests/cases/pulse_review.csv`), run by every `make pulse` in the cell's last session and judged as held-out points. The review's widths are kept for scale only, and the verdict is against our run. A case that misses leaves its cell out | `jetcor/pulsecases.tcl` |
-| rechecked from the file | every held-out point and case against the table, and every probe whose interval no later load or repair run changed against its recorded lookup. A probe that missed must have had its load added | `jetcor/pulsepoints.tcl` |
+| fixed cases | the review's nine points (`tests/cases/pulse_review.csv`) and the points found later between a table's runs (`tests/cases/pulse_cases.csv`), run by every `make pulse` in the cell's last session and judged as held-out points. An earlier deck's width, where the file gives one, is kept for scale only, and the verdict is against our run. A case that misses leaves its cell out. A committed table whose cases are not the files' fails CI | `jetcor/pulsecases.tcl` |
+| rechecked from the file | every held-out point and case against the table, every probe whose interval no later load, repair run or kept check changed against its recorded lookup, and every passed check whose two runs are still neighbours. A probe that missed must have had its load added | `jetcor/pulsepoints.tcl` |
 
-Results of the `make pulse` of 2026-12-21 on 8 cores, from the committed tables. Eleven cells came from a run of 73e620b with JOBS=8. sky130 xor2_1 and mux2_1 ran again alone at ca2e66d, after the fix of the charge run twice below. A second `make pulse` in a fresh clone of c7f244c, with JOBS=4 and 6352 s in all, wrote all 14 tables byte for byte again, with no cell failing. sg13g2 mux2_1, the longest job, took 6821 s on one core in the first run while up to seven others ran, and 6351 s in the second.
+Results of the `make pulse` of 2026-12-22 at 8329ee8, with the checks of the next section, JOBS=8 on 8 cores and 4120 s in all, from the committed tables. sg13g2 mux2_1 was the longest job, at 4120 s on one core.
 
 | kit | entry-loads with an onset | runs made | probes run | probes missed | loads added by probes | boundary loads, their runs | held-out points drawn | held out at the end | in the onset band | loads added by repair | fixed cases passed | cells left out |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130A | 853 of 1719 | 21827 | 3601 | 561 | 361 | 11, 77 | 296 | 288 | 143 | 3 | 5 of 5 | mux2_1, 2 held-out points |
-| ihp-sg13g2 | 1142 of 1951 | 28326 | 4938 | 686 | 588 | 11, 66 | 324 | 302 | 148 | 8 | 2 of 4 | nand2_1 and mux2_1, one case each |
+| sky130A | 852 of 1718 | 21800 | 3593 | 560 | 360 | 11, 77 | 294 | 287 | 143 | 3 | 17 of 17 | mux2_1, 2 held-out points |
+| ihp-sg13g2 | 1016 of 1825 | 25287 | 4514 | 562 | 464 | 11, 66 | 300 | 290 | 146 | 6 | 4 of 4 | none |
 
 | kit | worst held-out point in ps | worst in % |
 |---|---|---|
-| sky130A | a21oi_1 A1=1 A2=0 B1=0 Y n, 4.45 fF, 71.77 fC: 687.37 against 701.60 ps (-14.23 ps, -2.03%) | inv_8 A=0 Y n, 0.87 fF, 285.77 fC, in the band: 16.91 against 20.14 ps (-3.23 ps) |
-| ihp-sg13g2 | xor2_1 A=0 B=1 X n, 233.30 fF, 763.07 fC: 3400.91 against 3496.01 ps (-95.10 ps, -2.72%) | mux2_1 A0=1 S=1 A1=0 net3 n, 217.89 fF, 535.06 fC, in the band: 26.07 against 30.27 ps (-4.20 ps) |
+| sky130A | nand2_1 A=1 B=1 Y p, 22.61 fF, 156.55 fC: 659.35 against 672.62 ps (-13.27 ps, -1.97%) | inv_8 A=0 Y n, 0.87 fF, 285.77 fC, in the band: 16.91 against 20.14 ps (-3.23 ps) |
+| ihp-sg13g2 | a21oi_1 A1=1 A2=1 B1=0 net2 p, 177.74 fF, 809.11 fC: 1894.27 against 1925.98 ps (-31.71 ps, -1.65%) | inv_1 A=0 Y n, 38.77 fF, 96.09 fC, in the band: 24.03 against 27.47 ps (-3.44 ps) |
 
 The review's nine points, each run by our deck at its load and charge and judged against the lookup:
 
@@ -247,19 +247,60 @@ The review's nine points, each run by our deck at its load and charge and judged
 | line 4 | sky130 mux2_1 | A0=1 S=0 A1=0, a_505_21# n | 150.5 fF, 527.3 fC | 903.09 ps | 903.40 ps | 896.21 ps | pass |
 | line 5 | sky130 nand2_1 | A=1 B=0, a_113_47# n | 84.09 fF, 166.4 fC | 604.37 ps | 604.64 ps | 598.17 ps | pass |
 | line 6 | sky130 nor3_1 | A=1 B=0 C=0, a_109_297# p | 41.4 fF, 211.0 fC | 38.46 ps | 37.95 ps | 33.22 ps | pass, 4.73 ps short |
-| line 7 | sg13g2 mux2_1 | A0=0 S=1 A1=1, X n | 232.4 fF, 632.8 fC | 1909.37 ps | 1909.36 ps | 1706.29 ps | miss, -10.64% |
-| line 8 | sg13g2 nand2_1 | A=1 B=0, Y n | 249.5 fF, 766.4 fC | 2163.08 ps | 2163.15 ps | 1940.66 ps | miss, -10.29% |
+| line 7 | sg13g2 mux2_1 | A0=0 S=1 A1=1, X n | 232.4 fF, 632.8 fC | 1909.37 ps | 1909.36 ps | 1876.79 ps | pass |
+| line 8 | sg13g2 nand2_1 | A=1 B=0, Y n | 249.5 fF, 766.4 fC | 2163.08 ps | 2163.15 ps | 2150.62 ps | pass |
 | line 9 | sg13g2 mux2_1 | A0=0 S=0 A1=1, net1 n | 209.9 fF, 743.8 fC | 334.82 ps | 334.59 ps | 333.06 ps | pass |
 | line 10 | sg13g2 a21oi_1 | A1=0 A2=1 B1=0, net1 n | 33.9 fF, 404.5 fC | 123.98 ps | 123.93 ps | 121.64 ps | pass |
 
 - **What the probes mended.** The review's worst point, sky130 mux2_1 at 99.41 fF and 43.05 fC, read 475.26 ps in the onset tables and 607.81 ps now against 609.22 ps in our run, and 30 fC there now upsets. Every case where the onset moves between two loads passes.
-- **What they did not.** The two sg13g2 cases that miss lie at 210 to 250 fF and 630 to 770 fC, where widths of 1.5 to 2.4 ns bend in ln Q between the listed 500 and 1000 fC and the table has no run in that interval. The probes at three times the onset find it, 6 to 10% short in every round, but a probe's miss adds a load, and a load does not mend a miss along Q. The held-out points' repair adds runs at the charges the lookup read, which would, and the probes do not. Both cells stand in `signoff/pending`.
+- **Along Q.** A probe's miss adds a load, and a load does not mend a miss along Q. The sg13g2 cases of lines 7 and 8 lie at 230 to 250 fF and 630 to 770 fC, where widths of 1.5 to 2.4 ns bend in ln Q between the listed 500 and 1000 fC. They pass since the checks of the next section put runs between those two charges.
 - **The band in sky130 mux2_1.** At A0=1 S=1 A1=0 on a_439_47# the width jumps from 0 to between 50 and 135 ps within 0.7% above the onset, which moves from 23.75 fC at 83.3 fF to 24.53 fC at 94.1 fF. Two points drawn beside the loads a repair added missed by 7% after the second round.
-- **The left-out cells in the transient analyses.** A path whose first stage's table is left out runs no strike in `make study` and has no model figure of its critical charge, and the report names it. On sg13g2 that is 6 of the 10 adder paths, one of the two chain paths and the 2-NAND chain, whose first stages are nand2_1 or mux2_1. Its Table 3 in the regime does not read the pulse tables and stands.
+- **The left-out cell in the transient analyses.** A path whose first stage's table is left out runs no strike in `make study` and has no model figure of its critical charge, and the report names it. No typical path starts at sky130 mux2_1, so every path of both kits has its strike study and its model figure.
 
 - **No rule on two loads' onsets.** A rule that compares the onsets or widths of two neighbouring loads would fire in most intervals, because near the onset the width is set by where the bisection's top fell (R6-1). The probes ask the lookup the question the held-out points ask.
 - **Charges just above the onset.** The first run with probes (857d938) left sky130 nor3_1 out. At A=1 B=0 C=0 on a_109_297# through p-diffusion a held-out point at 46.61 fF and 237.5 fC gave 59.86 ps against the lookup's 46.91 ps (-21.6%), and the review's case at 41.4 fF and 211.0 fC 37.95 ps against 30.65 ps. Probes at 1.02 times the onset missed on the same entries in all three rounds, so added loads did not help. Width rises from the onset like a square root. At 0.5 fF it is 6.71 ps at the onset of 93.36 fC, 26.04 ps 0.4% above it, 45.82 ps 1.4% above and 64.18 ps 2.8% above. The first geometric charge lay 4.8% above the onset at 47.38 fF, so a line in ln Q read the rise short. So each onset now has runs at 1, 2 and 4% above it.
 - **A charge run twice.** The first run with those charges failed sky130 xor2_1, whose onset of 31.25 fC at 9.43 fF times 1.04 landed on the bisection's middle 32.5 fC. The parser and the table's check now keep such a charge once, compared at the deck's six digits.
+
+## Charges between the runs
+
+Above the charges added near its onset, a record holds only the listed charges, and the lookup draws a straight line in ln Q between two of them. On the heaviest loads the width still climbs steeply just above 500 fC and is flat by 700 fC, so that line read sky130 inv_1 and nand2_1 up to 11.6% short. So every such interval is now checked by a run.
+
+| setting | value | where |
+|---|---|---|
+| interval checked | two neighbouring runs of a record that are both listed charges, or a run kept from a missed check and its neighbour, with no check on record | `jetcor/pulsecharges.tcl` |
+| check | one run at the geometric middle of the interval, judged against the record's own line between the two runs | `jetcor/pulsecharges.tcl` |
+| bound | half the held-out bound, 2.5% or 2.5 ps. At the whole bound sky130 nand2_1's middle check between 500 and 1000 fC at 166.64 fF passed at -4.85%, while its run at 600 fC read 7.1% short | `jetcor/pulsecharges.tcl` |
+| a check that misses | its run joins the record as a middle run, and the two halves are checked in the next round | `jetcor/pulsecharges.tcl` |
+| rounds | at most 5 after every session that adds loads (the table session's boundaries, each probe round, each repair round), each round one ngspice session | `jetcor/pulseloads.tcl` |
+| not borne out | a check that missed without an upset, or whose halves still wait after the last round, leaves its table out of every transient analysis | `jetcor/pulsepoints.tcl` |
+| rechecked from the file | every passed check whose two runs are still neighbours, against its recorded lookup | `jetcor/pulsepoints.tcl` |
+
+Results of the `make pulse` of 2026-12-22 at 8329ee8, the run of the previous section's tables.
+
+| kit | checks run | missed, each kept as a run | rounds used | not borne out | runs made in all |
+|---|---|---|---|---|---|
+| sky130A | 2498 | 85 | 4 | 0 | 21800 |
+| ihp-sg13g2 | 2148 | 162 | 3 | 0 | 25287 |
+
+- **Where they missed.** Almost every miss lay between 300 and 500 fC or 500 and 1000 fC at the heaviest loads, where the width bends in ln Q. The worst were sky130 mux2_1 A0=1 S=1 A1=0 X p at 173.05 fF and 707.1 fC, 1674.84 ps against the line's 1443.53 ps (-13.8%), and sg13g2 nand2_1 A=1 B=1 Y p at 300 fF and 707.1 fC, 3077.13 against 2662.73 ps (-13.5%).
+- **The cases found between the runs.** All twelve of `tests/cases/pulse_cases.csv` pass:
+
+| case | cell | entry | load, charge | our run | lookup | error |
+|---|---|---|---|---|---|---|
+| line 2 | sky130 inv_1 | A=0, Y n | 181.284 fF, 550 fC | 2862.52 ps | 2819.39 ps | -1.51% |
+| line 3 | sky130 inv_1 | A=0, Y n | 181.284 fF, 600 fC | 3063.92 ps | 3055.29 ps | -0.28% |
+| line 4 | sky130 inv_1 | A=0, Y n | 181.284 fF, 700 fC | 3134.38 ps | 3132.19 ps | -0.07% |
+| line 5 | sky130 inv_1 | A=0, Y n | 181.284 fF, 800 fC | 3171.20 ps | 3170.15 ps | -0.03% |
+| line 6 | sky130 inv_1 | A=0, Y n | 162.73 fF, 639.83 fC | 2875.32 ps | 2870.16 ps | -0.18% |
+| line 7 | sky130 nand2_1 | A=1 B=1, Y p | 166.636 fF, 550 fC | 2200.63 ps | 2165.69 ps | -1.59% |
+| line 8 | sky130 nand2_1 | A=1 B=1, Y p | 166.636 fF, 600 fC | 2359.19 ps | 2356.48 ps | -0.11% |
+| line 9 | sky130 nand2_1 | A=1 B=1, Y p | 166.636 fF, 700 fC | 2408.45 ps | 2407.88 ps | -0.02% |
+| line 10 | sky130 nand2_1 | A=0 B=0, Y n | 166.636 fF, 600 fC | 1627.11 ps | 1623.47 ps | -0.22% |
+| line 11 | sky130 nand2_1 | A=1 B=0, Y n | 166.636 fF, 600 fC | 2931.79 ps | 2931.18 ps | -0.02% |
+| line 12 | sky130 nand2_1 | A=0 B=1, Y n | 166.636 fF, 600 fC | 2909.53 ps | 2908.99 ps | -0.02% |
+| line 13 | sky130 mux2_1 | A0=1 S=0 A1=0, X n | 173.045 fF, 700 fC | 3033.59 ps | 3033.09 ps | -0.02% |
+
+- **Only one check a listed interval.** A single run in the middle cannot see a bend near one end, which is why a check passes within half the bound. The checks do not look between the runs that the method adds near the onset, nor between two loads, where the probes and held-out points look.
 
 ## Pulses on the timed paths
 
