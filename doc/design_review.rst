@@ -852,6 +852,10 @@ Each fault is a patch under ``tests/faults/`` and a ``[[fault]]`` entry in the c
      - ``make fault-inv8``: inv_8 of the entry's kit characterised again at its typical corner, tau from the committed inv_1
      - ``arcs`` on inv_8
      - sg13g2: by signoff ``arcs`` in the ``make signoff`` run of 2026-12-20, inv_8 A to Y fall delay 75.35 ps in the table against 106.1 ps in ngspice on the kit's netlist at 459.4 ps and 32.72 fF (-29.0%). Before the repair round the patched cell missed its own held-out points and was left out, so nothing reached signoff. sky130: not caught, and listed. One finger of eight at double length moves the fall delay by +2.3% at signoff's grid point and at most +8.7% (+3.75 ps) on the kit grid, so signoff's items stay inside 5% (``sky130_fd_sc_hd:faults:inv8_length_doubled``)
+   * - ``listed_intervals_unchecked``: the checks along the charge axis skip every interval of two listed runs
+     - none: the patch changes ``jetcor/pulsecharges.tcl``, which the tests read
+     - ``make tests``, which must print ``due-1 every interval of two listed runs waits for a check``
+     - by the tests on both kits' entries, in the ``make signoff`` of the clean-clone ``make test`` of 9c7e89b: ``due-1``, ``due-2``, ``refine-1`` and ``refine-2`` fail on the copy
    * - ``q_read_as_pc``: the transient code's charge reader takes fC as pC
      - none: the patch changes ``jetcor/strike.tcl``, which the command reads
      - ``make qcrit-path/LIBRARY/adder4/3``, which must print ``critical charge not held by its direct runs``

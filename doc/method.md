@@ -282,7 +282,7 @@ Results of the `make pulse` of 2026-12-22 at 8329ee8, the run of the previous se
 | sky130A | 2498 | 85 | 4 | 0 | 21800 |
 | ihp-sg13g2 | 2148 | 162 | 3 | 0 | 25287 |
 
-- **Where they missed.** Almost every miss lay between 300 and 500 fC or 500 and 1000 fC at the heaviest loads, where the width bends in ln Q. The worst were sky130 mux2_1 A0=1 S=1 A1=0 X p at 173.05 fF and 707.1 fC, 1674.84 ps against the line's 1443.53 ps (-13.8%), and sg13g2 nand2_1 A=1 B=1 Y p at 300 fF and 707.1 fC, 3077.13 against 2662.73 ps (-13.5%).
+- **Where they missed.** Of the first round's misses, 54 of 59 on sky130A and all 107 on ihp-sg13g2 lay between 300 and 500 fC or 500 and 1000 fC. The worst were sky130 mux2_1 A0=1 S=1 A1=0 X p at 173.05 fF and 707.1 fC, 1674.84 ps against the line's 1443.53 ps (-13.8%), and sg13g2 nand2_1 A=1 B=1 Y p at 300 fF and 707.1 fC, 3077.13 against 2662.73 ps (-13.5%).
 - **The cases found between the runs.** All twelve of `tests/cases/pulse_cases.csv` pass:
 
 | case | cell | entry | load, charge | our run | lookup | error |
@@ -300,7 +300,7 @@ Results of the `make pulse` of 2026-12-22 at 8329ee8, the run of the previous se
 | line 12 | sky130 nand2_1 | A=0 B=1, Y n | 166.636 fF, 600 fC | 2909.53 ps | 2908.99 ps | -0.02% |
 | line 13 | sky130 mux2_1 | A0=1 S=0 A1=0, X n | 173.045 fF, 700 fC | 3033.59 ps | 3033.09 ps | -0.02% |
 
-- **Only one check a listed interval.** A single run in the middle cannot see a bend near one end, which is why a check passes within half the bound. The checks do not look between the runs that the method adds near the onset, nor between two loads, where the probes and held-out points look.
+- **One run a listed interval.** A single run in the middle cannot see a bend near one end, which is why a check passes within half the bound. The checks do not look between the runs that the method adds near the onset, nor between two loads, where the probes and held-out points look.
 
 ## Pulses on the timed paths
 
@@ -427,4 +427,5 @@ We ran `.ci/run` in clean clones with an empty HOME on 2 cores by taskset, the h
 
 - **The line.** `make test` of the change took 1134 and 1093 s, under the 1400 s of R6-4, so the row of the onsets' overrun has left `signoff/pending`. The review's 2100 to 2325 s came from clean runs on an idle 2-core host, and the same head took 1654 and 1610 s here, so hosts differ by about a quarter. We hold the shares below against the runs here.
 - **Where it went.** The sample saves about 250 s, the critical charge about 150 s, the pin capacitance study about 80 s and the pulse tables about 50 s. The pulse tables of inv_1 now run their probes and 40 points, so `make pulses` keeps about 120 s.
+- **With the checks between listed charges.** The clean-clone `make test` of 9c7e89b took 1098 s on 2 cores, `make pulses` 135 s of it.
 - **Shares of the next steps,** on 2 cores, from the 1110 s measured here: flip-flops 180 s, latching window 150 s, FIT 20 s, block propagation 120 s, which brings `make test` to about 1580 s. ASAP7 has the rest of the 2400 s, about 820 s, and starts from a probe of one whole three-kit `make test`.
