@@ -226,7 +226,7 @@ The review of the onset tables ran 120 points at off-grid loads in decks of its 
 | fixed cases | the review's nine points (`tests/cases/pulse_review.csv`) and the points found later between a table's runs (`tests/cases/pulse_cases.csv`), run by every `make pulse` in the cell's last session and judged as held-out points. An earlier deck's width, where the file gives one, is kept for scale only, and the verdict is against our run. A case that misses leaves its cell out. A committed table whose cases are not the files' fails CI | `jetcor/pulsecases.tcl` |
 | rechecked from the file | every held-out point and case against the table, every probe whose interval no later load, repair run or kept check changed against its recorded lookup, and every passed check whose two runs are still neighbours. A probe that missed must have had its load added | `jetcor/pulsepoints.tcl` |
 
-Results of the `make pulse` of 2026-12-22 at 8329ee8, with the checks of the next section, JOBS=8 on 8 cores and 4120 s in all, from the committed tables. sg13g2 mux2_1 was the longest job, at 4120 s on one core.
+Results of the `make pulse` of 2026-12-22 at 8329ee8, with the checks of the next section, JOBS=8 on 8 cores and 4120 s in all, from the committed tables. sg13g2 mux2_1 was the longest job, at 4120 s on one core. A second `make pulse` in a fresh clone of 9c7e89b, JOBS=6 on 6 cores and 4334 s in all, wrote all 14 tables byte for byte.
 
 | kit | entry-loads with an onset | runs made | probes run | probes missed | loads added by probes | boundary loads, their runs | held-out points drawn | held out at the end | in the onset band | loads added by repair | fixed cases passed | cells left out |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
