@@ -818,6 +818,11 @@ Found on the committed sky130 tables after the probes landed.
      - high
      - a run at the middle of each interval of two listed runs, kept where it misses
      - ``tests/pulsecharges.test``, ``pulse_cases.csv``
+   * - WL-2
+     - sky130 xor2_1 7.4% short at 74.48 fF, 79.47 fC, beside a load the last probe round added
+     - high
+     - probes continue until every interval is probed, after repairs too; a table left unprobed is left out
+     - ``probe-rounds-1``, ``probe-left-1``, ``pulse_cases.csv``
 
 Planted faults
 --------------

@@ -1150,16 +1150,17 @@ proc jetcor::cli::pulse_tables {models kit_corners types pending} {
                 set cases [dict get $table cases]
                 set missed_cases [llength [lmap point $cases {expr {[dict get $point pass] ? [continue] : 1}}]]
                 set unborne [llength [jetcor::pulsecharges::unborne $table]]
-                lappend lines "$cell $corner: [expr {[llength $missed] - $missed_cases - $unborne}] of $held held-out points, $missed_cases of [llength $cases] fixed cases and $unborne of [llength [dict get $table checks]] checks miss, the worst $worst"
+                set unprobed [llength [jetcor::pulseloads::unborne $table]]
+                lappend lines "$cell $corner: [expr {[llength $missed] - $missed_cases - $unborne - $unprobed}] of $held held-out points, $missed_cases of [llength $cases] fixed cases, $unborne of [llength [dict get $table checks]] checks and $unprobed of [llength [dict get $table probes]] probes miss, the worst $worst"
                 if {!$listed} {
-                    lappend problems "$cell $corner: [llength $missed] held-out points, fixed cases or checks miss and $key does not stand in $pending"
+                    lappend problems "$cell $corner: [llength $missed] held-out points, fixed cases, checks or probes miss and $key does not stand in $pending"
                 }
             } else {
                 set worst [jetcor::pulsepoints::worst $table $points]
                 set by [lmap repair [dict get $table repairs] {dict get $repair by}]
                 lappend lines "$cell $corner: $held held-out points and [llength [dict get $table cases]] fixed cases pass, with [llength [dict get $table checks]] checks along the charge axis, after [llength [lsearch -all -exact $by load]] loads and [llength [lsearch -all -exact $by charge]] points' runs added, the worst point [jetcor::pulsepoints::describe $table $worst]"
                 if {$listed} {
-                    lappend problems "$key stands in $pending, but its table passes its held-out points, fixed cases and checks"
+                    lappend problems "$key stands in $pending, but its table passes its held-out points, fixed cases, checks and probes"
                 }
             }
         }

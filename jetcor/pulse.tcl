@@ -808,8 +808,9 @@ proc jetcor::pulse::run_points {table points folder kit corner cell text entries
 }
 
 # A repair round in sessions of its own: the loads of the plan added to their entries with their
-# onsets, charges and boundaries, and the runs of the plan at their records' loads, kept as repair
-# runs. The records stay in load order and the runs from the largest charge down.
+# onsets, charges and boundaries, the runs of the plan at their records' loads, kept as repair
+# runs, and last rounds of probes in the intervals that the added loads made. The records stay in
+# load order and the runs from the largest charge down.
 proc jetcor::pulse::repair {table plan round folder context} {
     set additions {}
     foreach step $plan {
@@ -850,15 +851,18 @@ proc jetcor::pulse::repair {table plan round folder context} {
         lappend merged [dict replace $entry loads $records]
         incr index
     }
-    return [dict replace $table entries $merged]
+    set table [dict replace $table entries $merged]
+
+    # probes beside the added loads
+    return [jetcor::pulseloads::probe $table $folder $context]
 }
 
 # One cell's pulse table at one corner: the table session at the grid loads, the boundary loads of
 # intervals left open, rounds of probes between the loads, then held-out points and for a bounded
-# count of rounds the loads of missed points added and new points drawn beside them, and last the
-# fixed cases of the cell. Each session runs in its own folder of the cell's run folder, one after
-# the other. A cell that fails writes no table; a cell whose points or cases still miss writes its
-# table, which no transient analysis reads.
+# count of rounds the loads of missed points added and probed and new points drawn beside them,
+# and last the fixed cases of the cell. Each session runs in its own folder of the cell's run
+# folder, one after the other. A cell that fails writes no table; a cell whose points or cases
+# still miss writes its table, which no transient analysis reads.
 proc jetcor::pulse::characterise {kit corner cell models} {
     set started [clock milliseconds]
     set path [table_path $models $kit $corner $cell]

@@ -1,8 +1,8 @@
 namespace eval jetcor::pulseloads {
     # Probe charges as shares of the onset read at the middle of an interval, and rounds of
-    # probes, each adding the loads where one missed
+    # probes after the grid and after each repair round, each adding the loads where one missed
     variable ratios {0.98 1.02 1.5 3}
-    variable rounds 3
+    variable rounds 8
     # A boundary load is bisected on ln C until its two ends lie within this share of each other,
     # at most this many steps
     variable boundary_pct 1.0
@@ -93,27 +93,39 @@ proc jetcor::pulseloads::open_intervals {table} {
 
 # PROBES
 
-# Probes of a round at the geometric middle of each interval with an onset at both loads: runs at
-# each share of the onset read there that lies within the charge list. The first round probes
-# every such interval, later rounds those beside the loads that the round before added, given as
-# entry and load pairs.
-proc jetcor::pulseloads::plan {table round {beside {}}} {
+# Intervals with an onset within the list at both loads and no probe at their geometric middle,
+# each as the entry's index, its two loads and that middle
+proc jetcor::pulseloads::unprobed {table} {
+    set probed {}
+    foreach probe [dict get $table probes] {
+        dict set probed [list [dict get $probe entry] [dict get $probe load_fF]] 1
+    }
+    set result {}
+    for {set index 0} {$index < [llength [dict get $table entries]]} {incr index} {
+        foreach interval [jetcor::pulsepoints::intervals $table $index] {
+            set low [dict get $interval low_fF]
+            set high [dict get $interval high_fF]
+            set load [jetcor::strike::number [expr {sqrt($low * $high)}]]
+            if {![dict exists $probed [list $index $load]]} {
+                lappend result [dict create entry $index low_fF $low high_fF $high load_fF $load]
+            }
+        }
+    }
+    return $result
+}
+
+# Probes of a round at the middle of every unprobed interval: runs at each share of the onset
+# read there that lies within the charge list
+proc jetcor::pulseloads::plan {table round} {
     variable ratios
     set charges [dict get $table charges_fC]
     set top [lindex $charges 0]
     set bottom [lindex $charges end]
     set probes {}
-    foreach interval [intervals $table] {
-        lassign $interval index low high kind
-        if {$kind ne "both"} {
-            continue
-        }
-        set ends [list [list $index [dict get $low load_fF]] [list $index [dict get $high load_fF]]]
-        if {$round > 1 && [lindex $ends 0] ni $beside && [lindex $ends 1] ni $beside} {
-            continue
-        }
+    foreach interval [unprobed $table] {
+        set index [dict get $interval entry]
         set entry [lindex [dict get $table entries] $index]
-        set load [jetcor::strike::number [expr {sqrt([dict get $low load_fF] * [dict get $high load_fF])}]]
+        set load [dict get $interval load_fF]
         set onset [jetcor::pulsetable::onset $table $entry $load]
         foreach ratio $ratios {
             set charge [jetcor::strike::number [expr {$ratio * $onset}]]
@@ -125,6 +137,44 @@ proc jetcor::pulseloads::plan {table round {beside {}}} {
         }
     }
     return $probes
+}
+
+# Probes that missed and whose added load still lies beside an unprobed interval, since the rounds
+# ran out: the interval borders the load, or lies past boundary loads alone from it. Of the probes
+# beside an interval, those of the latest round made it. Every unprobed interval must lie beside
+# one; any other means a probe round was skipped.
+proc jetcor::pulseloads::unborne {table} {
+    set result {}
+    foreach interval [unprobed $table] {
+        set index [dict get $interval entry]
+        set low [dict get $interval low_fF]
+        set high [dict get $interval high_fF]
+        set records [dict get [lindex [dict get $table entries] $index] loads]
+        set beside {}
+        foreach probe [dict get $table probes] {
+            set load [dict get $probe load_fF]
+            if {[dict get $probe pass] || [dict get $probe entry] != $index || ($low < $load && $load < $high)} {
+                continue
+            }
+            set between [lmap record $records {
+                set at [dict get $record load_fF]
+                expr {($at > $load && $at <= $low) || ($at < $load && $at >= $high) ? [dict get $record boundary] : [continue]}
+            }]
+            if {0 ni $between} {
+                lappend beside $probe
+            }
+        }
+        if {![llength $beside]} {
+            error "[dict get $table cell]: entry $index has no probe between $low and $high fF, and no probe that missed lies beside it"
+        }
+        set latest [tcl::mathfunc::max {*}[lmap probe $beside {dict get $probe round}]]
+        foreach probe $beside {
+            if {[dict get $probe round] == $latest && $probe ni $result} {
+                lappend result $probe
+            }
+        }
+    }
+    return $result
 }
 
 # Loads to add after a round's judged probes: each load where a probe missed, once
@@ -327,12 +377,14 @@ proc jetcor::pulseloads::add_loads {table additions stage round folder context} 
 }
 
 # Rounds of probes, each judged against the table as it stands and adding the loads where one
-# missed, with their boundaries. The probes stay in the table.
+# missed, with their boundaries, until no interval is left unprobed or the rounds run out. Round
+# numbers go on from the table's last probe round, so that the probes after a repair round have
+# their own. The probes stay in the table.
 proc jetcor::pulseloads::probe {table folder context} {
     variable rounds
-    set beside {}
-    for {set round 1} {$round <= $rounds} {incr round} {
-        set planned [plan $table $round $beside]
+    set first [expr {[llength [dict get $table probes]] ? [dict get [lindex [dict get $table probes] end] round] + 1 : 1}]
+    for {set round $first} {$round < $first + $rounds} {incr round} {
+        set planned [plan $table $round]
         if {![llength $planned]} {
             break
         }
@@ -340,18 +392,13 @@ proc jetcor::pulseloads::probe {table folder context} {
             [dict get $context corner] [dict get $context cell] [dict get $context text] [dict get $context entries] \
             [dict get $context header]]
         set judged [lmap probe $ran {jetcor::pulsepoints::judge $table $probe}]
-        set beside [additions $judged]
+        set missed [additions $judged]
         set judged [lmap probe $judged {
-            dict set probe added [expr {[list [dict get $probe entry] [dict get $probe load_fF]] in $beside}]
+            dict set probe added [expr {[list [dict get $probe entry] [dict get $probe load_fF]] in $missed}]
         }]
         dict lappend table probes {*}$judged
-        if {![llength $beside]} {
-            break
-        }
-        set before [llength [dict get $table boundaries]]
-        set table [add_loads $table $beside probe $round [file join $folder loads_$round] $context]
-        foreach boundary [lrange [dict get $table boundaries] $before end] {
-            lappend beside [list [dict get $boundary entry] [dict get $boundary load_fF]]
+        if {[llength $missed]} {
+            set table [add_loads $table $missed probe $round [file join $folder loads_$round] $context]
         }
     }
     return $table

@@ -277,14 +277,14 @@ proc jetcor::pulsepoints::unmet {table points} {
     return $result
 }
 
-# The worst held-out point or check by its width error in ps; a point whose verdict differs from
-# the lookup's counts as worse than any that agrees. A held-out point that a repair tabled is
-# passed over, but no check or fixed case, though either may lie on a record's load.
+# The worst held-out point, probe or check by its width error in ps; a point whose verdict differs
+# from the lookup's counts as worse than any that agrees. A held-out point that a repair tabled is
+# passed over, but no probe, check or fixed case, though each may lie on a record's load.
 proc jetcor::pulsepoints::worst {table points} {
     set worst ""
     set worst_rank ""
     foreach point $points {
-        if {![dict exists $point low_fC] && ![dict exists $point name] && [tabled $table $point]} {
+        if {![dict exists $point low_fC] && ![dict exists $point name] && ![dict exists $point ratio] && [tabled $table $point]} {
             continue
         }
         set agree [expr {([dict get $point lookup_ps] > 0) == [dict get $point upset]}]
@@ -304,6 +304,9 @@ proc jetcor::pulsepoints::describe {table point} {
     set kind [expr {[dict exists $point name] ? "fixed case [dict get $point name], " : ""}]
     if {[dict exists $point low_fC]} {
         set kind "check between [dict get $point low_fC] and [dict get $point high_fC] fC, "
+    }
+    if {[dict exists $point ratio]} {
+        set kind "probe of round [dict get $point round] with an interval beside it unprobed, "
     }
     return "$kind[jetcor::pulse::bias_text [dict get $entry bias]] [dict get $entry net] [dict get $entry diffusion],\
         [dict get $point load_fF] fF, [dict get $point charge_fC] fC[expr {[dict get $point band] ? " in the onset band" : ""}]:\
@@ -360,8 +363,8 @@ proc jetcor::pulsepoints::probe_interval_kept {path table probe} {
 
 # Every held-out point and fixed case of a committed table judged again from the file against the
 # recorded verdicts, every probe whose interval no later load changed and every passed check whose
-# interval stands. Gives the points and cases that miss, and the checks whose interval is not
-# borne out.
+# interval stands. Gives the points and cases that miss, the checks whose interval is not borne
+# out, and the missed probes beside an interval left unprobed.
 proc jetcor::pulsepoints::recheck {path table} {
     if {![llength [dict get $table points]]} {
         error "$path: no held-out points"
@@ -379,6 +382,7 @@ proc jetcor::pulsepoints::recheck {path table} {
         }
     }
     lappend missed {*}[jetcor::pulsecharges::unborne $table]
+    lappend missed {*}[jetcor::pulseloads::unborne $table]
     return $missed
 }
 
@@ -391,7 +395,7 @@ proc jetcor::pulsepoints::judged {path} {
     if {![llength $missed]} {
         return [list $table ""]
     }
-    return [list $table "[dict get $table cell] [dict get $table corner] is left out of every transient analysis: [llength $missed] held-out points, fixed cases or checks miss, the worst [describe $table [worst $table $missed]]"]
+    return [list $table "[dict get $table cell] [dict get $table corner] is left out of every transient analysis: [llength $missed] held-out points, fixed cases, checks or probes miss, the worst [describe $table [worst $table $missed]]"]
 }
 
 proc jetcor::pulsepoints::left_out {path} {

@@ -170,10 +170,11 @@ proc jetcor::pulsereport::onset_row {table} {
 
 # LOADS BETWEEN THE GRID
 
-# Probes and the loads that each stage added: probes run and missed in each round, loads added
-# where a probe missed, boundary loads with their bisection runs, and loads added by repair
+# Probes and the loads that each stage added: probes run and missed in each round, those after the
+# grid and then those after each repair round, loads added where a probe missed, boundary loads
+# with their bisection runs, and loads added by repair
 proc jetcor::pulsereport::load_counts {table} {
-    set rounds [dict get $table probe rounds]
+    set rounds [tcl::mathfunc::max 0 {*}[lmap probe [dict get $table probes] {dict get $probe round}]]
     set run [lrepeat $rounds 0]
     set missed [lrepeat $rounds 0]
     set probe_loads {}
@@ -201,19 +202,19 @@ proc jetcor::pulsereport::load_counts {table} {
         }
     }
     return [dict create run $run missed $missed probe [llength $probe_loads] boundary [llength [dict get $table boundaries]] \
-        boundary_runs $steps repair $repair]
+        boundary_runs $steps repair $repair unborne [llength [jetcor::pulseloads::unborne $table]]]
 }
 
 # One row per cell of its probes and added loads, and a row of the kit
 proc jetcor::pulsereport::load_rows {tables} {
     set rows {}
-    set sums {0 0 0 0 0 0}
+    set sums {0 0 0 0 0 0 0}
     foreach table $tables {
         set counts [load_counts $table]
         set run [dict get $counts run]
         set missed [dict get $counts missed]
         set values [list [tcl::mathop::+ {*}$run] [tcl::mathop::+ {*}$missed] [dict get $counts probe] \
-            [dict get $counts boundary] [dict get $counts boundary_runs] [dict get $counts repair]]
+            [dict get $counts boundary] [dict get $counts boundary_runs] [dict get $counts repair] [dict get $counts unborne]]
         lappend rows [list [dict get $table type] [join $run " / "] [join $missed " / "] {*}$values]
         set sums [lmap sum $sums value $values {expr {$sum + $value}}]
     }
@@ -421,7 +422,7 @@ proc jetcor::pulsereport::left_out {tables summaries} {
     foreach table $tables summary $summaries {
         set missed [dict get $summary missed]
         if {[llength $missed]} {
-            lappend lines "- [dict get $table cell] is left out of every transient analysis: [llength $missed] held-out points, fixed cases or checks miss after [llength [lsort -unique [lmap repair [dict get $table repairs] {dict get $repair round}]]] of [dict get $table heldout rounds] repair rounds, the worst [jetcor::pulsepoints::describe $table [jetcor::pulsepoints::worst $table $missed]]."
+            lappend lines "- [dict get $table cell] is left out of every transient analysis: [llength $missed] held-out points, fixed cases, checks or probes miss after [llength [lsort -unique [lmap repair [dict get $table repairs] {dict get $repair round}]]] of [dict get $table heldout rounds] repair rounds, the worst [jetcor::pulsepoints::describe $table [jetcor::pulsepoints::worst $table $missed]]."
         }
     }
     return $lines
@@ -459,7 +460,7 @@ proc jetcor::pulsereport::input_rows {kit inputs} {
         [list "Q_s of $kit (stated, its source in \`doc/method.md\`)" "$qs fC"] \
         [list "onset tolerance, break to onset" "[dict get $onset tolerance_pct]% of the break or Q_s/20 = [jetcor::strike::number [expr {$qs / 20.0}]] fC, whichever is smaller, in at most [dict get $onset steps] bisection steps"] \
         [list "charges added above the onset" "[dict get $onset added] geometric in each of the [dict get $onset intervals] listed intervals above it, the first from the onset to the next listed charge"] \
-        [list "probes" "at the geometric middle of each load interval with an onset at both loads, at [join [dict get $inputs probe ratios] {, }] times the onset read there, within the charge list; a load added where one misses, for at most [dict get $inputs probe rounds] rounds"] \
+        [list "probes" "at the geometric middle of each load interval with an onset at both loads, at [join [dict get $inputs probe ratios] {, }] times the onset read there, within the charge list, in every such interval not yet probed; a load added where one misses, for at most [dict get $inputs probe rounds] rounds after the grid and after each repair round"] \
         [list "boundary loads" "where one load of an interval upsets within the list and the other does not, the load where the largest listed charge just upsets, bisected on ln C to [dict get $inputs boundary pct]% in at most [dict get $inputs boundary steps] steps, and tabled"] \
         [list "held-out points a cell" "[dict get $heldout count] drawn with seed [dict get $heldout seed], [dict get $heldout last] of them in the last grid load interval, half of each part in the band between two loads' onsets"] \
         [list "held-out bound" "the lookup's upset verdict, and its width within [dict get $heldout bound_pct]% or [dict get $heldout bound_ps] ps of ngspice's"] \
@@ -583,9 +584,9 @@ proc jetcor::pulsereport::lines {kit tables png points_png} {
 
     lappend lines "### Loads between the grid"
     lappend lines ""
-    lappend lines "Per cell: the probes run and missed in each round, the loads they added, the boundary loads with their bisection runs, and the loads a held-out point's repair added. Each added load has its own listed charges, onset and added charges, counted among the runs made above."
+    lappend lines "Per cell: the probes run and missed in each round, numbered on through the rounds after each repair round, the loads they added, the boundary loads with their bisection runs, and the loads a held-out point's repair added. A probe that missed in the last round leaves the intervals beside its load unprobed, and its table out. Each added load has its own listed charges, onset and added charges, counted among the runs made above."
     lappend lines ""
-    lappend lines {*}[jetcor::report::markdown_table {cell {probes by round} {missed by round} probes missed {loads added by probes} {boundary loads} {boundary runs} {loads added by repair}} [load_rows $tables]]
+    lappend lines {*}[jetcor::report::markdown_table {cell {probes by round} {missed by round} probes missed {loads added by probes} {boundary loads} {boundary runs} {loads added by repair} {missed beside an unprobed interval}} [load_rows $tables]]
     lappend lines ""
 
     lappend lines "### Charges between the runs"

@@ -104,10 +104,10 @@ test unborne-1 {a missed check that kept no run, or whose halves wait, is not bo
 } {1 0 1 1 {1 1}}
 
 test unborne-2 {a table with a check not borne out is left out, the check named} {
-    set path [jetcor::pulsetable::write [file join $work unborne.pulse] [dict replace [kept_table] \
+    set path [jetcor::pulsetable::write [file join $work unborne.pulse] [dict replace [probed_fully [kept_table]] \
         points {{round 0 entry 0 load_fF 15 charge_fC 28 band 1 upset 1 width_ps 135 lookup_ps 135.00 error_ps 0.00 error_pct 0.00 pass 1}}]]
     jetcor::pulsepoints::left_out $path
-} {hand typ_1p20V_25C is left out of every transient analysis: 1 held-out points, fixed cases or checks miss, the worst check between 50 and 100 fC, A=0 Y n, 10 fF, 70.7107 fC: ngspice 380 ps, lookup 350.00 ps, -30.00 ps (-7.89%)}
+} {hand typ_1p20V_25C is left out of every transient analysis: 1 held-out points, fixed cases, checks or probes miss, the worst check between 50 and 100 fC, A=0 Y n, 10 fF, 70.7107 fC: ngspice 380 ps, lookup 350.00 ps, -30.00 ps (-7.89%)}
 
 # STANDING CHECKS
 
@@ -119,8 +119,8 @@ test standing-1 {a passed check stands while its two runs are neighbours, and no
 test standing-2 {a standing check whose recorded lookup the file no longer gives fails the table; a check outside its interval or kept though it passed fails the file} {
     set points {{round 0 entry 0 load_fF 15 charge_fC 28 band 1 upset 1 width_ps 135 lookup_ps 135.00 error_ps 0.00 error_pct 0.00 pass 1}}
     set check [judged $hand [check_at 0 10 50 100 70.7107 352] 0]
-    set good [jetcor::pulsetable::write [file join $work standing.pulse] [dict replace $hand checks [list $check] points $points]]
-    set bad [jetcor::pulsetable::write [file join $work moved.pulse] [dict replace $hand checks [list [dict replace $check lookup_ps 340.00]] points $points]]
+    set good [jetcor::pulsetable::write [file join $work standing.pulse] [dict replace [probed_fully $hand] checks [list $check] points $points]]
+    set bad [jetcor::pulsetable::write [file join $work moved.pulse] [dict replace [probed_fully $hand] checks [list [dict replace $check lookup_ps 340.00]] points $points]]
     set results [list [jetcor::pulsepoints::left_out $good] [catch {jetcor::pulsepoints::left_out $bad} message] [file tail [lindex $message 0]] [lrange $message 1 end]]
     foreach edit {{charge_fC 120} {kept 1}} {
         lappend results [catch {jetcor::pulsetable::check table [dict replace $hand checks [list [dict replace $check {*}$edit]]]} message] $message

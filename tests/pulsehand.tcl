@@ -39,3 +39,15 @@ proc lookup_table {} {
         boundaries {} probes {} checks {} points {} repairs {} cases {} runs {made 57 again 0 skipped 16}]
     return [jetcor::pulsetable::check lookup $table]
 }
+
+# A table as the probe rounds leave it when no probe missed: a probe at the middle of every
+# interval left unprobed, run at the lookup's own width
+proc probed_fully {table} {
+    set probes [lmap probe [jetcor::pulseloads::plan $table 1] {
+        set entry [lindex [dict get $table entries] [dict get $probe entry]]
+        set width [format %.2f [jetcor::pulsetable::width $table $entry [dict get $probe charge_fC] [dict get $probe load_fF]]]
+        dict merge [jetcor::pulsepoints::judge $table [dict merge $probe [dict create upset [expr {$width > 0}] width_ps $width]]] {added 0}
+    }]
+    dict lappend table probes {*}$probes
+    return $table
+}

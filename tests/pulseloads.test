@@ -175,16 +175,126 @@ test probe-plan-1 {probes at the geometric middle of each interval with two onse
     lmap probe [jetcor::pulseloads::plan $hand 1] {list [dict get $probe entry] [dict get $probe load_fF] [dict get $probe charge_fC] [dict get $probe band]}
 } {{0 14.1421 20.3378 1} {0 14.1421 21.1679 1} {0 14.1421 31.1292 1} {0 14.1421 62.2585 0} {0 28.2843 44.3498 1} {0 28.2843 46.16 1} {0 28.2843 67.8823 0} {1 14.1421 69.2148 1} {1 14.1421 72.0399 1}}
 
-test probe-plan-2 {a later round probes only the intervals beside the loads the round before added} {
-    list [lsort -unique [lmap probe [jetcor::pulseloads::plan $hand 2 {{0 40}}] {list [dict get $probe entry] [dict get $probe load_fF]}]] \
-        [jetcor::pulseloads::plan $hand 2 {}] \
+test probe-plan-2 {a later round probes only the intervals with no probe at their middle} {
+    set first [jetcor::pulseloads::plan $hand 1]
+    set one [dict replace $hand probes [lrange $first 0 0]]
+    set all [dict replace $hand probes $first]
+    list [lsort -unique [lmap probe [jetcor::pulseloads::plan $one 2] {list [dict get $probe entry] [dict get $probe load_fF]}]] \
+        [jetcor::pulseloads::plan $all 2] \
         [lsort -unique [lmap probe [jetcor::pulseloads::plan $bounded 1] {list [dict get $probe entry] [dict get $probe load_fF]}]]
-} {{{0 28.2843}} {} {{0 14.1421} {0 28.2843} {1 14.1421} {1 24.4949}}}
+} {{{0 28.2843} {1 14.1421}} {} {{0 14.1421} {0 28.2843} {1 14.1421} {1 24.4949}}}
+
+# Stand-ins for the two sessions: a probe runs at the lookup's width, or half as wide again at the
+# loads named, and an added load copies the record below it, so that its intervals hold onsets
+proc stand_in_probes {missing} {
+    set ::missing $missing
+    proc ::jetcor::pulse::run_points {table points args} {
+        lmap point $points {
+            set entry [lindex [dict get $table entries] [dict get $point entry]]
+            set width [jetcor::pulsetable::width $table $entry [dict get $point charge_fC] [dict get $point load_fF]]
+            if {[list [dict get $point round] [dict get $point entry] [dict get $point load_fF]] in $::missing} {
+                set width [expr {$width * 1.5 + 10}]
+            }
+            dict merge $point [dict create upset [expr {$width > 0}] width_ps [format %.2f $width] lead_transition_ps 12 \
+                trail_transition_ps 85 amplitude_V 1.0 attempts 1]
+        }
+    }
+    proc ::jetcor::pulseloads::add_loads {table additions stage round folder context} {
+        foreach pair $additions {
+            lassign $pair index load
+            set entry [lindex [dict get $table entries] $index]
+            set records [dict get $entry loads]
+            set below [lsearch -exact -real -bisect [lmap record $records {dict get $record load_fF}] $load]
+            set added [dict replace [lindex $records $below] load_fF $load grid 0]
+            dict set entry loads [linsert $records [expr {$below + 1}] $added]
+            dict set table entries [lreplace [dict get $table entries] $index $index $entry]
+        }
+        return $table
+    }
+}
+proc stand_down_probes {} {
+    rename ::jetcor::pulse::run_points {}
+    rename ::saved_run_points ::jetcor::pulse::run_points
+    rename ::jetcor::pulseloads::add_loads {}
+    rename ::saved_add_loads ::jetcor::pulseloads::add_loads
+}
+set context {kit k corner c cell hand text {} entries {} header {}}
+
+# Round 1 misses at entry 0's 14.1421 fF, which adds that load; round 2 probes the two intervals
+# beside it, at 11.8921 and 16.8179 fF, and passes
+test probe-rounds-1 {the loads a round adds are probed in the next round, and rounds stop once none misses} -setup {
+    rename ::jetcor::pulse::run_points ::saved_run_points
+    rename ::jetcor::pulseloads::add_loads ::saved_add_loads
+    stand_in_probes {{1 0 14.1421}}
+} -body {
+    set table [jetcor::pulseloads::probe $hand [file join $work rounds] $context]
+    list [lsort -unique [lmap probe [dict get $table probes] {list [dict get $probe round] [dict get $probe entry] [dict get $probe load_fF] [dict get $probe pass]}]] \
+        [jetcor::pulseloads::unprobed $table] [jetcor::pulseloads::unborne $table]
+} -cleanup {
+    stand_down_probes
+} -result {{{1 0 14.1421 0} {1 0 28.2843 1} {1 1 14.1421 1} {2 0 11.8921 1} {2 0 16.8179 1}} {} {}}
+
+# With two rounds a pass, round 2 misses too at 11.8921 fF. The intervals beside it wait, and the
+# missed probe is named. A second pass, as after a repair round, numbers its rounds on from 3 and
+# probes them.
+test probe-rounds-2 {the last round's missed probe leaves its intervals unprobed and is not borne out; a later pass numbers its rounds on and probes them} -setup {
+    rename ::jetcor::pulse::run_points ::saved_run_points
+    rename ::jetcor::pulseloads::add_loads ::saved_add_loads
+    stand_in_probes {{1 0 14.1421} {2 0 11.8921}}
+    set saved $jetcor::pulseloads::rounds
+    set jetcor::pulseloads::rounds 2
+} -body {
+    set table [jetcor::pulseloads::probe $hand [file join $work rounds] $context]
+    set waiting [lmap interval [jetcor::pulseloads::unprobed $table] {list [dict get $interval low_fF] [dict get $interval high_fF]}]
+    set unborne [lmap probe [jetcor::pulseloads::unborne $table] {list [dict get $probe round] [dict get $probe load_fF]}]
+    set again [jetcor::pulseloads::probe $table [file join $work rounds] $context]
+    list $waiting [lsort -unique $unborne] [lsort -unique [lmap probe [dict get $again probes] {dict get $probe round}]] \
+        [jetcor::pulseloads::unprobed $again] [jetcor::pulseloads::unborne $again]
+} -cleanup {
+    set jetcor::pulseloads::rounds $saved
+    stand_down_probes
+} -result {{{10 11.8921} {11.8921 14.1421}} {{2 11.8921}} {1 2 3} {} {}}
 
 proc probe {entry load charge width lookup} {
     set point [dict create round 1 entry $entry load_fF $load charge_fC $charge band 0 ratio 1.5 upset [expr {$width > 0}] width_ps $width]
     return [jetcor::pulsepoints::verdict $::hand $point $lookup]
 }
+
+# The table of probe-rounds-2 after its two rounds, with one held-out point that passes: the intervals
+# beside 11.8921 fF wait for a probe, so the table is left out with that probe named
+test probe-left-1 {a table whose last probe round missed is left out of every transient analysis, the probe named; probed again, it is used} -setup {
+    rename ::jetcor::pulse::run_points ::saved_run_points
+    rename ::jetcor::pulseloads::add_loads ::saved_add_loads
+    stand_in_probes {{1 0 14.1421} {2 0 11.8921}}
+    set saved $jetcor::pulseloads::rounds
+    set jetcor::pulseloads::rounds 2
+} -body {
+    set table [jetcor::pulseloads::probe $hand [file join $work rounds] $context]
+    set entry [lindex [dict get $table entries] 0]
+    set width [format %.2f [jetcor::pulsetable::width $table $entry 28 15]]
+    dict set table points [list [jetcor::pulsepoints::judge $table [dict create round 0 entry 0 load_fF 15 charge_fC 28 band 1 upset 1 width_ps $width]]]
+    set again [jetcor::pulseloads::probe $table [file join $work rounds] $context]
+    set first [jetcor::pulsetable::write [file join $work unprobed.pulse] $table]
+    set second [jetcor::pulsetable::write [file join $work probed.pulse] $again]
+    list [jetcor::pulsepoints::left_out $first] [jetcor::pulsepoints::left_out $second]
+} -cleanup {
+    set jetcor::pulseloads::rounds $saved
+    stand_down_probes
+} -result {{hand typ_1p20V_25C is left out of every transient analysis: 4 held-out points, fixed cases, checks or probes miss, the worst probe of round 2 with an interval beside it unprobed, A=0 Y n, 11.8921 fF, 12.544 fC: ngspice 10.00 ps, lookup 0.00 ps, -10.00 ps (-100.00%)} {}}
+
+# Entry 1 holds 10, 20, a boundary load at 30 and 40 fF, with its two intervals of onsets left
+# unprobed. A probe that missed at 20 fF lies beside both. One at 40 fF lies beside 20 to 30 fF
+# past the boundary load alone, but not beside 10 to 20 fF, which then fails.
+test probe-unborne-1 {an unprobed interval is laid to the missed probe beside it, past boundary loads alone, and one beside none fails} {
+    set base [probed_fully $bounded]
+    set base [dict replace $base probes [lmap probe [dict get $base probes] {expr {[dict get $probe entry] == 1 ? [continue] : $probe}}]]
+    set missed [dict merge [probe 1 20 70 200 100] {added 1}]
+    set past [dict merge [probe 1 40 70 200 100] {added 1}]
+    set near [dict replace $base probes [concat [dict get $base probes] [list $missed]]]
+    set far [dict replace $base probes [concat [dict get $base probes] [list $past]]]
+    list [lmap interval [jetcor::pulseloads::unprobed $near] {list [dict get $interval entry] [dict get $interval low_fF] [dict get $interval high_fF]}] \
+        [lmap probe [jetcor::pulseloads::unborne $near] {dict get $probe load_fF}] [catch {jetcor::pulseloads::unborne $far} message] $message
+} {{{1 10 20} {1 20 30}} 20 1 {hand: entry 1 has no probe between 10 and 20 fF, and no probe that missed lies beside it}}
 
 # 200 ps wide: 10.02 ps is 5.01% and 9.98 ps 4.99%. 50 ps wide: 5.01 ps is 10.02% and 4.99 ps
 # passes on its ps.
@@ -205,7 +315,7 @@ test probe-add-1 {a probe whose verdict differs from the lookup adds its load, o
 
 # A probe kept in a table is judged again from the file while its interval is unchanged
 proc probed {probes} {
-    return [dict replace $::hand probes $probes points {{round 0 entry 0 load_fF 15 charge_fC 28 band 1 upset 1 width_ps 135 lookup_ps 135.00 error_ps 0.00 error_pct 0.00 pass 1}}]
+    return [dict replace [probed_fully [dict replace $::hand probes $probes]] points {{round 0 entry 0 load_fF 15 charge_fC 28 band 1 upset 1 width_ps 135 lookup_ps 135.00 error_ps 0.00 error_pct 0.00 pass 1}}]
 }
 
 test probe-recheck-1 {a kept probe whose verdict the table still gives passes; a missed probe not added, or an added one whose load is no record, fails} {
@@ -233,7 +343,7 @@ test probe-recheck-3 {a probe whose interval's record gained a repair run is not
     set record [lindex $records 0]
     dict set record runs [linsert [dict get $record runs] 2 [hand_run 30 240 18 72 0.95 repair]]
     set repaired [dict replace $hand entries [lreplace [dict get $hand entries] 0 0 [dict replace $entry loads [lreplace $records 0 0 $record]]]]
-    set table [dict replace $repaired probes [list $stale] points {{round 0 entry 0 load_fF 12 charge_fC 12 band 1 upset 0 width_ps 0 lookup_ps 0.00 error_ps 0.00 error_pct {} pass 1}}]
+    set table [dict replace [probed_fully [dict replace $repaired probes [list $stale]]] points {{round 0 entry 0 load_fF 12 charge_fC 12 band 1 upset 0 width_ps 0 lookup_ps 0.00 error_ps 0.00 error_pct {} pass 1}}]
     list [jetcor::pulsepoints::probe_interval_kept table $table $stale] [jetcor::pulsepoints::recheck table $table]
 } {0 {}}
 
@@ -258,10 +368,10 @@ test draw-last-2 {a table with no interval of two onsets in its last grid load i
 
 # FIXED CASES
 
-test cases-1 {the review's nine points and the twelve found later, each with its bias, net, diffusion, load and charge, and an empty earlier width} {
+test cases-1 {the review's nine points and the thirteen found later, each with its bias, net, diffusion, load and charge, and an empty earlier width} {
     set read [jetcor::pulsecases::all]
     list [llength $read] [lindex $read 0] [lindex $read 13] [lsort -unique [lmap case $read {dict get $case cell}]]
-} {21 {name {pulse_review line 2} kit sky130A cell sky130_fd_sc_hd__mux2_1 bias {A0 0 S 0 A1 0} net a_76_199# diffusion n load_fF 99.41 charge_fC 43.05 reference_ps 609.21} {name {pulse_cases line 6} kit sky130A cell sky130_fd_sc_hd__inv_1 bias {A 0} net Y diffusion n load_fF 162.73 charge_fC 639.83 reference_ps {}} {sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_nand2_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor3_1}}
+} {22 {name {pulse_review line 2} kit sky130A cell sky130_fd_sc_hd__mux2_1 bias {A0 0 S 0 A1 0} net a_76_199# diffusion n load_fF 99.41 charge_fC 43.05 reference_ps 609.21} {name {pulse_cases line 6} kit sky130A cell sky130_fd_sc_hd__inv_1 bias {A 0} net Y diffusion n load_fF 162.73 charge_fC 639.83 reference_ps {}} {sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_nand2_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor3_1 sky130_fd_sc_hd__xor2_1}}
 
 test cases-2 {a garbled bias, diffusion, load or header, and a missing file, fail} {
     set header "kit,cell,bias,net,diffusion,load_fF,charge_fC,reference_ps"
@@ -289,10 +399,10 @@ test cases-3 {a case becomes a point of its cell's entry, and a case of an entry
 
 test cases-4 {a fixed case that misses leaves its table out, with the case named as the worst} {
     set case [jetcor::pulsepoints::judge $hand {round 0 entry 0 load_fF 15 charge_fC 28 band 1 name {line 2} reference_ps 140 upset 1 width_ps 160}]
-    set path [jetcor::pulsetable::write [file join $work missed.pulse] [dict replace $hand cases [list $case] \
+    set path [jetcor::pulsetable::write [file join $work missed.pulse] [dict replace [probed_fully $hand] cases [list $case] \
         points {{round 0 entry 0 load_fF 15 charge_fC 28 band 1 upset 1 width_ps 135 lookup_ps 135.00 error_ps 0.00 error_pct 0.00 pass 1}}]]
     list [dict get $case pass] [jetcor::pulsepoints::left_out $path]
-} {0 {hand typ_1p20V_25C is left out of every transient analysis: 1 held-out points, fixed cases or checks miss, the worst fixed case line 2, A=0 Y n, 15 fF, 28 fC in the onset band: ngspice 160 ps, lookup 135.00 ps, -25.00 ps (-15.62%)}}
+} {0 {hand typ_1p20V_25C is left out of every transient analysis: 1 held-out points, fixed cases, checks or probes miss, the worst fixed case line 2, A=0 Y n, 15 fF, 28 fC in the onset band: ngspice 160 ps, lookup 135.00 ps, -25.00 ps (-15.62%)}}
 
 test cases-5 {a table whose recorded cases are the case files' passes; a case added to a file, or one moved, fails; a missing case file fails} {
     set rows [list [dict create name {line 2} kit ihp-sg13g2 cell hand bias {A 0} net Y diffusion n load_fF 15 charge_fC 28 reference_ps 140]]
@@ -319,15 +429,16 @@ test cases-6 {a fixed case that misses on a record's load is named as the worst 
 # REPORT
 
 # Round 1: three probes, one missed at 14.1421 fF, whose load was added with its interval's other
-# probe; round 2: one probe that passed. Two boundaries of 6 and 8 runs, and one repair by load.
+# probe, and four that pass in the intervals left; round 2: one probe that passed. Two boundaries
+# of 6 and 8 runs, and one repair by load.
 test report-loads-1 {probes by round, the loads they added once each, boundary loads with their runs and repairs by load} {
     set probes [list \
         [dict merge [probe 0 14.1421 20.3378 0 3.2] {added 1}] [dict merge [probe 0 14.1421 31.1294 200 204] {added 1}] \
         [dict merge [probe 0 28.2843 44.3497 0 0] {added 0}] [dict merge [probe 0 12 15 100 101] {round 2 added 0}]]
-    set table [dict replace $bounded probes $probes repairs {{round 1 entry 0 load_fF 15 by load} {round 1 entry 0 load_fF 25 by charge}} \
+    set table [dict replace [probed_fully [dict replace $bounded probes $probes]] repairs {{round 1 entry 0 load_fF 15 by load} {round 1 entry 0 load_fF 25 by charge}} \
         boundaries {{stage grid round 0 entry 1 from_fF 20 to_fF 40 load_fF 30 far_fF 30.2 steps 6} {stage probe round 1 entry 1 from_fF 20 to_fF 40 load_fF 30 far_fF 30.2 steps 8}}]
     list [jetcor::pulsereport::load_counts $table] [jetcor::pulsereport::load_rows [list $table $table]]
-} {{run {3 1 0} missed {1 0 0} probe 1 boundary 2 boundary_runs 14 repair 1} {{inv_1 {3 / 1 / 0} {1 / 0 / 0} 4 1 1 2 14 1} {inv_1 {3 / 1 / 0} {1 / 0 / 0} 4 1 1 2 14 1} {{all cells} - - 8 2 2 4 28 2}}}
+} {{run {7 1} missed {1 0} probe 1 boundary 2 boundary_runs 14 repair 1 unborne 0} {{inv_1 {7 / 1} {1 / 0} 8 1 1 2 14 1 0} {inv_1 {7 / 1} {1 / 0} 8 1 1 2 14 1 0} {{all cells} - - 16 2 2 4 28 2 0}}}
 
 # STACK NET
 

@@ -178,6 +178,7 @@ proc quiet_record {load} {
 # A small table of sky130A at tt: A=0 upsets at every load with onsets 30.2, 40.1 and 60.2 fC, A=1
 # at none. Each point is {entry load charge band width}, judged against the table, and a repair
 # round can add the A=0 record of 30 fF with its onset at 55.1 fC.
+source [file join $here pulsehand.tcl]
 proc pulse_table {type points {repaired 0} {gaps {0.2 0.2 0.2}}} {
     set records [list [pulse_record 10 30.2 100 [lindex $gaps 0]] [pulse_record 20 40.1 120 [lindex $gaps 1]] [pulse_record 40 60.2 150 [lindex $gaps 2]]]
     set repairs {}
@@ -193,6 +194,7 @@ proc pulse_table {type points {repaired 0} {gaps {0.2 0.2 0.2}}} {
         window {window_ps 2000.0 retries 3 return_V 0.01} onset $::pulse_onset \
         heldout {seed 25 count 10 last 0 band 5 bound_pct 5.0 bound_ps 5.0 rounds 2} \
         probe [jetcor::pulseloads::probe_inputs] boundary [jetcor::pulseloads::boundary_inputs] check [jetcor::pulsecharges::inputs] charges_fC $::pulse_charges loads_fF {10 20 40} entries [list $upset $quiet] boundaries {} probes {} checks {} points {} repairs $repairs cases {} runs {}]
+    set table [probed_fully $table]
     dict set table runs [jetcor::pulse::counts $table]
     set judged {}
     foreach point $points {
@@ -265,7 +267,7 @@ test pulse-report-6 {a cell with a missed point after a repair, and no point in 
     list [lindex [jetcor::pulsereport::point_rows [list $table] [list $summary]] 0] \
         [jetcor::pulsereport::left_out [list $table] [list $summary]] \
         [jetcor::pulsereport::left_out [list $swapped] [list [jetcor::pulsereport::point_summary $swapped]]]
-} {{nand2_1 2 0 1 0 2 0 {A=0 Y n, 35 fF, 90 fC: ngspice 113.47 ps, lookup 83.47 ps, -30.00 ps (-26.44%)}} {{- sky130_fd_sc_hd__nand2_1 is left out of every transient analysis: 2 held-out points, fixed cases or checks miss after 1 of 2 repair rounds, the worst A=0 Y n, 35 fF, 90 fC: ngspice 113.47 ps, lookup 83.47 ps, -30.00 ps (-26.44%).}} {{- sky130_fd_sc_hd__nand2_1 is left out of every transient analysis: 2 held-out points, fixed cases or checks miss after 1 of 2 repair rounds, the worst A=0 Y n, 35 fF, 90 fC: ngspice 113.47 ps, lookup 83.47 ps, -30.00 ps (-26.44%).}}}
+} {{nand2_1 2 0 1 0 2 0 {A=0 Y n, 35 fF, 90 fC: ngspice 113.47 ps, lookup 83.47 ps, -30.00 ps (-26.44%)}} {{- sky130_fd_sc_hd__nand2_1 is left out of every transient analysis: 2 held-out points, fixed cases, checks or probes miss after 1 of 2 repair rounds, the worst A=0 Y n, 35 fF, 90 fC: ngspice 113.47 ps, lookup 83.47 ps, -30.00 ps (-26.44%).}} {{- sky130_fd_sc_hd__nand2_1 is left out of every transient analysis: 2 held-out points, fixed cases, checks or probes miss after 1 of 2 repair rounds, the worst A=0 Y n, 35 fF, 90 fC: ngspice 113.47 ps, lookup 83.47 ps, -30.00 ps (-26.44%).}}}
 
 test pulse-report-7 {a cell with no point in the onset band gives its errors to the columns above the band, and errors on a bin edge fall in the bin above} {
     set table [pulse_table nor3_1 [list [list 0 30 80 0 [lookup_off 0 30 80 -5]] [list 0 30 70 0 [lookup_off 0 30 70 -4.99]] {1 25 90 0 0.0}]]
@@ -315,7 +317,7 @@ test pulse-report-10 {inputs stated alike by every table are given once; a table
     set rows [jetcor::pulsereport::input_rows sky130A [jetcor::pulsereport::stated [list $first $second]]]
     set other [dict replace $second onset [dict replace $::pulse_onset qs_fC 10.0]]
     list [lrange $rows 6 end] [catch {jetcor::pulsereport::stated [list $first $other]} message] $message
-} -result {{{{Q_s of sky130A (stated, its source in `doc/method.md`)} {5.0 fC}} {{onset tolerance, break to onset} {1.0% of the break or Q_s/20 = 0.25 fC, whichever is smaller, in at most 24 bisection steps}} {{charges added above the onset} {4 geometric in each of the 2 listed intervals above it, the first from the onset to the next listed charge}} {probes {at the geometric middle of each load interval with an onset at both loads, at 0.98, 1.02, 1.5, 3 times the onset read there, within the charge list; a load added where one misses, for at most 3 rounds}} {{boundary loads} {where one load of an interval upsets within the list and the other does not, the load where the largest listed charge just upsets, bisected on ln C to 1.0% in at most 12 steps, and tabled}} {{held-out points a cell} {10 drawn with seed 25, 0 of them in the last grid load interval, half of each part in the band between two loads' onsets}} {{held-out bound} {the lookup's upset verdict, and its width within 5.0% or 5.0 ps of ngspice's}} {{repair rounds} {at most 2}}} 1 {sky130_fd_sc_hd__nand2_1 states onset {qs_fC 10.0 tolerance_pct 1.0 steps 24 near 0 added 4 intervals 2}, sky130_fd_sc_hd__inv_1 {qs_fC 5.0 tolerance_pct 1.0 steps 24 near 0 added 4 intervals 2}}}
+} -result {{{{Q_s of sky130A (stated, its source in `doc/method.md`)} {5.0 fC}} {{onset tolerance, break to onset} {1.0% of the break or Q_s/20 = 0.25 fC, whichever is smaller, in at most 24 bisection steps}} {{charges added above the onset} {4 geometric in each of the 2 listed intervals above it, the first from the onset to the next listed charge}} {probes {at the geometric middle of each load interval with an onset at both loads, at 0.98, 1.02, 1.5, 3 times the onset read there, within the charge list, in every such interval not yet probed; a load added where one misses, for at most 8 rounds after the grid and after each repair round}} {{boundary loads} {where one load of an interval upsets within the list and the other does not, the load where the largest listed charge just upsets, bisected on ln C to 1.0% in at most 12 steps, and tabled}} {{held-out points a cell} {10 drawn with seed 25, 0 of them in the last grid load interval, half of each part in the band between two loads' onsets}} {{held-out bound} {the lookup's upset verdict, and its width within 5.0% or 5.0 ps of ngspice's}} {{repair rounds} {at most 2}}} 1 {sky130_fd_sc_hd__nand2_1 states onset {qs_fC 10.0 tolerance_pct 1.0 steps 24 near 0 added 4 intervals 2}, sky130_fd_sc_hd__inv_1 {qs_fC 5.0 tolerance_pct 1.0 steps 24 near 0 added 4 intervals 2}}}
 
 test pulse-report-11 {the section of a kit with a cell left out names it, and one whose cells pass says none is; no table fails} -body {
     set passing [pulse_table inv_1 $passing_points]
@@ -324,7 +326,7 @@ test pulse-report-11 {the section of a kit with a cell left out names it, and on
     set clean [jetcor::pulsereport::lines sky130A [list $passing] pulse.png points.png]
     list [lsearch -all -inline -glob $lines {- *}] [lindex [lsearch -all -inline -glob $lines {| all cells *}] end] \
         [lsearch -inline -glob $clean {No cell*}] [catch {jetcor::pulsereport::lines sky130A {} pulse.png points.png} message] $message
-} -result {{{- sky130_fd_sc_hd__nand2_1 is left out of every transient analysis: 2 held-out points, fixed cases or checks miss after 1 of 2 repair rounds, the worst A=0 Y n, 35 fF, 90 fC: ngspice 113.47 ps, lookup 83.47 ps, -30.00 ps (-26.44%).}} {| all cells | 6 | 2 | 1 | 4 | 2 | 0 | - |} {No cell is left out: every held-out point and fixed case passes.} 1 {no committed pulse table of sky130A at tt_025C_1v80}}
+} -result {{{- sky130_fd_sc_hd__nand2_1 is left out of every transient analysis: 2 held-out points, fixed cases, checks or probes miss after 1 of 2 repair rounds, the worst A=0 Y n, 35 fF, 90 fC: ngspice 113.47 ps, lookup 83.47 ps, -30.00 ps (-26.44%).}} {| all cells | 6 | 2 | 1 | 4 | 2 | 0 | - |} {No cell is left out: every held-out point and fixed case passes.} 1 {no committed pulse table of sky130A at tt_025C_1v80}}
 
 test pulse-report-12 {gnuplot draws the held-out errors and the widths with a mark at each curve's onset} -body {
     set tables [list [pulse_table inv_1 $passing_points] [pulse_table nand2_1 $missing_points 1]]

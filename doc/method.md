@@ -219,12 +219,12 @@ The review of the onset tables ran 120 points at off-grid loads in decks of its 
 |---|---|---|
 | probes | in each interval of two neighbouring records of an entry with an onset at both loads, runs at the geometric middle load at 0.98, 1.02, 1.5 and 3 times the onset that the lookup gives there. A charge past the largest listed charge or below the least is not run | `jetcor/pulseloads.tcl` |
 | judging a probe | as a held-out point, against the table as it stands in its round | `jetcor/pulsepoints.tcl` |
-| rounds | at most 3. Round 1 probes every interval, each later round the intervals beside the loads that the round before added. Where one probe of an interval misses, its middle load is added to the entry with its own listed charges, onset and added charges. The probes stay in the table, each with the lookup it met and whether its load was added | `jetcor/pulseloads.tcl` |
+| rounds | each round probes every interval with no probe at its middle, so round 1 every interval and each later one the intervals beside the loads that the round before added. Where one probe of an interval misses, its middle load is added to the entry with its own listed charges, onset and added charges. Rounds go on until no interval is left unprobed, at most 8 after the grid's boundaries and 8 after each repair round, whose added loads are probed in turn. The probes stay in the table, each with its round, the lookup it met and whether its load was added | `jetcor/pulseloads.tcl` |
 | boundary load | where one load of an interval upsets within the list and the other does not, the largest listed charge is run at the geometric middle of the two until they lie within 1% of each other, at most 12 steps, in a session of its own. The last load that upset is tabled as a boundary load, with its listed charges, onset and added charges | `jetcor/pulseloads.tcl` |
 | lookup past a boundary load | zero at every charge of the list, since the largest no longer upsets there | `jetcor/pulsetable.tcl` |
 | when | after the table session, and after every session that adds loads (a probe round, a repair), so that every interval has an onset at both loads, at neither, or at a boundary load | `jetcor/pulseloads.tcl` |
 | fixed cases | the review's nine points (`tests/cases/pulse_review.csv`) and the points found later between a table's runs (`tests/cases/pulse_cases.csv`), run by every `make pulse` in the cell's last session and judged as held-out points. An earlier deck's width, where the file gives one, is kept for scale only, and the verdict is against our run. A case that misses leaves its cell out. A committed table whose cases are not the files' fails CI | `jetcor/pulsecases.tcl` |
-| rechecked from the file | every held-out point and case against the table, every probe whose interval no later load, repair run or kept check changed against its recorded lookup, and every passed check whose two runs are still neighbours. A probe that missed must have had its load added | `jetcor/pulsepoints.tcl` |
+| rechecked from the file | every held-out point and case against the table, every probe whose interval no later load, repair run or kept check changed against its recorded lookup, and every passed check whose two runs are still neighbours. A probe that missed must have had its load added. An interval with an onset at both loads and no probe at its middle leaves the table out, naming the probe of the last round whose added load lies beside it, and fails CI where no such probe is found | `jetcor/pulsepoints.tcl`, `jetcor/pulseloads.tcl` |
 
 Results of the `make pulse` of 2026-12-22 at 8329ee8, with the checks of the next section, JOBS=8 on 8 cores and 4120 s in all, from the committed tables. sg13g2 mux2_1 was the longest job, at 4120 s on one core. A second `make pulse` in a fresh clone of 9c7e89b, JOBS=6 on 6 cores and 4334 s in all, wrote all 14 tables byte for byte.
 
