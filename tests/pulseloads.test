@@ -296,6 +296,23 @@ test probe-unborne-1 {an unprobed interval is laid to the missed probe beside it
         [lmap probe [jetcor::pulseloads::unborne $near] {dict get $probe load_fF}] [catch {jetcor::pulseloads::unborne $far} message] $message
 } {{{1 10 20} {1 20 30}} 20 1 {hand: entry 1 has no probe between 10 and 20 fF, and no probe that missed lies beside it}}
 
+# Entry 1's 20 to 30 fF lies beside missed probes at 20 and at 40 fF, and 10 to 20 fF beside the
+# one at 20 fF alone. Of the two, the later round's is named, whichever comes first in the table.
+test probe-unborne-2 {of two missed probes beside an interval, the later round's is named, in either order of rounds and of the list} {
+    set base [probed_fully $bounded]
+    set base [dict replace $base probes [lmap probe [dict get $base probes] {expr {[dict get $probe entry] == 1 ? [continue] : $probe}}]]
+    set results {}
+    foreach {near_round far_round} {2 1 1 2} {
+        set near [dict merge [probe 1 20 70 200 100] [dict create round $near_round added 1]]
+        set far [dict merge [probe 1 40 70 200 100] [dict create round $far_round added 1]]
+        foreach order [list [list $near $far] [list $far $near]] {
+            set table [dict replace $base probes [concat [dict get $base probes] $order]]
+            lappend results [lsort -real [lmap probe [jetcor::pulseloads::unborne $table] {dict get $probe load_fF}]]
+        }
+    }
+    set results
+} {20 20 {20 40} {20 40}}
+
 # 200 ps wide: 10.02 ps is 5.01% and 9.98 ps 4.99%. 50 ps wide: 5.01 ps is 10.02% and 4.99 ps
 # passes on its ps.
 test probe-bound-1 {a probe just past 5% and 5 ps misses, and one just inside passes, either side of ngspice} {
