@@ -226,12 +226,15 @@ The review of the onset tables ran 120 points at off-grid loads in decks of its 
 | fixed cases | the review's nine points (`tests/cases/pulse_review.csv`) and the points found later between a table's runs (`tests/cases/pulse_cases.csv`), run by every `make pulse` in the cell's last session and judged as held-out points. An earlier deck's width, where the file gives one, is kept for scale only, and the verdict is against our run. A case that misses leaves its cell out. A committed table whose cases are not the files' fails CI | `jetcor/pulsecases.tcl` |
 | rechecked from the file | every held-out point and case against the table, every probe whose interval no later load, repair run or kept check changed against its recorded lookup, and every passed check whose two runs are still neighbours. A probe that missed must have had its load added. An interval with an onset at both loads and no probe at its middle leaves the table out, naming the probe of the last round whose added load lies beside it, and fails CI where no such probe is found | `jetcor/pulsepoints.tcl`, `jetcor/pulseloads.tcl` |
 
-Results of the `make pulse` of 2026-12-22 at 8329ee8, with the checks of the next section, JOBS=8 on 8 cores and 4120 s in all, from the committed tables. sg13g2 mux2_1 was the longest job, at 4120 s on one core. A second `make pulse` in a fresh clone of 9c7e89b, JOBS=6 on 6 cores and 4334 s in all, wrote all 14 tables byte for byte.
+Results of the `make pulse` of 2026-12-22 with the build code of 53175a5, JOBS=7 on 8 cores and 4342 s in all, from the committed tables. sg13g2 mux2_1 was the longest job, at 4339 s on one core. sky130 mux2_1 ran again alone at ca6635c (3352 s) for its three new fixed cases, and wrote the same table but for its cases.
 
 | kit | entry-loads with an onset | runs made | probes run | probes missed | loads added by probes | boundary loads, their runs | held-out points drawn | held out at the end | in the onset band | loads added by repair | fixed cases passed | cells left out |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130A | 852 of 1718 | 21800 | 3593 | 560 | 360 | 11, 77 | 294 | 287 | 143 | 3 | 17 of 17 | mux2_1, 2 held-out points |
-| ihp-sg13g2 | 1016 of 1825 | 25287 | 4514 | 562 | 464 | 11, 66 | 300 | 290 | 146 | 6 | 4 of 4 | none |
+| sky130A | 1001 of 1867 | 25370 | 5463 | 710 | 510 | 11, 77 | 292 | 286 | 142 | 2 | 18 of 21 | mux2_1, 3 fixed cases |
+| ihp-sg13g2 | 1021 of 1830 | 25390 | 5210 | 567 | 469 | 11, 66 | 300 | 290 | 146 | 6 | 4 of 4 | none |
+
+- **Rounds used.** Every table ends with no interval left unprobed. Probing after the grid took 2 rounds (sky130 inv_1) to 7 (sky130 mux2_1), where the last round that missed was the sixth, 1 probe of 276. sg13g2 mux2_1 missed 157, 120, 57, 3 and 1 probes in its first five rounds. Probing after a repair round took one round in every table where a repair added a load.
+- **Held-out points of the tables before.** Each held-out point and probe of the former tables that passed, judged against the new tables at its recorded width, passes but one, sky130 mux2_1's at 90.4242 fF and 24.3535 fC, which a repair had tabled. It and that table's two missed points are now fixed cases, lines 15 to 17.
 
 | kit | worst held-out point in ps | worst in % |
 |---|---|---|
@@ -242,9 +245,9 @@ The review's nine points, each run by our deck at its load and charge and judged
 
 | case | cell | entry | load, charge | review's deck | our run | lookup | verdict |
 |---|---|---|---|---|---|---|---|
-| line 2 | sky130 mux2_1 | A0=0 S=0 A1=0, a_76_199# n | 99.41 fF, 43.05 fC | 609.21 ps | 609.22 ps | 607.81 ps | pass |
-| line 3 | sky130 mux2_1 | A0=0 S=0 A1=0, a_76_199# n | 99.41 fF, 30.0 fC | 365.73 ps | 365.64 ps | 360.77 ps | pass |
-| line 4 | sky130 mux2_1 | A0=1 S=0 A1=0, a_505_21# n | 150.5 fF, 527.3 fC | 903.09 ps | 903.40 ps | 896.21 ps | pass |
+| line 2 | sky130 mux2_1 | A0=0 S=0 A1=0, a_76_199# n | 99.41 fF, 43.05 fC | 609.21 ps | 609.22 ps | 608.52 ps | pass |
+| line 3 | sky130 mux2_1 | A0=0 S=0 A1=0, a_76_199# n | 99.41 fF, 30.0 fC | 365.73 ps | 365.64 ps | 364.92 ps | pass |
+| line 4 | sky130 mux2_1 | A0=1 S=0 A1=0, a_505_21# n | 150.5 fF, 527.3 fC | 903.09 ps | 903.40 ps | 898.62 ps | pass |
 | line 5 | sky130 nand2_1 | A=1 B=0, a_113_47# n | 84.09 fF, 166.4 fC | 604.37 ps | 604.64 ps | 598.17 ps | pass |
 | line 6 | sky130 nor3_1 | A=1 B=0 C=0, a_109_297# p | 41.4 fF, 211.0 fC | 38.46 ps | 37.95 ps | 33.22 ps | pass, 4.73 ps short |
 | line 7 | sg13g2 mux2_1 | A0=0 S=1 A1=1, X n | 232.4 fF, 632.8 fC | 1909.37 ps | 1909.36 ps | 1876.79 ps | pass |
@@ -252,9 +255,9 @@ The review's nine points, each run by our deck at its load and charge and judged
 | line 9 | sg13g2 mux2_1 | A0=0 S=0 A1=1, net1 n | 209.9 fF, 743.8 fC | 334.82 ps | 334.59 ps | 333.06 ps | pass |
 | line 10 | sg13g2 a21oi_1 | A1=0 A2=1 B1=0, net1 n | 33.9 fF, 404.5 fC | 123.98 ps | 123.93 ps | 121.64 ps | pass |
 
-- **What the probes mended.** The review's worst point, sky130 mux2_1 at 99.41 fF and 43.05 fC, read 475.26 ps in the onset tables and 607.81 ps now against 609.22 ps in our run, and 30 fC there now upsets. Every case where the onset moves between two loads passes.
+- **What the probes mended.** The review's worst point, sky130 mux2_1 at 99.41 fF and 43.05 fC, read 475.26 ps in the onset tables and 608.52 ps now against 609.22 ps in our run, and 30 fC there now upsets. Every case of the review passes.
 - **Along Q.** A probe's miss adds a load, and a load does not mend a miss along Q. The sg13g2 cases of lines 7 and 8 lie at 230 to 250 fF and 630 to 770 fC, where widths of 1.5 to 2.4 ns bend in ln Q between the listed 500 and 1000 fC. They pass since the checks of the next section put runs between those two charges.
-- **The band in sky130 mux2_1.** At A0=1 S=1 A1=0 on a_439_47# the width jumps from 0 to between 50 and 135 ps within 0.7% above the onset, which moves from 23.75 fC at 83.3 fF to 24.53 fC at 94.1 fF. Two points drawn beside the loads a repair added missed by 7% after the second round.
+- **The band in sky130 mux2_1.** At A0=1 S=1 A1=0 on a_439_47# the onset moves from 23.75 fC at 83.32 fF to 24.53 fC at 94.11 fF, with no record between. At 94.11 fF the width is 60.59 ps at the onset and 138.75 ps 0.64% above it. The middle probe of that interval passed, and so do all 41 held-out points of the cell. The three fixed cases inside it read 11 to 21 ps short, the worst at 90.6102 fF and 24.3352 fC, 100.14 against 120.64 ps (-16.99%).
 - **The left-out cell in the transient analyses.** A path whose first stage's table is left out runs no strike in `make study` and has no model figure of its critical charge, and the report names it. No typical path starts at sky130 mux2_1, so every path of both kits has its strike study and its model figure.
 
 - **No rule on two loads' onsets.** A rule that compares the onsets or widths of two neighbouring loads would fire in most intervals, because near the onset the width is set by where the bisection's top fell (R6-1). The probes ask the lookup the question the held-out points ask.
