@@ -584,7 +584,7 @@ proc jetcor::pulsereport::lines {kit tables png points_png} {
 
     lappend lines "### Loads between the grid"
     lappend lines ""
-    lappend lines "Per cell: the probes run and missed in each round, numbered on through the rounds after each repair round, the loads they added, the boundary loads with their bisection runs, and the loads a held-out point's repair added. A probe that missed in the last round leaves the intervals beside its load unprobed, and its table out. Each added load has its own listed charges, onset and added charges, counted among the runs made above."
+    lappend lines "Per cell: the probes run and missed in each round, numbered on through the rounds after each repair round, the loads they added, the boundary loads with their bisection runs, and the loads a held-out point's repair added. A probe that missed in the last round a pass allows leaves the intervals beside its load unprobed, and its table out. Each added load has its own listed charges, onset and added charges, counted among the runs made above."
     lappend lines ""
     lappend lines {*}[jetcor::report::markdown_table {cell {probes by round} {missed by round} probes missed {loads added by probes} {boundary loads} {boundary runs} {loads added by repair} {missed beside an unprobed interval}} [load_rows $tables]]
     lappend lines ""
