@@ -14,10 +14,9 @@ proc jetcor::pulsecharges::inputs {} {
 
 # INTERVALS
 
-# Intervals of records' runs that wait for a check at their geometric middle: two neighbouring
-# listed runs, since nothing else was run between them, or a run kept from a missed check and its
-# neighbour, each with no check on record. An interval whose middle the deck's six digits cannot
-# tell from its ends holds no check.
+# Intervals of records' runs that wait for a check at their geometric middle: any two neighbouring
+# runs with no check on record, those near the onset as well as those between listed charges. An
+# interval whose middle the deck's six digits cannot tell from its ends holds no check.
 proc jetcor::pulsecharges::due {table} {
     set checked {}
     foreach check [dict get $table checks] {
@@ -30,10 +29,6 @@ proc jetcor::pulsecharges::due {table} {
             set load [dict get $record load_fF]
             set runs [dict get $record runs]
             foreach high [lrange $runs 0 end-1] low [lrange $runs 1 end] {
-                set kinds [list [dict get $high kind] [dict get $low kind]]
-                if {$kinds ne {listed listed} && "middle" ni $kinds} {
-                    continue
-                }
                 set low_fC [dict get $low charge_fC]
                 set high_fC [dict get $high charge_fC]
                 if {[dict exists $checked [list $index $load $low_fC $high_fC]]} {
@@ -79,10 +74,12 @@ proc jetcor::pulsecharges::standing {table check} {
 }
 
 # Checks whose interval is not borne out: one that missed and kept no run, or one whose run was
-# kept and whose halves still wait for a check
+# kept and whose halves still wait for a check, since the rounds ran out. Every interval that waits
+# must be such a half; any other means a round of checks was skipped.
 proc jetcor::pulsecharges::unborne {table} {
     set waiting [lmap interval [due $table] {list [dict get $interval entry] [dict get $interval load_fF] [dict get $interval low_fC] [dict get $interval high_fC]}]
     set result {}
+    set kept {}
     foreach check [dict get $table checks] {
         if {[dict get $check pass]} {
             continue
@@ -91,8 +88,17 @@ proc jetcor::pulsecharges::unborne {table} {
         set load [dict get $check load_fF]
         set middle [dict get $check charge_fC]
         set halves [list [list $index $load [dict get $check low_fC] $middle] [list $index $load $middle [dict get $check high_fC]]]
+        if {[dict get $check kept]} {
+            lappend kept {*}$halves
+        }
         if {![dict get $check kept] || [lindex $halves 0] in $waiting || [lindex $halves 1] in $waiting} {
             lappend result $check
+        }
+    }
+    foreach interval $waiting {
+        if {$interval ni $kept} {
+            lassign $interval index load low high
+            error "[dict get $table cell]: entry $index has no check between $low and $high fC at $load fF"
         }
     }
     return $result

@@ -5,9 +5,9 @@ namespace eval jetcor::pulsepoints {
     # in the band between two loads' onsets
     variable count 40
     variable last 10
-    # The bound of the delay tables' held-out points
+    # The specification's bound on every held-out point, 5% or 2 ps, whichever is larger
     variable bound_pct 5.0
-    variable bound_ps 5.0
+    variable bound_ps 2.0
     # Rounds of repair, each adding the loads of the points that missed
     variable rounds 2
 }
@@ -368,6 +368,15 @@ proc jetcor::pulsepoints::probe_interval_kept {path table probe} {
 proc jetcor::pulsepoints::recheck {path table} {
     if {![llength [dict get $table points]]} {
         error "$path: no held-out points"
+    }
+    set method [dict create bound_pct [dict get [inputs] bound_pct] bound_ps [dict get [inputs] bound_ps] \
+        share [dict get [jetcor::pulsecharges::inputs] share]]
+    set recorded [dict create bound_pct [dict get $table heldout bound_pct] bound_ps [dict get $table heldout bound_ps] \
+        share [dict get $table check share]]
+    dict for {key value} $method {
+        if {[dict get $recorded $key] != $value} {
+            error "$path: judged at $key [dict get $recorded $key], where the method sets $value"
+        }
     }
     same_verdicts $path "held-out point" [dict get $table points] [lmap point [dict get $table points] {judge $table $point}]
     same_verdicts $path case [dict get $table cases] [lmap point [dict get $table cases] {judge $table $point}]

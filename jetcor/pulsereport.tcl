@@ -591,7 +591,7 @@ proc jetcor::pulsereport::lines {kit tables png points_png} {
 
     lappend lines "### Charges between the runs"
     lappend lines ""
-    lappend lines "Per cell: the checks at the geometric middle of two neighbouring listed runs of a record, and of each half of an interval whose check missed, by round, judged against the record's line within half the held-out bound. A check that misses is kept as a middle run of its record. A check not borne out missed in the last round, or missed without an upset, and leaves its table out. The worst check is the one that missed by most before its run was kept."
+    lappend lines "Per cell: the checks at the geometric middle of every two neighbouring runs of a record, near the onset as well as between listed charges, and of each half of an interval whose check missed, by round, judged against the record's line within half the held-out bound. A check that misses is kept as a middle run of its record. A check not borne out missed in the last round, or missed without an upset, and leaves its table out. The worst check is the one that missed by most before its run was kept."
     lappend lines ""
     lappend lines {*}[jetcor::report::markdown_table {cell {checks by round} {missed by round} checks missed {runs kept} {not borne out} {worst check}} [check_rows $tables]]
     lappend lines ""

@@ -1,5 +1,5 @@
 namespace eval jetcor::pulsetable {
-    variable format jetcor-pulse-5
+    variable format jetcor-pulse-6
     variable required {
         format generator kit library corner cell type vdd temp output strike edges window onset heldout
         probe boundary check charges_fC loads_fF entries boundaries probes checks points repairs cases runs

@@ -12,10 +12,9 @@ file mkdir $work
 source [file join $here pulsehand.tcl]
 set hand [lookup_table]
 
-# The hand table's intervals of two listed runs, from the largest charge down: entry 0 at 10 fF
-# between 50 and 100 fC (300 and 400 ps) and between 20 and 50 fC (200 and 300 ps), and at 20 fF
-# between 50 and 100 fC (270 and 380 ps). Entry 1 has an added run above each onset below 100 fC,
-# so none.
+# The hand table's intervals of two neighbouring runs, from the largest charge down: entry 0 at
+# 10 fF between 50 and 100 fC (300 and 400 ps), 20 and 50 fC (200 and 300 ps), 16 and 20 fC and
+# 12.8 and 16 fC, at 20 fF three and at 40 fF two; entry 1 two at 10 fF and two at 20 fF.
 proc check_at {entry load low high charge width {round 1}} {
     return [dict create round $round entry $entry load_fF $load low_fC $low high_fC $high charge_fC $charge band 0 \
         upset [expr {$width > 0}] width_ps $width]
@@ -25,22 +24,31 @@ proc judged {table check kept {probes 0}} {
     return [dict merge [jetcor::pulsecharges::judge $table $check] [dict create kept $kept probes $probes]]
 }
 
-# A record's run kept from a missed check at 70.7107 fC, 10 fF, entry 0
+# Passed checks on the line of every interval of the hand table but those of entry 0 given by
+# load and lower charge, by default 10 fF between 50 and 100 fC
+proc other_checks {{left {{10 50}}}} {
+    lmap check [dict get [checked_fully $::hand] checks] {
+        expr {[dict get $check entry] == 0 && [list [dict get $check load_fF] [dict get $check low_fC]] in $left ? [continue] : $check}
+    }
+}
+
+# A record's run kept from a missed check at 70.7107 fC, 10 fF, entry 0, every other interval
+# checked
 proc kept_table {} {
     set run [dict create entry 0 load_fF 10 low_fC 50 high_fC 100 round 1 band 0 upset 1 charge_fC 70.7107 \
         width_ps 380 lead_transition_ps 12 trail_transition_ps 85 amplitude_V 1.0 attempts 1]
     set table [jetcor::pulsecharges::keep $::hand [list $run]]
-    dict set table checks [list [judged $::hand [check_at 0 10 50 100 70.7107 380] 1]]
+    dict set table checks [concat [list [judged $::hand [check_at 0 10 50 100 70.7107 380] 1]] [other_checks]]
     return $table
 }
 
 # INTERVALS
 
-test due-1 {every interval of two listed runs waits for a check at its geometric middle, and nothing else does} {
+test due-1 {every interval of two neighbouring runs waits for a check at its geometric middle, near the onset as well as between listed charges} {
     lmap interval [jetcor::pulsecharges::due $hand] {
         list [dict get $interval entry] [dict get $interval load_fF] [dict get $interval low_fC] [dict get $interval high_fC] [dict get $interval charge_fC]
     }
-} {{0 10 50 100 70.7107} {0 10 20 50 31.6228} {0 20 50 100 70.7107}}
+} {{0 10 50 100 70.7107} {0 10 20 50 31.6228} {0 10 16 20 17.8885} {0 10 12.8 16 14.3108} {0 20 50 100 70.7107} {0 20 40 50 44.7214} {0 20 32 40 35.7771} {0 40 80 100 89.4427} {0 40 64 80 71.5542} {1 10 80 100 89.4427} {1 10 64 80 71.5542} {1 20 89.4427 100 94.5742} {1 20 80 89.4427 84.5897}}
 
 test due-2 {an interval with a check waits no more; the halves of a kept run wait; an interval the deck's digits cannot split holds none} {
     set checked [dict replace $hand checks [list [judged $hand [check_at 0 20 50 100 70.7107 330] 0]]]
@@ -57,12 +65,12 @@ test due-2 {an interval with a check waits no more; the halves of a kept run wai
             list [dict get $interval load_fF] [dict get $interval low_fC] [dict get $interval high_fC]
         }
     }
-} {{{10 50 100} {10 20 50}} {{10 70.7107 100} {10 50 70.7107} {10 20 50} {20 50 100}} {{10 50 100} {10 20 50}}}
+} {{{10 50 100} {10 20 50} {10 16 20} {10 12.8 16} {20 40 50} {20 32 40} {40 80 100} {40 64 80} {10 80 100} {10 64 80} {20 89.4427 100} {20 80 89.4427}} {{10 70.7107 100} {10 50 70.7107}} {{10 50 100} {10 20 50} {10 16 20} {10 12.8 16} {20 40 99.9999} {20 32 40} {40 80 100} {40 64 80} {10 80 100} {10 64 80} {20 89.4427 100} {20 80 89.4427}}}
 
 # JUDGEMENT
 
 # The line at 70.7107 fC between 300 ps at 50 fC and 400 ps at 100 fC reads 350 ps. A check is
-# judged within half the held-out bound, 2.5% or 2.5 ps: 358.9 ps is 2.48% above the line and
+# judged within half the held-out bound, 2.5% or 1 ps: 358.9 ps is 2.48% above the line and
 # 359.0 ps 2.51%; 341.5 ps is 2.49% below and 341.4 ps 2.52%.
 test judge-1 {a check just past half the bound misses and one just inside passes, either side of the line} {
     lmap width {358.9 359.0 341.5 341.4} {
@@ -97,11 +105,15 @@ test unborne-1 {a missed check that kept no run, or whose halves wait, is not bo
     set halves [list [judged $kept [check_at 0 10 50 70.7107 59.4604 345 2] 0] [judged $kept [check_at 0 10 70.7107 100 84.0896 390 2] 0]]
     set borne [dict replace $kept checks [concat [dict get $kept checks] $halves]]
     set half [dict replace $kept checks [concat [dict get $kept checks] [lrange $halves 1 1]]]
-    set quiet [dict replace $hand checks [list [judged $hand [check_at 0 10 50 100 70.7107 0] 0]]]
+    set quiet [dict replace $hand checks [concat [list [judged $hand [check_at 0 10 50 100 70.7107 0] 0]] [other_checks]]]
     list [llength [jetcor::pulsecharges::unborne $kept]] [llength [jetcor::pulsecharges::unborne $borne]] \
         [llength [jetcor::pulsecharges::unborne $half]] [llength [jetcor::pulsecharges::unborne $quiet]] \
         [lmap check $halves {dict get $check pass}]
 } {1 0 1 1 {1 1}}
+
+test unborne-3 {an interval near the onset that waits with no check on record, and is no half of a missed check, fails the table} -body {
+    jetcor::pulsecharges::unborne [dict replace $hand checks [other_checks {{10 12.8}}]]
+} -returnCodes error -result {hand: entry 0 has no check between 12.8 and 16 fC at 10 fF}
 
 test unborne-2 {a table with a check not borne out is left out, the check named} {
     set path [jetcor::pulsetable::write [file join $work unborne.pulse] [dict replace [probed_fully [kept_table]] \
@@ -119,8 +131,8 @@ test standing-1 {a passed check stands while its two runs are neighbours, and no
 test standing-2 {a standing check whose recorded lookup the file no longer gives fails the table; a check outside its interval or kept though it passed fails the file} {
     set points {{round 0 entry 0 load_fF 15 charge_fC 28 band 1 upset 1 width_ps 135 lookup_ps 135.00 error_ps 0.00 error_pct 0.00 pass 1}}
     set check [judged $hand [check_at 0 10 50 100 70.7107 352] 0]
-    set good [jetcor::pulsetable::write [file join $work standing.pulse] [dict replace [probed_fully $hand] checks [list $check] points $points]]
-    set bad [jetcor::pulsetable::write [file join $work moved.pulse] [dict replace [probed_fully $hand] checks [list [dict replace $check lookup_ps 340.00]] points $points]]
+    set good [jetcor::pulsetable::write [file join $work standing.pulse] [dict replace [probed_fully $hand] checks [concat [list $check] [other_checks]] points $points]]
+    set bad [jetcor::pulsetable::write [file join $work moved.pulse] [dict replace [probed_fully $hand] checks [concat [list [dict replace $check lookup_ps 340.00]] [other_checks]] points $points]]
     set results [list [jetcor::pulsepoints::left_out $good] [catch {jetcor::pulsepoints::left_out $bad} message] [file tail [lindex $message 0]] [lrange $message 1 end]]
     foreach edit {{charge_fC 120} {kept 1}} {
         lappend results [catch {jetcor::pulsetable::check table [dict replace $hand checks [list [dict replace $check {*}$edit]]]} message] $message
@@ -170,7 +182,7 @@ test refine-1 {a bend that the middle run finds is kept, its halves pass in the 
 } -cleanup {
     rename ::jetcor::pulse::run_points {}
     rename ::saved_run_points ::jetcor::pulse::run_points
-} -result {{{1 70.7107 0 1} {1 31.6228 1 0} {1 70.7107 1 0} {2 84.0897 1 0} {2 59.4604 1 0}} {{100 listed} {70.7107 middle} {50 listed}} 0 0}
+} -result {{{1 70.7107 0 1} {1 31.6228 1 0} {1 17.8885 1 0} {1 14.3108 1 0} {1 70.7107 1 0} {1 44.7214 1 0} {1 35.7771 1 0} {1 89.4427 1 0} {1 71.5542 1 0} {1 89.4427 1 0} {1 71.5542 1 0} {1 94.5742 1 0} {1 84.5897 1 0} {2 84.0897 1 0} {2 59.4604 1 0}} {{100 listed} {70.7107 middle} {50 listed}} 0 0}
 
 test refine-2 {a bend that every round misses stops after the rounds and leaves the table not borne out} -setup {
     rename ::jetcor::pulse::run_points ::saved_run_points
@@ -197,9 +209,9 @@ test report-1 {the report counts checks by round and names the worst check which
     set large [judged $hand [check_at 0 10 50 100 70.7107 390 2] 1]
     set within [judged $hand [check_at 0 10 20 50 31.6228 250 1] 0]
     lmap order [list [list $small $large $within] [list $within $large $small]] {
-        set counts [jetcor::pulsereport::check_counts [dict replace $hand checks $order]]
+        set counts [jetcor::pulsereport::check_counts [dict replace $hand checks [concat $order [other_checks {{20 50} {10 50} {10 20}}]]]]
         list [dict get $counts run] [dict get $counts missed] [dict get $counts kept] [dict get [dict get $counts worst] width_ps]
     }
-} {{{2 1 0 0 0} {1 1 0 0 0} 1 390} {{2 1 0 0 0} {1 1 0 0 0} 1 390}}
+} {{{12 1 0 0 0} {1 1 0 0 0} 1 390} {{12 1 0 0 0} {1 1 0 0 0} 1 390}}
 
 cleanupTests

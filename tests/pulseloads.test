@@ -185,7 +185,8 @@ test probe-plan-2 {a later round probes only the intervals with no probe at thei
 } {{{0 28.2843} {1 14.1421}} {} {{0 14.1421} {0 28.2843} {1 14.1421} {1 24.4949}}}
 
 # Stand-ins for the two sessions: a probe runs at the lookup's width, or half as wide again at the
-# loads named, and an added load copies the record below it, so that its intervals hold onsets
+# loads named, and an added load copies the record below it, so that its intervals hold onsets, and
+# passes its checks
 proc stand_in_probes {missing} {
     set ::missing $missing
     proc ::jetcor::pulse::run_points {table points args} {
@@ -209,7 +210,7 @@ proc stand_in_probes {missing} {
             dict set entry loads [linsert $records [expr {$below + 1}] $added]
             dict set table entries [lreplace [dict get $table entries] $index $index $entry]
         }
-        return $table
+        return [checked_fully $table]
     }
 }
 proc stand_down_probes {} {
@@ -286,7 +287,7 @@ test probe-left-1 {a table whose last probe round missed is left out of every tr
 # unprobed. A probe that missed at 20 fF lies beside both. One at 40 fF lies beside 20 to 30 fF
 # past the boundary load alone, but not beside 10 to 20 fF, which then fails.
 test probe-unborne-1 {an unprobed interval is laid to the missed probe beside it, past boundary loads alone, and one beside none fails} {
-    set base [probed_fully $bounded]
+    set base [finished $bounded]
     set base [dict replace $base probes [lmap probe [dict get $base probes] {expr {[dict get $probe entry] == 1 ? [continue] : $probe}}]]
     set missed [dict merge [probe 1 20 70 200 100] {added 1}]
     set past [dict merge [probe 1 40 70 200 100] {added 1}]
@@ -299,7 +300,7 @@ test probe-unborne-1 {an unprobed interval is laid to the missed probe beside it
 # Entry 1's 20 to 30 fF lies beside missed probes at 20 and at 40 fF, and 10 to 20 fF beside the
 # one at 20 fF alone. Of the two, the later round's is named, whichever comes first in the table.
 test probe-unborne-2 {of two missed probes beside an interval, the later round's is named, in either order of rounds and of the list} {
-    set base [probed_fully $bounded]
+    set base [finished $bounded]
     set base [dict replace $base probes [lmap probe [dict get $base probes] {expr {[dict get $probe entry] == 1 ? [continue] : $probe}}]]
     set results {}
     foreach {near_round far_round} {2 1 1 2} {
@@ -313,10 +314,10 @@ test probe-unborne-2 {of two missed probes beside an interval, the later round's
     set results
 } {20 20 {20 40} {20 40}}
 
-# 200 ps wide: 10.02 ps is 5.01% and 9.98 ps 4.99%. 50 ps wide: 5.01 ps is 10.02% and 4.99 ps
+# 200 ps wide: 10.02 ps is 5.01% and 9.98 ps 4.99%. 20 ps wide: 2.01 ps is 10.05% and 1.99 ps
 # passes on its ps.
-test probe-bound-1 {a probe just past 5% and 5 ps misses, and one just inside passes, either side of ngspice} {
-    lmap case {{200 210.02} {200 189.98} {200 209.98} {200 190.02} {50 55.01} {50 44.99} {50 54.99} {50 45.01}} {
+test probe-bound-1 {a probe just past 5% and 2 ps misses, and one just inside passes, either side of ngspice} {
+    lmap case {{200 210.02} {200 189.98} {200 209.98} {200 190.02} {20 22.01} {20 17.99} {20 21.99} {20 18.01}} {
         dict get [probe 0 14.1421 31.1294 {*}$case] pass
     }
 } {0 0 1 1 0 0 1 1}
@@ -332,7 +333,7 @@ test probe-add-1 {a probe whose verdict differs from the lookup adds its load, o
 
 # A probe kept in a table is judged again from the file while its interval is unchanged
 proc probed {probes} {
-    return [dict replace [probed_fully [dict replace $::hand probes $probes]] points {{round 0 entry 0 load_fF 15 charge_fC 28 band 1 upset 1 width_ps 135 lookup_ps 135.00 error_ps 0.00 error_pct 0.00 pass 1}}]
+    return [dict replace [finished [dict replace $::hand probes $probes]] points {{round 0 entry 0 load_fF 15 charge_fC 28 band 1 upset 1 width_ps 135 lookup_ps 135.00 error_ps 0.00 error_pct 0.00 pass 1}}]
 }
 
 test probe-recheck-1 {a kept probe whose verdict the table still gives passes; a missed probe not added, or an added one whose load is no record, fails} {
@@ -360,7 +361,7 @@ test probe-recheck-3 {a probe whose interval's record gained a repair run is not
     set record [lindex $records 0]
     dict set record runs [linsert [dict get $record runs] 2 [hand_run 30 240 18 72 0.95 repair]]
     set repaired [dict replace $hand entries [lreplace [dict get $hand entries] 0 0 [dict replace $entry loads [lreplace $records 0 0 $record]]]]
-    set table [dict replace [probed_fully [dict replace $repaired probes [list $stale]]] points {{round 0 entry 0 load_fF 12 charge_fC 12 band 1 upset 0 width_ps 0 lookup_ps 0.00 error_ps 0.00 error_pct {} pass 1}}]
+    set table [dict replace [finished [dict replace $repaired probes [list $stale]]] points {{round 0 entry 0 load_fF 12 charge_fC 12 band 1 upset 0 width_ps 0 lookup_ps 0.00 error_ps 0.00 error_pct {} pass 1}}]
     list [jetcor::pulsepoints::probe_interval_kept table $table $stale] [jetcor::pulsepoints::recheck table $table]
 } {0 {}}
 
@@ -385,10 +386,10 @@ test draw-last-2 {a table with no interval of two onsets in its last grid load i
 
 # FIXED CASES
 
-test cases-1 {the review's nine points and the sixteen found later, each with its bias, net, diffusion, load and charge, and an empty earlier width} {
+test cases-1 {the review's nine points and the forty-nine found later, each with its bias, net, diffusion, load and charge, and an empty earlier width} {
     set read [jetcor::pulsecases::all]
     list [llength $read] [lindex $read 0] [lindex $read 13] [lsort -unique [lmap case $read {dict get $case cell}]]
-} {25 {name {pulse_review line 2} kit sky130A cell sky130_fd_sc_hd__mux2_1 bias {A0 0 S 0 A1 0} net a_76_199# diffusion n load_fF 99.41 charge_fC 43.05 reference_ps 609.21} {name {pulse_cases line 6} kit sky130A cell sky130_fd_sc_hd__inv_1 bias {A 0} net Y diffusion n load_fF 162.73 charge_fC 639.83 reference_ps {}} {sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_nand2_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor3_1 sky130_fd_sc_hd__xor2_1}}
+} {58 {name {pulse_review line 2} kit sky130A cell sky130_fd_sc_hd__mux2_1 bias {A0 0 S 0 A1 0} net a_76_199# diffusion n load_fF 99.41 charge_fC 43.05 reference_ps 609.21} {name {pulse_cases line 6} kit sky130A cell sky130_fd_sc_hd__inv_1 bias {A 0} net Y diffusion n load_fF 162.73 charge_fC 639.83 reference_ps {}} {sg13g2_a21oi_1 sg13g2_inv_1 sg13g2_inv_8 sg13g2_mux2_1 sg13g2_nand2_1 sg13g2_xor2_1 sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor3_1 sky130_fd_sc_hd__xor2_1}}
 
 test cases-2 {a garbled bias, diffusion, load or header, and a missing file, fail} {
     set header "kit,cell,bias,net,diffusion,load_fF,charge_fC,reference_ps"
@@ -416,7 +417,7 @@ test cases-3 {a case becomes a point of its cell's entry, and a case of an entry
 
 test cases-4 {a fixed case that misses leaves its table out, with the case named as the worst} {
     set case [jetcor::pulsepoints::judge $hand {round 0 entry 0 load_fF 15 charge_fC 28 band 1 name {line 2} reference_ps 140 upset 1 width_ps 160}]
-    set path [jetcor::pulsetable::write [file join $work missed.pulse] [dict replace [probed_fully $hand] cases [list $case] \
+    set path [jetcor::pulsetable::write [file join $work missed.pulse] [dict replace [finished $hand] cases [list $case] \
         points {{round 0 entry 0 load_fF 15 charge_fC 28 band 1 upset 1 width_ps 135 lookup_ps 135.00 error_ps 0.00 error_pct 0.00 pass 1}}]]
     list [dict get $case pass] [jetcor::pulsepoints::left_out $path]
 } {0 {hand typ_1p20V_25C is left out of every transient analysis: 1 held-out points, fixed cases, checks or probes miss, the worst fixed case line 2, A=0 Y n, 15 fF, 28 fC in the onset band: ngspice 160 ps, lookup 135.00 ps, -25.00 ps (-15.62%)}}
@@ -452,7 +453,7 @@ test report-loads-1 {probes by round, the loads they added once each, boundary l
     set probes [list \
         [dict merge [probe 0 14.1421 20.3378 0 3.2] {added 1}] [dict merge [probe 0 14.1421 31.1294 200 204] {added 1}] \
         [dict merge [probe 0 28.2843 44.3497 0 0] {added 0}] [dict merge [probe 0 12 15 100 101] {round 2 added 0}]]
-    set table [dict replace [probed_fully [dict replace $bounded probes $probes]] repairs {{round 1 entry 0 load_fF 15 by load} {round 1 entry 0 load_fF 25 by charge}} \
+    set table [dict replace [finished [dict replace $bounded probes $probes]] repairs {{round 1 entry 0 load_fF 15 by load} {round 1 entry 0 load_fF 25 by charge}} \
         boundaries {{stage grid round 0 entry 1 from_fF 20 to_fF 40 load_fF 30 far_fF 30.2 steps 6} {stage probe round 1 entry 1 from_fF 20 to_fF 40 load_fF 30 far_fF 30.2 steps 8}}]
     list [jetcor::pulsereport::load_counts $table] [jetcor::pulsereport::load_rows [list $table $table]]
 } {{run {7 1} missed {1 0} probe 1 boundary 2 boundary_runs 14 repair 1 unborne 0} {{inv_1 {7 / 1} {1 / 0} 8 1 1 2 14 1 0} {inv_1 {7 / 1} {1 / 0} 8 1 1 2 14 1 0} {{all cells} - - 16 2 2 4 28 2 0}}}

@@ -188,13 +188,13 @@ proc pulse_table {type points {repaired 0} {gaps {0.2 0.2 0.2}}} {
     }
     set upset [dict create bias {A 0} rest 1 net Y diffusion n sensitive 1 loads $records]
     set quiet [dict create bias {A 1} rest 0 net Y diffusion p sensitive 0 loads [lmap load {10 20 40} {quiet_record $load}]]
-    set table [dict create format jetcor-pulse-5 generator test kit sky130A library sky130_fd_sc_hd corner tt_025C_1v80 \
+    set table [dict create format jetcor-pulse-6 generator test kit sky130A library sky130_fd_sc_hd corner tt_025C_1v80 \
         cell [jetcor::kit::cell_name sky130A $type] type $type vdd 1.8 temp 25 output Y \
         strike {tau_a_ps 200.0 tau_b_ps 50.0 delay_ps 100.0 step_ps 2.0} edges {} \
         window {window_ps 2000.0 retries 3 return_V 0.01} onset $::pulse_onset \
-        heldout {seed 25 count 10 last 0 band 5 bound_pct 5.0 bound_ps 5.0 rounds 2} \
+        heldout {seed 25 count 10 last 0 band 5 bound_pct 5.0 bound_ps 2.0 rounds 2} \
         probe [jetcor::pulseloads::probe_inputs] boundary [jetcor::pulseloads::boundary_inputs] check [jetcor::pulsecharges::inputs] charges_fC $::pulse_charges loads_fF {10 20 40} entries [list $upset $quiet] boundaries {} probes {} checks {} points {} repairs $repairs cases {} runs {}]
-    set table [probed_fully $table]
+    set table [finished $table]
     dict set table runs [jetcor::pulse::counts $table]
     set judged {}
     foreach point $points {
@@ -213,8 +213,8 @@ proc lookup_off {entry load charge off {repaired 0}} {
     format %.2f [expr {$lookup + $off}]
 }
 
-# Points of a cell that passes: below the onset at 15 fF, 2 ps off in the band and 3 ps off above it
-set passing_points [list {0 15 33 1 0.0} [list 0 15 38 1 [lookup_off 0 15 38 -2]] [list 0 30 80 0 [lookup_off 0 30 80 3]] {1 25 90 0 0.0}]
+# Points of a cell that passes: below the onset at 15 fF, 1.5 ps off in the band and 3 ps off above it
+set passing_points [list {0 15 33 1 0.0} [list 0 15 38 1 [lookup_off 0 15 38 -1.5]] [list 0 30 80 0 [lookup_off 0 30 80 3]] {1 25 90 0 0.0}]
 
 # Points of a cell left out after a repair: 20 ps and 30 ps off above the band at 25 fF and
 # 35 fF, and the repaired load's own point, tabled
@@ -237,7 +237,7 @@ test pulse-report-3 {a cell's onset row: its largest gap from break to onset ove
     set first [jetcor::pulsereport::onset_row [pulse_table inv_1 {} 0 {0.1 0.24 0.2}]]
     set second [jetcor::pulsereport::onset_row [pulse_table inv_1 {} 0 {0.24 0.1 0.2}]]
     list $first [lindex $second 4]
-} {{inv_1 {3 of 6} {30.2 fC at 10 fF} {60.2 fC at 40 fF} 0.96 21 20 0 0 52} 0.96}
+} {{inv_1 {3 of 6} {30.2 fC at 10 fF} {60.2 fC at 40 fF} 0.96 21 20 0 0 77} 0.96}
 
 test pulse-report-4 {a repaired cell counts its added load and its repair run, and its bias rows the runs made and listed charges skipped} {
     set table [pulse_table nand2_1 {} 1]
@@ -252,7 +252,7 @@ test pulse-report-4 {a repaired cell counts its added load and its repair run, a
     set table [dict replace $table entries [lreplace [dict get $table entries] 0 0 [dict replace $entry loads $records]]]
     dict set table runs [jetcor::pulse::counts $table]
     list [lrange [jetcor::pulsereport::onset_row $table] 1 end] [jetcor::pulsereport::bias_rows $table]
-} {{{4 of 7} {30.2 fC at 10 fF} {60.2 fC at 40 fF} 0.80 28 24 1 1 66} {{nand2_1 A=0 1 {Y n (30.2 fC, 60.2 fC)} 63 10} {nand2_1 A=1 0 none 3 12}}}
+} {{{4 of 7} {30.2 fC at 10 fF} {60.2 fC at 40 fF} 0.80 28 24 1 1 96} {{nand2_1 A=0 1 {Y n (30.2 fC, 60.2 fC)} 63 10} {nand2_1 A=1 0 none 3 12}}}
 
 test pulse-report-5 {a cell that passes: its points counted, the worst named, none left out} {
     set table [pulse_table inv_1 $passing_points]
@@ -317,7 +317,7 @@ test pulse-report-10 {inputs stated alike by every table are given once; a table
     set rows [jetcor::pulsereport::input_rows sky130A [jetcor::pulsereport::stated [list $first $second]]]
     set other [dict replace $second onset [dict replace $::pulse_onset qs_fC 10.0]]
     list [lrange $rows 6 end] [catch {jetcor::pulsereport::stated [list $first $other]} message] $message
-} -result {{{{Q_s of sky130A (stated, its source in `doc/method.md`)} {5.0 fC}} {{onset tolerance, break to onset} {1.0% of the break or Q_s/20 = 0.25 fC, whichever is smaller, in at most 24 bisection steps}} {{charges added above the onset} {4 geometric in each of the 2 listed intervals above it, the first from the onset to the next listed charge}} {probes {at the geometric middle of each load interval with an onset at both loads, at 0.98, 1.02, 1.5, 3 times the onset read there, within the charge list, in every such interval not yet probed; a load added where one misses, for at most 8 rounds after the grid and after each repair round}} {{boundary loads} {where one load of an interval upsets within the list and the other does not, the load where the largest listed charge just upsets, bisected on ln C to 1.0% in at most 12 steps, and tabled}} {{held-out points a cell} {10 drawn with seed 25, 0 of them in the last grid load interval, half of each part in the band between two loads' onsets}} {{held-out bound} {the lookup's upset verdict, and its width within 5.0% or 5.0 ps of ngspice's}} {{repair rounds} {at most 2}}} 1 {sky130_fd_sc_hd__nand2_1 states onset {qs_fC 10.0 tolerance_pct 1.0 steps 24 near 0 added 4 intervals 2}, sky130_fd_sc_hd__inv_1 {qs_fC 5.0 tolerance_pct 1.0 steps 24 near 0 added 4 intervals 2}}}
+} -result {{{{Q_s of sky130A (stated, its source in `doc/method.md`)} {5.0 fC}} {{onset tolerance, break to onset} {1.0% of the break or Q_s/20 = 0.25 fC, whichever is smaller, in at most 24 bisection steps}} {{charges added above the onset} {4 geometric in each of the 2 listed intervals above it, the first from the onset to the next listed charge}} {probes {at the geometric middle of each load interval with an onset at both loads, at 0.98, 1.02, 1.5, 3 times the onset read there, within the charge list, in every such interval not yet probed; a load added where one misses, for at most 8 rounds after the grid and after each repair round}} {{boundary loads} {where one load of an interval upsets within the list and the other does not, the load where the largest listed charge just upsets, bisected on ln C to 1.0% in at most 12 steps, and tabled}} {{held-out points a cell} {10 drawn with seed 25, 0 of them in the last grid load interval, half of each part in the band between two loads' onsets}} {{held-out bound} {the lookup's upset verdict, and its width within 5.0% or 2.0 ps of ngspice's}} {{repair rounds} {at most 2}}} 1 {sky130_fd_sc_hd__nand2_1 states onset {qs_fC 10.0 tolerance_pct 1.0 steps 24 near 0 added 4 intervals 2}, sky130_fd_sc_hd__inv_1 {qs_fC 5.0 tolerance_pct 1.0 steps 24 near 0 added 4 intervals 2}}}
 
 test pulse-report-11 {the section of a kit with a cell left out names it, and one whose cells pass says none is; no table fails} -body {
     set passing [pulse_table inv_1 $passing_points]
@@ -337,13 +337,17 @@ test pulse-report-12 {gnuplot draws the held-out errors and the widths with a ma
         [string trim [jetcor::read_text [file join $work widths.onsets.dat] marks]]
 } -result "1 1 {30.2\t20.00\n\n\n30.2\t20.00}"
 
-test pulse-report-13 {a held-out bound that is no bin edge fails the plot} -body {
+test pulse-report-13 {a held-out bound in ps or in percent that is no bin edge fails the plot} -body {
     set groups [jetcor::pulsereport::error_groups [list [jetcor::pulsereport::point_summary [pulse_table inv_1 $passing_points]]]]
     set kept $jetcor::pulsereport::error_edges
-    set jetcor::pulsereport::error_edges {1 2 4 10 25}
-    catch {jetcor::pulsereport::points_plot [file join $work edges.png] $work $groups} message
+    set messages {}
+    foreach edges {{1 3 5 10 25} {1 2 4 10 25}} {
+        set jetcor::pulsereport::error_edges $edges
+        catch {jetcor::pulsereport::points_plot [file join $work edges.png] $work $groups} message
+        lappend messages $message
+    }
     set jetcor::pulsereport::error_edges $kept
-    set message
-} -result {the error bins {1 2 4 10 25} have no edge at the held-out bound 5.0 ps}
+    set messages
+} -result {{the error bins {1 3 5 10 25} have no edge at the held-out bound 2.0 ps} {the error bins {1 2 4 10 25} have no edge at the held-out bound 5.0 %}}
 
 cleanupTests
