@@ -188,7 +188,7 @@ Width rises from zero to hundreds of ps within one interval of the charge list a
 | break | the largest charge run that did not upset, the bisection's lower end | `jetcor/pulse.tcl` |
 | added charges | 3 just above the onset, at 1, 2 and 4% over it and below the largest listed charge, then 4 geometric in each of the first 2 listed intervals above it, the first from the onset to the next listed charge. A charge that lands on a run the record already has, to the deck's six digits, is kept once | `jetcor/pulse.tcl` |
 | held-out points | 40 a cell from seed 25 (Park and Miller's generator written out in Tcl), after the probes of the next section. 10 lie inside the last grid load interval and 30 below it, and half of each part in the band between the two onsets of a load interval and half above it, each at a load uniform inside the interval and a charge geometric in its range, written to the deck's six digits. A part with no interval of two onsets gives its share to the other. The first draft drew 10 a cell, 5 in the band | `jetcor/pulsepoints.tcl` |
-| judging a point | ngspice's upset verdict must equal the lookup's, and its width lie within 5% or 5 ps of the lookup's, the bound of the delay tables' held-out points | `jetcor/pulsepoints.tcl` |
+| judging a point | ngspice's upset verdict must equal the lookup's, and its width lie within 5% or 2 ps of the lookup's, whichever is larger, the specification's bound | `jetcor/pulsepoints.tcl` |
 | repair | at most 2 rounds. A point in the band, or whose verdict differs, adds its load to its entry with its own onset and charges. A point above the band adds a run at each of its two loads at the charge where the lookup read that load, and its load if it misses again. Each repair draws new points beside it, and the point itself is held out no longer | `jetcor/pulsepoints.tcl` |
 | a cell that still misses | its table is written and committed, no transient analysis reads it (`jetcor::pulsepoints::usable`), and it stands in `signoff/pending` as `jetcor:pulse:CELL/CORNER` with its worst point. CI fails on a miss that is not listed there | `jetcor/cli.tcl` |
 
