@@ -809,8 +809,8 @@ proc jetcor::pulse::run_points {table points folder kit corner cell text entries
 
 # A repair round in sessions of its own: the loads of the plan added to their entries with their
 # onsets, charges and boundaries, the runs of the plan at their records' loads, kept as repair
-# runs and checked beside, and last rounds of probes in the intervals that the added loads made. The records stay in
-# load order and the runs from the largest charge down.
+# runs and checked beside, and last rounds of probes in the intervals that the added loads made.
+# The records stay in load order and the runs from the largest charge down.
 proc jetcor::pulse::repair {table plan round folder context} {
     set additions {}
     foreach step $plan {
