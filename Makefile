@@ -185,8 +185,8 @@ STRIKE_DESIGNS := adder4 chain nand2_chain
 STRIKE_CHAIN := nand2_chain
 STUDIES ?= studies
 STRIKE_CI_DESIGN := adder4
-# A path a library whose first stage's pulse table is not left out: sg13g2's adder4 path 3
-# starts at nand2_1, whose table is, so it would run no strike
+# A path a library whose first stage's pulse table is not left out, since a path that starts at a
+# left-out table runs no strike
 STRIKE_CI_PATH_sky130_fd_sc_hd := 3
 STRIKE_CI_PATH_sg13g2_stdcell := 2
 library_of = $(word 1,$(subst /, ,$(1)))

@@ -823,6 +823,11 @@ Found on the committed sky130 tables after the probes landed.
      - high
      - probes continue until every interval is probed, after repairs too; a table left unprobed is left out
      - ``probe-rounds-1``, ``probe-left-1``, ``pulse_cases.csv``
+   * - WL-3
+     - points judged at 5% or 5 ps; sky130 nor3_1 4.9 ps short at 41.4 fF, 211.0 fC
+     - high
+     - 5% or 2 ps; a check at every interval of a record's runs; seven tables left out
+     - ``judge-2``, ``recheck-4``, ``repair-checks-1``, ``pulse_cases.csv``
 
 Planted faults
 --------------

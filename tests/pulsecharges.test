@@ -202,6 +202,34 @@ test refine-2 {a bend that every round misses stops after the rounds and leaves 
     rename ::saved_run_points ::jetcor::pulse::run_points
 } -result {{1 2 3 4 5} 1 1}
 
+# A repair by charge at 75 fC on entry 0 at 10 fF splits that record's checked interval from 50 to
+# 100 fC. Its two halves are checked in the repair's own rounds, before the probes beside it.
+test repair-checks-1 {the runs of a repair round are checked like every other run} -setup {
+    rename ::jetcor::pulse::run_points ::saved_run_points
+    rename ::jetcor::pulseloads::add_loads ::saved_add_loads
+    rename ::jetcor::pulseloads::probe ::saved_probe
+    proc ::jetcor::pulseloads::add_loads {table args} {return $table}
+    proc ::jetcor::pulseloads::probe {table args} {
+        set ::waiting_at_probe [llength [jetcor::pulsecharges::due $table]]
+        return $table
+    }
+    stand_in 0
+} -body {
+    set table [checked_fully $hand]
+    set plan [list [dict create entry 0 load_fF 10 by charge runs [list [dict create load_fF 10 charge_fC 75]]]]
+    set repaired [jetcor::pulse::repair $table $plan 1 [file join $work repair] {kit k corner c cell hand text {} entries {} header {}}]
+    set added [lrange [dict get $repaired checks] [llength [dict get $table checks]] end]
+    list [lmap check $added {list [dict get $check load_fF] [dict get $check low_fC] [dict get $check high_fC] [dict get $check pass]}] \
+        $::waiting_at_probe
+} -cleanup {
+    rename ::jetcor::pulse::run_points {}
+    rename ::saved_run_points ::jetcor::pulse::run_points
+    rename ::jetcor::pulseloads::add_loads {}
+    rename ::saved_add_loads ::jetcor::pulseloads::add_loads
+    rename ::jetcor::pulseloads::probe {}
+    rename ::saved_probe ::jetcor::pulseloads::probe
+} -result {{{10 75 100 1} {10 50 75 1}} 0}
+
 # REPORT
 
 test report-1 {the report counts checks by round and names the worst check whichever order the checks take} {

@@ -192,14 +192,7 @@ Width rises from zero to hundreds of ps within one interval of the charge list a
 | repair | at most 2 rounds. A point in the band, or whose verdict differs, adds its load to its entry with its own onset and charges. A point above the band adds a run at each of its two loads at the charge where the lookup read that load, and its load if it misses again. Each repair draws new points beside it, and the point itself is held out no longer | `jetcor/pulsepoints.tcl` |
 | a cell that still misses | its table is written and committed, no transient analysis reads it (`jetcor::pulsepoints::usable`), and it stands in `signoff/pending` as `jetcor:pulse:CELL/CORNER` with its worst point. CI fails on a miss that is not listed there | `jetcor/cli.tcl` |
 
-Results of the first `make pulse` with onsets, of 2026-12-21 at 879acc8 (2846 s with JOBS=5 on 8 cores), whose tables the probes of the next section replaced. Every onset lay within its tolerance and every cell passed its held-out points.
-
-| kit | cells | entry-loads with an onset | runs made | points drawn | held out at the end | in the onset band | loads added | points' runs added | worst point in ps | worst point in % |
-|---|---|---|---|---|---|---|---|---|---|---|
-| sky130A | 7 | 483 of 1349 | 11420 | 84 | 78 | 39 | 5 | 2 | nand2_1 A=1 B=0, 132.6 fF, 424.2 fC: 2239.22 against 2212.36 ps (-1.20%) | inv_8 A=0, 6.24 fF, 291.7 fC, in the band: 5.75 against 3.76 ps (-1.99 ps) |
-| ihp-sg13g2 | 7 | 549 of 1358 | 12587 | 108 | 90 | 48 | 14 | 5 | nand2_1 A=0 B=1, 201.1 fF, 580.0 fC: 1740.75 against 1683.37 ps (-3.30%) | mux2_1 A0=0 S=0 A1=1 net1, 297.2 fF, 778.3 fC, in the band: 39.30 against 37.31 ps (-1.99 ps) |
-
-A point passes on 5 ps or on 5%, so the worst in percent are narrow pulses within 2 ps. A point for which a repair added its load or runs was met by changing the table, so it is held out no longer, and the points drawn beside it stand in its place. A point whose runs were added and that still missed added its load in the next round, twice in this run (sg13g2 xor2_1 and sky130 mux2_1).
+A point for which a repair added its load or runs was met by changing the table, so it is held out no longer, and the points drawn beside it stand in its place.
 
 - **Q_s.** The reference paper (section 2.2) takes R(Q) = exp(-Q/Q_s)/Q_s from its reference 3 and gives no value. No measured collection slope of either kit is on this machine. We state 5 fC for both kits, the figure of case N-2 in the design review of release 0.2, where it sets the onset's resolution. The latching issue integrates over R(Q) and names Q_s and Q_max per kit with their source. If its Q_s/20 falls below 0.25 fC, the tables are bisected again.
 - **Bisection in the deck.** The bracket lives in control variables, since each run destroys the plots and the vectors made in them. The deck echoes each middle to six digits and the parser replays the bisection against the deck's verdicts, so a bracket whose two ends agree, a step too few or too many, or a middle off its place fails the cell.
@@ -226,20 +219,20 @@ The review of the onset tables ran 120 points at off-grid loads in decks of its 
 | fixed cases | the review's nine points (`tests/cases/pulse_review.csv`) and the points found later between a table's runs (`tests/cases/pulse_cases.csv`), run by every `make pulse` in the cell's last session and judged as held-out points. An earlier deck's width, where the file gives one, is kept for scale only, and the verdict is against our run. A case that misses leaves its cell out. A committed table whose cases are not the files' fails CI | `jetcor/pulsecases.tcl` |
 | rechecked from the file | every held-out point and case against the table, every probe whose interval no later load, repair run or kept check changed against its recorded lookup, and every passed check whose two runs are still neighbours. A probe that missed must have had its load added. An interval with an onset at both loads and no probe at its middle leaves the table out, naming the probe of the last round whose added load lies beside it, and fails CI where no such probe is found | `jetcor/pulsepoints.tcl`, `jetcor/pulseloads.tcl` |
 
-Results of the `make pulse` of 2026-12-22 with the build code of 53175a5, JOBS=7 on 8 cores and 4342 s in all, from the committed tables. sg13g2 mux2_1 was the longest job, at 4339 s on one core. sky130 mux2_1 ran again alone at ca6635c (3352 s) for its three new fixed cases, and wrote the same table but for its cases.
+Results of the `make pulse` of 2026-12-22 with the code of 4b9816e, JOBS=7 on 8 cores and 6639 s in all. sg13g2 mux2_1 was the longest job, and sky130 mux2_1 took 5498 s. The cases of lines 39 to 50 came after that run, so five tables ran their cases session again alone with the same code, which changed nothing else in them.
 
-| kit | entry-loads with an onset | runs made | probes run | probes missed | loads added by probes | boundary loads, their runs | held-out points drawn | held out at the end | in the onset band | loads added by repair | fixed cases passed | cells left out |
+| kit | entry-loads with an onset | runs made, checks among them | probes run | probes missed | loads added by probes | boundary loads, their runs | held-out points drawn | held out at the end | in the onset band | loads added by repair | fixed cases passed | cells left out |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130A | 1001 of 1867 | 25370 | 5463 | 710 | 510 | 11, 77 | 292 | 286 | 142 | 2 | 18 of 21 | mux2_1, 3 fixed cases |
-| ihp-sg13g2 | 1021 of 1830 | 25390 | 5210 | 567 | 469 | 11, 66 | 300 | 290 | 146 | 6 | 4 of 4 | none |
+| sky130A | 1035 of 1901 | 49464 | 5710 | 743 | 543 | 11, 77 | 296 | 288 | 143 | 3 | 23 of 30 | mux2_1, nor3_1, xor2_1 |
+| ihp-sg13g2 | 1088 of 1897 | 50953 | 5650 | 640 | 535 | 11, 66 | 296 | 288 | 147 | 7 | 14 of 28 | a21oi_1, inv_8, mux2_1, xor2_1 |
 
-- **Rounds used.** Every table ends with no interval left unprobed. Probing after the grid took 2 rounds (sky130 inv_1) to 7 (sky130 mux2_1), where the last round that missed was the sixth, 1 probe of 276. sg13g2 mux2_1 missed 157, 120, 57, 3 and 1 probes in its first five rounds. Probing after a repair round took one round in every table where a repair added a load.
-- **Held-out points of the tables before.** Each held-out point and probe of the former tables that passed, judged against the new tables at its recorded width, passes but one, sky130 mux2_1's at 90.4242 fF and 24.3535 fC, which a repair had tabled. It and that table's two missed points are now fixed cases, lines 15 to 17.
+- **Rounds.** Every table ends with no interval left unprobed. The reports give each cell's probes and misses by round.
+- **Points of the tables before.** The 21 points of 42a3971's tables that missed at 5% or 2 ps are fixed cases, lines 18 to 38. Each held-out point and probe of those tables that passed, judged against these tables at its recorded width, passes but twelve, now fixed cases, lines 39 to 50, which miss.
 
-| kit | worst held-out point in ps | worst in % |
-|---|---|---|
-| sky130A | nand2_1 A=1 B=1 Y p, 22.61 fF, 156.55 fC: 659.35 against 672.62 ps (-13.27 ps, -1.97%) | inv_8 A=0 Y n, 0.87 fF, 285.77 fC, in the band: 16.91 against 20.14 ps (-3.23 ps) |
-| ihp-sg13g2 | a21oi_1 A1=1 A2=1 B1=0 net2 p, 177.74 fF, 809.11 fC: 1894.27 against 1925.98 ps (-31.71 ps, -1.65%) | inv_1 A=0 Y n, 38.77 fF, 96.09 fC, in the band: 24.03 against 27.47 ps (-3.44 ps) |
+| kit | worst held-out point in ps | worst in % | nearest its bound |
+|---|---|---|---|
+| sky130A | nand2_1 A=1 B=1 Y p, 22.61 fF, 156.55 fC: 659.35 against 672.62 ps (-13.27 ps, -1.97%) | a21oi_1 A1=0 A2=0 B1=0 a_199_47# n, 12.59 fF, 493.48 fC, in the band: 22.30 against 23.78 ps (-1.48 ps, -6.24%) | xor2_1 A=0 B=1 a_35_297# p, 1.766 fF, 94.667 fC, in the band: 32.38 against 30.53 ps (+1.85 ps) |
+| ihp-sg13g2 | nand2_1 A=1 B=0 net1 n, 145.27 fF, 533.80 fC: 1247.42 against 1290.61 ps (-43.19 ps, -3.35%) | nand2_1 A=0 B=1 net1 n, 8.56 fF, 382.21 fC, in the band: 24.34 against 26.20 ps (-1.86 ps, -7.10%) | nor3_1 A=1 B=1 C=0 net2 p, 213.39 fF, 461.92 fC, in the band: 43.10 against 45.30 ps (-2.20 ps, -4.86%) |
 
 The review's nine points, each run by our deck at its load and charge and judged against the lookup:
 
@@ -247,18 +240,29 @@ The review's nine points, each run by our deck at its load and charge and judged
 |---|---|---|---|---|---|---|---|
 | line 2 | sky130 mux2_1 | A0=0 S=0 A1=0, a_76_199# n | 99.41 fF, 43.05 fC | 609.21 ps | 609.22 ps | 608.52 ps | pass |
 | line 3 | sky130 mux2_1 | A0=0 S=0 A1=0, a_76_199# n | 99.41 fF, 30.0 fC | 365.73 ps | 365.64 ps | 364.92 ps | pass |
-| line 4 | sky130 mux2_1 | A0=1 S=0 A1=0, a_505_21# n | 150.5 fF, 527.3 fC | 903.09 ps | 903.40 ps | 898.62 ps | pass |
+| line 4 | sky130 mux2_1 | A0=1 S=0 A1=0, a_505_21# n | 150.5 fF, 527.3 fC | 903.09 ps | 903.40 ps | 900.33 ps | pass |
 | line 5 | sky130 nand2_1 | A=1 B=0, a_113_47# n | 84.09 fF, 166.4 fC | 604.37 ps | 604.64 ps | 598.17 ps | pass |
-| line 6 | sky130 nor3_1 | A=1 B=0 C=0, a_109_297# p | 41.4 fF, 211.0 fC | 38.46 ps | 37.95 ps | 33.22 ps | pass, 4.73 ps short |
+| line 6 | sky130 nor3_1 | A=1 B=0 C=0, a_109_297# p | 41.4 fF, 211.0 fC | 38.46 ps | 37.95 ps | 35.23 ps | miss, -2.72 ps (-7.18%) |
 | line 7 | sg13g2 mux2_1 | A0=0 S=1 A1=1, X n | 232.4 fF, 632.8 fC | 1909.37 ps | 1909.36 ps | 1876.79 ps | pass |
 | line 8 | sg13g2 nand2_1 | A=1 B=0, Y n | 249.5 fF, 766.4 fC | 2163.08 ps | 2163.15 ps | 2150.62 ps | pass |
-| line 9 | sg13g2 mux2_1 | A0=0 S=0 A1=1, net1 n | 209.9 fF, 743.8 fC | 334.82 ps | 334.59 ps | 333.06 ps | pass |
+| line 9 | sg13g2 mux2_1 | A0=0 S=0 A1=1, net1 n | 209.9 fF, 743.8 fC | 334.82 ps | 334.59 ps | 333.84 ps | pass |
 | line 10 | sg13g2 a21oi_1 | A1=0 A2=1 B1=0, net1 n | 33.9 fF, 404.5 fC | 123.98 ps | 123.93 ps | 121.64 ps | pass |
 
-- **What the probes mended.** The review's worst point, sky130 mux2_1 at 99.41 fF and 43.05 fC, read 475.26 ps in the onset tables and 608.52 ps now against 609.22 ps in our run, and 30 fC there now upsets. Every case of the review passes.
+- **What the probes mended.** The review's worst point, sky130 mux2_1 at 99.41 fF and 43.05 fC, reads 608.52 ps against 609.22 ps in our run, and 30 fC there upsets. Line 6 lies 0.55% above the onset that the lookup reads between two records of sky130 nor3_1, 39.04 and 43.00 fF, and misses.
 - **Along Q.** A probe's miss adds a load, and a load does not mend a miss along Q. The sg13g2 cases of lines 7 and 8 lie at 230 to 250 fF and 630 to 770 fC, where widths of 1.5 to 2.4 ns bend in ln Q between the listed 500 and 1000 fC. They pass since the checks of the next section put runs between those two charges.
-- **The band in sky130 mux2_1.** At A0=1 S=1 A1=0 on a_439_47# the onset moves from 23.75 fC at 83.32 fF to 24.53 fC at 94.11 fF, with no record between. At 94.11 fF the width is 60.59 ps at the onset and 138.75 ps 0.64% above it. The middle probe of that interval passed, and so do all 41 held-out points of the cell. The three fixed cases inside it read 11 to 21 ps short, the worst at 90.6102 fF and 24.3352 fC, 100.14 against 120.64 ps (-16.99%).
-- **The left-out cell in the transient analyses.** A path whose first stage's table is left out runs no strike in `make study` and has no model figure of its critical charge, and the report names it. No typical path starts at sky130 mux2_1, so every path of both kits has its strike study and its model figure.
+- **The band in sky130 mux2_1.** At A0=1 S=1 A1=0 on a_439_47# the onset moves from 23.75 fC at 83.32 fF to 24.53 fC at 94.11 fF, with no record between. At 94.11 fF the width is 60.59 ps at the onset and 138.75 ps 0.64% above it. The middle probe of that interval passed, and so do all 42 held-out points of the cell. The three fixed cases inside it read 8 to 12 ps short, the worst at 90.6102 fF and 24.3352 fC, 108.38 against 120.64 ps (-10.16%).
+- **The left-out cells in the transient analyses.** A path whose first stage's table is left out runs no strike in `make study` and has no model figure of its critical charge, and the report names it. Every typical path of both kits starts at inv_1 or nand2_1, whose tables pass, so every path has its strike study and its model figure.
+- **Just above the onset between two loads.** The held-out points and probes seldom land within 1% of the onset, where the width rises like a square root of the charge above it. On 2026-12-22 we ran the cells of the committed tables of 0707aa6 with the decks of `make pulse` at 1.005 and 1.01 times the lookup's onset, at the middle load of every interval with an onset at both loads. Every table that passes misses a quarter to a half of these points, in both directions, with no verdict changed. They are not fixed cases yet, and these tables stand in every transient analysis.
+
+| cell | points | missed | worst, lookup against ngspice |
+|---|---|---|---|
+| sky130 inv_1 | 36 | 22 | A=1 Y p, 141.81 fF, 261.19 fC: 78.12 against 62.66 ps (+15.46 ps, +24.7%) |
+| sky130 inv_8 | 40 | 10 | A=0 Y n, 111.67 fF, 437.81 fC: 42.70 against 34.25 ps (+8.45 ps, +24.7%) |
+| sky130 nand2_1 | 100 | 56 | A=0 B=0 Y n, 130.81 fF, 227.68 fC: 74.56 against 60.28 ps (+14.28 ps, +23.7%) |
+| sky130 a21oi_1 | 252 | 113 | A1=0 A2=0 B1=0 a_199_47# n, 23.24 fF, 999.11 fC: 136.44 against 85.06 ps (+51.38 ps, +60.4%) |
+| sg13g2 inv_1 | 34 | 16 | A=0 Y n, 83.66 fF, 132.71 fC: 55.76 against 44.95 ps (+10.81 ps, +24.1%) |
+| sg13g2 nand2_1 | 112 | 58 | A=1 B=0 Y n, 232.38 fF, 242.12 fC: 84.58 against 67.09 ps (+17.49 ps, +26.1%) |
+| sg13g2 nor3_1 | 252 | 123 | A=1 B=0 C=0 net3 p, 241.36 fF, 909.09 fC: 42.65 against 58.53 ps (-15.88 ps, -27.1%) |
 
 - **No rule on two loads' onsets.** A rule that compares the onsets or widths of two neighbouring loads would fire in most intervals, because near the onset the width is set by where the bisection's top fell (R6-1). The probes ask the lookup the question the held-out points ask.
 - **Charges just above the onset.** The first run with probes (857d938) left sky130 nor3_1 out. At A=1 B=0 C=0 on a_109_297# through p-diffusion a held-out point at 46.61 fF and 237.5 fC gave 59.86 ps against the lookup's 46.91 ps (-21.6%), and the review's case at 41.4 fF and 211.0 fC 37.95 ps against 30.65 ps. Probes at 1.02 times the onset missed on the same entries in all three rounds, so added loads did not help. Width rises from the onset like a square root. At 0.5 fF it is 6.71 ps at the onset of 93.36 fC, 26.04 ps 0.4% above it, 45.82 ps 1.4% above and 64.18 ps 2.8% above. The first geometric charge lay 4.8% above the onset at 47.38 fF, so a line in ln Q read the rise short. So each onset now has runs at 1, 2 and 4% above it.
@@ -270,23 +274,23 @@ Above the charges added near its onset, a record holds only the listed charges, 
 
 | setting | value | where |
 |---|---|---|
-| interval checked | two neighbouring runs of a record that are both listed charges, or a run kept from a missed check and its neighbour, with no check on record | `jetcor/pulsecharges.tcl` |
+| interval checked | every two neighbouring runs of a record with no check on record, near the onset as well as between listed charges | `jetcor/pulsecharges.tcl` |
 | check | one run at the geometric middle of the interval, judged against the record's own line between the two runs | `jetcor/pulsecharges.tcl` |
-| bound | half the held-out bound, 2.5% or 2.5 ps. At the whole bound sky130 nand2_1's middle check between 500 and 1000 fC at 166.64 fF passed at -4.85%, while its run at 600 fC read 7.1% short | `jetcor/pulsecharges.tcl` |
+| bound | half the held-out bound, 2.5% or 1 ps. At the whole bound sky130 nand2_1's middle check between 500 and 1000 fC at 166.64 fF passed at -4.85%, while its run at 600 fC read 7.1% short | `jetcor/pulsecharges.tcl` |
 | a check that misses | its run joins the record as a middle run, and the two halves are checked in the next round | `jetcor/pulsecharges.tcl` |
-| rounds | at most 5 after every session that adds loads (the table session's boundaries, each probe round, each repair round), each round one ngspice session | `jetcor/pulseloads.tcl` |
+| rounds | at most 5 after every session that adds runs (the table session's boundaries, each probe round, each repair round's runs at added charges and its loads), each round one ngspice session | `jetcor/pulseloads.tcl` |
 | not borne out | a check that missed without an upset, or whose halves still wait after the last round, leaves its table out of every transient analysis | `jetcor/pulsepoints.tcl` |
 | rechecked from the file | every passed check whose two runs are still neighbours, against its recorded lookup | `jetcor/pulsepoints.tcl` |
 
-Results of the `make pulse` of 2026-12-22 at 8329ee8, the run of the previous section's tables.
+Results of the `make pulse` of 4b9816e, the run of the previous section's tables.
 
 | kit | checks run | missed, each kept as a run | rounds used | not borne out | runs made in all |
 |---|---|---|---|---|---|
-| sky130A | 2498 | 85 | 4 | 0 | 21800 |
-| ihp-sg13g2 | 2148 | 162 | 3 | 0 | 25287 |
+| sky130A | 23275 | 2130 | 5 | 0 | 49464 |
+| ihp-sg13g2 | 24024 | 2407 | 5 | 0 | 50953 |
 
-- **Where they missed.** Of the first round's misses, 54 of 59 on sky130A and all 107 on ihp-sg13g2 lay between 300 and 500 fC or 500 and 1000 fC. The worst were sky130 mux2_1 A0=1 S=1 A1=0 X p at 173.05 fF and 707.1 fC, 1674.84 ps against the line's 1443.53 ps (-13.8%), and sg13g2 nand2_1 A=1 B=1 Y p at 300 fF and 707.1 fC, 3077.13 against 2662.73 ps (-13.5%).
-- **The cases found between the runs.** All twelve of `tests/cases/pulse_cases.csv` pass:
+- **Where they missed.** The worst check of each kit lay between 500 and 1000 fC at the heaviest load, sky130 mux2_1 A0=1 S=1 A1=0 X p at 173.05 fF and 707.1 fC, 1674.84 ps against the line's 1443.53 ps (-13.8%), and sg13g2 nand2_1 A=1 B=1 Y p at 300 fF and 707.1 fC, 3077.13 against 2662.73 ps (-13.5%). A check that missed in a session's fifth round had its halves checked in the rounds of a later session.
+- **The cases found between the runs.** All twelve of lines 2 to 13 of `tests/cases/pulse_cases.csv` pass, and the reports give every case:
 
 | case | cell | entry | load, charge | our run | lookup | error |
 |---|---|---|---|---|---|---|
@@ -303,7 +307,7 @@ Results of the `make pulse` of 2026-12-22 at 8329ee8, the run of the previous se
 | line 12 | sky130 nand2_1 | A=0 B=1, Y n | 166.636 fF, 600 fC | 2909.53 ps | 2908.99 ps | -0.02% |
 | line 13 | sky130 mux2_1 | A0=1 S=0 A1=0, X n | 173.045 fF, 700 fC | 3033.59 ps | 3033.09 ps | -0.02% |
 
-- **One run a listed interval.** A single run in the middle cannot see a bend near one end, which is why a check passes within half the bound. The checks do not look between the runs that the method adds near the onset, nor between two loads, where the probes and held-out points look.
+- **One run an interval.** A single run in the middle cannot see a bend near one end, which is why a check passes within half the bound. The checks look along Q at one load, never between two loads, where the probes and held-out points look.
 
 ## Pulses on the timed paths
 
