@@ -864,8 +864,20 @@ Each fault is a patch under ``tests/faults/`` and a ``[[fault]]`` entry in the c
      - sg13g2: by signoff ``arcs`` in the ``make signoff`` run of 2026-12-20, inv_8 A to Y fall delay 75.35 ps in the table against 106.1 ps in ngspice on the kit's netlist at 459.4 ps and 32.72 fF (-29.0%). Before the repair round the patched cell missed its own held-out points and was left out, so nothing reached signoff. sky130: not caught, and listed. One finger of eight at double length moves the fall delay by +2.3% at signoff's grid point and at most +8.7% (+3.75 ps) on the kit grid, so signoff's items stay inside 5% (``sky130_fd_sc_hd:faults:inv8_length_doubled``)
    * - ``listed_intervals_unchecked``: the checks along the charge axis skip every interval of two listed runs
      - none: the patch changes ``jetcor/pulsecharges.tcl``, which the tests read
-     - ``make tests``, which must print ``due-1 every interval of two listed runs waits for a check``
-     - by the tests on both kits' entries, in the ``make signoff`` of the clean-clone ``make test`` of 9c7e89b: ``due-1``, ``due-2``, ``refine-1`` and ``refine-2`` fail on the copy
+     - ``make tests``, which must print ``due-1 every interval of two neighbouring runs waits for a check``
+     - by the tests on both kits' entries, in the ``make signoff`` of the clean-clone ``make test`` of 0502b94: ``due-1``, ``due-2`` and ``refine-1`` fail on the copy
+   * - ``onset_intervals_unchecked``: only intervals of two listed runs, or beside a kept run, wait for a check
+     - none: the patch changes ``jetcor/pulsecharges.tcl``, which the tests read
+     - ``make tests``, which must print ``due-1 every interval of two neighbouring runs waits for a check``
+     - by the tests on both kits' entries, in the same run: ``due-1``, ``due-2``, ``refine-1``, ``unborne-3``, ``repair-checks-1`` and three report tests fail on the copy
+   * - ``heldout_bound_five_ps``: the held-out bound set back to 5% or 5 ps
+     - none: the patch changes ``jetcor/pulsepoints.tcl``, which the tests read
+     - ``make tests``, which must print ``judge-2 a width 1.9 ps off the lookup passes and 2.1 ps off fails``
+     - by the tests on both kits' entries, in the same run: ``judge-2``, ``recheck-4``, ``probe-bound-1`` and the report and critical-charge tests that judge a point fail on the copy
+   * - ``repair_runs_unchecked``: a repair round goes to its probes without checking its runs
+     - none: the patch changes ``jetcor/pulse.tcl``, which the tests read
+     - ``make tests``, which must print ``repair-checks-1 the runs of a repair round are checked like every other run``
+     - by the tests on both kits' entries, in the same run: ``repair-checks-1`` fails on the copy, and no other test
    * - ``q_read_as_pc``: the transient code's charge reader takes fC as pC
      - none: the patch changes ``jetcor/strike.tcl``, which the command reads
      - ``make qcrit-path/LIBRARY/adder4/3``, which must print ``critical charge not held by its direct runs``

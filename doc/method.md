@@ -435,4 +435,5 @@ We ran `.ci/run` in clean clones with an empty HOME on 2 cores by taskset, the h
 - **The line.** `make test` of the change took 1134 and 1093 s, under the 1400 s of R6-4, so the row of the onsets' overrun has left `signoff/pending`. The review's 2100 to 2325 s came from clean runs on an idle 2-core host, and the same head took 1654 and 1610 s here, so hosts differ by about a quarter. We hold the shares below against the runs here.
 - **Where it went.** The sample saves about 250 s, the critical charge about 150 s, the pin capacitance study about 80 s and the pulse tables about 50 s. The pulse tables of inv_1 now run their probes and 40 points, so `make pulses` keeps about 120 s.
 - **With every load interval probed.** The clean-clone `make test` of 42a3971 took 809 s on 2 cores, `make pulses` 84 s of it, with no other job on the host (1098 s and 135 s for 9c7e89b beside a running `make pulse`).
+- **With every interval of a record's runs checked.** The clean-clone `make test` of 0502b94 took 974 s on 2 cores, `make pulses` 155 s of it, while Tcl and ngspice jobs of our own ran on the host's other cores.
 - **Shares of the next steps,** on 2 cores, from the 1110 s measured here: flip-flops 180 s, latching window 150 s, FIT 20 s, block propagation 120 s, which brings `make test` to about 1580 s. ASAP7 has the rest of the 2400 s, about 820 s, and starts from a probe of one whole three-kit `make test`.
