@@ -188,7 +188,7 @@ Width rises from zero to hundreds of ps within one interval of the charge list a
 | break | the largest charge run that did not upset, the bisection's lower end | `jetcor/pulse.tcl` |
 | added charges | 3 just above the onset, at 1, 2 and 4% over it and below the largest listed charge, then 4 geometric in each of the first 2 listed intervals above it, the first from the onset to the next listed charge. A charge that lands on a run the record already has, to the deck's six digits, is kept once | `jetcor/pulse.tcl` |
 | held-out points | 40 a cell from seed 25 (Park and Miller's generator written out in Tcl), after the probes of the next section. 10 lie inside the last grid load interval and 30 below it, and half of each part in the band between the two onsets of a load interval and half above it, each at a load uniform inside the interval and a charge geometric in its range, written to the deck's six digits. A part with no interval of two onsets gives its share to the other. The first draft drew 10 a cell, 5 in the band | `jetcor/pulsepoints.tcl` |
-| judging a point | ngspice's upset verdict must equal the lookup's, and its width lie within 5% or 2 ps of the lookup's, whichever is larger, the specification's bound | `jetcor/pulsepoints.tcl` |
+| judging a point | ngspice's upset verdict must equal the lookup's, and its width lie within 5% or 2 ps of the lookup's, whichever is larger, the specification's bound. No class of points has a wider one | `jetcor/pulsepoints.tcl` |
 | repair | at most 2 rounds. A point in the band, or whose verdict differs, adds its load to its entry with its own onset and charges. A point above the band adds a run at each of its two loads at the charge where the lookup read that load, and its load if it misses again. Each repair draws new points beside it, and the point itself is held out no longer | `jetcor/pulsepoints.tcl` |
 | a cell that still misses | its table is written and committed, no transient analysis reads it (`jetcor::pulsepoints::usable`), and it stands in `signoff/pending` as `jetcor:pulse:CELL/CORNER` with its worst point. CI fails on a miss that is not listed there | `jetcor/cli.tcl` |
 
@@ -403,7 +403,7 @@ Results of the `make test` of the clean-clone CI run of c6f94bd on 2 cores, from
 - **Early end.** `stop when` interrupts the transient at the first accepted point past VDD/2, and the control script goes on. Crossing runs end there, about half of a bisection's runs. On sg13g2's adder4 path 9 the bracket's top ran 573 ps of its 3455 ps window. The run's last point and the one before it are echoed, so an aborted run that merely stopped early cannot pass as a crossing.
 - **Six digits.** The direct deck writes its charges to six digits, so a run may lie a millionth inside its margin. The first run of `make qcrit` failed four paths that way (sg13g2 adder4 path 2, level 1: 126.258 fC against 126.25785 fC). The verdict allows 1e-5 of rounding, far inside the 5% margin.
 - **The fault.** With charges read as pC, the bisection's bottom strikes 10 fC and its top 1 nC. Every path's critical charge lies above 10 fC, so the bracket still holds and the search ends a thousand times low, 0.0868 fC and 0.0772 fC on sg13g2's adder4 path 3. Less 1 fC is no charge, so the lower run is not made, and the higher run at 1.087 fC does not cross. Both kits' faults check catches it by value. The anchor would miss by the same factor.
-- **The model's figure.** Bisected on the lookup, it no longer steps along the charge list. sky130's chain path 2 at level 1 is 66.36 fC against 63.64 fC in ngspice (+4.28%), where the stepped figure was 100 fC (+57%). The report names each level past 5% with what sets its figure. On every such level eq (2) carries the first stage's pulse to a stage whose d it does not pass just below the figure, mostly an xor2_1, and on sky130's adder paths at level 0 it keeps pulses that ngspice removes, so the figure lies 9 to 15% low. The study counts 302 later stages of sky130 and 170 of sg13g2 where ngspice's pulse is gone and eq (2)'s is not. The lookup itself is held to its held-out points within 5% or 5 ps, so what is left is eq (2) and the first stage in the circuit, whose width near the onset departs from the table's plain capacitor load (45 of sky130's 368 first stages and 56 of sg13g2's 362 lie past 5% of their tables).
+- **The model's figure.** Bisected on the lookup, it no longer steps along the charge list. sky130's chain path 2 at level 1 is 66.36 fC against 63.64 fC in ngspice (+4.28%), where the stepped figure was 100 fC (+57%). The report names each level past 5% with what sets its figure. On every such level eq (2) carries the first stage's pulse to a stage whose d it does not pass just below the figure, mostly an xor2_1, and on sky130's adder paths at level 0 it keeps pulses that ngspice removes, so the figure lies 9 to 15% low. The study counts 302 later stages of sky130 and 170 of sg13g2 where ngspice's pulse is gone and eq (2)'s is not. The lookup meets its held-out points and fixed cases within 5% or 2 ps, but just above the onset between two loads it reads the first stages' inv_1 and nand2_1 up to 17 ps off (Loads between the grid). So what is left is eq (2), that reading, and the first stage in the circuit, whose width near the onset departs from the table's plain capacitor load (45 of sky130's 368 first stages and 56 of sg13g2's 362 lie past 5% of their tables).
 - **CI share (R6-4).** We ran both on 2 cores by taskset, JOBS=2, in one tree on 2026-12-21, after `make paths` at the typical corners. `make qcrit` took 239 s, 236 s of them the paths' sessions, and its second run wrote every study file with the same figures. `make qcrit-check` took 98 s, 95 s of them the paths' sessions. Its sessions summed 175 s of one core: the two bisections 18 s on sky130A and 15 s on ihp-sg13g2, and the direct processes 112 s and 30 s, where each of sky130A's loads the kit's models afresh.
 
 ## CI time
