@@ -223,11 +223,11 @@ Results of the `make pulse` of 2026-12-22 with the code of 4b9816e, JOBS=7 on 8 
 
 | kit | entry-loads with an onset | runs made, checks among them | probes run | probes missed | loads added by probes | boundary loads, their runs | held-out points drawn | held out at the end | in the onset band | loads added by repair | fixed cases passed | cells left out |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130A | 1035 of 1901 | 49464 | 5710 | 743 | 543 | 11, 77 | 296 | 288 | 143 | 3 | 23 of 30 | mux2_1, nor3_1, xor2_1 |
+| sky130A | 1035 of 1901 | 49464 | 5710 | 743 | 543 | 11, 77 | 296 | 288 | 143 | 3 | 23 of 32 | mux2_1, nor3_1, xor2_1 |
 | ihp-sg13g2 | 1088 of 1897 | 50953 | 5650 | 640 | 535 | 11, 66 | 296 | 288 | 147 | 7 | 14 of 28 | a21oi_1, inv_8, mux2_1, xor2_1 |
 
 - **Rounds.** Every table ends with no interval left unprobed. The reports give each cell's probes and misses by round.
-- **Points of the tables before.** The 21 points of 42a3971's tables that missed at 5% or 2 ps are fixed cases, lines 18 to 38. Each held-out point and probe of those tables that passed, judged against these tables at its recorded width, passes but twelve, now fixed cases, lines 39 to 50, which miss.
+- **Points of the tables before.** The 21 points of 42a3971's tables that missed at 5% or 2 ps are fixed cases, lines 18 to 38. Each held-out point and probe of those tables that passed, judged against these tables at its recorded width, passes but twelve, now fixed cases, lines 39 to 50, which miss. Lines 51 and 52 are two more points of sky130 xor2_1 at 1.766 fF just above the onset, which those tables read within the bound and these read 2.55 and 3.19 ps wide. The cases session of that table ran again alone for them.
 
 | kit | worst held-out point in ps | worst in % | nearest its bound |
 |---|---|---|---|
