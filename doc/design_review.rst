@@ -828,6 +828,11 @@ Found on the committed sky130 tables after the probes landed.
      - high
      - 5% or 2 ps; a check at every interval of a record's runs; seven tables left out
      - ``judge-2``, ``recheck-4``, ``repair-checks-1``, ``pulse_cases.csv``
+   * - WL-4
+     - onset read as a chord between two loads, from the bisection's top; passing tables missed a quarter to a half of points at 1.005 times it
+     - high
+     - threshold from the two least upsets, a monotone cubic between loads, probes at 1.005, judged again each round
+     - ``lookup-9``, ``threshold-1``, ``probe-rounds-1``, ``pulse_cases.csv``
 
 Planted faults
 --------------

@@ -361,13 +361,16 @@ proc jetcor::pulse::judge_attempts {context attempts rest_volts} {
         if {abs($initial - $rest_volts) >= $return_volts} {
             error "$context: the output starts at $initial V, not at its resting $rest_volts V"
         }
-        set returned [expr {abs($final - $rest_volts) < $return_volts}]
-        if {$returned && $number < [llength $attempts]} {
+        # The deck judges the return on the full value and prints six digits, so a final level
+        # within half a printed digit of the limit stands as the deck judged it
+        set resolution [expr {$final == 0 ? 0.0 : 0.5 * 10 ** (floor(log10(abs($final))) - 5)}]
+        set away [expr {abs($final - $rest_volts)}]
+        if {$away < $return_volts - $resolution && $number < [llength $attempts]} {
             error "$context, attempt $number: ran again though the output had returned"
         }
         set previous $window
     }
-    if {!$returned} {
+    if {$away >= $return_volts + $resolution} {
         error "$context: the output ends at $final V, not within [expr {$return_volts * 1000}] mV of $rest_volts V, after [expr {[llength $attempts] - 1}] longer windows"
     }
     return $extreme

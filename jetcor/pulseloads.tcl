@@ -1,7 +1,7 @@
 namespace eval jetcor::pulseloads {
-    # Probe charges as shares of the onset read at the middle of an interval, and rounds of
+    # Probe charges as shares of the threshold read at the middle of an interval, and rounds of
     # probes after the grid and after each repair round, each adding the loads where one missed
-    variable ratios {0.98 1.02 1.5 3}
+    variable ratios {0.98 1.005 1.02 1.5 3}
     variable rounds 8
     # A boundary load is bisected on ln C until its two ends lie within this share of each other,
     # at most this many steps
@@ -376,30 +376,84 @@ proc jetcor::pulseloads::add_loads {table additions stage round folder context} 
     return [jetcor::pulsecharges::refine $table [file join $folder checks] $context]
 }
 
+# Probes that passed and still lie at the middle of an interval, judged again against the table
+# as it stands. The threshold between two records bends with the records beside them, so a load
+# added two intervals away, or a run kept near a record's onset, moves the lookup at a probe
+# whose own interval did not change.
+proc jetcor::pulseloads::rejudge {table} {
+    set probes {}
+    foreach probe [dict get $table probes] {
+        if {[dict get $probe pass] && [standing $table $probe]} {
+            set probe [dict merge [jetcor::pulsepoints::judge $table $probe] [dict create added [dict get $probe added]]]
+        }
+        lappend probes $probe
+    }
+    return [dict replace $table probes $probes]
+}
+
+# Whether a probe's load is no record and lies at the geometric middle of the two records
+# around it
+proc jetcor::pulseloads::standing {table probe} {
+    set entry [lindex [dict get $table entries] [dict get $probe entry]]
+    set load [dict get $probe load_fF]
+    if {[lsearch -exact -real [lmap record [dict get $entry loads] {dict get $record load_fF}] $load] >= 0} {
+        return 0
+    }
+    lassign [jetcor::pulsetable::bracket $table $entry $load] low high
+    return [expr {[jetcor::strike::number [expr {sqrt([dict get $low load_fF] * [dict get $high load_fF])}]] == $load}]
+}
+
+# The table's probes, those at a load about to be added marked so
+proc jetcor::pulseloads::added {table missed} {
+    return [lmap probe [dict get $table probes] {
+        expr {[list [dict get $probe entry] [dict get $probe load_fF]] in $missed ? [dict replace $probe added 1] : $probe}
+    }]
+}
+
 # Rounds of probes, each judged against the table as it stands and adding the loads where one
-# missed, with their boundaries, until no interval is left unprobed or the rounds run out. Round
-# numbers go on from the table's last probe round, so that the probes after a repair round have
-# their own. The probes stay in the table.
+# missed, with their boundaries, until no interval is left unprobed and no probe judged again
+# misses, or the rounds run out. Each round first judges the earlier probes again, and one that
+# now misses adds its load in that round. Round numbers go on from the table's last probe round,
+# so that the probes after a repair round have their own. The probes stay in the table.
 proc jetcor::pulseloads::probe {table folder context} {
     variable rounds
     set first [expr {[llength [dict get $table probes]] ? [dict get [lindex [dict get $table probes] end] round] + 1 : 1}]
     for {set round $first} {$round < $first + $rounds} {incr round} {
+        set table [rejudge $table]
+        set again [lmap probe [dict get $table probes] {expr {[dict get $probe pass] || [dict get $probe added] ? [continue] : $probe}}]
         set planned [plan $table $round]
-        if {![llength $planned]} {
-            break
+        if {![llength $planned] && ![llength $again]} {
+            return $table
         }
-        set ran [jetcor::pulse::run_points $table $planned [file join $folder probes_$round] [dict get $context kit] \
-            [dict get $context corner] [dict get $context cell] [dict get $context text] [dict get $context entries] \
-            [dict get $context header]]
-        set judged [lmap probe $ran {jetcor::pulsepoints::judge $table $probe}]
-        set missed [additions $judged]
+        set judged {}
+        if {[llength $planned]} {
+            set ran [jetcor::pulse::run_points $table $planned [file join $folder probes_$round] [dict get $context kit] \
+                [dict get $context corner] [dict get $context cell] [dict get $context text] [dict get $context entries] \
+                [dict get $context header]]
+            set judged [lmap probe $ran {jetcor::pulsepoints::judge $table $probe}]
+        }
+        set missed [additions [concat $again $judged]]
         set judged [lmap probe $judged {
             dict set probe added [expr {[list [dict get $probe entry] [dict get $probe load_fF]] in $missed}]
         }]
-        dict lappend table probes {*}$judged
+        dict set table probes [concat [added $table $missed] $judged]
         if {[llength $missed]} {
             set table [add_loads $table $missed probe $round [file join $folder loads_$round] $context]
         }
     }
-    return $table
+
+    # The rounds ran out. Probes still standing are judged against the last table, and the loads
+    # of those that now miss are added without probes, so that each stands beside the intervals it
+    # leaves unprobed, as a missed probe of the last round does.
+    set late 0
+    while 1 {
+        set table [rejudge $table]
+        set missed [additions [lmap probe [dict get $table probes] {expr {[dict get $probe pass] || [dict get $probe added] ? [continue] : $probe}}]]
+        if {![llength $missed]} {
+            return $table
+        }
+        dict set table probes [added $table $missed]
+        incr late
+        set table [add_loads $table $missed probe [expr {$round - 1}] [file join $folder late_$late] $context]
+    }
 }

@@ -143,7 +143,7 @@ proc jetcor::pulsepoints::draw {table state} {
 # differs from the lookup's, adds its load, since the onset between two loads is what missed. A
 # point above the band adds a run at each of the two records around it, at the charge where the
 # lookup read that record, since the width along ln Q is what missed there; a point that missed
-# again after that adds its load.
+# again after that, or where the lookup read a record below its least upset, adds its load.
 proc jetcor::pulsepoints::repair_plan {table missed} {
     set plan {}
     foreach point $missed {
@@ -163,11 +163,21 @@ proc jetcor::pulsepoints::repair_plan {table missed} {
         set onset [jetcor::pulsetable::onset $table $entry [dict get $point load_fF]]
         lassign [jetcor::pulsetable::bracket $table $entry [dict get $point load_fF]] low high
         set runs {}
+        set below 0
         foreach record [list $low $high] {
-            set charge [jetcor::strike::number [expr {[jetcor::pulsetable::load_onset $record] * [dict get $point charge_fC] / $onset}]]
-            if {$charge ni [lmap run [dict get $record runs] {dict get $run charge_fC}]} {
+            set charge [jetcor::strike::number [expr {[jetcor::pulsetable::threshold $record] * [dict get $point charge_fC] / $onset}]]
+            if {$charge <= [jetcor::pulsetable::load_onset $record]} {
+                set below 1
+            } elseif {$charge ni [lmap run [dict get $record runs] {dict get $run charge_fC}]} {
                 lappend runs [dict create load_fF [dict get $record load_fF] charge_fC $charge]
             }
+        }
+
+        # A record read between its threshold and its least upset takes no run there, so the
+        # point adds its load instead
+        if {$below} {
+            lappend plan [dict create entry $index load_fF [dict get $point load_fF] by load band [dict get $point band]]
+            continue
         }
         lappend plan [dict create entry $index load_fF [dict get $point load_fF] by charge runs $runs]
     }

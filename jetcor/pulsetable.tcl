@@ -1,5 +1,5 @@
 namespace eval jetcor::pulsetable {
-    variable format jetcor-pulse-6
+    variable format jetcor-pulse-7
     variable required {
         format generator kit library corner cell type vdd temp output strike edges window onset heldout
         probe boundary check charges_fC loads_fF entries boundaries probes checks points repairs cases runs
@@ -411,43 +411,136 @@ proc jetcor::pulsetable::load_onset {record} {
     return [dict get [lindex $runs end] charge_fC]
 }
 
+# Where one load's record starts to upset: the charge where the square of the width, linear in
+# Q through the two least upsets, falls to zero, held between the break and the least upset.
+# The least upset stands where the record has one upset only or the width does not grow.
+proc jetcor::pulsetable::threshold {record} {
+    set onset [load_onset $record]
+    set runs [dict get $record runs]
+    if {$onset eq "" || [llength $runs] < 2 || ![dict size [dict get $record break]]} {
+        return $onset
+    }
+    set least [lindex $runs end]
+    set next [lindex $runs end-1]
+    set slope [expr {([dict get $next width_ps] ** 2 - [dict get $least width_ps] ** 2) / double([dict get $next charge_fC] - $onset)}]
+    if {$slope <= 0} {
+        return $onset
+    }
+    set found [expr {$onset - [dict get $least width_ps] ** 2 / $slope}]
+    return [expr {max($found, double([dict get $record break charge_fC]))}]
+}
+
 # Width in ps of one load's record at a charge, or another quantity of its runs: zero below the
-# onset, linear in ln Q between two runs. Above the largest run the two largest are extended only
-# where asked, for the reading at equal ln(Q/onset) of a load whose onset lies higher.
+# threshold, the square of the width linear in Q from there through the least upset to the next
+# run, and every other quantity the least upset's below it. Between two higher runs, and for
+# every other quantity above the least upset, linear in ln Q. Above the largest run the record
+# is extended only where asked, for the reading at equal Q/threshold of a load whose threshold
+# lies higher: the square of the width linear in Q through the threshold and the largest run,
+# and every other quantity the largest run's. A line in ln Q through the two largest runs is not
+# extended, since a boundary load's runs lie within a fraction of a percent of each other.
 proc jetcor::pulsetable::load_width {record charge_fC {key width_ps} {extend 0}} {
     set runs [dict get $record runs]
     set load [dict get $record load_fF]
     set onset [load_onset $record]
-    if {$onset eq "" || $charge_fC < $onset} {
+    set threshold [threshold $record]
+    if {$onset eq "" || $charge_fC < $threshold} {
         if {![dict size [dict get $record break]]} {
             error "$charge_fC fC lies below every run at $load fF"
         }
         return 0.0
+    }
+    if {$charge_fC < $onset} {
+        set least [lindex $runs end]
+        if {$key ne "width_ps"} {
+            return [expr {double([dict get $least $key])}]
+        }
+        return [expr {[dict get $least width_ps] * sqrt(($charge_fC - $threshold) / ($onset - $threshold))}]
     }
     set top [lindex $runs 0]
     if {$charge_fC > [dict get $top charge_fC]} {
         if {!$extend} {
             error "$charge_fC fC lies above every run at $load fF"
         }
-        if {[llength $runs] == 1} {
+        if {$key ne "width_ps" || [dict get $top charge_fC] <= $threshold} {
             return [expr {double([dict get $top $key])}]
         }
-        set high $top
-        set low [lindex $runs 1]
-    } else {
-        for {set k 0} {$k < [llength $runs]} {incr k} {
-            set high [lindex $runs $k]
-            if {$charge_fC == [dict get $high charge_fC]} {
-                return [expr {double([dict get $high $key])}]
-            }
-            set low [lindex $runs $k+1]
-            if {$charge_fC > [dict get $low charge_fC]} {
-                break
-            }
+        return [expr {[dict get $top width_ps] * sqrt(($charge_fC - $threshold) / ([dict get $top charge_fC] - $threshold))}]
+    }
+    for {set k 0} {$k < [llength $runs]} {incr k} {
+        set high [lindex $runs $k]
+        if {$charge_fC == [dict get $high charge_fC]} {
+            return [expr {double([dict get $high $key])}]
         }
+        set low [lindex $runs $k+1]
+        if {$charge_fC > [dict get $low charge_fC]} {
+            break
+        }
+    }
+    if {$key eq "width_ps" && [dict get $low charge_fC] == $onset} {
+        set fraction [expr {($charge_fC - $onset) / double([dict get $high charge_fC] - $onset)}]
+        return [expr {sqrt([dict get $low width_ps] ** 2 + $fraction * ([dict get $high width_ps] ** 2 - [dict get $low width_ps] ** 2))}]
     }
     set fraction [expr {log($charge_fC / double([dict get $low charge_fC])) / log([dict get $high charge_fC] / double([dict get $low charge_fC]))}]
     return [expr {[dict get $low $key] + $fraction * ([dict get $high $key] - [dict get $low $key])}]
+}
+
+# Slopes of a monotone cubic through points, after Fritsch and Carlson: zero at a point where
+# the data turns, the weighted harmonic mean of the two chords inside, and three-point slopes at
+# both ends, held to the chord's sign and to three times the chord
+proc jetcor::pulsetable::monotone_slopes {xs ys} {
+    set count [llength $xs]
+    set steps {}
+    set chords {}
+    for {set k 0} {$k < $count - 1} {incr k} {
+        lappend steps [expr {double([lindex $xs $k+1] - [lindex $xs $k])}]
+        lappend chords [expr {([lindex $ys $k+1] - [lindex $ys $k]) / [lindex $steps end]}]
+    }
+    if {$count == 2} {
+        return [list [lindex $chords 0] [lindex $chords 0]]
+    }
+    set slopes {}
+    for {set k 0} {$k < $count} {incr k} {
+        if {$k == 0 || $k == $count - 1} {
+            set near [expr {$k == 0 ? 0 : $count - 2}]
+            set far [expr {$k == 0 ? 1 : $count - 3}]
+            set h0 [lindex $steps $near]
+            set h1 [lindex $steps $far]
+            set d0 [lindex $chords $near]
+            set d1 [lindex $chords $far]
+            set slope [expr {((2 * $h0 + $h1) * $d0 - $h0 * $d1) / ($h0 + $h1)}]
+            if {$slope * $d0 <= 0} {
+                set slope 0.0
+            } elseif {$d0 * $d1 <= 0 && abs($slope) > 3 * abs($d0)} {
+                set slope [expr {3 * $d0}]
+            }
+            lappend slopes $slope
+            continue
+        }
+        set d0 [lindex $chords $k-1]
+        set d1 [lindex $chords $k]
+        if {$d0 * $d1 <= 0} {
+            lappend slopes 0.0
+            continue
+        }
+        set h0 [lindex $steps $k-1]
+        set h1 [lindex $steps $k]
+        set first [expr {2 * $h1 + $h0}]
+        set second [expr {$h1 + 2 * $h0}]
+        lappend slopes [expr {($first + $second) / ($first / $d0 + $second / $d1)}]
+    }
+    return $slopes
+}
+
+# The monotone cubic through points at a value between two of them
+proc jetcor::pulsetable::monotone {xs ys x} {
+    set slopes [monotone_slopes $xs $ys]
+    set k [jetcor::table::interval $xs $x]
+    set step [expr {double([lindex $xs $k+1] - [lindex $xs $k])}]
+    set t [expr {($x - [lindex $xs $k]) / $step}]
+    set y0 [lindex $ys $k]
+    set y1 [lindex $ys $k+1]
+    return [expr {(2 * $t ** 3 - 3 * $t ** 2 + 1) * $y0 + ($t ** 3 - 2 * $t ** 2 + $t) * $step * [lindex $slopes $k] \
+        + (3 * $t ** 2 - 2 * $t ** 3) * $y1 + ($t ** 3 - $t ** 2) * $step * [lindex $slopes $k+1]}]
 }
 
 # The two records around a load of an entry, with the load's fraction between them
@@ -479,24 +572,49 @@ proc jetcor::pulsetable::bounded {low high} {
     return [dict get $upsetting boundary]
 }
 
-# The onset of an entry at a load, linear in load between its two records; "" where neither
-# record upsets within the list, or where one does and is a boundary load. Where only one of them
-# does and it is no boundary load, the onset between them lies past the list and is an error.
+# The threshold of an entry between two of its records, a monotone cubic in load through the
+# thresholds of the unbroken run of records around them that upset within the list, so that the
+# bend of the threshold over load, which a chord misses by up to a few tenths of a percent, is
+# read from the neighbours
+proc jetcor::pulsetable::threshold_between {entry low load_fF} {
+    set records [dict get $entry loads]
+    set loads [lmap record $records {dict get $record load_fF}]
+    set at [lsearch -exact -real $loads [dict get $low load_fF]]
+    set first $at
+    while {$first > 0 && [usable [lindex $records $first-1]]} {
+        incr first -1
+    }
+    set last [expr {$at + 1}]
+    while {$last < [llength $records] - 1 && [usable [lindex $records $last+1]]} {
+        incr last
+    }
+    set run [lrange $records $first $last]
+    return [monotone [lmap record $run {dict get $record load_fF}] [lmap record $run {threshold $record}] $load_fF]
+}
+
+# Whether a record's threshold lies within the list
+proc jetcor::pulsetable::usable {record} {
+    return [expr {[load_onset $record] ne "" && [dict size [dict get $record break]]}]
+}
+
+# The threshold of an entry at a load; "" where neither record around it upsets within the list,
+# or where one does and is a boundary load. Where only one of them does and it is no boundary
+# load, the threshold between them lies past the list and is an error.
 proc jetcor::pulsetable::onset {table entry load_fF} {
     lassign [bracket $table $entry $load_fF] low high fraction
-    set low_onset [load_onset $low]
-    set high_onset [load_onset $high]
     if {$fraction == 0} {
-        return $low_onset
+        return [threshold $low]
     }
     if {$fraction == 1} {
-        return $high_onset
+        return [threshold $high]
     }
     foreach record [list $low $high] {
         if {[llength [dict get $record runs]] && ![dict size [dict get $record break]]} {
             error "[context $table $entry]: every listed charge upsets at [dict get $record load_fF] fF, so the onset there lies below the list"
         }
     }
+    set low_onset [load_onset $low]
+    set high_onset [load_onset $high]
     if {$low_onset eq "" && $high_onset eq ""} {
         return ""
     }
@@ -506,13 +624,13 @@ proc jetcor::pulsetable::onset {table entry load_fF} {
         }
         error "[context $table $entry]: the onset leaves the charge list between [dict get $low load_fF] and [dict get $high load_fF] fF"
     }
-    return [expr {$low_onset + $fraction * ($high_onset - $low_onset)}]
+    return [threshold_between $entry $low $load_fF]
 }
 
 # Width in ps of an entry at a charge and load, or another quantity of its runs. On a record's
-# load the record is read alone. Between two records the onset is linear in load, the lookup is
-# zero below it, and above it each record is read at the same ln(Q/onset) and the two values are
-# linear in load, so that no width is mixed with the zero below the other record's onset. Where
+# load the record is read alone. Between two records the lookup is zero below the entry's
+# threshold there, and above it each record is read at the same Q/threshold and the two values
+# are linear in load, so that no width is mixed with the zero below the other record's. Where
 # only one record upsets within the list, charges below its onset read zero and others fail,
 # unless that record is a boundary load, past which the whole list reads zero.
 proc jetcor::pulsetable::width {table entry charge_fC load_fF {key width_ps}} {
@@ -552,13 +670,13 @@ proc jetcor::pulsetable::width {table entry charge_fC load_fF {key width_ps}} {
         }
         error "$context: $charge_fC fC at $load_fF fF lies above the onset $known fC, where the onset leaves the charge list between [dict get $low load_fF] and [dict get $high load_fF] fF"
     }
-    set onset [expr {$low_onset + $fraction * ($high_onset - $low_onset)}]
-    if {$charge_fC < $onset} {
+    set threshold [threshold_between $entry $low $load_fF]
+    if {$charge_fC < $threshold} {
         return 0.0
     }
-    set ratio [expr {$charge_fC / $onset}]
-    set at_low [load_width $low [expr {$low_onset * $ratio}] $key 1]
-    set at_high [load_width $high [expr {$high_onset * $ratio}] $key 1]
+    set ratio [expr {$charge_fC / $threshold}]
+    set at_low [load_width $low [expr {[threshold $low] * $ratio}] $key 1]
+    set at_high [load_width $high [expr {[threshold $high] * $ratio}] $key 1]
     return [expr {$at_low + $fraction * ($at_high - $at_low)}]
 }
 

@@ -29,8 +29,8 @@ proc jetcor::strikedeck::first_entry {kit stages launch_level} {
 }
 
 # The first stage's onset at its load as the deck writes it, to six digits and a step of the
-# sixth up where rounding lands below the onset, so that the table upsets there; "" where no
-# listed charge upsets or every one does, so that the table bisected no onset at the load
+# sixth up where rounding lands on the onset or below it, so that the table upsets there; ""
+# where no listed charge upsets or every one does, so that the table bisected no onset at the load
 proc jetcor::strikedeck::onset {table entry load_fF} {
     set found [jetcor::pulsetable::entry $table [dict get $entry bias] [dict get $entry net] [dict get $entry diffusion]]
     set onset [jetcor::pulsetable::onset $table $found $load_fF]
@@ -42,7 +42,7 @@ proc jetcor::strikedeck::onset {table entry load_fF} {
 
 proc jetcor::strikedeck::written_onset {onset_fC} {
     set word [jetcor::strike::number $onset_fC]
-    if {$word < $onset_fC} {
+    if {$word <= $onset_fC} {
         set word [jetcor::strike::number [expr {$word + pow(10, floor(log10($word)) - 5)}]]
     }
     return $word

@@ -117,7 +117,7 @@ test unborne-3 {an interval near the onset that waits with no check on record, a
 
 test unborne-2 {a table with a check not borne out is left out, the check named} {
     set path [jetcor::pulsetable::write [file join $work unborne.pulse] [dict replace [probed_fully [kept_table]] \
-        points {{round 0 entry 0 load_fF 15 charge_fC 28 band 1 upset 1 width_ps 135 lookup_ps 135.00 error_ps 0.00 error_pct 0.00 pass 1}}]]
+        points {{round 0 entry 0 load_fF 15 charge_fC 28 band 1 upset 1 width_ps 130.75 lookup_ps 130.75 error_ps 0.00 error_pct 0.00 pass 1}}]]
     jetcor::pulsepoints::left_out $path
 } {hand typ_1p20V_25C is left out of every transient analysis: 1 held-out points, fixed cases, checks or probes miss, the worst check between 50 and 100 fC, A=0 Y n, 10 fF, 70.7107 fC: ngspice 380 ps, lookup 350.00 ps, -30.00 ps (-7.89%)}
 
@@ -129,7 +129,7 @@ test standing-1 {a passed check stands while its two runs are neighbours, and no
 } {1 0}
 
 test standing-2 {a standing check whose recorded lookup the file no longer gives fails the table; a check outside its interval or kept though it passed fails the file} {
-    set points {{round 0 entry 0 load_fF 15 charge_fC 28 band 1 upset 1 width_ps 135 lookup_ps 135.00 error_ps 0.00 error_pct 0.00 pass 1}}
+    set points {{round 0 entry 0 load_fF 15 charge_fC 28 band 1 upset 1 width_ps 130.75 lookup_ps 130.75 error_ps 0.00 error_pct 0.00 pass 1}}
     set check [judged $hand [check_at 0 10 50 100 70.7107 352] 0]
     set good [jetcor::pulsetable::write [file join $work standing.pulse] [dict replace [probed_fully $hand] checks [concat [list $check] [other_checks]] points $points]]
     set bad [jetcor::pulsetable::write [file join $work moved.pulse] [dict replace [probed_fully $hand] checks [concat [list [dict replace $check lookup_ps 340.00]] [other_checks]] points $points]]

@@ -29,7 +29,7 @@ proc lookup_table {} {
         [hand_record 10 {{100 300 11 50 1.0 listed} {80 150 13 55 0.9 added} {64 50 16 60 0.64 bisection}} 63.8 50 100 8 11] \
         [hand_record 20 {{100 200 14 65 0.9 listed} {89.4427 120 16 70 0.8 added} {80 30 19 75 0.61 bisection}} 79.8 50 100 8 11] \
         [dict create load_fF 40 grid 1 boundary 0 runs {} break {charge_fC 100 amplitude_V 0.3 attempts 1 kind listed} bisection {} made 1]]
-    set table [dict create format jetcor-pulse-6 generator test kit ihp-sg13g2 library sg13g2_stdcell \
+    set table [dict create format jetcor-pulse-7 generator test kit ihp-sg13g2 library sg13g2_stdcell \
         corner typ_1p20V_25C cell hand type inv_1 vdd 1.2 temp 25 output Y strike [jetcor::strike::inputs] \
         edges [jetcor::pulse::edge_inputs $::hand_header] window {window_ps 2000.0 retries 3 return_V 0.01} \
         onset {qs_fC 5.0 tolerance_pct 1.0 steps 24 near 0 added 1 intervals 1} heldout [jetcor::pulsepoints::inputs] probe [jetcor::pulseloads::probe_inputs] boundary [jetcor::pulseloads::boundary_inputs] check [jetcor::pulsecharges::inputs] \

@@ -65,11 +65,14 @@ test open-1 {an open interval names its upsetting load first, whichever of the t
 
 # LOOKUP ACROSS A BOUNDARY
 
-# Between 20 fF (onset 80 fC) and the boundary at 30 fF (onset 99.5 fC) the lookup reads as
-# between any two onsets: at 25 fF the onset is 89.75 fC. Past 30 fF nothing in the list upsets.
+# Between 20 fF (threshold 79.8 fC) and the boundary at 30 fF the lookup reads as between any two
+# records. The boundary's threshold is 99.5 - 4^2 / ((8^2 - 4^2) / 0.2497) = 99.4168 fC, the
+# chords 1.6 and 1.96168 fC/fF, the slopes 60 / (30 / 1.6 + 30 / 1.96168) = 1.76248 at 20 fF and
+# (30 * 1.96168 - 10 * 1.6) / 20 = 2.14252 at 30 fF, so at 25 fF the threshold is 89.6084 + 10 *
+# (1.76248 - 2.14252) / 8 = 89.1333 fC. Past 30 fF nothing in the list upsets.
 # Before the boundary was tabled, 35 fF at 90 fC lay above the one onset of an open interval.
 test boundary-lookup-1 {the lookup up to a boundary load, on it and past it, and the open interval it closed} {
-    list [jetcor::pulsetable::onset $bounded $bounded_entry 25] \
+    list [format %.4f [jetcor::pulsetable::onset $bounded $bounded_entry 25]] \
         [format %.4f [jetcor::pulsetable::width $bounded $bounded_entry 89 25]] \
         [expr {[jetcor::pulsetable::width $bounded $bounded_entry 99.9 25] > 0}] \
         [format %.4f [jetcor::pulsetable::width $bounded $bounded_entry 100 30]] \
@@ -77,7 +80,7 @@ test boundary-lookup-1 {the lookup up to a boundary load, on it and past it, and
         [format %.4f [jetcor::pulsetable::width $bounded $bounded_entry 100 30.01]] \
         [format %.4f [jetcor::pulsetable::width $bounded $bounded_entry 5 40]] \
         [catch {jetcor::pulsetable::width $hand $hand_entry 90 35} message] $message
-} {89.75 0.0000 1 12.0000 {} 0.0000 0.0000 1 {hand A=1 Y p: 90 fC at 35 fF lies above the onset 80 fC, where the onset leaves the charge list between 20 and 40 fF}}
+} {89.1333 0.0000 1 12.0000 {} 0.0000 0.0000 1 {hand A=1 Y p: 90 fC at 35 fF lies above the onset 80 fC, where the onset leaves the charge list between 20 and 40 fF}}
 
 test boundary-lookup-2 {a boundary load where the largest listed charge holds, and a grid load marked as one, fail the check} {
     set entry $bounded_entry
@@ -166,14 +169,16 @@ test boundary-deck-1 {the deck bisects on the geometric middle at the largest li
 
 # PROBES
 
-# Entry 0's intervals: 10 to 20 fF at 14.1421 fF, onset 12.8 + 0.414214 * 19.2 = 20.7529 fC;
-# 20 to 40 fF at 28.2843 fF, onset 32 + 0.414214 * 32 = 45.2548 fC. Three times that, 135.76
-# fC, lies above the list's 100 fC and is not run. Entry 1 from 10 to 20 fF has its onset 64 +
-# 0.414214 * 16 = 70.6274 fC at 14.1421 fF, so only 0.98 and 1.02 times it lie in the list.
-# Its interval from 20 to 40 fF is open and gets no probe.
-test probe-plan-1 {probes at the geometric middle of each interval with two onsets, at 0.98, 1.02, 1.5 and 3 times the onset read there} {
+# Entry 0's thresholds with lookup-9's slopes 2.01333, 1.75857 and 1.39333: at 14.1421 fF, t =
+# 0.414214 of 10 fF, 0.627422 * 12.7 + 0.142136 * 10 * 2.01333 + 0.372578 * 31.8 - 0.100504 *
+# 10 * 1.75857 = 20.9105 fC; at 28.2843 fF, 0.627415 * 31.8 + 0.142135 * 20 * 1.75857 + 0.372585
+# * 63.8 - 0.100506 * 20 * 1.39333 = 45.9211 fC. Three times that, 137.76 fC, lies above the
+# list's 100 fC and is not run. Entry 1 from 10 to 20 fF, two records alone, has its threshold
+# 63.8 + 0.414214 * 16 = 70.4274 fC at 14.1421 fF, so only 0.98, 1.005 and 1.02 times it lie in
+# the list. Its interval from 20 to 40 fF is open and gets no probe.
+test probe-plan-1 {probes at the geometric middle of each interval with two onsets, at 0.98, 1.005, 1.02, 1.5 and 3 times the threshold read there} {
     lmap probe [jetcor::pulseloads::plan $hand 1] {list [dict get $probe entry] [dict get $probe load_fF] [dict get $probe charge_fC] [dict get $probe band]}
-} {{0 14.1421 20.3378 1} {0 14.1421 21.1679 1} {0 14.1421 31.1292 1} {0 14.1421 62.2585 0} {0 28.2843 44.3498 1} {0 28.2843 46.16 1} {0 28.2843 67.8823 0} {1 14.1421 69.2148 1} {1 14.1421 72.0399 1}}
+} {{0 14.1421 20.4923 1} {0 14.1421 21.015 1} {0 14.1421 21.3287 1} {0 14.1421 31.3657 1} {0 14.1421 62.7314 0} {0 28.2843 45.0026 1} {0 28.2843 46.1507 1} {0 28.2843 46.8395 1} {0 28.2843 68.8816 0} {1 14.1421 69.0188 1} {1 14.1421 70.7795 1} {1 14.1421 71.8359 1}}
 
 test probe-plan-2 {a later round probes only the intervals with no probe at their middle} {
     set first [jetcor::pulseloads::plan $hand 1]
@@ -221,9 +226,11 @@ proc stand_down_probes {} {
 }
 set context {kit k corner c cell hand text {} entries {} header {}}
 
-# Round 1 misses at entry 0's 14.1421 fF, which adds that load; round 2 probes the two intervals
-# beside it, at 11.8921 and 16.8179 fF, and passes
-test probe-rounds-1 {the loads a round adds are probed in the next round, and rounds stop once none misses} -setup {
+# Round 1 misses at entry 0's 14.1421 fF, which adds that load as a copy of 10 fF. That moves the
+# slope of the threshold at 20 fF, so round 2 judges round 1's probes at 28.2843 fF again, two of
+# them now miss, and that load is added beside the probes of 11.8921 and 16.8179 fF. Round 3
+# likewise adds 16.8179 fF, and round 4's probes beside it pass with all before them.
+test probe-rounds-1 {the loads a round adds are probed in the next round, probes judged again add the loads where they now miss, and rounds stop once none misses} -setup {
     rename ::jetcor::pulse::run_points ::saved_run_points
     rename ::jetcor::pulseloads::add_loads ::saved_add_loads
     stand_in_probes {{1 0 14.1421}}
@@ -233,11 +240,13 @@ test probe-rounds-1 {the loads a round adds are probed in the next round, and ro
         [jetcor::pulseloads::unprobed $table] [jetcor::pulseloads::unborne $table]
 } -cleanup {
     stand_down_probes
-} -result {{{1 0 14.1421 0} {1 0 28.2843 1} {1 1 14.1421 1} {2 0 11.8921 1} {2 0 16.8179 1}} {} {}}
+} -result {{{1 0 14.1421 0} {1 0 28.2843 0} {1 0 28.2843 1} {1 1 14.1421 1} {2 0 11.8921 1} {2 0 16.8179 0} {2 0 16.8179 1} {3 0 23.7842 1} {3 0 33.6359 1} {4 0 15.4221 1} {4 0 18.3401 1}} {} {}}
 
-# With two rounds a pass, round 2 misses too at 11.8921 fF. The intervals beside it wait, and the
-# missed probe is named. A second pass, as after a repair round, numbers its rounds on from 3 and
-# probes them.
+# With two rounds a pass, round 2 misses too at 11.8921 fF, beside round 1's probes at 28.2843
+# fF judged again, which add that load. The rounds then run out, and round 2's probes at 16.8179
+# fF, judged against the last table, miss and add their load without probes. The intervals
+# beside the three wait, and the three are named. A second pass, as after a repair round,
+# numbers its round on as 3 and probes them all.
 test probe-rounds-2 {the last round's missed probe leaves its intervals unprobed and is not borne out; a later pass numbers its rounds on and probes them} -setup {
     rename ::jetcor::pulse::run_points ::saved_run_points
     rename ::jetcor::pulseloads::add_loads ::saved_add_loads
@@ -254,7 +263,7 @@ test probe-rounds-2 {the last round's missed probe leaves its intervals unprobed
 } -cleanup {
     set jetcor::pulseloads::rounds $saved
     stand_down_probes
-} -result {{{10 11.8921} {11.8921 14.1421}} {{2 11.8921}} {1 2 3} {} {}}
+} -result {{{10 11.8921} {11.8921 14.1421} {14.1421 16.8179} {16.8179 20} {20 28.2843} {28.2843 40}} {{1 28.2843} {2 11.8921} {2 16.8179}} {1 2 3} {} {}}
 
 proc probe {entry load charge width lookup} {
     set point [dict create round 1 entry $entry load_fF $load charge_fC $charge band 0 ratio 1.5 upset [expr {$width > 0}] width_ps $width]
@@ -262,7 +271,8 @@ proc probe {entry load charge width lookup} {
 }
 
 # The table of probe-rounds-2 after its two rounds, with one held-out point that passes: the intervals
-# beside 11.8921 fF wait for a probe, so the table is left out with that probe named
+# beside 11.8921, 16.8179 and 28.2843 fF wait for a probe, so the table is left out with the worst
+# of their probes named
 test probe-left-1 {a table whose last probe round missed is left out of every transient analysis, the probe named; probed again, it is used} -setup {
     rename ::jetcor::pulse::run_points ::saved_run_points
     rename ::jetcor::pulseloads::add_loads ::saved_add_loads
@@ -281,7 +291,7 @@ test probe-left-1 {a table whose last probe round missed is left out of every tr
 } -cleanup {
     set jetcor::pulseloads::rounds $saved
     stand_down_probes
-} -result {{hand typ_1p20V_25C is left out of every transient analysis: 4 held-out points, fixed cases, checks or probes miss, the worst probe of round 2 with an interval beside it unprobed, A=0 Y n, 11.8921 fF, 12.544 fC: ngspice 10.00 ps, lookup 0.00 ps, -10.00 ps (-100.00%)} {}}
+} -result {{hand typ_1p20V_25C is left out of every transient analysis: 11 held-out points, fixed cases, checks or probes miss, the worst probe of round 1 with an interval beside it unprobed, A=0 Y n, 28.2843 fF, 46.8395 fC in the onset band: ngspice 78.41 ps, lookup 0.00 ps, -78.41 ps (-100.00%)} {}}
 
 # Entry 1 holds 10, 20, a boundary load at 30 and 40 fF, with its two intervals of onsets left
 # unprobed. A probe that missed at 20 fF lies beside both. One at 40 fF lies beside 20 to 30 fF
@@ -333,7 +343,7 @@ test probe-add-1 {a probe whose verdict differs from the lookup adds its load, o
 
 # A probe kept in a table is judged again from the file while its interval is unchanged
 proc probed {probes} {
-    return [dict replace [finished [dict replace $::hand probes $probes]] points {{round 0 entry 0 load_fF 15 charge_fC 28 band 1 upset 1 width_ps 135 lookup_ps 135.00 error_ps 0.00 error_pct 0.00 pass 1}}]
+    return [dict replace [finished [dict replace $::hand probes $probes]] points {{round 0 entry 0 load_fF 15 charge_fC 28 band 1 upset 1 width_ps 130.75 lookup_ps 130.75 error_ps 0.00 error_pct 0.00 pass 1}}]
 }
 
 test probe-recheck-1 {a kept probe whose verdict the table still gives passes; a missed probe not added, or an added one whose load is no record, fails} {
@@ -344,13 +354,13 @@ test probe-recheck-1 {a kept probe whose verdict the table still gives passes; a
     list $lookup [jetcor::pulsepoints::recheck table [probed [list $good]]] \
         [catch {jetcor::pulsepoints::recheck table [probed [list $missed]]} a] $a \
         [catch {jetcor::pulsepoints::recheck table [probed [list $added]]} b] $b
-} {211.33 {} 1 {table: the probe at 31.1294 fC and 14.1421 fF of entry 0 has pass 0 and added 0, where its load is not a record} 1 {table: the probe at 31.1294 fC and 14.1421 fF of entry 0 has pass 1 and added 1, where its load is not a record}}
+} {205.01 {} 1 {table: the probe at 31.1294 fC and 14.1421 fF of entry 0 has pass 0 and added 0, where its load is not a record} 1 {table: the probe at 31.1294 fC and 14.1421 fF of entry 0 has pass 1 and added 1, where its load is not a record}}
 
 test probe-recheck-2 {a kept probe whose recorded verdict the table no longer gives fails} -body {
     set lookup [format %.2f [jetcor::pulsetable::width $hand [lindex [dict get $hand entries] 0] 31.1294 14.1421]]
     set good [dict merge [probe 0 14.1421 31.1294 $lookup $lookup] {added 0}]
     jetcor::pulsepoints::recheck table [probed [list [dict replace $good lookup_ps 150.00]]]
-} -returnCodes error -result {table: unchanged probe 1 has lookup_ps 150.00, where the table gives 211.33}
+} -returnCodes error -result {table: unchanged probe 1 has lookup_ps 150.00, where the table gives 205.01}
 
 # A repair's run at 10 fF changes the lookup at 14.1421 fF, so the probe is no longer judged again
 test probe-recheck-3 {a probe whose interval's record gained a repair run is not judged again} {
@@ -386,10 +396,10 @@ test draw-last-2 {a table with no interval of two onsets in its last grid load i
 
 # FIXED CASES
 
-test cases-1 {the review's nine points and the fifty-one found later, each with its bias, net, diffusion, load and charge, and an empty earlier width} {
+test cases-1 {the review's nine points and the sixty-two found later, each with its bias, net, diffusion, load and charge, and an empty earlier width} {
     set read [jetcor::pulsecases::all]
     list [llength $read] [lindex $read 0] [lindex $read 13] [lsort -unique [lmap case $read {dict get $case cell}]]
-} {60 {name {pulse_review line 2} kit sky130A cell sky130_fd_sc_hd__mux2_1 bias {A0 0 S 0 A1 0} net a_76_199# diffusion n load_fF 99.41 charge_fC 43.05 reference_ps 609.21} {name {pulse_cases line 6} kit sky130A cell sky130_fd_sc_hd__inv_1 bias {A 0} net Y diffusion n load_fF 162.73 charge_fC 639.83 reference_ps {}} {sg13g2_a21oi_1 sg13g2_inv_1 sg13g2_inv_8 sg13g2_mux2_1 sg13g2_nand2_1 sg13g2_xor2_1 sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor3_1 sky130_fd_sc_hd__xor2_1}}
+} {71 {name {pulse_review line 2} kit sky130A cell sky130_fd_sc_hd__mux2_1 bias {A0 0 S 0 A1 0} net a_76_199# diffusion n load_fF 99.41 charge_fC 43.05 reference_ps 609.21} {name {pulse_cases line 6} kit sky130A cell sky130_fd_sc_hd__inv_1 bias {A 0} net Y diffusion n load_fF 162.73 charge_fC 639.83 reference_ps {}} {sg13g2_a21oi_1 sg13g2_inv_1 sg13g2_inv_8 sg13g2_mux2_1 sg13g2_nand2_1 sg13g2_nor3_1 sg13g2_xor2_1 sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor3_1 sky130_fd_sc_hd__xor2_1}}
 
 test cases-2 {a garbled bias, diffusion, load or header, and a missing file, fail} {
     set header "kit,cell,bias,net,diffusion,load_fF,charge_fC,reference_ps"
@@ -418,9 +428,9 @@ test cases-3 {a case becomes a point of its cell's entry, and a case of an entry
 test cases-4 {a fixed case that misses leaves its table out, with the case named as the worst} {
     set case [jetcor::pulsepoints::judge $hand {round 0 entry 0 load_fF 15 charge_fC 28 band 1 name {line 2} reference_ps 140 upset 1 width_ps 160}]
     set path [jetcor::pulsetable::write [file join $work missed.pulse] [dict replace [finished $hand] cases [list $case] \
-        points {{round 0 entry 0 load_fF 15 charge_fC 28 band 1 upset 1 width_ps 135 lookup_ps 135.00 error_ps 0.00 error_pct 0.00 pass 1}}]]
+        points {{round 0 entry 0 load_fF 15 charge_fC 28 band 1 upset 1 width_ps 130.75 lookup_ps 130.75 error_ps 0.00 error_pct 0.00 pass 1}}]]
     list [dict get $case pass] [jetcor::pulsepoints::left_out $path]
-} {0 {hand typ_1p20V_25C is left out of every transient analysis: 1 held-out points, fixed cases, checks or probes miss, the worst fixed case line 2, A=0 Y n, 15 fF, 28 fC in the onset band: ngspice 160 ps, lookup 135.00 ps, -25.00 ps (-15.62%)}}
+} {0 {hand typ_1p20V_25C is left out of every transient analysis: 1 held-out points, fixed cases, checks or probes miss, the worst fixed case line 2, A=0 Y n, 15 fF, 28 fC in the onset band: ngspice 160 ps, lookup 130.75 ps, -29.25 ps (-18.28%)}}
 
 test cases-5 {a table whose recorded cases are the case files' passes; a case added to a file, or one moved, fails; a missing case file fails} {
     set rows [list [dict create name {line 2} kit ihp-sg13g2 cell hand bias {A 0} net Y diffusion n load_fF 15 charge_fC 28 reference_ps 140]]
@@ -442,12 +452,12 @@ test cases-6 {a fixed case that misses on a record's load is named as the worst 
     set tabled [jetcor::pulsepoints::judge $hand {round 0 entry 0 load_fF 10 charge_fC 45 band 0 upset 1 width_ps 500}]
     list [dict get $case error_ps] [dict get $point error_ps] \
         [lmap order [list [list $case $point $tabled] [list $tabled $point $case]] {dict get [jetcor::pulsepoints::worst $hand $order] width_ps}]
-} {-46.66 -15.00 {260 260}}
+} {-46.66 -19.25 {260 260}}
 
 # REPORT
 
 # Round 1: three probes, one missed at 14.1421 fF, whose load was added with its interval's other
-# probe, and four that pass in the intervals left; round 2: one probe that passed. Two boundaries
+# probe, and six that pass in the intervals left; round 2: one probe that passed. Two boundaries
 # of 6 and 8 runs, and one repair by load.
 test report-loads-1 {probes by round, the loads they added once each, boundary loads with their runs and repairs by load} {
     set probes [list \
@@ -456,7 +466,7 @@ test report-loads-1 {probes by round, the loads they added once each, boundary l
     set table [dict replace [finished [dict replace $bounded probes $probes]] repairs {{round 1 entry 0 load_fF 15 by load} {round 1 entry 0 load_fF 25 by charge}} \
         boundaries {{stage grid round 0 entry 1 from_fF 20 to_fF 40 load_fF 30 far_fF 30.2 steps 6} {stage probe round 1 entry 1 from_fF 20 to_fF 40 load_fF 30 far_fF 30.2 steps 8}}]
     list [jetcor::pulsereport::load_counts $table] [jetcor::pulsereport::load_rows [list $table $table]]
-} {{run {7 1} missed {1 0} probe 1 boundary 2 boundary_runs 14 repair 1 unborne 0} {{inv_1 {7 / 1} {1 / 0} 8 1 1 2 14 1 0} {inv_1 {7 / 1} {1 / 0} 8 1 1 2 14 1 0} {{all cells} - - 16 2 2 4 28 2 0}}}
+} {{run {9 1} missed {1 0} probe 1 boundary 2 boundary_runs 14 repair 1 unborne 0} {{inv_1 {9 / 1} {1 / 0} 10 1 1 2 14 1 0} {inv_1 {9 / 1} {1 / 0} 10 1 1 2 14 1 0} {{all cells} - - 20 2 2 4 28 2 0}}}
 
 # STACK NET
 

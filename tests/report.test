@@ -188,7 +188,7 @@ proc pulse_table {type points {repaired 0} {gaps {0.2 0.2 0.2}}} {
     }
     set upset [dict create bias {A 0} rest 1 net Y diffusion n sensitive 1 loads $records]
     set quiet [dict create bias {A 1} rest 0 net Y diffusion p sensitive 0 loads [lmap load {10 20 40} {quiet_record $load}]]
-    set table [dict create format jetcor-pulse-6 generator test kit sky130A library sky130_fd_sc_hd corner tt_025C_1v80 \
+    set table [dict create format jetcor-pulse-7 generator test kit sky130A library sky130_fd_sc_hd corner tt_025C_1v80 \
         cell [jetcor::kit::cell_name sky130A $type] type $type vdd 1.8 temp 25 output Y \
         strike {tau_a_ps 200.0 tau_b_ps 50.0 delay_ps 100.0 step_ps 2.0} edges {} \
         window {window_ps 2000.0 retries 3 return_V 0.01} onset $::pulse_onset \
@@ -258,7 +258,7 @@ test pulse-report-5 {a cell that passes: its points counted, the worst named, no
     set table [pulse_table inv_1 $passing_points]
     set summary [jetcor::pulsereport::point_summary $table]
     list [jetcor::pulsereport::point_rows [list $table] [list $summary]] [jetcor::pulsereport::left_out [list $table] [list $summary]]
-} {{{inv_1 4 2 0 4 0 0 {A=0 Y n, 30 fF, 80 fC: ngspice 86.04 ps, lookup 83.04 ps, -3.00 ps (-3.48%)}} {{all cells} 4 2 0 4 0 0 -}} {}}
+} {{{inv_1 4 2 0 4 0 0 {A=0 Y n, 30 fF, 80 fC: ngspice 86.16 ps, lookup 83.16 ps, -3.00 ps (-3.48%)}} {{all cells} 4 2 0 4 0 0 -}} {}}
 
 test pulse-report-6 {a cell with a missed point after a repair, and no point in the onset band, is left out, named with its worst error whichever order its misses take} {
     set table [pulse_table nand2_1 $missing_points 1]
@@ -267,7 +267,7 @@ test pulse-report-6 {a cell with a missed point after a repair, and no point in 
     list [lindex [jetcor::pulsereport::point_rows [list $table] [list $summary]] 0] \
         [jetcor::pulsereport::left_out [list $table] [list $summary]] \
         [jetcor::pulsereport::left_out [list $swapped] [list [jetcor::pulsereport::point_summary $swapped]]]
-} {{nand2_1 2 0 1 0 2 0 {A=0 Y n, 35 fF, 90 fC: ngspice 113.47 ps, lookup 83.47 ps, -30.00 ps (-26.44%)}} {{- sky130_fd_sc_hd__nand2_1 is left out of every transient analysis: 2 held-out points, fixed cases, checks or probes miss after 1 of 2 repair rounds, the worst A=0 Y n, 35 fF, 90 fC: ngspice 113.47 ps, lookup 83.47 ps, -30.00 ps (-26.44%).}} {{- sky130_fd_sc_hd__nand2_1 is left out of every transient analysis: 2 held-out points, fixed cases, checks or probes miss after 1 of 2 repair rounds, the worst A=0 Y n, 35 fF, 90 fC: ngspice 113.47 ps, lookup 83.47 ps, -30.00 ps (-26.44%).}}}
+} {{nand2_1 2 0 1 0 2 0 {A=0 Y n, 35 fF, 90 fC: ngspice 111.18 ps, lookup 81.18 ps, -30.00 ps (-26.99%)}} {{- sky130_fd_sc_hd__nand2_1 is left out of every transient analysis: 2 held-out points, fixed cases, checks or probes miss after 1 of 2 repair rounds, the worst A=0 Y n, 35 fF, 90 fC: ngspice 111.18 ps, lookup 81.18 ps, -30.00 ps (-26.99%).}} {{- sky130_fd_sc_hd__nand2_1 is left out of every transient analysis: 2 held-out points, fixed cases, checks or probes miss after 1 of 2 repair rounds, the worst A=0 Y n, 35 fF, 90 fC: ngspice 111.18 ps, lookup 81.18 ps, -30.00 ps (-26.99%).}}}
 
 test pulse-report-7 {a cell with no point in the onset band gives its errors to the columns above the band, and errors on a bin edge fall in the bin above} {
     set table [pulse_table nor3_1 [list [list 0 30 80 0 [lookup_off 0 30 80 -5]] [list 0 30 70 0 [lookup_off 0 30 70 -4.99]] {1 25 90 0 0.0}]]
@@ -298,16 +298,16 @@ proc pulse_tree {name table {from ""} {to ""}} {
 test pulse-report-8 {the tables of a kit read from a models tree; a garbled or truncated held-out point fails} -body {
     set table [pulse_table inv_1 $passing_points]
     set good [pulse_tree report_pulse_good $table]
-    set garbled [pulse_tree report_pulse_garbled $table "width_ps 86.04" "width_ps 86.0.4"]
+    set garbled [pulse_tree report_pulse_garbled $table "width_ps 86.16" "width_ps 86.16.4"]
     set truncated [pulse_tree report_pulse_truncated $table " pass 1\}\}" "\}\}"]
     list [llength [jetcor::pulsereport::tables $good sky130A]] \
         [catch {jetcor::pulsereport::tables $garbled sky130A} a] $a [catch {jetcor::pulsereport::tables $truncated sky130A} b] $b
-} -match glob -result {1 1 {*held-out point 3: width_ps '86.0.4' is not a number} 1 {*held-out point 4: no 'pass'}}
+} -match glob -result {1 1 {*held-out point 3: width_ps '86.16.4' is not a number} 1 {*held-out point 4: no 'pass'}}
 
 test pulse-report-9 {a point whose recorded verdict or error the table does not give again fails} -body {
     set table [pulse_table inv_1 $passing_points]
     set points [dict get $table points]
-    lset points 2 [dict replace [lindex $points 2] width_ps 99.04]
+    lset points 2 [dict replace [lindex $points 2] width_ps 99.16]
     jetcor::pulsereport::point_summary [dict replace $table points $points]
 } -returnCodes error -result {sky130_fd_sc_hd__inv_1 tt_025C_1v80: held-out point 3 has error_ps -3.00, where the table gives -16.00}
 
@@ -317,7 +317,7 @@ test pulse-report-10 {inputs stated alike by every table are given once; a table
     set rows [jetcor::pulsereport::input_rows sky130A [jetcor::pulsereport::stated [list $first $second]]]
     set other [dict replace $second onset [dict replace $::pulse_onset qs_fC 10.0]]
     list [lrange $rows 6 end] [catch {jetcor::pulsereport::stated [list $first $other]} message] $message
-} -result {{{{Q_s of sky130A (stated, its source in `doc/method.md`)} {5.0 fC}} {{onset tolerance, break to onset} {1.0% of the break or Q_s/20 = 0.25 fC, whichever is smaller, in at most 24 bisection steps}} {{charges added above the onset} {4 geometric in each of the 2 listed intervals above it, the first from the onset to the next listed charge}} {probes {at the geometric middle of each load interval with an onset at both loads, at 0.98, 1.02, 1.5, 3 times the onset read there, within the charge list, in every such interval not yet probed; a load added where one misses, for at most 8 rounds after the grid and after each repair round}} {{boundary loads} {where one load of an interval upsets within the list and the other does not, the load where the largest listed charge just upsets, bisected on ln C to 1.0% in at most 12 steps, and tabled}} {{held-out points a cell} {10 drawn with seed 25, 0 of them in the last grid load interval, half of each part in the band between two loads' onsets}} {{held-out bound} {the lookup's upset verdict, and its width within 5.0% or 2.0 ps of ngspice's}} {{repair rounds} {at most 2}}} 1 {sky130_fd_sc_hd__nand2_1 states onset {qs_fC 10.0 tolerance_pct 1.0 steps 24 near 0 added 4 intervals 2}, sky130_fd_sc_hd__inv_1 {qs_fC 5.0 tolerance_pct 1.0 steps 24 near 0 added 4 intervals 2}}}
+} -result {{{{Q_s of sky130A (stated, its source in `doc/method.md`)} {5.0 fC}} {{onset tolerance, break to onset} {1.0% of the break or Q_s/20 = 0.25 fC, whichever is smaller, in at most 24 bisection steps}} {{charges added above the onset} {4 geometric in each of the 2 listed intervals above it, the first from the onset to the next listed charge}} {probes {at the geometric middle of each load interval with an onset at both loads, at 0.98, 1.005, 1.02, 1.5, 3 times the threshold read there, within the charge list, in every such interval not yet probed; a load added where one misses, for at most 8 rounds after the grid and after each repair round}} {{boundary loads} {where one load of an interval upsets within the list and the other does not, the load where the largest listed charge just upsets, bisected on ln C to 1.0% in at most 12 steps, and tabled}} {{held-out points a cell} {10 drawn with seed 25, 0 of them in the last grid load interval, half of each part in the band between two loads' onsets}} {{held-out bound} {the lookup's upset verdict, and its width within 5.0% or 2.0 ps of ngspice's}} {{repair rounds} {at most 2}}} 1 {sky130_fd_sc_hd__nand2_1 states onset {qs_fC 10.0 tolerance_pct 1.0 steps 24 near 0 added 4 intervals 2}, sky130_fd_sc_hd__inv_1 {qs_fC 5.0 tolerance_pct 1.0 steps 24 near 0 added 4 intervals 2}}}
 
 test pulse-report-11 {the section of a kit with a cell left out names it, and one whose cells pass says none is; no table fails} -body {
     set passing [pulse_table inv_1 $passing_points]
@@ -326,7 +326,7 @@ test pulse-report-11 {the section of a kit with a cell left out names it, and on
     set clean [jetcor::pulsereport::lines sky130A [list $passing] pulse.png points.png]
     list [lsearch -all -inline -glob $lines {- *}] [lindex [lsearch -all -inline -glob $lines {| all cells *}] end] \
         [lsearch -inline -glob $clean {No cell*}] [catch {jetcor::pulsereport::lines sky130A {} pulse.png points.png} message] $message
-} -result {{{- sky130_fd_sc_hd__nand2_1 is left out of every transient analysis: 2 held-out points, fixed cases, checks or probes miss after 1 of 2 repair rounds, the worst A=0 Y n, 35 fF, 90 fC: ngspice 113.47 ps, lookup 83.47 ps, -30.00 ps (-26.44%).}} {| all cells | 6 | 2 | 1 | 4 | 2 | 0 | - |} {No cell is left out: every held-out point and fixed case passes.} 1 {no committed pulse table of sky130A at tt_025C_1v80}}
+} -result {{{- sky130_fd_sc_hd__nand2_1 is left out of every transient analysis: 2 held-out points, fixed cases, checks or probes miss after 1 of 2 repair rounds, the worst A=0 Y n, 35 fF, 90 fC: ngspice 111.18 ps, lookup 81.18 ps, -30.00 ps (-26.99%).}} {| all cells | 6 | 2 | 1 | 4 | 2 | 0 | - |} {No cell is left out: every held-out point and fixed case passes.} 1 {no committed pulse table of sky130A at tt_025C_1v80}}
 
 test pulse-report-12 {gnuplot draws the held-out errors and the widths with a mark at each curve's onset} -body {
     set tables [list [pulse_table inv_1 $passing_points] [pulse_table nand2_1 $missing_points 1]]
