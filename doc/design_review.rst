@@ -883,6 +883,26 @@ Each fault is a patch under ``tests/faults/`` and a ``[[fault]]`` entry in the c
      - none: the patch changes ``jetcor/pulse.tcl``, which the tests read
      - ``make tests``, which must print ``repair-checks-1 the runs of a repair round are checked like every other run``
      - by the tests on both kits' entries, in the same run: ``repair-checks-1`` fails on the copy, and no other test
+   * - ``return_limit_unprinted``: the parser judges a run's return on the printed final level alone
+     - none: the patch changes ``jetcor/pulse.tcl``, which the tests read
+     - ``make tests``, which must print ``attempts-4 a final level printed on the return limit stands whether the deck ran again or not``
+     - by the tests on both kits' entries, in the ``make signoff`` of the clean-clone ``make test`` of 3fbac56. On a copy here ``attempts-4`` fails, and no other test
+   * - ``threshold_chord_between_loads``: the threshold between two records is their chord
+     - none: the patch changes ``jetcor/pulsetable.tcl``, which the tests read
+     - ``make tests``, which must print ``lookup-9 the threshold between two records bends with its neighbours, past a boundary of the list fails``
+     - by the tests on both kits' entries, in the same run. On a copy here 36 tests fail, ``lookup-9`` and the other lookups between two loads among them
+   * - ``threshold_at_least_upset``: a record's threshold is its least upset
+     - none: the patch changes ``jetcor/pulsetable.tcl``, which the tests read
+     - ``make tests``, which must print ``threshold-1 a record's threshold where the square of its width reaches zero, read between it and the least upset``
+     - by the tests on both kits' entries, in the same run. On a copy here 45 tests fail, ``threshold-1``, ``threshold-2`` and ``lookup-2`` among them
+   * - ``probes_not_judged_again``: earlier probes keep the verdicts of the table they met
+     - none: the patch changes ``jetcor/pulseloads.tcl``, which the tests read
+     - ``make tests``, which must print ``probe-rounds-1 the loads a round adds are probed in the next round, probes judged again add the loads where they now miss, and rounds stop once none misses``
+     - by the tests on both kits' entries, in the same run. On a copy here ``probe-rounds-1``, ``probe-rounds-2`` and ``probe-left-1`` fail
+   * - ``repair_run_below_least_upset``: a missed point above the band adds runs below a record's least upset
+     - none: the patch changes ``jetcor/pulsepoints.tcl``, which the tests read
+     - ``make tests``, which must print ``repair-plan-3 a miss above the band whose lookup read a record below its least upset adds its load``
+     - by the tests on both kits' entries, in the same run. On a copy here ``repair-plan-3`` fails, and no other test
    * - ``q_read_as_pc``: the transient code's charge reader takes fC as pC
      - none: the patch changes ``jetcor/strike.tcl``, which the command reads
      - ``make qcrit-path/LIBRARY/adder4/3``, which must print ``critical charge not held by its direct runs``

@@ -416,7 +416,7 @@ Results of the `make test` of the clean-clone CI run of c6f94bd on 2 cores, from
 - **Early end.** `stop when` interrupts the transient at the first accepted point past VDD/2, and the control script goes on. Crossing runs end there, about half of a bisection's runs. On sg13g2's adder4 path 9 the bracket's top ran 573 ps of its 3455 ps window. The run's last point and the one before it are echoed, so an aborted run that merely stopped early cannot pass as a crossing.
 - **Six digits.** The direct deck writes its charges to six digits, so a run may lie a millionth inside its margin. The first run of `make qcrit` failed four paths that way (sg13g2 adder4 path 2, level 1: 126.258 fC against 126.25785 fC). The verdict allows 1e-5 of rounding, far inside the 5% margin.
 - **The fault.** With charges read as pC, the bisection's bottom strikes 10 fC and its top 1 nC. Every path's critical charge lies above 10 fC, so the bracket still holds and the search ends a thousand times low, 0.0868 fC and 0.0772 fC on sg13g2's adder4 path 3. Less 1 fC is no charge, so the lower run is not made, and the higher run at 1.087 fC does not cross. Both kits' faults check catches it by value. The anchor would miss by the same factor.
-- **The model's figure.** Bisected on the lookup, it no longer steps along the charge list. sky130's chain path 2 at level 1 is 66.36 fC against 63.64 fC in ngspice (+4.28%), where the stepped figure was 100 fC (+57%). The report names each level past 5% with what sets its figure. On every such level eq (2) carries the first stage's pulse to a stage whose d it does not pass just below the figure, mostly an xor2_1, and on sky130's adder paths at level 0 it keeps pulses that ngspice removes, so the figure lies 9 to 15% low. The study counts 302 later stages of sky130 and 170 of sg13g2 where ngspice's pulse is gone and eq (2)'s is not. The lookup meets its held-out points and fixed cases within 5% or 2 ps, but just above the onset between two loads it reads the first stages' inv_1 and nand2_1 up to 17 ps off (Loads between the grid). So what is left is eq (2), that reading, and the first stage in the circuit, whose width near the onset departs from the table's plain capacitor load (45 of sky130's 368 first stages and 56 of sg13g2's 362 lie past 5% of their tables).
+- **The model's figure.** Bisected on the lookup, it no longer steps along the charge list. sky130's chain path 2 at level 1 is 66.37 fC against 63.64 fC in ngspice (+4.29%), where the stepped figure was 100 fC (+57%). The report names each level past 5% with what sets its figure. On every such level eq (2) carries the first stage's pulse to a stage whose d it does not pass just below the figure, mostly an xor2_1, and on sky130's adder paths at level 0 it keeps pulses that ngspice removes, so the figure lies 9 to 15% low. The study counts 356 later stages of sky130 and 292 of sg13g2 where ngspice's pulse is gone and eq (2)'s is not. The lookup meets its held-out points and fixed cases within 5% or 2 ps, and of 924 points just above the onset between two loads it misses six, three of them on the first stages' sky130 inv_1 and nand2_1 by up to 3.89 ps (Loads between the grid). So what is left is eq (2) and the first stage in the circuit, whose width near the onset departs from the table's plain capacitor load. The strike files now start at each first stage's threshold, where the table's width falls to zero, and 101 of sky130's 438 first stages and 110 of sg13g2's 435 lie past 5% of their tables.
 - **CI share (R6-4).** We ran both on 2 cores by taskset, JOBS=2, in one tree on 2026-12-21, after `make paths` at the typical corners. `make qcrit` took 239 s, 236 s of them the paths' sessions, and its second run wrote every study file with the same figures. `make qcrit-check` took 98 s, 95 s of them the paths' sessions. Its sessions summed 175 s of one core: the two bisections 18 s on sky130A and 15 s on ihp-sg13g2, and the direct processes 112 s and 30 s, where each of sky130A's loads the kit's models afresh.
 
 ## CI time
@@ -449,4 +449,5 @@ We ran `.ci/run` in clean clones with an empty HOME on 2 cores by taskset, the h
 - **Where it went.** The sample saves about 250 s, the critical charge about 150 s, the pin capacitance study about 80 s and the pulse tables about 50 s. The pulse tables of inv_1 now run their probes and 40 points, so `make pulses` keeps about 120 s.
 - **With every load interval probed.** The clean-clone `make test` of 42a3971 took 809 s on 2 cores, `make pulses` 84 s of it, with no other job on the host (1098 s and 135 s for 9c7e89b beside a running `make pulse`).
 - **With every interval of a record's runs checked.** The clean-clone `make test` of 0502b94 took 974 s on 2 cores, `make pulses` 155 s of it, while Tcl and ngspice jobs of our own ran on the host's other cores.
+- **With the threshold lookup.** The clean-clone `make test` of 3fbac56 took 1117 s on 2 cores while other jobs of our own ran on the host's other cores, against 912 s for cf48d3f. `make pulses` took 142 s against 126 s, its inv_1 tables 113 s against 100 s, and signoff, with five more planted faults, 598 s against 440 s.
 - **Shares of the next steps,** on 2 cores, from the 1110 s measured here: flip-flops 180 s, latching window 150 s, FIT 20 s, block propagation 120 s, which brings `make test` to about 1580 s. ASAP7 has the rest of the 2400 s, about 820 s, and starts from a probe of one whole three-kit `make test`.
