@@ -403,6 +403,11 @@ proc jetcor::pulseloads::standing {table probe} {
     return [expr {[jetcor::strike::number [expr {sqrt([dict get $low load_fF] * [dict get $high load_fF])}]] == $load}]
 }
 
+# The table's probes that missed when judged again, whose loads are not added yet
+proc jetcor::pulseloads::unadded {table} {
+    return [lmap probe [dict get $table probes] {expr {[dict get $probe pass] || [dict get $probe added] ? [continue] : $probe}}]
+}
+
 # The table's probes, those at a load about to be added marked so
 proc jetcor::pulseloads::added {table missed} {
     return [lmap probe [dict get $table probes] {
@@ -420,7 +425,7 @@ proc jetcor::pulseloads::probe {table folder context} {
     set first [expr {[llength [dict get $table probes]] ? [dict get [lindex [dict get $table probes] end] round] + 1 : 1}]
     for {set round $first} {$round < $first + $rounds} {incr round} {
         set table [rejudge $table]
-        set again [lmap probe [dict get $table probes] {expr {[dict get $probe pass] || [dict get $probe added] ? [continue] : $probe}}]
+        set again [unadded $table]
         set planned [plan $table $round]
         if {![llength $planned] && ![llength $again]} {
             return $table
@@ -448,7 +453,7 @@ proc jetcor::pulseloads::probe {table folder context} {
     set late 0
     while 1 {
         set table [rejudge $table]
-        set missed [additions [lmap probe [dict get $table probes] {expr {[dict get $probe pass] || [dict get $probe added] ? [continue] : $probe}}]]
+        set missed [additions [unadded $table]]
         if {![llength $missed]} {
             return $table
         }

@@ -368,7 +368,7 @@ proc jetcor::pulsepoints::probe_interval_kept {path table probe} {
             return 0
         }
     }
-    return [expr {[jetcor::strike::number [expr {sqrt([dict get $low load_fF] * [dict get $high load_fF])}]] == $load}]
+    return [jetcor::pulseloads::standing $table $probe]
 }
 
 # Every held-out point and fixed case of a committed table judged again from the file against the
