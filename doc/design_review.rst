@@ -833,6 +833,11 @@ Found on the committed sky130 tables after the probes landed.
      - high
      - threshold from the two least upsets, a monotone cubic between loads, probes at 1.005, judged again each round
      - ``lookup-9``, ``threshold-1``, ``probe-rounds-1``, ``pulse_cases.csv``
+   * - WL-5
+     - six points just above the threshold between two loads missed by 5.6 to 8.5% and were kept out of the cases
+     - high
+     - fixed cases now; their four tables stay out until the lookup meets them
+     - cases lines 64 to 69, ``signoff/pending``
 
 Planted faults
 --------------

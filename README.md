@@ -13,7 +13,7 @@ Yosys maps a 4-bit adder with the written libraries, `sta` times it, a chain of 
 
 The flip-flops that the locked cell lists now name (sky130_fd_sc_hd__dfxtp_1, sg13g2_dfrbp_1) are not built yet and stand in `signoff/pending`.
 
-Release 0.2 has begun with the pulse-generation tables: every cell of both kits at the typical corner, struck on every net that a drain or source touches, under every input vector, at each kit grid load and a fixed charge list from 1000 fC down to the first charge that does not upset the output (`make pulse`, `models/KIT/CORNER/CELL.pulse`). Below that break each load's onset, the least charge that upsets, is bisected to 1% or Q_s/20, and charges are added just above it and geometrically beyond. The lookup reads zero below each load's threshold, where the square of the width, linear in Q through the load's two least upsets, reaches zero, and between two loads it takes the threshold from a monotone cubic in load through the thresholds of the loads around them. Every interval between two loads is probed at its middle load at 1.005 times that threshold and at four other charges, a load is added where a probe misses, and the intervals beside it are probed in turn, each round judging the earlier probes again, until no probe misses. A table with an interval left unprobed is left out. Every interval between two neighbouring runs of a load, near the onset as well as between listed charges, is checked by a run at its middle charge, which is kept, and its halves checked in turn, where the straight line in ln Q misses it by half the held-out bound. Where the onset leaves the charge list between two loads, the load where the largest charge just upsets is bisected and tabled. Each table is held to 40 held-out points of its own within 5% or 2 ps, the specification's bound, a quarter of them in the last load interval, and to fixed cases, those of the review of the onset tables and those found later between a table's runs, and a cell that misses one is left out of every transient analysis. Four are left out now and stand in `signoff/pending`. sg13g2 a21oi_1 and xor2_1 miss a probe of the tables before between records at 1 and 23.4 fF by 5.9%, sg13g2 mux2_1 misses two held-out points of the tables before in the onset band, the worst by -6.81 ps (-5.13%), and sky130 mux2_1 passes every case but ran out of probe rounds with two intervals unprobed. Six of 924 points just above the onset between two loads, from a probe of the tables before, still miss by 5.6 to 8.5% on sky130 inv_1, nand2_1 and a21oi_1 and sg13g2 nor3_1, and are not fixed cases (method notes, Loads between the grid). Each upset records its width, amplitude and the transitions of its leading and trailing edges. Widths and transitions are written to 0.01 ps and amplitudes to 0.1 mV, so `make pulse` in a fresh clone reproduces every committed table byte for byte. A strike on the first stage of every typical path is carried to its end by eq (2) of the reference paper, by a second model that carries both edges with the fit's delays, and by ngspice on the path decks. They are compared with no pass mark, beside the paper's Table 3, whose rows are bisected into the regime where eq (2) attenuates (`make study`, `studies/KIT/CORNER/DESIGN.strike` and `nand2_chain.table3`). Every typical path of the adder and the seven-cell chain on both kits has its critical charge, the least charge on its first stage for which its end crosses VDD/2. It is found by bisection with the launching input at 0 and at 1 and held by direct runs in a fresh ngspice (`make qcrit`, `studies/KIT/CORNER/DESIGN.qcrit`). Every `make test` bisects one path a kit afresh against its committed figure, holds every other path's committed figure by its direct runs, and fails where a committed path is no longer the path just timed. Beside it stands the model's own critical charge, bisected on the pulse table and eq (2) at each run. Everything else of the specification stands in `signoff/pending`.
+Release 0.2 has begun with the pulse-generation tables: every cell of both kits at the typical corner, struck on every net that a drain or source touches, under every input vector, at each kit grid load and a fixed charge list from 1000 fC down to the first charge that does not upset the output (`make pulse`, `models/KIT/CORNER/CELL.pulse`). Below that break each load's onset, the least charge that upsets, is bisected to 1% or Q_s/20, and charges are added just above it and geometrically beyond. The lookup reads zero below each load's threshold, where the square of the width, linear in Q through the load's two least upsets, reaches zero, and between two loads it takes the threshold from a monotone cubic in load through the thresholds of the loads around them. Every interval between two loads is probed at its middle load at 1.005 times that threshold and at four other charges, a load is added where a probe misses, and the intervals beside it are probed in turn, each round judging the earlier probes again, until no probe misses. A table with an interval left unprobed is left out. Every interval between two neighbouring runs of a load, near the onset as well as between listed charges, is checked by a run at its middle charge, which is kept, and its halves checked in turn, where the straight line in ln Q misses it by half the held-out bound. Where the onset leaves the charge list between two loads, the load where the largest charge just upsets is bisected and tabled. Each table is held to 40 held-out points of its own within 5% or 2 ps, the specification's bound, a quarter of them in the last load interval, and to fixed cases, those of the review of the onset tables and those found later between a table's runs, and a cell that misses one is left out of every transient analysis. Eight are left out now and stand in `signoff/pending`. Six points just above the threshold between two loads, from a probe of the tables before, miss by 5.6 to 8.5%, and as fixed cases they leave sky130 inv_1, nand2_1 and a21oi_1 and sg13g2 nor3_1 out. sg13g2 a21oi_1 and xor2_1 miss a probe of the tables before between records at 1 and 23.4 fF by 5.9%, sg13g2 mux2_1 misses two held-out points of the tables before in the onset band, the worst by -6.81 ps (-5.13%), and sky130 mux2_1 passes every case but ran out of probe rounds with two intervals unprobed. With sky130 inv_1 and nand2_1 left out no sky130 typical path has a strike run or a model figure of its critical charge, and the strike check of `make test` fails until the lookup meets those cases. Each upset records its width, amplitude and the transitions of its leading and trailing edges. Widths and transitions are written to 0.01 ps and amplitudes to 0.1 mV, so `make pulse` in a fresh clone reproduces every committed table byte for byte. A strike on the first stage of every typical path is carried to its end by eq (2) of the reference paper, by a second model that carries both edges with the fit's delays, and by ngspice on the path decks. They are compared with no pass mark, beside the paper's Table 3, whose rows are bisected into the regime where eq (2) attenuates (`make study`, `studies/KIT/CORNER/DESIGN.strike` and `nand2_chain.table3`). Every typical path of the adder and the seven-cell chain on both kits has its critical charge, the least charge on its first stage for which its end crosses VDD/2. It is found by bisection with the launching input at 0 and at 1 and held by direct runs in a fresh ngspice (`make qcrit`, `studies/KIT/CORNER/DESIGN.qcrit`). Every `make test` bisects one path a kit afresh against its committed figure, holds every other path's committed figure by its direct runs, and fails where a committed path is no longer the path just timed. Beside it stands the model's own critical charge, bisected on the pulse table and eq (2) at each run. Everything else of the specification stands in `signoff/pending`.
 
 ## Set-up
 

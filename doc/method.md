@@ -220,12 +220,12 @@ The review of the onset tables ran 120 points at off-grid loads in decks of its 
 | fixed cases | the review's nine points (`tests/cases/pulse_review.csv`) and the points found later between a table's runs (`tests/cases/pulse_cases.csv`), run by every `make pulse` in the cell's last session and judged as held-out points. An earlier deck's width, where the file gives one, is kept for scale only, and the verdict is against our run. A case that misses leaves its cell out. A committed table whose cases are not the files' fails CI | `jetcor/pulsecases.tcl` |
 | rechecked from the file | every held-out point and case against the table, every probe whose interval no later load, repair run or kept check changed against its recorded lookup, and every passed check whose two runs are still neighbours. A probe that missed must have had its load added. An interval with an onset at both loads and no probe at its middle leaves the table out, naming the probe of the last round whose added load lies beside it, and fails CI where no such probe is found | `jetcor/pulsepoints.tcl`, `jetcor/pulseloads.tcl` |
 
-Results of the `make pulse` of 2026-12-22 that wrote these tables, JOBS=7 on 8 cores, with the code that commits them. sg13g2 mux2_1 was the longest job at 6416 s, the last 9 minutes on 4 cores beside a CI run, and sky130 mux2_1 took 5190 s. The cases of lines 53 to 63 came after that run, so every table but sky130 xor2_1 ran its cases session again alone with the same code, which changed nothing else in them. No held-out point missed, so no table made a repair round.
+Results of the `make pulse` of 2026-12-22 that wrote these tables, JOBS=7 on 8 cores, with the code that commits them. sg13g2 mux2_1 was the longest job at 6416 s, the last 9 minutes on 4 cores beside a CI run, and sky130 mux2_1 took 5190 s. The cases of lines 53 to 63 came after that run, so every table but sky130 xor2_1 ran its cases session again alone with the same code, which changed nothing else in them. Lines 64 to 69 came later still, and the four tables they name, sky130 inv_1, nand2_1 and a21oi_1 and sg13g2 nor3_1, ran their cases session again on 2026-12-23, which added the new cases and changed nothing else. No held-out point missed, so no table made a repair round.
 
 | kit | entry-loads with an onset | runs made | probes run | probes missed | loads added by probes | boundary loads, their runs | held-out points drawn | held out at the end | in the onset band | loads added by repair | fixed cases passed | cells left out |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130A | 881 of 1747 | 40193 | 5848 | 615 | 392 | 11, 77 | 280 | 280 | 140 | 0 | 37 of 37 | mux2_1 |
-| ihp-sg13g2 | 1035 of 1844 | 46414 | 6858 | 675 | 489 | 11, 66 | 280 | 280 | 140 | 0 | 30 of 34 | a21oi_1, mux2_1, xor2_1 |
+| sky130A | 881 of 1747 | 40193 | 5848 | 615 | 392 | 11, 77 | 280 | 280 | 140 | 0 | 37 of 41 | inv_1, nand2_1, a21oi_1, mux2_1 |
+| ihp-sg13g2 | 1035 of 1844 | 46414 | 6858 | 675 | 489 | 11, 66 | 280 | 280 | 140 | 0 | 30 of 36 | a21oi_1, mux2_1, nor3_1, xor2_1 |
 
 - **Rounds.** Every table but sky130 mux2_1 ends with no interval left unprobed. There the probe of round 5 at A0=1 S=1 A1=0 on a_505_21# through p-diffusion, 42.6394 fF and 90.3188 fC, passed, then missed when judged again at the start of round 8 by -3.14 ps (-7.27%). Its load was added in that last round, and the two intervals beside it were left unprobed, so the table is left out with that probe named. The reports give each cell's probes and misses by round.
 - **Points of the tables before.** The 21 points of 42a3971's tables that missed at 5% or 2 ps are fixed cases, lines 18 to 38, and twelve points of those tables that passed there and missed against 4b9816e's tables are lines 39 to 50. Each held-out point and probe of cf48d3f's tables that passed, judged against these tables at its recorded width, passes but three. Two are probes at 7.17398 fF and 81.9374 fC, read between records at 1 and 23.4 fF of sg13g2 a21oi_1 and xor2_1, 5.96% and 5.94% short. The third is a held-out point of sg13g2 mux2_1 at A0=0 S=0 A1=1 on net3, 15.6326 fF and 39.9777 fC in the band, 2.94 ps (7.07%) wide. They are fixed cases, lines 61 to 63, and leave those cells out. Lines 51 and 52, sky130 xor2_1 at 1.766 fF just above the onset, pass.
@@ -252,8 +252,8 @@ The review's nine points, each run by our deck at its load and charge and judged
 - **What the probes mended.** The review's worst point, sky130 mux2_1 at 99.41 fF and 43.05 fC, reads 608.80 ps against 609.22 ps in our run, and 30 fC there upsets. Line 6, sky130 nor3_1 at 41.4 fF and 211.0 fC just above the onset between two records, reads 37.85 ps against 37.95 ps.
 - **Along Q.** A probe's miss adds a load, and a load does not mend a miss along Q. The sg13g2 cases of lines 7 and 8 lie at 230 to 250 fF and 630 to 770 fC, where widths of 1.5 to 2.4 ns bend in ln Q between the listed 500 and 1000 fC. They pass since the checks of the next section put runs between those two charges.
 - **The band in sky130 mux2_1.** At A0=1 S=1 A1=0 on a_439_47# the onset moves from 23.75 fC at 83.32 fF to 24.53 fC at 94.11 fF. The three fixed cases inside that interval, lines 15 to 17, pass, the worst line 15 at 90.4242 fF and 24.3535 fC, 132.30 against 135.21 ps (-2.15%). Line 39 there passes too, 99.49 against 98.77 ps.
-- **The left-out cells in the transient analyses.** A path whose first stage's table is left out runs no strike in `make study` and has no model figure of its critical charge, and the report names it. Every typical path of both kits starts at inv_1 or nand2_1, whose tables pass, so every path has its strike study and its model figure.
-- **Just above the onset between two loads.** Near its threshold a load's width rises like the square root of the charge above it, to 60 ps within 0.4% on sky130 inv_1 at 53 fF, so a threshold read 0.06% low there reads 4 ps wide. On 2026-12-22 we ran the tables of 0707aa6 at 1.005 and 1.01 times their lookup's onset, at the middle load of every interval with an onset at both loads, with the decks of `make pulse`, 992 points in eight cells. The two runs at each middle put its threshold where the square of the width reaches zero. Against that, the chord through the two records' onsets read a median 0.05 to 0.10% off in each cell and at worst 0.5%, since the onset bends with load and each record's onset was the bisection's top. The monotone cubic through the records' thresholds, from those tables' runs, read a median 0.002 to 0.014% off. Judged against these tables at their recorded widths, 6 of the 924 points at loads that are no record here miss, by 5.6 to 8.5%, in the table below. They are not fixed cases. As cases they would leave sky130 inv_1 and nand2_1 out, the first stage of every sky130 typical path, and then the strike check of `make test` has no sky130 run to hold and fails. They stand as the next work on these tables. Lines 53 to 60 of the cases are the worst point of each cell against the tables of 0707aa6, and pass.
+- **The left-out cells in the transient analyses.** A path whose first stage's table is left out runs no strike in `make study` and has no model figure of its critical charge, and the report names it. Every typical path of both kits starts at inv_1 or nand2_1. On sg13g2 their tables pass, so every path has its strike study and its model figure. On sky130 both are left out, so no path has either, and the strike check of `make test` has no sky130 run to hold and fails.
+- **Just above the onset between two loads.** Near its threshold a load's width rises like the square root of the charge above it, to 60 ps within 0.4% on sky130 inv_1 at 53 fF, so a threshold read 0.06% low there reads 4 ps wide. On 2026-12-22 we ran the tables of 0707aa6 at 1.005 and 1.01 times their lookup's onset, at the middle load of every interval with an onset at both loads, with the decks of `make pulse`, 992 points in eight cells. The two runs at each middle put its threshold where the square of the width reaches zero. Against that, the chord through the two records' onsets read a median 0.05 to 0.10% off in each cell and at worst 0.5%, since the onset bends with load and each record's onset was the bisection's top. The monotone cubic through the records' thresholds, from those tables' runs, read a median 0.002 to 0.014% off. Judged against these tables at their recorded widths, 6 of the 924 points at loads that are no record here miss, by 5.6 to 8.5%, in the table below. They are fixed cases, lines 64 to 69, and leave sky130 inv_1, nand2_1 and a21oi_1 and sg13g2 nor3_1 out. Lines 53 to 60 of the cases are the worst point of each cell against the tables of 0707aa6, and pass.
 
 | cell | points | missed by 0707aa6 | on a record here | missed here | worst here, lookup against ngspice |
 |---|---|---|---|---|---|
@@ -416,7 +416,7 @@ Results of the `make test` of the clean-clone CI run of c6f94bd on 2 cores, from
 - **Early end.** `stop when` interrupts the transient at the first accepted point past VDD/2, and the control script goes on. Crossing runs end there, about half of a bisection's runs. On sg13g2's adder4 path 9 the bracket's top ran 573 ps of its 3455 ps window. The run's last point and the one before it are echoed, so an aborted run that merely stopped early cannot pass as a crossing.
 - **Six digits.** The direct deck writes its charges to six digits, so a run may lie a millionth inside its margin. The first run of `make qcrit` failed four paths that way (sg13g2 adder4 path 2, level 1: 126.258 fC against 126.25785 fC). The verdict allows 1e-5 of rounding, far inside the 5% margin.
 - **The fault.** With charges read as pC, the bisection's bottom strikes 10 fC and its top 1 nC. Every path's critical charge lies above 10 fC, so the bracket still holds and the search ends a thousand times low, 0.0868 fC and 0.0772 fC on sg13g2's adder4 path 3. Less 1 fC is no charge, so the lower run is not made, and the higher run at 1.087 fC does not cross. Both kits' faults check catches it by value. The anchor would miss by the same factor.
-- **The model's figure.** Bisected on the lookup, it no longer steps along the charge list. sky130's chain path 2 at level 1 is 66.37 fC against 63.64 fC in ngspice (+4.29%), where the stepped figure was 100 fC (+57%). The report names each level past 5% with what sets its figure. On every such level eq (2) carries the first stage's pulse to a stage whose d it does not pass just below the figure, mostly an xor2_1, and on sky130's adder paths at level 0 it keeps pulses that ngspice removes, so the figure lies 9 to 15% low. The study counts 356 later stages of sky130 and 292 of sg13g2 where ngspice's pulse is gone and eq (2)'s is not. The lookup meets its held-out points and fixed cases within 5% or 2 ps, and of 924 points just above the onset between two loads it misses six, three of them on the first stages' sky130 inv_1 and nand2_1 by up to 3.89 ps (Loads between the grid). So what is left is eq (2) and the first stage in the circuit, whose width near the onset departs from the table's plain capacitor load. The strike files now start at each first stage's threshold, where the table's width falls to zero, and 101 of sky130's 438 first stages and 110 of sg13g2's 435 lie past 5% of their tables.
+- **The model's figure.** Bisected on the lookup, it no longer steps along the charge list. sky130's chain path 2 at level 1 is 66.37 fC against 63.64 fC in ngspice (+4.29%), where the stepped figure was 100 fC (+57%). The report names each level past 5% with what sets its figure. On every such level eq (2) carries the first stage's pulse to a stage whose d it does not pass just below the figure, mostly an xor2_1, and on sky130's adder paths at level 0 it keeps pulses that ngspice removes, so the figure lies 9 to 15% low. The study counts 356 later stages of sky130 and 292 of sg13g2 where ngspice's pulse is gone and eq (2)'s is not. The lookup meets its held-out points within 5% or 2 ps, and six fixed cases just above the onset between two loads miss by 5.6 to 8.5%, three of them on the first stages' sky130 inv_1 and nand2_1 by up to 3.89 ps (Loads between the grid). Those cases leave sky130 inv_1 and nand2_1 out, so no sky130 path has a model figure now. So what is left is eq (2) and the first stage in the circuit, whose width near the onset departs from the table's plain capacitor load. The strike files now start at each first stage's threshold, where the table's width falls to zero, and 101 of sky130's 438 first stages and 110 of sg13g2's 435 lie past 5% of their tables.
 - **CI share (R6-4).** We ran both on 2 cores by taskset, JOBS=2, in one tree on 2026-12-21, after `make paths` at the typical corners. `make qcrit` took 239 s, 236 s of them the paths' sessions, and its second run wrote every study file with the same figures. `make qcrit-check` took 98 s, 95 s of them the paths' sessions. Its sessions summed 175 s of one core: the two bisections 18 s on sky130A and 15 s on ihp-sg13g2, and the direct processes 112 s and 30 s, where each of sky130A's loads the kit's models afresh.
 
 ## CI time
