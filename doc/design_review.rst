@@ -836,8 +836,8 @@ Found on the committed sky130 tables after the probes landed.
    * - WL-5
      - six points just above the threshold between two loads missed by 5.6 to 8.5% and were kept out of the cases
      - high
-     - fixed cases now; their four tables stay out until the lookup meets them
-     - cases lines 64 to 69, ``signoff/pending``
+     - fixed cases; knots between loads, refined where one strays 0.02% from its reading, carry the threshold
+     - cases lines 64 to 69, ``knot-plan-3``, ``knot-add-2``, ``knot-lookup-1``
 
 Planted faults
 --------------
@@ -896,6 +896,14 @@ Each fault is a patch under ``tests/faults/`` and a ``[[fault]]`` entry in the c
      - none: the patch changes ``jetcor/pulsetable.tcl``, which the tests read
      - ``make tests``, which must print ``lookup-9 the threshold between two records bends with its neighbours, past a boundary of the list fails``
      - by the tests on both kits' entries, in the same run. On a copy here 36 tests fail, ``lookup-9`` and the other lookups between two loads among them
+   * - ``knots_left_out_of_lookup``: the threshold between two records runs through the records alone
+     - none: the patch changes ``jetcor/pulsetable.tcl``, which the tests read
+     - ``make tests``, which must print ``knot-lookup-1 the threshold between two records runs through the knots between them``
+     - not yet by signoff. On a copy here ``knot-lookup-1`` and ``knot-lookup-2`` fail, and no other test
+   * - ``knots_never_stray``: no knot is taken to stray from its reading
+     - none: the patch changes ``jetcor/pulseknots.tcl``, which the tests read
+     - ``make tests``, which must print ``knot-plan-3 a knot that strays from its reading just past the tolerance, above or below it, gets the thirds of the gaps beside it, and one just inside gets none``
+     - not yet by signoff. On a copy here ``knot-plan-3``, ``knot-plan-5`` and ``knot-add-2`` fail, and no other test
    * - ``threshold_at_least_upset``: a record's threshold is its least upset
      - none: the patch changes ``jetcor/pulsetable.tcl``, which the tests read
      - ``make tests``, which must print ``threshold-1 a record's threshold where the square of its width reaches zero, read between it and the least upset``

@@ -1138,6 +1138,13 @@ proc jetcor::cli::pulse_tables {models kit_corners types pending} {
             if {[catch {
                 set table [jetcor::pulsetable::read $path]
                 jetcor::pulsecases::held $path $table [jetcor::pulsecases::all]
+                if {[dict get $table knot] ne [jetcor::pulseknots::inputs]} {
+                    error "$path: knots placed by {[dict get $table knot]}, where the method sets {[jetcor::pulseknots::inputs]}"
+                }
+                set wanting [jetcor::pulseknots::plan $table]
+                if {[llength $wanting]} {
+                    error "$path: [llength $wanting] knots of the method are missing, the first in entry [dict get [lindex $wanting 0] entry] at [dict get [lindex $wanting 0] load_fF] fF"
+                }
                 set missed [jetcor::pulsepoints::recheck $path $table]
             } message]} {
                 lappend problems $message

@@ -65,7 +65,7 @@ proc jetcor::write_generated {path comment content long} {
     return $path
 }
 
-foreach part {kit cells libhead netlist deck measure sessions fit model table grid heldout liberty histogram corners paths pathdeck timedpath logic pincap strike pulse pulsetable pulsepoints pulseloads pulsecharges pulsecases pulsecheck pulsereport strikedeck propagation study studyreport table3 qcrit direct qcritreport plain kitpaths} {
+foreach part {kit cells libhead netlist deck measure sessions fit model table grid heldout liberty histogram corners paths pathdeck timedpath logic pincap strike pulse pulsetable pulsepoints pulseloads pulseknots pulsecharges pulsecases pulsecheck pulsereport strikedeck propagation study studyreport table3 qcrit direct qcritreport plain kitpaths} {
     set path [file join $jetcor::root jetcor $part.tcl]
     if {![file isfile $path]} {
         error "jetcor: part '$part' is missing, no $path"

@@ -669,7 +669,7 @@ proc jetcor::pulse::parse {log entries loads charges vdd header onset_inputs} {
             lappend records $record
         }
         set sensitive [expr {[llength $records] && [llength [dict get [lindex $records 0] runs]] > 0}]
-        lappend results [dict merge $entry [dict create sensitive $sensitive loads $records]]
+        lappend results [dict merge $entry [dict create sensitive $sensitive loads $records knots {}]]
         incr index
     }
     if {$consumed != [dict size [dict get $collected facts]]} {
@@ -745,6 +745,11 @@ proc jetcor::pulse::counts {table} {
         }
     }
     incr made [llength [dict get $table checks]]
+    foreach entry [dict get $table entries] {
+        foreach knot [dict get $entry knots] {
+            incr made [llength [dict get $knot runs]]
+        }
+    }
     return [dict create made $made again $again skipped $skipped]
 }
 
@@ -862,11 +867,10 @@ proc jetcor::pulse::repair {table plan round folder context} {
 }
 
 # One cell's pulse table at one corner: the table session at the grid loads, the boundary loads of
-# intervals left open, rounds of probes between the loads, then held-out points and for a bounded
-# count of rounds the loads of missed points added and probed and new points drawn beside them,
-# and last the fixed cases of the cell. Each session runs in its own folder of the cell's run
-# folder, one after the other. A cell that fails writes no table; a cell whose points or cases
-# still miss writes its table, which no transient analysis reads.
+# intervals left open and rounds of probes between the loads, then the rest that finish makes.
+# Each session runs in its own folder of the cell's run folder, one after the other. A cell that
+# fails writes no table; a cell whose points or cases still miss writes its table, which no
+# transient analysis reads.
 proc jetcor::pulse::characterise {kit corner cell models} {
     set started [clock milliseconds]
     set path [table_path $models $kit $corner $cell]
@@ -903,12 +907,32 @@ proc jetcor::pulse::characterise {kit corner cell models} {
         type [jetcor::kit::cell_type $kit $cell] vdd $vdd temp [jetcor::kit::corner $kit $corner temp] \
         output $output strike [jetcor::strike::inputs] edges [edge_inputs $header] \
         window [dict create window_ps $jetcor::pulse::window_ps retries $jetcor::pulse::retries return_V $jetcor::pulse::return_volts] \
-        onset $onset heldout [jetcor::pulsepoints::inputs] probe [jetcor::pulseloads::probe_inputs] \
+        onset $onset heldout [jetcor::pulsepoints::inputs] probe [jetcor::pulseloads::probe_inputs] knot [jetcor::pulseknots::inputs] \
         boundary [jetcor::pulseloads::boundary_inputs] check [jetcor::pulsecharges::inputs] \
-        charges_fC $charges loads_fF $loads entries $results boundaries {} probes {} checks {} points {} repairs {} cases {} runs {}]
+        charges_fC $charges loads_fF $loads entries $results boundaries {} probes {} knot_loads {} checks {} points {} repairs {} cases {} runs {}]
 
     # boundaries and probes
     set table [jetcor::pulseloads::add_loads $table {} grid 0 [file join $folder grid] $context]
+    set table [jetcor::pulseloads::probe $table $folder $context]
+    return [finish $table $folder $context $path $started]
+}
+
+# The rest of one cell's table once its probes settle: the knots between its loads, probes judged
+# again against them, then held-out points and for a bounded count of rounds the loads of missed
+# points added, knotted and probed and new points drawn beside them, and last the fixed cases of
+# the cell. Loads added from the knots on get knots of their own. Writes the table and the
+# cell's facts.
+proc jetcor::pulse::finish {table folder context path started} {
+    set kit [dict get $context kit]
+    set corner [dict get $context corner]
+    set cell [dict get $context cell]
+    set text [dict get $context text]
+    set entries [dict get $context entries]
+    set header [dict get $context header]
+
+    # knots
+    dict set context knots 1
+    set table [jetcor::pulseloads::add_loads $table {} knot 0 [file join $folder knots] $context]
     set table [jetcor::pulseloads::probe $table $folder $context]
 
     # held-out points and repairs

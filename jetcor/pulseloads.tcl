@@ -283,9 +283,10 @@ proc jetcor::pulseloads::parse_boundaries {log open entries top_fC vdd header} {
 # SESSIONS
 
 # A cell's facts that each session of its table needs: kit, corner, cell, the netlist's text, the
-# entries with no loads, the header and the deck's first load
+# entries with no loads, the header and the deck's first load, and whether loads added from now
+# on get knots
 proc jetcor::pulseloads::context {kit corner cell text entries header first_fF} {
-    return [dict create kit $kit corner $corner cell $cell text $text entries $entries header $header first_fF $first_fF]
+    return [dict create kit $kit corner $corner cell $cell text $text entries $entries header $header first_fF $first_fF knots 0]
 }
 
 proc jetcor::pulseloads::session {context folder lines} {
@@ -296,7 +297,7 @@ proc jetcor::pulseloads::session {context folder lines} {
 }
 
 # Loads added to their entries in one session, each with its listed charges, onset and added
-# charges, and merged into the records in load order
+# charges, and merged into the records in load order. A knot on an added load gives way to it.
 proc jetcor::pulseloads::table_loads {table additions boundary folder context} {
     set entries [dict get $context entries]
     set header [dict get $context header]
@@ -328,21 +329,27 @@ proc jetcor::pulseloads::table_loads {table additions boundary folder context} {
             lappend records $record
         }
         set sorted [lsort -real -index 0 [lmap record $records {list [dict get $record load_fF] $record}]]
-        lappend merged [dict replace $entry loads [lmap pair $sorted {lindex $pair 1}]]
+        set loads [lmap pair $sorted {lindex $pair 0}]
+        set knots [lmap knot [dict get $entry knots] {expr {[dict get $knot load_fF] in $loads ? [continue] : $knot}}]
+        lappend merged [dict replace $entry loads [lmap pair $sorted {lindex $pair 1}] knots $knots]
     }
     return [dict replace $table entries $merged]
 }
 
 # Loads added to their entries, then a boundary load bisected and tabled in every interval that
 # is left open, so that every interval has an onset at both loads, at neither, or at a boundary
-# load, and last the checks along the charge axis of every record. Each boundary keeps the stage
-# and round that called for it.
+# load, then the knots of the new intervals once the knot stage has begun, and last the checks
+# along the charge axis of every record. Each boundary and knot keeps the stage and round that
+# called for it.
 proc jetcor::pulseloads::add_loads {table additions stage round folder context} {
     if {[llength $additions]} {
         set table [table_loads $table $additions 0 [file join $folder loads] $context]
     }
     set open [open_intervals $table]
     if {![llength $open]} {
+        if {[dict get $context knots]} {
+            set table [jetcor::pulseknots::add $table $stage $round $folder $context]
+        }
         return [jetcor::pulsecharges::refine $table [file join $folder checks] $context]
     }
 
@@ -372,6 +379,9 @@ proc jetcor::pulseloads::add_loads {table additions stage round folder context} 
     }
     if {[llength [open_intervals $table]]} {
         error "[dict get $table cell]: intervals still open after their boundary loads"
+    }
+    if {[dict get $context knots]} {
+        set table [jetcor::pulseknots::add $table $stage $round $folder $context]
     }
     return [jetcor::pulsecharges::refine $table [file join $folder checks] $context]
 }

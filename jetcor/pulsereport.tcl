@@ -201,19 +201,24 @@ proc jetcor::pulsereport::load_counts {table} {
             incr repair
         }
     }
-    return [dict create run $run missed $missed probe [llength $probe_loads] boundary [llength [dict get $table boundaries]] \
-        boundary_runs $steps repair $repair unborne [llength [jetcor::pulseloads::unborne $table]]]
+    set knots 0
+    foreach entry [dict get $table entries] {
+        incr knots [llength [dict get $entry knots]]
+    }
+    return [dict create run $run missed $missed probe [llength $probe_loads] knots $knots knot_loads [llength [dict get $table knot_loads]] \
+        boundary [llength [dict get $table boundaries]] boundary_runs $steps repair $repair unborne [llength [jetcor::pulseloads::unborne $table]]]
 }
 
 # One row per cell of its probes and added loads, and a row of the kit
 proc jetcor::pulsereport::load_rows {tables} {
     set rows {}
-    set sums {0 0 0 0 0 0 0}
+    set sums {0 0 0 0 0 0 0 0 0}
     foreach table $tables {
         set counts [load_counts $table]
         set run [dict get $counts run]
         set missed [dict get $counts missed]
         set values [list [tcl::mathop::+ {*}$run] [tcl::mathop::+ {*}$missed] [dict get $counts probe] \
+            [dict get $counts knots] [dict get $counts knot_loads] \
             [dict get $counts boundary] [dict get $counts boundary_runs] [dict get $counts repair] [dict get $counts unborne]]
         lappend rows [list [dict get $table type] [join $run " / "] [join $missed " / "] {*}$values]
         set sums [lmap sum $sums value $values {expr {$sum + $value}}]
@@ -434,13 +439,13 @@ proc jetcor::pulsereport::left_out {tables summaries} {
 proc jetcor::pulsereport::stated {tables} {
     set first [lindex $tables 0]
     foreach table [lrange $tables 1 end] {
-        foreach key {strike window onset heldout probe boundary charges_fC} {
+        foreach key {strike window onset heldout probe knot boundary charges_fC} {
             if {[dict get $table $key] ne [dict get $first $key]} {
                 error "[dict get $table cell] states $key {[dict get $table $key]}, [dict get $first cell] {[dict get $first $key]}"
             }
         }
     }
-    return [dict filter $first key strike window onset heldout probe boundary charges_fC]
+    return [dict filter $first key strike window onset heldout probe knot boundary charges_fC]
 }
 
 # Rows of the stated inputs of a kit's tables
@@ -461,6 +466,7 @@ proc jetcor::pulsereport::input_rows {kit inputs} {
         [list "onset tolerance, break to onset" "[dict get $onset tolerance_pct]% of the break or Q_s/20 = [jetcor::strike::number [expr {$qs / 20.0}]] fC, whichever is smaller, in at most [dict get $onset steps] bisection steps"] \
         [list "charges added above the onset" "[dict get $onset added] geometric in each of the [dict get $onset intervals] listed intervals above it, the first from the onset to the next listed charge"] \
         [list "probes" "at the geometric middle of each load interval with an onset at both loads, at [join [dict get $inputs probe ratios] {, }] times the threshold read there, within the charge list, in every such interval not yet probed; a load added where one misses, for at most [dict get $inputs probe rounds] rounds after the grid and after each repair round"] \
+        [list "knots" "at shares [join [lmap place [dict get $inputs knot places] {format %.3g $place}] { and }] along ln C of each load interval whose two thresholds lie within the list, once the probes settle, each run at [join [dict get $inputs knot ratios] {, }] times the threshold read there, its threshold where the square of the width, linear in Q through its two least upsets, reaches zero. The lookup's threshold between two loads runs through them. A knot more than [dict get $inputs knot tolerance_pct]% from its reading gets knots at the same shares of the gaps to its nearest record or knot no deeper on either side, down to depth [dict get $inputs knot depth]. A knot with fewer than two upsets adds its load as a record, with no knots beside it; at most [dict get $inputs knot passes] passes"] \
         [list "boundary loads" "where one load of an interval upsets within the list and the other does not, the load where the largest listed charge just upsets, bisected on ln C to [dict get $inputs boundary pct]% in at most [dict get $inputs boundary steps] steps, and tabled"] \
         [list "held-out points a cell" "[dict get $heldout count] drawn with seed [dict get $heldout seed], [dict get $heldout last] of them in the last grid load interval, half of each part in the band between two loads' onsets"] \
         [list "held-out bound" "the lookup's upset verdict, and its width within [dict get $heldout bound_pct]% or [dict get $heldout bound_ps] ps of ngspice's"] \
@@ -584,9 +590,9 @@ proc jetcor::pulsereport::lines {kit tables png points_png} {
 
     lappend lines "### Loads between the grid"
     lappend lines ""
-    lappend lines "Per cell: the probes run and missed in each round, numbered on through the rounds after each repair round, the loads they added, the boundary loads with their bisection runs, and the loads a held-out point's repair added. A probe that missed in the last round a pass allows leaves the intervals beside its load unprobed, and its table out. Each added load has its own listed charges, onset and added charges, counted among the runs made above."
+    lappend lines "Per cell: the probes run and missed in each round, numbered on through the rounds after each repair round, the loads they added, the knots between the loads and the loads added where a knot got fewer than two upsets, the boundary loads with their bisection runs, and the loads a held-out point's repair added. A probe that missed in the last round a pass allows leaves the intervals beside its load unprobed, and its table out. Each added load has its own listed charges, onset and added charges, counted among the runs made above. A knot's runs count among each cell's runs made in the first table of this section."
     lappend lines ""
-    lappend lines {*}[jetcor::report::markdown_table {cell {probes by round} {missed by round} probes missed {loads added by probes} {boundary loads} {boundary runs} {loads added by repair} {missed beside an unprobed interval}} [load_rows $tables]]
+    lappend lines {*}[jetcor::report::markdown_table {cell {probes by round} {missed by round} probes missed {loads added by probes} knots {loads added by knots} {boundary loads} {boundary runs} {loads added by repair} {missed beside an unprobed interval}} [load_rows $tables]]
     lappend lines ""
 
     lappend lines "### Charges between the runs"

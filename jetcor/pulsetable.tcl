@@ -1,8 +1,8 @@
 namespace eval jetcor::pulsetable {
-    variable format jetcor-pulse-7
+    variable format jetcor-pulse-8
     variable required {
         format generator kit library corner cell type vdd temp output strike edges window onset heldout
-        probe boundary check charges_fC loads_fF entries boundaries probes checks points repairs cases runs
+        probe knot boundary check charges_fC loads_fF entries boundaries probes knot_loads checks points repairs cases runs
     }
     # Fresh tables against committed ones: widths and edge transitions within 0.5% or 0.5 ps,
     # amplitudes within 0.5% or 0.5 mV
@@ -267,7 +267,7 @@ proc jetcor::pulsetable::check {path table} {
     set index 0
     foreach entry [dict get $table entries] {
         set where "$path: entry $index"
-        check_keys $where $entry {bias rest net diffusion sensitive loads}
+        check_keys $where $entry {bias rest net diffusion sensitive loads knots}
         if {[dict get $entry rest] ni {0 1} || [dict get $entry diffusion] ni {n p} || [dict get $entry sensitive] ni {0 1}} {
             error "$where: garbled rest, diffusion or sensitive"
         }
@@ -289,6 +289,7 @@ proc jetcor::pulsetable::check {path table} {
         if {[llength $grid] != [llength $loads] || [lmap load $grid {expr {double($load)}}] ne [lmap load $loads {expr {double($load)}}]} {
             error "$where: grid loads {$grid} fF are not loads_fF {$loads}"
         }
+        jetcor::pulseknots::check $where $entry $charges
         set upset [expr {[llength [dict get [lindex [dict get $entry loads] 0] runs]] > 0}]
         if {$upset != [dict get $entry sensitive]} {
             error "$where: sensitive is [dict get $entry sensitive], but the largest charge at the smallest load [expr {$upset ? {upsets} : {does not upset}}]"
@@ -303,6 +304,8 @@ proc jetcor::pulsetable::check {path table} {
 
     # probes, boundaries and fixed cases
     check_keys "$path: probe" [dict get $table probe] {ratios rounds}
+    check_keys "$path: knot" [dict get $table knot] {places ratios passes}
+    jetcor::pulseknots::check_loads $path $table
     check_keys "$path: boundary" [dict get $table boundary] {pct steps}
     set number 0
     foreach probe [dict get $table probes] {
@@ -573,9 +576,9 @@ proc jetcor::pulsetable::bounded {low high} {
 }
 
 # The threshold of an entry between two of its records, a monotone cubic in load through the
-# thresholds of the unbroken run of records around them that upset within the list, so that the
-# bend of the threshold over load, which a chord misses by up to a few tenths of a percent, is
-# read from the neighbours
+# thresholds of the unbroken run of records around them that upset within the list and of the
+# knots among those records, so that the bend of the threshold over load is read from its
+# neighbours and the knots
 proc jetcor::pulsetable::threshold_between {entry low load_fF} {
     set records [dict get $entry loads]
     set loads [lmap record $records {dict get $record load_fF}]
@@ -588,8 +591,10 @@ proc jetcor::pulsetable::threshold_between {entry low load_fF} {
     while {$last < [llength $records] - 1 && [usable [lindex $records $last+1]]} {
         incr last
     }
-    set run [lrange $records $first $last]
-    return [monotone [lmap record $run {dict get $record load_fF}] [lmap record $run {threshold $record}] $load_fF]
+    set points [lmap record [lrange $records $first $last] {list [dict get $record load_fF] [threshold $record]}]
+    lappend points {*}[jetcor::pulseknots::between $entry [lindex $loads $first] [lindex $loads $last]]
+    set points [lsort -real -index 0 $points]
+    return [monotone [lmap point $points {lindex $point 0}] [lmap point $points {lindex $point 1}] $load_fF]
 }
 
 # Whether a record's threshold lies within the list
@@ -701,7 +706,7 @@ proc jetcor::pulsetable::differences {fresh committed} {
     variable compare_ps
     variable compare_volts
     set found {}
-    foreach key {cell corner charges_fC loads_fF strike edges onset heldout probe boundary check} {
+    foreach key {cell corner charges_fC loads_fF strike edges onset heldout probe knot boundary check} {
         if {[dict get $fresh $key] ne [dict get $committed $key]} {
             lappend found "$key is {[dict get $fresh $key]}, committed {[dict get $committed $key]}"
         }
@@ -767,15 +772,45 @@ proc jetcor::pulsetable::differences {fresh committed} {
                 }
             }
         }
+        lappend found {*}[knot_differences $name [dict get $entry knots] [dict get $other knots]]
     }
 
     # probes, held-out points and fixed cases
     foreach {key name} {probes probe checks check points {held-out point} cases {fixed case}} {
         lappend found {*}[point_differences $key $name [dict get $fresh $key] [dict get $committed $key]]
     }
-    foreach key {boundaries repairs} {
+    foreach key {boundaries repairs knot_loads} {
         if {[dict get $fresh $key] ne [dict get $committed $key]} {
             lappend found "$key {[dict get $fresh $key]}, committed {[dict get $committed $key]}"
+        }
+    }
+    return $found
+}
+
+# Differences of an entry's fresh knots from committed ones: the same loads and charges, the
+# same upsets and widths within the bounds
+proc jetcor::pulsetable::knot_differences {name knots their_knots} {
+    variable compare_ps
+    set ours [lmap knot $knots {dict get $knot load_fF}]
+    set theirs [lmap knot $their_knots {dict get $knot load_fF}]
+    if {$ours ne $theirs} {
+        return [list "$name: knots at {$ours} fF, committed {$theirs} fF"]
+    }
+    set found {}
+    foreach knot $knots other $their_knots {
+        set at "$name: knot at [dict get $knot load_fF] fF"
+        set charges [lmap run [dict get $knot runs] {dict get $run charge_fC}]
+        set their_charges [lmap run [dict get $other runs] {dict get $run charge_fC}]
+        if {$charges ne $their_charges} {
+            lappend found "$at: runs at {$charges} fC, committed {$their_charges} fC"
+            continue
+        }
+        foreach run [dict get $knot runs] run_other [dict get $other runs] {
+            if {[dict get $run upset] != [dict get $run_other upset]} {
+                lappend found "$at, [dict get $run charge_fC] fC: upset [dict get $run upset], committed [dict get $run_other upset]"
+            } elseif {[apart [dict get $run width_ps] [dict get $run_other width_ps] $compare_ps]} {
+                lappend found "$at, [dict get $run charge_fC] fC: width [dict get $run width_ps] ps, committed [dict get $run_other width_ps] ps"
+            }
         }
     }
     return $found

@@ -29,14 +29,14 @@ proc lookup_table {} {
         [hand_record 10 {{100 300 11 50 1.0 listed} {80 150 13 55 0.9 added} {64 50 16 60 0.64 bisection}} 63.8 50 100 8 11] \
         [hand_record 20 {{100 200 14 65 0.9 listed} {89.4427 120 16 70 0.8 added} {80 30 19 75 0.61 bisection}} 79.8 50 100 8 11] \
         [dict create load_fF 40 grid 1 boundary 0 runs {} break {charge_fC 100 amplitude_V 0.3 attempts 1 kind listed} bisection {} made 1]]
-    set table [dict create format jetcor-pulse-7 generator test kit ihp-sg13g2 library sg13g2_stdcell \
+    set table [dict create format jetcor-pulse-8 generator test kit ihp-sg13g2 library sg13g2_stdcell \
         corner typ_1p20V_25C cell hand type inv_1 vdd 1.2 temp 25 output Y strike [jetcor::strike::inputs] \
         edges [jetcor::pulse::edge_inputs $::hand_header] window {window_ps 2000.0 retries 3 return_V 0.01} \
-        onset {qs_fC 5.0 tolerance_pct 1.0 steps 24 near 0 added 1 intervals 1} heldout [jetcor::pulsepoints::inputs] probe [jetcor::pulseloads::probe_inputs] boundary [jetcor::pulseloads::boundary_inputs] check [jetcor::pulsecharges::inputs] \
+        onset {qs_fC 5.0 tolerance_pct 1.0 steps 24 near 0 added 1 intervals 1} heldout [jetcor::pulsepoints::inputs] probe [jetcor::pulseloads::probe_inputs] knot [jetcor::pulseknots::inputs] boundary [jetcor::pulseloads::boundary_inputs] check [jetcor::pulsecharges::inputs] \
         charges_fC {100 50 20 10 5} loads_fF {10 20 40} \
-        entries [list [dict create bias {A 0} rest 1 net Y diffusion n sensitive 1 loads $zero] \
-            [dict create bias {A 1} rest 0 net Y diffusion p sensitive 1 loads $one]] \
-        boundaries {} probes {} checks {} points {} repairs {} cases {} runs {made 57 again 0 skipped 16}]
+        entries [list [dict create bias {A 0} rest 1 net Y diffusion n sensitive 1 loads $zero knots {}] \
+            [dict create bias {A 1} rest 0 net Y diffusion p sensitive 1 loads $one knots {}]] \
+        boundaries {} probes {} knot_loads {} checks {} points {} repairs {} cases {} runs {made 57 again 0 skipped 16}]
     return [jetcor::pulsetable::check lookup $table]
 }
 
@@ -64,6 +64,25 @@ proc checked_fully {table} {
     }]
     dict lappend table checks {*}$checks
     return $table
+}
+
+# A table as the knot passes leave it: each planned knot run at the square law 900 ps^2/fC
+# above the threshold read there, so that its runs give that threshold back, and its held-out
+# points judged again
+proc knotted_fully {table} {
+    set entries [dict get $table entries]
+    foreach knot [jetcor::pulseknots::plan $table] {
+        set runs [lmap charge [dict get $knot charges_fC] {
+            dict create charge_fC $charge upset 1 width_ps [format %.2f [expr {sqrt(900 * ($charge - [dict get $knot read_fC]))}]]
+        }]
+        set index [dict get $knot entry]
+        set entry [lindex $entries $index]
+        set knots [concat [dict get $entry knots] [list [dict create load_fF [dict get $knot load_fF] stage knot round 0 \
+            depth [dict get $knot depth] read_fC [dict get $knot read_fC] threshold_fC [jetcor::pulseknots::threshold $runs] runs $runs]]]
+        lset entries $index [dict replace $entry knots [lsort -real -index 1 $knots]]
+    }
+    set table [dict replace $table entries $entries]
+    return [dict replace $table points [lmap point [dict get $table points] {jetcor::pulsepoints::judge $table $point}]]
 }
 
 # A table as the probe and check rounds leave it when nothing missed

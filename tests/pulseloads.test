@@ -396,10 +396,10 @@ test draw-last-2 {a table with no interval of two onsets in its last grid load i
 
 # FIXED CASES
 
-test cases-1 {the review's nine points and the sixty-eight found later, each with its bias, net, diffusion, load and charge, and an empty earlier width} {
+test cases-1 {the review's nine points and the ninety-three found later, each with its bias, net, diffusion, load and charge, and an empty earlier width} {
     set read [jetcor::pulsecases::all]
     list [llength $read] [lindex $read 0] [lindex $read 13] [lsort -unique [lmap case $read {dict get $case cell}]]
-} {77 {name {pulse_review line 2} kit sky130A cell sky130_fd_sc_hd__mux2_1 bias {A0 0 S 0 A1 0} net a_76_199# diffusion n load_fF 99.41 charge_fC 43.05 reference_ps 609.21} {name {pulse_cases line 6} kit sky130A cell sky130_fd_sc_hd__inv_1 bias {A 0} net Y diffusion n load_fF 162.73 charge_fC 639.83 reference_ps {}} {sg13g2_a21oi_1 sg13g2_inv_1 sg13g2_inv_8 sg13g2_mux2_1 sg13g2_nand2_1 sg13g2_nor3_1 sg13g2_xor2_1 sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor3_1 sky130_fd_sc_hd__xor2_1}}
+} {102 {name {pulse_review line 2} kit sky130A cell sky130_fd_sc_hd__mux2_1 bias {A0 0 S 0 A1 0} net a_76_199# diffusion n load_fF 99.41 charge_fC 43.05 reference_ps 609.21} {name {pulse_cases line 6} kit sky130A cell sky130_fd_sc_hd__inv_1 bias {A 0} net Y diffusion n load_fF 162.73 charge_fC 639.83 reference_ps {}} {sg13g2_a21oi_1 sg13g2_inv_1 sg13g2_inv_8 sg13g2_mux2_1 sg13g2_nand2_1 sg13g2_nor3_1 sg13g2_xor2_1 sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor3_1 sky130_fd_sc_hd__xor2_1}}
 
 test cases-2 {a garbled bias, diffusion, load or header, and a missing file, fail} {
     set header "kit,cell,bias,net,diffusion,load_fF,charge_fC,reference_ps"
@@ -459,14 +459,18 @@ test cases-6 {a fixed case that misses on a record's load is named as the worst 
 # Round 1: three probes, one missed at 14.1421 fF, whose load was added with its interval's other
 # probe, and six that pass in the intervals left; round 2: one probe that passed. Two boundaries
 # of 6 and 8 runs, and one repair by load.
-test report-loads-1 {probes by round, the loads they added once each, boundary loads with their runs and repairs by load} {
+test report-loads-1 {probes by round, the loads they added once each, knots and the loads they added, boundary loads with their runs and repairs by load} {
     set probes [list \
         [dict merge [probe 0 14.1421 20.3378 0 3.2] {added 1}] [dict merge [probe 0 14.1421 31.1294 200 204] {added 1}] \
         [dict merge [probe 0 28.2843 44.3497 0 0] {added 0}] [dict merge [probe 0 12 15 100 101] {round 2 added 0}]]
     set table [dict replace [finished [dict replace $bounded probes $probes]] repairs {{round 1 entry 0 load_fF 15 by load} {round 1 entry 0 load_fF 25 by charge}} \
-        boundaries {{stage grid round 0 entry 1 from_fF 20 to_fF 40 load_fF 30 far_fF 30.2 steps 6} {stage probe round 1 entry 1 from_fF 20 to_fF 40 load_fF 30 far_fF 30.2 steps 8}}]
+        boundaries {{stage grid round 0 entry 1 from_fF 20 to_fF 40 load_fF 30 far_fF 30.2 steps 6} {stage probe round 1 entry 1 from_fF 20 to_fF 40 load_fF 30 far_fF 30.2 steps 8}} \
+        knot_loads {{stage grid round 0 entry 0 load_fF 20}}]
+    set entry [lindex [dict get $table entries] 0]
+    dict set entry knots {{load_fF 12.6 threshold_fC 18} {load_fF 15.9 threshold_fC 24.3} {load_fF 25.2 threshold_fC 40.9}}
+    set table [dict replace $table entries [lreplace [dict get $table entries] 0 0 $entry]]
     list [jetcor::pulsereport::load_counts $table] [jetcor::pulsereport::load_rows [list $table $table]]
-} {{run {9 1} missed {1 0} probe 1 boundary 2 boundary_runs 14 repair 1 unborne 0} {{inv_1 {9 / 1} {1 / 0} 10 1 1 2 14 1 0} {inv_1 {9 / 1} {1 / 0} 10 1 1 2 14 1 0} {{all cells} - - 20 2 2 4 28 2 0}}}
+} {{run {9 1} missed {1 0} probe 1 knots 3 knot_loads 1 boundary 2 boundary_runs 14 repair 1 unborne 0} {{inv_1 {9 / 1} {1 / 0} 10 1 1 3 1 2 14 1 0} {inv_1 {9 / 1} {1 / 0} 10 1 1 3 1 2 14 1 0} {{all cells} - - 20 2 2 6 2 4 28 2 0}}}
 
 # STACK NET
 

@@ -186,14 +186,14 @@ proc pulse_table {type points {repaired 0} {gaps {0.2 0.2 0.2}}} {
         set records [linsert $records 2 [pulse_record 30 55.1 135 0.2 0]]
         set repairs {{round 1 entry 0 load_fF 30 by load}}
     }
-    set upset [dict create bias {A 0} rest 1 net Y diffusion n sensitive 1 loads $records]
-    set quiet [dict create bias {A 1} rest 0 net Y diffusion p sensitive 0 loads [lmap load {10 20 40} {quiet_record $load}]]
-    set table [dict create format jetcor-pulse-7 generator test kit sky130A library sky130_fd_sc_hd corner tt_025C_1v80 \
+    set upset [dict create bias {A 0} rest 1 net Y diffusion n sensitive 1 loads $records knots {}]
+    set quiet [dict create bias {A 1} rest 0 net Y diffusion p sensitive 0 loads [lmap load {10 20 40} {quiet_record $load}] knots {}]
+    set table [dict create format jetcor-pulse-8 generator test kit sky130A library sky130_fd_sc_hd corner tt_025C_1v80 \
         cell [jetcor::kit::cell_name sky130A $type] type $type vdd 1.8 temp 25 output Y \
         strike {tau_a_ps 200.0 tau_b_ps 50.0 delay_ps 100.0 step_ps 2.0} edges {} \
         window {window_ps 2000.0 retries 3 return_V 0.01} onset $::pulse_onset \
         heldout {seed 25 count 10 last 0 band 5 bound_pct 5.0 bound_ps 2.0 rounds 2} \
-        probe [jetcor::pulseloads::probe_inputs] boundary [jetcor::pulseloads::boundary_inputs] check [jetcor::pulsecharges::inputs] charges_fC $::pulse_charges loads_fF {10 20 40} entries [list $upset $quiet] boundaries {} probes {} checks {} points {} repairs $repairs cases {} runs {}]
+        probe [jetcor::pulseloads::probe_inputs] knot [jetcor::pulseknots::inputs] boundary [jetcor::pulseloads::boundary_inputs] check [jetcor::pulsecharges::inputs] charges_fC $::pulse_charges loads_fF {10 20 40} entries [list $upset $quiet] boundaries {} probes {} knot_loads {} checks {} points {} repairs $repairs cases {} runs {}]
     set table [finished $table]
     dict set table runs [jetcor::pulse::counts $table]
     set judged {}
@@ -317,7 +317,7 @@ test pulse-report-10 {inputs stated alike by every table are given once; a table
     set rows [jetcor::pulsereport::input_rows sky130A [jetcor::pulsereport::stated [list $first $second]]]
     set other [dict replace $second onset [dict replace $::pulse_onset qs_fC 10.0]]
     list [lrange $rows 6 end] [catch {jetcor::pulsereport::stated [list $first $other]} message] $message
-} -result {{{{Q_s of sky130A (stated, its source in `doc/method.md`)} {5.0 fC}} {{onset tolerance, break to onset} {1.0% of the break or Q_s/20 = 0.25 fC, whichever is smaller, in at most 24 bisection steps}} {{charges added above the onset} {4 geometric in each of the 2 listed intervals above it, the first from the onset to the next listed charge}} {probes {at the geometric middle of each load interval with an onset at both loads, at 0.98, 1.005, 1.02, 1.5, 3 times the threshold read there, within the charge list, in every such interval not yet probed; a load added where one misses, for at most 8 rounds after the grid and after each repair round}} {{boundary loads} {where one load of an interval upsets within the list and the other does not, the load where the largest listed charge just upsets, bisected on ln C to 1.0% in at most 12 steps, and tabled}} {{held-out points a cell} {10 drawn with seed 25, 0 of them in the last grid load interval, half of each part in the band between two loads' onsets}} {{held-out bound} {the lookup's upset verdict, and its width within 5.0% or 2.0 ps of ngspice's}} {{repair rounds} {at most 2}}} 1 {sky130_fd_sc_hd__nand2_1 states onset {qs_fC 10.0 tolerance_pct 1.0 steps 24 near 0 added 4 intervals 2}, sky130_fd_sc_hd__inv_1 {qs_fC 5.0 tolerance_pct 1.0 steps 24 near 0 added 4 intervals 2}}}
+} -result {{{{Q_s of sky130A (stated, its source in `doc/method.md`)} {5.0 fC}} {{onset tolerance, break to onset} {1.0% of the break or Q_s/20 = 0.25 fC, whichever is smaller, in at most 24 bisection steps}} {{charges added above the onset} {4 geometric in each of the 2 listed intervals above it, the first from the onset to the next listed charge}} {probes {at the geometric middle of each load interval with an onset at both loads, at 0.98, 1.005, 1.02, 1.5, 3 times the threshold read there, within the charge list, in every such interval not yet probed; a load added where one misses, for at most 8 rounds after the grid and after each repair round}} {knots {at shares 0.333 and 0.667 along ln C of each load interval whose two thresholds lie within the list, once the probes settle, each run at 1.001, 1.002, 1.004, 1.01 times the threshold read there, its threshold where the square of the width, linear in Q through its two least upsets, reaches zero. The lookup's threshold between two loads runs through them. A knot more than 0.02% from its reading gets knots at the same shares of the gaps to its nearest record or knot no deeper on either side, down to depth 2. A knot with fewer than two upsets adds its load as a record, with no knots beside it; at most 4 passes}} {{boundary loads} {where one load of an interval upsets within the list and the other does not, the load where the largest listed charge just upsets, bisected on ln C to 1.0% in at most 12 steps, and tabled}} {{held-out points a cell} {10 drawn with seed 25, 0 of them in the last grid load interval, half of each part in the band between two loads' onsets}} {{held-out bound} {the lookup's upset verdict, and its width within 5.0% or 2.0 ps of ngspice's}} {{repair rounds} {at most 2}}} 1 {sky130_fd_sc_hd__nand2_1 states onset {qs_fC 10.0 tolerance_pct 1.0 steps 24 near 0 added 4 intervals 2}, sky130_fd_sc_hd__inv_1 {qs_fC 5.0 tolerance_pct 1.0 steps 24 near 0 added 4 intervals 2}}}
 
 test pulse-report-11 {the section of a kit with a cell left out names it, and one whose cells pass says none is; no table fails} -body {
     set passing [pulse_table inv_1 $passing_points]

@@ -214,26 +214,29 @@ The review of the onset tables ran 120 points at off-grid loads in decks of its 
 | probes | in each interval of two neighbouring records of an entry with an onset at both loads, runs at the geometric middle load at 0.98, 1.005, 1.02, 1.5 and 3 times the threshold that the lookup gives there. A charge past the largest listed charge or below the least is not run | `jetcor/pulseloads.tcl` |
 | judging a probe | as a held-out point, against the table as it stands in its round, and again at the start of every later round while it passed and still lies at the middle of an interval. The threshold between two records bends with the records beside them, so a load added two intervals away moves it. A probe that misses when judged again adds its load in that round, and where the rounds have run out its load is added without probes | `jetcor/pulseloads.tcl` |
 | rounds | each round probes every interval with no probe at its middle, so round 1 every interval and each later one the intervals beside the loads that the round before added. Where one probe of an interval misses, its middle load is added to the entry with its own listed charges, onset and added charges. Rounds go on until no interval is left unprobed, at most 8 after the grid's boundaries and 8 after each repair round, whose added loads are probed in turn. The probes stay in the table, each with its round, the lookup it met and whether its load was added | `jetcor/pulseloads.tcl` |
+| knots | once the probes settle, in each interval of two neighbouring records whose thresholds lie within the list, at its thirds along ln C. Each knot is runs at 1.001, 1.002, 1.004 and 1.01 times the threshold read there, within the list, in one session a pass. Its threshold is where the square of the width, linear in Q through its two least upsets, reaches zero, held above a charge that did not upset | `jetcor/pulseknots.tcl` |
+| knots that stray | a knot more than 0.02% from the threshold read there before it gets knots at the thirds of the two gaps to its nearest record or knot no deeper on either side, one level deeper, down to depth 2. A place with a knot within a sixth of its gap is taken. A knot with fewer than two upsets adds its load as a record, and the intervals beside that load get none. Loads that probes or repairs add after the knots get knots of their own | `jetcor/pulseknots.tcl` |
+| threshold between two loads | the monotone cubic in load through the thresholds of the unbroken run of records around them that upset within the list and of the knots among them. Above it each record is read at the same Q/threshold and the two are linear in load | `jetcor/pulsetable.tcl` |
 | boundary load | where one load of an interval upsets within the list and the other does not, the largest listed charge is run at the geometric middle of the two until they lie within 1% of each other, at most 12 steps, in a session of its own. The last load that upset is tabled as a boundary load, with its listed charges, onset and added charges | `jetcor/pulseloads.tcl` |
 | lookup past a boundary load | zero at every charge of the list, since the largest no longer upsets there | `jetcor/pulsetable.tcl` |
 | when | after the table session, and after every session that adds loads (a probe round, a repair), so that every interval has an onset at both loads, at neither, or at a boundary load | `jetcor/pulseloads.tcl` |
 | fixed cases | the review's nine points (`tests/cases/pulse_review.csv`) and the points found later between a table's runs (`tests/cases/pulse_cases.csv`), run by every `make pulse` in the cell's last session and judged as held-out points. An earlier deck's width, where the file gives one, is kept for scale only, and the verdict is against our run. A case that misses leaves its cell out. A committed table whose cases are not the files' fails CI | `jetcor/pulsecases.tcl` |
-| rechecked from the file | every held-out point and case against the table, every probe whose interval no later load, repair run or kept check changed against its recorded lookup, and every passed check whose two runs are still neighbours. A probe that missed must have had its load added. An interval with an onset at both loads and no probe at its middle leaves the table out, naming the probe of the last round whose added load lies beside it, and fails CI where no such probe is found | `jetcor/pulsepoints.tcl`, `jetcor/pulseloads.tcl` |
+| rechecked from the file | every knot's threshold against its runs, and a table missing a knot that the method places fails CI. Every held-out point and case against the table, every probe whose interval no later load, repair run or kept check changed against its recorded lookup, and every passed check whose two runs are still neighbours. A probe that missed must have had its load added. An interval with an onset at both loads and no probe at its middle leaves the table out, naming the probe of the last round whose added load lies beside it, and fails CI where no such probe is found | `jetcor/pulsepoints.tcl`, `jetcor/pulseloads.tcl` |
 
-Results of the `make pulse` of 2026-12-22 that wrote these tables, JOBS=7 on 8 cores, with the code that commits them. sg13g2 mux2_1 was the longest job at 6416 s, the last 9 minutes on 4 cores beside a CI run, and sky130 mux2_1 took 5190 s. The cases of lines 53 to 63 came after that run, so every table but sky130 xor2_1 ran its cases session again alone with the same code, which changed nothing else in them. Lines 64 to 69 came later still, and the four tables they name, sky130 inv_1, nand2_1 and a21oi_1 and sg13g2 nor3_1, ran their cases session again on 2026-12-23, which added the new cases and changed nothing else. No held-out point missed, so no table made a repair round.
+Results of the tables as committed. The `make pulse` of 2026-12-22 (JOBS=7 on 8 cores, sg13g2 mux2_1 the longest at 6416 s) made every stage up to the probes. On 2026-12-23 each table of that run was taken on from there with the code that commits it, through the knots, the probes judged again, the held-out points and the cases (`jetcor::pulse::finish`, seven jobs on 8 cores, sky130 mux2_1 the longest at 4346 s). The stages up to the probes are the same code, and no table of that run had a repair, so a table less its held-out points and cases is the state the knots start from. `make pulse` afresh from the grid gave inv_1 of both kits byte for byte as taken on (our runs of 2026-12-23). The cases of lines 70 to 94 came after, so sg13g2 inv_8 and mux2_1 and sky130 xor2_1 ran their cases session again alone, which added them and changed nothing else. No held-out point missed, so no table made a repair round.
 
-| kit | entry-loads with an onset | runs made | probes run | probes missed | loads added by probes | boundary loads, their runs | held-out points drawn | held out at the end | in the onset band | loads added by repair | fixed cases passed | cells left out |
+| kit | entry-loads with an onset | runs made | probes run | probes missed | loads added by probes | knots, their runs | probes after the knots, missed | boundary loads, their runs | held-out points drawn | in the onset band | fixed cases passed | cells left out |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130A | 881 of 1747 | 40193 | 5848 | 615 | 392 | 11, 77 | 280 | 280 | 140 | 0 | 37 of 41 | inv_1, nand2_1, a21oi_1, mux2_1 |
-| ihp-sg13g2 | 1035 of 1844 | 46414 | 6858 | 675 | 489 | 11, 66 | 280 | 280 | 140 | 0 | 30 of 36 | a21oi_1, mux2_1, nor3_1, xor2_1 |
+| sky130A | 1014 of 1880 | 61864 | 6668 | 750 | 525 | 3941, 15764 | 820, 135 | 11, 77 | 280 | 140 | 41 of 42 | mux2_1, xor2_1 |
+| ihp-sg13g2 | 1039 of 1848 | 59313 | 6898 | 679 | 493 | 3180, 12717 | 40, 4 | 11, 66 | 280 | 140 | 36 of 60 | inv_8, mux2_1 |
 
-- **Rounds.** Every table but sky130 mux2_1 ends with no interval left unprobed. There the probe of round 5 at A0=1 S=1 A1=0 on a_505_21# through p-diffusion, 42.6394 fF and 90.3188 fC, passed, then missed when judged again at the start of round 8 by -3.14 ps (-7.27%). Its load was added in that last round, and the two intervals beside it were left unprobed, so the table is left out with that probe named. The reports give each cell's probes and misses by round.
-- **Points of the tables before.** The 21 points of 42a3971's tables that missed at 5% or 2 ps are fixed cases, lines 18 to 38, and twelve points of those tables that passed there and missed against 4b9816e's tables are lines 39 to 50. Each held-out point and probe of cf48d3f's tables that passed, judged against these tables at its recorded width, passes but three. Two are probes at 7.17398 fF and 81.9374 fC, read between records at 1 and 23.4 fF of sg13g2 a21oi_1 and xor2_1, 5.96% and 5.94% short. The third is a held-out point of sg13g2 mux2_1 at A0=0 S=0 A1=1 on net3, 15.6326 fF and 39.9777 fC in the band, 2.94 ps (7.07%) wide. They are fixed cases, lines 61 to 63, and leave those cells out. Lines 51 and 52, sky130 xor2_1 at 1.766 fF just above the onset, pass.
+- **Rounds.** Every table but sky130 mux2_1 ends with no interval left unprobed. There, after the knots, probes on a_76_199# through n-diffusion between 78 and 99 fF at A0=0 S=0 A1=0, A0=0 S=1 A1=0 and A0=1 S=1 A1=0 missed round after round, each round in the intervals that the loads of the round before made, and rounds 9 to 16 ran out with intervals unprobed. The worst, at A0=0 S=0 A1=0 on 83.3417 fF and 23.4235 fC, reads 101.98 ps against 111.46 ps (-8.50%), and the table is left out with 52 probes named. On the other tables after the knots, 4 probes of sg13g2 a21oi_1, mux2_1 and xor2_1 missed when judged again, and the one round of probes that their loads called for passed. The reports give each cell's probes and misses by round.
+- **Points of the tables before.** The 21 points of 42a3971's tables that missed at 5% or 2 ps are fixed cases, lines 18 to 38, and twelve points of those tables that passed there and missed against 4b9816e's tables are lines 39 to 50. Each held-out point and probe of cf48d3f's tables that passed, judged against these tables at its recorded width, passes but three. Two are probes at 7.17398 fF and 81.9374 fC, read between records at 1 and 23.4 fF of sg13g2 a21oi_1 and xor2_1, 5.96% and 5.94% short. The third is a held-out point of sg13g2 mux2_1 at A0=0 S=0 A1=1 on net3, 15.6326 fF and 39.9777 fC in the band, 2.94 ps (7.07%) wide. They are fixed cases, lines 61 to 63, and pass since the knots, lines 61 and 62 at -2.20% and line 63 at -0.65%. Lines 51 and 52, sky130 xor2_1 at 1.766 fF just above the onset, pass.
 
 | kit | worst held-out point in ps | worst in % | nearest its bound |
 |---|---|---|---|
-| sky130A | nand2_1 A=1 B=1 Y p, 30.42 fF, 184.09 fC: 762.53 against 786.73 ps (-24.20 ps, -3.08%) | the same point | the same point, 0.62 of its bound |
-| ihp-sg13g2 | xor2_1 A=0 B=1 net3 n, 160.58 fF, 418.38 fC: 2245.03 against 2315.07 ps (-70.04 ps, -3.03%) | inv_8 A=1 Y p, 370.01 fF, 993.46 fC, in the band: 5.57 against 5.78 ps (-0.21 ps, -3.70%) | the xor2_1 point, 0.61 of its bound |
+| sky130A | nand2_1 A=1 B=1 Y p, 30.42 fF, 184.09 fC: 762.32 against 786.73 ps (-24.41 ps, -3.10%) | nand2_1 A=0 B=1 Y n, 39.73 fF, 88.80 fC, in the band: 145.04 against 149.75 ps (-4.71 ps, -3.15%) | the in-band point, 0.63 of its bound |
+| ihp-sg13g2 | xor2_1 A=1 B=0 X n, 235.83 fF, 991.83 fC: 3570.50 against 3546.41 ps (+24.09 ps, +0.68%) | nor3_1 A=1 B=0 C=1 Y p, 18.55 fF, 374.97 fC: 382.26 against 391.38 ps (-9.12 ps, -2.33%) | the nor3_1 point, 0.47 of its bound |
 
 The review's nine points, each run by our deck at its load and charge and judged against the lookup:
 
@@ -252,30 +255,36 @@ The review's nine points, each run by our deck at its load and charge and judged
 - **What the probes mended.** The review's worst point, sky130 mux2_1 at 99.41 fF and 43.05 fC, reads 608.80 ps against 609.22 ps in our run, and 30 fC there upsets. Line 6, sky130 nor3_1 at 41.4 fF and 211.0 fC just above the onset between two records, reads 37.85 ps against 37.95 ps.
 - **Along Q.** A probe's miss adds a load, and a load does not mend a miss along Q. The sg13g2 cases of lines 7 and 8 lie at 230 to 250 fF and 630 to 770 fC, where widths of 1.5 to 2.4 ns bend in ln Q between the listed 500 and 1000 fC. They pass since the checks of the next section put runs between those two charges.
 - **The band in sky130 mux2_1.** At A0=1 S=1 A1=0 on a_439_47# the onset moves from 23.75 fC at 83.32 fF to 24.53 fC at 94.11 fF. The three fixed cases inside that interval, lines 15 to 17, pass, the worst line 15 at 90.4242 fF and 24.3535 fC, 132.30 against 135.21 ps (-2.15%). Line 39 there passes too, 99.49 against 98.77 ps.
-- **The left-out cells in the transient analyses.** A path whose first stage's table is left out runs no strike in `make study` and has no model figure of its critical charge, and the report names it. Every typical path of both kits starts at inv_1 or nand2_1. On sg13g2 their tables pass, so every path has its strike study and its model figure. On sky130 both are left out, so no path has either, and the strike check of `make test` has no sky130 run to hold and fails.
-- **Just above the onset between two loads.** Near its threshold a load's width rises like the square root of the charge above it, to 60 ps within 0.4% on sky130 inv_1 at 53 fF, so a threshold read 0.06% low there reads 4 ps wide. On 2026-12-22 we ran the tables of 0707aa6 at 1.005 and 1.01 times their lookup's onset, at the middle load of every interval with an onset at both loads, with the decks of `make pulse`, 992 points in eight cells. The two runs at each middle put its threshold where the square of the width reaches zero. Against that, the chord through the two records' onsets read a median 0.05 to 0.10% off in each cell and at worst 0.5%, since the onset bends with load and each record's onset was the bisection's top. The monotone cubic through the records' thresholds, from those tables' runs, read a median 0.002 to 0.014% off. Judged against these tables at their recorded widths, 6 of the 924 points at loads that are no record here miss, by 5.6 to 8.5%, in the table below. They are fixed cases, lines 64 to 69, and leave sky130 inv_1, nand2_1 and a21oi_1 and sg13g2 nor3_1 out. Lines 53 to 60 of the cases are the worst point of each cell against the tables of 0707aa6, and pass.
+- **The left-out cells in the transient analyses.** A path whose first stage's table is left out runs no strike in `make study` and has no model figure of its critical charge, and the report names it. Every typical path of both kits starts at inv_1 or nand2_1. Their tables pass on both kits, so every path has its strike study and its model figure.
+- **Just above the onset between two loads.** Near its threshold a load's width rises like the square root of the charge above it, to 60 ps within 0.4% on sky130 inv_1 at 53 fF, so a threshold read 0.06% low there reads 4 ps wide. A run of 2026-12-22 at 1.005 and 1.01 times the lookup's onset, at the middle load of every interval of 0707aa6's tables, found that the monotone cubic through the records' thresholds alone read a median 0.002 to 0.014% off in each cell. Six of its points missed that cubic by 5.6 to 8.5%. They are fixed cases, lines 64 to 69, and the knots now carry the threshold there, in the table below. Lines 53 to 60 are the worst point of each cell of that run against 0707aa6's tables, and pass. The run's other points were not kept, so they were not judged against these tables.
 
-| cell | points | missed by 0707aa6 | on a record here | missed here | worst here, lookup against ngspice |
-|---|---|---|---|---|---|
-| sky130 inv_1 | 36 | 22 | 6 | 1 | A=0 Y n, 53.11 fF, 101.08 fC: 63.54 against 59.65 ps (+3.89 ps, +6.51%) |
-| sky130 inv_8 | 40 | 10 | 2 | 0 | A=1 Y p, 182.21 fF, 953.48 fC: 38.91 against 40.75 ps (-1.84 ps, -4.51%) |
-| sky130 nand2_1 | 100 | 56 | 16 | 2 | A=1 B=1 Y p, 49.68 fF, 117.36 fC: 58.04 against 54.91 ps (+3.13 ps, +5.69%) |
-| sky130 a21oi_1 | 252 | 113 | 0 | 1 | A1=1 A2=1 B1=1 Y p, 60.22 fF, 222.36 fC: 41.33 against 45.16 ps (-3.83 ps, -8.48%) |
-| sky130 nor3_1 | 166 | 49 | 0 | 0 | A=0 B=1 C=0 a_109_297# p, 21.83 fF, 135.65 fC: 32.72 against 34.42 ps (-1.70 ps, -4.95%) |
-| sg13g2 inv_1 | 34 | 16 | 8 | 0 | A=1 Y p, 2.20 fF, 83.61 fC: 25.95 against 27.05 ps (-1.10 ps, -4.06%) |
-| sg13g2 nand2_1 | 112 | 58 | 16 | 0 | A=1 B=0 net1 n, 281.44 fF, 283.67 fC: 89.73 against 92.79 ps (-3.06 ps, -3.30%) |
-| sg13g2 nor3_1 | 252 | 123 | 20 | 2 | A=1 B=1 C=1 Y p, 232.38 fF, 465.07 fC: 36.87 against 39.32 ps (-2.45 ps, -6.22%) |
+| case | cell | entry | load, charge | ngspice | lookup before the knots | lookup now |
+|---|---|---|---|---|---|---|
+| line 64 | sky130 inv_1 | A=0, Y n | 53.1072 fF, 101.081 fC | 59.65 ps | 63.54 ps (+6.51%) | 58.69 ps (-1.61%) |
+| line 65 | sky130 nand2_1 | A=1 B=0, Y n | 49.6805 fF, 98.194 fC | 55.52 ps | 58.65 ps (+5.64%) | 53.80 ps (-3.10%) |
+| line 66 | sky130 nand2_1 | A=1 B=1, Y p | 49.6805 fF, 117.36 fC | 54.91 ps | 58.04 ps (+5.69%) | 53.62 ps (-2.35%) |
+| line 67 | sky130 a21oi_1 | A1=1 A2=1 B1=1, Y p | 60.2208 fF, 222.363 fC | 45.16 ps | 41.33 ps (-8.48%) | 44.10 ps (-2.34%) |
+| line 68 | sg13g2 nor3_1 | A=1 B=1 C=0, Y p | 264.034 fF, 399.25 fC | 58.06 ps | 54.62 ps (-5.92%) | 57.91 ps (-0.26%) |
+| line 69 | sg13g2 nor3_1 | A=1 B=1 C=1, Y p | 232.379 fF, 465.068 fC | 39.32 ps | 36.87 ps (-6.22%) | 38.66 ps (-1.67%) |
 
-The six points that miss, each a run of 2026-12-22 at the table's 2 ps step, ngspice against the lookup:
+- **Where a knot's runs lie.** The square of the width bends up with charge, so a line through two runs further above the threshold puts the threshold higher. In a trial of 2026-12-23 with knots run at 1.002, 1.005, 1.01 and 1.03 times their reading, sky130 xor2_1's knots on a_35_297# through p-diffusion came out 0.02 to 0.04% above the cubic through the records, whose two least upsets lie about 0.1 to 0.3% above their thresholds. Once the cubic ran through those knots, four probes there missed by 5 to 8%, and each round the loads they added brought new misses. With runs from 1.001 times the reading, the knots' two least upsets lie where the records' do, and every probe of sky130 xor2_1 passes after the knots.
+- **Closer to the threshold.** On 2026-12-23 we ran these tables at 1.002, 1.003 and 1.005 times the threshold read, at every record that upsets within the list and at the quarters of every interval of two such records, with the decks of `make pulse`. Of 15621 points in 13 cells 25 miss, in the table below. sky130 mux2_1, left out already, was not run. Six lie in sg13g2 inv_8's interval at A=1 on Y through p-diffusion between 368.561 fF and the boundary load at 377.438 fF, where only 1000 fC, the largest listed charge, upsets. That record's threshold is read at 1000 fC, so the lookup reads up to 59.33% short there. One is sky130 xor2_1 at 1.002 times the threshold, where the knots' tolerance of 0.02% alone moves a width by 5%. Eighteen are sg13g2 mux2_1 on net6 and Sb, 5.0 to 6.7% short with the threshold met, since there the width's rise just above the threshold bends with load between two records. All 25 are fixed cases, lines 70 to 94, and leave sg13g2 inv_8 and mux2_1 and sky130 xor2_1 out.
 
-| cell | entry | load, charge | ngspice | lookup |
+| cell | points | on a record | missed | nearest its bound or past it, lookup against ngspice |
 |---|---|---|---|---|
-| sky130 inv_1 | A=0, Y n | 53.1072 fF, 101.081 fC | 59.65 ps | 63.54 ps (+6.51%) |
-| sky130 nand2_1 | A=1 B=0, Y n | 49.6805 fF, 98.194 fC | 55.52 ps | 58.65 ps (+5.64%) |
-| sky130 nand2_1 | A=1 B=1, Y p | 49.6805 fF, 117.36 fC | 54.91 ps | 58.04 ps (+5.69%) |
-| sky130 a21oi_1 | A1=1 A2=1 B1=1, Y p | 60.2208 fF, 222.363 fC | 45.16 ps | 41.33 ps (-8.48%) |
-| sg13g2 nor3_1 | A=1 B=1 C=0, Y p | 264.034 fF, 399.25 fC | 58.06 ps | 54.62 ps (-5.92%) |
-| sg13g2 nor3_1 | A=1 B=1 C=1, Y p | 232.379 fF, 465.068 fC | 39.32 ps | 36.87 ps (-6.22%) |
+| sky130 inv_1 | 204 | 51 | 0 | A=0 Y n, 41.54 fF, 88.32 fC (1.005): 60.67 against 62.42 ps (-1.75 ps, -2.80%) |
+| sky130 inv_8 | 168 | 42 | 0 | A=0 Y n, 210.99 fF, 560.42 fC (1.002): 32.01 against 32.99 ps (-0.98 ps, -2.98%) |
+| sky130 nand2_1 | 564 | 141 | 0 | A=0 B=1 Y n, 49.68 fF, 97.85 fC (1.005): 65.25 against 67.33 ps (-2.08 ps, -3.08%) |
+| sky130 nor3_1 | 864 | 216 | 0 | A=0 B=1 C=0 a_109_297# p, 27.81 fF, 152.97 fC (1.005): 29.16 against 30.12 ps (-0.96 ps, -3.19%) |
+| sky130 a21oi_1 | 1104 | 276 | 0 | A1=1 A2=1 B1=0 a_113_297# p, 57.16 fF, 145.03 fC (1.003): 34.68 against 35.78 ps (-1.10 ps, -3.06%) |
+| sky130 xor2_1 | 1212 | 303 | 1 | A=1 B=0 a_35_297# p, 45.52 fF, 116.05 fC (1.002): 55.79 against 52.63 ps (+3.16 ps, +6.01%) |
+| sg13g2 inv_1 | 228 | 57 | 0 | A=1 Y p, 180.00 fF, 230.64 fC (1.002): 42.98 against 43.95 ps (-0.97 ps, -2.20%) |
+| sg13g2 inv_8 | 189 | 48 | 6 | A=1 Y p, 375.20 fF, 999.95 fC (1.002): 10.97 against 26.98 ps (-16.01 ps, -59.33%) |
+| sg13g2 nand2_1 | 660 | 165 | 0 | A=1 B=1 Y p, 139.43 fF, 157.89 fC (1.005): 78.79 against 80.72 ps (-1.93 ps, -2.39%) |
+| sg13g2 nor3_1 | 1452 | 363 | 0 | A=1 B=1 C=0 net2 p, 10.64 fF, 184.96 fC (1.005): 25.79 against 27.02 ps (-1.23 ps, -4.54%) |
+| sg13g2 a21oi_1 | 1428 | 357 | 0 | A1=0 A2=0 B1=0 net1 n, 19.21 fF, 116.46 fC (1.005): 34.88 against 36.02 ps (-1.14 ps, -3.18%) |
+| sg13g2 mux2_1 | 5904 | 1476 | 18 | A0=1 S=1 A1=0 Sb p, 19.21 fF, 72.71 fC (1.002): 46.03 against 49.35 ps (-3.32 ps, -6.72%) |
+| sg13g2 xor2_1 | 1644 | 411 | 0 | A=1 B=0 net1 p, 122.71 fF, 91.46 fC (1.005): 88.94 against 92.13 ps (-3.19 ps, -3.46%) |
 
 - **No rule on two loads' onsets.** A rule that compares the onsets or widths of two neighbouring loads would fire in most intervals, because near the onset the width is set by where the bisection's top fell (R6-1). The probes ask the lookup the question the held-out points ask.
 - **Charges just above the onset.** The first run with probes (857d938) left sky130 nor3_1 out. At A=1 B=0 C=0 on a_109_297# through p-diffusion a held-out point at 46.61 fF and 237.5 fC gave 59.86 ps against the lookup's 46.91 ps (-21.6%), and the review's case at 41.4 fF and 211.0 fC 37.95 ps against 30.65 ps. Probes at 1.02 times the onset missed on the same entries in all three rounds, so added loads did not help. Width rises from the onset like a square root. At 0.5 fF it is 6.71 ps at the onset of 93.36 fC, 26.04 ps 0.4% above it, 45.82 ps 1.4% above and 64.18 ps 2.8% above. The first geometric charge lay 4.8% above the onset at 47.38 fF, so a line in ln Q read the rise short. So each onset now has runs at 1, 2 and 4% above it.
@@ -416,7 +425,7 @@ Results of the `make test` of the clean-clone CI run of c6f94bd on 2 cores, from
 - **Early end.** `stop when` interrupts the transient at the first accepted point past VDD/2, and the control script goes on. Crossing runs end there, about half of a bisection's runs. On sg13g2's adder4 path 9 the bracket's top ran 573 ps of its 3455 ps window. The run's last point and the one before it are echoed, so an aborted run that merely stopped early cannot pass as a crossing.
 - **Six digits.** The direct deck writes its charges to six digits, so a run may lie a millionth inside its margin. The first run of `make qcrit` failed four paths that way (sg13g2 adder4 path 2, level 1: 126.258 fC against 126.25785 fC). The verdict allows 1e-5 of rounding, far inside the 5% margin.
 - **The fault.** With charges read as pC, the bisection's bottom strikes 10 fC and its top 1 nC. Every path's critical charge lies above 10 fC, so the bracket still holds and the search ends a thousand times low, 0.0868 fC and 0.0772 fC on sg13g2's adder4 path 3. Less 1 fC is no charge, so the lower run is not made, and the higher run at 1.087 fC does not cross. Both kits' faults check catches it by value. The anchor would miss by the same factor.
-- **The model's figure.** Bisected on the lookup, it no longer steps along the charge list. sky130's chain path 2 at level 1 is 66.37 fC against 63.64 fC in ngspice (+4.29%), where the stepped figure was 100 fC (+57%). The report names each level past 5% with what sets its figure. On every such level eq (2) carries the first stage's pulse to a stage whose d it does not pass just below the figure, mostly an xor2_1, and on sky130's adder paths at level 0 it keeps pulses that ngspice removes, so the figure lies 9 to 15% low. The study counts 356 later stages of sky130 and 292 of sg13g2 where ngspice's pulse is gone and eq (2)'s is not. The lookup meets its held-out points within 5% or 2 ps, and six fixed cases just above the onset between two loads miss by 5.6 to 8.5%, three of them on the first stages' sky130 inv_1 and nand2_1 by up to 3.89 ps (Loads between the grid). Those cases leave sky130 inv_1 and nand2_1 out, so no sky130 path has a model figure now. So what is left is eq (2) and the first stage in the circuit, whose width near the onset departs from the table's plain capacitor load. The strike files now start at each first stage's threshold, where the table's width falls to zero, and 101 of sky130's 438 first stages and 110 of sg13g2's 435 lie past 5% of their tables.
+- **The model's figure.** Bisected on the lookup, it no longer steps along the charge list. sky130's chain path 2 at level 1 is 66.37 fC against 63.64 fC in ngspice (+4.29%), where the stepped figure was 100 fC (+57%). The report names each level past 5% with what sets its figure. On every such level eq (2) carries the first stage's pulse to a stage whose d it does not pass just below the figure, mostly an xor2_1, and on sky130's adder paths at level 0 it keeps pulses that ngspice removes, so the figure lies 9 to 15% low. The study counts 356 later stages of sky130 and 292 of sg13g2 where ngspice's pulse is gone and eq (2)'s is not. The first stages' tables, inv_1 and nand2_1 of both kits, meet their held-out points and fixed cases within 5% or 2 ps, the cases just above the onset between two loads among them (Loads between the grid). So what is left is eq (2) and the first stage in the circuit, whose width near the onset departs from the table's plain capacitor load. The strike files now start at each first stage's threshold, where the table's width falls to zero, and 101 of sky130's 438 first stages and 110 of sg13g2's 435 lie past 5% of their tables.
 - **CI share (R6-4).** We ran both on 2 cores by taskset, JOBS=2, in one tree on 2026-12-21, after `make paths` at the typical corners. `make qcrit` took 239 s, 236 s of them the paths' sessions, and its second run wrote every study file with the same figures. `make qcrit-check` took 98 s, 95 s of them the paths' sessions. Its sessions summed 175 s of one core: the two bisections 18 s on sky130A and 15 s on ihp-sg13g2, and the direct processes 112 s and 30 s, where each of sky130A's loads the kit's models afresh.
 
 ## CI time
