@@ -899,11 +899,11 @@ Each fault is a patch under ``tests/faults/`` and a ``[[fault]]`` entry in the c
    * - ``knots_left_out_of_lookup``: the threshold between two records runs through the records alone
      - none: the patch changes ``jetcor/pulsetable.tcl``, which the tests read
      - ``make tests``, which must print ``knot-lookup-1 the threshold between two records runs through the knots between them``
-     - not yet by signoff. On a copy here ``knot-lookup-1`` and ``knot-lookup-2`` fail, and no other test
+     - by the tests on both kits' entries, in the ``make signoff`` of the clean-clone ``make test`` of 3ef8144. On a copy here ``knot-lookup-1`` and ``knot-lookup-2`` fail, and no other test
    * - ``knots_never_stray``: no knot is taken to stray from its reading
      - none: the patch changes ``jetcor/pulseknots.tcl``, which the tests read
      - ``make tests``, which must print ``knot-plan-3 a knot that strays from its reading just past the tolerance, above or below it, gets the thirds of the gaps beside it, and one just inside gets none``
-     - not yet by signoff. On a copy here ``knot-plan-3``, ``knot-plan-5`` and ``knot-add-2`` fail, and no other test
+     - by the tests on both kits' entries, in the ``make signoff`` of the clean-clone ``make test`` of 3ef8144. On a copy here ``knot-plan-3``, ``knot-plan-5`` and ``knot-add-2`` fail, and no other test
    * - ``threshold_at_least_upset``: a record's threshold is its least upset
      - none: the patch changes ``jetcor/pulsetable.tcl``, which the tests read
      - ``make tests``, which must print ``threshold-1 a record's threshold where the square of its width reaches zero, read between it and the least upset``

@@ -223,7 +223,7 @@ The review of the onset tables ran 120 points at off-grid loads in decks of its 
 | fixed cases | the review's nine points (`tests/cases/pulse_review.csv`) and the points found later between a table's runs (`tests/cases/pulse_cases.csv`), run by every `make pulse` in the cell's last session and judged as held-out points. An earlier deck's width, where the file gives one, is kept for scale only, and the verdict is against our run. A case that misses leaves its cell out. A committed table whose cases are not the files' fails CI | `jetcor/pulsecases.tcl` |
 | rechecked from the file | every knot's threshold against its runs, and a table missing a knot that the method places fails CI. Every held-out point and case against the table, every probe whose interval no later load, repair run or kept check changed against its recorded lookup, and every passed check whose two runs are still neighbours. A probe that missed must have had its load added. An interval with an onset at both loads and no probe at its middle leaves the table out, naming the probe of the last round whose added load lies beside it, and fails CI where no such probe is found | `jetcor/pulsepoints.tcl`, `jetcor/pulseloads.tcl` |
 
-Results of the tables as committed. The `make pulse` of 2026-12-22 (JOBS=7 on 8 cores, sg13g2 mux2_1 the longest at 6416 s) made every stage up to the probes. On 2026-12-23 each table of that run was taken on from there with the code that commits it, through the knots, the probes judged again, the held-out points and the cases (`jetcor::pulse::finish`, seven jobs on 8 cores, sky130 mux2_1 the longest at 4346 s). The stages up to the probes are the same code, and no table of that run had a repair, so a table less its held-out points and cases is the state the knots start from. `make pulse` afresh from the grid gave inv_1 of both kits byte for byte as taken on (our runs of 2026-12-23). The cases of lines 70 to 94 came after, so sg13g2 inv_8 and mux2_1 and sky130 xor2_1 ran their cases session again alone, which added them and changed nothing else. No held-out point missed, so no table made a repair round.
+Results of the tables as committed. The `make pulse` of 2026-12-22 (JOBS=7 on 8 cores, sg13g2 mux2_1 the longest at 6416 s) made every stage up to the probes. On 2026-12-23 each table of that run was taken on from there with the code that commits it, through the knots, the probes judged again, the held-out points and the cases (`jetcor::pulse::finish`, seven jobs on 8 cores, sky130 mux2_1 the longest at 4346 s). The stages up to the probes are the same code, and no table of that run had a repair, so a table less its held-out points and cases is the state the knots start from. `make pulse` afresh from the grid gave inv_1 and inv_8 of both kits, sky130 nand2_1 and sg13g2 nor3_1 byte for byte as committed (our runs of 2026-12-23). The cases of lines 70 to 94 came after, so sg13g2 inv_8 and mux2_1 and sky130 xor2_1 ran their cases session again alone, which added them and changed nothing else. No held-out point missed, so no table made a repair round.
 
 | kit | entry-loads with an onset | runs made | probes run | probes missed | loads added by probes | knots, their runs | probes after the knots, missed | boundary loads, their runs | held-out points drawn | in the onset band | fixed cases passed | cells left out |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -414,18 +414,18 @@ A path's critical charge is the least charge on its first stage's output for whi
 | the model's figure | at each level, the least charge at which eq (2) carries the first stage's lookup to the path's end, bisected geometrically between the table's least and largest listed charges in 16 steps (0.011%). A lookup that fails fails the figure. It carries no pass mark. We expect each path within 5% of ngspice, and the report names every level past it with what sets its figure | `jetcor/qcrit.tcl` |
 | planted fault | `tests/faults/q_read_as_pc.patch` makes the charge reader take fC as pC. Its `[[fault]]` entry runs adder4 path 3 of the library and must print that the direct runs do not hold it | `signoff/*.toml` |
 
-Results of the `make test` of the clean-clone CI run of c6f94bd on 2 cores, from `reports/*.md`. The critical charges are those of the `make test` of ba0e8c9 to four digits, and so are those of the committed study files.
+Results of the `make test` of the clean-clone CI run of 3ef8144 on 2 cores, from `reports/*.md`. The critical charges are those of the `make test` of ba0e8c9 to four digits, and so are those of the committed study files.
 
 | kit | paths held by their direct runs | least critical charge | levels, smaller on | anchor, C VDD/2 | model within 5% of ngspice | model's error on the path's figure |
 |---|---|---|---|---|---|---|
-| sky130A | 12 of 12 | 50.68 fC, adder4 path 8, input at 0 | 11 paths at 0, 1 at 1 | 9.022 fC against 9 fC (+0.25%) | 1 of 12 paths | -15.39% to +4.28% |
-| ihp-sg13g2 | 12 of 12 | 66.01 fC, chain path 2, input at 1 | 6 paths at 0, 6 at 1 | 6.019 fC against 6 fC (+0.32%) | 4 of 12 paths | -5.65% to +16.13% |
+| sky130A | 12 of 12 | 50.68 fC, adder4 path 8, input at 0 | 11 paths at 0, 1 at 1 | 9.022 fC against 9 fC (+0.25%) | 1 of 12 paths | -15.40% to +4.29% |
+| ihp-sg13g2 | 12 of 12 | 66.01 fC, chain path 2, input at 1 | 6 paths at 0, 6 at 1 | 6.019 fC against 6 fC (+0.32%) | 4 of 12 paths | -10.12% to +12.65% |
 
 - **Both levels matter.** The two launching levels differ by up to 3.3 times on one path (sg13g2 chain path 2: 220.4 fC at 0 and 66.01 fC at 1), and the smaller one falls on either level. Searching at 0 alone would have given sg13g2's least figure as 81.72 fC instead of 66.01 fC, and searching at 1 alone sky130's as 63.64 fC instead of 50.68 fC.
 - **Early end.** `stop when` interrupts the transient at the first accepted point past VDD/2, and the control script goes on. Crossing runs end there, about half of a bisection's runs. On sg13g2's adder4 path 9 the bracket's top ran 573 ps of its 3455 ps window. The run's last point and the one before it are echoed, so an aborted run that merely stopped early cannot pass as a crossing.
 - **Six digits.** The direct deck writes its charges to six digits, so a run may lie a millionth inside its margin. The first run of `make qcrit` failed four paths that way (sg13g2 adder4 path 2, level 1: 126.258 fC against 126.25785 fC). The verdict allows 1e-5 of rounding, far inside the 5% margin.
 - **The fault.** With charges read as pC, the bisection's bottom strikes 10 fC and its top 1 nC. Every path's critical charge lies above 10 fC, so the bracket still holds and the search ends a thousand times low, 0.0868 fC and 0.0772 fC on sg13g2's adder4 path 3. Less 1 fC is no charge, so the lower run is not made, and the higher run at 1.087 fC does not cross. Both kits' faults check catches it by value. The anchor would miss by the same factor.
-- **The model's figure.** Bisected on the lookup, it no longer steps along the charge list. sky130's chain path 2 at level 1 is 66.37 fC against 63.64 fC in ngspice (+4.29%), where the stepped figure was 100 fC (+57%). The report names each level past 5% with what sets its figure. On every such level eq (2) carries the first stage's pulse to a stage whose d it does not pass just below the figure, mostly an xor2_1, and on sky130's adder paths at level 0 it keeps pulses that ngspice removes, so the figure lies 9 to 15% low. The study counts 356 later stages of sky130 and 292 of sg13g2 where ngspice's pulse is gone and eq (2)'s is not. The first stages' tables, inv_1 and nand2_1 of both kits, meet their held-out points and fixed cases within 5% or 2 ps, the cases just above the onset between two loads among them (Loads between the grid). So what is left is eq (2) and the first stage in the circuit, whose width near the onset departs from the table's plain capacitor load. The strike files now start at each first stage's threshold, where the table's width falls to zero, and 101 of sky130's 438 first stages and 110 of sg13g2's 435 lie past 5% of their tables.
+- **The model's figure.** Bisected on the lookup, it no longer steps along the charge list. sky130's chain path 2 at level 1 is 66.37 fC against 63.64 fC in ngspice (+4.29%), where the stepped figure was 100 fC (+57%). The report names each level past 5% with what sets its figure. On every such level eq (2) carries the first stage's pulse to a stage whose d it does not pass just below the figure, mostly an xor2_1, and on sky130's adder paths at level 0 it keeps pulses that ngspice removes, so the figure lies 9 to 15% low. The study counts 356 later stages of sky130 and 292 of sg13g2 where ngspice's pulse is gone and eq (2)'s is not. The first stages' tables, inv_1 and nand2_1 of both kits, meet their held-out points and fixed cases within 5% or 2 ps, the cases just above the onset between two loads among them (Loads between the grid). So what is left is eq (2) and the first stage in the circuit, whose width near the onset departs from the table's plain capacitor load. The strike files now start at each first stage's threshold, where the table's width falls to zero, and 101 of sky130's 438 first stages and 113 of sg13g2's 435 lie past 5% of their tables.
 - **CI share (R6-4).** We ran both on 2 cores by taskset, JOBS=2, in one tree on 2026-12-21, after `make paths` at the typical corners. `make qcrit` took 239 s, 236 s of them the paths' sessions, and its second run wrote every study file with the same figures. `make qcrit-check` took 98 s, 95 s of them the paths' sessions. Its sessions summed 175 s of one core: the two bisections 18 s on sky130A and 15 s on ihp-sg13g2, and the direct processes 112 s and 30 s, where each of sky130A's loads the kit's models afresh.
 
 ## CI time
@@ -459,4 +459,5 @@ We ran `.ci/run` in clean clones with an empty HOME on 2 cores by taskset, the h
 - **With every load interval probed.** The clean-clone `make test` of 42a3971 took 809 s on 2 cores, `make pulses` 84 s of it, with no other job on the host (1098 s and 135 s for 9c7e89b beside a running `make pulse`).
 - **With every interval of a record's runs checked.** The clean-clone `make test` of 0502b94 took 974 s on 2 cores, `make pulses` 155 s of it, while Tcl and ngspice jobs of our own ran on the host's other cores.
 - **With the threshold lookup.** The clean-clone `make test` of 3fbac56 took 1117 s on 2 cores while other jobs of our own ran on the host's other cores, against 912 s for cf48d3f. `make pulses` took 142 s against 126 s, its inv_1 tables 113 s against 100 s, and signoff, with five more planted faults, 598 s against 440 s.
+- **With the knots.** The clean-clone `make test` of 3ef8144 took 1650 s on 2 cores while other ngspice jobs of our own ran on the host's other cores. `make pulses` took 250 s, its inv_1 tables now with their knots, and signoff, with 18 planted faults, 864 s. The make test of faf95c9 took 1698 s, with 946 s of signoff.
 - **Shares of the next steps,** on 2 cores, from the 1110 s measured here: flip-flops 180 s, latching window 150 s, FIT 20 s, block propagation 120 s, which brings `make test` to about 1580 s. ASAP7 has the rest of the 2400 s, about 820 s, and starts from a probe of one whole three-kit `make test`.
