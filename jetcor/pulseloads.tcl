@@ -330,7 +330,7 @@ proc jetcor::pulseloads::table_loads {table additions boundary folder context} {
         }
         set sorted [lsort -real -index 0 [lmap record $records {list [dict get $record load_fF] $record}]]
         set loads [lmap pair $sorted {lindex $pair 0}]
-        set knots [lmap knot [dict get $entry knots] {expr {[dict get $knot load_fF] in $loads ? [continue] : $knot}}]
+        set knots [lmap knot [dict get $entry knots] {expr {[lsearch -exact -real $loads [dict get $knot load_fF]] >= 0 ? [continue] : $knot}}]
         lappend merged [dict replace $entry loads [lmap pair $sorted {lindex $pair 1}] knots $knots]
     }
     return [dict replace $table entries $merged]

@@ -304,7 +304,7 @@ proc jetcor::pulsetable::check {path table} {
 
     # probes, boundaries and fixed cases
     check_keys "$path: probe" [dict get $table probe] {ratios rounds}
-    check_keys "$path: knot" [dict get $table knot] {places ratios passes}
+    check_keys "$path: knot" [dict get $table knot] {places ratios tolerance_pct depth passes}
     jetcor::pulseknots::check_loads $path $table
     check_keys "$path: boundary" [dict get $table boundary] {pct steps}
     set number 0

@@ -245,6 +245,17 @@ test knot-file-2 {a knot on a record, outside the loads or out of order, a garbl
     set result
 } {{table: entry 1: knot at 20 fF lies outside the loads or on a record} {table: entry 1: knot at 45 fF lies outside the loads or on a record} {table: entry 1: knot at 12 fF does not lie above 15 fF} {table: entry 1: knot at 15 fF: run upset 'yes' is neither 0 nor 1} {table: entry 1: knot: no 'threshold_fC'} {table: entry 1: knot at 15 fF: run at 172.36 fC lies outside the charge list}}
 
+test knot-file-3 {a table whose knot inputs lack the tolerance or the depth fails} {
+    set runs [list [knot_run 72.36 1 30] [knot_run 73.08 1 60]]
+    set table [knotted [jetcor::pulseknots::threshold $runs] $runs]
+    set result {}
+    foreach key {tolerance_pct depth} {
+        catch {jetcor::pulsetable::check table [dict replace $table knot [dict remove [dict get $table knot] $key]]} message
+        lappend result $message
+    }
+    set result
+} {{table: knot: no 'tolerance_pct'} {table: knot: no 'depth'}}
+
 test knot-compare-1 {a fresh knot at another load, or with another upset or a width past the bounds, differs from the committed one} {
     set runs [list [knot_run 72.36 1 30] [knot_run 73.08 1 60]]
     set ours [dict get [lindex [dict get [knotted 72.12 $runs] entries] 1] knots]
