@@ -836,8 +836,8 @@ Found on the committed sky130 tables after the probes landed.
    * - WL-5
      - six points just above the threshold between two loads missed by 5.6 to 8.5% and were kept out of the cases
      - high
-     - fixed cases; knots between loads, refined where one strays 0.02% from its reading, carry the threshold
-     - cases lines 64 to 69, ``knot-plan-3``, ``knot-add-2``, ``knot-lookup-1``
+     - fixed cases; knots between loads carry the threshold
+     - cases lines 64 to 69, ``knot-plan-3``, ``knot-lookup-1``
 
 Planted faults
 --------------
